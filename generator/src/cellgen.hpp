@@ -1,0 +1,32 @@
+// The cell generators: a schematic in, a placed and routed Layout plus its yield report out.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "geometry.hpp"
+#include "netlist.hpp"
+#include "tech.hpp"
+
+struct ContactCount {
+  std::string net, where;  // where: "n diffusion", "p diffusion", "gate", "tap"
+  int count;
+};
+
+struct Result {
+  Layout layout;
+  std::vector<ContactCount> contacts;
+  std::vector<std::pair<std::string, bool>> soft;  // yield rule, achieved
+  unsigned long rlimit_used = 0;
+  unsigned rlimit = 0;
+};
+
+struct GenOptions {
+  unsigned rlimit = 40000000;  // inv_1 needs about 15 million
+  unsigned seed = 0;
+  int max_sites = 16;
+};
+
+Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o);
+Result make_tap_cell(const Tech& t, const Cell& c, const GenOptions& o);
+// Rails, wells, implants, area id and the power labels common to every cell of width w.
+void add_template(const Tech& t, Layout& l, bool logic);

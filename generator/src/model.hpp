@@ -1,0 +1,73 @@
+// A z3 placement model: rectangles with variable edges, one constraint per physical fact,
+// yield rules as soft constraints, solved with Optimize under a fixed rlimit and seed.
+#pragma once
+#include <z3++.h>
+
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "geometry.hpp"
+#include "tech.hpp"
+
+struct SolveError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct VRect {
+  std::string name, layer, net;  // net "" = none
+  z3::expr x0, y0, x1, y1;
+};
+
+struct Soft {
+  std::string what;  // e.g. "licon stack VGND/n: 2 contacts"
+  z3::expr cond;
+  int weight;
+  bool met = false;
+};
+
+class Model {
+ public:
+  Model(const Tech& t, unsigned rlimit, unsigned seed);
+  z3::context& ctx() { return *c_; }
+  z3::expr var(const std::string& name, long lo, long hi);
+  z3::expr k(long v) { return c_->int_val(static_cast<int64_t>(v)); }
+  VRect& rect(const std::string& name, const std::string& layer, const std::string& net, long xlo,
+              long xhi, long ylo, long yhi);
+  VRect& fixed(const std::string& name, const std::string& layer, const std::string& net, const Rect& r);
+
+  void fact(const z3::expr& e, const std::string& why);  // hard constraint
+  void soft(const z3::expr& e, const std::string& what, int weight);
+  void min_size(const VRect& r, long w);
+  void inside(const VRect& inner, const VRect& outer, long ex, long ey, const std::string& why);
+  void connect(const VRect& a, const VRect& b, long min_overlap, const std::string& why);
+  z3::expr apart(const VRect& a, const VRect& b, long s);  // a and b at least s apart
+  // Spacing between every pair on `layer` of different nets; soft rule + one grid step.
+  void space_layer(const std::string& layer, long s, const std::string& rule);
+  void minimize(const z3::expr& e) { objectives_.push_back(e); }
+  // Objectives ranked after the yield rules: tidiness, never at a yield rule's cost.
+  void minimize_last(const z3::expr& e) { last_.push_back(e); }
+  // Shortest li1 and poly: the sum of the half-perimeters of the variable shapes.
+  void minimize_wire();
+
+  void solve();  // throws SolveError when unsat or out of rlimit
+  long value(const z3::expr& e);
+  Rect value(const VRect& r);
+  const std::vector<std::unique_ptr<VRect>>& rects() const { return rects_; }
+  const std::vector<Soft>& softs() const { return softs_; }
+  unsigned long rlimit_used() const { return rlimit_used_; }
+  unsigned rlimit() const { return rlimit_; }
+
+ private:
+  const Tech& t_;
+  std::unique_ptr<z3::context> c_;
+  std::unique_ptr<z3::optimize> opt_;
+  std::unique_ptr<z3::model> m_;
+  std::vector<std::unique_ptr<VRect>> rects_;
+  std::vector<Soft> softs_;
+  std::vector<z3::expr> objectives_, last_;
+  std::vector<std::string> facts_;
+  unsigned rlimit_, seed_;
+  unsigned long rlimit_used_ = 0;
+};

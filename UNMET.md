@@ -1,0 +1,2 @@
+| figure | target | measured | issue |
+|---|---|---|---|
