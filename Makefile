@@ -66,7 +66,7 @@ update-views: views characterise
 	$(MAKE) -C characterisation update-views PYTHON=$(PY)
 
 test: all
-	$(PY) -m pytest -q -rfE tests
+	$(PY) -m pytest -q -rfE $(PYTEST_ARGS) tests
 
 release:
 	@rows=$$(grep -cE '^\|[^-]' UNMET.md); rows=$$((rows-1)); \

@@ -1,0 +1,37 @@
+# SWALT: Schmitt Weak-inversion Array for Low-voltage Test
+
+Standard cells for SKY130 (sky130A), drawn by our own C++17 generator with the z3 C++ API, signed off
+with Magic, netgen, KLayout and ngspice, and built into a block with Yosys and OpenROAD-flow-scripts.
+The request is `../shared/MISSION.md`; figures not yet met are listed in `UNMET.md`.
+
+## Two commands
+
+On a fresh machine of the `chip` kind (Magic, netgen, KLayout, ngspice, Yosys, OpenROAD-flow-scripts,
+Icarus, cmake, g++ and the kit in `$PDK_ROOT`, default `/opt/pdk`):
+
+    make          # venv with z3-solver, build the generator, generate the cells, sign them off,
+                  # write the views, characterise, build and check the block
+    make test     # everything `make` does, then the tests (pytest), damage tests included
+
+`.ci/run` runs `make test` and prints `UNMET.md`. `make release` refuses while `UNMET.md` has a row.
+
+## The flow, one folder a step (each runs alone with `make <step>`)
+
+| folder | what | make |
+|---|---|---|
+| `rules/` | the one rule table: template and every design rule, each tagged with its DRM rule ID | |
+| `generator/` | C++17 + z3: CDL schematic in, Magic `.mag` and a yield report out | `make generator`, `make cells` |
+| `cells/` | hand-written schematics (CDL), the LVS reference | |
+| `signoff/` | Magic DRC (full), KLayout DRC (kit deck), netgen LVS, RC extraction, no-copy XOR | `make signoff` |
+| `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog | `make views`, `make update-views` |
+| `characterisation/` | ngspice benches and Liberty writer, per corner | `make characterise` |
+| `block/` | our own ORFS platform and a small block, its DRC, LVS and simulation | `make block` |
+| `tests/` | pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` | `make test` |
+
+Generated files go to `build/` and are never committed. The committed views change only through
+`make update-views`; the tests compare them with freshly regenerated ones.
+
+## Notes
+- z3++.h and libz3 come from the `z3-solver` wheel (PyPI), installed in `.venv` by `make venv`.
+- Without the kit, kit tests end as `nokit` (never a pass); under CI (`CI=true`) any nokit fails the run.
+- Solver limits are counts (`--rlimit`), seeds are fixed; ngspice runs single-threaded.
