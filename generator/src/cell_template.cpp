@@ -24,11 +24,11 @@ void add_template(const Tech& t, Layout& l, bool logic) {
   // Implants span the full width at fixed heights, so neighbours abut edge to edge, never corner to corner.
   if (logic) {
     l.add("pwell", {0, 0, W, t.nwell_bottom});
-    l.properties.push_back({"MASKHINTS_NSDM", box(0, 0, W, t.implant_split)});
-    l.properties.push_back({"MASKHINTS_PSDM", box(0, t.implant_split, W, H)});
+    l.properties.push_back({"MASKHINTS_NSDM", box(0, t.implant_inset_y, W, t.implant_split)});
+    l.properties.push_back({"MASKHINTS_PSDM", box(0, t.implant_split, W, H - t.implant_inset_y)});
   } else {
-    l.properties.push_back({"MASKHINTS_PSDM", box(0, 0, W, t.tap_psdm_top)});
-    l.properties.push_back({"MASKHINTS_NSDM", box(0, t.tap_nsdm_bottom, W, H)});
+    l.properties.push_back({"MASKHINTS_PSDM", box(0, t.implant_inset_y, W, t.tap_psdm_top)});
+    l.properties.push_back({"MASKHINTS_NSDM", box(0, t.tap_nsdm_bottom, W, H - t.implant_inset_y)});
     // Magic writes areaid.standardc by itself only for cells with std-cell FETs.
     l.properties.push_back({"MASKHINTS_STDCELL", box(0, 0, W, H)});
   }

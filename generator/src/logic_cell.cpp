@@ -144,7 +144,7 @@ Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o) {
     m.fact(cx[0] - d.x0 >= m.k(t.licon_diff_encl1) && d.x1 - (cx[G] + m.k(t.licon)) >= m.k(t.licon_diff_encl1), "licon.5c: end contacts inside diffusion");
     if (!r.p) {
       m.fact(d.y0 - m.k(t.poly_ext_gate) >= m.k(t.inset_poly), "poly.8 + poly.2: endcap clear of the bottom edge");
-      m.fact(d.y0 >= m.k(t.implant_encl), "nsd.5a: ndiff inside nsdm from y=0");
+      m.fact(d.y0 - m.k(t.implant_inset_y) >= m.k(t.implant_encl), "nsd.5a: ndiff inside nsdm");
       m.fact(m.k(t.nwell_bottom) - d.y1 >= m.k(t.nwell_space_ndiff), "difftap.9: ndiff to nwell");
       m.fact(m.k(t.implant_split) - d.y1 >= m.k(t.implant_encl), "nsd.5a: ndiff below the implant split");
     } else {
@@ -152,6 +152,7 @@ Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o) {
       m.fact(d.y0 - m.k(t.implant_split) >= m.k(t.implant_encl), "psd.5a: pdiff above the implant split");
       m.fact(m.k(H - t.inset_poly) - (d.y1 + m.k(t.poly_ext_gate)) >= 0, "poly.8 + poly.2: endcap clear of the top edge");
       m.fact(m.k(t.nwell_top) - d.y1 >= m.k(t.nwell_encl_pdiff), "difftap.8: nwell above pdiff");
+      m.fact(m.k(H - t.implant_inset_y) - d.y1 >= m.k(t.implant_encl), "psd.5a: pdiff inside psdm");
     }
   }
   VRect& nd = *diff[0];
@@ -205,6 +206,7 @@ Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o) {
     m.fact(pc.y1 - pc.y0 == m.k(t.licon) && pc.x1 - pc.x0 == n * m.k(t.licon + t.licon_space) - m.k(t.licon_space),
            id + ": licon.1/licon.2 row");
     m.fact(pc.y0 - nd.y1 >= m.k(t.licon_poly_diff) && pd.y0 - pc.y1 >= m.k(t.licon_poly_diff), "licon.14: " + id + " to diffusion");
+    m.fact(m.k(t.implant_split) - pc.y1 >= m.k(t.licon_psdm_space), "licon.9: " + id + " to psdm");
     long edge = t.npc_encl + (t.npc_space + 1) / 2;
     m.fact(pc.x0 >= m.k(edge) && W - pc.x1 >= m.k(edge), "npc.2: half npc spacing to the cell edge");
     m.soft(n >= m.k(2), "two contacts on " + net + " (gate)", 10);
@@ -264,6 +266,7 @@ Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o) {
     if (r->name.rfind("rail_", 0) == 0) continue;
     if (r->layer == "locali") {
       m.fact(r->x0 >= m.k(t.inset_li1) && W - r->x1 >= m.k(t.inset_li1), "li.3: half spacing to the cell edge (" + r->name + ")");
+      m.fact(r->y0 >= m.k(-t.rail_li1_w / 2) && r->y1 <= m.k(H + t.rail_li1_w / 2), "li1 within the rails (" + r->name + ")");
     }
   }
   m.space_layer("locali", t.li_space, "li.3");

@@ -22,10 +22,12 @@ Result make_tap_cell(const Tech& t, const Cell& c, const GenOptions& o) {
     m.fact(d.x0 >= m.k(t.inset_diff) && W - d.x1 >= m.k(t.inset_diff), "difftap.3: half spacing to the cell edge");
     if (tie.p_sub) {
       m.fact(d.y0 >= m.k(t.inset_diff), "difftap.3: half spacing to the bottom edge");
+      m.fact(d.y0 - m.k(t.implant_inset_y) >= m.k(t.implant_encl), "psd.5a: tap inside psdm");
       m.fact(m.k(t.tap_psdm_top) - d.y1 >= m.k(t.implant_encl), "psd.5a: tap inside psdm");
       m.fact(m.k(t.nwell_bottom) - d.y1 >= m.k(t.nwell_space_ptap), "difftap.11: p tap to nwell");
     } else {
       m.fact(m.k(H - t.inset_diff) - d.y1 >= 0, "difftap.3: half spacing to the top edge");
+      m.fact(m.k(H - t.implant_inset_y) - d.y1 >= m.k(t.implant_encl), "nsd.5a: tap inside nsdm");
       m.fact(d.y0 - m.k(t.tap_nsdm_bottom) >= m.k(t.implant_encl), "nsd.5a: tap inside nsdm");
       m.fact(d.y0 - m.k(t.nwell_bottom) >= m.k(t.nwell_encl_ntap), "difftap.10: nwell around n tap");
       m.fact(m.k(t.nwell_top) - d.y1 >= m.k(t.nwell_encl_ntap), "difftap.10: nwell above n tap");
@@ -43,6 +45,7 @@ Result make_tap_cell(const Tech& t, const Cell& c, const GenOptions& o) {
     m.fact(li.x0 >= m.k(t.inset_li1) && W - li.x1 >= m.k(t.inset_li1), "li.3: half spacing to the cell edge");
     long rail_y = tie.p_sub ? 0 : H;
     m.fact(li.y0 <= m.k(rail_y - t.rail_li1_w / 2) && li.y1 >= m.k(rail_y + t.rail_li1_w / 2), "li1 from " + tie.cut + " to its rail");
+    m.fact(li.y0 >= m.k(-t.rail_li1_w / 2) && li.y1 <= m.k(H + t.rail_li1_w / 2), "li1 within the rails");
     stacks.emplace_back(&s, n, tie.net);
   }
   m.space_layer("locali", t.li_space, "li.3");

@@ -71,6 +71,7 @@ Tech Tech::load(const std::string& path) {
   t.nwell_top = len("nwell.top");
   t.nwell_ext_x = len("nwell.ext.x");
   t.implant_split = len("implant.split");
+  t.implant_inset_y = len("implant.inset.y");
   t.tap_psdm_top = len("tap.psdm.top");
   t.tap_nsdm_bottom = len("tap.nsdm.bottom");
   t.inset_diff = len("edge.inset.diff");
@@ -99,6 +100,7 @@ Tech Tech::load(const std::string& path) {
   t.licon_poly_encl1 = len("licon.poly.encl1");
   t.licon_gate_space = len("licon.gate.space");
   t.licon_poly_diff = len("licon.poly.diff");
+  t.licon_psdm_space = len("licon.psdm.space");
   t.npc_encl = len("npc.encl.licon");
   t.npc_space = len("npc.space");
   t.li_w = len("li1.width");
@@ -124,6 +126,10 @@ Tech Tech::load(const std::string& path) {
   if (t.inset_diff + t.nwell_ext_x < std::max(t.nwell_encl_ntap, t.nwell_encl_pdiff))
     throw TechError(path + ": entry 'nwell.ext.x' leaves diffusion at the cell edge outside difftap.8/difftap.10");
   if (t.implant_split <= 0 || t.implant_split >= t.height) throw TechError(path + ": entry 'implant.split' lies outside the cell");
+  if (t.implant_split - t.tap_psdm_top < t.implant_space || t.tap_nsdm_bottom - t.implant_split < t.implant_space)
+    throw TechError(path + ": entries 'tap.psdm.top'/'tap.nsdm.bottom' must keep nsd.2 from the logic implants");
+  if (2 * t.implant_inset_y < t.implant_space)
+    throw TechError(path + ": entry 'implant.inset.y' is below half of nsd.2");
   if (t.tap_psdm_top >= t.tap_nsdm_bottom) throw TechError(path + ": entry 'tap.psdm.top' must lie below tap.nsdm.bottom");
   return t;
 }

@@ -14,7 +14,7 @@ struct Tech {
   // template
   long height, site, track_pitch_y, track_offset_y, track_pitch_x, track_offset_x;
   long rail_met1_w, rail_li1_w, rail_mcon_pitch, nwell_bottom, nwell_top, nwell_ext_x, implant_split;
-  long tap_psdm_top, tap_nsdm_bottom, inset_diff, inset_poly, inset_li1, latchup_max;
+  long implant_inset_y, tap_psdm_top, tap_nsdm_bottom, inset_diff, inset_poly, inset_li1, latchup_max;
   // diffusion / wells
   long diff_w, diff_space, gate_w_min, nwell_encl_pdiff, nwell_space_ndiff, nwell_encl_ntap,
       nwell_space_ptap, nwell_w;
@@ -22,7 +22,7 @@ struct Tech {
   long poly_w, poly_space, poly_space_diff, poly_ext_gate, diff_ext_gate;
   // licon
   long licon, licon_space, licon_diff_encl, licon_diff_encl1, licon_tap_encl1, licon_poly_encl,
-      licon_poly_encl1, licon_gate_space, licon_poly_diff, npc_encl, npc_space;
+      licon_poly_encl1, licon_gate_space, licon_psdm_space, licon_poly_diff, npc_encl, npc_space;
   // li1 / mcon / met1
   long li_w, li_space, li_encl1, mcon, mcon_space, m1_w, m1_space, m1_encl, m1_encl1;
   double li_area_um2, m1_area_um2;
