@@ -53,8 +53,10 @@ $(BUILD)/views/swalt.cdl: $(CELLS:%=cells/%.cdl)
 	mkdir -p $(BUILD)/views
 	cat $^ > $@
 
+# Liberty is characterised on the RC-extracted netlist, which sign-off's pex step writes.
 characterise: cells kit
-	$(MAKE) -C characterisation all PYTHON=$(PY)
+	$(MAKE) -C signoff pex PYTHON=$(PY)
+	$(MAKE) -C characterisation all PY=$(PY) JOBS=$(JOBS)
 
 block: views characterise kit
 	$(MAKE) -C block all PYTHON=$(PY)
@@ -63,7 +65,7 @@ block: views characterise kit
 update-views: views characterise
 	cp $(BUILD)/views/swalt.lef views/lef/swalt.lef
 	cp $(BUILD)/views/swalt.cdl views/cdl/swalt.cdl
-	$(MAKE) -C characterisation update-views PYTHON=$(PY)
+	$(MAKE) -C characterisation views PY=$(PY) JOBS=$(JOBS)
 
 test: all
 	$(PY) -m pytest -q -rfE $(PYTEST_ARGS) tests

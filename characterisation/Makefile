@@ -1,0 +1,86 @@
+# SWALT characterisation: Liberty from our own ngspice runs, the Verilog model, and their checks.
+# Runnable alone: make -C characterisation lib|views|func|check. Outputs go under build/char/.
+#
+#   NETLIST  netlist the Liberty is characterised on (default: the Magic-extracted one with
+#            parasitics; `make bench-lib` uses the hand-written CDL with diffusion areas added)
+#   PEX      extracted netlist for the functional check and the arc re-simulation
+#   MAGDIR   generator output holding <cell>.mag (cell widths for the area)
+#   JOBS     parallel ngspice runs;  VLOW  supply of the low-VDD sweep (V)
+
+ROOT    := $(abspath ..)
+OUT     := $(ROOT)/build/char
+PY      ?= python3
+PEX     ?= $(ROOT)/build/signoff/swalt_inv_1.pex.spice
+NETLIST ?= $(PEX)
+MAGDIR  ?= $(ROOT)/build/cells
+JOBS    ?= 2
+VLOW    ?= 0.35
+CORNERS := tt_025C_1v80 ss_100C_1v60
+BENCH   := $(OUT)/swalt_inv_1.bench.spice
+LIBS    := $(foreach c,$(CORNERS),$(OUT)/lib/swalt_$(c).lib)
+VIEWLIB := $(ROOT)/views/lib
+VIEWV   := $(ROOT)/views/verilog/swalt_cells.v
+SRC     := $(wildcard $(CURDIR)/*.py $(CURDIR)/templates/*.sp) $(ROOT)/rules/sky130_swalt.rules
+
+.PHONY: FORCE all lib bench bench-lib views verilog func check check-lib check-arc check-verilog clean
+all: lib
+
+$(PEX):
+	@echo "missing $@: the extracted netlist comes from signoff (make -C signoff), or pass PEX=/NETLIST=" >&2; exit 1
+
+# Which netlist and cell folder the Liberty was made from: a change of NETLIST= or MAGDIR= (not only
+# a newer file) must re-run the characterisation, so the choice is kept in a stamp file.
+STAMP := $(OUT)/lib/inputs.stamp
+$(STAMP): FORCE
+	@mkdir -p $(dir $@)
+	@echo "$(abspath $(NETLIST)) $(abspath $(MAGDIR))" | cmp -s - $@ 2>/dev/null || \
+	    echo "$(abspath $(NETLIST)) $(abspath $(MAGDIR))" > $@
+FORCE:
+
+bench: $(BENCH)
+$(BENCH): $(ROOT)/cells/inv_1.cdl $(CURDIR)/bench.py
+	$(PY) bench.py $< $@
+
+# Fresh characterisation, both corners (the corners run one after the other, JOBS decks at a time).
+lib: $(LIBS)
+$(OUT)/lib/swalt_%.lib: $(NETLIST) $(STAMP) $(SRC) $(wildcard $(MAGDIR)/swalt_*.mag)
+	$(PY) char.py --corner $* --netlist $(NETLIST) --magdir $(MAGDIR) --out $@ \
+	    --rundir $(OUT)/runs --jobs $(JOBS)
+
+bench-lib: $(BENCH)
+	$(MAKE) lib NETLIST=$(BENCH)
+
+# Install the fresh Liberty as the committed views, and the Verilog made from it.
+views: lib
+	mkdir -p $(VIEWLIB) $(dir $(VIEWV))
+	cp $(LIBS) $(VIEWLIB)/
+	$(PY) verilog.py $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV)
+
+verilog: $(OUT)/verilog/swalt_cells.v
+$(OUT)/verilog/swalt_cells.v: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(CURDIR)/verilog.py
+	mkdir -p $(dir $@)
+	$(PY) verilog.py $< $@
+
+# (3) Y = ~A at tt 1.8 V and ss 1.6 V; low-VDD up/down sweep proved against a slow ramp.
+func: $(PEX) $(SRC)
+	$(PY) func.py --netlist $(PEX) --rundir $(OUT)/func/runs --report $(OUT)/func/report.txt \
+	    --jobs $(JOBS) --vlow $(VLOW)
+
+# (a) committed Liberty vs fresh characterisation, every figure.
+check-lib: lib
+	@for c in $(CORNERS); do $(PY) libcmp.py $(VIEWLIB)/swalt_$$c.lib $(OUT)/lib/swalt_$$c.lib || exit 1; done
+
+# (b) one arc of the committed tt table re-simulated on the extracted netlist.
+check-arc: $(PEX)
+	$(PY) arc.py --lib $(VIEWLIB)/swalt_tt_025C_1v80.lib --netlist $(PEX) --rundir $(OUT)/arc
+
+# (d) specify delays of the committed Verilog equal those the committed Liberty gives, and the
+# committed model equals the regenerated one.
+check-verilog: verilog
+	$(PY) verilog.py --check $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV)
+	cmp $(OUT)/verilog/swalt_cells.v $(VIEWV)
+
+check: check-lib check-arc check-verilog func
+
+clean:
+	rm -rf $(OUT)

@@ -1,0 +1,131 @@
+"""Shared pieces of the SWALT characterisation: corners, the DUT netlist, deck writing, ngspice runs.
+
+Why one module: every procedure (timing, capacitance, leakage, functional, arc) needs the same corner
+table, the same way of wiring the cell and the same run discipline (one folder a job, single-threaded
+ngspice, exit status and every measurement checked), so none of them can drift from the others.
+"""
+import concurrent.futures
+import os
+import pathlib
+import re
+import string
+import subprocess
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "rules"))
+TEMPLATES = HERE / "templates"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODEL_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# Corner name -> (model section, temperature C, supply V). The name is the Liberty operating condition.
+CORNERS = {
+    "tt_025C_1v80": ("tt", 25.0, 1.80),
+    "ss_100C_1v60": ("ss", 100.0, 1.60),
+}
+CELL = "swalt_inv_1"
+PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+
+# Tight solver settings (TOOL-FACTS): default tolerances are too coarse for sub-nA leakage and low-VDD
+# sweeps; gear for transients. Used by every deck so that all figures share one numerical set-up.
+OPTIONS = ("gmin=1e-15 abstol=1e-17 reltol=1e-4 vntol=1e-7 chgtol=1e-20 itl1=1000 itl2=1000 "
+           "method=gear")
+# Switching transients (mA-range currents): with abstol=1e-17 ngspice stopped at the first time
+# point ("timestep too small" on an input source branch) once several copies share a deck; 1e-15 A is
+# still 1e-11 of the switching current. Everything else (DC, leakage, low-VDD) keeps OPTIONS.
+OPTIONS_TRAN = OPTIONS.replace("abstol=1e-17", "abstol=1e-15")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+class CharError(Exception):
+    pass
+
+
+def subckt_ports(netlist, cell=CELL):
+    """Port order of `cell` as the netlist declares it (Magic may order ports differently from the CDL)."""
+    text = pathlib.Path(netlist).read_text()
+    # join continuation lines before looking for the header
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == cell:
+            ports = [p for p in f[2:] if "=" not in p]
+            if sorted(ports) != sorted(PORTS):
+                raise CharError(f"{netlist}: {cell} ports {ports}, expected {list(PORTS)}")
+            return ports
+    raise CharError(f"{netlist}: no .subckt {cell}")
+
+
+def instance(name, ports, conn):
+    """One X line wiring the cell by port name: conn maps port -> node."""
+    return f"X{name} " + " ".join(conn[p] for p in ports) + f" {CELL}"
+
+
+def header(corner, netlist, title, options=OPTIONS):
+    model, temp, _ = CORNERS[corner]
+    if not MODEL_LIB.exists():
+        raise CharError(f"no SKY130 model library at {MODEL_LIB}")
+    return (f"* {title}\n.lib \"{MODEL_LIB}\" {model}\n.include \"{pathlib.Path(netlist).resolve()}\"\n"
+            f".temp {temp:g}\n.option {options}\n")
+
+
+def template(name, **kw):
+    return string.Template((TEMPLATES / name).read_text()).substitute(**kw)
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_MEAS = re.compile(rf"^\s*([a-z_][\w]*)\s*=\s*({_NUM})", re.M)
+
+
+def run_deck(rundir, deck, want):
+    """Run one deck in its own folder; return {name: float} for every name in `want`.
+
+    Fails on a non-zero exit, on any ngspice error line and on a missing measurement: a failed .meas
+    is not allowed to become a silently absent table entry.
+    """
+    rundir = pathlib.Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(SPICEINIT)
+    (rundir / "deck.sp").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True, text=True)
+    out = p.stdout + "\n" + p.stderr
+    (rundir / "ngspice.out").write_text(out)
+    if p.returncode != 0:
+        raise CharError(f"{rundir}: ngspice exit {p.returncode}")
+    bad = [l for l in out.splitlines() if re.search(r"\berror\b|failed", l, re.I)
+           and "no error" not in l.lower()]
+    if bad:
+        raise CharError(f"{rundir}: {bad[0].strip()}")
+    got = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
+    missing = [w for w in want if w.lower() not in got]
+    if missing:
+        raise CharError(f"{rundir}: measurement(s) missing: {missing[:5]}")
+    return {w: got[w.lower()] for w in want}
+
+
+def run_all(jobs, workers):
+    """jobs: {key: (rundir, deck, want)} -> {key: results}; workers = parallel ngspice count."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, int(workers))) as ex:
+        fut = {k: ex.submit(run_deck, *v) for k, v in jobs.items()}
+        return {k: f.result() for k, f in fut.items()}
+
+
+def cell_width(magdir, cell):
+    """Cell width in um from the generator's FIXED_BBOX (magscale 1 2: 1 unit = rules grid)."""
+    from rules import Rules
+    mag = pathlib.Path(magdir) / f"{cell}.mag"
+    if not mag.exists():
+        raise CharError(f"{mag} not found (run `make cells` first, or pass MAGDIR=)")
+    text = mag.read_text()
+    if not re.search(r"^magscale 1 2$", text, re.M):
+        raise CharError(f"{mag}: expected 'magscale 1 2'")
+    m = re.search(r"FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)", text)
+    if not m:
+        raise CharError(f"{mag}: no FIXED_BBOX")
+    x1, y1, x2, y2 = map(int, m.groups())
+    r = Rules()
+    w, h = (x2 - x1) * r["grid"], (y2 - y1) * r["grid"]
+    if abs(h - r["cell.height"]) > r["grid"] / 2:
+        raise CharError(f"{mag}: FIXED_BBOX height {h} != cell.height {r['cell.height']}")
+    return round(w, 4)
