@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""LVS of the block: Magic extraction of the merged GDS against the flow's netlist.
+
+Layout:    Magic reads the merged GDS (flow routing + our cells' GDS), extracts it hierarchically
+           and writes SPICE (ext2spice lvs).
+Schematic: the final .odb written by OpenROAD as Verilog with power pins (write_verilog
+           -include_pwr_gnd), read by netgen on top of the cells' hand-written CDL subckts.
+Pass = netgen "Circuits match uniquely." for the top cell and no property error.
+Negative control: the same schematic with the inputs of the first and last inverters swapped
+(same cells, same net count, other wiring) must not match.
+Prints KEY=VALUE; exit 1 unless the real comparison passes and the control fails.
+"""
+import argparse
+import pathlib
+import re
+import subprocess
+import sys
+
+
+def sh(cmd, cwd, log, timeout=900):
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    pathlib.Path(log).write_text(p.stdout + p.stderr)
+    return p
+
+
+def extract(a, work):
+    tcl = work / "extract.tcl"
+    tcl.write_text(f"""
+gds read {pathlib.Path(a.gds).resolve()}
+load {a.top}
+select top cell
+extract path {work}/ext
+extract all
+ext2spice lvs
+ext2spice -p {work}/ext -o {work}/{a.top}.lay.spice
+puts "SWALT_EXTRACT_DONE"
+quit -noprompt
+""")
+    (work / "ext").mkdir(exist_ok=True)
+    p = sh(["magic", "-dnull", "-noconsole", "-rcfile", a.magicrc, str(tcl)], work, work / "extract.log")
+    spice = work / f"{a.top}.lay.spice"
+    if p.returncode != 0 or "SWALT_EXTRACT_DONE" not in p.stdout or not spice.exists():
+        sys.exit(f"magic extraction failed (rc {p.returncode}); see {work}/extract.log")
+    return spice
+
+
+def schematic(a, work):
+    v = work / f"{a.top}.pwr.v"
+    tcl = work / "write_pwr_v.tcl"
+    tcl.write_text(f"read_db {pathlib.Path(a.odb).resolve()}\nwrite_verilog -include_pwr_gnd {v}\nexit\n")
+    p = sh(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], work, work / "write_pwr_v.log")
+    if p.returncode != 0 or not v.exists():
+        sys.exit(f"openroad write_verilog failed; see {work}/write_pwr_v.log")
+    return v
+
+
+def mutate(vtext):
+    """Swap the A inputs of the first inverter (A = in) and the last one (Y = out): the same cells
+    and nets, wired differently (in -> one inverter -> out, the other seven in a ring)."""
+    insts = list(re.finditer(r"\bswalt_inv_1\s+(\S+)\s*\((.*?)\);", vtext, re.S))
+    first = [m for m in insts if re.search(r"\.A\(in\)", m.group(2))]
+    last = [m for m in insts if re.search(r"\.Y\(out\)", m.group(2))]
+    if len(first) != 1 or len(last) != 1 or first[0] is last[0]:
+        raise SystemExit("cannot find the first and last inverters of the chain")
+    a_last = re.search(r"\.A\(([^)]*)\)", last[0].group(2)).group(1)
+    out, pos = [], 0
+    for m, new_a in sorted(((first[0], a_last), (last[0], "in")), key=lambda t: t[0].start()):
+        out.append(vtext[pos:m.start(2)])
+        out.append(re.sub(r"\.A\([^)]*\)", f".A({new_a})", m.group(2)))
+        pos = m.end(2)
+    out.append(vtext[pos:])
+    return "".join(out)
+
+
+def netgen(a, work, lay, sch_v, tag):
+    cdl = " ".join(f"readnet spice {pathlib.Path(c).resolve()} $c2" for c in a.cdl[1:])
+    tcl = work / f"lvs_{tag}.tcl"
+    rep = work / f"lvs_{tag}.out"
+    tcl.write_text(f"""
+set c1 [readnet spice {lay}]
+set c2 [readnet spice {pathlib.Path(a.cdl[0]).resolve()}]
+{cdl}
+readnet verilog {sch_v} $c2
+lvs "$c1 {a.top}" "$c2 {a.top}" {a.setup} {rep}
+quit
+""")
+    p = sh(["netgen", "-batch", "source", str(tcl)], work, work / f"netgen_{tag}.log")
+    out = rep.read_text() if rep.exists() else ""
+    log = p.stdout + p.stderr
+    text = out + log
+    # the last "Final result:" is the top cell's; its verdict may be on the next line
+    top_match = [re.sub(r"\s+", " ", m).strip()
+                 for m in re.findall(r"Final result:\s*((?:.|\n)*?\.)\s*\n", log)]
+    unique = bool(top_match) and top_match[-1] == "Circuits match uniquely."
+    prop = "Property errors were found" in text
+    return unique and not prop, (top_match[-1].strip() if top_match else "no result"), prop
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--odb", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--cdl", nargs="+", required=True)
+    ap.add_argument("--work", required=True)
+    ap.add_argument("--magicrc", required=True)
+    ap.add_argument("--setup", required=True)
+    ap.add_argument("--result")
+    a = ap.parse_args()
+    work = pathlib.Path(a.work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    lay = extract(a, work)
+    sch = schematic(a, work)
+    mut = work / f"{a.top}.mutant.pwr.v"
+    mut.write_text(mutate(sch.read_text()))
+    ok, res, prop = netgen(a, work, lay, sch, "block")
+    mok, mres, _ = netgen(a, work, lay, mut, "mutant")
+    lay_text = lay.read_text()
+    top_body = lay_text.split(f".subckt {a.top} ", 1)[1].split(".ends", 1)[0]
+    n_inv = len(re.findall(r"^X\S*\s.*\bswalt_inv_1\s*$", top_body, re.M))
+    devices = len(re.findall(r"^X\S*\s.*sky130_fd_pr__[np]fet", lay_text, re.M))
+    lines = [f"LVS={'PASS' if ok else 'FAIL'} ({res}{'; property errors' if prop else ''})",
+             f"LVS_MUTANT_REJECTED={'yes' if not mok else 'no'} ({mres})",
+             f"LAYOUT_INV_INSTANCES={n_inv}",
+             f"LAYOUT_FETS_PER_INV_SUBCKT={devices}"]
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    if a.result:
+        pathlib.Path(a.result).write_text(text)
+    sys.exit(0 if ok and not mok else 1)
+
+
+if __name__ == "__main__":
+    main()
