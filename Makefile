@@ -48,7 +48,9 @@ $(BUILD)/views/swalt.lef: $(MAGS) views/lef.tcl $(RULES) | kit
 	mkdir -p $(BUILD)/views/lef
 	cd $(BUILD)/views/lef && SWALT_CELLDIR=$(BUILD)/cells SWALT_CELLS="$(CELLS:%=swalt_%)" $(MAGIC) $(ROOT)/views/lef.tcl >magic.out 2>&1; \
 	  rc=$$?; [ $$rc = 0 ] || { cat magic.out; exit $$rc; }
-	$(PY) views/merge_lef.py $(BUILD)/views/lef $(CELLS:%=swalt_%) > $@.tmp && mv $@.tmp $@
+	$(PY) views/merge_lef.py $(BUILD)/views/lef $(CELLS:%=swalt_%) > $@.tmp
+	$(PY) signoff/check_lef.py $@.tmp $(BUILD)/cells | tail -1
+	mv $@.tmp $@
 $(BUILD)/views/swalt.cdl: $(CELLS:%=cells/%.cdl)
 	mkdir -p $(BUILD)/views
 	cat $^ > $@

@@ -4,22 +4,10 @@ Only text edits of the .mag tile lists: no layout is drawn here except the minim
 """
 import re
 
+from magtext import components, read_tiles, touch  # noqa: F401
+
 # Types whose tiles sit on the li1 plane (contacts are on two planes, locali is li1 itself).
 LI_TYPES = ("locali", "viali", "ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont")
-
-
-def read_tiles(text):
-    """{type: [(x1, y1, x2, y2), ...]} of the paint sections of a .mag."""
-    tiles, cur = {}, None
-    for line in text.splitlines():
-        m = re.match(r"^<< (\S+) >>$", line)
-        if m:
-            cur = m.group(1)
-            continue
-        m = re.match(r"^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", line)
-        if m and cur not in (None, "checkpaint"):
-            tiles.setdefault(cur, []).append(tuple(map(int, m.groups())))
-    return tiles
 
 
 def add_rects(text, layer, rects):
@@ -45,27 +33,6 @@ def remove_rects(text, layer, rects):
             continue
         out.append(line)
     return "".join(out)
-
-
-def touch(a, b):
-    """Rectangles overlap or share an edge (connected)."""
-    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3] and \
-        (min(a[2], b[2]) - max(a[0], b[0]) > 0 or min(a[3], b[3]) - max(a[1], b[1]) > 0)
-
-
-def components(rects):
-    parent = list(range(len(rects)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-    for i in range(len(rects)):
-        for j in range(i + 1, len(rects)):
-            if touch(rects[i], rects[j]):
-                parent[find(i)] = find(j)
-    return [find(i) for i in range(len(rects))]
 
 
 def li_spacing_cut(text, space, grid, width):

@@ -44,14 +44,14 @@ def test_committed_liberty_matches_fresh(fresh, corner):
     assert errs == [], "\n".join(errs[:20])
 
 
-def _halve_one_delay(text, table="cell_fall", row=2, col=2):
-    """Halve one value of `table` in a Liberty text; returns the new text."""
+def _halve_one_delay(text, table="cell_fall", row=2, col=2, factor=0.5):
+    """Scale (halve by default) one value of `table` in a Liberty text; returns the new text."""
     start = text.index(f"{table} (")
     vals = text.index("values", start)
     end = text.index(");", vals)
     rows = re.findall(r'"([^"]*)"', text[vals:end])
     nums = [x.strip() for x in rows[row].split(",")]
-    nums[col] = f"{float(nums[col]) / 2:.6g}"
+    nums[col] = f"{float(nums[col]) * factor:.6g}"
     new_row = ", ".join(nums)
     block = text[vals:end].replace(f'"{rows[row]}"', f'"{new_row}"', 1)
     return text[:vals] + block + text[end:]
@@ -70,6 +70,18 @@ def test_arc_resimulated_on_extracted_netlist():
     need_kit()
     rc, out = make("check-arc")
     assert rc == 0, out
+
+
+def test_arc_check_catches_a_table_8_percent_off(tmp_path):
+    need_kit()
+    damaged = tmp_path / "damaged.lib"
+    text = (VIEWLIB / "swalt_tt_025C_1v80.lib").read_text()
+    damaged.write_text(_halve_one_delay(text, "cell_rise", 2, 2, factor=1.08))
+    p = subprocess.run([sys.executable, str(CHAR / "arc.py"), "--lib", str(damaged),
+                        "--netlist", str(ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice"),
+                        "--rundir", str(tmp_path / "run")], capture_output=True, text=True, cwd=CHAR)
+    print(p.stdout + p.stderr)
+    assert p.returncode != 0 and "FAIL" in p.stderr, p.stdout + p.stderr
 
 
 # ---------------------------------------------------------------- (d) Verilog delays from the Liberty

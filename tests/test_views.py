@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT, need_kit
 
 BUILD = ROOT / "build"
-CHECK_LEF = [sys.executable, str(ROOT / "views" / "check_lef.py")]
+CHECK_LEF = [sys.executable, str(ROOT / "signoff" / "check_lef.py")]
 
 
 def check_lef(lef):

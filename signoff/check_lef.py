@@ -3,11 +3,12 @@
 For each MACRO of the LEF, the cell's .mag is read; shapes on one Magic plane that touch form
 one net (union-find); the net of a pin is the one under its label. Each RECT of the pin's PORT
 must be covered by that net's shapes on the same layer. Also the SIZE must equal FIXED_BBOX.
-Usage: check_lef.py LEF MAGDIR  -> prints one line a pin, exits 1 on any miss.
+Usage: signoff/check_lef.py LEF MAGDIR  -> prints one line a pin, exits 1 on any miss.
 """
 import os
-import re
 import sys
+
+from magtext import components, read_tiles, touch
 
 GRID = 0.005  # Magic unit at magscale 1 2
 # Magic types that carry each LEF layer (contacts own both of their planes).
@@ -21,24 +22,17 @@ LABEL_LAYER = {"locali": "li1", "metal1": "met1", "nwell": "nwell", "pwell": "pw
 
 
 def read_mag(path):
-    rects, labels, props, layer = [], [], {}, None
-    for line in open(path):
+    """Typed tiles [(type, x0, y0, x1, y1)], labels [(layer, x0, y0, x1, y1, text)], properties."""
+    text = open(path).read()
+    rects = [(t, *r) for t, rs in read_tiles(text).items() for r in rs]
+    labels, props = [], {}
+    for line in text.splitlines():
         t = line.split()
-        if not t:
-            continue
-        if t[0] == "<<":
-            layer = t[1]
-        elif t[0] == "rect":
-            rects.append((layer, *map(int, t[1:5])))
-        elif t[0] == "flabel":
+        if t and t[0] == "flabel":
             labels.append((t[1], *map(int, t[2:6]), t[-1]))
-        elif t[0] == "string":
+        elif t and t[0] == "string":
             props[t[1]] = t[2:]
     return rects, labels, props
-
-
-def touch(a, b):
-    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
 # Magic types that are one conductor when they touch (contacts join their two planes).
@@ -50,21 +44,10 @@ CONNECT = [
 
 def nets(rects):
     """Connected groups of (type, x0, y0, x1, y1) shapes."""
-    parent = list(range(len(rects)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-    for i, a in enumerate(rects):
-        for j in range(i + 1, len(rects)):
-            b = rects[j]
-            if touch(a[1:], b[1:]) and any(a[0] in g and b[0] in g for g in CONNECT):
-                parent[find(i)] = find(j)
+    roots = components(rects, lambda a, b: touch(a[1:], b[1:]) and any(a[0] in g and b[0] in g for g in CONNECT))
     groups = {}
-    for i, r in enumerate(rects):
-        groups.setdefault(find(i), []).append(r)
+    for root, r in zip(roots, rects):
+        groups.setdefault(root, []).append(r)
     return list(groups.values())
 
 
