@@ -61,7 +61,7 @@ characterise: cells kit
 	$(MAKE) -C characterisation all PY=$(PY) JOBS=$(JOBS)
 
 block: views characterise kit
-	$(MAKE) -C block all NUM_CORES=$(JOBS)
+	$(MAKE) -C block all NUM_CORES=$(JOBS) PYTHON=$(PY)
 
 # Copy the regenerated views over the committed ones (a developer's step, never CI's).
 update-views: views characterise

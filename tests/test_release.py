@@ -21,3 +21,15 @@ def test_release_refused_with_a_row(tmp_path):
 def test_release_allowed_with_empty_list(tmp_path):
     r = release(tmp_path, HEADER)
     assert r.returncode == 0, r.stdout + r.stderr
+
+
+def test_unmet_list_is_well_formed():
+    """Every row of UNMET.md names a figure, its target, what was measured and the issue that owns it."""
+    lines = (ROOT / "UNMET.md").read_text().splitlines()
+    assert lines[:2] == HEADER.splitlines()
+    rows = [l for l in lines[2:] if l.strip()]
+    for row in rows:
+        cells = [c.strip() for c in row.strip().strip("|").split("|")]
+        assert len(cells) == 4 and all(cells), row
+        assert cells[3] == "not filed" or cells[3].startswith("#"), row
+    print(f"UNMET.md: {len(rows)} row(s)")
