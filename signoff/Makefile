@@ -1,11 +1,17 @@
 # SWALT sign-off. Each target runs alone (`make -C signoff drc`), reads $(CELLS)/*.mag, writes under
-# $(OUT), prints the measured counts and exits non-zero on any miss.
-#   arrange  rows tap|cell|tap and a 3-row array (row 2 mirrored, MX) as .mag under $(OUT)/arr
-#   drc      Magic drc(full) on every arrangement (flattened), zero errors; GDS of cells + arrangements
-#   kdrc     KLayout sky130A_mr.drc (feol beol offgrid) on the arrangements' GDS, zero items
-#   lvs      Magic ext2spice lvs + netgen against cells/<short>.cdl, per cell and per row
-#   pex      R+C extraction (extresist) -> $(OUT)/<cell>.pex.spice, C only -> $(OUT)/<cell>.c.spice
-#   xor      no-copy check: XOR diff/poly/li1/met1 against kit hd cells of the same width, none empty
+# $(OUT), prints the measured counts and exits non-zero on any miss. One Python file a step, called
+# through the dispatcher signoff.py:
+#   arrange  arrange.py      rows tap|cell|tap and a 3-row array (row 2 mirrored, MX) as .mag under $(OUT)/arr
+#   drc      magic_drc.py    Magic drc(full) (asserted in force) on every arrangement (flattened), zero
+#                            errors; GDS of cells + arrangements
+#   kdrc     klayout_drc.py  KLayout sky130A_mr.drc (feol beol offgrid) + extra.drc (difftap.8, licon.5a,
+#                            which the kit deck lacks) on the arrangements' GDS, zero items
+#   lvs      lvs.py          Magic ext2spice lvs + netgen (netgen_setup.tcl: kit setup, FET W/L tolerance
+#                            1e-4) against cells/<short>.cdl, per cell and per row; judged on the last
+#                            `Final result:` line and `Property errors were found`
+#   pex      pex.py          R+C extraction (extresist) -> $(OUT)/<cell>.pex.spice, C only -> $(OUT)/<cell>.c.spice
+#   xor      xor_step.py     no-copy check: XOR diff/poly/li1/met1 against kit hd cells of the same width, none empty
+# Shared: tools.py (kit paths, units, tool runs; no time limits), damage.py (test damage), magtext.py.
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 CELLS  ?= $(ROOT)/build/cells
 OUT    ?= $(ROOT)/build/signoff

@@ -8,7 +8,7 @@ Usage: signoff/check_lef.py LEF MAGDIR  -> prints one line a pin, exits 1 on any
 import os
 import sys
 
-from magtext import components, read_tiles, touch
+from magtext import components, covered, read_tiles, touch
 
 GRID = 0.005  # Magic unit at magscale 1 2
 # Magic types that carry each LEF layer (contacts own both of their planes).
@@ -49,18 +49,6 @@ def nets(rects):
     for root, r in zip(roots, rects):
         groups.setdefault(root, []).append(r)
     return list(groups.values())
-
-
-def covered(rect, shapes):
-    """True when the union of shapes covers rect (checked on the grid of all edges)."""
-    xs = sorted({rect[0], rect[2], *[c for s in shapes for c in (s[0], s[2]) if rect[0] < c < rect[2]]})
-    ys = sorted({rect[1], rect[3], *[c for s in shapes for c in (s[1], s[3]) if rect[1] < c < rect[3]]})
-    for x0, x1 in zip(xs, xs[1:]):
-        for y0, y1 in zip(ys, ys[1:]):
-            cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
-            if not any(s[0] <= cx <= s[2] and s[1] <= cy <= s[3] for s in shapes):
-                return False
-    return True
 
 
 def read_lef(path):

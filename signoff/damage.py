@@ -1,10 +1,13 @@
 """Damaged copies of a generated .mag, for the tests that prove the sign-off checks can fail.
 
-Only text edits of the .mag tile lists: no layout is drawn here except the minimal damage.
+Only text edits of the .mag tile lists: no layout is drawn here except the minimal damage. Each DRC
+damage takes the gap (or enclosure) to make as a parameter, so the same edit is made exactly at the
+rule (must pass: nothing else was disturbed) and one grid step inside it (must fail on that rule).
+Distances are in .mag units (0.005 um); the tests take them from rules/sky130_swalt.rules.
 """
 import re
 
-from magtext import components, read_tiles, touch  # noqa: F401
+from magtext import components, covered, read_tiles, touch  # noqa: F401
 
 # Types whose tiles sit on the li1 plane (contacts are on two planes, locali is li1 itself).
 LI_TYPES = ("locali", "viali", "ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont")
@@ -35,39 +38,40 @@ def remove_rects(text, layer, rects):
     return "".join(out)
 
 
-def li_spacing_cut(text, space, grid, width):
-    """Extend one li1 shape towards a shape of another li1 net until the gap is `space - grid`
-    (one grid step below the rule). Picks the closest facing pair whose facing overlap is at least
-    `width` and whose bridge touches nothing else. Returns (new text, description)."""
+def li_spacing_cut(text, space, grid, width, gap=None):
+    """Extend one li1 shape towards a shape of another li1 net until the gap is `gap` (default
+    `space - grid`, one grid step below the rule). Picks the closest facing pair whose gap is above
+    the rule now (so the same pair is taken for any gap up to the rule), whose facing overlap is at
+    least `width` and whose bridge comes near no other net. Returns (new text, description)."""
+    want = space - grid if gap is None else gap
     tiles = read_tiles(text)
     rects = [r for t in LI_TYPES for r in tiles.get(t, [])]
     comp = components(rects)
-    want = space - grid
     best = None
     for i, a in enumerate(rects):
         for j, b in enumerate(rects):
             if comp[i] == comp[j]:
                 continue
             lo, hi = max(a[1], b[1]), min(a[3], b[3])  # horizontal neighbours: a left of b
-            if b[0] - a[2] > want and hi - lo >= width:
+            if b[0] - a[2] > space and hi - lo >= width:
                 bridge = (a[2], lo, b[0] - want, hi)
-                gap = b[0] - a[2]
+                gap_now = b[0] - a[2]
             else:
                 lo, hi = max(a[0], b[0]), min(a[2], b[2])  # vertical: a below b
-                if not (b[1] - a[3] > want and hi - lo >= width):
+                if not (b[1] - a[3] > space and hi - lo >= width):
                     continue
                 bridge = (lo, a[3], hi, b[1] - want)
-                gap = b[1] - a[3]
+                gap_now = b[1] - a[3]
             # the bridge must not come near any other li1 net (only the pair a-b is cut)
             grown = (bridge[0] - space, bridge[1] - space, bridge[2] + space, bridge[3] + space)
             if any(comp[k] not in (comp[i], comp[j]) and grown[0] < r[2] and r[0] < grown[2]
                    and grown[1] < r[3] and r[1] < grown[3] for k, r in enumerate(rects)):
                 continue
-            if best is None or gap < best[0]:
-                best = (gap, bridge, a, b)
+            if best is None or gap_now < best[0]:
+                best = (gap_now, bridge, a, b)
     if best is None:
         raise ValueError("no facing li1 pair found")
-    gap, bridge, a, b = best
+    gap_now, bridge, a, b = best
     return add_rects(text, "locali", [bridge]), f"li1 {a} extended by {bridge} to {want} units of {b}"
 
 
@@ -106,3 +110,138 @@ def remove_node_contacts_any(text, contact):
         raise ValueError(f"no {contact}")
     text = add_rects(remove_rects(text, contact, cuts), bottom, cuts)
     return add_rects(text, "locali", cuts), cuts
+
+
+# ---------------------------------------------------------------- shapes facing a shape at a gap
+def poly_spacing(text, gap, width):
+    """A separate poly shape `width` tall facing the top of the highest poly rect (the gate's end
+    cap) at `gap`, over the end cap's x range (widened to `width`). Returns (text, description)."""
+    polys = read_tiles(text).get("poly", [])
+    if not polys:
+        raise ValueError("no poly")
+    cap = max(polys, key=lambda r: (r[3], r[2] - r[0]))
+    x1, x2 = cap[0], max(cap[2], cap[0] + width)
+    isl = (x1, cap[3] + gap, x2, cap[3] + gap + width)
+    return add_rects(text, "poly", [isl]), f"poly {isl} at {gap} units above the end cap {cap}"
+
+
+def diff_spacing(text, layer, gap, width):
+    """A separate `layer` (ndiff) shape `width` tall facing the bottom of the lowest, widest rect of
+    that layer at `gap`, over its x range. Returns (text, description)."""
+    rs = read_tiles(text).get(layer, [])
+    if not rs:
+        raise ValueError(f"no {layer}")
+    low = min(rs, key=lambda r: (r[1], -(r[2] - r[0])))
+    isl = (low[0], low[1] - gap - width, low[2], low[1] - gap)
+    return add_rects(text, layer, [isl]), f"{layer} {isl} at {gap} units below {low}"
+
+
+def nwell_pdiff_encl(text, encl, poly_space, width):
+    """Extend the widest top pdiff rect upward until the nwell top edge encloses it by exactly `encl`,
+    keeping `poly_space` (poly.4) from any poly. Returns (text, description)."""
+    tiles = read_tiles(text)
+    top = max(r[3] for r in tiles["nwell"])
+    pd = tiles.get("pdiff", [])
+    y = max(r[3] for r in pd)
+    base = max((r for r in pd if r[3] == y), key=lambda r: r[2] - r[0])
+    x1, x2 = base[0], base[2]
+    ext_top = top - encl
+    for p in tiles.get("poly", []):  # clip the extension to poly.4 from every poly it would pass
+        if p[1] < ext_top + poly_space and p[3] > y - poly_space:
+            if p[0] >= x1:
+                x2 = min(x2, p[0] - poly_space)
+            elif p[2] <= x2:
+                x1 = max(x1, p[2] + poly_space)
+    if x2 - x1 < width or ext_top <= y:
+        raise ValueError(f"no room to extend pdiff {base} up to {ext_top}")
+    ext = (x1, y, x2, ext_top)
+    return add_rects(text, "pdiff", [ext]), f"pdiff {base} extended by {ext}; nwell top at {top}"
+
+
+# ---------------------------------------------------------------- diffusion enclosure of a contact
+DIFF_OF = {"ndiffc": ("ndiff", "ndiffc", "scnmos"), "pdiffc": ("pdiff", "pdiffc", "scpmos")}
+# Frames that turn each side of a contact into the +x side, and back.
+_FWD = {"right": lambda r: r, "left": lambda r: (-r[2], r[1], -r[0], r[3]),
+        "top": lambda r: (r[1], r[0], r[3], r[2]), "bottom": lambda r: (-r[3], r[0], -r[1], r[2])}
+_INV = {"right": lambda r: r, "left": lambda r: (-r[2], r[1], -r[0], r[3]),
+        "top": lambda r: (r[1], r[0], r[3], r[2]), "bottom": lambda r: (r[1], -r[2], r[3], -r[0])}
+_PERP = {"right": ("top", "bottom"), "left": ("top", "bottom"), "top": ("left", "right"),
+         "bottom": ("left", "right")}
+
+
+def subtract(r, b):
+    """r minus box b, as up to four rectangles."""
+    if not (r[0] < b[2] and b[0] < r[2] and r[1] < b[3] and b[1] < r[3]):
+        return [r]
+    out = []
+    if r[1] < b[1]:
+        out.append((r[0], r[1], r[2], b[1]))
+    if b[3] < r[3]:
+        out.append((r[0], b[3], r[2], r[3]))
+    y1, y2 = max(r[1], b[1]), min(r[3], b[3])
+    if r[0] < b[0]:
+        out.append((r[0], y1, b[0], y2))
+    if b[2] < r[2]:
+        out.append((b[2], y1, r[2], y2))
+    return out
+
+
+def _reach(diff, c):
+    """How far the diffusion reaches past the +x side of contact c over its whole span."""
+    d = 0
+    while covered((c[2] + d, c[1], c[2] + d + 1, c[3]), diff):
+        d += 1
+    return d
+
+
+def _hits(rects, box):
+    return any(r[0] < box[2] and box[0] < r[2] and r[1] < box[3] and box[1] < r[3] for r in rects)
+
+
+def licon_diff_encl(text, contact, rule, encl1, encl):
+    """Move the outer diffusion edge in front of one side of a `contact` (ndiffc/pdiffc) so that
+    side's enclosure is `encl` (licon.5a is `rule`). The side is one whose enclosure is above
+    `rule` now, whose two perpendicular sides keep at least `encl1` (licon.5c, so only 5a is
+    touched) and whose edge can be cut back as a step to the end of the diffusion (a notch would
+    break the diffusion spacing) without coming within `encl1` of another contact.
+    Returns (text, description)."""
+    tiles = read_tiles(text)
+    types = DIFF_OF[contact]
+    diff0 = [r for t in types for r in tiles.get(t, [])]
+    cons0 = [r for t in DIFF_OF for r in tiles.get(t, [])]
+    for side in ("right", "left", "top", "bottom"):
+        f = _FWD[side]
+        diff, cons = [f(r) for r in diff0], [f(r) for r in cons0]
+        for c in sorted(f(r) for r in tiles.get(contact, [])):
+            reach = _reach(diff, c)
+            if reach <= rule:
+                continue
+            if any(_reach([_FWD[p](_INV[side](r)) for r in diff], _FWD[p](_INV[side](c))) < encl1
+                   for p in _PERP[side]):
+                continue
+            e = c[2] + reach
+            for down in (True, False):  # extend the cut along the side to the end of the diffusion
+                y1, y2 = c[1], c[3]
+                if down:
+                    while covered((c[2] + rule, y1 - 1, e, y1), diff):
+                        y1 -= 1
+                    edge = (c[2] + rule, y1 - 1, e, y1)
+                else:
+                    while covered((c[2] + rule, y2, e, y2 + 1), diff):
+                        y2 += 1
+                    edge = (c[2] + rule, y2, e, y2 + 1)
+                box = (c[2] + encl, y1, e, y2)
+                if _hits(diff, edge) or _hits(diff, (e, y1, e + 1, y2)):
+                    continue  # not the end of the diffusion: cutting would leave a notch or a slot
+                if any(o != c and _hits([o], (box[0] - encl1, box[1] - encl1, box[2] + encl1, box[3] + encl1))
+                       for o in cons):
+                    continue
+                inv = _INV[side]
+                for t in types:
+                    rs = tiles.get(t, [])
+                    new = [inv(p) for r in rs for p in subtract(f(r), box)]
+                    text = remove_rects(text, t, set(rs))
+                    if new:
+                        text = add_rects(text, t, new)
+                return text, f"{contact} {inv(c)}: {side} enclosure {reach} -> {encl}, cut {inv(box)}"
+    raise ValueError(f"no {contact} side to cut")

@@ -1,4 +1,4 @@
-"""Reading Magic .mag tile lists, and which tiles touch: shared by the damage maker and the LEF check."""
+"""Reading Magic .mag tile lists, which tiles touch, what they cover: shared by the damage maker and the LEF check."""
 import re
 
 
@@ -37,3 +37,15 @@ def components(rects, linked=None):
             if linked(rects[i], rects[j]):
                 parent[find(i)] = find(j)
     return [find(i) for i in range(len(rects))]
+
+
+def covered(rect, shapes):
+    """True when the union of shapes covers rect (checked on the grid of all edges)."""
+    xs = sorted({rect[0], rect[2], *[c for s in shapes for c in (s[0], s[2]) if rect[0] < c < rect[2]]})
+    ys = sorted({rect[1], rect[3], *[c for s in shapes for c in (s[1], s[3]) if rect[1] < c < rect[3]]})
+    for x0, x1 in zip(xs, xs[1:]):
+        for y0, y1 in zip(ys, ys[1:]):
+            cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+            if not any(s[0] <= cx <= s[2] and s[1] <= cy <= s[3] for s in shapes):
+                return False
+    return True

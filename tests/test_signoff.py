@@ -1,9 +1,12 @@
 """Sign-off of the generated cells, and damage tests proving each check can fail.
 
 Cells come from build/cells (make cells), or from $SWALT_CELLS. Every damage is made on a copy in a
-tmp folder; a damage that the checks do not catch fails its test.
+tmp folder; a damage that the checks do not catch fails its test. Each DRC damage is made twice by
+the same edit: exactly at its rule (the row tap|cell|tap must stay clean in Magic and KLayout, which
+also shows the edit disturbed nothing else) and one grid step past it (both tools must name the rule).
 """
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -14,23 +17,32 @@ from conftest import ROOT, need_kit
 
 sys.path.insert(0, str(ROOT / "signoff"))
 import damage  # noqa: E402
-import signoff as so  # noqa: E402
+import lvs  # noqa: E402
+import tools  # noqa: E402
+from arrange import step_arrange  # noqa: E402
+from klayout_drc import klayout_drc  # noqa: E402
+from magic_drc import magic_drc  # noqa: E402
+from pex import count_elements, spice_pins, step_pex  # noqa: E402
 from rules import Rules  # noqa: E402
+from tools import TAP, SignoffError, cdl_subckt, cell_list, schematic, units  # noqa: E402
+from xor_step import xor_check  # noqa: E402
 
 CELLS = Path(os.environ.get("SWALT_CELLS", ROOT / "build" / "cells"))
+R = Rules()
+GRID = units(R["grid"])
 
 
 def cells_dir():
     need_kit()
-    if not (CELLS / f"{so.TAP}.mag").exists():
+    if not (CELLS / f"{TAP}.mag").exists():
         pytest.fail(f"no generated cells in {CELLS}: run `make cells` first")
     return CELLS
 
 
 def logic_cells():
     try:
-        return so.cell_list(CELLS)
-    except so.SignoffError:
+        return cell_list(CELLS)
+    except SignoffError:
         return ["swalt_inv_1"]
 
 
@@ -44,23 +56,32 @@ def damaged_copy(tmp_path, cell, edit):
     return d, info
 
 
+def drc_row(cells, out, cell):
+    """(Magic (count, whys), KLayout (count, {rule: count})) of the row tap|cell|tap."""
+    step_arrange(cells, out)
+    row = f"row_{cell}"
+    mg = magic_drc(cells, out, [row])[row]
+    kl = klayout_drc(out / "gds" / f"{row}.gds", row, out / "k.lyrdb", out / "k.log")
+    return mg, kl
+
+
 @pytest.fixture(scope="module")
 def clean(tmp_path_factory):
     """Sign-off of the undamaged cells, once for the module."""
     c = cells_dir()
     out = tmp_path_factory.mktemp("signoff")
-    arr = so.step_arrange(c, out)
-    return c, out, arr, so.magic_drc(c, out, so.cell_list(c) + [so.TAP] + arr)
+    arr = step_arrange(c, out)
+    return c, out, arr, magic_drc(c, out, cell_list(c) + [TAP] + arr)
 
 
 # ---------------------------------------------------------------- the clean cells pass
 def test_arrangements_have_mirrored_abutting_rows(clean):
     c, out, arr, _ = clean
-    h = so.units(Rules()["cell.height"])
+    h = units(R["cell.height"])
     text = (out / "arr" / "array.mag").read_text()
     assert f"transform 1 0 0 0 -1 {2 * h}" in text      # row 2 mirrored about the rail at y = height
     assert f"transform 1 0 0 0 1 {2 * h}" in text       # row 3 upright on the shared VGND rail
-    for cell in so.cell_list(c):
+    for cell in cell_list(c):
         assert f"row_{cell}" in arr
 
 
@@ -73,21 +94,30 @@ def test_magic_drc_zero(clean):
 def test_magic_drc_counts_lone_cell_errors(clean):
     # a lone logic cell has no tap: nwell.4/LU.2/LU.3 must show, or the count is not looking
     c, out, arr, res = clean
-    for cell in so.cell_list(c):
+    for cell in cell_list(c):
         assert res[cell][0] > 0 and any("LU.2" in w for w in res[cell][1]), res[cell]
+
+
+@pytest.mark.parametrize("style", ["drc(fast)", "drc(nosuch)"])
+def test_magic_drc_refuses_a_style_other_than_full(clean, tmp_path, style):
+    # drc(fast) skips rules; an unknown name leaves the previous style in force with only a message
+    c, out, arr, _ = clean
+    step_arrange(c, tmp_path)
+    with pytest.raises(SignoffError, match=re.escape("not drc(full)")):
+        magic_drc(c, tmp_path, arr, style=style)
 
 
 def test_klayout_drc_zero(clean):
     c, out, arr, _ = clean
     for t in arr:
-        n, cats = so.klayout_drc(out / "gds" / f"{t}.gds", t, out / f"{t}.lyrdb", out / f"{t}.klog")
+        n, cats = klayout_drc(out / "gds" / f"{t}.gds", t, out / f"{t}.lyrdb", out / f"{t}.klog")
         assert n == 0, f"{t}: {cats}"
 
 
 @pytest.mark.parametrize("cell", logic_cells())
 def test_lvs_cell_and_row_match(clean, cell):
     c, out, _, _ = clean
-    for fn in (so.lvs_cell, so.lvs_row):
+    for fn in (lvs.lvs_cell, lvs.lvs_row):
         ok, match, props, rpt = fn(c, out, cell)
         assert ok, f"{fn.__name__} {cell}: see {rpt}"
 
@@ -95,51 +125,72 @@ def test_lvs_cell_and_row_match(clean, cell):
 @pytest.mark.parametrize("cell", logic_cells())
 def test_pex_pins(clean, cell):
     c, out, _, _ = clean
-    assert so.step_pex(c, out)
-    want, _ = so.cdl_subckt(so.schematic(cell), cell)
-    assert so.spice_pins(out / f"{cell}.pex.spice", cell) == want
-    n = so.count_elements(out / f"{cell}.pex.spice")
+    assert step_pex(c, out)
+    want, _ = cdl_subckt(schematic(cell), cell)
+    assert spice_pins(out / f"{cell}.pex.spice", cell) == want
+    n = count_elements(out / f"{cell}.pex.spice")
     assert n["R"] > 0 and n["C"] > 0
 
 
 @pytest.mark.parametrize("cell", logic_cells())
 def test_xor_not_a_copy(clean, cell):
     c, out, _, _ = clean
-    n, empty, rows = so.xor_check(out / "gds" / f"{cell}.gds", cell, out / f"{cell}.xor.json")
+    n, empty, rows = xor_check(out / "gds" / f"{cell}.gds", cell, out / f"{cell}.xor.json")
     assert n > 0 and empty == 0, [r for r in rows if min(r[2], r[3]) == 0]
 
 
 def test_xor_catches_a_copy(tmp_path):
     # the kit inv_1 against itself (read in place) must give empty XORs, or the check cannot fail
     need_kit()
-    n, empty, _ = so.xor_check(so.KIT_HD_GDS, "sky130_fd_sc_hd__inv_1", tmp_path / "self.json")
+    n, empty, _ = xor_check(tools.KIT_HD_GDS, "sky130_fd_sc_hd__inv_1", tmp_path / "self.json")
     assert n > 0 and empty > 0
 
 
-# ---------------------------------------------------------------- damage is caught
+# ---------------------------------------------------------------- DRC damage at and past each rule
+def _u(name):
+    return units(R[name])
+
+
+# rule-table entry -> edit(text, gap) making that gap/enclosure (in .mag units)
+DRC_DAMAGE = {
+    "li1.space": lambda t, g: damage.li_spacing_cut(t, _u("li1.space"), GRID, _u("li1.width"), g),
+    "poly.space": lambda t, g: damage.poly_spacing(t, g, _u("poly.width")),
+    "diff.space": lambda t, g: damage.diff_spacing(t, "ndiff", g, _u("diff.width")),
+    "licon.diff.encl/ndiffc": lambda t, g: damage.licon_diff_encl(
+        t, "ndiffc", _u("licon.diff.encl"), _u("licon.diff.encl1"), g),
+    "licon.diff.encl/pdiffc": lambda t, g: damage.licon_diff_encl(
+        t, "pdiffc", _u("licon.diff.encl"), _u("licon.diff.encl1"), g),
+    "nwell.encl.pdiff": lambda t, g: damage.nwell_pdiff_encl(t, g, _u("poly.space.diff"), _u("diff.width")),
+}
+
+
+@pytest.mark.parametrize("where", ["inside", "outside"])
+@pytest.mark.parametrize("case", list(DRC_DAMAGE))
 @pytest.mark.parametrize("cell", logic_cells())
-def test_damage_li1_spacing_fails_drc(tmp_path, cell):
-    r = Rules()
-    cut = lambda t: damage.li_spacing_cut(t, so.units(r["li1.space"]), so.units(r["grid"]),  # noqa: E731
-                                          so.units(r["li1.width"]))
-    d, info = damaged_copy(tmp_path, cell, cut)
-    out = tmp_path / "out"
-    so.step_arrange(d, out)
-    res = so.magic_drc(d, out, [f"row_{cell}"])
-    n, whys = res[f"row_{cell}"]
-    assert n > 0 and any("li.3" in w for w in whys), f"Magic missed {info}: {res}"
-    kn, cats = so.klayout_drc(out / "gds" / f"row_{cell}.gds", f"row_{cell}", out / "k.lyrdb", out / "k.log")
-    assert kn > 0 and any("li.3" in k for k in cats), f"KLayout missed {info}: {cats}"
+def test_drc_damage_at_and_past_the_rule(tmp_path, cell, case, where):
+    name = case.split("/")[0]
+    rid = R.rule_id(name)                       # e.g. difftap.3: KLayout's name
+    mname = f"({rid.replace('difftap.', 'diff/tap.')})"   # Magic writes diff/tap.N
+    gap = _u(name) - (GRID if where == "outside" else 0)
+    d, info = damaged_copy(tmp_path, cell, lambda t: DRC_DAMAGE[case](t, gap))
+    (mn, whys), (kn, cats) = drc_row(d, tmp_path / "out", cell)
+    print(f"{case} {where} gap {gap} units: {info}\n  magic {mn} {whys}\n  klayout {kn} {cats}")
+    if where == "inside":
+        assert mn == 0 and kn == 0, f"{info}: at the rule, Magic {whys}, KLayout {cats}"
+    else:
+        assert any(mname in w for w in whys), f"Magic missed {rid} for {info}: {whys}"
+        assert cats.get(rid, 0) > 0, f"KLayout missed {rid} for {info}: {cats}"
 
 
+# ---------------------------------------------------------------- other damage is caught
 @pytest.mark.parametrize("contact,pin", [("ndiffc", "Y"), ("pdiffc", "Y"), ("polycont", "A")])
 @pytest.mark.parametrize("cell", logic_cells())
 def test_damage_node_contacts_removed_is_caught(tmp_path, cell, contact, pin):
     d, cuts = damaged_copy(tmp_path, cell, lambda t: damage.remove_node_contacts(t, contact, pin))
     out = tmp_path / "out"
-    ok, match, props, rpt = so.lvs_cell(d, out, cell)
-    so.step_arrange(d, out)
-    n, whys = so.magic_drc(d, out, [f"row_{cell}"])[f"row_{cell}"]
+    ok, match, props, rpt = lvs.lvs_cell(d, out, cell)
+    step_arrange(d, out)
+    n, whys = magic_drc(d, out, [f"row_{cell}"])[f"row_{cell}"]
     assert not ok or n > 0, f"{len(cuts)} {contact} of {pin} removed, LVS {rpt} and DRC both pass"
     assert not ok, f"LVS must see the open node ({contact} of {pin}); see {rpt}"
 
@@ -148,6 +199,50 @@ def test_damage_tap_well_tie_removed_fails_row_lvs(tmp_path):
     # tap has no devices: its ties are only seen in a row; removing the n-tap contact must fail
     cell = logic_cells()[0]
     tap = lambda t: damage.remove_node_contacts_any(t, "nsubdiffcont")  # noqa: E731
-    d, cuts = damaged_copy(tmp_path, so.TAP, tap)
-    ok, match, props, rpt = so.lvs_row(d, tmp_path / "out", cell)
+    d, cuts = damaged_copy(tmp_path, TAP, tap)
+    ok, match, props, rpt = lvs.lvs_row(d, tmp_path / "out", cell)
     assert not ok, f"row LVS passed without the tap's n-tap contacts; see {rpt}"
+
+
+# ---------------------------------------------------------------- LVS: the final result only
+def test_netgen_judge_reads_only_the_last_final_result():
+    sub = "Circuits match uniquely.\nFinal result: Circuits match uniquely.\n"
+    assert lvs.judge(sub) == (True, False)
+    assert lvs.judge(sub + "Final result: Netlists do not match.\n") == (False, False)
+    assert lvs.judge("Circuits match uniquely.\nNetlists do not match.\n") == (False, False)  # no final line
+    assert lvs.judge(sub + "Property errors were found.\n") == (True, True)
+
+
+# ---------------------------------------------------------------- LVS: one grid step of W or L
+def changed_cdl(tmp_path, cell, dev, prop, delta):
+    """Copy of the cell's CDL with `prop` (w or l, um) of device line `dev` changed by `delta` um."""
+    text = schematic(cell).read_text()
+    line = re.search(rf"^{dev}\s.*$", text, re.M)
+    assert line, f"no device {dev} in {schematic(cell)}"
+    m = re.search(rf"\b{prop}=([0-9.]+)", line.group(0))
+    new = line.group(0)[:m.start(1)] + f"{float(m.group(1)) + delta:.3f}" + line.group(0)[m.end(1):]
+    p = tmp_path / f"{cell}_{dev}_{prop}_{delta:+.3f}.cdl"
+    p.write_text(text[:line.start()] + new + text[line.end():])
+    return p
+
+
+@pytest.mark.parametrize("delta", [0, +1, -1])
+@pytest.mark.parametrize("prop", ["w", "l"])
+@pytest.mark.parametrize("dev", ["XMN", "XMP"])
+def test_lvs_property_one_grid_step(tmp_path, dev, prop, delta):
+    cell = "swalt_inv_1"
+    c = cells_dir()
+    sch = changed_cdl(tmp_path, cell, dev, prop, delta * R["grid"])
+    ok, match, props, rpt = lvs.lvs_cell(c, tmp_path / "out", cell, sch=sch)
+    if delta == 0:
+        assert ok, f"unchanged schematic fails LVS; see {rpt}"
+    else:
+        assert match and props and not ok, f"{dev} {prop} {delta:+d} grid step passes LVS; see {rpt}"
+
+
+def test_kit_setup_alone_misses_one_grid_step_of_w(tmp_path):
+    # why netgen_setup.tcl exists: the kit's 1 % lets 0.965 um pass for a 0.96 um device
+    cell = "swalt_inv_1"
+    sch = changed_cdl(tmp_path, cell, "XMP", "w", R["grid"])
+    ok, _, props, rpt = lvs.lvs_cell(cells_dir(), tmp_path / "out", cell, sch=sch, setup=tools.NETGEN_KIT_SETUP)
+    assert ok and not props, f"the kit setup now catches it; see {rpt}"

@@ -37,20 +37,109 @@ def test_lef_pins_lie_on_their_nets():
     assert "MISS" not in r.stdout and r.stdout.count("ok  ") >= 12
 
 
-def moved(text, cell, pin, dx, dy):
-    """The LEF with the first RECT of cell/pin shifted by (dx, dy) um."""
-    start = text.index(f"MACRO {cell}")
-    at = text.index(f"PIN {pin}", start)
-    m = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;").search(text, at)
-    x0, y0, x1, y1 = map(float, m.groups())
-    new = f"RECT {x0 + dx:.3f} {y0 + dy:.3f} {x1 + dx:.3f} {y1 + dy:.3f} ;"
-    return text[:m.start()] + new + text[m.end():]
+GRID = 0.005  # um, one manufacturing grid step (rules/sky130_swalt.rules `grid`)
+_RECT = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;")
+
+
+def pin_block(text, cell, pin):
+    """(start, end) of the PIN block of cell/pin in a LEF text."""
+    start = text.index(f"PIN {pin}\n", text.index(f"MACRO {cell}"))
+    return start, text.index(f"END {pin}\n", start)
+
+
+def pin_rects(text, cell, pin):
+    a, b = pin_block(text, cell, pin)
+    return [tuple(map(float, m.groups())) for m in _RECT.finditer(text, a, b)]
+
+
+def edit_rects(text, cell, pin, fn):
+    """The LEF with each RECT k of cell/pin replaced by fn(k, (x0, y0, x1, y1)) (None: unchanged)."""
+    a, b = pin_block(text, cell, pin)
+    out, last = [], a
+    for k, m in enumerate(_RECT.finditer(text, a, b)):
+        r = fn(k, tuple(map(float, m.groups())))
+        out.append(text[last:m.start()])
+        out.append(m.group(0) if r is None else "RECT " + " ".join(f"{v:.3f}" for v in r) + " ;")
+        last = m.end()
+    return text[:a] + "".join(out) + text[last:]
+
+
+def moved(text, cell, pin, dx, dy, only=None):
+    """The LEF with RECT `only` of cell/pin (or every RECT of it) shifted by (dx, dy) um."""
+    return edit_rects(text, cell, pin, lambda k, r: None if only is not None and k != only
+                      else (r[0] + dx, r[1] + dy, r[2] + dx, r[3] + dy))
+
+
+def raster(rects):
+    """Grid cells (one grid step square) covered by rects: an oracle that reads only the LEF."""
+    cells = set()
+    for r in rects:
+        x0, y0, x1, y1 = (round(v / GRID) for v in r)
+        cells |= {(x, y) for x in range(x0, x1) for y in range(y0, y1)}
+    return cells
+
+
+def run_damaged(tmp_path, text):
+    lef = tmp_path / "damaged.lef"
+    lef.write_text(text)
+    return check_lef(lef)
 
 
 @pytest.mark.parametrize("pin, dx, dy", [("Y", 0.30, 0.0), ("A", 0.0, 0.50), ("A", 0.68, 0.0)])
 def test_damage_lef_pin_moved_off_its_shape_is_caught(tmp_path, pin, dx, dy):
     need_kit()
-    lef = tmp_path / "damaged.lef"
-    lef.write_text(moved((ROOT / "views" / "lef" / "swalt.lef").read_text(), "swalt_inv_1", pin, dx, dy))
-    r = check_lef(lef)
+    r = run_damaged(tmp_path, moved((ROOT / "views" / "lef" / "swalt.lef").read_text(), "swalt_inv_1", pin, dx, dy))
     assert r.returncode == 1 and f"MISS swalt_inv_1/{pin}" in r.stdout, r.stdout
+
+
+STEPS = {"+x": (GRID, 0.0), "-x": (-GRID, 0.0), "+y": (0.0, GRID), "-y": (0.0, -GRID)}
+
+
+@pytest.mark.parametrize("step", list(STEPS))
+@pytest.mark.parametrize("pin", ["A", "Y"])
+def test_lef_pin_moved_one_grid_step_is_caught(tmp_path, pin, step):
+    # the whole pin (every RECT of it) moved by 0.005 um: the full shape cannot lie on itself moved
+    need_kit()
+    r = run_damaged(tmp_path, moved((ROOT / "views" / "lef" / "swalt.lef").read_text(), "swalt_inv_1", pin,
+                                    *STEPS[step]))
+    assert r.returncode == 1 and f"MISS swalt_inv_1/{pin}" in r.stdout, r.stdout
+
+
+@pytest.mark.parametrize("step", list(STEPS))
+@pytest.mark.parametrize("pin", ["A", "Y"])
+def test_lef_pin_rect_moved_one_grid_step(tmp_path, pin, step):
+    """Each RECT alone moved by 0.005 um: caught exactly when it leaves the pin's committed shape
+    (the raster oracle, from the LEF alone). A has one RECT, so every move leaves; Y's shape is
+    five RECTs, and a RECT moved into a neighbouring RECT of the same pin still lies on the pin."""
+    need_kit()
+    text = (ROOT / "views" / "lef" / "swalt.lef").read_text()
+    rects = pin_rects(text, "swalt_inv_1", pin)
+    shape = raster(rects)
+    dx, dy = STEPS[step]
+    leaves = 0
+    for k, rc in enumerate(rects):
+        off = not raster([(rc[0] + dx, rc[1] + dy, rc[2] + dx, rc[3] + dy)]) <= shape
+        r = run_damaged(tmp_path, moved(text, "swalt_inv_1", pin, dx, dy, only=k))
+        caught = r.returncode == 1 and f"MISS swalt_inv_1/{pin}" in r.stdout
+        assert caught == off, f"RECT {k} {rc} moved {step}: off the shape {off}, check says {r.stdout}"
+        leaves += off
+    print(f"{pin} {step}: {leaves} of {len(rects)} RECT moves leave the shape, all caught")
+    assert leaves >= 1
+
+
+@pytest.mark.parametrize("pin", ["A", "Y"])
+def test_lef_pin_rect_shrunk_one_grid_step_passes(tmp_path, pin):
+    # inside case: each RECT shrunk by 0.005 um on every side still lies on its shape (RECTs too
+    # thin to shrink, the 0.005 um strips of Y, are left as they are)
+    need_kit()
+    text = (ROOT / "views" / "lef" / "swalt.lef").read_text()
+    rects = pin_rects(text, "swalt_inv_1", pin)
+    shrunk = 0
+    for k, rc in enumerate(rects):
+        if min(rc[2] - rc[0], rc[3] - rc[1]) <= 2 * GRID + 1e-9:
+            continue
+        r = run_damaged(tmp_path, edit_rects(text, "swalt_inv_1", pin, lambda i, q: None if i != k else
+                                             (q[0] + GRID, q[1] + GRID, q[2] - GRID, q[3] - GRID)))
+        assert r.returncode == 0 and "MISS" not in r.stdout, r.stdout
+        shrunk += 1
+    assert shrunk >= 1

@@ -1,0 +1,68 @@
+"""KLayout DRC of the arrangements' GDS: the kit deck sky130A_mr.drc (feol beol offgrid), then our
+supplement extra.drc for the DRM rules the kit deck lacks (difftap.8, licon.5a).
+
+    python3 signoff/signoff.py kdrc
+
+Zero items are required in every arrangement. The decks exit 0 with violations, so the count is the
+number of <item> entries in the report; a missing report is a miss.
+"""
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from arrange import step_arrange
+from magic_drc import magic_drc
+from tools import HERE, KLAYOUT_DECK, Rules, SignoffError, run
+
+EXTRA_DECK = HERE / "extra.drc"
+
+
+def _items(report):
+    cats = {}
+    for it in ET.parse(report).getroot().findall("./items/item"):
+        c = (it.findtext("category") or "?").strip("'")
+        cats[c] = cats.get(c, 0) + 1
+    return cats
+
+
+def _deck(deck, gds, top, report, log, args):
+    if report.exists():
+        report.unlink()
+    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+           "-rd", f"report={report}"] + [a for k, v in args.items() for a in ("-rd", f"{k}={v}")]
+    rc, _ = run(cmd, report.parent, log)
+    if rc != 0 or not report.exists():
+        raise SignoffError(f"klayout {deck.name} {top}: rc={rc}, no report; see {log}")
+    return _items(report)
+
+
+def klayout_drc(gds, top, report, log):
+    """Both decks on `gds`; returns (item count, {rule: count}). The supplement's report and log
+    sit next to `report`/`log` with `.extra` added."""
+    gds, report, log = Path(gds).resolve(), Path(report).resolve(), Path(log).resolve()
+    if not gds.exists():
+        raise SignoffError(f"{gds} missing (run the drc target first)")
+    cats = _deck(KLAYOUT_DECK, gds, top, report, log,
+                 {"feol": 1, "beol": 1, "offgrid": 1, "thr": 1})
+    r = Rules()
+    extra = _deck(EXTRA_DECK, gds, top, report.with_suffix(".extra.lyrdb"), log.with_suffix(".extra.log"),
+                  {"difftap8": r["nwell.encl.pdiff"], "licon5a": r["licon.diff.encl"]})
+    for k, v in extra.items():
+        cats[k] = cats.get(k, 0) + v
+    return sum(cats.values()), cats
+
+
+def step_kdrc(cells_dir, out):
+    out = Path(out)
+    arr = step_arrange(cells_dir, out)
+    d = out / "klayout"
+    d.mkdir(parents=True, exist_ok=True)
+    magic_drc(cells_dir, out, arr)  # (re)writes the GDS from the current cells: never a stale one
+    bad = 0
+    for t in arr:
+        t0 = time.time()
+        n, cats = klayout_drc(out / "gds" / f"{t}.gds", t, d / f"{t}.lyrdb", d / f"{t}.log")
+        print(f"klayout drc {t}: {n} item(s) {cats if cats else ''} ({time.time() - t0:.1f} s)")
+        bad += n != 0
+    print(f"klayout drc: {len(arr)} arrangement(s), {bad} with items (sky130A_mr.drc + extra.drc)")
+    return bad == 0

@@ -22,7 +22,7 @@ Icarus, cmake, g++ and the kit in `$PDK_ROOT`, default `/opt/pdk`):
 | `rules/` | the one rule table: template and every design rule, each tagged with its DRM rule ID | |
 | `generator/` | C++17 + z3: CDL schematic in, Magic `.mag` and a yield report out | `make generator`, `make cells` |
 | `cells/` | hand-written schematics (CDL), the LVS reference | |
-| `signoff/` | Magic DRC (full), KLayout DRC (kit deck), netgen LVS, RC extraction, no-copy XOR | `make signoff` |
+| `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a), netgen LVS (FET W/L tolerance 1e-4), RC extraction, no-copy XOR; one file a step | `make signoff` |
 | `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog | `make views`, `make update-views` |
 | `characterisation/` | ngspice benches and Liberty writer, per corner | `make characterise` |
 | `block/` | our own ORFS platform and a small block, its DRC, LVS and simulation | `make block` |
