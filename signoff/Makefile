@@ -6,16 +6,22 @@
 #   lvs      Magic ext2spice lvs + netgen against cells/<short>.cdl, per cell and per row
 #   pex      R+C extraction (extresist) -> $(OUT)/<cell>.pex.spice, C only -> $(OUT)/<cell>.c.spice
 #   xor      no-copy check: XOR diff/poly/li1/met1 against kit hd cells of the same width, none empty
+#   nocopy   no-copy check against every kit sky130_fd_sc_* cell, 8 orientations, bbox-aligned shifts
+#            (GDS=<file.gds> CELL=<name>; default: every $(OUT)/gds/swalt_*.gds); non-zero on a copy
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 CELLS  ?= $(ROOT)/build/cells
 OUT    ?= $(ROOT)/build/signoff
 PYTHON ?= python3
 RUN     = $(PYTHON) $(ROOT)/signoff/signoff.py
 
-.PHONY: all arrange drc kdrc lvs pex xor clean
+.PHONY: all arrange drc kdrc lvs pex xor nocopy clean
 all:
 	$(RUN) all --cells $(CELLS) --out $(OUT)
 arrange drc kdrc lvs pex xor:
 	$(RUN) $@ --cells $(CELLS) --out $(OUT)
+# a relative GDS= is taken from where make was called ($(PWD)), not from signoff/
+nocopy:
+	$(PYTHON) $(ROOT)/signoff/nocopy_check.py --out $(OUT)/nocopy $(if $(GDS),--gds \
+	  $(abspath $(if $(filter /%,$(GDS)),$(GDS),$(PWD)/$(GDS))) $(if $(CELL),--cell $(CELL)),--dir $(OUT)/gds --cells $(CELLS))
 clean:
 	rm -rf $(OUT)

@@ -102,18 +102,7 @@ def test_pex_pins(clean, cell):
     assert n["R"] > 0 and n["C"] > 0
 
 
-@pytest.mark.parametrize("cell", logic_cells())
-def test_xor_not_a_copy(clean, cell):
-    c, out, _, _ = clean
-    n, empty, rows = so.xor_check(out / "gds" / f"{cell}.gds", cell, out / f"{cell}.xor.json")
-    assert n > 0 and empty == 0, [r for r in rows if min(r[2], r[3]) == 0]
-
-
-def test_xor_catches_a_copy(tmp_path):
-    # the kit inv_1 against itself (read in place) must give empty XORs, or the check cannot fail
-    need_kit()
-    n, empty, _ = so.xor_check(so.KIT_HD_GDS, "sky130_fd_sc_hd__inv_1", tmp_path / "self.json")
-    assert n > 0 and empty > 0
+# The no-copy check and its damage tests are in test_nocopy.py.
 
 
 # ---------------------------------------------------------------- damage is caught
