@@ -10,7 +10,8 @@
 #                            1e-4) against cells/<short>.cdl, per cell and per row; judged on the last
 #                            `Final result:` line and `Property errors were found`
 #   pex      pex.py          R+C extraction (extresist) -> $(OUT)/<cell>.pex.spice, C only -> $(OUT)/<cell>.c.spice
-#   xor      xor_step.py     no-copy check: XOR diff/poly/li1/met1 against kit hd cells of the same width, none empty
+#   nocopy   nocopy_check.py no-copy check against every kit sky130_fd_sc_* cell, 8 orientations, bbox-aligned
+#                            shifts (GDS=<file.gds> CELL=<name>; default: every $(OUT)/gds/swalt_*.gds)
 # Shared: tools.py (kit paths, units, tool runs; no time limits), damage.py (test damage), magtext.py.
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 CELLS  ?= $(ROOT)/build/cells
@@ -18,10 +19,15 @@ OUT    ?= $(ROOT)/build/signoff
 PYTHON ?= python3
 RUN     = $(PYTHON) $(ROOT)/signoff/signoff.py
 
-.PHONY: all arrange drc kdrc lvs pex xor clean
+.PHONY: all arrange drc kdrc lvs pex nocopy clean
 all:
 	$(RUN) all --cells $(CELLS) --out $(OUT)
-arrange drc kdrc lvs pex xor:
+arrange drc kdrc lvs pex:
 	$(RUN) $@ --cells $(CELLS) --out $(OUT)
+# nocopy alone: GDS=<file.gds> CELL=<name>, or every swalt_*.gds already in $(OUT)/gds (make all writes
+# them afresh). A relative GDS= is taken from where make was called ($(PWD)), not from signoff/
+nocopy:
+	$(PYTHON) $(ROOT)/signoff/nocopy_check.py --out $(OUT)/nocopy $(if $(GDS),--gds \
+	  $(abspath $(if $(filter /%,$(GDS)),$(GDS),$(PWD)/$(GDS))) $(if $(CELL),--cell $(CELL)),--dir $(OUT)/gds --cells $(CELLS))
 clean:
 	rm -rf $(OUT)

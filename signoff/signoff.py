@@ -2,14 +2,14 @@
 """SWALT sign-off dispatcher: one step a file, each runnable alone.
 
     python3 signoff/signoff.py STEP [--cells build/cells] [--out build/signoff]
-    STEP: arrange | drc | kdrc | lvs | pex | xor | all
+    STEP: arrange | drc | kdrc | lvs | pex | nocopy | all
 
     arrange  arrange.py      rows tap|cell|tap and a 3-row array
     drc      magic_drc.py    Magic drc(full), zero errors per arrangement; GDS
     kdrc     klayout_drc.py  KLayout kit deck + extra.drc, zero items per arrangement
     lvs      lvs.py          netgen (netgen_setup.tcl) per cell and per row
     pex      pex.py          R+C and C-only extraction
-    xor      xor_step.py     no-copy XOR (to be replaced by the nocopy check)
+    nocopy   nocopy_check.py no-copy check against every kit standard cell (nocopy.py in klayout)
 
 Every step prints the measured count of each check and exits non-zero on any miss (a missing input
 or a tool that produced nothing is a miss too, never a pass). tests/test_signoff.py calls the same
@@ -25,12 +25,12 @@ from arrange import step_arrange  # noqa: E402
 from klayout_drc import step_kdrc  # noqa: E402
 from lvs import step_lvs  # noqa: E402
 from magic_drc import step_drc  # noqa: E402
+from nocopy_check import step_nocopy  # noqa: E402
 from pex import step_pex  # noqa: E402
 from tools import ROOT, SignoffError  # noqa: E402
-from xor_step import step_xor  # noqa: E402
 
 STEPS = {"arrange": lambda c, o: bool(step_arrange(c, o)), "drc": step_drc, "kdrc": step_kdrc,
-         "lvs": step_lvs, "pex": step_pex, "xor": step_xor}
+         "lvs": step_lvs, "pex": step_pex, "nocopy": step_nocopy}
 
 
 def main():

@@ -1,6 +1,6 @@
 """Shared pieces of the SWALT sign-off: kit paths, units, the cell list, tool runs, schematics.
 
-Every step (arrange, magic_drc, klayout_drc, lvs, pex, xor_step) imports these, so a tool is always
+Every step (arrange, magic_drc, klayout_drc, lvs, pex, nocopy_check) imports these, so a tool is always
 run the same way: one job folder, its whole output kept in a log, single-threaded, and a run that
 produced nothing raises SignoffError (a miss, never a pass). No run has a time limit: results must
 not depend on how busy the machine is.
