@@ -20,7 +20,6 @@ KIT = PDK_ROOT / "sky130A"
 MAGICRC = KIT / "libs.tech/magic/sky130A.magicrc"
 KLAYOUT_DECK = KIT / "libs.tech/klayout/drc/sky130A_mr.drc"
 NETGEN_KIT_SETUP = KIT / "libs.tech/netgen/sky130A_setup.tcl"
-KIT_HD_GDS = KIT / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 HERE = ROOT / "signoff"
 TAP = "swalt_tap"
 UNIT = 0.005  # um per .mag unit under `magscale 1 2`
