@@ -4,9 +4,11 @@
 #   make platform    our ORFS platform (copy of sky130hd with SWALT site, cells, taps, tracks, PDN)
 #   make flow        synthesis .. final GDS (merged with the cells' GDS)
 #   make kitcheck    no kit (sky130_fd_sc_*) cell in netlist, DEF or GDS
-#   make sta         OpenSTA on the routed netlist + SPEF with our Liberty
+#   make sta         at each block corner: OpenRCX SPEF with the corner's rules, OpenSTA with the corner's
+#                    Liberty (make sta-<corner> for one); readouts build/block/sta/<corner>/readout.json
 #   make drc         Magic drc(full) + KLayout sky130A_mr.drc on the merged GDS (drc-magic, drc-klayout)
-#   make drc-inject  both DRCs on a copy with one injected met1 width error: must report it
+#   make drc-inject  both DRCs on copies with a met1 rectangle one grid step below met1.width (must be
+#                    reported as m1.1) and one at met1.width (must add no error)
 #   make lvs         Magic extraction of the merged GDS vs the flow's netlist (netgen)
 #   make sim         Icarus: RTL and routed netlist with our Verilog models
 #   make all         all of the above
@@ -42,6 +44,17 @@ ROW_H       := $(call RULE,cell.height)
 fmul         = $(shell $(PYTHON) -c "print(round($(1)*$(2),4))")
 CORE_AREA   := $(call fmul,10,$(SITE_W)) $(ROW_H) $(call fmul,90,$(SITE_W)) $(call fmul,4,$(ROW_H))
 DIE_AREA    := 0 0 $(call fmul,100,$(SITE_W)) $(call fmul,5,$(ROW_H))
+
+# Block corners (../shared/spec/swalt.toml [[block_corner]], which tests/test_spec.py holds this to):
+# each PVT corner's Liberty and the OpenRCX rules of the RC corner it pairs with.
+STA_CORNERS     := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+RC_tt_025C_1v80 := nom
+RC_ss_100C_1v60 := max
+RC_ff_n40C_1v95 := min
+# Liberty folder: the committed views (override only to debug; tests/test_spec.py requires views/lib).
+SWALT_LIB_DIR   ?= $(ROOT)/views/lib
+RCX_RULES_DIR   := $(PDK_ROOT)/sky130A/libs.tech/openlane
+STA_DIR         := $(BUILD)/sta
 
 PLATFORM_DIR := $(BUILD)/platform
 WORK_HOME    := $(BUILD)/flow
@@ -83,10 +96,21 @@ kitcheck: $(FLOW_STAMP)
 	$(PYTHON) $(BLOCK_DIR)/scripts/kitcheck.py $(RES) $(PLATFORM_DIR) | tee $(BUILD)/kitcheck.result.tmp
 	@mv $(BUILD)/kitcheck.result.tmp $(BUILD)/kitcheck.result
 
-sta: $(FLOW_STAMP)
-	cd $(BUILD) && SWALT_LIB=$(PLATFORM_DIR)/lib/swalt_cells.lib SWALT_RES=$(RES) \
-	  sta -no_init -exit $(BLOCK_DIR)/scripts/sta.tcl > $(BUILD)/sta.log 2>&1 || { cat $(BUILD)/sta.log; exit 1; }
-	$(PYTHON) $(BLOCK_DIR)/scripts/sta_check.py $(BUILD)/sta.log | tee $(BUILD)/sta.result
+sta: $(STA_CORNERS:%=sta-%)
+	cat $(STA_CORNERS:%=$(BUILD)/sta-%.result) > $(BUILD)/sta.result
+
+# sta.tcl's exit status goes into its log: sta_check.py alone judges the run. (A pattern rule: not .PHONY.)
+sta-%: $(FLOW_STAMP)
+	@test -n "$(RC_$*)" || { echo "no RC corner for $*"; exit 1; }
+	@mkdir -p $(STA_DIR)/$*
+	cd $(STA_DIR)/$* && SWALT_ODB=$(RES)/6_final.odb SWALT_SPEF=$(STA_DIR)/$*/inv_chain.spef \
+	  SWALT_RCX_RULES=$(RCX_RULES_DIR)/rules.openrcx.sky130A.$(RC_$*).calibre \
+	  openroad -no_init -no_splash -exit $(BLOCK_DIR)/scripts/rcx.tcl > rcx.log 2>&1 || { cat rcx.log; exit 1; }
+	cd $(STA_DIR)/$* && SWALT_LIB=$(SWALT_LIB_DIR)/swalt_$*.lib SWALT_NETLIST=$(RES)/6_final.v \
+	  SWALT_SDC=$(BLOCK_DIR)/constraint.sdc SWALT_SPEF=$(STA_DIR)/$*/inv_chain.spef \
+	  sta -no_init -exit $(BLOCK_DIR)/scripts/sta.tcl > sta.log 2>&1; echo "SWALT_STA_EXIT=$$?" >> sta.log
+	$(PYTHON) $(BLOCK_DIR)/scripts/sta_check.py --corner $* --log $(STA_DIR)/$*/sta.log \
+	  --rcx-log $(STA_DIR)/$*/rcx.log --json $(STA_DIR)/$*/readout.json --result $(BUILD)/sta-$*.result
 
 drc: drc-magic drc-klayout
 drc-magic: $(FLOW_STAMP)
@@ -96,13 +120,18 @@ drc-klayout: $(FLOW_STAMP)
 	$(PYTHON) $(BLOCK_DIR)/scripts/drc.py klayout --gds $(FINAL_GDS) --top inv_chain \
 	  --work $(BUILD)/drc_klayout --deck $(KLAYOUT_DRC) --threads $(NUM_CORES) --result $(BUILD)/drc-klayout.result
 
-# Negative controls: the same checks on a copy with a sub-minimum met1 square must report it.
+# Both sides of the met1 width rule on a copy of the block: a rectangle one grid step narrower than
+# met1.width (and long enough for met1.area) must be reported as the width rule by both tools; the
+# same rectangle at met1.width must add no error.
 drc-inject: $(FLOW_STAMP)
-	$(PYTHON) $(BLOCK_DIR)/scripts/drc.py magic --inject --gds $(FINAL_GDS) --top inv_chain \
-	  --work $(BUILD)/drc_magic_inject --magicrc $(MAGICRC) --result $(BUILD)/drc-magic-inject.result
-	$(PYTHON) $(BLOCK_DIR)/scripts/drc.py klayout --inject --gds $(FINAL_GDS) --top inv_chain \
-	  --work $(BUILD)/drc_klayout_inject --deck $(KLAYOUT_DRC) --threads $(NUM_CORES) \
-	  --result $(BUILD)/drc-klayout-inject.result
+	for side in outside inside; do \
+	  $(PYTHON) $(BLOCK_DIR)/scripts/drc.py magic --inject $$side --gds $(FINAL_GDS) --top inv_chain \
+	    --work $(BUILD)/drc_magic_inject_$$side --magicrc $(MAGICRC) \
+	    --result $(BUILD)/drc-magic-inject-$$side.result || exit 1; \
+	  $(PYTHON) $(BLOCK_DIR)/scripts/drc.py klayout --inject $$side --gds $(FINAL_GDS) --top inv_chain \
+	    --work $(BUILD)/drc_klayout_inject_$$side --deck $(KLAYOUT_DRC) --threads $(NUM_CORES) \
+	    --result $(BUILD)/drc-klayout-inject-$$side.result || exit 1; \
+	done
 
 lvs: $(FLOW_STAMP)
 	$(PYTHON) $(BLOCK_DIR)/scripts/lvs.py --gds $(FINAL_GDS) --odb $(RES)/6_final.odb --top inv_chain \

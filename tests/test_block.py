@@ -1,28 +1,34 @@
 """The SWALT test block (block/): eight swalt_inv_1 in a chain through OpenROAD-flow-scripts on our
-own platform, then STA, Magic and KLayout DRC, LVS and Icarus simulation.
+own platform, then STA at each block corner, Magic and KLayout DRC, LVS and Icarus simulation.
 
 Each test runs one target of block/Makefile (outputs in build/block/) and prints its figures.
 The flow itself runs once (module fixture); make reruns it only when an input changed.
+Each gate is also shown on both sides of its limit: just inside passes, just past fails.
 """
+import json
 import os
-import pathlib
 import re
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, need_kit
+from conftest import PDK_ROOT, ROOT, need_kit
 
 BUILD = ROOT / "build" / "block"
-sys.path.insert(0, str(ROOT / "block" / "scripts"))
+RES = BUILD / "flow" / "results" / "swalt" / "inv_chain" / "base"
+SCRIPTS = ROOT / "block" / "scripts"
+SDC = ROOT / "block" / "constraint.sdc"
+LEF = ROOT / "views" / "lef" / "swalt.lef"
+sys.path.insert(0, str(SCRIPTS))
+CORNERS = re.search(r"^STA_CORNERS\s*:=\s*(.*)$", (ROOT / "block" / "Makefile").read_text(), re.M).group(1).split()
 
 
-def make(target, timeout=1800):
+def make(target):
     env = dict(os.environ)
     env.setdefault("NUM_CORES", "2")
     p = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT / "block"), target],
-                       capture_output=True, text=True, timeout=timeout, env=env)
+                       capture_output=True, text=True, env=env)
     print(p.stdout[-4000:])
     if p.returncode != 0:
         print(p.stderr[-4000:])
@@ -43,19 +49,91 @@ def flow():
     return result("flow")
 
 
+@pytest.fixture(scope="module")
+def sta(flow):
+    """make sta: {corner: readout} of the real run at every block corner."""
+    p = make("sta")
+    assert p.returncode == 0, "make sta failed"
+    return {c: json.loads((BUILD / "sta" / c / "readout.json").read_text()) for c in CORNERS}
+
+
+def run_sta(corner, base, work, sdc_text=None, spef=None):
+    """OpenSTA and sta_check.py as `make sta-<corner>` runs them, with another SDC or SPEF; the same
+    Liberty as the real run. Returns (sta_check passed, readout, sta_check output)."""
+    work.mkdir(parents=True, exist_ok=True)
+    sdc = work / "constraint.sdc"
+    sdc.write_text(SDC.read_text() if sdc_text is None else sdc_text)
+    env = dict(os.environ, SWALT_LIB=base["libraries"][0]["file"], SWALT_NETLIST=str(RES / "6_final.v"),
+               SWALT_SDC=str(sdc), SWALT_SPEF=str(spef or BUILD / "sta" / corner / "inv_chain.spef"))
+    p = subprocess.run(["sta", "-no_init", "-exit", str(SCRIPTS / "sta.tcl")], cwd=work, env=env,
+                       capture_output=True, text=True)
+    (work / "sta.log").write_text(p.stdout + p.stderr + f"\nSWALT_STA_EXIT={p.returncode}\n")
+    c = subprocess.run([sys.executable, str(SCRIPTS / "sta_check.py"), "--corner", corner,
+                        "--log", str(work / "sta.log"), "--rcx-log", str(BUILD / "sta" / corner / "rcx.log"),
+                        "--json", str(work / "readout.json")], capture_output=True, text=True)
+    return c.returncode == 0, json.loads((work / "readout.json").read_text()), c.stdout
+
+
+def sdc_set(text, prefix, value):
+    """The SDC with the number after `prefix` (a regex for the start of one line) set to value."""
+    new, n = re.subn(rf"^({prefix})\S+", rf"\g<1>{value}", text, flags=re.M)
+    assert n == 1, prefix
+    return new
+
+
 def test_tap_pitch_from_latchup_rule():
-    """The tap interval is derived from latchup.max and stays within it with a site of margin."""
+    """The tap bound is derived from latchup.max; the placement pitch keeps a site of margin below it."""
     from make_platform import tap_pitch
     from rules import Rules
     r = Rules()
     tap_w = r["site.width"]
     pitch, p_max = tap_pitch(r, tap_w)
     print(f"tap pitch {pitch} um, bound {p_max} um (latchup.max {r['latchup.max']})")
-    # farthest logic diffusion sits midway between two taps
+    # at the bound, the farthest logic diffusion (midway) sits exactly latchup.max from a tap's diffusion
+    assert abs((p_max - tap_w) / 2 + r["edge.inset.diff"] - r["latchup.max"]) < 1e-9
+    # at the placement pitch it sits at least half a site closer
     worst = (pitch - tap_w) / 2 + r["edge.inset.diff"]
     assert worst <= r["latchup.max"] - r["site.width"] / 2 + 1e-9
     assert abs(pitch / r["site.width"] - round(pitch / r["site.width"])) < 1e-9
-    assert pitch > p_max - 2 * r["site.width"]  # not needlessly dense
+    assert p_max - 2 * r["site.width"] < pitch < p_max  # a margin, but not needlessly dense
+
+
+@pytest.mark.parametrize("case,passes", [("taps_gap_at_bound", True), ("taps_gap_bound_plus_grid", False),
+                                         ("taps_gap_65_sites", True), ("taps_gap_66_sites", False)])
+def test_tap_check_cases(case, passes):
+    """Synthetic rows: a tap distance at the latch-up bound passes; one grid step or one site past fails."""
+    p = subprocess.run([sys.executable, str(SCRIPTS / "flow_figures.py"), "--taps",
+                        str(ROOT / "tests" / "cases" / f"{case}.def"), "--lef", str(LEF)],
+                       capture_output=True, text=True)
+    print(p.stdout, p.stderr)
+    assert (p.returncode == 0) == passes
+
+
+def test_tap_check_routed_def_one_tap_removed(flow, tmp_path):
+    """The routed DEF with one tap removed: the removal that leaves the widest gap fails, one that
+    leaves a gap within the bound passes (just inside, on real placement)."""
+    from flow_figures import taps_by_row
+    text = (RES / "6_final.def").read_text()
+    gaps = []  # (gap left by removing this tap, tap name)
+    for y, insts in taps_by_row(text).items():
+        taps = sorted((x, n) for x, n, m in insts if m == "swalt_tap" and not n.startswith("FILLER"))
+        for (xa, _), (xb, name), (xc, _) in zip(taps, taps[1:], taps[2:]):
+            gaps.append((round(xc - xa, 4), name))
+    bound = float(flow["TAP_PITCH_LIMIT_UM"])
+    outside = max(gaps)
+    inside = max((g for g in gaps if g[0] <= bound), default=None)
+    print(f"bound {bound} um; removals: {sorted(gaps)}")
+    for (gap, name), passes in ((outside, False), (inside, True)):
+        if gap is None:
+            continue
+        d = tmp_path / f"no_{name}.def"
+        d.write_text(re.sub(rf"^\s*-\s+{re.escape(name)}\s.*\n", "", text, count=1, flags=re.M))
+        assert d.read_text() != text
+        p = subprocess.run([sys.executable, str(SCRIPTS / "flow_figures.py"), "--taps", str(d),
+                            "--lef", str(LEF)], capture_output=True, text=True)
+        print(f"without {name}: gap {gap} um\n{p.stdout}{p.stderr}")
+        assert (p.returncode == 0) == passes
+    assert outside[0] > bound and inside is not None
 
 
 def test_flow_routes_clean(flow):
@@ -63,7 +141,9 @@ def test_flow_routes_clean(flow):
     assert int(flow["ROUTE_DRC_ERRORS"]) == 0
     assert int(flow["ANTENNA_NETS"]) == 0
     assert float(flow["WIRELENGTH_UM"]) > 0
-    assert float(flow["TAP_PITCH_MAX_UM"]) <= float(flow["TAP_PITCH_LIMIT_UM"])
+    # the routed taps sit at the placement pitch, which keeps its margin below the latch-up bound
+    assert float(flow["TAP_PITCH_MAX_UM"]) <= float(flow["TAP_PITCH_PLACED_UM"]) + 1e-6
+    assert float(flow["TAP_PITCH_PLACED_UM"]) < float(flow["TAP_PITCH_LIMIT_UM"])
 
 
 def test_no_kit_cells(flow):
@@ -74,13 +154,80 @@ def test_no_kit_cells(flow):
     assert set(fig["MASTERS"].split(",")) == {"swalt_inv_1", "swalt_tap"}
 
 
-def test_sta(flow):
-    p = make("sta")
-    fig = result("sta")
-    assert p.returncode == 0
-    assert fig["STA_WARNINGS"] == "0"
-    assert fig["DRV_VIOLATIONS"] == "none"
-    assert float(fig["SLACK_NS"]) > 0
+def test_sta(sta):
+    for corner in CORNERS:
+        fig = result(f"sta-{corner}")
+        assert fig["STA"] == "PASS"
+        assert fig["STA_WARNINGS"] == "0"
+        assert float(fig["WORST_SLACK_MAX_NS"]) > 0 and float(fig["WORST_SLACK_MIN_NS"]) > 0
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_gates_just_past(sta, corner, tmp_path):
+    """Every slack and limit gate of sta_check.py at this corner, on the routed block: the constraint
+    moved so that the worst figure sits just inside (passes) and just past (fails) its limit."""
+    base = sta[corner]
+    w = base["worst"]
+    sdc = SDC.read_text()
+    period = base["clocks"]["vclk"]["period_ns"]
+    od_min = base["output_delay"]["out"]["min_rise"]
+    s, h = w["worst_slack_max_ns"], w["worst_slack_min_ns"]
+    cases = []  # (gate, setting, SDC, passes, readout key, expected figure)
+    for d in (-0.001, 0.001):  # slack -1 ps / +1 ps
+        cases.append(("setup slack", f"period {period - s + d:.6f}",
+                      sdc_set(sdc, r"create_clock .*-period ", f"{period - s + d:.6f}"), d > 0,
+                      "worst_slack_max_ns", d))
+        cases.append(("hold slack", f"output delay -min {od_min - h + d:.6f}",
+                      sdc + f"set_output_delay -min {od_min - h + d:.6f} -clock vclk [all_outputs]\n",
+                      d > 0, "worst_slack_min_ns", d))
+    for d in (-0.001, 0.001):  # max_transition 1 ps below / above the worst slew
+        cases.append(("max_transition", f"{w['slew'] + d:.6f} (worst slew {w['slew']} at {w['slew_pin']})",
+                      sdc_set(sdc, "set_max_transition ", f"{w['slew'] + d:.6f}"), d > 0, "slew", w["slew"]))
+    for d in (-0.00001, 0.00001):  # max_capacitance 0.01 fF below / above the worst capacitance
+        cases.append(("max_capacitance",
+                      f"{w['capacitance'] + d:.6f} (worst {w['capacitance']} at {w['capacitance_pin']})",
+                      sdc_set(sdc, "set_max_capacitance ", f"{w['capacitance'] + d:.6f}"), d > 0,
+                      "capacitance", w["capacitance"]))
+    f = int(w["fanout"])
+    for lim in (f - 1, f):  # max_fanout one below / at the worst fanout
+        cases.append(("max_fanout", f"{lim} (worst {f} at {w['fanout_pin']})",
+                      sdc_set(sdc, "set_max_fanout ", str(lim)), lim >= f, "fanout", f))
+    bad = []
+    for i, (gate, setting, text, passes, key, figure) in enumerate(cases):
+        ok, r, out = run_sta(corner, base, tmp_path / f"case{i}", text)
+        got = r["worst"].get(key)
+        print(f"{corner} {gate}: {setting} -> {key} {got} -> {'PASS' if ok else 'FAIL'}")
+        if ok != passes:
+            bad.append(f"{gate} {setting}: sta_check {'passed' if ok else 'failed'}\n{out}")
+        if got is None or abs(got - figure) > 2e-6:
+            bad.append(f"{gate} {setting}: {key} is {got}, meant {figure}")
+    assert not bad, "\n".join(bad)
+
+
+def test_sta_warning_gate(sta, tmp_path):
+    """No OpenSTA warning is expected, so one fails the run: an SDC naming a port the block lacks."""
+    corner = CORNERS[0]
+    ok, _, out = run_sta(corner, sta[corner], tmp_path / "inside")
+    print(out)
+    assert ok
+    text = SDC.read_text() + "set_input_delay 4.0 -clock vclk [get_ports no_such_port]\n"
+    ok, r, out = run_sta(corner, sta[corner], tmp_path / "outside", text)
+    print(out)
+    assert not ok
+    assert re.search(r"^STA_WARNINGS=[1-9]", out, re.M)
+    assert r["worst"]["worst_slack_max_ns"] > 0  # the warning alone fails it
+
+
+def test_sta_annotation_gate(sta, tmp_path):
+    """Every driver must be annotated by the SPEF: the SPEF without one net fails."""
+    corner = CORNERS[0]
+    spef = (BUILD / "sta" / corner / "inv_chain.spef").read_text()
+    cut, n = re.subn(r"^\*D_NET \*5 .*?^\*END\s*$", "", spef, count=1, flags=re.M | re.S)
+    assert n == 1
+    (tmp_path / "cut.spef").write_text(cut)
+    ok, r, out = run_sta(corner, sta[corner], tmp_path / "outside", spef=tmp_path / "cut.spef")
+    print(out)
+    assert not ok and r["unannotated_drivers"] == 1
 
 
 def test_drc_magic(flow):
@@ -97,15 +244,20 @@ def test_drc_klayout(flow):
     assert fig["KLAYOUT_DRC_ERRORS"] == "0"
 
 
-def test_drc_detects_injected_error(flow):
-    """Negative control: a sub-minimum met1 square added to the block must be reported by both."""
+def test_drc_injected_width_both_sides(flow):
+    """A met1 rectangle one grid step below met1.width is reported by both tools as the width rule
+    (and nothing else); the same rectangle at met1.width adds no error."""
     p = make("drc-inject")
     assert p.returncode == 0
     for tool, key in (("magic", "MAGIC"), ("klayout", "KLAYOUT")):
-        fig = result(f"drc-{tool}-inject")
-        assert int(fig[f"{key}_DRC_ERRORS"]) > 0
-        text = (BUILD / f"drc-{tool}-inject.result").read_text()
-        assert re.search(r"m1\.1|met1\.1", text), f"{tool}: the injected met1 width error is not named"
+        out = result(f"drc-{tool}-inject-outside")
+        assert int(out[f"{key}_DRC_ERRORS"]) > 0
+        rules = re.findall(r"^  \d+ (.*)$", (BUILD / f"drc-{tool}-inject-outside.result").read_text(), re.M)
+        assert rules and all(re.search(r"\bm(et)?1\.1\b", x) for x in rules), rules
+        ins = result(f"drc-{tool}-inject-inside")
+        assert ins[f"{key}_DRC_ERRORS"] == "0"
+        assert out["INJECTED_MET1_UM"].split()[0] == "0.135x0.615"
+        assert ins["INJECTED_MET1_UM"].split()[0] == "0.14x0.615"
 
 
 def test_lvs(flow):
@@ -115,6 +267,27 @@ def test_lvs(flow):
     assert fig["LVS"].startswith("PASS")
     assert fig["LVS_MUTANT_REJECTED"].startswith("yes")
     assert fig["LAYOUT_INV_INSTANCES"] == "8"
+
+
+@pytest.mark.parametrize("case,edit,passes", [
+    ("w_0.645", ("w=0.64 ", "w=0.645 "), True),     # 0.8 %: inside netgen's 1 % property tolerance
+    ("w_0.65", ("w=0.64 ", "w=0.65 "), False),      # 1.6 %: a property error, still "match uniquely"
+    ("renamed", ("swalt_inv_1", "other_inv"), False)])  # no schematic for swalt_inv_1: a black box
+def test_lvs_judgement(flow, tmp_path, case, edit, passes):
+    """lvs.py passes only on "Circuits match uniquely." with no property error and no black box."""
+    src = (ROOT / "cells" / "inv_1.cdl").read_text()
+    assert edit[0] in src
+    cdl = tmp_path / "inv_1.cdl"
+    cdl.write_text(src.replace(edit[0], edit[1]))
+    p = subprocess.run([sys.executable, str(SCRIPTS / "lvs.py"), "--gds", str(RES / "6_final.gds"),
+                        "--odb", str(RES / "6_final.odb"), "--top", "inv_chain",
+                        "--cdl", str(cdl), str(ROOT / "cells" / "tap.cdl"), "--work", str(tmp_path / "lvs"),
+                        "--magicrc", str(PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"),
+                        "--setup", str(PDK_ROOT / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl")],
+                       capture_output=True, text=True)
+    print(p.stdout, p.stderr)
+    assert (p.returncode == 0) == passes
+    assert p.stdout.startswith("LVS=PASS" if passes else "LVS=FAIL")
 
 
 def test_simulation(flow):

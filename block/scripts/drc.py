@@ -6,12 +6,15 @@ magic:   reads the GDS, full DRC of the top cell and everything under it, counts
 klayout: the flow writes pin shapes on datatype 16 only (no drawing under an I/O pin); a copy of
          the GDS gets each x/16 pin shape also on x/20 (drawing) first. Counts lyrdb items.
 
---inject adds a known violation (a 0.1 x 0.1 um met1 square, below m1.1 = 0.14 um, out in the
-die margin) to show that the check can fail. Prints KEY=VALUE; exit 1 when the count is not 0
-(or, with --inject, when it is 0).
+--inject outside adds a met1 rectangle one grid step narrower than met1.width (m1.1) and just long
+enough to meet met1.area (m1.6), out in the die margin: the check must report it, as the width rule
+only. --inject inside adds the same rectangle at met1.width: it must add no error. Sizes come from
+rules/sky130_swalt.rules. Prints KEY=VALUE; exit 1 when the count is not 0 (with --inject outside:
+unless the width rule and nothing else is reported).
 """
 import argparse
 import collections
+import math
 import pathlib
 import re
 import subprocess
@@ -20,8 +23,23 @@ import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "rules"))
+from rules import Rules  # noqa: E402
+
 # sky130 drawing layers that have a pin purpose (16) in the flow's layer map
 PIN_LAYERS = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
+# how each tool names the met1 width rule (m1.1)
+WIDTH_RULE = re.compile(r"\bm(et)?1\.1\b")
+
+
+def injected_rect(r, side):
+    """(width, length) in um of the injected met1 rectangle: width one grid step below met1.width
+    (outside) or at it (inside); length the shortest on the grid that meets met1.area at the narrower
+    width, the same for both, so only the width differs."""
+    g = r["grid"]
+    length = math.ceil(round(r["met1.area"] / (r["met1.width"] - g) / g, 6)) * g
+    width = r["met1.width"] - g if side == "outside" else r["met1.width"]
+    return round(width, 4), round(length, 4)
 
 
 def prepare(gds, top, out, inject, pin_copy):
@@ -43,7 +61,8 @@ def prepare(gds, top, out, inject, pin_copy):
                         c.shapes(draw).insert(s)
                         copied += 1
     if inject:
-        cell.shapes(ly.layer(68, 20)).insert(db.DBox(1.0, 1.0, 1.1, 1.1))
+        w, length = injected_rect(Rules(), inject)
+        cell.shapes(ly.layer(68, 20)).insert(db.DBox(1.0, 1.0, 1.0 + w, 1.0 + length))
     ly.write(str(out))
     return copied
 
@@ -69,7 +88,7 @@ puts "SWALT_MAGIC_DRC_COUNT=$n"
 quit -noprompt
 """)
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", a.magicrc, str(tcl)],
-                       cwd=work, capture_output=True, text=True, timeout=1800)
+                       cwd=work, capture_output=True, text=True)
     (work / "magic.log").write_text(p.stdout + p.stderr)
     m = re.search(r"SWALT_MAGIC_DRC_COUNT=(\d+)", p.stdout)
     if p.returncode != 0 or not m:
@@ -89,7 +108,7 @@ def klayout(a, gds, work):
     cmd = ["klayout", "-b", "-r", a.deck, "-rd", f"input={gds}", "-rd", f"top_cell={a.top}",
            "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
            "-rd", f"thr={a.threads}"]
-    p = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=3600)
+    p = subprocess.run(cmd, cwd=work, capture_output=True, text=True)
     (work / "klayout.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not rep.exists():
         sys.exit(f"klayout failed (rc {p.returncode}); see {work}/klayout.log")
@@ -109,23 +128,32 @@ def main():
     ap.add_argument("--magicrc")
     ap.add_argument("--deck")
     ap.add_argument("--threads", default="2")
-    ap.add_argument("--inject", action="store_true")
+    ap.add_argument("--inject", choices=("outside", "inside"))
     a = ap.parse_args()
     work = pathlib.Path(a.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    gds = work / f"{a.top}{'_inject' if a.inject else ''}.gds"
+    gds = work / f"{a.top}{'_inject_' + a.inject if a.inject else ''}.gds"
     copied = prepare(pathlib.Path(a.gds).resolve(), a.top, gds, a.inject, a.tool == "klayout")
     count, rules = (magic if a.tool == "magic" else klayout)(a, gds, work)
     key = "MAGIC" if a.tool == "magic" else "KLAYOUT"
     lines = [f"{key}_DRC_ERRORS={count}"]
+    if a.inject:
+        w, length = injected_rect(Rules(), a.inject)
+        lines.append(f"INJECTED_MET1_UM={w}x{length} ({a.inject})")
     if a.tool == "klayout":
         lines.append(f"PIN_SHAPES_COPIED_TO_DRAWING={copied}")
     lines += [f"  {n} {why}" for why, n in rules.most_common()]
+    if a.inject == "outside":
+        # caught, and caught as what it is: the width rule and nothing else (not the area rule)
+        ok = count > 0 and all(WIDTH_RULE.search(why) for why in rules)
+    else:
+        ok = count == 0
+    lines.append(f"DRC_CHECK={'PASS' if ok else 'FAIL'}")
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if a.result:
         pathlib.Path(a.result).write_text(text)
-    sys.exit((0 if count > 0 else 1) if a.inject else (0 if count == 0 else 1))
+    sys.exit(0 if ok else 1)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,16 @@
 #!/usr/bin/env python3
 """Figures of a finished flow run (KEY=VALUE), and the tap-interval check on the final DEF.
 
-Fails (exit 1) when the detailed router left DRC errors or antenna violations, or when two taps
-in a row (row-end taps included, filler taps not) are farther apart than the latch-up pitch.
+    flow_figures.py WORK_HOME RESULTS_DIR        the flow's figures and the tap check of 6_final.def
+    flow_figures.py --taps DEF --lef LEF         the tap check alone, on any DEF
+
+Fails (exit 1) when the detailed router left DRC errors or antenna violations, or when two taps in a row
+(row-end taps included, filler taps not) are farther apart than the latch-up bound
+P_max = 2 * (latchup.max - edge.inset.diff) + tap width (make_platform.tap_pitch), or a logic cell lies
+outside its row's end taps. The placement aims at a pitch one site below P_max (TAP_PITCH_PLACED_UM);
+that margin is the placement's, the check's limit is the bound itself.
 """
+import argparse
 import json
 import pathlib
 import re
@@ -24,39 +31,62 @@ def taps_by_row(def_text):
     return rows
 
 
-def main():
-    work, res = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
-    logs = work / "logs" / "swalt" / "inv_chain" / "base"
-    route = json.loads((logs / "5_2_route.json").read_text())
-    rep = json.loads((logs / "6_report.json").read_text())
-    fig = {
-        "ROUTE_DRC_ERRORS": route["detailedroute__route__drc_errors"],
-        "WIRELENGTH_UM": route["detailedroute__route__wirelength"],
-        "ANTENNA_NETS": route["detailedroute__antenna__violating__nets"],
-        "INSTANCES": rep["finish__design__instance__count"],
-        "SETUP_WS_NS": rep["finish__timing__setup__ws"],
-    }
-    r = Rules()
-    lef = (res.parents[4] / "platform" / "lef" / "swalt_cells.lef")
-    tap_w = float(re.search(r"MACRO swalt_tap\b.*?SIZE\s+([\d.]+)\s+BY", lef.read_text(), re.S).group(1))
-    pitch, _ = tap_pitch(r, tap_w)
-    worst = 0.0
-    rows = taps_by_row((res / "6_final.def").read_text())
-    ntaps = 0
-    for y, insts in sorted(rows.items()):
+def tap_width(lef_text):
+    return float(re.search(r"MACRO swalt_tap\b.*?SIZE\s+([\d.]+)\s+BY", lef_text, re.S).group(1))
+
+
+def tap_check(def_text, tap_w):
+    """Figures of the tap check and whether it passes: worst in-row distance between the left edges of
+    successive taps against the latch-up bound."""
+    placed, bound = tap_pitch(Rules(), tap_w)
+    worst, ntaps, problems = 0.0, 0, []
+    for y, insts in sorted(taps_by_row(def_text).items()):
         taps = sorted(x for x, name, m in insts if m == "swalt_tap" and not name.startswith("FILLER"))
         ntaps += len(taps)
         cells = [x for x, name, m in insts if m != "swalt_tap"]
         if cells and (not taps or min(cells) < taps[0] or max(cells) > taps[-1]):
-            print(f"row y={y}: a logic cell lies outside the row-end taps", file=sys.stderr)
-            worst = float("inf")
+            problems.append(f"row y={y}: a logic cell lies outside the row-end taps")
         for a, b in zip(taps, taps[1:]):
             worst = max(worst, b - a)
-    fig.update(TAPS=ntaps, TAP_PITCH_MAX_UM=round(worst, 3), TAP_PITCH_LIMIT_UM=pitch)
+    if worst > bound + 1e-6:
+        problems.append(f"tap distance {worst:.3f} um > latch-up bound {bound} um")
+    fig = {"TAPS": ntaps, "TAP_PITCH_MAX_UM": round(worst, 4), "TAP_PITCH_LIMIT_UM": bound,
+           "TAP_PITCH_PLACED_UM": placed, "TAP_PITCH_MARGIN_UM": round(bound - worst, 4)}
+    return not problems, fig, problems
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("work", nargs="?")
+    ap.add_argument("res", nargs="?")
+    ap.add_argument("--taps", help="check only the taps of this DEF")
+    ap.add_argument("--lef", help="cell LEF giving the width of swalt_tap (with --taps)")
+    a = ap.parse_args()
+    fig, ok = {}, True
+    if a.taps:
+        def_path, lef = pathlib.Path(a.taps), pathlib.Path(a.lef)
+    else:
+        work, res = pathlib.Path(a.work), pathlib.Path(a.res)
+        logs = work / "logs" / "swalt" / "inv_chain" / "base"
+        route = json.loads((logs / "5_2_route.json").read_text())
+        rep = json.loads((logs / "6_report.json").read_text())
+        fig = {
+            "ROUTE_DRC_ERRORS": route["detailedroute__route__drc_errors"],
+            "WIRELENGTH_UM": route["detailedroute__route__wirelength"],
+            "ANTENNA_NETS": route["detailedroute__antenna__violating__nets"],
+            "INSTANCES": rep["finish__design__instance__count"],
+            "SETUP_WS_NS": rep["finish__timing__setup__ws"],
+        }
+        ok = fig["ROUTE_DRC_ERRORS"] == 0 and fig["ANTENNA_NETS"] == 0
+        def_path = res / "6_final.def"
+        lef = res.parents[4] / "platform" / "lef" / "swalt_cells.lef"
+    taps_ok, tap_fig, problems = tap_check(def_path.read_text(), tap_width(lef.read_text()))
+    fig.update(tap_fig)
     for k, v in fig.items():
         print(f"{k}={v}")
-    bad = fig["ROUTE_DRC_ERRORS"] != 0 or fig["ANTENNA_NETS"] != 0 or worst > pitch + 1e-6
-    sys.exit(1 if bad else 0)
+    for p in problems:
+        print(p, file=sys.stderr)
+    sys.exit(0 if ok and taps_ok else 1)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,10 @@ Layout:    Magic reads the merged GDS (flow routing + our cells' GDS), extracts 
            and writes SPICE (ext2spice lvs).
 Schematic: the final .odb written by OpenROAD as Verilog with power pins (write_verilog
            -include_pwr_gnd), read by netgen on top of the cells' hand-written CDL subckts.
-Pass = netgen "Circuits match uniquely." for the top cell and no property error.
+Pass (judged on netgen's report file): the last "Final result:" line says exactly "Circuits match
+uniquely.", no property error is reported for any cell (netgen prints those after the final result,
+and still says "match uniquely" for a wrong W), and no cell other than the kit's devices was compared
+as a black box (a cell missing from the schematic is a black box on one side and can still "match").
 Negative control: the same schematic with the inputs of the first and last inverters swapped
 (same cells, same net count, other wiring) must not match.
 Prints KEY=VALUE; exit 1 unless the real comparison passes and the control fails.
@@ -17,8 +20,8 @@ import subprocess
 import sys
 
 
-def sh(cmd, cwd, log, timeout=900):
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+def sh(cmd, cwd, log):
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
     pathlib.Path(log).write_text(p.stdout + p.stderr)
     return p
 
@@ -85,15 +88,24 @@ lvs "$c1 {a.top}" "$c2 {a.top}" {a.setup} {rep}
 quit
 """)
     p = sh(["netgen", "-batch", "source", str(tcl)], work, work / f"netgen_{tag}.log")
-    out = rep.read_text() if rep.exists() else ""
-    log = p.stdout + p.stderr
-    text = out + log
-    # the last "Final result:" is the top cell's; its verdict may be on the next line
-    top_match = [re.sub(r"\s+", " ", m).strip()
-                 for m in re.findall(r"Final result:\s*((?:.|\n)*?\.)\s*\n", log)]
-    unique = bool(top_match) and top_match[-1] == "Circuits match uniquely."
-    prop = "Property errors were found" in text
-    return unique and not prop, (top_match[-1].strip() if top_match else "no result"), prop
+    if p.returncode != 0 or not rep.exists():
+        return False, f"netgen failed (rc {p.returncode})", False, []
+    return verdict(rep.read_text())
+
+
+def verdict(report):
+    """(pass, final result, property errors, black-box cells) from a netgen report."""
+    lines = report.splitlines()
+    idx = [i for i, l in enumerate(lines) if l.startswith("Final result:")]
+    final = "no result"
+    if idx:
+        rest = [lines[idx[-1]][len("Final result:"):].strip()] + [l.strip() for l in lines[idx[-1] + 1:]]
+        final = next((l for l in rest if l), "no result")
+    prop = bool(re.search(r"property error", report, re.I))
+    boxes = sorted({c for c in re.findall(r"cell (\S+) is a (?:black box|placeholder)", report)
+                    if not c.startswith("sky130_fd_pr__")})
+    ok = final == "Circuits match uniquely." and not prop and not boxes
+    return ok, final, prop, boxes
 
 
 def main():
@@ -113,13 +125,14 @@ def main():
     sch = schematic(a, work)
     mut = work / f"{a.top}.mutant.pwr.v"
     mut.write_text(mutate(sch.read_text()))
-    ok, res, prop = netgen(a, work, lay, sch, "block")
-    mok, mres, _ = netgen(a, work, lay, mut, "mutant")
+    ok, res, prop, boxes = netgen(a, work, lay, sch, "block")
+    mok, mres, _, _ = netgen(a, work, lay, mut, "mutant")
     lay_text = lay.read_text()
     top_body = lay_text.split(f".subckt {a.top} ", 1)[1].split(".ends", 1)[0]
     n_inv = len(re.findall(r"^X\S*\s.*\bswalt_inv_1\s*$", top_body, re.M))
     devices = len(re.findall(r"^X\S*\s.*sky130_fd_pr__[np]fet", lay_text, re.M))
-    lines = [f"LVS={'PASS' if ok else 'FAIL'} ({res}{'; property errors' if prop else ''})",
+    lines = [f"LVS={'PASS' if ok else 'FAIL'} ({res}{'; property errors' if prop else ''}"
+             f"{'; black boxes: ' + ','.join(boxes) if boxes else ''})",
              f"LVS_MUTANT_REJECTED={'yes' if not mok else 'no'} ({mres})",
              f"LAYOUT_INV_INSTANCES={n_inv}",
              f"LAYOUT_FETS_PER_INV_SUBCKT={devices}"]

@@ -41,9 +41,10 @@ def tap_pitch(r, tap_w):
     taps at pitch P the farthest point of a logic cell lies midway, at (P - tap_w) / 2 from a tap
     cell edge; the tap's own diffusion sits edge.inset.diff inside that edge. So
         (P - tap_w) / 2 + edge.inset.diff <= latchup.max
-    gives P <= 2 * (latchup.max - edge.inset.diff) + tap_w. We keep one further site of margin
-    (Magic grows the well check 14.915 um, not 15, and diffusion may sit right at the inset) and
-    snap down to the site grid.
+    gives P <= 2 * (latchup.max - edge.inset.diff) + tap_w = p_max, the bound the tap check holds
+    the routed DEF to. The placement keeps one further site of margin (Magic grows the well check
+    14.915 um, not 15, and diffusion may sit right at the inset) and snaps down to the site grid.
+    Returns (placement pitch, p_max).
     """
     site = r["site.width"]
     p_max = 2 * (r["latchup.max"] - r["edge.inset.diff"]) + tap_w
@@ -126,7 +127,7 @@ def main():
     # Taps. OpenROAD's tapcell places a checkerboard: seen here, taps `distance` apart in some rows
     # and 2 * distance apart in the others, plus -endcap_master at both row ends. So the in-row
     # pitch is at most 2 * distance: distance = pitch / 2, snapped to the site. flow_figures.py
-    # measures the real pitch in the final DEF and fails the flow if it exceeds `pitch`.
+    # measures the real pitch in the final DEF and fails the flow if it exceeds the bound p_max.
     dist = snap_down(pitch / 2, site)
     (dst / "tapcell.tcl").write_text(
         "# SWALT taps. In-row pitch <= %.2f um, from latchup.max=%g edge.inset.diff=%g tap=%g um:\n"

@@ -21,7 +21,7 @@ def run(name, netlist, a, work):
     if comp.returncode != 0:
         (work / f"{name}.log").write_text(log)
         return "COMPILE_ERROR", log
-    sim = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=120)
+    sim = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
     log += sim.stdout + sim.stderr
     (work / f"{name}.log").write_text(log)
     m = re.search(r"SWALT_SIM (PASS|FAIL) vectors=(\d+) mismatches=(\d+)", log)

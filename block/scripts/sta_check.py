@@ -1,18 +1,193 @@
 #!/usr/bin/env python3
-"""Judge the OpenSTA log: no error, no warning other than the expected 'virtual clock can not be
-propagated' (there is no clock net), no slew/cap/fanout violator, positive slack."""
+"""Judge one corner's OpenSTA run of the block (sta.tcl) and write its readout.
+
+Pass needs all of:
+  * OpenSTA ran the whole script (SWALT_STA_DONE, exit status 0) and OpenRCX named the rules file it read;
+  * no warning and no error in the OpenSTA or the OpenRCX log: no warning is expected, so none is allowed;
+  * every driver annotated by the SPEF (0 unannotated, 0 partially annotated);
+  * worst setup slack > 0 and worst hold slack > 0;
+  * no max slew / max capacitance / max fanout violator: none in OpenSTA's list, and no pin whose value
+    exceeds its limit in the per-pin report (OpenSTA's list forgives about 1 fF of capacitance).
+
+The readout (--json) is what OpenSTA holds: libraries read, SPEF read, the RC rules file OpenRCX read,
+clocks, external delays, uncertainty, input transitions, output loads, derates, and every pin's
+slew/capacitance/fanout limit and value. tests/test_spec.py compares it with the spec.
+Prints KEY=VALUE; exit 1 on failure.
+"""
+import argparse
+import json
+import pathlib
 import re
 import sys
 
-log = open(sys.argv[1]).read()
-figs = dict(re.findall(r"^SWALT_(\w+)=(\S+)", log, re.M))
-warn = [l for l in log.splitlines() if re.search(r"\b(warning|error)\b", l, re.I)]
-viol = log.split("SWALT_CHECK_TYPES_BEGIN")[1].split("SWALT_CHECK_TYPES_END")[0].strip()
-for k, v in figs.items():
-    print(f"{k}={v}")
-print(f"STA_WARNINGS={len(warn)}")
-for w in warn:
-    print(f"  {w}")
-print(f"DRV_VIOLATIONS={'none' if not viol else viol.replace(chr(10), ' | ')}")
-ok = not warn and not viol and "SLACK_NS" in figs and float(figs["SLACK_NS"]) > 0
-sys.exit(0 if ok else 1)
+NUM = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+
+def reports(text):
+    return {m.group(1): m.group(2) for m in re.finditer(
+        r"^SWALT_REPORT_BEGIN (\S+)\n(.*?)^SWALT_REPORT_END \1$", text, re.M | re.S)}
+
+
+def incr(report, label):
+    """The Delay (increment) column of the path-report line ending in `label`."""
+    m = re.search(rf"^\s*{NUM}\s+{NUM}\s+(?:[\^v]\s+)?{re.escape(label)}\s*$", report, re.M)
+    return float(m.group(1)) if m else None
+
+
+def pin_incr(report, pin):
+    m = re.search(rf"^\s*{NUM}\s+{NUM}\s+[\^v]\s+{re.escape(pin)}\s+\(", report, re.M)
+    return float(m.group(1)) if m else None
+
+
+def limit_checks(report):
+    """{kind: {pin: {"limit": L, "value": V}}} from report_check_types -verbose (worst edge per pin)."""
+    out = {}
+    for m in re.finditer(rf"^Pin (\S+)[^\n]*\nmax (slew|capacitance|fanout)\s+{NUM}\n\S+\s+{NUM}\n",
+                         report, re.M):
+        pin, kind, lim, val = m.group(1), m.group(2), float(m.group(3)), float(m.group(4))
+        cur = out.setdefault(kind, {}).get(pin)
+        if cur is None or lim - val < cur["limit"] - cur["value"]:
+            out[kind][pin] = {"limit": lim, "value": val}
+    return out
+
+
+def readout(text, rcx_text):
+    reads = re.findall(r"^SWALT_READ (\S+?)=(.*)$", text, re.M)
+    kv = dict(reads)
+    rep = reports(text)
+    r = {"libraries": [], "clocks": {}, "input_delay": {}, "output_delay": {}, "input_transition": {},
+         "output_load_pf": {}, "uncertainty": {"setup": [], "hold": []}, "delay_clocks": [], "derate": {}}
+    for k, v in reads:
+        if k == "LIBRARY":
+            r["libraries"].append({"name": v})
+        elif k.startswith("LIBRARY_"):
+            r["libraries"][-1][k[len("LIBRARY_"):].lower()] = v if k == "LIBRARY_FILE" else float(v)
+        elif k == "CLOCK":
+            r["clocks"][v] = {"period_ns": float(kv[f"CLOCK_PERIOD.{v}"]),
+                              "virtual": kv[f"CLOCK_VIRTUAL.{v}"] == "1"}
+        elif k.startswith("INPUT_TRANSITION."):
+            _, port, edge = k.split(".")
+            r["input_transition"].setdefault(port, {})[edge] = float(v)
+        elif k.startswith("OUTPUT_LOAD_PF."):
+            _, port, mm = k.split(".")
+            r["output_load_pf"].setdefault(port, {})[mm] = float(v)
+    r["inputs"] = [p for p in kv.get("INPUTS", "").split(",") if p]
+    r["outputs"] = [p for p in kv.get("OUTPUTS", "").split(",") if p]
+    r["spef_file"] = kv.get("SPEF_FILE")
+    for name, body in rep.items():
+        kind, _, rest = name.partition(".")
+        if kind in ("input_delay", "output_delay"):
+            port, edge = rest.split(".")
+            r["delay_clocks"] += re.findall(r"clocked by (\S+)\)", body)
+            if kind == "input_delay":
+                d = incr(body, "input external delay")
+                r["input_delay"].setdefault(port, {})[edge] = d
+            else:
+                d = incr(body, "output external delay")
+                r["output_delay"].setdefault(port, {})[edge] = None if d is None else -d
+            u = incr(body, "clock uncertainty")
+            if edge.startswith("max"):
+                r["uncertainty"]["setup"].append(None if u is None else -u)
+            else:
+                r["uncertainty"]["hold"].append(u)
+        elif kind == "derate":
+            mm, rf = rest.split("_")
+            a, y, load = kv["DERATE_PROBE"].split(",")
+            side = "late" if mm == "max" else "early"
+            # assigned delays are 1 ns, so the delay on the path is the derate itself
+            r["derate"][f"{side}.cell.{rf}"] = pin_incr(body, y)
+            r["derate"][f"{side}.net.{rf}"] = pin_incr(body, load)
+    r["derate_probe"] = kv.get("DERATE_PROBE")
+    r["limits"] = limit_checks(rep.get("limits", ""))
+    m = re.search(rf"Wire capacitance:\s*{NUM}", rep.get("wire_out", ""))
+    r["out_wire_cap_pf"] = float(m.group(1)) if m else None
+    m = re.search(r"Reading extraction model file (\S+)", rcx_text)
+    r["rc_rules"] = m.group(1) if m else None
+    m = re.search(r"^SWALT_SPEF_WRITTEN=(\S+)", rcx_text, re.M)
+    r["spef_written"] = m.group(1) if m else None
+    ann = rep.get("annotation", "")
+    un = re.search(r"Found (\d+) unannotated drivers", ann)
+    part = re.search(r"Found (\d+) partially unannotated drivers", ann)
+    r["unannotated_drivers"] = int(un.group(1)) if un else None
+    r["partially_annotated_drivers"] = int(part.group(1)) if part else None
+    worst = {}
+    for key in ("ARRIVAL_NS", "WORST_SLACK_MAX_NS", "WORST_SLACK_MIN_NS", "TNS_MAX_NS"):
+        if key in kv:
+            worst[key.lower()] = float(kv[key])
+    for kind in ("slew", "capacitance", "fanout"):
+        pins = r["limits"].get(kind, {})
+        if pins:
+            pin = max(pins, key=lambda p: pins[p]["value"])
+            worst[f"{kind}_pin"], worst[kind] = pin, pins[pin]["value"]
+    r["worst"] = worst
+    return r
+
+
+def judge(r, text, rcx_text):
+    """(ok, reasons): every reason is one failed condition."""
+    bad = []
+    if "SWALT_STA_DONE" not in text or not re.search(r"^SWALT_STA_EXIT=0$", text, re.M):
+        bad.append("OpenSTA did not run the script to its end")
+    if not r["rc_rules"] or not r["spef_written"]:
+        bad.append("OpenRCX did not report its rules file and SPEF")
+    warn = [l for l in (text + "\n" + rcx_text).splitlines() if re.search(r"\b(warning|error)\b", l, re.I)]
+    if warn:
+        bad.append(f"{len(warn)} warning/error line(s)")
+    if r["unannotated_drivers"] != 0 or r["partially_annotated_drivers"] != 0:
+        bad.append(f"SPEF annotation: {r['unannotated_drivers']} unannotated, "
+                   f"{r['partially_annotated_drivers']} partially")
+    w = r["worst"]
+    for key in ("worst_slack_max_ns", "worst_slack_min_ns"):
+        if key not in w or not w[key] > 0:
+            bad.append(f"{key}={w.get(key)} is not > 0")
+    viol = reports(text).get("violators")
+    if viol is None or viol.strip():
+        bad.append("max slew/capacitance/fanout violators: "
+                   + ("report missing" if viol is None else viol.strip().replace("\n", " | ")))
+    # OpenSTA's violator list compares with a fuzz (about 1 fF on capacitance, seen here): judge every
+    # pin's value against its limit ourselves, exactly, from the per-pin report.
+    for kind in ("slew", "capacitance", "fanout"):
+        pins = r["limits"].get(kind)
+        if not pins:
+            bad.append(f"no max {kind} check read")
+            continue
+        over = [f"{p} {v['value']} > {v['limit']}" for p, v in pins.items() if v["value"] > v["limit"]]
+        if over:
+            bad.append(f"max {kind} exceeded: " + ", ".join(over))
+    return not bad, bad, warn
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--log", required=True)
+    ap.add_argument("--rcx-log", required=True)
+    ap.add_argument("--json")
+    ap.add_argument("--result")
+    a = ap.parse_args()
+    text = pathlib.Path(a.log).read_text()
+    rcx_text = pathlib.Path(a.rcx_log).read_text()
+    r = readout(text, rcx_text)
+    r["corner"] = a.corner
+    ok, bad, warn = judge(r, text, rcx_text)
+    if a.json:
+        pathlib.Path(a.json).write_text(json.dumps(r, indent=1) + "\n")
+    w = r["worst"]
+    lines = [f"CORNER={a.corner}",
+             f"LIBERTY={','.join(l.get('file', '?') for l in r['libraries'])}",
+             f"RC_RULES={r['rc_rules']}",
+             f"OUT_WIRE_CAP_PF={r['out_wire_cap_pf']}"]
+    lines += [f"{k.upper()}={v}" for k, v in w.items()]
+    lines.append(f"STA_WARNINGS={len(warn)}")
+    lines += [f"  {x}" for x in warn]
+    lines.append(f"STA={'PASS' if ok else 'FAIL'}")
+    lines += [f"  {x}" for x in bad]
+    out = "\n".join(lines) + "\n"
+    print(out, end="")
+    if a.result:
+        pathlib.Path(a.result).write_text(out)
+    sys.exit(0 if ok else 1)
+
+
+if __name__ == "__main__":
+    main()

@@ -25,7 +25,7 @@ Icarus, cmake, g++ and the kit in `$PDK_ROOT`, default `/opt/pdk`):
 | `signoff/` | Magic DRC (full), KLayout DRC (kit deck), netgen LVS, RC extraction, no-copy XOR | `make signoff` |
 | `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog | `make views`, `make update-views` |
 | `characterisation/` | ngspice benches and Liberty writer, per corner | `make characterise` |
-| `block/` | our own ORFS platform and a small block, its DRC, LVS and simulation | `make block` |
+| `block/` | our own ORFS platform and a small block, its STA at the spec's corners, DRC, LVS and simulation | `make block` |
 | `tests/` | pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` | `make test` |
 
 Generated files go to `build/` and are never committed. The committed views change only through
