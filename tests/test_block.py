@@ -6,6 +6,7 @@ The flow itself runs once (module fixture); make reruns it only when an input ch
 Each gate is also shown on both sides of its limit: just inside passes, just past fails.
 """
 import json
+import math
 import os
 import re
 import subprocess
@@ -98,14 +99,46 @@ def test_tap_pitch_from_latchup_rule():
     assert p_max - 2 * r["site.width"] < pitch < p_max  # a margin, but not needlessly dense
 
 
-@pytest.mark.parametrize("case,passes", [("taps_gap_at_bound", True), ("taps_gap_bound_plus_grid", False),
-                                         ("taps_gap_65_sites", True), ("taps_gap_66_sites", False)])
-def test_tap_check_cases(case, passes):
-    """Synthetic rows: a tap distance at the latch-up bound passes; one grid step or one site past fails."""
-    p = subprocess.run([sys.executable, str(SCRIPTS / "flow_figures.py"), "--taps",
-                        str(ROOT / "tests" / "cases" / f"{case}.def"), "--lef", str(LEF)],
+def _tap_row_def(gap_um, path):
+    """A one-row DEF: two swalt_tap `gap_um` apart (left edge to left edge) with an inverter midway."""
+    from rules import Rules
+    r = Rules()
+    dbu, h, site = 1000, round(r["cell.height"] * 1000), r["site.width"]
+    x0 = round(10 * site * dbu)
+    x1 = x0 + round(gap_um * dbu)
+    mid = x0 + round(round(gap_um / 2 / site) * site * dbu)
+    path.write_text(f"""VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN taps ;
+UNITS DISTANCE MICRONS {dbu} ;
+DIEAREA ( 0 0 ) ( {x1 + x0} {3 * h} ) ;
+COMPONENTS 3 ;
+    - TAP_L swalt_tap + FIXED ( {x0} {h} ) N ;
+    - u0 swalt_inv_1 + PLACED ( {mid} {h} ) N ;
+    - TAP_R swalt_tap + FIXED ( {x1} {h} ) N ;
+END COMPONENTS
+END DESIGN
+""")
+    return path
+
+
+@pytest.mark.parametrize("case,passes", [("at_bound", True), ("bound_plus_grid", False),
+                                         ("sites_within", True), ("one_site_past", False)])
+def test_tap_check_cases(case, passes, tmp_path):
+    """Synthetic rows (written here from the rule table): a tap distance at the latch-up bound passes,
+    one grid step past fails; the widest whole number of sites within it passes, one site more fails."""
+    from make_platform import tap_pitch
+    from rules import Rules
+    r = Rules()
+    _, p_max = tap_pitch(r, r["site.width"])
+    on_sites = math.floor(p_max / r["site.width"] + 1e-9) * r["site.width"]
+    gap = {"at_bound": p_max, "bound_plus_grid": p_max + r["grid"], "sites_within": on_sites,
+           "one_site_past": on_sites + r["site.width"]}[case]
+    d = _tap_row_def(gap, tmp_path / f"{case}.def")
+    p = subprocess.run([sys.executable, str(SCRIPTS / "flow_figures.py"), "--taps", str(d), "--lef", str(LEF)],
                        capture_output=True, text=True)
-    print(p.stdout, p.stderr)
+    print(f"tap distance {gap:.3f} um (bound {p_max} um)\n", p.stdout, p.stderr)
     assert (p.returncode == 0) == passes
 
 
