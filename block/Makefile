@@ -30,7 +30,9 @@ SWALT_CELL_GDS ?= $(foreach c,$(CELLS),$(BUILD)/cells/$(c).gds)
 PDK_ROOT    ?= /opt/pdk
 FLOW_HOME   ?= /opt/orfs/flow
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-NETGEN_SETUP:= $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+# netgen: the kit's setup with our FET W/L tolerance of one grid step (signoff/netgen_setup.tcl)
+NETGEN_SETUP:= $(ROOT)/signoff/netgen_setup.tcl
+export SWALT_NETGEN_KIT_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 PYTHON      ?= python3
 NUM_CORES   ?= 2

@@ -4,9 +4,12 @@
 
 netgen runs with our setup netgen_setup.tcl (the kit's setup, then W/L tolerance 1e-4 on every FET,
 so one grid step of W or L is a property error). A comparison passes only when the last
-`Final result:` line of the report says `Circuits match uniquely.` and no `Property errors were found`
-appears: netgen exits 0 on any mismatch, and a subcircuit's "Circuits match uniquely." earlier in the
-report says nothing about the top.
+`Final result:` line of the report says `Circuits match uniquely.`, no property error is reported for
+any cell (netgen prints "Property errors were found" for the top but only "The following cells had
+property errors" for a subcell, and says "match uniquely" for a wrong W either way), and no cell other
+than the kit's devices was compared as a black box (a cell missing on one side can still "match").
+netgen exits 0 on any mismatch, and a subcircuit's "Circuits match uniquely." earlier in the report
+says nothing about the top. block/scripts/lvs.py judges the block with the same verdict().
 """
 import re
 import time
@@ -45,12 +48,19 @@ def extract_lvs(cells_dir, out, top, job, flat=False):
     return spice
 
 
-def judge(report_text):
-    """(match, property errors) from a netgen report: match only when the LAST `Final result:` line
-    is `Circuits match uniquely.`"""
-    finals = re.findall(r"^Final result:\s*(.*)$", report_text, re.M)
-    match = bool(finals) and finals[-1].strip() == "Circuits match uniquely."
-    return match, "Property errors were found" in report_text
+def verdict(report):
+    """(pass, final result, property errors, black-box cells) from a netgen report."""
+    lines = report.splitlines()
+    idx = [i for i, l in enumerate(lines) if l.startswith("Final result:")]
+    final = "no result"
+    if idx:  # the verdict may sit on the line after "Final result:"
+        rest = [lines[idx[-1]][len("Final result:"):].strip()] + [l.strip() for l in lines[idx[-1] + 1:]]
+        final = next((l for l in rest if l), "no result")
+    prop = bool(re.search(r"property error", report, re.I))
+    boxes = sorted({c for c in re.findall(r"cell (\S+) is a (?:black box|placeholder)", report)
+                    if not c.startswith("sky130_fd_pr__")})
+    ok = final == "Circuits match uniquely." and not prop and not boxes
+    return ok, final, prop, boxes
 
 
 def netgen(lay, lay_cell, sch, sch_cell, job, name, setup=NETGEN_SETUP):
@@ -64,8 +74,8 @@ def netgen(lay, lay_cell, sch, sch_cell, job, name, setup=NETGEN_SETUP):
         raise SignoffError(f"netgen {name}: no report (rc={rc})")
     if setup == NETGEN_SETUP and "SWALT tolerance" not in txt:
         raise SignoffError(f"netgen {name}: our tolerance was not applied; see {Path(job) / (name + '.netgen.log')}")
-    match, props = judge(rpt.read_text())
-    return match and not props, match, props, rpt
+    ok, final, props, _ = verdict(rpt.read_text())
+    return ok, final == "Circuits match uniquely.", props, rpt
 
 
 def row_schematic(cells, name, path):

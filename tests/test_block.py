@@ -303,8 +303,9 @@ def test_lvs(flow):
 
 
 @pytest.mark.parametrize("case,edit,passes", [
-    ("w_0.645", ("w=0.64 ", "w=0.645 "), True),     # 0.8 %: inside netgen's 1 % property tolerance
-    ("w_0.65", ("w=0.64 ", "w=0.65 "), False),      # 1.6 %: a property error, still "match uniquely"
+    ("as drawn", ("w=0.64 ", "w=0.64 "), True),
+    ("w_0.645", ("w=0.64 ", "w=0.645 "), False),    # one grid step (0.8 %): our tolerance is 1e-4
+    ("w_0.635", ("w=0.64 ", "w=0.635 "), False),    # and one step below; both "match uniquely"
     ("renamed", ("swalt_inv_1", "other_inv"), False)])  # no schematic for swalt_inv_1: a black box
 def test_lvs_judgement(flow, tmp_path, case, edit, passes):
     """lvs.py passes only on "Circuits match uniquely." with no property error and no black box."""
@@ -316,8 +317,10 @@ def test_lvs_judgement(flow, tmp_path, case, edit, passes):
                         "--odb", str(RES / "6_final.odb"), "--top", "inv_chain",
                         "--cdl", str(cdl), str(ROOT / "cells" / "tap.cdl"), "--work", str(tmp_path / "lvs"),
                         "--magicrc", str(PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"),
-                        "--setup", str(PDK_ROOT / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl")],
-                       capture_output=True, text=True)
+                        "--setup", str(ROOT / "signoff" / "netgen_setup.tcl")],
+                       capture_output=True, text=True,
+                       env=dict(os.environ, SWALT_NETGEN_KIT_SETUP=str(PDK_ROOT / "sky130A" / "libs.tech" / "netgen"
+                                                                       / "sky130A_setup.tcl")))
     print(p.stdout, p.stderr)
     assert (p.returncode == 0) == passes
     assert p.stdout.startswith("LVS=PASS" if passes else "LVS=FAIL")

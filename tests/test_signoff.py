@@ -193,12 +193,15 @@ def test_damage_tap_well_tie_removed_fails_row_lvs(tmp_path):
 
 
 # ---------------------------------------------------------------- LVS: the final result only
-def test_netgen_judge_reads_only_the_last_final_result():
+def test_netgen_verdict_reads_only_the_last_final_result():
     sub = "Circuits match uniquely.\nFinal result: Circuits match uniquely.\n"
-    assert lvs.judge(sub) == (True, False)
-    assert lvs.judge(sub + "Final result: Netlists do not match.\n") == (False, False)
-    assert lvs.judge("Circuits match uniquely.\nNetlists do not match.\n") == (False, False)  # no final line
-    assert lvs.judge(sub + "Property errors were found.\n") == (True, True)
+    assert lvs.verdict(sub)[0]
+    assert not lvs.verdict(sub + "Final result: Netlists do not match.\n")[0]
+    assert not lvs.verdict("Circuits match uniquely.\nNetlists do not match.\n")[0]  # no final line
+    assert not lvs.verdict(sub + "Property errors were found.\n")[0]
+    assert not lvs.verdict(sub + "The following cells had property errors:\n swalt_inv_1\n")[0]
+    assert not lvs.verdict(sub + "Note: cell swalt_inv_1 is a black box; will not flatten\n")[0]
+    assert lvs.verdict(sub + "cell sky130_fd_pr__nfet_01v8 is a black box\n")[0]
 
 
 # ---------------------------------------------------------------- LVS: one grid step of W or L

@@ -19,6 +19,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "signoff"))
+from lvs import verdict  # noqa: E402  (one netgen verdict for cells, rows and the block)
+
 
 def sh(cmd, cwd, log):
     p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
@@ -90,22 +93,9 @@ quit
     p = sh(["netgen", "-batch", "source", str(tcl)], work, work / f"netgen_{tag}.log")
     if p.returncode != 0 or not rep.exists():
         return False, f"netgen failed (rc {p.returncode})", False, []
+    if "SWALT tolerance" not in p.stdout:  # --setup must be signoff/netgen_setup.tcl (one-grid-step W/L)
+        return False, "our netgen tolerance was not applied", False, []
     return verdict(rep.read_text())
-
-
-def verdict(report):
-    """(pass, final result, property errors, black-box cells) from a netgen report."""
-    lines = report.splitlines()
-    idx = [i for i, l in enumerate(lines) if l.startswith("Final result:")]
-    final = "no result"
-    if idx:
-        rest = [lines[idx[-1]][len("Final result:"):].strip()] + [l.strip() for l in lines[idx[-1] + 1:]]
-        final = next((l for l in rest if l), "no result")
-    prop = bool(re.search(r"property error", report, re.I))
-    boxes = sorted({c for c in re.findall(r"cell (\S+) is a (?:black box|placeholder)", report)
-                    if not c.startswith("sky130_fd_pr__")})
-    ok = final == "Circuits match uniquely." and not prop and not boxes
-    return ok, final, prop, boxes
 
 
 def main():
