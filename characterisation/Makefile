@@ -15,7 +15,7 @@ NETLIST ?= $(PEX)
 MAGDIR  ?= $(ROOT)/build/cells
 JOBS    ?= 2
 VLOW    ?= 0.35
-CORNERS := tt_025C_1v80 ss_100C_1v60
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 BENCH   := $(OUT)/swalt_inv_1.bench.spice
 LIBS    := $(foreach c,$(CORNERS),$(OUT)/lib/swalt_$(c).lib)
 VIEWLIB := $(ROOT)/views/lib
@@ -41,7 +41,7 @@ bench: $(BENCH)
 $(BENCH): $(ROOT)/cells/inv_1.cdl $(CURDIR)/bench.py
 	$(PY) bench.py $< $@
 
-# Fresh characterisation, both corners (the corners run one after the other, JOBS decks at a time).
+# Fresh characterisation, every corner (the corners run one after the other, JOBS decks at a time).
 lib: $(LIBS)
 $(OUT)/lib/swalt_%.lib: $(NETLIST) $(STAMP) $(SRC) $(wildcard $(MAGDIR)/swalt_*.mag)
 	$(PY) char.py --corner $* --netlist $(NETLIST) --magdir $(MAGDIR) --out $@ \
@@ -61,7 +61,7 @@ $(OUT)/verilog/swalt_cells.v: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(CURDIR)/verilo
 	mkdir -p $(dir $@)
 	$(PY) verilog.py $< $@
 
-# (3) Y = ~A at tt 1.8 V and ss 1.6 V; low-VDD up/down sweep proved against a slow ramp.
+# (3) Y = ~A at every corner (tt 1.8 V, ss 1.6 V, ff 1.95 V); low-VDD up/down sweep proved against a slow ramp.
 func: $(PEX) $(SRC)
 	$(PY) func.py --netlist $(PEX) --rundir $(OUT)/func/runs --report $(OUT)/func/report.txt \
 	    --jobs $(JOBS) --vlow $(VLOW)

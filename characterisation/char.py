@@ -14,10 +14,17 @@ import sys
 from common import OPTIONS_TRAN, CORNERS, CELL, CharError, cell_width, header, instance, run_all, subckt_ports, template
 import libwrite
 
-# Table indices. Slews: 20-80 % times from a sharp edge to a slow 1.5 ns edge. Loads: from a bare
-# output (0.5 fF) to about 35 inputs of this inverter (80 fF). Same in every corner.
-SLEWS = (0.01, 0.05, 0.15, 0.5, 1.5)          # ns
-LOADS = (0.0005, 0.002, 0.007, 0.025, 0.08)   # pF
+# Design limits the library states (default_max_transition / default_max_capacitance /
+# default_max_fanout, and the pins' max_*). The project's own values: a test elsewhere compares them
+# with the spec's [limits]; they are not read from the spec here.
+MAX_TRANSITION_NS = 1.5
+MAX_CAPACITANCE_PF = 0.10
+MAX_FANOUT = 8
+# Table indices. Slews: 20-80 % times from a sharp edge up to the transition limit. Loads: from a bare
+# output (0.5 fF) up to the capacitance limit (about 37 inputs of this inverter). Same in every
+# corner; the last index of each is the limit, so a timer never extrapolates inside the limits.
+SLEWS = (0.01, 0.05, 0.15, 0.5, MAX_TRANSITION_NS)     # ns
+LOADS = (0.0005, 0.002, 0.007, 0.025, MAX_CAPACITANCE_PF)   # pF
 # Trip points written into the Liberty header, and used by every measurement here.
 DELAY_PCT = 50.0
 SLEW_LO_PCT, SLEW_HI_PCT = 20.0, 80.0
@@ -108,36 +115,62 @@ def input_cap(res, vdd):
 
 
 def delay_tables(res, vdd):
-    """Procedures: cell_rise/cell_fall (50-50 %), rise/fall_transition (20-80 %), ns; settle check."""
+    """Procedures: cell_rise/cell_fall (50-50 %), rise/fall_transition (20-80 %), ns; settle check.
+
+    Also returns the worst settle residual (fraction of VDD, slew, load) so the margin is reported.
+    """
+    worst = (0.0, None, None)
     t = {n: [[0.0] * len(LOADS) for _ in SLEWS] for n in ("cell_rise", "cell_fall", "rise_transition",
                                                           "fall_transition")}
     for i in range(len(SLEWS)):
         r = res[("timing", i)]
         for j in range(len(LOADS)):
-            if r[f"yf{j}"] > SETTLE_FRAC * vdd or r[f"yr{j}"] < (1 - SETTLE_FRAC) * vdd:
-                raise CharError(f"slew {SLEWS[i]} load {LOADS[j]}: output not settled before next edge")
+            err = settle_error(r[f"yf{j}"], r[f"yr{j}"], vdd)
+            if err:
+                raise CharError(f"slew {SLEWS[i]} load {LOADS[j]}: {err}")
+            worst = max(worst, (settle_residual(r[f"yf{j}"], r[f"yr{j}"], vdd), SLEWS[i], LOADS[j]),
+                        key=lambda w: w[0])
             t["cell_fall"][i][j] = r[f"cf{j}"] * 1e9
             t["cell_rise"][i][j] = r[f"cr{j}"] * 1e9
             t["fall_transition"][i][j] = r[f"ft{j}"] * 1e9
             t["rise_transition"][i][j] = r[f"rt{j}"] * 1e9
-    return t
+    return t, worst
+
+
+def settle_residual(yf, yr, vdd):
+    """How far (fraction of VDD) the output sits from its rail at the end of each edge window."""
+    return max(abs(yf) / vdd, abs(vdd - yr) / vdd)
+
+
+def settle_error(yf, yr, vdd):
+    """The settle gate: Y within SETTLE_FRAC of VDD of its rail (either side of it) when the next edge
+    starts (yf: after the fall, yr: at the end of the rise). None when settled, else the reason."""
+    if abs(yf) > SETTLE_FRAC * vdd:
+        return f"output not settled before next edge: Y = {yf:.4g} V after the fall"
+    if abs(vdd - yr) > SETTLE_FRAC * vdd:
+        return f"output not settled before next edge: Y = {yr:.4g} V after the rise"
+    return None
 
 
 def energy_tables(res, vdd, leak):
-    """Procedure: internal energy per transition, pJ (Liberty power unit with pF and V).
+    """Procedure: internal energy per output transition, pJ (the Liberty unit with pF and V).
 
-    Supply energy over the edge window, minus the static leakage over that window, minus, for a
-    rising output, the C*V^2 the supply delivers to the external load (half stored, half burned in
-    the pull-up; the tool books it as switching power, so it is not internal).
+    For each edge: E_supply = VDD x the charge drawn from VPWR and VPB over the edge window (output
+    fall: from the start of the input rise to the start of the input fall; output rise: from there to
+    the end; each window is the input ramp plus HOLD_NS, and the settle gate holds at its end), minus
+    the leakage of the state after the edge times the window length, minus C*V^2/2 with C the load
+    index. Half of C*V^2 off each edge is the sky130_fd_sc_* libraries' split: the supply's C*V^2 on
+    a rising output is booked by power tools as switching power (C*V^2/2 per edge), so fall_power goes
+    negative, by about C*V^2/2, at large loads; rise + fall = supply energy - leakage - C*V^2.
     """
     e = {"rise_power": [[0.0] * len(LOADS) for _ in SLEWS], "fall_power": [[0.0] * len(LOADS) for _ in SLEWS]}
     for i, s in enumerate(SLEWS):
         r = res[("timing", i)]
         t0, _, t1, _, tend = edges(s)
         for j, c in enumerate(LOADS):
-            ef = -vdd * (r[f"qpf{j}"] + r[f"qbf{j}"]) - leak["A"] * 1e-9 * (t1 - t0) * 1e-9
-            er = -vdd * (r[f"qpr{j}"] + r[f"qbr{j}"]) - leak["!A"] * 1e-9 * (tend - t1) * 1e-9 \
-                - c * 1e-12 * vdd ** 2
+            half_cv2 = 0.5 * c * 1e-12 * vdd ** 2
+            ef = -vdd * (r[f"qpf{j}"] + r[f"qbf{j}"]) - leak["A"] * 1e-9 * (t1 - t0) * 1e-9 - half_cv2
+            er = -vdd * (r[f"qpr{j}"] + r[f"qbr{j}"]) - leak["!A"] * 1e-9 * (tend - t1) * 1e-9 - half_cv2
             e["fall_power"][i][j] = ef * 1e12
             e["rise_power"][i][j] = er * 1e12
     return e
@@ -152,9 +185,10 @@ def characterise(corner, netlist, rundir, workers):
     jobs.update(leak_job(corner, netlist, ports, rundir))
     res = run_all(jobs, workers)
     leak = leakage(res, vdd)
-    d = dict(tables=delay_tables(res, vdd), power=energy_tables(res, vdd, leak), leak=leak,
-             cap=input_cap(res, vdd))
-    return d
+    tables, worst = delay_tables(res, vdd)
+    print(f"char: {corner}: worst settle residual {worst[0]:.2e} of VDD (gate {SETTLE_FRAC:g}) at slew "
+          f"{worst[1]:g} ns, load {worst[2]:g} pF")
+    return dict(tables=tables, power=energy_tables(res, vdd, leak), leak=leak, cap=input_cap(res, vdd))
 
 
 def main():
@@ -172,7 +206,9 @@ def main():
         text = libwrite.liberty(a.corner, d, widths, netlist=pathlib.Path(a.netlist).name,
                                 slews=SLEWS, loads=LOADS, delay_pct=DELAY_PCT,
                                 slew_pct=(SLEW_LO_PCT, SLEW_HI_PCT),
-                                cap_at=(SLEWS[CAP_AT[0]], LOADS[CAP_AT[1]]))
+                                cap_at=(SLEWS[CAP_AT[0]], LOADS[CAP_AT[1]]), hold_ns=HOLD_NS,
+                                settle_frac=SETTLE_FRAC,
+                                limits=(MAX_TRANSITION_NS, MAX_CAPACITANCE_PF, MAX_FANOUT))
     except CharError as e:
         sys.exit(f"char: {e}")
     pathlib.Path(a.out).parent.mkdir(parents=True, exist_ok=True)

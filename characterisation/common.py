@@ -23,6 +23,7 @@ MODEL_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 CORNERS = {
     "tt_025C_1v80": ("tt", 25.0, 1.80),
     "ss_100C_1v60": ("ss", 100.0, 1.60),
+    "ff_n40C_1v95": ("ff", -40.0, 1.95),
 }
 CELL = "swalt_inv_1"
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")

@@ -1,10 +1,14 @@
 """Functional check of swalt_inv_1 on a netlist (meant for the Magic-extracted one).
 
-    python3 func.py --netlist N --rundir R --report F [--jobs 2]
+    python3 func.py --netlist N --rundir R --report F [--jobs 2] [--vlow 0.35] [--corners c1,c2]
 
-Per corner (tt 1.8 V, ss 1.6 V): Y equals the Verilog function ~A at DC and in a transient.
-At VLOW (both corner models and temperatures): DC sweep up and down, proved against a slow triangle
+Per corner (tt 1.8 V, ss 1.6 V, ff 1.95 V): Y equals the Verilog function ~A at DC and in a transient.
+At VLOW (each corner's models and temperature): DC sweep up and down, proved against a slow triangle
 ramp transient; it must switch (peak gain > 1, swing stated below) with no hysteresis.
+--corners runs a subset (the tests of the gates use one corner); the check itself runs them all.
+
+Each gate is a pure function of numbers (gate_*), so every limit can be tested just inside and just
+outside without a simulation; judge_* only extract those numbers from the runs.
 """
 import argparse
 import pathlib
@@ -12,7 +16,7 @@ import sys
 
 from common import OPTIONS_TRAN, CORNERS, CharError, header, instance, run_all, subckt_ports, template
 
-VLOW = 0.350          # V: stated low supply of the sweep (--vlow / make VLOW=); below both Vth.
+VLOW = 0.350          # V: default low supply of the sweep (--vlow / make VLOW=); below both Vth.
 #   inv_1 is sized for 1.8 V logic (P 0.96 / N 0.64): at 100 mV its NMOS carries ~180x less than its
 #   PMOS and it does not switch; 300 mV misses the 90 % swing at ss. Low-VDD sizing is the Schmitt work.
 VSTEP = 1e-4          # V: DC sweep step (0.1 mV)
@@ -21,15 +25,14 @@ TSTEP = 0.5           # s: transient step, 0.05 mV of input per step
 HYST_MAX = 1e-3       # V: up and down switching points must agree within 1 mV
 METHOD_MAX = 1e-3     # V: DC and ramp switching points must agree within 1 mV
 SWING_MIN = 0.90      # Y must reach 90 % of VLOW at A=0 and 10 % at A=VLOW
+GAIN_MIN = 1.0        # peak |dY/dA| of the DC up sweep must exceed this: it switches, not follows
 LOGIC_DC = 0.01       # DC logic levels within 1 % of VDD of the rail
 LOGIC_TRAN = 0.10     # transient samples within 10 % of VDD of the rail (1 ns after each edge, 3 fF)
 LOAD = 0.003          # pF on the transient output
-
-
-def set_vlow(v):
-    """The sweep supply; the ramp keeps its 1000 s a direction, the step stays 0.1 mV."""
-    global VLOW
-    VLOW = v
+# (measurement name, expected logic value of Y): A=0 and A=1 at DC; before, during, after A=1 in the
+# transient.
+LOGIC_DC_POINTS = (("dc_y_a0", 1), ("dc_y_a1", 0))
+LOGIC_TRAN_POINTS = (("tr_y_a0_start", 1), ("tr_y_a1", 0), ("tr_y_a0_end", 1))
 
 
 def read_wrdata(path):
@@ -53,6 +56,94 @@ def crossing(xs, ys, level):
     return out
 
 
+# ---------------------------------------------------------------- the gates, on numbers
+def gate_logic(corner, vdd, r):
+    """Y within LOGIC_DC (DC) / LOGIC_TRAN (transient) of VDD of the rail ~A gives, either side."""
+    errs = []
+    for pts, lim, what in ((LOGIC_DC_POINTS, LOGIC_DC, "DC"), (LOGIC_TRAN_POINTS, LOGIC_TRAN, "transient")):
+        for name, want in pts:
+            if abs(r[name] - want * vdd) > lim * vdd:
+                errs.append(f"{corner}: logic: {what} {name} = {r[name]:.4g} V, ~A = {want}")
+    return errs
+
+
+def gate_points(corner, vlow, vstep, xu, xd):
+    """The DC sweeps ran whole: round(vlow/vstep)+1 points each, from one end of [0, vlow] to the other
+    (a sweep ngspice cut short, or that ran on, fails before any curve figure is read)."""
+    n = int(round(vlow / vstep)) + 1
+    errs = []
+    for name, xs, x0, x1 in (("up", xu, 0.0, vlow), ("down", xd, vlow, 0.0)):
+        if len(xs) != n:
+            errs.append(f"{corner}: DC sweep {name} has {len(xs)} points, expected {n}")
+        elif abs(xs[0] - x0) > vstep / 2 or abs(xs[-1] - x1) > vstep / 2:
+            errs.append(f"{corner}: DC sweep {name} runs {xs[0]:.6g}..{xs[-1]:.6g} V, expected {x0:g}..{x1:g}")
+    return errs
+
+
+def gate_gain(corner, gain):
+    if not gain > GAIN_MIN:
+        return [f"{corner}: gain: peak {gain:.3f} <= {GAIN_MIN:g}: no switching"]
+    return []
+
+
+def gate_swing(corner, vlow, yhi, ylo):
+    """Y(A=0) at least SWING_MIN of VLOW, Y(A=VLOW) at most 1 - SWING_MIN of it."""
+    if yhi < SWING_MIN * vlow or ylo > (1 - SWING_MIN) * vlow:
+        return [f"{corner}: swing {ylo:.4g}..{yhi:.4g} V short of {SWING_MIN:.0%} of {vlow:g} V"]
+    return []
+
+
+def gate_crossings(corner, counts):
+    """counts: {curve name: number of VDD/2 crossings}; each curve must cross exactly once."""
+    return [f"{corner}: {name} crosses VDD/2 {n} times" for name, n in counts.items() if n != 1]
+
+
+def gate_hysteresis(corner, cu, cd, ru, rd):
+    """Up and down switching points agree within HYST_MAX, by DC and by ramp, either order."""
+    if abs(cu - cd) > HYST_MAX or abs(ru - rd) > HYST_MAX:
+        return [f"{corner}: hysteresis: DC {(cd - cu) * 1e3:+.3f} mV, ramp {(rd - ru) * 1e3:+.3f} mV (down - up)"]
+    return []
+
+
+def gate_method(corner, cu, cd, ru, rd):
+    """DC and ramp switching points agree within METHOD_MAX, each direction, either sign."""
+    if abs(cu - ru) > METHOD_MAX or abs(cd - rd) > METHOD_MAX:
+        return [f"{corner}: method: DC and ramp disagree: up {(cu - ru) * 1e3:+.3f} mV, "
+                f"down {(cd - rd) * 1e3:+.3f} mV"]
+    return []
+
+
+def judge_sweeps(corner, vlow, up, dn, tr, vstep=VSTEP):
+    """All low-VDD gates on the curves: up/dn rows (A, Y) of the DC sweeps, tr rows (t, A, Y) of the
+    triangle ramp. Returns (errors, report line)."""
+    mid = vlow / 2
+    xu, yu = [r[0] for r in up], [r[1] for r in up]
+    xd, yd = [r[0] for r in dn], [r[1] for r in dn]
+    errs = gate_points(corner, vlow, vstep, xu, xd)
+    if errs:
+        return errs, f"{corner} models at {vlow * 1e3:g} mV: DC sweeps incomplete"
+    gain = max(abs((yu[k] - yu[k - 1]) / (xu[k] - xu[k - 1])) for k in range(1, len(xu)))
+    yhi, ylo = yu[0], yu[-1]
+    cu, cd = crossing(xu, yu, mid), crossing(xd, yd, mid)
+    # the ramp: split at the apex; columns time, v(a), v(y)
+    half = max(range(len(tr)), key=lambda k: tr[k][1])
+    ru = crossing([r[1] for r in tr[:half + 1]], [r[2] for r in tr[:half + 1]], mid)
+    rd = crossing([r[1] for r in tr[half:]], [r[2] for r in tr[half:]], mid)
+    mv = lambda c: "/".join(f"{x * 1e3:.3f}" for x in c) or "none"
+    line = (f"{corner} models at {vlow * 1e3:g} mV: VDD/2 crossings (mV) DC up {mv(cu)}, DC down "
+            f"{mv(cd)}, ramp up {mv(ru)}, ramp down {mv(rd)}; peak gain {gain:.3f}; "
+            f"Y(A=0) {yhi * 1e3:.3f} mV, Y(A=VDD) {ylo * 1e3:.3f} mV")
+    errs = gate_gain(corner, gain) + gate_swing(corner, vlow, yhi, ylo)
+    cross = gate_crossings(corner, {"DC up": len(cu), "DC down": len(cd), "ramp up": len(ru),
+                                    "ramp down": len(rd)})
+    if cross:
+        return errs + cross, line
+    errs += gate_hysteresis(corner, cu[0], cd[0], ru[0], rd[0])
+    errs += gate_method(corner, cu[0], cd[0], ru[0], rd[0])
+    return errs, line
+
+
+# ---------------------------------------------------------------- decks and reading the runs
 def logic_job(corner, netlist, ports, rundir):
     _, _, vdd = CORNERS[corner]
     c = lambda a, y: {"A": a, "VGND": "0", "VNB": "0", "VPB": "vb", "VPWR": "vp", "Y": y}
@@ -60,12 +151,12 @@ def logic_job(corner, netlist, ports, rundir):
                     inst_l0=instance("l0", ports, c("al0", "yl0")),
                     inst_l1=instance("l1", ports, c("al1", "yl1")),
                     inst_t=instance("t", ports, c("a", "y")), load=f"{LOAD:g}")
-    want = ["dc_y_a0", "dc_y_a1", "tr_y_a0_start", "tr_y_a1", "tr_y_a0_end"]
+    want = [n for n, _ in LOGIC_DC_POINTS + LOGIC_TRAN_POINTS]
     return (pathlib.Path(rundir) / corner / "logic", deck, want)
 
 
-def lowvdd_job(corner, netlist, ports, rundir):
-    deck = template("lowvdd.sp", header=header(corner, netlist, f"low VDD {corner}"), vdd=f"{VLOW:g}",
+def lowvdd_job(corner, netlist, ports, rundir, vlow):
+    deck = template("lowvdd.sp", header=header(corner, netlist, f"low VDD {corner}"), vdd=f"{vlow:g}",
                     vstep=f"{VSTEP:g}", tramp=f"{TRAMP:g}", tramp2=f"{2 * TRAMP:g}", tstep=f"{TSTEP:g}",
                     inst_d=instance("d", ports, {"A": "ad", "VGND": "0", "VNB": "0", "VPB": "vb",
                                                  "VPWR": "vp", "Y": "yd"}),
@@ -76,52 +167,16 @@ def lowvdd_job(corner, netlist, ports, rundir):
 
 def judge_logic(corner, r, lines):
     _, _, vdd = CORNERS[corner]
-    errs = []
-    for name, want in (("dc_y_a0", 1), ("dc_y_a1", 0)):
-        if abs(r[name] - want * vdd) > LOGIC_DC * vdd:
-            errs.append(f"{corner}: DC {name} = {r[name]:.4g} V, ~A = {want}")
-    for name, want in (("tr_y_a0_start", 1), ("tr_y_a1", 0), ("tr_y_a0_end", 1)):
-        if abs(r[name] - want * vdd) > LOGIC_TRAN * vdd:
-            errs.append(f"{corner}: transient {name} = {r[name]:.4g} V, ~A = {want}")
     lines.append(f"{corner} {vdd:g} V: DC Y(A=0)={r['dc_y_a0']:.6g} Y(A=1)={r['dc_y_a1']:.3g}; "
                  f"tran Y={r['tr_y_a0_start']:.4g}/{r['tr_y_a1']:.3g}/{r['tr_y_a0_end']:.4g} V")
-    return errs
+    return gate_logic(corner, vdd, r)
 
 
-def judge_lowvdd(corner, rundir, lines):
+def judge_lowvdd(corner, rundir, vlow, lines):
     d = pathlib.Path(rundir) / corner / "lowvdd"
     up, dn, tr = (read_wrdata(d / f) for f in ("dc_up.txt", "dc_down.txt", "tr.txt"))
-    errs = []
-    mid = VLOW / 2
-    xu, yu = [r[0] for r in up], [r[1] for r in up]
-    xd, yd = [r[0] for r in dn], [r[1] for r in dn]
-    if len(xu) < 0.9 * VLOW / VSTEP or len(xd) < 0.9 * VLOW / VSTEP:
-        return [f"{corner}: DC sweep has {len(xu)}/{len(xd)} points"]
-    gain = max(abs((yu[k] - yu[k - 1]) / (xu[k] - xu[k - 1])) for k in range(1, len(xu)))
-    yhi, ylo = yu[0], yu[-1]
-    cu, cd = crossing(xu, yu, mid), crossing(xd, yd, mid)
-    # the ramp: split at the apex; columns time, v(a), v(y)
-    half = max(range(len(tr)), key=lambda k: tr[k][1])
-    ru = crossing([r[1] for r in tr[:half + 1]], [r[2] for r in tr[:half + 1]], mid)
-    rd = crossing([r[1] for r in tr[half:]], [r[2] for r in tr[half:]], mid)
-    mv = lambda c: "/".join(f"{x * 1e3:.3f}" for x in c) or "none"
-    lines.append(f"{corner} models at {VLOW * 1e3:g} mV: VDD/2 crossings (mV) DC up {mv(cu)}, DC down "
-                 f"{mv(cd)}, ramp up {mv(ru)}, ramp down {mv(rd)}; peak gain {gain:.3f}; "
-                 f"Y(A=0) {yhi * 1e3:.3f} mV, Y(A=VDD) {ylo * 1e3:.3f} mV")
-    if gain <= 1:
-        errs.append(f"{corner}: peak gain {gain:.3f} <= 1: no switching")
-    if yhi < SWING_MIN * VLOW or ylo > (1 - SWING_MIN) * VLOW:
-        errs.append(f"{corner}: swing {ylo:.4g}..{yhi:.4g} V short of {SWING_MIN:.0%} of {VLOW} V")
-    for name, c in (("DC up", cu), ("DC down", cd), ("ramp up", ru), ("ramp down", rd)):
-        if len(c) != 1:
-            errs.append(f"{corner}: {name} crosses VDD/2 {len(c)} times")
-    if errs:
-        return errs
-    cu, cd, ru, rd = cu[0], cd[0], ru[0], rd[0]
-    if abs(cu - cd) > HYST_MAX or abs(ru - rd) > HYST_MAX:
-        errs.append(f"{corner}: hysteresis: DC {abs(cu - cd) * 1e3:.3f} mV, ramp {abs(ru - rd) * 1e3:.3f} mV")
-    if abs(cu - ru) > METHOD_MAX or abs(cd - rd) > METHOD_MAX:
-        errs.append(f"{corner}: DC and ramp disagree: up {cu - ru:.2e} V, down {cd - rd:.2e} V")
+    errs, line = judge_sweeps(corner, vlow, up, dn, tr)
+    lines.append(line)
     return errs
 
 
@@ -132,19 +187,24 @@ def main():
     ap.add_argument("--report", required=True)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--vlow", type=float, default=VLOW)
+    ap.add_argument("--corners", default=",".join(CORNERS),
+                    help="comma-separated subset of the corners (default: all)")
     a = ap.parse_args()
-    set_vlow(a.vlow)
-    lines, errs = [f"functional check of {a.netlist}"], []
+    corners = a.corners.split(",")
+    bad = [c for c in corners if c not in CORNERS]
+    if bad or not corners:
+        sys.exit(f"func: unknown corner(s) {bad}; known: {', '.join(CORNERS)}")
+    lines, errs = [f"functional check of {a.netlist} (corners {', '.join(corners)})"], []
     try:
         ports = subckt_ports(a.netlist)
         jobs = {}
-        for c in CORNERS:
+        for c in corners:
             jobs[("logic", c)] = logic_job(c, a.netlist, ports, a.rundir)
-            jobs[("lowvdd", c)] = lowvdd_job(c, a.netlist, ports, a.rundir)
+            jobs[("lowvdd", c)] = lowvdd_job(c, a.netlist, ports, a.rundir, a.vlow)
         res = run_all(jobs, a.jobs)
-        for c in CORNERS:
+        for c in corners:
             errs += judge_logic(c, res[("logic", c)], lines)
-            errs += judge_lowvdd(c, a.rundir, lines)
+            errs += judge_lowvdd(c, a.rundir, a.vlow, lines)
     except CharError as e:
         errs.append(str(e))
     lines += [f"FAIL {e}" for e in errs] or ["PASS"]

@@ -1,5 +1,5 @@
 """Writes the Liberty text from the figures char.py measured (no figure is typed here)."""
-from common import CORNERS, CELL
+from common import CORNERS, CELL, CharError
 
 
 def _fmt(x):
@@ -19,7 +19,7 @@ def _table(name, tmpl, rows, ind):
     return "\n".join(lines)
 
 
-def liberty(corner, d, widths, netlist, slews, loads, delay_pct, slew_pct, cap_at):
+def liberty(corner, d, widths, netlist, slews, loads, delay_pct, slew_pct, cap_at, hold_ns, settle_frac, limits):
     model, temp, vdd = CORNERS[corner]
     lo, hi = slew_pct
     from rules import Rules
@@ -29,12 +29,24 @@ def liberty(corner, d, widths, netlist, slews, loads, delay_pct, slew_pct, cap_a
     t, p = d["tables"], d["power"]
     crise, cfall = d["cap"]
     leak = d["leak"]
+    max_tran, max_cap, max_fanout = limits
+    # the tables must reach the limits they state, or a timer would extrapolate inside them
+    if slews[-1] != max_tran or loads[-1] != max_cap:
+        raise CharError(f"table ends at {slews[-1]} ns / {loads[-1]} pF, limits {max_tran} ns / {max_cap} pF")
     out = f"""/* SWALT standard cells, corner {corner}: SKY130 {model} models, {temp:g} C, {vdd:g} V.
  * Made by characterisation/char.py from ngspice runs on {netlist}. Do not edit: regenerate.
  * Delays {delay_pct:g}-{delay_pct:g} %; transitions are the {lo:g}-{hi:g} % times, used as they are
  * (slew_derate_from_library 1). Input capacitance: charge from the input source / VDD at input
- * slew {cap_at[0]:g} ns and load {cap_at[1]:g} pF. Internal energy: supply energy of the edge minus
- * leakage, minus C*V^2 on a rising output. Area = width (FIXED_BBOX) x {height:g} um.
+ * slew {cap_at[0]:g} ns and load {cap_at[1]:g} pF. Area = width (FIXED_BBOX) x {height:g} um.
+ * Internal power (rise_power / fall_power: energy per output transition of Y, in pJ = pF x V^2):
+ *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input
+ *   source) over the edge window. Output fall: from the start of the input rise to the start of the
+ *   input fall; output rise: from there to the end. Each window is the input ramp plus {hold_ns:g} ns,
+ *   and Y is within {settle_frac * 100:g} % of VDD of its rail at its end.
+ *   value = E_supply - leakage power of the state after the edge x window length - C x VDD^2 / 2,
+ *   C = the load index (total_output_net_capacitance). C x VDD^2 / 2 comes off EACH edge, as in the
+ *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads, and
+ *   rise + fall = supply energy of a cycle - leakage - C x VDD^2.
  */
 library (swalt_{corner}) {{
   delay_model : table_lookup;
@@ -75,7 +87,9 @@ library (swalt_{corner}) {{
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
   default_fanout_load : 1;
-  default_max_transition : {slews[-1]:g};
+  default_max_transition : {max_tran:g};
+  default_max_capacitance : {max_cap:g};
+  default_max_fanout : {max_fanout:g};
   lu_table_template (del_{n}x{n}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -127,15 +141,15 @@ library (swalt_{corner}) {{
       capacitance : {_fmt((crise + cfall) / 2)};
       rise_capacitance : {_fmt(crise)};
       fall_capacitance : {_fmt(cfall)};
-      max_transition : {slews[-1]:g};
+      max_transition : {max_tran:g};
     }}
     pin (Y) {{
       direction : output;
       function : "!A";
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      max_capacitance : {loads[-1]:g};
-      max_transition : {slews[-1]:g};
+      max_capacitance : {max_cap:g};
+      max_transition : {max_tran:g};
       timing () {{
         related_pin : "A";
         timing_sense : negative_unate;

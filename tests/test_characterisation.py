@@ -17,7 +17,7 @@ import func  # noqa: E402
 import libcmp  # noqa: E402
 import verilog  # noqa: E402
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 VIEWLIB = ROOT / "views" / "lib"
 VIEWV = ROOT / "views" / "verilog" / "swalt_cells.v"
 FRESH = ROOT / "build" / "char" / "lib"
@@ -109,9 +109,73 @@ def test_functional_on_extracted_netlist():
     assert rc == 0, out
 
 
+# Netlists we wrote to break func.py's gates (tests/cases/), each run at one corner, and the gates each
+# must trip. `clean` lists gates that must NOT trip, so the damage reaches the gate it aims at and the
+# netlist is otherwise sane (logic passes at 1.8 V for all but the buffer).
+FUNC_CASES = {
+    "func_buffer.spice": dict(trip=["logic: DC", "logic: transient"], clean=[]),
+    "func_weak_swing.spice": dict(trip=["swing"], clean=["logic:", "gain:", "crosses", "hysteresis:"]),
+    "func_no_crossing.spice": dict(trip=["crosses VDD/2 0 times"], clean=["logic:", "gain:"]),
+    "func_low_gain.spice": dict(trip=["gain:"], clean=["logic:"]),
+    "func_schmitt.spice": dict(trip=["hysteresis:"], clean=["logic:", "gain:", "swing", "crosses"]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FUNC_CASES))
+def test_functional_gates_trip_on_broken_netlists(tmp_path, case):
+    need_kit()
+    report = tmp_path / "report.txt"
+    p = subprocess.run([sys.executable, str(CHAR / "func.py"), "--netlist", str(ROOT / "tests" / "cases" / case),
+                        "--rundir", str(tmp_path / "runs"), "--report", str(report),
+                        "--corners", "tt_025C_1v80", "--jobs", "2"], capture_output=True, text=True, cwd=CHAR)
+    text = report.read_text()
+    print(text)
+    fails = [l for l in text.splitlines() if l.startswith("FAIL ")]
+    assert p.returncode == 1 and fails, p.stdout + p.stderr
+    for want in FUNC_CASES[case]["trip"]:
+        assert any(want in l for l in fails), f"{case}: no '{want}' failure"
+    for clean in FUNC_CASES[case]["clean"]:
+        assert not any(clean in l for l in fails), f"{case}: unexpected '{clean}' failure"
+
+
+# ---------------------------------------------------------------- limits and power convention
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_limits_and_tables_cover_them(corner):
+    """default_max_* are the project's limits, the pins agree, and the tables reach them."""
+    import char
+    import libparse
+    (g,) = libparse.load(VIEWLIB / f"swalt_{corner}.lib").groups
+    assert float(g.attr("default_max_transition")) == char.MAX_TRANSITION_NS == 1.5
+    assert float(g.attr("default_max_capacitance")) == char.MAX_CAPACITANCE_PF == 0.10
+    assert float(g.attr("default_max_fanout")) == char.MAX_FANOUT == 8
+    for tmpl in g.find("lu_table_template") + g.find("power_lut_template"):
+        assert libparse.numbers(tmpl.attr("index_1"))[0][-1] == 1.5
+        assert libparse.numbers(tmpl.attr("index_2"))[0][-1] == 0.10
+    (cell,) = g.find("cell", "swalt_inv_1")
+    (a,), (y,) = cell.find("pin", "A"), cell.find("pin", "Y")
+    assert float(a.attr("max_transition")) == 1.5
+    assert float(y.attr("max_transition")) == 1.5 and float(y.attr("max_capacitance")) == 0.10
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_power_split_per_edge(corner):
+    """C*V^2/2 comes off each edge: at the largest load fall_power is about -C*V^2/2 and rise_power
+    about +C*V^2/2 (the internal part is a few % of it), as in the kit's tables."""
+    import libparse
+    (g,) = libparse.load(VIEWLIB / f"swalt_{corner}.lib").groups
+    vdd = float(g.attr("nom_voltage"))
+    (cell,) = g.find("cell", "swalt_inv_1")
+    (ip,) = cell.find("pin", "Y")[0].find("internal_power")
+    half = 0.10 * vdd ** 2 / 2
+    for row in libparse.table(ip, "fall_power"):
+        assert abs(row[-1] + half) < 0.1 * half, (row[-1], -half)
+    for row in libparse.table(ip, "rise_power"):
+        assert abs(row[-1] - half) < 0.1 * half, (row[-1], half)
+
+
 # ---------------------------------------------------------------- the checkers themselves
 def _lib(value):
-    return ('library (x) { time_unit : "1ns"; capacitive_load_unit (1, pf);\n'
+    return ('library (x) { time_unit : "1ns"; voltage_unit : "1V"; capacitive_load_unit (1, pf);\n'
             f'  cell (c) {{ area : 1.0; pin (Y) {{ timing () {{ cell_rise (t) {{ values ("{value}"); }} }} }} }} }}\n')
 
 
@@ -133,7 +197,7 @@ def _curve(xs, shift):
 
 def _write_fake_sweeps(d, shift_down):
     d.mkdir(parents=True)
-    n = int(round(func.VLOW / func.VSTEP))
+    n = int(round(0.1 / func.VSTEP))
     up = [k * func.VSTEP for k in range(n + 1)]
     dn = up[::-1]
     (d / "dc_up.txt").write_text("x y\n" + "\n".join(f"{x} {y}" for x, y in zip(up, _curve(up, 0))))
@@ -143,13 +207,14 @@ def _write_fake_sweeps(d, shift_down):
     (d / "tr.txt").write_text("t a y\n" + "\n".join(f"{t} {x} {y}" for t, x, y in tr))
 
 
-@pytest.mark.parametrize("shift,caught", ((0.0, False), (0.002, True)))
+@pytest.mark.parametrize("shift,caught", ((0.0, False), (0.002, True), (0.00099, False), (0.00101, True),
+                                         (-0.00099, False), (-0.00101, True)))
 def test_hysteresis_judgement(tmp_path, shift, caught):
-    """A 2 mV gap between up and down switching points must fail; none must pass."""
-    func.set_vlow(0.1)
+    """Through the files and curves: the down point 0.99 mV above or below the up point passes,
+    1.01 mV (or 2 mV) fails; none passes."""
     _write_fake_sweeps(tmp_path / "tt_025C_1v80" / "lowvdd", shift)
     lines = []
-    errs = func.judge_lowvdd("tt_025C_1v80", tmp_path, lines)
+    errs = func.judge_lowvdd("tt_025C_1v80", tmp_path, 0.1, lines)
     assert bool(errs) == caught, (errs, lines)
     if caught:
         assert any("hysteresis" in e for e in errs)

@@ -2,8 +2,16 @@
  * Made by characterisation/char.py from ngspice runs on swalt_inv_1.pex.spice. Do not edit: regenerate.
  * Delays 50-50 %; transitions are the 20-80 % times, used as they are
  * (slew_derate_from_library 1). Input capacitance: charge from the input source / VDD at input
- * slew 0.15 ns and load 0.0005 pF. Internal energy: supply energy of the edge minus
- * leakage, minus C*V^2 on a rising output. Area = width (FIXED_BBOX) x 4.08 um.
+ * slew 0.15 ns and load 0.0005 pF. Area = width (FIXED_BBOX) x 4.08 um.
+ * Internal power (rise_power / fall_power: energy per output transition of Y, in pJ = pF x V^2):
+ *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input
+ *   source) over the edge window. Output fall: from the start of the input rise to the start of the
+ *   input fall; output rise: from there to the end. Each window is the input ramp plus 12 ns,
+ *   and Y is within 0.1 % of VDD of its rail at its end.
+ *   value = E_supply - leakage power of the state after the edge x window length - C x VDD^2 / 2,
+ *   C = the load index (total_output_net_capacitance). C x VDD^2 / 2 comes off EACH edge, as in the
+ *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads, and
+ *   rise + fall = supply energy of a cycle - leakage - C x VDD^2.
  */
 library (swalt_tt_025C_1v80) {
   delay_model : table_lookup;
@@ -45,17 +53,19 @@ library (swalt_tt_025C_1v80) {
   default_output_pin_cap : 0;
   default_fanout_load : 1;
   default_max_transition : 1.5;
+  default_max_capacitance : 0.1;
+  default_max_fanout : 8;
   lu_table_template (del_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.002, 0.007, 0.025, 0.08");
+    index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
   }
   power_lut_template (pwr_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.002, 0.007, 0.025, 0.08");
+    index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
   }
   cell (swalt_inv_1) {
     area : 5.6304;
@@ -103,7 +113,7 @@ library (swalt_tt_025C_1v80) {
       function : "!A";
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      max_capacitance : 0.08;
+      max_capacitance : 0.1;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -111,38 +121,38 @@ library (swalt_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (del_5x5) {
           values ( \
-            "0.0217766, 0.032444, 0.0656724, 0.182167, 0.536629", \
-            "0.0359805, 0.0469625, 0.0799527, 0.197003, 0.551862", \
-            "0.0555268, 0.075255, 0.11878, 0.235274, 0.590228", \
-            "0.089904, 0.123466, 0.203284, 0.371857, 0.726942", \
-            "0.150388, 0.200514, 0.32514, 0.615296, 1.12034" \
+            "0.0217768, 0.0324442, 0.0656725, 0.182167, 0.665477", \
+            "0.035982, 0.0469633, 0.0799535, 0.197003, 0.680755", \
+            "0.0555287, 0.0752558, 0.11878, 0.235274, 0.719167", \
+            "0.0899038, 0.123466, 0.203284, 0.371857, 0.855571", \
+            "0.150389, 0.200515, 0.32514, 0.615296, 1.2547" \
           );
         }
         rise_transition (del_5x5) {
           values ( \
-            "0.0188735, 0.0333494, 0.0816537, 0.255615, 0.787187", \
-            "0.0249199, 0.0359479, 0.0816437, 0.255617, 0.787189", \
-            "0.045471, 0.0600235, 0.0955317, 0.255614, 0.787189", \
-            "0.0876082, 0.114476, 0.175043, 0.308455, 0.787845", \
-            "0.176984, 0.215571, 0.316109, 0.538, 0.942962" \
+            "0.0188733, 0.033349, 0.0816535, 0.255615, 0.980487", \
+            "0.0249293, 0.0359502, 0.0816415, 0.255616, 0.980488", \
+            "0.0454731, 0.0600105, 0.0955267, 0.255612, 0.980488", \
+            "0.0876115, 0.114475, 0.175042, 0.308453, 0.980489", \
+            "0.176985, 0.215571, 0.316108, 0.538, 1.0958" \
           );
         }
         cell_fall (del_5x5) {
           values ( \
-            "0.0149727, 0.0208246, 0.0391293, 0.103658, 0.30025", \
-            "0.0261238, 0.0345015, 0.0538743, 0.118651, 0.315356", \
-            "0.0370746, 0.0520205, 0.0852147, 0.156555, 0.353227", \
-            "0.0463541, 0.0733186, 0.134641, 0.263779, 0.487028", \
-            "0.0320995, 0.0769955, 0.181083, 0.405717, 0.793302" \
+            "0.0149731, 0.0208245, 0.0391293, 0.103658, 0.37172", \
+            "0.0261241, 0.0345049, 0.0538746, 0.118652, 0.386838", \
+            "0.0370689, 0.052025, 0.0852119, 0.156555, 0.424711", \
+            "0.046352, 0.0733198, 0.134641, 0.263779, 0.55827", \
+            "0.0320991, 0.0769955, 0.181083, 0.405717, 0.896447" \
           );
         }
         fall_transition (del_5x5) {
           values ( \
-            "0.00917843, 0.016403, 0.040317, 0.126189, 0.388493", \
-            "0.0158805, 0.0214107, 0.0412613, 0.126198, 0.388495", \
-            "0.0309646, 0.0403938, 0.0619186, 0.130302, 0.388497", \
-            "0.0690089, 0.0854522, 0.123268, 0.205551, 0.408242", \
-            "0.156424, 0.183061, 0.245336, 0.382521, 0.629154" \
+            "0.00917876, 0.0164017, 0.0403173, 0.126189, 0.483873", \
+            "0.0158694, 0.0214071, 0.0412485, 0.126199, 0.483875", \
+            "0.0309664, 0.0404031, 0.0619353, 0.130298, 0.483877", \
+            "0.0690077, 0.0854516, 0.123267, 0.205551, 0.493947", \
+            "0.156423, 0.18306, 0.245337, 0.382522, 0.697781" \
           );
         }
       }
@@ -151,20 +161,20 @@ library (swalt_tt_025C_1v80) {
         related_pg_pin : VPWR;
         rise_power (pwr_5x5) {
           values ( \
-            "0.00733223, 0.00756445, 0.00779962, 0.00792259, 0.00796286", \
-            "0.00708089, 0.00717072, 0.00741801, 0.00773041, 0.00788863", \
-            "0.00744815, 0.00739105, 0.0073643, 0.00753668, 0.00777357", \
-            "0.00951183, 0.00921085, 0.00870826, 0.00811393, 0.00786177", \
-            "0.0164974, 0.0157378, 0.0143531, 0.0122973, 0.0101982" \
+            "0.00814225, 0.0108045, 0.0191396, 0.0484226, 0.169966", \
+            "0.00789154, 0.0104109, 0.0187582, 0.0482304, 0.169907", \
+            "0.00825817, 0.0106311, 0.0187041, 0.0480367, 0.169808", \
+            "0.0103218, 0.0124508, 0.0200483, 0.0486139, 0.169855", \
+            "0.0173074, 0.0189778, 0.0256931, 0.0527973, 0.171851" \
           );
         }
         fall_power (pwr_5x5) {
           values ( \
-            "-0.00115819, -0.000997503, -0.00086599, -0.000808249, -0.000791147", \
-            "-0.00160392, -0.00141847, -0.00112332, -0.000902646, -0.000819741", \
-            "-0.00160998, -0.00158201, -0.00138635, -0.00106761, -0.000885499", \
-            "2.40986e-05, -0.000441201, -0.00097365, -0.00110234, -0.000955551", \
-            "0.0067945, 0.0056182, 0.00332565, 0.000788778, -0.000263196" \
+            "-0.0019682, -0.00423746, -0.0122059, -0.0413082, -0.16279", \
+            "-0.0024139, -0.00465847, -0.0124633, -0.0414027, -0.162812", \
+            "-0.00241976, -0.00482204, -0.0127264, -0.0415676, -0.162865", \
+            "-0.000785891, -0.00368126, -0.0123137, -0.0416023, -0.162927", \
+            "0.0059845, 0.00237821, -0.00801435, -0.0397112, -0.162361" \
           );
         }
       }
