@@ -22,7 +22,7 @@ VIEWLIB := $(ROOT)/views/lib
 VIEWV   := $(ROOT)/views/verilog/swalt_cells.v
 SRC     := $(wildcard $(CURDIR)/*.py $(CURDIR)/templates/*.sp) $(ROOT)/rules/sky130_swalt.rules
 
-.PHONY: FORCE all lib bench bench-lib views verilog func check check-lib check-arc check-verilog clean
+.PHONY: FORCE all lib bench bench-lib views verilog func check check-lib check-arc check-verilog libcheck clean
 all: lib
 
 $(PEX):
@@ -70,9 +70,19 @@ func: $(PEX) $(SRC)
 check-lib: lib
 	@for c in $(CORNERS); do $(PY) libcmp.py $(VIEWLIB)/swalt_$$c.lib $(OUT)/lib/swalt_$$c.lib || exit 1; done
 
-# (b) one arc of the committed tt table re-simulated on the extracted netlist.
-check-arc: $(PEX)
-	$(PY) arc.py --lib $(VIEWLIB)/swalt_tt_025C_1v80.lib --netlist $(PEX) --rundir $(OUT)/arc
+# (b) one arc a cell of every committed Liberty re-simulated on the independent bench (arc.py).
+check-arc:
+	@for f in $(wildcard $(VIEWLIB)/swalt_*.lib); do \
+	    $(PY) arc.py --lib $$f --pexdir $(PEXDIR) --rundir $(OUT)/arc/$$(basename $$f .lib) --jobs $(JOBS) || exit 1; done
+
+# Independent Liberty bench: any Liberty file against fresh simulations at its own corner.
+# LIB= absolute, or relative to the project root; PEXDIR= holds <cell>.pex.spice.
+PEXDIR  ?= $(ROOT)/build/signoff
+LIBFILE  = $(if $(filter /%,$(LIB)),$(LIB),$(ROOT)/$(LIB))
+libcheck:
+	@test -n "$(LIB)" || { echo "usage: make -C characterisation libcheck LIB=<file.lib> [PEXDIR=<dir>]" >&2; exit 2; }
+	$(PY) libcheck.py --lib $(LIBFILE) --pexdir $(PEXDIR) --jobs $(JOBS) \
+	    --rundir $(OUT)/libcheck/$(notdir $(basename $(LIB)))-$(shell echo $(LIBFILE) | cksum | cut -d' ' -f1)
 
 # (d) specify delays of the committed Verilog equal those the committed Liberty gives, and the
 # committed model equals the regenerated one.

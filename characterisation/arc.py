@@ -1,64 +1,94 @@
-"""Check (b): one arc of a Liberty table re-simulated on its own, on the given (extracted) netlist.
+"""Check (b), the mission's arc gate, on the independent bench (libbench/):
+"one arc a cell re-simulates within 5 % or 2 ps of its table, whichever is larger".
 
-    python3 arc.py --lib L.lib --netlist N --rundir R
+    python3 arc.py --lib L.lib --pexdir build/signoff --rundir R [--point I,J] [--jobs 2]
 
-A single copy of the cell, a deck written here (not by char.py's templates), input ramp built from
-the Liberty header's own slew thresholds, delay measured at its own delay thresholds. The simulated
-cell_rise at index (SLEW_I, LOAD_I) must lie within max(5 %, 2 ps) of the table value.
+For every cell with timing in the file: its first timing arc, re-simulated at one point of its
+cell_rise table (default the centre; --point picks another index pair), one DUT in its own deck at
+the file's corner, input edge from the file's trip points and slew derate. Both delays of the arc,
+cell_rise and cell_fall, must lie within max(5 % of the table value, 2 ps) of the simulation.
+Nothing of char.py's decks, templates or measurements is used.
 """
 import argparse
 import sys
 
-import libparse
-from common import OPTIONS_TRAN, CORNERS, CharError, header, instance, run_deck, subckt_ports
+from libbench import measure, spice, wave
+from libbench.liberty import LibertyError, axes, value_at
 
-SLEW_I, LOAD_I = 2, 2
-REL, ABS_NS = 0.05, 0.002
+REL = 0.05
+ABS_S = 2e-12
+
+
+def judge(table, sim, time_unit):
+    """-> (ok, tolerance in the file's time unit)."""
+    tol = max(REL * abs(table), ABS_S / time_unit)
+    return abs(sim - table) <= tol, tol
+
+
+def choose(plan, point):
+    """{cell: [(arc, (slew, load))]}: the first arc of each cell at the index pair `point`."""
+    only = {}
+    for cp in plan.cells:
+        cell = plan.lib.one("cell", cp.name)
+        t = [t for p in cell.groups("pin") for t in p.groups("timing")][0]
+        out = [p for p in cell.groups("pin") if t in p.groups("timing")][0]
+        s_idx, l_idx, _ = axes(plan.lib, t.one("cell_rise"))
+        i, j = point if point else (len(s_idx) // 2, len(l_idx) // 2)
+        only[cp.name] = [((t.need("related_pin"), out.name), (s_idx[i], l_idx[j]), (i, j))]
+    return only
+
+
+def simulate(lib_path, pexdir, rundir, point=None, jobs=2):
+    plan = measure.Plan(lib_path)
+    only = choose(plan, point)
+    sims = measure.simulate(lib_path, pexdir, rundir, jobs,
+                            only={c: [(a, p) for a, p, _ in v] for c, v in only.items()})
+    return sims
+
+
+def check(lib_path, sims, point=None, out=print):
+    """Judge the file's tables against the simulations -> list of failure lines."""
+    plan = measure.Plan(lib_path)
+    if plan.key() != sims["plan"]:
+        return [f"arc: {lib_path}: simulations were planned from a different file"]
+    fails = []
+    for name, picks in choose(plan, point).items():
+        cell = plan.lib.one("cell", name)
+        for arc, (s, c), (i, j) in picks:
+            f = sims["cells"][name]["arcs"][arc][(s, c)]
+            t = [t for p in cell.groups("pin") if p.name == arc[1] for t in p.groups("timing")
+                 if t.need("related_pin") == arc[0]][0]
+            for kind in ("cell_rise", "cell_fall"):
+                table = value_at(plan.lib, t.one(kind), s, c)
+                ok, tol = judge(table, f[kind], plan.units.time)
+                ps = plan.units.time / 1e-12
+                msg = (f"arc: {plan.corner.name} {name} {arc[0]}->{arc[1]} {kind}[{i}][{j}] (slew {s:g}, load "
+                       f"{c:g}): table {table:.5g}, re-simulated {f[kind]:.5g} (diff {(table - f[kind]) * ps:+.3f} ps,"
+                       f" tol {tol * ps:.3f} ps)")
+                out(msg + ("" if ok else ": FAIL"))
+                if not ok:
+                    fails.append(msg + ": FAIL")
+    if not plan.cells:
+        fails.append(f"arc: {lib_path}: no cell with timing")
+    return fails
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--lib", required=True)
-    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--pexdir", required=True)
     ap.add_argument("--rundir", required=True)
+    ap.add_argument("--point", help="table index pair I,J (default: the centre)")
+    ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args()
-    (g,) = libparse.load(a.lib).groups
-    corner = g.attr("default_operating_conditions")
-    vdd = CORNERS[corner][2]
-    if float(g.attr("nom_voltage")) != vdd:
-        sys.exit(f"arc: {a.lib} nom_voltage {g.attr('nom_voltage')} != {vdd}")
-    lo = float(g.attr("slew_lower_threshold_pct_fall")) / 100
-    hi = float(g.attr("slew_upper_threshold_pct_fall")) / 100
-    dth_in = float(g.attr("input_threshold_pct_fall")) / 100
-    dth_out = float(g.attr("output_threshold_pct_rise")) / 100
-    derate = float(g.attr("slew_derate_from_library"))
-    (tmpl,) = g.find("lu_table_template")
-    slew = libparse.numbers(tmpl.attr("index_1")[0])[0][SLEW_I]
-    load = libparse.numbers(tmpl.attr("index_2")[0])[0][LOAD_I]
-    (cell,) = g.find("cell", "swalt_inv_1")
-    (t,) = cell.find("pin", "Y")[0].find("timing")
-    table = libparse.table(t, "cell_rise")[SLEW_I][LOAD_I]
-    # falling input: full swing lasts (index * derate) / (hi - lo)
-    full = slew * derate / (hi - lo)
-    t0 = 0.5
+    point = tuple(int(x) for x in a.point.split(",")) if a.point else None
     try:
-        ports = subckt_ports(a.netlist)
-        deck = (header(corner, a.netlist, f"arc check {corner}", OPTIONS_TRAN) +
-                f"Vp vp 0 {vdd}\nVa a 0 pwl(0 {vdd} {t0}n {vdd} {t0 + full:.6g}n 0)\n" +
-                instance("dut", ports, {"A": "a", "VGND": "0", "VNB": "0", "VPB": "vp", "VPWR": "vp",
-                                        "Y": "y"}) +
-                f"\nCl y 0 {load}p\n.tran 1p {t0 + full + 10:.6g}n 0 1p\n"
-                f".meas tran d trig v(a) val={vdd * dth_in:.6g} fall=1 targ v(y) val={vdd * dth_out:.6g} rise=1\n"
-                ".end\n")
-        d = run_deck(a.rundir, deck, ["d"])["d"] * 1e9
-    except CharError as e:
-        sys.exit(f"arc: {e}")
-    tol = max(REL * abs(table), ABS_NS)
-    msg = (f"arc: {corner} cell_rise at slew {slew:g} ns, load {load:g} pF: table {table:.5g} ns, "
-           f"re-simulated {d:.5g} ns on {a.netlist} (diff {abs(d - table) * 1e3:.3f} ps, tol {tol * 1e3:.3f} ps)")
-    print(msg)
-    if abs(d - table) > tol:
-        sys.exit(msg + ": FAIL")
+        sims = simulate(a.lib, a.pexdir, a.rundir, point, a.jobs)
+        fails = check(a.lib, sims, point)
+    except (LibertyError, spice.SimError, wave.WaveError, IndexError) as e:
+        sys.exit(f"arc: FAIL: {e}")
+    if fails:
+        sys.exit("\n".join(fails))
 
 
 if __name__ == "__main__":

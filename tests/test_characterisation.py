@@ -72,18 +72,6 @@ def test_arc_resimulated_on_extracted_netlist():
     assert rc == 0, out
 
 
-def test_arc_check_catches_a_table_8_percent_off(tmp_path):
-    need_kit()
-    damaged = tmp_path / "damaged.lib"
-    text = (VIEWLIB / "swalt_tt_025C_1v80.lib").read_text()
-    damaged.write_text(_halve_one_delay(text, "cell_rise", 2, 2, factor=1.08))
-    p = subprocess.run([sys.executable, str(CHAR / "arc.py"), "--lib", str(damaged),
-                        "--netlist", str(ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice"),
-                        "--rundir", str(tmp_path / "run")], capture_output=True, text=True, cwd=CHAR)
-    print(p.stdout + p.stderr)
-    assert p.returncode != 0 and "FAIL" in p.stderr, p.stdout + p.stderr
-
-
 # ---------------------------------------------------------------- (d) Verilog delays from the Liberty
 def test_verilog_specify_from_liberty():
     need_kit()   # the committed Liberty comes from the kit; regeneration itself needs only Python

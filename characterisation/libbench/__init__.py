@@ -1,0 +1,1 @@
+"""Independent Liberty bench: reader, corner, decks, waveform arithmetic, figures, comparison."""

@@ -1,0 +1,91 @@
+"""The bench's pass/fail rule for one figure, and the report it prints.
+
+A Liberty figure passes when |liberty - simulated| <= max(REL * |simulated|, floor).
+REL = 3 %: the models and the extracted netlist are the same on both sides, so what is left is
+method (source element, window, integration, time points); on the inverter at tt, ss and ff the
+bench and the characterisation agreed within 0.12 % on every table and capacitance figure.
+
+Floors (absolute), by kind:
+- time, capacitance, leakage: none. No checked delay or transition lies near zero (the smallest in
+  magnitude are about 10 ps; ff's slow-input fall delay is -70 ps), and leakage is read on the
+  ground side, where node voltages near 0 V resolve even the 2.9 fA A=0 state at ff to better than
+  0.1 % (measure.py), so a pure ratio is both meaningful and sharp.
+- internal energy: REL * C_min * V^2 / 2, with C_min the smallest load index of the table and V the
+  supply. fall_power crosses zero (the kit split takes C*V^2/2 off an edge whose supply energy can
+  be smaller), so a ratio alone is meaningless there. C*V^2/2 at the smallest load is the smallest
+  switching energy a tool books for one edge; an error below 3 % of it is below 3 % of that.
+"""
+REL = 0.03
+
+
+def power_floor(c_min, vdd):
+    """Absolute tolerance of an internal-energy figure (in the file's energy unit when c_min is in
+    its capacitance unit)."""
+    return REL * c_min * vdd ** 2 / 2
+
+
+def judge(lib, sim, floor=0.0):
+    """-> (ok, ratio lib/sim or None, use = |diff| / tolerance)."""
+    tol = max(REL * abs(sim), floor)
+    if tol <= 0:
+        return lib == sim, None, 0.0 if lib == sim else float("inf")
+    diff = abs(lib - sim)
+    ratio = lib / sim if sim != 0 else None
+    return diff <= tol, ratio, diff / tol
+
+
+class Report:
+    """One line per figure; the worst ratio and the worst use of the tolerance per entry type."""
+
+    def __init__(self, out):
+        self.out = out
+        self.fails = []
+        self.ratio = {}     # kind -> (|ratio - 1|, ratio, where): the ratio farthest from 1
+        self.use = {}       # kind -> (use, where): the largest share of the tolerance used
+        self.named = {}     # kind -> [checked, failed] for values that must be equal
+
+    def _keep(self, kind, where, ratio, use):
+        dev = abs(ratio - 1) if ratio is not None else float("inf")
+        if kind not in self.ratio or dev > self.ratio[kind][0]:
+            self.ratio[kind] = (dev, ratio, where)
+        if kind not in self.use or use > self.use[kind][0]:
+            self.use[kind] = (use, where)
+
+    def figure(self, kind, where, lib, sim, floor=0.0):
+        ok, ratio, use = judge(lib, sim, floor)
+        r = f"{ratio:.4f}" if ratio is not None else "n/a"
+        fl = f" floor {floor:.3g}" if floor else ""
+        line = (f"{'ok  ' if ok else 'FAIL'} {kind:17s} {where:34s} liberty {lib:11.5g} simulated {sim:11.5g} "
+                f"ratio {r} use {use:.2f}{fl}")
+        self.out(line)
+        self._keep(kind, where, ratio, use)
+        if not ok:
+            self.fails.append(line)
+        return ok
+
+    def text(self, kind, where, lib, sim):
+        """A named value (timing_sense, a limit) that must be equal."""
+        ok = lib == sim
+        line = f"{'ok  ' if ok else 'FAIL'} {kind:17s} {where:34s} liberty {lib} simulated/spec {sim}"
+        self.out(line)
+        n = self.named.setdefault(kind, [0, 0])
+        n[0] += 1
+        if not ok:
+            n[1] += 1
+            self.fails.append(line)
+        return ok
+
+    def error(self, msg):
+        line = f"FAIL {msg}"
+        self.out(line)
+        self.fails.append(line)
+
+    def summary(self):
+        self.out("worst per entry type (ratio = liberty / simulated; use = |diff| / tolerance, 1 = at the limit):")
+        for kind in sorted(self.ratio):
+            dev, ratio, where = self.ratio[kind]
+            use, uwhere = self.use[kind]
+            r = f"{ratio:.4f}" if ratio is not None else "n/a"
+            self.out(f"  {kind:17s} worst ratio {r:>8s} ({where})   worst use {use:.2f} ({uwhere})")
+        for kind, (n, bad) in sorted(self.named.items()):
+            self.out(f"  {kind:17s} {n - bad} of {n} equal")

@@ -1,0 +1,106 @@
+"""Decks and ngspice runs of the bench: one device under test per deck, waveforms out by wrdata.
+
+Nothing here measures: ngspice only simulates and writes the raw waveforms; crossings and integrals
+are found in Python (wave.py). One folder per job; ngspice single-threaded via .spiceinit.
+"""
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+
+from .liberty import LibertyError
+
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# Tight tolerances (TOOL-FACTS): transients at fA-level abstol stall on mA edges, so 1e-15 A there
+# (a static fA current over a 15 ns window is 1e-8 of the smallest edge energy).
+TRAN_OPTIONS = "gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7 chgtol=1e-20 itl1=1000 itl2=1000 method=gear"
+# Leakage operating points: gmin is a conductance across every junction, so gmin=1e-15 S adds
+# gmin*VDD (about 2 fA) through the off NMOS's drain junction -- 40 % of the A=0 leakage at
+# ff_n40C_1v95 and 1.6 % at tt. At 1e-18 S the leakage moved by less than 0.1 % against 1e-21 S at
+# tt, ss and ff, so 1e-18 S gives the device's own leakage; abstol well below that current.
+OP_OPTIONS = "gmin=1e-18 abstol=1e-20 reltol=1e-4 vntol=1e-7 itl1=1000 itl2=1000"
+
+
+class SimError(Exception):
+    pass
+
+
+def subckt_ports(netlist, cell):
+    """Ports of `cell` in the netlist's own order (continuation lines joined)."""
+    lines = []
+    for raw in pathlib.Path(netlist).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for ln in lines:
+        f = ln.split()
+        if len(f) > 1 and f[0].lower() == ".subckt" and f[1] == cell:
+            return [p for p in f[2:] if "=" not in p]
+    raise SimError(f"{netlist}: no .subckt {cell}")
+
+
+def head(title, corner, netlist, options):
+    if not MODELS.exists():
+        raise SimError(f"no SKY130 models at {MODELS}")
+    return (f"* {title}\n.lib \"{MODELS}\" {corner.process}\n"
+            f".include \"{pathlib.Path(netlist).resolve()}\"\n"
+            f".temp {corner.temp:g}\n.option {options}\n")
+
+
+def dut(cell, ports, nodes):
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        raise LibertyError(f"{cell}: netlist ports {missing} are not pins of the Liberty cell")
+    return f"Xdut {' '.join(nodes[p] for p in ports)} {cell}\n"
+
+
+def run(rundir, deck, outputs):
+    """Run a deck in its own folder; return the paths of the files it was to write."""
+    rundir = pathlib.Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    for o in outputs:
+        (rundir / o).unlink(missing_ok=True)
+    (rundir / ".spiceinit").write_text(SPICEINIT)
+    (rundir / "bench.sp").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    (rundir / "ngspice.log").write_text(log)
+    if p.returncode != 0:
+        raise SimError(f"{rundir}: ngspice exit status {p.returncode}")
+    for ln in log.splitlines():
+        low = ln.lower()
+        if ("error" in low and "no error" not in low) or "timestep too small" in low or "aborted" in low:
+            raise SimError(f"{rundir}: {ln.strip()}")
+    paths = [rundir / o for o in outputs]
+    for q in paths:
+        if not q.exists() or q.stat().st_size == 0:
+            raise SimError(f"{rundir}: ngspice wrote no {q.name}")
+    return paths
+
+
+def read_wrdata(path, names):
+    """wrdata writes (x, y) pairs per vector; -> {'time': [...], name: [...]} in the order given."""
+    cols = {n: [] for n in ["time"] + list(names)}
+    with open(path) as f:
+        for ln in f:
+            v = ln.split()
+            if not v:
+                continue
+            if len(v) != 2 * len(names):
+                raise SimError(f"{path}: {len(v)} columns, expected {2 * len(names)}")
+            cols["time"].append(float(v[0]))
+            for k, n in enumerate(names):
+                cols[n].append(float(v[2 * k + 1]))
+    if len(cols["time"]) < 10:
+        raise SimError(f"{path}: only {len(cols['time'])} time points")
+    return cols
+
+
+def run_many(jobs, workers):
+    """jobs: {key: callable()} -> {key: result}; at most `workers` ngspice at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, int(workers))) as ex:
+        fut = {k: ex.submit(f) for k, f in jobs.items()}
+        return {k: f.result() for k, f in fut.items()}
