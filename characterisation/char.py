@@ -11,7 +11,7 @@ import argparse
 import pathlib
 import sys
 
-from common import OPTIONS_TRAN, CORNERS, CELL, CharError, cell_width, header, instance, run_all, subckt_ports, template
+from common import OPTIONS_LEAK, OPTIONS_TRAN, CORNERS, CELL, CharError, cell_width, header, instance, run_all, subckt_ports, template
 import libwrite
 
 # Design limits the library states (default_max_transition / default_max_capacitance /
@@ -93,8 +93,12 @@ def cap_job(corner, netlist, ports, rundir):
 
 def leak_job(corner, netlist, ports, rundir):
     _, _, vdd = CORNERS[corner]
-    deck = template("leak.sp", header=header(corner, netlist, f"{CELL} leakage {corner}"), vdd=f"{vdd:g}",
-                    inst0=instance(0, ports, conn(0)), inst1=instance(1, ports, conn(1)))
+    # the whole deck sits VDD lower (ground rail at -VDD): the supply currents are then read at nodes near
+    # 0 V, where the current balance resolves fA; near VDD it held only to about 1e-16 A
+    gnd = {"VGND": "gn", "VNB": "gn"}
+    deck = template("leak.sp", header=header(corner, netlist, f"{CELL} leakage {corner}", OPTIONS_LEAK),
+                    vdd=f"{vdd:g}", inst0=instance(0, ports, dict(conn(0), **gnd)),
+                    inst1=instance(1, ports, dict(conn(1), **gnd)))
     return {("leak",): (pathlib.Path(rundir) / corner / "leak", deck, ["p0", "p1", "y0", "y1"])}
 
 

@@ -36,6 +36,9 @@ OPTIONS = ("gmin=1e-15 abstol=1e-17 reltol=1e-4 vntol=1e-7 chgtol=1e-20 itl1=100
 # point ("timestep too small" on an input source branch) once several copies share a deck; 1e-15 A is
 # still 1e-11 of the switching current. Everything else (DC, leakage, low-VDD) keeps OPTIONS.
 OPTIONS_TRAN = OPTIONS.replace("abstol=1e-17", "abstol=1e-15")
+# Leakage: gmin adds gmin * VDD (about 2 fA at 1e-15 S) through every off junction, 40 % of the ff A=0
+# leakage; at 1e-18 S it is 2e-18 A, below 0.1 % of the smallest leakage we report.
+OPTIONS_LEAK = OPTIONS.replace("gmin=1e-15", "gmin=1e-18")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 

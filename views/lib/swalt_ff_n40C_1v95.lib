@@ -70,15 +70,15 @@ library (swalt_ff_n40C_1v95) {
   cell (swalt_inv_1) {
     area : 5.6304;
     cell_footprint : "swalt_inv";
-    cell_leakage_power : 0.0553702;
+    cell_leakage_power : 0.0553662;
     leakage_power () {
       when : "!A";
-      value : 9.705e-06;
+      value : 5.69581e-06;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.110731;
+      value : 0.110727;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -171,7 +171,7 @@ library (swalt_ff_n40C_1v95) {
         fall_power (pwr_5x5) {
           values ( \
             "-0.00257788, -0.0052348, -0.0145687, -0.0487113, -0.191278", \
-            "-0.00303251, -0.00570279, -0.0148846, -0.0488349, -0.191309", \
+            "-0.00303251, -0.00570278, -0.0148846, -0.0488349, -0.191309", \
             "-0.00253505, -0.00561668, -0.0150922, -0.0490103, -0.19137", \
             "0.002023, -0.00192454, -0.0133118, -0.0486692, -0.191334", \
             "0.0175588, 0.0127418, -0.00127751, -0.0428835, -0.189752" \

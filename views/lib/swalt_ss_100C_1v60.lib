@@ -73,12 +73,12 @@ library (swalt_ss_100C_1v60) {
     cell_leakage_power : 1.30082;
     leakage_power () {
       when : "!A";
-      value : 0.00667996;
+      value : 0.0066773;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 2.59496;
+      value : 2.59495;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {

@@ -70,15 +70,15 @@ library (swalt_tt_025C_1v80) {
   cell (swalt_inv_1) {
     area : 5.6304;
     cell_footprint : "swalt_inv";
-    cell_leakage_power : 0.237622;
+    cell_leakage_power : 0.237619;
     leakage_power () {
       when : "!A";
-      value : 0.000201809;
+      value : 0.00019842;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.475042;
+      value : 0.475039;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -162,7 +162,7 @@ library (swalt_tt_025C_1v80) {
         rise_power (pwr_5x5) {
           values ( \
             "0.00814225, 0.0108045, 0.0191396, 0.0484226, 0.169966", \
-            "0.00789154, 0.0104109, 0.0187582, 0.0482304, 0.169907", \
+            "0.00789155, 0.0104109, 0.0187582, 0.0482304, 0.169907", \
             "0.00825817, 0.0106311, 0.0187041, 0.0480367, 0.169808", \
             "0.0103218, 0.0124508, 0.0200483, 0.0486139, 0.169855", \
             "0.0173074, 0.0189778, 0.0256931, 0.0527973, 0.171851" \
