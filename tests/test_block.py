@@ -179,12 +179,44 @@ def test_flow_routes_clean(flow):
     assert float(flow["TAP_PITCH_PLACED_UM"]) < float(flow["TAP_PITCH_LIMIT_UM"])
 
 
+@pytest.mark.parametrize("key", ["detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"])
+def test_route_gates_both_sides(flow, key):
+    """The router's DRC and antenna counts of the real run: 0 passes, 1 (just past) fails."""
+    from flow_figures import route_check
+    logs = BUILD / "flow" / "logs" / "swalt" / "inv_chain" / "base"
+    route, rep = (json.loads((logs / f).read_text()) for f in ("5_2_route.json", "6_report.json"))
+    assert route[key] == 0 and route_check(route, rep)[0]
+    assert not route_check(dict(route, **{key: 1}), rep)[0]
+
+
 def test_no_kit_cells(flow):
     p = make("kitcheck")
     fig = result("kitcheck")
     assert p.returncode == 0
     assert fig["FOREIGN_CELLS"] == "0"
     assert set(fig["MASTERS"].split(",")) == {"swalt_inv_1", "swalt_tap"}
+
+
+@pytest.mark.parametrize("where", ["6_final.v", "6_final.def"])
+def test_kitcheck_catches_a_kit_cell(flow, tmp_path, where):
+    """A copy of the routed results with one instance's master renamed to a kit cell must fail the
+    kit check (the unchanged copy passes, so only the rename decides)."""
+    import shutil
+    for f in ("1_synth.v", "1_2_yosys.v", "6_final.v", "6_final.def", "6_final.gds"):
+        if (RES / f).exists():
+            shutil.copy(RES / f, tmp_path / f)
+    run = lambda: subprocess.run([sys.executable, str(SCRIPTS / "kitcheck.py"), str(tmp_path),  # noqa: E731
+                                  str(BUILD / "platform")], capture_output=True, text=True)
+    p = run()
+    assert p.returncode == 0, p.stdout + p.stderr
+    text = (tmp_path / where).read_text()
+    pat = r"^(\s*)swalt_inv_1(\s)" if where.endswith(".v") else r"^(\s*-\s+\S+\s+)swalt_inv_1(\s)"
+    new, n = re.subn(pat, r"\1sky130_fd_sc_hd__inv_1\2", text, count=1, flags=re.M)
+    assert n == 1, f"no swalt_inv_1 instance found in {where}"
+    (tmp_path / where).write_text(new)
+    p = run()
+    print(p.stdout)
+    assert p.returncode == 1 and "FOREIGN_CELLS=1 sky130_fd_sc_hd__inv_1" in p.stdout
 
 
 def test_sta(sta):

@@ -79,12 +79,18 @@ def test_verilog_specify_from_liberty():
     assert rc == 0, out
 
 
-def test_altered_specify_is_caught(tmp_path):
+@pytest.mark.parametrize("edge", [0, 1])
+@pytest.mark.parametrize("step", [-0.001, 0.001])
+def test_altered_specify_is_caught(tmp_path, edge, step):
+    """The specify delays are the Liberty's to the 1 ps timescale precision: one step off either
+    delay, up or down, fails (the committed model, equal, passes in test_verilog_specify_from_liberty)."""
     text = VIEWV.read_text()
-    m = re.search(r"\(A => Y\) = \(([\d.]+),", text)
+    m = re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\)", text)
     assert m, "no specify path in the committed model"
+    d = [float(m.group(1)), float(m.group(2))]
+    d[edge] += step
     bad = tmp_path / "bad.v"
-    bad.write_text(text.replace(m.group(0), f"(A => Y) = ({float(m.group(1)) + 0.001:.3f},"))
+    bad.write_text(text.replace(m.group(0), f"(A => Y) = ({d[0]:.3f}, {d[1]:.3f})"))
     with pytest.raises(SystemExit) as e:
         verilog.check(VIEWLIB / "swalt_tt_025C_1v80.lib", bad)
     assert "specify" in str(e.value)

@@ -143,3 +143,21 @@ def test_lef_pin_rect_shrunk_one_grid_step_passes(tmp_path, pin):
         assert r.returncode == 0 and "MISS" not in r.stdout, r.stdout
         shrunk += 1
     assert shrunk >= 1
+
+
+@pytest.mark.parametrize("cell", ["swalt_inv_1", "swalt_tap"])
+@pytest.mark.parametrize("axis", [0, 1])
+@pytest.mark.parametrize("step", [-0.005, 0.005])
+def test_lef_size_one_grid_step_off_is_caught(tmp_path, cell, axis, step):
+    """SIZE must equal the layout's FIXED_BBOX: one grid step wider/narrower or taller/shorter fails
+    (the committed LEF, equal, passes in test_lef_pins_lie_on_their_nets)."""
+    need_kit()
+    text = (ROOT / "views" / "lef" / "swalt.lef").read_text()
+    start = text.index(f"MACRO {cell}\n")
+    m = re.compile(r"SIZE ([\d.]+) BY ([\d.]+) ;").search(text, start)
+    size = [float(m.group(1)), float(m.group(2))]
+    size[axis] += step
+    lef = tmp_path / "damaged.lef"
+    lef.write_text(text[:m.start()] + f"SIZE {size[0]:.3f} BY {size[1]:.3f} ;" + text[m.end():])
+    r = check_lef(lef)
+    assert r.returncode == 1 and f"MISS {cell}: SIZE" in r.stdout, r.stdout

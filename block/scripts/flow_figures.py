@@ -55,6 +55,19 @@ def tap_check(def_text, tap_w):
     return not problems, fig, problems
 
 
+def route_check(route, rep):
+    """Figures of the routed block from the flow's JSON metrics; passes with no DRC error left by the
+    detailed router and no antenna violation."""
+    fig = {
+        "ROUTE_DRC_ERRORS": route["detailedroute__route__drc_errors"],
+        "WIRELENGTH_UM": route["detailedroute__route__wirelength"],
+        "ANTENNA_NETS": route["detailedroute__antenna__violating__nets"],
+        "INSTANCES": rep["finish__design__instance__count"],
+        "SETUP_WS_NS": rep["finish__timing__setup__ws"],
+    }
+    return fig["ROUTE_DRC_ERRORS"] == 0 and fig["ANTENNA_NETS"] == 0, fig
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("work", nargs="?")
@@ -68,16 +81,8 @@ def main():
     else:
         work, res = pathlib.Path(a.work), pathlib.Path(a.res)
         logs = work / "logs" / "swalt" / "inv_chain" / "base"
-        route = json.loads((logs / "5_2_route.json").read_text())
-        rep = json.loads((logs / "6_report.json").read_text())
-        fig = {
-            "ROUTE_DRC_ERRORS": route["detailedroute__route__drc_errors"],
-            "WIRELENGTH_UM": route["detailedroute__route__wirelength"],
-            "ANTENNA_NETS": route["detailedroute__antenna__violating__nets"],
-            "INSTANCES": rep["finish__design__instance__count"],
-            "SETUP_WS_NS": rep["finish__timing__setup__ws"],
-        }
-        ok = fig["ROUTE_DRC_ERRORS"] == 0 and fig["ANTENNA_NETS"] == 0
+        ok, fig = route_check(json.loads((logs / "5_2_route.json").read_text()),
+                             json.loads((logs / "6_report.json").read_text()))
         def_path = res / "6_final.def"
         lef = res.parents[4] / "platform" / "lef" / "swalt_cells.lef"
     taps_ok, tap_fig, problems = tap_check(def_path.read_text(), tap_width(lef.read_text()))

@@ -22,16 +22,21 @@ Icarus, cmake, g++ and the kit in `$PDK_ROOT`, default `/opt/pdk`):
 | `rules/` | the one rule table: template and every design rule, each tagged with its DRM rule ID | |
 | `generator/` | C++17 + z3: CDL schematic in, Magic `.mag` and a yield report out | `make generator`, `make cells` |
 | `cells/` | hand-written schematics (CDL), the LVS reference | |
-| `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a), netgen LVS (FET W/L tolerance 1e-4), RC extraction, no-copy XOR; one file a step | `make signoff` |
+| `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a), netgen LVS (FET W/L tolerance 1e-4), RC extraction, no-copy check against every kit cell in 8 orientations; one file a step | `make signoff`, `make -C signoff nocopy GDS=<f.gds> CELL=<name>` |
 | `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog | `make views`, `make update-views` |
-| `characterisation/` | ngspice benches and Liberty writer, per corner | `make characterise` |
-| `block/` | our own ORFS platform and a small block, its STA at the spec's corners, DRC, LVS and simulation | `make block` |
+| `characterisation/` | ngspice benches and Liberty writer, per corner; an independent bench (`libbench/`, shares no code with the writer) that re-simulates every Liberty entry type | `make characterise`, `make -C characterisation libcheck LIB=<f.lib>` |
+| `block/` | our own ORFS platform and a small block; STA at the spec's three corners, each with its Liberty and its OpenRCX SPEF; DRC, LVS and simulation | `make block` |
 | `tests/` | pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` | `make test` |
 
 Generated files go to `build/` and are never committed. The committed views change only through
 `make update-views`; the tests compare them with freshly regenerated ones.
 
 ## Notes
+- `.ci/run` installs the Debian packages it needs (cmake, g++, make, python3-venv, git) with apt-get when
+  missing; the Python packages (z3-solver, pytest, klayout) go into `.venv` (`make venv`).
 - z3++.h and libz3 come from the `z3-solver` wheel (PyPI), installed in `.venv` by `make venv`.
+- `../shared/spec/swalt.toml` (or `SWALT_SPEC=<file>`) is the contract for the block's SDC, derates, limits,
+  corners and the Liberty corners we ship; `tests/test_spec.py` compares what OpenSTA reads with it.
+- Every gate has a case just inside its limit (passes) and one just past it (fails), on each side.
 - Without the kit, kit tests end as `nokit` (never a pass); under CI (`CI=true`) any nokit fails the run.
 - Solver limits are counts (`--rlimit`), seeds are fixed; ngspice runs single-threaded.
