@@ -299,3 +299,20 @@ def test_liberty_default_limits(spec):
             elif not same(float(got[kind]), spec["limits"][key]):
                 bad.append(f"{f.name}: default_max_{kind} {got[kind]}, spec {spec['limits'][key]}")
     assert not bad, "\n".join(bad)
+
+
+def test_spec_override_by_env(spec, readouts, tmp_path):
+    """SWALT_SPEC=<file> is what the spec test reads: the test run on a copy with the clock period
+    0.1 % off fails, on an unchanged copy it passes."""
+    import sys
+    for factor, passes in ((1.0, True), (1.001, False)):
+        f = tmp_path / f"spec_{factor}.toml"
+        f.write_text(dump_spec(with_value(spec, ("sdc", "clock_period_ns"), spec["sdc"]["clock_period_ns"] * factor)))
+        p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                            f"{pathlib.Path(__file__).name}::test_block_matches_spec"],
+                           cwd=pathlib.Path(__file__).parent, capture_output=True, text=True,
+                           env=dict(os.environ, SWALT_SPEC=str(f)))
+        print(p.stdout.splitlines()[-1] if p.stdout else p.stderr)
+        assert (p.returncode == 0) == passes, p.stdout[-2000:]
+        if not passes:
+            assert "clock vclk period" in p.stdout
