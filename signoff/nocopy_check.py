@@ -12,10 +12,11 @@ klayout failed, or diff/poly/li1 all empty).
 import argparse
 import json
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+from tools import run  # one way to run a tool job: single-threaded, whole output to its log
 
 HERE = Path(__file__).resolve().parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -47,11 +48,10 @@ def nocopy_check(gds, cell, report, kits=None, exhaustive=False):
     if exhaustive:
         cmd += ["-rd", "exhaustive=1"]
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=report.parent, capture_output=True, text=True)
     log = report.with_suffix(".log")
-    log.write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or not report.exists():
-        raise NocopyError(f"nocopy {cell}: klayout rc={p.returncode}, no report; see {log}")
+    rc, _ = run(cmd, report.parent, log)
+    if rc != 0 or not report.exists():
+        raise NocopyError(f"nocopy {cell}: klayout rc={rc}, no report; see {log}")
     r = json.loads(report.read_text())
     r["wall_seconds"] = round(time.time() - t0, 2)
     if r["kit_cells"] == 0 or r["verdict"] == "no kit cells":
