@@ -18,10 +18,11 @@ struct Result {
   std::vector<std::pair<std::string, bool>> soft;  // yield rule, achieved
   unsigned long rlimit_used = 0;
   unsigned rlimit = 0;
+  int attempts = 1;  // placements tried until one routed
 };
 
 struct GenOptions {
-  unsigned rlimit = 40000000;  // inv_1 needs about 15 million
+  unsigned rlimit = 40000000;  // per solve (placement, or routing of one placement)
   unsigned seed = 0;
   int max_sites = 16;
 };

@@ -15,6 +15,7 @@ struct Label {
   Rect r;
   std::string klass, use;  // LEF-style: input/output/inout, signal/power/ground
   int port = 0;
+  bool internal = false;  // names an inner node (no port): extraction and the contact count read it
 };
 
 struct Layout {

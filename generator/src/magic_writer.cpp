@@ -53,6 +53,7 @@ std::string magic_text(const Layout& l) {
     for (auto& lb : l.labels) {
       o << "flabel " << lb.layer << " " << lb.r.x0 << " " << lb.r.y0 << " " << lb.r.x1 << " " << lb.r.y1
         << " 0 FreeSans 80 0 0 0 " << lb.text << "\n";
+      if (lb.internal) continue;
       o << "port " << lb.port << " nsew " << lb.use << " " << lb.klass << "\n";
     }
   }

@@ -56,6 +56,7 @@ int main(int argc, char** argv) {
     Result r = c.fets.empty() ? make_tap_cell(t, c, opt) : make_logic_cell(t, c, opt);
     // Ports numbered in schematic pin order, as LEF and LVS see them.
     for (auto& lb : r.layout.labels) {
+      if (lb.internal) continue;
       for (size_t i = 0; i < c.pins.size(); ++i)
         if (c.pins[i] == lb.text) lb.port = static_cast<int>(i + 1);
       if (lb.port == 0) throw NetlistError(c.name + ": label " + lb.text + " is not a pin of the schematic");

@@ -1,5 +1,9 @@
 #include "model.hpp"
 
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <iostream>
 #include <sstream>
 
 Model::Model(const Tech& t, unsigned rlimit, unsigned seed) : t_(t), rlimit_(rlimit), seed_(seed) {
@@ -11,7 +15,7 @@ Model::Model(const Tech& t, unsigned rlimit, unsigned seed) : t_(t), rlimit_(rli
 
 z3::expr Model::var(const std::string& name, long lo, long hi) {
   z3::expr v = c_->int_const(name.c_str());
-  opt_->add(v >= k(lo) && v <= k(hi));
+  add_(v >= k(lo) && v <= k(hi));
   return v;
 }
 
@@ -31,10 +35,15 @@ VRect& Model::fixed(const std::string& name, const std::string& layer, const std
 }
 
 void Model::fact(const z3::expr& e, const std::string& why) {
-  // Tracked by name, so an unsat cell says which facts clash.
-  std::string tag = "f" + std::to_string(facts_.size());
-  facts_.push_back(why);
-  opt_->add(e, tag.c_str());
+  // Facts of one reason share a tracking literal, so an unsat cell names the clashing reasons and the
+  // model stays the size of its facts.
+  auto it = fact_id_.find(why);
+  if (it == fact_id_.end()) {
+    it = fact_id_.emplace(why, facts_.size()).first;
+    facts_.push_back(why);
+    fact_lit_.push_back(c_->bool_const(("fact" + std::to_string(it->second)).c_str()));
+  }
+  add_(z3::implies(fact_lit_[it->second], e));
 }
 
 void Model::soft(const z3::expr& e, const std::string& what, int weight) {
@@ -89,29 +98,142 @@ void Model::solve() {
   opt_->set(p);
   // Ordered objectives: hard size objectives first, then the yield rules by weight.
   for (auto& o : objectives_) opt_->minimize(o);
-  for (auto& s : softs_) opt_->add_soft(s.cond, s.weight);
+  for (bool tidy : {false, true})
+    for (auto& s : softs_)
+      if (s.tidy == tidy)
+        Z3_optimize_assert_soft(*c_, *opt_, s.cond, std::to_string(s.weight).c_str(),
+                                Z3_mk_string_symbol(*c_, tidy ? "tidy" : "yield"));
   for (auto& o : last_) opt_->minimize(o);
-  z3::check_result res = opt_->check();
+  z3::expr_vector lits(*c_);
+  for (auto& l : fact_lit_) lits.push_back(l);
+  z3::check_result res = opt_->check(lits);
   auto stats = opt_->statistics();
   for (unsigned i = 0; i < stats.size(); ++i)
     if (stats.key(i) == "rlimit count") rlimit_used_ = stats.is_uint(i) ? stats.uint_value(i) : static_cast<unsigned long>(stats.double_value(i));
-  if (res == z3::unsat) {
-    std::ostringstream why;
-    why << "no layout satisfies the rules; clashing facts:";
-    auto core = opt_->unsat_core();
-    for (unsigned i = 0; i < core.size(); ++i) {
-      std::string tag = core[i].to_string();
-      size_t n = std::stoul(tag.substr(1));
-      why << "\n  - " << facts_.at(n);
-    }
-    throw SolveError(why.str());
-  }
+  if (res == z3::unsat) unsat_(opt_->unsat_core());
   if (res == z3::unknown)
-    throw SolveError("z3 gave up within rlimit " + std::to_string(rlimit_) + " (raise --rlimit, or the cell is too hard)");
+    throw SolveError("z3 gave up within rlimit " + std::to_string(rlimit_) + " (raise --rlimit, or the cell is too hard)", true);
   m_ = std::make_unique<z3::model>(opt_->get_model());
   for (auto& s : softs_) s.met = m_->eval(s.cond, true).is_true();
 }
 
 long Model::value(const z3::expr& e) { return m_->eval(e, true).get_numeral_int64(); }
 
+bool Model::holds(const z3::expr& e) { return m_->eval(e, true).is_true(); }
+
 Rect Model::value(const VRect& r) { return {value(r.x0), value(r.y0), value(r.x1), value(r.y1)}; }
+
+void Model::unsat_(const z3::expr_vector& core) {
+  std::ostringstream why;
+  why << "no layout satisfies the rules; clashing facts:";
+  for (unsigned i = 0; i < core.size(); ++i) {
+    std::string tag = core[i].to_string();
+    if (tag.rfind("fact", 0) != 0) { why << "\n  - (" << tag << ")"; continue; }
+    why << "\n  - " << facts_.at(std::stoul(tag.substr(4)));
+  }
+  throw SolveError(why.str());
+}
+
+void Model::solve_descent(unsigned step_rlimit) {
+  z3::solver s(*c_, "QF_FD");  // propositional: the SAT core, incremental under assumptions
+  z3::params p(*c_);
+  p.set("random_seed", seed_);
+  s.set(p);
+  for (auto& e : asserted_) s.add(e);
+  auto spent = [&]() {
+    auto st = s.statistics();
+    for (unsigned i = 0; i < st.size(); ++i)
+      if (st.key(i) == "rlimit count") return st.is_uint(i) ? st.uint_value(i) : static_cast<unsigned long>(st.double_value(i));
+    return 0UL;
+  };
+  unsigned long total = 0;
+  // One check under `extra` assumptions and a fresh rlimit of its own.
+  auto check = [&](const z3::expr* bound, unsigned limit, const z3::expr_vector* more = nullptr) {
+    z3::expr_vector a(*c_);
+    for (auto& l : fact_lit_) a.push_back(l);
+    if (bound) a.push_back(*bound);
+    if (more)
+      for (unsigned i = 0; i < more->size(); ++i) a.push_back((*more)[i]);
+    z3::params q(*c_);
+    q.set("rlimit", limit);
+    s.set(q);
+    z3::check_result r = s.check(a);
+    total = spent();
+    return r;
+  };
+  z3::check_result r = check(nullptr, rlimit_);
+  rlimit_used_ = total;
+  if (r == z3::unsat) unsat_(s.unsat_core());
+  if (r == z3::unknown)
+    throw SolveError("z3 gave up within rlimit " + std::to_string(rlimit_) + " (raise --rlimit, or the cell is too hard)", true);
+  m_ = std::make_unique<z3::model>(s.get_model());
+  int nb = 0;
+  // Bisection on a pseudo-Boolean bound: `good` counts (yield rules met, maximised) or `cost` (tidiness,
+  // minimised). Each bound is tried as an assumption; unknown counts as "not reached".
+  auto bisect = [&](const z3::expr_vector& lits, const std::vector<int>& w, bool maximise) {
+    if (lits.empty()) return;
+    auto score = [&]() {
+      long v = 0;
+      for (unsigned i = 0; i < lits.size(); ++i) v += m_->eval(lits[i], true).is_true() ? w[i] : 0;
+      return v;
+    };
+    long best = score();
+    // Step past the best so far until a step fails (unsat, or out of its rlimit): a satisfiable
+    // step is cheap and often jumps far, an unsatisfiable one is paid once.
+    while (total < rlimit_) {
+      long want = maximise ? best + 1 : best - 1;
+      if (want < 0) break;
+      z3::expr b = c_->bool_const(("bound" + std::to_string(nb++)).c_str());
+      s.add(z3::implies(b, maximise ? z3::pbge(lits, w.data(), static_cast<int>(want)) : z3::pble(lits, w.data(), static_cast<int>(want))));
+      z3::check_result rr = check(&b, step_rlimit);
+      if (std::getenv("SWALTGEN_DEBUG")) std::cerr << (maximise ? "yield" : "cost") << " want " << want << " -> " << rr << " at " << total << "\n";
+      if (rr != z3::sat) break;
+      m_ = std::make_unique<z3::model>(s.get_model());
+      best = score();
+    }
+    // Keep what was reached while the next objective is improved.
+    s.add(maximise ? z3::pbge(lits, w.data(), static_cast<int>(best)) : z3::pble(lits, w.data(), static_cast<int>(best)));
+  };
+  z3::expr_vector y(*c_), cost(*c_);
+  std::vector<int> wy, wc;
+  for (auto& sf : softs_) {
+    if (sf.tidy) { cost.push_back(!sf.cond); wc.push_back(sf.weight); }
+    else { y.push_back(sf.cond); wy.push_back(sf.weight); }
+  }
+  if (!y.empty()) {
+    // Yield rules, core-guided: assume all of them; when that is impossible, drop one rule of the
+    // clash z3 names (the last in order) and try again. Each try has its own step rlimit.
+    std::vector<z3::expr> sel;
+    std::map<std::string, size_t> by_name;
+    for (unsigned i = 0; i < y.size(); ++i) {
+      sel.push_back(c_->bool_const(("yield" + std::to_string(i)).c_str()));
+      s.add(z3::implies(sel.back(), y[i]));
+      by_name[sel.back().to_string()] = i;
+    }
+    std::vector<bool> on(y.size(), true);
+    while (total < rlimit_) {
+      z3::expr_vector a(*c_);
+      for (unsigned i = 0; i < y.size(); ++i)
+        if (on[i] && !m_->eval(y[i], true).is_true()) a.push_back(sel[i]);
+      if (a.empty()) break;
+      for (unsigned i = 0; i < y.size(); ++i)
+        if (on[i] && m_->eval(y[i], true).is_true()) a.push_back(sel[i]);
+      z3::check_result rr = check(nullptr, step_rlimit, &a);
+      if (std::getenv("SWALTGEN_DEBUG")) std::cerr << "yield try " << a.size() << " -> " << rr << " at " << total << "\n";
+      if (rr == z3::sat) { m_ = std::make_unique<z3::model>(s.get_model()); break; }
+      if (rr != z3::unsat) break;
+      auto core = s.unsat_core();
+      long drop = -1;
+      for (unsigned i = 0; i < core.size(); ++i) {
+        auto it = by_name.find(core[i].to_string());
+        if (it != by_name.end()) drop = std::max(drop, static_cast<long>(it->second));
+      }
+      if (drop < 0) break;
+      on[drop] = false;
+    }
+    bisect(y, wy, true);
+    bisect(cost, wc, false);
+  }
+  rlimit_used_ = total;
+  for (auto& sf : softs_) sf.met = m_->eval(sf.cond, true).is_true();
+}

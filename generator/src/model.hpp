@@ -12,7 +12,8 @@
 #include "tech.hpp"
 
 struct SolveError : std::runtime_error {
-  using std::runtime_error::runtime_error;
+  explicit SolveError(const std::string& w, bool gave_up = false) : std::runtime_error(w), gave_up(gave_up) {}
+  bool gave_up;  // out of rlimit, not proven impossible
 };
 
 struct VRect {
@@ -25,6 +26,7 @@ struct Soft {
   z3::expr cond;
   int weight;
   bool met = false;
+  bool tidy = false;  // ranked after the yield rules (wire length), not reported
 };
 
 class Model {
@@ -32,6 +34,7 @@ class Model {
   Model(const Tech& t, unsigned rlimit, unsigned seed);
   z3::context& ctx() { return *c_; }
   z3::expr var(const std::string& name, long lo, long hi);
+  z3::expr flag(const std::string& name) { return c_->bool_const(name.c_str()); }
   z3::expr k(long v) { return c_->int_val(static_cast<int64_t>(v)); }
   VRect& rect(const std::string& name, const std::string& layer, const std::string& net, long xlo,
               long xhi, long ylo, long yhi);
@@ -39,6 +42,8 @@ class Model {
 
   void fact(const z3::expr& e, const std::string& why);  // hard constraint
   void soft(const z3::expr& e, const std::string& what, int weight);
+  // A wire-length preference: ranked after every yield rule, left out of the report.
+  void tidy(const z3::expr& e, int weight) { softs_.push_back({"", e, weight, false, true}); }
   void min_size(const VRect& r, long w);
   void inside(const VRect& inner, const VRect& outer, long ex, long ey, const std::string& why);
   void connect(const VRect& a, const VRect& b, long min_overlap, const std::string& why);
@@ -52,7 +57,11 @@ class Model {
   void minimize_wire();
 
   void solve();  // throws SolveError when unsat or out of rlimit
+  // For large Boolean models: SAT first, then raise the yield rules met and lower the tidiness cost
+  // by bisection, each step under its own rlimit; the best model found is kept (anytime, by counts).
+  void solve_descent(unsigned step_rlimit);
   long value(const z3::expr& e);
+  bool holds(const z3::expr& e);
   Rect value(const VRect& r);
   const std::vector<std::unique_ptr<VRect>>& rects() const { return rects_; }
   const std::vector<Soft>& softs() const { return softs_; }
@@ -67,7 +76,12 @@ class Model {
   std::vector<std::unique_ptr<VRect>> rects_;
   std::vector<Soft> softs_;
   std::vector<z3::expr> objectives_, last_;
-  std::vector<std::string> facts_;
+  std::vector<std::string> facts_;  // one tracking literal per distinct reason, for unsat cores
+  std::map<std::string, size_t> fact_id_;
+  std::vector<z3::expr> fact_lit_;
+  std::vector<z3::expr> asserted_;  // every hard formula, for solve_descent's plain solver
+  void add_(const z3::expr& e) { opt_->add(e); asserted_.push_back(e); }
+  [[noreturn]] void unsat_(const z3::expr_vector& core);
   unsigned rlimit_, seed_;
   unsigned long rlimit_used_ = 0;
 };

@@ -68,8 +68,12 @@ Cell read_cdl(const std::string& path) {
         std::string k = upper(t.substr(0, eq)), v = t.substr(eq + 1);
         if (k == "W") f.w_um = number(v, where);
         else if (k == "L") f.l_um = number(v, where);
-        else if (k == "M" || k == "MULT" || k == "NF") {
-          if (number(v, where) != 1) throw NetlistError(where + ": " + k + "=" + v + " is not supported (draw fingers as devices)");
+        else if (k == "M" || k == "MULT") {
+          double mv = number(v, where);
+          if (mv != static_cast<int>(mv) || mv > 64) throw NetlistError(where + ": " + k + "=" + v + " is not a whole multiplier up to 64");
+          f.m = static_cast<int>(mv);
+        } else if (k == "NF") {
+          if (number(v, where) != 1) throw NetlistError(where + ": NF=" + v + " is not supported (use m=, drawn as fingers)");
         }
       }
       if (pos.size() != 5) throw NetlistError(where + ": expected 'name d g s b model w= l='");

@@ -11,6 +11,7 @@ struct NetlistError : std::runtime_error {
 struct Fet {
   std::string name, drain, gate, source, bulk, model;
   double w_um = 0, l_um = 0;
+  int m = 1;  // multiplier: drawn as m fingers
   bool is_p() const { return model.find("pfet") != std::string::npos; }
 };
 

@@ -71,6 +71,7 @@ Tech Tech::load(const std::string& path) {
   t.nwell_top = len("nwell.top");
   t.nwell_ext_x = len("nwell.ext.x");
   t.implant_split = len("implant.split");
+  t.polycont_y = len("polycont.y");
   t.implant_inset_y = len("implant.inset.y");
   t.tap_psdm_top = len("tap.psdm.top");
   t.tap_nsdm_bottom = len("tap.nsdm.bottom");
@@ -114,6 +115,7 @@ Tech Tech::load(const std::string& path) {
   t.m1_encl = len("met1.encl.mcon");
   t.m1_encl1 = len("met1.encl.mcon1");
   t.m1_area_um2 = get("met1.area").value;
+  t.m1_hole_area_um2 = get("met1.hole.area").value;
   t.implant_w = len("implant.width");
   t.implant_space = len("implant.space");
   t.implant_encl = len("implant.encl.diff");
@@ -125,6 +127,11 @@ Tech Tech::load(const std::string& path) {
   if (t.nwell_top < t.height) throw TechError(path + ": entry 'nwell.top' lies below the cell top");
   if (t.inset_diff + t.nwell_ext_x < std::max(t.nwell_encl_ntap, t.nwell_encl_pdiff))
     throw TechError(path + ": entry 'nwell.ext.x' leaves diffusion at the cell edge outside difftap.8/difftap.10");
+  if ((t.polycont_y - t.track_offset_y) % t.track_pitch_y || t.polycont_y <= t.nwell_bottom - t.track_pitch_y ||
+      t.polycont_y >= t.nwell_bottom + t.track_pitch_y)
+    throw TechError(path + ": entry 'polycont.y' must be a track next to nwell.bottom");
+  if (t.implant_split - (t.polycont_y + t.licon - t.licon / 2) < t.licon_psdm_space)
+    throw TechError(path + ": entry 'implant.split' is closer to the poly contacts than licon.9 allows");
   if (t.implant_split <= 0 || t.implant_split >= t.height) throw TechError(path + ": entry 'implant.split' lies outside the cell");
   if (t.implant_split - t.tap_psdm_top < t.implant_space || t.tap_nsdm_bottom - t.implant_split < t.implant_space)
     throw TechError(path + ": entries 'tap.psdm.top'/'tap.nsdm.bottom' must keep nsd.2 from the logic implants");

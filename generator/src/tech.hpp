@@ -13,7 +13,7 @@ struct Tech {
   double grid_um = 0;
   // template
   long height, site, track_pitch_y, track_offset_y, track_pitch_x, track_offset_x;
-  long rail_met1_w, rail_li1_w, rail_mcon_pitch, nwell_bottom, nwell_top, nwell_ext_x, implant_split;
+  long rail_met1_w, rail_li1_w, rail_mcon_pitch, nwell_bottom, nwell_top, nwell_ext_x, implant_split, polycont_y;
   long implant_inset_y, tap_psdm_top, tap_nsdm_bottom, inset_diff, inset_poly, inset_li1, latchup_max;
   // diffusion / wells
   long diff_w, diff_space, gate_w_min, nwell_encl_pdiff, nwell_space_ndiff, nwell_encl_ntap,
@@ -25,7 +25,7 @@ struct Tech {
       licon_poly_encl1, licon_gate_space, licon_psdm_space, licon_poly_diff, npc_encl, npc_space;
   // li1 / mcon / met1
   long li_w, li_space, li_encl1, mcon, mcon_space, m1_w, m1_space, m1_encl, m1_encl1;
-  double li_area_um2, m1_area_um2;
+  double li_area_um2, m1_area_um2, m1_hole_area_um2;
   // implants
   long implant_w, implant_space, implant_encl;
 
