@@ -69,7 +69,7 @@ def run(cmd, cwd, log, env=None):
 def magic(tcl_text, cwd, name):
     """Batch Magic with the kit rc file. The script must end by printing `SWALT_DONE`; a run
     that exits non-zero or never gets there (crash, Tcl error) raises."""
-    cwd = Path(cwd)
+    cwd = Path(cwd).resolve()  # Magic runs in cwd: a relative script path would be taken from there
     cwd.mkdir(parents=True, exist_ok=True)
     tcl = cwd / f"{name}.tcl"
     tcl.write_text(tcl_text + '\nputs "SWALT_DONE"\nquit -noprompt\n')
