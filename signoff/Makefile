@@ -9,6 +9,8 @@
 #   lvs      lvs.py          Magic ext2spice lvs + netgen (netgen_setup.tcl: kit setup, FET W/L tolerance
 #                            1e-4) against cells/<short>.cdl, per cell and per row; judged on the last
 #                            `Final result:` line and `Property errors were found`
+#   contacts contacts.py     licon cuts per (net, kind) from KLayout connectivity (li1/met1 label texts name the
+#                            nets) on a fresh Magic GDS, equal to $(CELLS)/<cell>.report; generator code unused
 #   pex      pex.py          R+C extraction (extresist) -> $(OUT)/<cell>.pex.spice, C only -> $(OUT)/<cell>.c.spice
 #   nocopy   nocopy_check.py no-copy check against every kit sky130_fd_sc_* cell, 8 orientations, bbox-aligned
 #                            shifts (GDS=<file.gds> CELL=<name>; default: every $(OUT)/gds/swalt_*.gds)
@@ -19,10 +21,10 @@ OUT    ?= $(ROOT)/build/signoff
 PYTHON ?= python3
 RUN     = $(PYTHON) $(ROOT)/signoff/signoff.py
 
-.PHONY: all arrange drc kdrc lvs pex nocopy clean
+.PHONY: all arrange drc kdrc lvs contacts pex nocopy clean
 all:
 	$(RUN) all --cells $(CELLS) --out $(OUT)
-arrange drc kdrc lvs pex:
+arrange drc kdrc lvs contacts pex:
 	$(RUN) $@ --cells $(CELLS) --out $(OUT)
 # nocopy alone: GDS=<file.gds> CELL=<name>, or every swalt_*.gds already in $(OUT)/gds (make all writes
 # them afresh). A relative GDS= is taken from where make was called ($(PWD)), not from signoff/

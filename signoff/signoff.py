@@ -2,12 +2,13 @@
 """SWALT sign-off dispatcher: one step a file, each runnable alone.
 
     python3 signoff/signoff.py STEP [--cells build/cells] [--out build/signoff]
-    STEP: arrange | drc | kdrc | lvs | pex | nocopy | all
+    STEP: arrange | drc | kdrc | lvs | contacts | pex | nocopy | all
 
     arrange  arrange.py      rows tap|cell|tap and a 3-row array
     drc      magic_drc.py    Magic drc(full), zero errors per arrangement; GDS
     kdrc     klayout_drc.py  KLayout kit deck + extra.drc, zero items per arrangement
     lvs      lvs.py          netgen (netgen_setup.tcl) per cell and per row
+    contacts contacts.py     licon cuts per (net, kind) by KLayout connectivity on Magic's GDS = <cell>.report
     pex      pex.py          R+C and C-only extraction
     nocopy   nocopy_check.py no-copy check against every kit standard cell (nocopy.py in klayout)
 
@@ -22,6 +23,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from arrange import step_arrange  # noqa: E402
+from contacts import step_contacts  # noqa: E402
 from klayout_drc import step_kdrc  # noqa: E402
 from lvs import step_lvs  # noqa: E402
 from magic_drc import step_drc  # noqa: E402
@@ -30,7 +32,7 @@ from pex import step_pex  # noqa: E402
 from tools import ROOT, SignoffError  # noqa: E402
 
 STEPS = {"arrange": lambda c, o: bool(step_arrange(c, o)), "drc": step_drc, "kdrc": step_kdrc,
-         "lvs": step_lvs, "pex": step_pex, "nocopy": step_nocopy}
+         "lvs": step_lvs, "contacts": step_contacts, "pex": step_pex, "nocopy": step_nocopy}
 
 
 def main():
