@@ -245,3 +245,33 @@ def licon_diff_encl(text, contact, rule, encl1, encl):
                         text = add_rects(text, t, new)
                 return text, f"{contact} {inv(c)}: {side} enclosure {reach} -> {encl}, cut {inv(box)}"
     raise ValueError(f"no {contact} side to cut")
+
+
+# ---------------------------------------------------------------- labels (the contact count names nets by them)
+_LABEL = r"^((?:flabel|rlabel) (\S+) (-?\d+ -?\d+ -?\d+ -?\d+) .* ){name}\n(port .*\n)?"
+
+
+def drop_label(text, name):
+    """Delete label `name` (and its port line): its net is left without a name."""
+    new, n = re.subn(_LABEL.format(name=re.escape(name)), "", text, flags=re.M)
+    if n == 0:
+        raise ValueError(f"no label {name}")
+    return new, f"label {name} removed"
+
+
+def rename_label(text, name, new):
+    """Label `name` now says `new` (its port line kept)."""
+    out, n = re.subn(_LABEL.format(name=re.escape(name)), lambda m: m.group(1) + new + "\n" + (m.group(4) or ""),
+                     text, flags=re.M)
+    if n == 0:
+        raise ValueError(f"no label {name}")
+    return out, f"label {name} renamed {new}"
+
+
+def add_label(text, name, new):
+    """A plain (non-port) label `new` on the layer and box of label `name`: one net, two names."""
+    m = re.search(_LABEL.format(name=re.escape(name)), text, flags=re.M)
+    if not m:
+        raise ValueError(f"no label {name}")
+    return text.replace("<< properties >>\n", f"rlabel {m.group(2)} {m.group(3)} 0 {new}\n<< properties >>\n", 1), \
+        f"label {new} added on {m.group(2)} {m.group(3)} of {name}"

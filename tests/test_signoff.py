@@ -170,26 +170,8 @@ def test_drc_damage_at_and_past_the_rule(tmp_path, cell, case, where):
         assert cats.get(rid, 0) > 0, f"KLayout missed {rid} for {info}: {cats}"
 
 
-# ---------------------------------------------------------------- other damage is caught
-@pytest.mark.parametrize("contact,pin", [("ndiffc", "Y"), ("pdiffc", "Y"), ("polycont", "A")])
-@pytest.mark.parametrize("cell", logic_cells())
-def test_damage_node_contacts_removed_is_caught(tmp_path, cell, contact, pin):
-    d, cuts = damaged_copy(tmp_path, cell, lambda t: damage.remove_node_contacts(t, contact, pin))
-    out = tmp_path / "out"
-    ok, match, props, rpt = lvs.lvs_cell(d, out, cell)
-    step_arrange(d, out)
-    n, whys = magic_drc(d, out, [f"row_{cell}"])[f"row_{cell}"]
-    assert not ok or n > 0, f"{len(cuts)} {contact} of {pin} removed, LVS {rpt} and DRC both pass"
-    assert not ok, f"LVS must see the open node ({contact} of {pin}); see {rpt}"
-
-
-def test_damage_tap_well_tie_removed_fails_row_lvs(tmp_path):
-    # tap has no devices: its ties are only seen in a row; removing the n-tap contact must fail
-    cell = logic_cells()[0]
-    tap = lambda t: damage.remove_node_contacts_any(t, "nsubdiffcont")  # noqa: E731
-    d, cuts = damaged_copy(tmp_path, TAP, tap)
-    ok, match, props, rpt = lvs.lvs_row(d, tmp_path / "out", cell)
-    assert not ok, f"row LVS passed without the tap's n-tap contacts; see {rpt}"
+# Contact-removal damage (every contact of a node, the tap's n-tap contacts) is in test_contacts.py,
+# caught there by netgen LVS and by the contact count.
 
 
 # ---------------------------------------------------------------- LVS: the final result only

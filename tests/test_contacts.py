@@ -1,0 +1,151 @@
+"""Contact count (signoff/contacts.py): the clean cells agree with their reports, and each damage is
+caught: a report off by one, every contact of one node removed (caught by the count and by netgen
+LVS), and labels that leave a net without a name, give it two, or put one name on two nets.
+
+Cells come from build/cells (make cells) or $SWALT_CELLS, damaged on copies as in test_signoff.py.
+"""
+import shlex
+import shutil
+import sys
+
+import pytest
+
+from conftest import ROOT
+from test_signoff import CELLS, cells_dir, damaged_copy, logic_cells
+
+sys.path.insert(0, str(ROOT / "signoff"))
+import contacts  # noqa: E402
+import damage  # noqa: E402
+import lvs  # noqa: E402
+from arrange import step_arrange  # noqa: E402
+from magic_drc import magic_drc  # noqa: E402
+from tools import TAP, SignoffError  # noqa: E402
+
+# the contact type a damage removes -> the report's kind of contact
+KIND = {"ndiffc": "n diffusion", "pdiffc": "p diffusion", "polycont": "gate", "nsubdiffcont": "tap"}
+
+
+def all_cells():
+    return sorted(p.stem for p in CELLS.glob("swalt_*.mag")) or ["swalt_inv_1", TAP]
+
+
+def run_step(cells, out, capsys):
+    """(pass, printed lines) of the contacts step on a cells folder."""
+    capsys.readouterr()
+    ok = contacts.step_contacts(cells, out)
+    text = capsys.readouterr().out
+    print(text)
+    return ok, text.splitlines()
+
+
+def node_line(lines, cell, net, kind):
+    found = [l for l in lines if l.startswith(f'contacts {cell} {net} "{kind}":')]
+    assert len(found) == 1, f"no single line for {cell} {net} {kind!r} in {lines}"
+    return found[0]
+
+
+def with_reports(d):
+    """The generator's reports of the clean cells beside damaged copies (damaged_copy leaves them out)."""
+    for r in cells_dir().glob("swalt_*.report"):
+        shutil.copy(r, d / r.name)
+    return d
+
+
+# ---------------------------------------------------------------- the clean cells agree
+@pytest.mark.parametrize("cell", all_cells())
+def test_clean_cell_agrees_with_report(tmp_path, cell):
+    c = cells_dir()
+    gds = contacts.write_gds(c, tmp_path, [cell])[cell]
+    lines, bad = contacts.check_cell(c, gds, cell)
+    print("\n".join(lines))
+    assert lines and not bad, lines
+
+
+def test_step_passes_on_clean_cells(tmp_path, capsys):
+    ok, lines = run_step(cells_dir(), tmp_path, capsys)
+    assert ok, lines
+
+
+# ---------------------------------------------------------------- a report off by one
+@pytest.mark.parametrize("cell", all_cells())
+def test_report_changed_by_one_is_named(tmp_path, capsys, cell):
+    d = tmp_path / "cells"
+    shutil.copytree(cells_dir(), d, ignore=shutil.ignore_patterns("*.ext"))
+    rpt = d / f"{cell}.report"
+    lines = rpt.read_text().splitlines()
+    idx = [i for i, l in enumerate(lines) if l.startswith("contacts ")]
+    assert len(idx) >= 2, f"{rpt}: fewer than two contacts lines"
+    changed = {}
+    for i, delta in zip(idx[:2], (+1, -1)):
+        kw, net, kind, n = shlex.split(lines[i])
+        lines[i] = f'{kw} {net} "{kind}" {int(n) + delta}'
+        changed[(net, kind)] = (int(n), int(n) + delta)
+    rpt.write_text("\n".join(lines) + "\n")
+    ok, out = run_step(d, tmp_path / "out", capsys)
+    assert not ok
+    for (net, kind), (lay, rep) in changed.items():
+        line = node_line(out, cell, net, kind)
+        assert f"layout {lay}, report {rep}" in line and "DISAGREE" in line, line
+    assert f"contacts {cell}: 2 disagreement(s)" in "\n".join(out)
+
+
+def test_missing_report_is_a_miss(tmp_path, capsys):
+    d = tmp_path / "cells"
+    shutil.copytree(cells_dir(), d, ignore=shutil.ignore_patterns("*.ext", f"{TAP}.report"))
+    ok, out = run_step(d, tmp_path / "out", capsys)
+    assert not ok and any(l.startswith(f"contacts {TAP}: MISS: no report") for l in out), out
+
+
+def test_cell_without_contacts_is_a_miss(tmp_path, capsys):
+    def no_cuts(t):
+        t, _ = damage.remove_node_contacts_any(t, "psubdiffcont")
+        return damage.remove_node_contacts_any(t, "nsubdiffcont")
+    d, _ = damaged_copy(tmp_path, TAP, no_cuts)
+    ok, out = run_step(with_reports(d), tmp_path / "out", capsys)
+    assert not ok and any(l.startswith(f"contacts {TAP}: MISS: {TAP}: no licon cut") for l in out), out
+
+
+# ---------------------------------------------------------------- every contact of a node removed
+@pytest.mark.parametrize("contact,pin", [("ndiffc", "Y"), ("pdiffc", "Y"), ("polycont", "A")])
+@pytest.mark.parametrize("cell", logic_cells())
+def test_damage_node_contacts_removed_is_caught(tmp_path, capsys, cell, contact, pin):
+    d, cuts = damaged_copy(tmp_path, cell, lambda t: damage.remove_node_contacts(t, contact, pin))
+    out = tmp_path / "out"
+    ok, lines = run_step(with_reports(d), out, capsys)
+    line = node_line(lines, cell, pin, KIND[contact])
+    assert not ok and f"layout 0, report {len(cuts)}" in line, f"count missed {contact} of {pin}: {line}"
+    ok, match, props, rpt = lvs.lvs_cell(d, out, cell)
+    step_arrange(d, out)
+    n, whys = magic_drc(d, out, [f"row_{cell}"])[f"row_{cell}"]
+    assert not ok or n > 0, f"{len(cuts)} {contact} of {pin} removed, LVS {rpt} and DRC both pass"
+    assert not ok, f"LVS must see the open node ({contact} of {pin}); see {rpt}"
+
+
+def test_damage_tap_well_tie_removed_is_caught(tmp_path, capsys):
+    # tap has no devices: LVS sees its ties only in a row; the count sees VPWR lose its tap contacts
+    cell = logic_cells()[0]
+    tap = lambda t: damage.remove_node_contacts_any(t, "nsubdiffcont")  # noqa: E731
+    d, cuts = damaged_copy(tmp_path, TAP, tap)
+    ok, lines = run_step(with_reports(d), tmp_path / "out", capsys)
+    line = node_line(lines, TAP, "VPWR", KIND["nsubdiffcont"])
+    assert not ok and f"layout 0, report {len(cuts)}" in line, f"count missed the n-tap contacts: {line}"
+    ok, match, props, rpt = lvs.lvs_row(d, tmp_path / "out", cell)
+    assert not ok, f"row LVS passed without the tap's n-tap contacts; see {rpt}"
+
+
+# ---------------------------------------------------------------- nets must be named, once
+LABEL_DAMAGE = {  # name -> (edit, the error it must raise)
+    "Y_dropped": (lambda t: damage.drop_label(t, "Y"), "has no label"),
+    "Z_added_on_Y": (lambda t: damage.add_label(t, "Y", "Z"), "two names"),
+    "A_renamed_Y": (lambda t: damage.rename_label(t, "A", "Y"), "label Y is on two separate nets"),
+}
+
+
+@pytest.mark.parametrize("case", list(LABEL_DAMAGE))
+@pytest.mark.parametrize("cell", logic_cells())
+def test_net_naming_errors(tmp_path, cell, case):
+    edit, error = LABEL_DAMAGE[case]
+    d, info = damaged_copy(tmp_path, cell, edit)
+    gds = contacts.write_gds(d, tmp_path / "out", [cell])[cell]
+    with pytest.raises(SignoffError, match=error):
+        contacts.check_cell(d, gds, cell, report=cells_dir() / f"{cell}.report")
