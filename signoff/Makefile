@@ -1,7 +1,9 @@
 # SWALT sign-off. Each target runs alone (`make -C signoff drc`), reads $(CELLS)/*.mag, writes under
 # $(OUT), prints the measured counts and exits non-zero on any miss. One Python file a step, called
 # through the dispatcher signoff.py:
-#   arrange  arrange.py      rows tap|cell|tap and a 3-row array (row 2 mirrored, MX) as .mag under $(OUT)/arr
+#   arrange  arrange.py      rows tap|cell|tap, and the abutment array (every ordered pair of cell x N/FN side by
+#                            side in upright and in mirrored (MX) rows; checked from the written file) as .mag
+#                            under $(OUT)/arr
 #   drc      magic_drc.py    Magic drc(full) (asserted in force) on every arrangement (flattened), zero
 #                            errors; GDS of cells + arrangements
 #   kdrc     klayout_drc.py  KLayout sky130A_mr.drc (feol beol offgrid) + extra.drc (difftap.8, licon.5a,

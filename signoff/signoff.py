@@ -4,7 +4,7 @@
     python3 signoff/signoff.py STEP [--cells build/cells] [--out build/signoff]
     STEP: arrange | drc | kdrc | lvs | pex | nocopy | all
 
-    arrange  arrange.py      rows tap|cell|tap and a 3-row array
+    arrange  arrange.py      rows tap|cell|tap and the abutment array (every pair, N/FN, both row kinds)
     drc      magic_drc.py    Magic drc(full), zero errors per arrangement; GDS
     kdrc     klayout_drc.py  KLayout kit deck + extra.drc, zero items per arrangement
     lvs      lvs.py          netgen (netgen_setup.tcl) per cell and per row

@@ -16,6 +16,7 @@ import pytest
 from conftest import ROOT, need_kit
 
 sys.path.insert(0, str(ROOT / "signoff"))
+import arrange  # noqa: E402
 import damage  # noqa: E402
 import lvs  # noqa: E402
 import tools  # noqa: E402
@@ -84,6 +85,27 @@ def test_arrangements_have_mirrored_abutting_rows(clean):
         assert f"row_{cell}" in arr
 
 
+def test_array_gds_places_cells_where_the_mag_says(clean):
+    # Magic's reading of the N/FN and upright/mirrored transforms, seen in the GDS it wrote: each
+    # instance's areaid.standardc box (0 0 W H in every cell) where read_rows puts that cell
+    import klayout.db as db
+    c, out, arr, _ = clean
+    ly = db.Layout()
+    ly.read(str(out / "gds" / "array.gds"))
+    s, h = round(tools.UNIT / ly.dbu), units(R["cell.height"])
+    want = sorted((cell, o, kind, x1 * s, x2 * s, k * h * s)
+                  for k, kind, cells in arrange.read_rows(out / "arr" / "array.mag") for cell, o, x1, x2 in cells)
+    got = []
+    for inst in ly.top_cell().each_inst():
+        t = inst.trans
+        b = inst.cell.bbox_per_layer(ly.find_layer(81, 4)).transformed(t)
+        e = t * db.Point(1, 1) - t * db.Point(0, 0)
+        got.append((inst.cell.name, "N" if e.x > 0 else "FN", "upright" if e.y > 0 else "mirrored",
+                    b.left, b.right, b.bottom))
+        assert b.height() == h * s, inst.cell.name
+    assert sorted(got) == want
+
+
 def test_magic_drc_zero(clean):
     c, out, arr, res = clean
     for t in arr:
@@ -132,6 +154,102 @@ def test_pex_pins(clean, cell):
 
 
 # The no-copy check and its damage tests are in test_nocopy.py.
+
+
+# ---------------------------------------------------------------- the abutment array (no tool runs)
+def built_cells():
+    """The generated cells; arranging only reads their boxes, so no kit is needed."""
+    if not (CELLS / f"{TAP}.mag").exists():
+        pytest.fail(f"no generated cells in {CELLS}: run `make cells` first")
+    return CELLS
+
+
+def all_symbols(cells):
+    return [(c, o) for c in cell_list(cells) + [TAP] for o in ("N", "FN")]
+
+
+def lu_uncovered(mag):
+    """Per logic cell, the length (.mag units) of it that lies further than latchup.max from the
+    outer side of both its nearest taps (left and right): on boxes, an upper bound for diffusion."""
+    lu, out = units(R["latchup.max"]), []
+    for _, _, cells in arrange.read_rows(mag):
+        for i, c in enumerate(cells):
+            if c[0] != TAP:
+                left = next(t for t in reversed(cells[:i]) if t[0] == TAP)
+                right = next(t for t in cells[i + 1:] if t[0] == TAP)
+                out.append(max(0, min(c[3], right[3] - lu) - max(c[2], left[2] + lu)))
+    return out
+
+
+def missing(cells, mag):
+    """{row kind: ordered pairs of (cell, N/FN) of the cells folder that never abut in `mag`}."""
+    found, syms = arrange.abutting_pairs(mag), all_symbols(cells)
+    return {k: [(a, b) for a in syms for b in syms if (a, b, k) not in found] for k in ("upright", "mirrored")}
+
+
+def test_array_abuts_every_pair_in_both_row_kinds(tmp_path):
+    # every ordered pair of (cell, N/FN) of the cells folder, the tap and a cell with itself included,
+    # side by side in an upright and in a mirrored row, as read back from the written array
+    c = built_cells()
+    step_arrange(c, tmp_path)
+    mag = tmp_path / "arr" / "array.mag"
+    assert missing(c, mag) == {"upright": [], "mirrored": []}
+    assert arrange.row_faults(mag) == []
+    rows = arrange.read_rows(mag)
+    assert len(rows) >= 4 and [k for _, k, _ in rows[:2]] == ["upright", "mirrored"]  # both rails shared
+    assert not any(lu_uncovered(mag))
+
+
+def test_array_of_ten_cells_abuts_every_pair_within_latchup(tmp_path):
+    # ten cells of 2..9 sites (only their boxes: enough to arrange) need taps put in for latch-up
+    d = tmp_path / "cells"
+    d.mkdir()
+    h, site = units(R["cell.height"]), units(R["site.width"])
+    sites = {TAP: 2, "swalt_fake_a": 3, "swalt_fake_b": 9, **{f"swalt_fake_{k}": k for k in range(3, 10)}}
+    for name, n in sites.items():
+        (d / f"{name}.mag").write_text(f"magic\n<< properties >>\nstring FIXED_BBOX 0 0 {n * site} {h}\n<< end >>\n")
+    step_arrange(d, tmp_path / "out")
+    mag = tmp_path / "out" / "arr" / "array.mag"
+    assert len(all_symbols(d)) == 20 and missing(d, mag) == {"upright": [], "mirrored": []}
+    assert arrange.row_faults(mag) == []
+    assert not any(lu_uncovered(mag))
+    # the sequence's own taps would leave cells too far (runs of >= 3-site cells longer than 2 x
+    # latchup.max), so the clean result above needed taps put in
+    seq = arrange.euler_circuit(all_symbols(d))
+    runs = "".join("T" if c == TAP else "x" for c, _ in seq).split("T")
+    assert max(len(r) for r in runs) * 3 * site > 2 * units(R["latchup.max"])
+
+
+def test_latchup_span_at_and_past_the_limit(tmp_path):
+    # row_faults' limit (taps' outer sides 2 x latchup.max apart) against Magic's LU.2/LU.3: the most
+    # logic cells between two taps that it allows is clean, one more fails both
+    c = cells_dir()
+    cell = logic_cells()[0]
+    w = {x: tools.mag_bbox(c / f"{x}.mag")[2] for x in (TAP, cell)}
+    k = (2 * units(R["latchup.max"]) - 2 * w[TAP]) // w[cell]
+    (tmp_path / "arr").mkdir()
+    for name, n in (("inside", k), ("outside", k + 1)):
+        arrange.write_arrangement(tmp_path / "arr" / f"{name}.mag", [([TAP] + [cell] * n + [TAP], False)], c)
+    res = magic_drc(c, tmp_path, ["inside", "outside"])
+    assert arrange.row_faults(tmp_path / "arr" / "inside.mag") == [] and res["inside"][0] == 0, res["inside"]
+    assert arrange.row_faults(tmp_path / "arr" / "outside.mag")
+    assert any("(LU.2)" in y for y in res["outside"][1]) and any("(LU.3)" in y for y in res["outside"][1]), res
+
+
+def test_array_pair_check_sees_fn_cells_placed_n(tmp_path):
+    # damage: every FN cell of the mirrored rows placed N in the same box; exactly the mirrored
+    # pairs with an FN cell must go missing
+    c = built_cells()
+    step_arrange(c, tmp_path)
+    mag = tmp_path / "arr" / "array.mag"
+    text, n = re.subn(r"transform -1 0 (\d+) 0 -1 (\d+)\nbox 0 0 (\d+) ",
+                      lambda m: f"transform 1 0 {int(m[1]) - int(m[3])} 0 -1 {m[2]}\nbox 0 0 {m[3]} ",
+                      mag.read_text())
+    assert n > 0
+    mag.write_text(text)
+    syms = all_symbols(c)
+    want = sorted((a, b, "mirrored") for a in syms for b in syms if "FN" in (a[1], b[1]))
+    assert arrange.missing_pairs(c, [mag]) == want
 
 
 # ---------------------------------------------------------------- DRC damage at and past each rule
