@@ -9,14 +9,16 @@ VENV     := $(ROOT)/.venv
 PY       := $(VENV)/bin/python
 RULES    := $(ROOT)/rules/sky130_swalt.rules
 GEN      := $(BUILD)/generator/swaltgen
-CELLS    := inv_1 tap
+# Every cell the generator draws and sign-off checks (layout, LEF, CDL). Liberty, Verilog and the block
+# hold inv_1 and tap so far (characterisation/, block/); the other cells' Liberty is issue 8's.
+CELLS    := inv_1 tap tist_k5 tist_k1 tist_k1o5 st6 nand2_1 nor2_1 buf_2
 MAGS     := $(CELLS:%=$(BUILD)/cells/swalt_%.mag)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS     ?= 2
 
-.PHONY: all venv generator cells signoff views characterise block science sizing slope hysteresis ramp mismatch \
+.PHONY: all venv generator cells mags signoff views characterise block science sizing slope hysteresis ramp mismatch \
         test release update-views update-reports kit clean
 all: cells signoff views characterise block science
 
@@ -36,7 +38,10 @@ $(GEN): $(VENV)/.done generator/CMakeLists.txt $(wildcard generator/src/*)
 	cmake -S generator -B $(BUILD)/generator -DZ3_DIR=$$($(PY) -c 'import os,z3; print(os.path.dirname(z3.__file__))') >/dev/null
 	cmake --build $(BUILD)/generator -j $(JOBS)
 
-cells: $(MAGS)
+# One generator run a cell, $(JOBS) at a time.
+cells: $(GEN)
+	$(MAKE) -j $(JOBS) mags
+mags: $(MAGS)
 $(BUILD)/cells/swalt_%.mag: cells/%.cdl $(RULES) $(GEN)
 	$(GEN) --rules $(RULES) --cdl $< --out $(BUILD)/cells >/dev/null
 	@cat $(BUILD)/cells/swalt_$*.report | head -8

@@ -43,9 +43,13 @@ _LABEL = re.compile(r"^(?:flabel\s+(\S+)\s+(?:s\s+)?(-?\d+) (-?\d+) (-?\d+) (-?\
 
 
 def mag_labels(path):
-    """[(layer, x1, y1, x2, y2, name)] of the flabel/rlabel lines of a .mag."""
+    """[(layer, x1, y1, x2, y2, name)] of the port labels (flabel/rlabel followed by a `port` line) of
+    a .mag; plain labels name inner nodes and stay inside the cell."""
     out = []
-    for m in _LABEL.finditer(Path(path).read_text()):
+    text = Path(path).read_text()
+    for m in _LABEL.finditer(text):
+        if not text[m.end():].lstrip("\n").startswith("port "):
+            continue
         g = [v for v in m.groups() if v is not None]
         out.append((g[0], *map(int, g[1:5]), g[5]))
     return out

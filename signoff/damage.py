@@ -81,8 +81,10 @@ def remove_node_contacts(text, contact, pin):
     bottom = {"ndiffc": "ndiff", "pdiffc": "pdiff", "polycont": "poly",
               "psubdiffcont": "psubdiff", "nsubdiffcont": "nsubdiff"}[contact]
     tiles = read_tiles(text)
-    rects = [r for t in LI_TYPES for r in tiles.get(t, [])]
-    comp = components(rects)
+    # The node through li1 and met1 (mcon joins them): its li1 pieces may meet only on met1.
+    typed = [(t, r) for t in LI_TYPES + ("metal1",) for r in tiles.get(t, [])]
+    li, m1 = set(LI_TYPES), {"metal1", "viali"}
+    comp = components(typed, lambda a, b: touch(a[1], b[1]) and ({a[0], b[0]} <= li or {a[0], b[0]} <= m1))
     lab = None
     for m in re.finditer(r"^(?:flabel|rlabel)\s+(\S+)\s+(?:s\s+)?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$",
                          text, re.M):
@@ -91,8 +93,8 @@ def remove_node_contacts(text, contact, pin):
     if lab is None:
         raise ValueError(f"no li1 label {pin}")
     lx, ly = (lab[0] + lab[2]) / 2, (lab[1] + lab[3]) / 2
-    net = {comp[k] for k, r in enumerate(rects) if r[0] <= lx <= r[2] and r[1] <= ly <= r[3]}
-    cuts = [r for k, r in enumerate(rects) if comp[k] in net and r in tiles.get(contact, [])]
+    net = {comp[k] for k, (t, r) in enumerate(typed) if t in LI_TYPES and r[0] <= lx <= r[2] and r[1] <= ly <= r[3]}
+    cuts = [r for k, (t, r) in enumerate(typed) if comp[k] in net and t == contact]
     if not cuts:
         raise ValueError(f"net {pin} has no {contact}")
     text = remove_rects(text, contact, cuts)
@@ -212,6 +214,7 @@ def licon_diff_encl(text, contact, rule, encl1, encl):
     for side in ("right", "left", "top", "bottom"):
         f = _FWD[side]
         diff, cons = [f(r) for r in diff0], [f(r) for r in cons0]
+        gates = [f(r) for t in ("scnmos", "scpmos") for r in tiles.get(t, [])]
         for c in sorted(f(r) for r in tiles.get(contact, [])):
             reach = _reach(diff, c)
             if reach <= rule:
@@ -233,6 +236,8 @@ def licon_diff_encl(text, contact, rule, encl1, encl):
                 box = (c[2] + encl, y1, e, y2)
                 if _hits(diff, edge) or _hits(diff, (e, y1, e + 1, y2)):
                     continue  # not the end of the diffusion: cutting would leave a notch or a slot
+                if _hits(gates, box):
+                    continue  # the cut would shorten a transistor, not only the contact's enclosure
                 if any(o != c and _hits([o], (box[0] - encl1, box[1] - encl1, box[2] + encl1, box[3] + encl1))
                        for o in cons):
                     continue

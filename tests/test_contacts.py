@@ -29,6 +29,15 @@ def all_cells():
     return sorted(p.stem for p in CELLS.glob("swalt_*.mag")) or ["swalt_inv_1", TAP]
 
 
+def pin_of(cell, klass):
+    """The first port of a cell's .mag with LEF class `klass` (input / output)."""
+    lines = (cells_dir() / f"{cell}.mag").read_text().splitlines()
+    for lab, port in zip(lines, lines[1:]):
+        if lab.startswith("flabel") and port.startswith("port") and port.split()[-1] == klass:
+            return lab.split()[-1]
+    raise AssertionError(f"{cell} has no {klass} port")
+
+
 def run_step(cells, out, capsys):
     """(pass, printed lines) of the contacts step on a cells folder."""
     capsys.readouterr()
@@ -106,9 +115,10 @@ def test_cell_without_contacts_is_a_miss(tmp_path, capsys):
 
 
 # ---------------------------------------------------------------- every contact of a node removed
-@pytest.mark.parametrize("contact,pin", [("ndiffc", "Y"), ("pdiffc", "Y"), ("polycont", "A")])
+@pytest.mark.parametrize("contact,klass", [("ndiffc", "output"), ("pdiffc", "output"), ("polycont", "input")])
 @pytest.mark.parametrize("cell", logic_cells())
-def test_damage_node_contacts_removed_is_caught(tmp_path, capsys, cell, contact, pin):
+def test_damage_node_contacts_removed_is_caught(tmp_path, capsys, cell, contact, klass):
+    pin = pin_of(cell, klass)
     d, cuts = damaged_copy(tmp_path, cell, lambda t: damage.remove_node_contacts(t, contact, pin))
     out = tmp_path / "out"
     ok, lines = run_step(with_reports(d), out, capsys)
@@ -134,17 +144,19 @@ def test_damage_tap_well_tie_removed_is_caught(tmp_path, capsys):
 
 
 # ---------------------------------------------------------------- nets must be named, once
-LABEL_DAMAGE = {  # name -> (edit, the error it must raise)
-    "Y_dropped": (lambda t: damage.drop_label(t, "Y"), "has no label"),
-    "Z_added_on_Y": (lambda t: damage.add_label(t, "Y", "Z"), "two names"),
-    "A_renamed_Y": (lambda t: damage.rename_label(t, "A", "Y"), "label Y is on two separate nets"),
+LABEL_DAMAGE = {  # name -> (edit(text, input pin, output pin), the error it must raise)
+    "output_dropped": (lambda t, i, o: damage.drop_label(t, o), "has no label"),
+    "QQ_added_on_output": (lambda t, i, o: damage.add_label(t, o, "QQ"), "two names"),
+    "input_renamed_output": (lambda t, i, o: damage.rename_label(t, i, o), "is on two separate nets"),
 }
 
 
 @pytest.mark.parametrize("case", list(LABEL_DAMAGE))
 @pytest.mark.parametrize("cell", logic_cells())
 def test_net_naming_errors(tmp_path, cell, case):
-    edit, error = LABEL_DAMAGE[case]
+    ed, error = LABEL_DAMAGE[case]
+    i, o = pin_of(cell, "input"), pin_of(cell, "output")
+    edit = lambda t: ed(t, i, o)  # noqa: E731
     d, info = damaged_copy(tmp_path, cell, edit)
     gds = contacts.write_gds(d, tmp_path / "out", [cell])[cell]
     with pytest.raises(SignoffError, match=error):

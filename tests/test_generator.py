@@ -40,7 +40,10 @@ def mag_cuts(path):
     return n
 
 
-@pytest.mark.parametrize("cell", ["inv_1", "tap"])
+LIBRARY = sorted(p.stem for p in (ROOT / "cells").glob("*.cdl"))
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
 def test_cell_generates_with_report(cell, tmp_path):
     r = run(ROOT / "cells" / f"{cell}.cdl", tmp_path)
     assert r.returncode == 0, r.stderr
@@ -52,6 +55,13 @@ def test_cell_generates_with_report(cell, tmp_path):
     assert sum(c[2] for c in rep["contacts"]) == mag_cuts(mag)
     assert rep["single_contact_nodes"] == sum(1 for c in rep["contacts"] if c[2] == 1)
     assert rep["width_um"] == pytest.approx(rep["width_sites"] * 0.46)
+    # The report gives the solver's work and every yield rule with its outcome.
+    text_rep = (tmp_path / f"swalt_{cell}.report").read_text()
+    used = re.search(r"(?m)^rlimit_used (\d+) of (\d+)$", text_rep)
+    assert used and 0 < int(used.group(1)), text_rep
+    met = re.search(r"(?m)^yield_rules_met (\d+) of (\d+)$", text_rep)
+    lines = re.findall(r'(?m)^yield (met|missed) "', text_rep)
+    assert met and int(met.group(2)) == len(lines) and int(met.group(1)) == lines.count("met"), text_rep
     text = mag.read_text()
     assert "magscale 1 2" in text and "FIXED_BBOX" in text
     # Deterministic: fixed seed and rlimit give the same layout twice.
@@ -106,9 +116,38 @@ def test_unsatisfiable_cell_writes_nothing(tmp_path):
     assert not out.exists() or not any(out.iterdir())
 
 
-def test_unsupported_topology_is_named(tmp_path):
-    r = run(CASES / "nand_break.cdl", tmp_path / "out")
-    assert r.returncode == 1 and "diffusion break" in r.stderr, r.stderr
+def test_diffusion_break_and_mixed_widths(tmp_path):
+    # Two inverters of different widths share no diffusion: each row breaks (two diffusion runs).
+    r = run(CASES / "break_mixed.cdl", tmp_path)
+    assert r.returncode == 0, r.stderr
+    text = (tmp_path / "swalt_break_mixed.mag").read_text()
+    def runs(types):  # diffusion runs: the x spans of diffusion, its contacts and gates, merged
+        spans = sorted((int(x0), int(x1)) for layer, body in re.findall(r"(?ms)^<< (\w+) >>\n(.*?)(?=^<<)", text)
+                       if layer in types for x0, _, x1, _ in re.findall(r"(?m)^rect (\S+) (\S+) (\S+) (\S+)", body))
+        n, end = 0, None
+        for x0, x1 in spans:
+            n, end = (n + 1, x1) if end is None or x0 > end else (n, max(end, x1))
+        return n
+    assert runs({"ndiff", "ndiffc", "scnmos"}) == 2 and runs({"pdiff", "pdiffc", "scpmos"}) == 2, text
+    rep = report(tmp_path / "swalt_break_mixed.report")
+    assert ("VGND", "n diffusion") in {(n, w) for n, w, _ in rep["contacts"]}
+
+
+def test_multiplier_becomes_fingers(tmp_path):
+    # m=2 on the output devices of buf_2: two gates of X's driver in each row, one gate run.
+    assert run(ROOT / "cells" / "buf_2.cdl", tmp_path).returncode == 0
+    text = (tmp_path / "swalt_buf_2.mag").read_text()
+    for fet in ("scnmos", "scpmos"):
+        body = re.search(rf"(?ms)^<< {fet} >>\n(.*?)(?=^<<)", text).group(1)
+        assert len(re.findall(r"(?m)^rect ", body)) == 3, f"{fet}: {body}"
+
+
+def test_multiplier_must_be_whole(tmp_path):
+    cdl = tmp_path / "bad.cdl"
+    cdl.write_text((ROOT / "cells" / "buf_2.cdl").read_text().replace("l=0.22 m=2", "l=0.22 m=1.5", 1))
+    r = run(cdl, tmp_path / "out")
+    assert r.returncode == 1 and "not a whole multiplier" in r.stderr, r.stderr
+    assert not (tmp_path / "out").exists()
 
 
 def test_rlimit_is_a_count(tmp_path):

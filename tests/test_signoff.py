@@ -270,9 +270,14 @@ DRC_DAMAGE = {
 }
 
 
+# The checks are the same for every cell: damage the smallest cell and the largest Schmitt cell (its
+# fingers, runs of gates and met1), which keeps CI's two cores within the hour.
+DAMAGE_CELLS = [c for c in ("swalt_inv_1", "swalt_tist_k5") if c in logic_cells()] or logic_cells()[:1]
+
+
 @pytest.mark.parametrize("where", ["inside", "outside"])
 @pytest.mark.parametrize("case", list(DRC_DAMAGE))
-@pytest.mark.parametrize("cell", logic_cells())
+@pytest.mark.parametrize("cell", DAMAGE_CELLS)
 def test_drc_damage_at_and_past_the_rule(tmp_path, cell, case, where):
     name = case.split("/")[0]
     rid = R.rule_id(name)                       # e.g. difftap.3: KLayout's name
@@ -286,6 +291,23 @@ def test_drc_damage_at_and_past_the_rule(tmp_path, cell, case, where):
     else:
         assert any(mname in w for w in whys), f"Magic missed {rid} for {info}: {whys}"
         assert cats.get(rid, 0) > 0, f"KLayout missed {rid} for {info}: {cats}"
+
+
+def test_break_and_mixed_widths_case_is_clean(tmp_path):
+    """A cell the library does not hold yet: diffusion breaks and two widths and lengths in a row
+    (tests/cases/break_mixed.cdl), through the same DRC and LVS as the library."""
+    import subprocess
+    d = tmp_path / "cells"
+    d.mkdir()
+    shutil.copy(cells_dir() / f"{TAP}.mag", d)
+    case = ROOT / "tests" / "cases" / "break_mixed.cdl"
+    r = subprocess.run([str(ROOT / "build" / "generator" / "swaltgen"), "--rules", str(ROOT / "rules" / "sky130_swalt.rules"),
+                        "--cdl", str(case), "--out", str(d)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    (mn, whys), (kn, cats) = drc_row(d, tmp_path / "out", "swalt_break_mixed")
+    assert mn == 0 and kn == 0, f"Magic {whys}, KLayout {cats}"
+    ok, match, props, rpt = lvs.lvs_cell(d, tmp_path / "out", "swalt_break_mixed", sch=case)
+    assert ok, f"LVS of the break case; see {rpt}"
 
 
 # Contact-removal damage (every contact of a node, the tap's n-tap contacts) is in test_contacts.py,

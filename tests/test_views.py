@@ -26,7 +26,8 @@ def test_committed_lef_equals_regenerated():
 
 
 def test_committed_cdl_equals_schematics():
-    fresh = "".join((ROOT / "cells" / f"{c}.cdl").read_text() for c in ("inv_1", "tap"))
+    cells = re.search(r"(?m)^CELLS\s*:=\s*(.*)$", (ROOT / "Makefile").read_text()).group(1).split()
+    fresh = "".join((ROOT / "cells" / f"{c}.cdl").read_text() for c in cells)
     assert (ROOT / "views" / "cdl" / "swalt.cdl").read_text() == fresh
 
 
@@ -50,6 +51,19 @@ def pin_block(text, cell, pin):
 def pin_rects(text, cell, pin):
     a, b = pin_block(text, cell, pin)
     return [tuple(map(float, m.groups())) for m in _RECT.finditer(text, a, b)]
+
+
+def pin_layers(text, cell, pin):
+    """The LAYER of each RECT of cell/pin, in order."""
+    a, b = pin_block(text, cell, pin)
+    layers, cur = [], None
+    for line in text[a:b].splitlines():
+        t = line.split()
+        if t and t[0] == "LAYER":
+            cur = t[1]
+        elif t and t[0] == "RECT":
+            layers.append(cur)
+    return layers
 
 
 def edit_rects(text, cell, pin, fn):
@@ -109,16 +123,17 @@ def test_lef_pin_moved_one_grid_step_is_caught(tmp_path, pin, step):
 @pytest.mark.parametrize("pin", ["A", "Y"])
 def test_lef_pin_rect_moved_one_grid_step(tmp_path, pin, step):
     """Each RECT alone moved by 0.005 um: caught exactly when it leaves the pin's committed shape
-    (the raster oracle, from the LEF alone). A has one RECT, so every move leaves; Y's shape is
-    five RECTs, and a RECT moved into a neighbouring RECT of the same pin still lies on the pin."""
+    (the raster oracle, from the LEF alone). The oracle keeps each LAYER apart (a li1 RECT
+    over met1 is still off li1); a RECT moved into a neighbouring RECT of the same pin and layer stays on."""
     need_kit()
     text = (ROOT / "views" / "lef" / "swalt.lef").read_text()
     rects = pin_rects(text, "swalt_inv_1", pin)
-    shape = raster(rects)
+    layers = pin_layers(text, "swalt_inv_1", pin)
+    shape = {ly: raster([r for r, l in zip(rects, layers) if l == ly]) for ly in set(layers)}  # per layer
     dx, dy = STEPS[step]
     leaves = 0
     for k, rc in enumerate(rects):
-        off = not raster([(rc[0] + dx, rc[1] + dy, rc[2] + dx, rc[3] + dy)]) <= shape
+        off = not raster([(rc[0] + dx, rc[1] + dy, rc[2] + dx, rc[3] + dy)]) <= shape[layers[k]]
         r = run_damaged(tmp_path, moved(text, "swalt_inv_1", pin, dx, dy, only=k))
         caught = r.returncode == 1 and f"MISS swalt_inv_1/{pin}" in r.stdout
         assert caught == off, f"RECT {k} {rc} moved {step}: off the shape {off}, check says {r.stdout}"

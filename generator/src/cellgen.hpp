@@ -22,7 +22,7 @@ struct Result {
 };
 
 struct GenOptions {
-  unsigned rlimit = 40000000;  // per solve (placement, or routing of one placement)
+  unsigned rlimit = 80000000;  // per solve (placement, or routing of one placement)
   unsigned seed = 0;
   int max_sites = 16;
 };

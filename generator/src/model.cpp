@@ -1,5 +1,6 @@
 #include "model.hpp"
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <map>
@@ -201,37 +202,38 @@ void Model::solve_descent(unsigned step_rlimit) {
     else { y.push_back(sf.cond); wy.push_back(sf.weight); }
   }
   if (!y.empty()) {
-    // Yield rules, core-guided: assume all of them; when that is impossible, drop one rule of the
-    // clash z3 names (the last in order) and try again. Each try has its own step rlimit.
+    // Yield rules, greedily: keep those the model meets, then try each missing one in turn (under
+    // its own step rlimit) with all kept so far; keep it if z3 finds a layout.
     std::vector<z3::expr> sel;
-    std::map<std::string, size_t> by_name;
     for (unsigned i = 0; i < y.size(); ++i) {
       sel.push_back(c_->bool_const(("yield" + std::to_string(i)).c_str()));
       s.add(z3::implies(sel.back(), y[i]));
-      by_name[sel.back().to_string()] = i;
     }
-    std::vector<bool> on(y.size(), true);
-    while (total < rlimit_) {
+    std::vector<bool> kept(y.size());
+    for (unsigned i = 0; i < y.size(); ++i) kept[i] = m_->eval(y[i], true).is_true();
+    if (std::find(kept.begin(), kept.end(), false) != kept.end()) {  // first all of them at once
       z3::expr_vector a(*c_);
-      for (unsigned i = 0; i < y.size(); ++i)
-        if (on[i] && !m_->eval(y[i], true).is_true()) a.push_back(sel[i]);
-      if (a.empty()) break;
-      for (unsigned i = 0; i < y.size(); ++i)
-        if (on[i] && m_->eval(y[i], true).is_true()) a.push_back(sel[i]);
-      z3::check_result rr = check(nullptr, step_rlimit, &a);
-      if (std::getenv("SWALTGEN_DEBUG")) std::cerr << "yield try " << a.size() << " -> " << rr << " at " << total << "\n";
-      if (rr == z3::sat) { m_ = std::make_unique<z3::model>(s.get_model()); break; }
-      if (rr != z3::unsat) break;
-      auto core = s.unsat_core();
-      long drop = -1;
-      for (unsigned i = 0; i < core.size(); ++i) {
-        auto it = by_name.find(core[i].to_string());
-        if (it != by_name.end()) drop = std::max(drop, static_cast<long>(it->second));
+      for (auto& x : sel) a.push_back(x);
+      z3::check_result rr = check(nullptr, 4 * step_rlimit, &a);
+      if (std::getenv("SWALTGEN_DEBUG")) std::cerr << "yield all -> " << rr << " at " << total << "\n";
+      if (rr == z3::sat) {
+        m_ = std::make_unique<z3::model>(s.get_model());
+        kept.assign(y.size(), true);
       }
-      if (drop < 0) break;
-      on[drop] = false;
     }
-    bisect(y, wy, true);
+    for (unsigned i = 0; i < y.size() && total < rlimit_; ++i) {
+      if (kept[i]) continue;
+      z3::expr_vector a(*c_);
+      for (unsigned j = 0; j < y.size(); ++j)
+        if (kept[j] || j == i) a.push_back(sel[j]);
+      z3::check_result rr = check(nullptr, step_rlimit, &a);
+      if (std::getenv("SWALTGEN_DEBUG")) std::cerr << "yield " << i << " -> " << rr << " at " << total << "\n";
+      if (rr != z3::sat) continue;
+      m_ = std::make_unique<z3::model>(s.get_model());
+      for (unsigned j = 0; j < y.size(); ++j) kept[j] = kept[j] || m_->eval(y[j], true).is_true();
+    }
+    for (unsigned j = 0; j < y.size(); ++j)
+      if (kept[j]) s.add(y[j]);
     bisect(cost, wc, false);
   }
   rlimit_used_ = total;

@@ -212,7 +212,8 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
 
   // ---- diffusion contacts: a stack on the tracks inside the node's diffusion; gate runs: gates of
   // one net side by side joined by poly on the contact track. Each is a group entered by its cuts.
-  struct Group { int net, r; std::vector<z3::expr> k; std::vector<int> at; };  // at: grid vertex, or -1-s for slot s
+  struct Group { int net, r; std::vector<z3::expr> k; std::vector<int> at; };
+  std::vector<std::string> no_room;  // yield rules this placement leaves no room for: reported missed  // at: grid vertex, or -1-s for slot s
   std::vector<Group> groups;
   const long n_bottom = std::max(t.inset_poly + t.poly_ext_gate, t.implant_inset_y + t.implant_encl);
   const long p_top = t.height - n_bottom;
@@ -236,8 +237,9 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
       z3::expr_vector kv(ctx);
       for (auto& x : g.k) kv.push_back(x);
       m.fact(at_least_1(kv), "a contact on every diffusion node that needs one");
-      if (g.k.size() >= 2)
-        m.soft(at_least_2(kv), "two contacts on " + p.node[r][k] + " (" + (r ? "p" : "n") + " diffusion, column " + std::to_string(k) + ")", 1);
+      std::string what = "two contacts on " + p.node[r][k] + " (" + (r ? "p" : "n") + " diffusion, column " + std::to_string(k) + ")";
+      if (g.k.size() >= 2) m.soft(at_least_2(kv), what, 1);
+      else no_room.push_back(what + ": one track fits");
       // A stack is one li1 piece: contacts on adjacent tracks, li1 between them.
       for (size_t i = 0; i + 1 < g.k.size(); ++i) {
         if (tracks[i + 1] != tracks[i] + 1) throw std::logic_error("contact tracks not contiguous");
@@ -253,6 +255,14 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
     const std::string& net = p.gate[s0];
     Group g{id[net], -1, {}, {}};
     for (int s = s0; s <= s1; ++s) { g.k.push_back(pc[s]); g.at.push_back(-1 - G(s, 1)); }
+    // The contacts of a run share one li1 bar along the contact track, as a stack shares one li1
+    // piece: a second contact is then a second way in, not a pad joined only through the poly.
+    for (int s = s0; s <= s1; ++s)
+      for (int u = s + 1; u <= s1; ++u) {
+        z3::expr bar = ctx.bool_val(true);
+        for (int x = s; x < u; ++x) bar = bar && gsr[G(x, 1)] && gsl[G(x + 1, 1)];
+        m.fact(z3::implies(pc[s] && pc[u], bar), "li.5: one li1 bar over the poly contacts of a gate run");
+      }
     z3::expr_vector kv(ctx);
     for (auto& x : g.k) kv.push_back(x);
     m.fact(at_least_1(kv), "a poly contact on every gate");
@@ -265,6 +275,8 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
       m.soft(dbl[s0], what, 1);
     } else if (s1 > s0) {
       m.soft(at_least_2(kv), what, 1);
+    } else {
+      no_room.push_back(what + ": gates of other nets beside it");
     }
     groups.push_back(std::move(g));
     s0 = s1 + 1;
@@ -404,41 +416,41 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
   std::vector<z3::expr_vector> on_path;
   for (int x = 0; x < RG; ++x) on_path.emplace_back(ctx);
   int ncom = 0;
-  for (auto& [n, ts] : term) {
-    for (size_t q = 1; q < ts.size(); ++q, ++ncom) {
-      const int src = ts[0], dst = ts[q];
-      std::vector<z3::expr_vector> in, out;
-      for (int i = 0; i < NODES; ++i) { in.emplace_back(ctx); out.emplace_back(ctx); }
-      for (size_t e = 0; e < E.size(); ++e) {
-        const Edge& ed = E[e];
-        // Grid vertices carry any path of their net; the other nodes only as this path's ends, or a
-        // poly contact of this net.
-        auto ok = [&](int x) { return x < RG || (node_net[x] == n && (x == src || x == dst)); };
-        if (!ok(ed.a) || !ok(ed.b)) continue;
-        for (int dir = 0; dir < 2; ++dir) {
-          int from = dir ? ed.b : ed.a, to = dir ? ed.a : ed.b;
-          if (to == src || from == dst) continue;
-          z3::expr f = ctx.bool_const(("f" + std::to_string(ncom) + "_" + std::to_string(e) + "_" + std::to_string(dir)).c_str());
-          m.fact(z3::implies(f, ed.use && on_net(from, static_cast<int>(n)) && on_net(to, static_cast<int>(n))), kConn);
-          out[from].push_back(f);
-          in[to].push_back(f);
-        }
+  // One path of net n from src to dst, present when `active` holds.
+  auto path = [&](int n, int src, int dst, const z3::expr& active) {
+    std::vector<z3::expr_vector> in, out;
+    for (int i = 0; i < NODES; ++i) { in.emplace_back(ctx); out.emplace_back(ctx); }
+    for (size_t e = 0; e < E.size(); ++e) {
+      const Edge& ed = E[e];
+      // Grid vertices carry any path of their net; other nodes only as this path's ends.
+      auto ok = [&](int x) { return x < RG || (node_net[x] == n && (x == src || x == dst)); };
+      if (!ok(ed.a) || !ok(ed.b)) continue;
+      for (int dir = 0; dir < 2; ++dir) {
+        int from = dir ? ed.b : ed.a, to = dir ? ed.a : ed.b;
+        if (to == src || from == dst) continue;
+        z3::expr f = ctx.bool_const(("f" + std::to_string(ncom) + "_" + std::to_string(e) + "_" + std::to_string(dir)).c_str());
+        m.fact(z3::implies(f, ed.use && on_net(from, n) && on_net(to, n)), kConn);
+        out[from].push_back(f);
+        in[to].push_back(f);
       }
-      for (int x = 0; x < NODES; ++x) {
-        if (in[x].empty() && out[x].empty()) continue;
-        if (x == src) { m.fact(at_least_1(out[x]) && at_most_1(out[x]), kConn); continue; }
-        if (x == dst) { m.fact(at_least_1(in[x]) && at_most_1(in[x]), kConn); continue; }
-        m.fact(at_least_1(in[x]) == at_least_1(out[x]), kConn);
-        if (in[x].size() > 1) m.fact(at_most_1(in[x]), kConn);
-        if (out[x].size() > 1) m.fact(at_most_1(out[x]), kConn);
-        if (is_grid(x)) {
-          for (auto&& f : in[x]) on_path[x].push_back(f);
-          for (auto&& f : out[x]) on_path[x].push_back(f);
-        }
-      }
-      if (in[dst].empty()) throw SolveError("terminal of net " + R.nets[n] + " has no way in");
     }
-  }
+    for (int x = 0; x < NODES; ++x) {
+      if (in[x].empty() && out[x].empty()) continue;
+      if (x == src) { m.fact((at_least_1(out[x]) == active) && at_most_1(out[x]), kConn); continue; }
+      if (x == dst) { m.fact((at_least_1(in[x]) == active) && at_most_1(in[x]), kConn); continue; }
+      m.fact(at_least_1(in[x]) == at_least_1(out[x]), kConn);
+      if (in[x].size() > 1) m.fact(at_most_1(in[x]), kConn);
+      if (out[x].size() > 1) m.fact(at_most_1(out[x]), kConn);
+      if (is_grid(x)) {
+        for (auto&& f : in[x]) on_path[x].push_back(f);
+        for (auto&& f : out[x]) on_path[x].push_back(f);
+      }
+    }
+    if (in[dst].empty()) throw SolveError("terminal of net " + R.nets[n] + " has no way in");
+    ++ncom;
+  };
+  for (auto& [n, ts] : term)
+    for (size_t q = 1; q < ts.size(); ++q) path(n, ts[0], ts[q], ctx.bool_val(true));
   // No wire off the paths: a used vertex carries a path, or is a cut (a second contact, a stack, li1
   // under two poly contacts).
   for (int x = 0; x < RG; ++x) {
@@ -472,7 +484,7 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
   }
 
   try {
-    m.solve_descent(b.rlimit / 10);
+    m.solve_descent(b.rlimit / 20);
   } catch (...) {
     b.used += m.rlimit_used();
     throw;
@@ -506,5 +518,6 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
       if (m.holds(va)) { R.pins.push_back(a); break; }
   for (auto& s : m.softs())
     if (!s.tidy) R.soft.push_back({s.what, s.met});
+  for (auto& w : no_room) R.soft.push_back({w, false});
   return R;
 }

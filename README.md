@@ -20,9 +20,9 @@ Icarus, cmake, g++ and the kit in `$PDK_ROOT`, default `/opt/pdk`):
 | folder | what | make |
 |---|---|---|
 | `rules/` | the one rule table: template and every design rule, each tagged with its DRM rule ID | |
-| `generator/` | C++17 + z3: CDL schematic in, Magic `.mag` and a yield report out | `make generator`, `make cells` |
-| `cells/` | hand-written schematics (CDL), the LVS reference | |
-| `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a), netgen LVS (FET W/L tolerance 1e-4), RC extraction, no-copy check against every kit cell in 8 orientations; one file a step | `make signoff`, `make -C signoff nocopy GDS=<f.gds> CELL=<name>` |
+| `generator/` | C++17 + z3: CDL schematic in, Magic `.mag` and a yield report out. `placer.cpp` chooses each row's device order, flips, shared diffusion and breaks, and fingers (`m=`); `router.cpp` routes li1 and met1 (mcon) on the track grid, each rule a constraint between grid neighbours, connectivity as one path a terminal; `logic_cell.cpp` draws what they chose. Counts, not seconds: `--rlimit` per solve, fixed seed | `make generator`, `make cells` |
+| `cells/` | hand-written schematics (CDL), the LVS reference: `inv_1`, `tap`, the TI-ST Schmitt triggers `tist_k5`, `tist_k1`, `tist_k1o5`, the classical `st6`, and `nand2_1`, `nor2_1`, `buf_2` | |
+| `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a) on rows tap\|cell\|tap and an abutment array (every cell beside every cell, N and FN, in upright and mirrored rows), netgen LVS (FET W/L tolerance 1e-4), an independent licon count per node from the GDS against the generator's report (`contacts.py`), RC extraction, no-copy check against every kit cell in 8 orientations; one file a step | `make signoff`, `make -C signoff contacts`, `make -C signoff nocopy GDS=<f.gds> CELL=<name>` |
 | `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog | `make views`, `make update-views` |
 | `characterisation/` | ngspice benches and Liberty writer, per corner; an independent bench (`libbench/`, shares no code with the writer) that re-simulates every Liberty entry type | `make characterise`, `make -C characterisation libcheck LIB=<f.lib>` |
 | `characterisation/` (use case 1) | the science on the Schmitt cells: sizing sweeps (`sizing.py`), the equations (`theory.py`), n by gm/Id and by swing (`slope.py`), the hysteresis bench (`hysteresis.py`, DC up/down over stepped VDD in one ngspice session) proved against a ramp transient (`hystramp.py`, its own bench), mismatch (`mismatch.py`), faults (`faults.py`); short reports in `characterisation/reports/` | `make sizing`, `make slope`, `make hysteresis NETLIST=schematic`, `make ramp`, `make mismatch`, `make update-reports` |
