@@ -169,31 +169,23 @@ void Model::solve_descent(unsigned step_rlimit) {
     throw SolveError("z3 gave up within rlimit " + std::to_string(rlimit_) + " (raise --rlimit, or the cell is too hard)", true);
   m_ = std::make_unique<z3::model>(s.get_model());
   int nb = 0;
-  // Bisection on a pseudo-Boolean bound: `good` counts (yield rules met, maximised) or `cost` (tidiness,
-  // minimised). Each bound is tried as an assumption; unknown counts as "not reached".
-  auto bisect = [&](const z3::expr_vector& lits, const std::vector<int>& w, bool maximise) {
+  // Tidiness: step the pseudo-Boolean cost below the best so far until a step fails (unsat, or out
+  // of its rlimit): a satisfiable step is cheap and often jumps far, a failing one is paid once.
+  auto descend = [&](const z3::expr_vector& lits, const std::vector<int>& w) {
     if (lits.empty()) return;
     auto score = [&]() {
       long v = 0;
       for (unsigned i = 0; i < lits.size(); ++i) v += m_->eval(lits[i], true).is_true() ? w[i] : 0;
       return v;
     };
-    long best = score();
-    // Step past the best so far until a step fails (unsat, or out of its rlimit): a satisfiable
-    // step is cheap and often jumps far, an unsatisfiable one is paid once.
-    while (total < rlimit_) {
-      long want = maximise ? best + 1 : best - 1;
-      if (want < 0) break;
+    for (long best = score(); best > 0 && total < rlimit_; best = score()) {
       z3::expr b = c_->bool_const(("bound" + std::to_string(nb++)).c_str());
-      s.add(z3::implies(b, maximise ? z3::pbge(lits, w.data(), static_cast<int>(want)) : z3::pble(lits, w.data(), static_cast<int>(want))));
+      s.add(z3::implies(b, z3::pble(lits, w.data(), static_cast<int>(best - 1))));
       z3::check_result rr = check(&b, step_rlimit);
-      if (std::getenv("SWALTGEN_DEBUG")) std::cerr << (maximise ? "yield" : "cost") << " want " << want << " -> " << rr << " at " << total << "\n";
+      if (std::getenv("SWALTGEN_DEBUG")) std::cerr << "cost want " << best - 1 << " -> " << rr << " at " << total << "\n";
       if (rr != z3::sat) break;
       m_ = std::make_unique<z3::model>(s.get_model());
-      best = score();
     }
-    // Keep what was reached while the next objective is improved.
-    s.add(maximise ? z3::pbge(lits, w.data(), static_cast<int>(best)) : z3::pble(lits, w.data(), static_cast<int>(best)));
   };
   z3::expr_vector y(*c_), cost(*c_);
   std::vector<int> wy, wc;
@@ -233,9 +225,9 @@ void Model::solve_descent(unsigned step_rlimit) {
       for (unsigned j = 0; j < y.size(); ++j) kept[j] = kept[j] || m_->eval(y[j], true).is_true();
     }
     for (unsigned j = 0; j < y.size(); ++j)
-      if (kept[j]) s.add(y[j]);
-    bisect(cost, wc, false);
+      if (kept[j]) s.add(y[j]);  // kept while the wires are shortened
   }
+  descend(cost, wc);
   rlimit_used_ = total;
   for (auto& sf : softs_) sf.met = m_->eval(sf.cond, true).is_true();
 }

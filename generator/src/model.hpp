@@ -57,8 +57,9 @@ class Model {
   void minimize_wire();
 
   void solve();  // throws SolveError when unsat or out of rlimit
-  // For large Boolean models: SAT first, then raise the yield rules met and lower the tidiness cost
-  // by bisection, each step under its own rlimit; the best model found is kept (anytime, by counts).
+  // For large Boolean models: SAT first, then the yield rules (all at once, else one by one, kept when
+  // z3 finds a layout), then the tidiness cost stepped down; each step under its own rlimit, the best
+  // model found is kept (anytime, by counts).
   void solve_descent(unsigned step_rlimit);
   long value(const z3::expr& e);
   bool holds(const z3::expr& e);

@@ -103,9 +103,9 @@ library (swalt_ff_n40C_1v95) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00438283;
-      rise_capacitance : 0.00438263;
-      fall_capacitance : 0.00438303;
+      capacitance : 0.00470803;
+      rise_capacitance : 0.00470786;
+      fall_capacitance : 0.00470821;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -121,38 +121,38 @@ library (swalt_ff_n40C_1v95) {
         timing_type : combinational;
         cell_rise (del_5x5) {
           values ( \
-            "0.0280099, 0.0394747, 0.0740302, 0.191378, 0.674204", \
-            "0.0457857, 0.056203, 0.090107, 0.20861, 0.692911", \
-            "0.0827331, 0.0997024, 0.137564, 0.255075, 0.740246", \
-            "0.167248, 0.200256, 0.274522, 0.425312, 0.909028", \
-            "0.349897, 0.404537, 0.535566, 0.81402, 1.39854" \
+            "0.0307137, 0.0419365, 0.0760852, 0.192334, 0.670531", \
+            "0.0482233, 0.0585541, 0.0921238, 0.20952, 0.689218", \
+            "0.0870091, 0.10291, 0.139575, 0.255984, 0.736551", \
+            "0.175144, 0.206239, 0.277986, 0.426332, 0.905444", \
+            "0.362371, 0.414417, 0.541697, 0.815925, 1.39535" \
           );
         }
         rise_transition (del_5x5) {
           values ( \
-            "0.0203327, 0.0338622, 0.0789749, 0.241308, 0.917591", \
-            "0.0218027, 0.0338615, 0.0789764, 0.241312, 0.917594", \
-            "0.0387477, 0.0508103, 0.0845316, 0.241315, 0.917594", \
-            "0.0756023, 0.0979013, 0.146651, 0.268088, 0.917594", \
-            "0.134201, 0.175296, 0.268119, 0.449971, 0.969989" \
+            "0.0229453, 0.0363969, 0.0812603, 0.242654, 0.91497", \
+            "0.0239307, 0.0363789, 0.0812724, 0.242659, 0.914973", \
+            "0.041347, 0.0524681, 0.0864419, 0.242661, 0.914973", \
+            "0.0807052, 0.1015, 0.148605, 0.269228, 0.914973", \
+            "0.143437, 0.18231, 0.271863, 0.450906, 0.967986" \
           );
         }
         cell_fall (del_5x5) {
           values ( \
-            "0.0128627, 0.0164275, 0.0272731, 0.0649847, 0.221228", \
-            "0.0214599, 0.0277606, 0.0417674, 0.0797326, 0.236104", \
-            "0.0255615, 0.0371699, 0.0630923, 0.116401, 0.273324", \
-            "0.00926725, 0.0316834, 0.0823567, 0.186287, 0.403878", \
-            "-0.08321, -0.0432127, 0.0480088, 0.238496, 0.635538" \
+            "0.0138318, 0.0173266, 0.0280084, 0.0652006, 0.219353", \
+            "0.0230866, 0.0289848, 0.042471, 0.0799137, 0.234193", \
+            "0.028346, 0.0392238, 0.0642386, 0.116603, 0.271437", \
+            "0.0144184, 0.0354979, 0.084442, 0.186596, 0.402033", \
+            "-0.0741762, -0.036504, 0.0517484, 0.239161, 0.632472" \
           );
         }
         fall_transition (del_5x5) {
           values ( \
-            "0.00609251, 0.0102571, 0.0239836, 0.0729061, 0.276267", \
-            "0.0121521, 0.0163113, 0.0268997, 0.0729055, 0.276271", \
-            "0.024335, 0.0311928, 0.0470865, 0.0849671, 0.276274", \
-            "0.0528285, 0.0663792, 0.0960615, 0.157529, 0.313588", \
-            "0.108554, 0.133351, 0.187945, 0.298555, 0.53356" \
+            "0.00695281, 0.0110168, 0.0244548, 0.0725622, 0.272767", \
+            "0.0130091, 0.0169123, 0.0272444, 0.0725748, 0.272772", \
+            "0.0257932, 0.032181, 0.0475156, 0.0846257, 0.272773", \
+            "0.0557302, 0.0683616, 0.0969273, 0.157241, 0.310611", \
+            "0.113952, 0.137128, 0.189731, 0.298308, 0.530563" \
           );
         }
       }
@@ -161,20 +161,20 @@ library (swalt_ff_n40C_1v95) {
         related_pg_pin : VPWR;
         rise_power (pwr_5x5) {
           values ( \
-            "0.0130586, 0.0164244, 0.0266274, 0.0613187, 0.204097", \
-            "0.0124332, 0.0155025, 0.0255278, 0.0606011, 0.203848", \
-            "0.0124306, 0.0153402, 0.0250483, 0.0598403, 0.203374", \
-            "0.0131431, 0.0159114, 0.025299, 0.0595222, 0.202629", \
-            "0.0158658, 0.0184159, 0.0273927, 0.0608382, 0.202769" \
+            "0.0145085, 0.0178409, 0.0280236, 0.0627245, 0.205512", \
+            "0.0138015, 0.0168701, 0.0268933, 0.0619785, 0.205248", \
+            "0.0137652, 0.0166772, 0.0263932, 0.0611953, 0.204754", \
+            "0.0144454, 0.0172248, 0.0266265, 0.060864, 0.20399", \
+            "0.0171173, 0.0196987, 0.0287051, 0.0621751, 0.20413" \
           );
         }
         fall_power (pwr_5x5) {
           values ( \
-            "-0.00389232, -0.00644572, -0.0156908, -0.049799, -0.192356", \
-            "-0.00472548, -0.00724062, -0.0161935, -0.0499864, -0.192404", \
-            "-0.0050341, -0.00772582, -0.01678, -0.0503418, -0.192519", \
-            "-0.00453364, -0.00745343, -0.0169586, -0.0508278, -0.192792", \
-            "-0.00182677, -0.00504474, -0.0152037, -0.0501083, -0.192818" \
+            "-0.00389576, -0.00648659, -0.0157519, -0.049862, -0.192418", \
+            "-0.00475008, -0.0072803, -0.0162542, -0.0500548, -0.192472", \
+            "-0.00511043, -0.00779856, -0.0168509, -0.050413, -0.192587", \
+            "-0.00466334, -0.00756937, -0.0170578, -0.0509103, -0.192861", \
+            "-0.00201537, -0.00520596, -0.015331, -0.0502072, -0.192889" \
           );
         }
       }

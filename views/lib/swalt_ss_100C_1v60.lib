@@ -103,9 +103,9 @@ library (swalt_ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00421621;
-      rise_capacitance : 0.00421636;
-      fall_capacitance : 0.00421607;
+      capacitance : 0.00454164;
+      rise_capacitance : 0.0045418;
+      fall_capacitance : 0.00454147;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -121,38 +121,38 @@ library (swalt_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (del_5x5) {
           values ( \
-            "0.0481781, 0.0662303, 0.12087, 0.310485, 1.09594", \
-            "0.0633324, 0.080915, 0.136588, 0.328237, 1.11486", \
-            "0.107621, 0.127552, 0.181958, 0.37414, 1.16244", \
-            "0.204021, 0.245717, 0.338518, 0.541315, 1.33023", \
-            "0.372029, 0.450001, 0.628662, 0.987444, 1.81488" \
+            "0.052711, 0.0704048, 0.124601, 0.31302, 1.09342", \
+            "0.0676127, 0.0850051, 0.140273, 0.330735, 1.11234", \
+            "0.112937, 0.131454, 0.18557, 0.376595, 1.15992", \
+            "0.214468, 0.253688, 0.343334, 0.543796, 1.32776", \
+            "0.390701, 0.464585, 0.637631, 0.991048, 1.81272" \
           );
         }
         rise_transition (del_5x5) {
           values ( \
-            "0.0370863, 0.0588519, 0.131751, 0.394466, 1.4892", \
-            "0.0369304, 0.0588226, 0.131758, 0.394469, 1.4892", \
-            "0.051158, 0.0664618, 0.131745, 0.394471, 1.4892", \
-            "0.105601, 0.131082, 0.189151, 0.401039, 1.4892", \
-            "0.203316, 0.25363, 0.361851, 0.57866, 1.49533" \
+            "0.0413317, 0.063057, 0.135707, 0.397367, 1.48761", \
+            "0.041307, 0.0630667, 0.135711, 0.397371, 1.48761", \
+            "0.0536157, 0.0696279, 0.135685, 0.397373, 1.48761", \
+            "0.111233, 0.135205, 0.191409, 0.403682, 1.48761", \
+            "0.214917, 0.262016, 0.366334, 0.580368, 1.49384" \
           );
         }
         cell_fall (del_5x5) {
           values ( \
-            "0.0231289, 0.0299996, 0.0512396, 0.125719, 0.43479", \
-            "0.0390893, 0.0464589, 0.0682395, 0.143177, 0.45243", \
-            "0.0629518, 0.0774865, 0.109837, 0.186825, 0.496417", \
-            "0.0982131, 0.128198, 0.195096, 0.32879, 0.650567", \
-            "0.118161, 0.175873, 0.305441, 0.563933, 1.07782" \
+            "0.0250569, 0.0317784, 0.0527586, 0.126558, 0.432934", \
+            "0.0411752, 0.0481507, 0.0697, 0.143952, 0.450513", \
+            "0.0666359, 0.0803043, 0.111535, 0.187622, 0.494523", \
+            "0.105439, 0.133662, 0.198315, 0.329904, 0.648811", \
+            "0.131754, 0.186178, 0.311516, 0.566097, 1.07612" \
           );
         }
         fall_transition (del_5x5) {
           values ( \
-            "0.0138076, 0.0221512, 0.049752, 0.14867, 0.560478", \
-            "0.0164125, 0.0231897, 0.0497302, 0.148676, 0.56048", \
-            "0.0329127, 0.0415131, 0.0623559, 0.149048, 0.56048", \
-            "0.0744153, 0.0908263, 0.127529, 0.207644, 0.561454", \
-            "0.15801, 0.190323, 0.259432, 0.397045, 0.710127" \
+            "0.0155445, 0.0237086, 0.050935, 0.148861, 0.556741", \
+            "0.0175761, 0.0244892, 0.0509369, 0.14887, 0.556744", \
+            "0.0346524, 0.0427922, 0.063074, 0.149212, 0.556745", \
+            "0.0779016, 0.0932508, 0.128716, 0.207532, 0.557772", \
+            "0.165128, 0.195279, 0.261858, 0.397249, 0.707041" \
           );
         }
       }
@@ -161,20 +161,20 @@ library (swalt_ss_100C_1v60) {
         related_pg_pin : VPWR;
         rise_power (pwr_5x5) {
           values ( \
-            "0.00953548, 0.0117207, 0.0183741, 0.0415418, 0.137587", \
-            "0.0089545, 0.0110862, 0.0178867, 0.041325, 0.137522", \
-            "0.00876773, 0.0107876, 0.017449, 0.0409677, 0.137384", \
-            "0.00890347, 0.0108245, 0.0172723, 0.0405378, 0.137048", \
-            "0.00977875, 0.0116017, 0.0178269, 0.0406808, 0.136762" \
+            "0.0105273, 0.0126877, 0.0193324, 0.0425035, 0.138551", \
+            "0.00990814, 0.0120352, 0.0188328, 0.0422779, 0.138482", \
+            "0.00968893, 0.0117112, 0.0183767, 0.0419068, 0.13834", \
+            "0.00980024, 0.0117258, 0.0181809, 0.0414579, 0.137989", \
+            "0.0106513, 0.0124836, 0.0187208, 0.041588, 0.137687" \
           );
         }
         fall_power (pwr_5x5) {
           values ( \
-            "-0.00203204, -0.00381265, -0.0101026, -0.0330962, -0.129081", \
-            "-0.00258139, -0.00426291, -0.0103417, -0.0331779, -0.129101", \
-            "-0.00294141, -0.00468424, -0.0107103, -0.0333534, -0.129153", \
-            "-0.00295774, -0.00484092, -0.0110792, -0.033708, -0.129298", \
-            "-0.00213671, -0.00415938, -0.0107142, -0.0337866, -0.129475" \
+            "-0.0020392, -0.00383813, -0.0101357, -0.0331295, -0.129114", \
+            "-0.00258605, -0.0042823, -0.010376, -0.0332148, -0.129137", \
+            "-0.00297708, -0.00472066, -0.0107508, -0.0333935, -0.12919", \
+            "-0.00303175, -0.00490944, -0.0111392, -0.0337578, -0.129338", \
+            "-0.00224327, -0.00425578, -0.0107963, -0.0338525, -0.129523" \
           );
         }
       }

@@ -103,9 +103,9 @@ library (swalt_tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00430812;
-      rise_capacitance : 0.00430796;
-      fall_capacitance : 0.00430828;
+      capacitance : 0.00463327;
+      rise_capacitance : 0.00463322;
+      fall_capacitance : 0.00463332;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -121,38 +121,38 @@ library (swalt_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (del_5x5) {
           values ( \
-            "0.0359713, 0.050232, 0.0929931, 0.239473, 0.844299", \
-            "0.0525908, 0.0659106, 0.108703, 0.256911, 0.863133", \
-            "0.0933659, 0.111772, 0.155259, 0.303, 0.910612", \
-            "0.182471, 0.219427, 0.3021, 0.47205, 1.07898", \
-            "0.358308, 0.422892, 0.574755, 0.889104, 1.56681" \
+            "0.0394322, 0.0533891, 0.095718, 0.241046, 0.841012", \
+            "0.0557598, 0.0689484, 0.111379, 0.258438, 0.859833", \
+            "0.0981008, 0.115381, 0.157896, 0.3045, 0.90731", \
+            "0.1915, 0.226289, 0.306158, 0.473634, 1.07576", \
+            "0.373365, 0.434766, 0.582119, 0.891759, 1.56397" \
           );
         }
         rise_transition (del_5x5) {
           values ( \
-            "0.026989, 0.0438183, 0.100079, 0.302707, 1.14697", \
-            "0.0269239, 0.0437568, 0.100083, 0.30271, 1.14697", \
-            "0.0447772, 0.0566514, 0.102496, 0.302711, 1.14697", \
-            "0.0887541, 0.112478, 0.165469, 0.319244, 1.14697", \
-            "0.162291, 0.208004, 0.308517, 0.506151, 1.17397" \
+            "0.0302536, 0.0470172, 0.103025, 0.30465, 1.14466", \
+            "0.0301483, 0.04701, 0.103033, 0.304654, 1.14467", \
+            "0.0475727, 0.0587384, 0.105138, 0.304657, 1.14467", \
+            "0.0941174, 0.116317, 0.16767, 0.320924, 1.14467", \
+            "0.172731, 0.215753, 0.312652, 0.507464, 1.17201" \
           );
         }
         cell_fall (del_5x5) {
           values ( \
-            "0.0165307, 0.0212775, 0.0358011, 0.0864738, 0.296562", \
-            "0.0289474, 0.035783, 0.051463, 0.102486, 0.312727", \
-            "0.0412814, 0.0542071, 0.0830037, 0.142636, 0.353098", \
-            "0.0458286, 0.0717335, 0.129793, 0.246984, 0.494742", \
-            "-0.00193444, 0.0458171, 0.154233, 0.375509, 0.824226" \
+            "0.0178452, 0.0224941, 0.0368141, 0.0869, 0.294651", \
+            "0.0307689, 0.0371795, 0.052429, 0.102866, 0.310769", \
+            "0.0444591, 0.056598, 0.0843879, 0.143046, 0.351168", \
+            "0.0519191, 0.0762918, 0.132386, 0.247656, 0.492954", \
+            "0.00907032, 0.0541087, 0.159029, 0.376864, 0.821813" \
           );
         }
         fall_transition (del_5x5) {
           values ( \
-            "0.00876883, 0.0144025, 0.0330074, 0.0994799, 0.376004", \
-            "0.0141043, 0.0185181, 0.0338843, 0.0994904, 0.376008", \
-            "0.0280325, 0.0355654, 0.053409, 0.10498, 0.376009", \
-            "0.0623672, 0.077237, 0.109781, 0.178408, 0.392571", \
-            "0.129018, 0.157566, 0.21934, 0.341451, 0.604343" \
+            "0.00995719, 0.0154534, 0.033719, 0.0992946, 0.372326", \
+            "0.0150648, 0.0191224, 0.0344943, 0.0993088, 0.37233", \
+            "0.0296221, 0.0366678, 0.0539254, 0.10475, 0.372331", \
+            "0.0655501, 0.0794226, 0.110779, 0.17819, 0.389185", \
+            "0.135284, 0.161953, 0.221447, 0.341413, 0.601405" \
           );
         }
       }
@@ -161,20 +161,20 @@ library (swalt_tt_025C_1v80) {
         related_pg_pin : VPWR;
         rise_power (pwr_5x5) {
           values ( \
-            "0.0115896, 0.014433, 0.0230054, 0.0524383, 0.174039", \
-            "0.0109292, 0.0135874, 0.0221851, 0.0519988, 0.1739", \
-            "0.010816, 0.0133294, 0.0216782, 0.0514107, 0.173613", \
-            "0.0112023, 0.0135949, 0.0216686, 0.0509673, 0.173046", \
-            "0.0128832, 0.0151291, 0.0228907, 0.0515905, 0.172865" \
+            "0.0128392, 0.0156502, 0.0242076, 0.0536469, 0.175253", \
+            "0.0121137, 0.0147681, 0.023365, 0.0531896, 0.175105", \
+            "0.011965, 0.0144807, 0.0228355, 0.0525805, 0.174808", \
+            "0.0123228, 0.0147227, 0.0228068, 0.0521185, 0.174219", \
+            "0.0139683, 0.0162318, 0.0240127, 0.052731, 0.174025" \
           );
         }
         fall_power (pwr_5x5) {
           values ( \
-            "-0.00295558, -0.00516674, -0.0130847, -0.0421671, -0.163642", \
-            "-0.00367174, -0.00580364, -0.0134547, -0.0422991, -0.163676", \
-            "-0.00403349, -0.00628564, -0.0139489, -0.0425646, -0.163757", \
-            "-0.00383528, -0.00627075, -0.0142715, -0.0430129, -0.163969", \
-            "-0.00220869, -0.00485119, -0.0133162, -0.0427852, -0.164117" \
+            "-0.00296087, -0.00519996, -0.0131321, -0.0422159, -0.163691", \
+            "-0.0036839, -0.00583318, -0.0135019, -0.0423513, -0.163727", \
+            "-0.00408981, -0.00633975, -0.0140049, -0.0426206, -0.16381", \
+            "-0.00393739, -0.00636407, -0.0143526, -0.0430803, -0.164024", \
+            "-0.00235553, -0.00498077, -0.0134233, -0.0428704, -0.164179" \
           );
         }
       }

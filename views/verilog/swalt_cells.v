@@ -16,7 +16,7 @@ module swalt_inv_1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (0.112, 0.054);
+        (A => Y) = (0.115, 0.057);
     endspecify
 endmodule
 
