@@ -319,9 +319,17 @@ def test_arc_5_percent_edges(arc_sims, tmp_path, table_of, ok):
     assert (fails == []) == ok, lines
 
 
+@pytest.fixture(scope="module")
+def arc_sims_ff():
+    # 2 ps binds only below 40 ps: the ff corner's fastest entry ([0][0], about 31 ps) is one.
+    need_kit()
+    lib = VIEWLIB / "swalt_ff_n40C_1v95.lib"
+    return lib, {(0, 0): arc.simulate(lib, PEXDIR, RUNS / "arc_ff00", (0, 0))}
+
+
 @pytest.mark.parametrize("delta_ps,ok", ((1.99, True), (2.01, False), (-1.99, True), (-2.01, False)))
-def test_arc_2_ps_edges(arc_sims, tmp_path, delta_ps, ok):
-    sim, table, fails, lines = _arc_case(arc_sims, tmp_path, (0, 0), lambda s: s + delta_ps * 1e-3)
+def test_arc_2_ps_edges(arc_sims_ff, tmp_path, delta_ps, ok):
+    sim, table, fails, lines = _arc_case(arc_sims_ff, tmp_path, (0, 0), lambda s: s + delta_ps * 1e-3)
     assert 0.05 * max(table, sim) < 0.002, "2 ps must be the larger limit at [0][0]"
     assert (fails == []) == ok, lines
 

@@ -51,7 +51,7 @@ def test_committed_report_is_fresh(choice):
 
 def test_widths_from_the_template():
     from rules import Rules
-    assert sizing.width_limits(Rules()) == (1.215, 1.6)
+    assert sizing.width_limits(Rules()) == (1.215, 1.56)  # psd.5a above implant.split 2.08
 
 
 @pytest.mark.parametrize("vm_mv,passes", [(30.99, True), (31.01, False), (29.01, True), (28.99, False)])

@@ -1,8 +1,8 @@
 // Routing inside the cell on a track grid: li1 and met1 vertices at every contact column and every
 // track, mcon between them, licon to the diffusion nodes; poly contacts on the gate columns of one
 // track, joined to the grid by short li1 stubs.
-// Each vertex and edge carries a net; every rule is a constraint between grid neighbours only, so
-// the model grows linearly with the cell.
+// Each vertex and edge carries a net (one-hot); every rule is a clause between grid neighbours only,
+// and connectivity is one path a terminal over the grid, so no term ever pairs two shapes of the cell.
 #pragma once
 #include <map>
 #include <string>

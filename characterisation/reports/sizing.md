@@ -14,30 +14,29 @@ Only near L = 0.22..0.25 um does a balanced unit need no more than a few fingers
 
 ## 2. Widths, one finger each
 
-Template limits from the rule table: NMOS W <= 1.215 um, PMOS W <= 1.6 um. Scanned: L 0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26 um, W in 0.1 um steps from 0.42 um. Balanced (|VM - VDD/2| <= 1 mV): 18 of 819. sigma(VM): 100 tt_mm samples (seeds 1..100).
+Template limits from the rule table: NMOS W <= 1.215 um, PMOS W <= 1.56 um. Scanned: L 0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26 um, W in 0.1 um steps from 0.42 um. Balanced (|VM - VDD/2| <= 1 mV): 17 of 756. sigma(VM): 100 tt_mm samples (seeds 1..100).
 
 | L (um) | W_N (um) | W_P (um) | VM (mV) | sigma(VM) (mV) | samples with VM outside the supply | gate area (um2) |
 |---|---|---|---|---|---|---|
-| 0.26 | 1 | 0.6 | 29.74 | 8.32 | 0 | 0.416 |
-| 0.22 | 1.2 | 0.9 | 29.97 | 8.76 | 0 | 0.462 |
-| 0.23 | 1.1 | 0.8 | 29.32 | 8.81 | 1 | 0.437 |
-| 0.22 | 1 | 1.2 | 29.84 | 9.03 **chosen** | 0 | 0.484 |
-| 0.24 | 1.1 | 0.7 | 30.02 | 9.61 | 0 | 0.432 |
-| 0.21 | 0.8 | 1.6 | 30.94 | 10.03 | 0 | 0.504 |
-| 0.23 | 0.9 | 0.8 | 30.44 | 10.59 | 2 | 0.391 |
-| 0.22 | 0.8 | 0.9 | 29.81 | 10.91 | 0 | 0.374 |
+| 0.22 | 1.2 | 0.9 | 29.97 | 8.97 | 0 | 0.462 |
+| 0.22 | 1 | 1.2 | 29.84 | 9.06 **chosen** | 0 | 0.484 |
+| 0.26 | 1 | 0.6 | 29.74 | 9.68 | 0 | 0.416 |
+| 0.23 | 1.1 | 0.8 | 29.32 | 9.69 | 0 | 0.437 |
+| 0.24 | 1.1 | 0.7 | 30.02 | 10.05 | 0 | 0.432 |
 | 0.21 | 0.7 | 1.1 | 29.08 | 11.06 | 2 | 0.378 |
-| 0.25 | 0.7 | 0.6 | 29.08 | 11.93 | 2 | 0.325 |
+| 0.23 | 0.9 | 0.8 | 30.44 | 11.47 | 1 | 0.391 |
+| 0.23 | 0.7 | 0.7 | 29.78 | 11.69 | 0 | 0.322 |
+| 0.25 | 0.7 | 0.6 | 29.08 | 11.98 | 2 | 0.325 |
+| 0.22 | 0.8 | 0.9 | 29.81 | 12.08 | 1 | 0.374 |
 | 0.2 | 0.6 | 1.4 | 29.90 | 13.35 | 5 | 0.400 |
-| 0.22 | 0.7 | 0.8 | 30.45 | 13.38 | 3 | 0.330 |
-| 0.23 | 0.7 | 0.7 | 29.78 | 13.45 | 2 | 0.322 |
-| 0.25 | 0.6 | 0.5 | 30.97 | 13.50 | 2 | 0.275 |
-| 0.25 | 0.6 | 0.42 | 29.41 | 13.75 | 3 | 0.255 |
-| 0.22 | 0.6 | 0.7 | 30.70 | 15.36 | 8 | 0.286 |
-| 0.24 | 0.5 | 0.42 | 29.72 | 16.01 | 8 | 0.221 |
-| 0.22 | 0.5 | 0.7 | 29.68 | 16.17 | 8 | 0.264 |
+| 0.25 | 0.6 | 0.5 | 30.97 | 13.42 | 2 | 0.275 |
+| 0.22 | 0.7 | 0.8 | 30.45 | 13.78 | 3 | 0.330 |
+| 0.25 | 0.6 | 0.42 | 29.41 | 14.01 | 2 | 0.255 |
+| 0.24 | 0.5 | 0.42 | 29.72 | 14.27 | 5 | 0.221 |
+| 0.22 | 0.6 | 0.7 | 30.70 | 14.54 | 2 | 0.286 |
+| 0.22 | 0.5 | 0.7 | 29.68 | 15.31 | 6 | 0.264 |
 
-**Unit: NMOS W = 1 um, PMOS W = 1.2 um, L = 0.22 um, one finger each.** Why: VM sits 0.16 mV from VDD/2 at 60 mV; the spread of VM under mismatch decides whether a TI-ST shows hysteresis at tens of mV, and this unit's sigma(VM) is within two standard errors of the smallest (sigma <= 9.49 mV; the standard error of sigma from 100 samples is 7 %), where it has the largest gate area (tt_mm draws Vth only; current-factor mismatch falls with area too). Ratios (K = 5, 1/5; st6's feedback) are built from this unit by multiplicity.
+**Unit: NMOS W = 1 um, PMOS W = 1.2 um, L = 0.22 um, one finger each.** Why: VM sits 0.16 mV from VDD/2 at 60 mV; the spread of VM under mismatch decides whether a TI-ST shows hysteresis at tens of mV, and this unit's sigma(VM) is within two standard errors of the smallest (sigma <= 10.23 mV; the standard error of sigma from 100 samples is 7 %), where it has the largest gate area (tt_mm draws Vth only; current-factor mismatch falls with area too). Ratios (K = 5, 1/5; st6's feedback) are built from this unit by multiplicity.
 
 ## 3. The unit inverter against VDD
 
