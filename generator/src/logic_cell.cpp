@@ -65,7 +65,7 @@ Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o) {
   Drawer d{t, p, R, l};
   const int S = p.slots, C = R.C, T = R.T, tg = R.gate_track;
   const long half = t.licon - t.licon / 2, li = t.li_w / 2, m1 = t.m1_w / 2;
-  const long n_bottom = std::max(t.inset_poly + t.poly_ext_gate, t.implant_inset_y + t.implant_encl);
+  const long n_bottom = ndiff_bottom(t);
   const long p_top = t.height - n_bottom;
   const long yg = R.y[tg];
   auto V = [&](int cc, int tt) { return cc * T + tt; };

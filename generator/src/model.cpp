@@ -2,10 +2,16 @@
 
 #include <algorithm>
 #include <cstdlib>
-#include <fstream>
-#include <map>
 #include <iostream>
 #include <sstream>
+
+namespace {
+unsigned long rlimit_count(const z3::stats& st) {
+  for (unsigned i = 0; i < st.size(); ++i)
+    if (st.key(i) == "rlimit count") return st.is_uint(i) ? st.uint_value(i) : static_cast<unsigned long>(st.double_value(i));
+  return 0;
+}
+}  // namespace
 
 Model::Model(const Tech& t, unsigned rlimit, unsigned seed) : t_(t), rlimit_(rlimit), seed_(seed) {
   z3::config cfg;
@@ -30,11 +36,6 @@ VRect& Model::rect(const std::string& name, const std::string& layer, const std:
   return r;
 }
 
-VRect& Model::fixed(const std::string& name, const std::string& layer, const std::string& net, const Rect& r) {
-  rects_.push_back(std::make_unique<VRect>(VRect{name, layer, net, k(r.x0), k(r.y0), k(r.x1), k(r.y1)}));
-  return *rects_.back();
-}
-
 void Model::fact(const z3::expr& e, const std::string& why) {
   // Facts of one reason share a tracking literal, so an unsat cell names the clashing reasons and the
   // model stays the size of its facts.
@@ -53,18 +54,6 @@ void Model::soft(const z3::expr& e, const std::string& what, int weight) {
 
 void Model::min_size(const VRect& r, long w) {
   fact(r.x1 - r.x0 >= k(w) && r.y1 - r.y0 >= k(w), r.name + " width >= " + std::to_string(w));
-}
-
-void Model::inside(const VRect& in, const VRect& out, long ex, long ey, const std::string& why) {
-  fact(in.x0 - out.x0 >= k(ex) && out.x1 - in.x1 >= k(ex) && in.y0 - out.y0 >= k(ey) &&
-           out.y1 - in.y1 >= k(ey),
-       why);
-}
-
-void Model::connect(const VRect& a, const VRect& b, long ov, const std::string& why) {
-  // Overlap by at least `ov` in both axes (a shared edge alone is not a connection for the width rule).
-  fact(z3::min(a.x1, b.x1) - z3::max(a.x0, b.x0) >= k(ov) && z3::min(a.y1, b.y1) - z3::max(a.y0, b.y0) >= k(ov),
-       why);
 }
 
 z3::expr Model::apart(const VRect& a, const VRect& b, long s) {
@@ -108,12 +97,9 @@ void Model::solve() {
   z3::expr_vector lits(*c_);
   for (auto& l : fact_lit_) lits.push_back(l);
   z3::check_result res = opt_->check(lits);
-  auto stats = opt_->statistics();
-  for (unsigned i = 0; i < stats.size(); ++i)
-    if (stats.key(i) == "rlimit count") rlimit_used_ = stats.is_uint(i) ? stats.uint_value(i) : static_cast<unsigned long>(stats.double_value(i));
+  rlimit_used_ = rlimit_count(opt_->statistics());
   if (res == z3::unsat) unsat_(opt_->unsat_core());
-  if (res == z3::unknown)
-    throw SolveError("z3 gave up within rlimit " + std::to_string(rlimit_) + " (raise --rlimit, or the cell is too hard)", true);
+  if (res == z3::unknown) gave_up_();
   m_ = std::make_unique<z3::model>(opt_->get_model());
   for (auto& s : softs_) s.met = m_->eval(s.cond, true).is_true();
 }
@@ -135,18 +121,16 @@ void Model::unsat_(const z3::expr_vector& core) {
   throw SolveError(why.str());
 }
 
+void Model::gave_up_() {
+  throw SolveError("z3 gave up within rlimit " + std::to_string(rlimit_) + " (raise --rlimit, or the cell is too hard)", true);
+}
+
 void Model::solve_descent(unsigned step_rlimit) {
   z3::solver s(*c_, "QF_FD");  // propositional: the SAT core, incremental under assumptions
   z3::params p(*c_);
   p.set("random_seed", seed_);
   s.set(p);
   for (auto& e : asserted_) s.add(e);
-  auto spent = [&]() {
-    auto st = s.statistics();
-    for (unsigned i = 0; i < st.size(); ++i)
-      if (st.key(i) == "rlimit count") return st.is_uint(i) ? st.uint_value(i) : static_cast<unsigned long>(st.double_value(i));
-    return 0UL;
-  };
   unsigned long total = 0;
   // One check under `extra` assumptions and a fresh rlimit of its own.
   auto check = [&](const z3::expr* bound, unsigned limit, const z3::expr_vector* more = nullptr) {
@@ -159,14 +143,13 @@ void Model::solve_descent(unsigned step_rlimit) {
     q.set("rlimit", limit);
     s.set(q);
     z3::check_result r = s.check(a);
-    total = spent();
+    total = rlimit_count(s.statistics());
     return r;
   };
   z3::check_result r = check(nullptr, rlimit_);
   rlimit_used_ = total;
   if (r == z3::unsat) unsat_(s.unsat_core());
-  if (r == z3::unknown)
-    throw SolveError("z3 gave up within rlimit " + std::to_string(rlimit_) + " (raise --rlimit, or the cell is too hard)", true);
+  if (r == z3::unknown) gave_up_();
   m_ = std::make_unique<z3::model>(s.get_model());
   int nb = 0;
   // Tidiness: step the pseudo-Boolean cost below the best so far until a step fails (unsat, or out

@@ -38,15 +38,12 @@ class Model {
   z3::expr k(long v) { return c_->int_val(static_cast<int64_t>(v)); }
   VRect& rect(const std::string& name, const std::string& layer, const std::string& net, long xlo,
               long xhi, long ylo, long yhi);
-  VRect& fixed(const std::string& name, const std::string& layer, const std::string& net, const Rect& r);
 
   void fact(const z3::expr& e, const std::string& why);  // hard constraint
   void soft(const z3::expr& e, const std::string& what, int weight);
   // A wire-length preference: ranked after every yield rule, left out of the report.
   void tidy(const z3::expr& e, int weight) { softs_.push_back({"", e, weight, false, true}); }
   void min_size(const VRect& r, long w);
-  void inside(const VRect& inner, const VRect& outer, long ex, long ey, const std::string& why);
-  void connect(const VRect& a, const VRect& b, long min_overlap, const std::string& why);
   z3::expr apart(const VRect& a, const VRect& b, long s);  // a and b at least s apart
   // Spacing between every pair on `layer` of different nets; soft rule + one grid step.
   void space_layer(const std::string& layer, long s, const std::string& rule);
@@ -83,6 +80,7 @@ class Model {
   std::vector<z3::expr> asserted_;  // every hard formula, for solve_descent's plain solver
   void add_(const z3::expr& e) { opt_->add(e); asserted_.push_back(e); }
   [[noreturn]] void unsat_(const z3::expr_vector& core);
+  [[noreturn]] void gave_up_();
   unsigned rlimit_, seed_;
   unsigned long rlimit_used_ = 0;
 };

@@ -31,6 +31,10 @@ long edge_margin(const Tech& t) {
   return std::max(t.licon - t.licon / 2 + t.licon_diff_encl1 + t.inset_diff, t.licon - t.licon / 2 + t.li_encl1 + t.inset_li1);
 }
 
+long ndiff_bottom(const Tech& t) {
+  return std::max(t.inset_poly + t.poly_ext_gate, t.implant_inset_y + t.implant_encl);
+}
+
 std::vector<Finger> make_fingers(const Tech& t, const Cell& c) {
   std::vector<Finger> out;
   for (auto& f : c.fets) {
@@ -60,7 +64,7 @@ Placement place_in(const Tech& t, const std::vector<Finger>& F, const std::vecto
 
   // Each device must fit its row of the template: these facts name the rule that stops it.
   const long y5 = t.polycont_y, half = t.licon - t.licon / 2;
-  const long n_bottom = std::max(t.inset_poly + t.poly_ext_gate, t.implant_inset_y + t.implant_encl);
+  const long n_bottom = ndiff_bottom(t);
   const long p_top = t.height - n_bottom;
   for (auto& f : F) {
     long top = n_bottom + f.w, bot = p_top - f.w;

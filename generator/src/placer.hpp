@@ -51,5 +51,7 @@ Placement place(const Tech& t, const Cell& c, const std::vector<Finger>& f, cons
 long base_gap(const Tech& t, const std::vector<Finger>& f);
 long break_gap(const Tech& t);
 long edge_margin(const Tech& t);
+// The NMOS diffusion's bottom edge (poly.8 endcap and nsd.5a inside the cell); the PMOS top mirrors it.
+long ndiff_bottom(const Tech& t);
 // Fill the derived fields of a solved placement: nodes, contacts needed, gaps and x positions.
 void derive(const Tech& t, const Cell& c, const std::vector<Finger>& f, Placement& p);

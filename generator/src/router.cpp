@@ -215,7 +215,7 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
   struct Group { int net, r; std::vector<z3::expr> k; std::vector<int> at; };
   std::vector<std::string> no_room;  // yield rules this placement leaves no room for: reported missed  // at: grid vertex, or -1-s for slot s
   std::vector<Group> groups;
-  const long n_bottom = std::max(t.inset_poly + t.poly_ext_gate, t.implant_inset_y + t.implant_encl);
+  const long n_bottom = ndiff_bottom(t);
   const long p_top = t.height - n_bottom;
   std::vector<z3::expr_vector> lic_at;  // diffusion cuts per vertex
   for (int v = 0; v < K * T; ++v) lic_at.emplace_back(ctx);
