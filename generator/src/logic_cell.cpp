@@ -14,7 +14,6 @@ namespace {
 const int kAttempts = 8;
 
 struct Drawer {
-  const Tech& t;
   const Placement& p;
   const Routing& R;
   Layout& l;
@@ -62,7 +61,7 @@ Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o) {
   l.name = c.name;
   l.height = t.height;
   l.width = p.width_units;
-  Drawer d{t, p, R, l};
+  Drawer d{p, R, l};
   const int S = p.slots, C = R.C, T = R.T, tg = R.gate_track;
   const long half = t.licon - t.licon / 2, li = t.li_w / 2, m1 = t.m1_w / 2;
   const long n_bottom = ndiff_bottom(t);
@@ -108,7 +107,7 @@ Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o) {
   }
 
   // ---- li1, met1, cuts on the contact columns; li1 stubs and pads at the poly contacts
-  auto XK = [&](int k) { return p.X[2 * k]; };
+  auto XK = [&](int k) { return d.x(2 * k); };  // contact column k
   for (int k = 0; k < C; ++k)
     for (int tt = 0; tt < T; ++tt) {
       int v = V(k, tt);

@@ -212,8 +212,9 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
 
   // ---- diffusion contacts: a stack on the tracks inside the node's diffusion; gate runs: gates of
   // one net side by side joined by poly on the contact track. Each is a group entered by its cuts.
+  // k: the cuts; at: the grid vertex of each cut, or -1-i for gate column vertex i; r: the row, -1 for a gate run.
   struct Group { int net, r; std::vector<z3::expr> k; std::vector<int> at; };
-  std::vector<std::string> no_room;  // yield rules this placement leaves no room for: reported missed  // at: grid vertex, or -1-s for slot s
+  std::vector<std::string> no_room;  // yield rules this placement leaves no room for: reported missed
   std::vector<Group> groups;
   const long n_bottom = ndiff_bottom(t);
   const long p_top = t.height - n_bottom;
