@@ -1,7 +1,11 @@
-"""Shared test set-up: where the kit is, and the `nokit` outcome.
+"""Shared test set-up: where the kit is, the `nokit` outcome, and the records of the make steps.
 
 A test that needs the SKY130 kit calls `need_kit()`. Without the kit it ends as `nokit`, never as a
 pass; under CI (CI=true) every nokit fails the session.
+
+A test of the clean library reads what `make` measured through `rec(step, item)` (record/record.py):
+a record never written, or one whose inputs changed since, fails the test, naming the cause. Tests
+never run a make step again; damage tests run their own flows on copies in their own tmp_path.
 """
 import os
 import pathlib
@@ -11,6 +15,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "rules"))
+sys.path.insert(0, str(ROOT / "record"))
+import record  # noqa: E402
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "sky130A"
 NOKIT = "nokit:"
@@ -25,6 +31,17 @@ def kit_present():
 def need_kit():
     if not kit_present():
         pytest.skip(f"{NOKIT} no SKY130 kit at {KIT}")
+
+
+def rec(step, item, kit=True):
+    """The fresh record of `item` of make step `step`; a missing or stale one fails the test.
+    kit=False for steps that need no kit (their tests then run without it)."""
+    if kit:
+        need_kit()
+    try:
+        return record.load(step, item)
+    except record.RecordError as e:
+        pytest.fail(str(e), pytrace=False)
 
 
 @pytest.fixture
