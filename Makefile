@@ -19,7 +19,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 JOBS     ?= 2
 
 .PHONY: all venv generator cells mags signoff views characterise block science sizing slope hysteresis ramp mismatch \
-        test release update-views update-reports kit clean
+        test test-durations release update-views update-reports kit clean
 all: cells signoff views characterise block science
 
 kit:
@@ -96,8 +96,16 @@ update-views: views characterise
 	cp $(BUILD)/views/swalt.cdl views/cdl/swalt.cdl
 	$(MAKE) -C characterisation views PY=$(PY) JOBS=$(JOBS)
 
+# The tests read the records `make` wrote; pytest-xdist runs them on JOBS workers, one test handed out at a
+# time, longest first (tests/durations.json), so the workers finish together.
 test: all
-	$(PY) -m pytest -q -rfE $(PYTEST_ARGS) tests
+	rm -f $(BUILD)/test-spans.tsv
+	$(PY) -m pytest -q -rfE -n $(JOBS) --dist load --maxschedchunk 1 --test-spans=$(BUILD)/test-spans.tsv \
+	  $(PYTEST_ARGS) tests
+
+# Each test's seconds from the last `make test`, to order the next one (a developer's step).
+test-durations:
+	$(PY) tests/durations.py $(BUILD)/test-spans.tsv tests/durations.json
 
 release:
 	@rows=$$(grep -cE '^\|[^-]' UNMET.md); rows=$$((rows-1)); \

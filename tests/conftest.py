@@ -59,6 +59,52 @@ def pytest_report_teststatus(report, config):
 
 
 def pytest_sessionfinish(session, exitstatus):
+    _write_spans(session.config)
     if _nokit_seen and os.environ.get("CI") == "true":
         print(f"\nCI has the kit, yet {len(_nokit_seen)} test(s) ended nokit")
         session.exitstatus = 1
+
+
+# ---------------------------------------------------------------- parallel runs: order and spans
+# pytest-xdist hands tests out one at a time (make test: --dist load --maxschedchunk 1), so the order
+# of collection is the order of dispatch: the longest tests go first and the short ones fill the end,
+# and the workers finish together. tests/durations.json holds each test's seconds from an earlier run
+# (`make test-durations` rewrites it from build/test-spans.tsv); it only orders, never judges. A test it
+# does not know counts as the median.
+DURATIONS = ROOT / "tests" / "durations.json"
+_spans = {}
+
+
+def pytest_addoption(parser):
+    parser.addoption("--test-spans", default=None,
+                     help="write each test's node id, start, end and seconds (tab-separated) to this file")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    import json
+    import statistics
+    try:
+        known = json.loads(DURATIONS.read_text())
+    except (OSError, ValueError):
+        return
+    if not known:
+        return
+    typical = statistics.median(known.values())
+    order = {it.nodeid: k for k, it in enumerate(items)}
+    items.sort(key=lambda it: (-known.get(it.nodeid, typical), order[it.nodeid]))
+
+
+def pytest_runtest_logreport(report):
+    # Called in the controller for every worker's report, and in a plain run in the one process.
+    s = _spans.setdefault(report.nodeid, [report.start, report.stop, 0.0])
+    s[0], s[1] = min(s[0], report.start), max(s[1], report.stop)
+    s[2] += report.duration
+
+
+def _write_spans(config):
+    path = config.getoption("--test-spans")
+    if not path or hasattr(config, "workerinput"):   # only the controller writes
+        return
+    p = pathlib.Path(path)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text("".join(f"{n}\t{a:.3f}\t{b:.3f}\t{t:.3f}\n" for n, (a, b, t) in sorted(_spans.items())))
