@@ -67,7 +67,9 @@ characterise: cells kit
 	$(MAKE) -C signoff pex PYTHON=$(PY)
 	$(MAKE) -C characterisation all PY=$(PY) JOBS=$(JOBS)
 
-block: views characterise kit
+# The block reads the committed views and the generator's .mag files only: it needs `cells`, not
+# `views` or `characterise`.
+block: cells kit
 	$(MAKE) -C block all NUM_CORES=$(JOBS) PYTHON=$(PY)
 
 # ---- use case 1 (characterisation/): sizing, n, hysteresis onsets by two methods, mismatch. Outputs

@@ -1,9 +1,11 @@
 """The SWALT test block (block/): eight swalt_inv_1 in a chain through OpenROAD-flow-scripts on our
 own platform, then STA at each block corner, Magic and KLayout DRC, LVS and Icarus simulation.
 
-Each test runs one target of block/Makefile (outputs in build/block/) and prints its figures.
-The flow itself runs once (module fixture); make reruns it only when an input changed.
-Each gate is also shown on both sides of its limit: just inside passes, just past fails.
+`make block` runs each step once and writes its record (build/record/block-*/, record/record.py);
+the tests of the real block read those records (a missing or stale one fails) and print their figures.
+Each gate is also shown on both sides of its limit: just inside passes, just past fails. Those cases
+run the step's own script on copies (or with another SDC/SPEF/CDL) in the test's tmp_path, reading the
+flow's results in build/block/ and writing nothing there.
 """
 import json
 import math
@@ -14,7 +16,7 @@ import sys
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, need_kit
+from conftest import PDK_ROOT, ROOT, rec, record
 
 BUILD = ROOT / "build" / "block"
 RES = BUILD / "flow" / "results" / "swalt" / "inv_chain" / "base"
@@ -25,37 +27,26 @@ sys.path.insert(0, str(SCRIPTS))
 CORNERS = re.search(r"^STA_CORNERS\s*:=\s*(.*)$", (ROOT / "block" / "Makefile").read_text(), re.M).group(1).split()
 
 
-def make(target):
-    env = dict(os.environ)
-    env.setdefault("NUM_CORES", "2")
-    p = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT / "block"), target],
-                       capture_output=True, text=True, env=env)
-    print(p.stdout[-4000:])
-    if p.returncode != 0:
-        print(p.stderr[-4000:])
-    return p
-
-
-def result(name):
-    text = (BUILD / f"{name}.result").read_text()
-    print(f"--- {name}.result\n{text}")
-    return dict(re.findall(r"^(\w+)=(.*)$", text, re.M))
+def show(r):
+    print(f"--- {r.step}/{r.item}: {r.verdict} {json.dumps(r.counts)}\n{json.dumps(r.data)[:3000]}")
+    return r
 
 
 @pytest.fixture(scope="module")
 def flow():
-    need_kit()
-    p = make("flow")
-    assert p.returncode == 0, "block flow failed (see build/block/flow.log)"
-    return result("flow")
+    """The figures of the flow's run (record block-flow); its results in build/block/ are the
+    record's outputs, so they are what the flow wrote."""
+    r = show(rec("block-flow", "inv_chain"))
+    assert r.passed, f"block flow failed (see build/block/flow.log): {r.data.get('problems')}"
+    return r.counts
 
 
 @pytest.fixture(scope="module")
 def sta(flow):
-    """make sta: {corner: readout} of the real run at every block corner."""
-    p = make("sta")
-    assert p.returncode == 0, "make sta failed"
-    return {c: json.loads((BUILD / "sta" / c / "readout.json").read_text()) for c in CORNERS}
+    """{corner: readout} of the real run at every block corner (records block-sta/<corner>)."""
+    recs = {c: rec("block-sta", c) for c in CORNERS}
+    assert all(r.passed for r in recs.values()), {c: r.data["failed"] for c, r in recs.items()}
+    return {c: r.data["readout"] for c, r in recs.items()}
 
 
 def run_sta(corner, base, work, sdc_text=None, spef=None):
@@ -152,7 +143,7 @@ def test_tap_check_routed_def_one_tap_removed(flow, tmp_path):
         taps = sorted((x, n) for x, n, m in insts if m == "swalt_tap" and not n.startswith("FILLER"))
         for (xa, _), (xb, name), (xc, _) in zip(taps, taps[1:], taps[2:]):
             gaps.append((round(xc - xa, 4), name))
-    bound = float(flow["TAP_PITCH_LIMIT_UM"])
+    bound = float(flow["tap_pitch_limit_um"])
     outside = max(gaps)
     inside = max((g for g in gaps if g[0] <= bound), default=None)
     print(f"bound {bound} um; removals: {sorted(gaps)}")
@@ -171,12 +162,12 @@ def test_tap_check_routed_def_one_tap_removed(flow, tmp_path):
 
 def test_flow_routes_clean(flow):
     print(flow)
-    assert int(flow["ROUTE_DRC_ERRORS"]) == 0
-    assert int(flow["ANTENNA_NETS"]) == 0
-    assert float(flow["WIRELENGTH_UM"]) > 0
+    assert flow["route_drc_errors"] == 0
+    assert flow["antenna_nets"] == 0
+    assert flow["wirelength_um"] > 0
     # the routed taps sit at the placement pitch, which keeps its margin below the latch-up bound
-    assert float(flow["TAP_PITCH_MAX_UM"]) <= float(flow["TAP_PITCH_PLACED_UM"]) + 1e-6
-    assert float(flow["TAP_PITCH_PLACED_UM"]) < float(flow["TAP_PITCH_LIMIT_UM"])
+    assert flow["tap_pitch_max_um"] <= flow["tap_pitch_placed_um"] + 1e-6
+    assert flow["tap_pitch_placed_um"] < flow["tap_pitch_limit_um"]
 
 
 @pytest.mark.parametrize("key", ["detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"])
@@ -189,12 +180,11 @@ def test_route_gates_both_sides(flow, key):
     assert not route_check(dict(route, **{key: 1}), rep)[0]
 
 
-def test_no_kit_cells(flow):
-    p = make("kitcheck")
-    fig = result("kitcheck")
-    assert p.returncode == 0
-    assert fig["FOREIGN_CELLS"] == "0"
-    assert set(fig["MASTERS"].split(",")) == {"swalt_inv_1", "swalt_tap"}
+def test_no_kit_cells():
+    r = show(rec("block-kitcheck", "inv_chain"))
+    assert r.passed
+    assert r.counts["foreign_cells"] == 0 and r.counts["kit_files_in_platform"] == 0
+    assert set(r.data["masters"]) == {"swalt_inv_1", "swalt_tap"}
 
 
 @pytest.mark.parametrize("where", ["6_final.v", "6_final.def"])
@@ -219,12 +209,13 @@ def test_kitcheck_catches_a_kit_cell(flow, tmp_path, where):
     assert p.returncode == 1 and "FOREIGN_CELLS=1 sky130_fd_sc_hd__inv_1" in p.stdout
 
 
-def test_sta(sta):
+def test_sta():
     for corner in CORNERS:
-        fig = result(f"sta-{corner}")
-        assert fig["STA"] == "PASS"
-        assert fig["STA_WARNINGS"] == "0"
-        assert float(fig["WORST_SLACK_MAX_NS"]) > 0 and float(fig["WORST_SLACK_MIN_NS"]) > 0
+        r = show(rec("block-sta", corner))
+        w = r.data["readout"]["worst"]
+        assert r.passed, r.data["failed"]
+        assert r.counts["warnings"] == 0
+        assert w["worst_slack_max_ns"] > 0 and w["worst_slack_min_ns"] > 0
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -295,43 +286,41 @@ def test_sta_annotation_gate(sta, tmp_path):
     assert not ok and r["unannotated_drivers"] == 1
 
 
-def test_drc_magic(flow):
-    p = make("drc-magic")
-    fig = result("drc-magic")
-    assert p.returncode == 0
-    assert fig["MAGIC_DRC_ERRORS"] == "0"
+def test_drc_magic():
+    r = show(rec("block-drc-magic", "inv_chain"))
+    assert r.passed
+    assert r.counts["errors"] == 0 and not r.data["rules"]
 
 
-def test_drc_klayout(flow):
-    p = make("drc-klayout")
-    fig = result("drc-klayout")
-    assert p.returncode == 0
-    assert fig["KLAYOUT_DRC_ERRORS"] == "0"
+def test_drc_klayout():
+    r = show(rec("block-drc-klayout", "inv_chain"))
+    assert r.passed
+    assert r.counts["errors"] == 0 and not r.data["rules"]
 
 
-def test_drc_injected_width_both_sides(flow):
+def test_drc_injected_width_both_sides():
     """A met1 rectangle one grid step below met1.width is reported by both tools as the width rule
     (and nothing else); the same rectangle at met1.width adds no error."""
-    p = make("drc-inject")
-    assert p.returncode == 0
-    for tool, key in (("magic", "MAGIC"), ("klayout", "KLAYOUT")):
-        out = result(f"drc-{tool}-inject-outside")
-        assert int(out[f"{key}_DRC_ERRORS"]) > 0
-        rules = re.findall(r"^  \d+ (.*)$", (BUILD / f"drc-{tool}-inject-outside.result").read_text(), re.M)
+    for tool in ("magic", "klayout"):
+        out = show(rec("block-drc-inject", f"{tool}-outside"))
+        assert out.passed and out.data["inject"] == "outside"
+        assert out.counts["errors"] > 0
+        rules = out.data["rules"]
         assert rules and all(re.search(r"\bm(et)?1\.1\b", x) for x in rules), rules
-        ins = result(f"drc-{tool}-inject-inside")
-        assert ins[f"{key}_DRC_ERRORS"] == "0"
-        assert out["INJECTED_MET1_UM"].split()[0] == "0.135x0.615"
-        assert ins["INJECTED_MET1_UM"].split()[0] == "0.14x0.615"
+        assert sum(rules.values()) == out.counts["errors"]
+        ins = show(rec("block-drc-inject", f"{tool}-inside"))
+        assert ins.passed and ins.data["inject"] == "inside"
+        assert ins.counts["errors"] == 0
+        assert out.data["injected_met1_um"] == "0.135x0.615"
+        assert ins.data["injected_met1_um"] == "0.14x0.615"
 
 
-def test_lvs(flow):
-    p = make("lvs")
-    fig = result("lvs")
-    assert p.returncode == 0
-    assert fig["LVS"].startswith("PASS")
-    assert fig["LVS_MUTANT_REJECTED"].startswith("yes")
-    assert fig["LAYOUT_INV_INSTANCES"] == "8"
+def test_lvs():
+    r = show(rec("block-lvs", "inv_chain"))
+    assert r.passed
+    assert r.data["lvs"].startswith("PASS")
+    assert r.data["mutant_rejected"].startswith("yes")
+    assert r.counts["layout_inv_instances"] == 8
 
 
 def _nmos_w(delta_steps):
@@ -353,7 +342,11 @@ def _nmos_w(delta_steps):
     ("nmos_w_minus_grid", _nmos_w(-1), False),    # our tolerance is 1e-4; both "match uniquely"
     ("renamed", ("swalt_inv_1", "other_inv"), False)])  # no schematic for swalt_inv_1: a black box
 def test_lvs_judgement(flow, tmp_path, case, edit, passes):
-    """lvs.py passes only on "Circuits match uniquely." with no property error and no black box."""
+    """lvs.py passes only on "Circuits match uniquely." with no property error and no black box.
+    The layout side is make's extraction of the same GDS (an output of the fresh record block-lvs):
+    only the schematic differs between the cases."""
+    lay = BUILD / "lvs" / "inv_chain.lay.spice"
+    assert record.key(lay) in rec("block-lvs", "inv_chain").outputs
     src = (ROOT / "cells" / "inv_1.cdl").read_text()
     assert src.count(edit[0]) == 1
     cdl = tmp_path / "inv_1.cdl"
@@ -362,6 +355,7 @@ def test_lvs_judgement(flow, tmp_path, case, edit, passes):
     p = subprocess.run([sys.executable, str(SCRIPTS / "lvs.py"), "--gds", str(RES / "6_final.gds"),
                         "--odb", str(RES / "6_final.odb"), "--top", "inv_chain",
                         "--cdl", str(cdl), str(ROOT / "cells" / "tap.cdl"), "--work", str(tmp_path / "lvs"),
+                        "--layout", str(lay),
                         "--magicrc", str(PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"),
                         "--setup", str(ROOT / "signoff" / "netgen_setup.tcl")],
                        capture_output=True, text=True,
@@ -372,10 +366,9 @@ def test_lvs_judgement(flow, tmp_path, case, edit, passes):
     assert p.stdout.startswith("LVS=PASS" if passes else "LVS=FAIL")
 
 
-def test_simulation(flow):
-    p = make("sim")
-    fig = result("sim")
-    assert p.returncode == 0
-    assert fig["SIM_RTL"].startswith("PASS")
-    assert fig["SIM_ROUTED"].startswith("PASS")
-    assert fig["SIM_MUTANT_REJECTED"] == "yes"
+def test_simulation():
+    r = show(rec("block-sim", "inv_chain"))
+    assert r.passed
+    assert r.data["rtl"].startswith("PASS")
+    assert r.data["routed"].startswith("PASS")
+    assert r.data["mutant_rejected"] == "yes"

@@ -1,10 +1,11 @@
 """The spec test: the block's constraints, derates, limits and corners as OpenSTA sees them, compared
 with the spec (../shared/spec/swalt.toml; SWALT_SPEC=<file> reads another).
 
-`make -C block sta` runs OpenRCX and OpenSTA at each block corner; block/scripts/sta_check.py writes
-what OpenSTA holds after read_sdc (its Tcl API and reports, never the SDC text) to
-build/block/sta/<corner>/readout.json. compare() holds those readouts to the spec. A copy of the spec
-with any one value changed must disagree with the same readouts (test_spec_mutation_is_caught).
+`make block` runs OpenRCX and OpenSTA at each block corner (block/Makefile's STA_CORNERS);
+block/scripts/sta_check.py records what OpenSTA holds after read_sdc (its Tcl API and reports, never
+the SDC text) as the readout in the record block-sta/<corner>. compare() holds those readouts to the
+spec. A copy of the spec with any one value changed must disagree with the same readouts
+(test_spec_mutation_is_caught).
 """
 import copy
 import json
@@ -17,10 +18,9 @@ import tomllib
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, need_kit
+from conftest import PDK_ROOT, ROOT, need_kit, rec
 
 SPEC = pathlib.Path(os.environ.get("SWALT_SPEC", ROOT.parent / "shared" / "spec" / "swalt.toml"))
-BUILD = ROOT / "build" / "block"
 LIB_DIR = ROOT / "views" / "lib"
 RCX_DIR = PDK_ROOT / "sky130A" / "libs.tech" / "openlane"
 PROCESSES = ("tt", "ss", "ff")
@@ -219,14 +219,14 @@ def spec():
 
 @pytest.fixture(scope="module")
 def readouts():
-    need_kit()
-    p = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT / "block"), "sta"],
-                       capture_output=True, text=True, env=dict(os.environ, NUM_CORES="2"))
-    print(p.stdout[-3000:], p.stderr[-3000:])
-    text = (BUILD / "sta.result").read_text() if p.returncode == 0 else ""
-    assert p.returncode == 0, "make -C block sta failed"
-    corners = re.findall(r"^CORNER=(\S+)$", text, re.M)
-    return {c: json.loads((BUILD / "sta" / c / "readout.json").read_text()) for c in corners}
+    """{corner: readout} at every corner make timed (the records of block/Makefile's STA_CORNERS)."""
+    corners = re.search(r"^STA_CORNERS\s*:=\s*(.*)$", (ROOT / "block" / "Makefile").read_text(), re.M).group(1)
+    recs = {c: rec("block-sta", c) for c in corners.split()}
+    for c, r in recs.items():
+        print(f"block-sta/{c}: {r.verdict} {json.dumps(r.counts)}")
+    assert all(r.passed for r in recs.values()), "a block STA run failed: " + \
+        "; ".join(f"{c}: {r.data['failed']}" for c, r in recs.items() if not r.passed)
+    return {c: r.data["readout"] for c, r in recs.items()}
 
 
 @pytest.fixture(scope="module")
@@ -305,13 +305,15 @@ def test_spec_override_by_env(spec, readouts, tmp_path):
     """SWALT_SPEC=<file> is what the spec test reads: the test run on a copy with the clock period
     0.1 % off fails, on an unchanged copy it passes."""
     import sys
+    # the inner run is one plain process, whatever the outer one is (xdist workers, PYTEST_ADDOPTS)
+    env = {k: v for k, v in os.environ.items() if k != "PYTEST_ADDOPTS" and not k.startswith("PYTEST_XDIST")}
     for factor, passes in ((1.0, True), (1.001, False)):
         f = tmp_path / f"spec_{factor}.toml"
         f.write_text(dump_spec(with_value(spec, ("sdc", "clock_period_ns"), spec["sdc"]["clock_period_ns"] * factor)))
-        p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+        p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
                             f"{pathlib.Path(__file__).name}::test_block_matches_spec"],
                            cwd=pathlib.Path(__file__).parent, capture_output=True, text=True,
-                           env=dict(os.environ, SWALT_SPEC=str(f)))
+                           env=dict(env, SWALT_SPEC=str(f)))
         print(p.stdout.splitlines()[-1] if p.stdout else p.stderr)
         assert (p.returncode == 0) == passes, p.stdout[-2000:]
         if not passes:

@@ -10,7 +10,8 @@ klayout: the flow writes pin shapes on datatype 16 only (no drawing under an I/O
 enough to meet met1.area (m1.6), out in the die margin: the check must report it, as the width rule
 only. --inject inside adds the same rectangle at met1.width: it must add no error. Sizes come from
 rules/sky130_swalt.rules. Prints KEY=VALUE; exit 1 when the count is not 0 (with --inject outside:
-unless the width rule and nothing else is reported).
+unless the width rule and nothing else is reported). --record STEP ITEM writes the verdict, the count
+and the count per rule as a record (blockrec.py).
 """
 import argparse
 import collections
@@ -24,6 +25,8 @@ import xml.etree.ElementTree as ET
 import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "rules"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blockrec  # noqa: E402
 from rules import Rules  # noqa: E402
 
 # sky130 drawing layers that have a pin purpose (16) in the flow's layer map
@@ -124,11 +127,12 @@ def main():
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--work", required=True)
-    ap.add_argument("--result")
     ap.add_argument("--magicrc")
     ap.add_argument("--deck")
-    ap.add_argument("--threads", default="2")
+    # one thread: make runs the independent DRCs side by side instead
+    ap.add_argument("--threads", default="1")
     ap.add_argument("--inject", choices=("outside", "inside"))
+    blockrec.add_args(ap)
     a = ap.parse_args()
     work = pathlib.Path(a.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -137,9 +141,11 @@ def main():
     count, rules = (magic if a.tool == "magic" else klayout)(a, gds, work)
     key = "MAGIC" if a.tool == "magic" else "KLAYOUT"
     lines = [f"{key}_DRC_ERRORS={count}"]
+    injected = None
     if a.inject:
         w, length = injected_rect(Rules(), a.inject)
-        lines.append(f"INJECTED_MET1_UM={w}x{length} ({a.inject})")
+        injected = f"{w}x{length}"
+        lines.append(f"INJECTED_MET1_UM={injected} ({a.inject})")
     if a.tool == "klayout":
         lines.append(f"PIN_SHAPES_COPIED_TO_DRAWING={copied}")
     lines += [f"  {n} {why}" for why, n in rules.most_common()]
@@ -149,10 +155,14 @@ def main():
     else:
         ok = count == 0
     lines.append(f"DRC_CHECK={'PASS' if ok else 'FAIL'}")
-    text = "\n".join(lines) + "\n"
-    print(text, end="")
-    if a.result:
-        pathlib.Path(a.result).write_text(text)
+    print("\n".join(lines))
+    counts = {"errors": count}
+    if a.tool == "klayout":
+        counts["pin_shapes_copied"] = copied
+    tool_in = [a.magicrc] if a.tool == "magic" else [a.deck]
+    report = work / ("drc_magic.txt" if a.tool == "magic" else "drc_klayout.lyrdb")
+    blockrec.write(a, ok, counts, [a.gds, *tool_in, *([Rules().path] if a.inject else [])], [report],
+                   {"rules": dict(rules.most_common()), "inject": a.inject, "injected_met1_um": injected})
     sys.exit(0 if ok else 1)
 
 

@@ -8,7 +8,9 @@ Fails (exit 1) when the detailed router left DRC errors or antenna violations, o
 (row-end taps included, filler taps not) are farther apart than the latch-up bound
 P_max = 2 * (latchup.max - edge.inset.diff) + tap width (make_platform.tap_pitch), or a logic cell lies
 outside its row's end taps. The placement aims at a pitch one site below P_max (TAP_PITCH_PLACED_UM);
-that margin is the placement's, the check's limit is the bound itself.
+that margin is the placement's, the check's limit is the bound itself. With --record STEP ITEM the
+figures, the verdict and the flow's results (outputs) are written as a record (blockrec.py); make names
+what ORFS read with --also-read and when it began with --started.
 """
 import argparse
 import json
@@ -18,6 +20,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "rules"))
+import blockrec  # noqa: E402
 from make_platform import tap_pitch  # noqa: E402
 from rules import Rules  # noqa: E402
 
@@ -74,8 +77,9 @@ def main():
     ap.add_argument("res", nargs="?")
     ap.add_argument("--taps", help="check only the taps of this DEF")
     ap.add_argument("--lef", help="cell LEF giving the width of swalt_tap (with --taps)")
+    blockrec.add_args(ap)
     a = ap.parse_args()
-    fig, ok = {}, True
+    fig, ok, inputs, outputs = {}, True, [], []
     if a.taps:
         def_path, lef = pathlib.Path(a.taps), pathlib.Path(a.lef)
     else:
@@ -85,12 +89,19 @@ def main():
                              json.loads((logs / "6_report.json").read_text()))
         def_path = res / "6_final.def"
         lef = res.parents[4] / "platform" / "lef" / "swalt_cells.lef"
+        # the flow's results the checks read, and the metrics read here
+        outputs = [res / f for f in ("1_2_yosys.v", "1_synth.v", "6_final.v", "6_final.def", "6_final.gds",
+                                     "6_final.odb") if (res / f).exists()]
+        outputs += [logs / "5_2_route.json", logs / "6_report.json"]
+    inputs += [lef, Rules().path]
     taps_ok, tap_fig, problems = tap_check(def_path.read_text(), tap_width(lef.read_text()))
     fig.update(tap_fig)
     for k, v in fig.items():
         print(f"{k}={v}")
     for p in problems:
         print(p, file=sys.stderr)
+    blockrec.write(a, ok and taps_ok, {k.lower(): v for k, v in fig.items()}, inputs, outputs,
+                   {"problems": problems})
     sys.exit(0 if ok and taps_ok else 1)
 
 

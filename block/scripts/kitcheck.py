@@ -1,18 +1,31 @@
 #!/usr/bin/env python3
 """No kit standard cell in the block: every instance in the netlists and the DEF, every cell
 in the final GDS and every macro in the platform's LEF must be ours (swalt_*), and the platform
-must hold no sky130_fd_sc view. Prints KEY=VALUE; exit 1 on any foreign cell."""
+must hold no sky130_fd_sc view. Prints KEY=VALUE; exit 1 on any foreign cell.
+
+    kitcheck.py RESULTS_DIR PLATFORM_DIR [--record STEP ITEM]
+"""
+import argparse
 import pathlib
 import re
 import sys
 
 import klayout.db as db
 
-res, plat = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blockrec  # noqa: E402
+
+ap = argparse.ArgumentParser()
+ap.add_argument("res")
+ap.add_argument("plat")
+blockrec.add_args(ap)
+a = ap.parse_args()
+res, plat = pathlib.Path(a.res), pathlib.Path(a.plat)
 foreign = set()
 masters = set()
-for v in ("1_synth.v" if (res / "1_synth.v").exists() else "1_2_yosys.v", "6_final.v"):
-    for m in re.findall(r"^\s*(\w+)\s+\\?\S+\s*\(", (res / v).read_text(), re.M):
+netlists = [res / ("1_synth.v" if (res / "1_synth.v").exists() else "1_2_yosys.v"), res / "6_final.v"]
+for v in netlists:
+    for m in re.findall(r"^\s*(\w+)\s+\\?\S+\s*\(", v.read_text(), re.M):
         if m not in ("module", "input", "output", "wire", "inout", "assign"):
             masters.add(m)
 text = (res / "6_final.def").read_text()
@@ -25,6 +38,7 @@ gds_cells = {c.name for c in ly.each_cell()}
 gds_foreign = {c for c in gds_cells
                if c != "inv_chain" and not c.startswith("swalt_") and not c.startswith("VIA")}
 foreign |= gds_foreign
+plat_files = sorted(p for p in plat.rglob("*") if p.is_file())
 kit_files = [str(p) for p in plat.rglob("*") if "sky130_fd_sc" in p.name]
 lef_macros = set(re.findall(r"^MACRO\s+(\S+)", (plat / "lef" / "swalt_cells.lef").read_text(), re.M))
 foreign |= {m for m in lef_macros if not m.startswith("swalt_")}
@@ -32,4 +46,10 @@ print(f"MASTERS={','.join(sorted(masters))}")
 print(f"GDS_CELLS={len(gds_cells)}")
 print(f"FOREIGN_CELLS={len(foreign)}{(' ' + ','.join(sorted(foreign))) if foreign else ''}")
 print(f"KIT_FILES_IN_PLATFORM={len(kit_files)}")
-sys.exit(1 if foreign or kit_files else 0)
+ok = not foreign and not kit_files
+blockrec.write(a, ok, {"masters": len(masters), "gds_cells": len(gds_cells), "foreign_cells": len(foreign),
+                       "kit_files_in_platform": len(kit_files)},
+               [*netlists, res / "6_final.def", res / "6_final.gds", *plat_files],
+               data={"masters": sorted(masters), "foreign": sorted(foreign), "kit_files": kit_files,
+                     "lef_macros": sorted(lef_macros)})
+sys.exit(0 if ok else 1)

@@ -11,9 +11,12 @@ and still says "match uniquely" for a wrong W), and no cell other than the kit's
 as a black box (a cell missing from the schematic is a black box on one side and can still "match").
 Negative control: the same schematic with the inputs of the first and last inverters swapped
 (same cells, same net count, other wiring) must not match.
-Prints KEY=VALUE; exit 1 unless the real comparison passes and the control fails.
+Prints KEY=VALUE; exit 1 unless the real comparison passes and the control fails. --record STEP ITEM
+writes both verdicts and the layout's counts as a record (blockrec.py). --layout SPICE compares an
+earlier extraction of the same GDS (the make step's, for cases that change only the schematic).
 """
 import argparse
+import os
 import pathlib
 import re
 import subprocess
@@ -21,6 +24,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "signoff"))
 from lvs import verdict  # noqa: E402  (one netgen verdict for cells, rows and the block)
+import blockrec  # noqa: E402
 
 
 def sh(cmd, cwd, log):
@@ -107,11 +111,12 @@ def main():
     ap.add_argument("--work", required=True)
     ap.add_argument("--magicrc", required=True)
     ap.add_argument("--setup", required=True)
-    ap.add_argument("--result")
+    ap.add_argument("--layout", help="layout netlist extracted from --gds already (skips Magic)")
+    blockrec.add_args(ap)
     a = ap.parse_args()
     work = pathlib.Path(a.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    lay = extract(a, work)
+    lay = pathlib.Path(a.layout).resolve() if a.layout else extract(a, work)
     sch = schematic(a, work)
     mut = work / f"{a.top}.mutant.pwr.v"
     mut.write_text(mutate(sch.read_text()))
@@ -121,16 +126,21 @@ def main():
     top_body = lay_text.split(f".subckt {a.top} ", 1)[1].split(".ends", 1)[0]
     n_inv = len(re.findall(r"^X\S*\s.*\bswalt_inv_1\s*$", top_body, re.M))
     devices = len(re.findall(r"^X\S*\s.*sky130_fd_pr__[np]fet", lay_text, re.M))
-    lines = [f"LVS={'PASS' if ok else 'FAIL'} ({res}{'; property errors' if prop else ''}"
-             f"{'; black boxes: ' + ','.join(boxes) if boxes else ''})",
-             f"LVS_MUTANT_REJECTED={'yes' if not mok else 'no'} ({mres})",
-             f"LAYOUT_INV_INSTANCES={n_inv}",
+    lvs = (f"{'PASS' if ok else 'FAIL'} ({res}{'; property errors' if prop else ''}"
+           f"{'; black boxes: ' + ','.join(boxes) if boxes else ''})")
+    mutant = f"{'yes' if not mok else 'no'} ({mres})"
+    lines = [f"LVS={lvs}", f"LVS_MUTANT_REJECTED={mutant}", f"LAYOUT_INV_INSTANCES={n_inv}",
              f"LAYOUT_FETS_PER_INV_SUBCKT={devices}"]
-    text = "\n".join(lines) + "\n"
-    print(text, end="")
-    if a.result:
-        pathlib.Path(a.result).write_text(text)
-    sys.exit(0 if ok and not mok else 1)
+    print("\n".join(lines))
+    passed = ok and not mok
+    blockrec.write(a, passed, {"layout_inv_instances": n_inv, "layout_fets_per_inv_subckt": devices,
+                               "black_boxes": len(boxes)},
+                   [a.gds, a.odb, *a.cdl, a.magicrc, a.setup, os.environ["SWALT_NETGEN_KIT_SETUP"],
+                    *([lay] if a.layout else [])],
+                   [lay, sch, work / "lvs_block.out", work / "lvs_mutant.out"],
+                   {"lvs": lvs, "match": ok, "property_errors": bool(prop), "black_boxes": boxes,
+                    "mutant_rejected": mutant, "mutant_match": mok})
+    sys.exit(0 if passed else 1)
 
 
 if __name__ == "__main__":

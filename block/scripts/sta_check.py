@@ -12,13 +12,16 @@ Pass needs all of:
 The readout (--json) is what OpenSTA holds: libraries read, SPEF read, the RC rules file OpenRCX read,
 clocks, external delays, uncertainty, input transitions, output loads, derates, and every pin's
 slew/capacitance/fanout limit and value. tests/test_spec.py compares it with the spec.
-Prints KEY=VALUE; exit 1 on failure.
+Prints KEY=VALUE; exit 1 on failure. --record STEP ITEM writes the verdict, the counts, the worst
+figures and the readout as a record (blockrec.py), listing the Liberty and RC rules the tools named.
 """
 import argparse
 import json
 import pathlib
 import re
 import sys
+
+import blockrec
 
 NUM = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
@@ -163,7 +166,8 @@ def main():
     ap.add_argument("--log", required=True)
     ap.add_argument("--rcx-log", required=True)
     ap.add_argument("--json")
-    ap.add_argument("--result")
+    ap.add_argument("--spef", help="the SPEF the run read (a record output)")
+    blockrec.add_args(ap)
     a = ap.parse_args()
     text = pathlib.Path(a.log).read_text()
     rcx_text = pathlib.Path(a.rcx_log).read_text()
@@ -182,10 +186,14 @@ def main():
     lines += [f"  {x}" for x in warn]
     lines.append(f"STA={'PASS' if ok else 'FAIL'}")
     lines += [f"  {x}" for x in bad]
-    out = "\n".join(lines) + "\n"
-    print(out, end="")
-    if a.result:
-        pathlib.Path(a.result).write_text(out)
+    print("\n".join(lines))
+    # what the tools say they read, beside what make named
+    named = [l["file"] for l in r["libraries"] if l.get("file")] + ([r["rc_rules"]] if r["rc_rules"] else [])
+    blockrec.write(a, ok, {"warnings": len(warn), "libraries": len(r["libraries"]),
+                           "unannotated_drivers": r["unannotated_drivers"],
+                           "partially_annotated_drivers": r["partially_annotated_drivers"]},
+                   named, [a.log, a.rcx_log, *([a.json] if a.json else []), *([a.spef] if a.spef else [])],
+                   {"readout": r, "warnings": warn, "failed": bad})
     sys.exit(0 if ok else 1)
 
 
