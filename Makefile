@@ -17,8 +17,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS     ?= 2
+REC      := $(or $(SWALT_RECORD),$(BUILD)/record)
 
-.PHONY: all venv generator cells mags signoff views characterise block science sizing slope hysteresis ramp mismatch \
+.PHONY: all venv generator cells mags signoff pex views characterise block science sizing slope hysteresis ramp mismatch \
         test release update-views update-reports kit clean
 all: cells signoff views characterise block science
 
@@ -38,26 +39,35 @@ $(GEN): $(VENV)/.done generator/CMakeLists.txt $(wildcard generator/src/*)
 	cmake -S generator -B $(BUILD)/generator -DZ3_DIR=$$($(PY) -c 'import os,z3; print(os.path.dirname(z3.__file__))') >/dev/null
 	cmake --build $(BUILD)/generator -j $(JOBS)
 
-# One generator run a cell, $(JOBS) at a time.
+# One generator run a cell, $(JOBS) at a time; each writes its record $(REC)/cells/swalt_<cell>.json
+# (the report's figures; hashes of the CDL, rule table and generator read, the .mag and .report written).
 cells: $(GEN)
 	$(MAKE) -j $(JOBS) mags
 mags: $(MAGS)
-$(BUILD)/cells/swalt_%.mag: cells/%.cdl $(RULES) $(GEN)
-	$(GEN) --rules $(RULES) --cdl $< --out $(BUILD)/cells >/dev/null
-	@cat $(BUILD)/cells/swalt_$*.report | head -8
+$(BUILD)/cells/swalt_%.mag $(BUILD)/cells/swalt_%.report $(REC)/cells/swalt_%.json: cells/%.cdl $(RULES) $(GEN) generator/record_cell.py
+	$(PY) generator/record_cell.py $(GEN) $(RULES) $< $(BUILD)/cells
 
+# Sign-off: one tool run a target (signoff/Makefile), $(JOBS) at a time, each with its record.
 signoff: cells kit
-	$(MAKE) -C signoff all PYTHON=$(PY)
+	$(MAKE) -C signoff -j $(JOBS) all PYTHON=$(PY) NAMES="$(CELLS:%=swalt_%)"
+# the extracted netlists alone (build/signoff/swalt_<cell>.pex.spice), for characterisation
+pex: cells kit
+	$(MAKE) -C signoff -j $(JOBS) pex PYTHON=$(PY) NAMES="$(CELLS:%=swalt_%)"
 
-# ---- views: CDL and LEF here, Liberty and Verilog from characterisation/
-views: $(BUILD)/views/swalt.lef $(BUILD)/views/swalt.cdl
-$(BUILD)/views/swalt.lef: $(MAGS) views/lef.tcl $(RULES) | kit
+# ---- views: CDL and LEF here, Liberty and Verilog from characterisation/. The LEF check writes the
+# record lefcheck/swalt; a LEF that fails it is removed. swalt.mag.sha256: digests of the generated
+# cells, committed by update-views, so that a test compares CI's generator run with the developer's.
+views: $(BUILD)/views/swalt.lef $(BUILD)/views/swalt.cdl $(BUILD)/views/swalt.mag.sha256
+$(BUILD)/views/swalt.lef: $(MAGS) views/lef.tcl views/merge_lef.py signoff/check_lef.py $(RULES) | kit
 	mkdir -p $(BUILD)/views/lef
 	cd $(BUILD)/views/lef && SWALT_CELLDIR=$(BUILD)/cells SWALT_CELLS="$(CELLS:%=swalt_%)" $(MAGIC) $(ROOT)/views/lef.tcl >magic.out 2>&1; \
 	  rc=$$?; [ $$rc = 0 ] || { cat magic.out; exit $$rc; }
 	$(PY) views/merge_lef.py $(BUILD)/views/lef $(CELLS:%=swalt_%) > $@.tmp
-	$(PY) signoff/check_lef.py $@.tmp $(BUILD)/cells | tail -1
 	mv $@.tmp $@
+	$(PY) signoff/check_lef.py $@ $(BUILD)/cells --record swalt --quiet || { rm -f $@; exit 1; }
+$(BUILD)/views/swalt.mag.sha256: $(MAGS)
+	mkdir -p $(BUILD)/views
+	cd $(BUILD)/cells && sha256sum $(notdir $(MAGS)) > $@
 $(BUILD)/views/swalt.cdl: $(CELLS:%=cells/%.cdl)
 	mkdir -p $(BUILD)/views
 	cat $^ > $@
@@ -93,6 +103,7 @@ update-reports: science
 # Copy the regenerated views over the committed ones (a developer's step, never CI's).
 update-views: views characterise
 	cp $(BUILD)/views/swalt.lef views/lef/swalt.lef
+	cp $(BUILD)/views/swalt.mag.sha256 views/mag/swalt.mag.sha256
 	cp $(BUILD)/views/swalt.cdl views/cdl/swalt.cdl
 	$(MAKE) -C characterisation views PY=$(PY) JOBS=$(JOBS)
 

@@ -1,6 +1,6 @@
 """Arrangements for sign-off: each logic cell in a row tap|cell|tap, and the abutment array.
 
-    python3 signoff/signoff.py arrange   (writes <out>/arr/*.mag)
+    python3 signoff/signoff.py arrange row_<cell>|array   (writes <out>/arr/<name>.mag)
 
 The arrangements only place (use) the generated cells; nothing is drawn here.
 
@@ -181,10 +181,7 @@ def arrangements(cells_dir):
     """name -> rows. row_<cell>: tap cell tap (every logic cell between taps). array: each row of
     the circuit laid twice, upright then mirrored (MX) over it, so the two copies share VPWR and
     each mirrored row shares VGND with the next upright row."""
-    logic = cell_list(cells_dir)
-    arr = {f"row_{c}": [([TAP, c, TAP], False)] for c in logic}
-    arr["array"] = [(row, m) for row in array_rows(cells_dir) for m in (False, True)]
-    return arr
+    return {n: arrangement_rows(cells_dir, n) for n in [f"row_{c}" for c in cell_list(cells_dir)] + ["array"]}
 
 
 # ---------------------------------------------------------------- reading an array back
@@ -265,20 +262,46 @@ def row_faults(path):
     return faults
 
 
-def step_arrange(cells_dir, out):
+def arrangement_rows(cells_dir, name):
+    """The rows of one arrangement: row_<cell> (tap cell tap) or array (see arrangements)."""
+    if name == "array":
+        return [(row, m) for row in array_rows(cells_dir) for m in (False, True)]
+    cell = name[len("row_"):]
+    if not name.startswith("row_") or cell not in cell_list(cells_dir):
+        raise SignoffError(f"{name}: not row_<logic cell> nor array")
+    return [([TAP, cell, TAP], False)]
+
+
+def arrange_one(cells_dir, out, name):
+    """Write <out>/arr/<name>.mag; returns its figures (rows, cells; for the array, read back from the
+    written file: ordered pairs abutting in each row kind of all, and row faults). Raises on a pair
+    that never abuts or a row fault."""
     d = Path(out) / "arr"
     d.mkdir(parents=True, exist_ok=True)
-    arr = arrangements(cells_dir)
-    for name, rows in arr.items():
-        write_arrangement(d / f"{name}.mag", rows, cells_dir, pins=name.startswith("row_"))
-        print(f"arrange {name}: {len(rows)} row(s), {sum(len(c) for c, _ in rows)} cells")
-    # read back from the file: what abuts is what DRC will see
-    miss = missing_pairs(cells_dir, [d / "array.mag"])
-    faults = row_faults(d / "array.mag")
-    n = len(symbols(cells_dir)) ** 2
-    print(f"arrange array: {n - sum(m[2] == 'upright' for m in miss)} of {n} ordered pairs of (cell, N/FN) "
-          f"abut in upright rows, {n - sum(m[2] == 'mirrored' for m in miss)} of {n} in mirrored rows; "
-          f"{len(faults)} row fault(s)")
-    if miss or faults:
-        raise SignoffError(f"array: {len(miss)} pair(s) never abut {miss[:3]}; row faults {faults[:3]}")
-    return sorted(arr)
+    rows = arrangement_rows(cells_dir, name)
+    path = d / f"{name}.mag"
+    write_arrangement(path, rows, cells_dir, pins=name.startswith("row_"))
+    fig = {"rows": len(rows), "cells": sum(len(c) for c, _ in rows)}
+    line = f"arrange {name}: {fig['rows']} row(s), {fig['cells']} cells"
+    if name == "array":
+        # read back from the file: what abuts is what DRC will see
+        miss = missing_pairs(cells_dir, [path])
+        faults = row_faults(path)
+        n = len(symbols(cells_dir)) ** 2
+        fig.update(pairs=n, pairs_upright=n - sum(m[2] == "upright" for m in miss),
+                   pairs_mirrored=n - sum(m[2] == "mirrored" for m in miss), row_faults=len(faults))
+        line += (f"; {fig['pairs_upright']} of {n} ordered pairs of (cell, N/FN) abut in upright rows, "
+                 f"{fig['pairs_mirrored']} of {n} in mirrored rows; {len(faults)} row fault(s)")
+        if miss or faults:
+            print(line)
+            raise SignoffError(f"array: {len(miss)} pair(s) never abut {miss[:3]}; row faults {faults[:3]}")
+    print(line)
+    return fig
+
+
+def step_arrange(cells_dir, out):
+    """Every arrangement (the tests' damaged copies); returns their names."""
+    names = sorted(arrangements(cells_dir))
+    for name in names:
+        arrange_one(cells_dir, out, name)
+    return names

@@ -3,10 +3,16 @@
 For each MACRO of the LEF, the cell's .mag is read; shapes on one Magic plane that touch form
 one net (union-find); the net of a pin is the one under its label. Each RECT of the pin's PORT
 must be covered by that net's shapes on the same layer. Also the SIZE must equal FIXED_BBOX.
-Usage: signoff/check_lef.py LEF MAGDIR  -> prints one line a pin, exits 1 on any miss.
+Usage: signoff/check_lef.py LEF MAGDIR [--record ITEM] [--quiet]
+  -> prints one line a pin shape (--quiet: the misses only) and a total, exits 1 on any miss.
+  --record ITEM writes the record lefcheck/ITEM (record/record.py): the counts, the LEF and every
+  .mag read (make views checks the regenerated LEF this way; the tests read that record).
 """
 import os
 import sys
+import time
+from functools import lru_cache
+from pathlib import Path
 
 from magtext import components, covered, read_tiles, touch
 
@@ -72,34 +78,81 @@ def read_lef(path):
     return macros
 
 
-def check(lef, magdir):
-    bad = 0
+@lru_cache(maxsize=None)
+def _layout(path, stamp):
+    rects, labels, props = read_mag(path)
+    return rects, labels, props, nets(rects)
+
+
+def layout(path):
+    """read_mag and nets of a .mag, kept while the file is unchanged (the tests check many damaged
+    LEFs against one set of cells)."""
+    st = os.stat(path)
+    return _layout(os.path.abspath(path), (st.st_size, st.st_mtime_ns))
+
+
+def check_lines(lef, magdir):
+    """(lines, misses, figures): one line a pin shape ('ok  ' or 'MISS'), a SIZE or label miss."""
+    lines, bad = [], 0
+    fig = {"macros": 0, "pins": 0, "rects": 0, "mags": []}
     for cell, m in read_lef(lef).items():
-        rects, labels, props = read_mag(os.path.join(magdir, cell + ".mag"))
+        mag = os.path.join(magdir, cell + ".mag")
+        rects, labels, props, groups = layout(mag)
+        fig["macros"] += 1
+        fig["mags"].append(mag)
         box = [int(v) for v in props["FIXED_BBOX"]]
         size = (round(m["size"][0] / GRID), round(m["size"][1] / GRID))
         if size != (box[2] - box[0], box[3] - box[1]):
-            print(f"MISS {cell}: SIZE {m['size']} differs from the layout box {box}")
+            lines.append(f"MISS {cell}: SIZE {m['size']} differs from the layout box {box}")
             bad += 1
         for name, shapes in m["pins"].items():
+            fig["pins"] += 1
             lab = [l for l in labels if l[5] == name]
             if not lab:
-                print(f"MISS {cell}/{name}: no label in the layout")
+                lines.append(f"MISS {cell}/{name}: no label in the layout")
                 bad += 1
                 continue
-            groups = nets(rects)
             own = [g for g in groups for l in lab
                    if any(s[0] in PLANE[LABEL_LAYER[l[0]]] and touch(l[1:5], s[1:]) for s in g)]
             for layer, *r in shapes:
+                fig["rects"] += 1
                 ok = bool(own) and covered(r, [s[1:] for g in own for s in g if s[0] in PLANE[layer]])
-                print(f"{'ok  ' if ok else 'MISS'} {cell}/{name} {layer} {' '.join(f'{v * GRID:.3f}' for v in r)}")
+                lines.append(f"{'ok  ' if ok else 'MISS'} {cell}/{name} {layer} {' '.join(f'{v * GRID:.3f}' for v in r)}")
                 bad += not ok
+    return lines, bad, fig
+
+
+def check(lef, magdir):
+    lines, bad, _ = check_lines(lef, magdir)
+    print("\n".join(lines))
     return bad
 
 
+def main(argv):
+    t0 = time.time()
+    import argparse
+    ap = argparse.ArgumentParser(description="LEF pin shapes on their nets")
+    ap.add_argument("lef")
+    ap.add_argument("magdir")
+    ap.add_argument("--record", metavar="ITEM", help="write the record lefcheck/ITEM")
+    ap.add_argument("--quiet", action="store_true", help="print the misses only")
+    a = ap.parse_args(argv)
+    lines, n, fig = check_lines(a.lef, a.magdir)
+    shown = [l for l in lines if not a.quiet or l.startswith("MISS")]
+    if shown:
+        print("\n".join(shown))
+    print(f"lef check: {n} pin shape(s) off their net ({fig['rects']} shapes of {fig['pins']} pins in "
+          f"{fig['macros']} macros)")
+    if a.record:
+        here = Path(__file__).resolve().parent
+        sys.path.insert(0, str(here.parent / "record"))
+        import record
+        record.write("lefcheck", a.record, "fail" if n else "pass",
+                     {"misses": n, "rects": fig["rects"], "pins": fig["pins"], "macros": fig["macros"]},
+                     [a.lef, *fig["mags"], here / "check_lef.py", here / "magtext.py"],
+                     data={"misses": [l for l in lines if l.startswith("MISS")]}, started=t0)
+    return 1 if n else 0
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: check_lef.py LEF MAGDIR")
-    n = check(sys.argv[1], sys.argv[2])
-    print(f"lef check: {n} pin shape(s) off their net")
-    sys.exit(1 if n else 0)
+    sys.exit(main(sys.argv[1:]))

@@ -1,9 +1,10 @@
 """Contact count: licon cuts per electrical node, counted on the layout alone, against the generator's report.
 
-    python3 signoff/signoff.py contacts
+    python3 signoff/signoff.py contacts CELL   (make -C signoff contacts: every cell)
 
-Nothing of the generator is used but its .mag: Magic writes a fresh GDS of each cell (the drc step's
-GDS could be older than the cells), and KLayout connectivity (li1-licon-diffusion/poly/tap,
+Nothing of the generator is used but its .mag and its report: in make, the cell's GDS is the one its
+Magic DRC run wrote (drc/<cell>, a prerequisite, whose record's hashes keep it fresh); step_contacts
+(the tests' damaged copies) has Magic write a fresh GDS the same way. KLayout connectivity (li1-licon-diffusion/poly/tap,
 li1-mcon-met1) groups the cuts into nets. A net is named by the li1/met1 label texts on it; a net with
 cuts but no label, a net with two names, or one name on two nets is an error (SignoffError). A cut is
 "gate" on poly, "n diffusion"/"p diffusion" on diff inside nsdm/psdm, "tap" on tap; a cut on none or
@@ -150,12 +151,17 @@ def compare(cell, layout, report):
     return lines, bad
 
 
-def check_cell(cells_dir, gds, cell, report=None):
-    """(lines, disagreeing nodes) of one cell; raises SignoffError on a miss (no report, no cut)."""
+def cell_counts(gds, cell, report):
+    """(layout counts, report counts) of one cell; raises SignoffError on a miss (no report, no cut)."""
     layout = layout_contacts(gds, cell)
     if not layout:
         raise SignoffError(f"{cell}: no licon cut found in {gds}")
-    return compare(cell, layout, report_contacts(report or Path(cells_dir) / f"{cell}.report"))
+    return layout, report_contacts(report)
+
+
+def check_cell(cells_dir, gds, cell, report=None):
+    """(lines, disagreeing nodes) of one cell; raises SignoffError on a miss (no report, no cut)."""
+    return compare(cell, *cell_counts(gds, cell, report or Path(cells_dir) / f"{cell}.report"))
 
 
 def step_contacts(cells_dir, out):

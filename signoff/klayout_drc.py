@@ -1,17 +1,15 @@
 """KLayout DRC of the arrangements' GDS: the kit deck sky130A_mr.drc (feol beol offgrid), then our
 supplement extra.drc for the DRM rules the kit deck lacks (difftap.8, licon.5a).
 
-    python3 signoff/signoff.py kdrc
+    python3 signoff/signoff.py kdrc TOP     (make -C signoff kdrc: every arrangement, $(JOBS) at a time)
 
 Zero items are required in every arrangement. The decks exit 0 with violations, so the count is the
-number of <item> entries in the report; a missing report is a miss.
+number of <item> entries in the report; a missing report is a miss. Both decks run single-threaded
+(thr=1, threads(1)): make runs several arrangements side by side instead.
 """
-import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from arrange import step_arrange
-from magic_drc import magic_drc
 from tools import HERE, KLAYOUT_DECK, Rules, SignoffError, run
 
 EXTRA_DECK = HERE / "extra.drc"
@@ -50,19 +48,3 @@ def klayout_drc(gds, top, report, log):
     for k, v in extra.items():
         cats[k] = cats.get(k, 0) + v
     return sum(cats.values()), cats
-
-
-def step_kdrc(cells_dir, out):
-    out = Path(out)
-    arr = step_arrange(cells_dir, out)
-    d = out / "klayout"
-    d.mkdir(parents=True, exist_ok=True)
-    magic_drc(cells_dir, out, arr)  # (re)writes the GDS from the current cells: never a stale one
-    bad = 0
-    for t in arr:
-        t0 = time.time()
-        n, cats = klayout_drc(out / "gds" / f"{t}.gds", t, d / f"{t}.lyrdb", d / f"{t}.log")
-        print(f"klayout drc {t}: {n} item(s) {cats if cats else ''} ({time.time() - t0:.1f} s)")
-        bad += n != 0
-    print(f"klayout drc: {len(arr)} arrangement(s), {bad} with items (sky130A_mr.drc + extra.drc)")
-    return bad == 0

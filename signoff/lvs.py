@@ -1,6 +1,6 @@
 """LVS: Magic ext2spice lvs against the hand-written CDL with netgen, per cell and per row.
 
-    python3 signoff/signoff.py lvs
+    python3 signoff/signoff.py lvs CELL|row_CELL     (make -C signoff lvs: every one, $(JOBS) at a time)
 
 netgen runs with our setup netgen_setup.tcl (the kit's setup, then W/L tolerance 1e-4 on every FET,
 so one grid step of W or L is a property error). A comparison passes only when the last
@@ -12,10 +12,9 @@ netgen exits 0 on any mismatch, and a subcircuit's "Circuits match uniquely." ea
 says nothing about the top. block/scripts/lvs.py judges the block with the same verdict().
 """
 import re
-import time
 from pathlib import Path
 
-from arrange import step_arrange
+from arrange import write_arrangement
 from tools import HERE, NETGEN_KIT_SETUP, TAP, SignoffError, cdl_subckt, cell_list, magic, run, schematic
 
 NETGEN_SETUP = HERE / "netgen_setup.tcl"
@@ -108,30 +107,20 @@ def row_schematic(cells, name, path):
 
 def lvs_cell(cells_dir, out, cell, sch=None, setup=NETGEN_SETUP):
     """LVS of one cell against `sch` (default: its CDL in cells/; the tests pass damaged copies)."""
-    job = Path(out) / "lvs"
+    job = Path(out) / "lvs" / cell
     lay = extract_lvs(cells_dir, out, cell, job)
     return netgen(lay, cell, Path(sch or schematic(cell)).resolve(), cell, job, cell, setup)
 
 
-def lvs_row(cells_dir, out, cell):
+def lvs_row(cells_dir, out, cell, arranged=False):
     """tap has no devices and netgen does not check an empty cell: the row tap|cell|tap shows
-    that the taps tie the wells/substrate to the rails and that abutment connects the rails."""
+    that the taps tie the wells/substrate to the rails and that abutment connects the rails.
+    arranged: <out>/arr/row_<cell>.mag is already written (make's arrange step); else it is written here."""
     name = f"row_{cell}"
-    job = Path(out) / "lvs"
-    step_arrange(cells_dir, out)
+    job = Path(out) / "lvs" / name
+    if not arranged:
+        (Path(out) / "arr").mkdir(parents=True, exist_ok=True)
+        write_arrangement(Path(out) / "arr" / f"{name}.mag", [([TAP, cell, TAP], False)], cells_dir, pins=True)
     lay = extract_lvs(cells_dir, out, name, job, flat=True)
     sch = row_schematic([TAP, cell, TAP], name, job / f"{name}.sch.spice")
     return netgen(lay, name, sch, name, job, name)
-
-
-def step_lvs(cells_dir, out):
-    bad = 0
-    for c in cell_list(cells_dir):
-        for what, fn in (("cell", lvs_cell), ("row", lvs_row)):
-            t0 = time.time()
-            ok, match, props, rpt = fn(cells_dir, out, c)
-            print(f"lvs {what} {c}: {'match' if match else 'MISMATCH'}, "
-                  f"{'property errors' if props else 'no property errors'} ({time.time() - t0:.1f} s) {rpt}")
-            bad += not ok
-    print(f"lvs: {bad} failing comparison(s) (netgen setup {NETGEN_SETUP.name})")
-    return bad == 0

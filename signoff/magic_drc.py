@@ -1,19 +1,19 @@
-"""Magic DRC of the arrangements (flattened), and GDS of every cell and arrangement.
+"""Magic DRC of one top (flattened): a lone cell, a row tap|cell|tap or the abutment array; its GDS.
 
-    python3 signoff/signoff.py drc
+    python3 signoff/signoff.py drc TOP      (make -C signoff drc: every top, $(JOBS) at a time)
 
-Zero errors are required in every arrangement. Magic is asked for drc(full) and must report that it
+Zero errors are required in every arrangement. A lone logic cell always shows nwell.4/LU.2/LU.3 (it
+has no tap): its count is recorded, not judged, and shows that the count is looking; its GDS is what
+the contacts and nocopy steps read. Magic is asked for drc(full) and must report that it
 is the style in force before counting: drc(fast) skips rules (nwell.4, LU.2, LU.3, ...), and an unknown
 style name leaves the previous one in force with only a message, so a zero from the wrong style would
 look like a pass.
 """
 import re
 import shutil
-import time
 from pathlib import Path
 
-from arrange import step_arrange
-from tools import TAP, SignoffError, cell_list, magic
+from tools import SignoffError, magic
 
 FULL = "drc(full)"
 
@@ -55,12 +55,13 @@ foreach top {{{tops}}} {{
 
 
 def magic_drc(cells_dir, out, tops, style=FULL):
-    """Magic DRC of each (flattened) top; returns {top: (count, [why lines])}.
-    `style` is what Magic is asked for (only the test asks for another); the count is accepted
-    only when Magic reports drc(full) in force, else SignoffError."""
+    """Magic DRC of each (flattened) top, in one Magic run; returns {top: (count, [why lines])}, and
+    writes <out>/gds/<top>.gds. `style` is what Magic is asked for (only the test asks for another);
+    the count is accepted only when Magic reports drc(full) in force, else SignoffError. The job
+    folder is named after the first top, so runs of different tops can share `out`."""
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
-    job = out / "magic_drc"
+    job = out / "magic_drc" / tops[0]
     if job.exists():
         shutil.rmtree(job)
     txt = magic(DRC_TCL.format(cells=Path(cells_dir).resolve(), arr=(out / "arr").resolve(), style=style,
@@ -77,24 +78,3 @@ def magic_drc(cells_dir, out, tops, style=FULL):
         whys = re.findall(rf"^SWALT_WHY {re.escape(t)} (\d+ .*)$", txt, re.M)
         res[t] = (int(m.group(1)), whys)
     return res
-
-
-def step_drc(cells_dir, out):
-    arr = step_arrange(cells_dir, out)
-    tops = cell_list(cells_dir) + [TAP] + arr
-    t0 = time.time()
-    res = magic_drc(cells_dir, out, tops)
-    bad = 0
-    # Lone cells are only written to GDS: a lone logic cell always shows nwell.4/LU.2/LU.3, so
-    # the zero requirement applies to the arrangements, which contain every cell.
-    for t in arr:
-        n, whys = res[t]
-        print(f"magic drc {t}: {n} error(s) ({FULL})")
-        for w in whys:
-            print(f"    {w}")
-        bad += n != 0
-    for t in tops:
-        if t not in arr:
-            print(f"magic drc (lone cell, not judged) {t}: {res[t][0]}")
-    print(f"magic drc: {len(arr)} arrangement(s), {bad} with errors, {time.time() - t0:.1f} s")
-    return bad == 0

@@ -2,6 +2,7 @@
 
     python3 signoff/nocopy_check.py --gds FILE.gds --cell NAME [--out DIR]
     python3 signoff/nocopy_check.py --dir build/signoff/gds [--cells build/cells] [--out DIR]
+    python3 signoff/signoff.py nocopy CELL    (make -C signoff nocopy: every cell, with its record)
 
 The second form checks every swalt_*.gds of DIR (cell = file stem); with --cells it refuses a GDS older
 than its .mag (stale: run `make -C signoff drc`). The geometry work is signoff/nocopy.py, run by the
@@ -82,25 +83,6 @@ def summary(r):
             f"shift ({m['dx_um']:.3f}, {m['dy_um']:.3f}) um{more}; {r['kit_cells']} kit cells in "
             f"{','.join(r['libs'])}, {r['visited_kit_cells']} visited, {r['alignments_evaluated']} alignments, "
             f"{r['seconds']:.2f} s search, {r['wall_seconds']:.2f} s with klayout start")
-
-
-def step_nocopy(cells_dir, out):
-    """Sign-off step: GDS of every generated cell (tap included) written afresh by Magic, then each checked."""
-    from magic_drc import magic_drc
-    from tools import TAP, cell_list
-    cells = cell_list(cells_dir) + [TAP]
-    magic_drc(cells_dir, out, cells)  # (re)writes out/gds/<cell>.gds from the current .mag
-    bad = 0
-    for c in cells:
-        try:
-            r = nocopy_check(Path(out) / "gds" / f"{c}.gds", c, Path(out) / "nocopy" / f"{c}.nocopy.json")
-        except NocopyError as e:
-            print(f"nocopy {c}: MISS: {e}")
-            bad += 1
-            continue
-        print(summary(r))
-        bad += r["verdict"] != "not a copy"
-    return bad == 0
 
 
 def main():

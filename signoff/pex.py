@@ -1,15 +1,14 @@
 """Parasitic extraction of each logic cell: R+C (extresist) and C only, as SPICE subcircuits.
 
-    python3 signoff/signoff.py pex   -> <out>/<cell>.pex.spice (R+C), <out>/<cell>.c.spice (C only)
+    python3 signoff/signoff.py pex CELL   -> <out>/<cell>.pex.spice (R+C), <out>/<cell>.c.spice (C only)
 
 Each netlist must carry the CDL's pins in the CDL's order, the devices, and R and/or C elements.
 """
 import re
 import shutil
-import time
 from pathlib import Path
 
-from tools import SignoffError, cdl_subckt, cell_list, magic, schematic
+from tools import SignoffError, cdl_subckt, magic, schematic
 
 PEX_TCL = """
 addpath {cells}
@@ -51,29 +50,26 @@ def count_elements(path):
     return {k: sum(l[0].upper() == k for l in lines) for k in "RCX"}
 
 
-def step_pex(cells_dir, out):
+def pex_cell(cells_dir, out, cell):
+    """Both extractions of `cell`; returns (ok, {netlist path: {"pins": [...], "R": n, "C": n, "X": n,
+    "ok": bool}}). A netlist Magic did not write is a miss (SignoffError)."""
     out = Path(out)
-    bad = 0
-    for c in cell_list(cells_dir):
-        t0 = time.time()
-        job = out / "pex" / c
-        if job.exists():
-            shutil.rmtree(job)
-        rc_sp, c_sp = (out / f"{c}.pex.spice").resolve(), (out / f"{c}.c.spice").resolve()
-        for f in (rc_sp, c_sp):
-            if f.exists():
-                f.unlink()
-        magic(PEX_TCL.format(cells=Path(cells_dir).resolve(), cell=c, rc=rc_sp, c=c_sp), job, "pex")
-        want, _ = cdl_subckt(schematic(c), c)
-        for f, need in ((rc_sp, "RC"), (c_sp, "C")):
-            if not f.exists():
-                print(f"pex {c}: {f.name} missing")
-                bad += 1
-                continue
-            pins, n = spice_pins(f, c), count_elements(f)
-            ok = pins == want and n["X"] > 0 and all(n[k] > 0 for k in need)
-            print(f"pex {c}: {f.name} pins {' '.join(pins)} devices {n['X']} R {n['R']} C {n['C']} "
-                  f"{'ok' if ok else 'MISS (pins must be ' + ' '.join(want) + ', R/C present)'}")
-            bad += not ok
-        print(f"pex {c}: {time.time() - t0:.1f} s")
-    return bad == 0
+    job = out / "pex" / cell
+    if job.exists():
+        shutil.rmtree(job)
+    rc_sp, c_sp = (out / f"{cell}.pex.spice").resolve(), (out / f"{cell}.c.spice").resolve()
+    for f in (rc_sp, c_sp):
+        if f.exists():
+            f.unlink()
+    magic(PEX_TCL.format(cells=Path(cells_dir).resolve(), cell=cell, rc=rc_sp, c=c_sp), job, "pex")
+    want, _ = cdl_subckt(schematic(cell), cell)
+    res = {}
+    for f, need in ((rc_sp, "RC"), (c_sp, "C")):
+        if not f.exists():
+            raise SignoffError(f"pex {cell}: Magic wrote no {f.name}; see {job / 'pex.log'}")
+        pins, n = spice_pins(f, cell), count_elements(f)
+        ok = pins == want and n["X"] > 0 and all(n[k] > 0 for k in need)
+        print(f"pex {cell}: {f.name} pins {' '.join(pins)} devices {n['X']} R {n['R']} C {n['C']} "
+              f"{'ok' if ok else 'MISS (pins must be ' + ' '.join(want) + ', R/C present)'}")
+        res[f] = {"pins": pins, **n, "ok": ok}
+    return all(r["ok"] for r in res.values()), res

@@ -1,59 +1,177 @@
 #!/usr/bin/env python3
-"""SWALT sign-off dispatcher: one step a file, each runnable alone.
+"""SWALT sign-off: one tool run an item, each writing its record (record/record.py,
+<record>/<step>/<item>.json). signoff/Makefile makes each record a target and runs them $(JOBS) at a time.
 
-    python3 signoff/signoff.py STEP [--cells build/cells] [--out build/signoff]
-    STEP: arrange | drc | kdrc | lvs | contacts | pex | nocopy | all
+    python3 signoff/signoff.py STEP ITEM [--cells build/cells] [--out build/signoff]
 
-    arrange  arrange.py      rows tap|cell|tap and the abutment array (every pair, N/FN, both row kinds)
-    drc      magic_drc.py    Magic drc(full), zero errors per arrangement; GDS
-    kdrc     klayout_drc.py  KLayout kit deck + extra.drc, zero items per arrangement
-    lvs      lvs.py          netgen (netgen_setup.tcl) per cell and per row
-    contacts contacts.py     licon cuts per (net, kind) by KLayout connectivity on Magic's GDS = <cell>.report
-    pex      pex.py          R+C and C-only extraction
-    nocopy   nocopy_check.py no-copy check against every kit standard cell (nocopy.py in klayout)
+    step      item                 what                                               outputs (under --out)
+    arrange   row_<cell> | array   arrange.py: rows tap|cell|tap, the abutment array    arr/<item>.mag
+    drc       <cell> | <arrangement>  magic_drc.py: Magic drc(full), flattened; zero    gds/<item>.gds
+                                   errors for an arrangement, a lone cell's count kept
+    kdrc      <arrangement>        klayout_drc.py: kit deck + extra.drc on drc's GDS    klayout/<item>*.lyrdb
+    lvs       <cell> | row_<cell>  lvs.py: Magic ext2spice lvs + netgen                 lvs/<item>/
+    contacts  <cell>               contacts.py: licon per node on drc's GDS = report
+    pex       <logic cell>         pex.py: R+C and C-only extraction                    <item>.pex.spice, .c.spice
+    nocopy    <cell>               nocopy_check.py: not a copy of any kit cell          nocopy/<item>.nocopy.json
 
-Every step prints the measured count of each check and exits non-zero on any miss (a missing input
-or a tool that produced nothing is a miss too, never a pass). tests/test_signoff.py calls the same
-functions on damaged copies of the cells, so a check that cannot fail shows up there.
+Every item prints its counts, writes its record with the verdict, and exits 1 when the check fails
+(make then deletes the record, so the item runs again) or 2 on a miss (missing input, a tool that
+produced nothing: never a pass). The tests read the records; damaged copies go through the same
+functions in the tests' own folders, so a check that cannot fail shows up there.
 """
-import argparse
-import sys
 import time
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from arrange import step_arrange  # noqa: E402
-from contacts import step_contacts  # noqa: E402
-from klayout_drc import step_kdrc  # noqa: E402
-from lvs import step_lvs  # noqa: E402
-from magic_drc import step_drc  # noqa: E402
-from nocopy_check import step_nocopy  # noqa: E402
-from pex import step_pex  # noqa: E402
-from tools import ROOT, SignoffError  # noqa: E402
+T0 = time.time()  # the item's time includes loading the step's modules (klayout.db for some)
+import argparse  # noqa: E402
+import sys  # noqa: E402
+from pathlib import Path  # noqa: E402
 
-STEPS = {"arrange": lambda c, o: bool(step_arrange(c, o)), "drc": step_drc, "kdrc": step_kdrc,
-         "lvs": step_lvs, "contacts": step_contacts, "pex": step_pex, "nocopy": step_nocopy}
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "record"))
+import record  # noqa: E402
+from arrange import arrange_one  # noqa: E402
+from contacts import cell_counts, compare  # noqa: E402
+from klayout_drc import EXTRA_DECK, klayout_drc  # noqa: E402
+from lvs import NETGEN_SETUP, lvs_cell, lvs_row, verdict  # noqa: E402
+from magic_drc import FULL, magic_drc  # noqa: E402
+from nocopy_check import NocopyError, kit_gds, nocopy_check, summary  # noqa: E402
+from pex import pex_cell  # noqa: E402
+from tools import (KLAYOUT_DECK, MAGIC_KIT, NETGEN_KIT_SETUP, ROOT, TAP, SignoffError,  # noqa: E402
+                   cell_list, schematic, used_mags)
+
+RULES = ROOT / "rules" / "sky130_swalt.rules"
+COMMON = [HERE / "signoff.py", HERE / "tools.py"]
+
+
+def arr_dir(out):
+    return Path(out) / "arr"
+
+
+def is_arrangement(item):
+    return item == "array" or item.startswith("row_")
+
+
+def mags(cells, out, top):
+    return used_mags(top, [cells, arr_dir(out)])
+
+
+# Each returns (verdict, counts, inputs, outputs, data).
+def do_arrange(cells, out, item):
+    fig = arrange_one(cells, out, item)
+    path = arr_dir(out) / f"{item}.mag"
+    used = [p for p in mags(cells, out, item) if p != path]
+    return "pass", fig, used + [RULES, HERE / "arrange.py"], [path], {}
+
+
+def do_drc(cells, out, item):
+    n, whys = magic_drc(cells, out, [item])[item]
+    judged = is_arrangement(item)
+    if judged:
+        print(f"magic drc {item}: {n} error(s) ({FULL})")
+    else:  # a lone logic cell always shows nwell.4/LU.2/LU.3: counted, not judged
+        print(f"magic drc (lone cell, not judged) {item}: {n}")
+    for w in whys:
+        print(f"    {w}")
+    verdict = "fail" if judged and n else "pass"
+    return (verdict, {"errors": n}, mags(cells, out, item) + MAGIC_KIT + [HERE / "magic_drc.py"],
+            [Path(out) / "gds" / f"{item}.gds"], {"style": FULL, "judged": judged, "whys": whys})
+
+
+def do_kdrc(cells, out, item):
+    d = Path(out) / "klayout"
+    d.mkdir(parents=True, exist_ok=True)
+    gds, rpt = Path(out) / "gds" / f"{item}.gds", d / f"{item}.lyrdb"
+    n, cats = klayout_drc(gds, item, rpt, d / f"{item}.log")
+    print(f"klayout drc {item}: {n} item(s) {cats if cats else ''}")
+    return ("fail" if n else "pass", {"items": n}, [gds, KLAYOUT_DECK, EXTRA_DECK, RULES, HERE / "klayout_drc.py"],
+            [rpt, rpt.with_suffix(".extra.lyrdb")], {"rules": cats, "thr": 1})
+
+
+def do_lvs(cells, out, item):
+    row = item.startswith("row_")
+    cell = item[len("row_"):] if row else item
+    if row:
+        ok, match, props, rpt = lvs_row(cells, out, cell, arranged=True)
+        schs = [schematic(TAP), schematic(cell)]
+    else:
+        ok, match, props, rpt = lvs_cell(cells, out, cell)
+        schs = [schematic(cell)]
+    _, final, _, boxes = verdict(rpt.read_text())
+    print(f"lvs {item}: {final} {'property errors' if props else 'no property errors'}, "
+          f"{len(boxes)} black box(es): {rpt}")
+    return ("pass" if ok else "fail", {"match": int(match), "property_errors": int(props), "black_boxes": len(boxes)},
+            mags(cells, out, item) + schs + MAGIC_KIT + [NETGEN_SETUP, NETGEN_KIT_SETUP, HERE / "lvs.py"],
+            [rpt, rpt.parent / f"{item}.spice"], {"final": final, "black_boxes": boxes})
+
+
+def do_contacts(cells, out, item):
+    gds, rep = Path(out) / "gds" / f"{item}.gds", Path(cells) / f"{item}.report"
+    layout, report = cell_counts(gds, item, rep)
+    lines, bad = compare(item, layout, report)
+    print("\n".join(lines))
+    print(f"contacts {item}: {len(bad)} disagreement(s) in {len(lines)} node(s)")
+    nodes = [[net, k, layout.get((net, k), 0), report.get((net, k), 0)] for net, k in sorted(set(layout) | set(report))]
+    return ("fail" if bad else "pass",
+            {"nodes": len(lines), "disagreements": len(bad), "cuts": sum(layout.values())},
+            [gds, rep, HERE / "contacts.py"], [], {"nodes": nodes})
+
+
+def do_pex(cells, out, item):
+    ok, res = pex_cell(cells, out, item)
+    counts = {f"{'rc' if p.name.endswith('.pex.spice') else 'c'}_{k}": v[k]
+              for p, v in res.items() for k in ("R", "C", "X")}
+    return ("pass" if ok else "fail", counts,
+            [Path(cells) / f"{item}.mag", schematic(item)] + MAGIC_KIT + [HERE / "pex.py"], list(res),
+            {"pins": {p.name: v["pins"] for p, v in res.items()}})
+
+
+def do_nocopy(cells, out, item):
+    gds, rpt = Path(out) / "gds" / f"{item}.gds", Path(out) / "nocopy" / f"{item}.nocopy.json"
+    try:
+        r = nocopy_check(gds, item, rpt)
+    except NocopyError as e:
+        raise SignoffError(str(e))
+    print(summary(r))
+    data = {k: r[k] for k in ("verdict", "best_xor_dbu2", "best_xor_um2", "kit_cells", "libs", "n_matches",
+                              "visited_kit_cells", "alignments_evaluated", "matches", "dbu_um", "seconds")}
+    return ("pass" if r["verdict"] == "not a copy" else "fail",
+            {"kit_cells": r["kit_cells"], "best_xor_dbu2": r["best_xor_dbu2"] or 0, "n_matches": r["n_matches"],
+             "visited_kit_cells": r["visited_kit_cells"], "alignments": r["alignments_evaluated"]},
+            [gds] + kit_gds() + [HERE / "nocopy.py", HERE / "nocopy_check.py"], [rpt], data)
+
+
+def items(step, cells):
+    """The items of a step for the cells folder (signoff/Makefile lists the same)."""
+    logic = cell_list(cells)
+    rows = [f"row_{c}" for c in logic]
+    return {"arrange": rows + ["array"], "drc": logic + [TAP] + rows + ["array"], "kdrc": rows + ["array"],
+            "lvs": logic + rows, "contacts": logic + [TAP], "pex": logic, "nocopy": logic + [TAP]}[step]
+
+
+STEPS = {"arrange": do_arrange, "drc": do_drc, "kdrc": do_kdrc, "lvs": do_lvs, "contacts": do_contacts,
+         "pex": do_pex, "nocopy": do_nocopy}
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("step", choices=list(STEPS) + ["all"])
+    ap.add_argument("step", choices=list(STEPS))
+    ap.add_argument("item")
     ap.add_argument("--cells", default=str(ROOT / "build/cells"))
     ap.add_argument("--out", default=str(ROOT / "build/signoff"))
     a = ap.parse_args()
+    t0 = T0
     Path(a.out).mkdir(parents=True, exist_ok=True)
-    steps = list(STEPS) if a.step == "all" else [a.step]
-    ok = True
-    for s in steps:
-        t0 = time.time()
-        try:
-            r = STEPS[s](a.cells, a.out)
-        except SignoffError as e:
-            print(f"{s}: MISS: {e}")
-            r = False
-        print(f"== {s}: {'PASS' if r else 'FAIL'} ({time.time() - t0:.1f} s)")
-        ok &= r
-    sys.exit(0 if ok else 1)
+    try:
+        if a.item not in items(a.step, a.cells):
+            raise SignoffError(f"{a.item} is not an item of {a.step} for the cells in {a.cells}")
+        judged, counts, inputs, outputs, data = STEPS[a.step](a.cells, a.out, a.item)
+    except SignoffError as e:
+        print(f"{a.step} {a.item}: MISS: {e}")
+        sys.exit(2)
+    record.write(a.step, a.item, judged, counts, inputs + COMMON, outputs, data, started=t0)
+    print(f"== {a.step} {a.item}: {judged.upper()} ({time.time() - t0:.1f} s)")
+    sys.exit(0 if judged == "pass" else 1)
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ from rules import Rules  # noqa: E402,F401  (re-exported for the steps)
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "sky130A"
 MAGICRC = KIT / "libs.tech/magic/sky130A.magicrc"
+MAGIC_KIT = [MAGICRC, KIT / "libs.tech/magic/sky130A.tech"]  # what every Magic run reads from the kit
 KLAYOUT_DECK = KIT / "libs.tech/klayout/drc/sky130A_mr.drc"
 NETGEN_KIT_SETUP = KIT / "libs.tech/netgen/sky130A_setup.tcl"
 HERE = ROOT / "signoff"
@@ -54,6 +55,23 @@ def cell_list(cells_dir):
     if not logic:
         raise SignoffError(f"{cells_dir}: no logic cell")
     return logic
+
+
+def used_mags(top, dirs):
+    """The .mag files Magic reads to load `top`: its own file and, through the `use` lines, every
+    subcell's, each taken from the first of `dirs` that holds it (as Magic's addpath). For records."""
+    dirs = [Path(d) for d in dirs]
+    found, todo = [], [top]
+    while todo:
+        name = todo.pop()
+        path = next((d / f"{name}.mag" for d in dirs if (d / f"{name}.mag").exists()), None)
+        if path is None:
+            raise SignoffError(f"{name}.mag is in none of {', '.join(map(str, dirs))}")
+        if path in found:
+            continue
+        found.append(path)
+        todo += re.findall(r"^use (\S+)", path.read_text(), re.M)
+    return found
 
 
 def run(cmd, cwd, log, env=None):
