@@ -2,7 +2,8 @@
 caught: a report off by one, every contact of one node removed (caught by the count and by netgen
 LVS), and labels that leave a net without a name, give it two, or put one name on two nets.
 
-Cells come from build/cells (make cells) or $SWALT_CELLS, damaged on copies as in test_signoff.py.
+The clean cells are judged on make's records contacts/<cell>; cells come from build/cells (make cells)
+or $SWALT_CELLS, damaged on copies as in test_signoff.py.
 """
 import shlex
 import shutil
@@ -10,14 +11,15 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, rec
 from test_signoff import CELLS, cells_dir, damaged_copy, logic_cells
 
 sys.path.insert(0, str(ROOT / "signoff"))
 import contacts  # noqa: E402
 import damage  # noqa: E402
 import lvs  # noqa: E402
-from arrange import step_arrange  # noqa: E402
+import record  # noqa: E402
+from arrange import arrange_one  # noqa: E402
 from magic_drc import magic_drc  # noqa: E402
 from tools import TAP, SignoffError  # noqa: E402
 
@@ -60,19 +62,24 @@ def with_reports(d):
     return d
 
 
-# ---------------------------------------------------------------- the clean cells agree
+# ---------------------------------------------------------------- the clean cells agree (make's records)
 @pytest.mark.parametrize("cell", all_cells())
-def test_clean_cell_agrees_with_report(tmp_path, cell):
-    c = cells_dir()
-    gds = contacts.write_gds(c, tmp_path, [cell])[cell]
-    lines, bad = contacts.check_cell(c, gds, cell)
-    print("\n".join(lines))
-    assert lines and not bad, lines
+def test_clean_cell_agrees_with_report(cell):
+    r = rec("contacts", cell)
+    nodes = r.data["nodes"]  # [net, kind, layout, report]
+    print("\n".join(f'contacts {cell} {n} "{k}": layout {a}, report {b}' for n, k, a, b in nodes))
+    assert r.passed and r.counts["disagreements"] == 0 and nodes, r.counts
+    assert all(a == b for _, _, a, b in nodes) and r.counts["cuts"] == sum(a for _, _, a, _ in nodes) > 0
+    # the count ran on the GDS the cell's Magic run wrote
+    assert {k: v for k, v in r.inputs.items() if k.endswith(f"/{cell}.gds")} == \
+        {k: v for k, v in rec("drc", cell).outputs.items()}
 
 
-def test_step_passes_on_clean_cells(tmp_path, capsys):
-    ok, lines = run_step(cells_dir(), tmp_path, capsys)
-    assert ok, lines
+def test_step_passes_on_clean_cells():
+    # the step is one record a cell: every generated cell has one, and each passed
+    cells = all_cells()
+    assert all(rec("contacts", c).passed for c in cells)
+    assert set(record.items("contacts")) >= set(cells)
 
 
 # ---------------------------------------------------------------- a report off by one
@@ -125,7 +132,7 @@ def test_damage_node_contacts_removed_is_caught(tmp_path, capsys, cell, contact,
     line = node_line(lines, cell, pin, KIND[contact])
     assert not ok and f"layout 0, report {len(cuts)}" in line, f"count missed {contact} of {pin}: {line}"
     ok, match, props, rpt = lvs.lvs_cell(d, out, cell)
-    step_arrange(d, out)
+    arrange_one(d, out, f"row_{cell}")
     n, whys = magic_drc(d, out, [f"row_{cell}"])[f"row_{cell}"]
     assert not ok or n > 0, f"{len(cuts)} {contact} of {pin} removed, LVS {rpt} and DRC both pass"
     assert not ok, f"LVS must see the open node ({contact} of {pin}); see {rpt}"

@@ -1,12 +1,16 @@
-"""The generator: its outputs for the library cells, and clear errors with nothing written on bad input."""
+"""The generator: its outputs for the library cells, and clear errors with nothing written on bad input.
+
+The library cells are judged on make's records cells/swalt_<cell> (generator/record_cell.py) and the
+files they list; the generator runs here only on the test cases, and twice on inv_1."""
+import hashlib
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, rec
+import record  # noqa: E402  (conftest put record/ on the path)
 
 GEN = ROOT / "build" / "generator" / "swaltgen"
 RULES = ROOT / "rules" / "sky130_swalt.rules"
@@ -41,41 +45,72 @@ def mag_cuts(path):
 
 
 LIBRARY = sorted(p.stem for p in (ROOT / "cells").glob("*.cdl"))
+DIGESTS = ROOT / "views" / "mag" / "swalt.mag.sha256"   # committed by `make update-views`
+
+
+def committed_digests():
+    """{swalt_<cell>.mag: sha256} of the developer's generator run (sha256sum format)."""
+    return {name: h for h, name in (line.split() for line in DIGESTS.read_text().splitlines() if line.strip())}
+
+
+def output(r, name):
+    """The file record `r` lists as written whose path ends with `name` (rec() checked its hash)."""
+    hits = [k for k in r.outputs if k.endswith(name)]
+    assert len(hits) == 1, f"{r.step}/{r.item} wrote {list(r.outputs)}, not one *{name}"
+    p = pathlib.Path(hits[0])
+    return p if p.is_absolute() else ROOT / p
 
 
 @pytest.mark.parametrize("cell", LIBRARY)
-def test_cell_generates_with_report(cell, tmp_path):
-    r = run(ROOT / "cells" / f"{cell}.cdl", tmp_path)
-    assert r.returncode == 0, r.stderr
-    mag = tmp_path / f"swalt_{cell}.mag"
-    rep = report(tmp_path / f"swalt_{cell}.report")
-    print(f"{cell}: width {rep['width_um']} um ({int(rep['width_sites'])} sites), contacts {rep['contacts']}, "
-          f"single-contact nodes {int(rep['single_contact_nodes'])}")
+def test_cell_generates_with_report(cell):
+    # make's generator run of the cell (record cells/swalt_<cell>), never run again here
+    r = rec("cells", f"swalt_{cell}", kit=False)
+    assert r.passed and r.data["cell"] == f"swalt_{cell}"
+    assert {record.key(ROOT / "cells" / f"{cell}.cdl"), record.key(RULES), record.key(GEN)} <= set(r.inputs)
+    mag = output(r, f"swalt_{cell}.mag")
+    rep = report(output(r, f"swalt_{cell}.report"))
+    d = r.data
+    print(f"{cell}: width {d['width_um']} um ({d['width_sites']} sites), contacts {d['contacts']}, "
+          f"single-contact nodes {d['single_contact_nodes']}")
+    # The record holds the report's figures.
+    assert [tuple(c) for c in d["contacts"]] == rep["contacts"]
+    assert (d["width_um"], d["width_sites"], d["single_contact_nodes"]) == \
+        (rep["width_um"], rep["width_sites"], rep["single_contact_nodes"])
     # The report counts what the layout holds.
-    assert sum(c[2] for c in rep["contacts"]) == mag_cuts(mag)
-    assert rep["single_contact_nodes"] == sum(1 for c in rep["contacts"] if c[2] == 1)
-    assert rep["width_um"] == pytest.approx(rep["width_sites"] * 0.46)
+    assert sum(c[2] for c in d["contacts"]) == mag_cuts(mag) == r.counts["contacts"]
+    assert d["single_contact_nodes"] == sum(1 for c in d["contacts"] if c[2] == 1)
+    assert d["width_um"] == pytest.approx(d["width_sites"] * 0.46)
     # The report gives the solver's work and every yield rule with its outcome.
-    text_rep = (tmp_path / f"swalt_{cell}.report").read_text()
-    used = re.search(r"(?m)^rlimit_used (\d+) of (\d+)$", text_rep)
-    assert used and 0 < int(used.group(1)), text_rep
-    met = re.search(r"(?m)^yield_rules_met (\d+) of (\d+)$", text_rep)
-    lines = re.findall(r'(?m)^yield (met|missed) "', text_rep)
-    assert met and int(met.group(2)) == len(lines) and int(met.group(1)) == lines.count("met"), text_rep
+    assert 0 < d["rlimit_used"] <= d["rlimit_total"], d
+    assert d["yield_rules_total"] == len(d["yields"]) and \
+        d["yield_rules_met"] == [y[0] for y in d["yields"]].count("met"), d
     text = mag.read_text()
     assert "magscale 1 2" in text and "FIXED_BBOX" in text
-    # Deterministic: fixed seed and rlimit give the same layout twice.
-    again = tmp_path / "again"
-    assert run(ROOT / "cells" / f"{cell}.cdl", again).returncode == 0
-    assert (again / f"swalt_{cell}.mag").read_text() == text
+    # Deterministic: fixed seed and rlimit give the bytes of the developer's run (committed digests).
+    assert r.outputs[record.key(mag)] == committed_digests().get(mag.name), \
+        f"{mag.name} differs from {DIGESTS.name}: run `make update-views` and commit, or the generator is not deterministic"
 
 
-def test_inv_1_meets_the_two_contact_rule(tmp_path):
-    assert run(ROOT / "cells" / "inv_1.cdl", tmp_path).returncode == 0
-    rep = report(tmp_path / "swalt_inv_1.report")
-    assert {(n, w) for n, w, _ in rep["contacts"]} == {
+def test_generates_the_same_bytes_twice(tmp_path):
+    # one real generator run twice, on the smallest cell: same bytes both times, and those of the
+    # developer's run (the digest test above compares every cell's make run with it)
+    assert run(ROOT / "cells" / "inv_1.cdl", tmp_path / "a").returncode == 0
+    assert run(ROOT / "cells" / "inv_1.cdl", tmp_path / "b").returncode == 0
+    a, b = ((tmp_path / d / "swalt_inv_1.mag").read_bytes() for d in "ab")
+    assert a == b
+    assert hashlib.sha256(a).hexdigest() == committed_digests()["swalt_inv_1.mag"]
+    assert (tmp_path / "a" / "swalt_inv_1.report").read_bytes() == (tmp_path / "b" / "swalt_inv_1.report").read_bytes()
+
+
+def test_committed_digests_list_every_library_cell():
+    assert sorted(committed_digests()) == sorted(f"swalt_{c}.mag" for c in LIBRARY)
+
+
+def test_inv_1_meets_the_two_contact_rule():
+    d = rec("cells", "swalt_inv_1", kit=False).data
+    assert {(n, w) for n, w, _ in d["contacts"]} == {
         ("VGND", "n diffusion"), ("Y", "n diffusion"), ("VPWR", "p diffusion"), ("Y", "p diffusion"), ("A", "gate")}
-    assert rep["single_contact_nodes"] == 0
+    assert d["single_contact_nodes"] == 0
 
 
 def broken_table(tmp_path, edit):
@@ -133,10 +168,9 @@ def test_diffusion_break_and_mixed_widths(tmp_path):
     assert ("VGND", "n diffusion") in {(n, w) for n, w, _ in rep["contacts"]}
 
 
-def test_multiplier_becomes_fingers(tmp_path):
+def test_multiplier_becomes_fingers():
     # m=2 on the output devices of buf_2: two gates of X's driver in each row, one gate run.
-    assert run(ROOT / "cells" / "buf_2.cdl", tmp_path).returncode == 0
-    text = (tmp_path / "swalt_buf_2.mag").read_text()
+    text = output(rec("cells", "swalt_buf_2", kit=False), "swalt_buf_2.mag").read_text()
     for fet in ("scnmos", "scpmos"):
         body = re.search(rf"(?ms)^<< {fet} >>\n(.*?)(?=^<<)", text).group(1)
         assert len(re.findall(r"(?m)^rect ", body)) == 3, f"{fet}: {body}"

@@ -2,6 +2,7 @@
 renamed are flagged; our own cells and kit cells one grid step away are not, with the exact XOR reported.
 
 Damaged kit cells are made at test time in tmp folders by tests/nocopy_damage.py (klayout), never kept.
+Our own cells are judged on make's records nocopy/<cell>.
 """
 import json
 import os
@@ -11,14 +12,14 @@ from pathlib import Path
 
 import pytest
 
-from conftest import KIT, ROOT, need_kit
+from conftest import KIT, ROOT, need_kit, rec
 
 sys.path.insert(0, str(ROOT / "signoff"))
+import record  # noqa: E402
 from nocopy_check import kit_gds, nocopy_check, summary  # noqa: E402
 
 HD = KIT / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 HDP = "sky130_fd_sc_hd__"
-GDS_DIR = Path(os.environ.get("SWALT_GDS", ROOT / "build" / "signoff" / "gds"))
 MAGS = Path(os.environ.get("SWALT_CELLS", ROOT / "build" / "cells"))
 GRID = 0.005  # um
 ROW_UP = 2.72 + 0.68  # a mirrored (MX) 2.72 um kit cell whose box then starts 0.68 um up
@@ -139,29 +140,27 @@ def test_nothing_drawn_is_not_judged(damaged, tmp_path):
 
 
 @pytest.mark.parametrize("cell", our_cells())
-def test_our_cell_is_not_a_copy(tmp_path, cell):
-    """Replaces test_xor_not_a_copy: every kit cell, 8 orientations, bbox-aligned shifts, not just R0/same width."""
-    need_kit()
-    gds, mag = GDS_DIR / f"{cell}.gds", MAGS / f"{cell}.mag"
-    if not gds.exists():
-        pytest.fail(f"no {gds}: run `make cells` and `make -C signoff drc` first")
-    assert not mag.exists() or gds.stat().st_mtime >= mag.stat().st_mtime, f"{gds} is stale"
-    r = nocopy_check(gds, cell, tmp_path / "r.json")
-    print(summary(r))
+def test_our_cell_is_not_a_copy(cell):
+    """Replaces test_xor_not_a_copy: every kit cell, 8 orientations, bbox-aligned shifts, not just R0/same
+    width. Read from make's record nocopy/<cell>, which ran on the GDS of the cell's Magic run."""
+    r = rec("nocopy", cell)
+    print(f"nocopy {cell}: {r.data['verdict']}, smallest XOR {r.data['best_xor_um2']} um2, {r.counts}")
+    assert rec("drc", cell).outputs.items() <= r.inputs.items()
+    assert sorted(k for k in r.inputs if k.endswith(".gds") and "libs.ref" in k) == \
+        sorted(record.key(k) for k in kit_gds())  # every kit library, as globbed now
     # a tap equal to a kit tap on li1 would land here too, and must be redrawn, not excused
-    assert r["verdict"] == "not a copy", summary(r)
-    assert r["best_xor_dbu2"] > 0 and r["kit_cells"] > 400
+    assert r.passed and r.data["verdict"] == "not a copy", r.data
+    assert r.data["best_xor_dbu2"] > 0 and r.data["kit_cells"] > 400
 
 
 def test_branch_and_bound_keeps_the_minimum(tmp_path):
-    """The pruned search and the exhaustive one (every kit cell, orientation and alignment) agree."""
-    need_kit()
-    gds = GDS_DIR / "swalt_inv_1.gds"
-    if not gds.exists():
-        pytest.fail(f"no {gds}: run `make cells` and `make -C signoff drc` first")
-    fast = nocopy_check(gds, "swalt_inv_1", tmp_path / "fast.json")
+    """The pruned search (make's record nocopy/swalt_inv_1) and the exhaustive one (every kit cell,
+    orientation and alignment, run here on the same GDS) agree."""
+    fast = rec("nocopy", "swalt_inv_1").data
+    gds = next(ROOT / k if not Path(k).is_absolute() else Path(k)
+               for k in rec("drc", "swalt_inv_1").outputs if k.endswith(".gds"))
     full = nocopy_check(gds, "swalt_inv_1", tmp_path / "full.json", exhaustive=True)
-    print(summary(fast), fast["visited_kit_cells"], full["alignments_evaluated"])
+    print(fast["visited_kit_cells"], full["alignments_evaluated"])
     assert full["visited_kit_cells"] == full["kit_cells"] and fast["visited_kit_cells"] < full["kit_cells"]
     assert fast["best_xor_dbu2"] == full["best_xor_dbu2"]
     assert fast["matches"] == full["matches"]

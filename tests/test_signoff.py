@@ -1,6 +1,8 @@
 """Sign-off of the generated cells, and damage tests proving each check can fail.
 
-Cells come from build/cells (make cells), or from $SWALT_CELLS. Every damage is made on a copy in a
+The clean library is judged on the records `make signoff` wrote (arrange/, drc/, kdrc/, lvs/, pex/;
+conftest.rec): no test runs a step again, and a stale record fails. Cells come from build/cells
+(make cells), or from $SWALT_CELLS. Every damage is made on a copy in a
 tmp folder; a damage that the checks do not catch fails its test. Each DRC damage is made twice by
 the same edit: exactly at its rule (the row tap|cell|tap must stay clean in Magic and KLayout, which
 also shows the edit disturbed nothing else) and one grid step past it (both tools must name the rule).
@@ -13,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, need_kit
+from conftest import ROOT, need_kit, rec
 
 sys.path.insert(0, str(ROOT / "signoff"))
 import arrange  # noqa: E402
@@ -23,7 +25,7 @@ import tools  # noqa: E402
 from arrange import step_arrange  # noqa: E402
 from klayout_drc import klayout_drc  # noqa: E402
 from magic_drc import magic_drc  # noqa: E402
-from pex import count_elements, spice_pins, step_pex  # noqa: E402
+from pex import count_elements, spice_pins  # noqa: E402
 from rules import Rules  # noqa: E402
 from tools import TAP, SignoffError, cdl_subckt, cell_list, schematic, units  # noqa: E402
 
@@ -58,43 +60,50 @@ def damaged_copy(tmp_path, cell, edit):
 
 def drc_row(cells, out, cell):
     """(Magic (count, whys), KLayout (count, {rule: count})) of the row tap|cell|tap."""
-    step_arrange(cells, out)
     row = f"row_{cell}"
+    arrange.arrange_one(cells, out, row)
     mg = magic_drc(cells, out, [row])[row]
     kl = klayout_drc(out / "gds" / f"{row}.gds", row, out / "k.lyrdb", out / "k.log")
     return mg, kl
 
 
-@pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    """Sign-off of the undamaged cells, once for the module."""
-    c = cells_dir()
-    out = tmp_path_factory.mktemp("signoff")
-    arr = step_arrange(c, out)
-    return c, out, arr, magic_drc(c, out, cell_list(c) + [TAP] + arr)
+def arrangement_names():
+    return [f"row_{c}" for c in logic_cells()] + ["array"]
 
 
-# ---------------------------------------------------------------- the clean cells pass
-def test_arrangements_have_mirrored_abutting_rows(clean):
-    c, out, arr, _ = clean
+def output(r, name):
+    """The file record `r` lists as written whose path ends with `name` (rec() checked its hash)."""
+    hits = [k for k in r.outputs if k.endswith(name)]
+    assert len(hits) == 1, f"{r.step}/{r.item} wrote {list(r.outputs)}, not one *{name}"
+    p = Path(hits[0])
+    return p if p.is_absolute() else ROOT / p
+
+
+# ---------------------------------------------------------------- the clean cells pass (make's records)
+def test_arrangements_have_mirrored_abutting_rows():
+    r = rec("arrange", "array")
     h = units(R["cell.height"])
-    text = (out / "arr" / "array.mag").read_text()
+    text = output(r, "arr/array.mag").read_text()
     assert f"transform 1 0 0 0 -1 {2 * h}" in text      # row 2 mirrored about the rail at y = height
     assert f"transform 1 0 0 0 1 {2 * h}" in text       # row 3 upright on the shared VGND rail
-    for cell in cell_list(c):
-        assert f"row_{cell}" in arr
+    # every ordered pair in both row kinds, as the step read it back from the written file
+    assert r.counts["pairs_upright"] == r.counts["pairs_mirrored"] == r.counts["pairs"] and \
+        r.counts["row_faults"] == 0, r.counts
+    for cell in cell_list(cells_dir()):
+        rr = rec("arrange", f"row_{cell}")
+        assert rr.counts == {"rows": 1, "cells": 3}, rr.counts
 
 
-def test_array_gds_places_cells_where_the_mag_says(clean):
+def test_array_gds_places_cells_where_the_mag_says():
     # Magic's reading of the N/FN and upright/mirrored transforms, seen in the GDS it wrote: each
     # instance's areaid.standardc box (0 0 W H in every cell) where read_rows puts that cell
     import klayout.db as db
-    c, out, arr, _ = clean
+    mag, gds = output(rec("arrange", "array"), "arr/array.mag"), output(rec("drc", "array"), "gds/array.gds")
     ly = db.Layout()
-    ly.read(str(out / "gds" / "array.gds"))
+    ly.read(str(gds))
     s, h = round(tools.UNIT / ly.dbu), units(R["cell.height"])
     want = sorted((cell, o, kind, x1 * s, x2 * s, k * h * s)
-                  for k, kind, cells in arrange.read_rows(out / "arr" / "array.mag") for cell, o, x1, x2 in cells)
+                  for k, kind, cells in arrange.read_rows(mag) for cell, o, x1, x2 in cells)
     got = []
     for inst in ly.top_cell().each_inst():
         t = inst.trans
@@ -106,51 +115,58 @@ def test_array_gds_places_cells_where_the_mag_says(clean):
     assert sorted(got) == want
 
 
-def test_magic_drc_zero(clean):
-    c, out, arr, res = clean
-    for t in arr:
-        assert res[t][0] == 0, f"{t}: {res[t]}"
+def test_magic_drc_zero():
+    for t in arrangement_names():
+        r = rec("drc", t)
+        assert r.passed and r.counts["errors"] == 0 and r.data["judged"], f"{t}: {r.counts} {r.data['whys']}"
+        assert r.data["style"] == "drc(full)", r.data
 
 
-def test_magic_drc_counts_lone_cell_errors(clean):
+def test_magic_drc_counts_lone_cell_errors():
     # a lone logic cell has no tap: nwell.4/LU.2/LU.3 must show, or the count is not looking
-    c, out, arr, res = clean
-    for cell in cell_list(c):
-        assert res[cell][0] > 0 and any("LU.2" in w for w in res[cell][1]), res[cell]
+    for cell in logic_cells():
+        r = rec("drc", cell)
+        assert r.data["style"] == "drc(full)" and not r.data["judged"], r.data
+        assert r.counts["errors"] > 0 and any("(LU.2)" in w for w in r.data["whys"]), (cell, r.counts, r.data)
 
 
 @pytest.mark.parametrize("style", ["drc(fast)", "drc(nosuch)"])
-def test_magic_drc_refuses_a_style_other_than_full(clean, tmp_path, style):
-    # drc(fast) skips rules; an unknown name leaves the previous style in force with only a message
-    c, out, arr, _ = clean
-    step_arrange(c, tmp_path)
+def test_magic_drc_refuses_a_style_other_than_full(tmp_path, style):
+    # drc(fast) skips rules; an unknown name leaves the previous style in force with only a message.
+    # magic_drc judges the style of each top before its count, the first top first: one row shows it.
+    c = cells_dir()
+    row = f"row_{logic_cells()[0]}"
+    arrange.arrange_one(c, tmp_path, row)
     with pytest.raises(SignoffError, match=re.escape("not drc(full)")):
-        magic_drc(c, tmp_path, arr, style=style)
+        magic_drc(c, tmp_path, [row], style=style)
 
 
-def test_klayout_drc_zero(clean):
-    c, out, arr, _ = clean
-    for t in arr:
-        n, cats = klayout_drc(out / "gds" / f"{t}.gds", t, out / f"{t}.lyrdb", out / f"{t}.klog")
-        assert n == 0, f"{t}: {cats}"
-
-
-@pytest.mark.parametrize("cell", logic_cells())
-def test_lvs_cell_and_row_match(clean, cell):
-    c, out, _, _ = clean
-    for fn in (lvs.lvs_cell, lvs.lvs_row):
-        ok, match, props, rpt = fn(c, out, cell)
-        assert ok, f"{fn.__name__} {cell}: see {rpt}"
+def test_klayout_drc_zero():
+    for t in arrangement_names():
+        r = rec("kdrc", t)
+        assert r.passed and r.counts["items"] == 0, f"{t}: {r.data['rules']}"
+        assert r.data["thr"] == 1
 
 
 @pytest.mark.parametrize("cell", logic_cells())
-def test_pex_pins(clean, cell):
-    c, out, _, _ = clean
-    assert step_pex(c, out)
+def test_lvs_cell_and_row_match(cell):
+    for item in (cell, f"row_{cell}"):
+        r = rec("lvs", item)
+        assert r.passed and r.counts == {"match": 1, "property_errors": 0, "black_boxes": 0}, \
+            f"lvs {item}: {r.counts} {r.data}; see {output(r, '.lvs.out')}"
+        assert r.data["final"] == "Circuits match uniquely."
+
+
+@pytest.mark.parametrize("cell", logic_cells())
+def test_pex_pins(cell):
+    r = rec("pex", cell)
+    assert r.passed, r.counts
     want, _ = cdl_subckt(schematic(cell), cell)
-    assert spice_pins(out / f"{cell}.pex.spice", cell) == want
-    n = count_elements(out / f"{cell}.pex.spice")
-    assert n["R"] > 0 and n["C"] > 0
+    for name, need in ((f"{cell}.pex.spice", "RC"), (f"{cell}.c.spice", "C")):
+        net = output(r, name)
+        assert spice_pins(net, cell) == want, name
+        n = count_elements(net)
+        assert n["X"] > 0 and all(n[k] > 0 for k in need), (name, n)
 
 
 # The no-copy check and its damage tests are in test_nocopy.py.

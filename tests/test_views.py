@@ -1,27 +1,47 @@
-"""Committed views against regenerated ones, and the LEF pin check with its damage."""
+"""Committed views against regenerated ones, and the LEF pin check with its damage.
+
+The regenerated LEF was checked by `make views` (record lefcheck/swalt); the committed LEF must equal it
+byte for byte. The damage cases call check_lef's own function in-process (its command line, which make
+runs, is the same function plus the exit status; test_damage_lef_pin_moved_off_its_shape_is_caught
+runs the command)."""
+import hashlib
 import re
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import pytest
 
-from conftest import ROOT, need_kit
+from conftest import ROOT, need_kit, rec
+
+sys.path.insert(0, str(ROOT / "signoff"))
+import check_lef as lefcheck  # noqa: E402
+import record  # noqa: E402
 
 BUILD = ROOT / "build"
 CHECK_LEF = [sys.executable, str(ROOT / "signoff" / "check_lef.py")]
+COMMITTED = ROOT / "views" / "lef" / "swalt.lef"
 
 
 def check_lef(lef):
+    """check_lef.py's verdict on `lef` against build/cells, in this process: (returncode, stdout)."""
+    lines, bad, _ = lefcheck.check_lines(str(lef), str(BUILD / "cells"))
+    r = SimpleNamespace(returncode=1 if bad else 0, stdout="\n".join(lines) + "\n")
+    print(f"lef check: {bad} pin shape(s) off their net")
+    return r
+
+
+def check_lef_command(lef):
     r = subprocess.run(CHECK_LEF + [str(lef), str(BUILD / "cells")], capture_output=True, text=True)
     print(r.stdout.splitlines()[-1] if r.stdout else r.stderr)
     return r
 
 
 def test_committed_lef_equals_regenerated():
-    need_kit()
+    r = rec("lefcheck", "swalt")
     fresh = BUILD / "views" / "swalt.lef"
-    assert fresh.exists(), "run `make views` first"
-    assert (ROOT / "views" / "lef" / "swalt.lef").read_text() == fresh.read_text(), \
+    assert record.key(fresh) in r.inputs, f"lefcheck/swalt did not check {fresh}"
+    assert COMMITTED.read_bytes() == fresh.read_bytes(), \
         "views/lef/swalt.lef is stale: run `make update-views` and commit"
 
 
@@ -32,10 +52,12 @@ def test_committed_cdl_equals_schematics():
 
 
 def test_lef_pins_lie_on_their_nets():
-    need_kit()
-    r = check_lef(ROOT / "views" / "lef" / "swalt.lef")
-    assert r.returncode == 0, r.stdout
-    assert "MISS" not in r.stdout and r.stdout.count("ok  ") >= 12
+    # make views checked the regenerated LEF; the committed one has the same bytes (hash in the record)
+    r = rec("lefcheck", "swalt")
+    assert r.inputs[record.key(BUILD / "views" / "swalt.lef")] == hashlib.sha256(COMMITTED.read_bytes()).hexdigest()
+    assert r.passed and r.counts["misses"] == 0 and not r.data["misses"], r.data
+    assert r.counts["rects"] >= 12 and r.counts["macros"] == len(
+        re.search(r"(?m)^CELLS\s*:=\s*(.*)$", (ROOT / "Makefile").read_text()).group(1).split())
 
 
 GRID = 0.005  # um, one manufacturing grid step (rules/sky130_swalt.rules `grid`)
@@ -101,8 +123,11 @@ def run_damaged(tmp_path, text):
 
 @pytest.mark.parametrize("pin, dx, dy", [("Y", 0.30, 0.0), ("A", 0.0, 0.50), ("A", 0.68, 0.0)])
 def test_damage_lef_pin_moved_off_its_shape_is_caught(tmp_path, pin, dx, dy):
+    # through the command line, as make views runs it: its exit status must fail too
     need_kit()
-    r = run_damaged(tmp_path, moved((ROOT / "views" / "lef" / "swalt.lef").read_text(), "swalt_inv_1", pin, dx, dy))
+    lef = tmp_path / "damaged.lef"
+    lef.write_text(moved(COMMITTED.read_text(), "swalt_inv_1", pin, dx, dy))
+    r = check_lef_command(lef)
     assert r.returncode == 1 and f"MISS swalt_inv_1/{pin}" in r.stdout, r.stdout
 
 
@@ -114,7 +139,7 @@ STEPS = {"+x": (GRID, 0.0), "-x": (-GRID, 0.0), "+y": (0.0, GRID), "-y": (0.0, -
 def test_lef_pin_moved_one_grid_step_is_caught(tmp_path, pin, step):
     # the whole pin (every RECT of it) moved by 0.005 um: the full shape cannot lie on itself moved
     need_kit()
-    r = run_damaged(tmp_path, moved((ROOT / "views" / "lef" / "swalt.lef").read_text(), "swalt_inv_1", pin,
+    r = run_damaged(tmp_path, moved(COMMITTED.read_text(), "swalt_inv_1", pin,
                                     *STEPS[step]))
     assert r.returncode == 1 and f"MISS swalt_inv_1/{pin}" in r.stdout, r.stdout
 
@@ -126,7 +151,7 @@ def test_lef_pin_rect_moved_one_grid_step(tmp_path, pin, step):
     (the raster oracle, from the LEF alone). The oracle keeps each LAYER apart (a li1 RECT
     over met1 is still off li1); a RECT moved into a neighbouring RECT of the same pin and layer stays on."""
     need_kit()
-    text = (ROOT / "views" / "lef" / "swalt.lef").read_text()
+    text = COMMITTED.read_text()
     rects = pin_rects(text, "swalt_inv_1", pin)
     layers = pin_layers(text, "swalt_inv_1", pin)
     shape = {ly: raster([r for r, l in zip(rects, layers) if l == ly]) for ly in set(layers)}  # per layer
@@ -147,7 +172,7 @@ def test_lef_pin_rect_shrunk_one_grid_step_passes(tmp_path, pin):
     # inside case: each RECT shrunk by 0.005 um on every side still lies on its shape (RECTs too
     # thin to shrink, the 0.005 um strips of Y, are left as they are)
     need_kit()
-    text = (ROOT / "views" / "lef" / "swalt.lef").read_text()
+    text = COMMITTED.read_text()
     rects = pin_rects(text, "swalt_inv_1", pin)
     shrunk = 0
     for k, rc in enumerate(rects):
@@ -167,7 +192,7 @@ def test_lef_size_one_grid_step_off_is_caught(tmp_path, cell, axis, step):
     """SIZE must equal the layout's FIXED_BBOX: one grid step wider/narrower or taller/shorter fails
     (the committed LEF, equal, passes in test_lef_pins_lie_on_their_nets)."""
     need_kit()
-    text = (ROOT / "views" / "lef" / "swalt.lef").read_text()
+    text = COMMITTED.read_text()
     start = text.index(f"MACRO {cell}\n")
     m = re.compile(r"SIZE ([\d.]+) BY ([\d.]+) ;").search(text, start)
     size = [float(m.group(1)), float(m.group(2))]
