@@ -8,7 +8,8 @@
 #   drc      <cell>, row_<cell>,   magic_drc.py    Magic drc(full) (asserted in force), flattened; zero errors
 #            array                                 for an arrangement, a lone cell's count kept -> $(OUT)/gds/
 #   kdrc     row_<cell>, array     klayout_drc.py  kit sky130A_mr.drc (feol beol offgrid, thr=1) + extra.drc
-#                                                  (difftap.8, licon.5a) on drc's GDS, zero items
+#                                                  (difftap.8, licon.5a) on drc's GDS, zero items; both decks
+#                                                  in one KLayout start (kdrc.drc)
 #   lvs      <cell>, row_<cell>    lvs.py          Magic ext2spice lvs + netgen (netgen_setup.tcl: FET W/L
 #                                                  tolerance 1e-4) against cells/<short>.cdl
 #   contacts <cell>                contacts.py     licon cuts per (net, kind) by KLayout connectivity on drc's
@@ -75,7 +76,7 @@ $(R)/drc/swalt_%.json: $(call MAG,swalt_%) $(DRC_DEPS)
 	$(RUN) drc swalt_$* --cells $(CELLS) --out $(OUT)
 
 # KLayout of a top reads the GDS its Magic run wrote
-$(R)/kdrc/%.json: $(R)/drc/%.json $(S)/klayout_drc.py $(S)/extra.drc $(RULES) $(COMMON)
+$(R)/kdrc/%.json: $(R)/drc/%.json $(S)/klayout_drc.py $(S)/kdrc.drc $(S)/extra.drc $(RULES) $(COMMON)
 	$(RUN) kdrc $* --cells $(CELLS) --out $(OUT)
 
 LVS_DEPS := $(S)/lvs.py $(S)/netgen_setup.tcl $(COMMON)

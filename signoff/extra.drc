@@ -3,7 +3,8 @@
 #   difftap.8  nwell enclosure of p+ diffusion (diff and psdm)
 #   licon.5a   diffusion enclosure of a diffusion contact
 # Values come from rules/sky130_swalt.rules through -rd (klayout_drc.py passes them); nothing is
-# retyped here. Run: klayout -b -r extra.drc -rd input=ABS.gds -rd top_cell=CELL -rd report=ABS.lyrdb
+# retyped here. klayout_drc.py runs it through kdrc.drc, in the KLayout start of the kit deck. Alone:
+#   klayout -b -r extra.drc -rd input=ABS.gds -rd top_cell=CELL -rd report=ABS.lyrdb
 #                    -rd difftap8=UM -rd licon5a=UM
 source($input, $top_cell)
 report("SWALT supplement to sky130A_mr.drc", $report)

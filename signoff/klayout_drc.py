@@ -13,6 +13,7 @@ from pathlib import Path
 from tools import HERE, KLAYOUT_DECK, Rules, SignoffError, run
 
 EXTRA_DECK = HERE / "extra.drc"
+ONE_RUN = HERE / "kdrc.drc"  # both decks in one KLayout start
 
 
 def _items(report):
@@ -23,28 +24,25 @@ def _items(report):
     return cats
 
 
-def _deck(deck, gds, top, report, log, args):
-    if report.exists():
-        report.unlink()
-    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
-           "-rd", f"report={report}"] + [a for k, v in args.items() for a in ("-rd", f"{k}={v}")]
-    rc, _ = run(cmd, report.parent, log)
-    if rc != 0 or not report.exists():
-        raise SignoffError(f"klayout {deck.name} {top}: rc={rc}, no report; see {log}")
-    return _items(report)
-
-
 def klayout_drc(gds, top, report, log):
-    """Both decks on `gds`; returns (item count, {rule: count}). The supplement's report and log
-    sit next to `report`/`log` with `.extra` added."""
+    """Both decks on `gds`, in one KLayout start (kdrc.drc runs the kit deck, then extra.drc); returns
+    (item count, {rule: count}). The supplement's report sits next to `report` with `.extra` added."""
     gds, report, log = Path(gds).resolve(), Path(report).resolve(), Path(log).resolve()
     if not gds.exists():
         raise SignoffError(f"{gds} missing (run the drc target first)")
-    cats = _deck(KLAYOUT_DECK, gds, top, report, log,
-                 {"feol": 1, "beol": 1, "offgrid": 1, "thr": 1})
+    extra = report.with_suffix(".extra.lyrdb")
+    for f in (report, extra):
+        if f.exists():
+            f.unlink()
     r = Rules()
-    extra = _deck(EXTRA_DECK, gds, top, report.with_suffix(".extra.lyrdb"), log.with_suffix(".extra.log"),
-                  {"difftap8": r["nwell.encl.pdiff"], "licon5a": r["licon.diff.encl"]})
-    for k, v in extra.items():
+    args = {"kit_deck": KLAYOUT_DECK, "extra_deck": EXTRA_DECK, "input": gds, "top_cell": top, "report": report,
+            "extra_report": extra, "feol": 1, "beol": 1, "offgrid": 1, "thr": 1,
+            "difftap8": r["nwell.encl.pdiff"], "licon5a": r["licon.diff.encl"]}
+    cmd = ["klayout", "-b", "-r", str(ONE_RUN)] + [a for k, v in args.items() for a in ("-rd", f"{k}={v}")]
+    rc, _ = run(cmd, report.parent, log)
+    if rc != 0 or not report.exists() or not extra.exists():
+        raise SignoffError(f"klayout {top}: rc={rc}, a report missing; see {log}")
+    cats = _items(report)
+    for k, v in _items(extra).items():
         cats[k] = cats.get(k, 0) + v
     return sum(cats.values()), cats

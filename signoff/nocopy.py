@@ -1,7 +1,9 @@
-"""No-copy check, run by the klayout binary (it has its own Python with klayout.db):
+"""No-copy check, in Python with klayout.db (the pip package of the klayout binary's version, in .venv):
 
-    klayout -b -r signoff/nocopy.py -rd ours=GDS -rd cell=CELL -rd kits=KIT1.gds:KIT2.gds -rd report=JSON
-            [-rd exhaustive=1]
+    python3 signoff/nocopy.py --ours GDS --cell CELL --kits KIT1.gds:KIT2.gds --report JSON [--exhaustive]
+
+(It ran under `klayout -b -r` before; the same klayout.db without the binary's start-up, about 4 s a
+cell.)
 
 Our cell is compared with every cell of every kit GDS given (signoff/nocopy_check.py globs
 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_*/gds/*.gds). Each kit cell is taken in all 8 orientations and at
@@ -22,9 +24,10 @@ Branch and bound (exact): the area of a layer does not change under orientation 
 LB = sum |area_ours - area_kit| over diff/poly/li1 <= S for every alignment. Kit cells are visited in
 order of LB and the search stops at the first LB > best S; inside a cell, an alignment is dropped once
 its partial sum plus the LB of its remaining layers exceeds the best. Ties are kept (strict >), so every
-zero match is listed. exhaustive=1 turns both prunings off (the tests compare the two).
+zero match is listed. --exhaustive turns both prunings off (the tests compare the two).
 The kit GDS is only read, in place.
 """
+import argparse
 import json
 import os
 import time
@@ -41,9 +44,16 @@ CORNERS = {"ll": lambda b: (b.left, b.bottom), "lr": lambda b: (b.right, b.botto
 MAX_LISTED = 50
 
 t_start = time.time()
-ours_path, cell_name, report_path = ours, cell, report  # noqa: F821  (-rd variables are globals)
-kit_paths = [p for p in kits.split(os.pathsep) if p]  # noqa: F821
-exhaustive = globals().get("exhaustive", "0") == "1"
+ap = argparse.ArgumentParser(description="no-copy search of one cell against kit cells")
+ap.add_argument("--ours", required=True, help="our GDS")
+ap.add_argument("--cell", required=True, help="our cell in it")
+ap.add_argument("--kits", required=True, help=f"kit GDS files, joined by {os.pathsep!r}")
+ap.add_argument("--report", required=True, help="JSON report to write")
+ap.add_argument("--exhaustive", action="store_true", help="no pruning (the tests compare)")
+args = ap.parse_args()
+ours_path, cell_name, report_path = args.ours, args.cell, args.report
+kit_paths = [p for p in args.kits.split(os.pathsep) if p]
+exhaustive = args.exhaustive
 
 ours_l = db.Layout()
 ours_l.read(ours_path)

@@ -5,10 +5,10 @@
     python3 signoff/signoff.py nocopy CELL    (make -C signoff nocopy: every cell, with its record)
 
 The second form checks every swalt_*.gds of DIR (cell = file stem); with --cells it refuses a GDS older
-than its .mag (stale: run `make -C signoff drc`). The geometry work is signoff/nocopy.py, run by the
-klayout binary; see its docstring for what is compared and why the search is exact. Exit status: 0 when
+than its .mag (stale: run `make -C signoff drc`). The geometry work is signoff/nocopy.py, run by this
+Python (klayout.db, the pip package of the binary's version); see its docstring for what is compared and why the search is exact. Exit status: 0 when
 every cell is "not a copy", 1 when one is a copy, 2 when one could not be judged (no kit, no cell,
-klayout failed, or diff/poly/li1 all empty).
+the search failed, or diff/poly/li1 all empty).
 """
 import argparse
 import json
@@ -35,7 +35,7 @@ def kit_gds(kit=KIT):
 
 def nocopy_check(gds, cell, report, kits=None, exhaustive=False):
     """Run signoff/nocopy.py on `cell` of `gds`; write the JSON report to `report` and return it as a dict
-    (plus "wall_seconds", klayout start-up included). Raises NocopyError when nothing could be judged."""
+    (plus "wall_seconds", start-up included). Raises NocopyError when nothing could be judged."""
     kits = kit_gds() if kits is None else [Path(k) for k in kits]
     if not kits:
         raise NocopyError(f"no sky130_fd_sc_* GDS under {KIT / 'libs.ref'}")
@@ -43,16 +43,15 @@ def nocopy_check(gds, cell, report, kits=None, exhaustive=False):
     report.parent.mkdir(parents=True, exist_ok=True)
     if report.exists():
         report.unlink()
-    cmd = ["klayout", "-b", "-r", str(HERE / "nocopy.py"), "-rd", f"ours={Path(gds).resolve()}",
-           "-rd", f"cell={cell}", "-rd", f"kits={os.pathsep.join(str(k) for k in kits)}",
-           "-rd", f"report={report}"]
+    cmd = [sys.executable, str(HERE / "nocopy.py"), "--ours", str(Path(gds).resolve()), "--cell", cell,
+           "--kits", os.pathsep.join(str(k) for k in kits), "--report", str(report)]
     if exhaustive:
-        cmd += ["-rd", "exhaustive=1"]
+        cmd += ["--exhaustive"]
     t0 = time.time()
     log = report.with_suffix(".log")
     rc, _ = run(cmd, report.parent, log)
     if rc != 0 or not report.exists():
-        raise NocopyError(f"nocopy {cell}: klayout rc={rc}, no report; see {log}")
+        raise NocopyError(f"nocopy {cell}: nocopy.py rc={rc}, no report; see {log}")
     r = json.loads(report.read_text())
     r["wall_seconds"] = round(time.time() - t0, 2)
     if r["kit_cells"] == 0 or r["verdict"] == "no kit cells":
@@ -82,7 +81,7 @@ def summary(r):
             f"vs {m['lib']}/{m['kit']} {m['orient']} aligned on {align_text(m['align'])} "
             f"shift ({m['dx_um']:.3f}, {m['dy_um']:.3f}) um{more}; {r['kit_cells']} kit cells in "
             f"{','.join(r['libs'])}, {r['visited_kit_cells']} visited, {r['alignments_evaluated']} alignments, "
-            f"{r['seconds']:.2f} s search, {r['wall_seconds']:.2f} s with klayout start")
+            f"{r['seconds']:.2f} s search, {r['wall_seconds']:.2f} s with start-up")
 
 
 def main():

@@ -32,7 +32,7 @@ sys.path.insert(0, str(HERE.parent / "record"))
 import record  # noqa: E402
 from arrange import arrange_one  # noqa: E402
 from contacts import cell_counts, compare  # noqa: E402
-from klayout_drc import EXTRA_DECK, klayout_drc  # noqa: E402
+from klayout_drc import EXTRA_DECK, ONE_RUN, klayout_drc  # noqa: E402
 from lvs import NETGEN_SETUP, lvs_cell, lvs_row, verdict  # noqa: E402
 from magic_drc import FULL, magic_drc  # noqa: E402
 from nocopy_check import NocopyError, kit_gds, nocopy_check, summary  # noqa: E402
@@ -84,7 +84,7 @@ def do_kdrc(cells, out, item):
     gds, rpt = Path(out) / "gds" / f"{item}.gds", d / f"{item}.lyrdb"
     n, cats = klayout_drc(gds, item, rpt, d / f"{item}.log")
     print(f"klayout drc {item}: {n} item(s) {cats if cats else ''}")
-    return ("fail" if n else "pass", {"items": n}, [gds, KLAYOUT_DECK, EXTRA_DECK, RULES, HERE / "klayout_drc.py"],
+    return ("fail" if n else "pass", {"items": n}, [gds, KLAYOUT_DECK, EXTRA_DECK, ONE_RUN, RULES, HERE / "klayout_drc.py"],
             [rpt, rpt.with_suffix(".extra.lyrdb")], {"rules": cats, "thr": 1})
 
 
