@@ -106,6 +106,22 @@ def test_moved_kit_cell_is_a_copy(damaged, tmp_path, case):
                for m in r["matches"]), r["matches"]
 
 
+def test_item_records_a_copy(damaged, tmp_path):
+    # make's item nocopy/<cell> on a kit inv_1 put in the place of our cell's GDS: exit 1, verdict fail
+    import shutil
+    out = tmp_path / "out"
+    (out / "gds").mkdir(parents=True)
+    shutil.copy(damaged / "c_inv_1_own_origin.gds", out / "gds" / "swalt_inv_1.gds")
+    recs = tmp_path / "record"
+    p = subprocess.run([sys.executable, str(ROOT / "signoff" / "signoff.py"), "nocopy", "swalt_inv_1", "--cells",
+                        str(MAGS), "--out", str(out)], env=dict(os.environ, SWALT_RECORD=str(recs)),
+                       capture_output=True, text=True)
+    print(p.stdout, p.stderr)
+    r = json.loads((recs / "nocopy" / "swalt_inv_1.json").read_text())
+    assert p.returncode == 1 and r["verdict"] == "fail" and r["data"]["verdict"] == "copy", p.stdout
+    assert r["data"]["best_xor_dbu2"] == 0 and r["data"]["matches"][0]["kit"] == HDP + "inv_1"
+
+
 def test_kit_cell_read_in_place_is_a_copy(tmp_path):
     # replaces test_xor_catches_a_copy: the kit inv_1 under its own name, in the kit GDS itself
     need_kit()

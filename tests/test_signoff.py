@@ -309,6 +309,43 @@ def test_drc_damage_at_and_past_the_rule(tmp_path, cell, case, where):
         assert cats.get(rid, 0) > 0, f"KLayout missed {rid} for {info}: {cats}"
 
 
+def run_item(tmp_path, step, item, cells, out):
+    """One make item (signoff.py STEP ITEM) on a copy, its record in tmp_path/record: (exit status, record)."""
+    import json
+    import subprocess
+    recs = tmp_path / "record"
+    p = subprocess.run([sys.executable, str(ROOT / "signoff" / "signoff.py"), step, item, "--cells", str(cells),
+                        "--out", str(out)], env=dict(os.environ, SWALT_RECORD=str(recs)), capture_output=True, text=True)
+    print(p.stdout[-2000:], p.stderr[-2000:])
+    f = recs / step / f"{item}.json"
+    return p.returncode, json.loads(f.read_text()) if f.exists() else None
+
+
+def test_items_record_a_failure(tmp_path):
+    # make's items judge as the functions do: on damaged copies, drc and kdrc of a row (li1 one grid
+    # step too close), lvs and contacts of a cell (every n-diffusion contact of Y gone) exit 1 and record
+    # verdict fail, so make stops, deletes the record (.DELETE_ON_ERROR) and runs the item again next time
+    cell = "swalt_inv_1"
+    row = f"row_{cell}"
+    d, _ = damaged_copy(tmp_path / "a", cell, lambda t: DRC_DAMAGE["li1.space"](t, _u("li1.space") - GRID))
+    out = tmp_path / "a" / "out"
+    assert run_item(tmp_path, "arrange", row, d, out)[0] == 0
+    rc, r = run_item(tmp_path, "drc", row, d, out)
+    assert rc == 1 and r["verdict"] == "fail" and r["counts"]["errors"] > 0, r
+    assert any("(li.3)" in w for w in r["data"]["whys"]), r["data"]
+    rc, r = run_item(tmp_path, "kdrc", row, d, out)
+    assert rc == 1 and r["verdict"] == "fail" and r["data"]["rules"].get("li.3", 0) > 0, r
+    d, _ = damaged_copy(tmp_path / "b", cell, lambda t: damage.remove_node_contacts(t, "ndiffc", "Y"))
+    shutil.copy(cells_dir() / f"{cell}.report", d)
+    out = tmp_path / "b" / "out"
+    assert run_item(tmp_path, "drc", cell, d, out)[0] == 0  # a lone cell is not judged; its GDS is written
+    rc, r = run_item(tmp_path, "contacts", cell, d, out)
+    assert rc == 1 and r["verdict"] == "fail" and r["counts"]["disagreements"] > 0, r
+    assert ["Y", "n diffusion", 0, 2] in r["data"]["nodes"], r["data"]
+    rc, r = run_item(tmp_path, "lvs", cell, d, out)
+    assert rc == 1 and r["verdict"] == "fail" and r["data"]["final"] != "Circuits match uniquely.", r
+
+
 def test_break_and_mixed_widths_case_is_clean(tmp_path):
     """A cell the library does not hold yet: diffusion breaks and two widths and lengths in a row
     (tests/cases/break_mixed.cdl), through the same DRC and LVS as the library."""
