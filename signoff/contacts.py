@@ -164,8 +164,11 @@ def check_cell(cells_dir, gds, cell, report=None):
     return compare(cell, *cell_counts(gds, cell, report or Path(cells_dir) / f"{cell}.report"))
 
 
-def step_contacts(cells_dir, out):
-    cells = cell_list(cells_dir) + [TAP]
+def step_contacts(cells_dir, out, cells=None):
+    """The count on every cell of a folder (or on `cells` of it), with a fresh GDS; True when all agree.
+    make runs one item a cell instead (signoff.py contacts CELL, on drc's GDS); the tests run this on
+    damaged copies."""
+    cells = cells or cell_list(cells_dir) + [TAP]
     t0 = time.time()
     gds = write_gds(cells_dir, out, cells)
     bad = miss = 0

@@ -40,10 +40,11 @@ def pin_of(cell, klass):
     raise AssertionError(f"{cell} has no {klass} port")
 
 
-def run_step(cells, out, capsys):
-    """(pass, printed lines) of the contacts step on a cells folder."""
+def run_step(cells, out, capsys, only=None):
+    """(pass, printed lines) of the contacts step on a cells folder (on cell `only` of it: the damaged
+    one; the clean ones are judged on make's records)."""
     capsys.readouterr()
-    ok = contacts.step_contacts(cells, out)
+    ok = contacts.step_contacts(cells, out, [only] if only else None)
     text = capsys.readouterr().out
     print(text)
     return ok, text.splitlines()
@@ -97,7 +98,7 @@ def test_report_changed_by_one_is_named(tmp_path, capsys, cell):
         lines[i] = f'{kw} {net} "{kind}" {int(n) + delta}'
         changed[(net, kind)] = (int(n), int(n) + delta)
     rpt.write_text("\n".join(lines) + "\n")
-    ok, out = run_step(d, tmp_path / "out", capsys)
+    ok, out = run_step(d, tmp_path / "out", capsys, only=cell)
     assert not ok
     for (net, kind), (lay, rep) in changed.items():
         line = node_line(out, cell, net, kind)
@@ -128,7 +129,7 @@ def test_damage_node_contacts_removed_is_caught(tmp_path, capsys, cell, contact,
     pin = pin_of(cell, klass)
     d, cuts = damaged_copy(tmp_path, cell, lambda t: damage.remove_node_contacts(t, contact, pin))
     out = tmp_path / "out"
-    ok, lines = run_step(with_reports(d), out, capsys)
+    ok, lines = run_step(with_reports(d), out, capsys, only=cell)
     line = node_line(lines, cell, pin, KIND[contact])
     assert not ok and f"layout 0, report {len(cuts)}" in line, f"count missed {contact} of {pin}: {line}"
     ok, match, props, rpt = lvs.lvs_cell(d, out, cell)
