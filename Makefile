@@ -1,7 +1,20 @@
 # SWALT: one command builds everything (`make`), one tests everything (`make test`).
-# Each step also runs alone: make venv | generator | cells | signoff | views | characterise | block |
-# sizing | slope | hysteresis [NETLIST=schematic|extracted] | ramp | mismatch [NETLIST=...] (the science).
+# Each step also runs alone: make venv | generator | cells | signoff | pex | views | models | characterise |
+# block | science | sizing | slope | hysteresis [NETLIST=schematic|extracted] | ramp | mismatch [NETLIST=...].
 # Steps write under build/; the committed views (views/) change only through `make update-views`.
+#
+# One make runs the whole build as one graph, JOBS jobs at a time: the sub-makes of signoff/,
+# characterisation/ and block/ share its job slots, so a step starts as soon as what it reads is made
+# (the block and the science beside sign-off and characterisation) and no core idles while work waits.
+# Every tool run is its own target and writes a record, build/record/<step>/<item>.json (record/record.py):
+# its verdict, its counts and the hashes of what it read and wrote. The tests read the records.
+#
+#   venv -> generator -> cells -+-> pex -+-> characterise (Liberty and its checks)
+#                               |        +-> signoff (DRC, KLayout, LVS, contacts, no-copy)
+#                               +-> views (LEF, CDL)
+#                               +-> block (committed views + the cells' .mag)
+#   venv -> models -+-> characterise
+#                   +-> science (sizing, slope, hysteresis, ramp, mismatch: the hand-written CDLs)
 SHELL    := /bin/bash
 ROOT     := $(abspath .)
 BUILD    := $(ROOT)/build
@@ -17,10 +30,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS     ?= 2
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(JOBS)
+endif
 REC      := $(or $(SWALT_RECORD),$(BUILD)/record)
+# When a recipe began, for its record (the stage-time table of .ci/run is made from the records).
+NOW      := $$(date +%s.%N)
 
-.PHONY: all venv generator cells mags signoff pex views characterise block science sizing slope hysteresis ramp mismatch \
-        test test-durations release update-views update-reports kit clean
+.PHONY: all venv generator cells mags signoff pex views models characterise block science sizing slope hysteresis \
+        ramp mismatch test test-durations release update-views update-reports kit clean
 all: cells signoff views characterise block science
 
 kit:
@@ -29,30 +47,31 @@ kit:
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
-	rm -rf $(VENV)
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q -r requirements.txt
-	touch $@
+	@t0=$(NOW); rm -rf $(VENV) && python3 -m venv $(VENV) && $(VENV)/bin/pip install -q -r requirements.txt && \
+	  touch $@ && python3 record/record.py write venv python --verdict pass --started $$t0 --in $< --out $@
 
 generator: $(GEN)
+# (+: cmake's make shares our job slots)
 $(GEN): $(VENV)/.done generator/CMakeLists.txt $(wildcard generator/src/*)
-	cmake -S generator -B $(BUILD)/generator -DZ3_DIR=$$($(PY) -c 'import os,z3; print(os.path.dirname(z3.__file__))') >/dev/null
-	cmake --build $(BUILD)/generator -j $(JOBS)
+	+@t0=$(NOW); cmake -S generator -B $(BUILD)/generator -DZ3_DIR=$$($(PY) -c 'import os,z3; print(os.path.dirname(z3.__file__))') >/dev/null && \
+	  cmake --build $(BUILD)/generator && \
+	  $(PY) record/record.py write generator swaltgen --verdict pass --started $$t0 \
+	    --in generator/CMakeLists.txt $(wildcard generator/src/*) --out $@
 
 # One generator run a cell, $(JOBS) at a time; each writes its record $(REC)/cells/swalt_<cell>.json
 # (the report's figures; hashes of the CDL, rule table and generator read, the .mag and .report written).
 cells: $(GEN)
-	$(MAKE) -j $(JOBS) mags
+	$(MAKE) mags
 mags: $(MAGS)
 $(BUILD)/cells/swalt_%.mag $(BUILD)/cells/swalt_%.report $(REC)/cells/swalt_%.json: cells/%.cdl $(RULES) $(GEN) generator/record_cell.py
 	$(PY) generator/record_cell.py $(GEN) $(RULES) $< $(BUILD)/cells
 
-# Sign-off: one tool run a target (signoff/Makefile), $(JOBS) at a time, each with its record.
-signoff: cells kit
-	$(MAKE) -C signoff -j $(JOBS) all PYTHON=$(PY) NAMES="$(CELLS:%=swalt_%)"
-# the extracted netlists alone (build/signoff/swalt_<cell>.pex.spice), for characterisation
+# Sign-off: one tool run a target (signoff/Makefile), each with its record. pex first, alone: what
+# characterisation reads (build/signoff/swalt_<cell>.pex.spice), made by one make before the other starts.
+signoff: pex
+	$(MAKE) -C signoff all PYTHON=$(PY) NAMES="$(CELLS:%=swalt_%)"
 pex: cells kit
-	$(MAKE) -C signoff -j $(JOBS) pex PYTHON=$(PY) NAMES="$(CELLS:%=swalt_%)"
+	$(MAKE) -C signoff pex PYTHON=$(PY) NAMES="$(CELLS:%=swalt_%)"
 
 # ---- views: CDL and LEF here, Liberty and Verilog from characterisation/. The LEF check writes the
 # record lefcheck/swalt; a LEF that fails it is removed. swalt.mag.sha256: digests of the generated

@@ -1,6 +1,6 @@
 # SWALT sign-off: one tool run a target. Each target is the record of one item (record/record.py):
 # $(REC)/<step>/<item>.json, written by `signoff.py STEP ITEM` with the tool's counts, the verdict and
-# the hashes of what it read and wrote. Run with -j: `make -C signoff -j2 all`; each step also alone
+# the hashes of what it read and wrote. `make -C signoff all` runs JOBS (2) items at a time; each step also alone
 # (`make -C signoff kdrc`: its items and what they need). Items (cells = every $(CELLS)/swalt_*.mag):
 #   arrange  row_<cell>, array     arrange.py      rows tap|cell|tap; the abutment array (every ordered pair
 #                                                  of cell x N/FN side by side in upright and mirrored rows,
@@ -38,6 +38,11 @@ ARR    := $(ROWS) array
 MAG     = $(CELLS)/$(1).mag
 COMMON := $(S)/signoff.py $(S)/tools.py $(ROOT)/record/record.py
 R      := $(REC)
+# JOBS items at a time when run alone; under the top make, its job slots
+JOBS   ?= 2
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(JOBS)
+endif
 
 # a failed item leaves no record, so it runs again
 .DELETE_ON_ERROR:
