@@ -62,10 +62,12 @@ $(BUILD)/views/swalt.cdl: $(CELLS:%=cells/%.cdl)
 	mkdir -p $(BUILD)/views
 	cat $^ > $@
 
-# Liberty is characterised on the RC-extracted netlist, which sign-off's pex step writes.
+# Liberty is characterised on the RC-extracted netlist, which sign-off's pex step writes. Every item
+# (corner, committed Liberty file, check) is its own make target and record: $(JOBS) side by side,
+# each running one ngspice at a time.
 characterise: cells kit
 	$(MAKE) -C signoff pex PYTHON=$(PY)
-	$(MAKE) -C characterisation all PY=$(PY) JOBS=$(JOBS)
+	$(MAKE) -C characterisation -j $(JOBS) all PY=$(PY) JOBS=1
 
 block: views characterise kit
 	$(MAKE) -C block all NUM_CORES=$(JOBS) PYTHON=$(PY)
@@ -75,7 +77,7 @@ block: views characterise kit
 NETLIST ?= schematic
 CHAR     = $(MAKE) -C characterisation PY=$(PY)
 science: $(VENV)/.done kit
-	$(CHAR) -j $(JOBS) JOBS=1 sizing slope hysteresis-schematic ramp mismatch-schematic
+	$(CHAR) -j $(JOBS) JOBS=1 science
 sizing slope ramp: $(VENV)/.done kit
 	$(CHAR) JOBS=$(JOBS) $@
 hysteresis mismatch: $(VENV)/.done kit

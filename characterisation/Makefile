@@ -1,16 +1,37 @@
-# SWALT characterisation: Liberty from our own ngspice runs, the Verilog model, and their checks.
-# Runnable alone: make -C characterisation lib|views|func|check. Outputs go under build/char/.
+# SWALT characterisation: Liberty from our own ngspice runs, the Verilog model and their checks, and the
+# science of use case 1. Every step writes a record (record/record.py), $(REC)/<step>/<item>.json, and
+# the record is the make target: `make -j N` runs the items side by side, a failed item leaves no record
+# and runs again, and the tests read the records instead of running a step twice.
+#
+#   make -C characterisation all      models lib check-lib libcheck check-arc check-verilog func
+#   make -C characterisation science  sizing slope hysteresis-schematic ramp mismatch-schematic
+#   and each of these alone; `make -C characterisation libcheck LIB=<f.lib>` checks any Liberty file.
+#
+#   step/item               what
+#   models/sky130           the kit's model sections without their legacy models (models.py), build/models
+#   lib/<corner>            Liberty of swalt_inv_1 (char.py) -> build/char/lib/swalt_<corner>.lib
+#   libcmp/<corner>         committed views/lib vs the fresh Liberty, every figure (libcmp.py)
+#   libcheck/swalt_<corner> the independent bench on a committed Liberty file (libcheck.py), with its simulations
+#   arc/swalt_<corner>      the mission's arc gate on a committed Liberty file (arc.py), centre and [0][0] kept
+#   verilog/swalt_cells     specify delays of the committed Verilog from the Liberty, and regenerated equal
+#   func/<corner>           functional check on the extracted netlist (func.py)
+#   sizing/choice slope/unit hysteresis/schematic ramp/schematic mismatch/schematic_x<k>   (use case 1)
 #
 #   NETLIST  netlist the Liberty is characterised on (default: the Magic-extracted one with
 #            parasitics; `make bench-lib` uses the hand-written CDL with diffusion areas added)
-#   PEX      extracted netlist for the functional check and the arc re-simulation
+#   PEX      extracted netlist for the functional check;  PEXDIR  folder of <cell>.pex.spice (libcheck, arc)
 #   MAGDIR   generator output holding <cell>.mag (cell widths for the area)
-#   JOBS     parallel ngspice runs;  VLOW  supply of the low-VDD sweep (V)
+#   JOBS     ngspice runs at once inside one step (the top Makefile runs steps side by side, -j $(JOBS)
+#            with JOBS=1 here);  VLOW  supply of the low-VDD sweep (V)
 
 ROOT    := $(abspath ..)
 OUT     := $(ROOT)/build/char
 PY      ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+REC     := $(or $(SWALT_RECORD),$(ROOT)/build/record)
 PEX     ?= $(ROOT)/build/signoff/swalt_inv_1.pex.spice
+PEXDIR  ?= $(ROOT)/build/signoff
 NETLIST ?= $(PEX)
 MAGDIR  ?= $(ROOT)/build/cells
 JOBS    ?= 2
@@ -21,14 +42,40 @@ BENCH   := $(OUT)/swalt_inv_1.bench.spice
 LIBS    := $(foreach c,$(CORNERS),$(OUT)/lib/swalt_$(c).lib)
 VIEWLIB := $(ROOT)/views/lib
 VIEWV   := $(ROOT)/views/verilog/swalt_cells.v
-SRC     := $(wildcard $(CURDIR)/*.py $(CURDIR)/templates/*.sp) $(ROOT)/rules/sky130_swalt.rules
+VIEWS   := $(notdir $(basename $(wildcard $(VIEWLIB)/swalt_*.lib)))
+PEXES   := $(sort $(PEX) $(wildcard $(PEXDIR)/swalt_*.pex.spice))
+SPEC    := $(or $(SWALT_SPEC),$(ROOT)/../shared/spec/swalt.toml)
+RULES   := $(ROOT)/rules/sky130_swalt.rules $(ROOT)/rules/rules.py
+HERE    := $(CURDIR)
+# What each step reads of ours (its record lists the same and more, hashed)
+RECSRC   := $(HERE)/recorded.py $(HERE)/models.py
+CHARSRC  := $(HERE)/char.py $(HERE)/common.py $(HERE)/libwrite.py $(wildcard $(HERE)/templates/*.sp) $(RULES) $(RECSRC)
+FUNCSRC  := $(HERE)/func.py $(HERE)/common.py $(wildcard $(HERE)/templates/*.sp) $(RECSRC)
+BENCHSRC := $(wildcard $(HERE)/libbench/*.py) $(RECSRC)
+HYSTSRC  := $(HERE)/hysteresis.py $(HERE)/theory.py $(RECSRC)
 
-.PHONY: FORCE all lib bench bench-lib views verilog func check check-lib check-arc check-verilog libcheck slope \
-        sizing hysteresis-schematic hysteresis-extracted mismatch-schematic ramp clean
-all: lib
+# The kit's model sections the decks use (models.py); every deck step depends on them.
+MODELDIR := $(or $(SWALT_MODELS),$(ROOT)/build/models)
+SECTIONS := tt ss ff sf fs tt_mm
+KITLIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+MODELS   := $(REC)/models/sky130.json
+
+.PHONY: FORCE all check science models lib bench bench-lib views verilog func check-lib check-arc check-verilog \
+        libcheck slope sizing hysteresis-schematic hysteresis-extracted mismatch-schematic ramp clean
+# A failed step leaves no record (its target), so it runs again.
+.DELETE_ON_ERROR:
+all: lib check
+check: check-lib libcheck check-arc check-verilog func
+science: sizing slope hysteresis-schematic ramp mismatch-schematic
 
 $(PEX):
 	@echo "missing $@: the extracted netlist comes from signoff (make -C signoff), or pass PEX=/NETLIST=" >&2; exit 1
+$(KITLIB):
+	@echo "no SKY130 kit: $@ not found (set PDK_ROOT)" >&2; exit 1
+
+models: $(MODELS)
+$(MODELS) $(SECTIONS:%=$(MODELDIR)/sky130_%.spice) &: $(KITLIB) $(RECSRC)
+	$(PY) models.py --out $(MODELDIR) --record sky130 $(SECTIONS)
 
 # Which netlist and cell folder the Liberty was made from: a change of NETLIST= or MAGDIR= (not only
 # a newer file) must re-run the characterisation, so the choice is kept in a stamp file.
@@ -40,14 +87,15 @@ $(STAMP): FORCE
 FORCE:
 
 bench: $(BENCH)
-$(BENCH): $(ROOT)/cells/inv_1.cdl $(CURDIR)/bench.py
+$(BENCH): $(ROOT)/cells/inv_1.cdl $(HERE)/bench.py
 	$(PY) bench.py $@ $<
 
-# Fresh characterisation, every corner (the corners run one after the other, JOBS decks at a time).
-lib: $(LIBS)
-$(OUT)/lib/swalt_%.lib: $(NETLIST) $(STAMP) $(SRC) $(wildcard $(MAGDIR)/swalt_*.mag)
-	$(PY) char.py --corner $* --netlist $(NETLIST) --magdir $(MAGDIR) --out $@ \
-	    --rundir $(OUT)/runs --jobs $(JOBS)
+# Fresh characterisation, one item a corner (JOBS decks at a time inside it).
+lib: $(CORNERS:%=$(REC)/lib/%.json)
+$(REC)/lib/%.json $(OUT)/lib/swalt_%.lib: $(NETLIST) $(STAMP) $(CHARSRC) $(MAGDIR)/swalt_inv_1.mag $(MAGDIR)/swalt_tap.mag \
+        $(MODELS)
+	$(PY) char.py --corner $* --netlist $(NETLIST) --magdir $(MAGDIR) --out $(OUT)/lib/swalt_$*.lib \
+	    --rundir $(OUT)/runs --jobs $(JOBS) --record $*
 
 bench-lib: $(BENCH)
 	$(MAKE) lib NETLIST=$(BENCH)
@@ -59,40 +107,46 @@ views: lib
 	$(PY) verilog.py $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV)
 
 verilog: $(OUT)/verilog/swalt_cells.v
-$(OUT)/verilog/swalt_cells.v: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(CURDIR)/verilog.py
+$(OUT)/verilog/swalt_cells.v: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(HERE)/verilog.py
 	mkdir -p $(dir $@)
 	$(PY) verilog.py $< $@
 
 # (3) Y = ~A at every corner (tt 1.8 V, ss 1.6 V, ff 1.95 V); low-VDD up/down sweep proved against a slow ramp.
-func: $(PEX) $(SRC)
-	$(PY) func.py --netlist $(PEX) --rundir $(OUT)/func/runs --report $(OUT)/func/report.txt \
-	    --jobs $(JOBS) --vlow $(VLOW)
+func: $(CORNERS:%=$(REC)/func/%.json)
+$(REC)/func/%.json: $(PEX) $(FUNCSRC) $(MODELS)
+	$(PY) func.py --netlist $(PEX) --corners $* --rundir $(OUT)/func/runs --report $(OUT)/func/$*.txt \
+	    --jobs $(JOBS) --vlow $(VLOW) --record $*
 
 # (a) committed Liberty vs fresh characterisation, every figure.
-check-lib: lib
-	@for c in $(CORNERS); do $(PY) libcmp.py $(VIEWLIB)/swalt_$$c.lib $(OUT)/lib/swalt_$$c.lib || exit 1; done
+check-lib: $(CORNERS:%=$(REC)/libcmp/%.json)
+$(REC)/libcmp/%.json: $(REC)/lib/%.json $(VIEWLIB)/swalt_%.lib $(HERE)/libcmp.py $(HERE)/libparse.py $(RECSRC)
+	$(PY) libcmp.py $(VIEWLIB)/swalt_$*.lib $(OUT)/lib/swalt_$*.lib --record $*
 
-# (b) one arc a cell of every committed Liberty re-simulated on the independent bench (arc.py).
-check-arc:
-	@for f in $(wildcard $(VIEWLIB)/swalt_*.lib); do \
-	    $(PY) arc.py --lib $$f --pexdir $(PEXDIR) --rundir $(OUT)/arc/$$(basename $$f .lib) --jobs $(JOBS) || exit 1; done
+# (b) one arc a cell of every committed Liberty re-simulated on the independent bench (arc.py); [0][0]
+# is simulated too and kept in the record for the tests of the 2 ps edge.
+check-arc: $(VIEWS:%=$(REC)/arc/%.json)
+$(REC)/arc/%.json: $(VIEWLIB)/%.lib $(PEXES) $(HERE)/arc.py $(BENCHSRC) $(MODELS)
+	$(PY) arc.py --lib $< --pexdir $(PEXDIR) --rundir $(OUT)/arc/$* --also 0,0 --jobs $(JOBS) --record $*
 
-# Independent Liberty bench: any Liberty file against fresh simulations at its own corner.
-# LIB= absolute, or relative to the project root; PEXDIR= holds <cell>.pex.spice.
-PEXDIR  ?= $(ROOT)/build/signoff
+# Independent Liberty bench: every committed Liberty file against fresh simulations at its own corner
+# (recorded, simulations kept); or LIB= any file (absolute, or relative to the project root), not recorded.
+ifeq ($(LIB),)
+libcheck: $(VIEWS:%=$(REC)/libcheck/%.json)
+else
 LIBFILE  = $(if $(filter /%,$(LIB)),$(LIB),$(ROOT)/$(LIB))
-libcheck:
-	@test -n "$(LIB)" || { echo "usage: make -C characterisation libcheck LIB=<file.lib> [PEXDIR=<dir>]" >&2; exit 2; }
+libcheck: $(MODELS)
 	$(PY) libcheck.py --lib $(LIBFILE) --pexdir $(PEXDIR) --jobs $(JOBS) \
 	    --rundir $(OUT)/libcheck/$(notdir $(basename $(LIB)))-$(shell echo $(LIBFILE) | cksum | cut -d' ' -f1)
+endif
+$(REC)/libcheck/%.json: $(VIEWLIB)/%.lib $(PEXES) $(HERE)/libcheck.py $(BENCHSRC) $(SPEC) $(MODELS)
+	$(PY) libcheck.py --lib $< --pexdir $(PEXDIR) --jobs $(JOBS) --rundir $(OUT)/libcheck/$* --record $*
 
 # (d) specify delays of the committed Verilog equal those the committed Liberty gives, and the
 # committed model equals the regenerated one.
-check-verilog: verilog
-	$(PY) verilog.py --check $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV)
-	cmp $(OUT)/verilog/swalt_cells.v $(VIEWV)
-
-check: check-lib check-arc check-verilog func
+check-verilog: $(REC)/verilog/swalt_cells.json
+$(REC)/verilog/swalt_cells.json: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) $(HERE)/verilog.py $(HERE)/libparse.py $(RECSRC)
+	$(PY) verilog.py --check $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) --fresh $(OUT)/verilog/swalt_cells.v \
+	    --record swalt_cells
 
 # ---- use case 1 on schematics (and, from step 4, extracted netlists): outputs under build/hysteresis
 HYST     := $(ROOT)/build/hysteresis
@@ -106,49 +160,55 @@ MM_SCALE ?= 1
 
 # Slope factor n of the unit devices (cells/inv_1.cdl) at tt/ss/ff, 27 C: gm/Id and swing, gated to agree.
 SLOPE   := $(HYST)/slope.csv $(HYST)/slope.md
-slope: $(SLOPE)
-$(SLOPE) &: $(ROOT)/cells/inv_1.cdl $(CURDIR)/slope.py $(ROOT)/rules/sky130_swalt.rules
+slope: $(REC)/slope/unit.json
+$(REC)/slope/unit.json $(SLOPE) &: $(ROOT)/cells/inv_1.cdl $(HERE)/slope.py $(RULES) $(RECSRC) $(MODELS)
 	$(PY) slope.py --cdl $< --corners tt,ss,ff --temp 27 --rundir $(HYST)/slope-runs \
-	    --csv $(HYST)/slope.csv --report $(HYST)/slope.md
+	    --csv $(HYST)/slope.csv --report $(HYST)/slope.md --jobs $(if $(filter 1,$(JOBS)),1,2) --record unit
 
 # The Schmitt cells' hand-written schematics as one bench netlist (diffusion areas, mult for mismatch).
-$(SCHEMNET): $(SCHMITT:%=$(ROOT)/cells/%.cdl) $(CURDIR)/bench.py
+$(SCHEMNET): $(SCHMITT:%=$(ROOT)/cells/%.cdl) $(HERE)/bench.py
 	$(PY) bench.py $@ $(SCHMITT:%=$(ROOT)/cells/%.cdl)
 
 # Unit inverter and st6 feedback from sweeps; `make update-reports` (top level) commits the report.
-sizing: $(REPORTS)/sizing.md
-$(REPORTS)/sizing.md: $(CURDIR)/sizing.py $(CURDIR)/hysteresis.py $(ROOT)/cells/st6.cdl $(ROOT)/rules/sky130_swalt.rules
-	$(PY) sizing.py --rundir $(ROOT)/build/sizing --report $@ --json $(REPORTS)/sizing.json --jobs $(JOBS)
+sizing: $(REC)/sizing/choice.json
+$(REC)/sizing/choice.json $(REPORTS)/sizing.md $(REPORTS)/sizing.json &: $(HERE)/sizing.py $(HYSTSRC) \
+        $(ROOT)/cells/st6.cdl $(RULES) $(MODELS)
+	$(PY) sizing.py --rundir $(ROOT)/build/sizing --report $(REPORTS)/sizing.md --json $(REPORTS)/sizing.json \
+	    --jobs $(JOBS) --record choice
 
 # One ngspice session: DC sweeps up and down of every cell over stepped VDD (hysteresis.py).
-hysteresis-schematic: $(HYST)/schematic_tt_027C.md
-$(HYST)/schematic_tt_027C.md: $(SCHEMNET) $(HYST)/slope.csv $(CURDIR)/hysteresis.py $(CURDIR)/theory.py
+hysteresis-schematic: $(REC)/hysteresis/schematic.json
+$(REC)/hysteresis/schematic.json $(HYST)/schematic_tt_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) $(MODELS)
 	$(PY) hysteresis.py --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --slope $(HYST)/slope.csv \
-	    --rundir $(HYST)/run-schematic --out $(HYST)
-	@cat $@
+	    --rundir $(HYST)/run-schematic --out $(HYST) --record schematic
+	@cat $(HYST)/schematic_tt_027C.md
 
-# Step 4 (issue 8) draws the Schmitt cells; until then this names the netlists that are missing.
+# On the extracted netlists of the Schmitt cells (sign-off's pex step).
 EXTRACTED := $(SCHMITT:%=$(ROOT)/build/signoff/swalt_%.pex.spice)
-hysteresis-extracted: $(HYST)/slope.csv
+hysteresis-extracted: $(REC)/hysteresis/extracted.json
+$(REC)/hysteresis/extracted.json: $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) $(wildcard $(EXTRACTED))
 	@missing="$(filter-out $(wildcard $(EXTRACTED)),$(EXTRACTED))"; \
 	  if [ -n "$$missing" ]; then echo "hysteresis: no extracted netlist for: $$missing" >&2; exit 1; fi
 	$(PY) hysteresis.py $(EXTRACTED:%=--netlist %) --label extracted --vdd $(VGRID) --slope $(HYST)/slope.csv \
-	    --rundir $(HYST)/run-extracted --out $(HYST)
+	    --rundir $(HYST)/run-extracted --out $(HYST) --record extracted
 	@cat $(HYST)/extracted_tt_027C.md
 
 # Mismatch (tt_mm): fraction of K5 and K1 samples with hysteresis, 95 % interval. MM_SCALE=k: devices x k.
-mismatch-schematic: $(HYST)/mismatch_schematic_x$(MM_SCALE).md
-$(HYST)/mismatch_schematic_x$(MM_SCALE).md: $(SCHEMNET) $(CURDIR)/mismatch.py $(CURDIR)/hysteresis.py
+MMOUT := $(HYST)/mismatch_schematic_x$(MM_SCALE)
+mismatch-schematic: $(REC)/mismatch/schematic_x$(MM_SCALE).json
+$(REC)/mismatch/schematic_x$(MM_SCALE).json $(MMOUT).md $(MMOUT).csv &: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS)
 	$(PY) mismatch.py --netlist $(SCHEMNET) --label schematic --vdd $(MM_VDD) --samples $(MM_N) --scale $(MM_SCALE) \
-	    --rundir $(HYST)/run-mismatch-x$(MM_SCALE) --csv $(HYST)/mismatch_schematic_x$(MM_SCALE).csv --report $@
+	    --rundir $(HYST)/run-mismatch-x$(MM_SCALE) --csv $(MMOUT).csv --report $(MMOUT).md \
+	    --record schematic_x$(MM_SCALE)
 
 # Hysteresis by a slow triangle-ramp transient (hystramp.py): the independent check of the DC-sweep
 # bench, on the same schematic netlist. JOBS > 2 runs 2 ngspice.
-ramp: $(HYST)/ramp_sweep.csv $(HYST)/ramp_onset.csv
-$(HYST)/ramp_sweep.csv $(HYST)/ramp_onset.csv &: $(SCHEMNET) $(CURDIR)/hystramp.py
+ramp: $(REC)/ramp/schematic.json
+$(REC)/ramp/schematic.json $(HYST)/ramp_sweep.csv $(HYST)/ramp_onset.csv &: $(SCHEMNET) $(HERE)/hystramp.py $(RECSRC) $(MODELS)
 	$(PY) hystramp.py --netlist $< --cells swalt_tist_k5,swalt_tist_k1,swalt_tist_k1o5,swalt_st6,swalt_inv_1 \
 	    --label schematic --corner tt --temp 27 --vdd $(VGRID) --rundir $(HYST)/ramp_runs \
-	    --sweep $(HYST)/ramp_sweep.csv --onset $(HYST)/ramp_onset.csv --jobs $(JOBS)
+	    --sweep $(HYST)/ramp_sweep.csv --onset $(HYST)/ramp_onset.csv --jobs $(JOBS) --record schematic
 
 clean:
-	rm -rf $(OUT) $(HYST) $(REPORTS) $(ROOT)/build/sizing
+	rm -rf $(OUT) $(HYST) $(REPORTS) $(ROOT)/build/sizing $(MODELDIR) \
+	    $(addprefix $(REC)/,models lib libcmp libcheck arc verilog func sizing slope hysteresis ramp mismatch)

@@ -1,16 +1,22 @@
 """Check (b), the mission's arc gate, on the independent bench (libbench/):
 "one arc a cell re-simulates within 5 % or 2 ps of its table, whichever is larger".
 
-    python3 arc.py --lib L.lib --pexdir build/signoff --rundir R [--point I,J] [--jobs 2]
+    python3 arc.py --lib L.lib --pexdir build/signoff --rundir R [--point I,J] [--also I,J ..] [--jobs 2]
+        [--record ITEM]
 
 For every cell with timing in the file: its first timing arc, re-simulated at one point of its
 cell_rise table (default the centre; --point picks another index pair), one DUT in its own deck at
 the file's corner, input edge from the file's trip points and slew derate. Both delays of the arc,
 cell_rise and cell_fall, must lie within max(5 % of the table value, 2 ps) of the simulation.
 Nothing of char.py's decks, templates or measurements is used.
+
+--also simulates further index pairs in the same run (not judged here): with --record, the record of
+step `arc` keeps every simulated figure (measure.to_json), so the tests of this gate judge edited
+copies of the file at those points without simulating again.
 """
 import argparse
 import sys
+import time
 
 from libbench import measure, spice, wave
 from libbench.liberty import LibertyError, axes, value_at
@@ -38,12 +44,15 @@ def choose(plan, point):
     return only
 
 
-def simulate(lib_path, pexdir, rundir, point=None, jobs=2):
+def simulate(lib_path, pexdir, rundir, point=None, jobs=2, also=()):
+    """Simulations of the arc at `point` (default the centre) and at every pair in `also`."""
     plan = measure.Plan(lib_path)
-    only = choose(plan, point)
-    sims = measure.simulate(lib_path, pexdir, rundir, jobs,
-                            only={c: [(a, p) for a, p, _ in v] for c, v in only.items()})
-    return sims
+    picks = {}
+    for pt in [point] + list(also):
+        for c, v in choose(plan, pt).items():
+            picks.setdefault(c, [])
+            picks[c] += [(a, p) for a, p, _ in v if (a, p) not in picks[c]]
+    return measure.simulate(lib_path, pexdir, rundir, jobs, only=picks)
 
 
 def check(lib_path, sims, point=None, out=print):
@@ -79,14 +88,37 @@ def main():
     ap.add_argument("--pexdir", required=True)
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--point", help="table index pair I,J (default: the centre)")
+    ap.add_argument("--also", nargs="*", default=[], help="further index pairs I,J to simulate")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--record", help="record item (record/record.py) of step `arc`")
     a = ap.parse_args()
-    point = tuple(int(x) for x in a.point.split(",")) if a.point else None
+    t0 = time.time()
+    pair = lambda s: tuple(int(x) for x in s.split(","))
+    point = pair(a.point) if a.point else None
+    also = [pair(s) for s in a.also]
+    lines, sims, fails = [], None, []
+
+    def out(ln):
+        print(ln)
+        lines.append(ln)
     try:
-        sims = simulate(a.lib, a.pexdir, a.rundir, point, a.jobs)
-        fails = check(a.lib, sims, point)
+        sims = simulate(a.lib, a.pexdir, a.rundir, point, a.jobs, also)
+        fails = check(a.lib, sims, point, out=out)
     except (LibertyError, spice.SimError, wave.WaveError, IndexError) as e:
-        sys.exit(f"arc: FAIL: {e}")
+        fails = [f"arc: FAIL: {e}"]
+        out(fails[0])
+    if a.record:
+        import recorded
+        ins = [a.lib]
+        try:
+            ins += [n for n in measure.netlists(a.lib, a.pexdir) if n.exists()]
+        except LibertyError:
+            pass
+        recorded.write("arc", a.record, "fail" if fails else "pass",
+                       {"delays": sum(1 for ln in lines if ln.startswith("arc: ") and " table " in ln),
+                        "failed": len(fails)}, ins,
+                       data={"point": list(point) if point else None, "also": [list(p) for p in also],
+                             "lines": lines, "sims": measure.to_json(sims) if sims else None}, started=t0)
     if fails:
         sys.exit("\n".join(fails))
 

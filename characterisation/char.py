@@ -10,6 +10,7 @@ copy costs milliseconds; the copies have separate supplies and inputs, so they d
 import argparse
 import pathlib
 import sys
+import time
 
 from common import OPTIONS_LEAK, OPTIONS_TRAN, CORNERS, CELL, CharError, cell_width, header, instance, run_all, subckt_ports, template
 import libwrite
@@ -192,7 +193,8 @@ def characterise(corner, netlist, rundir, workers):
     tables, worst = delay_tables(res, vdd)
     print(f"char: {corner}: worst settle residual {worst[0]:.2e} of VDD (gate {SETTLE_FRAC:g}) at slew "
           f"{worst[1]:g} ns, load {worst[2]:g} pF")
-    return dict(tables=tables, power=energy_tables(res, vdd, leak), leak=leak, cap=input_cap(res, vdd))
+    return dict(tables=tables, power=energy_tables(res, vdd, leak), leak=leak, cap=input_cap(res, vdd),
+                settle=dict(residual=worst[0], slew=worst[1], load=worst[2]), decks=len(jobs))
 
 
 def main():
@@ -203,7 +205,16 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--record", help="record item (record/record.py) of step `lib`")
     a = ap.parse_args()
+    t0 = time.time()
+    mags = [pathlib.Path(a.magdir) / f"{c}.mag" for c in (CELL, "swalt_tap")]
+
+    def record(verdict, counts, outputs=(), data=None):
+        if a.record:
+            import recorded
+            recorded.write("lib", a.record, verdict, counts, [a.netlist] + [m for m in mags if m.exists()],
+                           outputs, data, started=t0)
     try:
         widths = {c: cell_width(a.magdir, c) for c in (CELL, "swalt_tap")}
         d = characterise(a.corner, a.netlist, a.rundir, a.jobs)
@@ -214,9 +225,12 @@ def main():
                                 settle_frac=SETTLE_FRAC,
                                 limits=(MAX_TRANSITION_NS, MAX_CAPACITANCE_PF, MAX_FANOUT))
     except CharError as e:
+        record("fail", {"errors": 1}, data={"error": str(e)})
         sys.exit(f"char: {e}")
     pathlib.Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(a.out).write_text(text)
+    record("pass", {"errors": 0, "decks": d["decks"], "cells": 1}, [a.out],
+           {"corner": a.corner, "settle": d["settle"], "widths_um": widths})
     print(f"char: wrote {a.out}")
 
 

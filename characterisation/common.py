@@ -5,19 +5,18 @@ table, the same way of wiring the cell and the same run discipline (one folder a
 ngspice, exit status and every measurement checked), so none of them can drift from the others.
 """
 import concurrent.futures
-import os
 import pathlib
 import re
 import string
 import subprocess
 import sys
 
+import models
+
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "rules"))
 TEMPLATES = HERE / "templates"
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODEL_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # Corner name -> (model section, temperature C, supply V). The name is the Liberty operating condition.
 CORNERS = {
@@ -68,9 +67,11 @@ def instance(name, ports, conn):
 
 def header(corner, netlist, title, options=OPTIONS):
     model, temp, _ = CORNERS[corner]
-    if not MODEL_LIB.exists():
-        raise CharError(f"no SKY130 model library at {MODEL_LIB}")
-    return (f"* {title}\n.lib \"{MODEL_LIB}\" {model}\n.include \"{pathlib.Path(netlist).resolve()}\"\n"
+    try:
+        lib = models.line(model)
+    except models.ModelError as e:
+        raise CharError(str(e))
+    return (f"* {title}\n{lib}\n.include \"{pathlib.Path(netlist).resolve()}\"\n"
             f".temp {temp:g}\n.option {options}\n")
 
 

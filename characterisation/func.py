@@ -1,6 +1,6 @@
 """Functional check of swalt_inv_1 on a netlist (meant for the Magic-extracted one).
 
-    python3 func.py --netlist N --rundir R --report F [--jobs 2] [--vlow 0.35] [--corners c1,c2]
+    python3 func.py --netlist N --rundir R --report F [--jobs 2] [--vlow 0.35] [--corners c1,c2] [--record ITEM]
 
 Per corner (tt 1.8 V, ss 1.6 V, ff 1.95 V): Y equals the Verilog function ~A at DC and in a transient.
 At VLOW (each corner's models and temperature): DC sweep up and down, proved against a slow triangle
@@ -13,6 +13,7 @@ outside without a simulation; judge_* only extract those numbers from the runs.
 import argparse
 import pathlib
 import sys
+import time
 
 from common import OPTIONS_TRAN, CORNERS, CharError, header, instance, run_all, subckt_ports, template
 
@@ -194,7 +195,9 @@ def main():
     ap.add_argument("--vlow", type=float, default=VLOW)
     ap.add_argument("--corners", default=",".join(CORNERS),
                     help="comma-separated subset of the corners (default: all)")
+    ap.add_argument("--record", help="record item (record/record.py) of step `func`")
     a = ap.parse_args()
+    t0 = time.time()
     corners = a.corners.split(",")
     bad = [c for c in corners if c not in CORNERS]
     if bad or not corners:
@@ -216,6 +219,12 @@ def main():
     pathlib.Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(a.report).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    if a.record:
+        import recorded
+        recorded.write("func", a.record, "fail" if errs else "pass",
+                       {"corners": len(corners), "decks": 2 * len(corners), "failures": len(errs)},
+                       [a.netlist], [a.report], {"corners": corners, "vlow": a.vlow, "report": lines},
+                       started=t0)
     if errs:
         sys.exit(1)
 

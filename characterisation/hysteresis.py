@@ -27,16 +27,14 @@ extracted n, eq. 1) stand beside the simulated ones and are never a pass mark.
 """
 import argparse
 import csv
-import os
 import pathlib
 import re
 import subprocess
 import sys
+import time
 
+import models
 import theory
-
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODEL_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # cell -> (output pin, K for eq. (6) | "classical" for eq. (1) | None)
 CELLS = {
@@ -141,6 +139,13 @@ def predicted(cell, n, temp_c):
 
 
 # ---------------------------------------------------------------- netlist and deck
+def model_line(corner):
+    try:
+        return models.line(corner)
+    except models.ModelError as e:
+        raise BenchError(str(e))
+
+
 def subckt_ports(netlists, cell):
     for f in netlists:
         text = re.sub(r"\n\+", " ", pathlib.Path(f).read_text())
@@ -165,9 +170,7 @@ def circuit(netlists, cells, corner, temp_c, outputs=None):
     vm = 1 the input is mirrored (VDD - A): power-up with A = VDD, then A falls: the reverse sweep.
     outputs: cell -> output pin for cells outside CELLS (the sizing's variants)."""
     outputs = outputs or {}
-    if not MODEL_LIB.exists():
-        raise BenchError(f"no SKY130 model library at {MODEL_LIB}")
-    lines = [f"* SWALT hysteresis bench: {', '.join(cells)}", f'.lib "{MODEL_LIB}" {corner}',
+    lines = [f"* SWALT hysteresis bench: {', '.join(cells)}", model_line(corner),
              f".temp {temp_c:g}", f".option {OPTIONS}"]
     lines += [f'.include "{pathlib.Path(n).resolve()}"' for n in netlists]
     lines += ["Vt vt 0 0.1", "Vm m 0 0"]
@@ -334,7 +337,9 @@ def main(argv=None):
     g.add_argument("--n", type=float)
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--out", required=True, help="folder of sweep.csv, onset.csv and the report")
+    ap.add_argument("--record", help="record item (record/record.py) of step `hysteresis`")
     a = ap.parse_args(argv)
+    t0 = time.time()
     cells = a.cells.split(",")
     unknown = [c for c in cells if c not in CELLS]
     if unknown:
@@ -359,12 +364,30 @@ def main(argv=None):
             ons.append(dict(cell=c, netlist=a.label, corner=corner, onset_mV="" if on is None else on,
                             predicted_mV=fmt(pr), n=f"{n:.6f}"))
     except (BenchError, OSError, ValueError) as e:
+        if a.record:
+            import recorded
+            recorded.write("hysteresis", a.record, "fail", {"errors": 1}, a.netlist + ([a.slope] if a.slope else []),
+                           data={"error": str(e)}, started=t0)
         sys.exit(f"hysteresis: {e}")
     out = pathlib.Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     merge_csv(out / "sweep.csv", SWEEP_COLS, sweep, (a.label, corner))
     merge_csv(out / "onset.csv", ONSET_COLS, ons, (a.label, corner))
-    (out / f"{a.label}_{corner}.md").write_text(report(a, corner, n, vdds, table))
+    rep = out / f"{a.label}_{corner}.md"
+    rep.write_text(report(a, corner, n, vdds, table))
+    if a.record:
+        # The bench ran whole (every sweep read and checked): verdict pass. The acceptance of use case 1
+        # is a result of it, kept with the onsets and states for the tests.
+        import recorded
+        errs = judge({c: v[0] for c, v in table.items()}, {c: [s for _, s, *_ in v[2]] for c, v in table.items()})
+        recorded.write("hysteresis", a.record, "pass",
+                       {"cells": len(cells), "vdds": len(vdds), "acceptance_errors": len(errs)},
+                       a.netlist + ([a.slope] if a.slope else []), [rep],
+                       {"label": a.label, "corner": corner, "n": n, "vdd_mV": vdds, "acceptance": errs,
+                        "cells": {c: {"onset_mV": on, "predicted_mV": pr,
+                                      "sweep": [[v, s, w, up, dn] for v, s, w, up, dn in res]}
+                                  for c, (on, pr, res) in table.items()}},
+                       started=t0)
     for o in ons:
         print(f"{o['cell']:16s} {a.label} {corner}: onset {o['onset_mV'] or 'none':>4} mV, "
               f"predicted {o['predicted_mV'] or '-'} mV (n = {n:.3f})")

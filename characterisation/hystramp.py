@@ -49,8 +49,9 @@ import subprocess
 import sys
 import time
 
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+# The kit's models through models.py (a section's continuous models): the models, no deck or measurement code.
+import models
+
 WIDTH_MIN_MV = 1.0          # width > this: hysteresis, else amplifier
 OPTIONS = "gmin=1e-15 abstol=1e-17 reltol=1e-4 vntol=1e-7 chgtol=1e-20 itl1=1000 itl2=1000 method=gear"
 SUPPLY_PORTS = ("VPWR", "VPB")
@@ -249,8 +250,16 @@ def _pwl(name, node, pts):
     return f"{name} {node} 0 PWL(\n" + "\n".join("+ " + ln for ln in lines) + "\n+ )"
 
 
+def model_line(corner):
+    try:
+        return models.line(corner)
+    except models.ModelError as e:
+        raise RampError(str(e))
+
+
 def write_deck(run, defs, cells, pins, vdds_mv, ramp, steps, corner, temp):
     """Deck, cell file and .spiceinit in `run`; returns (segments, stop time, vector names)."""
+    lib = model_line(corner)
     run.mkdir(parents=True, exist_ok=True)
     (run / "wave.txt").unlink(missing_ok=True)   # never read a previous run's waveforms
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
@@ -264,7 +273,7 @@ def write_deck(run, defs, cells, pins, vdds_mv, ramp, steps, corner, temp):
     segs, vdd_pwl, a_pwl, tstop = schedule(vdds_mv, ramp)
     tmax = ramp / steps
     lines = [f"* hystramp: triangle-ramp transient, {len(cells)} cell(s), {len(vdds_mv)} VDD(s)",
-             f".lib {MODELS} {corner}",
+             lib,
              f".temp {temp}",
              f".options {OPTIONS}",
              ".include cells.spice",
@@ -431,9 +440,17 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=1, help="ngspice processes (at most 2)")
     ap.add_argument("--ramp-time", type=float, default=3000.0, help="simulated s per direction")
     ap.add_argument("--steps", type=int, default=1000, help="max time steps per ramp direction (>= 1000)")
+    ap.add_argument("--record", help="record item (record/record.py) of step `ramp`")
     a = ap.parse_args(argv)
     cells = [c for c in a.cells.split(",") if c]
     start = time.monotonic()
+    started = time.time()
+
+    def record(verdict, counts, outputs=(), data=None):
+        if a.record:
+            import recorded
+            recorded.write("ramp", a.record, verdict, counts, [n for n in a.netlist if pathlib.Path(n).is_file()],
+                           outputs, data, started=started)
     try:
         vdds = vdd_grid(a.vdd)
         try:
@@ -443,8 +460,13 @@ def main(argv=None):
         table = run_all(a.netlist, cells, vdds, a.corner, a.temp, a.rundir, a.ramp_time, a.steps, a.jobs)
     except RampError as e:
         print(f"hystramp: {e}", file=sys.stderr)
+        record("fail", {"errors": 1}, data={"error": str(e)})
         return 1
     write_csvs(table, a.label, label, a.sweep, a.onset)
+    record("pass", {"cells": len(cells), "vdds": len(vdds), "processes": TIMES["jobs"]}, [a.sweep, a.onset],
+           {"label": a.label, "corner": label, "ramp_s": a.ramp_time, "steps": a.steps,
+            "onset_mV": {c: onset([r[0] for r in rows], [r[4] for r in rows]) for c, rows in table.items()},
+            "cells": {c: [list(r) for r in rows] for c, rows in table.items()}})
     print(f"hystramp: {len(cells)} cell(s) x {len(vdds)} VDD(s), {label}, "
           f"{time.monotonic() - start:.1f} s wall (ngspice {TIMES['ngspice']:.1f} s, reading and "
           f"measuring {TIMES['measure']:.1f} s), {TIMES['jobs']} ngspice process(es)")

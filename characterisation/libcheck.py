@@ -1,6 +1,9 @@
 """Independent Liberty bench: a Liberty file against fresh simulations of the extracted netlists.
 
-    python3 libcheck.py --lib F.lib --pexdir build/signoff --rundir R [--jobs 2]
+    python3 libcheck.py --lib F.lib --pexdir build/signoff --rundir R [--jobs 2] [--record ITEM]
+
+With --record, the record of step `libcheck` keeps the verdict, the counts, the report (rundir/report.txt)
+and every simulated figure (measure.to_json): tests judge damaged copies of the file against them.
 
 Shares no deck, template, reader or measurement code with char.py / libwrite.py / libparse.py (see
 libbench/measure.py for the methods). Everything it simulates is planned from the file it checks: the
@@ -141,17 +144,46 @@ def main():
     ap.add_argument("--pexdir", required=True, help="folder holding <cell>.pex.spice")
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--record", help="record item (record/record.py) of step `libcheck`")
     a = ap.parse_args()
-    t0 = time.monotonic()
+    t0 = time.time()
+    lines = []
+
+    def out(ln):
+        print(ln)
+        lines.append(ln)
+
+    def record(verdict, counts, sims=None):
+        if not a.record:
+            return
+        import recorded
+        report = pathlib.Path(a.rundir) / "report.txt"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text("\n".join(lines) + "\n")
+        ins = [a.lib]
+        try:
+            ins += [n for n in measure.netlists(a.lib, a.pexdir) if n.exists()] + [spec_limits()[0]]
+        except LibertyError:
+            pass
+        recorded.write("libcheck", a.record, verdict, counts, ins, [report],
+                       {"sims": measure.to_json(sims) if sims else None}, started=t0)
+
     try:
         sims = measure.simulate(a.lib, a.pexdir, a.rundir, a.jobs)
     except (LibertyError, spice.SimError, wave.WaveError) as e:
-        sys.exit(f"libcheck: FAIL: {e}")
-    fails = check(a.lib, sims)
-    dt = time.monotonic() - t0
+        out(f"libcheck: FAIL: {e}")
+        record("fail", {"figures": 0, "failed": 1})
+        sys.exit(1)
+    fails = check(a.lib, sims, out=out)
+    dt = time.time() - t0
+    n = sum(1 for ln in lines if ln.startswith(("ok ", "FAIL ")))
     if fails:
-        sys.exit(f"libcheck: FAIL: {len(fails)} figure(s) outside tolerance in {a.lib} ({dt:.0f} s)")
-    print(f"libcheck: PASS {pathlib.Path(a.lib).name} ({dt:.0f} s)")
+        out(f"libcheck: FAIL: {len(fails)} figure(s) outside tolerance in {a.lib} ({dt:.0f} s)")
+    else:
+        out(f"libcheck: PASS {pathlib.Path(a.lib).name} ({dt:.0f} s)")
+    record("fail" if fails else "pass", {"figures": n, "failed": len(fails)}, sims)
+    if fails:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

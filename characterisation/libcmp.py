@@ -1,6 +1,6 @@
 """Check (a): every figure of a committed Liberty file against a fresh characterisation.
 
-    python3 libcmp.py COMMITTED.lib FRESH.lib
+    python3 libcmp.py COMMITTED.lib FRESH.lib [--record ITEM]
 
 A figure passes when |committed - fresh| <= its tolerance, with fresh the reference:
   - time values (cell_rise/fall, rise/fall_transition tables): max(1 % of |fresh|, 0.5 ps);
@@ -19,7 +19,9 @@ set below 1 % of that (6.4e-6 pJ), so it never admits more than 1 % of a simulat
 (committed -3e-6, fresh +1e-6) and still pass, because only the difference is gated.
 Time, capacitance and leakage keep their tolerances (no new floor).
 """
+import argparse
 import sys
+import time
 
 import libparse
 
@@ -66,7 +68,8 @@ def _units(g):
     return errs
 
 
-def compare(a_path, b_path):
+def compare(a_path, b_path, counts=None):
+    """Every difference beyond tolerance, as lines; counts (a dict) gets the number of figures compared."""
     a, b = libparse.load(a_path), libparse.load(b_path)
     errs = []
     for lib in (a, b):
@@ -98,16 +101,30 @@ def compare(a_path, b_path):
                     errs.append(f"{path}[{i}][{j}]: committed {x:g} fresh {y:g} (tol {tolerance(k, y):g})")
     if n == 0:
         errs.append("no numeric figure compared")
+    if counts is not None:
+        counts["figures"] = n
     return errs
 
 
 def main():
-    errs = compare(sys.argv[1], sys.argv[2])
+    ap = argparse.ArgumentParser()
+    ap.add_argument("committed")
+    ap.add_argument("fresh")
+    ap.add_argument("--record", help="record item (record/record.py) of step `libcmp`")
+    a = ap.parse_args()
+    t0 = time.time()
+    counts = {}
+    errs = compare(a.committed, a.fresh, counts)
     for e in errs:
         print(f"libcmp: {e}")
+    if a.record:
+        import recorded
+        recorded.write("libcmp", a.record, "fail" if errs else "pass",
+                       {"figures": counts.get("figures", 0), "differences": len(errs)},
+                       [a.committed, a.fresh], data={"differences": errs[:50]}, started=t0)
     if errs:
-        sys.exit(f"libcmp: {sys.argv[1]} differs from {sys.argv[2]} ({len(errs)} figure(s))")
-    print(f"libcmp: {sys.argv[1]} matches {sys.argv[2]}")
+        sys.exit(f"libcmp: {a.committed} differs from {a.fresh} ({len(errs)} figure(s))")
+    print(f"libcmp: {a.committed} matches {a.fresh} ({counts['figures']} figures)")
 
 
 if __name__ == "__main__":

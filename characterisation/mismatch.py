@@ -21,6 +21,7 @@ import math
 import pathlib
 import re
 import sys
+import time
 
 import hysteresis as hb
 
@@ -108,7 +109,9 @@ def main(argv=None):
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--csv", required=True)
     ap.add_argument("--report", required=True)
+    ap.add_argument("--record", help="record item (record/record.py) of step `mismatch`")
     a = ap.parse_args(argv)
+    t0 = time.time()
     cells, vdds = a.cells.split(","), [int(v) for v in a.vdd.split(",")]
     if a.samples < 1 or a.scale < 1:
         sys.exit("mismatch: --samples and --scale must be at least 1")
@@ -124,6 +127,10 @@ def main(argv=None):
         hb.run(rundir, deck(nets, cells, vdds, a.samples, a.seed, a.temp))
         counts, widths = tally(rundir, cells, vdds, a.samples)
     except (hb.BenchError, OSError, ValueError) as e:
+        if a.record:
+            import recorded
+            recorded.write("mismatch", a.record, "fail", {"errors": 1}, a.netlist, data={"error": str(e)},
+                           started=t0)
         sys.exit(f"mismatch: {e}")
     rows = []
     for (c, v), cnt in counts.items():
@@ -153,6 +160,12 @@ def main(argv=None):
     lines += ["", f"Aim (at least {AIM_FRACTION:.0%} of {AIM_CELL} samples with hysteresis at {AIM_VDD_MV} mV "
               f"or less): {'met' if met else 'not met'}."]
     pathlib.Path(a.report).write_text("\n".join(lines) + "\n")
+    if a.record:
+        # the sample ran whole (every sweep read and checked); whether it meets the aim is a result
+        import recorded
+        recorded.write("mismatch", a.record, "pass", {"samples": a.samples, "rows": len(rows)}, a.netlist,
+                       [a.csv, a.report], {"rows": rows, "aim_met": met, "seed": a.seed, "scale": a.scale},
+                       started=t0)
     print("\n".join(lines))
 
 

@@ -22,6 +22,7 @@ import pathlib
 import re
 import statistics
 import sys
+import time
 
 import hysteresis as hb
 
@@ -74,9 +75,7 @@ def fet(name, d, g, s, b, model, w, l, m, ext):
 
 
 def header(corner, temp):
-    if not hb.MODEL_LIB.exists():
-        raise SizingError(f"no SKY130 model library at {hb.MODEL_LIB}")
-    return [f"* SWALT sizing", f'.lib "{hb.MODEL_LIB}" {corner}', f".temp {temp:g}", f".option {hb.OPTIONS}"]
+    return [f"* SWALT sizing", hb.model_line(corner), f".temp {temp:g}", f".option {hb.OPTIONS}"]
 
 
 def inverters(invs, ext, vdd="vdd"):
@@ -230,7 +229,14 @@ def main(argv=None):
     ap.add_argument("--json", required=True)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--st6", default=str(ROOT / "cells" / "st6.cdl"))
+    ap.add_argument("--record", help="record item (record/record.py) of step `sizing`")
     a = ap.parse_args(argv)
+    t0 = time.time()
+
+    def record(verdict, counts, outputs=(), data=None):
+        if a.record:
+            import recorded
+            recorded.write("sizing", a.record, verdict, counts, [a.st6], outputs, data, started=t0)
     rd = pathlib.Path(a.rundir)
     try:
         r = Rules()
@@ -305,6 +311,7 @@ def main(argv=None):
                 raise SizingError(f"fo4: no {k} measured")
             fo4[k] = float(m.group(1))
     except (hb.BenchError, SizingError, OSError, KeyError, ValueError) as e:
+        record("fail", {"errors": 1}, data={"error": str(e)})
         sys.exit(f"sizing: {e}")
 
     choice = dict(vdd_mV=VDD_S * 1e3, temp_C=TEMP, l_um=l, nfet_w_um=wn, pfet_w_um=wp, fingers_n=1, fingers_p=1,
@@ -314,6 +321,8 @@ def main(argv=None):
     pathlib.Path(a.json).write_text(json.dumps(choice, indent=1, sort_keys=True) + "\n")
     pathlib.Path(a.report).write_text(report(ratio, scanned, cands, unit, curve, vm18, g18, fo4, feedback, fb,
                                              wn_max, wp_max, wmin))
+    record("pass", {"errors": 0, "candidates": len(scanned), "balanced": len(cands),
+                    "st6_variants": len(feedback)}, [a.report, a.json], {"choice": choice})
     print(f"sizing: unit L {l:g} um, NMOS {wn:g} um, PMOS {wp:g} um (VM {unit[3] * 1e3:.2f} mV at "
           f"{VDD_S * 1e3:g} mV, sigma {unit[4] * 1e3:.2f} mV); st6 stack x{fb[0]}, feedback x{fb[1]}")
 

@@ -41,6 +41,8 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "rules"))
 from rules import RuleError, Rules  # noqa: E402
 
+import models  # noqa: E402
+
 K_B = 1.380649e-23        # J/K
 Q_E = 1.602176634e-19     # C
 VDS = 0.100               # V: |Vds|, about 4 phi_t (saturated in weak inversion)
@@ -145,6 +147,14 @@ def model_lib():
         "sky130.lib.spice"
 
 
+def model_entry(corner):
+    """The kit's models of a corner for the deck (models.py: the section without its legacy models)."""
+    try:
+        return models.entry(corner)
+    except models.ModelError as e:
+        raise SlopeError(str(e))
+
+
 def op_vec(inst, model, what):
     """ngspice's name of an operating-point value of the BSIM4 instance inside the kit's subckt."""
     return f"@m.{inst}.m{model.lower()}[{what}]"
@@ -164,7 +174,7 @@ def deck(corner, temp, devs, ext):
     gmn, gmp = op_vec("xdn", n["model"], "gm"), op_vec("xdp", p["model"], "gm")
     sweep = lambda src, step: f"dc {src} 0 {VGS_MAX:g} {step:g}"
     return f"""* slope factor bench, corner {corner}, {temp:g} C (characterisation/slope.py)
-.lib "{model_lib()}" {corner}
+.include "{model_entry(corner)}"
 .temp {temp:g}
 .option {OPTIONS}
 * NMOS: source = bulk = 0
@@ -476,8 +486,17 @@ def main(argv=None):
     ap.add_argument("--csv", required=True)
     ap.add_argument("--report", required=True)
     ap.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
+    ap.add_argument("--record", help="record item (record/record.py) of step `slope`")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
+    started = time.time()
+
+    def record(verdict, errs, rows=(), outputs=()):
+        if a.record and pathlib.Path(a.cdl).exists():
+            import recorded
+            recorded.write("slope", a.record, verdict, {"rows": len(rows), "failures": len(errs)}, [a.cdl],
+                           outputs, {"rows": [{k: r[k] for k in COLUMNS} for r in rows], "errors": errs},
+                           started=started)
     corners = [c for c in a.corners.split(",") if c]
     try:
         bad = [c for c in corners if c not in CORNERS]
@@ -497,11 +516,14 @@ def main(argv=None):
             rows += r
             errs += e
     except (SlopeError, RuleError) as e:
+        record("fail", [str(e)])
         sys.exit(f"slope: FAIL {e}")
     if errs:
+        record("fail", errs, rows)
         sys.exit("slope: FAIL\n" + "\n".join(f"  {e}" for e in errs) + "\nslope: nothing written")
     write_atomic(a.csv, csv_text(rows))
     write_atomic(a.report, report_text(rows, a.cdl, a.temp, ext, corners))
+    record("pass", [], rows, [a.csv, a.report])
     print(csv_text(rows), end="")
     print(f"slope: PASS, {len(rows)} rows -> {a.csv}, {a.report} ({time.monotonic() - t0:.1f} s)")
 

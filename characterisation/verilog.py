@@ -1,11 +1,15 @@
 """Verilog model of the SWALT cells, specify delays taken from a Liberty file.
 
     python3 verilog.py LIB OUT.v        write the model
-    python3 verilog.py --check LIB V    check (d): the specify delays in V equal those LIB gives
+    python3 verilog.py --check LIB V [--fresh OUT.v --record ITEM]
+                                        check (d): the specify delays in V equal those LIB gives; with
+                                        --fresh, V also equals the model regenerated from LIB (written
+                                        to OUT.v); --record writes the record of step `verilog`
 
 The delay of A->Y is the Liberty table value at input slew index_1[SLEW_I] and load index_2[LOAD_I]
 (a point of the table, so no interpolation is involved), rounded to the 1 ps timescale precision.
 """
+import pathlib
 import re
 import sys
 
@@ -80,8 +84,43 @@ def check(lib_path, v_path):
     print(f"verilog: {v_path} specify (A => Y) = {got} equals {lib_path}")
 
 
+def main(argv):
+    import argparse
+    import time
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--check", action="store_true")
+    ap.add_argument("lib")
+    ap.add_argument("v")
+    ap.add_argument("--fresh")
+    ap.add_argument("--record")
+    a = ap.parse_args(argv)
+    if not a.check:
+        open(a.v, "w").write(model(a.lib))
+        return
+    t0 = time.time()
+    errs, outs = [], []
+    try:
+        check(a.lib, a.v)
+    except SystemExit as e:
+        errs.append(str(e))
+    if a.fresh:
+        pathlib.Path(a.fresh).parent.mkdir(parents=True, exist_ok=True)
+        pathlib.Path(a.fresh).write_text(model(a.lib))
+        outs.append(a.fresh)
+        if pathlib.Path(a.fresh).read_bytes() != pathlib.Path(a.v).read_bytes():
+            errs.append(f"verilog: {a.v} differs from the model regenerated from {a.lib} ({a.fresh})")
+        else:
+            print(f"verilog: {a.v} equals the model regenerated from {a.lib}")
+    if a.record:
+        import recorded
+        _, slew, load, rise, fall = delays(a.lib)
+        recorded.write("verilog", a.record, "fail" if errs else "pass",
+                       {"specify_paths": 1, "errors": len(errs)}, [a.lib, a.v], outs,
+                       {"rise_ns": rise, "fall_ns": fall, "slew_ns": slew, "load_pf": load, "errors": errs},
+                       started=t0)
+    if errs:
+        sys.exit("\n".join(errs))
+
+
 if __name__ == "__main__":
-    if sys.argv[1] == "--check":
-        check(sys.argv[2], sys.argv[3])
-    else:
-        open(sys.argv[2], "w").write(model(sys.argv[1]))
+    main(sys.argv[1:])

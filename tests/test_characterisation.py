@@ -1,15 +1,16 @@
 """Characterisation checks: committed Liberty vs fresh runs, one arc on the extracted netlist, the
-Verilog specify delays, the functional check, and damaged copies that each check must catch."""
+Verilog specify delays, the functional check, and damaged copies that each check must catch.
+
+The clean library's checks read the records `make characterise` wrote (characterisation/Makefile:
+lib, libcmp, arc, verilog, func); the damage tests judge their own copies in their own tmp_path."""
 import math
-import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, need_kit
+from conftest import ROOT, need_kit, rec
 
 CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(CHAR))
@@ -23,25 +24,31 @@ VIEWV = ROOT / "views" / "verilog" / "swalt_cells.v"
 FRESH = ROOT / "build" / "char" / "lib"
 
 
-def make(target, **var):
-    args = ["make", "-s", "-C", str(CHAR), target] + [f"{k}={v}" for k, v in var.items()]
-    p = subprocess.run(args, capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr
+def key(path):
+    return str(path.relative_to(ROOT))
 
 
 @pytest.fixture(scope="module")
 def fresh():
-    need_kit()
-    rc, out = make("lib", JOBS=2)
-    assert rc == 0, out
-    return {c: FRESH / f"swalt_{c}.lib" for c in CORNERS}
+    """The fresh Liberty of every corner, as make's `lib` step wrote it (its record fresh and passed)."""
+    out = {}
+    for c in CORNERS:
+        r = rec("lib", c)
+        assert r.passed, r.data
+        f = FRESH / f"swalt_{c}.lib"
+        assert key(f) in r.outputs, (c, list(r.outputs))
+        out[c] = f
+    return out
 
 
 # ---------------------------------------------------------------- (a) and its damage test (c)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_matches_fresh(fresh, corner):
-    errs = libcmp.compare(VIEWLIB / f"swalt_{corner}.lib", fresh[corner])
-    assert errs == [], "\n".join(errs[:20])
+    """make's libcmp step compared the committed file with the fresh one, every figure."""
+    r = rec("libcmp", corner)
+    assert {key(VIEWLIB / f"swalt_{corner}.lib"), key(fresh[corner])} <= set(r.inputs)
+    assert r.passed and r.counts["differences"] == 0, "\n".join(r.data["differences"][:20])
+    assert r.counts["figures"] > 200, r.counts
 
 
 def _halve_one_delay(text, table="cell_fall", row=2, col=2, factor=0.5):
@@ -66,17 +73,24 @@ def test_halved_delay_is_caught(fresh, tmp_path):
 
 
 # ---------------------------------------------------------------- (b) one arc on the extracted netlist
-def test_arc_resimulated_on_extracted_netlist():
-    need_kit()
-    rc, out = make("check-arc")
-    assert rc == 0, out
+@pytest.mark.parametrize("corner", CORNERS)
+def test_arc_resimulated_on_extracted_netlist(corner):
+    """make's arc step: cell_rise and cell_fall of the committed file's arc, re-simulated at the centre."""
+    r = rec("arc", f"swalt_{corner}")
+    assert key(VIEWLIB / f"swalt_{corner}.lib") in r.inputs
+    assert key(ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice") in r.inputs
+    assert r.passed and r.counts["failed"] == 0, "\n".join(r.data["lines"])
+    assert r.counts["delays"] == 2 and r.data["point"] is None, r.data["lines"]
 
 
 # ---------------------------------------------------------------- (d) Verilog delays from the Liberty
 def test_verilog_specify_from_liberty():
-    need_kit()   # the committed Liberty comes from the kit; regeneration itself needs only Python
-    rc, out = make("check-verilog")
-    assert rc == 0, out
+    """make's verilog step: the committed specify delays are the Liberty's, and the committed model is
+    the one regenerated from it."""
+    r = rec("verilog", "swalt_cells")   # the committed Liberty comes from the kit
+    assert {key(VIEWLIB / "swalt_tt_025C_1v80.lib"), key(VIEWV)} <= set(r.inputs)
+    assert r.passed and r.counts["errors"] == 0, r.data["errors"]
+    assert key(ROOT / "build" / "char" / "verilog" / "swalt_cells.v") in r.outputs
 
 
 @pytest.mark.parametrize("edge", [0, 1])
@@ -97,10 +111,13 @@ def test_altered_specify_is_caught(tmp_path, edge, step):
 
 
 # ---------------------------------------------------------------- (3) functional check, extracted netlist
-def test_functional_on_extracted_netlist():
-    need_kit()
-    rc, out = make("func")
-    assert rc == 0, out
+@pytest.mark.parametrize("corner", CORNERS)
+def test_functional_on_extracted_netlist(corner):
+    """make's func step on the extracted netlist: logic at the corner's supply, the low-VDD sweeps."""
+    r = rec("func", corner)
+    assert key(ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice") in r.inputs
+    assert r.passed and r.counts["failures"] == 0, "\n".join(r.data["report"])
+    assert r.data["corners"] == [corner] and r.data["report"][-1] == "PASS", r.data["report"]
 
 
 # Netlists we wrote to break func.py's gates (tests/cases/), each run at one corner, and the gates each

@@ -1,51 +1,46 @@
 """Use case 1 on the schematics: the hysteresis bench's gates on numbers (inside and just past every
 limit), the onset order on the real sweep, the agreement of the DC method with the ramp transient,
-and the inner-node fault that must make the acceptance fail."""
+and the inner-node fault that must make the acceptance fail.
+
+The real sweeps are make's (`make science`): the records hysteresis/schematic and ramp/schematic hold
+every cell's onset and its state at every VDD. The fault runs its own bench in tmp_path."""
 import csv
-import pathlib
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, need_kit
+from conftest import ROOT, need_kit, rec
 
 CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(CHAR))
 import faults  # noqa: E402
 import hysteresis as hb  # noqa: E402
 
-HYST = ROOT / "build" / "hysteresis"
 CORNER = "tt_027C"
 METHOD_AGREE_MV = 2.0     # the two methods' onsets agree within this, every cell
 TISTS = ("swalt_tist_k5", "swalt_tist_k1", "swalt_tist_k1o5")
+SCHEMNET = "build/hysteresis/schematic.spice"
 
 
-def make(*targets):
-    p = subprocess.run(["make", "-s", "-C", str(CHAR), f"PY={sys.executable}", *targets],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    return p.stdout
+def dc_record():
+    r = rec("hysteresis", "schematic")
+    assert r.passed and r.data["label"] == "schematic" and r.data["corner"] == CORNER, r.data.get("error")
+    assert SCHEMNET in r.inputs
+    return r
 
 
-def rows(name, netlist="schematic"):
-    with (HYST / name).open() as f:
-        return [r for r in csv.DictReader(f) if r["netlist"] == netlist and r["corner"] == CORNER]
-
-
-def onsets_states(netlist="schematic", onset_file="onset.csv", sweep_file="sweep.csv"):
-    ons = {r["cell"]: (float(r["onset_mV"]) if r["onset_mV"] else None) for r in rows(onset_file, netlist)}
-    states = {}
-    for r in rows(sweep_file, netlist):
-        states.setdefault(r["cell"], []).append(r["state"])
-    return ons, states
+def onsets_states(r):
+    """(cell -> onset mV or None, cell -> [state per VDD]) of a hysteresis or ramp record."""
+    if r.step == "ramp":
+        return dict(r.data["onset_mV"]), {c: [row[4] for row in rows] for c, rows in r.data["cells"].items()}
+    cells = r.data["cells"]
+    return {c: v["onset_mV"] for c, v in cells.items()}, {c: [row[1] for row in v["sweep"]] for c, v in cells.items()}
 
 
 @pytest.fixture(scope="module")
 def schematic():
-    need_kit()
-    make("hysteresis-schematic")
-    return onsets_states()
+    return onsets_states(dc_record())
 
 
 # ---------------------------------------------------------------- gates on numbers
@@ -111,9 +106,10 @@ def test_method_agreement_gate(d, passes):
 # ---------------------------------------------------------------- the real sweep
 def test_sweep_is_whole(schematic):
     """Every cell at every VDD of the stated grid, 30..250 mV in 2 mV steps."""
-    r = rows("sweep.csv")
+    cells = dc_record().data["cells"]
+    assert sorted(cells) == sorted(hb.CELLS)
     for c in hb.CELLS:
-        assert sorted(int(x["vdd_mV"]) for x in r if x["cell"] == c) == list(range(30, 251, 2)), c
+        assert sorted(row[0] for row in cells[c]["sweep"]) == list(range(30, 251, 2)), c
 
 
 def test_onset_order_on_schematics(schematic):
@@ -126,20 +122,22 @@ def test_predictions_stand_beside(schematic):
     """Eq. (6) with the extracted n beside every TI-ST onset, eq. (1) beside st6; not a pass mark, but
     present and from the code (46 mV at n = 1.3, K = 5 is tested in test_theory)."""
     import theory
-    for r in rows("onset.csv"):
-        kind = hb.CELLS[r["cell"]][1]
+    r = dc_record()
+    n = r.data["n"]
+    for cell, v in r.data["cells"].items():
+        kind = hb.CELLS[cell][1]
         if kind is None:
-            assert r["predicted_mV"] == ""
+            assert v["predicted_mV"] is None
             continue
-        want = theory.vddh_classical(27) if kind == "classical" else theory.vddh_tist(float(r["n"]), kind, 27)
-        assert abs(float(r["predicted_mV"]) - want * 1e3) < 1e-3
+        want = theory.vddh_classical(27) if kind == "classical" else theory.vddh_tist(n, kind, 27)
+        assert abs(v["predicted_mV"] - want * 1e3) < 1e-3
 
 
 def test_dc_method_agrees_with_ramp(schematic):
-    need_kit()
-    make("ramp")
+    r = rec("ramp", "schematic")
+    assert r.passed and r.data["label"] == "schematic" and r.data["corner"] == CORNER and SCHEMNET in r.inputs
     dc, _ = schematic
-    ramp, _ = onsets_states("schematic", "ramp_onset.csv", "ramp_sweep.csv")
+    ramp, _ = onsets_states(r)
     for c in hb.CELLS:
         print(c, dc.get(c), ramp.get(c))
         assert (dc.get(c) is None) == (ramp.get(c) is None), c
@@ -186,8 +184,12 @@ def test_inner_node_cut_fails_the_acceptance(schematic, tmp_path):
 
 
 # ---------------------------------------------------------------- committed reports
-@pytest.mark.parametrize("committed,fresh", [("hysteresis_schematic.md", "schematic_tt_027C.md"),
-                                             ("slope.md", "slope.md")])
-def test_committed_report_is_fresh(schematic, committed, fresh):
-    """characterisation/reports/ changes only through `make update-reports`."""
-    assert (CHAR / "reports" / committed).read_text() == (HYST / fresh).read_text()
+@pytest.mark.parametrize("committed,step,item,fresh", [
+    ("hysteresis_schematic.md", "hysteresis", "schematic", "build/hysteresis/schematic_tt_027C.md"),
+    ("slope.md", "slope", "unit", "build/hysteresis/slope.md")])
+def test_committed_report_is_fresh(committed, step, item, fresh):
+    """characterisation/reports/ changes only through `make update-reports`: the committed report is the
+    one make's step wrote (its record fresh)."""
+    r = rec(step, item)
+    assert r.passed and fresh in r.outputs, sorted(r.outputs)
+    assert (CHAR / "reports" / committed).read_text() == (ROOT / fresh).read_text()

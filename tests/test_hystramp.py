@@ -105,7 +105,8 @@ XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.22
 """
 
 
-def test_ports_by_name_in_any_order(tmp_path):
+def test_ports_by_name_in_any_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(hr, "model_line", lambda corner: f"* models {corner}")   # no kit needed here
     f = tmp_path / "x.spice"
     f.write_text(SHUFFLED)
     defs = hr.read_subckts([f])

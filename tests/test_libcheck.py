@@ -1,17 +1,16 @@
 """The independent Liberty bench (characterisation/libcheck.py) and the arc gate built on it (arc.py).
 
-Real simulations run once per committed Liberty file (module fixture, one per corner); every damage
-is applied to a copy of that file and judged against the same simulations, since the damage is on
-the Liberty, not the netlist. The tolerance edges are tested with numbers on the comparison rule
-and, for each kind, on a real file.
+Real simulations run once per committed Liberty file, in make's libcheck and arc steps, and are kept
+in their records (measure.to_json); every damage is applied to a copy of that file in the test's
+tmp_path and judged against those simulations, since the damage is on the Liberty, not the netlist.
+The tolerance edges are tested with numbers on the comparison rule and, for each kind, on a real file.
 """
 import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, need_kit
+from conftest import ROOT, rec
 
 CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(CHAR))
@@ -22,8 +21,7 @@ from libbench.corner import parse_name  # noqa: E402
 
 VIEWLIB = ROOT / "views" / "lib"
 CORNERS = sorted(p.stem for p in VIEWLIB.glob("swalt_*.lib"))
-PEXDIR = ROOT / "build" / "signoff"
-RUNS = ROOT / "build" / "char" / "test_libcheck"
+PEX = "build/signoff/swalt_inv_1.pex.spice"
 
 
 # ---------------------------------------------------------------- editing a Liberty text
@@ -90,13 +88,19 @@ def flip_sense(text):
     return text[:m.start(1)] + other + text[m.end(1):]
 
 
-# ---------------------------------------------------------------- simulations, once per corner
+# ---------------------------------------------------------------- simulations, once per corner (make)
+def recorded_sims(step, lib):
+    """The simulations make's `step` (libcheck or arc) made of the committed file `lib`."""
+    r = rec(step, lib.stem)
+    assert {f"views/lib/{lib.name}", PEX} <= set(r.inputs), sorted(r.inputs)
+    assert r.data["sims"], f"{step}/{lib.stem} kept no simulations"
+    return r, libcheck.measure.from_json(r.data["sims"])
+
+
 @pytest.fixture(scope="module", params=CORNERS)
 def bench(request):
-    need_kit()
     lib = VIEWLIB / f"{request.param}.lib"
-    assert (PEXDIR / "swalt_inv_1.pex.spice").exists(), "run `make -C signoff pex` first"
-    sims = libcheck.measure.simulate(lib, PEXDIR, RUNS / request.param, jobs=2)
+    _, sims = recorded_sims("libcheck", lib)
     return lib, sims
 
 
@@ -113,10 +117,15 @@ def line_of(lines, kind, where):
 
 
 def test_unchanged_committed_file_passes(bench):
+    """make's verdict on the committed file, and the same verdict from the recorded simulations (the
+    record keeps every figure the judgement needs)."""
     lib, sims = bench
+    r = rec("libcheck", lib.stem)
+    assert r.passed and r.counts["failed"] == 0 and r.counts["figures"] > 40, r.counts
     fails, lines = run_check(lib, sims)
     print("\n".join(lines))
     assert fails == [], "\n".join(fails)
+    assert sum(ln.startswith(("ok ", "FAIL ")) for ln in lines) == r.counts["figures"]
 
 
 DAMAGES = {
@@ -280,22 +289,27 @@ def test_corner_name_disagreeing_with_file_is_refused(tmp_path, corner):
 
 
 def test_make_libcheck_end_to_end():
-    """The make target on the committed tt file, through the command line."""
-    need_kit()
-    p = subprocess.run(["make", "-s", "-C", str(CHAR), "libcheck", "LIB=views/lib/swalt_tt_025C_1v80.lib",
-                        f"PY={sys.executable}"], capture_output=True, text=True)
-    out = p.stdout + p.stderr
+    """The make target on the committed tt file, through the command line: the record of make's run
+    and the report it printed."""
+    r = rec("libcheck", "swalt_tt_025C_1v80")
+    (report,) = [ROOT / k for k in r.outputs if k.endswith("report.txt")]
+    out = report.read_text()
     print(out[-3000:])
     assert "worst per entry type" in out
-    assert p.returncode == 0 and "libcheck: PASS" in out, out[-3000:]
+    assert r.passed and out.rstrip().splitlines()[-1].startswith("libcheck: PASS"), out[-3000:]
 
 
 # ---------------------------------------------------------------- the arc gate: max(5 %, 2 ps)
+def recorded_arc(lib, points):
+    """make's arc step on `lib`: one run holding the centre and --also 0,0; each point judged alone."""
+    r, sims = recorded_sims("arc", lib)
+    assert r.data["also"] == [[0, 0]], r.data["also"]
+    return lib, {pt: sims for pt in points}
+
+
 @pytest.fixture(scope="module")
 def arc_sims():
-    need_kit()
-    lib = VIEWLIB / "swalt_tt_025C_1v80.lib"
-    return lib, {pt: arc.simulate(lib, PEXDIR, RUNS / f"arc_{pt[0]}{pt[1]}", pt) for pt in ((2, 2), (0, 0))}
+    return recorded_arc(VIEWLIB / "swalt_tt_025C_1v80.lib", ((2, 2), (0, 0)))
 
 
 def _arc_case(arc_sims, tmp_path, point, table_of):
@@ -322,9 +336,7 @@ def test_arc_5_percent_edges(arc_sims, tmp_path, table_of, ok):
 @pytest.fixture(scope="module")
 def arc_sims_ff():
     # 2 ps binds only below 40 ps: the ff corner's fastest entry ([0][0], about 31 ps) is one.
-    need_kit()
-    lib = VIEWLIB / "swalt_ff_n40C_1v95.lib"
-    return lib, {(0, 0): arc.simulate(lib, PEXDIR, RUNS / "arc_ff00", (0, 0))}
+    return recorded_arc(VIEWLIB / "swalt_ff_n40C_1v95.lib", ((0, 0),))
 
 
 @pytest.mark.parametrize("delta_ps,ok", ((1.99, True), (2.01, False), (-1.99, True), (-2.01, False)))

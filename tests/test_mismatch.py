@@ -1,12 +1,11 @@
 """Mismatch sample (characterisation/mismatch.py): the binomial interval, the aim's gate on numbers,
 the device scaling, and the real sample's counts."""
 import csv
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, need_kit
+from conftest import ROOT, rec
 
 CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(CHAR))
@@ -45,12 +44,16 @@ def test_scaled_netlist(tmp_path):
 
 
 def test_sample_counts():
-    need_kit()
-    p = subprocess.run(["make", "-s", "-C", str(CHAR), f"PY={sys.executable}", "mismatch-schematic"],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    with (ROOT / "build" / "hysteresis" / "mismatch_schematic_x1.csv").open() as f:
+    """make's mismatch-schematic step (record mismatch/schematic_x1): every count of the sample, its
+    interval, and the committed report is the fresh one."""
+    r = rec("mismatch", "schematic_x1")
+    out = "build/hysteresis/mismatch_schematic_x1"
+    assert r.passed and {f"{out}.csv", f"{out}.md"} <= set(r.outputs), (r.data, sorted(r.outputs))
+    assert (r.data["seed"], r.data["scale"]) == (1, 1)
+    with (ROOT / f"{out}.csv").open() as f:
         rows = list(csv.DictReader(f))
+    assert [(x["cell"], int(x["vdd_mV"]), int(x["hysteresis"])) for x in rows] == \
+        [(x["cell"], x["vdd_mV"], x["hysteresis"]) for x in r.data["rows"]]
     assert {(r["cell"], int(r["vdd_mV"])) for r in rows} == {(c, v) for c in ("swalt_tist_k5", "swalt_tist_k1")
                                                               for v in (50, 55, 60)}
     for r in rows:

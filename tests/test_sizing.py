@@ -1,13 +1,12 @@
 """Sizing (characterisation/sizing.py): the schematics use the unit and the st6 feedback the sweeps
-chose, the selection gates on numbers, and the committed report is the fresh one."""
+chose (make's sizing step, its record sizing/choice), the selection gates on numbers, and the
+committed report is the fresh one."""
 import json
-import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, need_kit
+from conftest import ROOT, rec
 
 CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(CHAR))
@@ -16,12 +15,15 @@ import sizing  # noqa: E402
 SCHMITT = ("inv_1", "tist_k5", "tist_k1", "tist_k1o5", "st6")
 
 
+REPORT, JSON = "build/reports/sizing.md", "build/reports/sizing.json"
+
+
 @pytest.fixture(scope="module")
 def choice():
-    need_kit()
-    p = subprocess.run(["make", "-s", "-C", str(CHAR), f"PY={sys.executable}", "sizing"], capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    return json.loads((ROOT / "build" / "reports" / "sizing.json").read_text())
+    r = rec("sizing", "choice")
+    assert r.passed and {REPORT, JSON} <= set(r.outputs), (r.data, sorted(r.outputs))
+    assert json.loads((ROOT / JSON).read_text()) == r.data["choice"]
+    return r.data["choice"]
 
 
 def devices(cell):
@@ -46,7 +48,7 @@ def test_st6_uses_the_chosen_feedback(choice):
 
 
 def test_committed_report_is_fresh(choice):
-    assert (CHAR / "reports" / "sizing.md").read_text() == (ROOT / "build" / "reports" / "sizing.md").read_text()
+    assert (CHAR / "reports" / "sizing.md").read_text() == (ROOT / REPORT).read_text()
 
 
 def test_widths_from_the_template():

@@ -154,7 +154,8 @@ def test_read_cdl_inv_1():
     assert (d["pfet"]["model"], d["pfet"]["w"], d["pfet"]["l"]) == ("sky130_fd_pr__pfet_01v8", 1.2, 0.22)
 
 
-def test_sizes_come_from_the_cdl(tmp_path):
+def test_sizes_come_from_the_cdl(tmp_path, monkeypatch):
+    monkeypatch.setattr(slope, "model_entry", lambda corner: INV)      # any existing file: no kit needed here
     cdl = tmp_path / "other.cdl"
     cdl.write_text(INV.read_text().replace("w=1 l=0.22", "w=2 l=0.3").replace("w=1.2 l=0.22", "w=0.84 l=0.5"))
     text = slope.deck("tt", 27.0, slope.read_cdl(cdl), 0.25)
@@ -240,6 +241,7 @@ def _fake_runs(gm_scale):
 def test_script_gates_and_writes_only_on_pass(tmp_path, monkeypatch, gm_scale, ok):
     monkeypatch.setattr(slope, "run_ngspice", _fake_runs(gm_scale))
     monkeypatch.setattr(slope, "model_lib", lambda: INV)     # any existing file: no kit needed here
+    monkeypatch.setattr(slope, "model_entry", lambda corner: INV)
     a = [str(x) for x in args(INV, tmp_path, corners="tt,ss")]
     if ok:
         slope.main(a)

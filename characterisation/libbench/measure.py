@@ -330,3 +330,32 @@ def simulate(lib_path, pexdir, rundir, jobs=2, only=None):
                 res["arcs"].setdefault(arc, {})[(s, c)] = figures(plan, cp, arc, side, s, c, raw[key], leak)
         cells[cp.name] = res
     return dict(plan=plan.key(), corner=str(plan.corner), cells=cells)
+
+
+# ---------------------------------------------------------------- simulations kept in a record
+def _tuples(x):
+    return tuple(_tuples(v) for v in x) if isinstance(x, list) else x
+
+
+def to_json(sims):
+    """simulate()'s result as JSON-safe data (tuple keys as [key, value] pairs); from_json undoes it.
+    Floats survive exactly (json writes their repr)."""
+    cells = {}
+    for name, r in sims["cells"].items():
+        cells[name] = {"leak": [[[list(kv) for kv in state], v] for state, v in r["leak"].items()],
+                       "arcs": [[list(arc), [[list(pt), f] for pt, f in pts.items()]]
+                                for arc, pts in r["arcs"].items()]}
+    return {"plan": sims["plan"], "corner": sims["corner"], "cells": cells}
+
+
+def from_json(d):
+    cells = {}
+    for name, r in d["cells"].items():
+        cells[name] = {"leak": {_tuples(state): v for state, v in r["leak"]},
+                       "arcs": {tuple(arc): {tuple(pt): f for pt, f in pts} for arc, pts in r["arcs"]}}
+    return dict(plan=_tuples(d["plan"]), corner=d["corner"], cells=cells)
+
+
+def netlists(lib_path, pexdir):
+    """The extracted netlists simulate() reads for a file: one per cell with timing."""
+    return [pathlib.Path(pexdir) / f"{cp.name}.pex.spice" for cp in Plan(lib_path).cells]

@@ -4,14 +4,15 @@ Nothing here measures: ngspice only simulates and writes the raw waveforms; cros
 are found in Python (wave.py). One folder per job; ngspice single-threaded via .spiceinit.
 """
 import concurrent.futures
-import os
 import pathlib
 import subprocess
 
+# The kit's models through characterisation/models.py (a section's continuous models, no legacy
+# discrete ones): the models, not deck or measurement code, so the bench stays independent.
+import models
+
 from .liberty import LibertyError
 
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 # Tight tolerances (TOOL-FACTS): transients at fA-level abstol stall on mA edges, so 1e-15 A there
 # (a static fA current over a 15 ns window is 1e-8 of the smallest edge energy).
@@ -43,9 +44,11 @@ def subckt_ports(netlist, cell):
 
 
 def head(title, corner, netlist, options):
-    if not MODELS.exists():
-        raise SimError(f"no SKY130 models at {MODELS}")
-    return (f"* {title}\n.lib \"{MODELS}\" {corner.process}\n"
+    try:
+        lib = models.line(corner.process)
+    except models.ModelError as e:
+        raise SimError(str(e))
+    return (f"* {title}\n{lib}\n"
             f".include \"{pathlib.Path(netlist).resolve()}\"\n"
             f".temp {corner.temp:g}\n.option {options}\n")
 
