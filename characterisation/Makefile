@@ -176,11 +176,20 @@ $(REC)/sizing/choice.json $(REPORTS)/sizing.md $(REPORTS)/sizing.json &: $(HERE)
 	$(PY) sizing.py --rundir $(ROOT)/build/sizing --report $(REPORTS)/sizing.md --json $(REPORTS)/sizing.json \
 	    --jobs $(JOBS) --record choice
 
-# One ngspice session: DC sweeps up and down of every cell over stepped VDD (hysteresis.py).
+# DC sweeps up and down of every cell over stepped VDD (hysteresis.py), the grid split in HYST_PARTS
+# ngspice sessions (part k: every HYST_PARTS-th VDD from the k-th), run side by side, then reported.
+HYST_PARTS := 4
+HYSTRUN    := $(HYST)/run-schematic
+HYSTARGS    = --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --rundir $(HYSTRUN) --parts $(HYST_PARTS)
 hysteresis-schematic: $(REC)/hysteresis/schematic.json
-$(REC)/hysteresis/schematic.json $(HYST)/schematic_tt_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) $(MODELS)
-	$(PY) hysteresis.py --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --slope $(HYST)/slope.csv \
-	    --rundir $(HYST)/run-schematic --out $(HYST) --record schematic
+$(HYSTRUN)/part%/done: $(SCHEMNET) $(HYSTSRC) $(MODELS) $(HYSTRUN)/args.stamp
+	$(PY) hysteresis.py $(HYSTARGS) --part $*
+# the parts' arguments: another grid or part count (not only a newer file) runs the parts again
+$(HYSTRUN)/args.stamp: FORCE
+	@mkdir -p $(dir $@); echo "$(HYSTARGS)" | cmp -s - $@ 2>/dev/null || echo "$(HYSTARGS)" > $@
+$(REC)/hysteresis/schematic.json $(HYST)/schematic_tt_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) \
+        $(foreach k,$(shell seq 0 $$(($(HYST_PARTS) - 1))),$(HYSTRUN)/part$(k)/done)
+	$(PY) hysteresis.py $(HYSTARGS) --slope $(HYST)/slope.csv --out $(HYST) --record schematic
 	@cat $(HYST)/schematic_tt_027C.md
 
 # On the extracted netlists of the Schmitt cells (sign-off's pex step).
@@ -194,12 +203,20 @@ $(REC)/hysteresis/extracted.json: $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) $(
 	@cat $(HYST)/extracted_tt_027C.md
 
 # Mismatch (tt_mm): fraction of K5 and K1 samples with hysteresis, 95 % interval. MM_SCALE=k: devices x k.
-MMOUT := $(HYST)/mismatch_schematic_x$(MM_SCALE)
+# The samples split in MM_PARTS sessions of contiguous seeds, run side by side, then tallied.
+MM_PARTS := 4
+MMOUT    := $(HYST)/mismatch_schematic_x$(MM_SCALE)
+MMRUN    := $(HYST)/run-mismatch-x$(MM_SCALE)
+MMARGS    = --netlist $(SCHEMNET) --label schematic --vdd $(MM_VDD) --samples $(MM_N) --scale $(MM_SCALE) \
+            --rundir $(MMRUN) --csv $(MMOUT).csv --report $(MMOUT).md --parts $(MM_PARTS)
 mismatch-schematic: $(REC)/mismatch/schematic_x$(MM_SCALE).json
-$(REC)/mismatch/schematic_x$(MM_SCALE).json $(MMOUT).md $(MMOUT).csv &: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS)
-	$(PY) mismatch.py --netlist $(SCHEMNET) --label schematic --vdd $(MM_VDD) --samples $(MM_N) --scale $(MM_SCALE) \
-	    --rundir $(HYST)/run-mismatch-x$(MM_SCALE) --csv $(MMOUT).csv --report $(MMOUT).md \
-	    --record schematic_x$(MM_SCALE)
+$(MMRUN)/part%/done: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) $(MMRUN)/args.stamp
+	$(PY) mismatch.py $(MMARGS) --part $*
+$(MMRUN)/args.stamp: FORCE
+	@mkdir -p $(dir $@); echo "$(MMARGS)" | cmp -s - $@ 2>/dev/null || echo "$(MMARGS)" > $@
+$(REC)/mismatch/schematic_x$(MM_SCALE).json $(MMOUT).md $(MMOUT).csv &: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) \
+        $(foreach k,$(shell seq 0 $$(($(MM_PARTS) - 1))),$(MMRUN)/part$(k)/done)
+	$(PY) mismatch.py $(MMARGS) --record schematic_x$(MM_SCALE)
 
 # Hysteresis by a slow triangle-ramp transient (hystramp.py): the independent check of the DC-sweep
 # bench, on the same schematic netlist. JOBS > 2 runs 2 ngspice.

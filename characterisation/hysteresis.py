@@ -2,6 +2,12 @@
 
     python3 hysteresis.py --netlist F [--netlist F ...] --label schematic --rundir R --out DIR
         [--cells c1,c2,...] [--corner tt] [--temp 27] [--vdd 30:250:2] [--slope slope.csv | --n 1.3]
+        [--parts N [--part K]] [--record ITEM]
+
+--parts N splits the VDD grid into N sessions (part K: the VDDs grid[K::N]), each run alone with
+--part K (make runs them side by side), then read and reported by a run without --part. Every sweep
+starts from power-up at its own VDD, so the parts write the very files one session writes (byte for
+byte, checked on the schematic run); a part whose deck differs from this run's is refused.
 
 One ngspice session and one circuit hold every cell; each cell has its own supply and input, so it can
 be swept alone while the others sit unpowered. Per VDD step and cell, one DC sweep of a dummy source s
@@ -226,6 +232,47 @@ def run(rundir, text):
         raise BenchError(f"{rundir}: {bad[0].strip()}")
 
 
+def part_dir(rundir, parts, k):
+    """Folder of part k of a run split by VDD (one folder when the run is whole)."""
+    return pathlib.Path(rundir) if parts == 1 else pathlib.Path(rundir) / f"part{k}"
+
+
+def run_part(netlists, cells, corner, temp_c, vdds, parts, k, rundir):
+    """Part k of `parts`: the VDDs vdds[k::parts] in their own ngspice session, every sweep read back
+    whole, then a `done` file. A sweep depends only on its own VDD (each starts from power-up), so the
+    parts give the very files one session gives (checked: byte for byte)."""
+    d = part_dir(rundir, parts, k)
+    (d / "done").unlink(missing_ok=True)
+    t0 = time.time()
+    mine = vdds[k::parts]
+    run(d, deck(netlists, cells, corner, temp_c, mine))
+    for i in range(len(cells)):
+        for v in mine:
+            read_sweep(d / f"c{i}_{v:g}.txt")
+    done(d, t0, "VDD " + " ".join(f"{v:g}" for v in mine))
+
+
+def done(d, started, what):
+    """A part's end mark: what it ran, and when it started (the step's record starts with its first part)."""
+    (d / "done").write_text(f"started {started:.3f}\n{what}\n")
+
+
+def started(dirs):
+    """When the first of the parts' runs started (None for a whole run)."""
+    t = [float(l.split()[1]) for d in dirs if (d / "done").exists()
+         for l in (d / "done").read_text().splitlines()[:1] if l.startswith("started ")]
+    return min(t) if t else None
+
+
+def part_ready(netlists, cells, corner, temp_c, vdds, parts, k, rundir):
+    """The folder of part k, when its run finished with the very deck this run would write."""
+    d = part_dir(rundir, parts, k)
+    want = deck(netlists, cells, corner, temp_c, vdds[k::parts])
+    if not (d / "done").exists() or not (d / "bench.sp").exists() or (d / "bench.sp").read_text() != want:
+        raise BenchError(f"{d}: part {k} of {parts} has not run with these settings (--part {k})")
+    return d
+
+
 def read_rows(path, s_end):
     rows = []
     for line in path.read_text().splitlines():
@@ -332,11 +379,14 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float, default=27.0)
     ap.add_argument("--vdd", default="30:250:2", help="lo:hi:step in mV")
-    g = ap.add_mutually_exclusive_group(required=True)
+    g = ap.add_mutually_exclusive_group()
     g.add_argument("--slope", help="slope.py CSV: n for eq. (6)")
     g.add_argument("--n", type=float)
     ap.add_argument("--rundir", required=True)
-    ap.add_argument("--out", required=True, help="folder of sweep.csv, onset.csv and the report")
+    ap.add_argument("--out", help="folder of sweep.csv, onset.csv and the report")
+    ap.add_argument("--parts", type=int, default=1, help="the VDD grid split in this many ngspice sessions")
+    ap.add_argument("--part", type=int, help="run this part only (0..parts-1); without it: run (parts = 1) "
+                                             "or read the parts' runs, and report")
     ap.add_argument("--record", help="record item (record/record.py) of step `hysteresis`")
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -347,13 +397,29 @@ def main(argv=None):
     lo, hi, st = (int(x) for x in a.vdd.split(":"))
     vdds = list(range(lo, hi + 1, st))
     corner = f"{a.corner}_{a.temp:03.0f}C".replace("-", "n")
+    if not 1 <= a.parts <= len(vdds) or (a.part is not None and not 0 <= a.part < a.parts):
+        sys.exit(f"hysteresis: --parts {a.parts} --part {a.part}: need 1 <= parts <= {len(vdds)}, 0 <= part < parts")
+    rundir = pathlib.Path(a.rundir)
+    if a.part is not None:
+        try:
+            run_part(a.netlist, cells, a.corner, a.temp, vdds, a.parts, a.part, rundir)
+        except (BenchError, OSError, ValueError) as e:
+            sys.exit(f"hysteresis: part {a.part}: {e}")
+        print(f"hysteresis: part {a.part} of {a.parts} ({len(vdds[a.part::a.parts])} VDDs) done")
+        return
+    if a.out is None or (a.n is None and a.slope is None):
+        sys.exit("hysteresis: --out and one of --slope, --n are needed to report")
     try:
         n = a.n if a.n is not None else slope_n(a.slope, a.corner, a.temp)
-        rundir = pathlib.Path(a.rundir)
-        run(rundir, deck(a.netlist, cells, a.corner, a.temp, vdds))
+        if a.parts == 1:
+            run(rundir, deck(a.netlist, cells, a.corner, a.temp, vdds))
+        dirs = [part_ready(a.netlist, cells, a.corner, a.temp, vdds, a.parts, k, rundir) if a.parts > 1 else rundir
+                for k in range(a.parts)]
+        if a.parts > 1:
+            t0 = min(t0, started(dirs) or t0)
         sweep, ons, table = [], [], {}
         for i, c in enumerate(cells):
-            res = measure_cell(rundir, i, vdds)
+            res = sorted(r for k, d in enumerate(dirs) for r in measure_cell(d, i, vdds[k::a.parts]))
             states = [(v, s) for v, s, *_ in res]
             for v, state, w, up, dn in res:
                 sweep.append(dict(cell=c, netlist=a.label, corner=corner, vdd_mV=v, vin_up_mV=fmt(up),

@@ -2,6 +2,7 @@
 
     python3 mismatch.py --netlist F [--netlist F ...] --label schematic --rundir R --csv OUT.csv --report OUT.md
         [--cells swalt_tist_k5,swalt_tist_k1] [--vdd 50,55,60] [--samples 200] [--seed 1] [--scale 1]
+        [--parts N [--part K]] [--record ITEM]
 
 The kit's tt_mm section draws a local Vth offset per device (AGAUSS / sqrt(l*w*mult)). Sample k is
 `setseed <seed+k>` then `reset` (TOOL-FACTS: reproducible, where `set rndseed` was not); every cell
@@ -9,6 +10,9 @@ and VDD of the sample is then swept with the hysteresis bench's own DC method (h
 ngspice session. A sample shows hysteresis when its state is `hysteresis`: a window inside the
 supply wider than HYST_MIN_MV. Stuck (window wider than the supply), noswitch and amplifier samples
 do not.
+
+--parts N splits the samples into N sessions of contiguous seeds, each run alone with --part K (make
+runs them side by side), then read and reported by a run without --part.
 
 --scale k multiplies every device by k (m and mult): the same circuit drawn k times larger, which
 divides each device's sigma(Vth) by sqrt(k). It answers "what would reach the aim", never the cells.
@@ -64,23 +68,31 @@ def scaled(src, dst, k):
 
 
 def deck(netlists, cells, vdds, samples, seed, temp_c):
+    """samples: a count (samples 0..n-1) or the sample numbers of a part; sample k is seed + k."""
+    ks = range(samples) if isinstance(samples, int) else samples
     lines = hb.circuit(netlists, cells, "tt_mm", temp_c) + [".control", "set wr_singlescale"]
-    for k in range(samples):
+    for k in ks:
         lines += [f"setseed {seed + k}", "reset"]
         for v in vdds:
             lines += hb.sweeps(cells, v, tag=f"_s{k}")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def tally(rundir, cells, vdds, samples):
+def part_samples(samples, parts, p):
+    """Sample numbers of part p: contiguous, the parts as equal as they can be."""
+    return range(p * samples // parts, (p + 1) * samples // parts)
+
+
+def tally(rundir, cells, vdds, samples, parts=1):
     """{(cell, vdd): {state: count}} and the per-sample widths (mV) of hysteresis samples."""
+    where = {k: hb.part_dir(rundir, parts, p) for p in range(parts) for k in part_samples(samples, parts, p)}
     counts, widths = {}, {}
     for i, c in enumerate(cells):
         for v in vdds:
             cnt = dict(hysteresis=0, amplifier=0, stuck=0, noswitch=0, erratic=0)
             ws = []
             for k in range(samples):
-                fwd, rev = hb.read_sweep(rundir / f"c{i}_{v:g}_s{k}.txt")
+                fwd, rev = hb.read_sweep(where[k] / f"c{i}_{v:g}_s{k}.txt")
                 state, w = hb.classify(*hb.measure(fwd, v, rev))
                 cnt[state] += 1
                 if state == "hysteresis":
@@ -109,23 +121,60 @@ def main(argv=None):
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--csv", required=True)
     ap.add_argument("--report", required=True)
+    ap.add_argument("--parts", type=int, default=1, help="the samples split in this many ngspice sessions")
+    ap.add_argument("--part", type=int, help="run this part only (0..parts-1); without it: run (parts = 1) "
+                                             "or read the parts' runs, and report")
     ap.add_argument("--record", help="record item (record/record.py) of step `mismatch`")
     a = ap.parse_args(argv)
     t0 = time.time()
     cells, vdds = a.cells.split(","), [int(v) for v in a.vdd.split(",")]
     if a.samples < 1 or a.scale < 1:
         sys.exit("mismatch: --samples and --scale must be at least 1")
+    if not 1 <= a.parts <= a.samples or (a.part is not None and not 0 <= a.part < a.parts):
+        sys.exit(f"mismatch: --parts {a.parts} --part {a.part}: need 1 <= parts <= samples, 0 <= part < parts")
     rundir = pathlib.Path(a.rundir)
-    try:
-        rundir.mkdir(parents=True, exist_ok=True)
+
+    def part_deck(p, write=False):
+        d = hb.part_dir(rundir, a.parts, p)
         nets = a.netlist
         if a.scale != 1:
-            nets = []
-            for j, f in enumerate(a.netlist):
-                nets.append(rundir / f"scaled{j}.spice")
-                scaled(f, nets[-1], a.scale)
-        hb.run(rundir, deck(nets, cells, vdds, a.samples, a.seed, a.temp))
-        counts, widths = tally(rundir, cells, vdds, a.samples)
+            nets = [d / f"scaled{j}.spice" for j in range(len(a.netlist))]
+            if write:
+                d.mkdir(parents=True, exist_ok=True)
+                for f, s in zip(a.netlist, nets):
+                    scaled(f, s, a.scale)
+        return d, deck(nets, cells, vdds, part_samples(a.samples, a.parts, p), a.seed, a.temp)
+
+    # Sample k is `setseed seed+k`, `reset`: its draws and sweeps do not depend on the samples run
+    # before it in the session, so the parts write the very files one session writes (byte for byte,
+    # checked on the schematic run); a part whose deck differs from this run's is refused.
+    if a.part is not None:
+        try:
+            d, text = part_deck(a.part, write=True)
+            d.mkdir(parents=True, exist_ok=True)
+            (d / "done").unlink(missing_ok=True)
+            hb.run(d, text)
+            ks = part_samples(a.samples, a.parts, a.part)
+            for k in ks:
+                for i in range(len(cells)):
+                    for v in vdds:
+                        hb.read_sweep(d / f"c{i}_{v:g}_s{k}.txt")
+            hb.done(d, t0, f"seeds {a.seed + ks[0]}..{a.seed + ks[-1]}")
+        except (hb.BenchError, OSError, ValueError) as e:
+            sys.exit(f"mismatch: part {a.part}: {e}")
+        print(f"mismatch: part {a.part} of {a.parts} done")
+        return
+    try:
+        if a.parts == 1:
+            rundir.mkdir(parents=True, exist_ok=True)
+            hb.run(*part_deck(0, write=True))
+        else:
+            for p in range(a.parts):
+                d, text = part_deck(p)
+                if not (d / "done").exists() or not (d / "bench.sp").exists() or (d / "bench.sp").read_text() != text:
+                    raise hb.BenchError(f"{d}: part {p} of {a.parts} has not run with these settings (--part {p})")
+            t0 = min(t0, hb.started([hb.part_dir(rundir, a.parts, p) for p in range(a.parts)]) or t0)
+        counts, widths = tally(rundir, cells, vdds, a.samples, a.parts)
     except (hb.BenchError, OSError, ValueError) as e:
         if a.record:
             import recorded

@@ -193,3 +193,55 @@ def test_committed_report_is_fresh(committed, step, item, fresh):
     r = rec(step, item)
     assert r.passed and fresh in r.outputs, sorted(r.outputs)
     assert (CHAR / "reports" / committed).read_text() == (ROOT / fresh).read_text()
+
+
+# ---------------------------------------------------------------- the grid split in parts (make's way)
+def _hyst(tmp_path, *args):
+    net = tmp_path / "k5.spice"
+    if not net.exists():
+        subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(ROOT / "cells" / "tist_k5.cdl"),
+                        str(ROOT / "cells" / "inv_1.cdl")], check=True)
+    p = subprocess.run([sys.executable, str(CHAR / "hysteresis.py"), "--netlist", str(net), "--label", "x",
+                        "--cells", "swalt_tist_k5,swalt_inv_1", "--vdd", "50:70:10", *args],
+                       capture_output=True, text=True, cwd=CHAR)
+    return p.returncode, p.stdout + p.stderr
+
+
+def test_parts_write_the_files_one_session_writes(tmp_path):
+    """Each part runs its VDDs in its own session; every sweep file equals the one-session file byte for
+    byte, and so do the CSVs."""
+    need_kit()
+    for k in (0, 1):
+        rc, out = _hyst(tmp_path, "--rundir", str(tmp_path / "parts"), "--parts", "2", "--part", str(k))
+        assert rc == 0, out
+    rc, out = _hyst(tmp_path, "--rundir", str(tmp_path / "parts"), "--parts", "2", "--n", "1.3",
+                    "--out", str(tmp_path / "o2"))
+    assert rc == 0, out
+    rc, out = _hyst(tmp_path, "--rundir", str(tmp_path / "one"), "--n", "1.3", "--out", str(tmp_path / "o1"))
+    assert rc == 0, out
+    files = sorted(f.name for f in (tmp_path / "one").glob("c*_*.txt"))
+    split = {f.name: f.read_bytes() for f in (tmp_path / "parts").glob("part*/c*_*.txt")}
+    assert len(files) >= 6 and sorted(split) == files
+    assert all(split[f] == (tmp_path / "one" / f).read_bytes() for f in files)
+    assert (tmp_path / "o1" / "sweep.csv").read_bytes() == (tmp_path / "o2" / "sweep.csv").read_bytes()
+
+
+def test_part_of_other_settings_is_refused(tmp_path, monkeypatch):
+    """A part folder whose deck is not the one this run would write (another grid, netlist, models)
+    is not read: the report run stops, naming the part."""
+    monkeypatch.setattr(hb, "model_line", lambda corner: f"* models {corner}")   # no kit needed here
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt swalt_inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    args = ([net], ["swalt_inv_1"], "tt", 27.0, [50, 60, 70], 2)
+    for k in (0, 1):
+        d = hb.part_dir(tmp_path, 2, k)
+        d.mkdir()
+        (d / "bench.sp").write_text(hb.deck(*args[:4], args[4][k::2]))
+        hb.done(d, 0.0, "test")
+    assert hb.part_ready(*args, 1, tmp_path) == tmp_path / "part1"
+    (tmp_path / "part1" / "bench.sp").write_text(hb.deck(*args[:4], [50, 70]))       # another part's grid
+    with pytest.raises(hb.BenchError, match="part 1 of 2"):
+        hb.part_ready(*args, 1, tmp_path)
+    (tmp_path / "part0" / "done").unlink()                                           # a part that never ended
+    with pytest.raises(hb.BenchError, match="part 0 of 2"):
+        hb.part_ready(*args, 0, tmp_path)

@@ -1,11 +1,12 @@
 """Mismatch sample (characterisation/mismatch.py): the binomial interval, the aim's gate on numbers,
 the device scaling, and the real sample's counts."""
 import csv
+import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, rec
+from conftest import ROOT, need_kit, rec
 
 CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(CHAR))
@@ -65,3 +66,30 @@ def test_sample_counts():
     print((ROOT / "build" / "hysteresis" / "mismatch_schematic_x1.md").read_text())
     assert (CHAR / "reports" / "mismatch_schematic.md").read_text() == \
         (ROOT / "build" / "hysteresis" / "mismatch_schematic_x1.md").read_text()
+
+
+def test_parts_tally_the_samples_one_session_tallies(tmp_path):
+    """Samples split in sessions of contiguous seeds: every sweep file equals the one-session file byte
+    for byte, so the tally is the same; a part run with other settings is refused."""
+    need_kit()
+    net = tmp_path / "k5.spice"
+    subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(ROOT / "cells" / "tist_k5.cdl")], check=True)
+
+    def mm(rundir, *args):
+        p = subprocess.run([sys.executable, str(CHAR / "mismatch.py"), "--netlist", str(net), "--label", "x",
+                            "--cells", "swalt_tist_k5", "--vdd", "55", "--samples", "5", "--rundir", str(rundir),
+                            "--csv", str(rundir) + ".csv", "--report", str(rundir) + ".md", *args],
+                           capture_output=True, text=True, cwd=CHAR)
+        return p.returncode, p.stdout + p.stderr
+
+    for k in (0, 1):
+        assert mm(tmp_path / "parts", "--parts", "2", "--part", str(k))[0] == 0
+    assert mm(tmp_path / "parts", "--parts", "2")[0] == 0
+    assert mm(tmp_path / "one")[0] == 0
+    one = sorted(f.name for f in (tmp_path / "one").glob("c*_s*.txt"))
+    split = {f.name: f.read_bytes() for f in (tmp_path / "parts").glob("part*/c*_s*.txt")}
+    assert len(one) >= 5 and sorted(split) == one
+    assert all(split[f] == (tmp_path / "one" / f).read_bytes() for f in one)
+    assert (tmp_path / "one.csv").read_text() == (tmp_path / "parts.csv").read_text()
+    rc, out = mm(tmp_path / "parts", "--parts", "2", "--samples", "6")
+    assert rc != 0 and "part 0 of 2 has not run with these settings" in out, out
