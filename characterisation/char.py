@@ -3,9 +3,9 @@
     python3 char.py --corner tt_025C_1v80 --netlist N --magdir D --out F.lib --rundir R --jobs 2
 
 Each Liberty quantity has its own procedure (timing tables, output transition, internal energy,
-input capacitance, leakage per state). The timing decks carry one copy of the cell per load index,
-because loading the SKY130 model library costs about 6 s per ngspice start while a transient of one
-copy costs milliseconds; the copies have separate supplies and inputs, so they do not interact.
+input capacitance, leakage per state). The timing decks carry one copy of the cell per load index, so
+a slew index is one ngspice start (the models load in about 0.2 s through models.py's entry, 8 s
+through the kit's whole section); the copies have separate supplies and inputs, so they do not interact.
 """
 import argparse
 import pathlib

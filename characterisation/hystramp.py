@@ -33,8 +33,8 @@ see up to that much from each other's events; the finite ramp adds a late-switch
 +0.03..0.06 mV a switching point at 3000 s. A width within about 0.2 mV of the 1.0 mV limit is therefore
 undecided here: st6 at 114 mV has 1.02 mV with 10000 steps and a 1e5 s ramp, 0.997 mV at the defaults.
 
-Cost: one ngspice process a part (--jobs 2: the VDD grid split in two, interleaved), the kit loaded once
-(about 5 s). Five cells x 111 VDDs took 53 s on one core: about 2400 time steps a VDD (two ramps of
+Cost: one ngspice process a part (--jobs 2: the VDD grid split in two, interleaved), the models loaded
+once (0.2 s through models.py's entry). Five cells x 111 VDDs took 53 s on one core: about 2400 time steps a VDD (two ramps of
 about 1100 steps, T/1000 at most, plus the power segments) at about 0.2 ms a step for 5 cells.
 
 Measurement (per cell and VDD): vin_up / vin_dn = input voltage at the first crossing of VDD/2 by the

@@ -349,3 +349,19 @@ def test_arc_2_ps_edges(arc_sims_ff, tmp_path, delta_ps, ok):
 def test_arc_judge_numbers():
     assert arc.judge(0.1, 0.1 * 1.0499, 1e-9)[0] and not arc.judge(0.1, 0.1 + 0.1 * 0.0501, 1e-9)[0]
     assert arc.judge(0.02, 0.02 + 0.00199, 1e-9)[0] and not arc.judge(0.02, 0.02 - 0.00201, 1e-9)[0]
+
+
+def test_simulations_round_trip_through_json():
+    """What make's libcheck and arc steps keep in their records: every key the judgement reads (plan,
+    arcs by (related, output), points by (slew, load), leakage by input state) and every float, exact."""
+    import json
+    sims = {"plan": ("tt_025C_1v80", "tt", 25.0, 1.8, (1e-9, 1e-9, 1e-12), (0.5, 0.2, (0.1 / 3, 1))),
+            "corner": "tt_025C_1v80 (tt models, 25 C, 1.8 V)",
+            "cells": {"swalt_inv_1": {
+                "leak": {(("A", 0),): {"gnd_w": 2.0181e-16 / 3, "sup_w": 1e-16}, (("A", 1),): {"gnd_w": 4.75e-13}},
+                "arcs": {("A", "Y"): {(0.01, 0.0005): {"sense": "negative_unate", "cell_rise": 0.1 / 7},
+                                      (0.15, 0.007): {"sense": "negative_unate", "cell_rise": 2 / 3}}}}}}
+    back = libcheck.measure.from_json(json.loads(json.dumps(libcheck.measure.to_json(sims))))
+    assert back == sims
+    assert back["cells"]["swalt_inv_1"]["arcs"][("A", "Y")][(0.15, 0.007)]["cell_rise"] == 2 / 3
+    assert back["cells"]["swalt_inv_1"]["leak"][(("A", 0),)]["gnd_w"] == 2.0181e-16 / 3
