@@ -91,10 +91,12 @@ $(BUILD)/views/swalt.cdl: $(CELLS:%=cells/%.cdl)
 	mkdir -p $(BUILD)/views
 	cat $^ > $@
 
-# Liberty is characterised on the RC-extracted netlist, which sign-off's pex step writes.
+# Liberty is characterised on the RC-extracted netlist, which sign-off's pex step writes. Every item
+# (corner, committed Liberty file, check) is its own make target and record: $(JOBS) side by side,
+# each running one ngspice at a time.
 characterise: cells kit
 	$(MAKE) -C signoff pex PYTHON=$(PY)
-	$(MAKE) -C characterisation all PY=$(PY) JOBS=$(JOBS)
+	$(MAKE) -C characterisation -j $(JOBS) all PY=$(PY) JOBS=1
 
 # The block reads the committed views and the generator's .mag files only: it needs `cells`, not
 # `views` or `characterise`.
@@ -106,7 +108,7 @@ block: cells kit
 NETLIST ?= schematic
 CHAR     = $(MAKE) -C characterisation PY=$(PY)
 science: $(VENV)/.done kit
-	$(CHAR) -j $(JOBS) JOBS=1 sizing slope hysteresis-schematic ramp mismatch-schematic
+	$(CHAR) -j $(JOBS) JOBS=1 science
 sizing slope ramp: $(VENV)/.done kit
 	$(CHAR) JOBS=$(JOBS) $@
 hysteresis mismatch: $(VENV)/.done kit
