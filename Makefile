@@ -91,12 +91,16 @@ $(BUILD)/views/swalt.cdl: $(CELLS:%=cells/%.cdl)
 	mkdir -p $(BUILD)/views
 	cat $^ > $@
 
+# The kit's model sections without their legacy discrete models (characterisation/models.py): every
+# ngspice deck loads these (0.1 s a start instead of 8 s). Made once, before the two makes that read them.
+models: $(VENV)/.done kit
+	$(MAKE) -C characterisation models PY=$(PY)
+
 # Liberty is characterised on the RC-extracted netlist, which sign-off's pex step writes. Every item
-# (corner, committed Liberty file, check) is its own make target and record: $(JOBS) side by side,
-# each running one ngspice at a time.
-characterise: cells kit
-	$(MAKE) -C signoff pex PYTHON=$(PY)
-	$(MAKE) -C characterisation -j $(JOBS) all PY=$(PY) JOBS=1
+# (corner, committed Liberty file, check) is its own make target and record, side by side in our job
+# slots, each running one ngspice at a time (JOBS=1 inside an item).
+characterise: pex models
+	$(MAKE) -C characterisation all PY=$(PY) JOBS=1
 
 # The block reads the committed views and the generator's .mag files only: it needs `cells`, not
 # `views` or `characterise`.
@@ -107,11 +111,11 @@ block: cells kit
 # under build/hysteresis and build/reports. NETLIST=schematic (hand-written CDLs) or extracted (step 4).
 NETLIST ?= schematic
 CHAR     = $(MAKE) -C characterisation PY=$(PY)
-science: $(VENV)/.done kit
-	$(CHAR) -j $(JOBS) JOBS=1 science
-sizing slope ramp: $(VENV)/.done kit
+science: models
+	$(CHAR) JOBS=1 science
+sizing slope ramp: models
 	$(CHAR) JOBS=$(JOBS) $@
-hysteresis mismatch: $(VENV)/.done kit
+hysteresis mismatch: models $(if $(filter extracted,$(NETLIST)),pex)
 	@case "$(NETLIST)" in schematic|extracted) ;; *) echo "$@: NETLIST must be schematic or extracted" >&2; exit 2;; esac
 	$(CHAR) JOBS=$(JOBS) $@-$(NETLIST)
 

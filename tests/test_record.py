@@ -107,8 +107,17 @@ def test_records_of_this_build_are_fresh():
 
 # A library test run on a copy of the real records in which one input's recorded hash differs, as if the
 # input changed after the step ran: the test must fail, naming the stale record.
+# One case a stage: generation, sign-off, characterisation, the independent bench, the science, the block.
 STALE_CASES = {
+    "cells": ("tests/test_generator.py::test_cell_generates_with_report[inv_1]", "cells", "swalt_inv_1"),
     "kdrc": ("tests/test_signoff.py::test_klayout_drc_zero", "kdrc", "array"),
+    "lib": ("tests/test_characterisation.py::test_committed_liberty_matches_fresh[tt_025C_1v80]", "lib",
+            "tt_025C_1v80"),
+    "libcheck": ("tests/test_libcheck.py::test_unchanged_committed_file_passes[swalt_ss_100C_1v60]", "libcheck",
+                 "swalt_ss_100C_1v60"),
+    "hysteresis": ("tests/test_hysteresis.py::test_onset_order_on_schematics", "hysteresis", "schematic"),
+    "block-sta": ("tests/test_spec.py::test_block_matches_spec", "block-sta", "tt_025C_1v80"),
+    "block-lvs": ("tests/test_block.py::test_lvs", "block-lvs", "inv_chain"),
 }
 
 
