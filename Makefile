@@ -62,7 +62,8 @@ $(GEN): $(VENV)/.done generator/CMakeLists.txt $(wildcard generator/src/*)
 # (the report's figures; hashes of the CDL, rule table and generator read, the .mag and .report written).
 cells: $(GEN)
 	$(MAKE) mags
-mags: $(MAGS)
+# the longest solves first (st6 and the wide TI-STs), so the cells end together
+mags: $(filter %/swalt_st6.mag %/swalt_tist_k5.mag %/swalt_tist_k1.mag,$(MAGS)) $(MAGS)
 $(BUILD)/cells/swalt_%.mag $(BUILD)/cells/swalt_%.report $(REC)/cells/swalt_%.json: cells/%.cdl $(RULES) $(GEN) generator/record_cell.py
 	$(PY) generator/record_cell.py $(GEN) $(RULES) $< $(BUILD)/cells
 

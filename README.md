@@ -13,20 +13,39 @@ Icarus, cmake, g++ and the kit in `$PDK_ROOT`, default `/opt/pdk`):
                   # write the views, characterise, build and check the block
     make test     # everything `make` does, then the tests (pytest), damage tests included
 
-`.ci/run` runs `make test` and prints `UNMET.md`. `make release` refuses while `UNMET.md` has a row.
+`.ci/run` runs `make test`, prints `UNMET.md` and a table of each stage's wall time (each make step, each
+test file, the total). `make release` refuses while `UNMET.md` has a row.
+
+## Each step runs once; the tests read what it found
+
+- `make` is one graph run `JOBS` jobs at a time (`make JOBS=8`; default 2): the sub-makes of `signoff/`,
+  `characterisation/` and `block/` share its job slots, every tool run is its own target, and each tool runs
+  on one thread (KLayout `thr=1`, ngspice `num_threads=1`, OpenROAD `-threads 1`). What can start does: the
+  block and the science run beside sign-off and characterisation.
+- Every tool run writes a record, `build/record/<step>/<item>.json` (`record/record.py`): its verdict, the
+  tool's own counts and figures, and the sha256 of every file it read and wrote. A failing check writes a
+  `fail` record and stops `make`; the record is then removed, so the item runs again.
+- Tests of the clean library read the records (`rec(step, item)` in `tests/conftest.py`) and never run a
+  step again. A record whose files changed since it was written is stale, and a test reading it fails
+  naming it (`tests/test_record.py` shows this on a copy of the real records for every stage); so does a
+  record never written. `python3 record/record.py show STEP` / `check` print them.
+- Damage tests run their own flows on copies, each in its own `tmp_path`; no test writes under `build/`.
+- pytest runs on `JOBS` workers (pytest-xdist), one test handed out at a time, longest first
+  (`tests/durations.json`, rewritten from the last run by `make test-durations`; it orders, never judges).
 
 ## The flow, one folder a step (each runs alone with `make <step>`)
 
 | folder | what | make |
 |---|---|---|
 | `rules/` | the one rule table: template and every design rule, each tagged with its DRM rule ID | |
-| `generator/` | C++17 + z3: CDL schematic in, Magic `.mag` and a yield report out. `placer.cpp` chooses each row's device order, flips, shared diffusion and breaks, and fingers (`m=`); `router.cpp` routes li1 and met1 (mcon) on the track grid, each rule a constraint between grid neighbours, connectivity as one path a terminal; `logic_cell.cpp` draws what they chose. Counts, not seconds: `--rlimit` per solve, fixed seed | `make generator`, `make cells` |
+| `record/` | a step's record (verdict, counts, hashes of what it read and wrote) and the stage-time table of `.ci/run` | `python3 record/record.py show STEP` |
+| `generator/` | C++17 + z3: CDL schematic in, Magic `.mag` and a yield report out (`record_cell.py` records it: `cells/<cell>`). `placer.cpp` chooses each row's device order, flips, shared diffusion and breaks, and fingers (`m=`); `router.cpp` routes li1 and met1 (mcon) on the track grid, each rule a constraint between grid neighbours, connectivity as one path a terminal; `logic_cell.cpp` draws what they chose. Counts, not seconds: `--rlimit` per solve, fixed seed | `make generator`, `make cells` |
 | `cells/` | hand-written schematics (CDL), the LVS reference: `inv_1`, `tap`, the TI-ST Schmitt triggers `tist_k5`, `tist_k1`, `tist_k1o5`, the classical `st6`, and `nand2_1`, `nor2_1`, `buf_2` | |
-| `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a) on rows tap\|cell\|tap and an abutment array (every cell beside every cell, N and FN, in upright and mirrored rows), netgen LVS (FET W/L tolerance 1e-4), an independent licon count per node from the GDS against the generator's report (`contacts.py`), RC extraction, no-copy check against every kit cell in 8 orientations; one file a step | `make signoff`, `make -C signoff contacts`, `make -C signoff nocopy GDS=<f.gds> CELL=<name>` |
-| `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog | `make views`, `make update-views` |
-| `characterisation/` | ngspice benches and Liberty writer, per corner; an independent bench (`libbench/`, shares no code with the writer) that re-simulates every Liberty entry type | `make characterise`, `make -C characterisation libcheck LIB=<f.lib>` |
-| `characterisation/` (use case 1) | the science on the Schmitt cells: sizing sweeps (`sizing.py`), the equations (`theory.py`), n by gm/Id and by swing (`slope.py`), the hysteresis bench (`hysteresis.py`, DC up/down over stepped VDD in one ngspice session) proved against a ramp transient (`hystramp.py`, its own bench), mismatch (`mismatch.py`), faults (`faults.py`); short reports in `characterisation/reports/` | `make sizing`, `make slope`, `make hysteresis NETLIST=schematic`, `make ramp`, `make mismatch`, `make update-reports` |
-| `block/` | our own ORFS platform and a small block; STA at the spec's three corners, each with its Liberty and its OpenRCX SPEF; DRC, LVS and simulation | `make block` |
+| `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a) on rows tap\|cell\|tap and an abutment array (every cell beside every cell, N and FN, in upright and mirrored rows), netgen LVS (FET W/L tolerance 1e-4), an independent licon count per node from the GDS against the generator's report (`contacts.py`), RC extraction, no-copy check against every kit cell in 8 orientations; one file a step, one make target and record an item (Magic DRC once a top; KLayout DRC, contacts and no-copy read its GDS; both KLayout decks in one start, `kdrc.drc`) | `make signoff`, `make pex`, `make -C signoff contacts`, `make -C signoff nocopy GDS=<f.gds> CELL=<name>` |
+| `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog; `views/mag/swalt.mag.sha256`, the digests of the generated cells, against which CI's generator run is compared | `make views`, `make update-views` |
+| `characterisation/` | ngspice benches and Liberty writer, per corner; an independent bench (`libbench/`, shares no code with the writer) that re-simulates every Liberty entry type; the kit's model sections without their legacy discrete models (`models.py`: 0.1 s an ngspice start instead of 8 s, the same numbers, `tests/test_models.py`); each item a record (`recorded.py`) | `make models`, `make characterise`, `make -C characterisation libcheck LIB=<f.lib>` |
+| `characterisation/` (use case 1) | the science on the Schmitt cells: sizing sweeps (`sizing.py`), the equations (`theory.py`), n by gm/Id and by swing (`slope.py`), the hysteresis bench (`hysteresis.py`, DC up/down over stepped VDD, the grid in 4 ngspice sessions run side by side and byte-identical to one) proved against a ramp transient (`hystramp.py`, its own bench), mismatch (`mismatch.py`, its samples in 4 sessions, byte-identical to one), faults (`faults.py`); short reports in `characterisation/reports/` | `make sizing`, `make slope`, `make hysteresis NETLIST=schematic`, `make ramp`, `make mismatch`, `make update-reports` |
+| `block/` | our own ORFS platform and a small block; STA at the spec's three corners, each with its Liberty and its OpenRCX SPEF; DRC, LVS and simulation; needs only `make cells` (it reads the committed views); records `block-*` | `make block` |
 | `tests/` | pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` | `make test` |
 
 Generated files go to `build/` and are never committed. The committed views change only through
@@ -34,7 +53,7 @@ Generated files go to `build/` and are never committed. The committed views chan
 
 ## Notes
 - `.ci/run` installs the Debian packages it needs (cmake, g++, make, python3-venv, git) with apt-get when
-  missing; the Python packages (z3-solver, pytest, klayout) go into `.venv` (`make venv`).
+  missing; the Python packages (z3-solver, pytest, pytest-xdist, klayout) go into `.venv` (`make venv`).
 - z3++.h and libz3 come from the `z3-solver` wheel (PyPI), installed in `.venv` by `make venv`.
 - `../shared/spec/swalt.toml` (or `SWALT_SPEC=<file>`) is the contract for the block's SDC, derates, limits,
   corners and the Liberty corners we ship; `tests/test_spec.py` compares what OpenSTA reads with it.
