@@ -177,7 +177,8 @@ $(REC)/sizing/choice.json $(REPORTS)/sizing.md $(REPORTS)/sizing.json &: $(HERE)
 	    --jobs $(JOBS) --record choice
 
 # DC sweeps up and down of every cell over stepped VDD (hysteresis.py), the grid split in HYST_PARTS
-# ngspice sessions (part k: every HYST_PARTS-th VDD from the k-th), run side by side, then reported.
+# parts (part k: every HYST_PARTS-th VDD from the k-th; each cell its own ngspice run), run side by side,
+# then reported.
 HYST_PARTS := 4
 HYSTRUN    := $(HYST)/run-schematic
 HYSTARGS    = --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --rundir $(HYSTRUN) --parts $(HYST_PARTS)
@@ -203,7 +204,8 @@ $(REC)/hysteresis/extracted.json: $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) $(
 	@cat $(HYST)/extracted_tt_027C.md
 
 # Mismatch (tt_mm): fraction of K5 and K1 samples with hysteresis, 95 % interval. MM_SCALE=k: devices x k.
-# The samples split in MM_PARTS sessions of contiguous seeds, run side by side, then tallied.
+# The samples split in MM_PARTS sessions of contiguous seeds, run side by side, then tallied. Both cells
+# stay in one circuit: tt_mm draws in instance order at `reset`, so K1 alone would get other samples.
 MM_PARTS := 4
 MMOUT    := $(HYST)/mismatch_schematic_x$(MM_SCALE)
 MMRUN    := $(HYST)/run-mismatch-x$(MM_SCALE)

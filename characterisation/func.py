@@ -161,14 +161,22 @@ def logic_job(corner, netlist, ports, rundir):
     return (pathlib.Path(rundir) / corner / "logic", deck, want)
 
 
-def lowvdd_job(corner, netlist, ports, rundir, vlow):
-    deck = template("lowvdd.sp", header=header(corner, netlist, f"low VDD {corner}"), vdd=f"{vlow:g}",
-                    vstep=f"{VSTEP:g}", tramp=f"{TRAMP:g}", tramp2=f"{2 * TRAMP:g}", tstep=f"{TSTEP:g}",
-                    inst_d=instance("d", ports, {"A": "ad", "VGND": "0", "VNB": "0", "VPB": "vb",
-                                                 "VPWR": "vp", "Y": "yd"}),
-                    inst_r=instance("r", ports, {"A": "ar", "VGND": "0", "VNB": "0", "VPB": "vb",
-                                                 "VPWR": "vp", "Y": "yr"}))
-    return (pathlib.Path(rundir) / corner / "lowvdd", deck, [])
+def lowvdd_dir(rundir, corner, method):
+    return pathlib.Path(rundir) / corner / f"lowvdd_{method}"
+
+
+def lowvdd_jobs(corner, netlist, ports, rundir, vlow):
+    """The DC sweeps and the ramp, each its copy of the cell in a deck of its own: in one circuit, every
+    Newton iteration of either analysis also evaluated the idle copy, and the DC sweeps of a bistable
+    cell (tests/cases/func_schmitt.spice) took 44 s instead of 12 s."""
+    kw = dict(vdd=f"{vlow:g}", vstep=f"{VSTEP:g}", tramp=f"{TRAMP:g}", tramp2=f"{2 * TRAMP:g}", tstep=f"{TSTEP:g}")
+    conn = lambda k: {"A": f"a{k}", "VGND": "0", "VNB": "0", "VPB": "vb", "VPWR": "vp", "Y": f"y{k}"}
+    return {"dc": (lowvdd_dir(rundir, corner, "dc"),
+                   template("lowvdd_dc.sp", header=header(corner, netlist, f"low VDD {corner}, DC"),
+                            inst_d=instance("d", ports, conn("d")), **kw), []),
+            "ramp": (lowvdd_dir(rundir, corner, "ramp"),
+                     template("lowvdd_ramp.sp", header=header(corner, netlist, f"low VDD {corner}, ramp"),
+                              inst_r=instance("r", ports, conn("r")), **kw), [])}
 
 
 def judge_logic(corner, r, lines):
@@ -179,8 +187,8 @@ def judge_logic(corner, r, lines):
 
 
 def judge_lowvdd(corner, rundir, vlow, lines):
-    d = pathlib.Path(rundir) / corner / "lowvdd"
-    up, dn, tr = (read_wrdata(d / f) for f in ("dc_up.txt", "dc_down.txt", "tr.txt"))
+    dc, ramp = lowvdd_dir(rundir, corner, "dc"), lowvdd_dir(rundir, corner, "ramp")
+    up, dn, tr = read_wrdata(dc / "dc_up.txt"), read_wrdata(dc / "dc_down.txt"), read_wrdata(ramp / "tr.txt")
     errs, line = judge_sweeps(corner, vlow, up, dn, tr)
     lines.append(line)
     return errs
@@ -208,7 +216,8 @@ def main():
         jobs = {}
         for c in corners:
             jobs[("logic", c)] = logic_job(c, a.netlist, ports, a.rundir)
-            jobs[("lowvdd", c)] = lowvdd_job(c, a.netlist, ports, a.rundir, a.vlow)
+            for m, job in lowvdd_jobs(c, a.netlist, ports, a.rundir, a.vlow).items():
+                jobs[("lowvdd", m, c)] = job
         res = run_all(jobs, a.jobs)
         for c in corners:
             errs += judge_logic(c, res[("logic", c)], lines)
@@ -222,7 +231,7 @@ def main():
     if a.record:
         import recorded
         recorded.write("func", a.record, "fail" if errs else "pass",
-                       {"corners": len(corners), "decks": 2 * len(corners), "failures": len(errs)},
+                       {"corners": len(corners), "decks": 3 * len(corners), "failures": len(errs)},
                        [a.netlist], [a.report], {"corners": corners, "vlow": a.vlow, "report": lines},
                        started=t0)
     if errs:

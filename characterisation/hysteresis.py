@@ -4,14 +4,13 @@
         [--cells c1,c2,...] [--corner tt] [--temp 27] [--vdd 30:250:2] [--slope slope.csv | --n 1.3]
         [--parts N [--part K]] [--record ITEM]
 
---parts N splits the VDD grid into N sessions (part K: the VDDs grid[K::N]), each run alone with
+--parts N splits the VDD grid into N parts (part K: the VDDs grid[K::N]), each run alone with
 --part K (make runs them side by side), then read and reported by a run without --part. Every sweep
-starts from power-up at its own VDD, so the parts write the very files one session writes (byte for
-byte, checked on the schematic run); a part whose deck differs from this run's is refused.
+starts from power-up at its own VDD, so the parts write the very files one whole run writes (byte
+for byte, checked on the schematic run); a part whose decks differ from this run's is refused.
 
-One ngspice session and one circuit hold every cell; each cell has its own supply and input, so it can
-be swept alone while the others sit unpowered. Per VDD step and cell, one DC sweep of a dummy source s
-takes the cell through power-up with A = 0 (s 0..0.1: VDD 0 -> VDD), A 0 -> VDD (s 0.1..1.1) and
+Each cell is swept alone, in an ngspice run and circuit of its own (folder <run>/<cell>), on its own
+supply and input. Per VDD step, one DC sweep of a dummy source s takes the cell through power-up with A = 0 (s 0..0.1: VDD 0 -> VDD), A 0 -> VDD (s 0.1..1.1) and
 A VDD -> 0 (s 1.1..2.1), in steps of VDD/1000 of input. One sweep, so the falling half starts from
 the state the rising half ended in and the rising half from the state power-up gives with A = 0. A
 cell whose output never crosses VDD/2 is swept once more the other way (power-up with A = VDD, A down
@@ -23,7 +22,9 @@ Why this way (each seen here, TOOL-FACTS has the background):
 - With all cells on one swept source, a fold in one cell failed Newton, ngspice restarted the whole
   circuit with gmin stepping, and the other cells landed on either branch. One cell a sweep.
 - A separate circuit per cell in one session made every further `source` slower (3 circuits:
-  38 s to load, one: 4 s); one circuit with idle, unpowered cells costs less.
+  38 s to load, one: 4 s). One circuit holding every cell, the idle ones unpowered, still evaluates
+  every cell's devices at every Newton iteration: one ngspice run a cell took 3.7 times less CPU
+  (part 0 of the schematic grid: 19 s against 70 s), the sweeps moving by roundoff (1e-5 V).
 The method is proved against a slow ramp transient (hystramp.py, its own bench) by the tests.
 
 Per cell and VDD: the input voltages at which the output crosses VDD/2 while A rises (vin_up) and
@@ -172,7 +173,8 @@ def wiring(cell, ports, i, out):
 
 def circuit(netlists, cells, corner, temp_c, outputs=None):
     """Deck lines up to the control block: every cell on its own supply p<i> and input a<i>, both
-    functions of its dummy source s<i> (see the module doc); vt holds the VDD of the step. With
+    functions of its dummy source s<i> (see the module doc); vt holds the VDD of the step. The bench
+    gives each cell a circuit of its own (one cell here); mismatch.py holds several in one. With
     vm = 1 the input is mirrored (VDD - A): power-up with A = VDD, then A falls: the reverse sweep.
     outputs: cell -> output pin for cells outside CELLS (the sizing's variants)."""
     outputs = outputs or {}
@@ -206,8 +208,8 @@ def sweeps(cells, vdd_mv, tag=""):
     return lines
 
 
-def deck(netlists, cells, corner, temp_c, vdds):
-    lines = circuit(netlists, cells, corner, temp_c) + [".control", "set wr_singlescale"]
+def deck(netlists, cells, corner, temp_c, vdds, outputs=None):
+    lines = circuit(netlists, cells, corner, temp_c, outputs) + [".control", "set wr_singlescale"]
     for v in vdds:
         lines += sweeps(cells, v)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -237,18 +239,34 @@ def part_dir(rundir, parts, k):
     return pathlib.Path(rundir) if parts == 1 else pathlib.Path(rundir) / f"part{k}"
 
 
+def cell_dir(d, cell):
+    """Folder of one cell's ngspice run inside a run or part folder; the cell is c0 in its files."""
+    return pathlib.Path(d) / cell
+
+
+def cell_decks(netlists, cells, corner, temp_c, vdds, outputs=None):
+    """{cell: deck}: each cell alone in its own circuit, swept over `vdds`."""
+    return {c: deck(netlists, [c], corner, temp_c, vdds, outputs) for c in cells}
+
+
+def run_cells(d, netlists, cells, corner, temp_c, vdds):
+    """Every cell's deck in its own folder under d, one after the other."""
+    for c, text in cell_decks(netlists, cells, corner, temp_c, vdds).items():
+        run(cell_dir(d, c), text)
+
+
 def run_part(netlists, cells, corner, temp_c, vdds, parts, k, rundir):
-    """Part k of `parts`: the VDDs vdds[k::parts] in their own ngspice session, every sweep read back
-    whole, then a `done` file. A sweep depends only on its own VDD (each starts from power-up), so the
-    parts give the very files one session gives (checked: byte for byte)."""
+    """Part k of `parts`: the VDDs vdds[k::parts], each cell in its own ngspice run, every sweep read
+    back whole, then a `done` file. A sweep depends only on its own cell and VDD (each starts from
+    power-up), so the parts give the very files one whole run gives (checked: byte for byte)."""
     d = part_dir(rundir, parts, k)
     (d / "done").unlink(missing_ok=True)
     t0 = time.time()
     mine = vdds[k::parts]
-    run(d, deck(netlists, cells, corner, temp_c, mine))
-    for i in range(len(cells)):
+    run_cells(d, netlists, cells, corner, temp_c, mine)
+    for c in cells:
         for v in mine:
-            read_sweep(d / f"c{i}_{v:g}.txt")
+            read_sweep(cell_dir(d, c) / f"c0_{v:g}.txt")
     done(d, t0, "VDD " + " ".join(f"{v:g}" for v in mine))
 
 
@@ -265,10 +283,12 @@ def started(dirs):
 
 
 def part_ready(netlists, cells, corner, temp_c, vdds, parts, k, rundir):
-    """The folder of part k, when its run finished with the very deck this run would write."""
+    """The folder of part k, when its run finished with the very decks this run would write."""
     d = part_dir(rundir, parts, k)
-    want = deck(netlists, cells, corner, temp_c, vdds[k::parts])
-    if not (d / "done").exists() or not (d / "bench.sp").exists() or (d / "bench.sp").read_text() != want:
+    want = cell_decks(netlists, cells, corner, temp_c, vdds[k::parts])
+    if not (d / "done").exists() or any(not (cell_dir(d, c) / "bench.sp").exists()
+                                        or (cell_dir(d, c) / "bench.sp").read_text() != text
+                                        for c, text in want.items()):
         raise BenchError(f"{d}: part {k} of {parts} has not run with these settings (--part {k})")
     return d
 
@@ -355,7 +375,7 @@ def report(a, corner, n, vdds, table):
                 return f"{w:.1f}" if s == "hysteresis" else s
         return "-"
     lines = [f"# Hysteresis onsets: {a.label} netlist, {corner}", "",
-             f"One ngspice session, DC sweeps up and down, VDD {vdds[0]}..{vdds[-1]} mV in "
+             f"Each cell in an ngspice circuit of its own, DC sweeps up and down, VDD {vdds[0]}..{vdds[-1]} mV in "
              f"{vdds[1] - vdds[0] if len(vdds) > 1 else 0} mV steps, input step VDD/{STEPS}; hysteresis = window "
              f"> {HYST_MIN_MV:g} mV inside the supply. Predicted: eq. (6) with n = {n:.3f} (mean of the unit "
              f"NMOS and PMOS, gm/Id), eq. (1) for swalt_st6; reported, never a pass mark.", "",
@@ -412,14 +432,14 @@ def main(argv=None):
     try:
         n = a.n if a.n is not None else slope_n(a.slope, a.corner, a.temp)
         if a.parts == 1:
-            run(rundir, deck(a.netlist, cells, a.corner, a.temp, vdds))
+            run_cells(rundir, a.netlist, cells, a.corner, a.temp, vdds)
         dirs = [part_ready(a.netlist, cells, a.corner, a.temp, vdds, a.parts, k, rundir) if a.parts > 1 else rundir
                 for k in range(a.parts)]
         if a.parts > 1:
             t0 = min(t0, started(dirs) or t0)
         sweep, ons, table = [], [], {}
-        for i, c in enumerate(cells):
-            res = sorted(r for k, d in enumerate(dirs) for r in measure_cell(d, i, vdds[k::a.parts]))
+        for c in cells:
+            res = sorted(r for k, d in enumerate(dirs) for r in measure_cell(cell_dir(d, c), 0, vdds[k::a.parts]))
             states = [(v, s) for v, s, *_ in res]
             for v, state, w, up, dn in res:
                 sweep.append(dict(cell=c, netlist=a.label, corner=corner, vdd_mV=v, vin_up_mV=fmt(up),

@@ -7,7 +7,9 @@
 The kit's tt_mm section draws a local Vth offset per device (AGAUSS / sqrt(l*w*mult)). Sample k is
 `setseed <seed+k>` then `reset` (TOOL-FACTS: reproducible, where `set rndseed` was not); every cell
 and VDD of the sample is then swept with the hysteresis bench's own DC method (hysteresis.py), in one
-ngspice session. A sample shows hysteresis when its state is `hysteresis`: a window inside the
+ngspice session and one circuit. The bench itself gives each cell a circuit of its own (less CPU);
+here that would change the samples: the draws follow the instance order, and K1 alone got other
+offsets than K1 after K5 (K5, the first, kept its own). A sample shows hysteresis when its state is `hysteresis`: a window inside the
 supply wider than HYST_MIN_MV. Stuck (window wider than the supply), noswitch and amplifier samples
 do not.
 

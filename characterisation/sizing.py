@@ -13,6 +13,13 @@
 5. swalt_st6: feedback-to-stack strength ratios swept with the hysteresis bench (hysteresis.py); the
    lowest onset wins (the classical cell gets its best case).
 All at tt, 27 C (the paper's temperature) unless stated. Decks run JOBS at a time, one folder each.
+
+Deck sizes, for the CPU: ngspice's subckt expansion grows with the square of the instances in a deck
+(the kit's devices are subckts: 370 inverters took 3.5 s to expand, 740 took 15 s, 1110 took 33 s),
+so the ratio sweep and the width scan run one deck a gate length (37 and 108 inverters). Each st6
+variant runs in a circuit of its own, as the hysteresis bench runs every cell. The mismatch deck stays
+one circuit: tt_mm draws each device's offset in instance order at `reset`, so a candidate's samples
+depend on the candidates before it in the deck.
 """
 import argparse
 import concurrent.futures
@@ -215,6 +222,14 @@ def pick_feedback(onsets):
 
 
 # ---------------------------------------------------------------- the steps
+def ratio_dir(rd, l):
+    return pathlib.Path(rd) / "ratio" / f"L{l:g}"
+
+
+def scan_dir(rd, l):
+    return pathlib.Path(rd) / "scan" / f"L{l:g}"
+
+
 def run_all(jobs, workers):
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         fut = {k: ex.submit(hb.run, d, text) for k, (d, text) in jobs.items()}
@@ -242,24 +257,26 @@ def main(argv=None):
         r = Rules()
         ext, wmin = r["diff.ext.gate"], r["gate.w.min"]
         wn_max, wp_max = width_limits(r)
-        # 1 + 2: ratio sweep and width scan
-        ratio_invs = [(l, wmin, 1, wmin, rr) for l in L_RATIO for rr in R_GRID]
-        scan = [(l, wn, 1, wp, 1) for l in L_SCAN for wn in width_grid(wmin, wn_max)
-                for wp in width_grid(wmin, wp_max)]
-        run_all({"ratio": (rd / "ratio", vtc_deck(ratio_invs, ext, [VDD_S])),
-                 "scan": (rd / "scan", vtc_deck(scan, ext, [VDD_S]))}, a.jobs)
-        d = read_cols(rd / "ratio" / "v0.txt")
-        x = [row[0] for row in d]
+        # 1 + 2: ratio sweep and width scan, one deck a gate length
+        ratio_invs = {l: [(l, wmin, 1, wmin, rr) for rr in R_GRID] for l in L_RATIO}
+        scan = {l: [(l, wn, 1, wp, 1) for wn in width_grid(wmin, wn_max) for wp in width_grid(wmin, wp_max)]
+                for l in L_SCAN}
+        run_all({**{("ratio", l): (ratio_dir(rd, l), vtc_deck(invs, ext, [VDD_S])) for l, invs in ratio_invs.items()},
+                 **{("scan", l): (scan_dir(rd, l), vtc_deck(invs, ext, [VDD_S])) for l, invs in scan.items()}},
+                a.jobs)
         ratio = {}
-        for li, l in enumerate(L_RATIO):
-            vms = [vm_and_gain(x, [row[1 + li * len(R_GRID) + j] for row in d], VDD_S)[0] for j in range(len(R_GRID))]
+        for l in L_RATIO:
+            d = read_cols(ratio_dir(rd, l) / "v0.txt")
+            x = [row[0] for row in d]
+            vms = [vm_and_gain(x, [row[1 + j] for row in d], VDD_S)[0] for j in range(len(R_GRID))]
             ratio[l] = ratio_for_balance(vms, R_GRID, VDD_S)
-        d = read_cols(rd / "scan" / "v0.txt")
-        x = [row[0] for row in d]
         scanned = []
-        for i, (l, wn, _, wp, _) in enumerate(scan):
-            vm, g = vm_and_gain(x, [row[1 + i] for row in d], VDD_S)
-            scanned.append((l, wn, wp, vm, g))
+        for l, invs in scan.items():
+            d = read_cols(scan_dir(rd, l) / "v0.txt")
+            x = [row[0] for row in d]
+            for i, (_, wn, _, wp, _) in enumerate(invs):
+                vm, g = vm_and_gain(x, [row[1 + i] for row in d], VDD_S)
+                scanned.append((l, wn, wp, vm, g))
         balanced = [s for s in scanned if is_balanced(s[3], VDD_S)]
         if not balanced:
             raise SizingError(f"no one-finger unit in the scan puts VM within {VM_TOL * 1e3:g} mV of VDD/2")
@@ -270,12 +287,10 @@ def main(argv=None):
         (rd / "st6" / "variants.spice").write_text(st6_text)
         lo, hi, step = ST6_VDD
         st6_vdds = list(range(lo, hi + 1, step))
-        st6_deck = hb.circuit([rd / "st6" / "variants.spice"], st6_names, "tt", TEMP,
-                              outputs={n: "Y" for n in st6_names}) + [".control", "set wr_singlescale"]
-        for v in st6_vdds:
-            st6_deck += hb.sweeps(st6_names, v)
-        st6_deck = "\n".join(st6_deck + [".endc", ".end"]) + "\n"
-        run_all({"mc": (rd / "mc", mc_deck(mc_invs, ext, VDD_S)), "st6": (rd / "st6", st6_deck)}, a.jobs)
+        st6_decks = hb.cell_decks([rd / "st6" / "variants.spice"], st6_names, "tt", TEMP, st6_vdds,
+                                  outputs={n: "Y" for n in st6_names})
+        run_all({"mc": (rd / "mc", mc_deck(mc_invs, ext, VDD_S)),
+                 **{n: (hb.cell_dir(rd / "st6", n), text) for n, text in st6_decks.items()}}, a.jobs)
         samples = [read_cols(rd / "mc" / f"mc{k}.txt") for k in range(MC_SAMPLES)]
         sig, outside = [], []
         for i in range(len(mc_invs)):
@@ -285,8 +300,8 @@ def main(argv=None):
         cands = [(l, wn, wp, vm, s, o) for (l, wn, wp, vm, _), s, o in zip(balanced, sig, outside)]
         unit = pick_unit(cands)
         feedback = {}
-        for i, (ms, mf) in enumerate(ST6_FEEDBACK):
-            res = hb.measure_cell(rd / "st6", i, st6_vdds)
+        for name, (ms, mf) in zip(st6_names, ST6_FEEDBACK):
+            res = hb.measure_cell(hb.cell_dir(rd / "st6", name), 0, st6_vdds)
             feedback[(ms, mf)] = (hb.onset([(v, s) for v, s, *_ in res]), res[-1][2])
         fb = pick_feedback(feedback)
         # 4: the chosen unit against VDD, and at 1.8 V

@@ -206,8 +206,10 @@ def _curve(xs, shift):
     return [0.05 * (1 - math.tanh((x - 0.05 - shift) / 0.004)) for x in xs]
 
 
-def _write_fake_sweeps(d, shift_down):
+def _write_fake_sweeps(rundir, corner, shift_down):
+    d, r = func.lowvdd_dir(rundir, corner, "dc"), func.lowvdd_dir(rundir, corner, "ramp")
     d.mkdir(parents=True)
+    r.mkdir(parents=True)
     n = int(round(0.1 / func.VSTEP))
     up = [k * func.VSTEP for k in range(n + 1)]
     dn = up[::-1]
@@ -215,7 +217,7 @@ def _write_fake_sweeps(d, shift_down):
     (d / "dc_down.txt").write_text("x y\n" + "\n".join(f"{x} {y}" for x, y in zip(dn, _curve(dn, shift_down))))
     tr = [(k, x, y) for k, (x, y) in enumerate(zip(up, _curve(up, 0)))]
     tr += [(n + 1 + k, x, y) for k, (x, y) in enumerate(zip(dn[1:], _curve(dn[1:], shift_down)))]
-    (d / "tr.txt").write_text("t a y\n" + "\n".join(f"{t} {x} {y}" for t, x, y in tr))
+    (r / "tr.txt").write_text("t a y\n" + "\n".join(f"{t} {x} {y}" for t, x, y in tr))
 
 
 @pytest.mark.parametrize("shift,caught", ((0.0, False), (0.002, True), (0.00099, False), (0.00101, True),
@@ -223,7 +225,7 @@ def _write_fake_sweeps(d, shift_down):
 def test_hysteresis_judgement(tmp_path, shift, caught):
     """Through the files and curves: the down point 0.99 mV above or below the up point passes,
     1.01 mV (or 2 mV) fails; none passes."""
-    _write_fake_sweeps(tmp_path / "tt_025C_1v80" / "lowvdd", shift)
+    _write_fake_sweeps(tmp_path, "tt_025C_1v80", shift)
     lines = []
     errs = func.judge_lowvdd("tt_025C_1v80", tmp_path, 0.1, lines)
     assert bool(errs) == caught, (errs, lines)

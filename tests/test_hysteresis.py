@@ -208,8 +208,8 @@ def _hyst(tmp_path, *args):
 
 
 def test_parts_write_the_files_one_session_writes(tmp_path):
-    """Each part runs its VDDs in its own session; every sweep file equals the one-session file byte for
-    byte, and so do the CSVs."""
+    """Each part runs its VDDs in its own sessions (one a cell); every sweep file equals the file of the
+    whole run (one session a cell) byte for byte, and so do the CSVs."""
     need_kit()
     for k in (0, 1):
         rc, out = _hyst(tmp_path, "--rundir", str(tmp_path / "parts"), "--parts", "2", "--part", str(k))
@@ -219,8 +219,8 @@ def test_parts_write_the_files_one_session_writes(tmp_path):
     assert rc == 0, out
     rc, out = _hyst(tmp_path, "--rundir", str(tmp_path / "one"), "--n", "1.3", "--out", str(tmp_path / "o1"))
     assert rc == 0, out
-    files = sorted(f.name for f in (tmp_path / "one").glob("c*_*.txt"))
-    split = {f.name: f.read_bytes() for f in (tmp_path / "parts").glob("part*/c*_*.txt")}
+    files = sorted(str(f.relative_to(tmp_path / "one")) for f in (tmp_path / "one").glob("swalt_*/c0_*.txt"))
+    split = {str(f.relative_to(f.parents[1])): f.read_bytes() for f in (tmp_path / "parts").glob("part*/swalt_*/c0_*.txt")}
     assert len(files) >= 6 and sorted(split) == files
     assert all(split[f] == (tmp_path / "one" / f).read_bytes() for f in files)
     assert (tmp_path / "o1" / "sweep.csv").read_bytes() == (tmp_path / "o2" / "sweep.csv").read_bytes()
@@ -233,13 +233,14 @@ def test_part_of_other_settings_is_refused(tmp_path, monkeypatch):
     net = tmp_path / "n.spice"
     net.write_text(".subckt swalt_inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
     args = ([net], ["swalt_inv_1"], "tt", 27.0, [50, 60, 70], 2)
+    deck = lambda d: hb.cell_dir(d, "swalt_inv_1") / "bench.sp"                      # one run a cell
     for k in (0, 1):
         d = hb.part_dir(tmp_path, 2, k)
-        d.mkdir()
-        (d / "bench.sp").write_text(hb.deck(*args[:4], args[4][k::2]))
+        deck(d).parent.mkdir(parents=True)
+        deck(d).write_text(hb.deck(*args[:4], args[4][k::2]))
         hb.done(d, 0.0, "test")
     assert hb.part_ready(*args, 1, tmp_path) == tmp_path / "part1"
-    (tmp_path / "part1" / "bench.sp").write_text(hb.deck(*args[:4], [50, 70]))       # another part's grid
+    deck(tmp_path / "part1").write_text(hb.deck(*args[:4], [50, 70]))                # another part's grid
     with pytest.raises(hb.BenchError, match="part 1 of 2"):
         hb.part_ready(*args, 1, tmp_path)
     (tmp_path / "part0" / "done").unlink()                                           # a part that never ended
