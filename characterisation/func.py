@@ -167,8 +167,9 @@ def lowvdd_dir(rundir, corner, method):
 
 def lowvdd_jobs(corner, netlist, ports, rundir, vlow):
     """The DC sweeps and the ramp, each its copy of the cell in a deck of its own: in one circuit, every
-    Newton iteration of either analysis also evaluated the idle copy, and the DC sweeps of a bistable
-    cell (tests/cases/func_schmitt.spice) took 44 s instead of 12 s."""
+    Newton iteration of either analysis also evaluated the idle copy, and the deck of a bistable cell
+    (tests/cases/func_schmitt.spice, its DC sweeps failing Newton and gmin-stepping again and again)
+    took 44 s of CPU; apart, the DC deck took 12 s and the ramp's 0.4 s."""
     kw = dict(vdd=f"{vlow:g}", vstep=f"{VSTEP:g}", tramp=f"{TRAMP:g}", tramp2=f"{2 * TRAMP:g}", tstep=f"{TSTEP:g}")
     conn = lambda k: {"A": f"a{k}", "VGND": "0", "VNB": "0", "VPB": "vb", "VPWR": "vp", "Y": f"y{k}"}
     return {"dc": (lowvdd_dir(rundir, corner, "dc"),

@@ -23,8 +23,9 @@ Why this way (each seen here, TOOL-FACTS has the background):
   circuit with gmin stepping, and the other cells landed on either branch. One cell a sweep.
 - A separate circuit per cell in one session made every further `source` slower (3 circuits:
   38 s to load, one: 4 s). One circuit holding every cell, the idle ones unpowered, still evaluates
-  every cell's devices at every Newton iteration: one ngspice run a cell took 3.7 times less CPU
-  (part 0 of the schematic grid: 19 s against 70 s), the sweeps moving by roundoff (1e-5 V).
+  every cell's devices at every Newton iteration: one ngspice run a cell took 4.4 times less CPU
+  (part 0 of the schematic grid, 28 VDDs: 20 s against 87 s), the crossings moving by roundoff
+  (at most 0.0024 mV, on amplifier steps; every state and onset the same).
 The method is proved against a slow ramp transient (hystramp.py, its own bench) by the tests.
 
 Per cell and VDD: the input voltages at which the output crosses VDD/2 while A rises (vin_up) and

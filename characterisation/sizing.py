@@ -14,9 +14,10 @@
    lowest onset wins (the classical cell gets its best case).
 All at tt, 27 C (the paper's temperature) unless stated. Decks run JOBS at a time, one folder each.
 
-Deck sizes, for the CPU: ngspice's subckt expansion grows with the square of the instances in a deck
-(the kit's devices are subckts: 370 inverters took 3.5 s to expand, 740 took 15 s, 1110 took 33 s),
-so the ratio sweep and the width scan run one deck a gate length (37 and 108 inverters). Each st6
+Deck sizes, for the CPU: ngspice's subckt expansion grows with the square of the devices in a deck
+(the kit's devices are subckts: 370 devices took 3.5 s to expand, 740 took 15 s, 1110 took 33 s),
+so the ratio sweep and the width scan run one deck a gate length (74 and 216 devices; VM moved by
+at most 0.03 mV, none across VM_TOL, every reported figure the same). Each st6
 variant runs in a circuit of its own, as the hysteresis bench runs every cell. The mismatch deck stays
 one circuit: tt_mm draws each device's offset in instance order at `reset`, so a candidate's samples
 depend on the candidates before it in the deck.
