@@ -405,7 +405,7 @@ def main(argv=None):
     g.add_argument("--n", type=float)
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--out", help="folder of sweep.csv, onset.csv and the report")
-    ap.add_argument("--parts", type=int, default=1, help="the VDD grid split in this many ngspice sessions")
+    ap.add_argument("--parts", type=int, default=1, help="the VDD grid split in this many parts (each cell its own ngspice run)")
     ap.add_argument("--part", type=int, help="run this part only (0..parts-1); without it: run (parts = 1) "
                                              "or read the parts' runs, and report")
     ap.add_argument("--record", help="record item (record/record.py) of step `hysteresis`")
