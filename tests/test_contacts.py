@@ -133,9 +133,10 @@ def test_damage_node_contacts_removed_is_caught(tmp_path, capsys, cell, contact,
     line = node_line(lines, cell, pin, KIND[contact])
     assert not ok and f"layout 0, report {len(cuts)}" in line, f"count missed {contact} of {pin}: {line}"
     ok, match, props, rpt = lvs.lvs_cell(d, out, cell)
-    arrange_one(d, out, f"row_{cell}")
-    n, whys = magic_drc(d, out, [f"row_{cell}"])[f"row_{cell}"]
-    assert not ok or n > 0, f"{len(cuts)} {contact} of {pin} removed, LVS {rpt} and DRC both pass"
+    if ok:  # the verdict is LVS's; DRC of the row only says, in the failure, whether it saw the damage
+        arrange_one(d, out, f"row_{cell}")
+        n, whys = magic_drc(d, out, [f"row_{cell}"])[f"row_{cell}"]
+        assert n > 0, f"{len(cuts)} {contact} of {pin} removed, LVS {rpt} and DRC both pass"
     assert not ok, f"LVS must see the open node ({contact} of {pin}); see {rpt}"
 
 

@@ -55,9 +55,10 @@ def our_cells():
     return names or ["swalt_inv_1", "swalt_tap"]
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture(scope="session")
 def damaged(tmp_path_factory):
-    """All damaged kit cells, made by one klayout run: name -> GDS path."""
+    """All damaged kit cells, made by one klayout run a worker (session: the workers take tests of
+    every file in turn, and a module fixture would be made again at each return): name -> GDS path."""
     need_kit()
     d = tmp_path_factory.mktemp("nocopy_damage")
     spec = [{"cell": HDP + k, "name": n, "orient": o, "dx": dx, "dy": dy, "out": str(d / f"{key}.gds")}

@@ -229,7 +229,7 @@ def readouts():
     return {c: r.data["readout"] for c, r in recs.items()}
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture(scope="session")   # one OpenSTA run a worker, however the tests are interleaved
 def libviews(tmp_path_factory):
     """OpenSTA's view (name, temperature, voltage) of every committed Liberty file."""
     need_kit()
