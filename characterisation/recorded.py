@@ -18,14 +18,7 @@ OWN = (ROOT / "characterisation", ROOT / "rules")
 
 
 def sources():
-    out = set()
-    for m in list(sys.modules.values()):
-        f = getattr(m, "__file__", None)
-        if not f:
-            continue
-        p = pathlib.Path(f).resolve()
-        if p.suffix == ".py" and any(p.is_relative_to(d) for d in OWN):
-            out.add(p)
+    out = set(record.loaded_code(OWN))
     if "common" in sys.modules:
         out |= set((ROOT / "characterisation" / "templates").glob("*.sp"))
     if "rules" in sys.modules:

@@ -83,6 +83,20 @@ def _files(paths):
     return dict(sorted(out.items()))
 
 
+def loaded_code(within=(ROOT,), leave_out=(ROOT / "record", ROOT / ".venv")):
+    """The project's Python files this process has loaded, under the folders `within` and not under
+    `leave_out`: a step lists them among its inputs, so an edit to its code makes its records stale."""
+    out = set()
+    for m in list(sys.modules.values()):
+        f = getattr(m, "__file__", None)
+        if not f:
+            continue
+        p = Path(f).resolve()
+        if p.suffix == ".py" and any(d in p.parents for d in within) and not any(d in p.parents for d in leave_out):
+            out.add(p)
+    return sorted(out)
+
+
 def write(step, item, verdict, counts, inputs, outputs=(), data=None, started=None):
     """Record one item of one step. `verdict` is 'pass' or 'fail' as the step judged it; `counts`
     the tool's own numbers; `inputs`/`outputs` every file read/written (hashed now); `data` any

@@ -23,26 +23,12 @@ def add_args(ap):
                     help="further files the step's tools read")
 
 
-def project_code():
-    """The project's Python files loaded in this process (the script and what it imports); not the
-    record module itself, nor the venv."""
-    out = set()
-    for m in list(sys.modules.values()):
-        f = getattr(m, "__file__", None)
-        if not f:
-            continue
-        p = pathlib.Path(f).resolve()
-        if p.suffix == ".py" and ROOT in p.parents and ".venv" not in p.parts and p.parent.name != "record":
-            out.add(p)
-    return sorted(out)
-
-
 def write(a, ok, counts, inputs, outputs=(), data=None):
     """Write the record named by --record (nothing without it); returns its path or None."""
     if not a.record:
         return None
     step, item = a.record
-    files = {pathlib.Path(f).resolve() for f in [*inputs, *a.also_read]} | set(project_code())
+    files = {pathlib.Path(f).resolve() for f in [*inputs, *a.also_read]} | set(record.loaded_code())
     return record.write(step, item, "pass" if ok else "fail", counts, sorted(files),
                         [pathlib.Path(f) for f in outputs], data,
                         started=a.started if a.started is not None else T0)
