@@ -176,21 +176,12 @@ $(REC)/sizing/choice.json $(REPORTS)/sizing.md $(REPORTS)/sizing.json &: $(HERE)
 	$(PY) sizing.py --rundir $(ROOT)/build/sizing --report $(REPORTS)/sizing.md --json $(REPORTS)/sizing.json \
 	    --jobs $(JOBS) --record choice
 
-# DC sweeps up and down of every cell over stepped VDD (hysteresis.py), the grid split in HYST_PARTS
-# parts (part k: every HYST_PARTS-th VDD from the k-th; each cell its own ngspice run), run side by side,
-# then reported.
-HYST_PARTS := 4
-HYSTRUN    := $(HYST)/run-schematic
-HYSTARGS    = --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --rundir $(HYSTRUN) --parts $(HYST_PARTS)
+# One ngspice session: DC sweeps up and down of every cell over stepped VDD (hysteresis.py), each cell's
+# circuit loaded in turn and swept over the whole grid.
 hysteresis-schematic: $(REC)/hysteresis/schematic.json
-$(HYSTRUN)/part%/done: $(SCHEMNET) $(HYSTSRC) $(MODELS) $(HYSTRUN)/args.stamp
-	$(PY) hysteresis.py $(HYSTARGS) --part $*
-# the parts' arguments: another grid or part count (not only a newer file) runs the parts again
-$(HYSTRUN)/args.stamp: FORCE
-	@mkdir -p $(dir $@); echo "$(HYSTARGS)" | cmp -s - $@ 2>/dev/null || echo "$(HYSTARGS)" > $@
-$(REC)/hysteresis/schematic.json $(HYST)/schematic_tt_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) \
-        $(foreach k,$(shell seq 0 $$(($(HYST_PARTS) - 1))),$(HYSTRUN)/part$(k)/done)
-	$(PY) hysteresis.py $(HYSTARGS) --slope $(HYST)/slope.csv --out $(HYST) --record schematic
+$(REC)/hysteresis/schematic.json $(HYST)/schematic_tt_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) $(MODELS)
+	$(PY) hysteresis.py --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --slope $(HYST)/slope.csv \
+	    --rundir $(HYST)/run-schematic --out $(HYST) --record schematic
 	@cat $(HYST)/schematic_tt_027C.md
 
 # On the extracted netlists of the Schmitt cells (sign-off's pex step).

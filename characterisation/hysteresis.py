@@ -2,30 +2,34 @@
 
     python3 hysteresis.py --netlist F [--netlist F ...] --label schematic --rundir R --out DIR
         [--cells c1,c2,...] [--corner tt] [--temp 27] [--vdd 30:250:2] [--slope slope.csv | --n 1.3]
-        [--parts N [--part K]] [--record ITEM]
+        [--record ITEM]
 
---parts N splits the VDD grid into N parts (part K: the VDDs grid[K::N]), each run alone with
---part K (make runs them side by side), then read and reported by a run without --part. Every sweep
-starts from power-up at its own VDD, so the parts write the very files one whole run writes (byte
-for byte, checked on the schematic run); a part whose decks differ from this run's is refused.
-
-Each cell is swept alone, in an ngspice run and circuit of its own (folder <run>/<cell>), on its own
-supply and input. Per VDD step, one DC sweep of a dummy source s takes the cell through power-up with A = 0 (s 0..0.1: VDD 0 -> VDD), A 0 -> VDD (s 0.1..1.1) and
-A VDD -> 0 (s 1.1..2.1), in steps of VDD/1000 of input. One sweep, so the falling half starts from
-the state the rising half ended in and the rising half from the state power-up gives with A = 0. A
-cell whose output never crosses VDD/2 is swept once more the other way (power-up with A = VDD, A down
-to 0): two different outputs at A = 0 make it bistable (stuck, window wider than the supply).
+One ngspice session sweeps every cell over the whole VDD grid. Each cell has a circuit and a deck of
+its own (<run>/<cell>/bench.sp, its own supply and input); the session's deck (<run>/session.sp)
+sources them in turn, each from its cell's folder, where its sweeps land. Per VDD step, one DC sweep
+of a dummy source s takes the cell through power-up with A = 0 (s 0..0.1: VDD 0 -> VDD), A 0 -> VDD
+(s 0.1..1.1) and A VDD -> 0 (s 1.1..2.1), in steps of VDD/1000 of input. One sweep, so the falling
+half starts from the state the rising half ended in and the rising half from the state power-up gives
+with A = 0. A cell whose output never crosses VDD/2 is swept once more the other way (power-up with
+A = VDD, A down to 0): two different outputs at A = 0 make it bistable (stuck, window wider than the
+supply).
 
 Why this way (each seen here, TOOL-FACTS has the background):
 - ngbehavior=hs made DC sweeps of a bistable cell jump branches from a converged point (58 jumps in
   2000 steps); without it, the sweep jumps only at the folds. The .spiceinit here leaves it out.
 - With all cells on one swept source, a fold in one cell failed Newton, ngspice restarted the whole
   circuit with gmin stepping, and the other cells landed on either branch. One cell a sweep.
-- A separate circuit per cell in one session made every further `source` slower (3 circuits:
-  38 s to load, one: 4 s). One circuit holding every cell, the idle ones unpowered, still evaluates
-  every cell's devices at every Newton iteration: one ngspice run a cell took 4.4 times less CPU
-  (part 0 of the schematic grid, 28 VDDs: 20 s against 87 s), the crossings moving by roundoff
-  (at most 0.0024 mV, on amplifier steps; every state and onset the same).
+- One circuit holding every cell, the idle ones unpowered, still evaluates every cell's devices at
+  every Newton iteration: a circuit a cell took 4.4 times less CPU (28 VDDs of the schematic grid:
+  20 s against 87 s), the crossings moving by roundoff (at most 0.0024 mV, on amplifier steps; every
+  state and onset the same).
+- The circuits share one session by `source`: with the kit's whole model library a source took 4 s
+  and grew with every circuit kept (3 circuits: 38 s); with the model entries of build/models
+  (models.py) it takes about 0.2 s (20 sources: 3.3 s; 4.8 s with the circuits kept), and the session
+  drops each circuit and its plots (remcirc, destroy all) once swept. The session writes the very
+  sweep files a run of each cell's deck alone writes (byte for byte, tested), for no more CPU: the
+  schematic grid, 5 cells, 65-67 s in the session, 78-80 s in 5 runs (one core, two trials; cell by
+  cell the same within the machine's +-10 %).
 The method is proved against a slow ramp transient (hystramp.py, its own bench) by the tests.
 
 Per cell and VDD: the input voltages at which the output crosses VDD/2 while A rises (vin_up) and
@@ -216,13 +220,15 @@ def deck(netlists, cells, corner, temp_c, vdds, outputs=None):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def run(rundir, text):
+def run(rundir, text, name="bench.sp"):
+    """One ngspice process on the deck `text`, written as rundir/name; its output kept in ngspice.out."""
+    rundir = pathlib.Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     for f in rundir.glob("c*_*.txt"):
         f.unlink()
     (rundir / ".spiceinit").write_text(SPICEINIT)
-    (rundir / "bench.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, capture_output=True, text=True)
+    (rundir / name).write_text(text)
+    p = subprocess.run(["ngspice", "-b", name], cwd=rundir, capture_output=True, text=True)
     out = p.stdout + "\n" + p.stderr
     (rundir / "ngspice.out").write_text(out)
     if p.returncode != 0:
@@ -235,13 +241,8 @@ def run(rundir, text):
         raise BenchError(f"{rundir}: {bad[0].strip()}")
 
 
-def part_dir(rundir, parts, k):
-    """Folder of part k of a run split by VDD (one folder when the run is whole)."""
-    return pathlib.Path(rundir) if parts == 1 else pathlib.Path(rundir) / f"part{k}"
-
-
 def cell_dir(d, cell):
-    """Folder of one cell's ngspice run inside a run or part folder; the cell is c0 in its files."""
+    """Folder of one cell's circuit inside a run folder: its deck and its sweeps (the cell is c0 in them)."""
     return pathlib.Path(d) / cell
 
 
@@ -250,48 +251,27 @@ def cell_decks(netlists, cells, corner, temp_c, vdds, outputs=None):
     return {c: deck(netlists, [c], corner, temp_c, vdds, outputs) for c in cells}
 
 
-def run_cells(d, netlists, cells, corner, temp_c, vdds):
-    """Every cell's deck in its own folder under d, one after the other."""
-    for c, text in cell_decks(netlists, cells, corner, temp_c, vdds).items():
-        run(cell_dir(d, c), text)
-
-
-def run_part(netlists, cells, corner, temp_c, vdds, parts, k, rundir):
-    """Part k of `parts`: the VDDs vdds[k::parts], each cell in its own ngspice run, every sweep read
-    back whole, then a `done` file. A sweep depends only on its own cell and VDD (each starts from
-    power-up), so the parts give the very files one whole run gives (checked: byte for byte)."""
-    d = part_dir(rundir, parts, k)
-    (d / "done").unlink(missing_ok=True)
-    t0 = time.time()
-    mine = vdds[k::parts]
-    run_cells(d, netlists, cells, corner, temp_c, mine)
+def session(cells):
+    """The master deck of one ngspice session: each cell's deck (<cell>/bench.sp) sourced in turn from
+    its own folder, so its sweeps land there; then the circuit and its plots are dropped, so each
+    source loads into an empty session and memory does not grow with the cells."""
+    lines = [f"* SWALT hysteresis bench: one session, {', '.join(cells)}", ".control"]
     for c in cells:
-        for v in mine:
-            read_sweep(cell_dir(d, c) / f"c0_{v:g}.txt")
-    done(d, t0, "VDD " + " ".join(f"{v:g}" for v in mine))
+        lines += [f"cd {c}", "source bench.sp", "cd ..", "remcirc", "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def done(d, started, what):
-    """A part's end mark: what it ran, and when it started (the step's record starts with its first part)."""
-    (d / "done").write_text(f"started {started:.3f}\n{what}\n")
-
-
-def started(dirs):
-    """When the first of the parts' runs started (None for a whole run)."""
-    t = [float(l.split()[1]) for d in dirs if (d / "done").exists()
-         for l in (d / "done").read_text().splitlines()[:1] if l.startswith("started ")]
-    return min(t) if t else None
-
-
-def part_ready(netlists, cells, corner, temp_c, vdds, parts, k, rundir):
-    """The folder of part k, when its run finished with the very decks this run would write."""
-    d = part_dir(rundir, parts, k)
-    want = cell_decks(netlists, cells, corner, temp_c, vdds[k::parts])
-    if not (d / "done").exists() or any(not (cell_dir(d, c) / "bench.sp").exists()
-                                        or (cell_dir(d, c) / "bench.sp").read_text() != text
-                                        for c, text in want.items()):
-        raise BenchError(f"{d}: part {k} of {parts} has not run with these settings (--part {k})")
-    return d
+def run_session(rundir, decks):
+    """decks: {cell: deck}. One ngspice session runs them all (`session`), each cell's deck in its own
+    folder, written as it is; the sweep files are the ones a run of that deck alone writes."""
+    rundir = pathlib.Path(rundir)
+    for c, text in decks.items():
+        d = cell_dir(rundir, c)
+        d.mkdir(parents=True, exist_ok=True)
+        for f in d.glob("c*_*.txt"):
+            f.unlink()
+        (d / "bench.sp").write_text(text)
+    run(rundir, session(list(decks)), "session.sp")
 
 
 def read_rows(path, s_end):
@@ -376,8 +356,8 @@ def report(a, corner, n, vdds, table):
                 return f"{w:.1f}" if s == "hysteresis" else s
         return "-"
     lines = [f"# Hysteresis onsets: {a.label} netlist, {corner}", "",
-             f"Each cell in an ngspice circuit of its own, DC sweeps up and down, VDD {vdds[0]}..{vdds[-1]} mV in "
-             f"{vdds[1] - vdds[0] if len(vdds) > 1 else 0} mV steps, input step VDD/{STEPS}; hysteresis = window "
+             f"One ngspice session, each cell in a circuit of its own, DC sweeps up and down, "
+             f"VDD {vdds[0]}..{vdds[-1]} mV in {vdds[1] - vdds[0] if len(vdds) > 1 else 0} mV steps, input step VDD/{STEPS}; hysteresis = window "
              f"> {HYST_MIN_MV:g} mV inside the supply. Predicted: eq. (6) with n = {n:.3f} (mean of the unit "
              f"NMOS and PMOS, gm/Id), eq. (1) for swalt_st6; reported, never a pass mark.", "",
              "| cell | onset (mV) | predicted (mV) | width at 100 mV | width at 200 mV | first stuck (mV) |",
@@ -404,10 +384,7 @@ def main(argv=None):
     g.add_argument("--slope", help="slope.py CSV: n for eq. (6)")
     g.add_argument("--n", type=float)
     ap.add_argument("--rundir", required=True)
-    ap.add_argument("--out", help="folder of sweep.csv, onset.csv and the report")
-    ap.add_argument("--parts", type=int, default=1, help="the VDD grid split in this many parts (each cell its own ngspice run)")
-    ap.add_argument("--part", type=int, help="run this part only (0..parts-1); without it: run (parts = 1) "
-                                             "or read the parts' runs, and report")
+    ap.add_argument("--out", required=True, help="folder of sweep.csv, onset.csv and the report")
     ap.add_argument("--record", help="record item (record/record.py) of step `hysteresis`")
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -418,29 +395,15 @@ def main(argv=None):
     lo, hi, st = (int(x) for x in a.vdd.split(":"))
     vdds = list(range(lo, hi + 1, st))
     corner = f"{a.corner}_{a.temp:03.0f}C".replace("-", "n")
-    if not 1 <= a.parts <= len(vdds) or (a.part is not None and not 0 <= a.part < a.parts):
-        sys.exit(f"hysteresis: --parts {a.parts} --part {a.part}: need 1 <= parts <= {len(vdds)}, 0 <= part < parts")
+    if a.n is None and a.slope is None:
+        sys.exit("hysteresis: one of --slope, --n is needed")
     rundir = pathlib.Path(a.rundir)
-    if a.part is not None:
-        try:
-            run_part(a.netlist, cells, a.corner, a.temp, vdds, a.parts, a.part, rundir)
-        except (BenchError, OSError, ValueError) as e:
-            sys.exit(f"hysteresis: part {a.part}: {e}")
-        print(f"hysteresis: part {a.part} of {a.parts} ({len(vdds[a.part::a.parts])} VDDs) done")
-        return
-    if a.out is None or (a.n is None and a.slope is None):
-        sys.exit("hysteresis: --out and one of --slope, --n are needed to report")
     try:
         n = a.n if a.n is not None else slope_n(a.slope, a.corner, a.temp)
-        if a.parts == 1:
-            run_cells(rundir, a.netlist, cells, a.corner, a.temp, vdds)
-        dirs = [part_ready(a.netlist, cells, a.corner, a.temp, vdds, a.parts, k, rundir) if a.parts > 1 else rundir
-                for k in range(a.parts)]
-        if a.parts > 1:
-            t0 = min(t0, started(dirs) or t0)
+        run_session(rundir, cell_decks(a.netlist, cells, a.corner, a.temp, vdds))
         sweep, ons, table = [], [], {}
         for c in cells:
-            res = sorted(r for k, d in enumerate(dirs) for r in measure_cell(cell_dir(d, c), 0, vdds[k::a.parts]))
+            res = measure_cell(cell_dir(rundir, c), 0, vdds)
             states = [(v, s) for v, s, *_ in res]
             for v, state, w, up, dn in res:
                 sweep.append(dict(cell=c, netlist=a.label, corner=corner, vdd_mV=v, vin_up_mV=fmt(up),

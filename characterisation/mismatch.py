@@ -80,6 +80,23 @@ def deck(netlists, cells, vdds, samples, seed, temp_c):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+def part_dir(rundir, parts, k):
+    """Folder of part k of a run split by samples (one folder when the run is whole)."""
+    return pathlib.Path(rundir) if parts == 1 else pathlib.Path(rundir) / f"part{k}"
+
+
+def done(d, started, what):
+    """A part's end mark: what it ran, and when it started (the step's record starts with its first part)."""
+    (d / "done").write_text(f"started {started:.3f}\n{what}\n")
+
+
+def started(dirs):
+    """When the first of the parts' runs started (None for a whole run)."""
+    t = [float(l.split()[1]) for d in dirs if (d / "done").exists()
+         for l in (d / "done").read_text().splitlines()[:1] if l.startswith("started ")]
+    return min(t) if t else None
+
+
 def part_samples(samples, parts, p):
     """Sample numbers of part p: contiguous, the parts as equal as they can be."""
     return range(p * samples // parts, (p + 1) * samples // parts)
@@ -87,7 +104,7 @@ def part_samples(samples, parts, p):
 
 def tally(rundir, cells, vdds, samples, parts=1):
     """{(cell, vdd): {state: count}} and the per-sample widths (mV) of hysteresis samples."""
-    where = {k: hb.part_dir(rundir, parts, p) for p in range(parts) for k in part_samples(samples, parts, p)}
+    where = {k: part_dir(rundir, parts, p) for p in range(parts) for k in part_samples(samples, parts, p)}
     counts, widths = {}, {}
     for i, c in enumerate(cells):
         for v in vdds:
@@ -137,7 +154,7 @@ def main(argv=None):
     rundir = pathlib.Path(a.rundir)
 
     def part_deck(p, write=False):
-        d = hb.part_dir(rundir, a.parts, p)
+        d = part_dir(rundir, a.parts, p)
         nets = a.netlist
         if a.scale != 1:
             nets = [d / f"scaled{j}.spice" for j in range(len(a.netlist))]
@@ -161,7 +178,7 @@ def main(argv=None):
                 for i in range(len(cells)):
                     for v in vdds:
                         hb.read_sweep(d / f"c{i}_{v:g}_s{k}.txt")
-            hb.done(d, t0, f"seeds {a.seed + ks[0]}..{a.seed + ks[-1]}")
+            done(d, t0, f"seeds {a.seed + ks[0]}..{a.seed + ks[-1]}")
         except (hb.BenchError, OSError, ValueError) as e:
             sys.exit(f"mismatch: part {a.part}: {e}")
         print(f"mismatch: part {a.part} of {a.parts} done")
@@ -175,7 +192,7 @@ def main(argv=None):
                 d, text = part_deck(p)
                 if not (d / "done").exists() or not (d / "bench.sp").exists() or (d / "bench.sp").read_text() != text:
                     raise hb.BenchError(f"{d}: part {p} of {a.parts} has not run with these settings (--part {p})")
-            t0 = min(t0, hb.started([hb.part_dir(rundir, a.parts, p) for p in range(a.parts)]) or t0)
+            t0 = min(t0, started([part_dir(rundir, a.parts, p) for p in range(a.parts)]) or t0)
         counts, widths = tally(rundir, cells, vdds, a.samples, a.parts)
     except (hb.BenchError, OSError, ValueError) as e:
         if a.record:

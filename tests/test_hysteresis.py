@@ -3,7 +3,8 @@ limit), the onset order on the real sweep, the agreement of the DC method with t
 and the inner-node fault that must make the acceptance fail.
 
 The real sweeps are make's (`make science`): the records hysteresis/schematic and ramp/schematic hold
-every cell's onset and its state at every VDD. The fault runs its own bench in tmp_path."""
+every cell's onset and its state at every VDD. The fault, and the proof that the one ngspice session
+writes what a run of each cell's deck alone writes, run their own benches in tmp_path."""
 import csv
 import subprocess
 import sys
@@ -195,54 +196,82 @@ def test_committed_report_is_fresh(committed, step, item, fresh):
     assert (CHAR / "reports" / committed).read_text() == (ROOT / fresh).read_text()
 
 
-# ---------------------------------------------------------------- the grid split in parts (make's way)
-def _hyst(tmp_path, *args):
+# ---------------------------------------------------------------- one session, a circuit a cell
+CELLS2, GRID2 = ["swalt_tist_k5", "swalt_inv_1"], "50:70:10"
+
+
+def _hyst(tmp_path, rundir, env=None):
+    """The bench on K5 and the inverter over a short grid, as make runs it (its own process)."""
     net = tmp_path / "k5.spice"
     if not net.exists():
         subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(ROOT / "cells" / "tist_k5.cdl"),
                         str(ROOT / "cells" / "inv_1.cdl")], check=True)
     p = subprocess.run([sys.executable, str(CHAR / "hysteresis.py"), "--netlist", str(net), "--label", "x",
-                        "--cells", "swalt_tist_k5,swalt_inv_1", "--vdd", "50:70:10", *args],
-                       capture_output=True, text=True, cwd=CHAR)
-    return p.returncode, p.stdout + p.stderr
+                        "--cells", ",".join(CELLS2), "--vdd", GRID2, "--n", "1.3", "--rundir", str(rundir),
+                        "--out", str(tmp_path / "out")], capture_output=True, text=True, cwd=CHAR, env=env)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return net
 
 
-def test_parts_write_the_files_one_session_writes(tmp_path):
-    """Each part runs its VDDs in its own sessions (one a cell); every sweep file equals the file of the
-    whole run (one session a cell) byte for byte, and so do the CSVs."""
+def test_session_writes_the_files_each_cells_own_run_writes(tmp_path):
+    """The one session writes, for every cell, the very sweep files that an ngspice run of that cell's
+    own deck alone writes (byte for byte), and the reported states and widths are the ones measured
+    on those separate runs."""
     need_kit()
-    for k in (0, 1):
-        rc, out = _hyst(tmp_path, "--rundir", str(tmp_path / "parts"), "--parts", "2", "--part", str(k))
-        assert rc == 0, out
-    rc, out = _hyst(tmp_path, "--rundir", str(tmp_path / "parts"), "--parts", "2", "--n", "1.3",
-                    "--out", str(tmp_path / "o2"))
-    assert rc == 0, out
-    rc, out = _hyst(tmp_path, "--rundir", str(tmp_path / "one"), "--n", "1.3", "--out", str(tmp_path / "o1"))
-    assert rc == 0, out
-    files = sorted(str(f.relative_to(tmp_path / "one")) for f in (tmp_path / "one").glob("swalt_*/c0_*.txt"))
-    split = {str(f.relative_to(f.parents[1])): f.read_bytes() for f in (tmp_path / "parts").glob("part*/swalt_*/c0_*.txt")}
-    assert len(files) >= 6 and sorted(split) == files
-    assert all(split[f] == (tmp_path / "one" / f).read_bytes() for f in files)
-    assert (tmp_path / "o1" / "sweep.csv").read_bytes() == (tmp_path / "o2" / "sweep.csv").read_bytes()
+    net = _hyst(tmp_path, tmp_path / "session")
+    lo, hi, st = (int(x) for x in GRID2.split(":"))
+    vdds = list(range(lo, hi + 1, st))
+    alone = tmp_path / "alone"
+    for c, text in hb.cell_decks([net], CELLS2, "tt", 27.0, vdds).items():
+        assert (tmp_path / "session" / c / "bench.sp").read_text() == text, c
+        hb.run(alone / c, text)                                   # its own ngspice process
+    files = sorted(str(f.relative_to(alone)) for f in alone.glob("swalt_*/c*_*.txt"))
+    got = sorted(str(f.relative_to(tmp_path / "session")) for f in (tmp_path / "session").glob("swalt_*/c*_*.txt"))
+    assert len(files) >= len(CELLS2) * len(vdds) and got == files
+    assert all((tmp_path / "session" / f).read_bytes() == (alone / f).read_bytes() for f in files)
+    with (tmp_path / "out" / "sweep.csv").open() as f:
+        rows = [(r["cell"], int(r["vdd_mV"]), r["state"], r["width_mV"]) for r in csv.DictReader(f)]
+    want = [(c, v, s, hb.fmt(w)) for c in CELLS2 for v, s, w, *_ in hb.measure_cell(alone / c, 0, vdds)]
+    assert rows == want
 
 
-def test_part_of_other_settings_is_refused(tmp_path, monkeypatch):
-    """A part folder whose deck is not the one this run would write (another grid, netlist, models)
-    is not read: the report run stops, naming the part."""
-    monkeypatch.setattr(hb, "model_line", lambda corner: f"* models {corner}")   # no kit needed here
-    net = tmp_path / "n.spice"
-    net.write_text(".subckt swalt_inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
-    args = ([net], ["swalt_inv_1"], "tt", 27.0, [50, 60, 70], 2)
-    deck = lambda d: hb.cell_dir(d, "swalt_inv_1") / "bench.sp"                      # one run a cell
-    for k in (0, 1):
-        d = hb.part_dir(tmp_path, 2, k)
-        deck(d).parent.mkdir(parents=True)
-        deck(d).write_text(hb.deck(*args[:4], args[4][k::2]))
-        hb.done(d, 0.0, "test")
-    assert hb.part_ready(*args, 1, tmp_path) == tmp_path / "part1"
-    deck(tmp_path / "part1").write_text(hb.deck(*args[:4], [50, 70]))                # another part's grid
-    with pytest.raises(hb.BenchError, match="part 1 of 2"):
-        hb.part_ready(*args, 1, tmp_path)
-    (tmp_path / "part0" / "done").unlink()                                           # a part that never ended
-    with pytest.raises(hb.BenchError, match="part 0 of 2"):
-        hb.part_ready(*args, 0, tmp_path)
+def test_bench_is_one_ngspice_process(tmp_path):
+    """One call of the bench starts ngspice once (counted by a stand-in on PATH that logs each start and
+    runs the real one), and that one process swept every cell at every VDD."""
+    need_kit()
+    import os
+    import shutil
+    real = shutil.which("ngspice")
+    assert real
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    log = tmp_path / "starts.log"
+    (bin_ / "ngspice").write_text(f'#!/bin/sh\necho "$PWD $*" >> "{log}"\nexec "{real}" "$@"\n')
+    (bin_ / "ngspice").chmod(0o755)
+    run = tmp_path / "session"
+    _hyst(tmp_path, run, env={**os.environ, "PATH": f"{bin_}{os.pathsep}{os.environ['PATH']}"})
+    starts = log.read_text().splitlines()
+    assert starts == [f"{run} -b session.sp"], starts
+    deck = (run / "session.sp").read_text()
+    assert [l for l in deck.splitlines() if l.startswith("source")] == ["source bench.sp"] * len(CELLS2)
+    for c in CELLS2:
+        assert f"cd {c}" in deck
+        assert sorted(f.name for f in (run / c).glob("c0_*.txt") if not f.stem.endswith("_r")) == \
+            sorted(f"c0_{v}.txt" for v in (50, 60, 70)), c
+
+
+def test_stale_sweeps_are_not_read(tmp_path, monkeypatch):
+    """A cell's sweep files from an earlier run are removed before the session runs: a session that
+    writes none (here a stand-in ngspice that does nothing) leaves the sweep missing, which stops the
+    bench, instead of reporting the old figures."""
+    calls = []
+    monkeypatch.setattr(hb.subprocess, "run", lambda argv, **kw: calls.append(argv) or
+                        subprocess.CompletedProcess(argv, 0, "", ""))
+    old = tmp_path / "swalt_inv_1" / "c0_50.txt"
+    old.parent.mkdir()
+    old.write_text("stale\n")
+    hb.run_session(tmp_path, {"swalt_inv_1": "* deck\n.end\n"})
+    assert calls == [["ngspice", "-b", "session.sp"]]
+    assert not old.exists() and (tmp_path / "swalt_inv_1" / "bench.sp").read_text() == "* deck\n.end\n"
+    with pytest.raises(FileNotFoundError):                     # the stale file would read as 1 point
+        hb.measure_cell(tmp_path / "swalt_inv_1", 0, [50])

@@ -1,6 +1,6 @@
 # Hysteresis onsets: schematic netlist, tt_027C
 
-Each cell in an ngspice circuit of its own, DC sweeps up and down, VDD 30..250 mV in 2 mV steps, input step VDD/1000; hysteresis = window > 1 mV inside the supply. Predicted: eq. (6) with n = 1.327 (mean of the unit NMOS and PMOS, gm/Id), eq. (1) for swalt_st6; reported, never a pass mark.
+One ngspice session, each cell in a circuit of its own, DC sweeps up and down, VDD 30..250 mV in 2 mV steps, input step VDD/1000; hysteresis = window > 1 mV inside the supply. Predicted: eq. (6) with n = 1.327 (mean of the unit NMOS and PMOS, gm/Id), eq. (1) for swalt_st6; reported, never a pass mark.
 
 | cell | onset (mV) | predicted (mV) | width at 100 mV | width at 200 mV | first stuck (mV) |
 |---|---|---|---|---|---|
