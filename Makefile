@@ -37,7 +37,7 @@ REC      := $(or $(SWALT_RECORD),$(BUILD)/record)
 # When a recipe began, for its record (the stage-time table of .ci/run is made from the records).
 NOW      := $$(date +%s.%N)
 
-.PHONY: all venv generator cells mags signoff pex views models characterise block science sizing slope hysteresis \
+.PHONY: all venv generator cells signoff pex views models characterise block science sizing slope hysteresis \
         ramp mismatch test test-durations release update-views update-reports kit clean
 all: cells signoff views characterise block science
 
@@ -60,10 +60,9 @@ $(GEN): $(VENV)/.done generator/CMakeLists.txt $(wildcard generator/src/*)
 
 # One generator run a cell, $(JOBS) at a time; each writes its record $(REC)/cells/swalt_<cell>.json
 # (the report's figures; hashes of the CDL, rule table and generator read, the .mag and .report written).
-cells: $(GEN)
-	$(MAKE) mags
-# the longest solves first (st6 and the wide TI-STs), so the cells end together
-mags: $(filter %/swalt_st6.mag %/swalt_tist_k5.mag %/swalt_tist_k1.mag,$(MAGS)) $(MAGS)
+# (in this make, not a sub-make: `views` reads the same files, and two makes would draw a cell twice at
+# once). The longest solves first (st6 and the wide TI-STs), so the cells end together.
+cells: $(filter %/swalt_st6.mag %/swalt_tist_k5.mag %/swalt_tist_k1.mag,$(MAGS)) $(MAGS)
 $(BUILD)/cells/swalt_%.mag $(BUILD)/cells/swalt_%.report $(REC)/cells/swalt_%.json: cells/%.cdl $(RULES) $(GEN) generator/record_cell.py
 	$(PY) generator/record_cell.py $(GEN) $(RULES) $< $(BUILD)/cells
 
