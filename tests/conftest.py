@@ -44,6 +44,18 @@ def rec(step, item, kit=True):
         pytest.fail(str(e), pytrace=False)
 
 
+def inner_pytest(target, env=None, drop=()):
+    """One plain pytest process on `target` (a test id from the project root), whatever runs this one:
+    no xdist, no cache, none of the outer run's PYTEST_ADDOPTS or xdist settings. `env` sets variables,
+    `drop` unsets them."""
+    import subprocess
+    e = {k: v for k, v in os.environ.items()
+         if k not in ("PYTEST_ADDOPTS", *drop) and not k.startswith("PYTEST_XDIST")}
+    e.update(env or {})
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist", target],
+                          cwd=ROOT, env=e, capture_output=True, text=True)
+
+
 @pytest.fixture
 def kit():
     need_kit()

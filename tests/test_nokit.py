@@ -1,20 +1,12 @@
 """Without the SKY130 kit a kit test ends as `nokit`, never as a pass; under CI it fails the run."""
-import os
-import subprocess
-import sys
-
-from conftest import ROOT
+from conftest import inner_pytest
 
 TARGET = "tests/test_views.py::test_lef_pins_lie_on_their_nets"
 
 
 def run_without_kit(tmp_path, ci):
-    env = {k: v for k, v in os.environ.items() if k not in ("CI", "PYTEST_ADDOPTS")}
-    env["PDK_ROOT"] = str(tmp_path / "no-kit-here")
-    if ci:
-        env["CI"] = "true"
-    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", TARGET],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
+    env = {"PDK_ROOT": str(tmp_path / "no-kit-here"), **({"CI": "true"} if ci else {})}
+    return inner_pytest(TARGET, env, drop=("CI",))
 
 
 def test_unknown_kit_ends_as_nokit(tmp_path):

@@ -4,12 +4,11 @@ library tests on a copy of the real records with one input changed: they must fa
 import json
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, inner_pytest
 
 sys.path.insert(0, str(ROOT / "record"))
 import record  # noqa: E402
@@ -133,11 +132,7 @@ def test_library_test_fails_on_a_stale_record(tmp_path, case):
     k = sorted(r["inputs"])[0]
     r["inputs"][k] = "0" * 64
     p.write_text(json.dumps(r))
-    env = {k: v for k, v in os.environ.items() if k not in ("PYTEST_ADDOPTS", "PYTEST_XDIST_WORKER")}
-    env["SWALT_RECORD"] = str(d)
-    ok = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist", target],
-                        cwd=ROOT, env=dict(env, SWALT_RECORD=str(src)), capture_output=True, text=True)
+    ok = inner_pytest(target, {"SWALT_RECORD": str(src)})
     assert ok.returncode == 0, ok.stdout[-3000:]          # the same test on the real records passes
-    bad = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist", target],
-                         cwd=ROOT, env=env, capture_output=True, text=True)
+    bad = inner_pytest(target, {"SWALT_RECORD": str(d)})
     assert bad.returncode != 0 and f"{step}/{item} is stale" in bad.stdout, bad.stdout[-3000:]

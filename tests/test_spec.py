@@ -18,7 +18,7 @@ import tomllib
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, need_kit, rec
+from conftest import PDK_ROOT, ROOT, inner_pytest, need_kit, rec
 
 SPEC = pathlib.Path(os.environ.get("SWALT_SPEC", ROOT.parent / "shared" / "spec" / "swalt.toml"))
 LIB_DIR = ROOT / "views" / "lib"
@@ -304,16 +304,10 @@ def test_liberty_default_limits(spec):
 def test_spec_override_by_env(spec, readouts, tmp_path):
     """SWALT_SPEC=<file> is what the spec test reads: the test run on a copy with the clock period
     0.1 % off fails, on an unchanged copy it passes."""
-    import sys
-    # the inner run is one plain process, whatever the outer one is (xdist workers, PYTEST_ADDOPTS)
-    env = {k: v for k, v in os.environ.items() if k != "PYTEST_ADDOPTS" and not k.startswith("PYTEST_XDIST")}
     for factor, passes in ((1.0, True), (1.001, False)):
         f = tmp_path / f"spec_{factor}.toml"
         f.write_text(dump_spec(with_value(spec, ("sdc", "clock_period_ns"), spec["sdc"]["clock_period_ns"] * factor)))
-        p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
-                            f"{pathlib.Path(__file__).name}::test_block_matches_spec"],
-                           cwd=pathlib.Path(__file__).parent, capture_output=True, text=True,
-                           env=dict(env, SWALT_SPEC=str(f)))
+        p = inner_pytest("tests/test_spec.py::test_block_matches_spec", {"SWALT_SPEC": str(f)})
         print(p.stdout.splitlines()[-1] if p.stdout else p.stderr)
         assert (p.returncode == 0) == passes, p.stdout[-2000:]
         if not passes:
