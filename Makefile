@@ -4,7 +4,7 @@
 # Steps write under build/; the committed views (views/) change only through `make update-views`.
 #
 # One make runs the whole build as one graph, JOBS jobs at a time: the sub-makes of signoff/,
-# characterisation/ and block/ share its job slots, so a step starts as soon as what it reads is made
+# characterisation/, science/ and block/ share its job slots, so a step starts as soon as what it reads is made
 # (the block and the science beside sign-off and characterisation) and no core idles while work waits.
 # Every tool run is its own target and writes a record, build/record/<step>/<item>.json (record/record.py):
 # its verdict, its counts and the hashes of what it read and wrote. The tests read the records.
@@ -14,7 +14,7 @@
 #                               +-> views (LEF, CDL)
 #                               +-> block (committed views + the cells' .mag)
 #   venv -> models -+-> characterise
-#                   +-> science (sizing, slope, hysteresis, ramp, mismatch: the hand-written CDLs)
+#                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the hand-written CDLs)
 SHELL    := /bin/bash
 ROOT     := $(abspath .)
 BUILD    := $(ROOT)/build
@@ -107,25 +107,25 @@ characterise: pex models
 block: cells kit
 	$(MAKE) -C block all NUM_CORES=$(JOBS) PYTHON=$(PY)
 
-# ---- use case 1 (characterisation/): sizing, n, hysteresis onsets by two methods, mismatch. Outputs
-# under build/hysteresis and build/reports. NETLIST=schematic (hand-written CDLs) or extracted (step 4).
+# ---- use case 1 (science/): sizing, n, hysteresis onsets by two methods, mismatch. Outputs under
+# build/hysteresis and build/reports. NETLIST=schematic (hand-written CDLs) or extracted (sign-off's pex).
 NETLIST ?= schematic
-CHAR     = $(MAKE) -C characterisation PY=$(PY)
+SCI      = $(MAKE) -C science PY=$(PY)
 science: models
-	$(CHAR) JOBS=1 science
+	$(SCI) JOBS=1 all
 sizing slope ramp: models
-	$(CHAR) JOBS=$(JOBS) $@
+	$(SCI) JOBS=$(JOBS) $@
 hysteresis mismatch: models $(if $(filter extracted,$(NETLIST)),pex)
 	@case "$(NETLIST)" in schematic|extracted) ;; *) echo "$@: NETLIST must be schematic or extracted" >&2; exit 2;; esac
-	$(CHAR) JOBS=$(JOBS) $@-$(NETLIST)
+	$(SCI) JOBS=$(JOBS) $@-$(NETLIST)
 
-# Copy the fresh reports of the science over the committed ones in characterisation/reports/.
+# Copy the fresh reports of the science over the committed ones in science/reports/.
 update-reports: science
-	mkdir -p characterisation/reports
-	cp $(BUILD)/reports/sizing.md characterisation/reports/sizing.md
-	cp $(BUILD)/hysteresis/slope.md characterisation/reports/slope.md
-	cp $(BUILD)/hysteresis/schematic_tt_027C.md characterisation/reports/hysteresis_schematic.md
-	cp $(BUILD)/hysteresis/mismatch_schematic_x1.md characterisation/reports/mismatch_schematic.md
+	mkdir -p science/reports
+	cp $(BUILD)/reports/sizing.md science/reports/sizing.md
+	cp $(BUILD)/hysteresis/slope.md science/reports/slope.md
+	cp $(BUILD)/hysteresis/schematic_tt_027C.md science/reports/hysteresis_schematic.md
+	cp $(BUILD)/hysteresis/mismatch_schematic_x1.md science/reports/mismatch_schematic.md
 
 # Copy the regenerated views over the committed ones (a developer's step, never CI's).
 update-views: views characterise

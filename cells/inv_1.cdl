@@ -1,6 +1,6 @@
 * SWALT inv_1: hand-written schematic (the LVS reference; never derived from layout)
 * The unit inverter of the Schmitt experiment: one unit NMOS and one unit PMOS, L = 0.22 um, sized by
-* `make sizing` (characterisation/reports/sizing.md) to put VM at VDD/2 at 60 mV. Each device fits the
+* `make sizing` (science/reports/sizing.md) to put VM at VDD/2 at 60 mV. Each device fits the
 * template's diffusion rows with 2 contacts on every diffusion node.
 .SUBCKT swalt_inv_1 A VGND VNB VPB VPWR Y
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.22

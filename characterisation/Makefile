@@ -1,10 +1,10 @@
 # SWALT characterisation: Liberty from our own ngspice runs, the Verilog model and their checks, and the
-# science of use case 1. Every step writes a record (record/record.py), $(REC)/<step>/<item>.json, and
-# the record is the make target: `make -j N` runs the items side by side, a failed item leaves no record
-# and runs again, and the tests read the records instead of running a step twice.
+# kit's model entries every deck loads (use case 1's science is in science/). Every step writes a record
+# (record/record.py), $(REC)/<step>/<item>.json, and the record is the make target: `make -j N` runs
+# the items side by side, a failed item leaves no record and runs again, and the tests read the records
+# instead of running a step twice.
 #
 #   make -C characterisation all      models lib check-lib libcheck check-arc check-verilog func
-#   make -C characterisation science  sizing slope hysteresis-schematic ramp mismatch-schematic
 #   and each of these alone; `make -C characterisation libcheck LIB=<f.lib>` checks any Liberty file.
 #
 #   step/item               what
@@ -15,7 +15,6 @@
 #   arc/swalt_<corner>      the mission's arc gate on a committed Liberty file (arc.py), centre and [0][0] kept
 #   verilog/swalt_cells     specify delays of the committed Verilog from the Liberty, and regenerated equal
 #   func/<corner>           functional check on the extracted netlist (func.py)
-#   sizing/choice slope/unit hysteresis/schematic ramp/schematic mismatch/schematic_x<k>   (use case 1)
 #
 #   NETLIST  netlist the Liberty is characterised on (default: the Magic-extracted one with
 #            parasitics; `make bench-lib` uses the hand-written CDL with diffusion areas added)
@@ -52,7 +51,6 @@ RECSRC   := $(HERE)/recorded.py $(HERE)/models.py
 CHARSRC  := $(HERE)/char.py $(HERE)/common.py $(HERE)/libwrite.py $(wildcard $(HERE)/templates/*.sp) $(RULES) $(RECSRC)
 FUNCSRC  := $(HERE)/func.py $(HERE)/common.py $(wildcard $(HERE)/templates/*.sp) $(RECSRC)
 BENCHSRC := $(wildcard $(HERE)/libbench/*.py) $(RECSRC)
-HYSTSRC  := $(HERE)/hysteresis.py $(HERE)/theory.py $(RECSRC)
 
 # The kit's model sections the decks use (models.py); every deck step depends on them.
 MODELDIR := $(or $(SWALT_MODELS),$(ROOT)/build/models)
@@ -60,13 +58,12 @@ SECTIONS := tt ss ff sf fs tt_mm
 KITLIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MODELS   := $(REC)/models/sky130.json
 
-.PHONY: FORCE all check science models lib bench bench-lib views verilog func check-lib check-arc check-verilog \
-        libcheck slope sizing hysteresis-schematic hysteresis-extracted mismatch-schematic ramp clean
+.PHONY: FORCE all check models lib bench bench-lib views verilog func check-lib check-arc check-verilog \
+        libcheck clean
 # A failed step leaves no record (its target), so it runs again.
 .DELETE_ON_ERROR:
 all: lib check
 check: check-lib libcheck check-arc check-verilog func
-science: sizing slope hysteresis-schematic ramp mismatch-schematic
 
 $(PEX):
 	@echo "missing $@: the extracted netlist comes from signoff (make -C signoff), or pass PEX=/NETLIST=" >&2; exit 1
@@ -148,77 +145,5 @@ $(REC)/verilog/swalt_cells.json: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) $(HE
 	$(PY) verilog.py --check $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) --fresh $(OUT)/verilog/swalt_cells.v \
 	    --record swalt_cells
 
-# ---- use case 1 on schematics (and, from step 4, extracted netlists): outputs under build/hysteresis
-HYST     := $(ROOT)/build/hysteresis
-REPORTS  := $(ROOT)/build/reports
-SCHMITT  := tist_k5 tist_k1 tist_k1o5 st6 inv_1
-SCHEMNET := $(HYST)/schematic.spice
-VGRID    ?= 30:250:2
-MM_VDD   ?= 50,55,60
-MM_N     ?= 200
-MM_SCALE ?= 1
-
-# Slope factor n of the unit devices (cells/inv_1.cdl) at tt/ss/ff, 27 C: gm/Id and swing, gated to agree.
-SLOPE   := $(HYST)/slope.csv $(HYST)/slope.md
-slope: $(REC)/slope/unit.json
-$(REC)/slope/unit.json $(SLOPE) &: $(ROOT)/cells/inv_1.cdl $(HERE)/slope.py $(RULES) $(RECSRC) $(MODELS)
-	$(PY) slope.py --cdl $< --corners tt,ss,ff --temp 27 --rundir $(HYST)/slope-runs \
-	    --csv $(HYST)/slope.csv --report $(HYST)/slope.md --jobs $(if $(filter 1,$(JOBS)),1,2) --record unit
-
-# The Schmitt cells' hand-written schematics as one bench netlist (diffusion areas, mult for mismatch).
-$(SCHEMNET): $(SCHMITT:%=$(ROOT)/cells/%.cdl) $(HERE)/bench.py
-	$(PY) bench.py $@ $(SCHMITT:%=$(ROOT)/cells/%.cdl)
-
-# Unit inverter and st6 feedback from sweeps; `make update-reports` (top level) commits the report.
-sizing: $(REC)/sizing/choice.json
-$(REC)/sizing/choice.json $(REPORTS)/sizing.md $(REPORTS)/sizing.json &: $(HERE)/sizing.py $(HYSTSRC) \
-        $(ROOT)/cells/st6.cdl $(RULES) $(MODELS)
-	$(PY) sizing.py --rundir $(ROOT)/build/sizing --report $(REPORTS)/sizing.md --json $(REPORTS)/sizing.json \
-	    --jobs $(JOBS) --record choice
-
-# One ngspice session: DC sweeps up and down of every cell over stepped VDD (hysteresis.py), each cell's
-# circuit loaded in turn and swept over the whole grid.
-hysteresis-schematic: $(REC)/hysteresis/schematic.json
-$(REC)/hysteresis/schematic.json $(HYST)/schematic_tt_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) $(MODELS)
-	$(PY) hysteresis.py --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --slope $(HYST)/slope.csv \
-	    --rundir $(HYST)/run-schematic --out $(HYST) --record schematic
-	@cat $(HYST)/schematic_tt_027C.md
-
-# On the extracted netlists of the Schmitt cells (sign-off's pex step).
-EXTRACTED := $(SCHMITT:%=$(ROOT)/build/signoff/swalt_%.pex.spice)
-hysteresis-extracted: $(REC)/hysteresis/extracted.json
-$(REC)/hysteresis/extracted.json: $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) $(wildcard $(EXTRACTED))
-	@missing="$(filter-out $(wildcard $(EXTRACTED)),$(EXTRACTED))"; \
-	  if [ -n "$$missing" ]; then echo "hysteresis: no extracted netlist for: $$missing" >&2; exit 1; fi
-	$(PY) hysteresis.py $(EXTRACTED:%=--netlist %) --label extracted --vdd $(VGRID) --slope $(HYST)/slope.csv \
-	    --rundir $(HYST)/run-extracted --out $(HYST) --record extracted
-	@cat $(HYST)/extracted_tt_027C.md
-
-# Mismatch (tt_mm): fraction of K5 and K1 samples with hysteresis, 95 % interval. MM_SCALE=k: devices x k.
-# The samples split in MM_PARTS sessions of contiguous seeds, run side by side, then tallied. Both cells
-# stay in one circuit: tt_mm draws in instance order at `reset`, so K1 alone would get other samples.
-MM_PARTS := 4
-MMOUT    := $(HYST)/mismatch_schematic_x$(MM_SCALE)
-MMRUN    := $(HYST)/run-mismatch-x$(MM_SCALE)
-MMARGS    = --netlist $(SCHEMNET) --label schematic --vdd $(MM_VDD) --samples $(MM_N) --scale $(MM_SCALE) \
-            --rundir $(MMRUN) --csv $(MMOUT).csv --report $(MMOUT).md --parts $(MM_PARTS)
-mismatch-schematic: $(REC)/mismatch/schematic_x$(MM_SCALE).json
-$(MMRUN)/part%/done: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) $(MMRUN)/args.stamp
-	$(PY) mismatch.py $(MMARGS) --part $*
-$(MMRUN)/args.stamp: FORCE
-	@mkdir -p $(dir $@); echo "$(MMARGS)" | cmp -s - $@ 2>/dev/null || echo "$(MMARGS)" > $@
-$(REC)/mismatch/schematic_x$(MM_SCALE).json $(MMOUT).md $(MMOUT).csv &: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) \
-        $(foreach k,$(shell seq 0 $$(($(MM_PARTS) - 1))),$(MMRUN)/part$(k)/done)
-	$(PY) mismatch.py $(MMARGS) --record schematic_x$(MM_SCALE)
-
-# Hysteresis by a slow triangle-ramp transient (hystramp.py): the independent check of the DC-sweep
-# bench, on the same schematic netlist. JOBS > 2 runs 2 ngspice.
-ramp: $(REC)/ramp/schematic.json
-$(REC)/ramp/schematic.json $(HYST)/ramp_sweep.csv $(HYST)/ramp_onset.csv &: $(SCHEMNET) $(HERE)/hystramp.py $(RECSRC) $(MODELS)
-	$(PY) hystramp.py --netlist $< --cells swalt_tist_k5,swalt_tist_k1,swalt_tist_k1o5,swalt_st6,swalt_inv_1 \
-	    --label schematic --corner tt --temp 27 --vdd $(VGRID) --rundir $(HYST)/ramp_runs \
-	    --sweep $(HYST)/ramp_sweep.csv --onset $(HYST)/ramp_onset.csv --jobs $(JOBS) --record schematic
-
 clean:
-	rm -rf $(OUT) $(HYST) $(REPORTS) $(ROOT)/build/sizing $(MODELDIR) \
-	    $(addprefix $(REC)/,models lib libcmp libcheck arc verilog func sizing slope hysteresis ramp mismatch)
+	rm -rf $(OUT) $(MODELDIR) $(addprefix $(REC)/,models lib libcmp libcheck arc verilog func)

@@ -1,7 +1,7 @@
 """The record of a characterisation step (record/record.py), with the inputs no script has to list by hand.
 
 Every step adds, to the files it names: its own Python code (each module of the project it loaded:
-characterisation/, libbench/, rules/), the deck templates when it loaded common.py, the rule table
+characterisation/, libbench/, science/, rules/), the deck templates when it loaded common.py, the rule table
 when it loaded rules.py, and the model entries it handed to ngspice with the kit files they include
 (models.used_files()). A change to any of them makes the record stale.
 """
@@ -14,7 +14,7 @@ import record  # noqa: E402
 
 import models  # noqa: E402
 
-OWN = (ROOT / "characterisation", ROOT / "rules")
+OWN = (ROOT / "characterisation", ROOT / "science", ROOT / "rules")
 
 
 def sources():

@@ -13,7 +13,9 @@ import pytest
 
 from conftest import ROOT, need_kit, rec
 
+SCI = ROOT / "science"
 CHAR = ROOT / "characterisation"
+sys.path.insert(0, str(SCI))
 sys.path.insert(0, str(CHAR))
 import faults  # noqa: E402
 import hysteresis as hb  # noqa: E402
@@ -167,9 +169,9 @@ def test_inner_node_cut_fails_the_acceptance(schematic, tmp_path):
     net = tmp_path / "cut.spice"
     subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(cdl)], check=True)
     out = tmp_path / "out"
-    p = subprocess.run([sys.executable, str(CHAR / "hysteresis.py"), "--netlist", str(net), "--label", "fault_cut",
+    p = subprocess.run([sys.executable, str(SCI / "hysteresis.py"), "--netlist", str(net), "--label", "fault_cut",
                         "--cells", "swalt_tist_k5", "--n", "1.3", "--rundir", str(tmp_path / "run"),
-                        "--out", str(out)], capture_output=True, text=True, cwd=CHAR)
+                        "--out", str(out)], capture_output=True, text=True, cwd=SCI)
     assert p.returncode == 0, p.stdout + p.stderr
     with (out / "sweep.csv").open() as f:
         states = [r["state"] for r in csv.DictReader(f)]
@@ -189,11 +191,11 @@ def test_inner_node_cut_fails_the_acceptance(schematic, tmp_path):
     ("hysteresis_schematic.md", "hysteresis", "schematic", "build/hysteresis/schematic_tt_027C.md"),
     ("slope.md", "slope", "unit", "build/hysteresis/slope.md")])
 def test_committed_report_is_fresh(committed, step, item, fresh):
-    """characterisation/reports/ changes only through `make update-reports`: the committed report is the
+    """science/reports/ changes only through `make update-reports`: the committed report is the
     one make's step wrote (its record fresh)."""
     r = rec(step, item)
     assert r.passed and fresh in r.outputs, sorted(r.outputs)
-    assert (CHAR / "reports" / committed).read_text() == (ROOT / fresh).read_text()
+    assert (SCI / "reports" / committed).read_text() == (ROOT / fresh).read_text()
 
 
 # ---------------------------------------------------------------- one session, a circuit a cell
@@ -206,9 +208,9 @@ def _hyst(tmp_path, rundir, env=None):
     if not net.exists():
         subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(ROOT / "cells" / "tist_k5.cdl"),
                         str(ROOT / "cells" / "inv_1.cdl")], check=True)
-    p = subprocess.run([sys.executable, str(CHAR / "hysteresis.py"), "--netlist", str(net), "--label", "x",
+    p = subprocess.run([sys.executable, str(SCI / "hysteresis.py"), "--netlist", str(net), "--label", "x",
                         "--cells", ",".join(CELLS2), "--vdd", GRID2, "--n", "1.3", "--rundir", str(rundir),
-                        "--out", str(tmp_path / "out")], capture_output=True, text=True, cwd=CHAR, env=env)
+                        "--out", str(tmp_path / "out")], capture_output=True, text=True, cwd=SCI, env=env)
     assert p.returncode == 0, p.stdout + p.stderr
     return net
 

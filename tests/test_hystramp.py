@@ -1,4 +1,4 @@
-"""Triangle-ramp hysteresis (characterisation/hystramp.py), the independent check of the DC-sweep bench.
+"""Triangle-ramp hysteresis (science/hystramp.py), the independent check of the DC-sweep bench.
 
 Rules as pure functions, each with a case just inside and just past its limit; the netlist reader
 (ports by name, any order, continuation lines, key=value tokens; a missing cell or port is an error that
@@ -13,7 +13,9 @@ import pytest
 
 from conftest import ROOT, need_kit
 
+SCI = ROOT / "science"
 CHAR = ROOT / "characterisation"
+sys.path.insert(0, str(SCI))
 sys.path.insert(0, str(CHAR))
 import hystramp as hr  # noqa: E402
 

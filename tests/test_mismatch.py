@@ -1,4 +1,4 @@
-"""Mismatch sample (characterisation/mismatch.py): the binomial interval, the aim's gate on numbers,
+"""Mismatch sample (science/mismatch.py): the binomial interval, the aim's gate on numbers,
 the device scaling, and the real sample's counts."""
 import csv
 import subprocess
@@ -8,7 +8,9 @@ import pytest
 
 from conftest import ROOT, need_kit, rec
 
+SCI = ROOT / "science"
 CHAR = ROOT / "characterisation"
+sys.path.insert(0, str(SCI))
 sys.path.insert(0, str(CHAR))
 import mismatch  # noqa: E402
 
@@ -64,7 +66,7 @@ def test_sample_counts():
         lo, hi = mismatch.clopper_pearson(int(r["hysteresis"]), n)
         assert abs(float(r["ci_lo"]) - lo) < 1e-4 and abs(float(r["ci_hi"]) - hi) < 1e-4
     print((ROOT / "build" / "hysteresis" / "mismatch_schematic_x1.md").read_text())
-    assert (CHAR / "reports" / "mismatch_schematic.md").read_text() == \
+    assert (SCI / "reports" / "mismatch_schematic.md").read_text() == \
         (ROOT / "build" / "hysteresis" / "mismatch_schematic_x1.md").read_text()
 
 
@@ -76,10 +78,10 @@ def test_parts_tally_the_samples_one_session_tallies(tmp_path):
     subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(ROOT / "cells" / "tist_k5.cdl")], check=True)
 
     def mm(rundir, *args):
-        p = subprocess.run([sys.executable, str(CHAR / "mismatch.py"), "--netlist", str(net), "--label", "x",
+        p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(net), "--label", "x",
                             "--cells", "swalt_tist_k5", "--vdd", "55", "--samples", "5", "--rundir", str(rundir),
                             "--csv", str(rundir) + ".csv", "--report", str(rundir) + ".md", *args],
-                           capture_output=True, text=True, cwd=CHAR)
+                           capture_output=True, text=True, cwd=SCI)
         return p.returncode, p.stdout + p.stderr
 
     for k in (0, 1):

@@ -1,4 +1,4 @@
-"""Sizing (characterisation/sizing.py): the schematics use the unit and the st6 feedback the sweeps
+"""Sizing (science/sizing.py): the schematics use the unit and the st6 feedback the sweeps
 chose (make's sizing step, its record sizing/choice), the selection gates on numbers, and the
 committed report is the fresh one."""
 import json
@@ -8,8 +8,8 @@ import pytest
 
 from conftest import ROOT, rec
 
-CHAR = ROOT / "characterisation"
-sys.path.insert(0, str(CHAR))
+SCI = ROOT / "science"
+sys.path.insert(0, str(SCI))
 import sizing  # noqa: E402
 
 SCHMITT = ("inv_1", "tist_k5", "tist_k1", "tist_k1o5", "st6")
@@ -48,7 +48,7 @@ def test_st6_uses_the_chosen_feedback(choice):
 
 
 def test_committed_report_is_fresh(choice):
-    assert (CHAR / "reports" / "sizing.md").read_text() == (ROOT / REPORT).read_text()
+    assert (SCI / "reports" / "sizing.md").read_text() == (ROOT / REPORT).read_text()
 
 
 def test_widths_from_the_template():

@@ -1,4 +1,4 @@
-"""Slope factor extraction (characterisation/slope.py): every gate fed numbers just inside and just past
+"""Slope factor extraction (science/slope.py): every gate fed numbers just inside and just past
 its limit, both methods on synthetic curves, the CDL reader and its errors, one real run at tt, and a
 damaged CDL (NMOS without l=) that must stop the script. Only the real run needs the kit.
 
@@ -15,11 +15,11 @@ import pytest
 
 from conftest import ROOT, need_kit
 
-CHAR = ROOT / "characterisation"
-sys.path.insert(0, str(CHAR))
+SCI = ROOT / "science"
+sys.path.insert(0, str(SCI))
 import slope  # noqa: E402
 
-SCRIPT = CHAR / "slope.py"
+SCRIPT = SCI / "slope.py"
 INV = ROOT / "cells" / "inv_1.cdl"
 TOL = 0.01              # agreement of the two methods, relative
 N_LO, N_HI = 1.0, 2.0   # physical range, both ends excluded

@@ -1,4 +1,4 @@
-"""The equation code (characterisation/theory.py): the paper's two numbers, each with a case just past
+"""The equation code (science/theory.py): the paper's two numbers, each with a case just past
 the nearest-mV window on both sides that must fail, and the equations' consistency with each other."""
 import math
 import sys
@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "characterisation"))
+sys.path.insert(0, str(ROOT / "science"))
 import theory  # noqa: E402
 
 T = 27.0   # degC, the paper's phi_t = 25.9 mV

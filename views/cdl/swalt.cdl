@@ -1,6 +1,6 @@
 * SWALT inv_1: hand-written schematic (the LVS reference; never derived from layout)
 * The unit inverter of the Schmitt experiment: one unit NMOS and one unit PMOS, L = 0.22 um, sized by
-* `make sizing` (characterisation/reports/sizing.md) to put VM at VDD/2 at 60 mV. Each device fits the
+* `make sizing` (science/reports/sizing.md) to put VM at VDD/2 at 60 mV. Each device fits the
 * template's diffusion rows with 2 contacts on every diffusion node.
 .SUBCKT swalt_inv_1 A VGND VNB VPB VPWR Y
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.22
@@ -56,7 +56,7 @@ XMP3 Z X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.22
 * Stacks: MN1/MN2 (VGND - ZN - Y) and MP1/MP2 (VPWR - ZP - Y), gates on A, one unit device each.
 * Feedback: MN3 pulls ZN towards VPWR and MP3 pulls ZP towards VGND, gates on Y, each twice the
 * strength of a stack device (m=2 of the unit): of the ratios 1/2, 1, 2 and 3 swept by `make sizing`,
-* 2 gives the lowest onset of hysteresis (characterisation/reports/sizing.md).
+* 2 gives the lowest onset of hysteresis (science/reports/sizing.md).
 .SUBCKT swalt_st6 A VGND VNB VPB VPWR Y
 XMN1 ZN A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.22
 XMN2 Y A ZN VNB sky130_fd_pr__nfet_01v8 w=1 l=0.22

@@ -32,6 +32,9 @@ import statistics
 import sys
 import time
 
+# The kit's model entries (models step) and the record writer belong to characterisation/
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "characterisation"))
+
 import hysteresis as hb
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

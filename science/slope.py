@@ -36,6 +36,9 @@ import subprocess
 import sys
 import time
 
+# The kit's model entries (models step) and the record writer belong to characterisation/
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "characterisation"))
+
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "rules"))
@@ -173,7 +176,7 @@ def deck(corner, temp, devs, ext):
     geo = lambda d, a, pr: f"w={d['w']:g} l={d['l']:g} ad={a:.6g} as={a:.6g} pd={pr:.6g} ps={pr:.6g}"
     gmn, gmp = op_vec("xdn", n["model"], "gm"), op_vec("xdp", p["model"], "gm")
     sweep = lambda src, step: f"dc {src} 0 {VGS_MAX:g} {step:g}"
-    return f"""* slope factor bench, corner {corner}, {temp:g} C (characterisation/slope.py)
+    return f"""* slope factor bench, corner {corner}, {temp:g} C (science/slope.py)
 .include "{model_entry(corner)}"
 .temp {temp:g}
 .option {OPTIONS}
@@ -433,7 +436,7 @@ def report_text(rows, cdl, temp, ext, corners):
         "# Slope factor n of the unit devices",
         "",
         f"Unit devices from `{cdl}`; SKY130 corners {', '.join(corners)} at {temp:g} C "
-        f"(phi_t = {pt * 1e3:.3f} mV). Made by `characterisation/slope.py`.",
+        f"(phi_t = {pt * 1e3:.3f} mV). Made by `science/slope.py`.",
         "",
         "| device | model | W/L (um) | corner | n (gm/Id) | at \\|Vgs\\| (mV) | Id there | n (swing) | S (mV/dec) | decade (mV) |",
         "|---|---|---|---|---|---|---|---|---|---|",

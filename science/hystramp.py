@@ -4,7 +4,7 @@
     python3 hystramp.py --netlist FILE [--netlist FILE ...] --cells C1,C2,... --label schematic \
         --corner tt --temp 27 --vdd 30:250:2 --rundir DIR --sweep SWEEP.csv --onset ONSET.csv [--jobs 2]
 
-Shares no deck, netlist reading or measurement code with the rest of characterisation/ (it imports
+Shares no deck, netlist reading or measurement code with the DC-sweep bench or characterisation/ (it imports
 none of common.py, func.py or a hysteresis module): the .subckt reader, the deck, the waveform reader
 and the crossing/state/onset rules are all below.
 
@@ -48,6 +48,9 @@ import re
 import subprocess
 import sys
 import time
+
+# The kit's model entries (models step) and the record writer belong to characterisation/
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "characterisation"))
 
 # The kit's models through models.py (a section's continuous models): the models, no deck or measurement code.
 import models

@@ -45,6 +45,9 @@ import subprocess
 import sys
 import time
 
+# The kit's model entries (models step) and the record writer belong to characterisation/
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "characterisation"))
+
 import models
 import theory
 

@@ -29,6 +29,9 @@ import re
 import sys
 import time
 
+# The kit's model entries (models step) and the record writer belong to characterisation/
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "characterisation"))
+
 import hysteresis as hb
 
 AIM_CELL, AIM_VDD_MV, AIM_FRACTION = "swalt_tist_k5", 60, 0.95

@@ -1,0 +1,108 @@
+# SWALT science, use case 1: where the Schmitt cells stop amplifying and show hysteresis. Sizing sweeps,
+# the slope factor n, the equations, the hysteresis bench (DC up/down over stepped VDD, one ngspice
+# session) proved against a ramp transient, mismatch, and the faults that must fail the acceptance.
+# Every step writes a record (record/record.py), $(REC)/<step>/<item>.json, which is its make target.
+#
+#   make -C science all       sizing slope hysteresis-schematic ramp mismatch-schematic
+#   and each alone; outputs under build/hysteresis and build/reports; short reports committed in reports/
+#   (`make update-reports` at the top).
+#
+#   step/item   sizing/choice slope/unit hysteresis/<netlist> ramp/<netlist> mismatch/<netlist>_x<k>
+#
+# Decks load the kit's model entries of characterisation's `models` step (build/models); the schematic
+# bench netlist is made by characterisation/bench.py, as the Liberty's bench netlist is.
+
+ROOT    := $(abspath ..)
+PY      ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+REC     := $(or $(SWALT_RECORD),$(ROOT)/build/record)
+JOBS    ?= 2
+RULES   := $(ROOT)/rules/sky130_swalt.rules $(ROOT)/rules/rules.py
+HERE    := $(CURDIR)
+CHARDIR := $(ROOT)/characterisation
+RECSRC  := $(CHARDIR)/recorded.py $(CHARDIR)/models.py
+HYSTSRC := $(HERE)/hysteresis.py $(HERE)/theory.py $(RECSRC)
+MODELS  := $(REC)/models/sky130.json
+
+.PHONY: FORCE all slope sizing hysteresis-schematic hysteresis-extracted mismatch-schematic ramp clean
+.DELETE_ON_ERROR:
+all: sizing slope hysteresis-schematic ramp mismatch-schematic
+FORCE:
+
+# Made by characterisation's models step (the top make runs it first).
+$(MODELS):
+	$(MAKE) -C $(CHARDIR) models PY=$(PY)
+
+HYST     := $(ROOT)/build/hysteresis
+REPORTS  := $(ROOT)/build/reports
+SCHMITT  := tist_k5 tist_k1 tist_k1o5 st6 inv_1
+SCHEMNET := $(HYST)/schematic.spice
+VGRID    ?= 30:250:2
+MM_VDD   ?= 50,55,60
+MM_N     ?= 200
+MM_SCALE ?= 1
+
+# Slope factor n of the unit devices (cells/inv_1.cdl) at tt/ss/ff, 27 C: gm/Id and swing, gated to agree.
+SLOPE   := $(HYST)/slope.csv $(HYST)/slope.md
+slope: $(REC)/slope/unit.json
+$(REC)/slope/unit.json $(SLOPE) &: $(ROOT)/cells/inv_1.cdl $(HERE)/slope.py $(RULES) $(RECSRC) $(MODELS)
+	$(PY) slope.py --cdl $< --corners tt,ss,ff --temp 27 --rundir $(HYST)/slope-runs \
+	    --csv $(HYST)/slope.csv --report $(HYST)/slope.md --jobs $(if $(filter 1,$(JOBS)),1,2) --record unit
+
+# The Schmitt cells' hand-written schematics as one bench netlist (diffusion areas, mult for mismatch).
+$(SCHEMNET): $(SCHMITT:%=$(ROOT)/cells/%.cdl) $(CHARDIR)/bench.py
+	$(PY) $(CHARDIR)/bench.py $@ $(SCHMITT:%=$(ROOT)/cells/%.cdl)
+
+# Unit inverter and st6 feedback from sweeps; `make update-reports` (top level) commits the report.
+sizing: $(REC)/sizing/choice.json
+$(REC)/sizing/choice.json $(REPORTS)/sizing.md $(REPORTS)/sizing.json &: $(HERE)/sizing.py $(HYSTSRC) \
+        $(ROOT)/cells/st6.cdl $(RULES) $(MODELS)
+	$(PY) sizing.py --rundir $(ROOT)/build/sizing --report $(REPORTS)/sizing.md --json $(REPORTS)/sizing.json \
+	    --jobs $(JOBS) --record choice
+
+# One ngspice session: DC sweeps up and down of every cell over stepped VDD (hysteresis.py), each cell's
+# circuit loaded in turn and swept over the whole grid.
+hysteresis-schematic: $(REC)/hysteresis/schematic.json
+$(REC)/hysteresis/schematic.json $(HYST)/schematic_tt_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) $(MODELS)
+	$(PY) hysteresis.py --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --slope $(HYST)/slope.csv \
+	    --rundir $(HYST)/run-schematic --out $(HYST) --record schematic
+	@cat $(HYST)/schematic_tt_027C.md
+
+# On the extracted netlists of the Schmitt cells (sign-off's pex step).
+EXTRACTED := $(SCHMITT:%=$(ROOT)/build/signoff/swalt_%.pex.spice)
+hysteresis-extracted: $(REC)/hysteresis/extracted.json
+$(REC)/hysteresis/extracted.json: $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) $(wildcard $(EXTRACTED))
+	@missing="$(filter-out $(wildcard $(EXTRACTED)),$(EXTRACTED))"; \
+	  if [ -n "$$missing" ]; then echo "hysteresis: no extracted netlist for: $$missing" >&2; exit 1; fi
+	$(PY) hysteresis.py $(EXTRACTED:%=--netlist %) --label extracted --vdd $(VGRID) --slope $(HYST)/slope.csv \
+	    --rundir $(HYST)/run-extracted --out $(HYST) --record extracted
+	@cat $(HYST)/extracted_tt_027C.md
+
+# Mismatch (tt_mm): fraction of K5 and K1 samples with hysteresis, 95 % interval. MM_SCALE=k: devices x k.
+# The samples split in MM_PARTS sessions of contiguous seeds, run side by side, then tallied. Both cells
+# stay in one circuit: tt_mm draws in instance order at `reset`, so K1 alone would get other samples.
+MM_PARTS := 4
+MMOUT    := $(HYST)/mismatch_schematic_x$(MM_SCALE)
+MMRUN    := $(HYST)/run-mismatch-x$(MM_SCALE)
+MMARGS    = --netlist $(SCHEMNET) --label schematic --vdd $(MM_VDD) --samples $(MM_N) --scale $(MM_SCALE) \
+            --rundir $(MMRUN) --csv $(MMOUT).csv --report $(MMOUT).md --parts $(MM_PARTS)
+mismatch-schematic: $(REC)/mismatch/schematic_x$(MM_SCALE).json
+$(MMRUN)/part%/done: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) $(MMRUN)/args.stamp
+	$(PY) mismatch.py $(MMARGS) --part $*
+$(MMRUN)/args.stamp: FORCE
+	@mkdir -p $(dir $@); echo "$(MMARGS)" | cmp -s - $@ 2>/dev/null || echo "$(MMARGS)" > $@
+$(REC)/mismatch/schematic_x$(MM_SCALE).json $(MMOUT).md $(MMOUT).csv &: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) \
+        $(foreach k,$(shell seq 0 $$(($(MM_PARTS) - 1))),$(MMRUN)/part$(k)/done)
+	$(PY) mismatch.py $(MMARGS) --record schematic_x$(MM_SCALE)
+
+# Hysteresis by a slow triangle-ramp transient (hystramp.py): the independent check of the DC-sweep
+# bench, on the same schematic netlist. JOBS > 2 runs 2 ngspice.
+ramp: $(REC)/ramp/schematic.json
+$(REC)/ramp/schematic.json $(HYST)/ramp_sweep.csv $(HYST)/ramp_onset.csv &: $(SCHEMNET) $(HERE)/hystramp.py $(RECSRC) $(MODELS)
+	$(PY) hystramp.py --netlist $< --cells swalt_tist_k5,swalt_tist_k1,swalt_tist_k1o5,swalt_st6,swalt_inv_1 \
+	    --label schematic --corner tt --temp 27 --vdd $(VGRID) --rundir $(HYST)/ramp_runs \
+	    --sweep $(HYST)/ramp_sweep.csv --onset $(HYST)/ramp_onset.csv --jobs $(JOBS) --record schematic
+
+clean:
+	rm -rf $(HYST) $(REPORTS) $(ROOT)/build/sizing $(addprefix $(REC)/,sizing slope hysteresis ramp mismatch)

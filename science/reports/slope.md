@@ -1,6 +1,6 @@
 # Slope factor n of the unit devices
 
-Unit devices from `cells/inv_1.cdl`; SKY130 corners tt, ss, ff at 27 C (phi_t = 25.865 mV). Made by `characterisation/slope.py`.
+Unit devices from `cells/inv_1.cdl`; SKY130 corners tt, ss, ff at 27 C (phi_t = 25.865 mV). Made by `science/slope.py`.
 
 | device | model | W/L (um) | corner | n (gm/Id) | at \|Vgs\| (mV) | Id there | n (swing) | S (mV/dec) | decade (mV) |
 |---|---|---|---|---|---|---|---|---|---|
