@@ -1,13 +1,40 @@
 | figure | target | measured | issue |
 |---|---|---|---|
+| Onset order on extracted netlists | one ngspice session of up/down DC sweeps on the RC-extracted cells: K5 < K1 < K1/5, st6 above K5, no hysteresis on swalt_inv_1; DC and ramp onsets within 2 mV | swalt_tist_k5: no onset (hysteresis 52..64 mV, misread `noswitch` at 66-68 mV, stuck from 70 mV); not in CI | #15 |
+| Extracted onsets at ss and ff | extracted onsets and stuck ranges at ss and ff in the committed report | not run | #15 |
+| Inner-node fault in layout | feedback-inverter output of swalt_tist_k5 and _k1 cut in li1/met1 in the .mag: LVS fails, no hysteresis on the extracted cell, acceptance fails | cut in a schematic copy only (hysteresis vanishes, acceptance fails); the layout cut is not built | #15 |
+| Contact-removal fault on the bench | every contact of one node of a Schmitt cell removed in layout: LVS and contact count fail, the bench reports the hysteresis it became | LVS and contact count fail; not on the bench | #15 |
+| Mismatch on the extracted cells | swalt_tist_k5 and _k1 extracted, tt_mm, N = 200 at 50, 55, 60 mV: fraction with hysteresis and 95 % interval | schematic only | #15 |
+| No dead metal | no li1/met1 piece or contact stack in any cell that reaches no device, rail or pin, checked from the layout | swalt_tist_k5 3 islands, swalt_st6 1, swalt_nand2_1 1 | #15 |
 | Mismatch fraction (`make mismatch`) | >= 95 % of swalt_tist_k5 samples with hysteresis at <= 60 mV (tt_mm, 200 samples) | 37 % at 55 mV (95 % interval 30..44 %), 32 % at 60 mV (26..39 %); the unit devices' sigma(VM) is 9 mV at 60 mV. Same cell with every device x16 (`make mismatch MM_SCALE=16`): 92 % at 56 mV (87..95 %); x64: 100 % at 52 and 56 mV (98..100 %). The aim needs 16-64x the unit's gate area, beyond the template's diffusion rows (the kit's PMOS balances the NMOS only near L = 0.22 um, so longer L is no way out) | not filed |
-| Onset order on extracted netlists | one ngspice session: K5 < K1 < K1/5, st6 above K5, no hysteresis on inv | not run | #8 |
-| Inner-node fault | feedback-inverter output cut in layout: hysteresis vanishes, acceptance fails | cut in the schematic copy: hysteresis vanishes and the acceptance fails (tests/test_hysteresis.py); the layout cut is not built | #8 |
-| Liberty at low-supply spec corners | tt_025C_0v40, ss_025C_0v40, tt_025C_0v20 shipped and independently checked | not shipped (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 shipped) | #8 |
-| Liberty and Verilog of every drawn cell | swalt_tist_k5, _k1, _k1o5, swalt_st6, swalt_nand2_1, swalt_nor2_1, swalt_buf_2 characterised at every spec lib_corner, checked by the independent bench | drawn, signed off, LEF and CDL shipped; Liberty and Verilog hold swalt_inv_1 and swalt_tap only | #8 |
-| Datasheets | half a page per cell, hysteresis width vs VDD with plots | none | #8 |
-| First-five block | TI-ST K5, TI-ST K1, st6, inv_1, tap placed, routed, timed at 3 corners, DRC/LVS clean | block holds inv_1 and tap only | #8 |
-| Kit comparison | swalt_inv_1 / buf_2 beside sky130_fd_sc_hd__inv_1 / buf_2: area, FO4 delay, energy | none | #8 |
-| Remaining core cells | inv_2, inv_4, buf_2, relaxation-oscillator cell, transmission-gate select, nand2, nor2, nand3, tie high/low, fill 1/2/4, decap | drawn and signed off: nand2_1, nor2_1, buf_2 (layout, LEF, CDL; no Liberty yet, see the Liberty row); not drawn: inv_2, inv_4, relaxation-oscillator cell, transmission-gate select, nand3, tie high/low, fill 1/2/4, decap | not filed |
-| Oscillators | ring and relaxation oscillator oscillate on extracted netlists at 1.8 V and at the lowest stated VDD; frequency per corner | none | not filed |
-| Addressable array | decoder + transmission-gate select, DUT rows on own rails from met4 straps; Icarus address sweep, routed block, unselected cells isolated in ngspice | none | not filed |
+| Extraction that adds up | per net, the R+C netlist's total capacitance equals Magic's C-only extraction within 1 % | swalt_inv_1: net A 0.87 fF against 0.54 fF, Y 0.69 against 0.44, VNB 2.5 against 1.4 (extresist keeps the coupling and adds it to substrate) | #16 |
+| Liberty and Verilog of every drawn cell | swalt_tist_k5, _k1, _k1o5, swalt_st6, swalt_nand2_1, swalt_nor2_1, swalt_buf_2 at the three block corners, checked by the independent bench | Liberty and Verilog hold swalt_inv_1 and swalt_tap only | #16 |
+| Operating range per cell and corner | each cell at each corner timed, or `dont_use` with no arcs and its measured reason | not stated for any cell | #16 |
+| Functional check of every drawn cell | ngspice on each extracted netlist matches its Verilog model at tt and ss over all input combinations | swalt_inv_1 only | #16 |
+| Liberty damage cases of multi-input and Schmitt cells | swalt_nand2_1 A/B arcs swapped, two leakage `when` states swapped, timing_sense flipped on swalt_st6, a stuck cell given an arc: each fails | none (no such cell in the Liberty) | #16 |
+| Liberty at the low-supply spec corners | tt_025C_0v40, ss_025C_0v40, tt_025C_0v20, tt_025C_0v06 for every drawn cell, independently checked | not shipped (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 shipped) | #17 |
+| Datasheets | views/datasheet/<cell>.md per cell, half a page, hysteresis width vs VDD with plots, numbers checked | none | #17 |
+| Kit comparison | swalt_inv_1 / buf_2 beside sky130_fd_sc_hd__inv_1 / buf_2: area, FO4 delay, energy at 1.8, 0.4, 0.2 V, leakage | none | #17 |
+| First-five block | TI-ST K5, TI-ST K1, st6, inv_1, tap placed and routed (DUTs on their own supply on met4 straps), timed at 3 corners, DRC/LVS clean, supplies separate in ngspice | block holds swalt_inv_1 and swalt_tap only | #18 |
+| Core cell swalt_ring | ring oscillator of unit inverters with enable, signed off, oscillates on its extracted netlist at 1.8 V and the stated lowest VDD at tt, ss, ff | not drawn | #19 |
+| Core cell swalt_relosc | the paper's relaxation oscillator (TI-ST, two-inverter current source, on-cell MOS capacitor), signed off, oscillates from 1.8 V to <= 70 mV at tt, ss, ff with no stuck band | not drawn | #19 |
+| Oscillator frequency per corner | `make oscillators`: frequency and swing against VDD at tt, ss, ff | none | #19 |
+| Core cell swalt_inv_2 | drawn, signed off, LEF, CDL, Liberty, Verilog | not drawn | not filed |
+| Core cell swalt_inv_4 | drawn, signed off, LEF, CDL, Liberty, Verilog | not drawn | not filed |
+| Core cell swalt_tgsel | transmission-gate select: drawn, signed off, all views; connects a DUT's input and output to the probe lines | not drawn | not filed |
+| Core cell swalt_nand3_1 | drawn, signed off, all views | not drawn | not filed |
+| Core cell swalt_tiehi | tie high: drawn, signed off, all views, stated DC test | not drawn | not filed |
+| Core cell swalt_tielo | tie low: drawn, signed off, all views, stated DC test | not drawn | not filed |
+| Core cell swalt_fill_1 | fill, 1 site: drawn, DRC clean in rows and the abutment array, LEF | not drawn | not filed |
+| Core cell swalt_fill_2 | fill, 2 sites: drawn, DRC clean in rows and the abutment array, LEF | not drawn | not filed |
+| Core cell swalt_fill_4 | fill, 4 sites: drawn, DRC clean in rows and the abutment array, LEF | not drawn | not filed |
+| Core cell swalt_decap | decap: drawn, signed off, LEF, stated capacitance | not drawn | not filed |
+| Block with every row cell | OpenROAD places and routes a block that uses every row cell; merged GDS passes DRC and LVS | swalt_inv_1 and swalt_tap only | not filed |
+| Addressable array: decoder and select | a decoder selects one DUT; transmission gates join its input and output to shared probe lines | none | not filed |
+| Addressable array: address sweep | Icarus sweep of every address passes | none | not filed |
+| Addressable array: isolation | ngspice shows the unselected DUTs isolated from the probe lines | none | not filed |
+| Next release: Schmitt delay chains | delay chains of Schmitt gates, characterised | none | not filed |
+| Next release: Schmitt NAND2/NOR2 | Schmitt NAND2 and NOR2 cells, drawn and characterised | none | not filed |
+| Next release: hvt variants | pfet_01v8_hvt variants of the Schmitt cells and the inverter | none | not filed |
+| Next release: flip-flop and select shift register | our own flip-flop (sequential Liberty arcs) and a select shift register built from it | none | not filed |
+| Next release: -40 to 125 C sweep | a make target sweeping every cell's figures from -40 to 125 C | none | not filed |
