@@ -14,6 +14,8 @@
 #                                                  tolerance 1e-4) against cells/<short>.cdl
 #   contacts <cell>                contacts.py     licon cuts per (net, kind) by KLayout connectivity on drc's
 #                                                  GDS, equal to $(CELLS)/<cell>.report
+#   islands  <cell>                islands.py      no conductor island (metal, poly, diffusion reaching no device
+#                                                  terminal, tap or pin) by KLayout connectivity on drc's GDS
 #   pex      <logic cell>          pex.py          R+C (extresist) and C-only netlists -> $(OUT)/<cell>.pex.spice,
 #                                                  $(OUT)/<cell>.c.spice
 #   nocopy   <cell>                nocopy_check.py not a copy of any kit sky130_fd_sc_* cell, 8 orientations,
@@ -46,16 +48,17 @@ endif
 
 # a failed item leaves no record, so it runs again
 .DELETE_ON_ERROR:
-.PHONY: all arrange drc kdrc lvs contacts pex nocopy clean
+.PHONY: all arrange drc kdrc lvs contacts islands pex nocopy clean
 
 # The longest chains first (the array's Magic then KLayout DRC, the no-copy search of the widest cells),
 # so that -j keeps every core busy to the end.
-all: $(R)/kdrc/array.json nocopy kdrc drc lvs contacts pex
+all: $(R)/kdrc/array.json nocopy kdrc drc lvs contacts islands pex
 arrange: $(ARR:%=$(R)/arrange/%.json)
 drc: $(addprefix $(R)/drc/,$(ARR:=.json) $(NAMES:=.json))
 kdrc: $(ARR:%=$(R)/kdrc/%.json)
 lvs: $(addprefix $(R)/lvs/,$(LOGIC:=.json) $(ROWS:=.json))
 contacts: $(NAMES:%=$(R)/contacts/%.json)
+islands: $(NAMES:%=$(R)/islands/%.json)
 pex: $(LOGIC:%=$(R)/pex/%.json)
 ifdef GDS
 # one GDS alone: GDS=<file.gds> CELL=<name>. A relative GDS= is taken from where make was called ($(PWD))
@@ -93,6 +96,9 @@ $(R)/lvs/swalt_%.json: $(call MAG,swalt_%) $(ROOT)/cells/%.cdl $(LVS_DEPS)
 $(R)/contacts/%.json: $(R)/drc/%.json $(CELLS)/%.report $(S)/contacts.py $(COMMON)
 	$(RUN) contacts $* --cells $(CELLS) --out $(OUT)
 
+$(R)/islands/%.json: $(R)/drc/%.json $(S)/islands.py $(COMMON)
+	$(RUN) islands $* --cells $(CELLS) --out $(OUT)
+
 $(R)/pex/swalt_%.json: $(call MAG,swalt_%) $(ROOT)/cells/%.cdl $(S)/pex.py $(COMMON)
 	$(RUN) pex swalt_$* --cells $(CELLS) --out $(OUT)
 
@@ -100,4 +106,4 @@ $(R)/nocopy/%.json: $(R)/drc/%.json $(S)/nocopy.py $(S)/nocopy_check.py $(COMMON
 	$(RUN) nocopy $* --cells $(CELLS) --out $(OUT)
 
 clean:
-	rm -rf $(OUT) $(addprefix $(R)/,arrange drc kdrc lvs contacts pex nocopy)
+	rm -rf $(OUT) $(addprefix $(R)/,arrange drc kdrc lvs contacts islands pex nocopy)

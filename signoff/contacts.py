@@ -13,13 +13,13 @@ on two of these is an error. Every (net, kind) in the layout or in build/cells/<
 cut is a miss.
 """
 import shlex
-import shutil
 import time
 from pathlib import Path
 
 import klayout.db as kdb
 
-from tools import TAP, SignoffError, cell_list, magic
+from tools import TAP, SignoffError, cell_list
+from tools import write_gds as tools_write_gds
 
 # GDS layer/datatype, as in $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp and Magic's
 # cifoutput style gdsii (sky130A.tech: LITXT 67/5 takes the locali labels, LIPIN 67/16 the port boxes).
@@ -29,27 +29,10 @@ GDS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "
 LABELS = {"li1": [(67, 5), (67, 16)], "met1": [(68, 5), (68, 16)]}
 KINDS = ("gate", "n diffusion", "p diffusion", "tap")
 
-GDS_TCL = """
-addpath {cells}
-gds compress 0
-foreach top {{{tops}}} {{
-    load $top -dereference
-    gds write {gds}/$top.gds
-}}
-"""
-
 
 def write_gds(cells_dir, out, cells):
-    """Fresh GDS of `cells` from their .mag, the way magic_drc.py writes it; {cell: path}."""
-    job = Path(out) / "contacts"
-    if job.exists():
-        shutil.rmtree(job)
-    magic(GDS_TCL.format(cells=Path(cells_dir).resolve(), gds=job.resolve(), tops=" ".join(cells)), job, "gds")
-    paths = {c: job / f"{c}.gds" for c in cells}
-    for c, p in paths.items():
-        if not p.exists():
-            raise SignoffError(f"magic wrote no GDS for {c}; see {job / 'gds.log'}")
-    return paths
+    """Fresh GDS of `cells` from their .mag (tools.write_gds), in out/contacts; {cell: path}."""
+    return tools_write_gds(cells_dir, Path(out) / "contacts", cells)
 
 
 def layout_contacts(gds, cell):

@@ -280,3 +280,108 @@ def add_label(text, name, new):
         raise ValueError(f"no label {name}")
     return text.replace("<< properties >>\n", f"rlabel {m.group(2)} {m.group(3)} 0 {new}\n<< properties >>\n", 1), \
         f"label {new} added on {m.group(2)} {m.group(3)} of {name}"
+
+
+# ---------------------------------------------------------------- dead metal (islands.py)
+def free_spot(text, parts, margin):
+    """The lowest, then leftmost, centre (x, y) where every part (box (x1, y1, x2, y2) about the centre,
+    {tile type: clearance}) keeps its clearance from the cell's tiles of those types, inside the
+    FIXED_BBOX less `margin`. None when there is no room."""
+    tiles = read_tiles(text)
+    m = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.M)
+    bx1, by1, bx2, by2 = map(int, m.groups())
+    lo_x = max(bx1 + margin - p[0][0] for p in parts)
+    hi_x = min(bx2 - margin - p[0][2] for p in parts)
+    lo_y = max(by1 + margin - p[0][1] for p in parts)
+    hi_y = min(by2 - margin - p[0][3] for p in parts)
+    # each tile grown by the part and its clearance: a centre strictly inside one is too close
+    grown = [(r[0] - c - b[2], r[1] - c - b[3], r[2] + c - b[0], r[3] + c - b[1])
+             for b, clear in parts for t, c in clear.items() for r in tiles.get(t, [])]
+    for y in sorted({lo_y} | {g[3] for g in grown if lo_y <= g[3] <= hi_y}):
+        spans = [g for g in grown if g[1] < y < g[3]]
+        for x in sorted({lo_x} | {g[2] for g in spans if lo_x <= g[2] <= hi_x}):
+            if not any(g[0] < x < g[2] for g in spans):
+                return x, y
+    return None
+
+
+def li1_island(text, w, h, space, margin=0):
+    """A li1 rectangle w x h keeping li.3 `space` from every li1-plane tile. Returns (text, rect)."""
+    at = free_spot(text, [((-(w // 2), -(h // 2), w - w // 2, h - h // 2), {t: space for t in LI_TYPES})], margin)
+    if at is None:
+        raise ValueError("no room for a li1 island")
+    r = (at[0] - w // 2, at[1] - h // 2, at[0] + w - w // 2, at[1] + h - h // 2)
+    return add_rects(text, "locali", [r]), r
+
+
+def met1_stack_island(text, li, mcon, m1, li_space, mcon_space, m1_space, margin=0):
+    """An mcon stack joined to nothing: li1 li=(w, h), the mcon (square `mcon`) at its centre and met1
+    m1=(w, h) over it, each clear of its own layer's tiles. Written as Magic keeps it (li1 and met1
+    less the contact). Returns (text, {layer: rect})."""
+    def box(w, h):
+        return (-(w // 2), -(h // 2), w - w // 2, h - h // 2)
+    parts = [(box(*li), {t: li_space for t in LI_TYPES}), (box(mcon, mcon), {"viali": mcon_space}),
+             (box(*m1), {"metal1": m1_space, "viali": m1_space})]
+    at = free_spot(text, parts, margin)
+    if at is None:
+        raise ValueError("no room for a met1 island")
+    r = {n: (at[0] + b[0], at[1] + b[1], at[0] + b[2], at[1] + b[3])
+         for n, (b, _) in zip(("locali", "viali", "metal1"), parts)}
+    text = add_rects(text, "locali", subtract(r["locali"], r["viali"]))
+    text = add_rects(text, "viali", [r["viali"]])
+    return add_rects(text, "metal1", subtract(r["metal1"], r["viali"])), r
+
+
+def li1_beside(text, w, h, gap):
+    """A li1 rectangle w x h beside a li1 tile, `gap` units from it (0: touching), coming within one
+    grid step of no other li1-plane tile at any gap up to 1. Returns (text, rect, the tile)."""
+    tiles = read_tiles(text)
+    rects = [r for t in LI_TYPES for r in tiles.get(t, [])]
+    comp = components(rects)
+    m = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.M)
+    bx1, by1, bx2, by2 = map(int, m.groups())
+
+    def near(a, b, d):  # within d of each other (d=0: touching or overlapping)
+        return a[0] - d <= b[2] and b[0] - d <= a[2] and a[1] - d <= b[3] and b[1] - d <= a[3]
+    for i, t in enumerate(sorted(rects)):
+        k = rects.index(t)
+        for side in ("above", "below", "right", "left"):
+            def at(g):
+                return {"above": (t[0], t[3] + g, t[0] + w, t[3] + g + h),
+                        "below": (t[0], t[1] - g - h, t[0] + w, t[1] - g),
+                        "right": (t[2] + g, t[1], t[2] + g + w, t[1] + h),
+                        "left": (t[0] - g - w, t[1], t[0] - g, t[1] + h)}[side]
+            r0, r1 = at(0), at(1)
+            if not (bx1 <= min(r0[0], r1[0]) and max(r0[2], r1[2]) <= bx2 and by1 <= min(r0[1], r1[1])
+                    and max(r0[3], r1[3]) <= by2):
+                continue
+            others = [o for j, o in enumerate(rects) if comp[j] != comp[k]]
+            own = [o for j, o in enumerate(rects) if comp[j] == comp[k] and o != t]
+            # r0 shares an edge with t alone; r1 then touches nothing
+            if any(near(o, r0, 1) or near(o, r1, 1) for o in others) or any(near(o, r1, 0) for o in own):
+                continue
+            if any(min(o[2], r0[2]) > max(o[0], r0[0]) and min(o[3], r0[3]) > max(o[1], r0[1]) for o in own):
+                continue  # overlaps its own net: not only beside it
+            r = at(gap)
+            return add_rects(text, "locali", [r]), r, t
+    raise ValueError("no li1 tile with room beside it")
+
+
+
+def contact_island(text, contact, li, cont, pad, li_space, clear, margin=0):
+    """A `contact` (polycont, ndiffc) square `cont` on a pad of its bottom layer pad=(w, h) clear of
+    the `clear` {tile type: distance}, li1 li=(w, h) over it clear of li1: a poly pad (no gate) or a
+    diffusion (no transistor beside it) joined to nothing. Returns (text, {layer: rect})."""
+    bottom = {"polycont": "poly", "ndiffc": "ndiff", "pdiffc": "pdiff"}[contact]
+
+    def box(w, h):
+        return (-(w // 2), -(h // 2), w - w // 2, h - h // 2)
+    parts = [(box(*li), {t: li_space for t in LI_TYPES}), (box(cont, cont), {}), (box(*pad), clear)]
+    at = free_spot(text, parts, margin)
+    if at is None:
+        raise ValueError(f"no room for a {bottom} island")
+    r = {n: (at[0] + b[0], at[1] + b[1], at[0] + b[2], at[1] + b[3])
+         for n, (b, _) in zip(("locali", contact, bottom), parts)}
+    text = add_rects(text, "locali", subtract(r["locali"], r[contact]))
+    text = add_rects(text, contact, [r[contact]])
+    return add_rects(text, bottom, subtract(r[bottom], r[contact])), r

@@ -11,6 +11,7 @@
     kdrc      <arrangement>        klayout_drc.py: kit deck + extra.drc on drc's GDS    klayout/<item>*.lyrdb
     lvs       <cell> | row_<cell>  lvs.py: Magic ext2spice lvs + netgen                 lvs/<item>/
     contacts  <cell>               contacts.py: licon per node on drc's GDS = report
+    islands   <cell>               islands.py: no conductor island (dead metal) on drc's GDS
     pex       <logic cell>         pex.py: R+C and C-only extraction                    <item>.pex.spice, .c.spice
     nocopy    <cell>               nocopy_check.py: not a copy of any kit cell          nocopy/<item>.nocopy.json
 
@@ -32,6 +33,7 @@ sys.path.insert(0, str(HERE.parent / "record"))
 import record  # noqa: E402
 from arrange import arrange_one  # noqa: E402
 from contacts import cell_counts, compare  # noqa: E402
+from islands import layout_islands, lines as island_lines  # noqa: E402
 from klayout_drc import EXTRA_DECK, ONE_RUN, klayout_drc  # noqa: E402
 from lvs import NETGEN_SETUP, lvs_cell, lvs_row, verdict  # noqa: E402
 from magic_drc import FULL, magic_drc  # noqa: E402
@@ -117,6 +119,17 @@ def do_contacts(cells, out, item):
             [gds, rep, HERE / "contacts.py"], [], {"nodes": nodes})
 
 
+def do_islands(cells, out, item):
+    gds = Path(out) / "gds" / f"{item}.gds"
+    isl, nets = layout_islands(gds, item)
+    found = island_lines(item, isl)
+    if found:
+        print("\n".join(found))
+    print(f"islands {item}: {len(isl)} island(s) in {nets} net(s)")
+    return ("fail" if isl else "pass", {"islands": len(isl), "pieces": len(found), "nets": nets},
+            [gds, HERE / "islands.py"], [], {"islands": [[list(p) for p in i] for i in isl]})
+
+
 def do_pex(cells, out, item):
     ok, res = pex_cell(cells, out, item)
     counts = {f"{'rc' if p.name.endswith('.pex.spice') else 'c'}_{k}": v[k]
@@ -146,10 +159,10 @@ def items(step, cells):
     logic = cell_list(cells)
     rows = [f"row_{c}" for c in logic]
     return {"arrange": rows + ["array"], "drc": logic + [TAP] + rows + ["array"], "kdrc": rows + ["array"],
-            "lvs": logic + rows, "contacts": logic + [TAP], "pex": logic, "nocopy": logic + [TAP]}[step]
+            "lvs": logic + rows, "contacts": logic + [TAP], "islands": logic + [TAP], "pex": logic, "nocopy": logic + [TAP]}[step]
 
 
-STEPS = {"arrange": do_arrange, "drc": do_drc, "kdrc": do_kdrc, "lvs": do_lvs, "contacts": do_contacts,
+STEPS = {"arrange": do_arrange, "drc": do_drc, "kdrc": do_kdrc, "lvs": do_lvs, "contacts": do_contacts, "islands": do_islands,
          "pex": do_pex, "nocopy": do_nocopy}
 
 

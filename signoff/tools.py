@@ -7,6 +7,7 @@ not depend on how busy the machine is.
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -95,6 +96,30 @@ def magic(tcl_text, cwd, name):
     if rc != 0 or "SWALT_DONE" not in out:
         raise SignoffError(f"magic {name}: rc={rc}, see {cwd / (name + '.log')}")
     return out
+
+
+GDS_TCL = """
+addpath {cells}
+gds compress 0
+foreach top {{{tops}}} {{
+    load $top -dereference
+    gds write {gds}/$top.gds
+}}
+"""
+
+
+def write_gds(cells_dir, job, cells):
+    """Fresh GDS of `cells` from their .mag in folder `job` (emptied first), the way magic_drc.py
+    writes it; {cell: path}. For steps that read drc's GDS in make, run on the tests' damaged copies."""
+    job = Path(job)
+    if job.exists():
+        shutil.rmtree(job)
+    magic(GDS_TCL.format(cells=Path(cells_dir).resolve(), gds=job.resolve(), tops=" ".join(cells)), job, "gds")
+    paths = {c: job / f"{c}.gds" for c in cells}
+    for c, p in paths.items():
+        if not p.exists():
+            raise SignoffError(f"magic wrote no GDS for {c}; see {job / 'gds.log'}")
+    return paths
 
 
 def schematic(cell):

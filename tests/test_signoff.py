@@ -20,6 +20,7 @@ from conftest import ROOT, need_kit, rec
 sys.path.insert(0, str(ROOT / "signoff"))
 import arrange  # noqa: E402
 import damage  # noqa: E402
+import islands  # noqa: E402
 import lvs  # noqa: E402
 import tools  # noqa: E402
 from arrange import step_arrange  # noqa: E402
@@ -348,7 +349,7 @@ def test_items_record_a_failure(tmp_path):
 
 def test_break_and_mixed_widths_case_is_clean(tmp_path):
     """A cell the library does not hold yet: diffusion breaks and two widths and lengths in a row
-    (tests/cases/break_mixed.cdl), through the same DRC and LVS as the library."""
+    (tests/cases/break_mixed.cdl), through the same DRC, LVS and islands check as the library."""
     import subprocess
     d = tmp_path / "cells"
     d.mkdir()
@@ -361,6 +362,7 @@ def test_break_and_mixed_widths_case_is_clean(tmp_path):
     assert mn == 0 and kn == 0, f"Magic {whys}, KLayout {cats}"
     ok, match, props, rpt = lvs.lvs_cell(d, tmp_path / "out", "swalt_break_mixed", sch=case)
     assert ok, f"LVS of the break case; see {rpt}"
+    assert islands.step_islands(d, tmp_path / "out", ["swalt_break_mixed"]), "dead metal in the break case"
 
 
 # Contact-removal damage (every contact of a node, the tap's n-tap contacts) is in test_contacts.py,

@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <iostream>
 #include <sstream>
+#include <stdexcept>
 
 namespace {
 unsigned long rlimit_count(const z3::stats& st) {
@@ -82,6 +83,7 @@ void Model::minimize_wire() {
 }
 
 void Model::solve() {
+  if (lazy_) throw std::logic_error("lazy facts are checked by solve_descent only");
   z3::params p(*c_);
   p.set("rlimit", rlimit_);
   p.set("random_seed", seed_);
@@ -142,9 +144,19 @@ void Model::solve_descent(unsigned step_rlimit) {
     z3::params q(*c_);
     q.set("rlimit", limit);
     s.set(q);
-    z3::check_result r = s.check(a);
-    total = rlimit_count(s.statistics());
-    return r;
+    for (;;) {
+      z3::check_result r = s.check(a);
+      total = rlimit_count(s.statistics());
+      if (r != z3::sat || !lazy_) return r;
+      std::vector<z3::expr> cuts = lazy_(s.get_model());
+      if (cuts.empty()) return r;
+      if (std::getenv("SWALTGEN_DEBUG")) std::cerr << cuts.size() << " lazy fact(s) at " << total << "\n";
+      if (total >= rlimit_) return z3::unknown;
+      for (auto& e : cuts) {
+        fact(e, lazy_why_);
+        s.add(asserted_.back());
+      }
+    }
   };
   z3::check_result r = check(nullptr, rlimit_);
   rlimit_used_ = total;

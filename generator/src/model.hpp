@@ -3,6 +3,7 @@
 #pragma once
 #include <z3++.h>
 
+#include <functional>
 #include <map>
 #include <memory>
 #include <string>
@@ -53,6 +54,14 @@ class Model {
   // Shortest li1 and poly: the sum of the half-perimeters of the variable shapes.
   void minimize_wire();
 
+  // Facts too many to state up front, stated when a model breaks them: after each model
+  // solve_descent asks `cuts` for the facts that model breaks, adds them as facts of reason `why` and
+  // checks the same step again (its rlimit counts on); a model is kept only when `cuts` returns none.
+  void lazy(std::function<std::vector<z3::expr>(const z3::model&)> cuts, const std::string& why) {
+    lazy_ = std::move(cuts);
+    lazy_why_ = why;
+    fact(c_->bool_val(true), why);  // its tracking literal exists before the first check assumes them all
+  }
   void solve();  // throws SolveError when unsat or out of rlimit
   // For large Boolean models: SAT first, then the yield rules (all at once, else one by one, kept when
   // z3 finds a layout), then the tidiness cost stepped down; each step under its own rlimit, the best
@@ -78,6 +87,8 @@ class Model {
   std::map<std::string, size_t> fact_id_;
   std::vector<z3::expr> fact_lit_;
   std::vector<z3::expr> asserted_;  // every hard formula, for solve_descent's plain solver
+  std::function<std::vector<z3::expr>(const z3::model&)> lazy_;
+  std::string lazy_why_;
   void add_(const z3::expr& e) { opt_->add(e); asserted_.push_back(e); }
   [[noreturn]] void unsat_(const z3::expr_vector& core);
   [[noreturn]] void gave_up_();

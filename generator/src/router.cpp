@@ -453,9 +453,12 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
   for (auto& [n, ts] : term)
     for (size_t q = 1; q < ts.size(); ++q) path(n, ts[0], ts[q], ctx.bool_val(true));
   // No wire off the paths: a used vertex carries a path, or is a cut (a second contact, a stack, li1
-  // under two poly contacts).
+  // under two poly contacts). (A loop of flow apart from every terminal also carries "a path": the
+  // lazy facts below forbid it.)
+  std::vector<z3::expr> used_at;
+  for (int x = 0; x < RG; ++x) used_at.push_back(x < M1 ? li[x - LI].used() : x < PC ? m1[x - M1].used() : gl[x - PC].used());
   for (int x = 0; x < RG; ++x) {
-    z3::expr used = x < M1 ? li[x - LI].used() : x < PC ? m1[x - M1].used() : gl[x - PC].used();
+    const z3::expr& used = used_at[x];
     z3::expr why_used = at_least_1(on_path[x]);
     if (x < M1) {
       int v = x - LI, k = v / T, tt = v % T;
@@ -468,6 +471,37 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
     }
     m.fact(z3::implies(used, why_used), "no wire off the paths between terminals");
   }
+
+  // ---- no island: flow conservation holds on a loop of flow apart from every terminal, drawn as a
+  // ring of li1 or met1 (and the mcon on it) joined to nothing. A set of grid vertices holding no
+  // terminal, if any of it is drawn, is left by a drawn wire; such sets are too many to state, so each
+  // is stated when a model draws it alone (subtour elimination, as for tours).
+  m.lazy(
+      [&](const z3::model& md) {
+        std::vector<int> up(NODES);
+        for (int x = 0; x < NODES; ++x) up[x] = x;
+        auto find = [&](int x) {
+          while (up[x] != x) x = up[x] = up[up[x]];
+          return x;
+        };
+        for (auto& ed : E)
+          if (!ed.use.is_false() && md.eval(ed.use, true).is_true()) up[find(ed.a)] = find(ed.b);
+        std::vector<bool> held(NODES, false);  // the component holds a rail, a cut group or a pin
+        for (int x = RG; x < NODES; ++x) held[find(x)] = true;
+        std::map<int, std::vector<int>> apart;
+        for (int x = 0; x < RG; ++x)
+          if (!held[find(x)] && md.eval(used_at[x], true).is_true()) apart[find(x)].push_back(x);
+        std::vector<z3::expr> cuts;
+        for (auto& [root, I] : apart) {
+          std::set<int> in(I.begin(), I.end());
+          z3::expr_vector leave(ctx);
+          for (auto& ed : E)
+            if (!ed.use.is_false() && in.count(ed.a) != in.count(ed.b)) leave.push_back(ed.use);
+          for (int x : I) cuts.push_back(z3::implies(used_at[x], at_least_1(leave)));
+        }
+        return cuts;
+      },
+      "no island: drawn metal apart from every terminal is left by a wire");
 
   // ---- tidiness after the yield rules: short wires, few cuts
   for (int v = 0; v < K * T; ++v) {

@@ -39,9 +39,9 @@ test file, the total). `make release` refuses while `UNMET.md` has a row.
 |---|---|---|
 | `rules/` | the one rule table: template and every design rule, each tagged with its DRM rule ID | |
 | `record/` | a step's record (verdict, counts, hashes of what it read and wrote) and the stage-time table of `.ci/run` | `python3 record/record.py show STEP` |
-| `generator/` | C++17 + z3: CDL schematic in, Magic `.mag` and a yield report out (`record_cell.py` records it: `cells/<cell>`). `placer.cpp` chooses each row's device order, flips, shared diffusion and breaks, and fingers (`m=`); `router.cpp` routes li1 and met1 (mcon) on the track grid, each rule a constraint between grid neighbours, connectivity as one path a terminal; `logic_cell.cpp` draws what they chose. Counts, not seconds: `--rlimit` per solve, fixed seed | `make generator`, `make cells` |
+| `generator/` | C++17 + z3: CDL schematic in, Magic `.mag` and a yield report out (`record_cell.py` records it: `cells/<cell>`). `placer.cpp` chooses each row's device order, flips, shared diffusion and breaks, and fingers (`m=`); `router.cpp` routes li1 and met1 (mcon) on the track grid, each rule a constraint between grid neighbours, connectivity as one path a terminal, and metal apart from every terminal (a loop of flow) forbidden by facts added when a model draws it; `logic_cell.cpp` draws what they chose. Counts, not seconds: `--rlimit` per solve, fixed seed | `make generator`, `make cells` |
 | `cells/` | hand-written schematics (CDL), the LVS reference: `inv_1`, `tap`, the TI-ST Schmitt triggers `tist_k5`, `tist_k1`, `tist_k1o5`, the classical `st6`, and `nand2_1`, `nor2_1`, `buf_2` | |
-| `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a) on rows tap\|cell\|tap and an abutment array (every cell beside every cell, N and FN, in upright and mirrored rows), netgen LVS (FET W/L tolerance 1e-4), an independent licon count per node from the GDS against the generator's report (`contacts.py`), RC extraction, no-copy check against every kit cell in 8 orientations; one file a step, one make target and record an item (Magic DRC once a top; KLayout DRC, contacts and no-copy read its GDS; both KLayout decks in one start, `kdrc.drc`) | `make signoff`, `make pex`, `make -C signoff contacts`, `make -C signoff nocopy GDS=<f.gds> CELL=<name>` |
+| `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a) on rows tap\|cell\|tap and an abutment array (every cell beside every cell, N and FN, in upright and mirrored rows), netgen LVS (FET W/L tolerance 1e-4), an independent licon count per node from the GDS against the generator's report (`contacts.py`), no dead metal: every conductor island (li1, met1, poly, diffusion reaching no device terminal, tap or pin) named by layer and position (`islands.py`), RC extraction, no-copy check against every kit cell in 8 orientations; one file a step, one make target and record an item (Magic DRC once a top; KLayout DRC, contacts, islands and no-copy read its GDS; both KLayout decks in one start, `kdrc.drc`) | `make signoff`, `make pex`, `make -C signoff contacts`, `make -C signoff islands`, `make -C signoff nocopy GDS=<f.gds> CELL=<name>` |
 | `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog; `views/mag/swalt.mag.sha256`, the digests of the generated cells, against which CI's generator run is compared | `make views`, `make update-views` |
 | `characterisation/` | ngspice benches and Liberty writer, per corner; an independent bench (`libbench/`, shares no code with the writer) that re-simulates every Liberty entry type; the kit's model sections without their legacy discrete models (`models.py`: 0.1 s an ngspice start instead of 8 s, the same numbers, `tests/test_models.py`); each item a record (`recorded.py`) | `make models`, `make characterise`, `make -C characterisation libcheck LIB=<f.lib>` |
 | `characterisation/` (use case 1) | the science on the Schmitt cells: sizing sweeps (`sizing.py`), the equations (`theory.py`), n by gm/Id and by swing (`slope.py`), the hysteresis bench (`hysteresis.py`, DC up/down over stepped VDD, the whole grid in one ngspice session that loads one circuit a cell in turn, its sweeps byte-identical to each cell's deck run alone) proved against a ramp transient (`hystramp.py`, its own bench), mismatch (`mismatch.py`, its samples in 4 sessions, byte-identical to one), faults (`faults.py`); short reports in `characterisation/reports/` | `make sizing`, `make slope`, `make hysteresis NETLIST=schematic`, `make ramp`, `make mismatch`, `make update-reports` |
