@@ -14,7 +14,8 @@
 #                               +-> views (LEF, CDL)
 #                               +-> block (committed views + the cells' .mag)
 #   venv -> models -+-> characterise
-#                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the hand-written CDLs)
+#                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the hand-written CDLs;
+#            pex ---+         mismatch also on the extracted K5 and K1)
 SHELL    := /bin/bash
 ROOT     := $(abspath .)
 BUILD    := $(ROOT)/build
@@ -111,7 +112,7 @@ block: cells kit
 # build/hysteresis and build/reports. NETLIST=schematic (hand-written CDLs) or extracted (sign-off's pex).
 NETLIST ?= schematic
 SCI      = $(MAKE) -C science PY=$(PY)
-science: models
+science: models pex
 	$(SCI) JOBS=1 all
 sizing slope ramp: models
 	$(SCI) JOBS=$(JOBS) $@
@@ -126,6 +127,7 @@ update-reports: science
 	cp $(BUILD)/hysteresis/slope.md science/reports/slope.md
 	cp $(BUILD)/hysteresis/schematic_tt_027C.md science/reports/hysteresis_schematic.md
 	cp $(BUILD)/hysteresis/mismatch_schematic_x1.md science/reports/mismatch_schematic.md
+	cp $(BUILD)/hysteresis/mismatch_extracted.md science/reports/mismatch_extracted.md
 
 # Copy the regenerated views over the committed ones (a developer's step, never CI's).
 update-views: views characterise

@@ -3,12 +3,15 @@
 # session) proved against a ramp transient, mismatch, and the faults that must fail the acceptance.
 # Every step writes a record (record/record.py), $(REC)/<step>/<item>.json, which is its make target.
 #
-#   make -C science all       sizing slope hysteresis-schematic ramp mismatch-schematic
+#   make -C science all       sizing slope hysteresis-schematic ramp mismatch-schematic mismatch-extracted
 #   and each alone; outputs under build/hysteresis and build/reports; short reports committed in reports/
 #   (`make update-reports` at the top).
 #
-#   step/item   sizing/choice slope/unit hysteresis/<netlist> ramp/<netlist> mismatch/<netlist>_x<k>
+#   step/item   sizing/choice slope/unit hysteresis/<netlist> ramp/<netlist> mismatch/schematic_x<k>
+#               mismatch/extracted
 #
+# The extracted netlists (build/signoff/swalt_<cell>.pex.spice) are sign-off's pex step's: the top make
+# makes them before this make starts.
 # Decks load the kit's model entries of characterisation's `models` step (build/models); the schematic
 # bench netlist is made by characterisation/bench.py, as the Liberty's bench netlist is.
 
@@ -25,9 +28,9 @@ RECSRC  := $(CHARDIR)/recorded.py $(CHARDIR)/models.py
 HYSTSRC := $(HERE)/hysteresis.py $(HERE)/theory.py $(RECSRC)
 MODELS  := $(REC)/models/sky130.json
 
-.PHONY: FORCE all slope sizing hysteresis-schematic hysteresis-extracted mismatch-schematic ramp clean
+.PHONY: FORCE all slope sizing hysteresis-schematic hysteresis-extracted mismatch-schematic mismatch-extracted ramp clean
 .DELETE_ON_ERROR:
-all: sizing slope hysteresis-schematic ramp mismatch-schematic
+all: sizing slope hysteresis-schematic ramp mismatch-schematic mismatch-extracted
 FORCE:
 
 # Made by characterisation's models step (the top make runs it first).
@@ -79,7 +82,8 @@ $(REC)/hysteresis/extracted.json: $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) $(
 	    --rundir $(HYST)/run-extracted --out $(HYST) --record extracted
 	@cat $(HYST)/extracted_tt_027C.md
 
-# Mismatch (tt_mm): fraction of K5 and K1 samples with hysteresis, 95 % interval. MM_SCALE=k: devices x k.
+# Mismatch (tt_mm): fraction of K5 and K1 samples with hysteresis, 95 % interval, and every instance's drawn
+# Vth offset (mismatch.py checks that it varies). MM_SCALE=k: devices x k.
 # The samples split in MM_PARTS sessions of contiguous seeds, run side by side, then tallied. Both cells
 # stay in one circuit: tt_mm draws in instance order at `reset`, so K1 alone would get other samples.
 MM_PARTS := 4
@@ -92,9 +96,38 @@ $(MMRUN)/part%/done: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) $(MMRU
 	$(PY) mismatch.py $(MMARGS) --part $*
 $(MMRUN)/args.stamp: FORCE
 	@mkdir -p $(dir $@); echo "$(MMARGS)" | cmp -s - $@ 2>/dev/null || echo "$(MMARGS)" > $@
-$(REC)/mismatch/schematic_x$(MM_SCALE).json $(MMOUT).md $(MMOUT).csv &: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) \
+$(REC)/mismatch/schematic_x$(MM_SCALE).json $(MMOUT).md $(MMOUT).csv $(MMOUT)_draws.csv &: $(SCHEMNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) \
         $(foreach k,$(shell seq 0 $$(($(MM_PARTS) - 1))),$(MMRUN)/part$(k)/done)
 	$(PY) mismatch.py $(MMARGS) --record schematic_x$(MM_SCALE)
+
+# The same sample on the RC-extracted netlists of K5 and K1 (sign-off's pex, as the acceptance's
+# hysteresis run), reported beside the schematic's (x1): fractions, spreads of the rising threshold, and
+# the spread of every instance's drawn Vth offset against the schematic's. Each cell in a circuit of its
+# own (--apart: 0.55 times the CPU of one circuit), cell i's seeds after cell i-1's. MM_SCALE draws a
+# schematic's devices larger and is refused here: the extracted netlists are the layout as drawn.
+MMXNET  := $(ROOT)/build/signoff/swalt_tist_k5.pex.spice $(ROOT)/build/signoff/swalt_tist_k1.pex.spice
+MMSCH   := $(HYST)/mismatch_schematic_x1
+MMXOUT  := $(HYST)/mismatch_extracted
+MMXRUN  := $(HYST)/run-mismatch-extracted
+MMXARGS  = $(MMXNET:%=--netlist %) --label extracted --vdd $(MM_VDD) --samples $(MM_N) --apart \
+           --beside $(MMSCH).csv --rundir $(MMXRUN) --csv $(MMXOUT).csv --report $(MMXOUT).md --parts $(MM_PARTS)
+ifeq ($(MM_SCALE),1)
+mismatch-extracted: $(REC)/mismatch/extracted.json
+else
+mismatch-extracted:
+	@echo "mismatch-extracted: MM_SCALE=$(MM_SCALE) refused: it draws a schematic's devices $(MM_SCALE) times" \
+	  "larger, and an extracted netlist is the layout as drawn (MM_SCALE is for NETLIST=schematic)" >&2; exit 2
+endif
+$(MMXNET):
+	@echo "mismatch: no extracted netlist $@ (sign-off's pex step: make pex at the top)" >&2; exit 1
+$(MMXRUN)/part%/done: $(MMXNET) $(HERE)/mismatch.py $(HYSTSRC) $(MODELS) $(MMXRUN)/args.stamp
+	$(PY) mismatch.py $(MMXARGS) --part $*
+$(MMXRUN)/args.stamp: FORCE
+	@mkdir -p $(dir $@); echo "$(MMXARGS)" | cmp -s - $@ 2>/dev/null || echo "$(MMXARGS)" > $@
+$(REC)/mismatch/extracted.json $(MMXOUT).md $(MMXOUT).csv $(MMXOUT)_draws.csv &: $(MMXNET) $(HERE)/mismatch.py \
+        $(HYSTSRC) $(MODELS) $(REC)/mismatch/schematic_x1.json \
+        $(foreach k,$(shell seq 0 $$(($(MM_PARTS) - 1))),$(MMXRUN)/part$(k)/done)
+	$(PY) mismatch.py $(MMXARGS) --record extracted
 
 # Hysteresis by a slow triangle-ramp transient (hystramp.py): the independent check of the DC-sweep
 # bench, on the same schematic netlist. JOBS > 2 runs 2 ngspice.

@@ -1,6 +1,9 @@
 """Mismatch sample (science/mismatch.py): the binomial interval, the aim's gate on numbers,
-the device scaling, and the real sample's counts."""
+the device scaling, and the real samples' counts, on the schematic and on the RC-extracted netlists;
+the gates that the mismatch acts (every instance's offset drawn, at the schematic's size), a run
+without mismatch failing them, MM_SCALE refused on extracted netlists, parts equal to one session."""
 import csv
+import os
 import subprocess
 import sys
 
@@ -95,3 +98,234 @@ def test_parts_tally_the_samples_one_session_tallies(tmp_path):
     assert (tmp_path / "one.csv").read_text() == (tmp_path / "parts.csv").read_text()
     rc, out = mm(tmp_path / "parts", "--parts", "2", "--samples", "6")
     assert rc != 0 and "part 0 of 2 has not run with these settings" in out, out
+
+
+# ---------------------------------------------------------------- on the extracted netlists
+EXTRACTED = ("swalt_tist_k5", "swalt_tist_k1")
+
+
+def pex(cell):
+    """Sign-off's RC-extracted netlist of a cell (its pex record fresh)."""
+    rec("pex", cell)
+    return ROOT / "build" / "signoff" / f"{cell}.pex.spice"
+
+
+def schematic_devices(cell):
+    """Device instances of a hand-written schematic, each finger (m=k) counted: what layout draws."""
+    n = 0
+    for line in (ROOT / "cells" / f"{cell[len('swalt_'):]}.cdl").read_text().splitlines():
+        if line[:1].upper() == "X" and "sky130_fd_pr__" in line:
+            m = [t for t in line.split() if t.lower().startswith("m=")]
+            n += int(m[0][2:]) if m else 1
+    return n
+
+
+def test_extracted_sample_counts():
+    """make's mismatch-extracted step (record mismatch/extracted): K5 and K1 on sign-off's RC-extracted
+    netlists, 200 samples a cell at 50, 55 and 60 mV, seeds apart, beside the schematic's sample; every
+    count and interval, and the committed report is the fresh one."""
+    r = rec("mismatch", "extracted")
+    out = "build/hysteresis/mismatch_extracted"
+    assert r.passed and {f"{out}.csv", f"{out}_draws.csv", f"{out}.md"} <= set(r.outputs), (r.data, sorted(r.outputs))
+    for c in EXTRACTED:
+        assert str(pex(c).relative_to(ROOT)) in r.inputs, (c, sorted(r.inputs))
+    assert (r.data["scale"], r.data["apart"]) == (1, True)
+    assert r.data["seeds"] == {"swalt_tist_k5": [1, 200], "swalt_tist_k1": [201, 400]}
+    with (ROOT / f"{out}.csv").open() as f:
+        rows = list(csv.DictReader(f))
+    assert [(x["cell"], int(x["vdd_mV"]), int(x["hysteresis"])) for x in rows] == \
+        [(x["cell"], x["vdd_mV"], x["hysteresis"]) for x in r.data["rows"]]
+    assert [(x["cell"], int(x["vdd_mV"])) for x in rows] == [(c, v) for c in EXTRACTED for v in (50, 55, 60)]
+    for x in rows:
+        n = sum(int(x[k]) for k in mismatch.STATES)
+        assert x["netlist"] == "extracted" and n == int(x["samples"]) == 200, x
+        assert int(x["erratic"]) == 0, x
+        lo, hi = mismatch.clopper_pearson(int(x["hysteresis"]), n)
+        assert abs(float(x["fraction"]) - int(x["hysteresis"]) / n) < 1e-4
+        assert abs(float(x["ci_lo"]) - lo) < 1e-4 and abs(float(x["ci_hi"]) - hi) < 1e-4
+    # beside: the schematic's own figures, as its (fresh) record has them
+    s = {(x["cell"], x["vdd_mV"]): x for x in rec("mismatch", "schematic_x1").data["rows"]}
+    assert "build/hysteresis/mismatch_schematic_x1.csv" in r.inputs
+    for b in r.data["beside"]["rows"]:
+        t = s[(b["cell"], int(b["vdd_mV"]))]
+        assert (int(b["hysteresis"]), float(b["ci_lo"]), float(b["ci_hi"])) == \
+            (t["hysteresis"], round(t["ci_lo"], 4), round(t["ci_hi"], 4)), (b, t)
+    fresh = (ROOT / f"{out}.md").read_text()
+    print(fresh)
+    assert (SCI / "reports" / "mismatch_extracted.md").read_text() == fresh
+
+
+def test_extracted_mismatch_acts():
+    """The draws of the extracted run (record mismatch/extracted): one offset per device instance, as
+    many instances as the schematic has fingers; every instance's offset varies and no two samples draw
+    alike; the offsets' spread per device kind is the schematic's, and so is the spread of the cells'
+    rising threshold. Mismatch that did nothing gives spreads of 0 and fails every one of these."""
+    r = rec("mismatch", "extracted")
+    for c in EXTRACTED:
+        d = r.data["draws"][c]
+        assert len(d["instances"]) == len(d["sd_mV"]) == schematic_devices(c), d["instances"]
+        assert d["distinct"] == 200
+        assert min(d["sd_mV"]) > 5, d["sd_mV"]          # every unit device: 11..15 mV (kit: 13.9 n, 11.4 p)
+    sizes = r.data["beside"]["sizes"]
+    assert {k[0] for k, *_ in sizes} == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+    assert all(1 / mismatch.SIZE_TOL <= ratio <= mismatch.SIZE_TOL for *_, ratio in sizes), sizes
+    spreads = r.data["beside"]["spreads"]
+    assert {c for c, *_ in spreads} == set(EXTRACTED)
+    assert all(o > 0 and 1 / mismatch.SPREAD_TOL <= ratio <= mismatch.SPREAD_TOL for _, _, o, _, ratio in spreads), spreads
+
+
+def draws(rows):
+    return {"c": (["X0", "X1"], rows)}
+
+
+@pytest.mark.parametrize("rows,errors", [
+    ([[0.001, 0.002], [0.003, 0.004], [0.005, 0.006]], 0),
+    ([[0.001, 0.002], [0.003, 0.004], [0.001, 0.002]], 1),            # one sample draws another's offsets
+    ([[0.001, 0.002], [0.001, 0.004], [0.001 + 1e-12, 0.006]], 0),    # an instance varies, barely
+    ([[0.001, 0.002], [0.001, 0.004], [0.001, 0.006]], 1),            # an instance never varies
+    ([[0.001, 0.002], [0.001, 0.002], [0.001, 0.002]], 3)])           # nothing drawn
+def test_draw_gate(rows, errors):
+    assert len(mismatch.draw_errors(draws(rows))) == errors
+
+
+def grp(sd, model="sky130_fd_pr__nfet_01v8", mult=1):
+    return {(model, 1.0, 0.22, mult): (5, sd)}
+
+
+@pytest.mark.parametrize("ours,theirs,ok", [
+    (grp(1.149), grp(1.0), True), (grp(1.151), grp(1.0), False),
+    (grp(1.0), grp(1.149), True), (grp(1.0), grp(1.151), False),
+    (grp(1.0, mult=5), grp(1.0), False),                                    # nothing shared to compare
+    ({**grp(1.0), **grp(1.0, "sky130_fd_pr__pfet_01v8")}, grp(1.0), False)])  # pfet not compared
+def test_size_gate(ours, theirs, ok):
+    errs, cmp = mismatch.size_errors(ours, theirs)
+    assert (not errs) == ok, errs
+
+
+def spr(sd, n=20, cell="c"):
+    return dict(cell=cell, vdd_mV=60, n_vin_up=n, sd_vin_up_mV=sd)
+
+
+@pytest.mark.parametrize("ours,theirs,ok", [
+    (spr(14.99), spr("10.0000"), True), (spr(15.01), spr("10.0000"), False),
+    (spr(10.0), spr("14.9900"), True), (spr(10.0), spr("15.0100"), False),
+    (spr(0.0), spr("10.0000"), False),                        # mismatch did nothing
+    (spr(10.0, n=19), spr("10.0000"), False),                 # too few thresholds: nothing compared
+    (spr(10.0), spr("10.0000", n=19), False)])
+def test_spread_gate(ours, theirs, ok):
+    errs, cmp = mismatch.spread_errors([ours], {("c", 60): theirs})
+    assert (not errs) == ok, errs
+
+
+def test_extracted_netlists_are_told_apart(tmp_path):
+    """--scale is refused on what `extracted` finds: Magic's header or parasitic R/C; a bench netlist made
+    from the schematics has neither."""
+    need_kit()
+    net = tmp_path / "k1.spice"
+    subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(ROOT / "cells" / "tist_k1.cdl")], check=True)
+    assert not mismatch.extracted(net)
+    assert mismatch.extracted(pex("swalt_tist_k1"))
+    for extra in ("C7 Z VGND 0.1f", "R3 X X.n1 12.5", "* NGSPICE file created from swalt_tist_k1.ext - technology: sky130A"):
+        f = tmp_path / "x.spice"
+        f.write_text(net.read_text() + extra + "\n")
+        assert mismatch.extracted(f), extra
+
+
+def test_scale_refused_on_extracted(tmp_path):
+    """MM_SCALE draws a schematic larger; on an extracted netlist mismatch.py and make refuse it, with
+    the reason, before any ngspice run."""
+    need_kit()
+    run = tmp_path / "run"
+    p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(pex("swalt_tist_k1")), "--label",
+                        "extracted", "--cells", "swalt_tist_k1", "--samples", "3", "--scale", "2", "--rundir", str(run),
+                        "--csv", str(tmp_path / "x.csv"), "--report", str(tmp_path / "x.md")],
+                       capture_output=True, text=True, cwd=SCI)
+    assert p.returncode != 0 and "--scale 2 (MM_SCALE)" in p.stderr and "extracted netlist" in p.stderr, p.stderr
+    assert not run.exists()
+    env = {**os.environ, "SWALT_RECORD": str(tmp_path / "record")}
+    env.pop("MAKEFLAGS", None)
+    p = subprocess.run(["make", "-C", str(SCI), "mismatch-extracted", "MM_SCALE=2", f"PY={sys.executable}"],
+                       capture_output=True, text=True, env=env)
+    assert p.returncode == 2 and "MM_SCALE=2 refused" in p.stderr, p.stdout + p.stderr
+    assert not (tmp_path / "record").exists()
+
+
+def test_mismatch_that_does_nothing_fails(tmp_path):
+    """K1's extracted netlist, 3 samples at 60 mV: with the kit's tt_mm entry the run passes and its
+    offsets differ; with the same entry but MC_MM_SWITCH=0 (no mismatch) every sweep is alike, and
+    the run fails naming the instances whose offset never varied."""
+    need_kit()
+    rec("models", "sky130")
+    models = ROOT / "build" / "models"
+    off = tmp_path / "models"
+    off.mkdir()
+    for f in models.glob("*.spice"):
+        off.joinpath(f.name).write_text(f.read_text())
+    entry = off / "sky130_tt_mm.spice"
+    assert entry.read_text().count(".param MC_MM_SWITCH=1") == 1
+    entry.write_text(entry.read_text().replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"))
+    net = tmp_path / "k1.pex.spice"
+    net.write_text(pex("swalt_tist_k1").read_text())
+
+    def mm(name, env):
+        r = tmp_path / name
+        p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(net), "--label", "extracted",
+                            "--cells", "swalt_tist_k1", "--vdd", "60", "--samples", "3", "--rundir", str(r),
+                            "--csv", f"{r}.csv", "--report", f"{r}.md"],
+                           capture_output=True, text=True, cwd=SCI, env={**os.environ, **env})
+        return p.returncode, p.stdout + p.stderr, r
+
+    rc, out, r = mm("on", {"SWALT_MODELS": str(models)})
+    assert rc == 0, out
+    assert len({(r / f"c0_60_s{k}.txt").read_bytes() for k in range(3)}) == 3
+    rc, out, r = mm("off", {"SWALT_MODELS": str(off)})
+    assert rc != 0 and "the same Vth offset" in out and "X0" in out, out
+    assert len({(r / f"c0_60_s{k}.txt").read_bytes() for k in range(3)}) == 1
+
+
+def test_apart_parts_tally_the_samples_one_session_tallies(tmp_path):
+    """--apart: each cell in a circuit of its own, cell i seeded after cell i-1's samples; split in
+    parts, every sweep and draw file equals the one-session file byte for byte."""
+    need_kit()
+    k5 = tmp_path / "k5.spice"
+    subprocess.run([sys.executable, str(CHAR / "bench.py"), str(k5), str(ROOT / "cells" / "tist_k5.cdl")], check=True)
+    k1 = tmp_path / "k1.pex.spice"
+    k1.write_text(pex("swalt_tist_k1").read_text())
+
+    def mm(rundir, *args):
+        p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(k5), "--netlist", str(k1),
+                            "--label", "x", "--apart", "--vdd", "55", "--samples", "4", "--rundir", str(rundir),
+                            "--csv", str(rundir) + ".csv", "--report", str(rundir) + ".md", *args],
+                           capture_output=True, text=True, cwd=SCI)
+        return p.returncode, p.stdout + p.stderr
+
+    for k in (0, 1):
+        assert mm(tmp_path / "parts", "--parts", "2", "--part", str(k))[0] == 0
+    assert mm(tmp_path / "parts", "--parts", "2")[0] == 0
+    assert mm(tmp_path / "one")[0] == 0
+    one = sorted(str(f.relative_to(tmp_path / "one")) for f in (tmp_path / "one").glob("*/c*_s*.txt"))
+    split = {str(f.relative_to(f.parents[1])): f.read_bytes() for f in (tmp_path / "parts").glob("part*/*/c*_s*.txt")}
+    assert len(one) >= 2 * 4 * 2 and sorted(split) == one     # 2 cells x 4 samples x (sweep, draws), reverse sweeps
+    assert all(split[f] == (tmp_path / "one" / f).read_bytes() for f in one)
+    assert (tmp_path / "one.csv").read_text() == (tmp_path / "parts.csv").read_text()
+    seeds = [ln for ln in (tmp_path / "one" / "swalt_tist_k1" / "bench.sp").read_text().splitlines() if ln.startswith("setseed")]
+    assert seeds == [f"setseed {5 + k}" for k in range(4)]
+
+
+def test_node_without_dc_path_fails(tmp_path):
+    """K1's extracted netlist with one li1 piece joined to it by a capacitor only (what Magic extracts
+    from a floating piece): ngspice warns of a singular matrix and goes on; the run fails on it."""
+    need_kit()
+    src = pex("swalt_tist_k1").read_text()
+    assert src.count("\n.ends") == 1
+    for name, extra in (("clean", ""), ("floating", "C99 li_1_2# X 0.1f\n")):
+        net = tmp_path / f"{name}.spice"
+        net.write_text(src.replace("\n.ends", f"\n{extra}.ends"))
+        r = tmp_path / name
+        p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(net), "--label", "extracted",
+                            "--cells", "swalt_tist_k1", "--vdd", "60", "--samples", "2", "--rundir", str(r),
+                            "--csv", f"{r}.csv", "--report", f"{r}.md"], capture_output=True, text=True, cwd=SCI)
+        if extra:
+            assert p.returncode != 0 and "singular matrix" in p.stderr and "li_1_2#" in p.stderr, p.stdout + p.stderr
+        else:
+            assert p.returncode == 0, p.stdout + p.stderr
