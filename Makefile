@@ -15,6 +15,7 @@
 #                               +-> block (committed views + the cells' .mag)
 #   venv -> models -+-> characterise
 #                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the hand-written CDLs)
+#   pex + science -> faults (science/: faults drawn in copies of the cells' layout, each must be caught)
 SHELL    := /bin/bash
 ROOT     := $(abspath .)
 BUILD    := $(ROOT)/build
@@ -37,9 +38,9 @@ REC      := $(or $(SWALT_RECORD),$(BUILD)/record)
 # When a recipe began, for its record (the stage-time table of .ci/run is made from the records).
 NOW      := $$(date +%s.%N)
 
-.PHONY: all venv generator cells signoff pex views models characterise block science sizing slope hysteresis \
-        ramp mismatch test test-durations release update-views update-reports kit clean
-all: cells signoff views characterise block science
+.PHONY: all venv generator cells signoff pex views models characterise block science faults sizing slope \
+        hysteresis ramp mismatch test test-durations release update-views update-reports kit clean
+all: cells signoff views characterise block science faults
 
 kit:
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || \
@@ -119,13 +120,20 @@ hysteresis mismatch: models $(if $(filter extracted,$(NETLIST)),pex)
 	@case "$(NETLIST)" in schematic|extracted) ;; *) echo "$@: NETLIST must be schematic or extracted" >&2; exit 2;; esac
 	$(SCI) JOBS=$(JOBS) $@-$(NETLIST)
 
+# Faults drawn in layout (science/faults.py): copies of the generated cells, sign-off's LVS, contact count
+# and extraction, and the bench on the extracted cell; the clean extracted bench (hysteresis-extracted)
+# judges the acceptance. After `science`, so that two makes of science/ never build one record at once.
+faults: pex science
+	$(SCI) JOBS=1 faults
+
 # Copy the fresh reports of the science over the committed ones in science/reports/.
-update-reports: science
+update-reports: science faults
 	mkdir -p science/reports
 	cp $(BUILD)/reports/sizing.md science/reports/sizing.md
 	cp $(BUILD)/hysteresis/slope.md science/reports/slope.md
 	cp $(BUILD)/hysteresis/schematic_tt_027C.md science/reports/hysteresis_schematic.md
 	cp $(BUILD)/hysteresis/mismatch_schematic_x1.md science/reports/mismatch_schematic.md
+	cp $(BUILD)/reports/faults.md science/reports/faults.md
 
 # Copy the regenerated views over the committed ones (a developer's step, never CI's).
 update-views: views characterise

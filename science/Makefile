@@ -1,6 +1,7 @@
 # SWALT science, use case 1: where the Schmitt cells stop amplifying and show hysteresis. Sizing sweeps,
 # the slope factor n, the equations, the hysteresis bench (DC up/down over stepped VDD, one ngspice
-# session) proved against a ramp transient, mismatch, and the faults that must fail the acceptance.
+# session) proved against a ramp transient, mismatch, and the faults drawn in layout that must be caught
+# (`faults`: needs the generated cells and sign-off's extraction, so the top make runs it after pex).
 # Every step writes a record (record/record.py), $(REC)/<step>/<item>.json, which is its make target.
 #
 #   make -C science all       sizing slope hysteresis-schematic ramp mismatch-schematic
@@ -8,6 +9,7 @@
 #   (`make update-reports` at the top).
 #
 #   step/item   sizing/choice slope/unit hysteresis/<netlist> ramp/<netlist> mismatch/<netlist>_x<k>
+#               faults/<fault> faults/report
 #
 # Decks load the kit's model entries of characterisation's `models` step (build/models); the schematic
 # bench netlist is made by characterisation/bench.py, as the Liberty's bench netlist is.
@@ -25,7 +27,7 @@ RECSRC  := $(CHARDIR)/recorded.py $(CHARDIR)/models.py
 HYSTSRC := $(HERE)/hysteresis.py $(HERE)/theory.py $(RECSRC)
 MODELS  := $(REC)/models/sky130.json
 
-.PHONY: FORCE all slope sizing hysteresis-schematic hysteresis-extracted mismatch-schematic ramp clean
+.PHONY: FORCE all slope sizing hysteresis-schematic hysteresis-extracted mismatch-schematic ramp faults clean
 .DELETE_ON_ERROR:
 all: sizing slope hysteresis-schematic ramp mismatch-schematic
 FORCE:
@@ -104,5 +106,26 @@ $(REC)/ramp/schematic.json $(HYST)/ramp_sweep.csv $(HYST)/ramp_onset.csv &: $(SC
 	    --label schematic --corner tt --temp 27 --vdd $(VGRID) --rundir $(HYST)/ramp_runs \
 	    --sweep $(HYST)/ramp_sweep.csv --onset $(HYST)/ramp_onset.csv --jobs $(JOBS) --record schematic
 
+# Faults drawn in layout (faults.py, layout_faults.py), each on copies of a generated cell in
+# build/faults/<fault>/{fault,clean}: the feedback inverter's output cut in K5 and K1 (LVS, the bench on
+# the extracted cell and the acceptance must fail), every contact of one diffusion node of K5 removed
+# (LVS and the contact count must fail); the clean copy must pass the same checks. The bench on the
+# damaged cell alone, on a coarse grid. The report of the three: $(REPORTS)/faults.md.
+FAULTS    := cut_tist_k5 cut_tist_k1 contacts_tist_k5
+FAULT_VDD ?= 30:250:10
+GENCELLS  := $(ROOT)/build/cells
+FAULTSRC  := $(HERE)/faults.py $(HERE)/layout_faults.py $(HYSTSRC) $(MODELS) $(REC)/slope/unit.json \
+             $(REC)/hysteresis/extracted.json $(addprefix $(ROOT)/signoff/,lvs.py pex.py contacts.py tools.py \
+             damage.py magtext.py netgen_setup.tcl)
+FAULTRUN   = $(PY) faults.py $(1) --vdd $(FAULT_VDD) --slope $(HYST)/slope.csv --work $(ROOT)/build/faults
+faults: $(FAULTS:%=$(REC)/faults/%.json) $(REC)/faults/report.json
+$(REC)/faults/cut_%.json: $(GENCELLS)/swalt_%.mag $(GENCELLS)/swalt_%.report $(ROOT)/cells/%.cdl $(FAULTSRC)
+	$(call FAULTRUN,cut_$*)
+$(REC)/faults/contacts_%.json: $(GENCELLS)/swalt_%.mag $(GENCELLS)/swalt_%.report $(ROOT)/cells/%.cdl $(FAULTSRC)
+	$(call FAULTRUN,contacts_$*)
+$(REC)/faults/report.json $(REPORTS)/faults.md &: $(FAULTS:%=$(REC)/faults/%.json) $(HERE)/faults.py
+	$(PY) faults.py report --out $(REPORTS)/faults.md
+
 clean:
-	rm -rf $(HYST) $(REPORTS) $(ROOT)/build/sizing $(addprefix $(REC)/,sizing slope hysteresis ramp mismatch)
+	rm -rf $(HYST) $(REPORTS) $(ROOT)/build/sizing $(ROOT)/build/faults \
+	    $(addprefix $(REC)/,sizing slope hysteresis ramp mismatch faults)

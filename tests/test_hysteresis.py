@@ -1,10 +1,10 @@
 """Use case 1 on the schematics: the hysteresis bench's gates on numbers (inside and just past every
-limit), the onset order on the real sweep, the agreement of the DC method with the ramp transient,
-and the inner-node fault that must make the acceptance fail.
+limit), the onset order on the real sweep, and the agreement of the DC method with the ramp transient.
+The inner-node fault that must make the acceptance fail is drawn in layout: tests/test_faults.py.
 
 The real sweeps are make's (`make science`): the records hysteresis/schematic and ramp/schematic hold
-every cell's onset and its state at every VDD. The fault, and the proof that the one ngspice session
-writes what a run of each cell's deck alone writes, run their own benches in tmp_path."""
+every cell's onset and its state at every VDD. The proof that the one ngspice session writes what a
+run of each cell's deck alone writes runs its own benches in tmp_path."""
 import csv
 import subprocess
 import sys
@@ -17,7 +17,6 @@ SCI = ROOT / "science"
 CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(SCI))
 sys.path.insert(0, str(CHAR))
-import faults  # noqa: E402
 import hysteresis as hb  # noqa: E402
 
 CORNER = "tt_027C"
@@ -146,44 +145,6 @@ def test_dc_method_agrees_with_ramp(schematic):
         assert (dc.get(c) is None) == (ramp.get(c) is None), c
         if dc.get(c) is not None:
             assert abs(dc[c] - ramp[c]) <= METHOD_AGREE_MV, (c, dc[c], ramp[c])
-
-
-# ---------------------------------------------------------------- the inner-node fault
-def test_fault_moves_only_the_feedback_devices():
-    text = (ROOT / "cells" / "tist_k5.cdl").read_text()
-    cut = faults.cut_feedback(text, "swalt_tist_k5")
-    changed = [(a, b) for a, b in zip(text.splitlines(), cut.splitlines()) if a != b]
-    assert [a.split()[0] for a, _ in changed] == ["XMN3", "XMP3"]
-    assert all(b.split()[1] == "Z_CUT" for _, b in changed)
-    with pytest.raises(faults.FaultError):
-        faults.cut_feedback(text, "swalt_nothing")
-    with pytest.raises(faults.FaultError):
-        faults.cut_feedback((ROOT / "cells" / "inv_1.cdl").read_text(), "swalt_inv_1", out="Y")
-
-
-def test_inner_node_cut_fails_the_acceptance(schematic, tmp_path):
-    """The K5 copy with its feedback inverter's output cut: no hysteresis at any VDD, and the onset
-    order, judged with that copy in place of K5, fails."""
-    cdl = tmp_path / "tist_k5_cut.cdl"
-    cdl.write_text(faults.cut_feedback((ROOT / "cells" / "tist_k5.cdl").read_text(), "swalt_tist_k5"))
-    net = tmp_path / "cut.spice"
-    subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(cdl)], check=True)
-    out = tmp_path / "out"
-    p = subprocess.run([sys.executable, str(SCI / "hysteresis.py"), "--netlist", str(net), "--label", "fault_cut",
-                        "--cells", "swalt_tist_k5", "--n", "1.3", "--rundir", str(tmp_path / "run"),
-                        "--out", str(out)], capture_output=True, text=True, cwd=SCI)
-    assert p.returncode == 0, p.stdout + p.stderr
-    with (out / "sweep.csv").open() as f:
-        states = [r["state"] for r in csv.DictReader(f)]
-    assert len(states) == 111 and "hysteresis" not in states and "stuck" not in states, sorted(set(states))
-    with (out / "onset.csv").open() as f:
-        cut_onset = [r["onset_mV"] for r in csv.DictReader(f)]
-    assert cut_onset == [""]
-    ons, st = schematic
-    errs = hb.judge({**ons, "swalt_tist_k5": None}, st)
-    assert errs and any("swalt_tist_k5" in e for e in errs), errs
-    # and the same judge passes with the intact K5 (the fault, not the judge, makes it fail)
-    assert hb.judge(ons, st) == []
 
 
 # ---------------------------------------------------------------- committed reports

@@ -10,7 +10,8 @@ On a fresh machine of the `chip` kind (Magic, netgen, KLayout, ngspice, Yosys, O
 Icarus, cmake, g++ and the kit in `$PDK_ROOT`, default `/opt/pdk`):
 
     make          # venv with z3-solver, build the generator, generate the cells, sign them off,
-                  # write the views, characterise, build and check the block
+                  # write the views, characterise, build and check the block, run the science and
+                  # the faults drawn in layout
     make test     # everything `make` does, then the tests (pytest), damage tests included
 
 `.ci/run` runs `make test`, prints `UNMET.md` and a table of each stage's wall time (each make step, each
@@ -44,7 +45,7 @@ test file, the total). `make release` refuses while `UNMET.md` has a row.
 | `signoff/` | Magic DRC (full), KLayout DRC (kit deck + `extra.drc` for difftap.8/licon.5a) on rows tap\|cell\|tap and an abutment array (every cell beside every cell, N and FN, in upright and mirrored rows), netgen LVS (FET W/L tolerance 1e-4), an independent licon count per node from the GDS against the generator's report (`contacts.py`), RC extraction, no-copy check against every kit cell in 8 orientations; one file a step, one make target and record an item (Magic DRC once a top; KLayout DRC, contacts and no-copy read its GDS; both KLayout decks in one start, `kdrc.drc`) | `make signoff`, `make pex`, `make -C signoff contacts`, `make -C signoff nocopy GDS=<f.gds> CELL=<name>` |
 | `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog; `views/mag/swalt.mag.sha256`, the digests of the generated cells, against which CI's generator run is compared | `make views`, `make update-views` |
 | `characterisation/` | ngspice benches and Liberty writer, per corner; an independent bench (`libbench/`, shares no code with the writer) that re-simulates every Liberty entry type; the kit's model sections without their legacy discrete models (`models.py`: 0.1 s an ngspice start instead of 8 s, the same numbers, `tests/test_models.py`); each item a record (`recorded.py`) | `make models`, `make characterise`, `make -C characterisation libcheck LIB=<f.lib>` |
-| `science/` | use case 1, the science on the Schmitt cells: sizing sweeps (`sizing.py`), the equations (`theory.py`), n by gm/Id and by swing (`slope.py`), the hysteresis bench (`hysteresis.py`, DC up/down over stepped VDD, the whole grid in one ngspice session that loads one circuit a cell in turn, its sweeps byte-identical to each cell's deck run alone) proved against a ramp transient (`hystramp.py`, its own bench), mismatch (`mismatch.py`, its samples in 4 sessions, byte-identical to one), faults (`faults.py`); short reports in `science/reports/`. Decks load characterisation's model entries | `make sizing`, `make slope`, `make hysteresis NETLIST=schematic`, `make ramp`, `make mismatch`, `make update-reports` |
+| `science/` | use case 1, the science on the Schmitt cells: sizing sweeps (`sizing.py`), the equations (`theory.py`), n by gm/Id and by swing (`slope.py`), the hysteresis bench (`hysteresis.py`, DC up/down over stepped VDD, the whole grid in one ngspice session that loads one circuit a cell in turn, its sweeps byte-identical to each cell's deck run alone) proved against a ramp transient (`hystramp.py`, its own bench), mismatch (`mismatch.py`, its samples in 4 sessions, byte-identical to one), faults drawn in layout (`faults.py`, `layout_faults.py`: inverter 3's output cut in K5 and K1, every contact of one diffusion node of K5 removed; each on copies of the cell through sign-off's LVS, contact count and extraction, then the bench on the extracted cell, its clean copy the control; records `faults/<fault>`); short reports in `science/reports/`. Decks load characterisation's model entries | `make sizing`, `make slope`, `make hysteresis NETLIST=schematic`, `make ramp`, `make mismatch`, `make faults`, `make update-reports` |
 | `block/` | our own ORFS platform and a small block; STA at the spec's three corners, each with its Liberty and its OpenRCX SPEF; DRC, LVS and simulation; needs only `make cells` (it reads the committed views); records `block-*` | `make block` |
 | `tests/` | pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` | `make test` |
 
