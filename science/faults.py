@@ -7,10 +7,10 @@ Items, each on copies of one generated cell (build/cells) in DIR/<item>/fault an
     cut_tist_k5, cut_tist_k1   the feedback inverter's output cut in layout (layout_faults.plan_cut):
                                LVS must fail, Magic's extraction must show inverter 3's drains on nodes
                                of their own, the bench on the RC-extracted cell must show no hysteresis
-                               (no `hysteresis`, no `stuck`) at any VDD of the grid, and the acceptance
+                               (no `hysteresis`, no `stuck`) at any VDD of the grid. The acceptance
                                (hysteresis.judge) with the other cells' clean extracted onsets (record
                                hysteresis/extracted) and this cell's onset none, or this cell missing,
-                               must return errors.
+                               must return errors naming the cell that the clean onsets do not give.
     contacts_tist_k5           every licon of one diffusion node removed (layout_faults.plan_contacts):
                                Z's n diffusion beside inverter 1 and inverter 3, whose two contacts are
                                each other's spares; LVS and the contact count must fail. The bench
@@ -22,9 +22,11 @@ Items, each on copies of one generated cell (build/cells) in DIR/<item>/fault an
 The clean copy (the control) goes through the same checks and must pass them: LVS, the contact count,
 hysteresis on the same bench. The extraction is sign-off's pex (pex.pex_cell: R+C), the LVS sign-off's
 (lvs.lvs_cell), the count sign-off's (contacts: a fresh GDS from Magic, KLayout connectivity). The
-verdict is pass when the fault is caught by every check that owns it and the control passes them; a
-fault not caught writes a fail record and exits 1. The clean acceptance itself (judge on the record
-hysteresis/extracted) is kept in the record, for the tests; it is that step's result, not this one's.
+verdict is pass when the fault is caught by every check this step runs and the control passes them; a
+fault not caught writes a fail record and exits 1. The acceptance is judged on the hysteresis step's
+record, whose own verdict does not stop make on it: its errors, clean and with the damaged cell, are
+kept in the record for the tests (tests/test_faults.py), which fail unless the clean onsets pass it and
+the damaged cell adds an error of its own.
 CPU seconds (this process and its tools) are kept per copy.
 """
 import argparse
@@ -201,7 +203,6 @@ def run_item(item, work, vdd, slope):
         caught["own_nodes"] = bool(fl["feedback_nodes"]) and \
             all(n["node"] != INNER and n["gates"] == [OUT] for n in fl["feedback_nodes"])
         caught["bench"] = not has_hysteresis(fl["bench"]["sweep"]) and fo is None
-        caught["acceptance"] = bool(acc["fault"]) and bool(acc["missing"])
         control["own_nodes"] = [n["node"] for n in clean["feedback_nodes"]] == [INNER]
     else:
         caught["contacts"] = not fl["contacts"]["pass"]
@@ -237,6 +238,19 @@ def runs(sweep):
                      for a, b, s, w0, w1 in out)
 
 
+def new_errors(data):
+    """Errors of the acceptance with the damaged cell that name it and that the clean onsets do not give."""
+    a, cell = data["acceptance"], data["cell"]
+    return [e for e in a["fault"] if e.startswith(f"{cell}:") and e not in a["clean"]]
+
+
+def verdict_of(data):
+    a = data["acceptance"]
+    if a["clean"]:
+        return "not shown: the clean onsets fail it too"
+    return "yes, it fails" if new_errors(data) else "NO, it passes"
+
+
 def describe(item, data):
     fl, cl = data["damaged"], data["clean"]
     lines = [f"{item}: {data['drawn']['kind']} in {data['cell']}"]
@@ -254,6 +268,7 @@ def describe(item, data):
     a = data["acceptance"]
     lines.append(f"  acceptance, clean extracted onsets: {'PASS' if not a['clean'] else 'FAIL: ' + '; '.join(a['clean'])}")
     lines.append(f"  acceptance with the damaged cell: {'PASS' if not a['fault'] else 'FAIL: ' + '; '.join(a['fault'])}")
+    lines.append(f"  acceptance catches it: {verdict_of(data)}")
     lines.append(f"  caught: {', '.join(k + (' yes' if v else ' NO') for k, v in data['caught'].items())};"
                  f" control passes: {', '.join(k + (' yes' if v else ' NO') for k, v in data['control'].items())}")
     return lines
@@ -276,7 +291,7 @@ def report(out):
         except record.RecordError as e:
             sys.exit(f"faults report: {e}")
         recs.append(record.folder() / "faults" / f"{item}.json")
-    text += ["| fault | cell | drawn | LVS | contact count | hysteresis became (damaged) | clean copy | acceptance |",
+    text += ["| fault | cell | drawn | LVS | contact count | hysteresis became (damaged) | clean copy | acceptance catches it |",
              "|---|---|---|---|---|---|---|---|"]
     for item, r in loaded.items():
         d, fl, cl = r["data"], r["data"]["damaged"], r["data"]["clean"]
@@ -285,7 +300,7 @@ def report(out):
                     f"onset {fl['bench']['onset_mV'] if fl['bench']['onset_mV'] is not None else 'none'}: "
                     f"{runs(fl['bench']['sweep'])} | onset {cl['bench']['onset_mV']} mV, LVS "
                     f"{'pass' if cl['lvs']['pass'] else 'fail'}, count {'pass' if cl['contacts']['pass'] else 'fail'} | "
-                    f"{'fails' if d['acceptance']['fault'] else 'passes'} |")
+                    f"{verdict_of(d)} |")
     text.append("")
     for item, r in loaded.items():
         data = r["data"]

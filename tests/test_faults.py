@@ -77,13 +77,15 @@ def test_feedback_cut_is_caught(item):
     assert hb.onset([(v, s) for v, s, _ in fl["bench"]["sweep"]]) is None
     assert "hysteresis" in [s for _, s, _ in cl["bench"]["sweep"]]
     assert hb.onset([(v, s) for v, s, _ in cl["bench"]["sweep"]]) is not None
-    # the acceptance fails with the cut cell's onset none, and with the cell missing; passes clean
+    # the acceptance passes on the clean extracted onsets, and fails, naming the cell, with the cut
+    # cell's onset none and with the cell missing
     ons, sts = clean_extracted()
-    assert hb.judge(ons, sts) == []
+    assert hb.judge(ons, sts) == [], "the clean extracted cells fail the acceptance: the fault shows nothing"
     errs = hb.judge({**ons, cell: None}, {**sts, cell: states})
     assert any(e.startswith(f"{cell}:") for e in errs), errs
     errs = hb.judge({c: v for c, v in ons.items() if c != cell}, {c: v for c, v in sts.items() if c != cell})
     assert any(e.startswith(f"{cell}:") for e in errs), errs
+    assert faults.new_errors(d), d["acceptance"]
     assert r.passed and all(d["caught"].values()) and all(d["control"].values())
 
 
@@ -124,8 +126,9 @@ def test_a_fault_not_caught_fails_the_step(tmp_path, monkeypatch):
                                ROOT / "build" / "hysteresis" / "slope.csv")
     r = json.loads((recs / "faults" / "cut_tist_k1.json").read_text())
     assert r["verdict"] == "fail" and r["data"]["control"] and all(r["data"]["control"].values()), r["data"]["control"]
-    assert set(r["data"]["caught"]) == {"lvs", "own_nodes", "bench", "acceptance"}
+    assert set(r["data"]["caught"]) == {"lvs", "own_nodes", "bench"}
     assert not any(r["data"]["caught"].values()), r["data"]["caught"]
+    assert not faults.new_errors(r["data"]), r["data"]["acceptance"]
 
 
 def test_committed_report_is_fresh():

@@ -2,11 +2,11 @@
 
 Each fault is drawn into a copy of a generated cell's .mag (science/layout_faults.py, the shapes found by KLayout connectivity on a GDS Magic wrote from the copy); the damaged copy and a clean copy go through sign-off's LVS (netgen), sign-off's contact count and sign-off's R+C extraction, then the hysteresis bench on the extracted cell alone (science/faults.py). The acceptance of use case 1 is judged with the other cells' clean extracted onsets (record hysteresis/extracted). Boxes are in .mag units (0.005 um).
 
-| fault | cell | drawn | LVS | contact count | hysteresis became (damaged) | clean copy | acceptance |
+| fault | cell | drawn | LVS | contact count | hysteresis became (damaged) | clean copy | acceptance catches it |
 |---|---|---|---|---|---|---|---|
-| cut_tist_k5 | swalt_tist_k5 | gap in the drain diffusion, 10 shape(s) | fail | pass | onset none: 30-250 amplifier | onset 60 mV, LVS pass, count pass | fails |
-| cut_tist_k1 | swalt_tist_k1 | gap in the drain diffusion, 2 shape(s) | fail | pass | onset none: 30-250 amplifier | onset 70 mV, LVS pass, count pass | fails |
-| contacts_tist_k5 | swalt_tist_k5 | every ndiffc of one node removed, 2 shape(s) | fail | fail | onset none: 30-250 noswitch | onset 60 mV, LVS pass, count pass | fails |
+| cut_tist_k5 | swalt_tist_k5 | gap in the drain diffusion, 10 shape(s) | fail | pass | onset none: 30-250 amplifier | onset 60 mV, LVS pass, count pass | not shown: the clean onsets fail it too |
+| cut_tist_k1 | swalt_tist_k1 | gap in the drain diffusion, 2 shape(s) | fail | pass | onset none: 30-250 amplifier | onset 70 mV, LVS pass, count pass | not shown: the clean onsets fail it too |
+| contacts_tist_k5 | swalt_tist_k5 | every ndiffc of one node removed, 2 shape(s) | fail | fail | onset none: 30-250 noswitch | onset 60 mV, LVS pass, count pass | not shown: the clean onsets fail it too |
 
 ## cut_tist_k5: caught
 
@@ -30,9 +30,10 @@ cut_tist_k5: gap in the drain diffusion in swalt_tist_k5
   clean: LVS Circuits match uniquely.; contact count agrees
     drains of the transistors gated by X: Z (gates A/X)
     bench: onset 60 mV; 30 noswitch, 40-50 amplifier, 60 hysteresis 35.2, 70-250 stuck
-  acceptance, clean extracted onsets: PASS
+  acceptance, clean extracted onsets: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
   acceptance with the damaged cell: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
-  caught: lvs yes, own_nodes yes, bench yes, acceptance yes; control passes: lvs yes, contacts yes, bench yes, own_nodes yes
+  acceptance catches it: not shown: the clean onsets fail it too
+  caught: lvs yes, own_nodes yes, bench yes; control passes: lvs yes, contacts yes, bench yes, own_nodes yes
 ```
 
 ## cut_tist_k1: caught
@@ -49,9 +50,10 @@ cut_tist_k1: gap in the drain diffusion in swalt_tist_k1
   clean: LVS Circuits match uniquely.; contact count agrees
     drains of the transistors gated by X: Z (gates A/X)
     bench: onset 70 mV; 30-60 amplifier, 70-240 hysteresis 12.3..225.8, 250 stuck
-  acceptance, clean extracted onsets: PASS
-  acceptance with the damaged cell: FAIL: swalt_tist_k1: no onset of hysteresis in the sweep
-  caught: lvs yes, own_nodes yes, bench yes, acceptance yes; control passes: lvs yes, contacts yes, bench yes, own_nodes yes
+  acceptance, clean extracted onsets: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
+  acceptance with the damaged cell: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep; swalt_tist_k1: no onset of hysteresis in the sweep
+  acceptance catches it: not shown: the clean onsets fail it too
+  caught: lvs yes, own_nodes yes, bench yes; control passes: lvs yes, contacts yes, bench yes, own_nodes yes
 ```
 
 ## contacts_tist_k5: caught
@@ -67,7 +69,8 @@ contacts_tist_k5: every ndiffc of one node removed in swalt_tist_k5
     bench: onset none mV; 30-250 noswitch
   clean: LVS Circuits match uniquely.; contact count agrees
     bench: onset 60 mV; 30 noswitch, 40-50 amplifier, 60 hysteresis 35.2, 70-250 stuck
-  acceptance, clean extracted onsets: PASS
+  acceptance, clean extracted onsets: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
   acceptance with the damaged cell: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
+  acceptance catches it: not shown: the clean onsets fail it too
   caught: lvs yes, contacts yes; control passes: lvs yes, contacts yes, bench yes
 ```
