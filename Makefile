@@ -1,6 +1,6 @@
 # SWALT: one command builds everything (`make`), one tests everything (`make test`).
 # Each step also runs alone: make venv | generator | cells | signoff | pex | views | models | characterise |
-# block | science | sizing | slope | hysteresis [NETLIST=schematic|extracted] | ramp | mismatch [NETLIST=...].
+# block | science | science-extracted | faults | sizing | slope | hysteresis [NETLIST=schematic|extracted] | ramp | mismatch [NETLIST=...].
 # Steps write under build/; the committed views (views/) change only through `make update-views`.
 #
 # One make runs the whole build as one graph, JOBS jobs at a time: the sub-makes of signoff/,
@@ -14,8 +14,8 @@
 #                               +-> views (LEF, CDL)
 #                               +-> block (committed views + the cells' .mag)
 #   venv -> models -+-> characterise
-#                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the hand-written CDLs;
-#            pex ---+         mismatch also on the extracted K5 and K1)
+#                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the hand-written CDLs)
+#   pex + science -> science-extracted (science/: the bench on the extracted cells, mismatch, layout faults)
 SHELL    := /bin/bash
 ROOT     := $(abspath .)
 BUILD    := $(ROOT)/build
@@ -38,9 +38,9 @@ REC      := $(or $(SWALT_RECORD),$(BUILD)/record)
 # When a recipe began, for its record (the stage-time table of .ci/run is made from the records).
 NOW      := $$(date +%s.%N)
 
-.PHONY: all venv generator cells signoff pex views models characterise block science sizing slope hysteresis \
-        ramp mismatch test test-durations release update-views update-reports kit clean
-all: cells signoff views characterise block science
+.PHONY: all venv generator cells signoff pex views models characterise block science science-extracted faults sizing slope \
+        hysteresis ramp mismatch test test-durations release update-views update-reports kit clean
+all: cells signoff views characterise block science science-extracted
 
 kit:
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || \
@@ -108,26 +108,33 @@ characterise: pex models
 block: cells kit
 	$(MAKE) -C block all NUM_CORES=$(JOBS) PYTHON=$(PY)
 
-# ---- use case 1 (science/): sizing, n, hysteresis onsets by two methods, mismatch. Outputs under
-# build/hysteresis and build/reports. NETLIST=schematic (hand-written CDLs) or extracted (sign-off's pex).
+# ---- use case 1 (science/): sizing, n, hysteresis onsets by two methods, mismatch, faults. Outputs under
+# build/hysteresis and build/reports. On the hand-written CDLs (`science`) it needs only the model entries
+# and starts early; on the extracted cells (`science-extracted`) it needs pex, and runs after `science`
+# (what both read, such as n from slope, is made once, by one make of science/).
+# `make hysteresis|mismatch NETLIST=schematic|extracted` runs one step alone.
 NETLIST ?= schematic
 SCI      = $(MAKE) -C science PY=$(PY)
-science: models pex
+science: models
 	$(SCI) JOBS=1 all
+science-extracted: science pex
+	$(SCI) JOBS=1 extracted
 sizing slope ramp: models
 	$(SCI) JOBS=$(JOBS) $@
 hysteresis mismatch: models $(if $(filter extracted,$(NETLIST)),pex)
 	@case "$(NETLIST)" in schematic|extracted) ;; *) echo "$@: NETLIST must be schematic or extracted" >&2; exit 2;; esac
 	$(SCI) JOBS=$(JOBS) $@-$(NETLIST)
+faults: science-extracted
 
 # Copy the fresh reports of the science over the committed ones in science/reports/.
-update-reports: science
+update-reports: science science-extracted
 	mkdir -p science/reports
 	cp $(BUILD)/reports/sizing.md science/reports/sizing.md
 	cp $(BUILD)/hysteresis/slope.md science/reports/slope.md
 	cp $(BUILD)/hysteresis/schematic_tt_027C.md science/reports/hysteresis_schematic.md
 	cp $(BUILD)/hysteresis/mismatch_schematic_x1.md science/reports/mismatch_schematic.md
 	cp $(BUILD)/hysteresis/mismatch_extracted.md science/reports/mismatch_extracted.md
+	cp $(BUILD)/reports/faults.md science/reports/faults.md
 
 # Copy the regenerated views over the committed ones (a developer's step, never CI's).
 update-views: views characterise
