@@ -112,22 +112,27 @@ block: cells kit
 # build/hysteresis and build/reports. On the hand-written CDLs (`science`) it needs only the model entries
 # and starts early; on the extracted cells (`science-extracted`) it needs pex, and runs after `science`
 # (what both read, such as n from slope, is made once, by one make of science/).
-# `make hysteresis|mismatch NETLIST=schematic|extracted` runs one step alone.
+# `make hysteresis|ramp|mismatch NETLIST=schematic|extracted` runs one step alone; `CORNER=ss|ff` runs the
+# extracted hysteresis and ramp at that corner (records hysteresis/extracted_<corner>, ramp/...).
 NETLIST ?= schematic
+CORNER  ?= tt
 SCI      = $(MAKE) -C science PY=$(PY)
 science: models
 	$(SCI) JOBS=1 all
 science-extracted: science pex
 	$(SCI) JOBS=1 extracted
-sizing slope ramp: models
+sizing slope: models
 	$(SCI) JOBS=$(JOBS) $@
-hysteresis mismatch: models $(if $(filter extracted,$(NETLIST)),pex)
+hysteresis ramp mismatch: models $(if $(filter extracted,$(NETLIST)),pex)
 	@case "$(NETLIST)" in schematic|extracted) ;; *) echo "$@: NETLIST must be schematic or extracted" >&2; exit 2;; esac
-	$(SCI) JOBS=$(JOBS) $@-$(NETLIST)
+	@case "$(NETLIST)/$(CORNER)/$@" in */tt/*|extracted/ss/[hr]*|extracted/ff/[hr]*) ;; \
+	  *) echo "$@: CORNER=$(CORNER) runs with NETLIST=extracted (hysteresis, ramp) only" >&2; exit 2;; esac
+	$(SCI) JOBS=$(JOBS) CORNER=$(CORNER) $@-$(NETLIST)
 faults: science-extracted
 
 # Copy the fresh reports of the science over the committed ones in science/reports/.
 update-reports: science science-extracted
+	$(SCI) JOBS=$(JOBS) extracted-corners
 	mkdir -p science/reports
 	cp $(BUILD)/reports/sizing.md science/reports/sizing.md
 	cp $(BUILD)/hysteresis/slope.md science/reports/slope.md
@@ -135,6 +140,7 @@ update-reports: science science-extracted
 	cp $(BUILD)/hysteresis/mismatch_schematic_x1.md science/reports/mismatch_schematic.md
 	cp $(BUILD)/hysteresis/mismatch_extracted.md science/reports/mismatch_extracted.md
 	cp $(BUILD)/reports/faults.md science/reports/faults.md
+	cp $(BUILD)/reports/hysteresis_extracted_corners.md science/reports/hysteresis_extracted.md
 
 # Copy the regenerated views over the committed ones (a developer's step, never CI's).
 update-views: views characterise

@@ -4,12 +4,16 @@
 # Every step writes a record (record/record.py), $(REC)/<step>/<item>.json, which is its make target.
 #
 #   make -C science all        sizing slope hysteresis-schematic ramp mismatch-schematic   (the CDLs)
-#   make -C science extracted  mismatch-extracted faults    (the cells: sign-off's extraction, build/signoff)
+#   make -C science extracted  hysteresis-extracted ramp-extracted extracted-report mismatch-extracted faults
+#                              (the cells: sign-off's extraction, build/signoff; CORNER=tt)
+#   make -C science extracted-corners   the extracted bench and ramp at ss and ff too, and the report of
+#                              the three corners ($(REPORTS)/hysteresis_extracted_corners.md; update-reports)
 #   and each alone; outputs under build/hysteresis and build/reports; short reports committed in reports/
 #   (`make update-reports` at the top). The top make runs `extracted` after `all` and after pex.
 #
 #   step/item   sizing/choice slope/unit hysteresis/<netlist> ramp/<netlist> mismatch/<netlist>_x<k>
-#               mismatch/extracted faults/<fault> faults/report
+#               hysteresis/extracted_<corner> ramp/extracted_<corner> (corners other than tt)
+#               hysteresis/report_extracted[_corners] mismatch/extracted faults/<fault> faults/report
 #
 # The extracted netlists (build/signoff/swalt_<cell>.pex.spice) are sign-off's pex step's: the top make
 # makes them before this make starts.
@@ -27,13 +31,15 @@ HERE    := $(CURDIR)
 CHARDIR := $(ROOT)/characterisation
 RECSRC  := $(CHARDIR)/recorded.py $(CHARDIR)/models.py
 HYSTSRC := $(HERE)/hysteresis.py $(HERE)/theory.py $(RECSRC)
+comma   := ,
+space   := $(subst ,, )
 MODELS  := $(REC)/models/sky130.json
 
-.PHONY: FORCE all extracted slope sizing hysteresis-schematic hysteresis-extracted mismatch-schematic mismatch-extracted \
-        ramp faults clean
+.PHONY: FORCE all extracted extracted-corners extracted-report slope sizing hysteresis-schematic hysteresis-extracted \
+        mismatch-schematic mismatch-extracted ramp ramp-schematic ramp-extracted faults clean
 .DELETE_ON_ERROR:
 all: sizing slope hysteresis-schematic ramp mismatch-schematic
-extracted: mismatch-extracted faults
+extracted: hysteresis-extracted ramp-extracted extracted-report mismatch-extracted faults
 FORCE:
 
 # Made by characterisation's models step (the top make runs it first).
@@ -44,7 +50,12 @@ HYST     := $(ROOT)/build/hysteresis
 REPORTS  := $(ROOT)/build/reports
 SCHMITT  := tist_k5 tist_k1 tist_k1o5 st6 inv_1
 SCHEMNET := $(HYST)/schematic.spice
-VGRID    ?= 30:250:2
+# Coarse VDD grid of both hysteresis benches; each refines around its changes of state down to REFINE mV.
+VGRID    ?= 30:250:5
+REFINE   ?= 0.25
+CORNER   ?= tt
+# record item of an extracted run: `extracted` at tt, `extracted_<corner>` elsewhere
+XITEM    := extracted$(if $(filter-out tt,$(CORNER)),_$(CORNER))
 MM_VDD   ?= 50,55,60
 MM_N     ?= 200
 MM_SCALE ?= 1
@@ -67,23 +78,50 @@ $(REC)/sizing/choice.json $(REPORTS)/sizing.md $(REPORTS)/sizing.json &: $(HERE)
 	$(PY) sizing.py --rundir $(ROOT)/build/sizing --report $(REPORTS)/sizing.md --json $(REPORTS)/sizing.json \
 	    --jobs $(JOBS) --record choice
 
-# One ngspice session: DC sweeps up and down of every cell over stepped VDD (hysteresis.py), each cell's
-# circuit loaded in turn and swept over the whole grid.
+# One ngspice session (hysteresis.py drives it through a pipe): DC sweeps up and down of every cell over the
+# coarse grid, each cell's circuit loaded in turn, then VDDs chosen from those results around every change
+# of state. The schematic runs at tt only.
 hysteresis-schematic: $(REC)/hysteresis/schematic.json
 $(REC)/hysteresis/schematic.json $(HYST)/schematic_tt_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) $(MODELS)
-	$(PY) hysteresis.py --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --slope $(HYST)/slope.csv \
-	    --rundir $(HYST)/run-schematic --out $(HYST) --record schematic
+	$(PY) hysteresis.py --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --refine $(REFINE) \
+	    --slope $(HYST)/slope.csv --rundir $(HYST)/run-schematic --out $(HYST) --record schematic
 	@cat $(HYST)/schematic_tt_027C.md
 
-# On the extracted netlists of the Schmitt cells (sign-off's pex step).
+# On the extracted netlists of the Schmitt cells (sign-off's pex step), the same netlists the Liberty
+# uses, at CORNER.
 EXTRACTED := $(SCHMITT:%=$(ROOT)/build/signoff/swalt_%.pex.spice)
-hysteresis-extracted: $(REC)/hysteresis/extracted.json
-$(REC)/hysteresis/extracted.json: $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) $(wildcard $(EXTRACTED))
-	@missing="$(filter-out $(wildcard $(EXTRACTED)),$(EXTRACTED))"; \
-	  if [ -n "$$missing" ]; then echo "hysteresis: no extracted netlist for: $$missing" >&2; exit 1; fi
-	$(PY) hysteresis.py $(EXTRACTED:%=--netlist %) --label extracted --vdd $(VGRID) --slope $(HYST)/slope.csv \
-	    --rundir $(HYST)/run-extracted --out $(HYST) --record extracted
-	@cat $(HYST)/extracted_tt_027C.md
+XMISSING   = @missing="$(filter-out $(wildcard $(EXTRACTED)),$(EXTRACTED))"; \
+	  if [ -n "$$missing" ]; then echo "$@: no extracted netlist for: $$missing (make pex at the top)" >&2; exit 1; fi
+hysteresis-extracted: $(REC)/hysteresis/$(XITEM).json
+$(REC)/hysteresis/$(XITEM).json $(HYST)/extracted_$(CORNER)_027C.md &: $(REC)/slope/unit.json $(HYSTSRC) $(MODELS) \
+        $(wildcard $(EXTRACTED))
+	$(XMISSING)
+	$(PY) hysteresis.py $(EXTRACTED:%=--netlist %) --label extracted --corner $(CORNER) --vdd $(VGRID) \
+	    --refine $(REFINE) --slope $(HYST)/slope.csv --rundir $(HYST)/run-extracted-$(CORNER) --out $(HYST) \
+	    --record $(XITEM)
+	@cat $(HYST)/extracted_$(CORNER)_027C.md
+
+# The ramp on the same extracted netlists (its own bench), and the report of the extracted onsets: both
+# methods, the schematic's, the prediction, widths and stuck ranges (hystreport.py). CI: tt.
+ramp-extracted: $(REC)/ramp/$(XITEM).json
+$(REC)/ramp/$(XITEM).json $(HYST)/ramp_extracted_$(CORNER)_sweep.csv $(HYST)/ramp_extracted_$(CORNER)_onset.csv &: \
+        $(HERE)/hystramp.py $(RECSRC) $(MODELS) $(wildcard $(EXTRACTED))
+	$(XMISSING)
+	$(PY) hystramp.py $(EXTRACTED:%=--netlist %) --cells $(subst $(space),$(comma),$(SCHMITT:%=swalt_%)) \
+	    --label extracted --corner $(CORNER) --temp 27 --vdd $(VGRID) --refine $(REFINE) \
+	    --rundir $(HYST)/ramp_runs_extracted_$(CORNER) --sweep $(HYST)/ramp_extracted_$(CORNER)_sweep.csv \
+	    --onset $(HYST)/ramp_extracted_$(CORNER)_onset.csv --jobs $(JOBS) --record $(XITEM)
+REPSRC := $(HERE)/hystreport.py $(ROOT)/record/record.py
+extracted-report: $(REC)/hysteresis/report_extracted.json
+$(REC)/hysteresis/report_extracted.json $(REPORTS)/hysteresis_extracted.md &: $(REPSRC) \
+        $(REC)/hysteresis/extracted.json $(REC)/ramp/extracted.json $(REC)/hysteresis/schematic.json
+	$(PY) hystreport.py --corners tt --out $(REPORTS)/hysteresis_extracted.md --record report_extracted
+# ss and ff (a developer's step, through update-reports): each corner a make of its own, then the report
+extracted-corners: extracted
+	$(MAKE) hysteresis-extracted ramp-extracted CORNER=ss
+	$(MAKE) hysteresis-extracted ramp-extracted CORNER=ff
+	$(PY) hystreport.py --corners tt,ss,ff --out $(REPORTS)/hysteresis_extracted_corners.md \
+	    --record report_extracted_corners
 
 # Mismatch (tt_mm): fraction of K5 and K1 samples with hysteresis, 95 % interval, and every instance's drawn
 # Vth offset (mismatch.py checks that it varies). MM_SCALE=k: devices x k.
@@ -133,11 +171,12 @@ $(REC)/mismatch/extracted.json $(MMXOUT).md $(MMXOUT).csv $(MMXOUT)_draws.csv &:
 	$(PY) mismatch.py $(MMXARGS) --record extracted
 
 # Hysteresis by a slow triangle-ramp transient (hystramp.py): the independent check of the DC-sweep
-# bench, on the same schematic netlist. JOBS > 2 runs 2 ngspice.
-ramp: $(REC)/ramp/schematic.json
+# bench, on the same schematic netlist, the same coarse grid, its own refinement of every onset. JOBS > 2
+# runs the coarse grid in 2 ngspice.
+ramp ramp-schematic: $(REC)/ramp/schematic.json
 $(REC)/ramp/schematic.json $(HYST)/ramp_sweep.csv $(HYST)/ramp_onset.csv &: $(SCHEMNET) $(HERE)/hystramp.py $(RECSRC) $(MODELS)
 	$(PY) hystramp.py --netlist $< --cells swalt_tist_k5,swalt_tist_k1,swalt_tist_k1o5,swalt_st6,swalt_inv_1 \
-	    --label schematic --corner tt --temp 27 --vdd $(VGRID) --rundir $(HYST)/ramp_runs \
+	    --label schematic --corner tt --temp 27 --vdd $(VGRID) --refine $(REFINE) --rundir $(HYST)/ramp_runs \
 	    --sweep $(HYST)/ramp_sweep.csv --onset $(HYST)/ramp_onset.csv --jobs $(JOBS) --record schematic
 
 # Faults drawn in layout (faults.py, layout_faults.py), each on copies of a generated cell in

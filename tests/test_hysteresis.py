@@ -52,18 +52,66 @@ def test_width_threshold(w, state):
     assert hb.classify([20.0 + w], [20.0])[0] == state
 
 
-@pytest.mark.parametrize("up,dn,bistable,state", [
-    ([30.0], [], None, "stuck"),            # switches up, never back: window past the lower rail
-    ([], [], True, "stuck"),                # never switches, two states at A = 0
-    ([], [], False, "noswitch"),            # never switches, one state: misses VDD/2
+VDD = 60.0
+LO, HI = 0.006, 0.054        # a state near each rail (V), 10 % of VDD from it
+
+
+def ev(f_start=LO, f_top=LO, r_start=None, r_end=None, r_cross=(), lo=None, hi=None, against=0.0):
+    """Evidence of one VDD (60 mV): the forward sweep's outputs at A = 0 and at A = VDD, the reverse
+    sweep's at A = VDD and at A = 0 (None: it did not run) and its crossings, the extremes."""
+    outs = [x for x in (f_start, f_top, r_start, r_end) if x is not None]
+    return hb.Evidence(VDD, f_start, f_top, r_start, r_end, list(r_cross), min(outs) if lo is None else lo,
+                       max(outs) if hi is None else hi, against)
+
+
+@pytest.mark.parametrize("up,dn,e,state", [
+    # the window's lower edge past 0: up at 30, never back; power-up with A = VDD holds high to A = 0
+    ([30.0], [], ev(f_top=HI, r_start=HI, r_end=HI), "stuck"),
+    ([30.0], [], ev(f_top=HI, r_start=HI, r_end=LO, r_cross=[5.0]), "erratic"),   # reverse comes back
+    ([30.0], [], None, "erratic"),                                               # no reverse sweep
+    # never switches: low over the whole rise, high over the whole reverse fall: wider than the supply
+    ([], [], ev(r_start=HI, r_end=HI), "stuck"),
+    # low over the whole rise, and power-up with A = VDD high, coming down at 20: edge past VDD
+    ([], [], ev(r_start=HI, r_end=LO, r_cross=[20.0]), "stuck"),
+    ([], [], ev(r_start=LO, r_end=LO), "noswitch"),                       # one state, on its rail
+    ([], [], ev(f_start=0.02, f_top=0.025, r_start=0.025, r_end=0.02), "amplifier"),   # one state, off it
+    ([], [], ev(r_start=LO, r_end=LO, r_cross=[20.0, 21.0]), "erratic"),
+    ([], [], None, "erratic"),
     ([30.0, 31.0], [20.0], None, "erratic"),
     ([30.0], [20.0, 21.0], None, "erratic"),
-    ([], [20.0], None, "erratic")])
-def test_states(up, dn, bistable, state):
-    assert hb.classify(up, dn, bistable)[0] == state
+    ([], [20.0], ev(r_start=HI, r_end=HI), "erratic")])
+def test_states(up, dn, e, state):
+    assert hb.classify(up, dn, e)[0] == state
 
 
-A, H, S, N = "amplifier", "hysteresis", "stuck", "noswitch"
+@pytest.mark.parametrize("frac,state", [(0.0999, "noswitch"), (0.1001, "amplifier")])
+def test_leaves_a_rail(frac, state):
+    """`noswitch` only while the output stays within RAIL_MARGIN x VDD of one rail: just inside and just
+    past, at the low rail and at the high one."""
+    v = VDD * 1e-3
+    low = ev(f_start=0.001, f_top=0.002, r_start=0.002, r_end=0.001, hi=frac * v)
+    high = ev(f_start=v - 0.001, f_top=v - 0.002, r_start=v - 0.002, r_end=v - 0.001, lo=v - frac * v)
+    assert hb.classify([], [], low)[0] == state
+    assert hb.classify([], [], high)[0] == state
+
+
+@pytest.mark.parametrize("bad,state", [(0.0199, "hysteresis"), (0.0201, "erratic")])
+def test_step_against_the_sense(bad, state):
+    """A sweep whose output steps against the cell's sense by more than AGAINST_MAX_MV is a false DC
+    point (erratic); just below, the window counts."""
+    assert hb.classify([30.0], [20.0], ev(against=bad))[0] == state
+
+
+def test_against_is_measured_along_the_input():
+    """Rows (s, A, out): a non-inverting output falling while A rises steps against it; rising while A
+    falls too; the inverting sense the other way."""
+    rise = [(0, 0.0, 0.0), (1, 1.0, 0.1), (2, 2.0, 0.07), (3, 3.0, 0.2)]
+    fall = [(0, 3.0, 0.2), (1, 2.0, 0.25), (2, 1.0, 0.1)]
+    assert hb.against(rise, +1) == pytest.approx(0.03) and hb.against(fall, +1) == pytest.approx(0.05)
+    assert hb.against(rise, -1) == pytest.approx(0.13) and hb.against(fall, -1) == pytest.approx(0.15)
+
+
+A, H, S, N, E = "amplifier", "hysteresis", "stuck", "noswitch", "erratic"
 
 
 @pytest.mark.parametrize("states,expect", [
@@ -72,11 +120,43 @@ A, H, S, N = "amplifier", "hysteresis", "stuck", "noswitch"
     ([A, H, A, H, H], 36),                  # an amplifier step above an early window breaks that run
     ([A, A, H, H, A], None),                # ends as an amplifier: no onset
     ([A, A, H, N, S], None),                # noswitch is not hysteresis
+    ([A, A, H, E, S], None),                # nor is erratic
     ([H, H, H, H, H], None),                # below the grid: not resolved
     ([S, S, S, S, S], None),
     ([A, A, A, A, A], None)])
 def test_onset_rule(states, expect):
     assert hb.onset(list(zip((30, 32, 34, 36, 38), states))) == expect
+    assert hb.onset(list(zip((30.25, 32.25, 34.25, 36.25, 38.25), states))) == \
+        (None if expect is None else expect + 0.25)
+
+
+@pytest.mark.parametrize("rows,res,want", [
+    ([(50, A), (55, H)], 0.25, [52.5]),
+    ([(50, A), (50.25, H)], 0.25, []),                   # one refine step apart: resolved
+    ([(50, A), (50.5, H)], 0.25, [50.25]),               # two: halved
+    ([(50, A), (55, A), (60, H), (65, S)], 0.25, [57.5, 62.5]),
+    ([(50, H), (55, H)], 0.25, []),
+    ([(50.25, A), (51.25, H)], 0.25, [50.75])])
+def test_bisection(rows, res, want):
+    assert hb.bisect_points(rows, res) == want
+
+
+def test_bisection_reaches_the_step():
+    """Halving from a 5 mV grid step lands within 0.25 mV of a change of state, on multiples of 0.25."""
+    rows, true = [(50.0, A), (55.0, H)], 51.3
+    for _ in range(10):
+        new = hb.bisect_points(rows, 0.25)
+        if not new:
+            break
+        rows += [(v, H if v >= true else A) for v in new]
+    a = max(v for v, s in rows if s == A)
+    h = min(v for v, s in rows if s == H)
+    assert h - a == 0.25 and a < true <= h and all((v * 4) == int(v * 4) for v, _ in rows)
+
+
+def test_stuck_ranges():
+    assert hb.stuck_ranges([(60, H), (65, S), (70, S), (75, H), (80, S)]) == [(65, 70), (80, 80)]
+    assert hb.stuck_ranges([(60, H)]) == []
 
 
 GOOD = {"swalt_tist_k5": 54, "swalt_tist_k1": 62, "swalt_tist_k1o5": 84, "swalt_st6": 114}
@@ -105,13 +185,45 @@ def test_method_agreement_gate(d, passes):
     assert (abs(d) <= METHOD_AGREE_MV) == passes
 
 
+# ---------------------------------------------------------------- nodes with no DC path
+ISLAND = ROOT / "tests" / "cases" / "hyst_island.spice"
+
+
+def test_no_dc_path_names_the_islands():
+    """The hand-written cell of tests/cases holds a li1 piece joined by a capacitor only, a node joined to
+    the cell by a MOS gate only, and a node behind a resistor (which has a path)."""
+    assert hb.no_dc_path([ISLAND], "swalt_inv_1") == ["gate_only", "li_10_20#"]
+
+
+def test_singular_matrix_stops_the_bench():
+    """ngspice only warns on a singular matrix and goes on; the bench stops, naming the node."""
+    with pytest.raises(hb.BenchError, match=r"check node x0\.m1_1_2#"):
+        hb.check_output("run", "Note: x\nWarning: singular matrix:  check node x0.m1_1_2#\n")
+    hb.check_output("run", "Warning: Dynamic gmin stepping failed\nNote: Transient op finished successfully\n")
+
+
+def test_bench_refuses_a_netlist_with_an_island(tmp_path):
+    """The bench stops before ngspice starts, naming every node with no DC path, and writes no sweep."""
+    p = subprocess.run([sys.executable, str(SCI / "hysteresis.py"), "--netlist", str(ISLAND), "--label", "x",
+                        "--cells", "swalt_inv_1", "--n", "1.3", "--rundir", str(tmp_path / "run"),
+                        "--out", str(tmp_path / "out")], capture_output=True, text=True, cwd=SCI)
+    assert p.returncode != 0 and "li_10_20#" in p.stderr and "gate_only" in p.stderr, p.stderr
+    assert not (tmp_path / "out").exists() and not (tmp_path / "run" / "ngspice.out").exists()
+
+
 # ---------------------------------------------------------------- the real sweep
 def test_sweep_is_whole(schematic):
-    """Every cell at every VDD of the stated grid, 30..250 mV in 2 mV steps."""
-    cells = dc_record().data["cells"]
-    assert sorted(cells) == sorted(hb.CELLS)
+    """Every cell at every VDD of the coarse grid (30..250 mV in 5 mV steps), and every onset resolved
+    to the refinement step: the highest VDD swept below it lies within REFINE_MV."""
+    r = dc_record()
+    cells = r.data["cells"]
+    assert sorted(cells) == sorted(hb.CELLS) and r.data["refine_mV"] <= 0.25
     for c in hb.CELLS:
-        assert sorted(row[0] for row in cells[c]["sweep"]) == list(range(30, 251, 2)), c
+        vdds = sorted(row[0] for row in cells[c]["sweep"])
+        assert set(range(30, 251, 5)) <= set(vdds), c
+        on = cells[c]["onset_mV"]
+        if on is not None:
+            assert on - max(v for v in vdds if v < on) <= r.data["refine_mV"] + 1e-9, (c, on)
 
 
 def test_onset_order_on_schematics(schematic):
@@ -170,37 +282,45 @@ def _hyst(tmp_path, rundir, env=None):
         subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(ROOT / "cells" / "tist_k5.cdl"),
                         str(ROOT / "cells" / "inv_1.cdl")], check=True)
     p = subprocess.run([sys.executable, str(SCI / "hysteresis.py"), "--netlist", str(net), "--label", "x",
-                        "--cells", ",".join(CELLS2), "--vdd", GRID2, "--n", "1.3", "--rundir", str(rundir),
+                        "--cells", ",".join(CELLS2), "--vdd", GRID2, "--refine", "0.25", "--n", "1.3", "--rundir", str(rundir),
                         "--out", str(tmp_path / "out")], capture_output=True, text=True, cwd=SCI, env=env)
     assert p.returncode == 0, p.stdout + p.stderr
     return net
 
 
 def test_session_writes_the_files_each_cells_own_run_writes(tmp_path):
-    """The one session writes, for every cell, the very sweep files that an ngspice run of that cell's
-    own deck alone writes (byte for byte), and the reported states and widths are the ones measured
-    on those separate runs."""
+    """The session, driven through its pipe, refines from what it measured (K5's onset between 50 and
+    60 mV bisected to 0.25 mV) and writes, for every cell, the very sweep files that a batch ngspice run
+    of that cell's replay deck (<cell>/bench.sp) alone writes, byte for byte; the reported states and
+    widths are the ones measured on those separate runs."""
     need_kit()
-    net = _hyst(tmp_path, tmp_path / "session")
-    lo, hi, st = (int(x) for x in GRID2.split(":"))
-    vdds = list(range(lo, hi + 1, st))
+    _hyst(tmp_path, tmp_path / "session")
+    assert "swept again with another input step (a step against the cell's sense): none" in \
+        (tmp_path / "out" / "x_tt_027C.md").read_text()
     alone = tmp_path / "alone"
-    for c, text in hb.cell_decks([net], CELLS2, "tt", 27.0, vdds).items():
-        assert (tmp_path / "session" / c / "bench.sp").read_text() == text, c
+    for c in CELLS2:
+        text = (tmp_path / "session" / c / "bench.sp").read_text()
+        assert text.startswith((tmp_path / "session" / c / "circuit.sp").read_text().replace(".end\n", ""))
         hb.run(alone / c, text)                                   # its own ngspice process
     files = sorted(str(f.relative_to(alone)) for f in alone.glob("swalt_*/c*_*.txt"))
     got = sorted(str(f.relative_to(tmp_path / "session")) for f in (tmp_path / "session").glob("swalt_*/c*_*.txt"))
-    assert len(files) >= len(CELLS2) * len(vdds) and got == files
+    assert got == files
     assert all((tmp_path / "session" / f).read_bytes() == (alone / f).read_bytes() for f in files)
     with (tmp_path / "out" / "sweep.csv").open() as f:
-        rows = [(r["cell"], int(r["vdd_mV"]), r["state"], r["width_mV"]) for r in csv.DictReader(f)]
-    want = [(c, v, s, hb.fmt(w)) for c in CELLS2 for v, s, w, *_ in hb.measure_cell(alone / c, 0, vdds)]
+        rows = [(r["cell"], float(r["vdd_mV"]), r["state"], r["width_mV"]) for r in csv.DictReader(f)]
+    k5 = sorted(v for c, v, _, _ in rows if c == "swalt_tist_k5")
+    assert len(k5) > 3 and any(50 < v < 60 for v in k5) and any(v % 1 for v in k5), k5
+    want = []
+    for c in CELLS2:
+        vdds = sorted(float(f.stem[3:]) for f in (alone / c).glob("c0_*.txt") if not f.stem.endswith("_r"))
+        want += [(c, v, s, hb.fmt(w)) for v, s, w, *_ in hb.measure_cell(alone / c, 0, vdds, sense=hb.SENSE[hb.CELLS[c][0]])]
     assert rows == want
 
 
 def test_bench_is_one_ngspice_process(tmp_path):
-    """One call of the bench starts ngspice once (counted by a stand-in on PATH that logs each start and
-    runs the real one), and that one process swept every cell at every VDD."""
+    """One call of the bench starts ngspice once, in pipe mode (counted by a stand-in on PATH that logs
+    each start and runs the real one), and that one process swept every cell: the coarse grid and the
+    VDDs chosen after it."""
     need_kit()
     import os
     import shutil
@@ -214,27 +334,35 @@ def test_bench_is_one_ngspice_process(tmp_path):
     run = tmp_path / "session"
     _hyst(tmp_path, run, env={**os.environ, "PATH": f"{bin_}{os.pathsep}{os.environ['PATH']}"})
     starts = log.read_text().splitlines()
-    assert starts == [f"{run} -b session.sp"], starts
-    deck = (run / "session.sp").read_text()
-    assert [l for l in deck.splitlines() if l.startswith("source")] == ["source bench.sp"] * len(CELLS2)
+    assert starts == [f"{run} -p"], starts
+    out = (run / "ngspice.out").read_text()
+    assert out.count("source circuit.sp") == len(CELLS2) and out.count("remcirc") == len(CELLS2)
     for c in CELLS2:
-        assert f"cd {c}" in deck
-        assert sorted(f.name for f in (run / c).glob("c0_*.txt") if not f.stem.endswith("_r")) == \
-            sorted(f"c0_{v}.txt" for v in (50, 60, 70)), c
+        swept = {f.stem[3:] for f in (run / c).glob("c0_*.txt") if not f.stem.endswith("_r")}
+        assert {"50", "60", "70"} <= swept, (c, swept)
 
 
 def test_stale_sweeps_are_not_read(tmp_path, monkeypatch):
     """A cell's sweep files from an earlier run are removed before the session runs: a session that
-    writes none (here a stand-in ngspice that does nothing) leaves the sweep missing, which stops the
-    bench, instead of reporting the old figures."""
-    calls = []
-    monkeypatch.setattr(hb.subprocess, "run", lambda argv, **kw: calls.append(argv) or
-                        subprocess.CompletedProcess(argv, 0, "", ""))
-    old = tmp_path / "swalt_inv_1" / "c0_50.txt"
-    old.parent.mkdir()
+    writes none (here a stand-in that answers every command and runs nothing) leaves the sweep
+    missing, which stops the bench, instead of reporting the old figures."""
+    need_kit()
+
+    class Dumb:
+        def __init__(self, rundir):
+            pass
+
+        def do(self, cmds):
+            return ""
+
+        def close(self):
+            return 0.0
+    monkeypatch.setattr(hb, "Session", Dumb)
+    net = tmp_path / "inv.spice"
+    subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(ROOT / "cells" / "inv_1.cdl")], check=True)
+    old = tmp_path / "run" / "swalt_inv_1" / "c0_50.txt"
+    old.parent.mkdir(parents=True)
     old.write_text("stale\n")
-    hb.run_session(tmp_path, {"swalt_inv_1": "* deck\n.end\n"})
-    assert calls == [["ngspice", "-b", "session.sp"]]
-    assert not old.exists() and (tmp_path / "swalt_inv_1" / "bench.sp").read_text() == "* deck\n.end\n"
-    with pytest.raises(FileNotFoundError):                     # the stale file would read as 1 point
-        hb.measure_cell(tmp_path / "swalt_inv_1", 0, [50])
+    with pytest.raises(FileNotFoundError):
+        hb.run_session(tmp_path / "run", [net], ["swalt_inv_1"], "tt", 27.0, [50.0])
+    assert not old.exists()

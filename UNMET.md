@@ -1,7 +1,5 @@
 | figure | target | measured | issue |
 |---|---|---|---|
-| Onset order on extracted netlists | one ngspice session of up/down DC sweeps on the RC-extracted cells: K5 < K1 < K1/5, st6 above K5, no hysteresis on swalt_inv_1; DC and ramp onsets within 2 mV | swalt_tist_k5: no onset (hysteresis 52..64 mV, misread `noswitch` at 66-68 mV, stuck from 70 mV); not in CI | #15 |
-| Extracted onsets at ss and ff | extracted onsets and stuck ranges at ss and ff in the committed report | not run | #15 |
 | Inner-node fault in layout | feedback-inverter output of swalt_tist_k5 and _k1 cut in li1/met1 in the .mag: LVS fails, no hysteresis on the extracted cell, acceptance fails | cut in a schematic copy only (hysteresis vanishes, acceptance fails); the layout cut is not built | #15 |
 | Contact-removal fault on the bench | every contact of one node of a Schmitt cell removed in layout: LVS and contact count fail, the bench reports the hysteresis it became | LVS and contact count fail; not on the bench | #15 |
 | Mismatch on the extracted cells | swalt_tist_k5 and _k1 extracted, tt_mm, N = 200 at 50, 55, 60 mV: fraction with hysteresis and 95 % interval | schematic only | #15 |

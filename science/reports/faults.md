@@ -4,9 +4,9 @@ Each fault is drawn into a copy of a generated cell's .mag (science/layout_fault
 
 | fault | cell | drawn | LVS | contact count | hysteresis became (damaged) | clean copy | acceptance catches it |
 |---|---|---|---|---|---|---|---|
-| cut_tist_k5 | swalt_tist_k5 | gap in the drain diffusion, 10 shape(s) | fail | pass | onset none: 30-250 amplifier | onset 60 mV, LVS pass, count pass | not shown: the clean onsets fail it too |
-| cut_tist_k1 | swalt_tist_k1 | gap in the drain diffusion, 2 shape(s) | fail | pass | onset none: 30-250 amplifier | onset 70 mV, LVS pass, count pass | not shown: the clean onsets fail it too |
-| contacts_tist_k5 | swalt_tist_k5 | every ndiffc of one node removed, 2 shape(s) | fail | fail | onset none: 30-250 noswitch | onset 60 mV, LVS pass, count pass | not shown: the clean onsets fail it too |
+| cut_tist_k5 | swalt_tist_k5 | gap in the drain diffusion, 10 shape(s) | fail | pass | onset none: 30-250 amplifier | onset 60 mV, LVS pass, count pass | yes, it fails |
+| cut_tist_k1 | swalt_tist_k1 | gap in the drain diffusion, 2 shape(s) | fail | pass | onset none: 30-250 amplifier | onset 70 mV, LVS pass, count pass | yes, it fails |
+| contacts_tist_k5 | swalt_tist_k5 | every ndiffc of one node removed, 2 shape(s) | fail | fail | onset none: 30-60 amplifier, 70-250 noswitch | onset 60 mV, LVS pass, count pass | yes, it fails |
 
 ## cut_tist_k5: caught
 
@@ -29,10 +29,10 @@ cut_tist_k5: gap in the drain diffusion in swalt_tist_k5
     bench: onset none mV; 30-250 amplifier
   clean: LVS Circuits match uniquely.; contact count agrees
     drains of the transistors gated by X: Z (gates A/X)
-    bench: onset 60 mV; 30 noswitch, 40-50 amplifier, 60 hysteresis 35.2, 70-250 stuck
-  acceptance, clean extracted onsets: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
+    bench: onset 60 mV; 30-50 amplifier, 60 hysteresis 39.9, 70-250 stuck
+  acceptance, clean extracted onsets: PASS
   acceptance with the damaged cell: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
-  acceptance catches it: not shown: the clean onsets fail it too
+  acceptance catches it: yes, it fails
   caught: lvs yes, own_nodes yes, bench yes; control passes: lvs yes, contacts yes, bench yes, own_nodes yes
 ```
 
@@ -50,9 +50,9 @@ cut_tist_k1: gap in the drain diffusion in swalt_tist_k1
   clean: LVS Circuits match uniquely.; contact count agrees
     drains of the transistors gated by X: Z (gates A/X)
     bench: onset 70 mV; 30-60 amplifier, 70-240 hysteresis 12.3..225.8, 250 stuck
-  acceptance, clean extracted onsets: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
-  acceptance with the damaged cell: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep; swalt_tist_k1: no onset of hysteresis in the sweep
-  acceptance catches it: not shown: the clean onsets fail it too
+  acceptance, clean extracted onsets: PASS
+  acceptance with the damaged cell: FAIL: swalt_tist_k1: no onset of hysteresis in the sweep
+  acceptance catches it: yes, it fails
   caught: lvs yes, own_nodes yes, bench yes; control passes: lvs yes, contacts yes, bench yes, own_nodes yes
 ```
 
@@ -63,14 +63,14 @@ VDD 30:250:10 mV.
 ```
 contacts_tist_k5: every ndiffc of one node removed in swalt_tist_k5
   node: n diffusion on Z beside A/X at (3.327, 0.815) um
+  drawn: ndiffc [649, 85, 683, 119]
   drawn: ndiffc [649, 153, 683, 187]
-  drawn: ndiffc [649, 221, 683, 255]
   damaged: LVS Netlists do not match.; contact count DISAGREES: contacts swalt_tist_k5 Z "n diffusion": layout 4, report 6  DISAGREE
-    bench: onset none mV; 30-250 noswitch
+    bench: onset none mV; 30-60 amplifier, 70-250 noswitch
   clean: LVS Circuits match uniquely.; contact count agrees
-    bench: onset 60 mV; 30 noswitch, 40-50 amplifier, 60 hysteresis 35.2, 70-250 stuck
-  acceptance, clean extracted onsets: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
+    bench: onset 60 mV; 30-50 amplifier, 60 hysteresis 39.9, 70-250 stuck
+  acceptance, clean extracted onsets: PASS
   acceptance with the damaged cell: FAIL: swalt_tist_k5: no onset of hysteresis in the sweep
-  acceptance catches it: not shown: the clean onsets fail it too
+  acceptance catches it: yes, it fails
   caught: lvs yes, contacts yes; control passes: lvs yes, contacts yes, bench yes
 ```

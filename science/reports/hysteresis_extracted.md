@@ -1,0 +1,47 @@
+# Hysteresis onsets on the extracted cells, tt_027C
+
+RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, one ngspice session, coarse grid 30..250 mV in 5 mV steps, every change of state bisected to 0.25 mV) and ramp transient (hystramp.py, its own bench, grid 30:250:5, each onset's bracket refined to 0.25 mV). Onset: the lowest VDD with hysteresis (window > 1 mV inside the supply) from which every higher VDD is hysteresis or stuck. Predicted: eq. (6) with n = 1.327 (gm/Id at tt), eq. (1) for swalt_st6; never a pass mark.
+
+| cell | onset DC (mV) | onset ramp (mV) | DC - ramp (mV) | schematic onset (mV) | predicted (mV) | width at 100 mV | width at 200 mV | stuck (mV) |
+|---|---|---|---|---|---|---|---|---|
+| swalt_tist_k5 | 50.75 | 50.75 | +0.00 | 51.5 | 46.4 | stuck | stuck | 65.75..250 |
+| swalt_tist_k1 | 60.25 | 60.25 | +0.00 | 60.75 | 54.7 | 57.3 | 182.8 | 248.25..250 |
+| swalt_tist_k1o5 | 82.75 | 82.75 | +0.00 | 83.5 | 74.9 | 7.3 | 78.2 | - |
+| swalt_st6 | 114.75 | 114.75 | +0.00 | 114 | 74.7 | amplifier | 31.6 | - |
+| swalt_inv_1 | none | none | - | none | - | amplifier | amplifier | - |
+
+Acceptance on the extracted sweep (K5 < K1 < K1/5, st6 above K5, no hysteresis on swalt_inv_1): PASS
+
+VDDs swept: DC 252, ramp 253 (cell-VDDs; each run's CPU seconds are in its record, data.cpu_s). DC sweeps swept again with another input step (a step against the cell's sense): swalt_tist_k5 155 mV (1020 steps).
+
+# Hysteresis onsets on the extracted cells, ss_027C
+
+RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, one ngspice session, coarse grid 30..250 mV in 5 mV steps, every change of state bisected to 0.25 mV) and ramp transient (hystramp.py, its own bench, grid 30:250:5, each onset's bracket refined to 0.25 mV). Onset: the lowest VDD with hysteresis (window > 1 mV inside the supply) from which every higher VDD is hysteresis or stuck. Predicted: eq. (6) with n = 1.336 (gm/Id at ss), eq. (1) for swalt_st6; never a pass mark. The schematic bench runs at tt only.
+
+| cell | onset DC (mV) | onset ramp (mV) | DC - ramp (mV) | schematic onset (mV) | predicted (mV) | width at 100 mV | width at 200 mV | stuck (mV) |
+|---|---|---|---|---|---|---|---|---|
+| swalt_tist_k5 | 57.25 | 57.25 | +0.00 | - | 46.6 | stuck | stuck | 65.5..250 |
+| swalt_tist_k1 | 66.75 | 66.5 | +0.25 | - | 54.9 | 51.0 | stuck | 119.75..250 |
+| swalt_tist_k1o5 | 89.5 | 88.75 | +0.75 | - | 75.1 | 4.1 | 78.0 | - |
+| swalt_st6 | 120 | 119 | +1.00 | - | 74.7 | amplifier | 30.4 | - |
+| swalt_inv_1 | none | none | - | - | - | amplifier | amplifier | - |
+
+Acceptance on the extracted sweep (K5 < K1 < K1/5, st6 above K5, no hysteresis on swalt_inv_1): PASS
+
+VDDs swept: DC 259, ramp 253 (cell-VDDs; each run's CPU seconds are in its record, data.cpu_s). DC sweeps swept again with another input step (a step against the cell's sense): swalt_tist_k5 35 mV (1020 steps), swalt_tist_k5 45 mV (1020 steps), swalt_tist_k5 57.25 mV (1020 steps), swalt_tist_k5 57.5 mV (1020 steps), swalt_tist_k5 125 mV (1020 steps).
+
+# Hysteresis onsets on the extracted cells, ff_027C
+
+RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, one ngspice session, coarse grid 30..250 mV in 5 mV steps, every change of state bisected to 0.25 mV) and ramp transient (hystramp.py, its own bench, grid 30:250:5, each onset's bracket refined to 0.25 mV). Onset: the lowest VDD with hysteresis (window > 1 mV inside the supply) from which every higher VDD is hysteresis or stuck. Predicted: eq. (6) with n = 1.316 (gm/Id at ff), eq. (1) for swalt_st6; never a pass mark. The schematic bench runs at tt only.
+
+| cell | onset DC (mV) | onset ramp (mV) | DC - ramp (mV) | schematic onset (mV) | predicted (mV) | width at 100 mV | width at 200 mV | stuck (mV) |
+|---|---|---|---|---|---|---|---|---|
+| swalt_tist_k5 | 55.25 | 55.25 | +0.00 | - | 46.2 | stuck | stuck | 63.75..250 |
+| swalt_tist_k1 | 64.75 | 64.5 | +0.25 | - | 54.4 | 52.8 | stuck | 124..250 |
+| swalt_tist_k1o5 | 87.25 | 87.5 | -0.25 | - | 74.5 | 5.6 | 76.4 | - |
+| swalt_st6 | 114 | 114 | +0.00 | - | 74.7 | amplifier | 31.8 | - |
+| swalt_inv_1 | none | none | - | - | - | amplifier | amplifier | - |
+
+Acceptance on the extracted sweep (K5 < K1 < K1/5, st6 above K5, no hysteresis on swalt_inv_1): PASS
+
+VDDs swept: DC 249, ramp 253 (cell-VDDs; each run's CPU seconds are in its record, data.cpu_s). DC sweeps swept again with another input step (a step against the cell's sense): swalt_tist_k5 195 mV (1020 steps), swalt_tist_k1 124 mV (1020 steps).
