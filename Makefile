@@ -125,8 +125,8 @@ sizing slope: models
 	$(SCI) JOBS=$(JOBS) $@
 hysteresis ramp mismatch: models $(if $(filter extracted,$(NETLIST)),pex)
 	@case "$(NETLIST)" in schematic|extracted) ;; *) echo "$@: NETLIST must be schematic or extracted" >&2; exit 2;; esac
-	@case "$(NETLIST)/$(CORNER)/$@" in */tt/*|extracted/ss/[hr]*|extracted/ff/[hr]*) ;; \
-	  *) echo "$@: CORNER=$(CORNER) runs with NETLIST=extracted (hysteresis, ramp) only" >&2; exit 2;; esac
+	@case "$(NETLIST)/$(CORNER)/$@" in */tt/*|extracted/ss/[hr]*|extracted/ff/[hr]*|schematic/ss/h*|schematic/ff/h*) ;; \
+	  *) echo "$@: CORNER=$(CORNER) runs hysteresis (both netlists) and ramp (extracted) only" >&2; exit 2;; esac
 	$(SCI) JOBS=$(JOBS) CORNER=$(CORNER) $@-$(NETLIST)
 faults: science-extracted
 

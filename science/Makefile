@@ -80,12 +80,14 @@ $(REC)/sizing/choice.json $(REPORTS)/sizing.md $(REPORTS)/sizing.json &: $(HERE)
 
 # One ngspice session (hysteresis.py drives it through a pipe): DC sweeps up and down of every cell over the
 # coarse grid, each cell's circuit loaded in turn, then VDDs chosen from those results around every change
-# of state. The schematic runs at tt only.
-hysteresis-schematic: $(REC)/hysteresis/schematic.json
-$(REC)/hysteresis/schematic.json $(HYST)/schematic_tt_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) $(MODELS)
-	$(PY) hysteresis.py --netlist $(SCHEMNET) --label schematic --vdd $(VGRID) --refine $(REFINE) \
-	    --slope $(HYST)/slope.csv --rundir $(HYST)/run-schematic --out $(HYST) --record schematic
-	@cat $(HYST)/schematic_tt_027C.md
+# of state. At CORNER (CI: tt; ss and ff for the extracted report's corners).
+SITEM    := schematic$(if $(filter-out tt,$(CORNER)),_$(CORNER))
+hysteresis-schematic: $(REC)/hysteresis/$(SITEM).json
+$(REC)/hysteresis/$(SITEM).json $(HYST)/schematic_$(CORNER)_027C.md &: $(SCHEMNET) $(REC)/slope/unit.json $(HYSTSRC) \
+        $(MODELS)
+	$(PY) hysteresis.py --netlist $(SCHEMNET) --label schematic --corner $(CORNER) --vdd $(VGRID) --refine $(REFINE) \
+	    --slope $(HYST)/slope.csv --rundir $(HYST)/run-schematic-$(CORNER) --out $(HYST) --record $(SITEM)
+	@cat $(HYST)/schematic_$(CORNER)_027C.md
 
 # On the extracted netlists of the Schmitt cells (sign-off's pex step), the same netlists the Liberty
 # uses, at CORNER.
@@ -118,8 +120,8 @@ $(REC)/hysteresis/report_extracted.json $(REPORTS)/hysteresis_extracted.md &: $(
 	$(PY) hystreport.py --corners tt --out $(REPORTS)/hysteresis_extracted.md --record report_extracted
 # ss and ff (a developer's step, through update-reports): each corner a make of its own, then the report
 extracted-corners: extracted
-	$(MAKE) hysteresis-extracted ramp-extracted CORNER=ss
-	$(MAKE) hysteresis-extracted ramp-extracted CORNER=ff
+	$(MAKE) hysteresis-schematic hysteresis-extracted ramp-extracted CORNER=ss
+	$(MAKE) hysteresis-schematic hysteresis-extracted ramp-extracted CORNER=ff
 	$(PY) hystreport.py --corners tt,ss,ff --out $(REPORTS)/hysteresis_extracted_corners.md \
 	    --record report_extracted_corners
 

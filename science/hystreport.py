@@ -40,10 +40,8 @@ def section(corner):
     dc = record.load("hysteresis", item(corner))
     rp = record.load("ramp", item(corner))
     used = [dc, rp]
-    sch = None
-    if corner == "tt":
-        sch = record.load("hysteresis", "schematic")
-        used.append(sch)
+    sch = record.load("hysteresis", "schematic" if corner == "tt" else f"schematic_{corner}")
+    used.append(sch)
     cells = dc["data"]["cells"]
     ron = rp["data"]["onset_mV"]
     lines = [f"{TITLE}{dc['data']['corner']}", "",
@@ -54,7 +52,7 @@ def section(corner):
              f"{rp['data']['vdd']}, each onset's bracket refined to {rp['data']['refine_mV']:g} mV). Onset: the lowest "
              f"VDD with hysteresis (window > {hb.HYST_MIN_MV:g} mV inside the supply) from which every higher VDD "
              f"is hysteresis or stuck. Predicted: eq. (6) with n = {dc['data']['n']:.3f} (gm/Id at {corner}), eq. (1) "
-             f"for swalt_st6; never a pass mark." + ("" if sch else " The schematic bench runs at tt only."), "",
+             f"for swalt_st6; never a pass mark. Schematic: the DC bench on the hand-written CDLs at {corner}.", "",
              "| cell | onset DC (mV) | onset ramp (mV) | DC - ramp (mV) | schematic onset (mV) | predicted (mV) "
              "| width at 100 mV | width at 200 mV | stuck (mV) |",
              "|---|---|---|---|---|---|---|---|---|"]
