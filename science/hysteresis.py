@@ -42,7 +42,8 @@ Why this way (each seen here; TOOL-FACTS has the background):
   one; the same cell with its wire resistors merged sweeps clean). On the tt grid of 2 mV it gave 6 such
   sweeps (e.g. K1/5 at 48 mV a step of -0.43 mV, at 198 mV a switch 5 mV early), KLU 9, pivrel=1 3.
   The batch decks of mismatch.py and sizing.py keep OPTIONS: in mismatch's tt_mm decks on the extracted
-  K5, pivrel=1 met a singular pivot at X.n7 during gmin stepping (1 of 12 samples), which stops them.
+  K5, pivrel=1 met a singular pivot at X.n7 during gmin stepping (1 of 12 samples), which stops them;
+  mismatch.py redoes a sweep that steps back, by this bench's rule (`sweep_vdd`).
 - A sweep that steps against the cell's sense (a TI-ST's output X falling while A rises, st6's or the
   inverter's Y rising) by more than AGAINST_MAX_MV is such a point (a monotone circuit's stable branches
   rise with its input; a fold jumps with it): the VDD is swept again with another input step
@@ -140,7 +141,7 @@ def on_one_rail(ev):
 def classify(up, dn, ev=None):
     """(state, width) from the VDD/2 crossings of the rising (up) and falling (dn) input halves of the
     forward sweep (mV) and its Evidence (the module doc gives the states)."""
-    if ev is not None and ev.against > AGAINST_MAX_MV:
+    if ev is not None and steps_back(ev):
         return "erratic", None
     if len(up) == 1 and len(dn) == 1:
         w = up[0] - dn[0]
@@ -537,6 +538,37 @@ def needs_reverse(up, dn):
     return not (len(up) == 1 and len(dn) == 1)
 
 
+def steps_back(ev):
+    """The sweeps step against the cell's sense by more than AGAINST_MAX_MV: a point that is no
+    equilibrium (module doc)."""
+    return ev.against > AGAINST_MAX_MV
+
+
+def sweep_vdd(ses, d, i, v, name, sense, log, tries=(STEPS,) + RETRY_STEPS):
+    """Sweeps of cell i of the circuit loaded in the session at VDD v into d/<name>.txt (and _r.txt
+    when a half misses its crossing), with each input step count of `tries` in turn until one does not
+    step back (mismatch.py redoes its batch sweeps with RETRY_STEPS). Commands sent go to `log`.
+    (vin_up, vin_dn, Evidence, steps) of the last try."""
+    for steps in tries:
+        for f in (d / f"{name}.txt", d / f"{name}_r.txt"):
+            f.unlink(missing_ok=True)
+        cmds = sweep_cmds(i, v, name, steps=steps)
+        log.extend(cmds)
+        ses.do(cmds)
+        fwd = read_rows(d / f"{name}.txt", S_END, steps)
+        up, dn, _ = measure(fwd, v)
+        rev = None
+        if needs_reverse(up, dn):
+            cmds = sweep_cmds(i, v, name, reverse=True, steps=steps)
+            log.extend(cmds)
+            ses.do(cmds)
+            rev = read_rows(d / f"{name}_r.txt", S_TOP, steps)
+        up, dn, ev = measure(fwd, v, rev, sense)
+        if not steps_back(ev):
+            break
+    return up, dn, ev, steps
+
+
 def sweep_cell(ses, d, cell, vdds, refine, log):
     """Coarse grid, then bisection of every change of state down to `refine`, of the cell loaded in
     the session (folder d). Commands sent go to `log`. {vdd: (row, steps used)}."""
@@ -544,24 +576,7 @@ def sweep_cell(ses, d, cell, vdds, refine, log):
     got = {}
 
     def one(v):
-        for steps in (STEPS,) + RETRY_STEPS:
-            name = f"c0_{v:g}"
-            for f in (d / f"{name}.txt", d / f"{name}_r.txt"):
-                f.unlink(missing_ok=True)
-            cmds = sweep_cmds(0, v, name, steps=steps)
-            log.extend(cmds)
-            ses.do(cmds)
-            fwd = read_rows(d / f"{name}.txt", S_END, steps)
-            up, dn, _ = measure(fwd, v)
-            rev = None
-            if needs_reverse(up, dn):
-                cmds = sweep_cmds(0, v, name, reverse=True, steps=steps)
-                log.extend(cmds)
-                ses.do(cmds)
-                rev = read_rows(d / f"{name}_r.txt", S_TOP, steps)
-            up, dn, ev = measure(fwd, v, rev, sense)
-            if ev.against <= AGAINST_MAX_MV:
-                break
+        up, dn, ev, steps = sweep_vdd(ses, d, 0, v, f"c0_{v:g}", sense, log)
         return row_of(v, up, dn, ev), steps
 
     for v in vdds:

@@ -27,6 +27,16 @@ samples draw alike (`draw_errors`), and writes each instance's mean and spread (
 and input-threshold spreads beside this run's, and the run fails when the pooled spread of the
 offsets of any (model, W, L, mult) both runs hold differs by more than SIZE_TOL (`size_errors`).
 
+A batch sweep that steps against the cell's sense by more than hb.AGAINST_MAX_MV settled on a point
+that is no equilibrium (hysteresis.py: seen on the RC-extracted K5, whose decks cannot take the
+bench's pivrel=1). Each run folder sweeps such a sweep again as the DC bench does (hb.sweep_vdd, with
+hb.RETRY_STEPS input steps) in an ngspice session of its own (<run>/redo), loading the same circuit:
+first with the batch's options, then, if every step count still steps back, with the bench's pivrel=1
+(REDO_PIVREL; a singular matrix there stops the run). Sample k is drawn again by its own setseed and
+reset, and its offsets are checked equal to the batch's.
+The tally takes the redone sweep; a sweep that still steps back stops the run. redo/redone.csv lists
+them, the report and the record count them.
+
 --parts N splits the samples into N sessions of contiguous seeds, each run alone with --part K (make
 runs them side by side), then read and reported by a run without --part. Each sample starts with its
 own setseed and reset, so a part writes the very files one session writes (byte for byte, tested).
@@ -263,12 +273,141 @@ def where(d, cells, apart, i):
     return (pathlib.Path(d) / cells[i], 0) if apart else (pathlib.Path(d), i)
 
 
-def runs(d, netlists, cells, vdds, ks, seed, samples, apart, temp_c):
-    """[(folder, deck)] of one part: one deck for all cells, or (apart) one a cell."""
+def circuits(d, cells, seed, samples, apart):
+    """[(folder, cells of its circuit, seed of sample 0)] of one part: one circuit for all cells, or
+    (apart) one a cell."""
     if not apart:
-        return [(pathlib.Path(d), deck(netlists, cells, vdds, ks, seed, temp_c))]
-    return [(pathlib.Path(d) / c, deck(netlists, [c], vdds, ks, cell_seed(seed, samples, True, i), temp_c))
-            for i, c in enumerate(cells)]
+        return [(pathlib.Path(d), list(cells), seed)]
+    return [(pathlib.Path(d) / c, [c], cell_seed(seed, samples, True, i)) for i, c in enumerate(cells)]
+
+
+def runs(d, netlists, cells, vdds, ks, seed, samples, apart, temp_c):
+    """[(folder, deck, cells of its circuit, seed of sample 0)] of one part."""
+    return [(f, deck(netlists, cc, vdds, ks, s0, temp_c), cc, s0) for f, cc, s0 in circuits(d, cells, seed, samples, apart)]
+
+
+# ---------------------------------------------------------------- sweeps that step back, redone
+REDO = "redo"
+REDO_COLS = ["cell", "vdd_mV", "sample", "seed", "against_mV", "pivrel", "steps", "against_after_mV"]
+# The redo's pivoting thresholds in turn, each with every hb.RETRY_STEPS: the batch's (ngspice's 1e-3),
+# then the bench's. Neither alone cured the extracted K5's sweeps: seed 18 at 50 mV stepped back by
+# 0.022 mV with 1e-3 at every step count and not with 1; seed 105 at 60 mV by 0.025 mV with 1 at 1020
+# and 1040 steps and not with 1e-3.
+REDO_PIVREL = ("1e-3", "1")
+
+
+def sense_of(cell):
+    return hb.SENSE[hb.CELLS[cell][0]]
+
+
+def stepping_back(f, ccells, vdds, ks):
+    """[(j, vdd, k, against mV)] of the batch sweeps in folder f (cells ccells) that step against
+    their cell's sense by more than hb.AGAINST_MAX_MV."""
+    out = []
+    for k in ks:
+        for j, c in enumerate(ccells):
+            for v in vdds:
+                fwd, rev = hb.read_sweep(pathlib.Path(f) / f"c{j}_{v:g}_s{k}.txt")
+                ev = hb.measure(fwd, v, rev, sense_of(c))[2]
+                if hb.steps_back(ev):
+                    out.append((j, v, k, ev.against))
+    return out
+
+
+def redo(f, netlists, ccells, s0, todo, temp_c):
+    """Sweeps `todo` [(j, vdd, k, against mV)] of folder f again in one ngspice session in f/redo, on
+    the circuit the batch deck loaded (module doc); sample k by setseed s0 + k and reset. Writes
+    redone.csv and redo.sp (the session's commands as a deck); fails when a sample draws other
+    offsets than the batch's or a sweep still steps back after every try. Rows of redone.csv."""
+    r = pathlib.Path(f) / REDO
+    r.mkdir(parents=True, exist_ok=True)
+    for x in list(r.glob("c*_*.txt")) + [r / "circuit.sp", r / "redo.sp", r / "ngspice.out"]:
+        x.unlink(missing_ok=True)
+    rows = []
+    if todo:
+        circ = hb.circuit(netlists, ccells, "tt_mm", temp_c)
+        (r / "circuit.sp").write_text("\n".join(circ + [".end"]) + "\n")
+        names = [draw_names(j, devices(netlists, c)) for j, c in enumerate(ccells)]
+        ses, log = hb.Session(r), []
+        try:
+            ses.do(["source circuit.sp"])
+            for k in sorted({x[2] for x in todo}):
+                js = sorted({x[0] for x in todo if x[2] == k})
+                cmds = [f"setseed {s0 + k}", "reset"] + [f"print {' '.join(names[j])} > c{j}_draws_s{k}.txt" for j in js]
+                log += cmds
+                ses.do(cmds)
+                for j in js:
+                    if read_draws(r / f"c{j}_draws_s{k}.txt", names[j]) != read_draws(f / f"c{j}_draws_s{k}.txt", names[j]):
+                        raise hb.BenchError(f"{r}: {ccells[j]} sample {k} (seed {s0 + k}) drew other offsets than "
+                                            "its batch run: the redone sweeps would not be the same sample")
+                for j, v, kk, bad in sorted(x for x in todo if x[2] == k):
+                    for piv in REDO_PIVREL:
+                        cmds = [f"option pivrel={piv}"]
+                        log += cmds
+                        ses.do(cmds)
+                        up, dn, ev, steps = hb.sweep_vdd(ses, r, j, v, f"c{j}_{v:g}_s{k}", sense_of(ccells[j]), log,
+                                                         hb.RETRY_STEPS)
+                        if not hb.steps_back(ev):
+                            break
+                    if hb.steps_back(ev):
+                        raise hb.BenchError(
+                            f"{ccells[j]} at {v:g} mV, sample {k} (seed {s0 + k}): the sweep steps against the cell's "
+                            f"sense by {bad:.3f} mV, and still by {ev.against:.3f} mV with input steps "
+                            f"{', '.join(map(str, hb.RETRY_STEPS))} and pivrel {', '.join(REDO_PIVREL)} (limit {hb.AGAINST_MAX_MV:g} mV)")
+                    rows.append(dict(cell=ccells[j], vdd_mV=v, sample=k, seed=s0 + k, against_mV=f"{bad:.4f}",
+                                     pivrel=piv, steps=steps, against_after_mV=f"{ev.against:.4f}"))
+        finally:
+            ses.close()
+        (r / "redo.sp").write_text("\n".join(circ + [".control", "set wr_singlescale"] + log + [".endc", ".end"]) + "\n")
+    with open(r / "redone.csv", "w", newline="") as out:
+        w = csv.DictWriter(out, fieldnames=REDO_COLS, lineterminator="\n")
+        w.writeheader()
+        w.writerows(rows)
+    return rows
+
+
+def read_redone(f):
+    """{(cell, vdd, k): row} of folder f's redone.csv (written by every run, empty or not)."""
+    p = pathlib.Path(f) / REDO / "redone.csv"
+    if not p.exists():
+        raise hb.BenchError(f"{p}: missing: the sweeps that step back were not looked for")
+    with open(p) as x:
+        return {(r["cell"], int(r["vdd_mV"]), int(r["sample"])): r for r in csv.DictReader(x)}
+
+
+def sweep_of(f, j, cell, v, k, redone):
+    """(vin_up, vin_dn, Evidence, redone row or None) of cell j's sweep of sample k at v in folder f:
+    the batch sweep, or its redone sweep (f/redo) when the batch one steps back."""
+    fwd, rev = hb.read_sweep(pathlib.Path(f) / f"c{j}_{v:g}_s{k}.txt")
+    up, dn, ev = hb.measure(fwd, v, rev, sense_of(cell))
+    if not hb.steps_back(ev):
+        return up, dn, ev, None
+    r = redone.get((cell, v, k))
+    if r is None:
+        raise hb.BenchError(f"{f}: {cell} at {v:g} mV, sample {k}: the sweep steps against the cell's sense by "
+                            f"{ev.against:.3f} mV and was not redone")
+    steps = int(r["steps"])
+    fwd, rev = hb.read_sweep(pathlib.Path(f) / REDO / f"c{j}_{v:g}_s{k}.txt", steps)
+    up, dn, ev = hb.measure(fwd, v, rev, sense_of(cell))
+    if hb.steps_back(ev):
+        raise hb.BenchError(f"{f}: {cell} at {v:g} mV, sample {k}: the redone sweep ({steps} steps) still steps "
+                            f"against the cell's sense by {ev.against:.3f} mV")
+    return up, dn, ev, r
+
+
+def run_part(nets, todo, ks, vdds, temp_c):
+    """A part's runs: each circuit's batch deck, every sweep read whole, then the sweeps that step back
+    redone. [redone rows]."""
+    for f, text, *_ in todo:
+        run(f, text)
+    redone = []
+    for f, _, cc, s0 in todo:
+        for k in ks:
+            for v in vdds:
+                for j in range(len(cc)):
+                    hb.read_sweep(f / f"c{j}_{v:g}_s{k}.txt")
+        redone += redo(f, nets, cc, s0, stepping_back(f, cc, vdds, ks), temp_c)
+    return redone
 
 
 def done(d, started, what, cpu):
@@ -300,9 +439,10 @@ def children_cpu():
 
 def tally(rundir, cells, vdds, samples, devs, parts=1, apart=False):
     """counts {(cell, vdd): {state: count}}, the per-sample widths (mV) of hysteresis samples, the
-    rising-input thresholds (mV) of samples with one, and the draws {cell: (instances, offsets per sample)}."""
+    rising-input thresholds (mV) of samples with one, the draws {cell: (instances, offsets per sample)},
+    and the redone sweeps {(cell, vdd): [redone.csv rows]}."""
     at = {k: part_dir(rundir, parts, p) for p in range(parts) for k in part_samples(samples, parts, p)}
-    counts, widths, ups, draws = {}, {}, {}, {}
+    counts, widths, ups, draws, redone, lists = {}, {}, {}, {}, {}, {}
     for i, c in enumerate(cells):
         names = draw_names(where(".", cells, apart, i)[1], devs[c])
         draws[c] = ([d[0] for d in devs[c]], [])
@@ -310,19 +450,26 @@ def tally(rundir, cells, vdds, samples, devs, parts=1, apart=False):
             d, j = where(at[k], cells, apart, i)
             draws[c][1].append(read_draws(d / f"c{j}_draws_s{k}.txt", names))
         for v in vdds:
-            cnt, ws, us = dict.fromkeys(STATES, 0), [], []
+            cnt, ws, us, rd = dict.fromkeys(STATES, 0), [], [], []
             for k in range(samples):
                 d, j = where(at[k], cells, apart, i)
-                fwd, rev = hb.read_sweep(d / f"c{j}_{v:g}_s{k}.txt")
-                up, dn, bistable = hb.measure(fwd, v, rev)
-                state, w = hb.classify(up, dn, bistable)
+                if d not in lists:
+                    lists[d] = read_redone(d)
+                up, dn, ev, r = sweep_of(d, j, c, v, k, lists[d])
+                if r is not None:
+                    rd.append(r)
+                state, w = hb.classify(up, dn, ev)
                 cnt[state] += 1
                 if state == "hysteresis":
                     ws.append(w)
                 if len(up) == 1:
                     us.append(up[0])
-            counts[(c, v)], widths[(c, v)], ups[(c, v)] = cnt, ws, us
-    return counts, widths, ups, draws
+            counts[(c, v)], widths[(c, v)], ups[(c, v)], redone[(c, v)] = cnt, ws, us, rd
+    listed = sum(len(x) for x in lists.values())
+    used = sum(len(x) for x in redone.values())
+    if listed != used:
+        raise hb.BenchError(f"{rundir}: {listed} sweeps listed as redone, {used} of them step back")
+    return counts, widths, ups, draws, redone
 
 
 # ---------------------------------------------------------------- results
@@ -365,7 +512,21 @@ def num(x, f="{:.1f}"):
     return "" if x in (None, "") else f.format(float(x))
 
 
-def report(a, rows, met, seeds, devs, beside=None, cmp=None):
+def redone_text(rows, redone, samples):
+    """The report's line on the sweeps redone (module doc)."""
+    per = ", ".join(f"{r['cell']} at {r['vdd_mV']} mV: {r['redone']} (samples "
+                    + ", ".join(str(x["sample"]) for x in redone if (x["cell"], x["vdd_mV"]) == (r["cell"], r["vdd_mV"]))
+                    + ")" for r in rows if r["redone"])
+    worst = max((x["against_mV"] for x in redone), default=0.0)
+    after = max((x["against_after_mV"] for x in redone), default=0.0)
+    return (f"Sweeps that stepped against the cell's sense by more than {hb.AGAINST_MAX_MV:g} mV (a point that is "
+            f"no equilibrium), swept again in the same sample by the DC bench's rule (another input step; pivrel=1 if "
+            f"still needed): {len(redone)} of "
+            f"{len(rows) * samples}" + (f"; {per}; steps back up to {worst:.3f} mV before, {after:.3f} mV after."
+                                        if redone else "."))
+
+
+def report(a, rows, met, seeds, devs, beside=None, cmp=None, redone=()):
     n = a.samples
     if beside is None:
         lines = [f"# Mismatch: {a.label} netlist, tt_mm at {a.temp:g} C, {n} samples (seeds {a.seed}.."
@@ -405,6 +566,7 @@ def report(a, rows, met, seeds, devs, beside=None, cmp=None):
                   "|---|---|---|---|---|---|---|---|---|"]
         for (m, w, l, mult), (ni, s), (nt, st), ratio in cmp:
             lines.append(f"| {m} | {w:g} | {l:g} | {mult} | {ni} | {s:.3f} | {nt} | {st:.3f} | {ratio:.3f} |")
+    lines += ["", redone_text(rows, redone, n)]
     lines += ["", f"Aim (at least {AIM_FRACTION:.0%} of {AIM_CELL} samples with hysteresis at {AIM_VDD_MV} mV "
               f"or less): {'met' if met else 'not met'}."]
     return "\n".join(lines) + "\n"
@@ -460,18 +622,12 @@ def main(argv=None):
     # this run's is refused.
     if a.part is not None:
         try:
-            d, _, todo = part_runs(a.part, write=True)
+            d, nets, todo = part_runs(a.part, write=True)
             d.mkdir(parents=True, exist_ok=True)
             (d / "done").unlink(missing_ok=True)
-            for f, text in todo:
-                run(f, text)
             ks = part_samples(a.samples, a.parts, a.part)
-            for f, _ in todo:
-                for k in ks:
-                    for v in vdds:
-                        for i in (range(len(cells)) if f == d else [0]):
-                            hb.read_sweep(f / f"c{i}_{v:g}_s{k}.txt")
-            done(d, t0, f"samples {ks[0]}..{ks[-1]}", children_cpu())
+            redone = run_part(nets, todo, ks, vdds, a.temp)
+            done(d, t0, f"samples {ks[0]}..{ks[-1]}, {len(redone)} sweeps redone", children_cpu())
         except (hb.BenchError, OSError, ValueError, KeyError) as e:
             sys.exit(f"mismatch: part {a.part}: {e}")
         print(f"mismatch: part {a.part} of {a.parts} done")
@@ -479,8 +635,8 @@ def main(argv=None):
     try:
         if a.parts == 1:
             rundir.mkdir(parents=True, exist_ok=True)
-            for f, text in part_runs(0, write=True)[2]:
-                run(f, text)
+            _, nets, todo = part_runs(0, write=True)
+            run_part(nets, todo, range(a.samples), vdds, a.temp)
             cpu = children_cpu()
         else:
             dirs = []
@@ -488,13 +644,13 @@ def main(argv=None):
                 d = part_dir(rundir, a.parts, p)
                 dirs.append(d)
                 if not (d / "done").exists() or any(not (f / "bench.sp").exists() or (f / "bench.sp").read_text() != text
-                                                    for f, text in part_runs(p)[2]):
+                                                    for f, text, *_ in part_runs(p)[2]):
                     raise hb.BenchError(f"{d}: part {p} of {a.parts} has not run with these settings (--part {p})")
             t0 = min([t0] + marks(dirs, "started"))
             cpu = sum(marks(dirs, "cpu"))
         nets = part_runs(0)[1]
         devs = {c: devices(nets, c) for c in cells}
-        counts, widths, ups, draws = tally(rundir, cells, vdds, a.samples, devs, a.parts, a.apart)
+        counts, widths, ups, draws, redone = tally(rundir, cells, vdds, a.samples, devs, a.parts, a.apart)
         errs = draw_errors(draws)
         rows = []
         for (c, v), cnt in counts.items():
@@ -505,7 +661,7 @@ def main(argv=None):
                              seed=cell_seed(a.seed, a.samples, a.apart, cells.index(c)),
                              **{s: cnt[s] for s in STATES}, fraction=x / a.samples, ci_lo=lo, ci_hi=hi,
                              median_width_mV=ws[len(ws) // 2] if ws else None,
-                             n_vin_up=len(ups[(c, v)]), sd_vin_up_mV=sd(ups[(c, v)])))
+                             n_vin_up=len(ups[(c, v)]), sd_vin_up_mV=sd(ups[(c, v)]), redone=len(redone[(c, v)])))
         drows = draw_rows(draws, devs)
         beside, cmp = None, None
         if a.beside:
@@ -527,13 +683,16 @@ def main(argv=None):
     met = aim_met(rows)
     seeds = {c: (cell_seed(a.seed, a.samples, a.apart, i), cell_seed(a.seed, a.samples, a.apart, i) + a.samples - 1)
              for i, c in enumerate(cells)}
-    text = report(a, rows, met, seeds, devs, beside, cmp)
+    relist = [dict(r, vdd_mV=int(r["vdd_mV"]), sample=int(r["sample"]), seed=int(r["seed"]), steps=int(r["steps"]),
+                   against_mV=float(r["against_mV"]), against_after_mV=float(r["against_after_mV"]))
+              for v in redone.values() for r in v]
+    text = report(a, rows, met, seeds, devs, beside, cmp, relist)
     pathlib.Path(a.report).write_text(text)
     if a.record:
         # the sample ran whole (every sweep and draw read and checked); whether it meets the aim is a result
         import recorded
         data = {"rows": rows, "aim_met": met, "seed": a.seed, "scale": a.scale, "apart": a.apart, "seeds": seeds,
-                "ngspice_cpu_s": round(cpu, 1),
+                "ngspice_cpu_s": round(cpu, 1), "sweeps": len(rows) * a.samples, "redone": relist,
                 "draws": {c: {"instances": [list(d) for d in devs[c]],
                               "distinct": len({tuple(r) for r in draws[c][1]}),
                               "sd_mV": [r["sd_mV"] for r in drows if r["cell"] == c]} for c in cells}}
@@ -545,7 +704,7 @@ def main(argv=None):
                                          "sd_vin_up_mV")} for r in rows],
                               "sizes": [[list(k), o[1], t[1], r] for k, o, t, r in cmp],
                               "spreads": [list(x) for x in pcmp]}
-        recorded.write("mismatch", a.record, "pass", {"samples": a.samples, "rows": len(rows)}, ins,
+        recorded.write("mismatch", a.record, "pass", {"samples": a.samples, "rows": len(rows), "redone": len(relist)}, ins,
                        [a.csv, draws_csv(a.csv), a.report], data, started=t0)
     print(text, end="")
 

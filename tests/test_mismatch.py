@@ -1,7 +1,8 @@
 """Mismatch sample (science/mismatch.py): the binomial interval, the aim's gate on numbers,
 the device scaling, and the real samples' counts, on the schematic and on the RC-extracted netlists;
 the gates that the mismatch acts (every instance's offset drawn, at the schematic's size), a run
-without mismatch failing them, MM_SCALE refused on extracted netlists, parts equal to one session."""
+without mismatch failing them, MM_SCALE refused on extracted netlists, parts equal to one session; the
+sweeps that step against the cell's sense redone in the same sample, and counted in the records."""
 import csv
 import os
 import subprocess
@@ -16,6 +17,8 @@ CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(SCI))
 sys.path.insert(0, str(CHAR))
 import mismatch  # noqa: E402
+
+hb = mismatch.hb
 
 
 @pytest.mark.parametrize("x,n,lo,hi", [(0, 20, 0.0, 0.16843), (20, 20, 0.83157, 1.0), (10, 20, 0.27196, 0.72804),
@@ -68,6 +71,7 @@ def test_sample_counts():
         assert int(r["erratic"]) == 0, r
         lo, hi = mismatch.clopper_pearson(int(r["hysteresis"]), n)
         assert abs(float(r["ci_lo"]) - lo) < 1e-4 and abs(float(r["ci_hi"]) - hi) < 1e-4
+    check_redone(rec("mismatch", "schematic_x1"), rows, f"{out}.md")
     print((ROOT / "build" / "hysteresis" / "mismatch_schematic_x1.md").read_text())
     assert (SCI / "reports" / "mismatch_schematic.md").read_text() == \
         (ROOT / "build" / "hysteresis" / "mismatch_schematic_x1.md").read_text()
@@ -150,9 +154,28 @@ def test_extracted_sample_counts():
         t = s[(b["cell"], int(b["vdd_mV"]))]
         assert (int(b["hysteresis"]), float(b["ci_lo"]), float(b["ci_hi"])) == \
             (t["hysteresis"], round(t["ci_lo"], 4), round(t["ci_hi"], 4)), (b, t)
+    check_redone(r, rows, f"{out}.md")
     fresh = (ROOT / f"{out}.md").read_text()
     print(fresh)
     assert (SCI / "reports" / "mismatch_extracted.md").read_text() == fresh
+
+
+def check_redone(r, rows, report):
+    """A record's sweeps redone (sweeps that stepped against the cell's sense): as many as its CSV's
+    `redone` column and its report say, each past the limit before and within it after, with another
+    input step, in the sample's own seed."""
+    red = r.data["redone"]
+    assert r.data["sweeps"] == 1200 and r.counts["redone"] == len(red), (r.counts, r.data["sweeps"])
+    assert [int(x["redone"]) for x in rows] == \
+        [sum((y["cell"], y["vdd_mV"]) == (x["cell"], int(x["vdd_mV"])) for y in red) for x in rows]
+    seed0 = {c: s[0] for c, s in r.data["seeds"].items()} if r.data["apart"] else {}
+    for y in red:
+        assert y["against_mV"] > hb.AGAINST_MAX_MV >= y["against_after_mV"] and y["steps"] in hb.RETRY_STEPS, y
+        assert y["pivrel"] in mismatch.REDO_PIVREL, y
+        assert y["seed"] == seed0.get(y["cell"], r.data["seed"]) + y["sample"], y
+    line = f"still needed): {len(red)} of 1200"
+    assert line in (ROOT / report).read_text(), line
+    print(f"{len(red)} of 1200 sweeps redone:", [(y["cell"], y["vdd_mV"], y["sample"], y["against_mV"]) for y in red])
 
 
 def test_extracted_mismatch_acts():
@@ -329,3 +352,81 @@ def test_node_without_dc_path_fails(tmp_path):
             assert p.returncode != 0 and "singular matrix" in p.stderr and "li_1_2#" in p.stderr, p.stdout + p.stderr
         else:
             assert p.returncode == 0, p.stdout + p.stderr
+
+
+# ---------------------------------------------------------------- sweeps that step against the sense
+def sweep_file(path, back_mv, steps=hb.STEPS, vdd=50):
+    """A forward sweep (s, A, out) of a non-inverting cell, its output flat at 1 mV, that steps down by
+    back_mv while A rises (at s = 0.6): a step against the sense of back_mv."""
+    rows = []
+    for k in range(int(round(hb.S_END * steps)) + 1):
+        s = k / steps
+        a = 0.0 if s < hb.S_UP else (vdd * 1e-3 * (s - hb.S_UP) if s < hb.S_TOP else vdd * 1e-3 * (hb.S_END - s))
+        rows.append(f"{s:.8e} {a:.8e} {1e-3 - (back_mv * 1e-3 if hb.S_UP + 0.5 <= s <= hb.S_TOP else 0):.10e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("back,redo", [(0.0199, False), (0.0201, True)])
+def test_redo_gate(tmp_path, back, redo):
+    """The bench's limit (hb.AGAINST_MAX_MV, 0.02 mV) decides which batch sweeps are redone: just inside
+    it the batch sweep counts, just past it the sweep is listed, and the tally takes it only redone."""
+    sweep_file(tmp_path / "c0_50_s3.txt", back)
+    assert [(j, v, k) for j, v, k, _ in mismatch.stepping_back(tmp_path, ["swalt_tist_k5"], [50], [3])] == \
+        ([(0, 50, 3)] if redo else [])
+    if not redo:
+        assert mismatch.sweep_of(tmp_path, 0, "swalt_tist_k5", 50, 3, {})[3] is None
+        return
+    with pytest.raises(hb.BenchError, match="was not redone"):
+        mismatch.sweep_of(tmp_path, 0, "swalt_tist_k5", 50, 3, {})
+    (tmp_path / "redo").mkdir()
+    row = {"steps": "1020"}
+    sweep_file(tmp_path / "redo" / "c0_50_s3.txt", 0.0199, steps=1020)
+    assert mismatch.sweep_of(tmp_path, 0, "swalt_tist_k5", 50, 3, {("swalt_tist_k5", 50, 3): row})[3] is row
+    sweep_file(tmp_path / "redo" / "c0_50_s3.txt", 0.0201, steps=1020)
+    with pytest.raises(hb.BenchError, match="redone sweep .1020 steps. still steps against"):
+        mismatch.sweep_of(tmp_path, 0, "swalt_tist_k5", 50, 3, {("swalt_tist_k5", 50, 3): row})
+
+
+def k5_seeds_17_18(tmp_path, rundir, *args):
+    """The extracted K5 at 50 mV, seeds 17 and 18 (the extracted run's samples 16 and 17): both batch sweeps
+    step against the sense (by 0.10 and 0.022 mV)."""
+    return mismatch.main(["--netlist", str(pex("swalt_tist_k5")), "--label", "extracted", "--cells", "swalt_tist_k5",
+                          "--vdd", "50", "--samples", "2", "--seed", "17", "--rundir", str(rundir),
+                          "--csv", f"{rundir}.csv", "--report", f"{rundir}.md", *args])
+
+
+def test_redone_in_the_same_sample(tmp_path):
+    """Both sweeps redone in the redo session, each sample drawn again with the batch's offsets (equal
+    files), clean after; split in parts, the redone sweeps are the one session's byte for byte."""
+    need_kit()
+    rec("models", "sky130")
+    k5_seeds_17_18(tmp_path, tmp_path / "one")
+    for k in (0, 1):
+        k5_seeds_17_18(tmp_path, tmp_path / "parts", "--parts", "2", "--part", str(k))
+    k5_seeds_17_18(tmp_path, tmp_path / "parts", "--parts", "2")
+    with (tmp_path / "one" / "redo" / "redone.csv").open() as f:
+        red = list(csv.DictReader(f))
+    assert [(x["sample"], x["seed"]) for x in red] == [("0", "17"), ("1", "18")], red
+    assert all(float(x["against_mV"]) > hb.AGAINST_MAX_MV >= float(x["against_after_mV"]) for x in red), red
+    for k in (0, 1):
+        assert (tmp_path / "one" / "redo" / f"c0_draws_s{k}.txt").read_text() == \
+            (tmp_path / "one" / f"c0_draws_s{k}.txt").read_text()
+    one = sorted(f.name for f in (tmp_path / "one" / "redo").glob("c0_50_s*.txt"))
+    assert one and all((tmp_path / "one" / "redo" / f).read_bytes() ==
+                       (tmp_path / "parts" / f"part{f.split('_s')[1][0]}" / "redo" / f).read_bytes() for f in one)
+    assert (tmp_path / "one.csv").read_text() == (tmp_path / "parts.csv").read_text()
+    rows = list(csv.DictReader((tmp_path / "one.csv").open()))
+    assert int(rows[0]["redone"]) == 2 and int(rows[0]["erratic"]) == 0, rows
+    assert "still needed): 2 of 2;" in (tmp_path / "one.md").read_text()
+    assert red[1]["pivrel"] == "1", red          # seed 18: not cured with the batch's pivoting at any step count
+
+
+def test_redo_still_stepping_back_fails(tmp_path, monkeypatch):
+    """The redo with the batch's pivoting only (no pivrel=1): seed 18's sweep steps back by 0.022 mV at
+    A = 46.25 mV whatever the input step, and the run stops naming it."""
+    need_kit()
+    rec("models", "sky130")
+    monkeypatch.setattr(mismatch, "REDO_PIVREL", ("1e-3",))
+    with pytest.raises(SystemExit) as e:
+        k5_seeds_17_18(tmp_path, tmp_path / "run")
+    assert "swalt_tist_k5 at 50 mV, sample 1 (seed 18)" in str(e.value) and "and still by" in str(e.value), e.value

@@ -72,4 +72,6 @@ Generated files go to `build/` and are never committed. The committed views chan
   never gets further than 10 % of VDD from one rail), `erratic` (anything else).
 - The hysteresis bench's session uses `pivrel=1`: on the RC-extracted netlists ngspice's default threshold pivoting lost these
   cells' sub-pA currents beside the wire conductances, and DC sweeps settled on points that are no equilibrium;
-  the bench also sweeps again any VDD whose output steps against the cell's sense.
+  the bench also sweeps again any VDD whose output steps against the cell's sense. mismatch.py's batch decks keep the
+  default pivoting (pivrel=1 met a singular matrix there) and sweep again, by the bench's rule (other input steps, then
+  pivrel=1 too), each sample-sweep that steps against the sense, in the same sample (its own seed, its offsets checked); the records count them.

@@ -9,4 +9,6 @@
 | swalt_tist_k1 | 55 | 2 | 196 | 0 | 2 | 0 | 0.010 | 0.001..0.036 | 4.3 |
 | swalt_tist_k1 | 60 | 44 | 154 | 0 | 2 | 0 | 0.220 | 0.165..0.284 | 3.2 |
 
+Sweeps that stepped against the cell's sense by more than 0.02 mV (a point that is no equilibrium), swept again in the same sample by the DC bench's rule (another input step; pivrel=1 if still needed): 0 of 1200.
+
 Aim (at least 95% of swalt_tist_k5 samples with hysteresis at 60 mV or less): not met.
