@@ -28,7 +28,8 @@ import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "signoff"))
-from damage import add_rects, remove_rects  # noqa: E402
+from damage import add_rects, remove_rects, subtract  # noqa: E402
+from tools import SignoffError, flat_netlister  # noqa: E402
 from magtext import covered, read_tiles  # noqa: E402
 
 # GDS layer/datatype of Magic's cifoutput style gdsii (as signoff/contacts.py reads them).
@@ -57,15 +58,12 @@ class Layout:
     """A cell's GDS read by KLayout: its transistors, each source/drain piece with its net and kind."""
 
     def __init__(self, gds, cell):
-        ly = kdb.Layout()
-        ly.read(str(gds))
-        top = ly.cell(cell)
-        if top is None:
-            raise FaultError(f"{gds}: no cell {cell}")
-        top.flatten(-1, True)
+        try:
+            ly, top, l2n = flat_netlister(gds, cell)
+        except SignoffError as e:
+            raise FaultError(str(e))
         self.cell, self.dbu = cell, ly.dbu
         self.unit = round(MAG_UM / ly.dbu)
-        l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
         L = {n: l2n.make_layer(ly.layer(*ld), n) for n, ld in GDS.items()}
         sd = L["diff"] - L["poly"]
         l2n.register(sd, "sd")
@@ -180,27 +178,11 @@ def apply_gaps(text, boxes):
         rs = tiles.get(t, [])
         new = list(rs)
         for b in boxes:
-            new = [p for r in new for p in _subtract(r, b)]
+            new = [p for r in new for p in subtract(r, b)]
         if new != rs:
             text = remove_rects(text, t, set(rs))
             text = add_rects(text, t, new)
     return text
-
-
-def _subtract(r, b):
-    if not (r[0] < b[2] and b[0] < r[2] and r[1] < b[3] and b[1] < r[3]):
-        return [r]
-    out = []
-    if r[1] < b[1]:
-        out.append((r[0], r[1], r[2], b[1]))
-    if b[3] < r[3]:
-        out.append((r[0], b[3], r[2], r[3]))
-    y1, y2 = max(r[1], b[1]), min(r[3], b[3])
-    if r[0] < b[0]:
-        out.append((r[0], y1, b[0], y2))
-    if b[2] < r[2]:
-        out.append((b[2], y1, r[2], y2))
-    return out
 
 
 def check_cut(gds, cell, inner="Z", out="X"):

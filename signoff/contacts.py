@@ -18,7 +18,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from tools import TAP, SignoffError, cell_list
+from tools import TAP, SignoffError, cell_list, flat_netlister
 from tools import write_gds as tools_write_gds
 
 # GDS layer/datatype, as in $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp and Magic's
@@ -37,13 +37,7 @@ def write_gds(cells_dir, out, cells):
 
 def layout_contacts(gds, cell):
     """{(net, kind): cuts} of `cell` in `gds`, from KLayout connectivity and the label texts."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    if top is None:
-        raise SignoffError(f"{gds}: no cell {cell}")
-    top.flatten(-1, True)  # one circuit: every shape and text in the top
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    ly, top, l2n = flat_netlister(gds, cell)
     L = {n: l2n.make_layer(ly.layer(*ld), n) for n, ld in GDS.items()}
     # poly splits diff into source and drain: only diff outside the gate conducts from a cut
     sd = L["diff"] - L["poly"]

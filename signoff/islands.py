@@ -19,7 +19,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from tools import TAP, SignoffError, cell_list, write_gds
+from tools import TAP, SignoffError, cell_list, flat_netlister, write_gds
 
 # GDS layer/datatype of Magic's cifoutput style gdsii (as contacts.py).
 CONDUCTORS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20),
@@ -43,13 +43,7 @@ def inside_point(poly):
 
 def layout_islands(gds, cell):
     """(islands, nets) of `cell` in `gds`: each island a list of (layer, x um, y um) pieces."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    if top is None:
-        raise SignoffError(f"{gds}: no cell {cell}")
-    top.flatten(-1, True)
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    ly, top, l2n = flat_netlister(gds, cell)
     L = {n: l2n.make_layer(ly.layer(*ld), n) for n, ld in {**CONDUCTORS, **CUTS}.items()}
     # the gate splits diffusion into source and drain: only diff outside poly conducts
     L["sd"] = L["diff"] - L["poly"]

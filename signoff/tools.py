@@ -127,6 +127,19 @@ def schematic(cell):
     return ROOT / "cells" / f"{cell.replace('swalt_', '', 1)}.cdl"
 
 
+def flat_netlister(gds, cell):
+    """(layout, top cell, LayoutToNetlist) of `cell` in `gds`, flattened: one circuit of every shape and text
+    in the top."""
+    import klayout.db as kdb  # only the KLayout steps load it
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise SignoffError(f"{gds}: no cell {cell}")
+    top.flatten(-1, True)
+    return ly, top, kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+
+
 def cdl_subckt(path, cell):
     """(pins, text) of subckt `cell` in a hand-written CDL."""
     txt = Path(path).read_text()

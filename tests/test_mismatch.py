@@ -77,6 +77,13 @@ def test_sample_counts():
         (ROOT / "build" / "hysteresis" / "mismatch_schematic_x1.md").read_text()
 
 
+def run_mismatch(rundir, *args, env=None):
+    """mismatch.py in its own process on `rundir` (its CSV and report beside it)."""
+    return subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--rundir", str(rundir), "--csv",
+                           f"{rundir}.csv", "--report", f"{rundir}.md", *args], capture_output=True, text=True,
+                          cwd=SCI, env=None if env is None else {**os.environ, **env})
+
+
 def test_parts_tally_the_samples_one_session_tallies(tmp_path):
     """Samples split in sessions of contiguous seeds: every sweep file equals the one-session file byte
     for byte, so the tally is the same; a part run with other settings is refused."""
@@ -85,23 +92,20 @@ def test_parts_tally_the_samples_one_session_tallies(tmp_path):
     subprocess.run([sys.executable, str(CHAR / "bench.py"), str(net), str(ROOT / "cells" / "tist_k5.cdl")], check=True)
 
     def mm(rundir, *args):
-        p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(net), "--label", "x",
-                            "--cells", "swalt_tist_k5", "--vdd", "55", "--samples", "5", "--rundir", str(rundir),
-                            "--csv", str(rundir) + ".csv", "--report", str(rundir) + ".md", *args],
-                           capture_output=True, text=True, cwd=SCI)
-        return p.returncode, p.stdout + p.stderr
+        return run_mismatch(rundir, "--netlist", str(net), "--label", "x", "--cells", "swalt_tist_k5", "--vdd", "55",
+                            "--samples", "5", *args)
 
     for k in (0, 1):
-        assert mm(tmp_path / "parts", "--parts", "2", "--part", str(k))[0] == 0
-    assert mm(tmp_path / "parts", "--parts", "2")[0] == 0
-    assert mm(tmp_path / "one")[0] == 0
+        assert mm(tmp_path / "parts", "--parts", "2", "--part", str(k)).returncode == 0
+    assert mm(tmp_path / "parts", "--parts", "2").returncode == 0
+    assert mm(tmp_path / "one").returncode == 0
     one = sorted(f.name for f in (tmp_path / "one").glob("c*_s*.txt"))
     split = {f.name: f.read_bytes() for f in (tmp_path / "parts").glob("part*/c*_s*.txt")}
     assert len(one) >= 5 and sorted(split) == one
     assert all(split[f] == (tmp_path / "one" / f).read_bytes() for f in one)
     assert (tmp_path / "one.csv").read_text() == (tmp_path / "parts.csv").read_text()
-    rc, out = mm(tmp_path / "parts", "--parts", "2", "--samples", "6")
-    assert rc != 0 and "part 0 of 2 has not run with these settings" in out, out
+    p = mm(tmp_path / "parts", "--parts", "2", "--samples", "6")
+    assert p.returncode != 0 and "part 0 of 2 has not run with these settings" in p.stdout + p.stderr, p.stdout + p.stderr
 
 
 # ---------------------------------------------------------------- on the extracted netlists
@@ -259,10 +263,8 @@ def test_scale_refused_on_extracted(tmp_path):
     the reason, before any ngspice run."""
     need_kit()
     run = tmp_path / "run"
-    p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(pex("swalt_tist_k1")), "--label",
-                        "extracted", "--cells", "swalt_tist_k1", "--samples", "3", "--scale", "2", "--rundir", str(run),
-                        "--csv", str(tmp_path / "x.csv"), "--report", str(tmp_path / "x.md")],
-                       capture_output=True, text=True, cwd=SCI)
+    p = run_mismatch(run, "--netlist", str(pex("swalt_tist_k1")), "--label", "extracted", "--cells", "swalt_tist_k1",
+                     "--samples", "3", "--scale", "2")
     assert p.returncode != 0 and "--scale 2 (MM_SCALE)" in p.stderr and "extracted netlist" in p.stderr, p.stderr
     assert not run.exists()
     env = {**os.environ, "SWALT_RECORD": str(tmp_path / "record")}
@@ -292,10 +294,8 @@ def test_mismatch_that_does_nothing_fails(tmp_path):
 
     def mm(name, env):
         r = tmp_path / name
-        p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(net), "--label", "extracted",
-                            "--cells", "swalt_tist_k1", "--vdd", "60", "--samples", "3", "--rundir", str(r),
-                            "--csv", f"{r}.csv", "--report", f"{r}.md"],
-                           capture_output=True, text=True, cwd=SCI, env={**os.environ, **env})
+        p = run_mismatch(r, "--netlist", str(net), "--label", "extracted", "--cells", "swalt_tist_k1", "--vdd", "60",
+                         "--samples", "3", env=env)
         return p.returncode, p.stdout + p.stderr, r
 
     rc, out, r = mm("on", {"SWALT_MODELS": str(models)})
@@ -316,16 +316,13 @@ def test_apart_parts_tally_the_samples_one_session_tallies(tmp_path):
     k1.write_text(pex("swalt_tist_k1").read_text())
 
     def mm(rundir, *args):
-        p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(k5), "--netlist", str(k1),
-                            "--label", "x", "--apart", "--vdd", "55", "--samples", "4", "--rundir", str(rundir),
-                            "--csv", str(rundir) + ".csv", "--report", str(rundir) + ".md", *args],
-                           capture_output=True, text=True, cwd=SCI)
-        return p.returncode, p.stdout + p.stderr
+        return run_mismatch(rundir, "--netlist", str(k5), "--netlist", str(k1), "--label", "x", "--apart", "--vdd",
+                            "55", "--samples", "4", *args)
 
     for k in (0, 1):
-        assert mm(tmp_path / "parts", "--parts", "2", "--part", str(k))[0] == 0
-    assert mm(tmp_path / "parts", "--parts", "2")[0] == 0
-    assert mm(tmp_path / "one")[0] == 0
+        assert mm(tmp_path / "parts", "--parts", "2", "--part", str(k)).returncode == 0
+    assert mm(tmp_path / "parts", "--parts", "2").returncode == 0
+    assert mm(tmp_path / "one").returncode == 0
     one = sorted(str(f.relative_to(tmp_path / "one")) for f in (tmp_path / "one").glob("*/c*_s*.txt"))
     split = {str(f.relative_to(f.parents[1])): f.read_bytes() for f in (tmp_path / "parts").glob("part*/*/c*_s*.txt")}
     assert len(one) >= 2 * 4 * 2 and sorted(split) == one     # 2 cells x 4 samples x (sweep, draws), reverse sweeps
@@ -344,10 +341,8 @@ def test_node_without_dc_path_fails(tmp_path):
     for name, extra in (("clean", ""), ("floating", "C99 li_1_2# X 0.1f\n")):
         net = tmp_path / f"{name}.spice"
         net.write_text(src.replace("\n.ends", f"\n{extra}.ends"))
-        r = tmp_path / name
-        p = subprocess.run([sys.executable, str(SCI / "mismatch.py"), "--netlist", str(net), "--label", "extracted",
-                            "--cells", "swalt_tist_k1", "--vdd", "60", "--samples", "2", "--rundir", str(r),
-                            "--csv", f"{r}.csv", "--report", f"{r}.md"], capture_output=True, text=True, cwd=SCI)
+        p = run_mismatch(tmp_path / name, "--netlist", str(net), "--label", "extracted", "--cells", "swalt_tist_k1",
+                         "--vdd", "60", "--samples", "2")
         if extra:
             assert p.returncode != 0 and "singular matrix" in p.stderr and "li_1_2#" in p.stderr, p.stdout + p.stderr
         else:
