@@ -48,6 +48,11 @@ Why this way (each seen here; TOOL-FACTS has the background):
   inverter's Y rising) by more than AGAINST_MAX_MV is such a point (a monotone circuit's stable branches
   rise with its input; a fold jumps with it): the VDD is swept again with another input step
   (RETRY_STEPS), and stays erratic if every try steps back.
+- A sweep can also jump between branches in the cell's own sense away from a fold: on the extracted K5
+  at ff, 80.0 mV read hysteresis (a rise switching at 31.6 mV) between stuck at 79.75 and 80.25 mV,
+  where the ramp read stuck. Such a jump depends on the input step, a state of the cell does not; so
+  a state seen at one VDD alone (`isolated`) is swept at every input step and the state most of the
+  sweeps show stands (erratic if none has most).
 The method is proved against a slow ramp transient (hystramp.py, its own bench) by the tests.
 
 The onset (`onset`) is the lowest VDD with hysteresis from which every higher VDD is hysteresis or
@@ -202,6 +207,13 @@ def bisect_points(rows, res):
         if s != t and b - a > res * (1 + 1e-9) and a < m < b:
             out.append(m)
     return out
+
+
+def isolated(rows):
+    """VDDs of rows [(vdd_mV, state)] whose state differs from both neighbours while the two agree: a
+    state seen at one VDD alone."""
+    rows = sorted(rows)
+    return [b for (a, s), (b, t), (c, u) in zip(rows, rows[1:], rows[2:]) if s == u != t]
 
 
 def judge(onsets, states):
@@ -569,14 +581,16 @@ def sweep_vdd(ses, d, i, v, name, sense, log, tries=(STEPS,) + RETRY_STEPS):
     return up, dn, ev, steps
 
 
-def sweep_cell(ses, d, cell, vdds, refine, log):
+def sweep_cell(ses, d, cell, vdds, refine, log, checked=None):
     """Coarse grid, then bisection of every change of state down to `refine`, of the cell loaded in
-    the session (folder d). Commands sent go to `log`. {vdd: (row, steps used)}."""
+    the session (folder d); then every state seen at one VDD alone swept at each input step. Commands
+    sent go to `log`; checked: {vdd: states of those sweeps} filled. {vdd: (row, steps used)}."""
     sense = SENSE[CELLS[cell][0]]
     got = {}
+    checked = {} if checked is None else checked
 
-    def one(v):
-        up, dn, ev, steps = sweep_vdd(ses, d, 0, v, f"c0_{v:g}", sense, log)
+    def one(v, tries=(STEPS,) + RETRY_STEPS):
+        up, dn, ev, steps = sweep_vdd(ses, d, 0, v, f"c0_{v:g}", sense, log, tries)
         return row_of(v, up, dn, ev), steps
 
     for v in vdds:
@@ -588,11 +602,25 @@ def sweep_cell(ses, d, cell, vdds, refine, log):
             break
         for v in new:
             got[v] = one(v)
+    # A jump between branches away from a fold depends on the input step; a state of the cell does not.
+    # So a state seen at one VDD alone is swept at every input step, and the state most sweeps show
+    # stands (none: erratic). The sweep that shows it is written last, so the files show it too.
+    for v in isolated([(v, r[0][1]) for v, r in got.items()]) if refine > 0 else []:
+        tries = [got[v]] + [one(v, (s,)) for s in (STEPS,) + RETRY_STEPS if s != got[v][1]]
+        states = [r[0][1] for r in tries]
+        win = max(states, key=states.count)
+        if states.count(win) * 2 <= len(states):
+            got[v] = ((v, "erratic", None, None, None), tries[-1][1])
+        else:
+            best = next(r for r in tries if r[0][1] == win)
+            got[v] = best if best is tries[-1] else one(v, (best[1],))
+        checked[v] = states
     return got
 
 
-def run_session(rundir, netlists, cells, corner, temp_c, vdds, refine=REFINE_MV):
-    """One ngspice session sweeps every cell (module doc). {cell: [(row, steps)] by VDD}, CPU s."""
+def run_session(rundir, netlists, cells, corner, temp_c, vdds, refine=REFINE_MV, checked=None):
+    """One ngspice session sweeps every cell (module doc). {cell: [(row, steps)] by VDD}, CPU s;
+    checked: {cell: {vdd: states}} of the states seen at one VDD alone, filled."""
     rundir = pathlib.Path(rundir)
     circuits = {}
     for c in cells:
@@ -614,7 +642,7 @@ def run_session(rundir, netlists, cells, corner, temp_c, vdds, refine=REFINE_MV)
             d = cell_dir(rundir, c)
             ses.do([f"cd {c}", "source circuit.sp"])
             log = []
-            res[c] = sweep_cell(ses, d, c, vdds, refine, log)
+            res[c] = sweep_cell(ses, d, c, vdds, refine, log, None if checked is None else checked.setdefault(c, {}))
             ses.do(["remcirc", "destroy all", "cd .."])
             # the same commands as a deck of its own (a run of it alone writes the same files)
             (d / "bench.sp").write_text("\n".join(circuits[c] + [".control", "set wr_singlescale"] + log
@@ -669,7 +697,7 @@ def ranges_text(rs):
     return ", ".join(f"{mv(a)}..{mv(b)}" for a, b in rs) or "-"
 
 
-def report(a, corner, n, vdds, table, cpu, retried):
+def report(a, corner, n, vdds, table, cpu, retried, alone=()):
     """Per cell: onset beside the prediction, widths at 100 and 200 mV, the VDDs where it is stuck;
     and the acceptance verdict of use case 1 on this netlist."""
     lines = [f"# Hysteresis onsets: {a.label} netlist, {corner}", "",
@@ -687,7 +715,8 @@ def report(a, corner, n, vdds, table, cpu, retried):
                      f"{len(res)} |")
     errs = judge({c: v[0] for c, v in table.items()}, {c: [s for _, s, *_ in v[2]] for c, v in table.items()})
     lines += ["", f"Sweeps swept again with another input step (a step against the cell's sense): "
-              f"{', '.join(retried) or 'none'}.",
+              f"{', '.join(retried) or 'none'}. States seen at one VDD alone, swept at every input step "
+              f"(the state most sweeps show stands): {', '.join(alone) or 'none'}.",
               "", "Acceptance (K5 < K1 < K1/5, st6 above K5, no hysteresis on swalt_inv_1): "
               + ("PASS" if not errs else "FAIL: " + "; ".join(errs))]
     return "\n".join(lines) + "\n"
@@ -729,11 +758,14 @@ def main(argv=None):
         sys.exit("hysteresis: one of --slope, --n is needed")
     try:
         n = a.n if a.n is not None else slope_n(a.slope, a.corner, a.temp)
-        got, cpu = run_session(a.rundir, a.netlist, cells, a.corner, a.temp, vdds, a.refine)
+        chk = {}
+        got, cpu = run_session(a.rundir, a.netlist, cells, a.corner, a.temp, vdds, a.refine, chk)
         sweep, ons, table, retried = [], [], {}, []
+        alone = [f"{c} {mv(v)} mV ({', '.join(s)})" for c in cells for v, s in sorted(chk.get(c, {}).items())]
         for c in cells:
             res = [got[c][v][0] for v in sorted(got[c])]
-            retried += [f"{c} {mv(v)} mV ({got[c][v][1]} steps)" for v in sorted(got[c]) if got[c][v][1] != STEPS]
+            retried += [f"{c} {mv(v)} mV ({got[c][v][1]} steps)" for v in sorted(got[c])
+                        if got[c][v][1] != STEPS and v not in chk.get(c, {})]
             for v, state, w, up, dn in res:
                 sweep.append(dict(cell=c, netlist=a.label, corner=corner, vdd_mV=mv(v), vin_up_mV=fmt(up),
                                   vin_dn_mV=fmt(dn), width_mV=fmt(w), state=state))
@@ -753,7 +785,7 @@ def main(argv=None):
     merge_csv(out / "sweep.csv", SWEEP_COLS, sweep, (a.label, corner))
     merge_csv(out / "onset.csv", ONSET_COLS, ons, (a.label, corner))
     rep = out / f"{a.label}_{corner}.md"
-    rep.write_text(report(a, corner, n, vdds, table, cpu, retried))
+    rep.write_text(report(a, corner, n, vdds, table, cpu, retried, alone))
     if a.record:
         # The bench ran whole (every sweep read and checked): verdict pass. The acceptance of use case 1
         # is a result of it, kept with the onsets and states for the tests.
@@ -761,10 +793,10 @@ def main(argv=None):
         errs = judge({c: v[0] for c, v in table.items()}, {c: [s for _, s, *_ in v[2]] for c, v in table.items()})
         recorded.write("hysteresis", a.record, "pass",
                        {"cells": len(cells), "vdds": sum(len(v[2]) for v in table.values()),
-                        "acceptance_errors": len(errs), "retried": len(retried)},
+                        "acceptance_errors": len(errs), "retried": len(retried), "alone": len(alone)},
                        a.netlist + ([a.slope] if a.slope else []), [rep],
                        {"label": a.label, "corner": corner, "n": n, "vdd_mV": vdds, "refine_mV": a.refine,
-                        "cpu_s": round(cpu, 2), "acceptance": errs, "retried": retried,
+                        "cpu_s": round(cpu, 2), "acceptance": errs, "retried": retried, "alone": alone,
                         "cells": {c: {"onset_mV": on, "predicted_mV": pr,
                                       "stuck_mV": stuck_ranges([(v, s) for v, s, *_ in res]),
                                       "sweep": [[v, s, w, up, dn] for v, s, w, up, dn in res]}

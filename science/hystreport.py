@@ -70,7 +70,8 @@ def section(corner):
               "", f"VDDs swept: DC {sum(len(v['sweep']) for v in cells.values())}, ramp "
               f"{sum(len(x) for x in rp['data']['cells'].values())} (cell-VDDs; each run's CPU seconds are in its "
               f"record, data.cpu_s). DC sweeps swept again with another input step (a step against the cell's "
-              f"sense): {', '.join(dc['data']['retried']) or 'none'}."]
+              f"sense): {', '.join(dc['data']['retried']) or 'none'}. DC states seen at one VDD alone, swept at "
+              f"every input step (the state most sweeps show stands): {', '.join(dc['data']['alone']) or 'none'}."]
     return "\n".join(lines) + "\n", used
 
 

@@ -50,6 +50,18 @@ def count_elements(path):
     return {k: sum(l[0].upper() == k for l in lines) for k in "RCX"}
 
 
+def canonical_caps(text):
+    """The netlist with its capacitors in one order: Magic writes them in hash order, which differs from
+    run to run for the same layout (same elements and values), and every step reading the netlist would
+    then run again. Sorted by nodes and value and numbered C0.. in that order, in the lines they held."""
+    lines = text.split("\n")
+    at = [k for k, l in enumerate(lines) if l[:1] in "Cc" and len(l.split()) == 4]
+    caps = sorted(lines[k].split()[1:] for k in at)
+    for i, (k, c) in enumerate(zip(at, caps)):
+        lines[k] = f"C{i} {' '.join(c)}"
+    return "\n".join(lines)
+
+
 def pex_cell(cells_dir, out, cell):
     """Both extractions of `cell`; returns (ok, {netlist path: {"pins": [...], "R": n, "C": n, "X": n,
     "ok": bool}}). A netlist Magic did not write is a miss (SignoffError)."""
@@ -67,6 +79,7 @@ def pex_cell(cells_dir, out, cell):
     for f, need in ((rc_sp, "RC"), (c_sp, "C")):
         if not f.exists():
             raise SignoffError(f"pex {cell}: Magic wrote no {f.name}; see {job / 'pex.log'}")
+        f.write_text(canonical_caps(f.read_text()))
         pins, n = spice_pins(f, cell), count_elements(f)
         ok = pins == want and n["X"] > 0 and all(n[k] > 0 for k in need)
         print(f"pex {cell}: {f.name} pins {' '.join(pins)} devices {n['X']} R {n['R']} C {n['C']} "

@@ -366,3 +366,17 @@ def test_stale_sweeps_are_not_read(tmp_path, monkeypatch):
     with pytest.raises(FileNotFoundError):
         hb.run_session(tmp_path / "run", [net], ["swalt_inv_1"], "tt", 27.0, [50.0])
     assert not old.exists()
+
+
+@pytest.mark.parametrize("rows, alone", [
+    ([(79.75, "stuck"), (80.0, "hysteresis"), (80.25, "stuck")], [80.0]),          # one VDD alone
+    ([(79.75, "stuck"), (80.0, "hysteresis"), (80.25, "hysteresis")], []),         # a change of state
+    ([(50.5, "amplifier"), (50.75, "hysteresis"), (51.0, "stuck")], []),           # neighbours differ
+    ([(80.0, "hysteresis"), (80.25, "stuck"), (80.5, "stuck")], []),               # an end of the grid
+    ([(1.0, "stuck"), (2.0, "amplifier"), (3.0, "stuck"), (4.0, "amplifier"), (5.0, "stuck")], [2.0, 3.0, 4.0]),
+])
+def test_a_state_seen_at_one_vdd_alone(rows, alone):
+    """The VDDs the bench sweeps again at every input step (sweep_cell): a state unlike both its
+    neighbours, which agree; unordered rows are sorted first."""
+    assert hb.isolated(rows) == alone
+    assert hb.isolated(list(reversed(rows))) == alone

@@ -382,46 +382,58 @@ def test_redo_gate(tmp_path, back, redo):
         mismatch.sweep_of(tmp_path, 0, "swalt_tist_k5", 50, 3, {("swalt_tist_k5", 50, 3): row})
 
 
-def k5_seeds_17_18(tmp_path, rundir, *args):
-    """The extracted K5 at 50 mV, seeds 17 and 18 (the extracted run's samples 16 and 17): both batch sweeps
-    step against the sense (by 0.10 and 0.022 mV)."""
+def k5_seeds_27_28(tmp_path, rundir, *args):
+    """The extracted K5 at 55 mV, seeds 27 and 28 (the extracted run's samples 26 and 27): seed 28's batch
+    sweep steps against the sense (by 16.1 mV), seed 27's does not."""
     return mismatch.main(["--netlist", str(pex("swalt_tist_k5")), "--label", "extracted", "--cells", "swalt_tist_k5",
-                          "--vdd", "50", "--samples", "2", "--seed", "17", "--rundir", str(rundir),
+                          "--vdd", "55", "--samples", "2", "--seed", "27", "--rundir", str(rundir),
                           "--csv", f"{rundir}.csv", "--report", f"{rundir}.md", *args])
 
 
 def test_redone_in_the_same_sample(tmp_path):
-    """Both sweeps redone in the redo session, each sample drawn again with the batch's offsets (equal
-    files), clean after; split in parts, the redone sweeps are the one session's byte for byte."""
+    """Seed 28's sweep redone in the redo session, the sample drawn again with the batch's offsets (equal
+    files), clean after; split in parts, the redone sweep is the one session's byte for byte."""
     need_kit()
     rec("models", "sky130")
-    k5_seeds_17_18(tmp_path, tmp_path / "one")
+    k5_seeds_27_28(tmp_path, tmp_path / "one")
     for k in (0, 1):
-        k5_seeds_17_18(tmp_path, tmp_path / "parts", "--parts", "2", "--part", str(k))
-    k5_seeds_17_18(tmp_path, tmp_path / "parts", "--parts", "2")
+        k5_seeds_27_28(tmp_path, tmp_path / "parts", "--parts", "2", "--part", str(k))
+    k5_seeds_27_28(tmp_path, tmp_path / "parts", "--parts", "2")
     with (tmp_path / "one" / "redo" / "redone.csv").open() as f:
         red = list(csv.DictReader(f))
-    assert [(x["sample"], x["seed"]) for x in red] == [("0", "17"), ("1", "18")], red
+    assert [(x["sample"], x["seed"]) for x in red] == [("1", "28")], red
     assert all(float(x["against_mV"]) > hb.AGAINST_MAX_MV >= float(x["against_after_mV"]) for x in red), red
-    for k in (0, 1):
-        assert (tmp_path / "one" / "redo" / f"c0_draws_s{k}.txt").read_text() == \
-            (tmp_path / "one" / f"c0_draws_s{k}.txt").read_text()
-    one = sorted(f.name for f in (tmp_path / "one" / "redo").glob("c0_50_s*.txt"))
+    assert (tmp_path / "one" / "redo" / "c0_draws_s1.txt").read_text() == \
+        (tmp_path / "one" / "c0_draws_s1.txt").read_text()
+    one = sorted(f.name for f in (tmp_path / "one" / "redo").glob("c0_55_s*.txt"))
     assert one and all((tmp_path / "one" / "redo" / f).read_bytes() ==
                        (tmp_path / "parts" / f"part{f.split('_s')[1][0]}" / "redo" / f).read_bytes() for f in one)
     assert (tmp_path / "one.csv").read_text() == (tmp_path / "parts.csv").read_text()
     rows = list(csv.DictReader((tmp_path / "one.csv").open()))
-    assert int(rows[0]["redone"]) == 2 and int(rows[0]["erratic"]) == 0, rows
-    assert "still needed): 2 of 2;" in (tmp_path / "one.md").read_text()
-    assert red[1]["pivrel"] == "1", red          # seed 18: not cured with the batch's pivoting at any step count
+    assert int(rows[0]["redone"]) == 1 and int(rows[0]["erratic"]) == 0, rows
+    assert "still needed): 1 of 2;" in (tmp_path / "one.md").read_text()
 
 
 def test_redo_still_stepping_back_fails(tmp_path, monkeypatch):
-    """The redo with the batch's pivoting only (no pivrel=1): seed 18's sweep steps back by 0.022 mV at
-    A = 46.25 mV whatever the input step, and the run stops naming it."""
+    """A redo that can only sweep again as the batch did (its input step, its pivoting) steps back as the
+    batch did, and the run stops naming the sample."""
     need_kit()
     rec("models", "sky130")
     monkeypatch.setattr(mismatch, "REDO_PIVREL", ("1e-3",))
+    monkeypatch.setattr(hb, "RETRY_STEPS", (hb.STEPS,))
     with pytest.raises(SystemExit) as e:
-        k5_seeds_17_18(tmp_path, tmp_path / "run")
-    assert "swalt_tist_k5 at 50 mV, sample 1 (seed 18)" in str(e.value) and "and still by" in str(e.value), e.value
+        k5_seeds_27_28(tmp_path, tmp_path / "run")
+    assert "swalt_tist_k5 at 55 mV, sample 1 (seed 28)" in str(e.value) and "and still by" in str(e.value), e.value
+
+
+def test_redo_falls_back_to_pivrel_1(tmp_path, monkeypatch):
+    """When the batch's pivoting steps back again at every input step the redo may use (here only the
+    batch's own), the redo's second stage, pivrel=1, sweeps seed 28 clean, and its row says so."""
+    need_kit()
+    rec("models", "sky130")
+    monkeypatch.setattr(hb, "RETRY_STEPS", (hb.STEPS,))
+    k5_seeds_27_28(tmp_path, tmp_path / "run")
+    with (tmp_path / "run" / "redo" / "redone.csv").open() as f:
+        red = list(csv.DictReader(f))
+    assert [(x["seed"], x["pivrel"], x["steps"]) for x in red] == [("28", "1", str(hb.STEPS))], red
+    assert float(red[0]["against_after_mV"]) <= hb.AGAINST_MAX_MV < float(red[0]["against_mV"]), red

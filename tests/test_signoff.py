@@ -26,7 +26,7 @@ import tools  # noqa: E402
 from arrange import step_arrange  # noqa: E402
 from klayout_drc import klayout_drc  # noqa: E402
 from magic_drc import magic_drc  # noqa: E402
-from pex import count_elements, spice_pins  # noqa: E402
+from pex import canonical_caps, count_elements, spice_pins  # noqa: E402
 from rules import Rules  # noqa: E402
 from tools import TAP, SignoffError, cdl_subckt, cell_list, schematic, units  # noqa: E402
 
@@ -168,6 +168,21 @@ def test_pex_pins(cell):
         assert spice_pins(net, cell) == want, name
         n = count_elements(net)
         assert n["X"] > 0 and all(n[k] > 0 for k in need), (name, n)
+        text = Path(net).read_text()
+        assert canonical_caps(text) == text, f"{name}: capacitors not in the canonical order"
+
+
+def test_capacitor_order_is_canonical():
+    """Magic's order of the capacitors (it varies between runs of one layout) leaves no trace: any order of
+    the same capacitors gives the same netlist; other lines and a different value do not move."""
+    head = ".subckt c A Y VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.22\n"
+    caps = ["C0 A Y 0.10f", "C1 Y VGND 0.05f", "C2 A VGND 0.04f", "C3 A Y 0.02f"]
+    one = canonical_caps(head + "\n".join(caps) + "\nR0 Y Y.t0 12.5\n.ends\n")
+    other = canonical_caps(head + "\n".join(reversed(caps)) + "\nR0 Y Y.t0 12.5\n.ends\n")
+    assert one == other and one.startswith(head) and one.endswith("\nR0 Y Y.t0 12.5\n.ends\n")
+    assert one.count("\nC") == 4 and "C0 A VGND 0.04f\nC1 A Y 0.02f\nC2 A Y 0.10f\nC3 Y VGND 0.05f" in one
+    changed = canonical_caps(head + "\n".join(caps[:-1] + ["C3 A Y 0.03f"]) + "\nR0 Y Y.t0 12.5\n.ends\n")
+    assert changed != one
 
 
 # The no-copy check and its damage tests are in test_nocopy.py.

@@ -10,6 +10,6 @@ One ngspice session, each cell in a circuit of its own, DC sweeps up and down, V
 | swalt_st6 | 114 | 74.679 | amplifier | 32.0 | - | 49 |
 | swalt_inv_1 | none | - | amplifier | amplifier | - | 45 |
 
-Sweeps swept again with another input step (a step against the cell's sense): none.
+Sweeps swept again with another input step (a step against the cell's sense): none. States seen at one VDD alone, swept at every input step (the state most sweeps show stands): none.
 
 Acceptance (K5 < K1 < K1/5, st6 above K5, no hysteresis on swalt_inv_1): PASS
