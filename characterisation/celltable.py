@@ -1,0 +1,124 @@
+"""The table of cells (cells/cells.toml) joined with each cell's hand-written CDL: pins, direction, function.
+
+    celltable.load() -> {name: Cell}
+
+A pin is an output when the table gives it a function, a power pin when its name is one of the kit's
+four (VPWR, VGND, VPB, VNB), and an input otherwise; every pin the table names must be on the CDL's
+.SUBCKT line, and every function may read inputs only.
+"""
+import pathlib
+import re
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TABLE = ROOT / "cells" / "cells.toml"
+# name -> (pg_type of Liberty, level): the level is "vdd" or 0
+POWER = {"VPWR": ("primary_power", "vdd"), "VGND": ("primary_ground", 0), "VPB": ("nwell", "vdd"),
+         "VNB": ("pwell", 0)}
+
+
+class TableError(Exception):
+    pass
+
+
+class Cell:
+    def __init__(self, name, entry, cdl):
+        self.name = name
+        self.footprint = entry.get("footprint", name)
+        self.notes = entry.get("notes", "")
+        self.functions = dict(entry.get("outputs", {}))
+        self.ports = cdl_ports(cdl, name)
+        self.pg = [p for p in self.ports if p in POWER]
+        self.outputs = sorted(self.functions)
+        self.inputs = sorted(p for p in self.ports if p not in POWER and p not in self.functions)
+        missing = [p for p in self.outputs if p not in self.ports]
+        if missing:
+            raise TableError(f"{TABLE}: {name}: output(s) {missing} are not pins of {cdl}")
+        for out, f in self.functions.items():
+            names = set(re.findall(r"[A-Za-z_]\w*", f))
+            bad = names - set(self.inputs)
+            if bad:
+                raise TableError(f"{TABLE}: {name}: function of {out} {f!r} reads {sorted(bad)}, not inputs")
+            if not names:
+                raise TableError(f"{TABLE}: {name}: function of {out} {f!r} reads no input")
+        if self.outputs and not self.inputs:
+            raise TableError(f"{TABLE}: {name}: outputs but no inputs")
+
+    @property
+    def logic(self):
+        return bool(self.outputs)
+
+
+def cdl_ports(cdl, name):
+    text = re.sub(r"\n\+", " ", pathlib.Path(cdl).read_text())
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == name:
+            return [p for p in f[2:] if "=" not in p]
+    raise TableError(f"{cdl}: no .SUBCKT {name}")
+
+
+def load(table=TABLE, cdl_dir=ROOT / "cells"):
+    try:
+        with open(table, "rb") as f:
+            data = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise TableError(f"{table}: {e}") from None
+    out = {}
+    for name, entry in data.items():
+        if not name.startswith("swalt_"):
+            raise TableError(f"{table}: cell {name!r} is not named swalt_<cell>")
+        cdl = pathlib.Path(cdl_dir) / f"{name[len('swalt_'):]}.cdl"
+        if not cdl.exists():
+            raise TableError(f"{table}: {name} has no schematic {cdl}")
+        out[name] = Cell(name, entry, cdl)
+    return out
+
+
+def evaluate(expr, values):
+    """A function of the table (! & | ^, parentheses, 0 and 1; ! binds tightest, then ^, &, |) at
+    {pin: 0/1} -> 0/1. Written here, apart from the bench's reader (libbench/boolexpr.py)."""
+    toks = re.findall(r"[A-Za-z_]\w*|[01]|[!&|^()]", expr)
+    if "".join(toks) != re.sub(r"\s+", "", expr):
+        raise TableError(f"function {expr!r}: characters outside ! & | ^ ( ) and pin names")
+    pos = 0
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def unary():
+        t = take() if peek() is not None else None
+        if t == "!":
+            return 1 - unary()
+        if t == "(":
+            v = binary(0)
+            if take() != ")":
+                raise TableError(f"function {expr!r}: ')' missing")
+            return v
+        if t in ("0", "1"):
+            return int(t)
+        if t is None or t not in values:
+            raise TableError(f"function {expr!r}: {t!r} is not a pin with a value")
+        return int(values[t])
+
+    ops = ("|", "&", "^")                     # loosest first
+
+    def binary(level):
+        if level == len(ops):
+            return unary()
+        v = binary(level + 1)
+        while peek() == ops[level]:
+            take()
+            w = binary(level + 1)
+            v = {"|": v | w, "&": v & w, "^": v ^ w}[ops[level]]
+        return v
+
+    v = binary(0)
+    if pos != len(toks):
+        raise TableError(f"function {expr!r}: text left over")
+    return v
