@@ -23,8 +23,8 @@ VENV     := $(ROOT)/.venv
 PY       := $(VENV)/bin/python
 RULES    := $(ROOT)/rules/sky130_swalt.rules
 GEN      := $(BUILD)/generator/swaltgen
-# Every cell the generator draws and sign-off checks (layout, LEF, CDL). Liberty, Verilog and the block
-# hold inv_1 and tap so far (characterisation/, block/); the other cells' Liberty is issue 8's.
+# Every cell the generator draws and sign-off checks (layout, LEF, CDL); Liberty and Verilog hold every one
+# (characterisation/, its pins and functions from cells/cells.toml); the block holds inv_1 and tap so far.
 CELLS    := inv_1 tap tist_k5 tist_k1 tist_k1o5 st6 nand2_1 nor2_1 buf_2
 MAGS     := $(CELLS:%=$(BUILD)/cells/swalt_%.mag)
 PDK_ROOT ?= /opt/pdk
@@ -97,9 +97,9 @@ $(BUILD)/views/swalt.cdl: $(CELLS:%=cells/%.cdl)
 models: $(VENV)/.done kit
 	$(MAKE) -C characterisation models PY=$(PY)
 
-# Liberty is characterised on the RC-extracted netlist, which sign-off's pex step writes. Every item
-# (corner, committed Liberty file, check) is its own make target and record, side by side in our job
-# slots, each running one ngspice at a time (JOBS=1 inside an item).
+# Liberty is characterised on the RC-extracted netlists, which sign-off's pex step writes. Every item
+# (a cell at a corner, a corner's file, a committed Liberty file's check) is its own make target and
+# record, side by side in our job slots, each running one ngspice at a time (JOBS=1 inside an item).
 characterise: pex models
 	$(MAKE) -C characterisation all PY=$(PY) JOBS=1
 

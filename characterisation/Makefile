@@ -9,16 +9,17 @@
 #
 #   step/item               what
 #   models/sky130           the kit's model sections without their legacy models (models.py), build/models
-#   lib/<corner>            Liberty of swalt_inv_1 (char.py) -> build/char/lib/swalt_<corner>.lib
+#   charcell/<corner>.<cell> one cell at one corner (char.py): does it switch, and its figures
+#                           -> build/char/cells/<corner>/<cell>.json
+#   lib/<corner>            the corner's Liberty from those (libwrite.py) -> build/char/lib/swalt_<corner>.lib
 #   libcmp/<corner>         committed views/lib vs the fresh Liberty, every figure (libcmp.py)
 #   libcheck/swalt_<corner> the independent bench on a committed Liberty file (libcheck.py), with its simulations
 #   arc/swalt_<corner>      the mission's arc gate on a committed Liberty file (arc.py), centre and [0][0] kept
 #   verilog/swalt_cells     specify delays of the committed Verilog from the Liberty, and regenerated equal
 #   func/<corner>           functional check on the extracted netlist (func.py)
 #
-#   NETLIST  netlist the Liberty is characterised on (default: the Magic-extracted one with
-#            parasitics; `make bench-lib` uses the hand-written CDL with diffusion areas added)
-#   PEX      extracted netlist for the functional check;  PEXDIR  folder of <cell>.pex.spice (libcheck, arc)
+#   PEXDIR   folder of the Magic-extracted R+C netlists <cell>.pex.spice, which every step reads
+#   PEX      extracted netlist for the functional check
 #   MAGDIR   generator output holding <cell>.mag (cell widths for the area)
 #   JOBS     ngspice runs at once inside one step (the top Makefile runs steps side by side, -j $(JOBS)
 #            with JOBS=1 here);  VLOW  supply of the low-VDD sweep (V)
@@ -31,13 +32,13 @@ export PDK_ROOT
 REC     := $(or $(SWALT_RECORD),$(ROOT)/build/record)
 PEX     ?= $(ROOT)/build/signoff/swalt_inv_1.pex.spice
 PEXDIR  ?= $(ROOT)/build/signoff
-NETLIST ?= $(PEX)
 MAGDIR  ?= $(ROOT)/build/cells
 JOBS    ?= 2
 # VLOW as func.py's VLOW: the lowest 50 mV step at which all three corners pass (ff -40 C fails below it)
 VLOW    ?= 0.35
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-BENCH   := $(OUT)/swalt_inv_1.bench.spice
+# the cells with logic, from cells/cells.toml (the tap has no figures to measure)
+LOGIC   := $(shell $(PY) $(CURDIR)/celltable.py logic)
 LIBS    := $(foreach c,$(CORNERS),$(OUT)/lib/swalt_$(c).lib)
 VIEWLIB := $(ROOT)/views/lib
 VIEWV   := $(ROOT)/views/verilog/swalt_cells.v
@@ -48,7 +49,8 @@ RULES   := $(ROOT)/rules/sky130_swalt.rules $(ROOT)/rules/rules.py
 HERE    := $(CURDIR)
 # What each step reads of ours (its record lists the same and more, hashed)
 RECSRC   := $(HERE)/recorded.py $(HERE)/models.py
-CHARSRC  := $(HERE)/char.py $(HERE)/common.py $(HERE)/libwrite.py $(wildcard $(HERE)/templates/*.sp) $(RULES) $(RECSRC)
+TABLE    := $(ROOT)/cells/cells.toml $(HERE)/celltable.py
+CHARSRC  := $(HERE)/char.py $(HERE)/common.py $(wildcard $(HERE)/templates/*.sp) $(RULES) $(RECSRC) $(TABLE)
 FUNCSRC  := $(HERE)/func.py $(HERE)/common.py $(wildcard $(HERE)/templates/*.sp) $(RECSRC)
 BENCHSRC := $(wildcard $(HERE)/libbench/*.py) $(RECSRC)
 
@@ -58,7 +60,7 @@ SECTIONS := tt ss ff sf fs tt_mm
 KITLIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MODELS   := $(REC)/models/sky130.json
 
-.PHONY: FORCE all check models lib bench bench-lib views verilog func check-lib check-arc check-verilog \
+.PHONY: all check models lib cells views verilog func check-lib check-arc check-verilog \
         libcheck clean
 # A failed step leaves no record (its target), so it runs again.
 .DELETE_ON_ERROR:
@@ -74,28 +76,19 @@ models: $(MODELS)
 $(MODELS) $(SECTIONS:%=$(MODELDIR)/sky130_%.spice) &: $(KITLIB) $(RECSRC)
 	$(PY) models.py --out $(MODELDIR) --record sky130 $(SECTIONS)
 
-# Which netlist and cell folder the Liberty was made from: a change of NETLIST= or MAGDIR= (not only
-# a newer file) must re-run the characterisation, so the choice is kept in a stamp file.
-STAMP := $(OUT)/lib/inputs.stamp
-$(STAMP): FORCE
-	@mkdir -p $(dir $@)
-	@echo "$(abspath $(NETLIST)) $(abspath $(MAGDIR))" | cmp -s - $@ 2>/dev/null || \
-	    echo "$(abspath $(NETLIST)) $(abspath $(MAGDIR))" > $@
-FORCE:
-
-bench: $(BENCH)
-$(BENCH): $(ROOT)/cells/inv_1.cdl $(HERE)/bench.py
-	$(PY) bench.py $@ $<
-
-# Fresh characterisation, one item a corner (JOBS decks at a time inside it).
+# One item a (corner, cell), JOBS decks at a time inside it; the longest first, so the corners end together.
+cells: $(foreach c,$(CORNERS),$(foreach n,$(LOGIC),$(REC)/charcell/$(c).$(n).json))
+define CORNER_RULES
+$(REC)/charcell/$(1).%.json: $(PEXDIR)/%.pex.spice $(CHARSRC) $(MAGDIR)/%.mag $(MODELS)
+	$$(PY) char.py --cell $$* --corner $(1) --netlist $$< --magdir $(MAGDIR) --out $(OUT)/cells/$(1)/$$*.json \
+	    --rundir $(OUT)/runs --jobs $(JOBS) --record $(1).$$*
+$(REC)/lib/$(1).json: $(foreach n,$(LOGIC),$(REC)/charcell/$(1).$(n).json) $(HERE)/libwrite.py $(CHARSRC) $(MAGDIR)/swalt_tap.mag
+	$$(PY) libwrite.py --corner $(1) --fragments $(OUT)/cells/$(1) --magdir $(MAGDIR) --out $(OUT)/lib/swalt_$(1).lib \
+	    --record $(1)
+endef
+$(foreach c,$(CORNERS),$(eval $(call CORNER_RULES,$(c))))
 lib: $(CORNERS:%=$(REC)/lib/%.json)
-$(REC)/lib/%.json $(OUT)/lib/swalt_%.lib: $(NETLIST) $(STAMP) $(CHARSRC) $(MAGDIR)/swalt_inv_1.mag $(MAGDIR)/swalt_tap.mag \
-        $(MODELS)
-	$(PY) char.py --corner $* --netlist $(NETLIST) --magdir $(MAGDIR) --out $(OUT)/lib/swalt_$*.lib \
-	    --rundir $(OUT)/runs --jobs $(JOBS) --record $*
-
-bench-lib: $(BENCH)
-	$(MAKE) lib NETLIST=$(BENCH)
+$(LIBS): $(OUT)/lib/swalt_%.lib: $(REC)/lib/%.json
 
 # Install the fresh Liberty as the committed views, and the Verilog made from it.
 views: lib

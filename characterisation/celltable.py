@@ -122,3 +122,11 @@ def evaluate(expr, values):
     if pos != len(toks):
         raise TableError(f"function {expr!r}: text left over")
     return v
+
+
+if __name__ == "__main__":
+    # `python3 celltable.py logic|all`: the cell names, for make
+    import sys
+    cells = load()
+    which = sys.argv[1] if len(sys.argv) > 1 else "all"
+    print(" ".join(n for n, c in cells.items() if which == "all" or c.logic))

@@ -1,39 +1,59 @@
-"""Liberty characterisation of swalt_inv_1 from our own ngspice runs.
+"""Liberty characterisation of one cell at one corner, from our own ngspice runs; no cell has code here.
 
-    python3 char.py --corner tt_025C_1v80 --netlist N --magdir D --out F.lib --rundir R --jobs 2
+    python3 char.py --cell swalt_nand2_1 --corner tt_025C_1v80 --netlist N --magdir D --out F.json
+                    --rundir R [--jobs 2] [--record ITEM]
 
-Each Liberty quantity has its own procedure (timing tables, output transition, internal energy,
-input capacitance, leakage per state). The timing decks carry one copy of the cell per load index, so
-a slew index is one ngspice start (the models load in about 0.2 s through models.py's entry, 8 s
-through the kit's whole section); the copies have separate supplies and inputs, so they do not interact.
+The cell's pins and functions come from cells/cells.toml (celltable.py), its devices from the netlist.
+Each Liberty quantity has its own small procedure:
+  arcs            every input -> output arc, with the side-input states that let it through
+  operating_range does the cell switch at this corner? DC sweeps up and down and a transient, per arc
+  load_limit      an output pin's max_capacitance: the spec's limit, or lower where the transition
+                  would pass max_transition first
+  timing          cell_rise/fall, rise/fall_transition (one deck a slew, one cell copy a load)
+  energy          internal power per output edge, split as the kit does
+  input_cap       pin capacitance, rise and fall
+  leakage         per input state, and per held output level where the cell is bistable
+The figures go to a JSON fragment; libwrite.py assembles a corner's Liberty from the fragments.
 """
 import argparse
+import json
 import pathlib
 import sys
 import time
 
-from common import OPTIONS_LEAK, OPTIONS_TRAN, CORNERS, CELL, CharError, cell_width, header, instance, run_all, subckt_ports, template
-import libwrite
+import celltable
+from common import OPTIONS, OPTIONS_LEAK, OPTIONS_TRAN, CORNERS, CharError, cell_width, header, instance, \
+    run_all, subckt_ports, template
 
-# Design limits the library states (default_max_transition / default_max_capacitance /
-# default_max_fanout, and the pins' max_*). The project's own values: a test elsewhere compares them
-# with the spec's [limits]; they are not read from the spec here.
+# Design limits the library states (default_max_*), the project's own values: a test compares them with
+# the spec's [limits]; they are not read from the spec here.
 MAX_TRANSITION_NS = 1.5
 MAX_CAPACITANCE_PF = 0.10
 MAX_FANOUT = 8
-# Table indices. Slews: 20-80 % times from a sharp edge up to the transition limit. Loads: from a bare
-# output (0.5 fF) up to the capacitance limit (about 37 inputs of this inverter). Same in every
-# corner; the last index of each is the limit, so a timer never extrapolates inside the limits.
+# Slews: 20-80 % times from a sharp edge up to the transition limit, the same for every cell. Loads: these
+# fractions of the output pin's max_capacitance, from a bare output up to the limit; the last index of
+# each is the limit, so a timer never extrapolates inside the limits.
 SLEWS = (0.01, 0.05, 0.15, 0.5, MAX_TRANSITION_NS)     # ns
-LOADS = (0.0005, 0.002, 0.007, 0.025, MAX_CAPACITANCE_PF)   # pF
-# Trip points written into the Liberty header, and used by every measurement here.
+LOAD_FRACTIONS = (0.005, 0.02, 0.07, 0.25, 1.0)
 DELAY_PCT = 50.0
 SLEW_LO_PCT, SLEW_HI_PCT = 20.0, 80.0
-# Input capacitance is measured at this slew/load index (stated in the Liberty file).
-CAP_AT = (2, 0)
-# Time an edge is given to settle; the settle check below fails the run if it was too short.
-HOLD_NS = 12.0
-SETTLE_FRAC = 0.001   # output must be within 0.1 % of VDD of its rail before the next edge
+CAP_AT = (2, 0)          # input capacitance at this (slew, load) index pair
+HOLD_NS = 12.0           # each edge is held this long; the settle gate checks it was enough
+SETTLE_FRAC = 0.001      # output within 0.1 % of VDD of its rail before the next edge
+# Operating range: the cell switches when the output follows the function both ways, to within SWING
+# of VDD of each rail, in the DC sweeps and in the transient alike.
+SWING = 0.10
+DC_STEPS = 200           # DC sweep step = VDD / DC_STEPS
+BEYOND = 1.0             # the sweeps run this many VDD past the rails (thresholds of a stuck cell)
+RANGE_HOLD_NS = 20.0
+# Time resolution of the edge decks: against a 0.3 ps step everywhere (12x the run time), the delays moved
+# by less than 0.1 %, and the 25 ps transitions of the fastest edge by 0.4 % (0.1 ps).
+RAMP_POINTS = 50
+MAX_STEP_NS = 0.005
+# A pin's limit below the spec's: the load at which the slowest transition reaches max_transition,
+# from two loads (transition is linear in the load there), cut to LIMIT_DIGITS significant digits.
+LIMIT_PROBE = (0.5, 1.0)  # fractions of MAX_CAPACITANCE_PF
+LIMIT_DIGITS = 2
 
 
 def ramp(slew):
@@ -41,197 +61,553 @@ def ramp(slew):
     return slew / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
 
 
-def edges(slew):
+def edges(slew, hold=HOLD_NS):
     """t0 (rise starts), t0e, t1 (fall starts), t1e, tend, in ns."""
     r = ramp(slew)
     t0 = 0.1
-    t1 = t0 + r + HOLD_NS
-    return t0, t0 + r, t1, t1 + r, t1 + r + HOLD_NS
+    t1 = t0 + r + hold
+    return t0, t0 + r, t1, t1 + r, t1 + r + hold
 
 
-def tran_args(slew):
-    t0, t0e, t1, t1e, tend = edges(slew)
-    # max step: fine enough for the 10 ps edge, and at least 50 points on any input ramp
-    tmax = min(0.002, ramp(slew) / 50)
-    return dict(t0=f"{t0}n", t0e=f"{t0e:.6g}n", t1=f"{t1:.6g}n", t1e=f"{t1e:.6g}n",
-                tend=f"{tend:.6g}n", tstep=f"{tmax:.6g}n", tmax=f"{tmax:.6g}n")
+def tran_args(slew, vdd, hold=HOLD_NS):
+    """The input source (a PWL rise then fall) and the .tran steps of an edge deck. Each ramp is drawn as
+    RAMP_POINTS segments, so every ramp has at least that many time points (the source's corners are
+    breakpoints); the step elsewhere is at most MAX_STEP_NS, where ngspice's error control refines it."""
+    t0, t0e, t1, t1e, tend = edges(slew, hold)
+    pts = ["0 0"]
+    for a, b, v0, v1 in ((t0, t0e, 0.0, vdd), (t1, t1e, vdd, 0.0)):
+        pts += [f"{a + (b - a) * k / RAMP_POINTS:.9g}n {v0 + (v1 - v0) * k / RAMP_POINTS:.9g}"
+                for k in range(RAMP_POINTS + 1)]
+    return dict(pwl=f"pwl({' '.join(pts)})", t0=f"{t0}n", t0e=f"{t0e:.6g}n", t1=f"{t1:.6g}n",
+                t1e=f"{t1e:.6g}n", tend=f"{tend:.6g}n", tstep=f"{MAX_STEP_NS:g}n", tmax=f"{MAX_STEP_NS:g}n")
 
 
-def conn(k, a=None):
-    return {"A": a or f"a{k}", "VGND": "0", "VNB": "0", "VPB": f"vb{k}", "VPWR": f"vp{k}", "Y": f"y{k}"}
+def state_text(state):
+    """{'A': 1, 'B': 0} -> 'A&!B' (Liberty when syntax), '' for no pins."""
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
-def timing_jobs(corner, netlist, ports, rundir):
-    """Procedure 1 (cell_rise/fall, rise/fall_transition, rise/fall energy): one deck per slew."""
-    _, _, vdd = CORNERS[corner]
-    jobs = {}
-    for i, s in enumerate(SLEWS):
-        ta = tran_args(s)
-        copies = []
-        want = []
-        for j, c in enumerate(LOADS):
-            copies.append(template("timing_copy.sp", k=j, load=f"{c:g}", vdd=f"{vdd:g}",
-                                   inst=instance(j, ports, conn(j)), vmid=f"{vdd * DELAY_PCT / 100:g}",
-                                   vlo=f"{vdd * SLEW_LO_PCT / 100:g}", vhi=f"{vdd * SLEW_HI_PCT / 100:g}",
-                                   **ta))
-            want += [f"{n}{j}" for n in ("cf", "ft", "qpf", "qbf", "yf", "cr", "rt", "qpr", "qbr", "yr")]
-        deck = template("timing.sp", header=header(corner, netlist, f"{CELL} timing {corner}", OPTIONS_TRAN),
-                        slew=s, copies="\n".join(copies), tstep=ta["tstep"], tend=ta["tend"],
-                        tmax=ta["tmax"])
-        jobs[("timing", i)] = (pathlib.Path(rundir) / corner / f"timing_s{i}", deck, want)
-    return jobs
+# ---------------------------------------------------------------- the cell as the decks see it
+class Dut:
+    def __init__(self, cell, corner, netlist):
+        self.cell, self.corner, self.netlist = cell, corner, netlist
+        self.vdd = CORNERS[corner][2]
+        self.ports = subckt_ports(netlist, cell.name, cell.ports)
+
+    def inst(self, k, pins, pg=None):
+        """An X line; `pins` maps each input/output to a node, supplies vp<k>/vb<k> unless given."""
+        pg = pg or {"VPWR": f"vp{k}", "VPB": f"vb{k}", "VGND": "0", "VNB": "0"}
+        conn = dict(pg, **pins)
+        # an output not measured is left on a node of its own
+        for p in self.cell.outputs:
+            conn.setdefault(p, f"nc_{p.lower()}{k}")
+        return instance(k, self.ports, conn, self.cell.name)
+
+    def head(self, title, options=OPTIONS_TRAN):
+        return header(self.corner, self.netlist, f"{self.cell.name} {title} {self.corner}", options)
+
+    def sides(self, k, side, vdd=None, gnd="0"):
+        """DC sources of the side inputs of copy k, and their node map."""
+        vdd = self.vdd if vdd is None else vdd
+        lines, nodes = [], {}
+        for p, v in side.items():
+            n = f"s{k}_{p.lower()}"
+            lines.append(f"Vs{k}_{p.lower()} {n} {gnd} {vdd if v else 0:g}")
+            nodes[p] = n
+        return "\n".join(lines), nodes
 
 
-def cap_job(corner, netlist, ports, rundir):
-    _, _, vdd = CORNERS[corner]
-    s, c = SLEWS[CAP_AT[0]], LOADS[CAP_AT[1]]
-    deck = template("cap.sp", header=header(corner, netlist, f"{CELL} input capacitance {corner}", OPTIONS_TRAN),
-                    slew=s, load=f"{c:g}", vdd=f"{vdd:g}",
-                    inst=instance("dut", ports, {"A": "a", "VGND": "0", "VNB": "0", "VPB": "vb",
-                                                 "VPWR": "vp", "Y": "y"}), **tran_args(s))
-    return {("cap",): (pathlib.Path(rundir) / corner / "cap", deck, ["qar", "qaf"])}
+class Arc:
+    """rel -> out with the side inputs held at `side`; sense from the function; `when` where the arc has
+    several sensitising states (one Liberty timing group each)."""
+
+    def __init__(self, rel, out, side, positive, when):
+        self.rel, self.out, self.side, self.positive, self.when = rel, out, side, positive, when
+
+    @property
+    def name(self):
+        s = f" ({state_text(self.side)})" if self.side else ""
+        return f"{self.rel}->{self.out}{s}"
+
+    def level(self, out_rel):
+        """Output logic level for the related input at `out_rel` (0/1)."""
+        return out_rel if self.positive else 1 - out_rel
 
 
-def leak_job(corner, netlist, ports, rundir):
-    _, _, vdd = CORNERS[corner]
-    # the whole deck sits VDD lower (ground rail at -VDD): the supply currents are then read at nodes near
-    # 0 V, where the current balance resolves fA; near VDD it held only to about 1e-16 A
-    gnd = {"VGND": "gn", "VNB": "gn"}
-    deck = template("leak.sp", header=header(corner, netlist, f"{CELL} leakage {corner}", OPTIONS_LEAK),
-                    vdd=f"{vdd:g}", inst0=instance(0, ports, dict(conn(0), **gnd)),
-                    inst1=instance(1, ports, dict(conn(1), **gnd)))
-    return {("leak",): (pathlib.Path(rundir) / corner / "leak", deck, ["p0", "p1", "y0", "y1"])}
+def arcs(cell):
+    """Every arc of the cell: for each output and input, each side state under which the output follows
+    the input (one state: no `when`; several: each its own `when`)."""
+    out = []
+    for o in cell.outputs:
+        f = cell.functions[o]
+        for rel in cell.inputs:
+            others = [p for p in cell.inputs if p != rel]
+            found = []
+            for m in range(2 ** len(others)):
+                side = {p: (m >> (len(others) - 1 - b)) & 1 for b, p in enumerate(others)}
+                lo = celltable.evaluate(f, dict(side, **{rel: 0}))
+                hi = celltable.evaluate(f, dict(side, **{rel: 1}))
+                if lo != hi:
+                    found.append((side, hi == 1))
+            for side, positive in found:
+                when = state_text(side) if len(found) > 1 else None
+                out.append(Arc(rel, o, side, positive, when))
+    return out
 
 
-def leakage(res, vdd):
-    """Procedure: leakage power per input state, nW. Also checks the DC logic levels it sits on."""
-    r = res[("leak",)]
-    if not (r["y0"] > 0.99 * vdd and r["y1"] < 0.01 * vdd):
-        raise CharError(f"leakage op: Y={r['y0']:.4g}/{r['y1']:.4g} V is not !A")
-    return {"!A": r["p0"] * 1e9, "A": r["p1"] * 1e9}
+# ---------------------------------------------------------------- procedure: operating range
+def range_jobs(dut, arc, rundir):
+    vdd = dut.vdd
+    step = vdd / DC_STEPS
+    srcs, nodes = dut.sides("s", arc.side)
+    dc = template("range_dc.sp", header=dut.head(f"operating range DC {arc.name}", OPTIONS), cell=dut.cell.name,
+                  arc=arc.name, rel=arc.rel, vdd=f"{vdd:g}", hi=f"{(1 + BEYOND) * vdd:.6g}",
+                  lo=f"{-BEYOND * vdd:.6g}", step=f"{step:.6g}", sides=srcs,
+                  inst_u=dut.inst("u", dict(nodes, **{arc.rel: "inu", arc.out: "outu"}), {"VPWR": "vp", "VPB": "vb",
+                                                                                          "VGND": "0", "VNB": "0"}),
+                  inst_d=dut.inst("d", dict(nodes, **{arc.rel: "ind", arc.out: "outd"}), {"VPWR": "vp", "VPB": "vb",
+                                                                                          "VGND": "0", "VNB": "0"}),
+                  start_u=f"{vdd * arc.level(0):g}", start_d=f"{vdd * arc.level(1):g}")
+    s = SLEWS[-1]
+    ta = tran_args(s, vdd, RANGE_HOLD_NS)
+    tr = template("range_tran.sp", header=dut.head(f"operating range transient {arc.name}"), cell=dut.cell.name,
+                  arc=arc.name, vdd=f"{vdd:g}", ramp=f"{ramp(s):g}", hold=f"{RANGE_HOLD_NS:g}", sides=srcs,
+                  inst=dut.inst("t", dict(nodes, **{arc.rel: "in", arc.out: "out"}), {"VPWR": "vp", "VPB": "vb",
+                                                                                     "VGND": "0", "VNB": "0"}),
+                  load=f"{LOAD_FRACTIONS[0] * MAX_CAPACITANCE_PF:g}", start=f"{vdd * arc.level(0):g}",
+                  tstop=f"{edges(s, RANGE_HOLD_NS)[-1] + 0.1:.6g}n", **ta)
+    d = pathlib.Path(rundir) / f"range_{arc.rel}_{arc.out}_{state_text(arc.side) or 'x'}".replace("!", "n").replace("&", "")
+    return {("range_dc", arc.name): (d / "dc", dc, []), ("range_tran", arc.name): (d / "tran", tr, ["y0", "y1", "y2"])}
 
 
-def input_cap(res, vdd):
-    """Procedure: input pin capacitance, pF = charge from the input source / VDD."""
-    r = res[("cap",)]
-    rise = -r["qar"] / vdd * 1e12
-    fall = r["qaf"] / vdd * 1e12
-    return rise, fall
+def read_sweep(path):
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        f = line.split()
+        try:
+            rows.append((float(f[0]), float(f[1])))
+        except (ValueError, IndexError):
+            continue
+    if len(rows) < DC_STEPS:
+        raise CharError(f"{path}: {len(rows)} points, the sweep did not run whole")
+    return rows
 
 
-def delay_tables(res, vdd):
-    """Procedures: cell_rise/cell_fall (50-50 %), rise/fall_transition (20-80 %), ns; settle check.
-
-    Also returns the worst settle residual (fraction of VDD, slew, load) so the margin is reported.
-    """
-    worst = (0.0, None, None)
-    t = {n: [[0.0] * len(LOADS) for _ in SLEWS] for n in ("cell_rise", "cell_fall", "rise_transition",
-                                                          "fall_transition")}
-    for i in range(len(SLEWS)):
-        r = res[("timing", i)]
-        for j in range(len(LOADS)):
-            err = settle_error(r[f"yf{j}"], r[f"yr{j}"], vdd)
-            if err:
-                raise CharError(f"slew {SLEWS[i]} load {LOADS[j]}: {err}")
-            worst = max(worst, (settle_residual(r[f"yf{j}"], r[f"yr{j}"], vdd), SLEWS[i], LOADS[j]),
-                        key=lambda w: w[0])
-            t["cell_fall"][i][j] = r[f"cf{j}"] * 1e9
-            t["cell_rise"][i][j] = r[f"cr{j}"] * 1e9
-            t["fall_transition"][i][j] = r[f"ft{j}"] * 1e9
-            t["rise_transition"][i][j] = r[f"rt{j}"] * 1e9
-    return t, worst
+def at(rows, x):
+    """y at the sweep point nearest x (the sweep grid holds 0 and VDD)."""
+    return min(rows, key=lambda r: abs(r[0] - x))[1]
 
 
-def settle_residual(yf, yr, vdd):
-    """How far (fraction of VDD) the output sits from its rail at the end of each edge window."""
-    return max(abs(yf) / vdd, abs(vdd - yr) / vdd)
+def near(y, level, vdd):
+    return abs(y - vdd * level) <= SWING * vdd
 
 
-def settle_error(yf, yr, vdd):
-    """The settle gate: Y within SETTLE_FRAC of VDD of its rail (either side of it) when the next edge
-    starts (yf: after the fall, yr: at the end of the rise). None when settled, else the reason."""
-    if abs(yf) > SETTLE_FRAC * vdd:
-        return f"output not settled before next edge: Y = {yf:.4g} V after the fall"
-    if abs(vdd - yr) > SETTLE_FRAC * vdd:
-        return f"output not settled before next edge: Y = {yr:.4g} V after the rise"
+def first_flip(rows, level, vdd):
+    """Input at which the output first leaves the SWING band of `level` (None if it never does)."""
+    for x, y in rows:
+        if not near(y, level, vdd):
+            return x
     return None
 
 
-def energy_tables(res, vdd, leak):
-    """Procedure: internal energy per output transition, pJ (the Liberty unit with pF and V).
+def judge_range(arc, vdd, up, down, tran):
+    """-> (switches, reason, figures). up/down: (A, Y) rows of the two DC sweeps (each running BEYOND x VDD
+    past the far rail); tran: the transient's output y0/y1/y2 before the rise, after it, after the fall."""
+    o, r = arc.out, arc.rel
+    lo_lvl, hi_lvl = arc.level(0), arc.level(1)
+    up_ok = near(at(up, 0), lo_lvl, vdd) and near(at(up, vdd), hi_lvl, vdd)
+    dn_ok = near(at(down, vdd), hi_lvl, vdd) and near(at(down, 0), lo_lvl, vdd)
+    tr_ok = near(tran["y0"], lo_lvl, vdd) and near(tran["y1"], hi_lvl, vdd) and near(tran["y2"], lo_lvl, vdd)
+    fu, fd = first_flip(up, lo_lvl, vdd), first_flip(down, hi_lvl, vdd)
+    figs = {"dc_up_end": at(up, vdd), "dc_down_end": at(down, 0), "threshold_up": fu, "threshold_down": fd,
+            "tran": [tran["y0"], tran["y1"], tran["y2"]]}
+    if up_ok and dn_ok and tr_ok:
+        return True, None, figs
+    if (up_ok and dn_ok) != tr_ok:
+        raise CharError(f"{arc.name}: the DC sweeps say the cell {'switches' if up_ok and dn_ok else 'does not'}, "
+                        f"the transient says it {'switches' if tr_ok else 'does not'} "
+                        f"(transient {o} = {tran['y0']:.4g}/{tran['y1']:.4g}/{tran['y2']:.4g} V)")
+    lvl = lambda x: "VDD" if x else "0"
+    th_u = f"{fu:.3g} V" if fu is not None else f"none up to {up[-1][0]:.3g} V"
+    th_d = f"{fd:.3g} V" if fd is not None else f"none down to {down[-1][0]:.3g} V"
+    both = f"{r} thresholds: up {th_u}, down {th_d}"
+    width = f"{fu - fd:.3g} V" if fu is not None and fd is not None else "unbounded in the sweeps"
+    # held: the output stayed in its starting band over the whole supply range of the sweep
+    held_up = all(near(y, lo_lvl, vdd) for x, y in up if x <= vdd * (1 + 1e-9))
+    held_dn = all(near(y, hi_lvl, vdd) for x, y in down if x >= -1e-9 * vdd)
+    if held_up and held_dn:
+        why = (f"stuck: window wider than the supply, {width} at {vdd:g} V: both levels of {o} hold for every "
+               f"{r} from 0 to {vdd:g} V ({both})")
+    elif up_ok and held_dn:
+        why = (f"stuck at {o} = {lvl(hi_lvl)} once there: the down threshold lies past the 0 V rail (window "
+               f"{width} at {vdd:g} V; {both})")
+    elif dn_ok and held_up:
+        why = (f"stuck at {o} = {lvl(lo_lvl)} once there: the up threshold lies past the {vdd:g} V rail (window "
+               f"{width} at {vdd:g} V; {both})")
+    else:
+        ys = [y for x, y in up if 0 <= x <= vdd] + [y for x, y in down if 0 <= x <= vdd]
+        why = (f"swing: {o} spans {min(ys):.3g} to {max(ys):.3g} V in the sweeps, short of {SWING:.0%} of "
+               f"{vdd:g} V from a rail ({both})")
+    return False, why, figs
 
-    For each edge: E_supply = VDD x the charge drawn from VPWR and VPB over the edge window (output
-    fall: from the start of the input rise to the start of the input fall; output rise: from there to
-    the end; each window is the input ramp plus HOLD_NS, and the settle gate holds at its end), minus
-    the leakage of the state after the edge times the window length, minus C*V^2/2 with C the load
-    index. Half of C*V^2 off each edge is the sky130_fd_sc_* libraries' split: the supply's C*V^2 on
-    a rising output is booked by power tools as switching power (C*V^2/2 per edge), so fall_power goes
-    negative, by about C*V^2/2, at large loads; rise + fall = supply energy - leakage - C*V^2.
-    """
-    e = {"rise_power": [[0.0] * len(LOADS) for _ in SLEWS], "fall_power": [[0.0] * len(LOADS) for _ in SLEWS]}
+
+# ---------------------------------------------------------------- procedure: timing and energy
+def timing_jobs(dut, arc, loads, rundir, slews=SLEWS, tag="timing"):
+    """One deck a slew, one cell copy a load: edge 1 input rising, edge 2 input falling."""
+    vdd = dut.vdd
+    jobs = {}
+    dir1 = "rise" if arc.positive else "fall"
+    dir2 = "fall" if arc.positive else "rise"
+    lo, hi = vdd * SLEW_LO_PCT / 100, vdd * SLEW_HI_PCT / 100
+    for i, s in enumerate(slews):
+        ta = tran_args(s, vdd)
+        copies, want = [], []
+        for j, c in enumerate(loads):
+            srcs, nodes = dut.sides(j, arc.side)
+            copies.append(template(
+                "timing_copy.sp", k=j, load=f"{c:.6g}", vdd=f"{vdd:g}", sides=srcs,
+                inst=dut.inst(j, dict(nodes, **{arc.rel: f"in{j}", arc.out: f"out{j}"})),
+                vmid=f"{vdd * DELAY_PCT / 100:g}", dir1=dir1, dir2=dir2,
+                from1=f"{lo if dir1 == 'rise' else hi:g}", to1=f"{hi if dir1 == 'rise' else lo:g}",
+                from2=f"{lo if dir2 == 'rise' else hi:g}", to2=f"{hi if dir2 == 'rise' else lo:g}", **ta))
+            want += [f"{n}{e}_{j}" for e in (1, 2) for n in ("d", "s", "qp", "qb", "y")]
+        deck = template("timing.sp", header=dut.head(f"{tag} {arc.name}"), slew=s, copies="\n".join(copies),
+                        tstep=ta["tstep"], tend=ta["tend"], tmax=ta["tmax"])
+        jobs[(tag, arc.name, i)] = (pathlib.Path(rundir) / f"{tag}_{safe(arc)}_s{i}", deck, want)
+    return jobs
+
+
+def safe(arc):
+    return f"{arc.rel}_{arc.out}" + (f"_{state_text(arc.side)}".replace("!", "n").replace("&", "") if arc.side else "")
+
+
+def settle_error(y_end, level, vdd):
+    """The settle gate: the output within SETTLE_FRAC of VDD of the rail `level` when the next edge
+    starts. None when settled, else the reason."""
+    if abs(y_end - level * vdd) > SETTLE_FRAC * vdd:
+        return f"output not settled before next edge: {y_end:.4g} V, rail {level * vdd:g} V"
+    return None
+
+
+def edge_names(arc):
+    """(edge 1 output direction, edge 2 output direction) as 'rise'/'fall'."""
+    return ("rise", "fall") if arc.positive else ("fall", "rise")
+
+
+def delay_tables(res, arc, vdd, loads, slews=SLEWS, tag="timing"):
+    """Procedures cell_rise/cell_fall (50-50 %), rise/fall_transition (20-80 %), ns; the settle gate.
+    Returns the tables and the worst settle residual (fraction of VDD)."""
+    t = {n: [[0.0] * len(loads) for _ in slews] for n in ("cell_rise", "cell_fall", "rise_transition",
+                                                          "fall_transition")}
+    worst = 0.0
+    d1, d2 = edge_names(arc)
+    for i in range(len(slews)):
+        r = res[(tag, arc.name, i)]
+        for j in range(len(loads)):
+            for e, d in ((1, d1), (2, d2)):
+                level = 1 if d == "rise" else 0
+                err = settle_error(r[f"y{e}_{j}"], level, vdd)
+                if err:
+                    raise CharError(f"{arc.name} slew {slews[i]} load {loads[j]:.4g}: {err}")
+                worst = max(worst, abs(r[f"y{e}_{j}"] - level * vdd) / vdd)
+                t[f"cell_{d}"][i][j] = r[f"d{e}_{j}"] * 1e9
+                t[f"{d}_transition"][i][j] = r[f"s{e}_{j}"] * 1e9
+    return t, worst
+
+
+def energy_tables(res, arc, vdd, loads, leak_after):
+    """Procedure: internal energy per output transition, pJ (pF x V^2). For each edge: VDD x the charge
+    drawn from VPWR and VPB over the edge window (the input ramp plus HOLD_NS; the settle gate holds at its
+    end), minus the leakage of the state after the edge times the window, minus C x VDD^2 / 2 with C the
+    load index: C x VDD^2 / 2 comes off each edge, as in the sky130_fd_sc_* libraries. leak_after:
+    {1: nW after the input rises, 2: nW after it falls}."""
+    e = {"rise_power": [[0.0] * len(loads) for _ in SLEWS], "fall_power": [[0.0] * len(loads) for _ in SLEWS]}
+    d1, d2 = edge_names(arc)
     for i, s in enumerate(SLEWS):
-        r = res[("timing", i)]
+        r = res[("timing", arc.name, i)]
         t0, _, t1, _, tend = edges(s)
-        for j, c in enumerate(LOADS):
+        for j, c in enumerate(loads):
             half_cv2 = 0.5 * c * 1e-12 * vdd ** 2
-            ef = -vdd * (r[f"qpf{j}"] + r[f"qbf{j}"]) - leak["A"] * 1e-9 * (t1 - t0) * 1e-9 - half_cv2
-            er = -vdd * (r[f"qpr{j}"] + r[f"qbr{j}"]) - leak["!A"] * 1e-9 * (tend - t1) * 1e-9 - half_cv2
-            e["fall_power"][i][j] = ef * 1e12
-            e["rise_power"][i][j] = er * 1e12
+            for k, d, win in ((1, d1, t1 - t0), (2, d2, tend - t1)):
+                en = -vdd * (r[f"qp{k}_{j}"] + r[f"qb{k}_{j}"]) - leak_after[k] * 1e-9 * win * 1e-9 - half_cv2
+                e[f"{d}_power"][i][j] = en * 1e12
     return e
 
 
-def characterise(corner, netlist, rundir, workers):
-    _, _, vdd = CORNERS[corner]
-    ports = subckt_ports(netlist)
+# ---------------------------------------------------------------- procedure: load limit
+def limit_jobs(dut, arc, rundir):
+    loads = [f * MAX_CAPACITANCE_PF for f in LIMIT_PROBE]
+    return timing_jobs(dut, arc, loads, rundir, slews=SLEWS[-1:], tag="limit")
+
+
+def load_limit(res, arcs_of_pin, vdd):
+    """max_capacitance of an output pin: the spec's limit, or the load at which the slowest transition of
+    any of its arcs reaches MAX_TRANSITION_NS (linear between the two probe loads), cut to LIMIT_DIGITS
+    significant digits. -> (limit pF, {probe load: worst transition ns})."""
+    loads = [f * MAX_CAPACITANCE_PF for f in LIMIT_PROBE]
+    worst = [0.0, 0.0]
+    for arc in arcs_of_pin:
+        r = res[("limit", arc.name, 0)]
+        for j in range(2):
+            worst[j] = max(worst[j], r[f"s1_{j}"] * 1e9, r[f"s2_{j}"] * 1e9)
+    probe = {f"{loads[j]:g}": worst[j] for j in range(2)}
+    if worst[1] <= MAX_TRANSITION_NS:
+        return MAX_CAPACITANCE_PF, probe
+    slope = (worst[1] - worst[0]) / (loads[1] - loads[0])
+    c = loads[0] + (MAX_TRANSITION_NS - worst[0]) / slope
+    if not 0 < c < MAX_CAPACITANCE_PF:
+        raise CharError(f"transition {worst} ns at {loads} pF: no load keeps it within {MAX_TRANSITION_NS} ns")
+    from math import floor, log10
+    q = 10 ** (floor(log10(c)) - LIMIT_DIGITS + 1)
+    return round(floor(c / q) * q, 12), probe
+
+
+# ---------------------------------------------------------------- procedure: input capacitance
+def cap_job(dut, pin, arc, load, rundir):
+    """Charge from the input source over a full rise and a full fall. Along `arc` (timed cell), or, for
+    a cell that does not switch (arc None), with the other inputs at 0 and the outputs starting in the
+    level the function gives with every input at 0."""
+    vdd = dut.vdd
+    s = SLEWS[CAP_AT[0]]
+    if arc:
+        side, out, start = arc.side, arc.out, arc.level(0)
+    else:
+        side = {p: 0 for p in dut.cell.inputs if p != pin}
+        out = dut.cell.outputs[0]
+        start = celltable.evaluate(dut.cell.functions[out], dict(side, **{pin: 0}))
+    srcs, nodes = dut.sides("c", side)
+    nodeset = "" if arc else f".nodeset v(out)={vdd * start:g}"
+    deck = template("cap.sp", header=dut.head(f"input capacitance {pin}"), pin=pin, slew=s, load=f"{load:.6g}",
+                    vdd=f"{vdd:g}", sides=srcs, sides_text=state_text(side) or "(none)", nodeset=nodeset,
+                    inst=dut.inst("c", dict(nodes, **{pin: "in", out: "out"}), {"VPWR": "vp", "VPB": "vb",
+                                                                                 "VGND": "0", "VNB": "0"}),
+                    **tran_args(s, vdd))
+    return {("cap", pin): (pathlib.Path(rundir) / f"cap_{pin}", deck, ["qar", "qaf"])}
+
+
+def input_cap(res, pin, vdd):
+    """Procedure: input pin capacitance, pF = charge from the input source / VDD."""
+    r = res[("cap", pin)]
+    return -r["qar"] / vdd * 1e12, r["qaf"] / vdd * 1e12
+
+
+# ---------------------------------------------------------------- procedure: leakage
+def input_states(cell):
+    n = len(cell.inputs)
+    return [{p: (m >> (n - 1 - b)) & 1 for b, p in enumerate(cell.inputs)} for m in range(2 ** n)]
+
+
+def leak_jobs(dut, rundir):
+    """Two readings of every input state, each deck shifted VDD down (ground rail at -VDD, supplies at 0 V:
+    the supply currents are then read at nodes near 0 V, where the current balance resolves fA).
+    ("leak",): one copy a state, an operating point from the level the function gives.
+    ("held", m): the state reached by a DC sweep of one input from where the function gives the other
+    level; a cell whose window is wider than the supply still holds that level at the end. A state no
+    single input can flip has no held reading. (An operating point started at the other level may land on
+    the unstable equilibrium between the two, so the held level is reached by continuation instead.)"""
+    vdd, cell = dut.vdd, dut.cell
+    copies, lets, names = [], [], []
     jobs = {}
-    jobs.update(timing_jobs(corner, netlist, ports, rundir))
-    jobs.update(cap_job(corner, netlist, ports, rundir))
-    jobs.update(leak_job(corner, netlist, ports, rundir))
+    pg = lambda k: {"VPWR": f"vp{k}", "VPB": f"vb{k}", "VGND": "gn", "VNB": "gn"}
+    for m, st in enumerate(input_states(cell)):
+        lines = [f"Vp{m} vp{m} 0 0", f"Vb{m} vb{m} 0 0"]
+        nodes, ns = {}, []
+        for p, v in st.items():
+            lines.append(f"Va{m}_{p.lower()} a{m}_{p.lower()} 0 {0 if v else -vdd:g}")
+            nodes[p] = f"a{m}_{p.lower()}"
+        for o in cell.outputs:
+            nodes[o] = f"y{m}_{o.lower()}"
+            ns.append(f"v(y{m}_{o.lower()})={vdd * celltable.evaluate(cell.functions[o], st) - vdd:g}")
+        lines += [dut.inst(m, nodes, pg(m)), ".nodeset " + " ".join(ns)]
+        copies.append("\n".join(lines))
+        lets.append(f"let p{m} = -{vdd:g} * (i(vp{m}) + i(vb{m}))")
+        names.append(f"p{m}")
+        for o in cell.outputs:
+            lets.append(f"let y{m}_{o.lower()} = v(y{m}_{o.lower()}) + {vdd:g}")
+            names.append(f"y{m}_{o.lower()}")
+        # the held reading: the first input whose flip flips every output
+        f0 = {o: celltable.evaluate(cell.functions[o], st) for o in cell.outputs}
+        rel = next((p for p in cell.inputs
+                    if all(celltable.evaluate(cell.functions[o], dict(st, **{p: 1 - st[p]})) != f0[o]
+                           for o in cell.outputs)), None)
+        if rel is None:
+            continue
+        hsrcs, hnodes = [], {}
+        for p, v in st.items():
+            if p != rel:
+                hsrcs.append(f"Va_{p.lower()} a_{p.lower()} 0 {0 if v else -vdd:g}")
+                hnodes[p] = f"a_{p.lower()}"
+        hsrcs.append("Vrel arel 0 0")
+        hnodes[rel] = "arel"
+        hns, hlets, hnames = [], [], []
+        for o in cell.outputs:
+            hnodes[o] = f"y_{o.lower()}"
+            hns.append(f"v(y_{o.lower()})={vdd * (1 - f0[o]) - vdd:g}")
+            hlets.append(f"let y_{o.lower()} = v(y_{o.lower()})[n] + {vdd:g}")
+            hnames.append(f"y_{o.lower()}")
+        v_from, v_to = (0 if 1 - st[rel] else -vdd), (0 if st[rel] else -vdd)
+        deck = template("leak_held.sp", header=dut.head(f"held leakage {state_text(st)}", OPTIONS_LEAK),
+                        cell=cell.name, state=state_text(st), rel=rel, rel_from=1 - st[rel], vdd=f"{vdd:g}",
+                        srcs="\n".join(hsrcs), inst=dut.inst("h", hnodes, {"VPWR": "vp", "VPB": "vb", "VGND": "gn",
+                                                                            "VNB": "gn"}),
+                        nodeset=" ".join(hns), v_from=f"{v_from:g}", v_to=f"{v_to:g}",
+                        step=f"{(v_to - v_from) / DC_STEPS:.6g}", lets="\n".join(hlets), names=" ".join(hnames))
+        jobs[("held", m)] = (pathlib.Path(rundir) / f"leak_held_{m}", deck, ["p"] + hnames)
+    deck = template("leak.sp", header=dut.head("leakage", OPTIONS_LEAK), vdd=f"{vdd:g}", copies="\n".join(copies),
+                    lets="\n".join(lets), names=" ".join(names))
+    jobs[("leak",)] = (pathlib.Path(rundir) / "leak", deck, names)
+    return jobs
+
+
+def _rail(y, vdd, what):
+    if abs(y - vdd) <= 0.01 * vdd:
+        return 1
+    if abs(y) <= 0.01 * vdd:
+        return 0
+    raise CharError(f"leakage: {what} = {y:.4g} V is at no rail")
+
+
+def leakage(res, dut, switches):
+    """Procedure: leakage power, nW, per state: {when text: nW}. A state whose held reading keeps the other
+    output level is bistable: one state per output level, the outputs named in `when`. The operating point
+    must sit at the level the function gives, and a cell that switches must never hold the other one."""
+    vdd, cell = dut.vdd, dut.cell
+    r = res[("leak",)]
+    out = {}
+    for m, st in enumerate(input_states(cell)):
+        want = {o: celltable.evaluate(cell.functions[o], st) for o in cell.outputs}
+        got = {o: _rail(r[f"y{m}_{o.lower()}"], vdd, f"{state_text(st)}: {o}") for o in cell.outputs}
+        if got != want:
+            raise CharError(f"leakage: at {state_text(st)} the outputs settle at {got}, the function gives {want}")
+        h = res.get(("held", m))
+        held = h and {o: _rail(h[f"y_{o.lower()}"], vdd, f"{state_text(st)} (held): {o}") for o in cell.outputs}
+        if not held or held == want:
+            out[state_text(st)] = r[f"p{m}"] * 1e9
+            continue
+        if switches:
+            raise CharError(f"leakage: the cell switches at this corner, yet holds {held} at {state_text(st)}")
+        out[state_text(dict(st, **want))] = r[f"p{m}"] * 1e9
+        out[state_text(dict(st, **held))] = h["p"] * 1e9
+    return out
+
+
+# ---------------------------------------------------------------- the whole cell
+def characterise(cell, corner, netlist, rundir, workers):
+    dut = Dut(cell, corner, netlist)
+    vdd = dut.vdd
+    rundir = pathlib.Path(rundir)
+    all_arcs = arcs(cell)
+    if not all_arcs:
+        raise CharError(f"{cell.name}: no arc (is every output's function constant?)")
+    # 1. does it switch, along every arc?
+    jobs = {}
+    for a in all_arcs:
+        jobs.update(range_jobs(dut, a, rundir))
     res = run_all(jobs, workers)
-    leak = leakage(res, vdd)
-    tables, worst = delay_tables(res, vdd)
-    print(f"char: {corner}: worst settle residual {worst[0]:.2e} of VDD (gate {SETTLE_FRAC:g}) at slew "
-          f"{worst[1]:g} ns, load {worst[2]:g} pF")
-    return dict(tables=tables, power=energy_tables(res, vdd, leak), leak=leak, cap=input_cap(res, vdd),
-                settle=dict(residual=worst[0], slew=worst[1], load=worst[2]), decks=len(jobs))
+    ranges, reasons = {}, []
+    for a in all_arcs:
+        d = pathlib.Path(jobs[("range_dc", a.name)][0])
+        ok, why, figs = judge_range(a, vdd, read_sweep(d / "dc_up.txt"), read_sweep(d / "dc_down.txt"),
+                                    res[("range_tran", a.name)])
+        ranges[a.name] = dict(switches=ok, reason=why, **figs)
+        if not ok:
+            reasons.append(f"{a.name}: {why}" if len(all_arcs) > 1 else why)
+    switches = not reasons
+    frag = dict(cell=cell.name, corner=corner, vdd=vdd, switches=switches, ranges=ranges,
+                reason="; ".join(reasons) or None, swing=SWING)
+    # 2. limits, then the tables at loads that end at each pin's limit
+    jobs = {}
+    if switches:
+        for a in all_arcs:
+            jobs.update(limit_jobs(dut, a, rundir))
+    res = run_all(jobs, workers)
+    limits, probes = {}, {}
+    for o in cell.outputs:
+        if switches:
+            limits[o], probes[o] = load_limit(res, [a for a in all_arcs if a.out == o], vdd)
+        else:
+            limits[o] = MAX_CAPACITANCE_PF
+    loads = {o: [round(f * limits[o], 9) for f in LOAD_FRACTIONS] for o in cell.outputs}
+    jobs = {}
+    jobs.update(leak_jobs(dut, rundir))
+    for pin in cell.inputs:
+        first = next((a for a in all_arcs if a.rel == pin), None) if switches else None
+        load = loads[first.out if first else cell.outputs[0]][CAP_AT[1]]
+        jobs.update(cap_job(dut, pin, first, load, rundir))
+    if switches:
+        for a in all_arcs:
+            jobs.update(timing_jobs(dut, a, loads[a.out], rundir))
+    res = run_all(jobs, workers)
+    leak = leakage(res, dut, switches)
+    caps = {p: input_cap(res, p, vdd) for p in cell.inputs}
+    timing, settle = [], 0.0
+    if switches:
+        for a in all_arcs:
+            t, w = delay_tables(res, a, vdd, loads[a.out])
+            settle = max(settle, w)
+            after = {1: _leak_of(leak, cell, a, 1), 2: _leak_of(leak, cell, a, 0)}
+            worst_tr = max(max(row[-1] for row in t["rise_transition"]), max(row[-1] for row in t["fall_transition"]))
+            if worst_tr > MAX_TRANSITION_NS:
+                raise CharError(f"{a.name}: transition {worst_tr:.4g} ns at the load limit {limits[a.out]:g} pF "
+                                f"passes max_transition {MAX_TRANSITION_NS} ns")
+            timing.append(dict(rel=a.rel, out=a.out, side=a.side, when=a.when,
+                               sense="positive_unate" if a.positive else "negative_unate",
+                               tables=t, power=energy_tables(res, a, vdd, loads[a.out], after)))
+    frag.update(inputs=cell.inputs, outputs=cell.outputs, functions=cell.functions, slews=list(SLEWS),
+                loads=loads, limits=limits, limit_probes=probes, leakage=leak,
+                caps={p: list(v) for p, v in caps.items()}, timing=timing, settle=settle)
+    return frag
+
+
+def _leak_of(leak, cell, arc, rel_level):
+    """Leakage (nW) of the input state the arc leaves after its related input reaches rel_level."""
+    st = {p: (rel_level if p == arc.rel else arc.side[p]) for p in cell.inputs}
+    return leak[state_text(st)]
 
 
 def main():
     ap = argparse.ArgumentParser()
+    ap.add_argument("--cell", required=True)
     ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--magdir", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--record", help="record item (record/record.py) of step `lib`")
+    ap.add_argument("--record", help="record item (record/record.py) of step `charcell`")
     a = ap.parse_args()
     t0 = time.time()
-    mags = [pathlib.Path(a.magdir) / f"{c}.mag" for c in (CELL, "swalt_tap")]
+    out = pathlib.Path(a.out)
+    out.unlink(missing_ok=True)
+    mag = pathlib.Path(a.magdir) / f"{a.cell}.mag"
 
     def record(verdict, counts, outputs=(), data=None):
         if a.record:
             import recorded
-            recorded.write("lib", a.record, verdict, counts, [a.netlist] + [m for m in mags if m.exists()],
-                           outputs, data, started=t0)
+            recorded.write("charcell", a.record, verdict, counts,
+                           [a.netlist, celltable.TABLE] + ([mag] if mag.exists() else []), outputs, data, started=t0)
     try:
-        widths = {c: cell_width(a.magdir, c) for c in (CELL, "swalt_tap")}
-        d = characterise(a.corner, a.netlist, a.rundir, a.jobs)
-        text = libwrite.liberty(a.corner, d, widths, netlist=pathlib.Path(a.netlist).name,
-                                slews=SLEWS, loads=LOADS, delay_pct=DELAY_PCT,
-                                slew_pct=(SLEW_LO_PCT, SLEW_HI_PCT),
-                                cap_at=(SLEWS[CAP_AT[0]], LOADS[CAP_AT[1]]), hold_ns=HOLD_NS,
-                                settle_frac=SETTLE_FRAC,
-                                limits=(MAX_TRANSITION_NS, MAX_CAPACITANCE_PF, MAX_FANOUT))
-    except CharError as e:
+        table = celltable.load()
+        if a.cell not in table:
+            raise CharError(f"{a.cell} is not in {celltable.TABLE}")
+        cell = table[a.cell]
+        if not cell.logic:
+            raise CharError(f"{a.cell} has no logic to characterise")
+        width = cell_width(a.magdir, a.cell)
+        frag = characterise(cell, a.corner, a.netlist, pathlib.Path(a.rundir) / a.corner / a.cell, a.jobs)
+        frag.update(width_um=width, footprint=cell.footprint, netlist=pathlib.Path(a.netlist).name,
+                    pg=cell.pg, seconds=round(time.time() - t0, 1))
+    except (CharError, celltable.TableError) as e:
         record("fail", {"errors": 1}, data={"error": str(e)})
-        sys.exit(f"char: {e}")
-    pathlib.Path(a.out).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(a.out).write_text(text)
-    record("pass", {"errors": 0, "decks": d["decks"], "cells": 1}, [a.out],
-           {"corner": a.corner, "settle": d["settle"], "widths_um": widths})
-    print(f"char: wrote {a.out}")
+        sys.exit(f"char: {a.cell} {a.corner}: {e}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(json.dumps(frag, indent=1) + "\n")
+    tmp.replace(out)
+    record("pass", {"errors": 0, "arcs": len(frag["timing"]), "switches": int(frag["switches"])}, [out],
+           {"switches": frag["switches"], "reason": frag["reason"], "limits": frag["limits"], "settle": frag["settle"]})
+    print(f"char: {a.cell} {a.corner}: {'switches' if frag['switches'] else 'does not switch: ' + frag['reason']}"
+          f" ({frag['seconds']} s)")
 
 
 if __name__ == "__main__":

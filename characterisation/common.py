@@ -24,8 +24,6 @@ CORNERS = {
     "ss_100C_1v60": ("ss", 100.0, 1.60),
     "ff_n40C_1v95": ("ff", -40.0, 1.95),
 }
-CELL = "swalt_inv_1"
-PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 
 # Tight solver settings (TOOL-FACTS): default tolerances are too coarse for sub-nA leakage and low-VDD
 # sweeps; gear for transients. Used by every deck so that all figures share one numerical set-up.
@@ -45,8 +43,9 @@ class CharError(Exception):
     pass
 
 
-def subckt_ports(netlist, cell=CELL):
-    """Port order of `cell` as the netlist declares it (Magic may order ports differently from the CDL)."""
+def subckt_ports(netlist, cell, pins):
+    """Port order of `cell` as the netlist declares it (Magic may order ports differently from the CDL);
+    `pins` are the CDL's, which the netlist must carry, no more and no fewer."""
     text = pathlib.Path(netlist).read_text()
     # join continuation lines before looking for the header
     text = re.sub(r"\n\+", " ", text)
@@ -54,15 +53,15 @@ def subckt_ports(netlist, cell=CELL):
         f = line.split()
         if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == cell:
             ports = [p for p in f[2:] if "=" not in p]
-            if sorted(ports) != sorted(PORTS):
-                raise CharError(f"{netlist}: {cell} ports {ports}, expected {list(PORTS)}")
+            if sorted(ports) != sorted(pins):
+                raise CharError(f"{netlist}: {cell} ports {ports}, expected {sorted(pins)}")
             return ports
     raise CharError(f"{netlist}: no .subckt {cell}")
 
 
-def instance(name, ports, conn):
-    """One X line wiring the cell by port name: conn maps port -> node."""
-    return f"X{name} " + " ".join(conn[p] for p in ports) + f" {CELL}"
+def instance(name, ports, conn, cell):
+    """One X line wiring `cell` by port name: conn maps port -> node."""
+    return f"X{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
 
 
 def header(corner, netlist, title, options=OPTIONS):

@@ -1,5 +1,19 @@
-"""Writes the Liberty text from the figures char.py measured (no figure is typed here)."""
-from common import CORNERS, CELL, CharError
+"""A corner's Liberty file from the cells' fragments char.py measured (no figure is typed here).
+
+    python3 libwrite.py --corner tt_025C_1v80 --fragments DIR --magdir D --out F.lib [--record ITEM]
+
+Every cell of cells/cells.toml is written: a cell with logic from DIR/<cell>.json (timed, or dont_use
+with the measured reason where it does not switch), a cell without (the tap) from the table alone.
+"""
+import argparse
+import json
+import pathlib
+import sys
+import time
+
+import celltable
+import char
+from common import CORNERS, CharError, cell_width
 
 
 def _fmt(x):
@@ -10,8 +24,9 @@ def _row(v):
     return '"' + ", ".join(_fmt(x) for x in v) + '"'
 
 
-def _table(name, tmpl, rows, ind):
-    lines = [f"{ind}{name} ({tmpl}) {{", f"{ind}  values ( \\"]
+def _table(name, tmpl, slews, loads, rows, ind):
+    lines = [f"{ind}{name} ({tmpl}) {{", f"{ind}  index_1 ({_row(slews)});", f"{ind}  index_2 ({_row(loads)});",
+             f"{ind}  values ( \\"]
     # Liberty continues a line with a backslash; rows are separated by commas
     ends = [", \\"] * (len(rows) - 1) + [" \\"]
     lines += [f"{ind}    {_row(r)}{e}" for r, e in zip(rows, ends)]
@@ -19,39 +34,57 @@ def _table(name, tmpl, rows, ind):
     return "\n".join(lines)
 
 
-def liberty(corner, d, widths, netlist, slews, loads, delay_pct, slew_pct, cap_at, hold_ns, settle_frac, limits):
+def _pg_pins(pg, ind="    "):
+    kinds = {p: celltable.POWER[p][0] for p in pg}
+    out = []
+    for p in sorted(pg):
+        body = [f"pg_type : {kinds[p]};"]
+        if kinds[p] in ("nwell", "pwell"):
+            body.append("physical_connection : device_layer;")
+        body.append(f"voltage_name : {p};")
+        out.append(f"{ind}pg_pin ({p}) {{\n" + "".join(f"{ind}  {b}\n" for b in body) + f"{ind}}}")
+    return "\n".join(out)
+
+
+def header(corner, netlists):
     model, temp, vdd = CORNERS[corner]
-    lo, hi = slew_pct
     from rules import Rules
     height = Rules()["cell.height"]
-    i1, i2 = _row(slews), _row(loads)
-    n = len(slews)
-    t, p = d["tables"], d["power"]
-    crise, cfall = d["cap"]
-    leak = d["leak"]
-    max_tran, max_cap, max_fanout = limits
-    # the tables must reach the limits they state, or a timer would extrapolate inside them
-    if slews[-1] != max_tran or loads[-1] != max_cap:
-        raise CharError(f"table ends at {slews[-1]} ns / {loads[-1]} pF, limits {max_tran} ns / {max_cap} pF")
-    out = f"""/* SWALT standard cells, corner {corner}: SKY130 {model} models, {temp:g} C, {vdd:g} V.
- * Made by characterisation/char.py from ngspice runs on {netlist}. Do not edit: regenerate.
- * Delays {delay_pct:g}-{delay_pct:g} %; transitions are the {lo:g}-{hi:g} % times, used as they are
- * (slew_derate_from_library 1). Input capacitance: charge from the input source / VDD at input
- * slew {cap_at[0]:g} ns and load {cap_at[1]:g} pF. Area = width (FIXED_BBOX) x {height:g} um.
- * Internal power (rise_power / fall_power: energy per output transition of Y, in pJ = pF x V^2):
- *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input
- *   source) over the edge window. Output fall: from the start of the input rise to the start of the
- *   input fall; output rise: from there to the end. Each window is the input ramp plus {hold_ns:g} ns,
- *   and Y is within {settle_frac * 100:g} % of VDD of its rail at its end.
- *   value = E_supply - leakage power of the state after the edge x window length - C x VDD^2 / 2,
- *   C = the load index (total_output_net_capacitance). C x VDD^2 / 2 comes off EACH edge, as in the
- *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads, and
- *   rise + fall = supply energy of a cycle - leakage - C x VDD^2.
+    lo, hi = char.SLEW_LO_PCT, char.SLEW_HI_PCT
+    n = len(char.SLEWS)
+    i1 = _row(char.SLEWS)
+    i2 = _row([f * char.MAX_CAPACITANCE_PF for f in char.LOAD_FRACTIONS])
+    return f"""/* SWALT standard cells, corner {corner}: SKY130 {model} models, {temp:g} C, {vdd:g} V.
+ * Made by characterisation/char.py (one cell at a time, no cell has code of its own; pins and functions from
+ * cells/cells.toml) and libwrite.py, from ngspice runs on the Magic-extracted R+C netlists
+ * ({", ".join(netlists)}). Do not edit: regenerate.
+ * Operating range: a cell switches at this corner when, along each arc, a DC sweep of the input up and
+ *   down and a transient (input edges of the largest slew index) both flip the output the way the function
+ *   says, to within {char.SWING * 100:g} % of VDD of each rail. A cell that does not switch carries
+ *   dont_use, no timing, and swalt_noswitch: the measured reason.
+ * Delays {char.DELAY_PCT:g}-{char.DELAY_PCT:g} %; transitions are the {lo:g}-{hi:g} % times, used as they are
+ *   (slew_derate_from_library 1). Every table carries its own indices: slews end at max_transition, loads
+ *   at the output pin's max_capacitance ({", ".join(f"{f:g}" for f in char.LOAD_FRACTIONS)} of it). An output
+ *   pin's max_capacitance is the default, or lower where its slowest transition would reach max_transition
+ *   first (the load where it does, from loads {" and ".join(f"{f * char.MAX_CAPACITANCE_PF:g}" for f in char.LIMIT_PROBE)} pF, cut to {char.LIMIT_DIGITS} digits).
+ * Input capacitance: charge from the input source / VDD over a full input rise and fall at input slew
+ *   {char.SLEWS[char.CAP_AT[0]]:g} ns and the pin's smallest load: along the pin's first arc; for a cell that does
+ *   not switch, with the other inputs at 0 and the output starting in the level the function gives there.
+ * Leakage per state, supply side. Where a cell holds both output levels at an input state (a Schmitt
+ *   trigger whose window is wider than the supply), one state per output level, the output named in when.
+ * Area = width (FIXED_BBOX) x {height:g} um.
+ * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
+ *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
+ *   over the edge window: the input ramp plus {char.HOLD_NS:g} ns, after which the output is within
+ *   {char.SETTLE_FRAC * 100:g} % of VDD of its rail. value = E_supply - leakage power of the state after the edge
+ *   x window length - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
+ *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
  */
 library (swalt_{corner}) {{
   delay_model : table_lookup;
   technology (cmos);
   revision : 1.0;
+  define (swalt_noswitch, cell, string);
   time_unit : "1ns";
   voltage_unit : "1V";
   current_unit : "1mA";
@@ -72,10 +105,10 @@ library (swalt_{corner}) {{
   voltage_map (VGND, 0);
   voltage_map (VPB, {vdd:g});
   voltage_map (VNB, 0);
-  input_threshold_pct_rise : {delay_pct:g};
-  input_threshold_pct_fall : {delay_pct:g};
-  output_threshold_pct_rise : {delay_pct:g};
-  output_threshold_pct_fall : {delay_pct:g};
+  input_threshold_pct_rise : {char.DELAY_PCT:g};
+  input_threshold_pct_fall : {char.DELAY_PCT:g};
+  output_threshold_pct_rise : {char.DELAY_PCT:g};
+  output_threshold_pct_fall : {char.DELAY_PCT:g};
   slew_lower_threshold_pct_rise : {lo:g};
   slew_upper_threshold_pct_rise : {hi:g};
   slew_lower_threshold_pct_fall : {lo:g};
@@ -87,9 +120,9 @@ library (swalt_{corner}) {{
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
   default_fanout_load : 1;
-  default_max_transition : {max_tran:g};
-  default_max_capacitance : {max_cap:g};
-  default_max_fanout : {max_fanout:g};
+  default_max_transition : {char.MAX_TRANSITION_NS:g};
+  default_max_capacitance : {char.MAX_CAPACITANCE_PF:g};
+  default_max_fanout : {char.MAX_FANOUT:g};
   lu_table_template (del_{n}x{n}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -102,85 +135,121 @@ library (swalt_{corner}) {{
     index_1 ({i1});
     index_2 ({i2});
   }}
-  cell ({CELL}) {{
-    area : {_fmt(widths[CELL] * height)};
-    cell_footprint : "swalt_inv";
-    cell_leakage_power : {_fmt((leak['A'] + leak['!A']) / 2)};
-    leakage_power () {{
-      when : "!A";
-      value : {_fmt(leak['!A'])};
-      related_pg_pin : VPWR;
-    }}
-    leakage_power () {{
-      when : "A";
-      value : {_fmt(leak['A'])};
-      related_pg_pin : VPWR;
-    }}
-    pg_pin (VGND) {{
-      pg_type : primary_ground;
-      voltage_name : VGND;
-    }}
-    pg_pin (VNB) {{
-      pg_type : pwell;
-      physical_connection : device_layer;
-      voltage_name : VNB;
-    }}
-    pg_pin (VPB) {{
-      pg_type : nwell;
-      physical_connection : device_layer;
-      voltage_name : VPB;
-    }}
-    pg_pin (VPWR) {{
-      pg_type : primary_power;
-      voltage_name : VPWR;
-    }}
-    pin (A) {{
-      direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
-      capacitance : {_fmt((crise + cfall) / 2)};
-      rise_capacitance : {_fmt(crise)};
-      fall_capacitance : {_fmt(cfall)};
-      max_transition : {max_tran:g};
-    }}
-    pin (Y) {{
-      direction : output;
-      function : "!A";
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
-      max_capacitance : {max_cap:g};
-      max_transition : {max_tran:g};
-      timing () {{
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-{_table("cell_rise", f"del_{n}x{n}", t["cell_rise"], "        ")}
-{_table("rise_transition", f"del_{n}x{n}", t["rise_transition"], "        ")}
-{_table("cell_fall", f"del_{n}x{n}", t["cell_fall"], "        ")}
-{_table("fall_transition", f"del_{n}x{n}", t["fall_transition"], "        ")}
-      }}
-      internal_power () {{
-        related_pin : "A";
-        related_pg_pin : VPWR;
-{_table("rise_power", f"pwr_{n}x{n}", p["rise_power"], "        ")}
-{_table("fall_power", f"pwr_{n}x{n}", p["fall_power"], "        ")}
-      }}
-    }}
-  }}
-  cell (swalt_tap) {{
-    /* well and substrate tie: no logic, no devices */
-    area : {_fmt(widths['swalt_tap'] * height)};
-    dont_touch : true;
-    dont_use : true;
-    pg_pin (VGND) {{
-      pg_type : primary_ground;
-      voltage_name : VGND;
-    }}
-    pg_pin (VPWR) {{
-      pg_type : primary_power;
-      voltage_name : VPWR;
-    }}
-  }}
-}}
 """
-    return out
+
+
+def logic_cell(f, height):
+    n = len(f["slews"])
+    L = []
+    L.append(f"  cell ({f['cell']}) {{")
+    if not f["switches"]:
+        L.append(f"    /* does not switch at {f['corner']}: {f['reason']} */")
+    L.append(f"    area : {_fmt(f['width_um'] * height)};")
+    L.append(f"    cell_footprint : \"{f['footprint']}\";")
+    if not f["switches"]:
+        L.append("    dont_use : true;")
+        L.append(f"    swalt_noswitch : \"{f['reason']}\";")
+    leak = f["leakage"]
+    L.append(f"    cell_leakage_power : {_fmt(sum(leak.values()) / len(leak))};")
+    for when, v in leak.items():
+        L.append("    leakage_power () {")
+        L.append(f"      when : \"{when}\";")
+        L.append(f"      value : {_fmt(v)};")
+        L.append("      related_pg_pin : VPWR;")
+        L.append("    }")
+    L.append(_pg_pins(f["pg"]))
+    for p in f["inputs"]:
+        rise, fall = f["caps"][p]
+        L += [f"    pin ({p}) {{", "      direction : input;", "      related_power_pin : VPWR;",
+              "      related_ground_pin : VGND;", f"      capacitance : {_fmt((rise + fall) / 2)};",
+              f"      rise_capacitance : {_fmt(rise)};", f"      fall_capacitance : {_fmt(fall)};",
+              f"      max_transition : {char.MAX_TRANSITION_NS:g};", "    }"]
+    for o in f["outputs"]:
+        L += [f"    pin ({o}) {{", "      direction : output;", f"      function : \"{f['functions'][o]}\";",
+              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
+              f"      max_capacitance : {_fmt(f['limits'][o])};", f"      max_transition : {char.MAX_TRANSITION_NS:g};"]
+        loads = f["loads"][o]
+        for t in [t for t in f["timing"] if t["out"] == o]:
+            L += ["      timing () {", f"        related_pin : \"{t['rel']}\";",
+                  f"        timing_sense : {t['sense']};", "        timing_type : combinational;"]
+            if t["when"]:
+                L += [f"        when : \"{t['when']}\";", f"        sdf_cond : \"{t['when']}\";"]
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                L.append(_table(k, f"del_{n}x{n}", f["slews"], loads, t["tables"][k], "        "))
+            L.append("      }")
+            L += ["      internal_power () {", f"        related_pin : \"{t['rel']}\";"]
+            if t["when"]:
+                L.append(f"        when : \"{t['when']}\";")
+            L.append("        related_pg_pin : VPWR;")
+            for k in ("rise_power", "fall_power"):
+                L.append(_table(k, f"pwr_{n}x{n}", f["slews"], loads, t["power"][k], "        "))
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return "\n".join(L)
+
+
+def plain_cell(cell, width, height):
+    """A cell with no logic (the tap): area and power pins."""
+    return "\n".join([f"  cell ({cell.name}) {{", f"    /* {cell.notes} */",
+                      f"    area : {_fmt(width * height)};", f"    cell_footprint : \"{cell.footprint}\";",
+                      "    dont_touch : true;", "    dont_use : true;", _pg_pins(cell.pg), "  }"])
+
+
+def liberty(corner, fragdir, magdir):
+    from rules import Rules
+    height = Rules()["cell.height"]
+    table = celltable.load()
+    frags, body, netlists, inputs = {}, [], [], []
+    for name, cell in table.items():
+        if cell.logic:
+            path = pathlib.Path(fragdir) / f"{name}.json"
+            if not path.exists():
+                raise CharError(f"{path} missing: characterise {name} at {corner} first (char.py)")
+            f = json.loads(path.read_text())
+            if f["corner"] != corner or f["cell"] != name:
+                raise CharError(f"{path} holds {f['cell']} at {f['corner']}")
+            frags[name] = f
+            inputs.append(path)
+            netlists.append(f["netlist"])
+            body.append(logic_cell(f, height))
+        else:
+            body.append(plain_cell(cell, cell_width(magdir, name), height))
+            inputs.append(pathlib.Path(magdir) / f"{name}.mag")
+    return header(corner, netlists) + "\n".join(body) + "\n}\n", frags, inputs
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    ap.add_argument("--fragments", required=True)
+    ap.add_argument("--magdir", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--record", help="record item (record/record.py) of step `lib`")
+    a = ap.parse_args()
+    t0 = time.time()
+    out = pathlib.Path(a.out)
+    try:
+        text, frags, inputs = liberty(a.corner, a.fragments, a.magdir)
+    except (CharError, celltable.TableError) as e:
+        out.unlink(missing_ok=True)
+        sys.exit(f"libwrite: {a.corner}: {e}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(out)
+    if a.record:
+        import recorded
+        sw = {n: f["switches"] for n, f in frags.items()}
+        recorded.write("lib", a.record, "pass", {"cells": len(frags) + 1, "timed": sum(sw.values()),
+                                                "not_switching": len(sw) - sum(sw.values())},
+                       inputs + [celltable.TABLE], [out],
+                       {"corner": a.corner, "switches": sw,
+                        "reasons": {n: f["reason"] for n, f in frags.items() if not f["switches"]},
+                        "limits": {n: f["limits"] for n, f in frags.items()},
+                        "seconds": {n: f["seconds"] for n, f in frags.items()}}, started=t0)
+    print(f"libwrite: wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,11 +1,13 @@
 ${header}
-* Input pin capacitance: charge drawn from the input source over a full rise and a full fall,
-* input slew ${slew} ns, output load ${load} pF (stated in the Liberty header comment).
+* Input pin capacitance of ${pin}: charge drawn from the input source over a full rise and a full fall,
+* input slew ${slew} ns, output load ${load} pF, the other inputs at ${sides_text}.
 Vp vp 0 ${vdd}
 Vb vb 0 ${vdd}
-Va a 0 pwl(0 0 ${t0} 0 ${t0e} ${vdd} ${t1} ${vdd} ${t1e} 0)
+Va in 0 ${pwl}
+${sides}
 ${inst}
-Cl y 0 ${load}p
+Cl out 0 ${load}p
+${nodeset}
 .meas tran qar integ i(va) from=${t0} to=${t1}
 .meas tran qaf integ i(va) from=${t1} to=${tend}
 .tran ${tstep} ${tend} 0 ${tmax}
