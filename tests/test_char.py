@@ -1,0 +1,340 @@
+"""The characteriser (characterisation/char.py, libwrite.py, celltable.py): its procedures fed numbers,
+its records, and what the committed Liberty files claim per cell and corner.
+
+The procedures' gates are tested on numbers (no simulation): the operating-range judgement (each end of
+each sweep and each transient sample just inside and just outside the swing band), the load limit, the
+leakage states. The clean library is judged on the records `make characterise` wrote (charcell/, lib/).
+"""
+import json
+import re
+import sys
+import types
+
+import pytest
+
+from conftest import ROOT, rec
+
+CHAR = ROOT / "characterisation"
+sys.path.insert(0, str(CHAR))
+import celltable  # noqa: E402
+import char  # noqa: E402
+import libparse  # noqa: E402
+from common import CharError  # noqa: E402
+
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+VIEWLIB = ROOT / "views" / "lib"
+IN, OUT = 0.99, 1.01
+TABLE = celltable.load()
+LOGIC = [n for n, c in TABLE.items() if c.logic]
+
+
+def fake_cell(functions, inputs):
+    return types.SimpleNamespace(name="x", outputs=sorted(functions), inputs=inputs, functions=functions)
+
+
+# ---------------------------------------------------------------- the table of cells
+def test_table_holds_every_drawn_cell():
+    """Every cell the Makefile draws is in cells/cells.toml, with the request's function."""
+    mk = (ROOT / "Makefile").read_text()
+    drawn = re.search(r"^CELLS\s*:=\s*(.*)$", mk, re.M).group(1).split()
+    assert sorted(TABLE) == sorted(f"swalt_{c}" for c in drawn)
+    want = {"swalt_inv_1": {"Y": "!A"}, "swalt_buf_2": {"X": "A"}, "swalt_nand2_1": {"Y": "!(A&B)"},
+            "swalt_nor2_1": {"Y": "!(A|B)"}, "swalt_tist_k5": {"X": "A"}, "swalt_tist_k1": {"X": "A"},
+            "swalt_tist_k1o5": {"X": "A"}, "swalt_st6": {"Y": "!A"}, "swalt_tap": {}}
+    assert {n: c.functions for n, c in TABLE.items()} == want
+
+
+@pytest.mark.parametrize("text,err", (
+    ('[swalt_inv_1]\noutputs = { Y = "!Q" }\n', "reads ['Q'], not inputs"),
+    ('[swalt_inv_1]\noutputs = { Z = "!A" }\n', "output(s) ['Z'] are not pins"),
+    ('[swalt_nand3_1]\noutputs = { Y = "!A" }\n', "has no schematic"),
+    ('[inv_1]\noutputs = { Y = "!A" }\n', "is not named swalt_<cell>"),
+    ('[swalt_inv_1\n', "cells.toml"),
+))
+def test_broken_table_is_refused(tmp_path, text, err):
+    (tmp_path / "cells.toml").write_text(text)
+    with pytest.raises(celltable.TableError, match=re.escape(err)):
+        celltable.load(tmp_path / "cells.toml", ROOT / "cells")
+
+
+@pytest.mark.parametrize("expr,values,want", (
+    ("!(A&B)", dict(A=1, B=1), 0), ("!(A&B)", dict(A=0, B=1), 1), ("!(A|B)", dict(A=0, B=0), 1),
+    ("A^B", dict(A=1, B=1), 0), ("A&B|C", dict(A=0, B=1, C=1), 1), ("!A&B", dict(A=0, B=1), 1)))
+def test_evaluate(expr, values, want):
+    assert celltable.evaluate(expr, values) == want
+
+
+# ---------------------------------------------------------------- arcs
+def test_arcs_of_the_cells():
+    got = {n: [(a.rel, a.out, a.side, a.positive, a.when) for a in char.arcs(TABLE[n])] for n in LOGIC}
+    assert got["swalt_inv_1"] == [("A", "Y", {}, False, None)]
+    assert got["swalt_buf_2"] == [("A", "X", {}, True, None)]
+    assert got["swalt_nand2_1"] == [("A", "Y", {"B": 1}, False, None), ("B", "Y", {"A": 1}, False, None)]
+    assert got["swalt_nor2_1"] == [("A", "Y", {"B": 0}, False, None), ("B", "Y", {"A": 0}, False, None)]
+    for n in ("swalt_tist_k5", "swalt_tist_k1", "swalt_tist_k1o5"):
+        assert got[n] == [("A", "X", {}, True, None)]
+    assert got["swalt_st6"] == [("A", "Y", {}, False, None)]
+
+
+def test_arcs_with_several_states_get_when():
+    """An input that passes under two side states (xor): one arc each, with its own sense and `when`."""
+    got = [(a.rel, a.side, a.positive, a.when) for a in char.arcs(fake_cell({"Y": "A^B"}, ["A", "B"]))]
+    assert got == [("A", {"B": 0}, True, "!B"), ("A", {"B": 1}, False, "B"),
+                   ("B", {"A": 0}, True, "!A"), ("B", {"A": 1}, False, "A")]
+
+
+# ---------------------------------------------------------------- operating range, on numbers
+VDD = 1.8
+ARC_POS = char.Arc("A", "X", {}, True, None)
+
+
+def sweeps(lo_end=0.0, hi_end=VDD, flip_up=0.9, flip_down=0.7, n=char.DC_STEPS):
+    """Ideal DC sweeps of a non-inverting cell: up from 0 to 2 VDD, down from VDD to -VDD."""
+    step = VDD / n
+    up = [(k * step, 0.0 if k * step < flip_up else hi_end) for k in range(2 * n + 1)]
+    down = [(VDD - k * step, hi_end if VDD - k * step > flip_down else lo_end) for k in range(2 * n + 1)]
+    return up, down
+
+
+GOOD_TRAN = {"y0": 0.0, "y1": VDD, "y2": 0.0}
+
+
+def test_range_switching_cell():
+    ok, why, figs = char.judge_range(ARC_POS, VDD, *sweeps(), GOOD_TRAN)
+    assert ok and why is None and figs["threshold_up"] == pytest.approx(0.9) and figs["threshold_down"] == pytest.approx(0.7, abs=0.01)
+
+
+@pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+@pytest.mark.parametrize("which", ("up_end", "down_end"))
+def test_range_swing_band_dc(which, frac, ok):
+    """The DC sweeps must bring the output within 10 % of VDD of each rail: just inside passes,
+    just outside is a swing failure (and the transient, kept good, then disagrees: an error)."""
+    off = frac * char.SWING * VDD
+    up, down = sweeps(hi_end=VDD - off) if which == "up_end" else sweeps(lo_end=off)
+    if ok:
+        assert char.judge_range(ARC_POS, VDD, up, down, GOOD_TRAN)[0]
+    else:
+        with pytest.raises(CharError, match="the DC sweeps say the cell does not"):
+            char.judge_range(ARC_POS, VDD, up, down, GOOD_TRAN)
+
+
+@pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+@pytest.mark.parametrize("sample", ("y0", "y1", "y2"))
+def test_range_swing_band_transient(sample, frac, ok):
+    off = frac * char.SWING * VDD
+    tran = dict(GOOD_TRAN, **{sample: GOOD_TRAN[sample] + (off if GOOD_TRAN[sample] == 0 else -off)})
+    if ok:
+        assert char.judge_range(ARC_POS, VDD, *sweeps(), tran)[0]
+    else:
+        with pytest.raises(CharError, match="the transient says it does not"):
+            char.judge_range(ARC_POS, VDD, *sweeps(), tran)
+
+
+STUCK_TRAN = {"y0": 0.0, "y1": 0.0, "y2": 0.0}
+
+
+def test_range_stuck_both_ways():
+    """Thresholds past both rails: both levels hold across the supply; the window is measured past them."""
+    up, down = sweeps(flip_up=2.3, flip_down=-0.5)
+    ok, why, figs = char.judge_range(ARC_POS, VDD, up, down, STUCK_TRAN)
+    assert not ok and why.startswith("stuck: window wider than the supply, 2.8 V at 1.8 V"), why
+    assert "up 2.3 V, down -0.5 V" in why
+
+
+def test_range_stuck_once_there():
+    """Up threshold inside the supply, down threshold past 0 V: once high, the output stays."""
+    up, down = sweeps(flip_up=1.2, flip_down=-3.0)
+    ok, why, _ = char.judge_range(ARC_POS, VDD, up, down, {"y0": 0.0, "y1": VDD, "y2": VDD})
+    assert not ok and why.startswith("stuck at X = VDD once there: the down threshold lies past the 0 V rail"), why
+    assert "none down to -1.8 V" in why
+
+
+def test_range_inverting_arc_levels():
+    """For an inverting arc the levels swap: the output starts at VDD on the up sweep."""
+    arc = char.Arc("A", "Y", {}, False, None)
+    step = VDD / char.DC_STEPS
+    up = [(k * step, VDD if k * step < 0.9 else 0.0) for k in range(2 * char.DC_STEPS + 1)]
+    down = [(VDD - k * step, 0.0 if VDD - k * step > 0.8 else VDD) for k in range(2 * char.DC_STEPS + 1)]
+    assert char.judge_range(arc, VDD, up, down, {"y0": VDD, "y1": 0.0, "y2": VDD})[0]
+
+
+def test_range_reduced_swing():
+    step = VDD / char.DC_STEPS
+    up = [(k * step, 0.0 if k * step < 0.9 else 0.5 * VDD) for k in range(2 * char.DC_STEPS + 1)]
+    down = [(VDD - k * step, 0.5 * VDD if VDD - k * step > 0.7 else 0.0) for k in range(2 * char.DC_STEPS + 1)]
+    ok, why, _ = char.judge_range(ARC_POS, VDD, up, down, {"y0": 0.0, "y1": 0.5 * VDD, "y2": 0.0})
+    assert not ok and why.startswith("swing: X spans 0 to 0.9 V"), why
+
+
+# ---------------------------------------------------------------- load limit, on numbers
+def _limit(worst_half, worst_full):
+    arc = char.Arc("A", "Y", {}, False, None)
+    res = {("limit", arc.name, 0): {"s1_0": worst_half * 1e-9, "s2_0": 0.0, "s1_1": worst_full * 1e-9, "s2_1": 0.0}}
+    return char.load_limit(res, [arc], VDD)[0]
+
+
+@pytest.mark.parametrize("full,want", ((1.5, 0.1), (1.5 * IN, 0.1)))
+def test_limit_is_the_spec_while_the_transition_fits(full, want):
+    assert _limit(0.8, full) == want
+
+
+def test_limit_where_the_transition_passes():
+    """Just past 1.5 ns at 0.1 pF the limit drops below 0.1; it is the load where the line reaches
+    1.5 ns, cut to two digits (never rounded up past it)."""
+    assert _limit(0.8, 1.5 * OUT) == 0.099
+    assert _limit(1.0, 2.0) == 0.075        # 1.0 + (c - 0.05) * 20 = 1.5 at c = 0.075
+    assert _limit(1.0, 2.1) == 0.072        # 0.0727... cut to 0.072
+
+
+def test_limit_with_no_fitting_load():
+    with pytest.raises(CharError, match="no load keeps it"):
+        _limit(1.6, 2.0)
+
+
+# ---------------------------------------------------------------- leakage states, on numbers
+def _dut(cell):
+    return types.SimpleNamespace(vdd=VDD, cell=cell)
+
+
+def test_leakage_of_a_bistable_cell():
+    cell = fake_cell({"X": "A"}, ["A"])
+    res = {("leak",): {"p0": 1e-14, "y0_x": 0.0, "p1": 2e-14, "y1_x": VDD},
+           ("held", 0): {"p": 3e-4, "y_x": VDD}, ("held", 1): {"p": 4e-4, "y_x": 0.0}}
+    got = char.leakage(res, _dut(cell), switches=False)
+    assert got == {"!A&!X": pytest.approx(1e-5), "!A&X": pytest.approx(3e5), "A&X": pytest.approx(2e-5),
+                   "A&!X": pytest.approx(4e5)}
+    with pytest.raises(CharError, match="the cell switches at this corner, yet holds"):
+        char.leakage(res, _dut(cell), switches=True)
+
+
+@pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+@pytest.mark.parametrize("rail", (0, 1))
+def test_leakage_rail_gate(rail, frac, ok):
+    """The operating point must sit within 1 % of VDD of a rail."""
+    cell = fake_cell({"Y": "!A"}, ["A"])
+    y_a0 = VDD - frac * 0.01 * VDD if rail else VDD
+    y_a1 = frac * 0.01 * VDD if not rail else 0.0
+    res = {("leak",): {"p0": 1e-14, "y0_y": y_a0, "p1": 2e-14, "y1_y": y_a1}}
+    if ok:
+        assert set(char.leakage(res, _dut(cell), switches=True)) == {"!A", "A"}
+    else:
+        with pytest.raises(CharError, match="is at no rail"):
+            char.leakage(res, _dut(cell), switches=True)
+
+
+def test_leakage_at_the_wrong_level():
+    cell = fake_cell({"Y": "!A"}, ["A"])
+    res = {("leak",): {"p0": 1e-14, "y0_y": 0.0, "p1": 2e-14, "y1_y": 0.0}}
+    with pytest.raises(CharError, match="the function gives"):
+        char.leakage(res, _dut(cell), switches=True)
+
+
+# ---------------------------------------------------------------- what make measured
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", LOGIC)
+def test_cell_record(corner, cell):
+    r = rec("charcell", f"{corner}.{cell}")
+    assert r.passed
+    frag = json.loads((ROOT / "build" / "char" / "cells" / corner / f"{cell}.json").read_text())
+    assert frag["switches"] == r.data["switches"] and (frag["reason"] is None) == frag["switches"]
+    assert len(frag["timing"]) == (len(char.arcs(TABLE[cell])) if frag["switches"] else 0)
+
+
+def _cells(corner):
+    (g,) = libparse.load(VIEWLIB / f"swalt_{corner}.lib").groups
+    return g, {c.args[0]: c for c in g.find("cell")}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_cell_is_shipped_timed_or_stated(corner):
+    """Each cell of the table is in the file: timed, or dont_use with the measured reason and no arcs;
+    the committed claim is the one make measured now."""
+    _, cells = _cells(corner)
+    assert sorted(cells) == sorted(TABLE)
+    fresh = rec("lib", corner).data
+    for name in LOGIC:
+        c = cells[name]
+        timed = [t for p in c.find("pin") for t in p.find("timing")]
+        if fresh["switches"][name]:
+            assert timed and c.attr("dont_use") is None and c.attr("swalt_noswitch") is None, name
+        else:
+            assert not timed and not [p for p in c.find("pin") for g in p.find("internal_power")], name
+            assert c.attr("dont_use") == "true", name
+            assert c.attr("swalt_noswitch") == fresh["reasons"][name], name
+    assert cells["swalt_tap"].attr("dont_use") == "true" and not cells["swalt_tap"].find("pin")
+
+
+def test_the_schmitt_cells_that_cannot_switch_at_the_block_supplies():
+    """As measured at 60-250 mV in use case 1: K5 and K1 are stuck at 1.6-1.95 V; K1/5 and the
+    classical cell switch."""
+    for corner in CORNERS:
+        sw = rec("lib", corner).data["switches"]
+        assert not sw["swalt_tist_k5"] and not sw["swalt_tist_k1"], corner
+        assert sw["swalt_tist_k1o5"] and sw["swalt_st6"], corner
+        assert all(sw[n] for n in ("swalt_inv_1", "swalt_buf_2", "swalt_nand2_1", "swalt_nor2_1")), corner
+        assert rec("lib", corner).data["reasons"]["swalt_tist_k5"].startswith("stuck: window wider than the supply")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_limits_and_table_indices_fit_each_cell(corner):
+    """default_max_* are the spec's limits; every table ends at the limits its pins state (slew at
+    max_transition, load at the output's max_capacitance); loads are the stated fractions of that limit;
+    a limit below the default is where the transition reaches max_transition (within 10 %)."""
+    g, cells = _cells(corner)
+    assert float(g.attr("default_max_transition")) == char.MAX_TRANSITION_NS == 1.5
+    assert float(g.attr("default_max_capacitance")) == char.MAX_CAPACITANCE_PF == 0.10
+    assert float(g.attr("default_max_fanout")) == char.MAX_FANOUT == 8
+    for name in LOGIC:
+        for pin in cells[name].find("pin"):
+            assert float(pin.attr("max_transition")) == 1.5
+            if pin.attr("direction") != "output":
+                continue
+            cap = float(pin.attr("max_capacitance"))
+            assert 0 < cap <= 0.10
+            worst = 0.0
+            for t in pin.find("timing"):
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    (tab,) = t.find(kind)
+                    i1, i2 = libparse.numbers(tab.attr("index_1"))[0], libparse.numbers(tab.attr("index_2"))[0]
+                    assert i1 == list(char.SLEWS) and i1[-1] == 1.5
+                    assert i2 == pytest.approx([f * cap for f in char.LOAD_FRACTIONS], rel=1e-5) and i2[-1] == cap
+                    if kind.endswith("transition"):
+                        vals = libparse.table(t, kind)
+                        assert max(max(r) for r in vals) <= 1.5, (name, kind)
+                        worst = max(worst, max(r[-1] for r in vals))
+            if pin.find("timing") and cap < 0.10:
+                assert 0.9 * 1.5 <= worst <= 1.5, (name, cap, worst)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_power_split_per_edge(corner):
+    """C*V^2/2 comes off each edge: at the largest load fall_power is about -C*V^2/2 and rise_power
+    about +C*V^2/2 (the internal part is a small share of it), as in the kit's tables."""
+    g, cells = _cells(corner)
+    vdd = float(g.attr("nom_voltage"))
+    for name in LOGIC:
+        for pin in cells[name].find("pin"):
+            for ip in pin.find("internal_power"):
+                cap = float(pin.attr("max_capacitance"))
+                half = cap * vdd ** 2 / 2
+                for row in libparse.table(ip, "fall_power"):
+                    assert abs(row[-1] + half) < 0.15 * half, (name, row[-1], -half)
+                for row in libparse.table(ip, "rise_power"):
+                    assert abs(row[-1] - half) < 0.15 * half, (name, row[-1], half)
+
+
+def test_bad_inputs_name_the_cause(tmp_path):
+    """A cell outside the table, a netlist without the cell, a cell without logic: a clear error and
+    no fragment left."""
+    out = tmp_path / "f.json"
+    out.write_text("old")
+    run = lambda cell, netlist: __import__("subprocess").run(
+        [sys.executable, str(CHAR / "char.py"), "--cell", cell, "--corner", "tt_025C_1v80", "--netlist", str(netlist),
+         "--magdir", str(ROOT / "build" / "cells"), "--out", str(out), "--rundir", str(tmp_path / "r")],
+        capture_output=True, text=True)
+    p = run("swalt_nand3_1", ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice")
+    assert p.returncode and "swalt_nand3_1 is not in" in p.stderr and not out.exists()
+    p = run("swalt_nand2_1", ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice")
+    assert p.returncode and "no .subckt swalt_nand2_1" in p.stderr and not out.exists()
+    p = run("swalt_tap", ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice")
+    assert p.returncode and "no logic to characterise" in p.stderr and not out.exists()
