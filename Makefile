@@ -10,7 +10,7 @@
 # its verdict, its counts and the hashes of what it read and wrote. The tests read the records.
 #
 #   venv -> generator -> cells -+-> pex -+-> characterise (Liberty and its checks)
-#                               |        +-> signoff (DRC, KLayout, LVS, contacts, islands, no-copy)
+#                               |        +-> signoff (DRC, KLayout, LVS, contacts, islands, pexcap, no-copy)
 #                               +-> views (LEF, CDL)
 #                               +-> block (committed views + the cells' .mag)
 #   venv -> models -+-> characterise

@@ -3,9 +3,32 @@
     python3 signoff/signoff.py pex CELL   -> <out>/<cell>.pex.spice (R+C), <out>/<cell>.c.spice (C only)
 
 Each netlist must carry the CDL's pins in the CDL's order, the devices, and R and/or C elements.
+Both are written from one `.ext`; the R+C netlist has the coupling that extresist counts twice taken
+out (`fix_coupling`); pexcap.py checks, per net, that both carry the same capacitance.
+
+Tool facts (Magic 8.3.629, sky130A), seen here:
+- `extract do resistance` is full R-C extraction in this Magic (`extract do` lists it as "resistance
+  (extresist)", lumped R is a separate "lumped R"): `extract all` then writes the .res.ext itself. A
+  separate `extresist all` in batch mode prints "Couldn't find def corresponding to box" and does nothing
+  (nor does the `ext2sim` before it matter): the R network comes from `extract all` alone.
+- extresist adds each coupling capacitance to both of its nodes (ResOpt_Signal, set on every run; no
+  extresist, extract or ext2spice option turns it off) and spreads that sum over the net's resistor
+  nodes as capacitors to the substrate node, while ext2spice keeps the net's own substrate capacitance
+  and the coupling capacitors too (magic#550): on swalt_inv_1 net A carried 0.868 fF against 0.541 fF
+  in the C-only netlist. The caps from a net's nodes to the substrate node exceed its substrate
+  capacitance by exactly the sum of its coupling capacitors; nets extresist left lumped (no `.tN`/`.nN`
+  node) carry no excess.
+- The substrate node's preparation differs with `extract do resistance` (extResPrepSubstrate): the
+  `.ext` substrate capacitance of nets over the p-well is 0.3-2.5 % larger than in a default extraction
+  (st6's small ZN: 5.3 -> 7.8 aF), coupling capacitors unchanged; a net's total up to 1.14 % (inv_1's
+  VGND). So the C-only netlist is written from the same `.ext`: the two netlists then differ only by what
+  extresist did.
+- ext2spice wrote nand2_1's coupling B to a_155_63# (0.84 aF in the .ext) as `0`, while extresist still
+  added the 0.84 aF to B: the fix cannot see it (0.14 % left on B).
 """
 import re
 import shutil
+from decimal import Decimal, ROUND_HALF_EVEN
 from pathlib import Path
 
 from tools import SignoffError, cdl_subckt, magic, schematic
@@ -13,28 +36,24 @@ from tools import SignoffError, cdl_subckt, magic, schematic
 PEX_TCL = """
 addpath {cells}
 load {cell} -dereference
-# R and C (TOOL-FACTS extresist flow); the .ext/.sim/.res.ext files stay in this job folder
+# full R-C extraction inside `extract all` (see the tool facts above); the .ext/.res.ext stay in this job folder
 extract path .
 extract do resistance
 extract all
-ext2sim labels on
-ext2sim -p .
-extresist tolerance 10
-extresist all
 ext2spice lvs
 # `ext2spice lvs` resets the thresholds: keep every C and R
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
 ext2spice -p . -o {rc}
-# C only, from a fresh extraction without resistance
-extract no resistance
-extract all
-ext2spice lvs
-ext2spice cthresh 0
+# C only, from the same .ext
 ext2spice extresist off
 ext2spice -p . -o {c}
 """
+# A node extresist made inside net N is named N.t<k> (a device terminal) or N.n<k> (a junction).
+SUBNODE = re.compile(r"\.[tn][0-9]+$")
+# SPICE value suffixes Magic writes, in fF
+SCALE = {"a": Decimal("0.001"), "f": Decimal(1), "p": Decimal(1000), "n": Decimal(1000000)}
 
 
 def spice_pins(path, cell):
@@ -62,9 +81,78 @@ def canonical_caps(text):
     return "\n".join(lines)
 
 
-def pex_cell(cells_dir, out, cell):
-    """Both extractions of `cell`; returns (ok, {netlist path: {"pins": [...], "R": n, "C": n, "X": n,
-    "ok": bool}}). A netlist Magic did not write is a miss (SignoffError)."""
+def cap_value(token):
+    """A capacitor's value as Magic writes it (`0.30192f`, `0`), in fF, exactly."""
+    m = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", token)
+    if not m or (m.group(2) and m.group(2).lower() not in SCALE):
+        raise SignoffError(f"capacitor value {token!r}: not a number with a suffix of {sorted(SCALE)}")
+    v = Decimal(m.group(1))
+    return v * SCALE[m.group(2).lower()] if m.group(2) else v * Decimal(10) ** 15
+
+
+def cap_token(ff):
+    """fF to Magic's style: 0.01 aF steps, no trailing zeros, a zero as `0`."""
+    q = ff.quantize(Decimal("0.00001"), rounding=ROUND_HALF_EVEN)
+    s = format(q, "f").rstrip("0").rstrip(".")
+    return "0" if q == 0 else f"{s}f"
+
+
+def fix_coupling(text):
+    """The R+C netlist without the capacitance extresist counts twice; returns (text, {net: (substrate
+    before, coupling, substrate after) in fF}) for every net it changed.
+
+    Read from this netlist alone: the substrate node S is the one net the resistor nodes (N.t<k>, N.n<k>)
+    have capacitors to. A net with such nodes got the sum of its coupling capacitors (to nets other than
+    itself and S) added to its capacitors to S; that sum is taken off them in proportion to their values.
+    Left alone: S (its capacitors are the other nets' substrate capacitance) and nets without resistor
+    nodes (extresist left them lumped, as ext2spice wrote them from the .ext). A net whose coupling
+    exceeds its capacitance to S is not this double count: SignoffError, never a negative capacitor."""
+    lines = text.split("\n")
+    caps = []
+    for k, l in enumerate(lines):
+        f = l.split()
+        if l[:1] in "Cc" and len(f) == 4:
+            caps.append((k, f[1], f[2], cap_value(f[3])))
+    net = lambda n: SUBNODE.sub("", n)  # noqa: E731
+    networked = {net(n) for l in lines if l[:1] in "RrCc" and len(l.split()) == 4
+                 for n in l.split()[1:3] if net(n) != n}
+    targets = set()
+    for _, a, b, _ in caps:
+        if net(a) == net(b):
+            continue
+        if net(a) != a and net(b) != b:
+            raise SignoffError(f"capacitor {a} {b}: between two resistor nodes; extresist writes those only "
+                               "to the substrate node, so its double count cannot be told here")
+        if net(a) != a or net(b) != b:
+            targets.add(net(b) if net(a) != a else net(a))
+    if not targets:
+        return text, {}
+    if len(targets) > 1:
+        raise SignoffError(f"resistor nodes have capacitors to {sorted(targets)}: no one substrate node")
+    sub, = targets
+    changed = {}
+    for n in sorted(networked - {sub}):
+        mine = [c for c in caps if n in (net(c[1]), net(c[2])) and net(c[1]) != net(c[2])]
+        to_sub = [c for c in mine if sub in (net(c[1]), net(c[2]))]
+        coupling = sum((c[3] for c in mine if sub not in (net(c[1]), net(c[2]))), Decimal(0))
+        total = sum((c[3] for c in to_sub), Decimal(0))
+        if coupling == 0:
+            continue
+        if coupling > total:
+            raise SignoffError(f"net {n}: its coupling capacitors sum to {coupling} fF, more than its {total} fF "
+                               f"to the substrate node {sub}: not extresist's double count, left as it is")
+        keep = (total - coupling) / total
+        for k, a, b, v in to_sub:
+            lines[k] = f"{lines[k].split()[0]} {a} {b} {cap_token(v * keep)}"
+        changed[n] = (total, coupling, total - coupling)
+    return "\n".join(lines), changed
+
+
+def pex_cell(cells_dir, out, cell, fix=True):
+    """Both netlists of `cell`; returns (ok, {netlist path: {"pins": [...], "R": n, "C": n, "X": n,
+    "ok": bool, "fixed": {net: (substrate before, coupling, after) fF} (fix_coupling; empty for the
+    C-only netlist)}}). A netlist Magic did not write is a miss (SignoffError). fix=False keeps Magic's R+C
+    netlist as written (the tests show the double count on it)."""
     out = Path(out)
     job = out / "pex" / cell
     if job.exists():
@@ -79,10 +167,18 @@ def pex_cell(cells_dir, out, cell):
     for f, need in ((rc_sp, "RC"), (c_sp, "C")):
         if not f.exists():
             raise SignoffError(f"pex {cell}: Magic wrote no {f.name}; see {job / 'pex.log'}")
-        f.write_text(canonical_caps(f.read_text()))
+        text, fixed = canonical_caps(f.read_text()), {}
+        if f == rc_sp and fix:
+            # sorted before (the fix then sees one order, whatever Magic's) and after (its new values)
+            text, fixed = fix_coupling(text)
+            text = canonical_caps(text)
+            for n, (before, coupling, after) in fixed.items():
+                print(f"pex {cell}: {n}: {before} fF to the substrate node, less its coupling {coupling} fF "
+                      f"counted twice: {after} fF")
+        f.write_text(text)
         pins, n = spice_pins(f, cell), count_elements(f)
         ok = pins == want and n["X"] > 0 and all(n[k] > 0 for k in need)
         print(f"pex {cell}: {f.name} pins {' '.join(pins)} devices {n['X']} R {n['R']} C {n['C']} "
               f"{'ok' if ok else 'MISS (pins must be ' + ' '.join(want) + ', R/C present)'}")
-        res[f] = {"pins": pins, **n, "ok": ok}
+        res[f] = {"pins": pins, **n, "ok": ok, "fixed": fixed}
     return all(r["ok"] for r in res.values()), res
