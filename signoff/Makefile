@@ -16,8 +16,11 @@
 #                                                  GDS, equal to $(CELLS)/<cell>.report
 #   islands  <cell>                islands.py      no conductor island (metal, poly, diffusion reaching no device
 #                                                  terminal, tap or pin) by KLayout connectivity on drc's GDS
-#   pex      <logic cell>          pex.py          R+C (extresist) and C-only netlists -> $(OUT)/<cell>.pex.spice,
-#                                                  $(OUT)/<cell>.c.spice
+#   pex      <logic cell>          pex.py          R+C (extresist) and C-only netlists from one .ext -> $(OUT)/<cell>.pex.spice,
+#                                                  $(OUT)/<cell>.c.spice; the coupling extresist counts twice
+#                                                  taken off the R+C one (magic#550)
+#   pexcap   <logic cell>          pexcap.py       per net, the R+C netlist's total capacitance within 1 % of the
+#                                                  C-only one's and the same coupling pairs (reads pex's netlists)
 #   nocopy   <cell>                nocopy_check.py not a copy of any kit sky130_fd_sc_* cell, 8 orientations,
 #                                                  bbox-aligned shifts, on drc's GDS
 # `make nocopy GDS=<file.gds> CELL=<name>` checks one GDS alone (no record; the tests' damaged copies).
@@ -48,11 +51,11 @@ endif
 
 # a failed item leaves no record, so it runs again
 .DELETE_ON_ERROR:
-.PHONY: all arrange drc kdrc lvs contacts islands pex nocopy clean
+.PHONY: all arrange drc kdrc lvs contacts islands pex pexcap nocopy clean
 
 # The longest chains first (the array's Magic then KLayout DRC, the no-copy search of the widest cells),
 # so that -j keeps every core busy to the end.
-all: $(R)/kdrc/array.json nocopy kdrc drc lvs contacts islands pex
+all: $(R)/kdrc/array.json nocopy kdrc drc lvs contacts islands pex pexcap
 arrange: $(ARR:%=$(R)/arrange/%.json)
 drc: $(addprefix $(R)/drc/,$(ARR:=.json) $(NAMES:=.json))
 kdrc: $(ARR:%=$(R)/kdrc/%.json)
@@ -60,6 +63,7 @@ lvs: $(addprefix $(R)/lvs/,$(LOGIC:=.json) $(ROWS:=.json))
 contacts: $(NAMES:%=$(R)/contacts/%.json)
 islands: $(NAMES:%=$(R)/islands/%.json)
 pex: $(LOGIC:%=$(R)/pex/%.json)
+pexcap: $(LOGIC:%=$(R)/pexcap/%.json)
 ifdef GDS
 # one GDS alone: GDS=<file.gds> CELL=<name>. A relative GDS= is taken from where make was called ($(PWD))
 nocopy:
@@ -102,8 +106,11 @@ $(R)/islands/%.json: $(R)/drc/%.json $(S)/islands.py $(COMMON)
 $(R)/pex/swalt_%.json: $(call MAG,swalt_%) $(ROOT)/cells/%.cdl $(S)/pex.py $(COMMON)
 	$(RUN) pex swalt_$* --cells $(CELLS) --out $(OUT)
 
+$(R)/pexcap/%.json: $(R)/pex/%.json $(S)/pexcap.py $(COMMON)
+	$(RUN) pexcap $* --cells $(CELLS) --out $(OUT)
+
 $(R)/nocopy/%.json: $(R)/drc/%.json $(S)/nocopy.py $(S)/nocopy_check.py $(COMMON)
 	$(RUN) nocopy $* --cells $(CELLS) --out $(OUT)
 
 clean:
-	rm -rf $(OUT) $(addprefix $(R)/,arrange drc kdrc lvs contacts islands pex nocopy)
+	rm -rf $(OUT) $(addprefix $(R)/,arrange drc kdrc lvs contacts islands pex pexcap nocopy)

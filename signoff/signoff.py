@@ -12,7 +12,10 @@
     lvs       <cell> | row_<cell>  lvs.py: Magic ext2spice lvs + netgen                 lvs/<item>/
     contacts  <cell>               contacts.py: licon per node on drc's GDS = report
     islands   <cell>               islands.py: no conductor island (dead metal) on drc's GDS
-    pex       <logic cell>         pex.py: R+C and C-only extraction                    <item>.pex.spice, .c.spice
+    pex       <logic cell>         pex.py: R+C and C-only extraction (the R+C netlist     <item>.pex.spice, .c.spice
+                                   without extresist's double-counted coupling)
+    pexcap    <logic cell>         pexcap.py: per net, the R+C netlist's total capacitance
+                                   within 1 % of the C-only one's, the same coupling pairs
     nocopy    <cell>               nocopy_check.py: not a copy of any kit cell          nocopy/<item>.nocopy.json
 
 Every item prints its counts, writes its record with the verdict, and exits 1 when the check fails
@@ -39,6 +42,7 @@ from lvs import NETGEN_SETUP, lvs_cell, lvs_row, verdict  # noqa: E402
 from magic_drc import FULL, magic_drc  # noqa: E402
 from nocopy_check import NocopyError, kit_gds, nocopy_check, summary  # noqa: E402
 from pex import pex_cell  # noqa: E402
+import pexcap  # noqa: E402
 from tools import (KLAYOUT_DECK, MAGIC_KIT, NETGEN_KIT_SETUP, ROOT, TAP, SignoffError,  # noqa: E402
                    cell_list, schematic, used_mags)
 
@@ -134,9 +138,23 @@ def do_pex(cells, out, item):
     ok, res = pex_cell(cells, out, item)
     counts = {f"{'rc' if p.name.endswith('.pex.spice') else 'c'}_{k}": v[k]
               for p, v in res.items() for k in ("R", "C", "X")}
+    fixed = {n: v for r in res.values() for n, v in r["fixed"].items()}
+    counts["fixed_nets"] = len(fixed)
     return ("pass" if ok else "fail", counts,
             [Path(cells) / f"{item}.mag", schematic(item)] + MAGIC_KIT + [HERE / "pex.py"], list(res),
-            {"pins": {p.name: v["pins"] for p, v in res.items()}})
+            {"pins": {p.name: v["pins"] for p, v in res.items()},
+             "coupling_fix_fF": {n: [float(x) for x in v] for n, v in fixed.items()}})
+
+
+def do_pexcap(cells, out, item):
+    rc, c = Path(out) / f"{item}.pex.spice", Path(out) / f"{item}.c.spice"
+    r = pexcap.compare(rc, c)
+    print("\n".join(pexcap.lines(item, r)))
+    return ("pass" if r["ok"] else "fail",
+            {"nets": len(r["nets"]), "nets_off": len(r["off"]), "pairs": len(r["pairs"]),
+             "pairs_missing": len(r["missing"]), "pairs_extra": len(r["extra"])},
+            [rc, c, HERE / "pexcap.py"], [],
+            {"limit": pexcap.LIMIT, "nets": r["nets"], "off": r["off"], "missing": r["missing"], "extra": r["extra"]})
 
 
 def do_nocopy(cells, out, item):
@@ -159,11 +177,12 @@ def items(step, cells):
     logic = cell_list(cells)
     rows = [f"row_{c}" for c in logic]
     return {"arrange": rows + ["array"], "drc": logic + [TAP] + rows + ["array"], "kdrc": rows + ["array"],
-            "lvs": logic + rows, "contacts": logic + [TAP], "islands": logic + [TAP], "pex": logic, "nocopy": logic + [TAP]}[step]
+            "lvs": logic + rows, "contacts": logic + [TAP], "islands": logic + [TAP], "pex": logic, "pexcap": logic,
+            "nocopy": logic + [TAP]}[step]
 
 
 STEPS = {"arrange": do_arrange, "drc": do_drc, "kdrc": do_kdrc, "lvs": do_lvs, "contacts": do_contacts, "islands": do_islands,
-         "pex": do_pex, "nocopy": do_nocopy}
+         "pex": do_pex, "pexcap": do_pexcap, "nocopy": do_nocopy}
 
 
 def main():
