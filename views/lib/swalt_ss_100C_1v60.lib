@@ -1,22 +1,34 @@
 /* SWALT standard cells, corner ss_100C_1v60: SKY130 ss models, 100 C, 1.6 V.
- * Made by characterisation/char.py from ngspice runs on swalt_inv_1.pex.spice. Do not edit: regenerate.
+ * Made by characterisation/char.py (one cell at a time, no cell has code of its own; pins and functions from
+ * cells/cells.toml) and libwrite.py, from ngspice runs on the Magic-extracted R+C netlists
+ * (swalt_inv_1.pex.spice, swalt_buf_2.pex.spice, swalt_nand2_1.pex.spice, swalt_nor2_1.pex.spice, swalt_tist_k5.pex.spice, swalt_tist_k1.pex.spice, swalt_tist_k1o5.pex.spice, swalt_st6.pex.spice). Do not edit: regenerate.
+ * Operating range: a cell switches at this corner when, along each arc, a DC sweep of the input up and
+ *   down and a transient (input edges of the largest slew index) both flip the output the way the function
+ *   says, to within 10 % of VDD of each rail. A cell that does not switch carries
+ *   dont_use, no timing, and swalt_noswitch: the measured reason.
  * Delays 50-50 %; transitions are the 20-80 % times, used as they are
- * (slew_derate_from_library 1). Input capacitance: charge from the input source / VDD at input
- * slew 0.15 ns and load 0.0005 pF. Area = width (FIXED_BBOX) x 4.08 um.
- * Internal power (rise_power / fall_power: energy per output transition of Y, in pJ = pF x V^2):
- *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input
- *   source) over the edge window. Output fall: from the start of the input rise to the start of the
- *   input fall; output rise: from there to the end. Each window is the input ramp plus 12 ns,
- *   and Y is within 0.1 % of VDD of its rail at its end.
- *   value = E_supply - leakage power of the state after the edge x window length - C x VDD^2 / 2,
- *   C = the load index (total_output_net_capacitance). C x VDD^2 / 2 comes off EACH edge, as in the
- *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads, and
- *   rise + fall = supply energy of a cycle - leakage - C x VDD^2.
+ *   (slew_derate_from_library 1). Every table carries its own indices: slews end at max_transition, loads
+ *   at the output pin's max_capacitance (0.005, 0.02, 0.07, 0.25, 1 of it). An output
+ *   pin's max_capacitance is the default, or lower where its slowest transition would reach max_transition
+ *   first (the load where it does, from loads 0.05 and 0.1 pF, cut to 2 digits).
+ * Input capacitance: charge from the input source / VDD over a full input rise and fall at input slew
+ *   0.15 ns and the pin's smallest load: along the pin's first arc; for a cell that does
+ *   not switch, with the other inputs at 0 and the output starting in the level the function gives there.
+ * Leakage per state, supply side. Where a cell holds both output levels at an input state (a Schmitt
+ *   trigger whose window is wider than the supply), one state per output level, the output named in when.
+ * Area = width (FIXED_BBOX) x 4.08 um.
+ * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
+ *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
+ *   over the edge window: the input ramp plus 12 ns, after which the output is within
+ *   0.1 % of VDD of its rail. value = E_supply - leakage power of the state after the edge
+ *   x window length - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
+ *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
  */
 library (swalt_ss_100C_1v60) {
   delay_model : table_lookup;
   technology (cmos);
   revision : 1.0;
+  define (swalt_noswitch, cell, string);
   time_unit : "1ns";
   voltage_unit : "1V";
   current_unit : "1mA";
@@ -103,9 +115,9 @@ library (swalt_ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00454164;
-      rise_capacitance : 0.0045418;
-      fall_capacitance : 0.00454147;
+      capacitance : 0.00421484;
+      rise_capacitance : 0.00421566;
+      fall_capacitance : 0.00421402;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -120,39 +132,47 @@ library (swalt_ss_100C_1v60) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.052711, 0.0704048, 0.124601, 0.31302, 1.09342", \
-            "0.0676127, 0.0850051, 0.140273, 0.330735, 1.11234", \
-            "0.112937, 0.131454, 0.18557, 0.376595, 1.15992", \
-            "0.214468, 0.253688, 0.343334, 0.543796, 1.32776", \
-            "0.390701, 0.464585, 0.637631, 0.991048, 1.81272" \
+            "0.0495798, 0.0675543, 0.121946, 0.310408, 1.09081", \
+            "0.0646367, 0.0821382, 0.13755, 0.328093, 1.10971", \
+            "0.109226, 0.12871, 0.182868, 0.373936, 1.15728", \
+            "0.206788, 0.247795, 0.33963, 0.541112, 1.32509", \
+            "0.376564, 0.453486, 0.630547, 0.987317, 1.81008" \
           );
         }
         rise_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0413317, 0.063057, 0.135707, 0.397367, 1.48761", \
-            "0.041307, 0.0630667, 0.135711, 0.397371, 1.48761", \
-            "0.0536157, 0.0696279, 0.135685, 0.397373, 1.48761", \
-            "0.111233, 0.135205, 0.191409, 0.403682, 1.48761", \
-            "0.214917, 0.262016, 0.366334, 0.580368, 1.49384" \
+            "0.0378883, 0.0595485, 0.132201, 0.393827, 1.48405", \
+            "0.0378098, 0.0595586, 0.132199, 0.393833, 1.48405", \
+            "0.0513381, 0.0668819, 0.132199, 0.393824, 1.48405", \
+            "0.106656, 0.131705, 0.189233, 0.400412, 1.48405", \
+            "0.205733, 0.25517, 0.362246, 0.578106, 1.49042" \
           );
         }
         cell_fall (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0250569, 0.0317784, 0.0527586, 0.126558, 0.432934", \
-            "0.0411752, 0.0481507, 0.0697, 0.143952, 0.450513", \
-            "0.0666359, 0.0803043, 0.111535, 0.187622, 0.494523", \
-            "0.105439, 0.133662, 0.198315, 0.329904, 0.648811", \
-            "0.131754, 0.186178, 0.311516, 0.566097, 1.07612" \
+            "0.0238497, 0.0306662, 0.0516944, 0.125501, 0.431879", \
+            "0.0397748, 0.0470053, 0.068626, 0.142906, 0.449471", \
+            "0.0639436, 0.0782349, 0.110223, 0.186552, 0.49346", \
+            "0.0999284, 0.12941, 0.195637, 0.328466, 0.64774", \
+            "0.121194, 0.178042, 0.306394, 0.563393, 1.07485" \
           );
         }
         fall_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0155445, 0.0237086, 0.050935, 0.148861, 0.556741", \
-            "0.0175761, 0.0244892, 0.0509369, 0.14887, 0.556744", \
-            "0.0346524, 0.0427922, 0.063074, 0.149212, 0.556745", \
-            "0.0779016, 0.0932508, 0.128716, 0.207532, 0.557772", \
-            "0.165128, 0.195279, 0.261858, 0.397249, 0.707041" \
+            "0.014266, 0.0224093, 0.0496372, 0.147576, 0.555421", \
+            "0.0165393, 0.0232902, 0.0496019, 0.147553, 0.555427", \
+            "0.0330769, 0.0415102, 0.0621038, 0.147944, 0.555428", \
+            "0.0749493, 0.0910069, 0.127289, 0.206705, 0.556483", \
+            "0.159193, 0.190906, 0.259241, 0.395857, 0.706144" \
           );
         }
       }
@@ -160,29 +180,968 @@ library (swalt_ss_100C_1v60) {
         related_pin : "A";
         related_pg_pin : VPWR;
         rise_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0105273, 0.0126877, 0.0193324, 0.0425035, 0.138551", \
-            "0.00990814, 0.0120352, 0.0188328, 0.0422779, 0.138482", \
-            "0.00968893, 0.0117112, 0.0183767, 0.0419068, 0.13834", \
-            "0.00980024, 0.0117258, 0.0181809, 0.0414579, 0.137989", \
-            "0.0106513, 0.0124836, 0.0187208, 0.041588, 0.137687" \
+            "0.00981831, 0.0120122, 0.0186871, 0.041865, 0.137913", \
+            "0.00922689, 0.0113636, 0.0181847, 0.0416414, 0.137848", \
+            "0.00902717, 0.0110494, 0.0177279, 0.0412656, 0.137702", \
+            "0.00916495, 0.0110885, 0.0175374, 0.0408163, 0.137349", \
+            "0.0100338, 0.0118599, 0.0180904, 0.0409518, 0.137049" \
           );
         }
         fall_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-0.0020392, -0.00383813, -0.0101357, -0.0331295, -0.129114", \
-            "-0.00258605, -0.0042823, -0.010376, -0.0332148, -0.129137", \
-            "-0.00297708, -0.00472066, -0.0107508, -0.0333935, -0.12919", \
-            "-0.00303175, -0.00490944, -0.0111392, -0.0337578, -0.129338", \
-            "-0.00224327, -0.00425578, -0.0107963, -0.0338525, -0.129523" \
+            "-0.00206699, -0.00384432, -0.0101303, -0.0331222, -0.129106", \
+            "-0.00262663, -0.0043049, -0.0103782, -0.0332104, -0.129132", \
+            "-0.00300364, -0.00474169, -0.0107585, -0.0333912, -0.129185", \
+            "-0.00303139, -0.00491187, -0.0111422, -0.0337566, -0.129334", \
+            "-0.00221854, -0.00423841, -0.0107874, -0.0338485, -0.129518" \
+          );
+        }
+      }
+    }
+  }
+  cell (swalt_buf_2) {
+    area : 9.384;
+    cell_footprint : "swalt_buf";
+    cell_leakage_power : 0.0137987;
+    leakage_power () {
+      when : "!A";
+      value : 0.0147127;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0128847;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00470084;
+      rise_capacitance : 0.00470022;
+      fall_capacitance : 0.00470147;
+      max_transition : 1.5;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.1;
+      max_transition : 1.5;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "0.124351, 0.135166, 0.16652, 0.265378, 0.658618", \
+            "0.141023, 0.151827, 0.183117, 0.282195, 0.675691", \
+            "0.183584, 0.194171, 0.224944, 0.323834, 0.718451", \
+            "0.294532, 0.305891, 0.337856, 0.437782, 0.833471", \
+            "0.454626, 0.469232, 0.506262, 0.608977, 1.0056" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "0.0387562, 0.0493389, 0.0848489, 0.216307, 0.770344", \
+            "0.0387603, 0.0493337, 0.0848581, 0.216307, 0.770343", \
+            "0.0388534, 0.0494469, 0.0849607, 0.216308, 0.770345", \
+            "0.0452583, 0.0554243, 0.089483, 0.218182, 0.770351", \
+            "0.0657425, 0.0750125, 0.105016, 0.225004, 0.773278" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "0.19734, 0.206363, 0.229235, 0.284357, 0.451335", \
+            "0.212252, 0.221209, 0.244054, 0.299314, 0.466386", \
+            "0.257331, 0.266206, 0.288847, 0.344018, 0.51118", \
+            "0.423211, 0.432229, 0.454999, 0.510594, 0.678481", \
+            "0.756822, 0.769844, 0.801291, 0.869603, 1.04956" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "0.0367844, 0.0421545, 0.0579194, 0.107405, 0.306336", \
+            "0.036808, 0.0421485, 0.0579037, 0.107379, 0.306326", \
+            "0.0368242, 0.0421763, 0.0579734, 0.107406, 0.306317", \
+            "0.0400655, 0.0450975, 0.0601032, 0.108467, 0.306506", \
+            "0.0682565, 0.0740691, 0.0890746, 0.13282, 0.320099" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "0.0167358, 0.0189543, 0.0260485, 0.0499275, 0.14618", \
+            "0.0164392, 0.0186529, 0.0257285, 0.049662, 0.145977", \
+            "0.0158912, 0.0180495, 0.0249851, 0.0488758, 0.145483", \
+            "0.0151444, 0.017208, 0.0239734, 0.0477423, 0.144652", \
+            "0.0154306, 0.0174087, 0.0240059, 0.0475523, 0.144448" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "0.027585, 0.0259238, 0.0201696, -0.00207699, -0.0977585", \
+            "0.0269992, 0.0253281, 0.0195712, -0.00263445, -0.098296", \
+            "0.0264841, 0.0247949, 0.018984, -0.00322398, -0.0988207", \
+            "0.0260321, 0.0242599, 0.0182803, -0.0039536, -0.0992441", \
+            "0.0265816, 0.0246926, 0.0184813, -0.00396497, -0.099067" \
+          );
+        }
+      }
+    }
+  }
+  cell (swalt_nand2_1) {
+    area : 7.5072;
+    cell_footprint : "swalt_nand2";
+    cell_leakage_power : 0.00631864;
+    leakage_power () {
+      when : "!A&!B";
+      value : 0.00402593;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 0.00481528;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 0.00653589;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 0.00989745;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00432747;
+      rise_capacitance : 0.00432709;
+      fall_capacitance : 0.00432784;
+      max_transition : 1.5;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0041987;
+      rise_capacitance : 0.00421719;
+      fall_capacitance : 0.00418021;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.096;
+      max_transition : 1.5;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.0599447, 0.0769777, 0.129248, 0.310987, 1.06357", \
+            "0.0739882, 0.0912026, 0.145282, 0.329374, 1.08319", \
+            "0.119229, 0.136305, 0.189479, 0.375028, 1.1309", \
+            "0.225441, 0.261384, 0.346344, 0.540651, 1.29835", \
+            "0.408753, 0.476878, 0.640931, 0.983979, 1.78174" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.0465906, 0.067629, 0.137701, 0.390066, 1.44164", \
+            "0.0465533, 0.0676127, 0.137692, 0.390064, 1.44164", \
+            "0.0565452, 0.0727457, 0.137668, 0.390066, 1.44164", \
+            "0.117304, 0.139043, 0.19186, 0.396449, 1.44164", \
+            "0.228527, 0.270929, 0.368607, 0.575113, 1.44947" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.0431939, 0.0544996, 0.0906836, 0.218595, 0.74981", \
+            "0.0561876, 0.0680073, 0.105223, 0.233966, 0.765535", \
+            "0.0874438, 0.103484, 0.143408, 0.273164, 0.805447", \
+            "0.138078, 0.169349, 0.245454, 0.41239, 0.945548", \
+            "0.183245, 0.240833, 0.381335, 0.686284, 1.34832" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.034091, 0.0484778, 0.0959893, 0.266072, 0.97402", \
+            "0.0336065, 0.0482422, 0.0959904, 0.266084, 0.974018", \
+            "0.0491273, 0.0607722, 0.099598, 0.266083, 0.974016", \
+            "0.096773, 0.115889, 0.16454, 0.296181, 0.974019", \
+            "0.194097, 0.22868, 0.310854, 0.494718, 1.04426" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.0109344, 0.0130126, 0.0194007, 0.0416501, 0.133857", \
+            "0.0102266, 0.0123341, 0.0189695, 0.0415321, 0.133901", \
+            "0.00985374, 0.0118401, 0.0183748, 0.0411392, 0.133778", \
+            "0.00988009, 0.0117442, 0.0179889, 0.0405038, 0.133395", \
+            "0.0106635, 0.0124334, 0.0184418, 0.0404542, 0.132928" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "-0.00104414, -0.00280059, -0.00885476, -0.030928, -0.123072", \
+            "-0.00158529, -0.00323636, -0.0090983, -0.031018, -0.123098", \
+            "-0.00202298, -0.00370044, -0.00948711, -0.0312073, -0.123155", \
+            "-0.00214022, -0.00393539, -0.00990456, -0.0315959, -0.123316", \
+            "-0.00143634, -0.00335462, -0.00961346, -0.031727, -0.123533" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.0863546, 0.102806, 0.155573, 0.340866, 1.10673", \
+            "0.10194, 0.11879, 0.172379, 0.358577, 1.12493", \
+            "0.1476, 0.164314, 0.218128, 0.405329, 1.17271", \
+            "0.286548, 0.313203, 0.383411, 0.572744, 1.34116", \
+            "0.529995, 0.580818, 0.715806, 1.02927, 1.82562" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.0686785, 0.0900696, 0.161351, 0.418029, 1.48698", \
+            "0.0686322, 0.0900338, 0.161343, 0.418029, 1.48698", \
+            "0.0704753, 0.0904497, 0.161318, 0.418029, 1.48698", \
+            "0.126964, 0.147216, 0.200252, 0.42149, 1.48698", \
+            "0.247663, 0.285294, 0.377836, 0.584086, 1.49251" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.0548253, 0.0659514, 0.101922, 0.229708, 0.76088", \
+            "0.0693937, 0.0810253, 0.117811, 0.246231, 0.777674", \
+            "0.0982094, 0.111961, 0.150882, 0.280274, 0.812313", \
+            "0.155214, 0.17879, 0.239174, 0.393373, 0.928058", \
+            "0.210225, 0.257802, 0.374222, 0.628464, 1.25718" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.0343651, 0.048561, 0.0960312, 0.266085, 0.974017", \
+            "0.0344638, 0.0486231, 0.0960346, 0.266081, 0.974019", \
+            "0.0424894, 0.0547589, 0.0983326, 0.266082, 0.97402", \
+            "0.0795794, 0.0951171, 0.140175, 0.286221, 0.974018", \
+            "0.174069, 0.197779, 0.260305, 0.424615, 1.02611" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "0.0154363, 0.0173039, 0.0234864, 0.0456282, 0.137787", \
+            "0.0149634, 0.016882, 0.0231725, 0.0454334, 0.137657", \
+            "0.0145751, 0.0164885, 0.0228106, 0.0452033, 0.137559", \
+            "0.0144784, 0.0163361, 0.0225367, 0.0448617, 0.137361", \
+            "0.0151167, 0.0169129, 0.0229526, 0.0449455, 0.137183" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
+          values ( \
+            "-0.00106549, -0.00285726, -0.00894334, -0.0310313, -0.12318", \
+            "-0.0014844, -0.00318701, -0.00912576, -0.0310989, -0.123199", \
+            "-0.00189836, -0.00359607, -0.00944472, -0.0312499, -0.123244", \
+            "-0.00217129, -0.00393693, -0.00987725, -0.0315979, -0.123383", \
+            "-0.00197269, -0.0038096, -0.00991141, -0.0318527, -0.123606" \
+          );
+        }
+      }
+    }
+  }
+  cell (swalt_nor2_1) {
+    area : 7.5072;
+    cell_footprint : "swalt_nor2";
+    cell_leakage_power : 0.00631325;
+    leakage_power () {
+      when : "!A&!B";
+      value : 0.00555485;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 0.0073461;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 0.00771983;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 0.00463222;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00437664;
+      rise_capacitance : 0.00437674;
+      fall_capacitance : 0.00437655;
+      max_transition : 1.5;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00435985;
+      rise_capacitance : 0.00435962;
+      fall_capacitance : 0.00436007;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A|B)";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.048;
+      max_transition : 1.5;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.129457, 0.146543, 0.20079, 0.38822, 1.15899", \
+            "0.140235, 0.157156, 0.212163, 0.402752, 1.17677", \
+            "0.179345, 0.195769, 0.249563, 0.439594, 1.21653", \
+            "0.284026, 0.306219, 0.371708, 0.565368, 1.34163", \
+            "0.47047, 0.509134, 0.61513, 0.889438, 1.70439" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.0934035, 0.114219, 0.183573, 0.43259, 1.46853", \
+            "0.0934428, 0.114231, 0.183572, 0.43259, 1.46853", \
+            "0.0939732, 0.114528, 0.183618, 0.432583, 1.46853", \
+            "0.134015, 0.153087, 0.211076, 0.438133, 1.46853", \
+            "0.247278, 0.269672, 0.338308, 0.557065, 1.48449" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.0320158, 0.0356547, 0.0469493, 0.0843282, 0.233128", \
+            "0.0490591, 0.0525849, 0.0637886, 0.101222, 0.250105", \
+            "0.0852302, 0.0905837, 0.105584, 0.144871, 0.29389", \
+            "0.14825, 0.158966, 0.189288, 0.266318, 0.44829", \
+            "0.218151, 0.238432, 0.296375, 0.445054, 0.790651" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.0246672, 0.0286079, 0.0416459, 0.0883892, 0.284559", \
+            "0.0239317, 0.027776, 0.041, 0.0882793, 0.284558", \
+            "0.0389925, 0.0428375, 0.0535676, 0.0918682, 0.284557", \
+            "0.0824811, 0.0896297, 0.109263, 0.158349, 0.307341", \
+            "0.172026, 0.186025, 0.22351, 0.311801, 0.514515" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.0136156, 0.0146295, 0.0178619, 0.0290688, 0.0752194", \
+            "0.0130672, 0.0140722, 0.0173535, 0.0287588, 0.0751116", \
+            "0.012801, 0.0137739, 0.0169819, 0.0283551, 0.07489", \
+            "0.0126108, 0.0135655, 0.0167221, 0.0279712, 0.0744592", \
+            "0.0127695, 0.0136869, 0.0167604, 0.0278668, 0.0741378" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.000587203, -0.000330781, -0.00339678, -0.0144507, -0.0605286", \
+            "0.000258003, -0.000641277, -0.00366768, -0.0146737, -0.0607224", \
+            "-0.000124159, -0.00100424, -0.00397739, -0.014881, -0.0608396", \
+            "-0.000438835, -0.00133552, -0.00432836, -0.015184, -0.0609963", \
+            "1.25921e-05, -0.000929088, -0.00404514, -0.015137, -0.0610811" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.101621, 0.119106, 0.173993, 0.361918, 1.13291", \
+            "0.107694, 0.124943, 0.180668, 0.372311, 1.14705", \
+            "0.146829, 0.163138, 0.217093, 0.40789, 1.18593", \
+            "0.264987, 0.291133, 0.362359, 0.554297, 1.3302", \
+            "0.465975, 0.512255, 0.639531, 0.951888, 1.76203" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.0933587, 0.114201, 0.183555, 0.432582, 1.46853", \
+            "0.0931935, 0.114132, 0.183573, 0.432585, 1.46853", \
+            "0.0948751, 0.114134, 0.183325, 0.43259, 1.46853", \
+            "0.151932, 0.172727, 0.226473, 0.438199, 1.46853", \
+            "0.2624, 0.295467, 0.384931, 0.608503, 1.48083" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.0262173, 0.029513, 0.0398717, 0.0756625, 0.223035", \
+            "0.0428159, 0.0462434, 0.0570093, 0.0933461, 0.241042", \
+            "0.0694016, 0.0763211, 0.0945077, 0.136911, 0.2851", \
+            "0.108485, 0.122926, 0.161095, 0.249056, 0.439265", \
+            "0.133299, 0.161277, 0.235469, 0.407056, 0.772728" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.0159227, 0.0198726, 0.0330617, 0.0803233, 0.276966", \
+            "0.017409, 0.0207702, 0.0330266, 0.0803247, 0.276976", \
+            "0.0337999, 0.0378624, 0.0492806, 0.0856469, 0.27698", \
+            "0.0774632, 0.0851428, 0.105441, 0.154932, 0.301798", \
+            "0.167335, 0.182499, 0.221528, 0.309996, 0.511667" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "0.0110085, 0.0120475, 0.0153181, 0.0265534, 0.0727164", \
+            "0.010376, 0.0114003, 0.014727, 0.0261968, 0.0725931", \
+            "0.0101201, 0.0110947, 0.0143172, 0.0257396, 0.0723425", \
+            "0.010189, 0.0111148, 0.0142122, 0.0253965, 0.0718842", \
+            "0.0109429, 0.0118262, 0.0148067, 0.0257125, 0.0717321" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
+          values ( \
+            "-0.00145879, -0.00230898, -0.00527905, -0.0162606, -0.062308", \
+            "-0.00184527, -0.00263432, -0.00544564, -0.0162374, -0.0621749", \
+            "-0.00227902, -0.00308189, -0.00585433, -0.01645, -0.0622031", \
+            "-0.0025023, -0.00338326, -0.00630866, -0.0169407, -0.0624307", \
+            "-0.00185722, -0.00281652, -0.00596022, -0.0170252, -0.0627183" \
+          );
+        }
+      }
+    }
+  }
+  cell (swalt_tist_k5) {
+    /* does not switch at ss_100C_1v60: stuck: window wider than the supply, unbounded in the sweeps at 1.6 V: both levels of X hold for every A from 0 to 1.6 V (A thresholds: up 2.14 V, down none down to -1.6 V) */
+    area : 16.8912;
+    cell_footprint : "swalt_tist_k5";
+    dont_use : true;
+    swalt_noswitch : "stuck: window wider than the supply, unbounded in the sweeps at 1.6 V: both levels of X hold for every A from 0 to 1.6 V (A thresholds: up 2.14 V, down none down to -1.6 V)";
+    cell_leakage_power : 112214;
+    leakage_power () {
+      when : "!A&!X";
+      value : 0.0239944;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "!A&X";
+      value : 130526;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A&X";
+      value : 0.0345076;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A&!X";
+      value : 318328;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00420378;
+      rise_capacitance : 0.00420359;
+      fall_capacitance : 0.00420398;
+      max_transition : 1.5;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.1;
+      max_transition : 1.5;
+    }
+  }
+  cell (swalt_tist_k1) {
+    /* does not switch at ss_100C_1v60: stuck at X = VDD once there: the down threshold lies past the 0 V rail (window 2.03 V at 1.6 V; A thresholds: up 1.16 V, down -0.872 V) */
+    area : 9.384;
+    cell_footprint : "swalt_tist_k1";
+    dont_use : true;
+    swalt_noswitch : "stuck at X = VDD once there: the down threshold lies past the 0 V rail (window 2.03 V at 1.6 V; A thresholds: up 1.16 V, down -0.872 V)";
+    cell_leakage_power : 42590.6;
+    leakage_power () {
+      when : "!A&!X";
+      value : 0.0128847;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "!A&X";
+      value : 127772;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0147127;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00404908;
+      rise_capacitance : 0.00423939;
+      fall_capacitance : 0.00385876;
+      max_transition : 1.5;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.1;
+      max_transition : 1.5;
+    }
+  }
+  cell (swalt_tist_k1o5) {
+    area : 16.8912;
+    cell_footprint : "swalt_tist_k1o5";
+    cell_leakage_power : 0.029251;
+    leakage_power () {
+      when : "!A";
+      value : 0.0239944;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0345076;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0211552;
+      rise_capacitance : 0.0211549;
+      fall_capacitance : 0.0211554;
+      max_transition : 1.5;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.094;
+      max_transition : 1.5;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
+          values ( \
+            "0.192139, 0.208187, 0.258423, 0.437172, 1.19943", \
+            "0.202517, 0.219072, 0.271469, 0.453438, 1.2162", \
+            "0.230276, 0.247274, 0.301917, 0.489474, 1.25587", \
+            "0.311967, 0.328597, 0.382737, 0.573214, 1.34538", \
+            "0.474111, 0.490968, 0.54597, 0.738467, 1.51889" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
+          values ( \
+            "0.127849, 0.148281, 0.216611, 0.463015, 1.49051", \
+            "0.127872, 0.148312, 0.216619, 0.463013, 1.49051", \
+            "0.127888, 0.148325, 0.216633, 0.463013, 1.4905", \
+            "0.127196, 0.147081, 0.216235, 0.462984, 1.49051", \
+            "0.133035, 0.152921, 0.219984, 0.463846, 1.49037" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
+          values ( \
+            "0.204614, 0.210947, 0.232704, 0.317877, 0.683798", \
+            "0.221592, 0.228195, 0.250341, 0.335424, 0.700963", \
+            "0.277355, 0.284924, 0.30903, 0.395232, 0.760145", \
+            "0.500009, 0.508744, 0.535949, 0.626036, 0.990782", \
+            "1.11724, 1.12734, 1.15821, 1.25638, 1.62872" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
+          values ( \
+            "0.0658147, 0.0739195, 0.100594, 0.196452, 0.599822", \
+            "0.0658393, 0.0738701, 0.100581, 0.196435, 0.599813", \
+            "0.0658229, 0.0738883, 0.100545, 0.196415, 0.599817", \
+            "0.066006, 0.0740269, 0.10064, 0.196425, 0.599821", \
+            "0.0711816, 0.0791755, 0.105584, 0.200099, 0.599861" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
+          values ( \
+            "0.0323821, 0.0346315, 0.0417634, 0.0697358, 0.195504", \
+            "0.0283919, 0.0308762, 0.0387942, 0.0676888, 0.193547", \
+            "0.0266211, 0.0293672, 0.0381817, 0.0687011, 0.195344", \
+            "0.0331113, 0.0358649, 0.0448615, 0.0763061, 0.204332", \
+            "0.0532772, 0.0560889, 0.0652506, 0.0972791, 0.227132" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
+          values ( \
+            "0.109305, 0.107533, 0.102615, 0.0913996, 0.0558111", \
+            "0.108344, 0.106712, 0.101985, 0.0906948, 0.0548946", \
+            "0.113034, 0.111938, 0.10827, 0.0975262, 0.061362", \
+            "0.145253, 0.14483, 0.142929, 0.134316, 0.0980317", \
+            "0.239015, 0.239096, 0.238603, 0.233308, 0.200939" \
+          );
+        }
+      }
+    }
+  }
+  cell (swalt_st6) {
+    area : 11.2608;
+    cell_footprint : "swalt_st6";
+    cell_leakage_power : 0.0177955;
+    leakage_power () {
+      when : "!A";
+      value : 0.0204198;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0151711;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00925053;
+      rise_capacitance : 0.00929725;
+      fall_capacitance : 0.00920381;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.044;
+      max_transition : 1.5;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00022, 0.00088, 0.00308, 0.011, 0.044");
+          values ( \
+            "0.374434, 0.392827, 0.451123, 0.657019, 1.53138", \
+            "0.360492, 0.382097, 0.449741, 0.671978, 1.55812", \
+            "0.37708, 0.398375, 0.467267, 0.699593, 1.60287", \
+            "0.568922, 0.589525, 0.656496, 0.887598, 1.80482", \
+            "1.19158, 1.21788, 1.29442, 1.53488, 2.45498" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00022, 0.00088, 0.00308, 0.011, 0.044");
+          values ( \
+            "0.20954, 0.228761, 0.292938, 0.524747, 1.49345", \
+            "0.211867, 0.231127, 0.295415, 0.527214, 1.49514", \
+            "0.213754, 0.232965, 0.297086, 0.528697, 1.49651", \
+            "0.215547, 0.234698, 0.2987, 0.530055, 1.49759", \
+            "0.251128, 0.264537, 0.314528, 0.530991, 1.49835" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00022, 0.00088, 0.00308, 0.011, 0.044");
+          values ( \
+            "0.146433, 0.152046, 0.170879, 0.240859, 0.541669", \
+            "0.162037, 0.168371, 0.188858, 0.261114, 0.563542", \
+            "0.215276, 0.222457, 0.245087, 0.320737, 0.625642", \
+            "0.428044, 0.436862, 0.463928, 0.548142, 0.861316", \
+            "0.973078, 0.990166, 1.03985, 1.17109, 1.52407" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00022, 0.00088, 0.00308, 0.011, 0.044");
+          values ( \
+            "0.0757139, 0.082093, 0.103721, 0.182371, 0.513969", \
+            "0.0768218, 0.0832942, 0.10507, 0.183902, 0.515296", \
+            "0.077636, 0.0842103, 0.105985, 0.184963, 0.516448", \
+            "0.0808342, 0.0865226, 0.106698, 0.185672, 0.517169", \
+            "0.113755, 0.120483, 0.141788, 0.21019, 0.517568" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00022, 0.00088, 0.00308, 0.011, 0.044");
+          values ( \
+            "0.0401548, 0.0414192, 0.0453934, 0.0595747, 0.120697", \
+            "0.0362928, 0.0378658, 0.0427199, 0.0583636, 0.120485", \
+            "0.0328664, 0.0344265, 0.0394424, 0.0560983, 0.11979", \
+            "0.0350242, 0.0365533, 0.0414761, 0.0581767, 0.123264", \
+            "0.0492687, 0.0512003, 0.0571031, 0.0751322, 0.140935" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.00022, 0.00088, 0.00308, 0.011, 0.044");
+          values ( \
+            "0.0191675, 0.0185379, 0.0165648, 0.0104145, -0.0121353", \
+            "0.0179939, 0.0175438, 0.0159561, 0.0102426, -0.0120706", \
+            "0.0202354, 0.0200242, 0.019019, 0.0141262, -0.00775289", \
+            "0.0361069, 0.0364146, 0.0367635, 0.0343587, 0.0146218", \
+            "0.0747551, 0.0761088, 0.079585, 0.0851145, 0.076037" \
           );
         }
       }
     }
   }
   cell (swalt_tap) {
-    /* well and substrate tie: no logic, no devices */
+    /* well tie to VPWR, substrate tie to VGND; no devices */
     area : 1.8768;
+    cell_footprint : "swalt_tap";
     dont_touch : true;
     dont_use : true;
     pg_pin (VGND) {
