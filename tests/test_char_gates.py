@@ -202,12 +202,11 @@ def test_method_gate(direction, sign, frac):
 
 
 # ---------------------------------------------------------------- char.py: settle gate
-@pytest.mark.parametrize("edge", ("fall", "rise"))
-@pytest.mark.parametrize("sign", (+1, -1))        # Y beyond the rail / short of it
+@pytest.mark.parametrize("level", (0, 1))          # the output fell / rose
+@pytest.mark.parametrize("sign", (+1, -1))        # beyond the rail / short of it
 @pytest.mark.parametrize("frac", (IN, OUT))
-def test_settle_gate(edge, sign, frac):
-    """Y within 0.1 % of VDD of its rail when the next edge starts."""
-    off = sign * frac * 0.001 * VDD
-    yf, yr = (off, VDD) if edge == "fall" else (0.0, VDD + off)
-    err = char.settle_error(yf, yr, VDD)
+def test_settle_gate(level, sign, frac):
+    """The output within 0.1 % of VDD of its rail when the next edge starts."""
+    y = level * VDD + sign * frac * 0.001 * VDD
+    err = char.settle_error(y, level, VDD)
     assert (err is None) == (frac < 1), err
