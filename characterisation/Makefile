@@ -16,7 +16,9 @@
 #   libcheck/swalt_<corner> the independent bench on a committed Liberty file (libcheck.py), with its simulations
 #   arc/swalt_<corner>      the mission's arc gate on a committed Liberty file (arc.py), centre and [0][0] kept
 #   verilog/swalt_cells     specify delays of the committed Verilog from the Liberty, and regenerated equal
-#   func/<corner>           functional check on the extracted netlist (func.py)
+#   func/<corner>.<cell>    every logic cell's extracted netlist against its Verilog model at the corner (func.py),
+#                           or not run where the corner's committed Liberty says the cell does not switch
+#   func/swalt_tap          the tap, extracted by Magic here: its pins, no DC current between them (tt, ss)
 #
 #   PEXDIR   folder of the Magic-extracted R+C netlists <cell>.pex.spice, which every step reads
 #   PEX      extracted netlist for the functional check
@@ -51,7 +53,10 @@ HERE    := $(CURDIR)
 RECSRC   := $(HERE)/recorded.py $(HERE)/models.py
 TABLE    := $(ROOT)/cells/cells.toml $(HERE)/celltable.py
 CHARSRC  := $(HERE)/char.py $(HERE)/common.py $(wildcard $(HERE)/templates/*.sp) $(RULES) $(RECSRC) $(TABLE)
-FUNCSRC  := $(HERE)/func.py $(HERE)/common.py $(wildcard $(HERE)/templates/*.sp) $(RECSRC)
+# func and the models read each cell's pins from its CDL as well (celltable.py)
+TABLESRC := $(TABLE) $(wildcard $(ROOT)/cells/*.cdl)
+FUNCSRC  := $(HERE)/func.py $(HERE)/common.py $(HERE)/libparse.py $(wildcard $(HERE)/templates/*.sp) $(TABLESRC) $(RECSRC)
+VERSRC   := $(HERE)/verilog.py $(HERE)/libparse.py $(TABLESRC)
 BENCHSRC := $(wildcard $(HERE)/libbench/*.py) $(RECSRC)
 
 # The kit's model sections the decks use (models.py); every deck step depends on them.
@@ -67,6 +72,8 @@ MODELS   := $(REC)/models/sky130.json
 all: lib check
 check: check-lib libcheck check-arc check-verilog func
 
+$(PEXDIR)/swalt_%.pex.spice:
+	@echo "missing $@: the extracted netlist comes from signoff (make pex)" >&2; exit 1
 $(PEX):
 	@echo "missing $@: the extracted netlist comes from signoff (make -C signoff), or pass PEX=/NETLIST=" >&2; exit 1
 $(KITLIB):
@@ -97,15 +104,26 @@ views: lib
 	$(PY) verilog.py $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV)
 
 verilog: $(OUT)/verilog/swalt_cells.v
-$(OUT)/verilog/swalt_cells.v: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(HERE)/verilog.py
+$(OUT)/verilog/swalt_cells.v: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VERSRC)
 	mkdir -p $(dir $@)
 	$(PY) verilog.py $< $@
 
-# (3) Y = ~A at every corner (tt 1.8 V, ss 1.6 V, ff 1.95 V); low-VDD up/down sweep proved against a slow ramp.
-func: $(CORNERS:%=$(REC)/func/%.json)
-$(REC)/func/%.json: $(PEX) $(FUNCSRC) $(MODELS)
-	$(PY) func.py --netlist $(PEX) --corners $* --rundir $(OUT)/func/runs --report $(OUT)/func/$*.txt \
-	    --jobs $(JOBS) --vlow $(VLOW) --record $*
+# (3) Every logic cell's extracted netlist against its committed Verilog model (simulated by Icarus) at
+# every corner, one item a cell and corner, each reading its own pex netlist; a cell the corner's
+# committed Liberty marks as not switching is not run (the record says why). swalt_inv_1 adds the
+# low-VDD up/down sweep proved against a slow ramp. The tap: extracted here, its DC check.
+FUNCS := $(foreach k,$(CORNERS),$(LOGIC:%=$(REC)/func/$(k).%.json)) $(REC)/func/swalt_tap.json
+func: $(FUNCS)
+define FUNC_RULE
+$(REC)/func/$(2).$(1).json: $(PEXDIR)/$(1).pex.spice $(VIEWLIB)/swalt_$(2).lib $(VIEWV) $(FUNCSRC) $(MODELS)
+	$(PY) func.py --cell $(1) --netlist $(PEXDIR)/$(1).pex.spice --corners $(2) --libdir $(VIEWLIB) \
+	    --verilog $(VIEWV) --rundir $(OUT)/func/runs/$(2).$(1) --report $(OUT)/func/$(2).$(1).txt \
+	    --jobs $(JOBS) --vlow $(VLOW) --record $(2).$(1)
+endef
+$(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(eval $(call FUNC_RULE,$(c),$(k)))))
+$(REC)/func/swalt_tap.json: $(MAGDIR)/swalt_tap.mag $(FUNCSRC) $(ROOT)/signoff/tools.py $(MODELS)
+	$(PY) func.py --tap --magdir $(MAGDIR) --rundir $(OUT)/func/runs/swalt_tap --report $(OUT)/func/swalt_tap.txt \
+	    --jobs $(JOBS) --record swalt_tap
 
 # (a) committed Liberty vs fresh characterisation, every figure.
 check-lib: $(CORNERS:%=$(REC)/libcmp/%.json)
@@ -134,7 +152,7 @@ $(REC)/libcheck/%.json: $(VIEWLIB)/%.lib $(PEXES) $(HERE)/libcheck.py $(BENCHSRC
 # (d) specify delays of the committed Verilog equal those the committed Liberty gives, and the
 # committed model equals the regenerated one.
 check-verilog: $(REC)/verilog/swalt_cells.json
-$(REC)/verilog/swalt_cells.json: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) $(HERE)/verilog.py $(HERE)/libparse.py $(RECSRC)
+$(REC)/verilog/swalt_cells.json: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) $(VERSRC) $(RECSRC)
 	$(PY) verilog.py --check $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) --fresh $(OUT)/verilog/swalt_cells.v \
 	    --record swalt_cells
 

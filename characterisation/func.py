@@ -1,22 +1,41 @@
-"""Functional check of swalt_inv_1 on a netlist (meant for the Magic-extracted one).
+"""Functional check of a SWALT cell on a netlist (meant for the Magic-extracted one) against its Verilog model.
 
-    python3 func.py --netlist N --rundir R --report F [--jobs 2] [--vlow 0.35] [--corners c1,c2] [--record ITEM]
+    python3 func.py --netlist N --rundir R --report F [--cell C] [--verilog V] [--libdir D | --lib F]
+                    [--jobs 2] [--vlow 0.35] [--corners c1,c2] [--record ITEM]
+    python3 func.py --tap [--magdir M | --netlist N] --rundir R --report F [--corners ..] [--record ITEM]
 
-Per corner (tt 1.8 V, ss 1.6 V, ff 1.95 V): Y equals the Verilog function ~A at DC and in a transient.
-At VLOW (each corner's models and temperature): DC sweep up and down, proved against a slow triangle
-ramp transient; it must switch (peak gain > 1, swing stated below) with no hysteresis.
---corners runs a subset (the tests of the gates use one corner); the check itself runs them all.
+A logic cell (cells/cells.toml), per corner (tt 1.8 V, ss 1.6 V, ff 1.95 V): the outputs the committed
+Verilog model gives for every input combination, found by SIMULATING the model with Icarus Verilog (a
+generated testbench applies each combination and prints the outputs), against ngspice on the netlist:
+a DC operating point per combination (each output within LOGIC_DC of VDD of its rail) and a transient
+through every combination in a Gray-code cycle (every input rises and falls; EDGE edges, LOAD on every
+output; each output sampled SAMPLE before the next change, within LOGIC_TRAN of VDD of its rail).
+A cell the corner's committed Liberty marks dont_use with a swalt_noswitch reason does not switch
+there: it is not run, and the report says so with the reason.
+swalt_inv_1 also gets the low-VDD check at VLOW (each corner's models and temperature): DC sweep up and
+down, proved against a slow triangle ramp transient; it must switch (peak gain > 1, swing stated below)
+with no hysteresis.
 
-Each gate is a pure function of numbers (gate_*), so every limit can be tested just inside and just
-outside without a simulation; judge_* only extract those numbers from the runs.
+The tap (--tap) has no devices and no pex netlist: Magic extracts it here (C only), its pins must be
+VGND and VPWR, and at tt and ss, with VPWR at VDD and VGND at 0, the DC current in either pin must be
+below TAP_IMAX. --netlist instead of --magdir judges a given netlist (the damage tests).
+
+--corners runs a subset (the tests of the gates use one corner). Each gate is a pure function of numbers
+(gate_*), so every limit can be tested just inside and just outside without a simulation; judge_* only
+extract those numbers from the runs.
 """
 import argparse
 import pathlib
+import re
+import subprocess
 import sys
 import time
 
-from common import OPTIONS_TRAN, CORNERS, CharError, header, instance, run_all, subckt_ports, template
+import celltable
+import libparse
+from common import OPTIONS, OPTIONS_TRAN, CORNERS, CharError, header, run_all, template
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 VLOW = 0.350          # V: default low supply of the sweep (--vlow / make VLOW=); below both Vth.
 #   The lowest 50 mV step at which every gate passes at all three corners, measured on the extracted
 #   unit inv_1 (N 1/0.22, P 1.2/0.22). tt 25 C alone passes down to 100 mV (switches at 48.8 mV, peak
@@ -25,6 +44,7 @@ VLOW = 0.350          # V: default low supply of the sweep (--vlow / make VLOW=)
 #   of gmin (1e-15 S) times VDD, the DC operating point needs gmin/source stepping ("gmin stepping
 #   failed") and the DC up sweep jumps (peak gain 683) 4.5 mV away from the ramp's switching point; at
 #   100 mV Y(A=0) reaches only 80 mV (DC) / 27 mV (ramp). At 350 mV ff switches at 150.3 mV, gain 24.6.
+LOWVDD_CELLS = ("swalt_inv_1",)   # the unit devices of the library: the low-VDD claim is made on them
 VSTEP = 1e-4          # V: DC sweep step (0.1 mV)
 TRAMP = 1000.0        # s per ramp direction (TOOL-FACTS: slow enough to be quasi-static)
 TSTEP = 0.5           # s: transient step, 0.05 mV of input per step
@@ -33,12 +53,21 @@ METHOD_MAX = 1e-3     # V: DC and ramp switching points must agree within 1 mV
 SWING_MIN = 0.90      # Y must reach 90 % of VLOW at A=0 and 10 % at A=VLOW
 GAIN_MIN = 1.0        # peak |dY/dA| of the DC up sweep must exceed this: it switches, not follows
 LOGIC_DC = 0.01       # DC logic levels within 1 % of VDD of the rail
-LOGIC_TRAN = 0.10     # transient samples within 10 % of VDD of the rail (1 ns after each edge, 3 fF)
-LOAD = 0.003          # pF on the transient output
-# (measurement name, expected logic value of Y): A=0 and A=1 at DC; before, during, after A=1 in the
-# transient.
-LOGIC_DC_POINTS = (("dc_y_a0", 1), ("dc_y_a1", 0))
-LOGIC_TRAN_POINTS = (("tr_y_a0_start", 1), ("tr_y_a1", 0), ("tr_y_a0_end", 1))
+LOGIC_TRAN = 0.10     # transient samples within 10 % of VDD of the rail
+LOAD = 0.003          # pF on every output in the transient
+EDGE = 0.1            # ns: input edges
+PERIOD = 5.0          # ns each combination holds in the transient: 10 times the slowest 50 % delay seen
+#                       at 3 fF (st6 at ss, Y rising: 0.49 ns; tist_k1o5 at ss 0.27 ns, nor2_1 0.07 ns)
+SAMPLE = 0.1          # ns: each output sampled this long before the next input change
+TB_HOLD = 100         # ns each combination holds in the Verilog testbench: past every specify delay
+# The tap: no devices, so no DC path between its pins. 1 fA: 1/20 of the smallest leakage of any cell
+# state in the tt Liberty (swalt_inv_1 at A=0, 3.92e-5 nW / 1.8 V = 21.8 fA; at ss 3 pA), so a tap
+# conducting past it would show beside one cell's leakage; and 100 times the solver's abstol (1e-17 A),
+# so a tap without a conducting element (0 A) passes with the solver's error far inside. At 1.8 V it is
+# the current of 1.8e15 ohm.
+TAP_IMAX = 1e-15      # A
+TAP_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+TAP = "swalt_tap"
 
 
 def read_wrdata(path):
@@ -63,14 +92,28 @@ def crossing(xs, ys, level):
 
 
 # ---------------------------------------------------------------- the gates, on numbers
-def gate_logic(corner, vdd, r):
-    """Y within LOGIC_DC (DC) / LOGIC_TRAN (transient) of VDD of the rail ~A gives, either side."""
+def gate_logic(corner, vdd, points):
+    """points: (kind "DC" or "transient", label, measured V, logic value the model gives). Each within
+    LOGIC_DC (DC) / LOGIC_TRAN (transient) of VDD of that rail, either side."""
+    lim = {"DC": LOGIC_DC, "transient": LOGIC_TRAN}
     errs = []
-    for pts, lim, what in ((LOGIC_DC_POINTS, LOGIC_DC, "DC"), (LOGIC_TRAN_POINTS, LOGIC_TRAN, "transient")):
-        for name, want in pts:
-            if abs(r[name] - want * vdd) > lim * vdd:
-                errs.append(f"{corner}: logic: {what} {name} = {r[name]:.4g} V, ~A = {want}")
+    for kind, label, v, want in points:
+        if abs(v - want * vdd) > lim[kind] * vdd:
+            errs.append(f"{corner}: logic: {kind} {label} = {v:.4g} V, the model gives {want}")
     return errs
+
+
+def gate_tap(corner, i_vpwr, i_vgnd):
+    """The DC current in each tap pin below TAP_IMAX, either sign."""
+    return [f"{corner}: tap: DC current in {pin} {i:.4g} A, limit {TAP_IMAX:g} A"
+            for pin, i in (("VPWR", i_vpwr), ("VGND", i_vgnd)) if not abs(i) < TAP_IMAX]
+
+
+def gate_tap_pins(ports, want):
+    """The extracted tap carries exactly the CDL's pins, each a net of its own."""
+    if sorted(ports) != sorted(want) or len(set(ports)) != len(ports):
+        return [f"tap: pins {ports}, the CDL has {want}"]
+    return []
 
 
 def gate_points(corner, vlow, vstep, xu, xd):
@@ -149,42 +192,164 @@ def judge_sweeps(corner, vlow, up, dn, tr, vstep=VSTEP):
     return errs, line
 
 
+# ---------------------------------------------------------------- inputs: combinations, Liberty, model
+def gray_cycle(n):
+    """Input combinations (bit i = input i) in Gray-code order and back to the first: each step changes
+    one input, every input rises and falls."""
+    seq = [k ^ (k >> 1) for k in range(1 << n)] + [0]
+    for i in range(n):
+        bits = [(s >> i) & 1 for s in seq]
+        if not (any(a < b for a, b in zip(bits, bits[1:])) and any(a > b for a, b in zip(bits, bits[1:]))):
+            raise CharError(f"Gray cycle of {n} inputs: input {i} does not both rise and fall")
+    return seq
+
+
+def combo(inputs, k):
+    return {p: (k >> i) & 1 for i, p in enumerate(inputs)}
+
+
+def label(inputs, k):
+    return " ".join(f"{p}={v}" for p, v in combo(inputs, k).items()) if inputs else "-"
+
+
+def noswitch(lib_path, cell):
+    """The swalt_noswitch reason of `cell` in a Liberty file, or None when it is timed there. A cell
+    missing from the file, or a reason without dont_use, is an error."""
+    (g,) = libparse.load(lib_path).groups
+    found = g.find("cell", cell)
+    if len(found) != 1:
+        raise CharError(f"{lib_path}: {len(found)} cells {cell}")
+    attrs = dict(found[0].attrs)
+    reason, dont_use = attrs.get("swalt_noswitch"), attrs.get("dont_use") == "true"
+    if reason is not None and not dont_use:
+        raise CharError(f"{lib_path}: {cell} carries swalt_noswitch without dont_use : true")
+    return reason
+
+
+def model_outputs(verilog, cell, workdir, seq):
+    """{combination: {output: 0/1}} of the Verilog model of `cell`, simulated by Icarus Verilog: a
+    generated testbench applies the combinations in the order of `seq` and prints the outputs."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    ins, outs = cell.inputs, cell.outputs
+    conn = ", ".join([f".{p}(i_{p})" for p in ins] + [f".{o}(o_{o})" for o in outs])
+    body = []
+    for k in seq:
+        body += [f"        i_{p} = 1'b{v};" for p, v in combo(ins, k).items()]
+        body.append(f'        #{TB_HOLD} $display("SWALT {k} %b", {{{", ".join("o_" + o for o in outs)}}});')
+    tb = (f"// Made by characterisation/func.py: every input combination of {cell.name} through its model.\n"
+          "`timescale 1ns / 1ps\nmodule swalt_func_tb;\n"
+          + "".join(f"    reg i_{p};\n" for p in ins) + "".join(f"    wire o_{o};\n" for o in outs)
+          + f"    {cell.name} dut ({conn});\n    initial begin\n" + "\n".join(body)
+          + "\n        $finish;\n    end\nendmodule\n")
+    (workdir / "tb.v").write_text(tb)
+    for cmd in (["iverilog", "-gspecify", "-o", "tb.vvp", "-s", "swalt_func_tb", "tb.v",
+                 str(pathlib.Path(verilog).resolve())], ["vvp", "-n", "tb.vvp"]):
+        p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True)
+        (workdir / f"{cmd[0]}.out").write_text(p.stdout + p.stderr)
+        if p.returncode != 0:
+            raise CharError(f"{cmd[0]} on the model of {cell.name}: exit {p.returncode}: "
+                            f"{(p.stdout + p.stderr).strip()[-300:]}")
+    got = {}
+    for m in re.finditer(r"^SWALT (\d+) (\S+)$", p.stdout, re.M):
+        bits = m.group(2)
+        if len(bits) != len(outs) or set(bits) - {"0", "1"}:
+            raise CharError(f"model of {cell.name}: outputs {outs} = {bits} at {label(ins, int(m.group(1)))}")
+        k, v = int(m.group(1)), {o: int(b) for o, b in zip(outs, bits)}
+        if got.setdefault(k, v) != v:
+            raise CharError(f"model of {cell.name}: outputs {got[k]} and {v} at {label(ins, k)}: not combinational")
+    if sorted(got) != sorted(set(seq)):
+        raise CharError(f"model of {cell.name}: the testbench printed {len(got)} of {len(set(seq))} combinations")
+    return got
+
+
 # ---------------------------------------------------------------- decks and reading the runs
-def logic_job(corner, netlist, ports, rundir):
+def netlist_ports(netlist, cell):
+    """Port order of `cell` as the netlist declares it (Magic may order ports differently from the CDL);
+    the CDL's pins, no more and no fewer."""
+    try:
+        ports = celltable.cdl_ports(netlist, cell.name)
+    except celltable.TableError as e:
+        raise CharError(str(e))
+    if sorted(ports) != sorted(cell.ports):
+        raise CharError(f"{netlist}: {cell.name} ports {ports}, the CDL has {cell.ports}")
+    return ports
+
+
+def instance(name, cell, ports, conn):
+    """One X line wiring the cell by port name: conn maps signal pins to nodes; power pins go to their
+    rails (VPWR vp, VPB vb, VGND and VNB 0)."""
+    rails = {"VPWR": "vp", "VPB": "vb", "VGND": "0", "VNB": "0"}
+    return f"X{name} " + " ".join(conn[p] if p in conn else rails[p] for p in ports) + f" {cell.name}"
+
+
+def logic_job(corner, cell, netlist, ports, rundir, seq):
+    """One deck: a copy of the cell per combination for the DC operating point, one copy for the transient.
+    Returns (job, points): points (kind, label, measurement name, combination, output)."""
     _, _, vdd = CORNERS[corner]
-    c = lambda a, y: {"A": a, "VGND": "0", "VNB": "0", "VPB": "vb", "VPWR": "vp", "Y": y}
-    deck = template("logic.sp", header=header(corner, netlist, f"logic {corner}", OPTIONS_TRAN), vdd=f"{vdd:g}",
-                    inst_l0=instance("l0", ports, c("al0", "yl0")),
-                    inst_l1=instance("l1", ports, c("al1", "yl1")),
-                    inst_t=instance("t", ports, c("a", "y")), load=f"{LOAD:g}")
-    want = [n for n, _ in LOGIC_DC_POINTS + LOGIC_TRAN_POINTS]
-    return (pathlib.Path(rundir) / corner / "logic", deck, want)
+    ins, outs = cell.inputs, cell.outputs
+    lines, points, dcm, trm = [], [], [], []
+    for k in range(1 << len(ins)):
+        conn = {p: ("vp" if v else "0") for p, v in combo(ins, k).items()}
+        conn.update({o: f"d{k}_{o.lower()}" for o in outs})
+        lines.append(instance(f"d{k}", cell, ports, conn))
+        for o in outs:
+            name = f"dc_{o.lower()}_{k}"
+            dcm.append(f"let {name} = v(d{k}_{o.lower()})\nprint {name}")
+            points.append(("DC", f"{o}({label(ins, k)})", name, k, o))
+    # the transient: each input a PWL through the Gray cycle, an edge at every step where it changes
+    for i, p in enumerate(ins):
+        bits = [(s >> i) & 1 for s in seq]
+        pwl = [f"0 {bits[0] * vdd:g}"]
+        for s in range(1, len(seq)):
+            if bits[s] != bits[s - 1]:
+                t = s * PERIOD
+                pwl.append(f"{t:g}n {bits[s - 1] * vdd:g} {t + EDGE:g}n {bits[s] * vdd:g}")
+        lines.append(f"Vt_{p.lower()} t_{p.lower()} 0 pwl({' '.join(pwl)})")
+    conn = {p: f"t_{p.lower()}" for p in ins}
+    conn.update({o: f"t_{o.lower()}" for o in outs})
+    lines.append(instance("t", cell, ports, conn))
+    lines += [f"Cl_{o.lower()} t_{o.lower()} 0 {LOAD:g}p" for o in outs]
+    for s, k in enumerate(seq):
+        at = (s + 1) * PERIOD - SAMPLE
+        for o in outs:
+            name = f"tr_{o.lower()}_{s}"
+            trm.append(f"meas tran {name} find v(t_{o.lower()}) at={at:g}n")
+            points.append(("transient", f"{o}({label(ins, k)}, step {s}, {at:g} ns)", name, k, o))
+    deck = template("logic.sp", header=header(corner, netlist, f"logic {cell.name} {corner}", OPTIONS_TRAN),
+                    cell=cell.name, vdd=f"{vdd:g}", load=f"{LOAD:g}", edge=f"{EDGE:g}", period=f"{PERIOD:g}",
+                    circuit="\n".join(lines), dc="\n".join(dcm), tstop=f"{len(seq) * PERIOD:g}n",
+                    tran="\n".join(trm))
+    return (pathlib.Path(rundir) / corner / "logic", deck, [p[2] for p in points]), points
 
 
 def lowvdd_dir(rundir, corner, method):
     return pathlib.Path(rundir) / corner / f"lowvdd_{method}"
 
 
-def lowvdd_jobs(corner, netlist, ports, rundir, vlow):
+def lowvdd_jobs(corner, cell, netlist, ports, rundir, vlow):
     """The DC sweeps and the ramp, each its copy of the cell in a deck of its own: in one circuit, every
     Newton iteration of either analysis also evaluated the idle copy, and the deck of a bistable cell
     (tests/cases/func_schmitt.spice, its DC sweeps failing Newton and gmin-stepping again and again)
     took 44 s of CPU; apart, the DC deck took 12 s and the ramp's 0.4 s."""
     kw = dict(vdd=f"{vlow:g}", vstep=f"{VSTEP:g}", tramp=f"{TRAMP:g}", tramp2=f"{2 * TRAMP:g}", tstep=f"{TSTEP:g}")
-    conn = lambda k: {"A": f"a{k}", "VGND": "0", "VNB": "0", "VPB": "vb", "VPWR": "vp", "Y": f"y{k}"}
+    conn = lambda k: {"A": f"a{k}", "Y": f"y{k}"}
     return {"dc": (lowvdd_dir(rundir, corner, "dc"),
                    template("lowvdd_dc.sp", header=header(corner, netlist, f"low VDD {corner}, DC"),
-                            inst_d=instance("d", ports, conn("d")), **kw), []),
+                            inst_d=instance("d", cell, ports, conn("d")), **kw), []),
             "ramp": (lowvdd_dir(rundir, corner, "ramp"),
                      template("lowvdd_ramp.sp", header=header(corner, netlist, f"low VDD {corner}, ramp"),
-                              inst_r=instance("r", ports, conn("r")), **kw), [])}
+                              inst_r=instance("r", cell, ports, conn("r")), **kw), [])}
 
 
-def judge_logic(corner, r, lines):
+def judge_logic(corner, points, r, want, lines):
+    """points of logic_job, r its measurements, want {combination: {output: 0/1}} of the model."""
     _, _, vdd = CORNERS[corner]
-    lines.append(f"{corner} {vdd:g} V: DC Y(A=0)={r['dc_y_a0']:.6g} Y(A=1)={r['dc_y_a1']:.3g}; "
-                 f"tran Y={r['tr_y_a0_start']:.4g}/{r['tr_y_a1']:.3g}/{r['tr_y_a0_end']:.4g} V")
-    return gate_logic(corner, vdd, r)
+    pts = [(kind, lab, r[name], want[k][o]) for kind, lab, name, k, o in points]
+    for kind in ("DC", "transient"):
+        lines.append(f"{corner} {vdd:g} V {kind}: " + "; ".join(
+            f"{lab} = {v:.4g} V (model {w})" for knd, lab, v, w in pts if knd == kind))
+    return gate_logic(corner, vdd, pts)
 
 
 def judge_lowvdd(corner, rundir, vlow, lines):
@@ -195,46 +360,171 @@ def judge_lowvdd(corner, rundir, vlow, lines):
     return errs
 
 
+def check_cell(a, cell, corners, libs, lines, data):
+    """The logic check of one cell at `corners` ({corner: Liberty file}); returns errors, fills report
+    lines and record data."""
+    errs, jobs, pts, run = [], {}, {}, []
+    for c in corners:
+        reason = noswitch(libs[c], cell.name)
+        if reason is not None:
+            lines.append(f"{c}: not run: {libs[c].name} marks {cell.name} dont_use, it does not switch there: "
+                         f"{reason}")
+            data["not_run"][c] = reason
+        else:
+            run.append(c)
+    if not run:
+        return errs
+    seq = gray_cycle(len(cell.inputs))
+    want = model_outputs(a.verilog, cell, pathlib.Path(a.rundir) / "verilog", seq)
+    data["model"] = {label(cell.inputs, k): want[k] for k in sorted(want)}
+    lines.append(f"model {cell.name} ({a.verilog}, Icarus): " + "; ".join(
+        f"{label(cell.inputs, k)} -> " + " ".join(f"{o}={v}" for o, v in want[k].items()) for k in sorted(want)))
+    ports = netlist_ports(a.netlist, cell)
+    lowvdd = cell.name in LOWVDD_CELLS
+    for c in run:
+        jobs[("logic", c)], pts[c] = logic_job(c, cell, a.netlist, ports, a.rundir, seq)
+        if lowvdd:
+            for m, job in lowvdd_jobs(c, cell, a.netlist, ports, a.rundir, a.vlow).items():
+                jobs[("lowvdd", m, c)] = job
+    res = run_all(jobs, a.jobs)
+    for c in run:
+        errs += judge_logic(c, pts[c], res[("logic", c)], want, lines)
+        data["measured"][c] = res[("logic", c)]
+        if lowvdd:
+            errs += judge_lowvdd(c, a.rundir, a.vlow, lines)
+    data["run"] = run
+    return errs
+
+
+# ---------------------------------------------------------------- the tap
+TAP_PEX_TCL = """
+addpath {cells}
+load {cell} -dereference
+extract path .
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -p . -o {out}
+"""
+
+
+def extract_tap(magdir, rundir):
+    """C-only Magic extraction of the tap, as signoff/pex.py runs Magic; -> (netlist, files read)."""
+    sys.path.insert(0, str(ROOT / "signoff"))
+    import tools
+    job = pathlib.Path(rundir).resolve() / "magic"
+    out = job / f"{TAP}.spice"
+    if out.exists():
+        out.unlink()
+    mag = pathlib.Path(magdir) / f"{TAP}.mag"
+    if not mag.exists():
+        raise CharError(f"{mag} not found (make cells)")
+    try:
+        tools.magic(TAP_PEX_TCL.format(cells=pathlib.Path(magdir).resolve(), cell=TAP, out=out), job, "pex")
+    except tools.SignoffError as e:
+        raise CharError(str(e))
+    if not out.exists():
+        raise CharError(f"Magic wrote no {out}; see {job / 'pex.log'}")
+    return out, [mag, ROOT / "signoff" / "tools.py", *tools.MAGIC_KIT]
+
+
+def check_tap(a, corners, lines, data):
+    """-> (errors, files read, files written)."""
+    tap = celltable.load()[TAP]
+    inputs, outputs = [celltable.TABLE, celltable.ROOT / "cells" / "tap.cdl"], []
+    if a.netlist:
+        netlist = pathlib.Path(a.netlist)
+    else:
+        netlist, read = extract_tap(a.magdir, a.rundir)
+        inputs += read
+        outputs.append(netlist)
+    data["netlist"] = str(netlist)
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    n = {k: sum(1 for l in text.splitlines() if l[:1].upper() == k) for k in "XMRCDLQ"}
+    data["elements"] = n
+    try:
+        ports = celltable.cdl_ports(netlist, TAP)
+    except celltable.TableError as e:
+        raise CharError(str(e))
+    lines.append(f"tap netlist {netlist}: pins {' '.join(ports)}; elements "
+                 + " ".join(f"{k} {v}" for k, v in n.items() if v))
+    errs = gate_tap_pins(ports, tap.ports)
+    if errs:
+        return errs, inputs, outputs
+    jobs = {}
+    for c in corners:
+        _, _, vdd = CORNERS[c]
+        conn = {"VPWR": "vpwr", "VGND": "vgnd"}
+        deck = template("tap_dc.sp", header=header(c, netlist, f"tap DC {c}", OPTIONS), vdd=f"{vdd:g}",
+                        inst=f"Xt {' '.join(conn[p] for p in ports)} {TAP}")
+        jobs[c] = (pathlib.Path(a.rundir) / c / "tap", deck, ["i_vpwr", "i_vgnd"])
+    res = run_all(jobs, a.jobs)
+    for c in corners:
+        r = {k: v + 0.0 for k, v in res[c].items()}     # + 0.0: no "-0" in the report
+        _, _, vdd = CORNERS[c]
+        lines.append(f"{c} {vdd:g} V: DC current into VPWR {r['i_vpwr']:.4g} A, out of VGND {r['i_vgnd']:.4g} A "
+                     f"(limit {TAP_IMAX:g} A)")
+        data["measured"][c] = r
+        errs += gate_tap(c, r["i_vpwr"], r["i_vgnd"])
+    data["run"] = list(corners)
+    return errs, inputs, outputs
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--netlist")
+    ap.add_argument("--cell", default="swalt_inv_1")
+    ap.add_argument("--tap", action="store_true", help="the tap's DC check (extracted here from --magdir)")
+    ap.add_argument("--magdir", default=str(ROOT / "build" / "cells"))
+    ap.add_argument("--verilog", default=str(ROOT / "views" / "verilog" / "swalt_cells.v"))
+    ap.add_argument("--libdir", default=str(ROOT / "views" / "lib"), help="holds swalt_<corner>.lib")
+    ap.add_argument("--lib", help="one Liberty file for every corner run (instead of --libdir)")
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--report", required=True)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--vlow", type=float, default=VLOW)
-    ap.add_argument("--corners", default=",".join(CORNERS),
-                    help="comma-separated subset of the corners (default: all)")
+    ap.add_argument("--corners", help="comma-separated subset of the corners (default: all; the tap: tt, ss)")
     ap.add_argument("--record", help="record item (record/record.py) of step `func`")
     a = ap.parse_args()
     t0 = time.time()
-    corners = a.corners.split(",")
+    corners = a.corners.split(",") if a.corners else list(TAP_CORNERS if a.tap else CORNERS)
     bad = [c for c in corners if c not in CORNERS]
     if bad or not corners:
         sys.exit(f"func: unknown corner(s) {bad}; known: {', '.join(CORNERS)}")
-    lines, errs = [f"functional check of {a.netlist} (corners {', '.join(corners)})"], []
+    if not a.tap and not a.netlist:
+        sys.exit("func: --netlist is required for a logic cell")
+    name = TAP if a.tap else a.cell
+    lines = [f"functional check of {name} on {a.netlist or 'its Magic extraction'} (corners {', '.join(corners)})"]
+    errs, inputs, outputs = [], [], []
+    data = {"cell": name, "corners": corners, "run": [], "not_run": {}, "measured": {}}
     try:
-        ports = subckt_ports(a.netlist)
-        jobs = {}
-        for c in corners:
-            jobs[("logic", c)] = logic_job(c, a.netlist, ports, a.rundir)
-            for m, job in lowvdd_jobs(c, a.netlist, ports, a.rundir, a.vlow).items():
-                jobs[("lowvdd", m, c)] = job
-        res = run_all(jobs, a.jobs)
-        for c in corners:
-            errs += judge_logic(c, res[("logic", c)], lines)
-            errs += judge_lowvdd(c, a.rundir, a.vlow, lines)
-    except CharError as e:
+        if a.tap:
+            errs, inputs, outputs = check_tap(a, corners, lines, data)
+        else:
+            cell = celltable.load().get(a.cell)
+            if cell is None or not cell.logic:
+                raise CharError(f"{a.cell} is no logic cell of {celltable.TABLE}")
+            libs = {c: pathlib.Path(a.lib) if a.lib else pathlib.Path(a.libdir) / f"swalt_{c}.lib" for c in corners}
+            data["liberty"] = {c: str(p) for c, p in libs.items()}
+            inputs = [a.verilog, *libs.values(), celltable.TABLE,
+                      celltable.ROOT / "cells" / f"{a.cell[len('swalt_'):]}.cdl"]
+            errs = check_cell(a, cell, corners, libs, lines, data)
+    except (CharError, celltable.TableError) as e:
         errs.append(str(e))
-    lines += [f"FAIL {e}" for e in errs] or ["PASS"]
+    # NOT RUN: the Liberty says the cell does not switch at any corner asked for (the reason is above)
+    lines += [f"FAIL {e}" for e in errs] or (["PASS"] if data["run"] else ["NOT RUN"])
     pathlib.Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(a.report).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if a.record:
         import recorded
+        data["report"] = lines
         recorded.write("func", a.record, "fail" if errs else "pass",
-                       {"corners": len(corners), "decks": 3 * len(corners), "failures": len(errs)},
-                       [a.netlist], [a.report], {"corners": corners, "vlow": a.vlow, "report": lines},
-                       started=t0)
+                       {"corners_run": len(data["run"]), "corners_not_run": len(data["not_run"]),
+                        "failures": len(errs)},
+                       ([a.netlist] if a.netlist else []) + [p for p in inputs if pathlib.Path(p).exists()],
+                       [a.report] + outputs, data, started=t0)
     if errs:
         sys.exit(1)
 

@@ -1,7 +1,7 @@
 """Every numeric gate of the characterisation, fed numbers directly: a case just inside its limit
 (passes) and one just outside (fails), on each side. No kit needed: no simulation runs here.
 
-Gates: libcmp's tolerance per figure kind, func.py's logic / sweep / gain / swing / crossing /
+Gates: libcmp's tolerance per figure kind, func.py's logic / tap / sweep / gain / swing / crossing /
 hysteresis / method gates, char.py's settle gate. The limits are written out here, not read from
 the modules, so a changed limit fails these tests.
 """
@@ -97,26 +97,56 @@ def test_libcmp_units_are_checked(tmp_path):
 
 # ---------------------------------------------------------------- func.py: logic levels
 VDD = 1.8
-IDEAL = {"dc_y_a0": VDD, "dc_y_a1": 0.0, "tr_y_a0_start": VDD, "tr_y_a1": 0.0, "tr_y_a0_end": VDD}
-LOGIC_CASES = [(name, lim, sign, frac) for name, lim in (("dc_y_a0", 0.01), ("dc_y_a1", 0.01),
-                                                           ("tr_y_a0_start", 0.10), ("tr_y_a1", 0.10),
-                                                           ("tr_y_a0_end", 0.10))
-               for sign in (+1, -1) for frac in (IN, OUT)]
+# (kind, label, ideal level, logic value): a DC point and a transient sample at each rail
+IDEAL = [("DC", "Y(A=0)", VDD, 1), ("DC", "Y(A=1)", 0.0, 0), ("transient", "Y(A=0, step 0)", VDD, 1),
+         ("transient", "Y(A=1, step 1)", 0.0, 0)]
+LIMIT = {"DC": 0.01, "transient": 0.10}     # of VDD
+LOGIC_CASES = [(k, sign, frac) for k in range(len(IDEAL)) for sign in (+1, -1) for frac in (IN, OUT)]
 
 
-@pytest.mark.parametrize("name,lim,sign,frac", LOGIC_CASES)
-def test_logic_gate(name, lim, sign, frac):
+@pytest.mark.parametrize("k,sign,frac", LOGIC_CASES)
+def test_logic_gate(k, sign, frac):
     """LOGIC_DC 1 % / LOGIC_TRAN 10 % of VDD, above and below the rail."""
-    r = dict(IDEAL)
-    r[name] += sign * frac * lim * VDD
-    errs = func.gate_logic("c", VDD, r)
+    pts = [(kind, lab, v, w) for kind, lab, v, w in IDEAL]
+    kind, lab, v, w = pts[k]
+    pts[k] = (kind, lab, v + sign * frac * LIMIT[kind] * VDD, w)
+    errs = func.gate_logic("c", VDD, pts)
     assert (errs == []) == (frac < 1), errs
     if errs:
-        assert len(errs) == 1 and name in errs[0]
+        assert len(errs) == 1 and f"logic: {kind} {lab} =" in errs[0]
 
 
 def test_logic_gate_ideal_passes():
     assert func.gate_logic("c", VDD, IDEAL) == []
+
+
+@pytest.mark.parametrize("kind", ("DC", "transient"))
+def test_logic_gate_wrong_rail(kind):
+    """An output at the other rail fails whatever the tolerance."""
+    assert func.gate_logic("c", VDD, [(kind, "Y", 0.0, 1)]) and func.gate_logic("c", VDD, [(kind, "Y", VDD, 0)])
+
+
+# ---------------------------------------------------------------- func.py: the tap
+TAP_IMAX = 1e-15   # A
+
+
+@pytest.mark.parametrize("pin", ("VPWR", "VGND"))
+@pytest.mark.parametrize("sign", (+1, -1))
+@pytest.mark.parametrize("frac", (IN, OUT))
+def test_tap_gate(pin, sign, frac):
+    """The DC current in either tap pin below 1 fA, either sign."""
+    i = sign * frac * TAP_IMAX
+    errs = func.gate_tap("c", i if pin == "VPWR" else 0.0, i if pin == "VGND" else 0.0)
+    assert (errs == []) == (frac < 1), errs
+    if errs:
+        assert len(errs) == 1 and pin in errs[0]
+
+
+@pytest.mark.parametrize("ports,ok", ((["VGND", "VPWR"], True), (["VPWR", "VGND"], True), (["VGND"], False),
+                                      (["VGND", "VPWR", "VPB"], False), (["VGND", "VGND"], False),
+                                      (["VGND", "VPWR1"], False)))
+def test_tap_pins_gate(ports, ok):
+    assert (func.gate_tap_pins(ports, ["VGND", "VPWR"]) == []) == ok
 
 
 # ---------------------------------------------------------------- func.py: DC sweep completeness

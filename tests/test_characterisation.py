@@ -14,6 +14,7 @@ from conftest import ROOT, need_kit, rec
 
 CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(CHAR))
+import celltable  # noqa: E402
 import func  # noqa: E402
 import libcmp  # noqa: E402
 import verilog  # noqa: E402
@@ -84,40 +85,208 @@ def test_arc_resimulated_on_extracted_netlist(corner):
 
 
 # ---------------------------------------------------------------- (d) Verilog delays from the Liberty
+TABLE = celltable.load()
+LOGIC = [n for n, c in TABLE.items() if c.logic]
+CASES = ROOT / "tests" / "cases"
+CASE_LIB = CASES / "lib16_tt_025C_1v80.lib"     # hand-made, LIBFORMAT.md: tist_k5 and tist_k1 stuck
+
+
 def test_verilog_specify_from_liberty():
-    """make's verilog step: the committed specify delays are the Liberty's, and the committed model is
-    the one regenerated from it."""
+    """make's verilog step: every specify path of the committed models is an arc of the committed tt
+    Liberty at its delay, none missing, none extra, and the committed models are the regenerated ones.
+    A timed cell has an arc from every input to every output; a cell without timing says why."""
     r = rec("verilog", "swalt_cells")   # the committed Liberty comes from the kit
     assert {key(VIEWLIB / "swalt_tt_025C_1v80.lib"), key(VIEWV)} <= set(r.inputs)
     assert r.passed and r.counts["errors"] == 0, r.data["errors"]
     assert key(ROOT / "build" / "char" / "verilog" / "swalt_cells.v") in r.outputs
+    assert sorted(r.data["cells"]) == sorted(TABLE) and r.counts["modules"] == len(TABLE)
+    for name, c in r.data["cells"].items():
+        cell = TABLE[name]
+        if not cell.logic:
+            assert c["arcs"] == [] and c["noswitch"] is None, (name, c)
+        elif c["noswitch"] is None:
+            got = sorted((re.match(r"\((\w+) => (\w+)\)", x["path"]).groups()) for x in c["arcs"])
+            assert got == sorted((i, o) for i in cell.inputs for o in cell.outputs), (name, got)
+        else:
+            assert c["arcs"] == [], (name, c)
+    assert r.counts["specify_paths"] == sum(len(c["arcs"]) for c in r.data["cells"].values())
 
 
+@pytest.fixture(scope="module")
+def case_model(tmp_path_factory):
+    """The models made from the hand-made Liberty of tests/cases (every cell; two of them stuck)."""
+    v = tmp_path_factory.mktemp("model") / "swalt_cells.v"
+    v.write_text(verilog.model(CASE_LIB))
+    return v
+
+
+def _specify(text, cell, src):
+    """The specify path from `src` in module `cell` (match positions in the whole text)."""
+    a = text.index(f"module {cell} ")
+    m = re.compile(rf"\({src} => \w+\) = \(([\d.]+), ([\d.]+)\);").search(text, a, text.index("endmodule", a))
+    assert m, f"no specify path from {src} in {cell}"
+    return m
+
+
+@pytest.mark.parametrize("source", ["committed", "case"])
 @pytest.mark.parametrize("edge", [0, 1])
 @pytest.mark.parametrize("step", [-0.001, 0.001])
-def test_altered_specify_is_caught(tmp_path, edge, step):
-    """The specify delays are the Liberty's to the 1 ps timescale precision: one step off either
-    delay, up or down, fails (the committed model, equal, passes in test_verilog_specify_from_liberty)."""
-    text = VIEWV.read_text()
-    m = re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\)", text)
-    assert m, "no specify path in the committed model"
+def test_altered_specify_is_caught(tmp_path, case_model, source, edge, step):
+    """The specify delays are the Liberty's to the 1 ps timescale precision: one step off the rise or
+    the fall delay of the nand2's B arc, up or down, fails; the unaltered models pass."""
+    lib, v = (VIEWLIB / "swalt_tt_025C_1v80.lib", VIEWV) if source == "committed" else (CASE_LIB, case_model)
+    text = v.read_text()
+    assert verilog.check(lib, v) == []
+    m = _specify(text, "swalt_nand2_1", "B")
     d = [float(m.group(1)), float(m.group(2))]
     d[edge] += step
     bad = tmp_path / "bad.v"
-    bad.write_text(text.replace(m.group(0), f"(A => Y) = ({d[0]:.3f}, {d[1]:.3f})"))
-    with pytest.raises(SystemExit) as e:
-        verilog.check(VIEWLIB / "swalt_tt_025C_1v80.lib", bad)
-    assert "specify" in str(e.value)
+    bad.write_text(text[:m.start()] + f"(B => Y) = ({d[0]:.3f}, {d[1]:.3f});" + text[m.end():])
+    errs = verilog.check(lib, bad)
+    assert len(errs) == 1 and "swalt_nand2_1: specify (B => Y)" in errs[0], errs
+
+
+def test_specify_added_to_stuck_cell_is_caught(tmp_path, case_model):
+    """A cell the Liberty gives no timing (dont_use, swalt_noswitch) has no specify block; one path
+    added to it is an arc the Liberty does not have."""
+    text = case_model.read_text()
+    body = text[text.index("module swalt_tist_k5 "):]
+    assert "specify" not in body[:body.index("endmodule")]
+    assert "// stuck: window wider than the supply" in text[text.index("three-inverter Schmitt trigger, K = 5"):]
+    at = text.index("    assign X = A;\n", text.index("module swalt_tist_k5 ")) + len("    assign X = A;\n")
+    bad = tmp_path / "bad.v"
+    bad.write_text(text[:at] + "    specify\n        (A => X) = (0.300, 0.300);\n    endspecify\n" + text[at:])
+    errs = verilog.check(CASE_LIB, bad)
+    assert len(errs) == 1 and "swalt_tist_k5: specify path A => X" in errs[0] and "no such arc" in errs[0], errs
+
+
+@pytest.mark.parametrize("damage", ["path dropped", "module dropped", "extra module", "unread statement"])
+def test_model_structure_is_checked(tmp_path, case_model, damage):
+    """None missing, none extra: a path or module removed or added, or a specify statement the reader
+    cannot read, fails."""
+    text = case_model.read_text()
+    if damage == "path dropped":
+        m = _specify(text, "swalt_nor2_1", "A")
+        text = text[:m.start()] + text[m.end():]
+        want = "swalt_nor2_1: specify path A => Y missing"
+    elif damage == "module dropped":
+        a = text.index("module swalt_buf_2 ")
+        text = text[:a] + text[text.index("endmodule", a) + len("endmodule"):]
+        want = "no module swalt_buf_2"
+    elif damage == "extra module":
+        text += "module swalt_extra (input A, output Y); assign Y = A; endmodule\n"
+        want = "module swalt_extra is no cell"
+    else:
+        m = _specify(text, "swalt_inv_1", "A")
+        text = text[:m.start()] + "(A *> Y) = (0.1, 0.1);" + text[m.end():]
+        want = "specify statement not read"
+    bad = tmp_path / "bad.v"
+    bad.write_text(text)
+    errs = verilog.check(CASE_LIB, bad)
+    assert any(want in e for e in errs), errs
+
+
+def test_noswitch_needs_dont_use(tmp_path):
+    """A reason without dont_use, or a cell with neither timing nor reason, is refused by the models."""
+    text = CASE_LIB.read_text()
+    a = text.index("cell (swalt_tist_k5)")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:a] + text[a:].replace("dont_use : true;", "", 1))
+    with pytest.raises(verilog.VerilogError, match="swalt_noswitch, yet no dont_use"):
+        verilog.model(bad)
+    bad.write_text(text[:a] + re.sub(r'swalt_noswitch : "[^"]*";', "", text[a:], count=1))
+    with pytest.raises(verilog.VerilogError, match="no timing and no swalt_noswitch"):
+        verilog.model(bad)
+
+
+@pytest.mark.parametrize("expr,want", [("!A", "~A"), ("!(A&B)", "~(A & B)"), ("A&B^C", "A & (B ^ C)"),
+                                       ("!A|B&C", "~A | (B & C)"), ("A^B&C|!D", "((A ^ B) & C) | ~D")])
+def test_function_translation(expr, want):
+    """The table binds ^ tighter than &, Verilog the other way round: every operation parenthesised."""
+    assert verilog.to_verilog(expr) == want
+
+
+def test_translated_functions_simulate_as_the_table(tmp_path):
+    """Each translated function through Icarus equals celltable.evaluate at every input combination."""
+    exprs = ["!A", "A", "!(A&B)", "!(A|B)", "A&B^C", "!A|B&C", "A^B&C|!D", "!(A^B)&(C|0)|1&D"]
+    mods = "".join(f"module f{k} (input A, input B, input C, input D, output Y); assign Y = "
+                   f"{verilog.to_verilog(e)}; endmodule\n" for k, e in enumerate(exprs))
+    tb = ("module tb; reg A, B, C, D; " + "".join(f"wire y{k}; f{k} u{k} (A, B, C, D, y{k}); " for k in range(len(exprs)))
+          + "integer i; initial begin for (i = 0; i < 16; i = i + 1) begin {D, C, B, A} = i; #1 "
+          + "$display(\"%0d " + "%b" * len(exprs) + "\", i, " + ", ".join(f"y{k}" for k in range(len(exprs)))
+          + "); end end endmodule\n")
+    (tmp_path / "t.v").write_text(mods + tb)
+    subprocess.run(["iverilog", "-o", "t.vvp", "t.v"], cwd=tmp_path, check=True)
+    out = subprocess.run(["vvp", "-n", "t.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    rows = [l.split() for l in out.splitlines() if re.match(r"^\d+ [01]+$", l)]
+    assert len(rows) == 16
+    for i, bits in rows:
+        v = {p: (int(i) >> k) & 1 for k, p in enumerate("ABCD")}
+        assert [int(b) for b in bits] == [celltable.evaluate(e, v) for e in exprs], (i, bits)
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_committed_models_compile_and_follow_the_table(tmp_path, defines):
+    """The committed models compile with and without power pins (specify on), and each logic cell's
+    model, simulated, gives the table's function at every input combination."""
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", *defines, "-o", str(tmp_path / "m"), str(VIEWV)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    if defines:
+        return
+    for name in LOGIC:
+        cell = TABLE[name]
+        got = func.model_outputs(VIEWV, cell, tmp_path / name, func.gray_cycle(len(cell.inputs)))
+        for k, outs in got.items():
+            v = func.combo(cell.inputs, k)
+            assert outs == {o: celltable.evaluate(f, v) for o, f in cell.functions.items()}, (name, v, outs)
 
 
 # ---------------------------------------------------------------- (3) functional check, extracted netlist
 @pytest.mark.parametrize("corner", CORNERS)
-def test_functional_on_extracted_netlist(corner):
-    """make's func step on the extracted netlist: logic at the corner's supply, the low-VDD sweeps."""
-    r = rec("func", corner)
-    assert key(ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice") in r.inputs
+@pytest.mark.parametrize("cell", LOGIC)
+def test_functional_on_extracted_netlist(cell, corner):
+    """make's func step: the cell's extracted netlist against its committed Verilog model (Icarus), DC at
+    every input combination and a transient through all of them; not run, with the Liberty's reason,
+    where the committed Liberty says the cell does not switch. inv_1 adds the low-VDD sweeps."""
+    r = rec("func", f"{corner}.{cell}")
+    lib = VIEWLIB / f"swalt_{corner}.lib"
+    assert {key(ROOT / "build" / "signoff" / f"{cell}.pex.spice"), key(VIEWV), key(lib)} <= set(r.inputs)
     assert r.passed and r.counts["failures"] == 0, "\n".join(r.data["report"])
-    assert r.data["corners"] == [corner] and r.data["report"][-1] == "PASS", r.data["report"]
+    assert r.data["cell"] == cell and r.data["corners"] == [corner]
+    reason = func.noswitch(lib, cell)
+    if reason is not None:
+        assert r.data["run"] == [] and r.data["not_run"] == {corner: reason}, r.data["report"]
+        assert r.data["report"][-1] == "NOT RUN" and reason in "\n".join(r.data["report"])
+        return
+    assert r.data["run"] == [corner] and r.data["not_run"] == {} and r.data["report"][-1] == "PASS"
+    n, m = len(TABLE[cell].inputs), len(TABLE[cell].outputs)
+    got = r.data["measured"][corner]
+    assert sum(k.startswith("dc_") for k in got) == (1 << n) * m
+    assert sum(k.startswith("tr_") for k in got) == ((1 << n) + 1) * m
+    assert len(r.data["model"]) == 1 << n
+    if cell in func.LOWVDD_CELLS:
+        assert any(l.startswith(f"{corner} models at {func.VLOW * 1e3:g} mV") for l in r.data["report"])
+
+
+def test_tap_dc_check():
+    """make's func step for the tap: extracted by Magic, pins VGND and VPWR, no DC current at tt and ss."""
+    r = rec("func", "swalt_tap")
+    assert key(ROOT / "build" / "cells" / "swalt_tap.mag") in r.inputs
+    assert r.passed and r.data["run"] == ["tt_025C_1v80", "ss_100C_1v60"], r.data["report"]
+    assert r.data["elements"]["X"] == 0 and r.data["elements"]["M"] == 0
+    for c in r.data["run"]:
+        assert abs(r.data["measured"][c]["i_vpwr"]) < 1e-15 and abs(r.data["measured"][c]["i_vgnd"]) < 1e-15
+
+
+def _func(tmp_path, *args, lib=CASE_LIB, corner="tt_025C_1v80"):
+    report = tmp_path / "report.txt"
+    p = subprocess.run([sys.executable, str(CHAR / "func.py"), *args, "--rundir", str(tmp_path / "runs"),
+                        "--report", str(report), "--lib", str(lib), "--corners", corner, "--jobs", "2"],
+                       capture_output=True, text=True, cwd=CHAR)
+    text = report.read_text() if report.exists() else ""
+    print(text, p.stderr)
+    return p.returncode, text, [l for l in text.splitlines() if l.startswith("FAIL ")]
 
 
 # Netlists we wrote to break func.py's gates (tests/cases/), each run at one corner, and the gates each
@@ -133,20 +302,120 @@ FUNC_CASES = {
 
 
 @pytest.mark.parametrize("case", sorted(FUNC_CASES))
-def test_functional_gates_trip_on_broken_netlists(tmp_path, case):
+def test_functional_gates_trip_on_broken_netlists(tmp_path, case_model, case):
     need_kit()
-    report = tmp_path / "report.txt"
-    p = subprocess.run([sys.executable, str(CHAR / "func.py"), "--netlist", str(ROOT / "tests" / "cases" / case),
-                        "--rundir", str(tmp_path / "runs"), "--report", str(report),
-                        "--corners", "tt_025C_1v80", "--jobs", "2"], capture_output=True, text=True, cwd=CHAR)
-    text = report.read_text()
-    print(text)
-    fails = [l for l in text.splitlines() if l.startswith("FAIL ")]
-    assert p.returncode == 1 and fails, p.stdout + p.stderr
+    rc, text, fails = _func(tmp_path, "--cell", "swalt_inv_1", "--netlist", str(CASES / case),
+                            "--verilog", str(case_model))
+    assert rc == 1 and fails, text
     for want in FUNC_CASES[case]["trip"]:
         assert any(want in l for l in fails), f"{case}: no '{want}' failure"
     for clean in FUNC_CASES[case]["clean"]:
         assert not any(clean in l for l in fails), f"{case}: unexpected '{clean}' failure"
+
+
+def _cut_nand2(src, dst):
+    """A copy of the extracted nand2 with the A NMOS's terminal on the inner stack node renamed to a
+    node of its own: the series pull-down is open, Y cannot fall."""
+    lines, cut = src.read_text().splitlines(), 0
+    for k, l in enumerate(lines):
+        f = l.split()
+        if f and f[0][0] in "Xx" and "nfet" in l and f[2].split(".")[0] == "A":
+            d, s = f[1], f[3]
+            inner = d if not d.split(".")[0] in ("Y", "VGND") else s
+            assert inner.split(".")[0] not in ("Y", "VGND"), l
+            f[1 if inner == d else 3] = "swalt_cut"
+            lines[k] = " ".join(f)
+            cut += 1
+    assert cut == 1, "expected one NMOS driven by A"
+    dst.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage", ["none", "inner node cut"])
+def test_functional_catches_a_cut_inner_node(tmp_path, case_model, damage):
+    """nand2's extracted netlist with the pull-down stack cut between its two NMOS fails exactly where
+    Y must fall (A=1 B=1: DC and its transient sample); the unaltered copy passes."""
+    need_kit()
+    src = ROOT / "build" / "signoff" / "swalt_nand2_1.pex.spice"
+    net = tmp_path / "swalt_nand2_1.pex.spice"
+    if damage == "none":
+        net.write_text(src.read_text())
+    else:
+        _cut_nand2(src, net)
+    rc, text, fails = _func(tmp_path, "--cell", "swalt_nand2_1", "--netlist", str(net), "--verilog", str(case_model))
+    if damage == "none":
+        assert rc == 0 and text.splitlines()[-1] == "PASS", text
+        return
+    assert rc == 1 and fails, text
+    assert all("Y(A=1 B=1" in l for l in fails), fails
+    assert any("logic: DC Y(A=1 B=1)" in l for l in fails) and any("logic: transient Y(A=1 B=1" in l for l in fails)
+
+
+def test_functional_catches_a_wrong_model(tmp_path, case_model):
+    """A Verilog model of nand2 with a wrong function (NOR) fails against the good extracted netlist at
+    the two combinations where NAND and NOR differ, DC and transient, and nowhere else."""
+    need_kit()
+    text = case_model.read_text()
+    a = text.index("module swalt_nand2_1 ")
+    bad = tmp_path / "wrong.v"
+    bad.write_text(text[:a] + text[a:].replace("assign Y = ~(A & B);", "assign Y = ~(A | B);", 1))
+    rc, out, fails = _func(tmp_path, "--cell", "swalt_nand2_1", "--netlist",
+                           str(ROOT / "build" / "signoff" / "swalt_nand2_1.pex.spice"), "--verilog", str(bad))
+    assert rc == 1, out
+    assert {l.split("logic: ")[1].split(" = ")[0].split(",")[0] for l in fails} == {
+        "DC Y(A=1 B=0)", "DC Y(A=0 B=1)", "transient Y(A=1 B=0", "transient Y(A=0 B=1"}, fails
+
+
+def test_functional_not_run_where_the_liberty_says_stuck(tmp_path, case_model):
+    """tist_k5 is stuck in the hand-made tt Liberty: not run (no deck), the reason in the report."""
+    rc, text, fails = _func(tmp_path, "--cell", "swalt_tist_k5", "--netlist",
+                            str(ROOT / "build" / "signoff" / "swalt_tist_k5.pex.spice"), "--verilog", str(case_model))
+    assert rc == 0 and not fails and text.splitlines()[-1] == "NOT RUN", text
+    assert "does not switch there: stuck: window wider than the supply" in text
+    assert not (tmp_path / "runs" / "tt_025C_1v80").exists()
+
+
+@pytest.mark.parametrize("damage", ["cell missing", "reason without dont_use"])
+def test_functional_refuses_an_unclear_liberty(tmp_path, case_model, damage):
+    """Whether a cell is run comes from the Liberty: a cell it lacks, or a reason without dont_use, fails."""
+    text = CASE_LIB.read_text()
+    a = text.index("cell (swalt_tist_k5)")
+    lib = tmp_path / "bad.lib"
+    if damage == "cell missing":
+        lib.write_text(text.replace("cell (swalt_tist_k5)", "cell (swalt_tist_k9)"))
+        want = "0 cells swalt_tist_k5"
+    else:
+        lib.write_text(text[:a] + text[a:].replace("dont_use : true;", "", 1))
+        want = "swalt_noswitch without dont_use"
+    rc, out, fails = _func(tmp_path, "--cell", "swalt_tist_k5", "--netlist",
+                           str(ROOT / "build" / "signoff" / "swalt_tist_k5.pex.spice"), "--verilog", str(case_model),
+                           lib=lib)
+    assert rc == 1 and any(want in l for l in fails), out
+
+
+def _tap_netlist(tmp_path, extra="", pins="VGND VPWR"):
+    net = tmp_path / "tap.spice"
+    net.write_text(f"* the tap as Magic extracts it (C only), a damage added\n.subckt swalt_tap {pins}\n"
+                   f"C0 VPWR VGND 0.41325f\n{extra}.ends\n")
+    return net
+
+
+@pytest.mark.parametrize("r_ohm,ok", [(None, True), (1e12, False), (1.8 / 0.99e-15, True), (1.8 / 1.01e-15, False)])
+def test_tap_current_through_the_simulation(tmp_path, r_ohm, ok):
+    """A resistor between VPWR and VGND: 1 Tohm (1.8 pA) fails; through ngspice at tt, the resistor
+    giving 0.99 fA passes and 1.01 fA fails (the limit, 1 fA)."""
+    need_kit()
+    extra = f"R0 VPWR VGND {r_ohm:.6g}\n" if r_ohm else ""
+    rc, text, fails = _func(tmp_path, "--tap", "--netlist", str(_tap_netlist(tmp_path, extra)))
+    assert (rc == 0) == ok, text
+    if not ok:
+        assert fails and all("tap: DC current" in l for l in fails), fails
+
+
+@pytest.mark.parametrize("pins", ["VGND", "VPWR VGND VPB", "VGND VPWR1"])
+def test_tap_pins_checked(tmp_path, pins):
+    need_kit()
+    rc, text, fails = _func(tmp_path, "--tap", "--netlist", str(_tap_netlist(tmp_path, pins=pins)))
+    assert rc == 1 and any("tap: pins" in l for l in fails), text
 
 
 # ---------------------------------------------------------------- limits and power convention
