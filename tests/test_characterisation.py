@@ -418,6 +418,21 @@ def test_tap_pins_checked(tmp_path, pins):
     assert rc == 1 and any("tap: pins" in l for l in fails), text
 
 
+def test_tap_layout_short_is_caught(tmp_path):
+    """Through func's own Magic extraction: a copy of the tap with li1 drawn from the substrate tie to the
+    well tie (VGND and VPWR one net) fails the pins gate."""
+    need_kit()
+    mag = (ROOT / "build" / "cells" / "swalt_tap.mag").read_text()
+    x1, y1, x2, y2 = map(int, re.search(r"FIXED_BBOX (\d+) (\d+) (\d+) (\d+)", mag).groups())
+    mid = (x1 + x2) // 2
+    d = tmp_path / "cells"
+    d.mkdir()
+    (d / "swalt_tap.mag").write_text(mag.replace("<< locali >>\n", f"<< locali >>\nrect {mid - 15} {y1 + 17} "
+                                                                   f"{mid + 15} {y2 - 17}\n", 1))
+    rc, text, fails = _func(tmp_path, "--tap", "--magdir", str(d))
+    assert rc == 1 and fails and all("tap: pins" in l for l in fails), text
+
+
 # ---------------------------------------------------------------- limits and power convention
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_limits_and_tables_cover_them(corner):
