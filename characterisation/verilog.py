@@ -322,14 +322,15 @@ def check(lib_path, v_path, table=None):
         for k in sorted(set(want) - set(got)):
             errs.append(f"{v_path}: {name}: specify path {k[1]} => {k[2]}{' if ' + k[0] if k[0] else ''} missing "
                         f"(Liberty: {want[k].rise_ps / PS:.3f}, {want[k].fall_ps / PS:.3f})")
+        why = libcells[name].noswitch if name in libcells else None
         for k in sorted(set(got) - set(want)):
             errs.append(f"{v_path}: {name}: specify path {k[1]} => {k[2]}{' if ' + k[0] if k[0] else ''} "
-                        f"= {got[k]}: the Liberty gives no such arc"
-                        f"{' (' + libcells[name].noswitch + ')' if name in libcells and libcells[name].noswitch else ''}")
+                        f"= {got[k]}: the Liberty gives no such arc{' (' + why + ')' if why else ''}")
         for k in sorted(set(got) & set(want)):
             a, (r, f) = want[k], got[k]
             if (_exact_ps(r), _exact_ps(f)) != (a.rise_ps, a.fall_ps):
-                errs.append(f"{v_path}: {name}: specify ({k[1]} => {k[2]}) = ({r}, {f}), the Liberty gives "
+                errs.append(f"{v_path}: {name}: specify {'if (' + k[0] + ') ' if k[0] else ''}({k[1]} => {k[2]}) "
+                            f"= ({r}, {f}), the Liberty gives "
                             f"({a.rise_ps / PS:.3f}, {a.fall_ps / PS:.3f})")
     return errs
 

@@ -105,7 +105,7 @@ def test_verilog_specify_from_liberty():
         if not cell.logic:
             assert c["arcs"] == [] and c["noswitch"] is None, (name, c)
         elif c["noswitch"] is None:
-            got = sorted((re.match(r"\((\w+) => (\w+)\)", x["path"]).groups()) for x in c["arcs"])
+            got = sorted(set(re.search(r"\((\w+) => (\w+)\)", x["path"]).groups() for x in c["arcs"]))
             assert got == sorted((i, o) for i in cell.inputs for o in cell.outputs), (name, got)
         else:
             assert c["arcs"] == [], (name, c)
@@ -197,6 +197,41 @@ def test_noswitch_needs_dont_use(tmp_path):
     bad.write_text(text[:a] + re.sub(r'swalt_noswitch : "[^"]*";', "", text[a:], count=1))
     with pytest.raises(verilog.VerilogError, match="no timing and no swalt_noswitch"):
         verilog.model(bad)
+
+
+def _xor_case(tmp_path):
+    """A table, CDL and Liberty of an XOR cell (not in the library): each arc has two sensitising states,
+    so its timing groups carry `when`, and its models state-dependent paths."""
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "xor2.cdl").write_text(".SUBCKT swalt_xor2 A B VGND VNB VPB VPWR Y\n.ENDS\n")
+    (tmp_path / "cells.toml").write_text('[swalt_xor2]\noutputs = { Y = "A^B" }\n')
+    arcs = ""
+    for k, (rel, when) in enumerate((("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A"))):
+        tbl = lambda n, v: (f'{n} (del_5x5) {{ index_1 ("0.01, 0.05, 0.15"); index_2 ("0.001, 0.004"); '
+                            f'values ("1, 1", "1, 1", "1, {v}"); }}')
+        arcs += (f'timing () {{ related_pin : "{rel}"; when : "{when}"; sdf_cond : "x"; timing_type : combinational; '
+                 f'{tbl("cell_rise", 0.1 + k / 100)} {tbl("cell_fall", 0.2 + k / 100)} }}\n')
+    lib = tmp_path / "xor.lib"
+    lib.write_text('library (x) { time_unit : "1ns"; define (swalt_noswitch, cell, string);\n'
+                   'cell (swalt_xor2) { pin (A) { direction : input; } pin (B) { direction : input; }\n'
+                   f'pin (Y) {{ direction : output; function : "(A^B)"; {arcs} }} }} }}\n')
+    return celltable.load(tmp_path / "cells.toml", tmp_path / "cells"), lib
+
+
+def test_state_dependent_paths(tmp_path):
+    """An arc with `when` becomes `if (...) (A => Y)`; each is checked apart, so a delay off by 1 ps in
+    one state fails, and the model compiles with specify on."""
+    table, lib = _xor_case(tmp_path)
+    text = verilog.model(lib, table)
+    assert "if (~B) (A => Y) = (0.100, 0.200);" in text and "if (A) (B => Y) = (0.130, 0.230);" in text
+    v = tmp_path / "m.v"
+    v.write_text(text)
+    assert verilog.check(lib, v, table) == []
+    p = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "m"), str(v)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    v.write_text(text.replace("if (B) (A => Y) = (0.110, 0.210);", "if (B) (A => Y) = (0.111, 0.210);"))
+    errs = verilog.check(lib, v, table)
+    assert len(errs) == 1 and "specify if (B) (A => Y) = (0.111, 0.210)" in errs[0], errs
 
 
 @pytest.mark.parametrize("expr,want", [("!A", "~A"), ("!(A&B)", "~(A & B)"), ("A&B^C", "A & (B ^ C)"),
