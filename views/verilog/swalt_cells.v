@@ -1,9 +1,12 @@
-// SWALT cell models. Made by characterisation/verilog.py: do not edit, regenerate.
-// Specify delays (ns) from swalt_tt_025C_1v80: cell_rise / cell_fall at input slew 0.15 ns, load 0.002 pF.
+// SWALT cell models. Made by characterisation/verilog.py from cells/cells.toml, the CDLs and
+// swalt_tt_025C_1v80: do not edit, regenerate.
+// Specify delays are cell_rise / cell_fall at one point of each table, rounded to 1 ps.
 // Power pins appear only with USE_POWER_PINS, as in the sky130 cell libraries.
 `timescale 1ns / 1ps
 `default_nettype none
 
+// inverter, the unit devices of the library.
+// Specify delays (ns): cell_rise / cell_fall of swalt_tt_025C_1v80 at input slew 0.15 ns, load 0.002 pF.
 module swalt_inv_1 (
 `ifdef USE_POWER_PINS
     inout VGND,
@@ -16,11 +19,137 @@ module swalt_inv_1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (0.115, 0.057);
+        (A => Y) = (0.113, 0.055);
     endspecify
 endmodule
 
-// Well and substrate tie: no logic.
+// non-inverting buffer, output stage twice the unit.
+// Specify delays (ns): cell_rise / cell_fall of swalt_tt_025C_1v80 at input slew 0.15 ns, load 0.002 pF.
+module swalt_buf_2 (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR,
+`endif
+    input  A,
+    output X
+);
+    assign X = A;
+    specify
+        (A => X) = (0.148, 0.211);
+    endspecify
+endmodule
+
+// two-input NAND; A drives the NMOS next to Y, B the one next to VGND.
+// Specify delays (ns): cell_rise / cell_fall of swalt_tt_025C_1v80 at input slew 0.15 ns, load 0.002 pF.
+module swalt_nand2_1 (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR,
+`endif
+    input  A,
+    input  B,
+    output Y
+);
+    assign Y = ~(A & B);
+    specify
+        (A => Y) = (0.120, 0.074);
+        (B => Y) = (0.143, 0.078);
+    endspecify
+endmodule
+
+// two-input NOR; A drives the PMOS next to VPWR, B the one next to Y.
+// Specify delays (ns): cell_rise / cell_fall of swalt_tt_025C_1v80 at input slew 0.15 ns, load 0.0013 pF.
+module swalt_nor2_1 (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR,
+`endif
+    input  A,
+    input  B,
+    output Y
+);
+    assign Y = ~(A | B);
+    specify
+        (A => Y) = (0.164, 0.068);
+        (B => Y) = (0.142, 0.056);
+    endspecify
+endmodule
+
+// three-inverter Schmitt trigger, K = 5, non-inverting (TI-ST paper, Fig. 2).
+// No specify: swalt_tt_025C_1v80 gives no timing (dont_use), the cell does not switch there:
+// stuck: window wider than the supply, unbounded in the sweeps at 1.8 V: both levels of X hold for every A from 0 to 1.8 V (A thresholds: up 2.32 V, down none down to -1.8 V)
+module swalt_tist_k5 (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR,
+`endif
+    input  A,
+    output X
+);
+    assign X = A;
+endmodule
+
+// three-inverter Schmitt trigger, K = 1, non-inverting.
+// No specify: swalt_tt_025C_1v80 gives no timing (dont_use), the cell does not switch there:
+// stuck at X = VDD once there: the down threshold lies past the 0 V rail (window unbounded in the sweeps at 1.8 V; A thresholds: up 1.22 V, down none down to -1.8 V)
+module swalt_tist_k1 (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR,
+`endif
+    input  A,
+    output X
+);
+    assign X = A;
+endmodule
+
+// three-inverter Schmitt trigger, K = 1/5, non-inverting.
+// Specify delays (ns): cell_rise / cell_fall of swalt_tt_025C_1v80 at input slew 0.15 ns, load 0.002 pF.
+module swalt_tist_k1o5 (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR,
+`endif
+    input  A,
+    output X
+);
+    assign X = A;
+    specify
+        (A => X) = (0.186, 0.243);
+    endspecify
+endmodule
+
+// classical six-transistor inverting Schmitt trigger (TI-ST paper, Fig. 1).
+// Specify delays (ns): cell_rise / cell_fall of swalt_tt_025C_1v80 at input slew 0.15 ns, load 0.00122 pF.
+module swalt_st6 (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR,
+`endif
+    input  A,
+    output Y
+);
+    assign Y = ~A;
+    specify
+        (A => Y) = (0.317, 0.178);
+    endspecify
+endmodule
+
+// well tie to VPWR, substrate tie to VGND; no devices.
 module swalt_tap (
 `ifdef USE_POWER_PINS
     inout VGND,
