@@ -315,21 +315,23 @@ def delay_tables(res, arc, vdd, loads, slews=SLEWS, tag="timing"):
     return t, worst
 
 
-def energy_tables(res, arc, vdd, loads, leak_after):
+def energy_tables(res, arc, vdd, loads, static):
     """Procedure: internal energy per output transition, pJ (pF x V^2). For each edge: VDD x the charge
     drawn from VPWR and VPB over the edge window (the input ramp plus HOLD_NS; the settle gate holds at its
-    end), minus the leakage of the state after the edge times the window, minus C x VDD^2 / 2 with C the
-    load index: C x VDD^2 / 2 comes off each edge, as in the sky130_fd_sc_* libraries. leak_after:
-    {1: nW after the input rises, 2: nW after it falls}."""
+    end), minus the static power of the input state before the edge up to the input's 50 % point and of
+    the state after it from there, minus C x VDD^2 / 2 with C the load index: C x VDD^2 / 2 comes off each
+    edge, as in the sky130_fd_sc_* libraries. static: {input level: nW of the arc's state at that level}."""
     e = {"rise_power": [[0.0] * len(loads) for _ in SLEWS], "fall_power": [[0.0] * len(loads) for _ in SLEWS]}
     d1, d2 = edge_names(arc)
     for i, s in enumerate(SLEWS):
         r = res[("timing", arc.name, i)]
         t0, _, t1, _, tend = edges(s)
+        half = ramp(s) / 2
         for j, c in enumerate(loads):
             half_cv2 = 0.5 * c * 1e-12 * vdd ** 2
-            for k, d, win in ((1, d1, t1 - t0), (2, d2, tend - t1)):
-                en = -vdd * (r[f"qp{k}_{j}"] + r[f"qb{k}_{j}"]) - leak_after[k] * 1e-9 * win * 1e-9 - half_cv2
+            for k, d, start, end, before, after in ((1, d1, t0, t1, 0, 1), (2, d2, t1, tend, 1, 0)):
+                e_static = (static[before] * half + static[after] * (end - start - half)) * 1e-18
+                en = -vdd * (r[f"qp{k}_{j}"] + r[f"qb{k}_{j}"]) - e_static - half_cv2
                 e[f"{d}_power"][i][j] = en * 1e12
     return e
 
@@ -545,14 +547,14 @@ def characterise(cell, corner, netlist, rundir, workers):
         for a in all_arcs:
             t, w = delay_tables(res, a, vdd, loads[a.out])
             settle = max(settle, w)
-            after = {1: _leak_of(leak, cell, a, 1), 2: _leak_of(leak, cell, a, 0)}
+            static = {1: _leak_of(leak, cell, a, 1), 0: _leak_of(leak, cell, a, 0)}
             worst_tr = max(max(row[-1] for row in t["rise_transition"]), max(row[-1] for row in t["fall_transition"]))
             if worst_tr > MAX_TRANSITION_NS:
                 raise CharError(f"{a.name}: transition {worst_tr:.4g} ns at the load limit {limits[a.out]:g} pF "
                                 f"passes max_transition {MAX_TRANSITION_NS} ns")
             timing.append(dict(rel=a.rel, out=a.out, side=a.side, when=a.when,
                                sense="positive_unate" if a.positive else "negative_unate",
-                               tables=t, power=energy_tables(res, a, vdd, loads[a.out], after)))
+                               tables=t, power=energy_tables(res, a, vdd, loads[a.out], static)))
     frag.update(inputs=cell.inputs, outputs=cell.outputs, functions=cell.functions, slews=list(SLEWS),
                 loads=loads, limits=limits, limit_probes=probes, leakage=leak,
                 caps={p: list(v) for p, v in caps.items()}, timing=timing, settle=settle)

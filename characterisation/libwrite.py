@@ -76,8 +76,9 @@ def header(corner, netlists):
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
  *   over the edge window: the input ramp plus {char.HOLD_NS:g} ns, after which the output is within
- *   {char.SETTLE_FRAC * 100:g} % of VDD of its rail. value = E_supply - leakage power of the state after the edge
- *   x window length - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
+ *   {char.SETTLE_FRAC * 100:g} % of VDD of its rail. value = E_supply - the static power of the input state before
+ *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
+ *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
  */
 library (swalt_{corner}) {{
