@@ -136,9 +136,10 @@ def test_same_numbers_op_dc_tran_on_the_extracted_inverter(tmp_path):
     swalt_inv_1: operating point, DC sweep, transient, every printed digit equal."""
     need_kit()
     assert PEX.exists(), "run `make -C signoff pex` first"
-    ports = common.subckt_ports(PEX)
+    pins = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    ports = common.subckt_ports(PEX, "swalt_inv_1", pins)
     x = lambda k, a: common.instance(k, ports, {"A": a, "VGND": "0", "VNB": "0", "VPB": "vp", "VPWR": "vp",
-                                                "Y": f"y{k}"})
+                                                "Y": f"y{k}"}, "swalt_inv_1")
     body = (f'.include "{PEX}"\n.temp 25\n.option {common.OPTIONS_TRAN}\nVp vp 0 1.8\nVd ad 0 0.9\n'
             f"Vt at 0 pwl(0 0 0.1n 0 0.15n 1.8 1n 1.8 1.05n 0)\n{x('d', 'ad')}\n{x('t', 'at')}\nCl yt 0 5f\n"
             f".control\n{PREC}op\nprint v(yd) v(yt) i(vp) i(vd)\n"
