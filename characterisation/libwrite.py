@@ -75,17 +75,21 @@ def header(corner, netlists):
  * Area = width (FIXED_BBOX) x {height:g} um.
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
- *   over the edge window: the input ramp plus {char.HOLD_NS:g} ns, after which the output is within
+ *   over the edge window: the input ramp plus {char.HOLD_NS:g} ns (swalt_edge_hold_ns), after which the output is within
  *   {char.SETTLE_FRAC * 100:g} % of VDD of its rail. value = E_supply - the static power of the input state before
  *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
  *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
+ *   The window is part of the figure's definition: an inner node that a pass device leaves slowly (the
+ *   stack node of nor2 after A rises) still draws charge, decaying as 1/t, when the output has settled.
  */
 library (swalt_{corner}) {{
   delay_model : table_lookup;
   technology (cmos);
   revision : 1.0;
   define (swalt_noswitch, cell, string);
+  define (swalt_edge_hold_ns, library, float);
+  swalt_edge_hold_ns : {char.HOLD_NS:g};
   time_unit : "1ns";
   voltage_unit : "1V";
   current_unit : "1mA";

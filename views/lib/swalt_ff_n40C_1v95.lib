@@ -20,8 +20,9 @@
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
  *   over the edge window: the input ramp plus 12 ns, after which the output is within
- *   0.1 % of VDD of its rail. value = E_supply - leakage power of the state after the edge
- *   x window length - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
+ *   0.1 % of VDD of its rail. value = E_supply - the static power of the input state before
+ *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
+ *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
  */
 library (swalt_ff_n40C_1v95) {
@@ -311,7 +312,7 @@ library (swalt_ff_n40C_1v95) {
             "0.0232365, 0.0265051, 0.0369423, 0.0722211, 0.215014", \
             "0.0226248, 0.0258613, 0.0361651, 0.0714477, 0.21452", \
             "0.0215698, 0.0246703, 0.0347661, 0.070027, 0.213638", \
-            "0.0211039, 0.0240754, 0.0339421, 0.0689734, 0.212784", \
+            "0.0211039, 0.0240754, 0.033942, 0.0689734, 0.212784", \
             "0.0229889, 0.0258494, 0.0354561, 0.0701406, 0.213787" \
           );
         }
@@ -467,7 +468,7 @@ library (swalt_ff_n40C_1v95) {
             "-0.00341014, -0.00595973, -0.0149534, -0.048762, -0.191177", \
             "-0.00384995, -0.00652733, -0.0155758, -0.0491336, -0.191299", \
             "-0.00351936, -0.00640127, -0.0158567, -0.0496754, -0.191595", \
-            "-0.00110367, -0.0042531, -0.0143019, -0.0490964, -0.191705" \
+            "-0.00110367, -0.0042531, -0.0143018, -0.0490964, -0.191705" \
           );
         }
       }
@@ -542,7 +543,7 @@ library (swalt_ff_n40C_1v95) {
             "-0.00326504, -0.00585585, -0.0149494, -0.0488539, -0.191311", \
             "-0.00378097, -0.00644529, -0.0155201, -0.0491705, -0.191412", \
             "-0.0038784, -0.00667204, -0.0159913, -0.0497295, -0.191687", \
-            "-0.00244429, -0.00544723, -0.0151935, -0.0495694, -0.191897" \
+            "-0.00244429, -0.00544722, -0.0151935, -0.0495694, -0.191897" \
           );
         }
       }

@@ -20,8 +20,9 @@
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
  *   over the edge window: the input ramp plus 12 ns, after which the output is within
- *   0.1 % of VDD of its rail. value = E_supply - leakage power of the state after the edge
- *   x window length - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
+ *   0.1 % of VDD of its rail. value = E_supply - the static power of the input state before
+ *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
+ *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
  */
 library (swalt_ss_100C_1v60) {
@@ -456,7 +457,7 @@ library (swalt_ss_100C_1v60) {
             "0.0102266, 0.0123341, 0.0189695, 0.0415321, 0.133901", \
             "0.00985374, 0.0118401, 0.0183748, 0.0411392, 0.133778", \
             "0.00988009, 0.0117442, 0.0179889, 0.0405038, 0.133395", \
-            "0.0106635, 0.0124334, 0.0184418, 0.0404542, 0.132928" \
+            "0.0106634, 0.0124334, 0.0184418, 0.0404542, 0.132928" \
           );
         }
         fall_power (pwr_5x5) {
@@ -465,9 +466,9 @@ library (swalt_ss_100C_1v60) {
           values ( \
             "-0.00104414, -0.00280059, -0.00885476, -0.030928, -0.123072", \
             "-0.00158529, -0.00323636, -0.0090983, -0.031018, -0.123098", \
-            "-0.00202298, -0.00370044, -0.00948711, -0.0312073, -0.123155", \
+            "-0.00202298, -0.00370044, -0.0094871, -0.0312073, -0.123155", \
             "-0.00214022, -0.00393539, -0.00990456, -0.0315959, -0.123316", \
-            "-0.00143634, -0.00335462, -0.00961346, -0.031727, -0.123533" \
+            "-0.00143633, -0.00335462, -0.00961346, -0.031727, -0.123533" \
           );
         }
       }
@@ -541,7 +542,7 @@ library (swalt_ss_100C_1v60) {
             "-0.00106549, -0.00285726, -0.00894334, -0.0310313, -0.12318", \
             "-0.0014844, -0.00318701, -0.00912576, -0.0310989, -0.123199", \
             "-0.00189836, -0.00359607, -0.00944472, -0.0312499, -0.123244", \
-            "-0.00217129, -0.00393693, -0.00987725, -0.0315979, -0.123383", \
+            "-0.00217129, -0.00393693, -0.00987724, -0.0315979, -0.123383", \
             "-0.00197269, -0.0038096, -0.00991141, -0.0318527, -0.123606" \
           );
         }
@@ -684,9 +685,9 @@ library (swalt_ss_100C_1v60) {
           values ( \
             "0.000587203, -0.000330781, -0.00339678, -0.0144507, -0.0605286", \
             "0.000258003, -0.000641277, -0.00366768, -0.0146737, -0.0607224", \
-            "-0.000124159, -0.00100424, -0.00397739, -0.014881, -0.0608396", \
-            "-0.000438835, -0.00133552, -0.00432836, -0.015184, -0.0609963", \
-            "1.25921e-05, -0.000929088, -0.00404514, -0.015137, -0.0610811" \
+            "-0.000124158, -0.00100424, -0.00397739, -0.014881, -0.0608396", \
+            "-0.000438834, -0.00133552, -0.00432835, -0.015184, -0.0609963", \
+            "1.25948e-05, -0.000929085, -0.00404513, -0.015137, -0.0610811" \
           );
         }
       }
@@ -1121,7 +1122,7 @@ library (swalt_ss_100C_1v60) {
             "0.0362928, 0.0378658, 0.0427199, 0.0583636, 0.120485", \
             "0.0328664, 0.0344265, 0.0394424, 0.0560983, 0.11979", \
             "0.0350242, 0.0365533, 0.0414761, 0.0581767, 0.123264", \
-            "0.0492687, 0.0512003, 0.0571031, 0.0751322, 0.140935" \
+            "0.0492688, 0.0512003, 0.0571031, 0.0751322, 0.140935" \
           );
         }
         fall_power (pwr_5x5) {
@@ -1130,7 +1131,7 @@ library (swalt_ss_100C_1v60) {
           values ( \
             "0.0191675, 0.0185379, 0.0165648, 0.0104145, -0.0121353", \
             "0.0179939, 0.0175438, 0.0159561, 0.0102426, -0.0120706", \
-            "0.0202354, 0.0200242, 0.019019, 0.0141262, -0.00775289", \
+            "0.0202354, 0.0200242, 0.019019, 0.0141261, -0.00775289", \
             "0.0361069, 0.0364146, 0.0367635, 0.0343587, 0.0146218", \
             "0.0747551, 0.0761088, 0.079585, 0.0851145, 0.076037" \
           );

@@ -20,8 +20,9 @@
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
  *   over the edge window: the input ramp plus 12 ns, after which the output is within
- *   0.1 % of VDD of its rail. value = E_supply - leakage power of the state after the edge
- *   x window length - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
+ *   0.1 % of VDD of its rail. value = E_supply - the static power of the input state before
+ *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
+ *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
  */
 library (swalt_tt_025C_1v80) {
@@ -312,7 +313,7 @@ library (swalt_tt_025C_1v80) {
             "0.020022, 0.0228127, 0.0317043, 0.0619089, 0.183826", \
             "0.0191728, 0.021858, 0.0305514, 0.060717, 0.183093", \
             "0.0184941, 0.0210656, 0.0295504, 0.0595198, 0.182163", \
-            "0.0194772, 0.0219417, 0.0302051, 0.0598839, 0.182425" \
+            "0.0194772, 0.0219416, 0.0302051, 0.0598839, 0.182425" \
           );
         }
         fall_power (pwr_5x5) {
@@ -1131,7 +1132,7 @@ library (swalt_tt_025C_1v80) {
             "0.0233725, 0.0224862, 0.0195567, 0.00995121, -0.0269002", \
             "0.023143, 0.0225207, 0.0201285, 0.0110272, -0.0255899", \
             "0.0329917, 0.0327923, 0.0313898, 0.023522, -0.0125379", \
-            "0.0677332, 0.0689853, 0.071184, 0.0689298, 0.0368121", \
+            "0.0677331, 0.0689853, 0.071184, 0.0689298, 0.0368121", \
             "0.152201, 0.155347, 0.163462, 0.177495, 0.16947" \
           );
         }

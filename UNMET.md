@@ -1,11 +1,6 @@
 | figure | target | measured | issue |
 |---|---|---|---|
 | Mismatch fraction (`make mismatch`) | >= 95 % of swalt_tist_k5 samples with hysteresis at <= 60 mV (tt_mm, 200 samples) | schematic: 37 % at 55 mV (95 % interval 30..44 %), 32 % at 60 mV (26..39 %); RC-extracted (`make mismatch NETLIST=extracted`): 36.5 % at 55 mV (29.8..43.6 %), 21.5 % at 60 mV (16.0..27.8 %); the unit devices' sigma(VM) is 9 mV at 60 mV. Same cell with every device x16 (`make mismatch MM_SCALE=16`): 92 % at 56 mV (87..95 %); x64: 100 % at 52 and 56 mV (98..100 %). The aim needs 16-64x the unit's gate area, beyond the template's diffusion rows (the kit's PMOS balances the NMOS only near L = 0.22 um, so longer L is no way out) | not filed |
-| Extraction that adds up | per net, the R+C netlist's total capacitance equals Magic's C-only extraction within 1 % | swalt_inv_1: net A 0.87 fF against 0.54 fF, Y 0.69 against 0.44, VNB 2.5 against 1.4 (extresist keeps the coupling and adds it to substrate) | #16 |
-| Liberty and Verilog of every drawn cell | swalt_tist_k5, _k1, _k1o5, swalt_st6, swalt_nand2_1, swalt_nor2_1, swalt_buf_2 at the three block corners, checked by the independent bench | Liberty and Verilog hold swalt_inv_1 and swalt_tap only | #16 |
-| Operating range per cell and corner | each cell at each corner timed, or `dont_use` with no arcs and its measured reason | not stated for any cell | #16 |
-| Functional check of every drawn cell | ngspice on each extracted netlist matches its Verilog model at tt and ss over all input combinations | swalt_inv_1 only | #16 |
-| Liberty damage cases of multi-input and Schmitt cells | swalt_nand2_1 A/B arcs swapped, two leakage `when` states swapped, timing_sense flipped on swalt_st6, a stuck cell given an arc: each fails | none (no such cell in the Liberty) | #16 |
 | Liberty at the low-supply spec corners | tt_025C_0v40, ss_025C_0v40, tt_025C_0v20, tt_025C_0v06 for every drawn cell, independently checked | not shipped (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 shipped) | #17 |
 | Datasheets | views/datasheet/<cell>.md per cell, half a page, hysteresis width vs VDD with plots, numbers checked | none | #17 |
 | Kit comparison | swalt_inv_1 / buf_2 beside sky130_fd_sc_hd__inv_1 / buf_2: area, FO4 delay, energy at 1.8, 0.4, 0.2 V, leakage | none | #17 |
