@@ -14,7 +14,10 @@
 #   lib/<corner>            the corner's Liberty from those (libwrite.py) -> build/char/lib/swalt_<corner>.lib
 #   libcmp/<corner>         committed views/lib vs the fresh Liberty, every figure (libcmp.py)
 #   libcheck/swalt_<corner> the independent bench on a committed Liberty file (libcheck.py), with its simulations
+#   libcheck/libbench_<c>   the same on the bench's own test case tests/cases/libbench_<c>.lib (the damage
+#                           tests of tests/test_libcheck.py judge copies against its simulations)
 #   arc/swalt_<corner>      the mission's arc gate on a committed Liberty file (arc.py), centre and [0][0] kept
+#   arc/libbench_<c>        the same on the bench's test case
 #   verilog/swalt_cells     specify delays of the committed Verilog from the Liberty, and regenerated equal
 #   func/<corner>.<cell>    every logic cell's extracted netlist against its Verilog model at the corner (func.py),
 #                           or not run where the corner's committed Liberty says the cell does not switch
@@ -45,6 +48,8 @@ LIBS    := $(foreach c,$(CORNERS),$(OUT)/lib/swalt_$(c).lib)
 VIEWLIB := $(ROOT)/views/lib
 VIEWV   := $(ROOT)/views/verilog/swalt_cells.v
 VIEWS   := $(notdir $(basename $(wildcard $(VIEWLIB)/swalt_*.lib)))
+CASEDIR := $(ROOT)/tests/cases
+CASES   := $(notdir $(basename $(wildcard $(CASEDIR)/libbench_*.lib)))
 PEXES   := $(sort $(PEX) $(wildcard $(PEXDIR)/swalt_*.pex.spice))
 SPEC    := $(or $(SWALT_SPEC),$(ROOT)/../shared/spec/swalt.toml)
 RULES   := $(ROOT)/rules/sky130_swalt.rules $(ROOT)/rules/rules.py
@@ -132,14 +137,20 @@ $(REC)/libcmp/%.json: $(REC)/lib/%.json $(VIEWLIB)/swalt_%.lib $(HERE)/libcmp.py
 
 # (b) one arc a cell of every committed Liberty re-simulated on the independent bench (arc.py); [0][0]
 # is simulated too and kept in the record for the tests of the 2 ps edge.
-check-arc: $(VIEWS:%=$(REC)/arc/%.json)
+ARC = $(PY) arc.py --lib $< --pexdir $(PEXDIR) --rundir $(OUT)/arc/$(notdir $(basename $<)) --also 0,0 \
+    --jobs $(JOBS) --record $(notdir $(basename $<))
+check-arc: $(VIEWS:%=$(REC)/arc/%.json) $(CASES:%=$(REC)/arc/%.json)
 $(REC)/arc/%.json: $(VIEWLIB)/%.lib $(PEXES) $(HERE)/arc.py $(BENCHSRC) $(MODELS)
-	$(PY) arc.py --lib $< --pexdir $(PEXDIR) --rundir $(OUT)/arc/$* --also 0,0 --jobs $(JOBS) --record $*
+	$(ARC)
+$(REC)/arc/libbench_%.json: $(CASEDIR)/libbench_%.lib $(PEXES) $(HERE)/arc.py $(BENCHSRC) $(MODELS)
+	$(ARC)
 
 # Independent Liberty bench: every committed Liberty file against fresh simulations at its own corner
 # (recorded, simulations kept); or LIB= any file (absolute, or relative to the project root), not recorded.
+LIBCHECK = $(PY) libcheck.py --lib $< --pexdir $(PEXDIR) --jobs $(JOBS) --rundir $(OUT)/libcheck/$(notdir $(basename $<)) \
+    --record $(notdir $(basename $<))
 ifeq ($(LIB),)
-libcheck: $(VIEWS:%=$(REC)/libcheck/%.json)
+libcheck: $(VIEWS:%=$(REC)/libcheck/%.json) $(CASES:%=$(REC)/libcheck/%.json)
 else
 LIBFILE  = $(if $(filter /%,$(LIB)),$(LIB),$(ROOT)/$(LIB))
 libcheck: $(MODELS)
@@ -147,7 +158,9 @@ libcheck: $(MODELS)
 	    --rundir $(OUT)/libcheck/$(notdir $(basename $(LIB)))-$(shell echo $(LIBFILE) | cksum | cut -d' ' -f1)
 endif
 $(REC)/libcheck/%.json: $(VIEWLIB)/%.lib $(PEXES) $(HERE)/libcheck.py $(BENCHSRC) $(SPEC) $(MODELS)
-	$(PY) libcheck.py --lib $< --pexdir $(PEXDIR) --jobs $(JOBS) --rundir $(OUT)/libcheck/$* --record $*
+	$(LIBCHECK)
+$(REC)/libcheck/libbench_%.json: $(CASEDIR)/libbench_%.lib $(PEXES) $(HERE)/libcheck.py $(BENCHSRC) $(SPEC) $(MODELS)
+	$(LIBCHECK)
 
 # (d) specify delays of the committed Verilog equal those the committed Liberty gives, and the
 # committed model equals the regenerated one.

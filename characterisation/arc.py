@@ -5,9 +5,10 @@
         [--record ITEM]
 
 For every cell with timing in the file: its first timing arc, re-simulated at one point of its
-cell_rise table (default the centre; --point picks another index pair), one DUT in its own deck at
-the file's corner, input edge from the file's trip points and slew derate. Both delays of the arc,
-cell_rise and cell_fall, must lie within max(5 % of the table value, 2 ps) of the simulation.
+cell_rise table (default the centre; --point picks another index pair of that table's own indices),
+one DUT in its own deck at the file's corner, input edge from the file's trip points and slew derate.
+Both delays of the arc, cell_rise and cell_fall, must lie within max(5 % of the table value, 2 ps) of
+the simulation. A cell without timing has no arc (libcheck.py checks its claim not to switch).
 Nothing of char.py's decks, templates or measurements is used.
 
 --also simulates further index pairs in the same run (not judged here): with --record, the record of
@@ -32,9 +33,12 @@ def judge(table, sim, time_unit):
 
 
 def choose(plan, point):
-    """{cell: [(arc, (slew, load))]}: the first arc of each cell at the index pair `point`."""
+    """{cell: [(arc, (slew, load), (i, j))]}: the first arc of each timed cell at the index pair `point`
+    of its cell_rise table."""
     only = {}
     for cp in plan.cells:
+        if not cp.timed:
+            continue
         cell = plan.lib.one("cell", cp.name)
         t = [t for p in cell.groups("pin") for t in p.groups("timing")][0]
         out = [p for p in cell.groups("pin") if t in p.groups("timing")][0]
@@ -58,10 +62,14 @@ def simulate(lib_path, pexdir, rundir, point=None, jobs=2, also=()):
 def check(lib_path, sims, point=None, out=print):
     """Judge the file's tables against the simulations -> list of failure lines."""
     plan = measure.Plan(lib_path)
-    if plan.key() != sims["plan"]:
-        return [f"arc: {lib_path}: simulations were planned from a different file"]
     fails = []
+    if plan.global_key() != sims["plan"]["global"]:
+        return [f"arc: {lib_path}: simulations were planned from a different file"]
     for name, picks in choose(plan, point).items():
+        if sims["plan"]["cells"].get(name) != plan.cell(name).key():
+            fails.append(f"arc: {lib_path}: {name}: simulations were planned from a different file")
+            out(fails[-1])
+            continue
         cell = plan.lib.one("cell", name)
         for arc, (s, c), (i, j) in picks:
             f = sims["cells"][name]["arcs"][arc][(s, c)]
@@ -69,15 +77,19 @@ def check(lib_path, sims, point=None, out=print):
                  if t.need("related_pin") == arc[0]][0]
             for kind in ("cell_rise", "cell_fall"):
                 table = value_at(plan.lib, t.one(kind), s, c)
+                where = f"arc: {plan.corner.name} {name} {arc[0]}->{arc[1]} {kind}[{i}][{j}] (slew {s:g}, load {c:g})"
+                if "error" in f:
+                    fails.append(f"{where}: table {table:.5g}, not re-simulated: {f['error']}: FAIL")
+                    out(fails[-1])
+                    continue
                 ok, tol = judge(table, f[kind], plan.units.time)
                 ps = plan.units.time / 1e-12
-                msg = (f"arc: {plan.corner.name} {name} {arc[0]}->{arc[1]} {kind}[{i}][{j}] (slew {s:g}, load "
-                       f"{c:g}): table {table:.5g}, re-simulated {f[kind]:.5g} (diff {(table - f[kind]) * ps:+.3f} ps,"
+                msg = (f"{where}: table {table:.5g}, re-simulated {f[kind]:.5g} (diff {(table - f[kind]) * ps:+.3f} ps,"
                        f" tol {tol * ps:.3f} ps)")
                 out(msg + ("" if ok else ": FAIL"))
                 if not ok:
                     fails.append(msg + ": FAIL")
-    if not plan.cells:
+    if not any(cp.timed for cp in plan.cells):
         fails.append(f"arc: {lib_path}: no cell with timing")
     return fails
 
@@ -111,7 +123,7 @@ def main():
         import recorded
         ins = [a.lib]
         try:
-            ins += [n for n in measure.netlists(a.lib, a.pexdir) if n.exists()]
+            ins += [n for n in measure.netlists(a.lib, a.pexdir, timed_only=True) if n.exists()]
         except LibertyError:
             pass
         recorded.write("arc", a.record, "fail" if fails else "pass",

@@ -6,114 +6,216 @@ With --record, the record of step `libcheck` keeps the verdict, the counts, the 
 and every simulated figure (measure.to_json): tests judge damaged copies of the file against them.
 
 Shares no deck, template, reader or measurement code with char.py / libwrite.py / libparse.py (see
-libbench/measure.py for the methods). Everything it simulates is planned from the file it checks: the
-corner (process from the operating_conditions name; temperature and voltage from the file, checked
-against the name), trip points, slew derate, units, indices, cells, pins and `when` states. For every
-cell with timing it checks, at the four corners and the centre of each table:
-cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power (kit split, C*V^2/2 off
-each edge), the input pin capacitances (rise, fall and their mean), timing_sense, every leakage
-`when` state, and the library's default_max_* against the spec's [limits] (SWALT_SPEC overrides the
-spec path). Tolerance: libbench/compare.py (3 %, with a stated floor for internal energy only).
-Exit status 1 on any failing figure.
+libbench/measure.py for the methods). Everything it simulates is planned from the file it checks
+(libbench/plan.py): the corner, trip points, slew derate, units, each table's own indices, cells,
+pins, functions and `when` states. It checks:
+- the library's default_max_* against the spec's [limits] (SWALT_SPEC overrides the spec path);
+  every pin's max_capacitance / max_transition against the defaults; every table's last indices
+  against the related input's max_transition and the output's max_capacitance (libbench/fit.py);
+- every cell with timing, at the four corners and the centre of each table: cell_rise, cell_fall,
+  rise_transition, fall_transition, rise_power, fall_power (kit split, C*V^2/2 off each edge),
+  timing_sense; every simulated transition against the output's max_transition, and where its
+  max_capacitance is below the default, the largest transition at it near max_transition; input pin
+  capacitances (rise, fall, mean) along the pin's first arc;
+- every cell with pins but no timing: dont_use and a swalt_noswitch string (declared by
+  define(swalt_noswitch, cell, string)), then the claim by its own transients (after at least one
+  input edge the output does not reach the rail the function asks); input capacitances with the
+  output started where the function puts it at all inputs 0;
+- every cell: each leakage `when` fixes one state (inputs, and any output it names, which the
+  operating point must hold), the states cover every input state, each value and
+  cell_leakage_power (their mean) against the simulation.
+Tolerance and limits: libbench/compare.py. Exit status 1 on any failing figure.
 """
 import argparse
 import pathlib
 import sys
 import time
 
-from libbench import boolexpr, compare, measure, spice, wave
+from libbench import boolexpr, compare, fit, measure, spice, wave
 from libbench.corner import spec_limits
 from libbench.liberty import LibertyError, axes, value_at
+from libbench.plan import DELAY_TABLES, POWER_TABLES, items
 
 
 def _points(lib, tab):
     """(position label, slew, load) of the five checked points of a table."""
     s_idx, l_idx, _ = axes(lib, tab)
-    out = []
-    for s, c in measure.five_points(s_idx, l_idx):
-        out.append((f"[{s_idx.index(s)}][{l_idx.index(c)}]", s, c))
-    return out
+    return [(f"[{s_idx.index(s)}][{l_idx.index(c)}]", s, c) for s, c in measure.five_points(s_idx, l_idx)]
 
 
-def check_limits(plan, rep):
-    path, lim = spec_limits()
-    lib, u = plan.lib, plan.units
-    rep.out(f"spec limits from {path}")
-    for attr, key, scale in (("default_max_transition", "max_transition_ns", 1e-9 / u.time),
-                             ("default_max_capacitance", "max_capacitance_pf", 1e-12 / u.cap),
-                             ("default_max_fanout", "max_fanout", 1.0)):
-        if key not in lim:
-            rep.error(f"spec [limits] has no {key}")
-        elif attr not in lib.simple:
-            rep.error(f"{attr} missing from the library (spec {key} = {lim[key]})")
-        else:
-            got, want = float(lib.simple[attr]), float(lim[key]) * scale
-            rep.text("limit", attr, f"{got:g}", f"{want:g}")
+def _table_figure(rep, kind, where, lib_value, f, floor=0.0):
+    if "error" in f:
+        return rep.check(kind, where, False, f"liberty {lib_value:.5g}, not measured: {f['error']}")
+    return rep.figure(kind, where, lib_value, f[kind], floor)
 
 
-def check_cell(plan, cp, res, rep):
-    lib, u = plan.lib, plan.units
-    cell = lib.one("cell", cp.name)
+def _cap_figures(rep, cp, pin, runs):
+    """rise/fall/mean input capacitance of `pin` against runs [(label, figures)]."""
+    for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
+        if attr not in pin.simple:
+            rep.error(f"{cp.name} {pin.name}: no {attr}")
+            continue
+        for lab, f in runs:
+            where = f"{cp.name} {pin.name} ({lab})"
+            if "error" in f:
+                rep.check(attr, where, False, f"not measured: {f['error']}")
+                continue
+            sim = f[attr] if attr != "capacitance" else (f["rise_capacitance"] + f["fall_capacitance"]) / 2
+            rep.figure(attr, where, pin.num(attr), sim)
+
+
+def check_timed(plan, cp, cell, res, rep):
+    lib = plan.lib
     vdd = cp.vdd
+    if "swalt_noswitch" in cell.simple:
+        rep.error(f"{cp.name}: has timing yet carries swalt_noswitch {cell.simple['swalt_noswitch']!r}")
     for pin in cell.groups("pin"):
         if pin.get("direction") != "output":
             continue
+        arcs = [t.get("related_pin") for t in pin.groups("timing")]
+        for ip in pin.groups("internal_power"):
+            if ip.get("related_pin") not in arcs:
+                rep.error(f"{cp.name} {pin.name}: internal_power of {ip.get('related_pin')} has no timing arc "
+                          "(not checked)")
         for t in pin.groups("timing"):
-            rel = t.need("related_pin")
+            rel = t.get("related_pin")
             arc = (rel, pin.name)
+            if arc not in cp.arcs:
+                continue                # not planned: cp.problems says why
             sims = res["arcs"].get(arc, {})
+            missing = {"error": "not simulated"}
             tag = f"{cp.name} {rel}->{pin.name}"
-            senses = {f["sense"] for f in sims.values()}
+            senses = {f["sense"] for f in sims.values() if "error" not in f}
             if len(senses) != 1:
-                rep.error(f"{tag}: simulated sense differs between points: {sorted(senses)}")
+                rep.check("timing_sense", tag, False, f"liberty {t.get('timing_sense', '(none)')}, simulated "
+                          f"{sorted(senses) or 'none: no point switched'}")
             else:
                 rep.text("timing_sense", tag, t.get("timing_sense", "(none)"), senses.pop())
-            for kind in measure.DELAY_TABLES:
+            for kind in DELAY_TABLES:
                 tabs = t.groups(kind)
                 if len(tabs) != 1:
                     rep.error(f"{tag}: {len(tabs)} {kind} tables")
                     continue
                 for lab, s, c in _points(lib, tabs[0]):
-                    rep.figure(kind, f"{tag} {lab}", value_at(lib, tabs[0], s, c), sims[(s, c)][kind])
+                    _table_figure(rep, kind, f"{tag} {lab}", value_at(lib, tabs[0], s, c), sims.get((s, c), missing))
             ips = [g for g in pin.groups("internal_power") if g.get("related_pin") == rel]
             if len(ips) != 1:
                 rep.error(f"{tag}: {len(ips)} internal_power groups")
                 continue
-            for kind in measure.POWER_TABLES:
+            for kind in POWER_TABLES:
                 tabs = ips[0].groups(kind)
                 if len(tabs) != 1:
                     rep.error(f"{tag}: {len(tabs)} {kind} tables")
                     continue
+                # C_min of this table's own load index
                 floor = compare.power_floor(min(axes(lib, tabs[0])[1]), vdd)
                 for lab, s, c in _points(lib, tabs[0]):
-                    rep.figure(kind, f"{tag} {lab}", value_at(lib, tabs[0], s, c), sims[(s, c)][kind], floor)
-    # input capacitance: every simulated point of every arc the pin drives
+                    _table_figure(rep, kind, f"{tag} {lab}", value_at(lib, tabs[0], s, c), sims.get((s, c), missing),
+                                  floor)
+    fit.check_transitions(plan, cell, res, rep)
+    # input capacitance along the pin's first arc (file order), at every point simulated on it
+    first = {}
+    for pin in cell.groups("pin"):
+        for t in pin.groups("timing"):
+            first.setdefault(t.get("related_pin"), (t.get("related_pin"), pin.name))
     for pin in cell.groups("pin"):
         if pin.get("direction") != "input":
             continue
-        runs = [(arc, pt, f) for arc, pts in res["arcs"].items() if arc[0] == pin.name for pt, f in pts.items()]
-        if not runs:
+        arc = first.get(pin.name)
+        if arc is None or arc not in res["arcs"]:
             rep.error(f"{cp.name} {pin.name}: no arc from this input, capacitance not measured")
             continue
-        for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
-            if attr not in pin.simple:
-                rep.error(f"{cp.name} {pin.name}: no {attr}")
-                continue
-            for arc, (s, c), f in runs:
-                sim = f[attr] if attr != "capacitance" else (f["rise_capacitance"] + f["fall_capacitance"]) / 2
-                rep.figure(attr, f"{cp.name} {pin.name} (->{arc[1]} s={s:g} c={c:g})", float(pin.simple[attr]), sim)
-    # leakage per when state
-    groups = [g for g in cell.groups("leakage_power") if "when" in g.simple]
-    if not groups:
-        rep.error(f"{cp.name}: no leakage_power with a when state")
-    for g in groups:
-        w = boolexpr.parse(g.simple["when"])
-        full = [s for s in boolexpr.states(cp.inputs) if w(s)]
-        if len(full) != 1:
-            rep.error(f"{cp.name}: when {g.simple['when']!r} is {len(full)} input states, expected one")
+        _cap_figures(rep, cp, pin, [(f"->{arc[1]} s={s:g} c={c:g}", f) for (s, c), f in res["arcs"][arc].items()])
+
+
+def check_untimed(plan, cp, cell, res, rep):
+    """A cell with pins and no timing: it must say it does not switch, and not switch."""
+    lib, vdd = plan.lib, cp.vdd
+    defined = [a for a in lib.complex.get("define", []) if a and a[0] == "swalt_noswitch"]
+    rep.check("noswitch_attr", f"{cp.name} dont_use", cell.get("dont_use") == "true",
+              f"dont_use : {cell.get('dont_use', '(missing)')}")
+    note = cell.get("swalt_noswitch")
+    rep.check("noswitch_attr", f"{cp.name} swalt_noswitch", bool(note and note.strip()) and
+              "swalt_noswitch" in cell.quoted and defined == [["swalt_noswitch", "cell", "string"]],
+              f"swalt_noswitch : {note!r}; library define {defined or '(missing)'}")
+    for pin in cell.groups("pin"):
+        if pin.groups("internal_power"):
+            rep.error(f"{cp.name} {pin.name}: internal_power without timing (not checked)")
+    if not cp.noswitch:
+        rep.error(f"{cp.name}: no input -> output pair to check the claim on")
+    follows = []
+    for (rel, out), key in sorted(cp.noswitch.items()):
+        f = res["edges"][key]
+        tag = f"{cp.name} {rel}->{out}"
+        if "error" in f:
+            rep.check("noswitch", tag, False, f"not measured: {f['error']}")
+            follows.append(None)
             continue
-        sim = res["leak"][tuple(sorted(full[0].items()))]["gnd_w"] / u.power
-        rep.figure("leakage", f"{cp.name} when {g.simple['when']}", float(g.need("value")), sim)
+        side = dict(cp.edges[key][1])
+        func = cp.funcs[out]
+        ok_both = True
+        for edge, lvl in (("rise", 1), ("fall", 0)):
+            want = func(dict(side, **{rel: lvl}))
+            o = f["out"][out][edge]
+            rep.check("noswitch_settle", f"{tag} {edge}", compare.settled(o["drift"], vdd),
+                      f"{out} {o['end']:.4g} V at the end, drift {o['drift']:.3g} V over the last "
+                      f"{measure.DRIFT_S * 1e9:g} ns <= {compare.DRIFT * vdd:.3g} V")
+            got = compare.reaches(o[f"to{want}"], vdd)
+            ok_both &= got
+            rep.out(f"     {tag}: after the {edge} of {rel}, {out} comes within {o[f'to{want}']:.4g} V of "
+                    f"{'VDD' if want else '0'} (the function's level; reached = within {compare.LEVEL * vdd:.3g} V):"
+                    f" {'reached' if got else 'not reached'}")
+        follows.append(ok_both)
+    if follows and None not in follows:
+        stands = False in follows
+        rep.check("noswitch", cp.name, stands,
+                  "claim stands: the output does not follow the function after an input edge" if stands else
+                  "claims not to switch but switches: the output follows the function both ways on every pair")
+    for pin in cell.groups("pin"):
+        if pin.get("direction") != "input":
+            continue
+        key = cp.caps[pin.name]
+        init = ",".join(f"{o}={v}" for o, v in key[2])
+        _cap_figures(rep, cp, pin, [(f"others 0, from {init}", res["edges"][key])])
+
+
+def check_leakage(plan, cp, cell, res, rep):
+    u, vdd = plan.units, cp.vdd
+    if not cp.leak:
+        rep.error(f"{cp.name}: no leakage_power with a usable when state")
+        return
+    seen = {}
+    sims = []
+    for when, ins, held in cp.leak:
+        key = (items(ins), items(held))
+        if key in seen:
+            rep.error(f"{cp.name}: when {when!r} is the state of when {seen[key]!r} again")
+        seen[key] = when
+        g = [x for x in cell.groups("leakage_power") if x.get("when") == when][0]
+        r = res["leak"].get(key)
+        where = f"{cp.name} when {when}"
+        if r is None or "error" in r:
+            rep.check("leakage", where, False, f"not measured: {r['error'] if r else 'no run'}")
+            continue
+        sim = r["gnd_w"] / u.power
+        sims.append(sim)
+        rep.figure("leakage", where, g.num("value"), sim)
+        # the output an operating point holds: the named level, or for a timed cell the function's
+        want = dict(held) if held else ({o: f(ins) for o, f in cp.funcs.items()} if cp.timed else {})
+        for o, lvl in sorted(want.items()):
+            v = r["out"][o]
+            rep.check("op_level", f"{where} {o}", compare.reaches(abs(v - lvl * vdd), vdd),
+                      f"{o} = {v:.4g} V, asked {lvl * vdd:g} V ({'held by nodeset' if held else 'the function'};"
+                      f" within {compare.LEVEL * vdd:.3g} V)")
+    covered = {k[0] for k in seen}
+    missing = [s for s in boolexpr.states(cp.inputs) if items(s) not in covered]
+    rep.check("when_coverage", cp.name, not missing,
+              "every input state has a leakage when" if not missing else f"no leakage when for {missing}")
+    if "cell_leakage_power" not in cell.simple:
+        rep.error(f"{cp.name}: no cell_leakage_power")
+    elif sims and len(sims) == len(cp.leak):
+        rep.figure("cell_leakage", f"{cp.name} (mean of {len(sims)})", cell.num("cell_leakage_power"),
+                   sum(sims) / len(sims))
 
 
 def check(lib_path, sims, out=print):
@@ -121,17 +223,34 @@ def check(lib_path, sims, out=print):
     rep = compare.Report(out)
     try:
         plan = measure.Plan(lib_path)
-        if plan.key() != sims["plan"]:
-            rep.error(f"{lib_path}: the simulations were planned from a different file (corner, trip "
-                      "points, indices or pins differ)")
-            return rep.fails
         out(f"libcheck {lib_path}: corner {plan.corner}; tolerance {compare.REL * 100:g} % of the "
             "simulated value (internal energy: floor 3 % of C_min*V^2/2)")
-        check_limits(plan, rep)
+        fit.check_spec(plan, rep)
+        fit.check_pins(plan, rep)
+        fit.check_tables(plan, rep)
+        same = plan.global_key() == sims["plan"]["global"]
+        if not same:
+            rep.error(f"{lib_path}: the simulations were planned from a different file (corner, units or "
+                      "trip points differ)")
+        for name, why in plan.unplanned.items():
+            rep.error(f"{name}: not planned: {why}")
+        for name in plan.bare:
+            out(f"     {name}: no signal pins, nothing to simulate")
         if not plan.cells:
-            rep.error("no cell with timing in the file")
+            rep.error("no cell with input and output pins in the file")
         for cp in plan.cells:
-            check_cell(plan, cp, sims["cells"][cp.name], rep)
+            cell = plan.lib.one("cell", cp.name)
+            for p in cp.problems:
+                rep.error(f"{cp.name}: {p}")
+            if not same:
+                continue
+            if sims["plan"]["cells"].get(cp.name) != cp.key():
+                rep.error(f"{cp.name}: the simulations were planned from a different file (indices, pins, "
+                          "arcs, functions or when states differ)")
+                continue
+            res = sims["cells"][cp.name]
+            (check_timed if cp.timed else check_untimed)(plan, cp, cell, res, rep)
+            check_leakage(plan, cp, cell, res, rep)
     except (LibertyError, KeyError, ValueError) as e:
         rep.error(f"{lib_path}: {type(e).__name__}: {e}")
     rep.summary()

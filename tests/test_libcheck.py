@@ -1,10 +1,18 @@
 """The independent Liberty bench (characterisation/libcheck.py) and the arc gate built on it (arc.py).
 
-Real simulations run once per committed Liberty file, in make's libcheck and arc steps, and are kept
-in their records (measure.to_json); every damage is applied to a copy of that file in the test's
-tmp_path and judged against those simulations, since the damage is on the Liberty, not the netlist.
-The tolerance edges are tested with numbers on the comparison rule and, for each kind, on a real file.
+Real simulations run once per Liberty file, in make's libcheck and arc steps, and are kept in their
+records (measure.to_json): every committed view, and the bench's own case file
+tests/cases/libbench_tt_025C_1v80.lib (nand2 with an arc sensitised by `when`, nor2 and st6 with
+max_capacitance below the default, the stuck tist_k5 without timing; tests/cases/libbench_case.py).
+Every damage is applied to a copy of a file in the test's tmp_path and judged against those
+simulations, since the damage is on the Liberty, not the netlist. Two tests simulate: the stuck cell
+given a timing arc (the bench must find by simulation that it does not switch) and the inverter
+claiming not to switch (it must find that it does), a handful of decks each.
+Every limit is tested with numbers on its rule and, for each kind, on an edited real file.
 """
+import functools
+import json
+import math
 import re
 import sys
 
@@ -16,18 +24,67 @@ CHAR = ROOT / "characterisation"
 sys.path.insert(0, str(CHAR))
 import arc  # noqa: E402
 import libcheck  # noqa: E402
-from libbench import boolexpr, compare, liberty  # noqa: E402
+from libbench import boolexpr, compare, fit, liberty, measure, plan  # noqa: E402
 from libbench.corner import parse_name  # noqa: E402
 
 VIEWLIB = ROOT / "views" / "lib"
-CORNERS = sorted(p.stem for p in VIEWLIB.glob("swalt_*.lib"))
-PEX = "build/signoff/swalt_inv_1.pex.spice"
+CASEDIR = ROOT / "tests" / "cases"
+VIEWS = sorted(VIEWLIB.glob("swalt_*.lib"))
+CASES = sorted(CASEDIR.glob("libbench_*.lib"))
+FILES = VIEWS + CASES
+CASE = CASEDIR / "libbench_tt_025C_1v80.lib"
+PEXDIR = ROOT / "build" / "signoff"
+
+
+def ids(paths):
+    return [p.stem for p in paths]
 
 
 # ---------------------------------------------------------------- editing a Liberty text
+def close_of(text, brace):
+    """Index just past the '}' that closes the '{' at `brace`."""
+    depth = 0
+    for k in range(brace, len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return k + 1
+    raise AssertionError("unbalanced braces")
+
+
+def groups(text, kind, name=None, start=0, end=None):
+    """(start, end) of every `kind (name) { ... }` group inside text[start:end]."""
+    end = len(text) if end is None else end
+    arg = re.escape(name) if name is not None else r"[^)]*"
+    out = []
+    for m in re.finditer(rf"\b{kind}\s*\(\s*{arg}\s*\)\s*\{{", text[start:end]):
+        s = start + m.start()
+        out.append((s, close_of(text, start + m.end() - 1)))
+    return out
+
+
+def cell_span(text, cell):
+    (span,) = groups(text, "cell", cell)
+    return span
+
+
+def edit_cell(text, cell, fn):
+    s, e = cell_span(text, cell)
+    return text[:s] + fn(text[s:e]) + text[e:]
+
+
+def arc_group(text, kind, rel):
+    """(start, end) of the timing / internal_power group of related pin `rel` in a cell's text."""
+    got = [(s, e) for s, e in groups(text, kind) if re.search(rf'related_pin\s*:\s*"{rel}"', text[s:e])]
+    assert len(got) == 1, (kind, rel, len(got))
+    return got[0]
+
+
 def _table_block(text, kind, nth=0):
     """(start, end) of the values(...) body of the nth `kind` table."""
-    ms = list(re.finditer(rf"\b{kind}\s*\([^)]*\)\s*\{{\s*values\s*\((.*?)\);", text, re.S))
+    ms = list(re.finditer(rf"\b{kind}\s*\([^)]*\)\s*\{{[^}}]*?values\s*\((.*?)\);", text, re.S))
     assert len(ms) > nth, f"no {kind} table"
     return ms[nth].span(1)
 
@@ -40,46 +97,46 @@ def swap_tables(text, a, b):
     return text[:b0] + va + text[b1:a0] + vb + text[a1:]
 
 
-def scale_table(text, kind, factor, cell=None):
+def scale_table(text, kind, factor):
     s, e = _table_block(text, kind)
     body = re.sub(r"-?\d[\d.]*(?:e[-+]?\d+)?", lambda m: f"{float(m.group(0)) * factor:.6g}", text[s:e])
     return text[:s] + body + text[e:]
 
 
-def set_table_value(text, kind, i, j, value):
-    s, e = _table_block(text, kind)
+def set_table_value(text, kind, i, j, value, nth=0):
+    s, e = _table_block(text, kind, nth)
     rows = re.findall(r'"([^"]*)"', text[s:e])
     nums = [x.strip() for x in rows[i].split(",")]
-    nums[j] = f"{value:.9g}"
+    nums[j] = f"{value:.12g}"
     body = text[s:e].replace(f'"{rows[i]}"', '"' + ", ".join(nums) + '"', 1)
     return text[:s] + body + text[e:]
 
 
-def set_attr(text, attr, value):
-    """The first `attr : x;` (a pin capacitance) set to value."""
-    new, n = re.subn(rf"(\b{attr}\s*:\s*)([-\d.e+]+)", lambda m: f"{m.group(1)}{value:.9g}", text, count=1)
-    assert n == 1, attr
-    return new
+def set_attr(text, attr, value, nth=0):
+    """The nth `attr : x;` set to value (a number, or text written as is)."""
+    ms = list(re.finditer(rf"(\b{attr}\s*:\s*)([^;\n]+);", text))
+    m = ms[nth]
+    v = value if isinstance(value, str) else f"{value:.17g}"
+    return text[:m.start(2)] + v + text[m.end(2):]
 
 
-def get_attr(text, attr):
-    return float(re.search(rf"\b{attr}\s*:\s*([-\d.e+]+)", text).group(1))
+def get_attr(text, attr, nth=0):
+    return float(re.findall(rf"\b{attr}\s*:\s*([-\d.e+]+);", text)[nth])
 
 
 def set_leak(text, when, value):
     new, n = re.subn(rf'(when\s*:\s*"{re.escape(when)}";\s*value\s*:\s*)([-\d.e+]+)',
-                     lambda m: f"{m.group(1)}{value:.9g}", text, count=1)
+                     lambda m: f"{m.group(1)}{value:.12g}", text, count=1)
     assert n == 1, when
     return new
 
 
-def swap_leak_states(text):
-    whens = re.findall(r'when\s*:\s*"([^"]*)"', text)
-    assert len(whens) >= 2
-    a, b = whens[0], whens[1]
-    text = text.replace(f'when : "{a}"', "when : \0", 1)
-    text = text.replace(f'when : "{b}"', f'when : "{a}"', 1)
-    return text.replace("when : \0", f'when : "{b}"', 1)
+def swap_leak_states(text, a=0, b=1):
+    whens = re.findall(r'when\s*:\s*"([^"]*)";\s*value', text)
+    wa, wb = whens[a], whens[b]
+    text = text.replace(f'when : "{wa}";\n      value', "when : \0;\n      value", 1)
+    text = text.replace(f'when : "{wb}";\n      value', f'when : "{wa}";\n      value', 1)
+    return text.replace("when : \0;\n      value", f'when : "{wb}";\n      value', 1)
 
 
 def flip_sense(text):
@@ -88,20 +145,36 @@ def flip_sense(text):
     return text[:m.start(1)] + other + text[m.end(1):]
 
 
-# ---------------------------------------------------------------- simulations, once per corner (make)
+def drop_line(text, pattern):
+    new, n = re.subn(rf"\n[ \t]*{pattern}[^\n]*", "", text, count=1)
+    assert n == 1, pattern
+    return new
+
+
+# ---------------------------------------------------------------- simulations, once per file (make)
+@functools.lru_cache(maxsize=None)
+def _recorded(step, path):
+    r = rec(step, path.stem)
+    return r, measure.from_json(r.data["sims"]) if r.data["sims"] else None
+
+
 def recorded_sims(step, lib):
-    """The simulations make's `step` (libcheck or arc) made of the committed file `lib`."""
-    r = rec(step, lib.stem)
-    assert {f"views/lib/{lib.name}", PEX} <= set(r.inputs), sorted(r.inputs)
-    assert r.data["sims"], f"{step}/{lib.stem} kept no simulations"
-    return r, libcheck.measure.from_json(r.data["sims"])
+    """The simulations make's `step` (libcheck or arc) made of the file `lib`."""
+    r, sims = _recorded(step, lib)
+    nets = measure.netlists(lib, PEXDIR, timed_only=step == "arc")
+    want = {str(lib.relative_to(ROOT))} | {str(n.relative_to(ROOT)) for n in nets}
+    assert want <= set(r.inputs), sorted(want - set(r.inputs))
+    assert sims, f"{step}/{lib.stem} kept no simulations"
+    return r, sims
 
 
-@pytest.fixture(scope="module", params=CORNERS)
+def sims_of(lib):
+    return recorded_sims("libcheck", lib)[1]
+
+
+@pytest.fixture(scope="module", params=FILES, ids=ids(FILES))
 def bench(request):
-    lib = VIEWLIB / f"{request.param}.lib"
-    _, sims = recorded_sims("libcheck", lib)
-    return lib, sims
+    return request.param, sims_of(request.param)
 
 
 def run_check(path, sims):
@@ -110,22 +183,80 @@ def run_check(path, sims):
     return fails, lines
 
 
+def judged(lines):
+    return [ln for ln in lines if ln.startswith(("ok ", "FAIL "))]
+
+
+def of_kind(lines, kind):
+    return [ln for ln in judged(lines) if ln.split()[1] == kind]
+
+
 def line_of(lines, kind, where):
-    got = [ln for ln in lines if ln.startswith(("ok ", "FAIL ")) and f" {kind} " in ln and where in ln]
+    got = [ln for ln in of_kind(lines, kind) if where in ln]
     assert len(got) == 1, (kind, where, got)
     return got[0]
 
 
-def test_unchanged_committed_file_passes(bench):
-    """make's verdict on the committed file, and the same verdict from the recorded simulations (the
-    record keeps every figure the judgement needs)."""
+def write(tmp_path, lib, text):
+    path = tmp_path / lib.name
+    path.write_text(text)
+    return path
+
+
+def cells_of(lib, timed=None):
+    p = measure.Plan(lib)
+    return [cp for cp in p.cells if timed is None or cp.timed == timed]
+
+
+def files_with(cell, timed=True):
+    return [f for f in FILES if any(cp.name == cell and cp.timed == timed for cp in cells_of(f))]
+
+
+def first_arc(lib):
+    """(cell plan, arc) of the first timed cell's first arc, and its timing / internal_power groups."""
+    lb = liberty.read(lib)
+    cp = cells_of(lib, timed=True)[0]
+    cell = lb.one("cell", cp.name)
+    pin, t = [(p, t) for p in cell.groups("pin") for t in p.groups("timing")][0]
+    rel = t.need("related_pin")
+    (ip,) = [g for g in pin.groups("internal_power") if g.get("related_pin") == rel]
+    return lb, cp, (rel, pin.name), t, ip
+
+
+def sim_at(lib, sims, kind, i, j):
+    """(simulated value, slew, load) at [i][j] of the first arc's `kind` table (its own indices)."""
+    lb, cp, arcname, t, ip = first_arc(lib)
+    tab = (t if kind in plan.DELAY_TABLES else ip).one(kind)
+    s_idx, l_idx, _ = liberty.axes(lb, tab)
+    return sims["cells"][cp.name]["arcs"][arcname][(s_idx[i], l_idx[j])][kind], s_idx[i], l_idx[j]
+
+
+# ---------------------------------------------------------------- every file as make checked it
+def test_unchanged_file_passes(bench):
+    """make's verdict on the file, and the same verdict from the recorded simulations (the record
+    keeps every figure the judgement needs)."""
     lib, sims = bench
     r = rec("libcheck", lib.stem)
     assert r.passed and r.counts["failed"] == 0 and r.counts["figures"] > 40, r.counts
     fails, lines = run_check(lib, sims)
     print("\n".join(lines))
     assert fails == [], "\n".join(fails)
-    assert sum(ln.startswith(("ok ", "FAIL ")) for ln in lines) == r.counts["figures"]
+    assert len(judged(lines)) == r.counts["figures"]
+
+
+def test_every_cell_is_checked(bench):
+    """Every cell with pins is planned and judged: timed cells by their tables, the others by their
+    claim not to switch; the tap alone has nothing to simulate."""
+    lib, sims = bench
+    p = measure.Plan(lib)
+    assert not p.unplanned, p.unplanned
+    _, lines = run_check(lib, sims)
+    for cp in p.cells:
+        kinds = {"cell_rise", "rise_power", "timing_sense", "leakage"} if cp.timed else \
+            {"noswitch", "noswitch_attr", "rise_capacitance", "leakage"}
+        seen = {ln.split()[1] for ln in judged(lines) if f" {cp.name} " in ln}
+        assert kinds <= seen, (cp.name, kinds - seen)
+    assert all(c in ("swalt_tap",) for c in p.bare), p.bare
 
 
 DAMAGES = {
@@ -139,6 +270,8 @@ DAMAGES = {
     "fall_capacitance doubled": (lambda t: set_attr(t, "fall_capacitance", 2 * get_attr(t, "fall_capacitance")),
                                  ("fall_capacitance",)),
     "leakage states swapped": (swap_leak_states, ("leakage",)),
+    "cell_leakage_power doubled": (lambda t: set_attr(t, "cell_leakage_power", 2 * get_attr(t, "cell_leakage_power")),
+                                   ("cell_leakage",)),
     "rise/fall power swapped": (lambda t: swap_tables(t, "rise_power", "fall_power"), ("rise_power", "fall_power")),
     "cell_fall table halved": (lambda t: scale_table(t, "cell_fall", 0.5), ("cell_fall",)),
     "rise_transition table halved": (lambda t: scale_table(t, "rise_transition", 0.5), ("rise_transition",)),
@@ -153,9 +286,7 @@ def test_damage_is_caught(bench, tmp_path, damage):
     text = lib.read_text()
     bad = edit(text)
     assert bad != text
-    path = tmp_path / lib.name
-    path.write_text(bad)
-    fails, lines = run_check(path, sims)
+    fails, lines = run_check(write(tmp_path, lib, bad), sims)
     print(f"{damage}: {len(fails)} failing figure(s), first: {fails[:1]}")
     for k in kinds:
         assert any(f"FAIL {k} " in f for f in fails), (damage, k, fails)
@@ -174,72 +305,121 @@ def test_limit_against_spec(bench, tmp_path, monkeypatch):
 
 def test_simulations_of_another_plan_are_refused(bench, tmp_path):
     lib, sims = bench
-    path = tmp_path / lib.name
-    path.write_text(lib.read_text().replace("slew_upper_threshold_pct_rise : 80", "slew_upper_threshold_pct_rise : 70"))
+    path = write(tmp_path, lib, lib.read_text().replace("slew_upper_threshold_pct_rise : 80",
+                                                        "slew_upper_threshold_pct_rise : 70"))
     fails, _ = run_check(path, sims)
     assert any("planned from a different file" in f for f in fails), fails
 
 
 # ---------------------------------------------------------------- tolerance edges, real file
-def _sim_of(sims, kind, i, j, lib):
-    lb = liberty.read(lib)
-    t = lb.one("cell", "swalt_inv_1").one("pin", "Y").one("timing")
-    s_idx, l_idx, _ = liberty.axes(lb, t.one("cell_rise"))
-    return sims["cells"]["swalt_inv_1"]["arcs"][("A", "Y")][(s_idx[i], l_idx[j])][kind]
+SHARES = ((0.99, True), (1.01, False), (-0.99, True), (-1.01, False))   # of the tolerance, each side
 
 
-EDGES = ((1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False))
-
-
-@pytest.mark.parametrize("factor,ok", EDGES)
-@pytest.mark.parametrize("kind", ("cell_rise", "fall_transition", "rise_power"))
-def test_table_tolerance_edges_on_real_file(bench, tmp_path, kind, factor, ok):
+@pytest.mark.parametrize("share,ok", SHARES)
+@pytest.mark.parametrize("kind", ("cell_rise", "fall_transition", "rise_power", "fall_power"))
+@pytest.mark.parametrize("point", ((2, 2), (0, 0)))
+def test_table_tolerance_edges_on_real_file(bench, tmp_path, kind, point, share, ok):
+    """One entry of the first arc moved to just inside / just past its tolerance, each side; the
+    tolerance at that point is 3 % of the simulation, or for energy the floor of the table's own
+    smallest load where that is larger."""
     lib, sims = bench
-    sim = _sim_of(sims, kind, 2, 2, lib)
-    path = tmp_path / lib.name
-    path.write_text(set_table_value(lib.read_text(), kind, 2, 2, sim * factor))
-    _, lines = run_check(path, sims)
-    ln = line_of(lines, kind, "A->Y [2][2]")
+    sim, s, c = sim_at(lib, sims, kind, *point)
+    lb, cp, (rel, out), t, ip = first_arc(lib)
+    floor = 0.0
+    if kind in plan.POWER_TABLES:
+        floor = compare.power_floor(min(liberty.axes(lb, ip.one(kind))[1]), cp.vdd)
+    tol = max(compare.REL * abs(sim), floor)
+    text = edit_cell(lib.read_text(), cp.name, lambda x: set_table_value(x, kind, *point, sim + share * tol))
+    _, lines = run_check(write(tmp_path, lib, text), sims)
+    ln = line_of(lines, kind, f"{cp.name} {rel}->{out} [{point[0]}][{point[1]}]")
     assert ln.startswith("ok") == ok, ln
 
 
-@pytest.mark.parametrize("factor,ok", EDGES)
+def test_power_floor_from_each_tables_own_load_index():
+    """The case's nand2 A->Y power tables start at 0.001 pF, its delay tables and B->Y at 0.0005 pF:
+    each power figure's floor comes from its own table, and its points from its own indices."""
+    sims = sims_of(CASE)
+    _, lines = run_check(CASE, sims)
+    fa = compare.power_floor(0.001, 1.8)
+    fb = compare.power_floor(0.0005, 1.8)
+    a = [ln for ln in of_kind(lines, "rise_power") if "swalt_nand2_1 A->Y" in ln]
+    b = [ln for ln in of_kind(lines, "rise_power") if "swalt_nand2_1 B->Y" in ln]
+    assert len(a) == 5 and all(f"floor {fa:.3g}" in ln for ln in a), a
+    assert len(b) == 5 and all(f"floor {fb:.3g}" in ln for ln in b), b
+    pts = sims["cells"]["swalt_nand2_1"]["arcs"][("A", "Y")]
+    assert (0.01, 0.001) in pts and (0.01, 0.0005) in pts          # power and delay tables' own corners
+    assert (0.01, 0.001) not in sims["cells"]["swalt_nand2_1"]["arcs"][("B", "Y")]
+
+
+def test_per_cell_plan(tmp_path):
+    """An index edited in one cell refuses that cell's simulations and no other's."""
+    text = CASE.read_text()
+    bad = edit_cell(text, "swalt_nand2_1", lambda x: x.replace('index_2 ("0.001,', 'index_2 ("0.0011,', 1))
+    assert bad != text
+    fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    assert any("swalt_nand2_1: the simulations were planned from a different file" in f for f in fails), fails
+    assert all("swalt_nand2_1" in f for f in fails), fails
+
+
+@pytest.mark.parametrize("factor,ok", ((1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False)))
 @pytest.mark.parametrize("attr", ("rise_capacitance", "fall_capacitance", "capacitance"))
-def test_capacitance_tolerance_edges_on_real_file(bench, tmp_path, attr, factor, ok):
-    """The pin value is checked against each simulated point: just inside means inside for the
-    point farthest away, just outside means outside for the nearest one."""
-    lib, sims = bench
-    pts = sims["cells"]["swalt_inv_1"]["arcs"][("A", "Y")].values()
-    vals = [f[attr] if attr != "capacitance" else (f["rise_capacitance"] + f["fall_capacitance"]) / 2
-            for f in pts]
-    far = min(vals) if factor > 1 else max(vals)
-    near = max(vals) if factor > 1 else min(vals)
-    path = tmp_path / lib.name
-    path.write_text(set_attr(lib.read_text(), attr, (far if ok else near) * factor))
-    _, lines = run_check(path, sims)
-    got = [ln for ln in lines if ln.startswith(("ok ", "FAIL ")) and f" {attr} " in ln]
-    assert len(got) == len(vals)
-    if ok:
-        assert all(ln.startswith("ok") for ln in got), got
-    else:
-        assert any(ln.startswith("FAIL") for ln in got), got
+@pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
+def test_capacitance_tolerance_edges_on_real_file(tmp_path, lib, attr, factor, ok):
+    """Every input pin of every cell (timed: each point of the pin's first arc; without timing: its
+    one run): just inside for the point farthest away passes, just outside for the nearest fails."""
+    sims = sims_of(lib)
+    text = lib.read_text()
+    for cp in cells_of(lib):
+        res = sims["cells"][cp.name]
+        for pin in cp.inputs:
+            if cp.timed:
+                (arc0,) = [a for a in cp.arcs if a[0] == pin][:1]
+                pts = list(res["arcs"][arc0].values())
+            else:
+                pts = [res["edges"][cp.caps[pin]]]
+            vals = [f[attr] if attr != "capacitance" else (f["rise_capacitance"] + f["fall_capacitance"]) / 2
+                    for f in pts]
+            far = min(vals) if factor > 1 else max(vals)
+            near = max(vals) if factor > 1 else min(vals)
+
+            def edit(x, pin=pin, v=(far if ok else near) * factor):
+                s, e = groups(x, "pin", pin)[0]
+                return x[:s] + set_attr(x[s:e], attr, v) + x[e:]
+            bad = edit_cell(text, cp.name, edit)
+            _, lines = run_check(write(tmp_path, lib, bad), sims)
+            got = [ln for ln in of_kind(lines, attr) if f" {cp.name} {pin} (" in ln]
+            assert len(got) == len(vals), got
+            assert all(ln.startswith("ok") for ln in got) if ok else any(ln.startswith("FAIL") for ln in got), got
 
 
-@pytest.mark.parametrize("factor,ok", EDGES)
-@pytest.mark.parametrize("when", ("!A", "A"))
-def test_leakage_tolerance_edges_on_real_file(bench, tmp_path, when, factor, ok):
-    lib, sims = bench
-    (state,) = [tuple(sorted(s.items())) for s in boolexpr.states(["A"]) if boolexpr.parse(when)(s)]
-    sim = sims["cells"]["swalt_inv_1"]["leak"][state]["gnd_w"] / 1e-9   # files use 1nW
+@pytest.mark.parametrize("factor,ok", ((1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False)))
+@pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
+def test_leakage_tolerance_edges_on_real_file(tmp_path, lib, factor, ok):
+    """Every when state of every cell, and cell_leakage_power against the mean."""
+    sims = sims_of(lib)
     assert liberty.read(lib).need("leakage_power_unit") == "1nW"
-    path = tmp_path / lib.name
-    path.write_text(set_leak(lib.read_text(), when, sim * factor))
-    _, lines = run_check(path, sims)
-    ln = line_of(lines, "leakage", f"when {when} ")
-    assert ln.startswith("ok") == ok, ln
+    text = lib.read_text()
+    for cp in cells_of(lib):
+        res = sims["cells"][cp.name]
+        vals = []
+        for when, ins, held in cp.leak:
+            sim = res["leak"][(plan.items(ins), plan.items(held))]["gnd_w"] / 1e-9
+            vals.append(sim)
+            bad = edit_cell(text, cp.name, lambda x: set_leak(x, when, sim * factor))
+            _, lines = run_check(write(tmp_path, lib, bad), sims)
+            ln = line_of(lines, "leakage", f"{cp.name} when {when} ")
+            assert ln.startswith("ok") == ok, ln
+        mean = sum(vals) / len(vals)
+        bad = edit_cell(text, cp.name, lambda x: set_attr(x, "cell_leakage_power", mean * factor))
+        _, lines = run_check(write(tmp_path, lib, bad), sims)
+        ln = line_of(lines, "cell_leakage", f"{cp.name} (mean")
+        assert ln.startswith("ok") == ok, ln
 
 
 # ---------------------------------------------------------------- tolerance edges, numbers
+EDGES = ((1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False))
+
+
 @pytest.mark.parametrize("sim", (0.1187, 0.0026849, 2.0e-4, 0.4750, -0.0127))   # time, cap, leakage, power
 @pytest.mark.parametrize("factor,ok", EDGES)
 def test_ratio_edges(sim, factor, ok):
@@ -253,7 +433,7 @@ def test_power_floor_value():
 
 
 @pytest.mark.parametrize("sim", (0.0, 2e-6, -3e-6))                  # fall_power near its zero crossing
-@pytest.mark.parametrize("share,ok", ((0.99, True), (1.01, False), (-0.99, True), (-1.01, False)))
+@pytest.mark.parametrize("share,ok", SHARES)
 def test_power_floor_edges(sim, share, ok):
     floor = compare.power_floor(0.0005, 1.8)
     assert compare.REL * abs(sim) < floor            # the floor, not the ratio, sets the limit here
@@ -266,6 +446,412 @@ def test_no_floor_for_other_kinds():
     assert compare.judge(1.0299e-4, 1e-4)[0]
 
 
+@pytest.mark.parametrize("limit", (1.5, 0.9, 0.07))
+def test_limit_rules_numbers(limit):
+    """max_transition 3 % above the limit at most; near the limit: at least 90 % of it; a rail
+    reached within 10 % of VDD; settled: drift at most 1 % of VDD."""
+    assert compare.within_limit(1.0299 * limit, limit) and not compare.within_limit(1.0301 * limit, limit)
+    assert compare.near_limit(0.9001 * limit, limit) and not compare.near_limit(0.8999 * limit, limit)
+    assert compare.reaches(0.0999 * limit, limit) and not compare.reaches(0.1001 * limit, limit)
+    assert compare.settled(0.0099 * limit, limit) and not compare.settled(0.0101 * limit, limit)
+
+
+# ---------------------------------------------------------------- limits and table fit, real file
+def _pin_edit(text, cell, pin, attr, value):
+    def edit(x):
+        s, e = groups(x, "pin", pin)[0]
+        return x[:s] + set_attr(x[s:e], attr, value) + x[e:]
+    return edit_cell(text, cell, edit)
+
+
+@pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
+@pytest.mark.parametrize("attr,default", fit.PIN_LIMITS)
+@pytest.mark.parametrize("up,ok", ((0, True), (1, False)))
+def test_pin_limit_edges_on_real_file(tmp_path, lib, attr, default, up, ok):
+    """A pin's own limit equal to the default passes; the next float above fails."""
+    text = lib.read_text()
+    d = liberty.read(lib).num(default)
+    cp = cells_of(lib)[0]
+    pin = cp.outputs[0]
+    v = math.nextafter(d, math.inf) if up else d
+    _, lines = run_check(write(tmp_path, lib, _pin_edit(text, cp.name, pin, attr, v)), sims_of(lib))
+    ln = line_of(lines, "pin_limit", f"{cp.name} {pin} {attr}")
+    assert ln.startswith("ok") == ok, ln
+
+
+@pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
+@pytest.mark.parametrize("which", ("slew", "load"))
+@pytest.mark.parametrize("step", (0, -1, 1))
+def test_table_fit_edges_on_real_file(tmp_path, lib, which, step):
+    """Each table's last slew index is the related input's max_transition, its last load index the
+    output's max_capacitance: equal passes, one float off either way fails (every table of the arc)."""
+    lb, cp, (rel, out), t, ip = first_arc(lib)
+    pin, attr = (rel, "max_transition") if which == "slew" else (out, "max_capacitance")
+    d = fit.limit(lb, lb.one("cell", cp.name).one("pin", pin), attr)
+    v = d if step == 0 else math.nextafter(d, step * math.inf)
+    _, lines = run_check(write(tmp_path, lib, _pin_edit(lib.read_text(), cp.name, pin, attr, v)), sims_of(lib))
+    got = [ln for ln in of_kind(lines, "table_fit") if f"{cp.name} {rel}->{out} " in ln and f" {which} " in ln]
+    assert len(got) == 6, got
+    assert all(ln.startswith("ok") for ln in got) if step == 0 else all(ln.startswith("FAIL") for ln in got), got
+
+
+def _largest_transition(sims, cp, out, load=None):
+    return max(f[k] for (rel, o), pts in sims["cells"][cp.name]["arcs"].items() if o == out
+               for (s, c), f in pts.items() if load is None or c == load
+               for k in ("rise_transition", "fall_transition"))
+
+
+@pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
+@pytest.mark.parametrize("factor,ok", ((1.0299, True), (1.0301, False)))
+def test_max_transition_edges_on_real_file(tmp_path, lib, factor, ok):
+    """Every timed output: max_transition set so that the largest simulated transition is just
+    inside / just past 3 % above it."""
+    sims = sims_of(lib)
+    for cp in cells_of(lib, timed=True):
+        for out in {a[1] for a in cp.arcs}:
+            top = _largest_transition(sims, cp, out)
+            bad = _pin_edit(lib.read_text(), cp.name, out, "max_transition", top / factor)
+            _, lines = run_check(write(tmp_path, lib, bad), sims)
+            ln = line_of(lines, "max_transition", f"{cp.name} {out} ")
+            assert ln.startswith("ok") == ok, ln
+
+
+LOWERED = [f for f in FILES if any(
+    liberty.read(f).one("cell", cp.name).one("pin", o).num("max_capacitance") <
+    liberty.read(f).num("default_max_capacitance") for cp in cells_of(f, timed=True) for o in cp.outputs)]
+
+
+def test_some_file_lowers_max_capacitance():
+    assert LOWERED, "no file with a max_capacitance below the default: the 90 % rule untested"
+
+
+@pytest.mark.parametrize("lib", LOWERED, ids=ids(LOWERED))
+@pytest.mark.parametrize("factor,ok", ((0.9001, True), (0.8999, False)))
+def test_limit_by_slew_edges_on_real_file(tmp_path, lib, factor, ok):
+    """Where max_capacitance is below the default, the largest simulated transition at it is at
+    least 90 % of max_transition: max_transition moved to just inside / just past."""
+    sims = sims_of(lib)
+    lb = liberty.read(lib)
+    n = 0
+    for cp in cells_of(lib, timed=True):
+        for out in cp.outputs:
+            cmax = lb.one("cell", cp.name).one("pin", out).num("max_capacitance")
+            if cmax >= lb.num("default_max_capacitance"):
+                continue
+            top = _largest_transition(sims, cp, out, cmax)
+            bad = _pin_edit(lib.read_text(), cp.name, out, "max_transition", top / factor)
+            _, lines = run_check(write(tmp_path, lib, bad), sims)
+            ln = line_of(lines, "limit_by_slew", f"{cp.name} {out} ")
+            assert ln.startswith("ok") == ok, ln
+            n += 1
+    assert n
+
+
+# ---------------------------------------------------------------- multi-input cells
+def test_side_inputs_from_function_and_when():
+    p = measure.Plan(CASE)
+    nand, nor = p.cell("swalt_nand2_1"), p.cell("swalt_nor2_1")
+    assert nand.arcs[("A", "Y")].side == {"B": 1}            # from the function
+    assert nand.arcs[("B", "Y")].side == {"A": 1}            # from when : "A"
+    assert nor.arcs[("A", "Y")].side == {"B": 0} and nor.arcs[("B", "Y")].side == {"A": 0}
+    assert nand.arcs[("A", "Y")].init == {"Y": 1} and nor.arcs[("B", "Y")].init == {"Y": 1}
+
+
+def test_arc_when_that_does_not_sensitise_is_refused(tmp_path):
+    bad = edit_cell(CASE.read_text(), "swalt_nand2_1", lambda x: x.replace('when : "A";\n        sdf_cond',
+                                                                            'when : "!A";\n        sdf_cond', 1))
+    fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    assert any("swalt_nand2_1" in f and "never depends on B" in f for f in fails), fails
+
+
+def _table_in(x, group, rel, kind):
+    """(start, end) of the values body of `kind` in the `group` of related pin `rel`, in x."""
+    g0, g1 = arc_group(x, group, rel)
+    s, e = _table_block(x[g0:g1], kind)
+    return s + g0, e + g0
+
+
+def _nand2_swap(text):
+    """The table bodies of nand2's A arc and B arc exchanged, all six tables."""
+    def edit(x):
+        for group, kinds in (("timing", plan.DELAY_TABLES), ("internal_power", plan.POWER_TABLES)):
+            for kind in kinds:
+                (sa, ea), (sb, eb) = _table_in(x, group, "A", kind), _table_in(x, group, "B", kind)
+                assert ea < sb
+                x = x[:sa] + x[sb:eb] + x[ea:sb] + x[sa:ea] + x[eb:]
+        return x
+    return edit_cell(text, "swalt_nand2_1", edit)
+
+
+NAND2 = files_with("swalt_nand2_1")
+
+
+@pytest.mark.parametrize("lib", NAND2, ids=ids(NAND2))
+def test_nand2_arcs_swapped_are_caught(tmp_path, lib):
+    """A's and B's tables exchanged: caught by the table figures, by more than the tolerance."""
+    sims = sims_of(lib)
+    bad = _nand2_swap(lib.read_text())
+    assert bad != lib.read_text()
+    fails, lines = run_check(write(tmp_path, lib, bad), sims)
+    nand = [ln for ln in judged(lines) if " swalt_nand2_1 " in ln and ln.split()[1] in
+            plan.DELAY_TABLES + plan.POWER_TABLES]
+    worst = max(nand, key=lambda ln: float(ln.split(" use ")[1].split()[0]))
+    use = float(worst.split(" use ")[1].split()[0])
+    print(f"{lib.name}: {sum(ln.startswith('FAIL') for ln in nand)} of {len(nand)} nand2 table figures fail; "
+          f"worst: {worst}")
+    assert use > 1 and all("swalt_nand2_1" in f for f in fails), fails
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "rise_power"):
+        assert any(f"FAIL {kind} " in f for f in fails), kind
+    # the worst entry is off by more than the tolerance itself: |lib - sim| > 3 % of sim, several times
+    assert use > 5, worst
+
+
+def _leak_values(lib, cell):
+    return {w: float(v) for w, v in re.findall(r'when\s*:\s*"([^"]*)";\s*value\s*:\s*([-\d.e+]+)',
+                                               edit_cell_text(lib.read_text(), cell))}
+
+
+def edit_cell_text(text, cell):
+    s, e = cell_span(text, cell)
+    return text[s:e]
+
+
+@pytest.mark.parametrize("lib", NAND2, ids=ids(NAND2))
+def test_leakage_when_states_swapped_are_caught(tmp_path, lib):
+    """Two when states of nand2 with different leakages exchanged: the leakage figures fail."""
+    vals = _leak_values(lib, "swalt_nand2_1")
+    (a, va), (b, vb) = list(vals.items())[:2]
+    assert abs(va / vb - 1) > 0.1, vals
+    bad = edit_cell(lib.read_text(), "swalt_nand2_1", swap_leak_states)
+    fails, _ = run_check(write(tmp_path, lib, bad), sims_of(lib))
+    assert any(f"FAIL leakage" in f and f"when {a} " in f for f in fails), fails
+    assert any(f"FAIL leakage" in f and f"when {b} " in f for f in fails), fails
+
+
+ST6 = files_with("swalt_st6")
+
+
+@pytest.mark.parametrize("lib", ST6, ids=ids(ST6))
+def test_st6_timing_sense_flipped_is_caught(tmp_path, lib):
+    bad = edit_cell(lib.read_text(), "swalt_st6", flip_sense)
+    fails, _ = run_check(write(tmp_path, lib, bad), sims_of(lib))
+    assert len(fails) == 1 and "FAIL timing_sense" in fails[0] and "swalt_st6" in fails[0], fails
+
+
+# ---------------------------------------------------------------- leakage when states
+def test_when_must_fix_one_state(tmp_path):
+    bad = edit_cell(CASE.read_text(), "swalt_nand2_1", lambda x: x.replace('when : "!A&!B";', 'when : "!A";', 1))
+    fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    assert any("when '!A' fixes 2 states of A/B" in f for f in fails), fails
+    bad = edit_cell(CASE.read_text(), "swalt_tist_k5", lambda x: x.replace('when : "!A&X";', 'when : "X";', 1))
+    fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    assert any("when 'X' fixes 2 states of A/X" in f for f in fails), fails
+
+
+def test_when_states_cover_every_input_state(tmp_path):
+    text = edit_cell_text(CASE.read_text(), "swalt_nand2_1")
+    s, e = [g for g in groups(text, "leakage_power") if '"A&B"' in text[g[0]:g[1]]][0]
+    bad = edit_cell(CASE.read_text(), "swalt_nand2_1", lambda x: x[:s] + x[e:])
+    fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    assert any("FAIL when_coverage" in f and "'A': 1, 'B': 1" in f for f in fails), fails
+
+
+def test_held_output_states_planned():
+    cp = measure.Plan(CASE).cell("swalt_tist_k5")
+    assert [(w, i, h) for w, i, h in cp.leak] == [("!A&!X", {"A": 0}, {"X": 0}), ("!A&X", {"A": 0}, {"X": 1}),
+                                                  ("A&!X", {"A": 1}, {"X": 0}), ("A&X", {"A": 1}, {"X": 1})]
+
+
+@pytest.mark.parametrize("share,ok", ((0.0999, True), (0.1001, False)))
+def test_held_level_edges(tmp_path, share, ok):
+    """The operating point of a when naming an output must hold it within 10 % of VDD: the recorded
+    level of K5's A=0, X=1 state moved to just inside / just past."""
+    sims = json.loads(json.dumps(measure.to_json(sims_of(CASE))))
+    sims = measure.from_json(sims)
+    key = ((("A", 0),), (("X", 1),))
+    sims["cells"]["swalt_tist_k5"]["leak"][key]["out"]["X"] = 1.8 - share * 1.8
+    _, lines = run_check(CASE, sims)
+    ln = line_of(lines, "op_level", "swalt_tist_k5 when !A&X X")
+    assert ln.startswith("ok") == ok, ln
+
+
+def test_when_naming_a_level_the_cell_cannot_hold_fails_by_simulation(tmp_path):
+    """The inverter's whens made to name its output at the other level ("!A&!Y", "A&Y"): the bench's
+    operating points (held by nodeset; four ops, the arcs' recorded runs kept) land on the level the
+    inverter holds, and both states fail."""
+    lib = VIEWLIB / "swalt_tt_025C_1v80.lib"
+    bad = edit_cell(lib.read_text(), "swalt_inv_1",
+                    lambda x: x.replace('when : "!A";', 'when : "!A&!Y";').replace('when : "A";', 'when : "A&Y";'))
+    path = write(tmp_path, lib, bad)
+    fresh = measure.simulate(path, PEXDIR, tmp_path / "runs", jobs=1, only={"swalt_inv_1": []})
+    fresh["cells"]["swalt_inv_1"]["arcs"] = sims_of(lib)["cells"]["swalt_inv_1"]["arcs"]
+    fails, lines = run_check(path, fresh)
+    assert len(fails) == 2 and all(f.startswith("FAIL op_level") for f in fails), fails
+    assert "when !A&!Y Y" in fails[0] and "when A&Y Y" in fails[1], fails
+
+
+# ---------------------------------------------------------------- cells without timing
+def _k5(text, fn):
+    return edit_cell(text, "swalt_tist_k5", fn)
+
+
+NOSWITCH_ATTR = {
+    "dont_use dropped": lambda t: _k5(t, lambda x: drop_line(x, "dont_use")),
+    "dont_use false": lambda t: _k5(t, lambda x: x.replace("dont_use : true", "dont_use : false")),
+    "swalt_noswitch dropped": lambda t: _k5(t, lambda x: drop_line(x, "swalt_noswitch")),
+    "swalt_noswitch empty": lambda t: _k5(t, lambda x: re.sub(r'swalt_noswitch : "[^"]*"', 'swalt_noswitch : ""', x)),
+    "swalt_noswitch not a string": lambda t: _k5(t, lambda x: re.sub(r'swalt_noswitch : "[^"]*"',
+                                                                     "swalt_noswitch : stuck", x)),
+    "define dropped": lambda t: drop_line(t, r"define \(swalt_noswitch"),
+}
+
+
+@pytest.mark.parametrize("damage", sorted(NOSWITCH_ATTR))
+def test_noswitch_attributes(tmp_path, damage):
+    bad = NOSWITCH_ATTR[damage](CASE.read_text())
+    fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    assert len(fails) == 1 and "FAIL noswitch_attr" in fails[0] and "swalt_tist_k5" in fails[0], fails
+
+
+def test_timed_cell_with_noswitch_is_refused(tmp_path):
+    bad = edit_cell(CASE.read_text(), "swalt_st6",
+                    lambda x: x.replace("    cell_leakage_power", '    swalt_noswitch : "stuck";\n    cell_leakage_power', 1))
+    fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    assert len(fails) == 1 and "swalt_st6: has timing yet carries swalt_noswitch" in fails[0], fails
+
+
+def test_internal_power_without_timing_is_refused(tmp_path):
+    text = CASE.read_text()
+    st6 = edit_cell_text(text, "swalt_st6")
+    s, e = arc_group(st6, "internal_power", "A")
+    power = st6[s:e]
+    bad = _k5(text, lambda x: x[:x.rindex("}", 0, x.rindex("}"))] + power + "\n    " + x[x.rindex("}", 0, x.rindex("}")):])
+    fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    assert any("swalt_tist_k5 X: internal_power without timing" in f for f in fails), fails
+
+
+def _edge_sims(edit):
+    """The case's recorded simulations with K5's A->X run edited by edit(figures)."""
+    sims = measure.from_json(json.loads(json.dumps(measure.to_json(sims_of(CASE)))))
+    cp = measure.Plan(CASE).cell("swalt_tist_k5")
+    edit(sims["cells"]["swalt_tist_k5"]["edges"][cp.noswitch[("A", "X")]])
+    return sims
+
+
+@pytest.mark.parametrize("share,ok", ((0.1001, True), (0.0999, False)))
+def test_noswitch_claim_edges(share, ok):
+    """The recorded stuck K5 moved to following the function on both edges, its closest approach to
+    the rail the function asks just outside (claim stands) / just inside (it switches) 10 % of VDD."""
+    def edit(f):
+        f["out"]["X"]["rise"]["to1"] = share * 1.8
+        f["out"]["X"]["fall"]["to0"] = 0.0
+    _, lines = run_check(CASE, _edge_sims(edit))
+    ln = line_of(lines, "noswitch", "swalt_tist_k5 ")
+    assert ln.startswith("ok") == ok, ln
+    if not ok:
+        assert "claims not to switch but switches" in ln
+
+
+@pytest.mark.parametrize("share,ok", ((0.0099, True), (0.0101, False)))
+def test_noswitch_settle_edges(share, ok):
+    def edit(f):
+        f["out"]["X"]["rise"]["drift"] = share * 1.8
+    _, lines = run_check(CASE, _edge_sims(edit))
+    ln = line_of(lines, "noswitch_settle", "swalt_tist_k5 A->X rise")
+    assert ln.startswith("ok") == ok, ln
+
+
+def test_stuck_k5_recorded_run():
+    """What the recorded run of the case's K5 shows: started at X=0 (A=0), X stays at 0 after the
+    rise of A (more than 10 % of VDD from VDD), and at 0 after the fall."""
+    sims = sims_of(CASE)
+    cp = measure.Plan(CASE).cell("swalt_tist_k5")
+    f = sims["cells"]["swalt_tist_k5"]["edges"][cp.noswitch[("A", "X")]]
+    assert f["start"]["X"] < 0.01 and f["out"]["X"]["rise"]["to1"] > 0.9 * 1.8, f
+    assert cp.edge_slew == 1.5 and cp.caps["A"] == cp.noswitch[("A", "X")]
+
+
+def _stuck_cases():
+    """(file, stuck cell, donor): a cell without timing and a timed single-input cell of the same
+    input pin name, in each file that has both."""
+    out = []
+    for lib in FILES:
+        cells = cells_of(lib)
+        stuck = [cp for cp in cells if not cp.timed and len(cp.inputs) == 1]
+        donor = [cp for cp in cells if cp.timed and len(cp.inputs) == 1 and len(cp.arcs) == 1]
+        for s in stuck[:1]:
+            d = [cp for cp in donor if cp.inputs == s.inputs]
+            if d:
+                out.append((lib, s.name, d[0].name))
+    return out
+
+
+STUCK = _stuck_cases()
+
+
+def test_a_stuck_case_exists():
+    assert any(lib == CASE for lib, _, _ in STUCK), STUCK
+
+
+def give_arc(text, stuck, donor):
+    """The stuck cell given the donor's timing and internal_power groups, dont_use/swalt_noswitch gone."""
+    cell = edit_cell_text(text, donor)
+    groups_text = ""
+    for kind in ("timing", "internal_power"):
+        (s, e), = groups(cell, kind)
+        groups_text += "      " + cell[s:e] + "\n"
+
+    def edit(x):
+        x = drop_line(drop_line(x, "dont_use"), "swalt_noswitch")
+        (out_s, out_e), = [g for g in groups(x, "pin") if "direction : output" in x[g[0]:g[1]]]
+        close = x.rindex("}", out_s, out_e)
+        return x[:close] + groups_text.lstrip() + "    " + x[close:]
+    return edit_cell(text, stuck, edit)
+
+
+@pytest.mark.parametrize("lib,stuck,donor", STUCK, ids=[f"{a.stem}-{b}" for a, b, _ in STUCK])
+def test_stuck_cell_given_an_arc_fails_by_simulation(tmp_path, lib, stuck, donor):
+    """The damaged file plans the stuck cell as timed; the bench simulates that cell's points (only
+    those, jobs 2) and finds the output does not switch: every table figure of it fails as not
+    measured. The other cells are judged on the recorded simulations and pass."""
+    bad = write(tmp_path, lib, give_arc(lib.read_text(), stuck, donor))
+    cp = measure.Plan(bad).cell(stuck)
+    assert cp.timed and len(cp.arcs) == 1
+    fresh = measure.simulate(bad, PEXDIR, tmp_path / "runs", jobs=2, cells=[stuck])
+    f = fresh["cells"][stuck]["arcs"]
+    assert f and all("does not switch" in x.get("error", "") for pts in f.values() for x in pts.values()), f
+    fails, lines = run_check(bad, measure.merge(sims_of(lib), fresh))
+    print("\n".join(fails))
+    assert all(stuck in x for x in fails), fails
+    for kind in plan.DELAY_TABLES + plan.POWER_TABLES:
+        assert any(x.startswith(f"FAIL {kind} ") and "does not switch" in x for x in fails), kind
+    assert any("FAIL timing_sense" in x for x in fails)
+
+
+def test_inverter_claiming_not_to_switch_fails_by_simulation(tmp_path):
+    """The inverter of the committed tt file given dont_use and swalt_noswitch, its timing dropped:
+    the bench's own transient shows it follows the function both ways."""
+    lib = VIEWLIB / "swalt_tt_025C_1v80.lib"
+    text = lib.read_text()
+    if "define (swalt_noswitch" not in text:
+        text = text.replace("  input_threshold_pct_rise", "  define (swalt_noswitch, cell, string);\n"
+                            "  input_threshold_pct_rise", 1)
+
+    def edit(x):
+        for kind in ("internal_power", "timing"):
+            (s, e), = groups(x, kind)
+            x = x[:s] + x[e:]
+        return x.replace("    cell_leakage_power", '    dont_use : true;\n    swalt_noswitch : "claimed";\n'
+                         "    cell_leakage_power", 1)
+    bad = write(tmp_path, lib, edit_cell(text, "swalt_inv_1", edit))
+    fresh = measure.simulate(bad, PEXDIR, tmp_path / "runs", jobs=2, cells=["swalt_inv_1"])
+    fails, lines = run_check(bad, fresh)
+    print("\n".join(lines))
+    assert [x for x in fails if "noswitch" in x] == [x for x in fails], fails
+    ln = line_of(lines, "noswitch", "swalt_inv_1 ")
+    assert ln.startswith("FAIL") and "claims not to switch but switches" in ln, ln
+
+
 # ---------------------------------------------------------------- the bench's own reader and corner
 def test_reader_and_corner_names():
     assert parse_name("ff_n40C_1v95") == ("ff", -40.0, 1.95)
@@ -276,22 +862,27 @@ def test_reader_and_corner_names():
     f = boolexpr.parse("!A & (B | C')")
     assert f({"A": 0, "B": 0, "C": 0}) == 1 and f({"A": 1, "B": 1, "C": 0}) == 0
     assert boolexpr.parse("A B")({"A": 1, "B": 0}) == 0 and boolexpr.parse("A ^ B")({"A": 1, "B": 0}) == 1
+    lb = liberty.read(CASE)
+    k5 = lb.one("cell", "swalt_tist_k5")
+    assert "swalt_noswitch" in k5.quoted and "dont_use" not in k5.quoted
+    assert ["swalt_noswitch", "cell", "string"] in lb.complex["define"]
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_corner_name_disagreeing_with_file_is_refused(tmp_path, corner):
-    text = (VIEWLIB / f"{corner}.lib").read_text()
+@pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
+def test_corner_name_disagreeing_with_file_is_refused(tmp_path, lib):
+    text = lib.read_text()
     bad = tmp_path / "bad.lib"
     bad.write_text(re.sub(r"(operating_conditions \([^)]*\) \{\s*process : \S+\s*temperature : )([-\d.]+)",
                           lambda m: m.group(1) + str(float(m.group(2)) + 10), text))
     with pytest.raises(liberty.LibertyError, match="temperature"):
-        libcheck.measure.Plan(bad)
+        measure.Plan(bad)
 
 
-def test_make_libcheck_end_to_end():
-    """The make target on the committed tt file, through the command line: the record of make's run
-    and the report it printed."""
-    r = rec("libcheck", "swalt_tt_025C_1v80")
+@pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
+def test_make_libcheck_end_to_end(lib):
+    """The make target on every file, through the command line: the record of make's run and the
+    report it printed."""
+    r = rec("libcheck", lib.stem)
     (report,) = [ROOT / k for k in r.outputs if k.endswith("report.txt")]
     out = report.read_text()
     print(out[-3000:])
@@ -300,6 +891,31 @@ def test_make_libcheck_end_to_end():
 
 
 # ---------------------------------------------------------------- the arc gate: max(5 %, 2 ps)
+@pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
+def test_arc_every_timed_cell(lib):
+    """make's arc step: one arc of every timed cell (its first), both delays; none for a cell without
+    timing."""
+    r, sims = recorded_sims("arc", lib)
+    timed = [cp.name for cp in cells_of(lib, timed=True)]
+    assert r.passed and r.counts["failed"] == 0, "\n".join(r.data["lines"])
+    assert r.counts["delays"] == 2 * len(timed) and r.data["point"] is None, r.data["lines"]
+    assert sorted(sims["cells"]) == sorted(timed)
+    lines = []
+    assert arc.check(lib, sims, out=lines.append) == []
+    assert sorted({ln.split()[2] for ln in lines}) == sorted(timed), lines
+
+
+def test_arc_not_simulated_fails():
+    """A point whose re-simulation failed is a failure of the gate, not a pass."""
+    r, sims = recorded_sims("arc", CASE)
+    sims = measure.from_json(json.loads(json.dumps(measure.to_json(sims))))
+    pts = sims["cells"]["swalt_st6"]["arcs"][("A", "Y")]
+    for k in pts:
+        pts[k] = {"error": "the output does not switch"}
+    fails = arc.check(CASE, sims, out=lambda _: None)
+    assert len(fails) == 2 and all("swalt_st6" in f and "not re-simulated" in f for f in fails), fails
+
+
 def recorded_arc(lib, points):
     """make's arc step on `lib`: one run holding the centre and --also 0,0; each point judged alone."""
     r, sims = recorded_sims("arc", lib)
@@ -307,18 +923,20 @@ def recorded_arc(lib, points):
     return lib, {pt: sims for pt in points}
 
 
-@pytest.fixture(scope="module")
-def arc_sims():
-    return recorded_arc(VIEWLIB / "swalt_tt_025C_1v80.lib", ((2, 2), (0, 0)))
+@pytest.fixture(scope="module", params=["swalt_tt_025C_1v80", CASE.stem])
+def arc_sims(request):
+    lib = VIEWLIB / f"{request.param}.lib" if request.param.startswith("swalt") else CASE
+    return recorded_arc(lib, ((2, 2), (0, 0)))
 
 
 def _arc_case(arc_sims, tmp_path, point, table_of):
     lib, sims = arc_sims
     s = sims[point]
-    sim = _sim_of(s, "cell_rise", *point, lib)
+    sim = sim_at(lib, s, "cell_rise", *point)[0]
     table = table_of(sim)
-    path = tmp_path / lib.name
-    path.write_text(set_table_value(lib.read_text(), "cell_rise", *point, table))
+    cp = cells_of(lib, timed=True)[0]
+    path = write(tmp_path, lib, edit_cell(lib.read_text(), cp.name,
+                                          lambda x: set_table_value(x, "cell_rise", *point, table)))
     lines = []
     fails = arc.check(path, s, point, out=lines.append)
     return sim, table, fails, lines
@@ -352,16 +970,16 @@ def test_arc_judge_numbers():
 
 
 def test_simulations_round_trip_through_json():
-    """What make's libcheck and arc steps keep in their records: every key the judgement reads (plan,
-    arcs by (related, output), points by (slew, load), leakage by input state) and every float, exact."""
-    import json
-    sims = {"plan": ("tt_025C_1v80", "tt", 25.0, 1.8, (1e-9, 1e-9, 1e-12), (0.5, 0.2, (0.1 / 3, 1))),
-            "corner": "tt_025C_1v80 (tt models, 25 C, 1.8 V)",
-            "cells": {"swalt_inv_1": {
-                "leak": {(("A", 0),): {"gnd_w": 2.0181e-16 / 3, "sup_w": 1e-16}, (("A", 1),): {"gnd_w": 4.75e-13}},
-                "arcs": {("A", "Y"): {(0.01, 0.0005): {"sense": "negative_unate", "cell_rise": 0.1 / 7},
-                                      (0.15, 0.007): {"sense": "negative_unate", "cell_rise": 2 / 3}}}}}}
-    back = libcheck.measure.from_json(json.loads(json.dumps(libcheck.measure.to_json(sims))))
+    """What make's libcheck and arc steps keep in their records: every key the judgement reads
+    (plans, arcs by (related, output), points by (slew, load), leakage by (inputs, held outputs),
+    edge runs by (related, side, start)) and every float, exact."""
+    sims = sims_of(CASE)
+    back = measure.from_json(json.loads(json.dumps(measure.to_json(sims))))
     assert back == sims
-    assert back["cells"]["swalt_inv_1"]["arcs"][("A", "Y")][(0.15, 0.007)]["cell_rise"] == 2 / 3
-    assert back["cells"]["swalt_inv_1"]["leak"][(("A", 0),)]["gnd_w"] == 2.0181e-16 / 3
+    made = {"plan": {"global": ("tt_025C_1v80", "tt", 25.0, 1.8), "cells": {"x": ("x", (("A", 0),), True)}},
+            "corner": "tt", "cells": {"x": {
+                "leak": {((("A", 0),), (("X", 1),)): {"gnd_w": 2.0181e-16 / 3, "out": {"X": 1.8}}},
+                "arcs": {("A", "Y"): {(0.15, 0.007): {"sense": "negative_unate", "cell_rise": 2 / 3},
+                                      (0.01, 0.001): {"error": "the output does not switch"}}},
+                "edges": {("A", (), (("X", 0),)): {"out": {"X": {"rise": {"to1": 1 / 7}}}}}}}}
+    assert measure.from_json(json.loads(json.dumps(measure.to_json(made)))) == made

@@ -14,8 +14,39 @@ Floors (absolute), by kind:
   supply. fall_power crosses zero (the kit split takes C*V^2/2 off an edge whose supply energy can
   be smaller), so a ratio alone is meaningless there. C*V^2/2 at the smallest load is the smallest
   switching energy a tool books for one edge; an error below 3 % of it is below 3 % of that.
+
+Limits (libbench/fit.py, libcheck.py):
+- a simulated transition may pass its output pin's max_transition by REL of the limit (the share the
+  figures allow), and no more: sim <= max_transition * (1 + REL);
+- where an output pin's max_capacitance is below default_max_capacitance the limit was set by the
+  transition, so the largest simulated transition at that load is at least NEAR of max_transition;
+- a level "reaches" a rail when it comes within LEVEL * VDD of it (the claim of a cell not to switch,
+  the output level an operating point holds);
+- an output held after an input edge is settled when it drifts by at most DRIFT * VDD over the last
+  10 ns of the hold (measure.DRIFT_S);
+- pin limits and the last index of each table are compared exactly (the same number written twice).
 """
 REL = 0.03
+NEAR = 0.90
+LEVEL = 0.10
+DRIFT = 0.01
+
+
+def within_limit(sim, limit):
+    return sim <= limit * (1 + REL)
+
+
+def near_limit(largest, limit):
+    return largest >= NEAR * limit
+
+
+def settled(drift, vdd):
+    return drift <= DRIFT * vdd
+
+
+def reaches(distance, vdd):
+    """A level `distance` volts from a rail is at that rail."""
+    return distance <= LEVEL * vdd
 
 
 def power_floor(c_min, vdd):
@@ -65,8 +96,11 @@ class Report:
 
     def text(self, kind, where, lib, sim):
         """A named value (timing_sense, a limit) that must be equal."""
-        ok = lib == sim
-        line = f"{'ok  ' if ok else 'FAIL'} {kind:17s} {where:34s} liberty {lib} simulated/spec {sim}"
+        return self.check(kind, where, lib == sim, f"liberty {lib} simulated/spec {sim}")
+
+    def check(self, kind, where, ok, detail):
+        """A pass/fail judgement other than a figure's ratio (limits, fit, claims, levels)."""
+        line = f"{'ok  ' if ok else 'FAIL'} {kind:17s} {where:34s} {detail}"
         self.out(line)
         n = self.named.setdefault(kind, [0, 0])
         n[0] += 1
@@ -88,4 +122,4 @@ class Report:
             r = f"{ratio:.4f}" if ratio is not None else "n/a"
             self.out(f"  {kind:17s} worst ratio {r:>8s} ({where})   worst use {use:.2f} ({uwhere})")
         for kind, (n, bad) in sorted(self.named.items()):
-            self.out(f"  {kind:17s} {n - bad} of {n} equal")
+            self.out(f"  {kind:17s} {n - bad} of {n} pass")

@@ -5,7 +5,8 @@ A hand-written scanner over the characters (no regular expressions), then a recu
     group     := NAME '(' args ')' '{' statement* '}'
     statement := NAME ':' value ';'? | NAME '(' args ')' ';' | group
 A group becomes a Node with .kind, .name (first argument or ''), .simple {name: text},
-.complex {name: [args...]} and .children (in file order).
+.quoted (the simple attributes whose value was a quoted string), .complex {name: [args...]} and
+.children (in file order).
 """
 
 
@@ -61,6 +62,7 @@ class Node:
         self.kind, self.args, self.line = kind, args, line
         self.name = args[0] if args else ""
         self.simple, self.complex, self.children = {}, {}, []
+        self.quoted = set()
 
     def groups(self, kind, name=None):
         return [g for g in self.children if g.kind == kind and (name is None or g.name == name)]
@@ -131,6 +133,8 @@ class _Reader:
             if name in parent.simple:
                 raise LibertyError(f"line {line}: {name} given twice in {parent.where()}")
             parent.simple[name] = t[1]
+            if t[0] == "str":
+                parent.quoted.add(name)
             if self.peek()[0] == ";":
                 self.take(";")
         elif nxt == "(":

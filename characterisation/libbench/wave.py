@@ -33,3 +33,9 @@ def integral(t, y, t0, t1):
         raise WaveError(f"integral window [{t0:.4g}, {t1:.4g}] outside the run [{t[0]:.4g}, {t[-1]:.4g}]")
     pts = [(t0, at(t, y, t0))] + [(tk, yk) for tk, yk in zip(t, y) if t0 < tk < t1] + [(t1, at(t, y, t1))]
     return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))
+
+
+def closest(t, y, target, t0, t1):
+    """Smallest |y - target| over [t0, t1] (the ends interpolated)."""
+    pts = [at(t, y, t0), at(t, y, t1)] + [yk for tk, yk in zip(t, y) if t0 < tk < t1]
+    return min(abs(v - target) for v in pts)

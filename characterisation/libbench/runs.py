@@ -1,0 +1,95 @@
+"""The bench's decks: one device under test per deck, one deck per run, waveforms out by wrdata.
+
+- edge_run: the related input rises, is held, falls, is held; the other inputs at fixed levels; the
+  outputs start at the levels the plan gives (a .nodeset for the operating point before the
+  transient, so a bistable cell starts where the function says and not on its middle equilibrium).
+  A PULSE source (not PWL) whose ramp is built from the file's slew thresholds and derate.
+- leak_run: one operating point of one state: inputs fixed, outputs the `when` names held by
+  .nodeset; prints the ground- and supply-side currents and every output's voltage.
+"""
+import pathlib
+
+from . import spice
+
+# Timed runs: the input is held this long after each edge; the output must have settled to within
+# SETTLE of its rail by the end of the hold (so the edge energy is complete).
+HOLD_S = 15e-9
+DELAY_S = 0.2e-9
+SETTLE = 1e-4
+# Runs of a cell that claims not to switch: held longer (a slow cell gets time to get there), each
+# hold checked to be settled by the caller.
+NOSWITCH_HOLD_S = 40e-9
+
+
+def _nodes(cp):
+    return {p: f"n_{p.lower()}" for p in list(cp.pg) + cp.inputs + cp.outputs}
+
+
+def _pg_sources(cp):
+    return "".join(f"v_{p.lower()} n_{p.lower()} 0 {v:g}\n" for p, (_, v) in sorted(cp.pg.items()))
+
+
+def _nodeset(cp, levels):
+    if not levels:
+        return ""
+    return ".nodeset " + " ".join(f"v(n_{o.lower()})={cp.vdd * v:g}" for o, v in sorted(levels.items())) + "\n"
+
+
+def edge_run(plan, cp, netlist, rel, side, init, slew, load, rundir, hold=HOLD_S, max_step=1e-12):
+    """One transient: `rel` rises at DELAY_S, falls after `hold`, is held again; slew in the file's
+    time unit, load in its capacitance unit (0: none)."""
+    u, tr = plan.units, plan.trips
+    vdd = cp.vdd
+    r_up = tr.ramp(slew * u.time, True)
+    r_dn = tr.ramp(slew * u.time, False)
+    t_dn = DELAY_S + r_up + hold            # falling edge starts
+    t_end = t_dn + r_dn + hold
+    step = min(max_step, min(r_up, r_dn) / 60)
+    srcs = _pg_sources(cp)
+    for i in cp.inputs:
+        if i != rel:
+            srcs += f"v_{i.lower()} n_{i.lower()} 0 {vdd * side[i]:g}\n"
+    srcs += (f"v_{rel.lower()} n_{rel.lower()} 0 pulse(0 {vdd:g} {DELAY_S:.6g} {r_up:.6g} {r_dn:.6g} "
+             f"{hold:.6g} {2 * t_end:.6g})\n")
+    vecs = [f"v(n_{rel.lower()})", f"i(v_{rel.lower()})"] + [f"v(n_{o.lower()})" for o in cp.outputs] + \
+        [f"i(v_{p.lower()})" for p in sorted(cp.pg)]
+    cload = "".join(f"c_load_{o.lower()} n_{o.lower()} 0 {load * u.cap:.6g}\n" for o in cp.outputs) if load else ""
+    deck = (spice.head(f"libcheck {cp.name} {rel} edges slew {slew:g} load {load:g}", plan.corner,
+                       netlist, spice.TRAN_OPTIONS)
+            + srcs + spice.dut(cp.name, spice.subckt_ports(netlist, cp.name), _nodes(cp)) + cload
+            + _nodeset(cp, init)
+            + f".control\ntran {step:.6g} {t_end + 0.1e-9:.6g} 0 {step:.6g}\nwrdata wave.txt {' '.join(vecs)}\n"
+            + ".endc\n.end\n")
+    (path,) = spice.run(rundir, deck, ["wave.txt"])
+    w = spice.read_wrdata(path, vecs)
+    return dict(w=w, vin=vecs[0], iin=vecs[1], vout={o: f"v(n_{o.lower()})" for o in cp.outputs},
+                t_up=DELAY_S, t_dn=t_dn, t_end=t_end, r_up=r_up, r_dn=r_dn)
+
+
+def leak_run(plan, cp, netlist, inputs, held, rundir):
+    """Operating point of one state -> {gnd_w, sup_w, out: {pin: V}}."""
+    vdd = cp.vdd
+    gnd = [p for p, (_, v) in cp.pg.items() if v == 0]
+    sup = [p for p, (_, v) in cp.pg.items() if v > 0]
+    ctl = ["op",
+           # ground side: current leaving the cell through every 0 V pg pin
+           f"let lk_g = {' + '.join(f'i(v_{p.lower()})' for p in gnd)}",
+           # supply side (for the energy's static part): current the >0 V sources deliver
+           f"let lk_s = -({' + '.join(f'{cp.pg[p][1]:g} * i(v_{p.lower()})' for p in sup)})"]
+    ctl += [f"let lk_o_{o.lower()} = v(n_{o.lower()})" for o in cp.outputs]
+    ctl += ["print lk_g lk_s " + " ".join(f"lk_o_{o.lower()}" for o in cp.outputs)]
+    srcs = _pg_sources(cp) + "".join(f"v_{i.lower()} n_{i.lower()} 0 {vdd * inputs[i]:g}\n" for i in cp.inputs)
+    deck = (spice.head(f"libcheck {cp.name} leakage {inputs} held {held}", plan.corner, netlist,
+                       spice.OP_OPTIONS) + srcs
+            + spice.dut(cp.name, spice.subckt_ports(netlist, cp.name), _nodes(cp)) + _nodeset(cp, held)
+            + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+    spice.run(rundir, deck, [])
+    got = {}
+    for ln in (pathlib.Path(rundir) / "ngspice.log").read_text().splitlines():
+        f = ln.split()
+        if len(f) == 3 and f[1] == "=" and f[0].startswith("lk_"):
+            got[f[0]] = float(f[2])
+    need = ["lk_g", "lk_s"] + [f"lk_o_{o.lower()}" for o in cp.outputs]
+    if any(n not in got for n in need):
+        raise spice.SimError(f"{rundir}: operating point not printed ({sorted(got)})")
+    return dict(gnd_w=vdd * got["lk_g"], sup_w=got["lk_s"], out={o: got[f"lk_o_{o.lower()}"] for o in cp.outputs})
