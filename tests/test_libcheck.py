@@ -232,7 +232,7 @@ def sim_at(lib, sims, kind, i, j):
 
 
 # ---------------------------------------------------------------- every file as make checked it
-def test_unchanged_file_passes(bench):
+def test_unchanged_committed_file_passes(bench):
     """make's verdict on the file, and the same verdict from the recorded simulations (the record
     keeps every figure the judgement needs)."""
     lib, sims = bench
@@ -454,6 +454,15 @@ def test_limit_rules_numbers(limit):
     assert compare.near_limit(0.9001 * limit, limit) and not compare.near_limit(0.8999 * limit, limit)
     assert compare.reaches(0.0999 * limit, limit) and not compare.reaches(0.1001 * limit, limit)
     assert compare.settled(0.0099 * limit, limit) and not compare.settled(0.0101 * limit, limit)
+
+
+@pytest.mark.parametrize("limit", (1.5, 0.1, 0.048))
+def test_pin_limit_and_fit_numbers(limit):
+    """A pin's limit at most the default, no margin; a table's last index the pin's limit exactly:
+    equal passes, the next float either way fails (above only for the pin limit)."""
+    up, down = math.nextafter(limit, math.inf), math.nextafter(limit, 0)
+    assert compare.not_above(limit, limit) and compare.not_above(down, limit) and not compare.not_above(up, limit)
+    assert compare.same(limit, limit) and not compare.same(up, limit) and not compare.same(down, limit)
 
 
 # ---------------------------------------------------------------- limits and table fit, real file
@@ -685,7 +694,7 @@ def test_when_naming_a_level_the_cell_cannot_hold_fails_by_simulation(tmp_path):
     path = write(tmp_path, lib, bad)
     fresh = measure.simulate(path, PEXDIR, tmp_path / "runs", jobs=1, only={"swalt_inv_1": []})
     fresh["cells"]["swalt_inv_1"]["arcs"] = sims_of(lib)["cells"]["swalt_inv_1"]["arcs"]
-    fails, lines = run_check(path, fresh)
+    fails, lines = run_check(path, measure.merge(sims_of(lib), fresh))
     assert len(fails) == 2 and all(f.startswith("FAIL op_level") for f in fails), fails
     assert "when !A&!Y Y" in fails[0] and "when A&Y Y" in fails[1], fails
 
@@ -714,8 +723,8 @@ def test_noswitch_attributes(tmp_path, damage):
 
 
 def test_timed_cell_with_noswitch_is_refused(tmp_path):
-    bad = edit_cell(CASE.read_text(), "swalt_st6",
-                    lambda x: x.replace("    cell_leakage_power", '    swalt_noswitch : "stuck";\n    cell_leakage_power', 1))
+    note = '    swalt_noswitch : "stuck";\n    cell_leakage_power'
+    bad = edit_cell(CASE.read_text(), "swalt_st6", lambda x: x.replace("    cell_leakage_power", note, 1))
     fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
     assert len(fails) == 1 and "swalt_st6: has timing yet carries swalt_noswitch" in fails[0], fails
 
@@ -725,7 +734,12 @@ def test_internal_power_without_timing_is_refused(tmp_path):
     st6 = edit_cell_text(text, "swalt_st6")
     s, e = arc_group(st6, "internal_power", "A")
     power = st6[s:e]
-    bad = _k5(text, lambda x: x[:x.rindex("}", 0, x.rindex("}"))] + power + "\n    " + x[x.rindex("}", 0, x.rindex("}")):])
+
+    def edit(x):
+        (s, e), = [g for g in groups(x, "pin") if "direction : output" in x[g[0]:g[1]]]
+        close = x.rindex("}", s, e)
+        return x[:close] + power + "\n    " + x[close:]
+    bad = _k5(text, edit)
     fails, _ = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
     assert any("swalt_tist_k5 X: internal_power without timing" in f for f in fails), fails
 
@@ -786,11 +800,12 @@ def _stuck_cases():
     return out
 
 
-STUCK = _stuck_cases()
+# The simulating damage runs on one file: the committed tt view where it has a stuck cell, else the case.
+STUCK = sorted(_stuck_cases(), key=lambda c: (c[0] != VIEWLIB / "swalt_tt_025C_1v80.lib", c[0] != CASE))[:1]
 
 
 def test_a_stuck_case_exists():
-    assert any(lib == CASE for lib, _, _ in STUCK), STUCK
+    assert STUCK and any(lib == CASE for lib, _, _ in _stuck_cases()), STUCK
 
 
 def give_arc(text, stuck, donor):
@@ -845,7 +860,7 @@ def test_inverter_claiming_not_to_switch_fails_by_simulation(tmp_path):
                          "    cell_leakage_power", 1)
     bad = write(tmp_path, lib, edit_cell(text, "swalt_inv_1", edit))
     fresh = measure.simulate(bad, PEXDIR, tmp_path / "runs", jobs=2, cells=["swalt_inv_1"])
-    fails, lines = run_check(bad, fresh)
+    fails, lines = run_check(bad, measure.merge(sims_of(lib), fresh))
     print("\n".join(lines))
     assert [x for x in fails if "noswitch" in x] == [x for x in fails], fails
     ln = line_of(lines, "noswitch", "swalt_inv_1 ")

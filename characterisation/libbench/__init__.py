@@ -1,1 +1,1 @@
-"""Independent Liberty bench: reader, corner, decks, waveform arithmetic, figures, comparison."""
+"""Independent Liberty bench: reader, corner, plan, decks, waveform arithmetic, figures, limits, comparison."""

@@ -6,10 +6,12 @@ method (source element, window, integration, time points); on the inverter at tt
 bench and the characterisation agreed within 0.12 % on every table and capacitance figure.
 
 Floors (absolute), by kind:
-- time, capacitance, leakage: none. No checked delay or transition lies near zero (the smallest in
-  magnitude are about 10 ps; ff's slow-input fall delay is -70 ps), and leakage is read on the
-  ground side, where node voltages near 0 V resolve even the 2.9 fA A=0 state at ff to better than
-  0.1 % (measure.py), so a pure ratio is both meaningful and sharp.
+- time, capacitance, leakage: none. Leakage is read on the ground side, where node voltages near 0 V
+  resolve even the 13 aA state of nand2 at ff to better than 0.1 % (measure.py, spice.OP_OPTIONS).
+  A delay can lie near zero: swalt_inv_1's cell_fall at slew 1.5 ns and the smallest load is 0.36 ps at
+  tt, and the bench's own reading of it moved by 0.013 ps (3.6 %) between a 1 ps and a 0.25 ps time
+  step, so there the ratio asks more than the bench resolves and such an entry fails (an open question
+  for a time floor; none is taken here).
 - internal energy: REL * C_min * V^2 / 2, with C_min the smallest load index of the table and V the
   supply. fall_power crosses zero (the kit split takes C*V^2/2 off an edge whose supply energy can
   be smaller), so a ratio alone is meaningless there. C*V^2/2 at the smallest load is the smallest
@@ -30,6 +32,16 @@ REL = 0.03
 NEAR = 0.90
 LEVEL = 0.10
 DRIFT = 0.01
+
+
+def not_above(value, limit):
+    """A pin's own limit against the library default: no margin."""
+    return value <= limit
+
+
+def same(a, b):
+    """The last index of a table against the pin limit it must end at: the same number."""
+    return a == b
 
 
 def within_limit(sim, limit):

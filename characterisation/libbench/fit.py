@@ -46,7 +46,8 @@ def check_pins(plan, rep):
                 except LibertyError as e:
                     rep.error(f"{cell.name} {pin.name}: {e}")
                     continue
-                rep.check("pin_limit", f"{cell.name} {pin.name} {attr}", v <= d, f"{v!r} <= {default} {d!r}")
+                rep.check("pin_limit", f"{cell.name} {pin.name} {attr}", compare.not_above(v, d),
+                          f"{v!r} <= {default} {d!r}")
 
 
 def tables(pin):
@@ -81,9 +82,9 @@ def check_tables(plan, rep):
                 except LibertyError as e:
                     rep.error(f"{where}: {e}")
                     continue
-                rep.check("table_fit", where + " slew", s_idx[-1] == want_s,
+                rep.check("table_fit", where + " slew", compare.same(s_idx[-1], want_s),
                           f"last slew index {s_idx[-1]!r} == max_transition of {rel} {want_s!r}")
-                rep.check("table_fit", where + " load", l_idx[-1] == want_l,
+                rep.check("table_fit", where + " load", compare.same(l_idx[-1], want_l),
                           f"last load index {l_idx[-1]!r} == max_capacitance of {pin.name} {want_l!r}")
 
 
@@ -106,7 +107,8 @@ def check_transitions(plan, cell, res, rep):
                 continue
             for (s, c), f in pts.items():
                 if "error" not in f:
-                    seen += [(f[k], f"{rel}->{out} {k} s={s:g} c={c:g}", c) for k in ("rise_transition", "fall_transition")]
+                    seen += [(f[k], f"{rel}->{out} {k} s={s:g} c={c:g}", c)
+                             for k in ("rise_transition", "fall_transition")]
         where = f"{cell.name} {pin.name}"
         if not seen:
             rep.error(f"{where}: no simulated transition to hold against max_transition")

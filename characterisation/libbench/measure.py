@@ -20,11 +20,15 @@ A run that fails (ngspice, or a waveform the figures cannot be read from) is kep
 and judged as a failure of that point.
 """
 import pathlib
+from functools import partial
 
-from . import runs, spice, wave
+from . import compare, runs, spice, wave
 from .plan import (DELAY_TABLES, POWER_TABLES, Plan, Trips, Units, five_points,  # noqa: F401 (re-exported)
                    items)
 
+# Runs of a cell that claims not to switch: nothing is timed on them, so a coarser step than the timed
+# runs' 1 ps; the input charge integrates over settled states.
+NOSWITCH_STEP_S = 2e-12
 # The drift of a held output is read over the last DRIFT_S of each window (judged by compare.settled).
 DRIFT_S = 10e-9
 
@@ -37,20 +41,21 @@ def figures(plan, cp, arc, a, slew, load, run, leak):
     w = run["w"]
     t = w["time"]
     vin, vout, iin = w[run["vin"]], w[run["vout"][out]], w[run["iin"]]
-    # settled before each edge and at the end; the output must have moved to the other rail
+    # the output must be at a rail (within compare.LEVEL of VDD) before each edge and at the end, and move
+    # to the other rail on each edge; then settled there (within SETTLE), so the edge energy is complete
     marks = {"start": run["t_up"], "before fall": run["t_dn"], "end": run["t_end"]}
     lvl = {}
     for m, x in marks.items():
         y = wave.at(t, vout, x)
-        if abs(y) < runs.SETTLE * vdd:
-            lvl[m] = 0
-        elif abs(y - vdd) < runs.SETTLE * vdd:
-            lvl[m] = 1
-        else:
-            raise wave.WaveError(f"output {y:.4g} V at {m} ({x * 1e9:.3g} ns) is not settled at a rail")
-    if lvl["start"] == lvl["before fall"] or lvl["before fall"] == lvl["end"]:
-        raise wave.WaveError(f"the output does not switch: {out} at {lvl['start']}, {lvl['before fall']}, "
-                             f"{lvl['end']} (start, after the rise of {rel}, after its fall)")
+        lvl[m] = 0 if y < compare.LEVEL * vdd else 1 if y > (1 - compare.LEVEL) * vdd else None
+    if None in lvl.values() or lvl["start"] == lvl["before fall"] or lvl["before fall"] == lvl["end"]:
+        got = ", ".join(f"{wave.at(t, vout, x):.4g} V" for x in marks.values())
+        raise wave.WaveError(f"the output does not switch: {out} at {got} (start, after the rise of {rel}, "
+                             "after its fall)")
+    for m, x in marks.items():
+        y = wave.at(t, vout, x)
+        if abs(y - lvl[m] * vdd) >= runs.SETTLE * vdd:
+            raise wave.WaveError(f"output {y:.4g} V at {m} ({x * 1e9:.3g} ns) is not settled at its rail")
     # input rises first: output falls -> negative unate
     sense = "negative_unate" if lvl["before fall"] == 0 else "positive_unate"
     edges = {"up": (run["t_up"], True, run["t_dn"]), "dn": (run["t_dn"], False, run["t_end"])}
@@ -118,10 +123,10 @@ def edge_figures(plan, cp, run):
     return f
 
 
-def _guard(fn):
-    """A run's result, or {'error': why} when ngspice or the waveform reading fails."""
+def _guard(fn, *args):
+    """fn(*args), or {'error': why} when ngspice or the waveform reading fails."""
     try:
-        return fn()
+        return fn(*args)
     except (spice.SimError, wave.WaveError) as e:
         return {"error": str(e)}
 
@@ -147,22 +152,18 @@ def simulate(lib_path, pexdir, rundir, jobs=2, cells=None, only=None):
             raise spice.SimError(f"{netlist} not found (make -C signoff pex, or PEXDIR=)")
         d = rundir / cp.name
         for key, (ins, held) in cp.leak_runs.items():
-            todo[(cp.name, "leak", key)] = (lambda cp=cp, n=netlist, i=ins, h=held, r=d / f"leak_{_bits(ins)}_held_{_bits(held)}":
-                                            _guard(lambda: runs.leak_run(plan, cp, n, i, h, r)))
+            todo[(cp.name, "leak", key)] = partial(_guard, runs.leak_run, plan, cp, netlist, ins, held,
+                                                   d / f"leak_{_bits(ins)}_held_{_bits(held)}")
         for arc, a in cp.arcs.items():
             pts = a.points if only is None else [p for x, p in only.get(cp.name, []) if x == arc]
             for (s, c) in pts:
-                r = d / f"{arc[0]}_{arc[1]}_s{s:g}_c{c:g}"
-                todo[(cp.name, "arc", arc, (s, c))] = (lambda cp=cp, n=netlist, a=a, arc=arc, s=s, c=c, r=r:
-                                                      _guard(lambda: runs.edge_run(plan, cp, n, arc[0], a.side,
-                                                                                   a.init, s, c, r)))
+                todo[(cp.name, "arc", arc, (s, c))] = partial(_guard, runs.edge_run, plan, cp, netlist, arc[0], a.side,
+                                                              a.init, s, c, d / f"{arc[0]}_{arc[1]}_s{s:g}_c{c:g}")
         if only is None:
             for key, (rel, side, init) in cp.edges.items():
                 r = d / f"edges_{rel}_side_{_bits(side)}_init_{_bits(init)}"
-                todo[(cp.name, "edge", key)] = (lambda cp=cp, n=netlist, rel=rel, side=side, init=init, r=r:
-                                                _guard(lambda: runs.edge_run(plan, cp, n, rel, side, init,
-                                                                             cp.edge_slew, 0, r,
-                                                                             runs.NOSWITCH_HOLD_S, 2e-12)))
+                todo[(cp.name, "edge", key)] = partial(_guard, runs.edge_run, plan, cp, netlist, rel, side, init,
+                                                       cp.edge_slew, 0, r, runs.NOSWITCH_HOLD_S, NOSWITCH_STEP_S)
     raw = spice.run_many(todo, jobs)
     out = {}
     for cp in chosen:
@@ -175,10 +176,10 @@ def simulate(lib_path, pexdir, rundir, jobs=2, cells=None, only=None):
                 continue
             if k[1] == "arc":
                 arc, (s, c) = k[2], k[3]
-                f = v if "error" in v else _guard(lambda: figures(plan, cp, arc, cp.arcs[arc], s, c, v, res["leak"]))
+                f = v if "error" in v else _guard(figures, plan, cp, arc, cp.arcs[arc], s, c, v, res["leak"])
                 res["arcs"].setdefault(arc, {})[(s, c)] = f
             elif k[1] == "edge":
-                res["edges"][k[2]] = v if "error" in v else _guard(lambda: edge_figures(plan, cp, v))
+                res["edges"][k[2]] = v if "error" in v else _guard(edge_figures, plan, cp, v)
         out[cp.name] = res
     key = plan.key()
     return dict(plan={"global": key["global"], "cells": {cp.name: key["cells"][cp.name] for cp in chosen}},

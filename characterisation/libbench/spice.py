@@ -1,7 +1,9 @@
-"""Decks and ngspice runs of the bench: one device under test per deck, waveforms out by wrdata.
+"""ngspice for the bench: the deck head (models, netlist, corner temperature, options), the DUT line,
+one run per folder, the waveforms ngspice writes (wrdata), and runs side by side.
 
 Nothing here measures: ngspice only simulates and writes the raw waveforms; crossings and integrals
-are found in Python (wave.py). One folder per job; ngspice single-threaded via .spiceinit.
+are found in Python (wave.py). One folder per job; ngspice single-threaded via .spiceinit. The decks
+themselves are in runs.py.
 """
 import concurrent.futures
 import pathlib
@@ -17,12 +19,13 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 # Tight tolerances (TOOL-FACTS): transients at fA-level abstol stall on mA edges, so 1e-15 A there
 # (a static fA current over a 15 ns window is 1e-8 of the smallest edge energy).
 TRAN_OPTIONS = "gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7 chgtol=1e-20 itl1=1000 itl2=1000 method=gear"
-# Leakage operating points: gmin is a conductance across every junction, so gmin=1e-15 S adds
-# gmin*VDD (about 2 fA) through the off NMOS's drain junction -- 40 % of the A=0 leakage at
-# ff_n40C_1v95 and 1.6 % at tt. At 1e-18 S the leakage moved by less than 0.1 % against 1e-21 S at
-# tt, ss and ff, so 1e-18 S gives the device's own leakage; abstol well below that current.
-OP_OPTIONS = "gmin=1e-18 abstol=1e-20 reltol=1e-4 vntol=1e-7 itl1=1000 itl2=1000"
-
+# Leakage operating points: gmin is a conductance across every junction, so it adds gmin * V through
+# every off junction. At gmin=1e-18 S the ground-side current of swalt_nand2_1 at A=0, B=0, ff_n40C_1v95
+# (13 aA, the smallest state of the nine cells) read 15.6 % high, and the inverter's A=0 there 2 % high,
+# against gmin=1e-24 S; at 1e-22 S every one of the 69 operating points of the nine cells at tt, ss and ff
+# (held states included) was within 3e-5 of its 1e-24 S value, the output levels equal. abstol well below
+# the smallest current.
+OP_OPTIONS = "gmin=1e-22 abstol=1e-26 reltol=1e-4 vntol=1e-7 itl1=1000 itl2=1000"
 
 class SimError(Exception):
     pass

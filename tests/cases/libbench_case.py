@@ -179,7 +179,8 @@ def cell_text(name, spec, sims):
               "(test case; the bench's own simulation)\";\n")
     t += f"    cell_leakage_power : {num(sum(lk(w) for w in ws) / len(ws))};\n"
     for w in ws:
-        t += f"    leakage_power () {{\n      when : \"{w}\";\n      value : {num(lk(w))};\n      related_pg_pin : VPWR;\n    }}\n"
+        t += (f"    leakage_power () {{\n      when : \"{w}\";\n      value : {num(lk(w))};\n"
+              "      related_pg_pin : VPWR;\n    }\n")
     t += PG
     for p in spec["ins"]:
         caps = dict(rise_capacitance=0.0, fall_capacitance=0.0)

@@ -59,25 +59,25 @@ library (swalt_libbench_tt_025C_1v80) {
   cell (swalt_nand2_1) {
     area : 2.7600;
     cell_footprint : "swalt_nand2";
-    cell_leakage_power : 0.000130956;
+    cell_leakage_power : 0.000130951;
     leakage_power () {
       when : "!A&!B";
-      value : 1.03321e-05;
+      value : 1.03288e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A&B";
-      value : 3.92438e-05;
+      value : 3.92406e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&!B";
-      value : 3.47507e-05;
+      value : 3.47422e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.000439498;
+      value : 0.000439491;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -102,18 +102,18 @@ library (swalt_libbench_tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00487343;
-      rise_capacitance : 0.00487351;
-      fall_capacitance : 0.00487335;
+      capacitance : 0.00442108;
+      rise_capacitance : 0.00442118;
+      fall_capacitance : 0.00442099;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00474966;
-      rise_capacitance : 0.00477128;
-      fall_capacitance : 0.00472805;
+      capacitance : 0.00429415;
+      rise_capacitance : 0.0043158;
+      fall_capacitance : 0.0042725;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -131,44 +131,44 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0517218, 0.0653951, 0.107634, 0.253662, 0.857024", \
-            "0.0664827, 0.0799671, 0.123186, 0.271413, 0.876227", \
-            "0.11146, 0.126395, 0.168408, 0.316998, 0.923768", \
-            "0.216685, 0.24676, 0.320355, 0.484487, 1.09159", \
-            "0.415225, 0.469591, 0.606582, 0.906928, 1.578" \
+            "0.0453053, 0.0594733, 0.102131, 0.248279, 0.851655", \
+            "0.0604341, 0.0740603, 0.11755, 0.265998, 0.870863", \
+            "0.103744, 0.120202, 0.162851, 0.311552, 0.918399", \
+            "0.201276, 0.234317, 0.312089, 0.479077, 1.08621", \
+            "0.387988, 0.44701, 0.591118, 0.898362, 1.57264" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0417192, 0.0586243, 0.114989, 0.317829, 1.16289", \
-            "0.041701, 0.0586214, 0.114991, 0.317835, 1.16289", \
-            "0.0546837, 0.0668301, 0.115941, 0.317834, 1.16289", \
-            "0.109839, 0.128741, 0.176166, 0.331961, 1.16289", \
-            "0.204711, 0.241276, 0.329099, 0.517215, 1.18839" \
+            "0.0344335, 0.0513359, 0.107706, 0.31055, 1.15562", \
+            "0.0344036, 0.0513281, 0.107708, 0.310556, 1.15562", \
+            "0.0501923, 0.0613782, 0.10914, 0.310556, 1.15562", \
+            "0.100199, 0.121006, 0.170814, 0.325612, 1.15562", \
+            "0.185994, 0.226299, 0.31949, 0.511822, 1.18175" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0312246, 0.0385771, 0.0621709, 0.145583, 0.491889", \
-            "0.0444571, 0.0519485, 0.076096, 0.160073, 0.506639", \
-            "0.0661802, 0.0790412, 0.11128, 0.19677, 0.543794", \
-            "0.0889699, 0.113802, 0.175894, 0.314689, 0.674258", \
-            "0.0712828, 0.115725, 0.22798, 0.480122, 1.03138" \
+            "0.0278667, 0.0353599, 0.0590542, 0.142491, 0.488798", \
+            "0.0409992, 0.048663, 0.0729328, 0.156978, 0.503553", \
+            "0.0596608, 0.0736931, 0.107585, 0.193665, 0.540708", \
+            "0.0764151, 0.103513, 0.168866, 0.310626, 0.671172", \
+            "0.0489492, 0.0973008, 0.215264, 0.472834, 1.0277" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.024731, 0.0341218, 0.0651621, 0.176179, 0.638016", \
-            "0.0260518, 0.034464, 0.0650647, 0.176182, 0.638018", \
-            "0.042901, 0.0520983, 0.076808, 0.176473, 0.638018", \
-            "0.0868554, 0.10197, 0.140278, 0.235482, 0.639381", \
-            "0.17061, 0.198278, 0.266175, 0.417139, 0.794778" \
+            "0.0206075, 0.0300392, 0.0611329, 0.172173, 0.634015", \
+            "0.0226079, 0.0307264, 0.0610107, 0.172177, 0.634016", \
+            "0.0384371, 0.048228, 0.0737391, 0.172576, 0.634016", \
+            "0.0791561, 0.0957307, 0.135892, 0.232621, 0.635483", \
+            "0.15645, 0.186895, 0.258605, 0.412732, 0.791833" \
           );
         }
       }
@@ -179,22 +179,22 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0166964, 0.0185062, 0.0270013, 0.0564123, 0.178011", \
-            "0.0156444, 0.0174488, 0.026171, 0.0560648, 0.177975", \
-            "0.0151888, 0.0168933, 0.0253728, 0.0553632, 0.177699", \
-            "0.0153423, 0.0169601, 0.0251024, 0.0545806, 0.17701", \
-            "0.0167744, 0.0183136, 0.0261492, 0.0549584, 0.176503" \
+            "0.0144063, 0.0162747, 0.0248564, 0.0542924, 0.175895", \
+            "0.0133942, 0.015216, 0.023995, 0.0539364, 0.175859", \
+            "0.0130175, 0.0147232, 0.0232121, 0.0532278, 0.175581", \
+            "0.0132324, 0.0148459, 0.0229788, 0.0524533, 0.17489", \
+            "0.0147221, 0.0162497, 0.0240605, 0.0528493, 0.174385" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-0.00244184, -0.00400073, -0.0119848, -0.0410793, -0.162557", \
-            "-0.00309424, -0.00457889, -0.0123313, -0.0412146, -0.162594", \
-            "-0.00363422, -0.00514232, -0.0128417, -0.0414879, -0.162681", \
-            "-0.00370066, -0.00530165, -0.0132626, -0.0419753, -0.162909", \
-            "-0.00241042, -0.00412042, -0.0124848, -0.0418589, -0.163114" \
+            "-0.00250522, -0.00404045, -0.0119947, -0.0410813, -0.162557", \
+            "-0.00320621, -0.00466404, -0.0123606, -0.0412194, -0.162595", \
+            "-0.00371364, -0.00521398, -0.0128821, -0.0414974, -0.162682", \
+            "-0.003709, -0.00531464, -0.0132821, -0.0419874, -0.162911", \
+            "-0.00233939, -0.00406394, -0.0124612, -0.0418578, -0.163116" \
           );
         }
       }
@@ -208,44 +208,44 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0730891, 0.0861976, 0.128519, 0.277475, 0.893728", \
-            "0.0889707, 0.102338, 0.145372, 0.295351, 0.912261", \
-            "0.135726, 0.14885, 0.191693, 0.342208, 0.960163", \
-            "0.268409, 0.291487, 0.353408, 0.51088, 1.12911", \
-            "0.51252, 0.554949, 0.670581, 0.947802, 1.61607" \
+            "0.0671623, 0.0804449, 0.122946, 0.271979, 0.888246", \
+            "0.0829463, 0.0964797, 0.139731, 0.289844, 0.906786", \
+            "0.129908, 0.143075, 0.186054, 0.336683, 0.954685", \
+            "0.257244, 0.281719, 0.346146, 0.50537, 1.12363", \
+            "0.492275, 0.537003, 0.657032, 0.939626, 1.61059" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0600752, 0.077315, 0.134781, 0.341803, 1.20405", \
-            "0.0600538, 0.0773101, 0.134785, 0.341805, 1.20405", \
-            "0.064831, 0.0799744, 0.134682, 0.341805, 1.20405", \
-            "0.120652, 0.138026, 0.18368, 0.351808, 1.20405", \
-            "0.226789, 0.259297, 0.341492, 0.527825, 1.22537" \
+            "0.0526327, 0.0698827, 0.127346, 0.334368, 1.19662", \
+            "0.0525934, 0.0698741, 0.127349, 0.33437, 1.19662", \
+            "0.0585781, 0.0733585, 0.127264, 0.334371, 1.19662", \
+            "0.112169, 0.130833, 0.178616, 0.345115, 1.19662", \
+            "0.210646, 0.245846, 0.332273, 0.522394, 1.21852" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0391651, 0.0464233, 0.0698904, 0.153223, 0.499499", \
-            "0.0517379, 0.0593268, 0.0833262, 0.167105, 0.513584", \
-            "0.0722551, 0.0825022, 0.111106, 0.19669, 0.54365", \
-            "0.0996769, 0.119412, 0.169762, 0.28883, 0.647336", \
-            "0.0847179, 0.123512, 0.220731, 0.436174, 0.923433" \
+            "0.03586, 0.0432355, 0.0667773, 0.150126, 0.496402", \
+            "0.0482406, 0.0560227, 0.080177, 0.164009, 0.510494", \
+            "0.0672615, 0.0781574, 0.107591, 0.193581, 0.54056", \
+            "0.0898165, 0.111187, 0.163987, 0.285111, 0.64424", \
+            "0.0651882, 0.10744, 0.209764, 0.429955, 0.919916" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0249949, 0.0342793, 0.0651939, 0.176179, 0.638016", \
-            "0.0255848, 0.034536, 0.0652313, 0.176183, 0.638018", \
-            "0.0366632, 0.0451831, 0.071984, 0.176793, 0.638018", \
-            "0.0756818, 0.0871636, 0.11922, 0.214706, 0.640412", \
-            "0.16281, 0.1814, 0.231325, 0.356023, 0.743329" \
+            "0.0209435, 0.0302361, 0.061172, 0.172173, 0.634015", \
+            "0.0217857, 0.0306016, 0.061217, 0.172177, 0.634016", \
+            "0.0328244, 0.0415101, 0.0684799, 0.172875, 0.634016", \
+            "0.0701725, 0.0823283, 0.115369, 0.211393, 0.636498", \
+            "0.153879, 0.17359, 0.225535, 0.352155, 0.740085" \
           );
         }
       }
@@ -256,22 +256,22 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0214045, 0.0238906, 0.0320705, 0.0612904, 0.182812", \
-            "0.020675, 0.0232169, 0.0315505, 0.0609888, 0.182649", \
-            "0.0202361, 0.0227376, 0.0310375, 0.0605967, 0.18248", \
-            "0.0202945, 0.0227221, 0.0308443, 0.0601715, 0.18213", \
-            "0.0216022, 0.0239426, 0.0318289, 0.0606485, 0.181998" \
+            "0.0192529, 0.021754, 0.0299484, 0.0591736, 0.180696", \
+            "0.018501, 0.021056, 0.0294122, 0.0588682, 0.180533", \
+            "0.0180877, 0.0205917, 0.0288989, 0.0584719, 0.180363", \
+            "0.0181828, 0.0206072, 0.0287247, 0.0580499, 0.180012", \
+            "0.0195319, 0.0218646, 0.0297366, 0.0585403, 0.179882" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-0.0017026, -0.00406608, -0.0120907, -0.0412057, -0.16269", \
-            "-0.00225877, -0.00451698, -0.0123546, -0.0413072, -0.162716", \
-            "-0.00277829, -0.00504577, -0.0127953, -0.0415324, -0.162786", \
-            "-0.00305254, -0.00540853, -0.0133012, -0.0420006, -0.162991", \
-            "-0.00245378, -0.00492027, -0.0130611, -0.0421435, -0.163242" \
+            "-0.00175512, -0.00409205, -0.0120976, -0.0412072, -0.16269", \
+            "-0.00236436, -0.00458343, -0.0123767, -0.0413109, -0.162716", \
+            "-0.00286151, -0.00511245, -0.0128298, -0.0415402, -0.162787", \
+            "-0.00308726, -0.00543984, -0.0133256, -0.0420121, -0.162993", \
+            "-0.00243022, -0.00490668, -0.0130594, -0.0421476, -0.163244" \
           );
         }
       }
@@ -280,25 +280,25 @@ library (swalt_libbench_tt_025C_1v80) {
   cell (swalt_nor2_1) {
     area : 2.7600;
     cell_footprint : "swalt_nor2";
-    cell_leakage_power : 0.000132171;
+    cell_leakage_power : 0.000132166;
     leakage_power () {
       when : "!A&!B";
-      value : 7.62341e-05;
+      value : 7.62276e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.000220909;
+      value : 0.000220906;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&!B";
-      value : 3.2092e-05;
+      value : 3.20836e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.000199447;
+      value : 0.000199446;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -323,18 +323,18 @@ library (swalt_libbench_tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00501224;
-      rise_capacitance : 0.00501232;
-      fall_capacitance : 0.00501216;
+      capacitance : 0.00446537;
+      rise_capacitance : 0.00446545;
+      fall_capacitance : 0.00446528;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00499457;
-      rise_capacitance : 0.00499455;
-      fall_capacitance : 0.00499459;
+      capacitance : 0.00445207;
+      rise_capacitance : 0.00445205;
+      fall_capacitance : 0.00445208;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -352,44 +352,44 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.107132, 0.133531, 0.217197, 0.509551, 1.07445", \
-            "0.119462, 0.145411, 0.229867, 0.525249, 1.09194", \
-            "0.158243, 0.183567, 0.266623, 0.561741, 1.13004", \
-            "0.260994, 0.296072, 0.394037, 0.689603, 1.25733", \
-            "0.462088, 0.521756, 0.673368, 1.05083, 1.63022" \
+            "0.0984983, 0.125309, 0.209364, 0.501855, 1.06677", \
+            "0.111164, 0.137269, 0.22194, 0.517521, 1.08426", \
+            "0.150122, 0.175616, 0.258785, 0.553996, 1.12235", \
+            "0.248857, 0.285486, 0.385497, 0.681887, 1.24964", \
+            "0.440815, 0.504132, 0.660894, 1.04221, 1.62253" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.0828667, 0.115625, 0.224534, 0.615594, 1.37547", \
-            "0.0828966, 0.115635, 0.224535, 0.6156, 1.37547", \
-            "0.0847708, 0.116154, 0.224544, 0.6156, 1.37547", \
-            "0.125137, 0.154904, 0.247288, 0.616141, 1.37547", \
-            "0.226678, 0.263235, 0.36923, 0.701217, 1.39413" \
+            "0.0726387, 0.105412, 0.214355, 0.605438, 1.36532", \
+            "0.0726797, 0.105426, 0.214361, 0.605445, 1.36532", \
+            "0.0753912, 0.106204, 0.214374, 0.605445, 1.36532", \
+            "0.115568, 0.14575, 0.238421, 0.60617, 1.36532", \
+            "0.21442, 0.252199, 0.359892, 0.69267, 1.38445" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.024905, 0.0298585, 0.0450536, 0.0962806, 0.193883", \
-            "0.0409861, 0.045734, 0.0606955, 0.111963, 0.209598", \
-            "0.0661878, 0.0748826, 0.097377, 0.152224, 0.2499", \
-            "0.0983132, 0.115461, 0.160257, 0.263957, 0.390802", \
-            "0.0966709, 0.128384, 0.212269, 0.408254, 0.645177" \
+            "0.023217, 0.0282819, 0.0435965, 0.0948799, 0.192491", \
+            "0.0392478, 0.044239, 0.0592468, 0.110567, 0.208211", \
+            "0.0630897, 0.0722529, 0.0954697, 0.150829, 0.248514", \
+            "0.0923037, 0.110309, 0.156525, 0.261725, 0.389312", \
+            "0.0856729, 0.118875, 0.205303, 0.404116, 0.642491" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.0187857, 0.0242785, 0.0424173, 0.107872, 0.235802", \
-            "0.0204262, 0.0251196, 0.0421482, 0.107851, 0.235804", \
-            "0.0364641, 0.0424733, 0.0583911, 0.111629, 0.235798", \
-            "0.0764535, 0.0877742, 0.116145, 0.182032, 0.275425", \
-            "0.154923, 0.176847, 0.230358, 0.346162, 0.486388" \
+            "0.0170536, 0.0225702, 0.0407262, 0.106175, 0.234103", \
+            "0.0190467, 0.0236277, 0.0405015, 0.106152, 0.234105", \
+            "0.0343535, 0.0406889, 0.0570681, 0.110106, 0.234099", \
+            "0.0723857, 0.0844474, 0.113848, 0.180636, 0.27413", \
+            "0.146997, 0.170437, 0.226113, 0.343797, 0.484819" \
           );
         }
       }
@@ -400,22 +400,22 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.0187938, 0.0214311, 0.0298182, 0.0591822, 0.115947", \
-            "0.0180537, 0.0206453, 0.0291183, 0.0588, 0.115751", \
-            "0.0177492, 0.0202746, 0.0286053, 0.0582632, 0.115383", \
-            "0.0175384, 0.020027, 0.0282645, 0.0577137, 0.114763", \
-            "0.018113, 0.020489, 0.0285122, 0.0576554, 0.114456" \
+            "0.017182, 0.0198575, 0.0282819, 0.0576594, 0.114426", \
+            "0.0164756, 0.0190785, 0.027571, 0.0572729, 0.114229", \
+            "0.0161939, 0.0187274, 0.0270671, 0.0567342, 0.11386", \
+            "0.0159973, 0.0184904, 0.0267341, 0.056188, 0.11324", \
+            "0.0166173, 0.0189836, 0.0269966, 0.056135, 0.112935" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "-0.000180788, -0.00260289, -0.0106932, -0.0398467, -0.0965449", \
-            "-0.000622628, -0.00299861, -0.0110138, -0.0401036, -0.0967801", \
-            "-0.00110263, -0.00344095, -0.0113557, -0.0403047, -0.096915", \
-            "-0.00136716, -0.00375854, -0.0117255, -0.0405921, -0.0970938", \
-            "-0.000355521, -0.002869, -0.0111364, -0.0404322, -0.0970826" \
+            "-0.000184452, -0.00260453, -0.0106935, -0.0398464, -0.0965446", \
+            "-0.000645177, -0.00301243, -0.0110184, -0.0401042, -0.0967803", \
+            "-0.00113676, -0.00346684, -0.0113681, -0.0403072, -0.0969157", \
+            "-0.00137802, -0.00377097, -0.0117372, -0.0405969, -0.0970953", \
+            "-0.000324425, -0.00284521, -0.0111255, -0.0404317, -0.0970834" \
           );
         }
       }
@@ -427,44 +427,44 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.0863256, 0.113176, 0.197367, 0.49004, 1.05503", \
-            "0.0951982, 0.121476, 0.206601, 0.50275, 1.06977", \
-            "0.136919, 0.161981, 0.245178, 0.540935, 1.10975", \
-            "0.255272, 0.29604, 0.39845, 0.690907, 1.25827", \
-            "0.474586, 0.544412, 0.723117, 1.13156, 1.70083" \
+            "0.0774484, 0.104822, 0.189488, 0.482321, 1.04734", \
+            "0.0867634, 0.113217, 0.198607, 0.49499, 1.06207", \
+            "0.129138, 0.154036, 0.237299, 0.533156, 1.10204", \
+            "0.240595, 0.283986, 0.390062, 0.683188, 1.25055", \
+            "0.449919, 0.523697, 0.708529, 1.12294, 1.69316" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.0828384, 0.115618, 0.224533, 0.615594, 1.37547", \
-            "0.0827157, 0.115589, 0.224534, 0.6156, 1.37547", \
-            "0.0869646, 0.11649, 0.224497, 0.6156, 1.37547", \
-            "0.14111, 0.173209, 0.256843, 0.615445, 1.37547", \
-            "0.238427, 0.290431, 0.420087, 0.73301, 1.39149" \
+            "0.0725941, 0.105401, 0.214355, 0.605438, 1.36532", \
+            "0.0723994, 0.105356, 0.214359, 0.605445, 1.36532", \
+            "0.0783091, 0.10705, 0.214304, 0.605445, 1.36532", \
+            "0.129845, 0.16371, 0.248907, 0.605342, 1.36532", \
+            "0.219785, 0.275205, 0.409641, 0.725298, 1.38195" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.0212498, 0.0257522, 0.040015, 0.0901704, 0.187275", \
-            "0.0357462, 0.0413059, 0.0559788, 0.106442, 0.203657", \
-            "0.0531641, 0.063873, 0.0896196, 0.146726, 0.244097", \
-            "0.0668941, 0.0886961, 0.141401, 0.253461, 0.384214", \
-            "0.0319802, 0.0729376, 0.17252, 0.385776, 0.631484" \
+            "0.01969, 0.024275, 0.0385889, 0.0887553, 0.18586", \
+            "0.0336405, 0.0396053, 0.0545422, 0.105034, 0.202251", \
+            "0.0491764, 0.0606803, 0.0874925, 0.145315, 0.242692", \
+            "0.0588928, 0.0822689, 0.137154, 0.251104, 0.382675", \
+            "0.0170403, 0.0609245, 0.164548, 0.381391, 0.628714" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.0128119, 0.0183642, 0.0367765, 0.102765, 0.230937", \
-            "0.0167195, 0.020862, 0.0371629, 0.102767, 0.23094", \
-            "0.0323933, 0.0387408, 0.0553001, 0.107449, 0.230939", \
-            "0.072335, 0.0843497, 0.113388, 0.179619, 0.272432", \
-            "0.151412, 0.17447, 0.228916, 0.344478, 0.484321" \
+            "0.0110804, 0.0166428, 0.0350707, 0.101066, 0.229239", \
+            "0.0154814, 0.0195175, 0.035557, 0.101069, 0.229242", \
+            "0.0301348, 0.0368735, 0.0539412, 0.105957, 0.229241", \
+            "0.0679172, 0.0808703, 0.111076, 0.178219, 0.271155", \
+            "0.142876, 0.167813, 0.224656, 0.342128, 0.482755" \
           );
         }
       }
@@ -475,22 +475,22 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "0.0155389, 0.0182224, 0.0266623, 0.0560572, 0.112831", \
-            "0.0146982, 0.017325, 0.025868, 0.0556289, 0.112613", \
-            "0.0144316, 0.0169526, 0.0253042, 0.0550306, 0.112204", \
-            "0.0146576, 0.0170763, 0.0251898, 0.0545313, 0.111569", \
-            "0.0160226, 0.0183377, 0.026195, 0.0550033, 0.11156" \
+            "0.0139037, 0.0166373, 0.0251232, 0.0545341, 0.11131", \
+            "0.0131071, 0.0157482, 0.024316, 0.0541007, 0.111091", \
+            "0.0128818, 0.0154055, 0.0237635, 0.0535003, 0.11068", \
+            "0.0131447, 0.0155591, 0.0236673, 0.0530066, 0.110045", \
+            "0.0145476, 0.0168507, 0.024693, 0.0534887, 0.110041" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.06");
           values ( \
-            "-0.00249801, -0.00480158, -0.0127697, -0.0418553, -0.0985348", \
-            "-0.00298463, -0.00516297, -0.0128861, -0.0417655, -0.0983737", \
-            "-0.00353068, -0.00572818, -0.0133347, -0.0419457, -0.0984241", \
-            "-0.00370506, -0.00607018, -0.0139104, -0.0424404, -0.098707", \
-            "-0.0024834, -0.00504132, -0.0133499, -0.0425357, -0.0989564" \
+            "-0.00256677, -0.00483178, -0.0127769, -0.0418568, -0.0985357", \
+            "-0.0030893, -0.00523019, -0.0129069, -0.0417687, -0.0983745", \
+            "-0.00361336, -0.00579558, -0.0133678, -0.0419522, -0.0984257", \
+            "-0.00372062, -0.00609213, -0.0139342, -0.042451, -0.0987102", \
+            "-0.00243145, -0.00500642, -0.0133385, -0.042539, -0.0989595" \
           );
         }
       }
@@ -499,15 +499,15 @@ library (swalt_libbench_tt_025C_1v80) {
   cell (swalt_st6) {
     area : 4.1400;
     cell_footprint : "swalt_st6";
-    cell_leakage_power : 0.000392226;
+    cell_leakage_power : 0.000392199;
     leakage_power () {
       when : "!A";
-      value : 0.000476765;
+      value : 0.000476738;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.000307688;
+      value : 0.00030766;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -532,9 +532,9 @@ library (swalt_libbench_tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0105608;
-      rise_capacitance : 0.0106128;
-      fall_capacitance : 0.0105087;
+      capacitance : 0.00944073;
+      rise_capacitance : 0.00949277;
+      fall_capacitance : 0.0093887;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -552,44 +552,44 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.056");
           values ( \
-            "0.321818, 0.3526, 0.450881, 0.805041, 1.42121", \
-            "0.305727, 0.341273, 0.451628, 0.820817, 1.44279", \
-            "0.332114, 0.366796, 0.478637, 0.858733, 1.4893", \
-            "0.542705, 0.576719, 0.686202, 1.06529, 1.70228", \
-            "1.18582, 1.22777, 1.34732, 1.73252, 2.36895" \
+            "0.291536, 0.324118, 0.423263, 0.776992, 1.393", \
+            "0.271355, 0.308595, 0.421677, 0.792478, 1.41468", \
+            "0.299589, 0.334868, 0.448007, 0.829831, 1.461", \
+            "0.510476, 0.545411, 0.656184, 1.03625, 1.67374", \
+            "1.14264, 1.18928, 1.31551, 1.70348, 2.34044" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.056");
           values ( \
-            "0.190567, 0.223443, 0.333192, 0.729194, 1.41189", \
-            "0.19231, 0.225185, 0.334902, 0.730581, 1.41284", \
-            "0.19369, 0.226486, 0.336047, 0.73157, 1.41374", \
-            "0.194778, 0.227551, 0.337021, 0.732379, 1.41446", \
-            "0.224152, 0.24944, 0.343506, 0.732928, 1.41495" \
+            "0.160143, 0.193017, 0.302739, 0.698717, 1.38141", \
+            "0.16189, 0.194755, 0.304463, 0.700127, 1.38238", \
+            "0.163364, 0.196125, 0.305639, 0.701122, 1.38328", \
+            "0.164396, 0.197212, 0.306635, 0.701939, 1.384", \
+            "0.201624, 0.225943, 0.316239, 0.702492, 1.3845" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.056");
           values ( \
-            "0.103536, 0.112059, 0.140362, 0.243431, 0.422579", \
-            "0.121682, 0.130791, 0.1602, 0.264426, 0.444059", \
-            "0.182534, 0.192557, 0.223797, 0.329975, 0.510343", \
-            "0.394403, 0.408346, 0.446452, 0.561079, 0.745073", \
-            "0.920815, 0.946339, 1.01675, 1.19002, 1.39893" \
+            "0.0955952, 0.104114, 0.132232, 0.23505, 0.414115", \
+            "0.112972, 0.122305, 0.151864, 0.256, 0.435574", \
+            "0.172748, 0.183246, 0.215109, 0.321505, 0.501858", \
+            "0.37963, 0.395451, 0.436333, 0.552298, 0.736512", \
+            "0.894381, 0.922746, 0.998662, 1.17863, 1.3898" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.056");
           values ( \
-            "0.0583823, 0.0676809, 0.0988777, 0.212353, 0.408847", \
-            "0.0593728, 0.0687376, 0.100076, 0.213615, 0.410001", \
-            "0.0598661, 0.0692505, 0.10065, 0.214275, 0.410677", \
-            "0.0669495, 0.0745207, 0.102308, 0.21463, 0.411029", \
-            "0.0896719, 0.100379, 0.133576, 0.235338, 0.413243" \
+            "0.0497922, 0.0590693, 0.0902077, 0.203623, 0.400108", \
+            "0.05071, 0.0600653, 0.0913835, 0.204892, 0.401268", \
+            "0.0511854, 0.0605653, 0.0919439, 0.205551, 0.401947", \
+            "0.0600701, 0.0675117, 0.0943444, 0.205907, 0.402299", \
+            "0.0793501, 0.0904952, 0.124711, 0.228038, 0.404912" \
           );
         }
       }
@@ -600,22 +600,22 @@ library (swalt_libbench_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.056");
           values ( \
-            "0.056933, 0.0604564, 0.0716739, 0.112663, 0.184487", \
-            "0.0504435, 0.0547466, 0.0678854, 0.111147, 0.183816", \
-            "0.0465643, 0.0507684, 0.0642227, 0.10925, 0.183225", \
-            "0.0532017, 0.0573878, 0.0706558, 0.115762, 0.190796", \
-            "0.0798144, 0.0849084, 0.100054, 0.146745, 0.222015" \
+            "0.0511529, 0.0549368, 0.0662474, 0.10715, 0.178951", \
+            "0.0439788, 0.0485407, 0.0620914, 0.105588, 0.17829", \
+            "0.040353, 0.0446482, 0.0583057, 0.103604, 0.17767", \
+            "0.0469322, 0.0512871, 0.064796, 0.110087, 0.185204", \
+            "0.0725111, 0.0779814, 0.0938167, 0.141042, 0.216421" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.056");
           values ( \
-            "0.0241837, 0.0227652, 0.0182302, 0.00322639, -0.0215941", \
-            "0.0243753, 0.0232183, 0.0191087, 0.00442838, -0.0202738", \
-            "0.0349249, 0.0342564, 0.0310834, 0.0172524, -0.00722278", \
-            "0.0720999, 0.0732064, 0.0738639, 0.0646614, 0.0420282", \
-            "0.159836, 0.163858, 0.173148, 0.183592, 0.173914" \
+            "0.0232279, 0.0217638, 0.0170819, 0.00194806, -0.0229", \
+            "0.0230537, 0.0219714, 0.0178832, 0.00313, -0.0215973", \
+            "0.0330118, 0.03257, 0.0296846, 0.0159393, -0.00854345", \
+            "0.0681398, 0.0698975, 0.0716514, 0.0631865, 0.0406713", \
+            "0.153054, 0.157859, 0.168698, 0.181068, 0.172242" \
           );
         }
       }
@@ -629,7 +629,7 @@ library (swalt_libbench_tt_025C_1v80) {
     cell_leakage_power : 201876;
     leakage_power () {
       when : "!A&!X";
-      value : 0.000449603;
+      value : 0.000449581;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -644,7 +644,7 @@ library (swalt_libbench_tt_025C_1v80) {
     }
     leakage_power () {
       when : "A&X";
-      value : 0.00135774;
+      value : 0.00135771;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -669,9 +669,9 @@ library (swalt_libbench_tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00513773;
-      rise_capacitance : 0.00513777;
-      fall_capacitance : 0.00513769;
+      capacitance : 0.00427861;
+      rise_capacitance : 0.00427861;
+      fall_capacitance : 0.0042786;
       max_transition : 1.5;
     }
     pin (X) {
