@@ -29,7 +29,8 @@ OUT = HERE / "libbench_tt_025C_1v80.lib"
 SLEWS = (0.01, 0.05, 0.15, 0.5, 1.5)
 LOADS = (0.0005, 0.002, 0.007, 0.025, 0.1)
 # Where the slowest transition of the pin (input slew 1.5 ns) comes to about 1.45 ns, read off the
-# bench's runs at 0.025 and 0.1 pF (rise transition, slew 1.5 ns: nor2 0.70 and 2.24 ns, st6 0.73 and 2.38 ns).
+# bench's runs at 0.025 and 0.1 pF (rise transition, slew 1.5 ns: nor2 0.70 and 2.24 ns, st6 0.73 and 2.38 ns,
+# on the netlists before the coupling fix; on the fixed ones it is 1.38 ns at these loads, 92 % of 1.5 ns).
 CELLS = {
     "swalt_nand2_1": dict(area=2.7600, ins="AB", out="Y", func="!(A&B)", arcs=(("A", None), ("B", "A")),
                           cmax=0.1, sense="negative_unate", foot="swalt_nand2"),
