@@ -33,9 +33,12 @@ OPTIONS = ("gmin=1e-15 abstol=1e-17 reltol=1e-4 vntol=1e-7 chgtol=1e-20 itl1=100
 # point ("timestep too small" on an input source branch) once several copies share a deck; 1e-15 A is
 # still 1e-11 of the switching current. Everything else (DC, leakage, low-VDD) keeps OPTIONS.
 OPTIONS_TRAN = OPTIONS.replace("abstol=1e-17", "abstol=1e-15")
-# Leakage: gmin adds gmin * VDD (about 2 fA at 1e-15 S) through every off junction, 40 % of the ff A=0
-# leakage; at 1e-18 S it is 2e-18 A, below 0.1 % of the smallest leakage we report.
-OPTIONS_LEAK = OPTIONS.replace("gmin=1e-15", "gmin=1e-18")
+# Leakage: gmin adds gmin * VDD through every off junction (about 2 fA at 1e-15 S, 40 % of the inverter's
+# ff A=0 leakage). The smallest state of the nine cells, nand2 at ff with A=0, B=0, draws 14 aA: there
+# gmin=1e-18 S and abstol=1e-17 A (the current's own size) read 2.77e-17 W, gmin=1e-22 S and abstol=1e-19 A
+# 2.67e-17 W, and A=1, B=0 moved from 1.60e-16 to 1.52e-16 W. So gmin=1e-22 S (2e-22 A through a
+# junction) and abstol=1e-19 A; a tighter abstol no longer converges at that state.
+OPTIONS_LEAK = OPTIONS.replace("gmin=1e-15", "gmin=1e-22").replace("abstol=1e-17", "abstol=1e-19")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 

@@ -97,7 +97,8 @@ def check_timed(plan, cp, cell, res, rep):
                     rep.error(f"{tag}: {len(tabs)} {kind} tables")
                     continue
                 for lab, s, c in _points(lib, tabs[0]):
-                    _table_figure(rep, kind, f"{tag} {lab}", value_at(lib, tabs[0], s, c), sims.get((s, c), missing))
+                    _table_figure(rep, kind, f"{tag} {lab}", value_at(lib, tabs[0], s, c), sims.get((s, c), missing),
+                                  compare.time_floor(plan.units.time))
             ips = [g for g in pin.groups("internal_power") if g.get("related_pin") == rel]
             if len(ips) != 1:
                 rep.error(f"{tag}: {len(ips)} internal_power groups")
@@ -197,9 +198,9 @@ def check_leakage(plan, cp, cell, res, rep):
         if r is None or "error" in r:
             rep.check("leakage", where, False, f"not measured: {r['error'] if r else 'no run'}")
             continue
-        sim = r["gnd_w"] / u.power
+        sim = r["sup_w"] / u.power
         sims.append(sim)
-        rep.figure("leakage", where, g.num("value"), sim)
+        rep.figure("leakage", where, g.num("value"), sim, compare.leak_floor(u.power))
         # the output an operating point holds: the named level, or for a timed cell the function's
         want = dict(held) if held else ({o: f(ins) for o, f in cp.funcs.items()} if cp.timed else {})
         for o, lvl in sorted(want.items()):
@@ -215,7 +216,7 @@ def check_leakage(plan, cp, cell, res, rep):
         rep.error(f"{cp.name}: no cell_leakage_power")
     elif sims and len(sims) == len(cp.leak):
         rep.figure("cell_leakage", f"{cp.name} (mean of {len(sims)})", cell.num("cell_leakage_power"),
-                   sum(sims) / len(sims))
+                   sum(sims) / len(sims), compare.leak_floor(u.power))
 
 
 def check(lib_path, sims, out=print):

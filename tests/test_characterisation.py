@@ -76,12 +76,19 @@ def test_halved_delay_is_caught(fresh, tmp_path):
 # ---------------------------------------------------------------- (b) one arc on the extracted netlist
 @pytest.mark.parametrize("corner", CORNERS)
 def test_arc_resimulated_on_extracted_netlist(corner):
-    """make's arc step: cell_rise and cell_fall of the committed file's arc, re-simulated at the centre."""
+    """make's arc step: cell_rise and cell_fall of one arc of every timed cell of the committed file,
+    re-simulated at the centre of its table on the cell's extracted netlist."""
+    import libparse
     r = rec("arc", f"swalt_{corner}")
+    (g,) = libparse.load(VIEWLIB / f"swalt_{corner}.lib").groups
+    timed = [c.args[0] for c in g.find("cell") if any(p.find("timing") for p in c.find("pin"))]
+    assert len(timed) >= 6, timed
     assert key(VIEWLIB / f"swalt_{corner}.lib") in r.inputs
-    assert key(ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice") in r.inputs
+    for name in timed:
+        assert key(ROOT / "build" / "signoff" / f"{name}.pex.spice") in r.inputs, name
+        assert sum(f" {name} " in ln and " table " in ln for ln in r.data["lines"]) == 2, name
     assert r.passed and r.counts["failed"] == 0, "\n".join(r.data["lines"])
-    assert r.counts["delays"] == 2 and r.data["point"] is None, r.data["lines"]
+    assert r.counts["delays"] == 2 * len(timed) and r.data["point"] is None, r.data["lines"]
 
 
 # ---------------------------------------------------------------- (d) Verilog delays from the Liberty

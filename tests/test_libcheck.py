@@ -325,7 +325,7 @@ def test_table_tolerance_edges_on_real_file(bench, tmp_path, kind, point, share,
     lib, sims = bench
     sim, s, c = sim_at(lib, sims, kind, *point)
     lb, cp, (rel, out), t, ip = first_arc(lib)
-    floor = 0.0
+    floor = compare.time_floor(1e-9)
     if kind in plan.POWER_TABLES:
         floor = compare.power_floor(min(liberty.axes(lb, ip.one(kind))[1]), cp.vdd)
     tol = max(compare.REL * abs(sim), floor)
@@ -403,7 +403,7 @@ def test_leakage_tolerance_edges_on_real_file(tmp_path, lib, factor, ok):
         res = sims["cells"][cp.name]
         vals = []
         for when, ins, held in cp.leak:
-            sim = res["leak"][(plan.items(ins), plan.items(held))]["gnd_w"] / 1e-9
+            sim = res["leak"][(plan.items(ins), plan.items(held))]["sup_w"] / 1e-9
             vals.append(sim)
             bad = edit_cell(text, cp.name, lambda x: set_leak(x, when, sim * factor))
             _, lines = run_check(write(tmp_path, lib, bad), sims)
@@ -438,6 +438,27 @@ def test_power_floor_edges(sim, share, ok):
     floor = compare.power_floor(0.0005, 1.8)
     assert compare.REL * abs(sim) < floor            # the floor, not the ratio, sets the limit here
     assert compare.judge(sim + share * floor, sim, floor)[0] == ok
+
+
+def test_time_floor_value():
+    # 0.05 ps in the file's time unit: 5e-5 in a 1ns file, 0.05 in a 1ps file
+    assert compare.time_floor(1e-9) == pytest.approx(5e-5)
+    assert compare.time_floor(1e-12) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("sim", (0.00036, 0.0, -0.0004))            # a delay near its zero crossing (ns)
+@pytest.mark.parametrize("share,ok", SHARES)
+def test_time_floor_edges(sim, share, ok):
+    floor = compare.time_floor(1e-9)
+    assert compare.REL * abs(sim) < floor            # the floor, not the ratio, sets the limit here
+    assert compare.judge(sim + share * floor, sim, floor)[0] == ok
+
+
+def test_time_floor_gives_way_to_the_ratio():
+    """Away from zero (any delay above 1.7 ps) 3 % is the larger: a delay halved still fails."""
+    floor = compare.time_floor(1e-9)
+    assert compare.REL * 0.0017 > floor
+    assert not compare.judge(0.05, 0.1, floor)[0] and not compare.judge(0.0103 * 1.001, 0.01, floor)[0]
 
 
 def test_no_floor_for_other_kinds():

@@ -6,12 +6,18 @@ method (source element, window, integration, time points); on the inverter at tt
 bench and the characterisation agreed within 0.12 % on every table and capacitance figure.
 
 Floors (absolute), by kind:
-- time, capacitance, leakage: none. Leakage is read on the ground side, where node voltages near 0 V
-  resolve even the 13 aA state of nand2 at ff to better than 0.1 % (measure.py, spice.OP_OPTIONS).
-  A delay can lie near zero: swalt_inv_1's cell_fall at slew 1.5 ns and the smallest load is 0.36 ps at
-  tt, and the bench's own reading of it moved by 0.013 ps (3.6 %) between a 1 ps and a 0.25 ps time
-  step, so there the ratio asks more than the bench resolves and such an entry fails (an open question
-  for a time floor; none is taken here).
+- capacitance: none.
+- leakage: LEAK_FLOOR_W = 1e-17 W (1e-8 nW). Leakage is read on the supply side, in a deck whose supply
+  nodes sit near 0 V (runs.leak_run). The smallest states, nand2 at ff_n40C_1v95 with A=0 (14 aA,
+  2.8e-17 W) and A=1, B=0 (8e-17 W), lie where double precision no longer resolves an operating point:
+  A=0, B=0 read 2.43e-17 W at abstol 1e-19 and 2.80e-17 W at 1e-17 in this bench, and 2.77e-17 W in the
+  characteriser's deck, a spread of 3.7e-18 W. The floor is a few times that spread; it is 1/4000 of the
+  inverter's A=0 state at tt (3.9e-14 W), so every other state is held to 3 % of itself.
+- time: TIME_FLOOR_S = 0.05 ps. A delay can cross zero inside a table: swalt_inv_1's cell_fall at slew
+  1.5 ns and the smallest load is 0.36 ps at tt. Near zero the ratio asks more than either bench
+  resolves: the bench's own reading there moved by 0.013 ps (3.6 %) between a 1 ps and a 0.25 ps time
+  step, and the characteriser's by 0.014 and 0.003 ps from 5 to 2 to 1 ps. 0.05 ps is a few times
+  that, 1/40 of the mission's 2 ps arc gate and 1/200 of the smallest delay away from a zero crossing.
 - internal energy: REL * C_min * V^2 / 2, with C_min the smallest load index of the table and V the
   supply. fall_power crosses zero (the kit split takes C*V^2/2 off an edge whose supply energy can
   be smaller), so a ratio alone is meaningless there. C*V^2/2 at the smallest load is the smallest
@@ -29,6 +35,8 @@ Limits (libbench/fit.py, libcheck.py):
 - pin limits and the last index of each table are compared exactly (the same number written twice).
 """
 REL = 0.03
+TIME_FLOOR_S = 0.05e-12
+LEAK_FLOOR_W = 1e-17
 NEAR = 0.90
 LEVEL = 0.10
 DRIFT = 0.01
@@ -59,6 +67,16 @@ def settled(drift, vdd):
 def reaches(distance, vdd):
     """A level `distance` volts from a rail is at that rail."""
     return distance <= LEVEL * vdd
+
+
+def time_floor(time_unit):
+    """Absolute tolerance of a delay or transition, in the file's time unit (seconds per unit given)."""
+    return TIME_FLOOR_S / time_unit
+
+
+def leak_floor(power_unit):
+    """Absolute tolerance of a leakage figure, in the file's power unit (watts per unit given)."""
+    return LEAK_FLOOR_W / power_unit
 
 
 def power_floor(c_min, vdd):

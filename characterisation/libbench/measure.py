@@ -8,12 +8,8 @@ Methods (chosen to differ from characterisation/char.py):
 - internal energy = supply energy integrated here over each edge window, minus the static supply
   power of the state before and after the input crossing, minus C*V^2/2 on every edge (the kit's
   split); the static powers come from the bench's own operating points;
-- leakage per state from the ground-side current of an operating point (the characterisation uses
-  the supply side). The ground side is also the better-conditioned reading: node voltages near 0 V
-  carry tiny floating-point steps, while at nodes near VDD Kirchhoff's current law holds only to about
-  sum(1/R) * ulp(VDD), some 1e-16 A in the extracted inverter -- seen as the supply-side A=0 current
-  at ff moving by 1e-16 A (3 % of the 2.9 fA) when an unrelated source was added to the deck; the
-  ground-side current did not move.
+- leakage per state: the power the supply pins deliver at an operating point, in a deck with every
+  level VDD lower so that the supply currents are read at nodes near 0 V (runs.leak_run says why);
 - a cell that claims not to switch: per run, each output's closest approach to each rail over the
   window after each input edge, its level and drift at the end of the window, and the input charges.
 A run that fails (ngspice, or a waveform the figures cannot be read from) is kept as {"error": why}
@@ -158,7 +154,8 @@ def simulate(lib_path, pexdir, rundir, jobs=2, cells=None, only=None):
             pts = a.points if only is None else [p for x, p in only.get(cp.name, []) if x == arc]
             for (s, c) in pts:
                 todo[(cp.name, "arc", arc, (s, c))] = partial(_guard, runs.edge_run, plan, cp, netlist, arc[0], a.side,
-                                                              a.init, s, c, d / f"{arc[0]}_{arc[1]}_s{s:g}_c{c:g}")
+                                                              a.init, s, c, d / f"{arc[0]}_{arc[1]}_s{s:g}_c{c:g}",
+                                                              plan.hold)
         if only is None:
             for key, (rel, side, init) in cp.edges.items():
                 r = d / f"edges_{rel}_side_{_bits(side)}_init_{_bits(init)}"

@@ -243,6 +243,23 @@ class CellPlan:
                 tuple(sorted(self.leak_runs)), tuple(self.problems))
 
 
+# How long the timed runs hold each input level when the file does not say.
+DEFAULT_HOLD_S = 15e-9
+
+
+def file_edge_hold(lib):
+    """The hold after each input ramp of a timed run, in seconds: the file's swalt_edge_hold_ns when it
+    states one. Internal energy is defined over its window (the ramp plus this hold): an inner node that a
+    pass device leaves slowly (the stack node of nor2 after A rises) draws charge decaying as 1/t after
+    the output has settled, so a longer window holds more of it."""
+    if "swalt_edge_hold_ns" not in lib.simple:
+        return DEFAULT_HOLD_S
+    hold = lib.num("swalt_edge_hold_ns") * 1e-9
+    if not hold > 0:
+        raise LibertyError(f"swalt_edge_hold_ns {hold * 1e9:g} is not a positive time")
+    return hold
+
+
 def file_max_slew(lib):
     """The largest slew index anywhere in the file (templates and every table); the transient of a
     cell that claims not to switch uses it."""
@@ -278,6 +295,7 @@ class Plan:
         self.units = Units(self.lib)
         self.trips = Trips(self.lib)
         self.edge_slew = file_max_slew(self.lib)
+        self.hold = file_edge_hold(self.lib)
         self.cells = []             # CellPlan of every cell with input and output pins
         self.bare = []              # cells without signal pins (the tap): nothing to simulate
         self.unplanned = {}         # cell -> why the bench could not plan it (a failure)
@@ -295,7 +313,7 @@ class Plan:
 
     def global_key(self):
         return (self.corner.name, self.corner.process, self.corner.temp, self.corner.vdd, self.units.key(),
-                self.trips.key())
+                self.trips.key(), self.hold)
 
     def key(self):
         return {"global": self.global_key(), "cells": {c.name: c.key() for c in self.cells}}

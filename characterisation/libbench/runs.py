@@ -11,9 +11,8 @@ import pathlib
 
 from . import spice
 
-# Timed runs: the input is held this long after each edge; the output must have settled to within
-# SETTLE of its rail by the end of the hold (so the edge energy is complete).
-HOLD_S = 15e-9
+# Timed runs: the input is held after each edge for the file's hold (plan.file_edge_hold); the output
+# must have settled to within SETTLE of its rail by its end.
 DELAY_S = 0.2e-9
 SETTLE = 1e-4
 # Runs of a cell that claims not to switch: held longer (a slow cell gets time to get there), each
@@ -35,7 +34,7 @@ def _nodeset(cp, levels):
     return ".nodeset " + " ".join(f"v(n_{o.lower()})={cp.vdd * v:g}" for o, v in sorted(levels.items())) + "\n"
 
 
-def edge_run(plan, cp, netlist, rel, side, init, slew, load, rundir, hold=HOLD_S, max_step=1e-12):
+def edge_run(plan, cp, netlist, rel, side, init, slew, load, rundir, hold, max_step=1e-12):
     """One transient: `rel` rises at DELAY_S, falls after `hold`, is held again; slew in the file's
     time unit, load in its capacitance unit (0: none)."""
     u, tr = plan.units, plan.trips
@@ -67,21 +66,31 @@ def edge_run(plan, cp, netlist, rel, side, init, slew, load, rundir, hold=HOLD_S
 
 
 def leak_run(plan, cp, netlist, inputs, held, rundir):
-    """Operating point of one state -> {gnd_w, sup_w, out: {pin: V}}."""
+    """Operating point of one state -> {gnd_w, sup_w, out: {pin: V}}.
+
+    Leakage is the power the supply pins deliver (sup_w). Kirchhoff's law holds at a node only to about
+    sum(1/R) * ulp(V), some 1e-16 A at nodes near 1.8 V, while the smallest state (nand2 at A=0, B=0,
+    ff) draws 14 aA; so this deck has every level VDD lower (the >0 V pg pins at 0 V, the 0 V ones and
+    low inputs at -VDD), and the supply currents are read at nodes near 0 V. The ground-side current
+    differs from the supply side by the gate current that leaves through the input sources (5 aA of the
+    14 aA there), which is the driver's, not the supply's."""
     vdd = cp.vdd
     gnd = [p for p, (_, v) in cp.pg.items() if v == 0]
     sup = [p for p, (_, v) in cp.pg.items() if v > 0]
     ctl = ["op",
            # ground side: current leaving the cell through every 0 V pg pin
            f"let lk_g = {' + '.join(f'i(v_{p.lower()})' for p in gnd)}",
-           # supply side (for the energy's static part): current the >0 V sources deliver
+           # supply side: power the >0 V pg sources deliver (level above the 0 V pins x current)
            f"let lk_s = -({' + '.join(f'{cp.pg[p][1]:g} * i(v_{p.lower()})' for p in sup)})"]
-    ctl += [f"let lk_o_{o.lower()} = v(n_{o.lower()})" for o in cp.outputs]
+    ctl += [f"let lk_o_{o.lower()} = v(n_{o.lower()}) + {vdd:g}" for o in cp.outputs]
     ctl += ["print lk_g lk_s " + " ".join(f"lk_o_{o.lower()}" for o in cp.outputs)]
-    srcs = _pg_sources(cp) + "".join(f"v_{i.lower()} n_{i.lower()} 0 {vdd * inputs[i]:g}\n" for i in cp.inputs)
+    srcs = "".join(f"v_{p.lower()} n_{p.lower()} 0 {v - vdd:g}\n" for p, (_, v) in sorted(cp.pg.items()))
+    srcs += "".join(f"v_{i.lower()} n_{i.lower()} 0 {vdd * inputs[i] - vdd:g}\n" for i in cp.inputs)
+    nodeset = "" if not held else (".nodeset " + " ".join(f"v(n_{o.lower()})={vdd * v - vdd:g}"
+                                                          for o, v in sorted(held.items())) + "\n")
     deck = (spice.head(f"libcheck {cp.name} leakage {inputs} held {held}", plan.corner, netlist,
                        spice.OP_OPTIONS) + srcs
-            + spice.dut(cp.name, spice.subckt_ports(netlist, cp.name), _nodes(cp)) + _nodeset(cp, held)
+            + spice.dut(cp.name, spice.subckt_ports(netlist, cp.name), _nodes(cp)) + nodeset
             + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
     spice.run(rundir, deck, [])
     got = {}

@@ -22,10 +22,13 @@ TRAN_OPTIONS = "gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7 chgtol=1e-20 itl1
 # Leakage operating points: gmin is a conductance across every junction, so it adds gmin * V through
 # every off junction. At gmin=1e-18 S the ground-side current of swalt_nand2_1 at A=0, B=0, ff_n40C_1v95
 # (13 aA, the smallest state of the nine cells) read 15.6 % high, and the inverter's A=0 there 2 % high,
-# against gmin=1e-24 S; at 1e-22 S every one of the 69 operating points of the nine cells at tt, ss and ff
-# (held states included) was within 3e-5 of its 1e-24 S value, the output levels equal. abstol well below
-# the smallest current.
-OP_OPTIONS = "gmin=1e-22 abstol=1e-26 reltol=1e-4 vntol=1e-7 itl1=1000 itl2=1000"
+# against gmin=1e-24 S; at 1e-22 S every operating point of the nine cells was within 3e-5 of its 1e-24 S
+# value. In the deck shifted VDD down (runs.leak_run) abstol=1e-26 no longer converges (gmin and source
+# stepping fail at that state); 1e-19 A, 1/140 of its current, does. That state is at the edge of what
+# double precision resolves: it read 2.43e-17 W at abstol 1e-19 and 2.80e-17 W at 1e-17 (compare.py's
+# leakage floor).
+OP_OPTIONS = "gmin=1e-22 abstol=1e-19 reltol=1e-4 vntol=1e-7 itl1=1000 itl2=1000"
+
 
 class SimError(Exception):
     pass

@@ -171,7 +171,7 @@ def cell_text(name, spec, sims):
         plan = measure.Plan(OUT_SKELETON)
         cp = plan.cell(name)
         for w, ins, held in cp.leak:
-            leak[w] = res["leak"][(measure.items(ins), measure.items(held))]["gnd_w"] / 1e-9
+            leak[w] = res["leak"][(measure.items(ins), measure.items(held))]["sup_w"] / 1e-9
     lk = lambda w: leak.get(w, 0.0)
     timed = bool(spec["arcs"])
     t = f"  cell ({name}) {{\n    area : {spec['area']:.4f};\n    cell_footprint : \"{spec['foot']}\";\n"

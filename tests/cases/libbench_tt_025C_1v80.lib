@@ -62,17 +62,17 @@ library (swalt_libbench_tt_025C_1v80) {
     cell_leakage_power : 0.000130951;
     leakage_power () {
       when : "!A&!B";
-      value : 1.03288e-05;
+      value : 1.03313e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A&B";
-      value : 3.92406e-05;
+      value : 3.92405e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&!B";
-      value : 3.47422e-05;
+      value : 3.47419e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -293,12 +293,12 @@ library (swalt_libbench_tt_025C_1v80) {
     }
     leakage_power () {
       when : "A&!B";
-      value : 3.20836e-05;
+      value : 3.20834e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.000199446;
+      value : 0.000199447;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -499,15 +499,15 @@ library (swalt_libbench_tt_025C_1v80) {
   cell (swalt_st6) {
     area : 4.1400;
     cell_footprint : "swalt_st6";
-    cell_leakage_power : 0.000392199;
+    cell_leakage_power : 0.000392202;
     leakage_power () {
       when : "!A";
-      value : 0.000476738;
+      value : 0.000476742;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.00030766;
+      value : 0.000307662;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -634,7 +634,7 @@ library (swalt_libbench_tt_025C_1v80) {
     }
     leakage_power () {
       when : "!A&X";
-      value : 216066;
+      value : 216065;
       related_pg_pin : VPWR;
     }
     leakage_power () {
