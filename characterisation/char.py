@@ -22,7 +22,7 @@ import sys
 import time
 
 import celltable
-from common import OPTIONS, OPTIONS_LEAK, OPTIONS_TRAN, CORNERS, CharError, cell_width, header, instance, \
+from common import OPTIONS, OPTIONS_HELD, OPTIONS_LEAK, OPTIONS_TRAN, CORNERS, CharError, cell_width, header, instance, \
     run_all, subckt_ports, template
 
 # Design limits the library states (default_max_*), the project's own values: a test compares them with
@@ -448,7 +448,7 @@ def leak_jobs(dut, rundir):
             hlets.append(f"let y_{o.lower()} = v(y_{o.lower()})[n] + {vdd:g}")
             hnames.append(f"y_{o.lower()}")
         v_from, v_to = (0 if 1 - st[rel] else -vdd), (0 if st[rel] else -vdd)
-        deck = template("leak_held.sp", header=dut.head(f"held leakage {state_text(st)}", OPTIONS_LEAK),
+        deck = template("leak_held.sp", header=dut.head(f"held leakage {state_text(st)}", OPTIONS_HELD),
                         cell=cell.name, state=state_text(st), rel=rel, rel_from=1 - st[rel], vdd=f"{vdd:g}",
                         srcs="\n".join(hsrcs), inst=dut.inst("h", hnodes, {"VPWR": "vp", "VPB": "vb", "VGND": "gn",
                                                                             "VNB": "gn"}),

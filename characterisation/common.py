@@ -39,6 +39,10 @@ OPTIONS_TRAN = OPTIONS.replace("abstol=1e-17", "abstol=1e-15")
 # 2.67e-17 W, and A=1, B=0 moved from 1.60e-16 to 1.52e-16 W. So gmin=1e-22 S (2e-22 A through a
 # junction) and abstol=1e-19 A; a tighter abstol no longer converges at that state.
 OPTIONS_LEAK = OPTIONS.replace("gmin=1e-15", "gmin=1e-22").replace("abstol=1e-17", "abstol=1e-19")
+# The held readings (a DC sweep into a state from where the other output level is natural) do not converge
+# at those settings at ff (nand2: gmin and source stepping fail on the way); they decide which levels a
+# state holds and give the held states' power, a contention current of uA at 1.8 V, so gmin=1e-18 S.
+OPTIONS_HELD = OPTIONS.replace("gmin=1e-15", "gmin=1e-18")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 

@@ -19,17 +19,21 @@
  * Area = width (FIXED_BBOX) x 4.08 um.
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
- *   over the edge window: the input ramp plus 12 ns, after which the output is within
+ *   over the edge window: the input ramp plus 12 ns (swalt_edge_hold_ns), after which the output is within
  *   0.1 % of VDD of its rail. value = E_supply - the static power of the input state before
  *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
  *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
+ *   The window is part of the figure's definition: an inner node that a pass device leaves slowly (the
+ *   stack node of nor2 after A rises) still draws charge, decaying as 1/t, when the output has settled.
  */
 library (swalt_ff_n40C_1v95) {
   delay_model : table_lookup;
   technology (cmos);
   revision : 1.0;
   define (swalt_noswitch, cell, string);
+  define (swalt_edge_hold_ns, library, float);
+  swalt_edge_hold_ns : 12;
   time_unit : "1ns";
   voltage_unit : "1V";
   current_unit : "1mA";
@@ -83,15 +87,15 @@ library (swalt_ff_n40C_1v95) {
   cell (swalt_inv_1) {
     area : 5.6304;
     cell_footprint : "swalt_inv";
-    cell_leakage_power : 0.000484928;
+    cell_leakage_power : 0.000484924;
     leakage_power () {
       when : "!A";
-      value : 1.90674e-07;
+      value : 1.86871e-07;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.000969665;
+      value : 0.000969661;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -208,15 +212,15 @@ library (swalt_ff_n40C_1v95) {
   cell (swalt_buf_2) {
     area : 9.384;
     cell_footprint : "swalt_buf";
-    cell_leakage_power : 0.00145478;
+    cell_leakage_power : 0.00145477;
     leakage_power () {
       when : "!A";
-      value : 0.00193952;
+      value : 0.00193951;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.000970046;
+      value : 0.000970035;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -333,25 +337,25 @@ library (swalt_ff_n40C_1v95) {
   cell (swalt_nand2_1) {
     area : 7.5072;
     cell_footprint : "swalt_nand2";
-    cell_leakage_power : 0.000484927;
+    cell_leakage_power : 0.000484922;
     leakage_power () {
       when : "!A&!B";
-      value : 2.77123e-08;
+      value : 2.66831e-08;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A&B";
-      value : 1.90674e-07;
+      value : 1.86871e-07;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&!B";
-      value : 1.60282e-07;
+      value : 1.51713e-07;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.00193933;
+      value : 0.00193932;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -552,25 +556,25 @@ library (swalt_ff_n40C_1v95) {
   cell (swalt_nor2_1) {
     area : 7.5072;
     cell_footprint : "swalt_nor2";
-    cell_leakage_power : 0.000488498;
+    cell_leakage_power : 0.000488492;
     leakage_power () {
       when : "!A&!B";
-      value : 3.8127e-07;
+      value : 3.73665e-07;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.000969665;
+      value : 0.000969661;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&!B";
-      value : 1.43069e-05;
+      value : 1.42981e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.000969637;
+      value : 0.000969633;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -777,7 +781,7 @@ library (swalt_ff_n40C_1v95) {
     cell_leakage_power : 313387;
     leakage_power () {
       when : "!A&!X";
-      value : 0.000970809;
+      value : 0.000970782;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -787,7 +791,7 @@ library (swalt_ff_n40C_1v95) {
     }
     leakage_power () {
       when : "A&X";
-      value : 0.00581818;
+      value : 0.00581816;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -840,7 +844,7 @@ library (swalt_ff_n40C_1v95) {
     cell_leakage_power : 104637;
     leakage_power () {
       when : "!A&!X";
-      value : 0.000970046;
+      value : 0.000970035;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -850,7 +854,7 @@ library (swalt_ff_n40C_1v95) {
     }
     leakage_power () {
       when : "A";
-      value : 0.00193952;
+      value : 0.00193951;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -892,15 +896,15 @@ library (swalt_ff_n40C_1v95) {
   cell (swalt_tist_k1o5) {
     area : 16.8912;
     cell_footprint : "swalt_tist_k1o5";
-    cell_leakage_power : 0.00339449;
+    cell_leakage_power : 0.00339447;
     leakage_power () {
       when : "!A";
-      value : 0.000970809;
+      value : 0.000970782;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.00581818;
+      value : 0.00581816;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -1017,15 +1021,15 @@ library (swalt_ff_n40C_1v95) {
   cell (swalt_st6) {
     area : 11.2608;
     cell_footprint : "swalt_st6";
-    cell_leakage_power : 0.00146906;
+    cell_leakage_power : 0.00146903;
     leakage_power () {
       when : "!A";
-      value : 0.00193951;
+      value : 0.00193948;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.000998607;
+      value : 0.00099858;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {

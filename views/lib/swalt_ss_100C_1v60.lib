@@ -19,17 +19,21 @@
  * Area = width (FIXED_BBOX) x 4.08 um.
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
- *   over the edge window: the input ramp plus 12 ns, after which the output is within
+ *   over the edge window: the input ramp plus 12 ns (swalt_edge_hold_ns), after which the output is within
  *   0.1 % of VDD of its rail. value = E_supply - the static power of the input state before
  *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
  *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
+ *   The window is part of the figure's definition: an inner node that a pass device leaves slowly (the
+ *   stack node of nor2 after A rises) still draws charge, decaying as 1/t, when the output has settled.
  */
 library (swalt_ss_100C_1v60) {
   delay_model : table_lookup;
   technology (cmos);
   revision : 1.0;
   define (swalt_noswitch, cell, string);
+  define (swalt_edge_hold_ns, library, float);
+  swalt_edge_hold_ns : 12;
   time_unit : "1ns";
   voltage_unit : "1V";
   current_unit : "1mA";
@@ -346,12 +350,12 @@ library (swalt_ss_100C_1v60) {
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.00653589;
+      value : 0.00653588;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.00989745;
+      value : 0.00989744;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -565,7 +569,7 @@ library (swalt_ss_100C_1v60) {
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.00771983;
+      value : 0.00771982;
       related_pg_pin : VPWR;
     }
     leakage_power () {

@@ -19,17 +19,21 @@
  * Area = width (FIXED_BBOX) x 4.08 um.
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
- *   over the edge window: the input ramp plus 12 ns, after which the output is within
+ *   over the edge window: the input ramp plus 12 ns (swalt_edge_hold_ns), after which the output is within
  *   0.1 % of VDD of its rail. value = E_supply - the static power of the input state before
  *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
  *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
+ *   The window is part of the figure's definition: an inner node that a pass device leaves slowly (the
+ *   stack node of nor2 after A rises) still draws charge, decaying as 1/t, when the output has settled.
  */
 library (swalt_tt_025C_1v80) {
   delay_model : table_lookup;
   technology (cmos);
   revision : 1.0;
   define (swalt_noswitch, cell, string);
+  define (swalt_edge_hold_ns, library, float);
+  swalt_edge_hold_ns : 12;
   time_unit : "1ns";
   voltage_unit : "1V";
   current_unit : "1mA";
@@ -83,15 +87,15 @@ library (swalt_tt_025C_1v80) {
   cell (swalt_inv_1) {
     area : 5.6304;
     cell_footprint : "swalt_inv";
-    cell_leakage_power : 0.000130072;
+    cell_leakage_power : 0.000130069;
     leakage_power () {
       when : "!A";
-      value : 3.92438e-05;
+      value : 3.92406e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.000220901;
+      value : 0.000220898;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -208,15 +212,15 @@ library (swalt_tt_025C_1v80) {
   cell (swalt_buf_2) {
     area : 9.384;
     cell_footprint : "swalt_buf";
-    cell_leakage_power : 0.000387939;
+    cell_leakage_power : 0.000387929;
     leakage_power () {
       when : "!A";
-      value : 0.000478742;
+      value : 0.000478732;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.000297135;
+      value : 0.000297126;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -333,25 +337,25 @@ library (swalt_tt_025C_1v80) {
   cell (swalt_nand2_1) {
     area : 7.5072;
     cell_footprint : "swalt_nand2";
-    cell_leakage_power : 0.000130956;
+    cell_leakage_power : 0.000130951;
     leakage_power () {
       when : "!A&!B";
-      value : 1.03325e-05;
+      value : 1.0329e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A&B";
-      value : 3.92438e-05;
+      value : 3.92406e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&!B";
-      value : 3.475e-05;
+      value : 3.47425e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.000439498;
+      value : 0.000439491;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -552,25 +556,25 @@ library (swalt_tt_025C_1v80) {
   cell (swalt_nor2_1) {
     area : 7.5072;
     cell_footprint : "swalt_nor2";
-    cell_leakage_power : 0.000132171;
+    cell_leakage_power : 0.000132166;
     leakage_power () {
       when : "!A&!B";
-      value : 7.62341e-05;
+      value : 7.62276e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.000220909;
+      value : 0.000220906;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&!B";
-      value : 3.20914e-05;
+      value : 3.20833e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.00019945;
+      value : 0.000199447;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -777,7 +781,7 @@ library (swalt_tt_025C_1v80) {
     cell_leakage_power : 201876;
     leakage_power () {
       when : "!A&!X";
-      value : 0.000449604;
+      value : 0.000449581;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -787,7 +791,7 @@ library (swalt_tt_025C_1v80) {
     }
     leakage_power () {
       when : "A&X";
-      value : 0.00135774;
+      value : 0.00135772;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -840,7 +844,7 @@ library (swalt_tt_025C_1v80) {
     cell_leakage_power : 70587.4;
     leakage_power () {
       when : "!A&!X";
-      value : 0.000297135;
+      value : 0.000297126;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -850,7 +854,7 @@ library (swalt_tt_025C_1v80) {
     }
     leakage_power () {
       when : "A";
-      value : 0.000478742;
+      value : 0.000478732;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -892,15 +896,15 @@ library (swalt_tt_025C_1v80) {
   cell (swalt_tist_k1o5) {
     area : 16.8912;
     cell_footprint : "swalt_tist_k1o5";
-    cell_leakage_power : 0.000903671;
+    cell_leakage_power : 0.000903648;
     leakage_power () {
       when : "!A";
-      value : 0.000449604;
+      value : 0.000449581;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.00135774;
+      value : 0.00135772;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
@@ -1017,15 +1021,15 @@ library (swalt_tt_025C_1v80) {
   cell (swalt_st6) {
     area : 11.2608;
     cell_footprint : "swalt_st6";
-    cell_leakage_power : 0.000392227;
+    cell_leakage_power : 0.000392201;
     leakage_power () {
       when : "!A";
-      value : 0.000476767;
+      value : 0.00047674;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.000307687;
+      value : 0.000307662;
       related_pg_pin : VPWR;
     }
     pg_pin (VGND) {
