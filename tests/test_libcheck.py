@@ -392,28 +392,36 @@ def test_capacitance_tolerance_edges_on_real_file(tmp_path, lib, attr, factor, o
             assert all(ln.startswith("ok") for ln in got) if ok else any(ln.startswith("FAIL") for ln in got), got
 
 
-@pytest.mark.parametrize("factor,ok", ((1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False)))
+@pytest.mark.parametrize("share,ok", SHARES)
 @pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
-def test_leakage_tolerance_edges_on_real_file(tmp_path, lib, factor, ok):
-    """Every when state of every cell, and cell_leakage_power against the mean."""
+def test_leakage_tolerance_edges_on_real_file(tmp_path, lib, share, ok):
+    """Every when state of every cell, and cell_leakage_power against the mean, moved to just inside /
+    just past its tolerance: 3 % of the simulation, or the leakage floor where that is larger (the aA
+    states at ff)."""
     sims = sims_of(lib)
     assert liberty.read(lib).need("leakage_power_unit") == "1nW"
+    floor = compare.leak_floor(1e-9)
+    tol = lambda sim: max(compare.REL * abs(sim), floor)
     text = lib.read_text()
+    floored = 0
     for cp in cells_of(lib):
         res = sims["cells"][cp.name]
         vals = []
         for when, ins, held in cp.leak:
             sim = res["leak"][(plan.items(ins), plan.items(held))]["sup_w"] / 1e-9
             vals.append(sim)
-            bad = edit_cell(text, cp.name, lambda x: set_leak(x, when, sim * factor))
+            floored += tol(sim) == floor
+            bad = edit_cell(text, cp.name, lambda x: set_leak(x, when, sim + share * tol(sim)))
             _, lines = run_check(write(tmp_path, lib, bad), sims)
             ln = line_of(lines, "leakage", f"{cp.name} when {when} ")
             assert ln.startswith("ok") == ok, ln
         mean = sum(vals) / len(vals)
-        bad = edit_cell(text, cp.name, lambda x: set_attr(x, "cell_leakage_power", mean * factor))
+        bad = edit_cell(text, cp.name, lambda x: set_attr(x, "cell_leakage_power", mean + share * tol(mean)))
         _, lines = run_check(write(tmp_path, lib, bad), sims)
         ln = line_of(lines, "cell_leakage", f"{cp.name} (mean")
         assert ln.startswith("ok") == ok, ln
+    # the floor sets the limit only on the aA states of the ff file
+    assert (floored > 0) == ("ff_n40C" in lib.name), floored
 
 
 # ---------------------------------------------------------------- tolerance edges, numbers
