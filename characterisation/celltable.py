@@ -75,16 +75,19 @@ def load(table=TABLE, cdl_dir=ROOT / "cells"):
     return out
 
 
-def evaluate(expr, values):
-    """A function of the table (! & | ^, parentheses, 0 and 1; ! binds tightest, then ^, &, |) at
-    {pin: 0/1} -> 0/1. Written here, apart from the bench's reader (libbench/boolexpr.py)."""
+def parse(expr):
+    """A function of the table (! & | ^, parentheses, 0 and 1; ! binds tightest, then ^, &, |) as a tree:
+    ("p", pin), ("c", "0"|"1"), ("~", x) or (op, x, y). Written here, apart from the bench's reader
+    (libbench/boolexpr.py); verilog.py prints the same tree as Verilog."""
     toks = re.findall(r"[A-Za-z_]\w*|[01]|[!&|^()]", expr)
     if "".join(toks) != re.sub(r"\s+", "", expr):
-        raise TableError(f"function {expr!r}: characters outside ! & | ^ ( ) and pin names")
+        raise TableError(f"function {expr!r}: characters outside ! & | ^ ( ) 0 1 and pin names")
     pos = 0
 
     def take():
         nonlocal pos
+        if pos >= len(toks):
+            raise TableError(f"function {expr!r}: ends early")
         pos += 1
         return toks[pos - 1]
 
@@ -92,19 +95,19 @@ def evaluate(expr, values):
         return toks[pos] if pos < len(toks) else None
 
     def unary():
-        t = take() if peek() is not None else None
+        t = take()
         if t == "!":
-            return 1 - unary()
+            return ("~", unary())
         if t == "(":
             v = binary(0)
             if take() != ")":
                 raise TableError(f"function {expr!r}: ')' missing")
             return v
         if t in ("0", "1"):
-            return int(t)
-        if t is None or t not in values:
-            raise TableError(f"function {expr!r}: {t!r} is not a pin with a value")
-        return int(values[t])
+            return ("c", t)
+        if re.fullmatch(r"[A-Za-z_]\w*", t):
+            return ("p", t)
+        raise TableError(f"function {expr!r}: unexpected {t!r}")
 
     ops = ("|", "&", "^")                     # loosest first
 
@@ -114,14 +117,29 @@ def evaluate(expr, values):
         v = binary(level + 1)
         while peek() == ops[level]:
             take()
-            w = binary(level + 1)
-            v = {"|": v | w, "&": v & w, "^": v ^ w}[ops[level]]
+            v = (ops[level], v, binary(level + 1))
         return v
 
-    v = binary(0)
+    tree = binary(0)
     if pos != len(toks):
         raise TableError(f"function {expr!r}: text left over")
-    return v
+    return tree
+
+
+def evaluate(expr, values):
+    """A function of the table at {pin: 0/1} -> 0/1."""
+    def ev(n):
+        if n[0] == "p":
+            if n[1] not in values:
+                raise TableError(f"function {expr!r}: {n[1]!r} is not a pin with a value")
+            return int(values[n[1]])
+        if n[0] == "c":
+            return int(n[1])
+        if n[0] == "~":
+            return 1 - ev(n[1])
+        a, b = ev(n[1]), ev(n[2])
+        return {"|": a | b, "&": a & b, "^": a ^ b}[n[0]]
+    return ev(parse(expr))
 
 
 if __name__ == "__main__":

@@ -26,7 +26,6 @@ import libparse
 
 SLEW_I, LOAD_I = 2, 1   # 0.15 ns slew; the second load of the pin's own index (a few fF)
 PS = 1000               # ps per ns: the timescale precision is 1 ps
-_TOKEN = re.compile(r"[A-Za-z_]\w*|[01]|[!&|^()]")
 
 
 class VerilogError(Exception):
@@ -35,52 +34,12 @@ class VerilogError(Exception):
 
 # ---------------------------------------------------------------- functions: table / Liberty -> Verilog
 def to_verilog(expr):
-    """A Liberty boolean expression of the table (! ^ & |, tightest first, as celltable.evaluate reads
-    it) as a Verilog expression, every operation parenthesised so Verilog's precedence cannot differ."""
-    toks = _TOKEN.findall(expr)
-    if "".join(toks) != re.sub(r"\s+", "", expr):
-        raise VerilogError(f"function {expr!r}: characters outside ! & | ^ ( ) 0 1 and pin names")
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        if pos >= len(toks):
-            raise VerilogError(f"function {expr!r}: ends early")
-        pos += 1
-        return toks[pos - 1]
-
-    def unary():
-        t = take()
-        if t == "!":
-            return ("~", unary())
-        if t == "(":
-            v = binary(0)
-            if take() != ")":
-                raise VerilogError(f"function {expr!r}: ')' missing")
-            return v
-        if t in ("0", "1"):
-            return ("c", t)
-        if re.fullmatch(r"[A-Za-z_]\w*", t):
-            return ("p", t)
-        raise VerilogError(f"function {expr!r}: unexpected {t!r}")
-
-    ops = ("|", "&", "^")                      # loosest first, as celltable.evaluate
-
-    def binary(level):
-        if level == len(ops):
-            return unary()
-        v = binary(level + 1)
-        while peek() == ops[level]:
-            take()
-            v = (ops[level], v, binary(level + 1))
-        return v
-
-    tree = binary(0)
-    if pos != len(toks):
-        raise VerilogError(f"function {expr!r}: text left over")
+    """A Liberty boolean expression of the table (celltable.parse) as a Verilog expression, every
+    operation parenthesised so Verilog's precedence cannot differ."""
+    try:
+        tree = celltable.parse(expr)
+    except celltable.TableError as e:
+        raise VerilogError(str(e)) from None
 
     def emit(n, top=False):
         if n[0] == "p":
