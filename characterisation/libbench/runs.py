@@ -72,8 +72,8 @@ def leak_run(plan, cp, netlist, inputs, held, rundir):
     sum(1/R) * ulp(V), some 1e-16 A at nodes near 1.8 V, while the smallest state (nand2 at A=0, B=0,
     ff) draws 14 aA; so this deck has every level VDD lower (the >0 V pg pins at 0 V, the 0 V ones and
     low inputs at -VDD), and the supply currents are read at nodes near 0 V. The ground-side current
-    differs from the supply side by the gate current that leaves through the input sources (5 aA of the
-    14 aA there), which is the driver's, not the supply's."""
+    differs from the supply side by the gate current that leaves through the input sources, which is the
+    driver's, not the supply's (at that state the two sides differ by about 10 %)."""
     vdd = cp.vdd
     gnd = [p for p, (_, v) in cp.pg.items() if v == 0]
     sup = [p for p, (_, v) in cp.pg.items() if v > 0]
