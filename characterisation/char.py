@@ -88,6 +88,16 @@ def state_text(state):
 
 
 # ---------------------------------------------------------------- the cell as the decks see it
+# The supplies of a deck with one copy of the cell (or copies that share them)
+SHARED_PG = {"VPWR": "vp", "VPB": "vb", "VGND": "0", "VNB": "0"}
+
+
+def states(pins):
+    """Every assignment of `pins`, as dicts, in binary counting order (the first pin most significant)."""
+    n = len(pins)
+    return [{p: (m >> (n - 1 - b)) & 1 for b, p in enumerate(pins)} for m in range(2 ** n)]
+
+
 class Dut:
     def __init__(self, cell, corner, netlist):
         self.cell, self.corner, self.netlist = cell, corner, netlist
@@ -106,13 +116,12 @@ class Dut:
     def head(self, title, options=OPTIONS_TRAN):
         return header(self.corner, self.netlist, f"{self.cell.name} {title} {self.corner}", options)
 
-    def sides(self, k, side, vdd=None, gnd="0"):
+    def sides(self, k, side):
         """DC sources of the side inputs of copy k, and their node map."""
-        vdd = self.vdd if vdd is None else vdd
         lines, nodes = [], {}
         for p, v in side.items():
             n = f"s{k}_{p.lower()}"
-            lines.append(f"Vs{k}_{p.lower()} {n} {gnd} {vdd if v else 0:g}")
+            lines.append(f"Vs{k}_{p.lower()} {n} 0 {self.vdd if v else 0:g}")
             nodes[p] = n
         return "\n".join(lines), nodes
 
@@ -143,8 +152,7 @@ def arcs(cell):
         for rel in cell.inputs:
             others = [p for p in cell.inputs if p != rel]
             found = []
-            for m in range(2 ** len(others)):
-                side = {p: (m >> (len(others) - 1 - b)) & 1 for b, p in enumerate(others)}
+            for side in states(others):
                 lo = celltable.evaluate(f, dict(side, **{rel: 0}))
                 hi = celltable.evaluate(f, dict(side, **{rel: 1}))
                 if lo != hi:
@@ -163,20 +171,17 @@ def range_jobs(dut, arc, rundir):
     dc = template("range_dc.sp", header=dut.head(f"operating range DC {arc.name}", OPTIONS), cell=dut.cell.name,
                   arc=arc.name, rel=arc.rel, vdd=f"{vdd:g}", hi=f"{(1 + BEYOND) * vdd:.6g}",
                   lo=f"{-BEYOND * vdd:.6g}", step=f"{step:.6g}", sides=srcs,
-                  inst_u=dut.inst("u", dict(nodes, **{arc.rel: "inu", arc.out: "outu"}), {"VPWR": "vp", "VPB": "vb",
-                                                                                          "VGND": "0", "VNB": "0"}),
-                  inst_d=dut.inst("d", dict(nodes, **{arc.rel: "ind", arc.out: "outd"}), {"VPWR": "vp", "VPB": "vb",
-                                                                                          "VGND": "0", "VNB": "0"}),
+                  inst_u=dut.inst("u", dict(nodes, **{arc.rel: "inu", arc.out: "outu"}), SHARED_PG),
+                  inst_d=dut.inst("d", dict(nodes, **{arc.rel: "ind", arc.out: "outd"}), SHARED_PG),
                   start_u=f"{vdd * arc.level(0):g}", start_d=f"{vdd * arc.level(1):g}")
     s = SLEWS[-1]
     ta = tran_args(s, vdd, RANGE_HOLD_NS)
     tr = template("range_tran.sp", header=dut.head(f"operating range transient {arc.name}"), cell=dut.cell.name,
                   arc=arc.name, vdd=f"{vdd:g}", ramp=f"{ramp(s):g}", hold=f"{RANGE_HOLD_NS:g}", sides=srcs,
-                  inst=dut.inst("t", dict(nodes, **{arc.rel: "in", arc.out: "out"}), {"VPWR": "vp", "VPB": "vb",
-                                                                                     "VGND": "0", "VNB": "0"}),
+                  inst=dut.inst("t", dict(nodes, **{arc.rel: "in", arc.out: "out"}), SHARED_PG),
                   load=f"{LOAD_FRACTIONS[0] * MAX_CAPACITANCE_PF:g}", start=f"{vdd * arc.level(0):g}",
                   tstop=f"{edges(s, RANGE_HOLD_NS)[-1] + 0.1:.6g}n", **ta)
-    d = pathlib.Path(rundir) / f"range_{arc.rel}_{arc.out}_{state_text(arc.side) or 'x'}".replace("!", "n").replace("&", "")
+    d = pathlib.Path(rundir) / f"range_{safe(arc)}"
     return {("range_dc", arc.name): (d / "dc", dc, []), ("range_tran", arc.name): (d / "tran", tr, ["y0", "y1", "y2"])}
 
 
@@ -294,21 +299,21 @@ def edge_names(arc):
     return ("rise", "fall") if arc.positive else ("fall", "rise")
 
 
-def delay_tables(res, arc, vdd, loads, slews=SLEWS, tag="timing"):
+def delay_tables(res, arc, vdd, loads):
     """Procedures cell_rise/cell_fall (50-50 %), rise/fall_transition (20-80 %), ns; the settle gate.
     Returns the tables and the worst settle residual (fraction of VDD)."""
-    t = {n: [[0.0] * len(loads) for _ in slews] for n in ("cell_rise", "cell_fall", "rise_transition",
+    t = {n: [[0.0] * len(loads) for _ in SLEWS] for n in ("cell_rise", "cell_fall", "rise_transition",
                                                           "fall_transition")}
     worst = 0.0
     d1, d2 = edge_names(arc)
-    for i in range(len(slews)):
-        r = res[(tag, arc.name, i)]
+    for i in range(len(SLEWS)):
+        r = res[("timing", arc.name, i)]
         for j in range(len(loads)):
             for e, d in ((1, d1), (2, d2)):
                 level = 1 if d == "rise" else 0
                 err = settle_error(r[f"y{e}_{j}"], level, vdd)
                 if err:
-                    raise CharError(f"{arc.name} slew {slews[i]} load {loads[j]:.4g}: {err}")
+                    raise CharError(f"{arc.name} slew {SLEWS[i]} load {loads[j]:.4g}: {err}")
                 worst = max(worst, abs(r[f"y{e}_{j}"] - level * vdd) / vdd)
                 t[f"cell_{d}"][i][j] = r[f"d{e}_{j}"] * 1e9
                 t[f"{d}_transition"][i][j] = r[f"s{e}_{j}"] * 1e9
@@ -371,18 +376,17 @@ def cap_job(dut, pin, arc, load, rundir):
     level the function gives with every input at 0."""
     vdd = dut.vdd
     s = SLEWS[CAP_AT[0]]
+    nodeset = ""
     if arc:
-        side, out, start = arc.side, arc.out, arc.level(0)
+        side, out = arc.side, arc.out
     else:
         side = {p: 0 for p in dut.cell.inputs if p != pin}
         out = dut.cell.outputs[0]
-        start = celltable.evaluate(dut.cell.functions[out], dict(side, **{pin: 0}))
+        nodeset = f".nodeset v(out)={vdd * celltable.evaluate(dut.cell.functions[out], dict(side, **{pin: 0})):g}"
     srcs, nodes = dut.sides("c", side)
-    nodeset = "" if arc else f".nodeset v(out)={vdd * start:g}"
     deck = template("cap.sp", header=dut.head(f"input capacitance {pin}"), pin=pin, slew=s, load=f"{load:.6g}",
                     vdd=f"{vdd:g}", sides=srcs, sides_text=state_text(side) or "(none)", nodeset=nodeset,
-                    inst=dut.inst("c", dict(nodes, **{pin: "in", out: "out"}), {"VPWR": "vp", "VPB": "vb",
-                                                                                 "VGND": "0", "VNB": "0"}),
+                    inst=dut.inst("c", dict(nodes, **{pin: "in", out: "out"}), SHARED_PG),
                     **tran_args(s, vdd))
     return {("cap", pin): (pathlib.Path(rundir) / f"cap_{pin}", deck, ["qar", "qaf"])}
 
@@ -394,11 +398,6 @@ def input_cap(res, pin, vdd):
 
 
 # ---------------------------------------------------------------- procedure: leakage
-def input_states(cell):
-    n = len(cell.inputs)
-    return [{p: (m >> (n - 1 - b)) & 1 for b, p in enumerate(cell.inputs)} for m in range(2 ** n)]
-
-
 def leak_jobs(dut, rundir):
     """Two readings of every input state, each deck shifted VDD down (ground rail at -VDD, supplies at 0 V:
     the supply currents are then read at nodes near 0 V, where the current balance resolves fA).
@@ -411,7 +410,7 @@ def leak_jobs(dut, rundir):
     copies, lets, names = [], [], []
     jobs = {}
     pg = lambda k: {"VPWR": f"vp{k}", "VPB": f"vb{k}", "VGND": "gn", "VNB": "gn"}
-    for m, st in enumerate(input_states(cell)):
+    for m, st in enumerate(states(cell.inputs)):
         lines = [f"Vp{m} vp{m} 0 0", f"Vb{m} vb{m} 0 0"]
         nodes, ns = {}, []
         for p, v in st.items():
@@ -476,7 +475,7 @@ def leakage(res, dut, switches):
     vdd, cell = dut.vdd, dut.cell
     r = res[("leak",)]
     out = {}
-    for m, st in enumerate(input_states(cell)):
+    for m, st in enumerate(states(cell.inputs)):
         want = {o: celltable.evaluate(cell.functions[o], st) for o in cell.outputs}
         got = {o: _rail(r[f"y{m}_{o.lower()}"], vdd, f"{state_text(st)}: {o}") for o in cell.outputs}
         if got != want:

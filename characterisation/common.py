@@ -53,17 +53,14 @@ class CharError(Exception):
 def subckt_ports(netlist, cell, pins):
     """Port order of `cell` as the netlist declares it (Magic may order ports differently from the CDL);
     `pins` are the CDL's, which the netlist must carry, no more and no fewer."""
-    text = pathlib.Path(netlist).read_text()
-    # join continuation lines before looking for the header
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        f = line.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == cell:
-            ports = [p for p in f[2:] if "=" not in p]
-            if sorted(ports) != sorted(pins):
-                raise CharError(f"{netlist}: {cell} ports {ports}, expected {sorted(pins)}")
-            return ports
-    raise CharError(f"{netlist}: no .subckt {cell}")
+    import celltable
+    try:
+        ports = celltable.cdl_ports(netlist, cell)
+    except celltable.TableError:
+        raise CharError(f"{netlist}: no .subckt {cell}") from None
+    if sorted(ports) != sorted(pins):
+        raise CharError(f"{netlist}: {cell} ports {ports}, expected {sorted(pins)}")
+    return ports
 
 
 def instance(name, ports, conn, cell):

@@ -33,6 +33,7 @@ import time
 
 import celltable
 import libparse
+import common
 from common import OPTIONS, OPTIONS_TRAN, CORNERS, CharError, header, run_all, template
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -264,23 +265,12 @@ def model_outputs(verilog, cell, workdir, seq):
 
 
 # ---------------------------------------------------------------- decks and reading the runs
-def netlist_ports(netlist, cell):
-    """Port order of `cell` as the netlist declares it (Magic may order ports differently from the CDL);
-    the CDL's pins, no more and no fewer."""
-    try:
-        ports = celltable.cdl_ports(netlist, cell.name)
-    except celltable.TableError as e:
-        raise CharError(str(e))
-    if sorted(ports) != sorted(cell.ports):
-        raise CharError(f"{netlist}: {cell.name} ports {ports}, the CDL has {cell.ports}")
-    return ports
+RAILS = {"VPWR": "vp", "VPB": "vb", "VGND": "0", "VNB": "0"}
 
 
 def instance(name, cell, ports, conn):
-    """One X line wiring the cell by port name: conn maps signal pins to nodes; power pins go to their
-    rails (VPWR vp, VPB vb, VGND and VNB 0)."""
-    rails = {"VPWR": "vp", "VPB": "vb", "VGND": "0", "VNB": "0"}
-    return f"X{name} " + " ".join(conn[p] if p in conn else rails[p] for p in ports) + f" {cell.name}"
+    """One X line wiring the cell: conn maps signal pins to nodes; power pins go to their RAILS."""
+    return common.instance(name, ports, dict(RAILS, **conn), cell.name)
 
 
 def logic_job(corner, cell, netlist, ports, rundir, seq):
@@ -379,7 +369,7 @@ def check_cell(a, cell, corners, libs, lines, data):
     data["model"] = {label(cell.inputs, k): want[k] for k in sorted(want)}
     lines.append(f"model {cell.name} ({a.verilog}, Icarus): " + "; ".join(
         f"{label(cell.inputs, k)} -> " + " ".join(f"{o}={v}" for o, v in want[k].items()) for k in sorted(want)))
-    ports = netlist_ports(a.netlist, cell)
+    ports = common.subckt_ports(a.netlist, cell.name, cell.ports)
     lowvdd = cell.name in LOWVDD_CELLS
     for c in run:
         jobs[("logic", c)], pts[c] = logic_job(c, cell, a.netlist, ports, a.rundir, seq)
