@@ -105,11 +105,12 @@ def test_range_switching_cell():
 
 
 @pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+@pytest.mark.parametrize("sign", (+1, -1))        # short of the rail / beyond it
 @pytest.mark.parametrize("which", ("up_end", "down_end"))
-def test_range_swing_band_dc(which, frac, ok):
+def test_range_swing_band_dc(which, sign, frac, ok):
     """The DC sweeps must bring the output within 10 % of VDD of each rail: just inside passes,
     just outside is a swing failure (and the transient, kept good, then disagrees: an error)."""
-    off = frac * char.SWING * VDD
+    off = sign * frac * char.SWING * VDD
     up, down = sweeps(hi_end=VDD - off) if which == "up_end" else sweeps(lo_end=off)
     if ok:
         assert char.judge_range(ARC_POS, VDD, up, down, GOOD_TRAN)[0]
@@ -119,9 +120,10 @@ def test_range_swing_band_dc(which, frac, ok):
 
 
 @pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+@pytest.mark.parametrize("sign", (+1, -1))        # short of the rail / beyond it
 @pytest.mark.parametrize("sample", ("y0", "y1", "y2"))
-def test_range_swing_band_transient(sample, frac, ok):
-    off = frac * char.SWING * VDD
+def test_range_swing_band_transient(sample, sign, frac, ok):
+    off = sign * frac * char.SWING * VDD
     tran = dict(GOOD_TRAN, **{sample: GOOD_TRAN[sample] + (off if GOOD_TRAN[sample] == 0 else -off)})
     if ok:
         assert char.judge_range(ARC_POS, VDD, *sweeps(), tran)[0]
@@ -207,12 +209,14 @@ def test_leakage_of_a_bistable_cell():
 
 
 @pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+@pytest.mark.parametrize("sign", (+1, -1))        # short of the rail / beyond it
 @pytest.mark.parametrize("rail", (0, 1))
-def test_leakage_rail_gate(rail, frac, ok):
+def test_leakage_rail_gate(rail, sign, frac, ok):
     """The operating point must sit within 1 % of VDD of a rail."""
     cell = fake_cell({"Y": "!A"}, ["A"])
-    y_a0 = VDD - frac * 0.01 * VDD if rail else VDD
-    y_a1 = frac * 0.01 * VDD if not rail else 0.0
+    off = sign * frac * 0.01 * VDD
+    y_a0 = VDD - off if rail else VDD
+    y_a1 = off if not rail else 0.0
     res = {("leak",): {"p0": 1e-14, "y0_y": y_a0, "p1": 2e-14, "y1_y": y_a1}}
     if ok:
         assert set(char.leakage(res, _dut(cell), switches=True)) == {"!A", "A"}
