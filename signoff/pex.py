@@ -72,10 +72,12 @@ def count_elements(path):
 def canonical_caps(text):
     """The netlist with its capacitors in one order: Magic writes them in hash order, which differs from
     run to run for the same layout (same elements and values), and every step reading the netlist would
-    then run again. Sorted by nodes and value and numbered C0.. in that order, in the lines they held."""
+    then run again; it also writes a capacitor's two nodes in either order from run to run. Each
+    capacitor's nodes sorted, then the capacitors by nodes and value, numbered C0.. in that order, in the
+    lines they held."""
     lines = text.split("\n")
     at = [k for k, l in enumerate(lines) if l[:1] in "Cc" and len(l.split()) == 4]
-    caps = sorted(lines[k].split()[1:] for k in at)
+    caps = sorted(sorted(f[1:3]) + f[3:] for f in (lines[k].split() for k in at))
     for i, (k, c) in enumerate(zip(at, caps)):
         lines[k] = f"C{i} {' '.join(c)}"
     return "\n".join(lines)

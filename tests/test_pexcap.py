@@ -54,7 +54,13 @@ def write(tmp_path, name, text):
 
 
 def caps_of(text):
-    return {tuple(l.split()[1:3]): l.split()[3] for l in text.splitlines() if l[:1] == "C"}
+    """{(node, node): value}, the nodes in either order (canonical_caps sorts them)."""
+    out = {}
+    for l in text.splitlines():
+        if l[:1] == "C":
+            a, b, v = l.split()[1:4]
+            out[(a, b)] = out[(b, a)] = v
+    return out
 
 
 def fixed(text):

@@ -173,14 +173,17 @@ def test_pex_pins(cell):
 
 
 def test_capacitor_order_is_canonical():
-    """Magic's order of the capacitors (it varies between runs of one layout) leaves no trace: any order of
-    the same capacitors gives the same netlist; other lines and a different value do not move."""
+    """Magic's order of the capacitors and of each one's two nodes (both vary between runs of one layout)
+    leaves no trace: any order of the same capacitors, nodes swapped or not, gives the same netlist; other
+    lines and a different value do not move."""
     head = ".subckt c A Y VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.22\n"
     caps = ["C0 A Y 0.10f", "C1 Y VGND 0.05f", "C2 A VGND 0.04f", "C3 A Y 0.02f"]
     one = canonical_caps(head + "\n".join(caps) + "\nR0 Y Y.t0 12.5\n.ends\n")
     other = canonical_caps(head + "\n".join(reversed(caps)) + "\nR0 Y Y.t0 12.5\n.ends\n")
     assert one == other and one.startswith(head) and one.endswith("\nR0 Y Y.t0 12.5\n.ends\n")
-    assert one.count("\nC") == 4 and "C0 A VGND 0.04f\nC1 A Y 0.02f\nC2 A Y 0.10f\nC3 Y VGND 0.05f" in one
+    assert one.count("\nC") == 4 and "C0 A VGND 0.04f\nC1 A Y 0.02f\nC2 A Y 0.10f\nC3 VGND Y 0.05f" in one
+    swapped = ["C0 Y A 0.10f", "C1 VGND Y 0.05f", "C2 VGND A 0.04f", "C3 Y A 0.02f"]
+    assert canonical_caps(head + "\n".join(swapped) + "\nR0 Y Y.t0 12.5\n.ends\n") == one
     changed = canonical_caps(head + "\n".join(caps[:-1] + ["C3 A Y 0.03f"]) + "\nR0 Y Y.t0 12.5\n.ends\n")
     assert changed != one
 

@@ -269,7 +269,7 @@ library (swalt_ff_n40C_1v95) {
             "0.0800292, 0.0863044, 0.104719, 0.164877, 0.406598", \
             "0.109494, 0.115776, 0.134293, 0.194483, 0.437079", \
             "0.150792, 0.157826, 0.177063, 0.237454, 0.480937", \
-            "0.152925, 0.162957, 0.187062, 0.249128, 0.491379" \
+            "0.152926, 0.162965, 0.187061, 0.249128, 0.491378" \
           );
         }
         rise_transition (del_5x5) {
@@ -280,7 +280,7 @@ library (swalt_ff_n40C_1v95) {
             "0.0208559, 0.0275061, 0.0500118, 0.132557, 0.478323", \
             "0.0220611, 0.0287471, 0.0508331, 0.132658, 0.478316", \
             "0.0283742, 0.0341193, 0.0543091, 0.134112, 0.479082", \
-            "0.0438227, 0.049878, 0.0671497, 0.138423, 0.479999" \
+            "0.0438131, 0.0498569, 0.0671423, 0.138416, 0.479999" \
           );
         }
         cell_fall (del_5x5) {
@@ -288,8 +288,8 @@ library (swalt_ff_n40C_1v95) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "0.108339, 0.113468, 0.126059, 0.155519, 0.241958", \
-            "0.124158, 0.129167, 0.141595, 0.171029, 0.257516", \
-            "0.171631, 0.176589, 0.188892, 0.218282, 0.304859", \
+            "0.124158, 0.129167, 0.141595, 0.171031, 0.257515", \
+            "0.171633, 0.176591, 0.188891, 0.218282, 0.304858", \
             "0.319539, 0.325771, 0.340743, 0.373582, 0.46306", \
             "0.599088, 0.607849, 0.629516, 0.675452, 0.777356" \
           );
@@ -299,8 +299,8 @@ library (swalt_ff_n40C_1v95) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "0.0200324, 0.0228047, 0.0307564, 0.0559391, 0.155508", \
-            "0.0200356, 0.0228113, 0.0307598, 0.0559263, 0.155502", \
-            "0.0200605, 0.0228638, 0.0308523, 0.0559732, 0.155497", \
+            "0.020035, 0.0228111, 0.0307594, 0.0559234, 0.155501", \
+            "0.0200617, 0.0228625, 0.0308587, 0.0559695, 0.155482", \
             "0.0292733, 0.0322332, 0.0397338, 0.0623525, 0.158102", \
             "0.0498234, 0.0540001, 0.0643803, 0.0876237, 0.172751" \
           );
@@ -317,7 +317,7 @@ library (swalt_ff_n40C_1v95) {
             "0.0226248, 0.0258613, 0.0361651, 0.0714477, 0.21452", \
             "0.0215698, 0.0246703, 0.0347661, 0.070027, 0.213638", \
             "0.0211039, 0.0240754, 0.033942, 0.0689734, 0.212784", \
-            "0.0229889, 0.0258494, 0.0354561, 0.0701406, 0.213787" \
+            "0.0229887, 0.0258497, 0.0354553, 0.0701398, 0.213787" \
           );
         }
         fall_power (pwr_5x5) {
@@ -325,8 +325,8 @@ library (swalt_ff_n40C_1v95) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "0.040557, 0.0380575, 0.0294124, -0.0038461, -0.146124", \
-            "0.0393657, 0.0368246, 0.0281146, -0.00510853, -0.14733", \
-            "0.0387179, 0.0361217, 0.0272814, -0.00592005, -0.147946", \
+            "0.0393657, 0.0368246, 0.0281144, -0.00510867, -0.14733", \
+            "0.0387182, 0.0361216, 0.0272814, -0.00592027, -0.147946", \
             "0.0387398, 0.0359816, 0.0268577, -0.00642728, -0.148009", \
             "0.0414898, 0.0384592, 0.0288871, -0.00483273, -0.146349" \
           );
@@ -340,7 +340,7 @@ library (swalt_ff_n40C_1v95) {
     cell_leakage_power : 0.000484922;
     leakage_power () {
       when : "!A&!B";
-      value : 2.66831e-08;
+      value : 2.74844e-08;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -350,7 +350,7 @@ library (swalt_ff_n40C_1v95) {
     }
     leakage_power () {
       when : "A&!B";
-      value : 1.51713e-07;
+      value : 1.51862e-07;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -445,7 +445,7 @@ library (swalt_ff_n40C_1v95) {
             "0.0135427, 0.0200394, 0.0414822, 0.117781, 0.434927", \
             "0.0184893, 0.0234257, 0.0420568, 0.117769, 0.434925", \
             "0.0319795, 0.0399084, 0.0607052, 0.122839, 0.434932", \
-            "0.0660947, 0.0806332, 0.115081, 0.193739, 0.450836", \
+            "0.0660947, 0.0806335, 0.115081, 0.193739, 0.450836", \
             "0.12992, 0.155754, 0.217396, 0.35014, 0.656725" \
           );
         }
@@ -484,7 +484,7 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.05342, 0.0641762, 0.0983751, 0.217854, 0.711525", \
+            "0.0534188, 0.0641759, 0.0983752, 0.217854, 0.711525", \
             "0.0696795, 0.0804748, 0.115143, 0.235684, 0.730178", \
             "0.11666, 0.127971, 0.162062, 0.282563, 0.777976", \
             "0.234036, 0.256027, 0.314229, 0.452168, 0.94704", \
@@ -495,7 +495,7 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0414396, 0.0553099, 0.101503, 0.267972, 0.961656", \
+            "0.0414427, 0.0552947, 0.1015, 0.267973, 0.961657", \
             "0.0413303, 0.0552822, 0.101503, 0.267969, 0.961657", \
             "0.0515574, 0.0624715, 0.103108, 0.267973, 0.961658", \
             "0.099707, 0.116661, 0.15995, 0.288084, 0.961659", \
@@ -510,7 +510,7 @@ library (swalt_ff_n40C_1v95) {
             "0.0353712, 0.0414866, 0.058571, 0.11649, 0.355458", \
             "0.046197, 0.0557909, 0.0800659, 0.143417, 0.382918", \
             "0.0436257, 0.0627164, 0.109494, 0.213134, 0.4781", \
-            "-0.0316218, 0.00455033, 0.092297, 0.283048, 0.696039" \
+            "-0.0316218, 0.00455034, 0.092297, 0.283048, 0.696039" \
           );
         }
         fall_transition (del_5x5) {
@@ -519,7 +519,7 @@ library (swalt_ff_n40C_1v95) {
           values ( \
             "0.0139066, 0.0202846, 0.0415632, 0.117781, 0.43493", \
             "0.0164737, 0.0220328, 0.0420334, 0.117787, 0.434932", \
-            "0.0285747, 0.0349401, 0.0538836, 0.121211, 0.434926", \
+            "0.0285747, 0.0349401, 0.0538837, 0.121213, 0.434928", \
             "0.0633031, 0.0734477, 0.100215, 0.170661, 0.445823", \
             "0.136112, 0.152236, 0.196205, 0.302476, 0.587372" \
           );
@@ -532,7 +532,7 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0220396, 0.025017, 0.0347122, 0.0690882, 0.21174", \
+            "0.0220406, 0.0250178, 0.034712, 0.0690882, 0.21174", \
             "0.0210788, 0.0240707, 0.0339163, 0.0686262, 0.211532", \
             "0.0207244, 0.0236334, 0.0333336, 0.0680482, 0.211246", \
             "0.0211249, 0.0239408, 0.0333941, 0.0676747, 0.210739", \
@@ -545,7 +545,7 @@ library (swalt_ff_n40C_1v95) {
           values ( \
             "-0.00247499, -0.00518921, -0.0145535, -0.0487021, -0.191269", \
             "-0.00326504, -0.00585585, -0.0149494, -0.0488539, -0.191311", \
-            "-0.00378097, -0.00644529, -0.0155201, -0.0491705, -0.191412", \
+            "-0.00378096, -0.00644528, -0.0155201, -0.0491705, -0.191412", \
             "-0.0038784, -0.00667204, -0.0159913, -0.0497295, -0.191687", \
             "-0.00244429, -0.00544722, -0.0151935, -0.0495694, -0.191897" \
           );
@@ -569,7 +569,7 @@ library (swalt_ff_n40C_1v95) {
     }
     leakage_power () {
       when : "A&!B";
-      value : 1.42981e-05;
+      value : 1.42984e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -628,10 +628,10 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "0.072779, 0.0907121, 0.146996, 0.340299, 1.13525", \
+            "0.0727791, 0.0907121, 0.146996, 0.340299, 1.13525", \
             "0.087201, 0.104221, 0.159739, 0.35482, 1.15254", \
             "0.125248, 0.14282, 0.197387, 0.391026, 1.19012", \
-            "0.217678, 0.245314, 0.318907, 0.522673, 1.32044", \
+            "0.217678, 0.245314, 0.318907, 0.522674, 1.32044", \
             "0.412612, 0.459814, 0.580444, 0.866898, 1.70226" \
           );
         }
@@ -642,7 +642,7 @@ library (swalt_ff_n40C_1v95) {
             "0.0529194, 0.0745846, 0.146364, 0.403775, 1.4752", \
             "0.0530132, 0.0745978, 0.146361, 0.403764, 1.4752", \
             "0.059282, 0.0785867, 0.146638, 0.403775, 1.4752", \
-            "0.0976021, 0.117901, 0.181461, 0.41163, 1.4752", \
+            "0.097602, 0.117901, 0.181461, 0.41163, 1.4752", \
             "0.180129, 0.208646, 0.288391, 0.519073, 1.48836" \
           );
         }
@@ -650,7 +650,7 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "0.0175123, 0.0207498, 0.0304975, 0.0627274, 0.192999", \
+            "0.0175125, 0.0207499, 0.0304976, 0.0627275, 0.192999", \
             "0.030884, 0.0348678, 0.0451513, 0.0772532, 0.207564", \
             "0.0446679, 0.0517677, 0.070241, 0.113822, 0.244757", \
             "0.0480463, 0.061578, 0.0974055, 0.181947, 0.373372", \
@@ -661,7 +661,7 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "0.0119528, 0.0154051, 0.0266768, 0.0669937, 0.236038", \
+            "0.0119528, 0.0154055, 0.026676, 0.0669929, 0.23604", \
             "0.0164399, 0.0193376, 0.0283451, 0.0668882, 0.236043", \
             "0.0296659, 0.034537, 0.0472124, 0.0793436, 0.236044", \
             "0.0616968, 0.0711131, 0.094671, 0.148246, 0.281677", \
@@ -676,7 +676,7 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "0.0192973, 0.0219867, 0.0304642, 0.0596218, 0.179586", \
+            "0.0192973, 0.0219866, 0.0304643, 0.0596218, 0.179586", \
             "0.0185807, 0.0211263, 0.0294873, 0.0589279, 0.179326", \
             "0.0183129, 0.0208048, 0.0290085, 0.0582282, 0.178846", \
             "0.0181859, 0.020624, 0.02872, 0.057721, 0.178078", \
@@ -687,7 +687,7 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "-0.000642252, -0.00302188, -0.0109856, -0.0397162, -0.159489", \
+            "-0.000642213, -0.00302186, -0.0109856, -0.0397162, -0.159489", \
             "-0.00124461, -0.00356246, -0.0114113, -0.0400314, -0.159749", \
             "-0.00180726, -0.00410409, -0.011863, -0.0403061, -0.159887", \
             "-0.00185981, -0.00424991, -0.0121656, -0.0406419, -0.160057", \
@@ -971,10 +971,10 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.129298, 0.132784, 0.144856, 0.193209, 0.400955", \
+            "0.129301, 0.132781, 0.144857, 0.193208, 0.400954", \
             "0.150261, 0.154081, 0.166564, 0.214613, 0.421778", \
             "0.212946, 0.217685, 0.23226, 0.281838, 0.488489", \
-            "0.455143, 0.460408, 0.476626, 0.529162, 0.736429", \
+            "0.455142, 0.460408, 0.476626, 0.52916, 0.736429", \
             "1.12407, 1.13046, 1.14947, 1.20777, 1.42316" \
           );
         }
@@ -982,10 +982,10 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0347512, 0.0391819, 0.0536965, 0.10522, 0.320838", \
-            "0.034708, 0.039179, 0.0536882, 0.105208, 0.320838", \
+            "0.0347494, 0.0391495, 0.0537119, 0.105217, 0.320824", \
+            "0.0347078, 0.0391791, 0.0536883, 0.105208, 0.320838", \
             "0.0347225, 0.039169, 0.0536908, 0.105187, 0.320835", \
-            "0.0349196, 0.0393629, 0.0538228, 0.105222, 0.320836", \
+            "0.0349224, 0.039366, 0.0538234, 0.105241, 0.320827", \
             "0.0379518, 0.0423144, 0.0566511, 0.107592, 0.32106" \
           );
         }
@@ -1008,10 +1008,10 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.17708, 0.174683, 0.168036, 0.154246, 0.112996", \
+            "0.177085, 0.174686, 0.168037, 0.154246, 0.112996", \
             "0.18059, 0.178632, 0.172524, 0.158272, 0.116201", \
             "0.201187, 0.200469, 0.197194, 0.185008, 0.142193", \
-            "0.303617, 0.303631, 0.302673, 0.294764, 0.253027", \
+            "0.303617, 0.30363, 0.302673, 0.294762, 0.253027", \
             "0.58366, 0.584727, 0.586444, 0.584329, 0.552176" \
           );
         }
@@ -1085,7 +1085,7 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0004, 0.0016, 0.0056, 0.02, 0.08");
           values ( \
-            "0.121673, 0.142176, 0.210597, 0.457542, 1.48783", \
+            "0.121674, 0.142176, 0.210597, 0.457536, 1.48783", \
             "0.123031, 0.143488, 0.21186, 0.458573, 1.48834", \
             "0.124114, 0.144506, 0.212776, 0.459311, 1.48891", \
             "0.125291, 0.145033, 0.213456, 0.459916, 1.4894", \
@@ -1096,22 +1096,22 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0004, 0.0016, 0.0056, 0.02, 0.08");
           values ( \
-            "0.0686255, 0.073537, 0.0893918, 0.146594, 0.388096", \
-            "0.0888999, 0.0942792, 0.111133, 0.169407, 0.411537", \
+            "0.0686256, 0.0735369, 0.0893917, 0.146594, 0.388096", \
+            "0.0889, 0.094279, 0.111133, 0.169407, 0.411537", \
             "0.150464, 0.156647, 0.175306, 0.235763, 0.479103", \
             "0.349524, 0.360352, 0.38957, 0.462562, 0.713445", \
-            "0.856548, 0.873676, 0.923065, 1.05057, 1.36452" \
+            "0.856549, 0.873676, 0.923065, 1.05057, 1.36452" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0004, 0.0016, 0.0056, 0.02, 0.08");
           values ( \
-            "0.0343647, 0.0394892, 0.056692, 0.119116, 0.381672", \
+            "0.0343647, 0.039489, 0.0566918, 0.119116, 0.381669", \
             "0.0350392, 0.0402103, 0.0575486, 0.120122, 0.382622", \
-            "0.0352304, 0.0404378, 0.0578202, 0.120471, 0.382992", \
-            "0.0440875, 0.0490268, 0.064673, 0.121239, 0.38317", \
-            "0.0546292, 0.0615094, 0.0829952, 0.149733, 0.386933" \
+            "0.0352303, 0.0404377, 0.0578204, 0.120471, 0.382992", \
+            "0.0440872, 0.0490268, 0.0646731, 0.121234, 0.38317", \
+            "0.0546291, 0.0615094, 0.0829952, 0.149733, 0.386933" \
           );
         }
       }
@@ -1122,9 +1122,9 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0004, 0.0016, 0.0056, 0.02, 0.08");
           values ( \
-            "0.058584, 0.0625982, 0.0737706, 0.111599, 0.272621", \
+            "0.058584, 0.062598, 0.0737706, 0.111599, 0.272621", \
             "0.0482824, 0.0526142, 0.0658783, 0.107854, 0.271589", \
-            "0.0460301, 0.0499579, 0.0626074, 0.105447, 0.272169", \
+            "0.0460301, 0.049958, 0.0626074, 0.105447, 0.272169", \
             "0.058415, 0.0626023, 0.0754358, 0.117713, 0.2854", \
             "0.0990392, 0.104065, 0.119301, 0.165233, 0.33383" \
           );
@@ -1133,10 +1133,10 @@ library (swalt_ff_n40C_1v95) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0004, 0.0016, 0.0056, 0.02, 0.08");
           values ( \
-            "0.0277073, 0.0264719, 0.0222618, 0.0083745, -0.0455326", \
-            "0.0313579, 0.0304929, 0.0269956, 0.0136612, -0.0400422", \
-            "0.0516564, 0.0515128, 0.0495974, 0.0380188, -0.0149447", \
-            "0.113868, 0.116392, 0.121056, 0.119558, 0.0729627", \
+            "0.0277074, 0.0264717, 0.0222618, 0.0083745, -0.0455328", \
+            "0.0313579, 0.0304925, 0.0269952, 0.013661, -0.0400426", \
+            "0.0516565, 0.0515128, 0.0495971, 0.0380187, -0.0149447", \
+            "0.113869, 0.116392, 0.121056, 0.119558, 0.0729607", \
             "0.271872, 0.276794, 0.289892, 0.31382, 0.30843" \
           );
         }

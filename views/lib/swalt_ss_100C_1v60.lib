@@ -140,8 +140,8 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0495798, 0.0675543, 0.121946, 0.310408, 1.09081", \
-            "0.0646367, 0.0821382, 0.13755, 0.328093, 1.10971", \
+            "0.0495801, 0.067554, 0.121946, 0.310408, 1.09081", \
+            "0.0646367, 0.0821381, 0.13755, 0.328093, 1.10971", \
             "0.109226, 0.12871, 0.182868, 0.373936, 1.15728", \
             "0.206788, 0.247795, 0.33963, 0.541112, 1.32509", \
             "0.376564, 0.453486, 0.630547, 0.987317, 1.81008" \
@@ -151,8 +151,8 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0378883, 0.0595485, 0.132201, 0.393827, 1.48405", \
-            "0.0378098, 0.0595586, 0.132199, 0.393833, 1.48405", \
+            "0.0378888, 0.0595469, 0.1322, 0.393827, 1.48405", \
+            "0.0378098, 0.0595579, 0.1322, 0.393833, 1.48405", \
             "0.0513381, 0.0668819, 0.132199, 0.393824, 1.48405", \
             "0.106656, 0.131705, 0.189233, 0.400412, 1.48405", \
             "0.205733, 0.25517, 0.362246, 0.578106, 1.49042" \
@@ -162,7 +162,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0238497, 0.0306662, 0.0516944, 0.125501, 0.431879", \
+            "0.0238497, 0.0306663, 0.0516944, 0.125501, 0.431879", \
             "0.0397748, 0.0470053, 0.068626, 0.142906, 0.449471", \
             "0.0639436, 0.0782349, 0.110223, 0.186552, 0.49346", \
             "0.0999284, 0.12941, 0.195637, 0.328466, 0.64774", \
@@ -173,7 +173,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.014266, 0.0224093, 0.0496372, 0.147576, 0.555421", \
+            "0.014266, 0.0224092, 0.0496372, 0.147576, 0.555421", \
             "0.0165393, 0.0232902, 0.0496019, 0.147553, 0.555427", \
             "0.0330769, 0.0415102, 0.0621038, 0.147944, 0.555428", \
             "0.0749493, 0.0910069, 0.127289, 0.206705, 0.556483", \
@@ -188,7 +188,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00981831, 0.0120122, 0.0186871, 0.041865, 0.137913", \
+            "0.00981833, 0.0120122, 0.0186871, 0.041865, 0.137913", \
             "0.00922689, 0.0113636, 0.0181847, 0.0416414, 0.137848", \
             "0.00902717, 0.0110494, 0.0177279, 0.0412656, 0.137702", \
             "0.00916495, 0.0110885, 0.0175374, 0.0408163, 0.137349", \
@@ -265,9 +265,9 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.124351, 0.135166, 0.16652, 0.265378, 0.658618", \
-            "0.141023, 0.151827, 0.183117, 0.282195, 0.675691", \
-            "0.183584, 0.194171, 0.224944, 0.323834, 0.718451", \
+            "0.124351, 0.135166, 0.16652, 0.265379, 0.658618", \
+            "0.141024, 0.151827, 0.183117, 0.282195, 0.675691", \
+            "0.183584, 0.194174, 0.224947, 0.323835, 0.718451", \
             "0.294532, 0.305891, 0.337856, 0.437782, 0.833471", \
             "0.454626, 0.469232, 0.506262, 0.608977, 1.0056" \
           );
@@ -277,8 +277,8 @@ library (swalt_ss_100C_1v60) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "0.0387562, 0.0493389, 0.0848489, 0.216307, 0.770344", \
-            "0.0387603, 0.0493337, 0.0848581, 0.216307, 0.770343", \
-            "0.0388534, 0.0494469, 0.0849607, 0.216308, 0.770345", \
+            "0.0387625, 0.0493306, 0.084857, 0.216306, 0.770343", \
+            "0.0388606, 0.0494621, 0.0849742, 0.216312, 0.770344", \
             "0.0452583, 0.0554243, 0.089483, 0.218182, 0.770351", \
             "0.0657425, 0.0750125, 0.105016, 0.225004, 0.773278" \
           );
@@ -287,22 +287,22 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.19734, 0.206363, 0.229235, 0.284357, 0.451335", \
-            "0.212252, 0.221209, 0.244054, 0.299314, 0.466386", \
-            "0.257331, 0.266206, 0.288847, 0.344018, 0.51118", \
+            "0.19734, 0.206363, 0.229234, 0.284356, 0.451334", \
+            "0.212253, 0.22121, 0.244055, 0.299315, 0.466387", \
+            "0.257333, 0.266209, 0.28885, 0.344019, 0.511183", \
             "0.423211, 0.432229, 0.454999, 0.510594, 0.678481", \
-            "0.756822, 0.769844, 0.801291, 0.869603, 1.04956" \
+            "0.756815, 0.769846, 0.801292, 0.869603, 1.04956" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0367844, 0.0421545, 0.0579194, 0.107405, 0.306336", \
-            "0.036808, 0.0421485, 0.0579037, 0.107379, 0.306326", \
-            "0.0368242, 0.0421763, 0.0579734, 0.107406, 0.306317", \
-            "0.0400655, 0.0450975, 0.0601032, 0.108467, 0.306506", \
-            "0.0682565, 0.0740691, 0.0890746, 0.13282, 0.320099" \
+            "0.0367914, 0.0421571, 0.0579182, 0.107394, 0.306323", \
+            "0.0368089, 0.0421458, 0.0579118, 0.107381, 0.306325", \
+            "0.0368302, 0.0421716, 0.0579682, 0.107404, 0.30632", \
+            "0.0400653, 0.0450972, 0.0601048, 0.108468, 0.306505", \
+            "0.0682534, 0.074071, 0.0890711, 0.132818, 0.320099" \
           );
         }
       }
@@ -313,9 +313,9 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0167358, 0.0189543, 0.0260485, 0.0499275, 0.14618", \
-            "0.0164392, 0.0186529, 0.0257285, 0.049662, 0.145977", \
-            "0.0158912, 0.0180495, 0.0249851, 0.0488758, 0.145483", \
+            "0.0167358, 0.0189544, 0.0260484, 0.0499276, 0.14618", \
+            "0.0164392, 0.0186529, 0.0257284, 0.049662, 0.145977", \
+            "0.0158909, 0.0180495, 0.0249852, 0.0488759, 0.145483", \
             "0.0151444, 0.017208, 0.0239734, 0.0477423, 0.144652", \
             "0.0154306, 0.0174087, 0.0240059, 0.0475523, 0.144448" \
           );
@@ -324,11 +324,11 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.027585, 0.0259238, 0.0201696, -0.00207699, -0.0977585", \
-            "0.0269992, 0.0253281, 0.0195712, -0.00263445, -0.098296", \
-            "0.0264841, 0.0247949, 0.018984, -0.00322398, -0.0988207", \
-            "0.0260321, 0.0242599, 0.0182803, -0.0039536, -0.0992441", \
-            "0.0265816, 0.0246926, 0.0184813, -0.00396497, -0.099067" \
+            "0.027585, 0.0259237, 0.0201695, -0.00207702, -0.0977586", \
+            "0.0269994, 0.025328, 0.0195712, -0.00263428, -0.098296", \
+            "0.0264845, 0.0247954, 0.0189839, -0.00322386, -0.0988204", \
+            "0.0260322, 0.0242599, 0.0182802, -0.00395359, -0.0992441", \
+            "0.0265818, 0.0246928, 0.0184813, -0.00396497, -0.099067" \
           );
         }
       }
@@ -380,8 +380,8 @@ library (swalt_ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00432747;
-      rise_capacitance : 0.00432709;
+      capacitance : 0.00432746;
+      rise_capacitance : 0.00432708;
       fall_capacitance : 0.00432784;
       max_transition : 1.5;
     }
@@ -411,7 +411,7 @@ library (swalt_ss_100C_1v60) {
           values ( \
             "0.0599447, 0.0769777, 0.129248, 0.310987, 1.06357", \
             "0.0739882, 0.0912026, 0.145282, 0.329374, 1.08319", \
-            "0.119229, 0.136305, 0.189479, 0.375028, 1.1309", \
+            "0.11923, 0.136305, 0.189479, 0.375028, 1.1309", \
             "0.225441, 0.261384, 0.346344, 0.540651, 1.29835", \
             "0.408753, 0.476878, 0.640931, 0.983979, 1.78174" \
           );
@@ -434,7 +434,7 @@ library (swalt_ss_100C_1v60) {
             "0.0431939, 0.0544996, 0.0906836, 0.218595, 0.74981", \
             "0.0561876, 0.0680073, 0.105223, 0.233966, 0.765535", \
             "0.0874438, 0.103484, 0.143408, 0.273164, 0.805447", \
-            "0.138078, 0.169349, 0.245454, 0.41239, 0.945548", \
+            "0.138077, 0.169348, 0.245454, 0.41239, 0.945548", \
             "0.183245, 0.240833, 0.381335, 0.686284, 1.34832" \
           );
         }
@@ -444,8 +444,8 @@ library (swalt_ss_100C_1v60) {
           values ( \
             "0.034091, 0.0484778, 0.0959893, 0.266072, 0.97402", \
             "0.0336065, 0.0482422, 0.0959904, 0.266084, 0.974018", \
-            "0.0491273, 0.0607722, 0.099598, 0.266083, 0.974016", \
-            "0.096773, 0.115889, 0.16454, 0.296181, 0.974019", \
+            "0.0491273, 0.0607722, 0.0995981, 0.266083, 0.974016", \
+            "0.0967976, 0.115892, 0.16454, 0.296181, 0.974019", \
             "0.194097, 0.22868, 0.310854, 0.494718, 1.04426" \
           );
         }
@@ -471,7 +471,7 @@ library (swalt_ss_100C_1v60) {
             "-0.00104414, -0.00280059, -0.00885476, -0.030928, -0.123072", \
             "-0.00158529, -0.00323636, -0.0090983, -0.031018, -0.123098", \
             "-0.00202298, -0.00370044, -0.0094871, -0.0312073, -0.123155", \
-            "-0.00214022, -0.00393539, -0.00990456, -0.0315959, -0.123316", \
+            "-0.00214017, -0.00393539, -0.00990457, -0.0315959, -0.123316", \
             "-0.00143633, -0.00335462, -0.00961346, -0.031727, -0.123533" \
           );
         }
@@ -484,7 +484,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
           values ( \
-            "0.0863546, 0.102806, 0.155573, 0.340866, 1.10673", \
+            "0.0863467, 0.102805, 0.155578, 0.340866, 1.10673", \
             "0.10194, 0.11879, 0.172379, 0.358577, 1.12493", \
             "0.1476, 0.164314, 0.218128, 0.405329, 1.17271", \
             "0.286548, 0.313203, 0.383411, 0.572744, 1.34116", \
@@ -495,7 +495,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
           values ( \
-            "0.0686785, 0.0900696, 0.161351, 0.418029, 1.48698", \
+            "0.0686196, 0.0900278, 0.161325, 0.418022, 1.48698", \
             "0.0686322, 0.0900338, 0.161343, 0.418029, 1.48698", \
             "0.0704753, 0.0904497, 0.161318, 0.418029, 1.48698", \
             "0.126964, 0.147216, 0.200252, 0.42149, 1.48698", \
@@ -506,8 +506,8 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
           values ( \
-            "0.0548253, 0.0659514, 0.101922, 0.229708, 0.76088", \
-            "0.0693937, 0.0810253, 0.117811, 0.246231, 0.777674", \
+            "0.0548256, 0.0659515, 0.101921, 0.229708, 0.76088", \
+            "0.0693934, 0.081025, 0.117811, 0.246231, 0.777674", \
             "0.0982094, 0.111961, 0.150882, 0.280274, 0.812313", \
             "0.155214, 0.17879, 0.239174, 0.393373, 0.928058", \
             "0.210225, 0.257802, 0.374222, 0.628464, 1.25718" \
@@ -517,10 +517,10 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
           values ( \
-            "0.0343651, 0.048561, 0.0960312, 0.266085, 0.974017", \
-            "0.0344638, 0.0486231, 0.0960346, 0.266081, 0.974019", \
+            "0.0343681, 0.0485462, 0.0960295, 0.266084, 0.974017", \
+            "0.0344636, 0.0486214, 0.0960343, 0.26608, 0.974019", \
             "0.0424894, 0.0547589, 0.0983326, 0.266082, 0.97402", \
-            "0.0795794, 0.0951171, 0.140175, 0.286221, 0.974018", \
+            "0.0795794, 0.0951172, 0.140175, 0.286221, 0.974018", \
             "0.174069, 0.197779, 0.260305, 0.424615, 1.02611" \
           );
         }
@@ -532,7 +532,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
           values ( \
-            "0.0154363, 0.0173039, 0.0234864, 0.0456282, 0.137787", \
+            "0.015437, 0.0173044, 0.0234862, 0.0456282, 0.137787", \
             "0.0149634, 0.016882, 0.0231725, 0.0454334, 0.137657", \
             "0.0145751, 0.0164885, 0.0228106, 0.0452033, 0.137559", \
             "0.0144784, 0.0163361, 0.0225367, 0.0448617, 0.137361", \
@@ -543,8 +543,8 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00048, 0.00192, 0.00672, 0.024, 0.096");
           values ( \
-            "-0.00106549, -0.00285726, -0.00894334, -0.0310313, -0.12318", \
-            "-0.0014844, -0.00318701, -0.00912576, -0.0310989, -0.123199", \
+            "-0.00106544, -0.00285731, -0.00894335, -0.0310313, -0.12318", \
+            "-0.00148441, -0.00318701, -0.00912576, -0.0310989, -0.123199", \
             "-0.00189836, -0.00359607, -0.00944472, -0.0312499, -0.123244", \
             "-0.00217129, -0.00393693, -0.00987724, -0.0315979, -0.123383", \
             "-0.00197269, -0.0038096, -0.00991141, -0.0318527, -0.123606" \
@@ -628,7 +628,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
           values ( \
-            "0.129457, 0.146543, 0.20079, 0.38822, 1.15899", \
+            "0.129454, 0.146544, 0.20079, 0.388221, 1.15899", \
             "0.140235, 0.157156, 0.212163, 0.402752, 1.17677", \
             "0.179345, 0.195769, 0.249563, 0.439594, 1.21653", \
             "0.284026, 0.306219, 0.371708, 0.565368, 1.34163", \
@@ -639,7 +639,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
           values ( \
-            "0.0934035, 0.114219, 0.183573, 0.43259, 1.46853", \
+            "0.093397, 0.114223, 0.183565, 0.432588, 1.46853", \
             "0.0934428, 0.114231, 0.183572, 0.43259, 1.46853", \
             "0.0939732, 0.114528, 0.183618, 0.432583, 1.46853", \
             "0.134015, 0.153087, 0.211076, 0.438133, 1.46853", \
@@ -661,8 +661,8 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
           values ( \
-            "0.0246672, 0.0286079, 0.0416459, 0.0883892, 0.284559", \
-            "0.0239317, 0.027776, 0.041, 0.0882793, 0.284558", \
+            "0.0246672, 0.0286079, 0.0416463, 0.088389, 0.284559", \
+            "0.0239318, 0.027776, 0.041, 0.0882793, 0.284558", \
             "0.0389925, 0.0428375, 0.0535676, 0.0918682, 0.284557", \
             "0.0824811, 0.0896297, 0.109263, 0.158349, 0.307341", \
             "0.172026, 0.186025, 0.22351, 0.311801, 0.514515" \
@@ -676,7 +676,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
           values ( \
-            "0.0136156, 0.0146295, 0.0178619, 0.0290688, 0.0752194", \
+            "0.0136154, 0.0146293, 0.0178619, 0.0290688, 0.0752194", \
             "0.0130672, 0.0140722, 0.0173535, 0.0287588, 0.0751116", \
             "0.012801, 0.0137739, 0.0169819, 0.0283551, 0.07489", \
             "0.0126108, 0.0135655, 0.0167221, 0.0279712, 0.0744592", \
@@ -715,7 +715,7 @@ library (swalt_ss_100C_1v60) {
           index_2 ("0.00024, 0.00096, 0.00336, 0.012, 0.048");
           values ( \
             "0.0933587, 0.114201, 0.183555, 0.432582, 1.46853", \
-            "0.0931935, 0.114132, 0.183573, 0.432585, 1.46853", \
+            "0.0931918, 0.114132, 0.183573, 0.432585, 1.46853", \
             "0.0948751, 0.114134, 0.183325, 0.43259, 1.46853", \
             "0.151932, 0.172727, 0.226473, 0.438199, 1.46853", \
             "0.2624, 0.295467, 0.384931, 0.608503, 1.48083" \
@@ -879,8 +879,8 @@ library (swalt_ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00404908;
-      rise_capacitance : 0.00423939;
+      capacitance : 0.00404909;
+      rise_capacitance : 0.00423942;
       fall_capacitance : 0.00385876;
       max_transition : 1.5;
     }
@@ -949,7 +949,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
           values ( \
-            "0.192139, 0.208187, 0.258423, 0.437172, 1.19943", \
+            "0.192138, 0.208187, 0.258422, 0.437172, 1.19943", \
             "0.202517, 0.219072, 0.271469, 0.453438, 1.2162", \
             "0.230276, 0.247274, 0.301917, 0.489474, 1.25587", \
             "0.311967, 0.328597, 0.382737, 0.573214, 1.34538", \
@@ -960,7 +960,7 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
           values ( \
-            "0.127849, 0.148281, 0.216611, 0.463015, 1.49051", \
+            "0.127852, 0.148286, 0.216599, 0.463009, 1.4905", \
             "0.127872, 0.148312, 0.216619, 0.463013, 1.49051", \
             "0.127888, 0.148325, 0.216633, 0.463013, 1.4905", \
             "0.127196, 0.147081, 0.216235, 0.462984, 1.49051", \
@@ -971,9 +971,9 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
           values ( \
-            "0.204614, 0.210947, 0.232704, 0.317877, 0.683798", \
-            "0.221592, 0.228195, 0.250341, 0.335424, 0.700963", \
-            "0.277355, 0.284924, 0.30903, 0.395232, 0.760145", \
+            "0.20461, 0.21095, 0.232704, 0.317877, 0.683798", \
+            "0.2216, 0.228214, 0.250351, 0.335431, 0.700967", \
+            "0.277354, 0.284924, 0.30903, 0.395232, 0.760145", \
             "0.500009, 0.508744, 0.535949, 0.626036, 0.990782", \
             "1.11724, 1.12734, 1.15821, 1.25638, 1.62872" \
           );
@@ -982,11 +982,11 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
           values ( \
-            "0.0658147, 0.0739195, 0.100594, 0.196452, 0.599822", \
-            "0.0658393, 0.0738701, 0.100581, 0.196435, 0.599813", \
-            "0.0658229, 0.0738883, 0.100545, 0.196415, 0.599817", \
-            "0.066006, 0.0740269, 0.10064, 0.196425, 0.599821", \
-            "0.0711816, 0.0791755, 0.105584, 0.200099, 0.599861" \
+            "0.0658216, 0.0739169, 0.100585, 0.196451, 0.599821", \
+            "0.0658231, 0.0739032, 0.100565, 0.196423, 0.599817", \
+            "0.0658194, 0.073889, 0.100547, 0.196407, 0.59982", \
+            "0.0660066, 0.0740274, 0.10064, 0.196425, 0.599821", \
+            "0.0711812, 0.0791747, 0.105584, 0.200099, 0.599861" \
           );
         }
       }
@@ -997,20 +997,20 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
           values ( \
-            "0.0323821, 0.0346315, 0.0417634, 0.0697358, 0.195504", \
+            "0.0323816, 0.034631, 0.0417633, 0.0697359, 0.195504", \
             "0.0283919, 0.0308762, 0.0387942, 0.0676888, 0.193547", \
             "0.0266211, 0.0293672, 0.0381817, 0.0687011, 0.195344", \
             "0.0331113, 0.0358649, 0.0448615, 0.0763061, 0.204332", \
-            "0.0532772, 0.0560889, 0.0652506, 0.0972791, 0.227132" \
+            "0.0532772, 0.0560888, 0.0652507, 0.0972791, 0.227132" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00047, 0.00188, 0.00658, 0.0235, 0.094");
           values ( \
-            "0.109305, 0.107533, 0.102615, 0.0913996, 0.0558111", \
-            "0.108344, 0.106712, 0.101985, 0.0906948, 0.0548946", \
-            "0.113034, 0.111938, 0.10827, 0.0975262, 0.061362", \
+            "0.109305, 0.107533, 0.102616, 0.0913995, 0.0558112", \
+            "0.108349, 0.106718, 0.10199, 0.0906974, 0.0548964", \
+            "0.113036, 0.111939, 0.10827, 0.0975263, 0.0613621", \
             "0.145253, 0.14483, 0.142929, 0.134316, 0.0980317", \
             "0.239015, 0.239096, 0.238603, 0.233308, 0.200939" \
           );
@@ -1074,8 +1074,8 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00022, 0.00088, 0.00308, 0.011, 0.044");
           values ( \
-            "0.374434, 0.392827, 0.451123, 0.657019, 1.53138", \
-            "0.360492, 0.382097, 0.449741, 0.671978, 1.55812", \
+            "0.374435, 0.392827, 0.451122, 0.657019, 1.53138", \
+            "0.360492, 0.382097, 0.449742, 0.671978, 1.55812", \
             "0.37708, 0.398375, 0.467267, 0.699593, 1.60287", \
             "0.568922, 0.589525, 0.656496, 0.887598, 1.80482", \
             "1.19158, 1.21788, 1.29442, 1.53488, 2.45498" \
@@ -1085,9 +1085,9 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00022, 0.00088, 0.00308, 0.011, 0.044");
           values ( \
-            "0.20954, 0.228761, 0.292938, 0.524747, 1.49345", \
-            "0.211867, 0.231127, 0.295415, 0.527214, 1.49514", \
-            "0.213754, 0.232965, 0.297086, 0.528697, 1.49651", \
+            "0.209524, 0.228768, 0.292942, 0.52474, 1.49345", \
+            "0.211853, 0.231139, 0.295408, 0.527206, 1.49514", \
+            "0.213754, 0.232965, 0.297086, 0.528696, 1.49651", \
             "0.215547, 0.234698, 0.2987, 0.530055, 1.49759", \
             "0.251128, 0.264537, 0.314528, 0.530991, 1.49835" \
           );
@@ -1122,8 +1122,8 @@ library (swalt_ss_100C_1v60) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.00022, 0.00088, 0.00308, 0.011, 0.044");
           values ( \
-            "0.0401548, 0.0414192, 0.0453934, 0.0595747, 0.120697", \
-            "0.0362928, 0.0378658, 0.0427199, 0.0583636, 0.120485", \
+            "0.0401549, 0.041419, 0.0453933, 0.0595748, 0.120697", \
+            "0.0362927, 0.0378658, 0.0427199, 0.0583636, 0.120485", \
             "0.0328664, 0.0344265, 0.0394424, 0.0560983, 0.11979", \
             "0.0350242, 0.0365533, 0.0414761, 0.0581767, 0.123264", \
             "0.0492688, 0.0512003, 0.0571031, 0.0751322, 0.140935" \

@@ -265,10 +265,10 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0873411, 0.0954315, 0.119111, 0.19484, 0.49733", \
+            "0.0873407, 0.0954327, 0.119111, 0.194842, 0.497329", \
             "0.10276, 0.110829, 0.13437, 0.210176, 0.513033", \
-            "0.139979, 0.147877, 0.171045, 0.246771, 0.550726", \
-            "0.21095, 0.219689, 0.244052, 0.320361, 0.625359", \
+            "0.139979, 0.147876, 0.171045, 0.246768, 0.550726", \
+            "0.21095, 0.219689, 0.244051, 0.320361, 0.625359", \
             "0.278303, 0.290257, 0.319464, 0.397863, 0.702301" \
           );
         }
@@ -276,10 +276,10 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0277137, 0.0359241, 0.0636666, 0.165932, 0.595215", \
+            "0.0277112, 0.0359239, 0.0636688, 0.165942, 0.595214", \
             "0.0277161, 0.0359276, 0.06368, 0.165943, 0.595213", \
-            "0.028421, 0.0364481, 0.0639449, 0.165945, 0.59522", \
-            "0.0348894, 0.0424572, 0.068322, 0.167867, 0.595686", \
+            "0.0284191, 0.0364501, 0.0639429, 0.165972, 0.595212", \
+            "0.0348911, 0.0424741, 0.0683233, 0.167868, 0.595686", \
             "0.0529492, 0.0601703, 0.082303, 0.173083, 0.597508" \
           );
         }
@@ -287,9 +287,9 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.142906, 0.149509, 0.165943, 0.204817, 0.319996", \
-            "0.158097, 0.16459, 0.180903, 0.21982, 0.335072", \
-            "0.204539, 0.210967, 0.227116, 0.265947, 0.381281", \
+            "0.142905, 0.149511, 0.165942, 0.204816, 0.319995", \
+            "0.158095, 0.164592, 0.180903, 0.21982, 0.335072", \
+            "0.204535, 0.210969, 0.227114, 0.265946, 0.38128", \
             "0.36302, 0.370323, 0.388096, 0.42916, 0.545908", \
             "0.66388, 0.674558, 0.700491, 0.754944, 0.884158" \
           );
@@ -298,11 +298,11 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0263183, 0.0300106, 0.0407488, 0.0745397, 0.208806", \
-            "0.0263261, 0.0300125, 0.0407544, 0.074525, 0.208812", \
-            "0.0263442, 0.0300527, 0.0408358, 0.074568, 0.208799", \
+            "0.0263222, 0.030013, 0.0407488, 0.0745395, 0.208808", \
+            "0.0263259, 0.0300137, 0.040746, 0.0745209, 0.208795", \
+            "0.0263416, 0.0300534, 0.0408352, 0.0745676, 0.208795", \
             "0.0335074, 0.0370195, 0.0469302, 0.0785045, 0.209744", \
-            "0.0578571, 0.0627562, 0.0747267, 0.103859, 0.224401" \
+            "0.0578574, 0.0627567, 0.0747267, 0.103859, 0.224401" \
           );
         }
       }
@@ -313,10 +313,10 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0204673, 0.0232702, 0.0322242, 0.062398, 0.184163", \
+            "0.0204674, 0.0232698, 0.032224, 0.0623981, 0.184163", \
             "0.020022, 0.0228127, 0.0317043, 0.0619089, 0.183826", \
-            "0.0191728, 0.021858, 0.0305514, 0.060717, 0.183093", \
-            "0.0184941, 0.0210656, 0.0295504, 0.0595198, 0.182163", \
+            "0.0191726, 0.021858, 0.0305511, 0.0607171, 0.183093", \
+            "0.018494, 0.0210654, 0.0295504, 0.0595198, 0.182163", \
             "0.0194772, 0.0219416, 0.0302051, 0.0598839, 0.182425" \
           );
         }
@@ -324,9 +324,9 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0348166, 0.0326997, 0.0253743, -0.00287177, -0.124037", \
-            "0.0338849, 0.0317418, 0.0243868, -0.00381774, -0.124945", \
-            "0.0332699, 0.0310947, 0.0236458, -0.00456441, -0.125571", \
+            "0.0348166, 0.0326996, 0.0253748, -0.00287155, -0.124037", \
+            "0.0338849, 0.0317419, 0.0243868, -0.00381777, -0.124945", \
+            "0.0332698, 0.0310949, 0.0236458, -0.00456457, -0.125571", \
             "0.0329499, 0.0306512, 0.0229716, -0.00528001, -0.125882", \
             "0.0344333, 0.031959, 0.0239561, -0.00462167, -0.125085" \
           );
@@ -340,7 +340,7 @@ library (swalt_tt_025C_1v80) {
     cell_leakage_power : 0.000130951;
     leakage_power () {
       when : "!A&!B";
-      value : 1.0329e-05;
+      value : 1.03307e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -350,7 +350,7 @@ library (swalt_tt_025C_1v80) {
     }
     leakage_power () {
       when : "A&!B";
-      value : 3.47425e-05;
+      value : 3.47423e-05;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -495,7 +495,7 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0526908, 0.0699623, 0.127426, 0.334404, 1.19663", \
+            "0.0526911, 0.0699592, 0.127425, 0.334404, 1.19663", \
             "0.0526417, 0.069933, 0.12739, 0.334402, 1.19663", \
             "0.0585892, 0.0734262, 0.127342, 0.334391, 1.19663", \
             "0.112262, 0.130929, 0.178677, 0.345151, 1.19663", \
@@ -506,22 +506,22 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0358888, 0.0432476, 0.0667902, 0.150134, 0.496407", \
+            "0.0358875, 0.0432476, 0.0667902, 0.150133, 0.496407", \
             "0.0482299, 0.0560179, 0.0801771, 0.164006, 0.510489", \
-            "0.0672498, 0.0781482, 0.107582, 0.193575, 0.540553", \
+            "0.0672496, 0.0781481, 0.107582, 0.193575, 0.540553", \
             "0.0898089, 0.111173, 0.163959, 0.285099, 0.644229", \
-            "0.0652103, 0.107433, 0.209748, 0.429941, 0.919909" \
+            "0.0652102, 0.107433, 0.209748, 0.429941, 0.919909" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0210006, 0.0303011, 0.0612456, 0.172217, 0.634032", \
+            "0.0210003, 0.0303012, 0.0612456, 0.172217, 0.634032", \
             "0.0217751, 0.0306582, 0.0612743, 0.17221, 0.634035", \
-            "0.0328224, 0.0415147, 0.0684934, 0.172917, 0.634035", \
-            "0.0702071, 0.0823841, 0.115426, 0.211455, 0.636518", \
-            "0.153899, 0.17364, 0.22558, 0.352214, 0.740113" \
+            "0.0328225, 0.0415123, 0.0684934, 0.172917, 0.634035", \
+            "0.0702073, 0.0823843, 0.115426, 0.211455, 0.636518", \
+            "0.153902, 0.17364, 0.22558, 0.352214, 0.740113" \
           );
         }
       }
@@ -532,7 +532,7 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0192315, 0.0217277, 0.0299237, 0.0591543, 0.180675", \
+            "0.0192313, 0.0217277, 0.0299237, 0.0591543, 0.180675", \
             "0.0184815, 0.0210319, 0.0293894, 0.058851, 0.180514", \
             "0.0180614, 0.0205643, 0.0288735, 0.0584517, 0.180341", \
             "0.018168, 0.0205916, 0.0287018, 0.0580295, 0.17999", \
@@ -543,9 +543,9 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-0.00175332, -0.00409209, -0.0120957, -0.0412057, -0.162688", \
+            "-0.00175337, -0.00409209, -0.0120957, -0.0412057, -0.162688", \
             "-0.0023741, -0.00458984, -0.0123782, -0.0413114, -0.162716", \
-            "-0.00286151, -0.00511253, -0.0128313, -0.0415408, -0.162787", \
+            "-0.00286151, -0.00511254, -0.0128313, -0.0415408, -0.162787", \
             "-0.00308637, -0.00543952, -0.0133256, -0.0420122, -0.162993", \
             "-0.00242998, -0.00490665, -0.0130592, -0.0421475, -0.163244" \
           );
@@ -652,7 +652,7 @@ library (swalt_tt_025C_1v80) {
           values ( \
             "0.0225893, 0.0259688, 0.0362665, 0.0702199, 0.206394", \
             "0.0385884, 0.0420574, 0.0519698, 0.0858824, 0.222116", \
-            "0.061888, 0.0681547, 0.0850662, 0.126208, 0.262411", \
+            "0.061888, 0.0681559, 0.0850663, 0.126208, 0.262411", \
             "0.0899098, 0.102236, 0.135781, 0.217363, 0.404045", \
             "0.0813669, 0.103977, 0.166373, 0.320289, 0.669713" \
           );
@@ -663,7 +663,7 @@ library (swalt_tt_025C_1v80) {
           values ( \
             "0.0164348, 0.0200332, 0.031902, 0.0743202, 0.252434", \
             "0.0185276, 0.0214258, 0.0320505, 0.0742132, 0.252442", \
-            "0.0335241, 0.0378705, 0.0496526, 0.0827046, 0.252437", \
+            "0.0335255, 0.0378708, 0.0496535, 0.0827046, 0.252436", \
             "0.0708734, 0.0791796, 0.100852, 0.152158, 0.28832", \
             "0.143939, 0.160187, 0.201778, 0.294928, 0.501412" \
           );
@@ -689,7 +689,7 @@ library (swalt_tt_025C_1v80) {
           values ( \
             "8.44016e-05, -0.00148815, -0.00674071, -0.025685, -0.104656", \
             "-0.000387846, -0.00192148, -0.00709947, -0.0259642, -0.104892", \
-            "-0.000879462, -0.00238914, -0.00749165, -0.0262131, -0.105024", \
+            "-0.000879516, -0.00238918, -0.00749165, -0.0262131, -0.105024", \
             "-0.0011106, -0.00266762, -0.0078455, -0.0265475, -0.105194", \
             "-3.95105e-05, -0.0016834, -0.00709819, -0.0262439, -0.105187" \
           );
@@ -949,7 +949,7 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.145683, 0.159342, 0.201214, 0.34792, 0.971738", \
+            "0.145682, 0.159341, 0.201214, 0.34792, 0.971738", \
             "0.15272, 0.166694, 0.21083, 0.361772, 0.987076", \
             "0.172438, 0.186467, 0.231654, 0.386611, 1.01549", \
             "0.222332, 0.236003, 0.28058, 0.436211, 1.07027", \
@@ -960,7 +960,7 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0976967, 0.114422, 0.170309, 0.371772, 1.2118", \
+            "0.0976972, 0.114422, 0.17031, 0.371772, 1.2118", \
             "0.0976662, 0.114427, 0.170293, 0.371772, 1.21181", \
             "0.0981021, 0.114533, 0.170299, 0.371772, 1.2118", \
             "0.0979006, 0.114222, 0.168941, 0.371022, 1.21181", \
@@ -971,8 +971,8 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.158264, 0.16296, 0.179142, 0.243043, 0.516726", \
-            "0.177591, 0.182578, 0.199117, 0.262756, 0.535936", \
+            "0.15826, 0.162948, 0.179139, 0.243043, 0.516728", \
+            "0.177591, 0.182578, 0.199117, 0.262756, 0.535935", \
             "0.237339, 0.243327, 0.261946, 0.326844, 0.599406", \
             "0.471586, 0.47838, 0.499365, 0.567735, 0.840498", \
             "1.1194, 1.1275, 1.15184, 1.22737, 1.50855" \
@@ -982,11 +982,11 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0462237, 0.0521316, 0.0715434, 0.140886, 0.431873", \
-            "0.0461947, 0.0521237, 0.0715296, 0.140881, 0.431872", \
-            "0.0461975, 0.0521187, 0.0715451, 0.140868, 0.431864", \
-            "0.0463949, 0.0523088, 0.0716425, 0.140905, 0.431871", \
-            "0.0502473, 0.0560851, 0.0753198, 0.143848, 0.43196" \
+            "0.0461862, 0.0521177, 0.0715675, 0.140884, 0.431873", \
+            "0.0461958, 0.0521235, 0.0715288, 0.140881, 0.431872", \
+            "0.0461974, 0.0521187, 0.0715451, 0.140868, 0.431864", \
+            "0.0463948, 0.0523088, 0.0716425, 0.140905, 0.431871", \
+            "0.0502474, 0.0560852, 0.0753198, 0.143848, 0.43196" \
           );
         }
       }
@@ -997,7 +997,7 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0385584, 0.0418702, 0.0518304, 0.0894441, 0.257347", \
+            "0.038558, 0.04187, 0.05183, 0.089444, 0.257347", \
             "0.0327499, 0.0363661, 0.0477132, 0.0873231, 0.255756", \
             "0.0320891, 0.0358614, 0.0479702, 0.0894998, 0.25924", \
             "0.042794, 0.04651, 0.0586468, 0.101013, 0.272675", \
@@ -1008,8 +1008,8 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.144976, 0.142819, 0.136877, 0.123983, 0.0836743", \
-            "0.145733, 0.143834, 0.138192, 0.125018, 0.0842338", \
+            "0.144972, 0.142816, 0.136875, 0.123983, 0.083676", \
+            "0.145734, 0.143834, 0.138192, 0.125018, 0.0842338", \
             "0.157034, 0.15605, 0.152315, 0.140249, 0.098857", \
             "0.219751, 0.219552, 0.218083, 0.209357, 0.168248", \
             "0.394899, 0.395505, 0.396177, 0.39236, 0.358184" \
@@ -1021,10 +1021,10 @@ library (swalt_tt_025C_1v80) {
   cell (swalt_st6) {
     area : 11.2608;
     cell_footprint : "swalt_st6";
-    cell_leakage_power : 0.000392201;
+    cell_leakage_power : 0.000392199;
     leakage_power () {
       when : "!A";
-      value : 0.00047674;
+      value : 0.000476737;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -1074,7 +1074,7 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.000305, 0.00122, 0.00427, 0.01525, 0.061");
           values ( \
-            "0.287565, 0.308093, 0.370178, 0.584898, 1.49278", \
+            "0.287565, 0.308093, 0.370177, 0.584897, 1.49278", \
             "0.266706, 0.289879, 0.361759, 0.594561, 1.51489", \
             "0.295344, 0.317016, 0.387311, 0.626469, 1.56218", \
             "0.506398, 0.527959, 0.596923, 0.83259, 1.77603", \
@@ -1085,10 +1085,10 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.000305, 0.00122, 0.00427, 0.01525, 0.061");
           values ( \
-            "0.15596, 0.176026, 0.242875, 0.484164, 1.49155", \
+            "0.15596, 0.176029, 0.242874, 0.484168, 1.49155", \
             "0.157737, 0.177744, 0.244617, 0.485766, 1.49247", \
             "0.159217, 0.179176, 0.245877, 0.486816, 1.49336", \
-            "0.160208, 0.180253, 0.246928, 0.487707, 1.49408", \
+            "0.160208, 0.180253, 0.246929, 0.487706, 1.49408", \
             "0.197846, 0.213098, 0.264904, 0.488271, 1.49457" \
           );
         }
@@ -1096,22 +1096,22 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.000305, 0.00122, 0.00427, 0.01525, 0.061");
           values ( \
-            "0.0944818, 0.0997132, 0.116859, 0.179157, 0.443087", \
+            "0.0944819, 0.0997127, 0.116859, 0.179157, 0.443087", \
             "0.111748, 0.117528, 0.135902, 0.199685, 0.464602", \
             "0.171323, 0.177873, 0.198088, 0.26441, 0.530901", \
-            "0.377214, 0.387394, 0.41556, 0.491771, 0.76583", \
-            "0.89007, 0.908154, 0.959806, 1.09213, 1.42107" \
+            "0.377214, 0.387394, 0.415561, 0.491771, 0.76583", \
+            "0.89007, 0.908149, 0.959803, 1.09213, 1.42107" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.000305, 0.00122, 0.00427, 0.01525, 0.061");
           values ( \
-            "0.048686, 0.0543681, 0.0732804, 0.142119, 0.431873", \
+            "0.048686, 0.0543679, 0.073281, 0.142118, 0.431878", \
             "0.0496296, 0.0552754, 0.0743956, 0.143366, 0.433012", \
             "0.0500504, 0.0557982, 0.0748897, 0.144007, 0.433692", \
-            "0.0591623, 0.0638588, 0.0793439, 0.144318, 0.434049", \
-            "0.0779708, 0.0849584, 0.106657, 0.175037, 0.435438" \
+            "0.0591624, 0.0638588, 0.0792984, 0.144317, 0.434049", \
+            "0.0780066, 0.084897, 0.106648, 0.175037, 0.435438" \
           );
         }
       }
@@ -1122,10 +1122,10 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.000305, 0.00122, 0.00427, 0.01525, 0.061");
           values ( \
-            "0.0506971, 0.0531021, 0.0602, 0.0848564, 0.190586", \
+            "0.0506972, 0.0531021, 0.0601998, 0.0848562, 0.190586", \
             "0.0434136, 0.046265, 0.0549634, 0.0824318, 0.189994", \
             "0.0398429, 0.0424867, 0.0510105, 0.0795874, 0.189519", \
-            "0.0464428, 0.0491434, 0.0576307, 0.0859352, 0.19723", \
+            "0.0464428, 0.0491433, 0.0576307, 0.0859352, 0.19723", \
             "0.071965, 0.0753802, 0.0856629, 0.11642, 0.228477" \
           );
         }
@@ -1133,11 +1133,11 @@ library (swalt_tt_025C_1v80) {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.000305, 0.00122, 0.00427, 0.01525, 0.061");
           values ( \
-            "0.0233725, 0.0224862, 0.0195567, 0.00995121, -0.0269002", \
-            "0.023143, 0.0225207, 0.0201285, 0.0110272, -0.0255899", \
+            "0.0233727, 0.0224861, 0.0195568, 0.00995144, -0.0269", \
+            "0.0231431, 0.0225207, 0.0201285, 0.0110272, -0.0255899", \
             "0.0329917, 0.0327923, 0.0313898, 0.023522, -0.0125379", \
-            "0.0677331, 0.0689853, 0.071184, 0.0689298, 0.0368121", \
-            "0.152201, 0.155347, 0.163462, 0.177495, 0.16947" \
+            "0.0677329, 0.0689848, 0.0711841, 0.0689296, 0.0368121", \
+            "0.152202, 0.155347, 0.16346, 0.177495, 0.169468" \
           );
         }
       }
