@@ -9,6 +9,8 @@
 #
 #   step/item               what
 #   models/sky130           the kit's model sections without their legacy models (models.py), build/models
+#   timescale/<corner>      the corner's time scale (timescale.py): 1 at a block corner, else how much slower
+#                           the unit inverter drives there, on a 1-2-5 step -> build/char/timescale/<corner>.json
 #   charcell/<corner>.<cell> one cell at one corner (char.py): does it switch, and its figures
 #                           -> build/char/cells/<corner>/<cell>.json
 #   lib/<corner>            the corner's Liberty from those (libwrite.py) -> build/char/lib/swalt_<corner>.lib
@@ -41,7 +43,9 @@ MAGDIR  ?= $(ROOT)/build/cells
 JOBS    ?= 2
 # VLOW as func.py's VLOW: the lowest 50 mV step at which all three corners pass (ff -40 C fails below it)
 VLOW    ?= 0.35
-CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+# The spec's [[lib_corner]] list: the three block corners, then the low-supply ones (a time scale each,
+# timescale.py)
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v40 ss_025C_0v40 tt_025C_0v20 tt_025C_0v06
 # the cells with logic, from cells/cells.toml (the tap has no figures to measure)
 LOGIC   := $(shell $(PY) $(CURDIR)/celltable.py logic)
 LIBS    := $(foreach c,$(CORNERS),$(OUT)/lib/swalt_$(c).lib)
@@ -91,12 +95,16 @@ $(MODELS) $(SECTIONS:%=$(MODELDIR)/sky130_%.spice) &: $(KITLIB) $(RECSRC)
 # One item a (corner, cell), JOBS decks at a time inside it; the longest first, so the corners end together.
 cells: $(foreach c,$(CORNERS),$(foreach n,$(LOGIC),$(REC)/charcell/$(c).$(n).json))
 define CORNER_RULES
-$(REC)/charcell/$(1).%.json: $(PEXDIR)/%.pex.spice $(CHARSRC) $(MAGDIR)/%.mag $(MODELS)
-	$$(PY) char.py --cell $$* --corner $(1) --netlist $$< --magdir $(MAGDIR) --out $(OUT)/cells/$(1)/$$*.json \
-	    --rundir $(OUT)/runs --jobs $(JOBS) --record $(1).$$*
-$(REC)/lib/$(1).json: $(foreach n,$(LOGIC),$(REC)/charcell/$(1).$(n).json) $(HERE)/libwrite.py $(CHARSRC) $(MAGDIR)/swalt_tap.mag
-	$$(PY) libwrite.py --corner $(1) --fragments $(OUT)/cells/$(1) --magdir $(MAGDIR) --out $(OUT)/lib/swalt_$(1).lib \
+$(REC)/timescale/$(1).json: $(PEXDIR)/swalt_inv_1.pex.spice $(HERE)/timescale.py $(CHARSRC) $(MODELS)
+	$$(PY) timescale.py --corner $(1) --netlist $$< --out $(OUT)/timescale/$(1).json --rundir $(OUT)/timescale/runs \
 	    --record $(1)
+$(REC)/charcell/$(1).%.json: $(PEXDIR)/%.pex.spice $(CHARSRC) $(MAGDIR)/%.mag $(MODELS) $(REC)/timescale/$(1).json
+	$$(PY) char.py --cell $$* --corner $(1) --netlist $$< --magdir $(MAGDIR) --out $(OUT)/cells/$(1)/$$*.json \
+	    --timescale $(OUT)/timescale/$(1).json --rundir $(OUT)/runs --jobs $(JOBS) --record $(1).$$*
+$(REC)/lib/$(1).json: $(foreach n,$(LOGIC),$(REC)/charcell/$(1).$(n).json) $(HERE)/libwrite.py $(CHARSRC) \
+    $(MAGDIR)/swalt_tap.mag $(REC)/timescale/$(1).json
+	$$(PY) libwrite.py --corner $(1) --fragments $(OUT)/cells/$(1) --magdir $(MAGDIR) --out $(OUT)/lib/swalt_$(1).lib \
+	    --timescale $(OUT)/timescale/$(1).json --record $(1)
 endef
 $(foreach c,$(CORNERS),$(eval $(call CORNER_RULES,$(c))))
 lib: $(CORNERS:%=$(REC)/lib/%.json)
@@ -117,15 +125,17 @@ $(OUT)/verilog/swalt_cells.v: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VERSRC)
 # every corner, one item a cell and corner, each reading its own pex netlist; a cell the corner's
 # committed Liberty marks as not switching is not run (the record says why). swalt_inv_1 adds the
 # low-VDD up/down sweep proved against a slow ramp. The tap: extracted here, its DC check.
-FUNCS := $(foreach k,$(CORNERS),$(LOGIC:%=$(REC)/func/$(k).%.json)) $(REC)/func/swalt_tap.json
+FUNCCORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v20 tt_025C_0v06
+FUNCS := $(foreach k,$(FUNCCORNERS),$(LOGIC:%=$(REC)/func/$(k).%.json)) $(REC)/func/swalt_tap.json
 func: $(FUNCS)
 define FUNC_RULE
-$(REC)/func/$(2).$(1).json: $(PEXDIR)/$(1).pex.spice $(VIEWLIB)/swalt_$(2).lib $(VIEWV) $(FUNCSRC) $(MODELS)
+$(REC)/func/$(2).$(1).json: $(PEXDIR)/$(1).pex.spice $(VIEWLIB)/swalt_$(2).lib $(VIEWV) $(FUNCSRC) $(MODELS) \
+    $(REC)/timescale/$(2).json
 	$(PY) func.py --cell $(1) --netlist $(PEXDIR)/$(1).pex.spice --corners $(2) --libdir $(VIEWLIB) \
 	    --verilog $(VIEWV) --rundir $(OUT)/func/runs/$(2).$(1) --report $(OUT)/func/$(2).$(1).txt \
-	    --jobs $(JOBS) --vlow $(VLOW) --record $(2).$(1)
+	    --jobs $(JOBS) --vlow $(VLOW) --timescale-dir $(OUT)/timescale --record $(2).$(1)
 endef
-$(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(eval $(call FUNC_RULE,$(c),$(k)))))
+$(foreach c,$(LOGIC),$(foreach k,$(FUNCCORNERS),$(eval $(call FUNC_RULE,$(c),$(k)))))
 $(REC)/func/swalt_tap.json: $(MAGDIR)/swalt_tap.mag $(FUNCSRC) $(ROOT)/signoff/tools.py $(MODELS)
 	$(PY) func.py --tap --magdir $(MAGDIR) --rundir $(OUT)/func/runs/swalt_tap --report $(OUT)/func/swalt_tap.txt \
 	    --jobs $(JOBS) --record swalt_tap
@@ -170,4 +180,4 @@ $(REC)/verilog/swalt_cells.json: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) $(VE
 	    --record swalt_cells
 
 clean:
-	rm -rf $(OUT) $(MODELDIR) $(addprefix $(REC)/,models lib libcmp libcheck arc verilog func)
+	rm -rf $(OUT) $(MODELDIR) $(addprefix $(REC)/,models timescale charcell lib libcmp libcheck arc verilog func)

@@ -22,7 +22,7 @@ import sys
 import time
 
 import celltable
-from common import OPTIONS, OPTIONS_HELD, OPTIONS_LEAK, OPTIONS_TRAN, CORNERS, CharError, cell_width, header, instance, \
+from common import OPTIONS, OPTIONS_HELD, OPTIONS_LEAK, CORNERS, CharError, cell_width, header, instance, tran_options, \
     run_all, subckt_ports, template
 
 # Design limits the library states (default_max_*), the project's own values: a test compares them with
@@ -54,6 +54,33 @@ MAX_STEP_NS = 0.005
 # from two loads (transition is linear in the load there), cut to LIMIT_DIGITS significant digits.
 LIMIT_PROBE = (0.5, 1.0)  # fractions of MAX_CAPACITANCE_PF
 LIMIT_DIGITS = 2
+T0_NS = 0.1              # the first edge starts here
+
+
+class Times:
+    """Every time of the characterisation at one corner (ns): the values above x the corner's time scale
+    (timescale.py: 1 at the block corners; at a low-supply corner how much slower the unit inverter's drive
+    is there, on a 1-2-5 step). The slew and load indices, the holds and the time step keep their
+    proportions to the cells' own speed, so one set of rules serves a corner of ps and one of ms."""
+
+    def __init__(self, scale=1.0):
+        if not scale > 0:
+            raise CharError(f"time scale {scale!r}: must be a positive number")
+        self.scale = scale
+        x = lambda t: float(f"{t * scale:.12g}")  # noqa: E731  (exact for a 1-2-5 step)
+        self.slews = tuple(x(v) for v in SLEWS)
+        self.max_transition = x(MAX_TRANSITION_NS)
+        self.hold = x(HOLD_NS)
+        self.range_hold = x(RANGE_HOLD_NS)
+        self.max_step = x(MAX_STEP_NS)
+        self.t0 = x(T0_NS)
+
+
+def ns(t, digits=6):
+    """A time in ns as a SPICE number: `<t>n`, or in seconds where that would need an exponent (ngspice
+    misreads an exponent followed by a scale suffix: 4.52e+06n ended a transient at 1.5 ms)."""
+    s = f"{t:.{digits}g}"
+    return f"{s}n" if "e" not in s else f"{t * 1e-9:.{digits}g}"
 
 
 def ramp(slew):
@@ -61,25 +88,26 @@ def ramp(slew):
     return slew / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100.0)
 
 
-def edges(slew, hold=HOLD_NS):
-    """t0 (rise starts), t0e, t1 (fall starts), t1e, tend, in ns."""
+def edges(tm, slew, hold=None):
+    """t0 (rise starts), t0e, t1 (fall starts), t1e, tend, in ns; hold tm.hold unless given."""
     r = ramp(slew)
-    t0 = 0.1
+    hold = tm.hold if hold is None else hold
+    t0 = tm.t0
     t1 = t0 + r + hold
     return t0, t0 + r, t1, t1 + r, t1 + r + hold
 
 
-def tran_args(slew, vdd, hold=HOLD_NS):
+def tran_args(tm, slew, vdd, hold=None):
     """The input source (a PWL rise then fall) and the .tran steps of an edge deck. Each ramp is drawn as
     RAMP_POINTS segments, so every ramp has at least that many time points (the source's corners are
-    breakpoints); the step elsewhere is at most MAX_STEP_NS, where ngspice's error control refines it."""
-    t0, t0e, t1, t1e, tend = edges(slew, hold)
+    breakpoints); the step elsewhere is at most tm.max_step, where ngspice's error control refines it."""
+    t0, t0e, t1, t1e, tend = edges(tm, slew, hold)
     pts = ["0 0"]
     for a, b, v0, v1 in ((t0, t0e, 0.0, vdd), (t1, t1e, vdd, 0.0)):
-        pts += [f"{a + (b - a) * k / RAMP_POINTS:.9g}n {v0 + (v1 - v0) * k / RAMP_POINTS:.9g}"
+        pts += [f"{ns(a + (b - a) * k / RAMP_POINTS, 9)} {v0 + (v1 - v0) * k / RAMP_POINTS:.9g}"
                 for k in range(RAMP_POINTS + 1)]
-    return dict(pwl=f"pwl({' '.join(pts)})", t0=f"{t0}n", t0e=f"{t0e:.6g}n", t1=f"{t1:.6g}n",
-                t1e=f"{t1e:.6g}n", tend=f"{tend:.6g}n", tstep=f"{MAX_STEP_NS:g}n", tmax=f"{MAX_STEP_NS:g}n")
+    return dict(pwl=f"pwl({' '.join(pts)})", t0=ns(t0), t0e=ns(t0e), t1=ns(t1), t1e=ns(t1e), tend=ns(tend),
+                tstep=ns(tm.max_step), tmax=ns(tm.max_step))
 
 
 def state_text(state):
@@ -99,9 +127,10 @@ def states(pins):
 
 
 class Dut:
-    def __init__(self, cell, corner, netlist):
+    def __init__(self, cell, corner, netlist, tm=None):
         self.cell, self.corner, self.netlist = cell, corner, netlist
         self.vdd = CORNERS[corner][2]
+        self.tm = tm or Times()
         self.ports = subckt_ports(netlist, cell.name, cell.ports)
 
     def inst(self, k, pins, pg=None):
@@ -113,8 +142,10 @@ class Dut:
             conn.setdefault(p, f"nc_{p.lower()}{k}")
         return instance(k, self.ports, conn, self.cell.name)
 
-    def head(self, title, options=OPTIONS_TRAN):
-        return header(self.corner, self.netlist, f"{self.cell.name} {title} {self.corner}", options)
+    def head(self, title, options=None):
+        """The deck's header; a switching transient's settings (tran_options) unless given."""
+        return header(self.corner, self.netlist, f"{self.cell.name} {title} {self.corner}",
+                      options or tran_options(self.corner))
 
     def sides(self, k, side):
         """DC sources of the side inputs of copy k, and their node map."""
@@ -174,13 +205,14 @@ def range_jobs(dut, arc, rundir):
                   inst_u=dut.inst("u", dict(nodes, **{arc.rel: "inu", arc.out: "outu"}), SHARED_PG),
                   inst_d=dut.inst("d", dict(nodes, **{arc.rel: "ind", arc.out: "outd"}), SHARED_PG),
                   start_u=f"{vdd * arc.level(0):g}", start_d=f"{vdd * arc.level(1):g}")
-    s = SLEWS[-1]
-    ta = tran_args(s, vdd, RANGE_HOLD_NS)
+    tm = dut.tm
+    s = tm.slews[-1]
+    ta = tran_args(tm, s, vdd, tm.range_hold)
     tr = template("range_tran.sp", header=dut.head(f"operating range transient {arc.name}"), cell=dut.cell.name,
-                  arc=arc.name, vdd=f"{vdd:g}", ramp=f"{ramp(s):g}", hold=f"{RANGE_HOLD_NS:g}", sides=srcs,
+                  arc=arc.name, vdd=f"{vdd:g}", ramp=f"{ramp(s):g}", hold=f"{tm.range_hold:g}", sides=srcs,
                   inst=dut.inst("t", dict(nodes, **{arc.rel: "in", arc.out: "out"}), SHARED_PG),
                   load=f"{LOAD_FRACTIONS[0] * MAX_CAPACITANCE_PF:g}", start=f"{vdd * arc.level(0):g}",
-                  tstop=f"{edges(s, RANGE_HOLD_NS)[-1] + 0.1:.6g}n", **ta)
+                  tstop=ns(edges(tm, s, tm.range_hold)[-1] + tm.t0), **ta)
     d = pathlib.Path(rundir) / f"range_{safe(arc)}"
     return {("range_dc", arc.name): (d / "dc", dc, []), ("range_tran", arc.name): (d / "tran", tr, ["y0", "y1", "y2"])}
 
@@ -257,15 +289,17 @@ def judge_range(arc, vdd, up, down, tran):
 
 
 # ---------------------------------------------------------------- procedure: timing and energy
-def timing_jobs(dut, arc, loads, rundir, slews=SLEWS, tag="timing"):
-    """One deck a slew, one cell copy a load: edge 1 input rising, edge 2 input falling."""
+def timing_jobs(dut, arc, loads, rundir, slews=None, tag="timing"):
+    """One deck a slew (every slew index unless given), one cell copy a load: edge 1 input rising, edge 2
+    input falling."""
     vdd = dut.vdd
+    slews = dut.tm.slews if slews is None else slews
     jobs = {}
     dir1 = "rise" if arc.positive else "fall"
     dir2 = "fall" if arc.positive else "rise"
     lo, hi = vdd * SLEW_LO_PCT / 100, vdd * SLEW_HI_PCT / 100
     for i, s in enumerate(slews):
-        ta = tran_args(s, vdd)
+        ta = tran_args(dut.tm, s, vdd)
         copies, want = [], []
         for j, c in enumerate(loads):
             srcs, nodes = dut.sides(j, arc.side)
@@ -286,12 +320,21 @@ def safe(arc):
     return f"{arc.rel}_{arc.out}" + (f"_{state_text(arc.side)}".replace("!", "n").replace("&", "") if arc.side else "")
 
 
-def settle_error(y_end, level, vdd):
-    """The settle gate: the output within SETTLE_FRAC of VDD of the rail `level` when the next edge
-    starts. None when settled, else the reason."""
-    if abs(y_end - level * vdd) > SETTLE_FRAC * vdd:
-        return f"output not settled before next edge: {y_end:.4g} V, rail {level * vdd:g} V"
+def settle_error(y_end, settled, vdd):
+    """The settle gate: the output within SETTLE_FRAC of VDD of `settled`, the level the cell's operating
+    point gives in the state after the edge, when the next edge starts (at 1.8 V that level is the rail to
+    within uV; at 60 mV the inverter's high output sits at 91 % of VDD). None when settled, else the reason."""
+    if abs(y_end - settled) > SETTLE_FRAC * vdd:
+        return f"output not settled before next edge: {y_end:.4g} V, its DC level {settled:.4g} V"
     return None
+
+
+def dc_levels(res, cell, arc):
+    """{related input level: the arc's output voltage at the operating point of that state} (the
+    leakage deck's operating points)."""
+    r = res[("leak",)]
+    all_states = states(cell.inputs)
+    return {lvl: r[f"y{all_states.index(dict(arc.side, **{arc.rel: lvl}))}_{arc.out.lower()}"] for lvl in (0, 1)}
 
 
 def edge_names(arc):
@@ -299,38 +342,38 @@ def edge_names(arc):
     return ("rise", "fall") if arc.positive else ("fall", "rise")
 
 
-def delay_tables(res, arc, vdd, loads):
-    """Procedures cell_rise/cell_fall (50-50 %), rise/fall_transition (20-80 %), ns; the settle gate.
-    Returns the tables and the worst settle residual (fraction of VDD)."""
-    t = {n: [[0.0] * len(loads) for _ in SLEWS] for n in ("cell_rise", "cell_fall", "rise_transition",
-                                                          "fall_transition")}
+def delay_tables(res, arc, vdd, loads, tm, levels):
+    """Procedures cell_rise/cell_fall (50-50 %), rise/fall_transition (20-80 %), ns; the settle gate
+    against `levels` (dc_levels). Returns the tables and the worst settle residual (fraction of VDD)."""
+    t = {n: [[0.0] * len(loads) for _ in tm.slews] for n in ("cell_rise", "cell_fall", "rise_transition",
+                                                             "fall_transition")}
     worst = 0.0
     d1, d2 = edge_names(arc)
-    for i in range(len(SLEWS)):
+    for i in range(len(tm.slews)):
         r = res[("timing", arc.name, i)]
         for j in range(len(loads)):
-            for e, d in ((1, d1), (2, d2)):
-                level = 1 if d == "rise" else 0
-                err = settle_error(r[f"y{e}_{j}"], level, vdd)
+            for e, rel in ((1, 1), (2, 0)):
+                d = d1 if e == 1 else d2
+                err = settle_error(r[f"y{e}_{j}"], levels[rel], vdd)
                 if err:
-                    raise CharError(f"{arc.name} slew {SLEWS[i]} load {loads[j]:.4g}: {err}")
-                worst = max(worst, abs(r[f"y{e}_{j}"] - level * vdd) / vdd)
+                    raise CharError(f"{arc.name} slew {tm.slews[i]} load {loads[j]:.4g}: {err}")
+                worst = max(worst, abs(r[f"y{e}_{j}"] - levels[rel]) / vdd)
                 t[f"cell_{d}"][i][j] = r[f"d{e}_{j}"] * 1e9
                 t[f"{d}_transition"][i][j] = r[f"s{e}_{j}"] * 1e9
     return t, worst
 
 
-def energy_tables(res, arc, vdd, loads, static):
+def energy_tables(res, arc, vdd, loads, static, tm):
     """Procedure: internal energy per output transition, pJ (pF x V^2). For each edge: VDD x the charge
-    drawn from VPWR and VPB over the edge window (the input ramp plus HOLD_NS; the settle gate holds at its
+    drawn from VPWR and VPB over the edge window (the input ramp plus tm.hold; the settle gate holds at its
     end), minus the static power of the input state before the edge up to the input's 50 % point and of
     the state after it from there, minus C x VDD^2 / 2 with C the load index: C x VDD^2 / 2 comes off each
     edge, as in the sky130_fd_sc_* libraries. static: {input level: nW of the arc's state at that level}."""
-    e = {"rise_power": [[0.0] * len(loads) for _ in SLEWS], "fall_power": [[0.0] * len(loads) for _ in SLEWS]}
+    e = {"rise_power": [[0.0] * len(loads) for _ in tm.slews], "fall_power": [[0.0] * len(loads) for _ in tm.slews]}
     d1, d2 = edge_names(arc)
-    for i, s in enumerate(SLEWS):
+    for i, s in enumerate(tm.slews):
         r = res[("timing", arc.name, i)]
-        t0, _, t1, _, tend = edges(s)
+        t0, _, t1, _, tend = edges(tm, s)
         half = ramp(s) / 2
         for j, c in enumerate(loads):
             half_cv2 = 0.5 * c * 1e-12 * vdd ** 2
@@ -344,12 +387,12 @@ def energy_tables(res, arc, vdd, loads, static):
 # ---------------------------------------------------------------- procedure: load limit
 def limit_jobs(dut, arc, rundir):
     loads = [f * MAX_CAPACITANCE_PF for f in LIMIT_PROBE]
-    return timing_jobs(dut, arc, loads, rundir, slews=SLEWS[-1:], tag="limit")
+    return timing_jobs(dut, arc, loads, rundir, slews=dut.tm.slews[-1:], tag="limit")
 
 
-def load_limit(res, arcs_of_pin, vdd):
+def load_limit(res, arcs_of_pin, vdd, tm):
     """max_capacitance of an output pin: the spec's limit, or the load at which the slowest transition of
-    any of its arcs reaches MAX_TRANSITION_NS (linear between the two probe loads), cut to LIMIT_DIGITS
+    any of its arcs reaches tm.max_transition (linear between the two probe loads), cut to LIMIT_DIGITS
     significant digits. -> (limit pF, {probe load: worst transition ns})."""
     loads = [f * MAX_CAPACITANCE_PF for f in LIMIT_PROBE]
     worst = [0.0, 0.0]
@@ -358,12 +401,12 @@ def load_limit(res, arcs_of_pin, vdd):
         for j in range(2):
             worst[j] = max(worst[j], r[f"s1_{j}"] * 1e9, r[f"s2_{j}"] * 1e9)
     probe = {f"{loads[j]:g}": worst[j] for j in range(2)}
-    if worst[1] <= MAX_TRANSITION_NS:
+    if worst[1] <= tm.max_transition:
         return MAX_CAPACITANCE_PF, probe
     slope = (worst[1] - worst[0]) / (loads[1] - loads[0])
-    c = loads[0] + (MAX_TRANSITION_NS - worst[0]) / slope
+    c = loads[0] + (tm.max_transition - worst[0]) / slope
     if not 0 < c < MAX_CAPACITANCE_PF:
-        raise CharError(f"transition {worst} ns at {loads} pF: no load keeps it within {MAX_TRANSITION_NS} ns")
+        raise CharError(f"transition {worst} ns at {loads} pF: no load keeps it within {tm.max_transition:g} ns")
     from math import floor, log10
     q = 10 ** (floor(log10(c)) - LIMIT_DIGITS + 1)
     return round(floor(c / q) * q, 12), probe
@@ -375,7 +418,7 @@ def cap_job(dut, pin, arc, load, rundir):
     a cell that does not switch (arc None), with the other inputs at 0 and the outputs starting in the
     level the function gives with every input at 0."""
     vdd = dut.vdd
-    s = SLEWS[CAP_AT[0]]
+    s = dut.tm.slews[CAP_AT[0]]
     nodeset = ""
     if arc:
         side, out = arc.side, arc.out
@@ -387,7 +430,7 @@ def cap_job(dut, pin, arc, load, rundir):
     deck = template("cap.sp", header=dut.head(f"input capacitance {pin}"), pin=pin, slew=s, load=f"{load:.6g}",
                     vdd=f"{vdd:g}", sides=srcs, sides_text=state_text(side) or "(none)", nodeset=nodeset,
                     inst=dut.inst("c", dict(nodes, **{pin: "in", out: "out"}), SHARED_PG),
-                    **tran_args(s, vdd))
+                    **tran_args(dut.tm, s, vdd))
     return {("cap", pin): (pathlib.Path(rundir) / f"cap_{pin}", deck, ["qar", "qaf"])}
 
 
@@ -460,24 +503,39 @@ def leak_jobs(dut, rundir):
     return jobs
 
 
-def _rail(y, vdd, what):
-    if abs(y - vdd) <= 0.01 * vdd:
+def _level(y, vdd):
+    """The logic level of an operating point: 1 or 0 within SWING of VDD of that rail (the library's one
+    definition of a level, the operating range's), else None."""
+    if abs(y - vdd) <= SWING * vdd:
         return 1
-    if abs(y) <= 0.01 * vdd:
+    if abs(y) <= SWING * vdd:
         return 0
-    raise CharError(f"leakage: {what} = {y:.4g} V is at no rail")
+    return None
+
+
+def _rail(y, vdd, what):
+    lvl = _level(y, vdd)
+    if lvl is None:
+        raise CharError(f"leakage: {what} = {y:.4g} V is at no rail (within {SWING:.0%} of VDD)")
+    return lvl
 
 
 def leakage(res, dut, switches):
     """Procedure: leakage power, nW, per state: {when text: nW}. A state whose held reading keeps the other
     output level is bistable: one state per output level, the outputs named in `when`. The operating point
-    must sit at the level the function gives, and a cell that switches must never hold the other one."""
+    must sit at the level the function gives, and a cell that switches must never hold the other one. A
+    cell that does not switch because its output falls short of the swing (an output at no logic level at
+    a state) has one leakage figure per input state, its outputs where they are."""
     vdd, cell = dut.vdd, dut.cell
     r = res[("leak",)]
     out = {}
     for m, st in enumerate(states(cell.inputs)):
         want = {o: celltable.evaluate(cell.functions[o], st) for o in cell.outputs}
-        got = {o: _rail(r[f"y{m}_{o.lower()}"], vdd, f"{state_text(st)}: {o}") for o in cell.outputs}
+        ys = {o: r[f"y{m}_{o.lower()}"] for o in cell.outputs}
+        if not switches and any(_level(y, vdd) is None for y in ys.values()):
+            out[state_text(st)] = r[f"p{m}"] * 1e9
+            continue
+        got = {o: _rail(y, vdd, f"{state_text(st)}: {o}") for o, y in ys.items()}
         if got != want:
             raise CharError(f"leakage: at {state_text(st)} the outputs settle at {got}, the function gives {want}")
         h = res.get(("held", m))
@@ -493,8 +551,9 @@ def leakage(res, dut, switches):
 
 
 # ---------------------------------------------------------------- the whole cell
-def characterise(cell, corner, netlist, rundir, workers):
-    dut = Dut(cell, corner, netlist)
+def characterise(cell, corner, netlist, rundir, workers, tm=None):
+    dut = Dut(cell, corner, netlist, tm)
+    tm = dut.tm
     vdd = dut.vdd
     rundir = pathlib.Path(rundir)
     all_arcs = arcs(cell)
@@ -525,7 +584,7 @@ def characterise(cell, corner, netlist, rundir, workers):
     limits, probes = {}, {}
     for o in cell.outputs:
         if switches:
-            limits[o], probes[o] = load_limit(res, [a for a in all_arcs if a.out == o], vdd)
+            limits[o], probes[o] = load_limit(res, [a for a in all_arcs if a.out == o], vdd, tm)
         else:
             limits[o] = MAX_CAPACITANCE_PF
     loads = {o: [round(f * limits[o], 9) for f in LOAD_FRACTIONS] for o in cell.outputs}
@@ -544,17 +603,18 @@ def characterise(cell, corner, netlist, rundir, workers):
     timing, settle = [], 0.0
     if switches:
         for a in all_arcs:
-            t, w = delay_tables(res, a, vdd, loads[a.out])
+            t, w = delay_tables(res, a, vdd, loads[a.out], tm, dc_levels(res, cell, a))
             settle = max(settle, w)
             static = {1: _leak_of(leak, cell, a, 1), 0: _leak_of(leak, cell, a, 0)}
             worst_tr = max(max(row[-1] for row in t["rise_transition"]), max(row[-1] for row in t["fall_transition"]))
-            if worst_tr > MAX_TRANSITION_NS:
+            if worst_tr > tm.max_transition:
                 raise CharError(f"{a.name}: transition {worst_tr:.4g} ns at the load limit {limits[a.out]:g} pF "
-                                f"passes max_transition {MAX_TRANSITION_NS} ns")
+                                f"passes max_transition {tm.max_transition:g} ns")
             timing.append(dict(rel=a.rel, out=a.out, side=a.side, when=a.when,
                                sense="positive_unate" if a.positive else "negative_unate",
-                               tables=t, power=energy_tables(res, a, vdd, loads[a.out], static)))
-    frag.update(inputs=cell.inputs, outputs=cell.outputs, functions=cell.functions, slews=list(SLEWS),
+                               tables=t, power=energy_tables(res, a, vdd, loads[a.out], static, tm)))
+    frag.update(inputs=cell.inputs, outputs=cell.outputs, functions=cell.functions, slews=list(tm.slews),
+                time_scale=tm.scale, max_transition=tm.max_transition, hold=tm.hold,
                 loads=loads, limits=limits, limit_probes=probes, leakage=leak,
                 caps={p: list(v) for p, v in caps.items()}, timing=timing, settle=settle)
     return frag
@@ -566,6 +626,17 @@ def _leak_of(leak, cell, arc, rel_level):
     return leak[state_text(st)]
 
 
+def read_scale(path, corner):
+    """The time scale timescale.py wrote for `corner`."""
+    try:
+        d = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise CharError(f"time scale {path}: {e}") from None
+    if d.get("corner") != corner or not isinstance(d.get("scale"), (int, float)):
+        raise CharError(f"time scale {path}: not a scale for {corner} ({d.get('corner')!r}, {d.get('scale')!r})")
+    return float(d["scale"])
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cell", required=True)
@@ -574,6 +645,7 @@ def main():
     ap.add_argument("--magdir", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--rundir", required=True)
+    ap.add_argument("--timescale", required=True, help="the corner's time scale (timescale.py's JSON)")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--record", help="record item (record/record.py) of step `charcell`")
     a = ap.parse_args()
@@ -586,7 +658,8 @@ def main():
         if a.record:
             import recorded
             recorded.write("charcell", a.record, verdict, counts,
-                           [a.netlist, celltable.TABLE] + ([mag] if mag.exists() else []), outputs, data, started=t0)
+                           [a.netlist, celltable.TABLE, a.timescale] + ([mag] if mag.exists() else []), outputs, data,
+                           started=t0)
     try:
         table = celltable.load()
         if a.cell not in table:
@@ -595,7 +668,8 @@ def main():
         if not cell.logic:
             raise CharError(f"{a.cell} has no logic to characterise")
         width = cell_width(a.magdir, a.cell)
-        frag = characterise(cell, a.corner, a.netlist, pathlib.Path(a.rundir) / a.corner / a.cell, a.jobs)
+        frag = characterise(cell, a.corner, a.netlist, pathlib.Path(a.rundir) / a.corner / a.cell, a.jobs,
+                            Times(read_scale(a.timescale, a.corner)))
         frag.update(width_um=width, footprint=cell.footprint, netlist=pathlib.Path(a.netlist).name,
                     pg=cell.pg, seconds=round(time.time() - t0, 1))
     except (CharError, celltable.TableError) as e:

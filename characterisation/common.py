@@ -23,7 +23,14 @@ CORNERS = {
     "tt_025C_1v80": ("tt", 25.0, 1.80),
     "ss_100C_1v60": ("ss", 100.0, 1.60),
     "ff_n40C_1v95": ("ff", -40.0, 1.95),
+    "tt_025C_0v40": ("tt", 25.0, 0.40),
+    "ss_025C_0v40": ("ss", 25.0, 0.40),
+    "tt_025C_0v20": ("tt", 25.0, 0.20),
+    "tt_025C_0v06": ("tt", 25.0, 0.06),
 }
+# The corners the block is timed at: the spec's [limits] hold there. The others are the low-supply
+# corners, each with the time scale of timescale.py and limits of its own.
+BLOCK_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 # Tight solver settings (TOOL-FACTS): default tolerances are too coarse for sub-nA leakage and low-VDD
 # sweeps; gear for transients. Used by every deck so that all figures share one numerical set-up.
@@ -43,6 +50,15 @@ OPTIONS_LEAK = OPTIONS.replace("gmin=1e-15", "gmin=1e-22").replace("abstol=1e-17
 # at those settings at ff (nand2: gmin and source stepping fail on the way); they decide which levels a
 # state holds and give the held states' power, a contention current of uA at 1.8 V, so gmin=1e-18 S.
 OPTIONS_HELD = OPTIONS.replace("gmin=1e-15", "gmin=1e-18")
+
+
+def tran_options(corner):
+    """A switching transient's settings: OPTIONS_TRAN at a block corner; OPTIONS at a low-supply one, where
+    the unit inverter drives 30 fA (60 mV) to 1 nA (0.4 V), so abstol=1e-15 A would be 3 % of the current
+    and 1e-17 A is 3e-4 of the smallest."""
+    return OPTIONS_TRAN if corner in BLOCK_CORNERS else OPTIONS
+
+
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
@@ -101,8 +117,9 @@ def run_deck(rundir, deck, want):
     (rundir / "ngspice.out").write_text(out)
     if p.returncode != 0:
         raise CharError(f"{rundir}: ngspice exit {p.returncode}")
-    bad = [l for l in out.splitlines() if re.search(r"\berror\b|failed", l, re.I)
-           and "no error" not in l.lower()]
+    lines = out.splitlines()
+    bad = [l for k, l in enumerate(lines) if re.search(r"\berror\b|failed", l, re.I)
+           and "no error" not in l.lower() and not recovered(lines, k)]
     if bad:
         raise CharError(f"{rundir}: {bad[0].strip()}")
     got = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
@@ -110,6 +127,20 @@ def run_deck(rundir, deck, want):
     if missing:
         raise CharError(f"{rundir}: measurement(s) missing: {missing[:5]}")
     return {w: got[w.lower()] for w in want}
+
+
+def recovered(lines, k):
+    """Line k is ngspice's "Dynamic gmin stepping failed" and its next method (true gmin or source
+    stepping) then completed the same operating point: the point was found (buf_2's sweeps at 0.2 V)."""
+    if "dynamic gmin stepping failed" not in lines[k].lower():
+        return False
+    for l in lines[k + 1:]:
+        low = l.lower()
+        if "stepping completed" in low:
+            return True
+        if "failed" in low or "error" in low or not low.startswith("note:"):
+            return False
+    return False
 
 
 def run_all(jobs, workers):

@@ -4,7 +4,8 @@
                     [--jobs 2] [--vlow 0.35] [--corners c1,c2] [--record ITEM]
     python3 func.py --tap [--magdir M | --netlist N] --rundir R --report F [--corners ..] [--record ITEM]
 
-A logic cell (cells/cells.toml), per corner (tt 1.8 V, ss 1.6 V, ff 1.95 V): the outputs the committed
+A logic cell (cells/cells.toml), per corner (tt 1.8 V, ss 1.6 V, ff 1.95 V, and tt at 0.2 V and 60 mV, where
+every time is x the corner's time scale and the levels are judged at the library's 10 % swing): the outputs the committed
 Verilog model gives for every input combination, found by SIMULATING the model with Icarus Verilog (a
 generated testbench applies each combination and prints the outputs), against ngspice on the netlist:
 a DC operating point per combination (each output within LOGIC_DC of VDD of its rail) and a transient
@@ -34,7 +35,7 @@ import time
 import celltable
 import libparse
 import common
-from common import OPTIONS, OPTIONS_TRAN, CORNERS, CharError, header, run_all, template
+from common import OPTIONS, BLOCK_CORNERS, CORNERS, CharError, header, run_all, template, tran_options
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VLOW = 0.350          # V: default low supply of the sweep (--vlow / make VLOW=); below both Vth.
@@ -55,11 +56,17 @@ SWING_MIN = 0.90      # Y must reach 90 % of VLOW at A=0 and 10 % at A=VLOW
 GAIN_MIN = 1.0        # peak |dY/dA| of the DC up sweep must exceed this: it switches, not follows
 LOGIC_DC = 0.01       # DC logic levels within 1 % of VDD of the rail
 LOGIC_TRAN = 0.10     # transient samples within 10 % of VDD of the rail
+# At a low-supply corner the stated swing is the library's (char.SWING: a cell switches there when its
+# output reaches within 10 % of VDD of each rail), for the DC points as for the transient: at 60 mV the
+# inverter's high output sits at 91 % of VDD.
+LOGIC_LOW = 0.10
 LOAD = 0.003          # pF on every output in the transient
+# Times at a block corner; at a low-supply corner each x the corner's time scale (timescale.py), as in char.py
 EDGE = 0.1            # ns: input edges
 PERIOD = 5.0          # ns each combination holds in the transient: 10 times the slowest 50 % delay seen
 #                       at 3 fF (st6 at ss, Y rising: 0.49 ns; tist_k1o5 at ss 0.27 ns, nor2_1 0.07 ns)
 SAMPLE = 0.1          # ns: each output sampled this long before the next input change
+TSTEP, TMAX = 0.001, 0.002   # ns: the transient's print step and largest step
 TB_HOLD = 100         # ns each combination holds in the Verilog testbench: past every specify delay
 # The tap: no devices, so no DC path between its pins. 1 fA: 1/20 of the smallest leakage of any cell
 # state in the tt Liberty (swalt_inv_1 at A=0, 3.92e-5 nW / 1.8 V = 21.8 fA; at ss 3 pA), so a tap
@@ -68,6 +75,8 @@ TB_HOLD = 100         # ns each combination holds in the Verilog testbench: past
 # the current of 1.8e15 ohm.
 TAP_IMAX = 1e-15      # A
 TAP_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+# The logic check runs at the block corners and at the two lowest supplies the library ships
+FUNC_CORNERS = BLOCK_CORNERS + ("tt_025C_0v20", "tt_025C_0v06")
 TAP = "swalt_tap"
 
 
@@ -95,8 +104,10 @@ def crossing(xs, ys, level):
 # ---------------------------------------------------------------- the gates, on numbers
 def gate_logic(corner, vdd, points):
     """points: (kind "DC" or "transient", label, measured V, logic value the model gives). Each within
-    LOGIC_DC (DC) / LOGIC_TRAN (transient) of VDD of that rail, either side."""
-    lim = {"DC": LOGIC_DC, "transient": LOGIC_TRAN}
+    LOGIC_DC (DC) / LOGIC_TRAN (transient) of VDD of that rail, either side; LOGIC_LOW at a low-supply
+    corner."""
+    lim = {"DC": LOGIC_DC, "transient": LOGIC_TRAN} if corner in BLOCK_CORNERS else \
+        {"DC": LOGIC_LOW, "transient": LOGIC_LOW}
     errs = []
     for kind, label, v, want in points:
         if abs(v - want * vdd) > lim[kind] * vdd:
@@ -273,10 +284,19 @@ def instance(name, cell, ports, conn):
     return common.instance(name, ports, dict(RAILS, **conn), cell.name)
 
 
-def logic_job(corner, cell, netlist, ports, rundir, seq):
-    """One deck: a copy of the cell per combination for the DC operating point, one copy for the transient.
-    Returns (job, points): points (kind, label, measurement name, combination, output)."""
+def ns(t):
+    """A time in ns as a SPICE number, in seconds where `<t>n` would need an exponent (ngspice misreads
+    an exponent followed by a scale suffix)."""
+    s = f"{t:g}"
+    return f"{s}n" if "e" not in s else f"{t * 1e-9:g}"
+
+
+def logic_job(corner, cell, netlist, ports, rundir, seq, scale=1.0):
+    """One deck: a copy of the cell per combination for the DC operating point, one copy for the transient
+    (its times x `scale`, the corner's time scale). Returns (job, points): points (kind, label, measurement
+    name, combination, output)."""
     _, _, vdd = CORNERS[corner]
+    period, edge, sample = PERIOD * scale, EDGE * scale, SAMPLE * scale
     ins, outs = cell.inputs, cell.outputs
     lines, points, dcm, trm = [], [], [], []
     for k in range(1 << len(ins)):
@@ -293,23 +313,23 @@ def logic_job(corner, cell, netlist, ports, rundir, seq):
         pwl = [f"0 {bits[0] * vdd:g}"]
         for s in range(1, len(seq)):
             if bits[s] != bits[s - 1]:
-                t = s * PERIOD
-                pwl.append(f"{t:g}n {bits[s - 1] * vdd:g} {t + EDGE:g}n {bits[s] * vdd:g}")
+                t = s * period
+                pwl.append(f"{ns(t)} {bits[s - 1] * vdd:g} {ns(t + edge)} {bits[s] * vdd:g}")
         lines.append(f"Vt_{p.lower()} t_{p.lower()} 0 pwl({' '.join(pwl)})")
     conn = {p: f"t_{p.lower()}" for p in ins}
     conn.update({o: f"t_{o.lower()}" for o in outs})
     lines.append(instance("t", cell, ports, conn))
     lines += [f"Cl_{o.lower()} t_{o.lower()} 0 {LOAD:g}p" for o in outs]
     for s, k in enumerate(seq):
-        at = (s + 1) * PERIOD - SAMPLE
+        at = (s + 1) * period - sample
         for o in outs:
             name = f"tr_{o.lower()}_{s}"
-            trm.append(f"meas tran {name} find v(t_{o.lower()}) at={at:g}n")
+            trm.append(f"meas tran {name} find v(t_{o.lower()}) at={ns(at)}")
             points.append(("transient", f"{o}({label(ins, k)}, step {s}, {at:g} ns)", name, k, o))
-    deck = template("logic.sp", header=header(corner, netlist, f"logic {cell.name} {corner}", OPTIONS_TRAN),
-                    cell=cell.name, vdd=f"{vdd:g}", load=f"{LOAD:g}", edge=f"{EDGE:g}", period=f"{PERIOD:g}",
-                    circuit="\n".join(lines), dc="\n".join(dcm), tstop=f"{len(seq) * PERIOD:g}n",
-                    tran="\n".join(trm))
+    deck = template("logic.sp", header=header(corner, netlist, f"logic {cell.name} {corner}", tran_options(corner)),
+                    cell=cell.name, vdd=f"{vdd:g}", load=f"{LOAD:g}", edge=f"{edge:g}", period=f"{period:g}",
+                    circuit="\n".join(lines), dc="\n".join(dcm), tstop=ns(len(seq) * period),
+                    tstep=ns(TSTEP * scale), tmax=ns(TMAX * scale), tran="\n".join(trm))
     return (pathlib.Path(rundir) / corner / "logic", deck, [p[2] for p in points]), points
 
 
@@ -350,6 +370,23 @@ def judge_lowvdd(corner, rundir, vlow, lines):
     return errs
 
 
+def time_scale(a, corner):
+    """The corner's time scale: 1 at a block corner, else timescale.py's (--timescale-dir)."""
+    if corner in BLOCK_CORNERS:
+        return 1.0
+    if not a.timescale_dir:
+        raise CharError(f"{corner} is a low-supply corner: its time scale is needed (--timescale-dir)")
+    import json
+    path = pathlib.Path(a.timescale_dir) / f"{corner}.json"
+    try:
+        d = json.loads(path.read_text())
+    except (OSError, ValueError) as e:
+        raise CharError(f"time scale {path}: {e}") from None
+    if d.get("corner") != corner or not isinstance(d.get("scale"), (int, float)) or not d["scale"] > 0:
+        raise CharError(f"time scale {path}: no scale for {corner}")
+    return float(d["scale"])
+
+
 def check_cell(a, cell, corners, libs, lines, data):
     """The logic check of one cell at `corners` ({corner: Liberty file}); returns errors, fills report
     lines and record data."""
@@ -372,15 +409,20 @@ def check_cell(a, cell, corners, libs, lines, data):
     ports = common.subckt_ports(a.netlist, cell.name, cell.ports)
     lowvdd = cell.name in LOWVDD_CELLS
     for c in run:
-        jobs[("logic", c)], pts[c] = logic_job(c, cell, a.netlist, ports, a.rundir, seq)
-        if lowvdd:
+        scale = time_scale(a, c)
+        if c not in BLOCK_CORNERS:
+            lines.append(f"{c}: a low-supply corner: the transient's times x {scale:g} (its time scale) and every "
+                         f"level within {LOGIC_LOW:.0%} of VDD of its rail (swing {LOGIC_LOW:.0%} of VDD, the "
+                         "library's stated swing)")
+        jobs[("logic", c)], pts[c] = logic_job(c, cell, a.netlist, ports, a.rundir, seq, scale)
+        if lowvdd and c in BLOCK_CORNERS:
             for m, job in lowvdd_jobs(c, cell, a.netlist, ports, a.rundir, a.vlow).items():
                 jobs[("lowvdd", m, c)] = job
     res = run_all(jobs, a.jobs)
     for c in run:
         errs += judge_logic(c, pts[c], res[("logic", c)], want, lines)
         data["measured"][c] = res[("logic", c)]
-        if lowvdd:
+        if lowvdd and c in BLOCK_CORNERS:
             errs += judge_lowvdd(c, a.rundir, a.vlow, lines)
     data["run"] = run
     return errs
@@ -474,11 +516,12 @@ def main():
     ap.add_argument("--report", required=True)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--vlow", type=float, default=VLOW)
+    ap.add_argument("--timescale-dir", help="holds <corner>.json of timescale.py, for the low-supply corners")
     ap.add_argument("--corners", help="comma-separated subset of the corners (default: all; the tap: tt, ss)")
     ap.add_argument("--record", help="record item (record/record.py) of step `func`")
     a = ap.parse_args()
     t0 = time.time()
-    corners = a.corners.split(",") if a.corners else list(TAP_CORNERS if a.tap else CORNERS)
+    corners = a.corners.split(",") if a.corners else list(TAP_CORNERS if a.tap else FUNC_CORNERS)
     bad = [c for c in corners if c not in CORNERS]
     if bad or not corners:
         sys.exit(f"func: unknown corner(s) {bad}; known: {', '.join(CORNERS)}")
@@ -498,6 +541,8 @@ def main():
             libs = {c: pathlib.Path(a.lib) if a.lib else pathlib.Path(a.libdir) / f"swalt_{c}.lib" for c in corners}
             data["liberty"] = {c: str(p) for c, p in libs.items()}
             inputs = [a.verilog, *libs.values(), celltable.TABLE,
+                      *[pathlib.Path(a.timescale_dir) / f"{c}.json" for c in corners
+                        if c not in BLOCK_CORNERS and a.timescale_dir],
                       celltable.ROOT / "cells" / f"{a.cell[len('swalt_'):]}.cdl"]
             errs = check_cell(a, cell, corners, libs, lines, data)
     except (CharError, celltable.TableError) as e:

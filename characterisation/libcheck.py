@@ -98,7 +98,7 @@ def check_timed(plan, cp, cell, res, rep):
                     continue
                 for lab, s, c in _points(lib, tabs[0]):
                     _table_figure(rep, kind, f"{tag} {lab}", value_at(lib, tabs[0], s, c), sims.get((s, c), missing),
-                                  compare.time_floor(plan.units.time))
+                                  compare.time_floor(plan.units.time, plan.time_scale))
             ips = [g for g in pin.groups("internal_power") if g.get("related_pin") == rel]
             if len(ips) != 1:
                 rep.error(f"{tag}: {len(ips)} internal_power groups")
@@ -160,7 +160,7 @@ def check_untimed(plan, cp, cell, res, rep):
             o = f["out"][out][edge]
             rep.check("noswitch_settle", f"{tag} {edge}", compare.settled(o["drift"], vdd),
                       f"{out} {o['end']:.4g} V at the end, drift {o['drift']:.3g} V over the last "
-                      f"{measure.DRIFT_S * 1e9:g} ns <= {compare.DRIFT * vdd:.3g} V")
+                      f"{measure.DRIFT_S * plan.time_scale * 1e9:g} ns <= {compare.DRIFT * vdd:.3g} V")
             got = compare.reaches(o[f"to{want}"], vdd)
             ok_both &= got
             rep.out(f"     {tag}: after the {edge} of {rel}, {out} comes within {o[f'to{want}']:.4g} V of "

@@ -13,7 +13,7 @@ import time
 
 import celltable
 import char
-from common import CORNERS, CharError, cell_width
+from common import BLOCK_CORNERS, CORNERS, CharError, cell_width
 
 
 def _fmt(x):
@@ -46,13 +46,31 @@ def _pg_pins(pg, ind="    "):
     return "\n".join(out)
 
 
-def header(corner, netlists):
+def limits_text(corner, scale):
+    """The header's paragraph on the default_max_* limits and the time scale, and why."""
+    if corner in BLOCK_CORNERS:
+        return (f""" * Limits: default_max_* are the spec's [limits] for the block corners ({char.MAX_TRANSITION_NS:g} ns,
+ *   {char.MAX_CAPACITANCE_PF:g} pF, fanout {char.MAX_FANOUT:g}); times as characterisation/char.py writes them (time scale 1).""")
+    dev = scale[scale["reference"]], scale[corner]
+    return (f""" * Limits of this low-supply corner (the spec's [limits] hold at the block corners only), from what the
+ *   cells can drive here. The unit inverter swalt_inv_1 drives {dev[1]['i_drive_a']:.3g} A here (mean of pull-down and
+ *   pull-up, output held at the far rail) against {dev[0]['i_drive_a']:.3g} A at {scale['reference']}: the time it takes to
+ *   swing a load, C x VDD / I, is {scale['raw']:.3g} times as long (characterisation/timescale.py). Every time of the
+ *   characterisation (slew indices, edge holds, time step) is the block corners' times x the time scale
+ *   {scale['scale']:g}, the first 1-2-5 step at or above that ratio, and so is default_max_transition:
+ *   {char.MAX_TRANSITION_NS:g} ns x {scale['scale']:g} = {char.MAX_TRANSITION_NS * scale['scale']:g} ns. In that time the cells
+ *   drive what they drive at the block corners in {char.MAX_TRANSITION_NS:g} ns, so default_max_capacitance stays
+ *   {char.MAX_CAPACITANCE_PF:g} pF and default_max_fanout {char.MAX_FANOUT:g}; an output pin whose slowest transition
+ *   would pass max_transition first has its own, lower, max_capacitance.""")
+
+
+def header(corner, netlists, tm, scale):
     model, temp, vdd = CORNERS[corner]
     from rules import Rules
     height = Rules()["cell.height"]
     lo, hi = char.SLEW_LO_PCT, char.SLEW_HI_PCT
-    n = len(char.SLEWS)
-    i1 = _row(char.SLEWS)
+    n = len(tm.slews)
+    i1 = _row(tm.slews)
     i2 = _row([f * char.MAX_CAPACITANCE_PF for f in char.LOAD_FRACTIONS])
     return f"""/* SWALT standard cells, corner {corner}: SKY130 {model} models, {temp:g} C, {vdd:g} V.
  * Made by characterisation/char.py (one cell at a time, no cell has code of its own; pins and functions from
@@ -62,21 +80,22 @@ def header(corner, netlists):
  *   down and a transient (input edges of the largest slew index) both flip the output the way the function
  *   says, to within {char.SWING * 100:g} % of VDD of each rail. A cell that does not switch carries
  *   dont_use, no timing, and swalt_noswitch: the measured reason.
+{limits_text(corner, scale)}
  * Delays {char.DELAY_PCT:g}-{char.DELAY_PCT:g} %; transitions are the {lo:g}-{hi:g} % times, used as they are
  *   (slew_derate_from_library 1). Every table carries its own indices: slews end at max_transition, loads
  *   at the output pin's max_capacitance ({", ".join(f"{f:g}" for f in char.LOAD_FRACTIONS)} of it). An output
  *   pin's max_capacitance is the default, or lower where its slowest transition would reach max_transition
  *   first (the load where it does, from loads {" and ".join(f"{f * char.MAX_CAPACITANCE_PF:g}" for f in char.LIMIT_PROBE)} pF, cut to {char.LIMIT_DIGITS} digits).
  * Input capacitance: charge from the input source / VDD over a full input rise and fall at input slew
- *   {char.SLEWS[char.CAP_AT[0]]:g} ns and the pin's smallest load: along the pin's first arc; for a cell that does
+ *   {tm.slews[char.CAP_AT[0]]:g} ns and the pin's smallest load: along the pin's first arc; for a cell that does
  *   not switch, with the other inputs at 0 and the output starting in the level the function gives there.
  * Leakage per state, supply side. Where a cell holds both output levels at an input state (a Schmitt
  *   trigger whose window is wider than the supply), one state per output level, the output named in when.
  * Area = width (FIXED_BBOX) x {height:g} um.
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
- *   over the edge window: the input ramp plus {char.HOLD_NS:g} ns (swalt_edge_hold_ns), after which the output is within
- *   {char.SETTLE_FRAC * 100:g} % of VDD of its rail. value = E_supply - the static power of the input state before
+ *   over the edge window: the input ramp plus {tm.hold:g} ns (swalt_edge_hold_ns), after which the output is within
+ *   {char.SETTLE_FRAC * 100:g} % of VDD of its DC level (the operating point of the state after the edge). value = E_supply - the static power of the input state before
  *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
  *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
@@ -89,7 +108,7 @@ library (swalt_{corner}) {{
   revision : 1.0;
   define (swalt_noswitch, cell, string);
   define (swalt_edge_hold_ns, library, float);
-  swalt_edge_hold_ns : {char.HOLD_NS:g};
+  swalt_edge_hold_ns : {tm.hold:g};
   time_unit : "1ns";
   voltage_unit : "1V";
   current_unit : "1mA";
@@ -125,7 +144,7 @@ library (swalt_{corner}) {{
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
   default_fanout_load : 1;
-  default_max_transition : {char.MAX_TRANSITION_NS:g};
+  default_max_transition : {tm.max_transition:g};
   default_max_capacitance : {char.MAX_CAPACITANCE_PF:g};
   default_max_fanout : {char.MAX_FANOUT:g};
   lu_table_template (del_{n}x{n}) {{
@@ -143,7 +162,7 @@ library (swalt_{corner}) {{
 """
 
 
-def logic_cell(f, height):
+def logic_cell(f, height, tm):
     n = len(f["slews"])
     L = []
     L.append(f"  cell ({f['cell']}) {{")
@@ -168,11 +187,11 @@ def logic_cell(f, height):
         L += [f"    pin ({p}) {{", "      direction : input;", "      related_power_pin : VPWR;",
               "      related_ground_pin : VGND;", f"      capacitance : {_fmt((rise + fall) / 2)};",
               f"      rise_capacitance : {_fmt(rise)};", f"      fall_capacitance : {_fmt(fall)};",
-              f"      max_transition : {char.MAX_TRANSITION_NS:g};", "    }"]
+              f"      max_transition : {tm.max_transition:g};", "    }"]
     for o in f["outputs"]:
         L += [f"    pin ({o}) {{", "      direction : output;", f"      function : \"{f['functions'][o]}\";",
               "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
-              f"      max_capacitance : {_fmt(f['limits'][o])};", f"      max_transition : {char.MAX_TRANSITION_NS:g};"]
+              f"      max_capacitance : {_fmt(f['limits'][o])};", f"      max_transition : {tm.max_transition:g};"]
         loads = f["loads"][o]
         for t in [t for t in f["timing"] if t["out"] == o]:
             L += ["      timing () {", f"        related_pin : \"{t['rel']}\";",
@@ -201,11 +220,13 @@ def plain_cell(cell, width, height):
                       "    dont_touch : true;", "    dont_use : true;", _pg_pins(cell.pg), "  }"])
 
 
-def liberty(corner, fragdir, magdir):
+def liberty(corner, fragdir, magdir, scale_path):
     from rules import Rules
     height = Rules()["cell.height"]
     table = celltable.load()
-    frags, body, netlists, inputs = {}, [], [], []
+    tm = char.Times(char.read_scale(scale_path, corner))
+    scale = json.loads(pathlib.Path(scale_path).read_text())
+    frags, body, netlists, inputs = {}, [], [], [pathlib.Path(scale_path)]
     for name, cell in table.items():
         if cell.logic:
             path = pathlib.Path(fragdir) / f"{name}.json"
@@ -214,14 +235,17 @@ def liberty(corner, fragdir, magdir):
             f = json.loads(path.read_text())
             if f["corner"] != corner or f["cell"] != name:
                 raise CharError(f"{path} holds {f['cell']} at {f['corner']}")
+            if f.get("time_scale") != tm.scale:
+                raise CharError(f"{path} was characterised at time scale {f.get('time_scale')}, the corner's is "
+                                f"{tm.scale:g} ({scale_path}): characterise it again")
             frags[name] = f
             inputs.append(path)
             netlists.append(f["netlist"])
-            body.append(logic_cell(f, height))
+            body.append(logic_cell(f, height, tm))
         else:
             body.append(plain_cell(cell, cell_width(magdir, name), height))
             inputs.append(pathlib.Path(magdir) / f"{name}.mag")
-    return header(corner, netlists) + "\n".join(body) + "\n}\n", frags, inputs
+    return header(corner, netlists, tm, scale) + "\n".join(body) + "\n}\n", frags, inputs
 
 
 def main():
@@ -229,13 +253,14 @@ def main():
     ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
     ap.add_argument("--fragments", required=True)
     ap.add_argument("--magdir", required=True)
+    ap.add_argument("--timescale", required=True, help="the corner's time scale (timescale.py's JSON)")
     ap.add_argument("--out", required=True)
     ap.add_argument("--record", help="record item (record/record.py) of step `lib`")
     a = ap.parse_args()
     t0 = time.time()
     out = pathlib.Path(a.out)
     try:
-        text, frags, inputs = liberty(a.corner, a.fragments, a.magdir)
+        text, frags, inputs = liberty(a.corner, a.fragments, a.magdir, a.timescale)
     except (CharError, celltable.TableError) as e:
         out.unlink(missing_ok=True)
         sys.exit(f"libwrite: {a.corner}: {e}")

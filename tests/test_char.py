@@ -21,7 +21,9 @@ import char  # noqa: E402
 import libparse  # noqa: E402
 from common import CharError  # noqa: E402
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+BLOCK = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+LOW = ("tt_025C_0v40", "ss_025C_0v40", "tt_025C_0v20", "tt_025C_0v06")
+CORNERS = BLOCK + LOW
 VIEWLIB = ROOT / "views" / "lib"
 IN, OUT = 0.99, 1.01
 TABLE = celltable.load()
@@ -172,7 +174,7 @@ def test_range_reduced_swing():
 def _limit(worst_half, worst_full):
     arc = char.Arc("A", "Y", {}, False, None)
     res = {("limit", arc.name, 0): {"s1_0": worst_half * 1e-9, "s2_0": 0.0, "s1_1": worst_full * 1e-9, "s2_1": 0.0}}
-    return char.load_limit(res, [arc], VDD)[0]
+    return char.load_limit(res, [arc], VDD, char.Times())[0]
 
 
 def test_limit_is_the_spec_while_the_transition_fits():
@@ -212,9 +214,9 @@ def test_leakage_of_a_bistable_cell():
 @pytest.mark.parametrize("sign", (+1, -1))        # short of the rail / beyond it
 @pytest.mark.parametrize("rail", (0, 1))
 def test_leakage_rail_gate(rail, sign, frac, ok):
-    """The operating point must sit within 1 % of VDD of a rail."""
+    """The operating point must sit within 10 % of VDD of a rail (the library's swing, char.SWING)."""
     cell = fake_cell({"Y": "!A"}, ["A"])
-    off = sign * frac * 0.01 * VDD
+    off = sign * frac * 0.10 * VDD
     y_a0 = VDD - off if rail else VDD
     y_a1 = off if not rail else 0.0
     res = {("leak",): {"p0": 1e-14, "y0_y": y_a0, "p1": 2e-14, "y1_y": y_a1}}
@@ -223,6 +225,20 @@ def test_leakage_rail_gate(rail, sign, frac, ok):
     else:
         with pytest.raises(CharError, match="is at no rail"):
             char.leakage(res, _dut(cell), switches=True)
+
+
+@pytest.mark.parametrize("switches", (True, False))
+def test_leakage_of_a_cell_short_of_the_swing(switches):
+    """An output at no logic level (11 % of VDD from its rail): a cell that does not switch (the swing
+    reason) gets one figure per input state; for a cell said to switch it is an error."""
+    cell = fake_cell({"Y": "!A"}, ["A"])
+    res = {("leak",): {"p0": 1e-14, "y0_y": 0.89 * VDD, "p1": 2e-14, "y1_y": 0.11 * VDD},
+           ("held", 0): {"p": 3e-4, "y_y": 0.5 * VDD}, ("held", 1): {"p": 4e-4, "y_y": 0.5 * VDD}}
+    if switches:
+        with pytest.raises(CharError, match="is at no rail"):
+            char.leakage(res, _dut(cell), switches=True)
+    else:
+        assert char.leakage(res, _dut(cell), switches=False) == {"!A": pytest.approx(1e-5), "A": pytest.approx(2e-5)}
 
 
 def test_leakage_at_the_wrong_level():
@@ -277,7 +293,7 @@ def test_every_cell_is_shipped_timed_or_stated(corner):
 def test_the_schmitt_cells_that_cannot_switch_at_the_block_supplies():
     """As measured at 60-250 mV in use case 1: K5 and K1 are stuck at 1.6-1.95 V; K1/5 and the
     classical cell switch."""
-    for corner in CORNERS:
+    for corner in BLOCK:
         sw = rec("lib", corner).data["switches"]
         assert not sw["swalt_tist_k5"] and not sw["swalt_tist_k1"], corner
         assert sw["swalt_tist_k1o5"] and sw["swalt_st6"], corner
@@ -285,18 +301,39 @@ def test_the_schmitt_cells_that_cannot_switch_at_the_block_supplies():
         assert rec("lib", corner).data["reasons"]["swalt_tist_k5"].startswith("stuck: window wider than the supply")
 
 
+def scale_of(corner):
+    """The corner's time scale as make measured it (timescale.py): 1 at a block corner."""
+    r = rec("timescale", corner)
+    assert r.passed
+    return r.data["scale"]
+
+
+def test_time_scales_of_the_corners():
+    """1 at the block corners; at the low-supply ones the 1-2-5 step at or above the measured ratio of the
+    unit inverter's VDD / I_drive to that at tt_025C_1v80, which grows as the supply falls."""
+    for c in BLOCK:
+        assert scale_of(c) == 1.0 and rec("timescale", c).data["raw"] is None
+    raw = {c: rec("timescale", c).data["raw"] for c in LOW}
+    assert all(raw[c] <= scale_of(c) < 2.5 * raw[c] for c in LOW), raw
+    assert raw["tt_025C_0v40"] < raw["ss_025C_0v40"] and raw["tt_025C_0v40"] < raw["tt_025C_0v20"] < raw["tt_025C_0v06"]
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_limits_and_table_indices_fit_each_cell(corner):
-    """default_max_* are the spec's limits; every table ends at the limits its pins state (slew at
-    max_transition, load at the output's max_capacitance); loads are the stated fractions of that limit;
-    a limit below the default is where the transition reaches max_transition (within 10 %)."""
+    """default_max_* are the spec's limits at a block corner; at a low-supply corner max_transition is
+    1.5 ns x the corner's time scale and the others as at the block corners; every table ends at the
+    limits its pins state (slew at max_transition, load at the output's max_capacitance); slews are the
+    block corners' x the time scale, loads the stated fractions of the limit; a limit below the default is
+    where the transition reaches max_transition (within 10 %)."""
     g, cells = _cells(corner)
-    assert float(g.attr("default_max_transition")) == char.MAX_TRANSITION_NS == 1.5
+    k = scale_of(corner)
+    mt = 1.5 * k
+    assert float(g.attr("default_max_transition")) == char.MAX_TRANSITION_NS * k == mt
     assert float(g.attr("default_max_capacitance")) == char.MAX_CAPACITANCE_PF == 0.10
     assert float(g.attr("default_max_fanout")) == char.MAX_FANOUT == 8
     for name in LOGIC:
         for pin in cells[name].find("pin"):
-            assert float(pin.attr("max_transition")) == 1.5
+            assert float(pin.attr("max_transition")) == mt
             if pin.attr("direction") != "output":
                 continue
             cap = float(pin.attr("max_capacitance"))
@@ -306,14 +343,14 @@ def test_limits_and_table_indices_fit_each_cell(corner):
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     (tab,) = t.find(kind)
                     i1, i2 = libparse.numbers(tab.attr("index_1"))[0], libparse.numbers(tab.attr("index_2"))[0]
-                    assert i1 == list(char.SLEWS) and i1[-1] == 1.5
+                    assert i1 == pytest.approx([x * k for x in char.SLEWS], rel=1e-12) and i1[-1] == mt
                     assert i2 == pytest.approx([f * cap for f in char.LOAD_FRACTIONS], rel=1e-5) and i2[-1] == cap
                     if kind.endswith("transition"):
                         vals = libparse.table(t, kind)
-                        assert max(max(r) for r in vals) <= 1.5, (name, kind)
+                        assert max(max(r) for r in vals) <= mt, (name, kind)
                         worst = max(worst, max(r[-1] for r in vals))
             if pin.find("timing") and cap < 0.10:
-                assert 0.9 * 1.5 <= worst <= 1.5, (name, cap, worst)
+                assert 0.9 * mt <= worst <= mt, (name, cap, worst)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -337,9 +374,12 @@ def test_bad_inputs_name_the_cause(tmp_path):
     no fragment left."""
     out = tmp_path / "f.json"
     out.write_text("old")
-    run = lambda cell, netlist: __import__("subprocess").run(
+    scale = tmp_path / "scale.json"
+    scale.write_text(json.dumps({"corner": "tt_025C_1v80", "scale": 1.0}))
+    run = lambda cell, netlist, ts=scale: __import__("subprocess").run(  # noqa: E731
         [sys.executable, str(CHAR / "char.py"), "--cell", cell, "--corner", "tt_025C_1v80", "--netlist", str(netlist),
-         "--magdir", str(ROOT / "build" / "cells"), "--out", str(out), "--rundir", str(tmp_path / "r")],
+         "--magdir", str(ROOT / "build" / "cells"), "--out", str(out), "--rundir", str(tmp_path / "r"),
+         "--timescale", str(ts)],
         capture_output=True, text=True)
     p = run("swalt_nand3_1", ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice")
     assert p.returncode and "swalt_nand3_1 is not in" in p.stderr and not out.exists()
@@ -347,3 +387,39 @@ def test_bad_inputs_name_the_cause(tmp_path):
     assert p.returncode and "no .subckt swalt_nand2_1" in p.stderr and not out.exists()
     p = run("swalt_tap", ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice")
     assert p.returncode and "no logic to characterise" in p.stderr and not out.exists()
+    # a time scale of another corner, and none at all
+    other = tmp_path / "other.json"
+    other.write_text(json.dumps({"corner": "tt_025C_0v20", "scale": 2e7}))
+    p = run("swalt_inv_1", ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice", other)
+    assert p.returncode and "not a scale for tt_025C_1v80" in p.stderr and not out.exists()
+    p = run("swalt_inv_1", ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice", tmp_path / "none.json")
+    assert p.returncode and "time scale" in p.stderr and not out.exists()
+
+
+# ---------------------------------------------------------------- the time scale of a corner, on numbers
+@pytest.mark.parametrize("raw,step", ((1.0, 1.0), (1.0001, 2.0), (2.0, 2.0), (2.0001, 5.0), (5.0, 5.0),
+                                      (5.0001, 10.0), (6.498e4, 1e5), (1.551e5, 2e5), (1.106e7, 2e7),
+                                      (2.48e8, 5e8), (0.3, 0.5)))
+def test_time_scale_steps_up_to_1_2_5(raw, step):
+    """The first of 1, 2, 5 x 10^n at or above the ratio: never below it, so the tables reach at least
+    as far, relative to the cells' speed, as at the reference corner."""
+    import timescale
+    assert timescale.step_up(raw) == step
+
+
+def test_times_scale_every_time_and_nothing_else():
+    t1, t = char.Times(), char.Times(2e7)
+    assert t1.slews == char.SLEWS and t1.max_transition == 1.5 and t1.hold == 12.0 and t1.max_step == 0.005
+    assert t.slews == (2e5, 1e6, 3e6, 1e7, 3e7) and t.max_transition == 3e7 and t.hold == 2.4e8
+    assert t.range_hold == 4e8 and t.max_step == 1e5 and t.t0 == 2e6
+    with pytest.raises(CharError, match="time scale"):
+        char.Times(0)
+
+
+def test_spice_times_carry_no_exponent_with_a_suffix():
+    """ngspice ended a transient at 1.5 ms when its stop time was written 4.52e+06n: a time that needs an
+    exponent is written in seconds."""
+    assert char.ns(0.1) == "0.1n" and char.ns(226000) == "226000n" and char.ns(2260000) == "0.00226"
+    assert char.ns(4.52e6) == "0.00452" and char.ns(6e9) == "6" and char.ns(1e-5) == "1e-14"
+    ta = char.tran_args(char.Times(5e8), 7.5e8, 0.06)
+    assert not any(re.search(r"e[-+]?\d+n", v) for v in ta.values())

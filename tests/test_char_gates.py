@@ -232,11 +232,29 @@ def test_method_gate(direction, sign, frac):
 
 
 # ---------------------------------------------------------------- char.py: settle gate
-@pytest.mark.parametrize("level", (0, 1))          # the output fell / rose
-@pytest.mark.parametrize("sign", (+1, -1))        # beyond the rail / short of it
+@pytest.mark.parametrize("level", (0.0, 1.0, 0.91))  # the output fell / rose to the rail / to 91 % of VDD
+@pytest.mark.parametrize("sign", (+1, -1))        # beyond its DC level / short of it
 @pytest.mark.parametrize("frac", (IN, OUT))
 def test_settle_gate(level, sign, frac):
-    """The output within 0.1 % of VDD of its rail when the next edge starts."""
+    """The output within 0.1 % of VDD of its DC level (the operating point of the state after the edge)
+    when the next edge starts; at 60 mV the inverter's high level is 91 % of VDD."""
     y = level * VDD + sign * frac * 0.001 * VDD
-    err = char.settle_error(y, level, VDD)
+    err = char.settle_error(y, level * VDD, VDD)
     assert (err is None) == (frac < 1), err
+
+
+# ---------------------------------------------------------------- common.run_deck: a recovered operating point
+@pytest.mark.parametrize("after,ok", (
+    (["Note: Starting true gmin stepping", "Note: True gmin stepping completed"], True),
+    (["Note: Starting source stepping", "Note: Source stepping completed"], True),
+    (["Note: Starting true gmin stepping", "Warning: True gmin stepping failed"], False),
+    (["Note: Starting true gmin stepping"], False),
+    (["Error: no convergence", "Note: True gmin stepping completed"], False),
+))
+def test_gmin_stepping_failure_counts_only_when_not_recovered(after, ok):
+    """"Dynamic gmin stepping failed" is no failure when ngspice's next method completes the same point;
+    any other outcome, or any other error line, is one."""
+    import common
+    lines = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed"] + after
+    assert common.recovered(lines, 1) == ok
+    assert not common.recovered(lines, 0)

@@ -19,7 +19,10 @@ import func  # noqa: E402
 import libcmp  # noqa: E402
 import verilog  # noqa: E402
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+BLOCK = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+CORNERS = BLOCK + ("tt_025C_0v40", "ss_025C_0v40", "tt_025C_0v20", "tt_025C_0v06")
+# the functional check: the block corners and the two lowest supplies
+FUNC_CORNERS = BLOCK + ("tt_025C_0v20", "tt_025C_0v06")
 VIEWLIB = ROOT / "views" / "lib"
 VIEWV = ROOT / "views" / "verilog" / "swalt_cells.v"
 FRESH = ROOT / "build" / "char" / "lib"
@@ -82,7 +85,7 @@ def test_arc_resimulated_on_extracted_netlist(corner):
     r = rec("arc", f"swalt_{corner}")
     (g,) = libparse.load(VIEWLIB / f"swalt_{corner}.lib").groups
     timed = [c.args[0] for c in g.find("cell") if any(p.find("timing") for p in c.find("pin"))]
-    assert len(timed) >= 6, timed
+    assert sorted(timed) == sorted(n for n, sw in rec("lib", corner).data["switches"].items() if sw) and timed
     assert key(VIEWLIB / f"swalt_{corner}.lib") in r.inputs
     for name in timed:
         assert key(ROOT / "build" / "signoff" / f"{name}.pex.spice") in r.inputs, name
@@ -285,12 +288,20 @@ def test_committed_models_compile_and_follow_the_table(tmp_path, defines):
 
 
 # ---------------------------------------------------------------- (3) functional check, extracted netlist
-@pytest.mark.parametrize("corner", CORNERS)
+def test_functional_corners():
+    """The functional check runs where the mission asks (a typical and a slow corner, and ff) and at the
+    two lowest supplies of the library, 0.2 V and 60 mV."""
+    assert func.FUNC_CORNERS == FUNC_CORNERS
+
+
+@pytest.mark.parametrize("corner", FUNC_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC)
 def test_functional_on_extracted_netlist(cell, corner):
     """make's func step: the cell's extracted netlist against its committed Verilog model (Icarus), DC at
     every input combination and a transient through all of them; not run, with the Liberty's reason,
-    where the committed Liberty says the cell does not switch. inv_1 adds the low-VDD sweeps."""
+    where the committed Liberty says the cell does not switch. inv_1 adds the low-VDD sweeps at the block
+    corners. At the low-supply corners the transient's times are x the corner's time scale and the levels
+    are judged at the stated swing, 10 % of VDD."""
     r = rec("func", f"{corner}.{cell}")
     lib = VIEWLIB / f"swalt_{corner}.lib"
     assert {key(ROOT / "build" / "signoff" / f"{cell}.pex.spice"), key(VIEWV), key(lib)} <= set(r.inputs)
@@ -307,8 +318,13 @@ def test_functional_on_extracted_netlist(cell, corner):
     assert sum(k.startswith("dc_") for k in got) == (1 << n) * m
     assert sum(k.startswith("tr_") for k in got) == ((1 << n) + 1) * m
     assert len(r.data["model"]) == 1 << n
-    if cell in func.LOWVDD_CELLS:
+    if cell in func.LOWVDD_CELLS and corner in BLOCK:
         assert any(l.startswith(f"{corner} models at {func.VLOW * 1e3:g} mV") for l in r.data["report"])
+    if corner not in BLOCK:
+        scale = rec("timescale", corner).data["scale"]
+        assert key(ROOT / "build" / "char" / "timescale" / f"{corner}.json") in r.inputs
+        assert any(f"(swing {func.LOGIC_LOW:.0%} of VDD" in l for l in r.data["report"]), r.data["report"]
+        assert any(f"x {scale:g}" in l for l in r.data["report"]), r.data["report"]
 
 
 def test_tap_dc_check():
@@ -478,20 +494,22 @@ def test_tap_layout_short_is_caught(tmp_path):
 # ---------------------------------------------------------------- limits and power convention
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_limits_and_tables_cover_them(corner):
-    """default_max_* are the project's limits, the pins agree, and the tables reach them."""
+    """default_max_* are the project's limits (max_transition x the corner's time scale), the pins
+    agree, and the tables reach them."""
     import char
     import libparse
     (g,) = libparse.load(VIEWLIB / f"swalt_{corner}.lib").groups
-    assert float(g.attr("default_max_transition")) == char.MAX_TRANSITION_NS == 1.5
+    mt = 1.5 * rec("timescale", corner).data["scale"]
+    assert float(g.attr("default_max_transition")) == char.MAX_TRANSITION_NS * rec("timescale", corner).data["scale"] == mt
     assert float(g.attr("default_max_capacitance")) == char.MAX_CAPACITANCE_PF == 0.10
     assert float(g.attr("default_max_fanout")) == char.MAX_FANOUT == 8
     for tmpl in g.find("lu_table_template") + g.find("power_lut_template"):
-        assert libparse.numbers(tmpl.attr("index_1"))[0][-1] == 1.5
+        assert libparse.numbers(tmpl.attr("index_1"))[0][-1] == mt
         assert libparse.numbers(tmpl.attr("index_2"))[0][-1] == 0.10
     (cell,) = g.find("cell", "swalt_inv_1")
     (a,), (y,) = cell.find("pin", "A"), cell.find("pin", "Y")
-    assert float(a.attr("max_transition")) == 1.5
-    assert float(y.attr("max_transition")) == 1.5 and float(y.attr("max_capacitance")) == 0.10
+    assert float(a.attr("max_transition")) == mt
+    assert float(y.attr("max_transition")) == mt and float(y.attr("max_capacitance")) == 0.10
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -292,15 +292,56 @@ def test_damage_is_caught(bench, tmp_path, damage):
         assert any(f"FAIL {k} " in f for f in fails), (damage, k, fails)
 
 
+BLOCK_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+
+
+def corner_of(lib):
+    return lib.stem.split("_", 1)[1]
+
+
 def test_limit_against_spec(bench, tmp_path, monkeypatch):
-    """default_max_* must equal the spec's [limits]; a spec with another limit fails the file."""
+    """At a block corner default_max_* must equal the spec's [limits]; a spec with another limit fails the
+    file. At a low-supply corner the spec's [limits] do not apply: the same spec changes nothing."""
     lib, sims = bench
     spec = (ROOT.parent / "shared" / "spec" / "swalt.toml").read_text()
     other = tmp_path / "spec.toml"
     other.write_text(re.sub(r"max_transition_ns\s*=\s*[\d.]+", "max_transition_ns  = 1.4", spec))
     monkeypatch.setenv("SWALT_SPEC", str(other))
     fails, _ = run_check(lib, sims)
-    assert any("FAIL limit" in f and "default_max_transition" in f for f in fails), fails
+    if corner_of(lib) in BLOCK_CORNERS:
+        assert any("FAIL limit" in f and "default_max_transition" in f for f in fails), fails
+    else:
+        assert not [f for f in fails if "limit" in f], fails
+
+
+LOW_VIEWS = [v for v in VIEWS if corner_of(v) not in BLOCK_CORNERS]
+
+
+@pytest.mark.parametrize("lib", LOW_VIEWS, ids=ids(LOW_VIEWS))
+@pytest.mark.parametrize("attr", ("default_max_transition", "default_max_capacitance", "default_max_fanout"))
+def test_low_supply_file_states_its_own_limits(lib, attr, tmp_path):
+    """A low-supply file must state each default_max_* itself, a positive number: removed, or 0, fails."""
+    sims = sims_of(lib)
+    text = lib.read_text()
+    gone = re.sub(rf"^\s*{attr} : [^;]*;\n", "", text, count=1, flags=re.M)
+    zero = re.sub(rf"^(\s*{attr} : )[^;]*;", r"\g<1>0;", text, count=1, flags=re.M)
+    assert gone != text and zero != text
+    fails, _ = run_check(write(tmp_path, lib, gone), sims)
+    assert any(attr in f and "missing" in f for f in fails), fails
+    fails, _ = run_check(write(tmp_path, lib, zero), sims)
+    assert any(f.startswith("FAIL limit") and attr in f for f in fails), fails
+
+
+def test_a_corner_the_spec_does_not_ship_is_refused(tmp_path, monkeypatch):
+    """A file whose corner is not among the spec's lib corners fails, whatever its figures."""
+    lib = VIEWLIB / "swalt_tt_025C_0v20.lib"
+    sims = sims_of(lib)
+    spec = (ROOT.parent / "shared" / "spec" / "swalt.toml").read_text()
+    other = tmp_path / "spec.toml"
+    other.write_text(spec.replace('name = "tt_025C_0v20"', 'name = "tt_025C_0v21"'))
+    monkeypatch.setenv("SWALT_SPEC", str(other))
+    fails, _ = run_check(lib, sims)
+    assert any("not one of the spec's lib corners" in f for f in fails), fails
 
 
 def test_simulations_of_another_plan_are_refused(bench, tmp_path):

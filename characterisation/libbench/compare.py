@@ -69,9 +69,10 @@ def reaches(distance, vdd):
     return distance <= LEVEL * vdd
 
 
-def time_floor(time_unit):
-    """Absolute tolerance of a delay or transition, in the file's time unit (seconds per unit given)."""
-    return TIME_FLOOR_S / time_unit
+def time_floor(time_unit, time_scale=1.0):
+    """Absolute tolerance of a delay or transition, in the file's time unit (seconds per unit given), x
+    the file's time scale (plan.bench_time_scale: the bench's time step grows with it)."""
+    return TIME_FLOOR_S * time_scale / time_unit
 
 
 def leak_floor(power_unit):

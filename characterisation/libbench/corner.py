@@ -60,13 +60,24 @@ class Corner:
         return f"{self.name} ({self.process} models, {self.temp:g} C, {self.vdd:g} V)"
 
 
-def spec_limits():
+def spec():
     path = pathlib.Path(os.environ.get("SWALT_SPEC", ROOT.parent / "shared" / "spec" / "swalt.toml"))
     if not path.exists():
         raise LibertyError(f"spec {path} not found (set SWALT_SPEC)")
     with open(path, "rb") as f:
-        spec = tomllib.load(f)
-    lim = spec.get("limits")
+        return path, tomllib.load(f)
+
+
+def spec_limits():
+    path, s = spec()
+    lim = s.get("limits")
     if not lim:
         raise LibertyError(f"{path}: no [limits]")
     return path, lim
+
+
+def spec_corners():
+    """(block corner names, lib corner names) of the spec: [limits] hold at the first; a lib corner that
+    is no block corner states its own limits."""
+    path, s = spec()
+    return ([c["name"] for c in s.get("block_corner", [])], [c["name"] for c in s.get("lib_corner", [])])

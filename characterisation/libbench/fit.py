@@ -3,7 +3,7 @@ the defaults, every table's last indices against the pins' limits, and the bench
 transitions against the output pins' max_transition (compare.py states the rules).
 """
 from . import compare
-from .corner import spec_limits
+from .corner import spec_corners, spec_limits
 from .liberty import LibertyError, axes
 from .plan import DELAY_TABLES, POWER_TABLES
 
@@ -17,9 +17,34 @@ def limit(lib, pin, attr):
     return lib.num(f"default_{attr}")
 
 
+OWN_LIMITS = ("default_max_transition", "default_max_capacitance", "default_max_fanout")
+
+
 def check_spec(plan, rep):
+    """At a block corner the library's default_max_* are the spec's [limits]. At a lib corner that is no
+    block corner (a low-supply one) the file states its own: each present and a positive number; what the
+    cells drive against them is judged by check_pins, check_tables and check_transitions as anywhere."""
     path, lim = spec_limits()
     lib, u = plan.lib, plan.units
+    block, shipped = spec_corners()
+    name = plan.corner.name
+    if name not in shipped:
+        rep.error(f"corner {name} is not one of the spec's lib corners ({', '.join(shipped)})")
+        return
+    if name not in block:
+        rep.out(f"{name} is a low-supply lib corner of {path}: the spec's [limits] hold at the block corners "
+                "only; the file states its own")
+        for attr in OWN_LIMITS:
+            if attr not in lib.simple:
+                rep.error(f"{attr} missing from the library (a low-supply corner states its own)")
+                continue
+            try:
+                v = lib.num(attr)
+            except LibertyError as e:
+                rep.error(str(e))
+                continue
+            rep.check("limit", attr, v > 0, f"{v:g}, stated by the file, a positive number")
+        return
     rep.out(f"spec limits from {path}")
     for attr, key, scale in (("default_max_transition", "max_transition_ns", 1e-9 / u.time),
                              ("default_max_capacitance", "max_capacitance_pf", 1e-12 / u.cap),

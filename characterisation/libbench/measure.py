@@ -38,8 +38,11 @@ def figures(plan, cp, arc, a, slew, load, run, leak):
     t = w["time"]
     vin, vout, iin = w[run["vin"]], w[run["vout"][out]], w[run["iin"]]
     # the output must be at a rail (within compare.LEVEL of VDD) before each edge and at the end, and move
-    # to the other rail on each edge; then settled there (within SETTLE), so the edge energy is complete
+    # to the other rail on each edge; then settled there (within SETTLE of VDD of the bench's own operating
+    # point of that state: the rail itself at 1.8 V, 91 % of VDD for the inverter's high output at 60 mV),
+    # so the edge energy is complete
     marks = {"start": run["t_up"], "before fall": run["t_dn"], "end": run["t_end"]}
+    rel_at = {"start": 0, "before fall": 1, "end": 0}
     lvl = {}
     for m, x in marks.items():
         y = wave.at(t, vout, x)
@@ -50,8 +53,12 @@ def figures(plan, cp, arc, a, slew, load, run, leak):
                              "after its fall)")
     for m, x in marks.items():
         y = wave.at(t, vout, x)
-        if abs(y - lvl[m] * vdd) >= runs.SETTLE * vdd:
-            raise wave.WaveError(f"output {y:.4g} V at {m} ({x * 1e9:.3g} ns) is not settled at its rail")
+        op = leak.get((items(dict(a.side, **{rel: rel_at[m]})), ()))
+        if op is None or "error" in op:
+            raise wave.WaveError(f"no operating point of the state at {m}: {op and op['error']}")
+        if abs(y - op["out"][out]) >= runs.SETTLE * vdd:
+            raise wave.WaveError(f"output {y:.4g} V at {m} ({x * 1e9:.3g} ns) is not settled at its operating "
+                                 f"point {op['out'][out]:.4g} V")
     # input rises first: output falls -> negative unate
     sense = "negative_unate" if lvl["before fall"] == 0 else "positive_unate"
     edges = {"up": (run["t_up"], True, run["t_dn"]), "dn": (run["t_dn"], False, run["t_end"])}
@@ -114,7 +121,8 @@ def edge_figures(plan, cp, run):
         f["out"][o] = {}
         for edge, (t0, t1) in (("rise", (run["t_up"], run["t_dn"])), ("fall", (run["t_dn"], run["t_end"]))):
             f["out"][o][edge] = dict(to0=wave.closest(t, v, 0.0, t0, t1), to1=wave.closest(t, v, cp.vdd, t0, t1),
-                                     end=wave.at(t, v, t1), drift=abs(wave.at(t, v, t1) - wave.at(t, v, t1 - DRIFT_S)))
+                                     end=wave.at(t, v, t1),
+                                     drift=abs(wave.at(t, v, t1) - wave.at(t, v, t1 - DRIFT_S * plan.time_scale)))
     f["start"] = {o: wave.at(t, w[name], run["t_up"]) for o, name in run["vout"].items()}
     return f
 
@@ -160,7 +168,8 @@ def simulate(lib_path, pexdir, rundir, jobs=2, cells=None, only=None):
             for key, (rel, side, init) in cp.edges.items():
                 r = d / f"edges_{rel}_side_{_bits(side)}_init_{_bits(init)}"
                 todo[(cp.name, "edge", key)] = partial(_guard, runs.edge_run, plan, cp, netlist, rel, side, init,
-                                                       cp.edge_slew, 0, r, runs.NOSWITCH_HOLD_S, NOSWITCH_STEP_S)
+                                                       cp.edge_slew, 0, r, runs.NOSWITCH_HOLD_S * plan.time_scale,
+                                                       NOSWITCH_STEP_S)
     raw = spice.run_many(todo, jobs)
     out = {}
     for cp in chosen:

@@ -245,6 +245,17 @@ class CellPlan:
 
 # How long the timed runs hold each input level when the file does not say.
 DEFAULT_HOLD_S = 15e-9
+# The bench's own times (runs.py, measure.py, the time floor of compare.py) were set for slews up to
+# this; a file whose slews run longer (a low-supply corner, slews of us to ms) has every one of them
+# stretched by the same factor, its time scale, so the bench resolves a table as finely as at 1.8 V.
+REFERENCE_SLEW_S = 1.5e-9
+
+
+def bench_time_scale(max_slew_s):
+    """1 for slews up to REFERENCE_SLEW_S (to a part in 1e9: 1.5 ns in ns units is 1.5000000000000002e-9 s),
+    else the file's largest slew over it."""
+    r = max_slew_s / REFERENCE_SLEW_S
+    return 1.0 if r <= 1 + 1e-9 else r
 
 
 def file_edge_hold(lib):
@@ -295,6 +306,7 @@ class Plan:
         self.units = Units(self.lib)
         self.trips = Trips(self.lib)
         self.edge_slew = file_max_slew(self.lib)
+        self.time_scale = bench_time_scale(self.edge_slew * self.units.time)
         self.hold = file_edge_hold(self.lib)
         self.cells = []             # CellPlan of every cell with input and output pins
         self.bare = []              # cells without signal pins (the tap): nothing to simulate
@@ -313,7 +325,7 @@ class Plan:
 
     def global_key(self):
         return (self.corner.name, self.corner.process, self.corner.temp, self.corner.vdd, self.units.key(),
-                self.trips.key(), self.hold)
+                self.trips.key(), self.hold, self.time_scale)
 
     def key(self):
         return {"global": self.global_key(), "cells": {c.name: c.key() for c in self.cells}}

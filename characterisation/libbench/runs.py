@@ -36,33 +36,36 @@ def _nodeset(cp, levels):
 
 def edge_run(plan, cp, netlist, rel, side, init, slew, load, rundir, hold, max_step=1e-12):
     """One transient: `rel` rises at DELAY_S, falls after `hold`, is held again; slew in the file's
-    time unit, load in its capacitance unit (0: none)."""
+    time unit, load in its capacitance unit (0: none). DELAY_S, max_step and the tail after the last hold
+    x the file's time scale (plan.bench_time_scale); hold as given."""
     u, tr = plan.units, plan.trips
     vdd = cp.vdd
+    ts = plan.time_scale
+    delay, max_step = DELAY_S * ts, max_step * ts
     r_up = tr.ramp(slew * u.time, True)
     r_dn = tr.ramp(slew * u.time, False)
-    t_dn = DELAY_S + r_up + hold            # falling edge starts
+    t_dn = delay + r_up + hold              # falling edge starts
     t_end = t_dn + r_dn + hold
     step = min(max_step, min(r_up, r_dn) / 60)
     srcs = _pg_sources(cp)
     for i in cp.inputs:
         if i != rel:
             srcs += f"v_{i.lower()} n_{i.lower()} 0 {vdd * side[i]:g}\n"
-    srcs += (f"v_{rel.lower()} n_{rel.lower()} 0 pulse(0 {vdd:g} {DELAY_S:.6g} {r_up:.6g} {r_dn:.6g} "
+    srcs += (f"v_{rel.lower()} n_{rel.lower()} 0 pulse(0 {vdd:g} {delay:.6g} {r_up:.6g} {r_dn:.6g} "
              f"{hold:.6g} {2 * t_end:.6g})\n")
     vecs = [f"v(n_{rel.lower()})", f"i(v_{rel.lower()})"] + [f"v(n_{o.lower()})" for o in cp.outputs] + \
         [f"i(v_{p.lower()})" for p in sorted(cp.pg)]
     cload = "".join(f"c_load_{o.lower()} n_{o.lower()} 0 {load * u.cap:.6g}\n" for o in cp.outputs) if load else ""
     deck = (spice.head(f"libcheck {cp.name} {rel} edges slew {slew:g} load {load:g}", plan.corner,
-                       netlist, spice.TRAN_OPTIONS)
+                       netlist, spice.TRAN_OPTIONS if ts == 1 else spice.LOW_TRAN_OPTIONS)
             + srcs + spice.dut(cp.name, spice.subckt_ports(netlist, cp.name), _nodes(cp)) + cload
             + _nodeset(cp, init)
-            + f".control\ntran {step:.6g} {t_end + 0.1e-9:.6g} 0 {step:.6g}\nwrdata wave.txt {' '.join(vecs)}\n"
+            + f".control\ntran {step:.6g} {t_end + 0.1e-9 * ts:.6g} 0 {step:.6g}\nwrdata wave.txt {' '.join(vecs)}\n"
             + ".endc\n.end\n")
     (path,) = spice.run(rundir, deck, ["wave.txt"])
     w = spice.read_wrdata(path, vecs)
     return dict(w=w, vin=vecs[0], iin=vecs[1], vout={o: f"v(n_{o.lower()})" for o in cp.outputs},
-                t_up=DELAY_S, t_dn=t_dn, t_end=t_end, r_up=r_up, r_dn=r_dn)
+                t_up=delay, t_dn=t_dn, t_end=t_end, r_up=r_up, r_dn=r_dn)
 
 
 def leak_run(plan, cp, netlist, inputs, held, rundir):

@@ -8,7 +8,7 @@ ${circuit}
 .control
 op
 ${dc}
-tran 1p ${tstop} 0 2p
+tran ${tstep} ${tstop} 0 ${tmax}
 ${tran}
 .endc
 .end

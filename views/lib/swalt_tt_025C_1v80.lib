@@ -6,6 +6,8 @@
  *   down and a transient (input edges of the largest slew index) both flip the output the way the function
  *   says, to within 10 % of VDD of each rail. A cell that does not switch carries
  *   dont_use, no timing, and swalt_noswitch: the measured reason.
+ * Limits: default_max_* are the spec's [limits] for the block corners (1.5 ns,
+ *   0.1 pF, fanout 8); times as characterisation/char.py writes them (time scale 1).
  * Delays 50-50 %; transitions are the 20-80 % times, used as they are
  *   (slew_derate_from_library 1). Every table carries its own indices: slews end at max_transition, loads
  *   at the output pin's max_capacitance (0.005, 0.02, 0.07, 0.25, 1 of it). An output
@@ -20,7 +22,7 @@
  * Internal power (rise_power / fall_power: energy per output transition, pJ = pF x V^2):
  *   E_supply = VDD x the time integral of the current drawn from VPWR and VPB (not from the input source)
  *   over the edge window: the input ramp plus 12 ns (swalt_edge_hold_ns), after which the output is within
- *   0.1 % of VDD of its rail. value = E_supply - the static power of the input state before
+ *   0.1 % of VDD of its DC level (the operating point of the state after the edge). value = E_supply - the static power of the input state before
  *   the edge x the time to the input's 50 % point - that of the state after it x the rest of the window
  *   - C x VDD^2 / 2, C = the load index. C x VDD^2 / 2 comes off EACH edge, as in the
  *   sky130_fd_sc_* libraries, so fall_power goes negative (about -C x VDD^2 / 2) at large loads.
