@@ -52,11 +52,17 @@ OPTIONS_LEAK = OPTIONS.replace("gmin=1e-15", "gmin=1e-22").replace("abstol=1e-17
 OPTIONS_HELD = OPTIONS.replace("gmin=1e-15", "gmin=1e-18")
 
 
+# A low-supply corner's switching transients: the unit inverter drives 30 fA (60 mV) to 1 nA (0.4 V), so
+# abstol=1e-15 A would be 3 % of the current (1e-17 A is 3e-4 of the smallest), and gmin=1e-15 S across
+# every junction draws gmin x VDD from the supply, a few % of the 6 fA the inverter leaks at 60 mV: over
+# the 6 s edge window that was 1e-4 pJ, the size of the inverter's energy per edge there. gmin=1e-22 S,
+# as for the leakage operating points.
+OPTIONS_LOW_TRAN = OPTIONS.replace("gmin=1e-15", "gmin=1e-22")
+
+
 def tran_options(corner):
-    """A switching transient's settings: OPTIONS_TRAN at a block corner; OPTIONS at a low-supply one, where
-    the unit inverter drives 30 fA (60 mV) to 1 nA (0.4 V), so abstol=1e-15 A would be 3 % of the current
-    and 1e-17 A is 3e-4 of the smallest."""
-    return OPTIONS_TRAN if corner in BLOCK_CORNERS else OPTIONS
+    """A switching transient's settings: OPTIONS_TRAN at a block corner, OPTIONS_LOW_TRAN at a low-supply one."""
+    return OPTIONS_TRAN if corner in BLOCK_CORNERS else OPTIONS_LOW_TRAN
 
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
