@@ -4,7 +4,9 @@
 
 Each netlist must carry the CDL's pins in the CDL's order, the devices, and R and/or C elements.
 Both are written from one `.ext`; the R+C netlist has the coupling that extresist counts twice taken
-out (`fix_coupling`); pexcap.py checks, per net, that both carry the same capacitance.
+out (`fix_coupling`); pexcap.py checks, per net, that both carry the same capacitance. `extract` is the
+recipe alone, on a cell from its .mag (LOAD_MAG) or from a GDS file (LOAD_GDS: characterisation/kitcmp.py
+extracts the GDS sign-off wrote and the kit's cells with it, so both sides of its comparison share it).
 
 Tool facts (Magic 8.3.629, sky130A), seen here:
 - `extract do resistance` is full R-C extraction in this Magic (`extract do` lists it as "resistance
@@ -33,9 +35,17 @@ from pathlib import Path
 
 from tools import SignoffError, cdl_subckt, magic, schematic
 
-PEX_TCL = """
+# Where the cell comes from: the generator's .mag, or a GDS file (all of it read, the cell then loaded from
+# memory: kit cells and the GDS sign-off wrote). Either is followed by the one recipe, EXTRACT_TCL.
+LOAD_MAG = """
 addpath {cells}
 load {cell} -dereference
+"""
+LOAD_GDS = """
+gds read {gds}
+load {cell}
+"""
+EXTRACT_TCL = """
 # full R-C extraction inside `extract all` (see the tool facts above); the .ext/.res.ext stay in this job folder
 extract path .
 extract do resistance
@@ -50,6 +60,7 @@ ext2spice -p . -o {rc}
 ext2spice extresist off
 ext2spice -p . -o {c}
 """
+PEX_TCL = LOAD_MAG + EXTRACT_TCL
 # A node extresist made inside net N is named N.t<k> (a device terminal) or N.n<k> (a junction).
 SUBNODE = re.compile(r"\.[tn][0-9]+$")
 # SPICE value suffixes Magic writes, in fF
@@ -82,11 +93,15 @@ def canonical_caps(text):
 
 
 def cap_value(token):
-    """A capacitor's value as Magic writes it (`0.30192f`, `0`), in fF, exactly."""
-    m = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", token)
+    """A capacitor's value as Magic writes it (`0.30192f`, `0`, `-0`), in fF, exactly. `-0`: extresist gave a
+    node of the kit's buf_2 -0.185 aF (.res.ext) and ext2spice wrote it so; a zero it is. Any other
+    negative value is refused."""
+    m = re.fullmatch(r"(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", token)
     if not m or (m.group(2) and m.group(2).lower() not in SCALE):
         raise SignoffError(f"capacitor value {token!r}: not a number with a suffix of {sorted(SCALE)}")
     v = Decimal(m.group(1))
+    if v < 0:
+        raise SignoffError(f"capacitor value {token!r}: negative")
     return v * SCALE[m.group(2).lower()] if m.group(2) else v * Decimal(10) ** 15
 
 
@@ -148,23 +163,22 @@ def fix_coupling(text):
     return "\n".join(lines), changed
 
 
-def pex_cell(cells_dir, out, cell, fix=True):
-    """Both netlists of `cell`; returns (ok, {netlist path: {"pins": [...], "R": n, "C": n, "X": n,
-    "ok": bool, "fixed": {net: (substrate before, coupling, after) fF} (fix_coupling; empty for the
-    C-only netlist)}}). A netlist Magic did not write is a miss (SignoffError). fix=False keeps Magic's R+C
-    netlist as written (the tests show the double count on it)."""
-    out = Path(out)
-    job = out / "pex" / cell
+def extract(load_tcl, job, cell, rc_sp, c_sp, fix=True):
+    """The recipe on the cell `load_tcl` (LOAD_MAG or LOAD_GDS, formatted) loads, in job folder `job` (emptied
+    first): both netlists written with their capacitors in canonical order, the R+C one without extresist's
+    double count (fix=False keeps it as Magic wrote it). Returns {netlist path: {net: (substrate before,
+    coupling, after) fF}} (fix_coupling; empty for the C-only netlist). A netlist Magic did not write is a miss
+    (SignoffError)."""
+    job = Path(job)
     if job.exists():
         shutil.rmtree(job)
-    rc_sp, c_sp = (out / f"{cell}.pex.spice").resolve(), (out / f"{cell}.c.spice").resolve()
+    rc_sp, c_sp = Path(rc_sp).resolve(), Path(c_sp).resolve()
     for f in (rc_sp, c_sp):
         if f.exists():
             f.unlink()
-    magic(PEX_TCL.format(cells=Path(cells_dir).resolve(), cell=cell, rc=rc_sp, c=c_sp), job, "pex")
-    want, _ = cdl_subckt(schematic(cell), cell)
+    magic(load_tcl + EXTRACT_TCL.format(rc=rc_sp, c=c_sp), job, "pex")
     res = {}
-    for f, need in ((rc_sp, "RC"), (c_sp, "C")):
+    for f in (rc_sp, c_sp):
         if not f.exists():
             raise SignoffError(f"pex {cell}: Magic wrote no {f.name}; see {job / 'pex.log'}")
         text, fixed = canonical_caps(f.read_text()), {}
@@ -176,9 +190,24 @@ def pex_cell(cells_dir, out, cell, fix=True):
                 print(f"pex {cell}: {n}: {before} fF to the substrate node, less its coupling {coupling} fF "
                       f"counted twice: {after} fF")
         f.write_text(text)
+        res[f] = fixed
+    return res
+
+
+def pex_cell(cells_dir, out, cell, fix=True):
+    """Both netlists of `cell` from its .mag; returns (ok, {netlist path: {"pins": [...], "R": n, "C": n, "X": n,
+    "ok": bool, "fixed": {net: (substrate before, coupling, after) fF} (fix_coupling; empty for the
+    C-only netlist)}}). A netlist Magic did not write is a miss (SignoffError). fix=False keeps Magic's R+C
+    netlist as written (the tests show the double count on it)."""
+    out = Path(out)
+    written = extract(LOAD_MAG.format(cells=Path(cells_dir).resolve(), cell=cell), out / "pex" / cell, cell,
+                      out / f"{cell}.pex.spice", out / f"{cell}.c.spice", fix)
+    want, _ = cdl_subckt(schematic(cell), cell)
+    res = {}
+    for f, need in zip(written, ("RC", "C")):
         pins, n = spice_pins(f, cell), count_elements(f)
         ok = pins == want and n["X"] > 0 and all(n[k] > 0 for k in need)
         print(f"pex {cell}: {f.name} pins {' '.join(pins)} devices {n['X']} R {n['R']} C {n['C']} "
               f"{'ok' if ok else 'MISS (pins must be ' + ' '.join(want) + ', R/C present)'}")
-        res[f] = {"pins": pins, **n, "ok": ok, "fixed": fixed}
+        res[f] = {"pins": pins, **n, "ok": ok, "fixed": written[f]}
     return all(r["ok"] for r in res.values()), res
