@@ -1,6 +1,6 @@
 # SWALT: one command builds everything (`make`), one tests everything (`make test`).
 # Each step also runs alone: make venv | generator | cells | signoff | pex | views | models | characterise |
-# block | science | science-extracted | faults | sizing | slope | hysteresis [NETLIST=schematic|extracted] | ramp | mismatch [NETLIST=...].
+# kit-comparison | block | science | science-extracted | faults | sizing | slope | hysteresis [NETLIST=schematic|extracted] | ramp | mismatch [NETLIST=...].
 # Steps write under build/; the committed views (views/) change only through `make update-views`.
 #
 # One make runs the whole build as one graph, JOBS jobs at a time: the sub-makes of signoff/,
@@ -39,8 +39,8 @@ REC      := $(or $(SWALT_RECORD),$(BUILD)/record)
 NOW      := $$(date +%s.%N)
 
 .PHONY: all venv generator cells signoff pex views models characterise block science science-extracted faults sizing slope \
-        hysteresis ramp mismatch test test-durations release update-views update-reports kit clean
-all: cells signoff views characterise block science science-extracted
+        hysteresis ramp mismatch kit-comparison test test-durations release update-views update-reports kit clean
+all: cells signoff views characterise block science science-extracted kit-comparison
 
 kit:
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || \
@@ -102,6 +102,11 @@ models: $(VENV)/.done kit
 # record, side by side in our job slots, each running one ngspice at a time (JOBS=1 inside an item).
 characterise: pex models
 	$(MAKE) -C characterisation all PY=$(PY) JOBS=1
+
+# The kit comparison (characterisation/kitcmp.py): our inv_1 and buf_2 beside the kit's, from the GDS sign-off
+# writes; its report is characterisation/reports/kit_comparison.md.
+kit-comparison: signoff models
+	$(MAKE) -C characterisation kit-comparison PY=$(PY) JOBS=1
 
 # The block reads the committed views and the generator's .mag files only: it needs `cells`, not
 # `views` or `characterise`.

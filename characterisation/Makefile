@@ -22,8 +22,14 @@
 #   func/<corner>.<cell>    every logic cell's extracted netlist against its Verilog model at the corner (func.py),
 #                           or not run where the corner's committed Liberty says the cell does not switch
 #   func/swalt_tap          the tap, extracted by Magic here: its pins, no DC current between them (tt, ss)
+#   kitcmp/extract          our cells' sign-off GDS and the kit's inv_1/buf_2 extracted by our Magic run (kitcmp.py)
+#   kitcmp/devices          drain currents of the devices at both kits' unit W/L, combined and older models
+#   kitcmp/inv_1, buf_2     a pair: area, FO4, energy, leakage at 1.8/0.4/0.2 V; the bench's sanity check
+#   kitcmp/report           build/kitcmp/kit_comparison.md (committed as reports/kit_comparison.md by
+#                           `make -C characterisation update-kit-report`)
 #
 #   PEXDIR   folder of the Magic-extracted R+C netlists <cell>.pex.spice, which every step reads
+#   GDSDIR   the GDS sign-off's drc step writes (the kit comparison extracts ours from it)
 #   PEX      extracted netlist for the functional check
 #   MAGDIR   generator output holding <cell>.mag (cell widths for the area)
 #   JOBS     ngspice runs at once inside one step (the top Makefile runs steps side by side, -j $(JOBS)
@@ -71,7 +77,7 @@ KITLIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MODELS   := $(REC)/models/sky130.json
 
 .PHONY: all check models lib cells views verilog func check-lib check-arc check-verilog \
-        libcheck clean
+        libcheck kit-comparison update-kit-report clean
 # A failed step leaves no record (its target), so it runs again.
 .DELETE_ON_ERROR:
 all: lib check
@@ -169,5 +175,32 @@ $(REC)/verilog/swalt_cells.json: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) $(VE
 	$(PY) verilog.py --check $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VIEWV) --fresh $(OUT)/verilog/swalt_cells.v \
 	    --record swalt_cells
 
+# The kit comparison (kitcmp.py, fo4lib.py, kitreport.py): swalt_inv_1 and swalt_buf_2 beside the kit's inv_1 and
+# buf_2, each item a record kitcmp/<item>; the pairs see our Liberty files at 1.8, 0.4 and 0.2 V as they appear.
+GDSDIR   ?= $(ROOT)/build/signoff/gds
+KITOUT   := $(ROOT)/build/kitcmp
+KITREF   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KITPAIRS := inv_1 buf_2
+KITSRC   := $(HERE)/kitcmp.py $(HERE)/fo4lib.py $(HERE)/libparse.py $(HERE)/common.py $(TABLESRC) $(RECSRC)
+KITLIBS  := $(wildcard $(foreach v,1v80 0v40 0v20,$(VIEWLIB)/swalt_tt_025C_$(v).lib))
+KITCMP    = $(PY) kitcmp.py --out $(KITOUT) --jobs $(JOBS)
+kit-comparison: $(REC)/kitcmp/report.json
+$(GDSDIR)/swalt_%.gds:
+	@echo "missing $@: the GDS comes from sign-off's drc step (make signoff)" >&2; exit 1
+$(REC)/kitcmp/extract.json: $(KITPAIRS:%=$(GDSDIR)/swalt_%.gds) $(KITREF)/gds/sky130_fd_sc_hd.gds $(KITSRC) \
+    $(ROOT)/signoff/pex.py $(ROOT)/signoff/tools.py
+	$(KITCMP) extract --gdsdir $(GDSDIR) --record extract
+$(REC)/kitcmp/devices.json: $(REC)/kitcmp/extract.json $(KITSRC) $(MODELS)
+	$(KITCMP) devices --record devices
+$(KITPAIRS:%=$(REC)/kitcmp/%.json): $(REC)/kitcmp/%.json: $(REC)/kitcmp/devices.json $(REC)/kitcmp/extract.json \
+    $(KITSRC) $(KITLIBS) $(KITREF)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(ROOT)/views/lef/swalt.lef $(MODELS)
+	$(KITCMP) pair $* --record $*
+$(REC)/kitcmp/report.json: $(KITPAIRS:%=$(REC)/kitcmp/%.json) $(HERE)/kitreport.py $(KITSRC)
+	$(KITCMP) report --record report
+# Install the fresh report as the committed one (a developer's step; the tests compare the two).
+update-kit-report: kit-comparison
+	mkdir -p $(HERE)/reports
+	cp $(KITOUT)/kit_comparison.md $(HERE)/reports/kit_comparison.md
+
 clean:
-	rm -rf $(OUT) $(MODELDIR) $(addprefix $(REC)/,models lib libcmp libcheck arc verilog func)
+	rm -rf $(OUT) $(MODELDIR) $(KITOUT) $(addprefix $(REC)/,models lib libcmp libcheck arc verilog func kitcmp)
