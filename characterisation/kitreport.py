@@ -43,7 +43,15 @@ def row(what, v, ours, kit, unit):
     return f"| {what} | {v} | {eng(ours, unit)} | {eng(kit, unit)} | {sig(r)} |"
 
 
-def pair_table(p):
+def hvt_range(dev):
+    """(least, most) older/combined ratio of the kit's hvt PMOS current below 1 V."""
+    cur = dev["currents"]
+    r = [cur["ngspice"]["pfet_01v8_hvt@kit"][f"{v:g}"] / cur["combined"]["pfet_01v8_hvt@kit"][f"{v:g}"]
+         for v in dev["vdds"] if v < 1.0]
+    return min(r), max(r)
+
+
+def pair_table(p, dev):
     o, k = p["sides"]["ours"], p["sides"]["kit"]
     pin = o["pins"][0]
     lines = [f"## {o['cell']} beside {k['cell']}", "",
@@ -61,8 +69,13 @@ def pair_table(p):
                   row("energy per transition (cycle / 2)", vv, fo["energy"], fk["energy"], "J"),
                   row("  of it without the static power", vv, fo["energy_switching"], fk["energy_switching"], "J"),
                   row(f"leakage (mean over {pin} = 0, 1)", vv, lo["mean"], lk["mean"], "W")]
-    lines += ["", "Bench figures (the report's bench section defines them):", "",
-              "| VDD | cycle | input transition at the cell, rise / fall (ours; kit) | measured FO4 load "
+    lo, hi = hvt_range(dev)
+    lows = " and ".join(f"{v:g}" for v in p["vdds"] if v < 1.0)
+    lines += ["", f"At {lows} V the kit's pull-up is its hvt PMOS, which draws {sig(lo, 2)} to {sig(hi, 2)} times "
+              "as much current in the older ngspice models as in `combined` (the models section below): its figures and the "
+              "ratios there are those of `combined`.",
+              "", "Bench figures (the report's bench section defines them):", "",
+              "| VDD | cycle | input transition at the cell, for the output rise / fall (ours; kit) | measured FO4 load "
               "(ours; kit) | static share of the cycle's energy (ours; kit) |", "|---|---|---|---|---|"]
     for v in p["vdds"]:
         key = f"{v:g}"
@@ -95,9 +108,9 @@ def model_note(dev):
             lines.append(f"| {d} | {g['w']:g}/{g['l']:g} ({side}) | {v:g} | {eng(c, 'A')} | {eng(o, 'A')} | "
                          f"{sig(o / c)} |")
             worst.setdefault(key, []).append((v, o / c))
-    hvt = [r for v, r in worst["pfet_01v8_hvt@kit"] if v < 1.0]
+    lo, hi = hvt_range(dev)
     ours = [abs(r - 1) for key in ("nfet_01v8@ours", "pfet_01v8@ours") for _, r in worst[key]]
-    lines += ["", f"At 0.2 and 0.4 V the kit's hvt PMOS (at its W/L) draws {sig(min(hvt), 2)} to {sig(max(hvt), 2)} "
+    lines += ["", f"At 0.2 and 0.4 V the kit's hvt PMOS (at its W/L) draws {sig(lo, 2)} to {sig(hi, 2)} "
               "times as much current in the older models as in `combined`; our devices at our W/L differ by at most "
               f"{sig(100 * max(ours), 2)} % "
               "between the two. The kit's pull-up is that device: its figures at 0.4 and 0.2 V above, and the "
@@ -197,7 +210,7 @@ def text(pairs, dev):
              "own Magic run from its GDS; ratios are ours / kit. The bench and its sanity check are described "
              "below the tables.", ""]
     for p in pairs.values():
-        lines += pair_table(p) + [""]
+        lines += pair_table(p, dev) + [""]
     lines += model_note(dev) + [""] + bench_text(pairs) + [""] + sanity_text(pairs)
     return "\n".join(lines) + "\n"
 

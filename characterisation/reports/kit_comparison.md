@@ -26,9 +26,11 @@ Made by `make kit-comparison` (characterisation/kitcmp.py, kitreport.py; records
 |   of it without the static power | 0.2 V | 285 aJ | 170 aJ | 1.68 |
 | leakage (mean over A = 0, 1) | 0.2 V | 1.44 fW | 1.50 fW | 0.955 |
 
+At 0.4 and 0.2 V the kit's pull-up is its hvt PMOS, which draws 2.6 to 4.1 times as much current in the older ngspice models as in `combined` (the models section below): its figures and the ratios there are those of `combined`.
+
 Bench figures (the report's bench section defines them):
 
-| VDD | cycle | input transition at the cell, rise / fall (ours; kit) | measured FO4 load (ours; kit) | static share of the cycle's energy (ours; kit) |
+| VDD | cycle | input transition at the cell, for the output rise / fall (ours; kit) | measured FO4 load (ours; kit) | static share of the cycle's energy (ours; kit) |
 |---|---|---|---|---|
 | 1.8 V | 5.76 ns | 64.1 ps / 207 ps; 50.7 ps / 121 ps | 17.2 fF; 9.70 fF | < 0.01 %; < 0.01 % |
 | 0.4 V | 1.39 ms | 4.22 µs / 7.68 µs; 4.79 µs / 21.9 µs | 11.8 fF; 7.03 fF | 0.21 %; 0.45 % |
@@ -58,9 +60,11 @@ Bench figures (the report's bench section defines them):
 |   of it without the static power | 0.2 V | 554 aJ | 258 aJ | 2.15 |
 | leakage (mean over A = 0, 1) | 0.2 V | 4.06 fW | 3.37 fW | 1.21 |
 
+At 0.4 and 0.2 V the kit's pull-up is its hvt PMOS, which draws 2.6 to 4.1 times as much current in the older ngspice models as in `combined` (the models section below): its figures and the ratios there are those of `combined`.
+
 Bench figures (the report's bench section defines them):
 
-| VDD | cycle | input transition at the cell, rise / fall (ours; kit) | measured FO4 load (ours; kit) | static share of the cycle's energy (ours; kit) |
+| VDD | cycle | input transition at the cell, for the output rise / fall (ours; kit) | measured FO4 load (ours; kit) | static share of the cycle's energy (ours; kit) |
 |---|---|---|---|---|
 | 1.8 V | 5.76 ns | 136 ps / 59.7 ps; 56.2 ps / 38.9 ps | 19.2 fF; 7.69 fF | < 0.01 %; < 0.01 % |
 | 0.4 V | 1.39 ms | 4.86 µs / 2.82 µs; 10.4 µs / 3.35 µs | 13.7 fF; 5.93 fF | 0.30 %; 0.65 % |
