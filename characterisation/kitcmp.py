@@ -23,8 +23,9 @@ cell under test and three more copies; the cell under test drives four copies th
 charge into the loads); every copy the shaping copy or the cell under test drives itself drives four copies
 (outputs open), so each load's input sees an FO4 stage's Miller charge (without them inv_1's delays were 5 to
 12 % longer). That second rank uses the C-only netlist extracted with the cell (its R left out: the delays
-moved by less than 0.1 %, at half the cost). Only the cell under test has its own
-supplies (VPWR and VPB). Edges: the input ramp rises, is held, falls, is held. Time scales with the supply:
+moved by less than 0.1 %, at half the cost). Only the cell under test has its own supplies (VPWR and VPB);
+every deck sits VDD lower (ground rail at -VDD, supplies at 0 V), so that the supply currents resolve fA.
+Edges: the input ramp rises, is held, falls, is held. Time scales with the supply:
 t_u = 1 fF x VDD / I_weak, I_weak the smallest drain current of the pair's devices at |Vgs| = |Vds| = VDD
 (combined models, from `devices`): both cells of a pair share t_u, so they run the same input cycle. The
 ramp is RAMP_TU t_u, each hold HOLD_TU t_u, the longest time step STEP_TU t_u; the settle gate proves the
@@ -66,7 +67,7 @@ SECTION, TEMP = "tt", 25.0
 DEVICES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
 # Time scale t_u = T_CAP x VDD / I_weak: the FO4 delays measured 1.8 to 16 t_u (14 ps at 1.8 V, 0.77 ms at
 # 0.2 V). Holds of HOLD_TU: at 50 t_u our cells at 1.8 V failed the settle gate; at 200 every output ends
-# within 0.001 % of VDD of its operating point. Steps of STEP_TU: a quarter of it moved the delays by less
+# within 0.0001 % of VDD of its operating point. Steps of STEP_TU: a quarter of it moved the delays by less
 # than 0.2 %, the cycle's charge by less than 0.12 % and the input transitions by less than 2 %.
 T_CAP = 1e-15
 RAMP_TU, HOLD_TU, STEP_TU, LEAD_TU = 10.0, 200.0, 0.2, 1.0
@@ -75,10 +76,10 @@ SETTLE = 0.001               # settle gate: the output within 0.1 % of VDD of it
 SWING = 0.10                 # a cell holds a level when its output is within 10 % of VDD of the rail
 # The edge decks at gmin = 1e-18 S: at 1e-15 S the gmin currents (0.2 fA a node at 0.2 V) over the long cycles
 # of the low supplies moved the cycle's charge by up to 1.2 % (kit buf_2, 0.2 V); from 1e-18 to 1e-20 S, by
-# less than 0.003 %. abstol
-# 1e-17 A where the devices carry pA to nA (0.4, 0.2 V); where they carry uA to mA (1.8 V), 1e-15 A as the
-# characteriser's switching decks (OPTIONS_TRAN): at 1e-17 A a quarter of the step stopped there at the first
-# time point ("timestep too small"), while 1e-15 A moved no figure by more than 0.03 %.
+# less than 0.003 %. abstol 1e-17 A where the devices carry pA to nA (0.4, 0.2 V); where they carry uA to mA
+# (1.8 V), 1e-15 A as the characteriser's switching decks (OPTIONS_TRAN): at 1e-17 A a quarter of the step
+# stopped there at the first time point ("timestep too small"), while 1e-15 A moved no figure by more than
+# 0.03 %.
 OPTIONS_EDGE = OPTIONS_HELD
 OPTIONS_EDGE_STRONG = OPTIONS_HELD.replace("abstol=1e-17", "abstol=1e-15")
 STRONG_A = 1e-6              # I_weak from which a deck takes OPTIONS_EDGE_STRONG
