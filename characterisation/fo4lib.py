@@ -104,14 +104,12 @@ def _num(g, name):
 
 def units(lib):
     """(seconds per time unit, farads per capacitance unit) of the file."""
-    t = {"1ns": 1e-9, "1ps": 1e-12}.get(str(lib.attr("time_unit")).strip().lower())
+    scale = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "pf": 1e-12, "ff": 1e-15}
+    m = re.fullmatch(r"(1|10|100)(ms|us|ns|ps|s)", str(lib.attr("time_unit")).strip().lower())
     cu = lib.attr("capacitive_load_unit")
-    c = None
-    if isinstance(cu, list) and len(cu) == 2:
-        c = float(cu[0]) * {"pf": 1e-12, "ff": 1e-15}.get(cu[1].strip().lower(), math.nan)
-    if t is None or c is None or math.isnan(c):
-        raise LibError(f"units time {lib.attr('time_unit')!r}, capacitance {cu!r}: not 1ns/1ps and pf/ff")
-    return t, c
+    if not m or not (isinstance(cu, list) and len(cu) == 2 and cu[1].strip().lower() in ("pf", "ff")):
+        raise LibError(f"units: time {lib.attr('time_unit')!r}, capacitance {cu!r}: not 1/10/100 s..ps and pf/ff")
+    return int(m.group(1)) * scale[m.group(2)], float(cu[0]) * scale[cu[1].strip().lower()]
 
 
 def conditions(lib):

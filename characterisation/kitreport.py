@@ -72,11 +72,11 @@ def pair_table(p, dev):
     lo, hi = hvt_range(dev)
     lows = " and ".join(f"{v:g}" for v in p["vdds"] if v < 1.0)
     lines += ["", f"At {lows} V the kit's pull-up is its hvt PMOS, which draws {sig(lo, 2)} to {sig(hi, 2)} times "
-              "as much current in the older ngspice models as in `combined` (the models section below): its figures and the "
-              "ratios there are those of `combined`.",
+              "as much current in the older ngspice models as in `combined` (the models section below): its "
+              "figures and the ratios there are those of `combined`.",
               "", "Bench figures (the report's bench section defines them):", "",
-              "| VDD | cycle | input transition at the cell, for the output rise / fall (ours; kit) | measured FO4 load "
-              "(ours; kit) | static share of the cycle's energy (ours; kit) |", "|---|---|---|---|---|"]
+              "| VDD | cycle | input transition at the cell, for the output rise / fall (ours; kit) | measured FO4 "
+              "load (ours; kit) | static share of the cycle's energy (ours; kit) |", "|---|---|---|---|---|"]
     for v in p["vdds"]:
         key = f"{v:g}"
         fo, fk = o["fo4"][key], k["fo4"][key]

@@ -240,7 +240,15 @@ def test_lookup_reads_the_template_variables_and_each_edges_capacitance(tmp_path
     assert not f["inside"] and r["inside"]
     with pytest.raises(fo4lib.LibError, match="positive"):
         fo4lib.check(tmp_path / "t.lib", "c", "A", "Y", dict(fo4, positive=True), 1.8)
-    (tmp_path / "u.lib").write_text(LIB.replace("slew_upper_threshold_pct_rise : 80", "slew_upper_threshold_pct_rise : 90"))
+    # a file in us and fF: the same tables read 1000 x slower at 1000 x the slews, loads in fF
+    (tmp_path / "us.lib").write_text(LIB.replace('"1ns"', '"1us"').replace("(1, pf)", "(1, ff)")
+                                     .replace("0.002; fall_capacitance : 0.003", "2; fall_capacitance : 3")
+                                     .replace('"0.001, 0.01"', '"1, 10"'))
+    us = fo4lib.check(tmp_path / "us.lib", "c", "A", "Y", dict(fo4, tin_rise=0.2e-6, tin_fall=0.2e-6), 1.8)
+    assert us["edges"]["rise"]["file_s"] == pytest.approx(1000 * r["file_s"])
+    assert us["edges"]["rise"]["load_f"] == pytest.approx(8e-15)
+    (tmp_path / "u.lib").write_text(LIB.replace("slew_upper_threshold_pct_rise : 80",
+                                                "slew_upper_threshold_pct_rise : 90"))
     with pytest.raises(fo4lib.LibError, match="slew_upper_threshold_pct_rise"):
         fo4lib.check(tmp_path / "u.lib", "c", "A", "Y", fo4, 1.8)
 
