@@ -1,6 +1,7 @@
 # SWALT: one command builds everything (`make`), one tests everything (`make test`).
 # Each step also runs alone: make venv | generator | cells | signoff | pex | views | models | characterise |
-# block | science | science-extracted | faults | sizing | slope | hysteresis [NETLIST=schematic|extracted] | ramp | mismatch [NETLIST=...].
+# block | science | science-extracted | faults | sizing | slope | hysteresis [NETLIST=schematic|extracted] | ramp | mismatch [NETLIST=...]
+# | datasheets.
 # Steps write under build/; the committed views (views/) change only through `make update-views`.
 #
 # One make runs the whole build as one graph, JOBS jobs at a time: the sub-makes of signoff/,
@@ -16,6 +17,7 @@
 #   venv -> models -+-> characterise
 #                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the hand-written CDLs)
 #   pex + science -> science-extracted (science/: the bench on the extracted cells, mismatch, layout faults)
+#   science-extracted (+ its ss and ff) + committed views -> datasheets (datasheet/)
 SHELL    := /bin/bash
 ROOT     := $(abspath .)
 BUILD    := $(ROOT)/build
@@ -39,8 +41,8 @@ REC      := $(or $(SWALT_RECORD),$(BUILD)/record)
 NOW      := $$(date +%s.%N)
 
 .PHONY: all venv generator cells signoff pex views models characterise block science science-extracted faults sizing slope \
-        hysteresis ramp mismatch test test-durations release update-views update-reports kit clean
-all: cells signoff views characterise block science science-extracted
+        hysteresis ramp mismatch science-extracted-ss science-extracted-ff datasheets update-datasheets test test-durations release update-views update-reports kit clean
+all: cells signoff views characterise block science science-extracted datasheets
 
 kit:
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || \
@@ -130,6 +132,15 @@ hysteresis ramp mismatch: models $(if $(filter extracted,$(NETLIST)),pex)
 	$(SCI) JOBS=$(JOBS) CORNER=$(CORNER) $@-$(NETLIST)
 faults: science-extracted
 
+# Datasheets (datasheet/): a half page a cell from the committed Liberty files and the bench's records on
+# the extracted cells at tt, ss and ff (the ss and ff runs, one sub-make a corner, side by side).
+science-extracted-ss science-extracted-ff: science-extracted-%: science-extracted
+	$(SCI) JOBS=1 CORNER=$* hysteresis-extracted ramp-extracted
+datasheets: science-extracted-ss science-extracted-ff
+	$(MAKE) -C datasheet all PY=$(PY)
+update-datasheets: datasheets
+	$(MAKE) -C datasheet views PY=$(PY)
+
 # Copy the fresh reports of the science over the committed ones in science/reports/.
 update-reports: science science-extracted
 	$(SCI) JOBS=$(JOBS) extracted-corners
@@ -148,6 +159,7 @@ update-views: views characterise
 	cp $(BUILD)/views/swalt.mag.sha256 views/mag/swalt.mag.sha256
 	cp $(BUILD)/views/swalt.cdl views/cdl/swalt.cdl
 	$(MAKE) -C characterisation views PY=$(PY) JOBS=$(JOBS)
+	$(MAKE) update-datasheets
 
 # The tests read the records `make` wrote; pytest-xdist runs them on JOBS workers, one test handed out at a
 # time, longest first (tests/durations.json), so the workers finish together.

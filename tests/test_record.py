@@ -106,7 +106,8 @@ def test_records_of_this_build_are_fresh():
 
 # A library test run on a copy of the real records in which one input's recorded hash differs, as if the
 # input changed after the step ran: the test must fail, naming the stale record.
-# One case a stage: generation, sign-off, characterisation, the independent bench, the science, the block.
+# One case a stage: generation, sign-off, characterisation, the independent bench, the science, the block, the
+# datasheets.
 STALE_CASES = {
     "cells": ("tests/test_generator.py::test_cell_generates_with_report[inv_1]", "cells", "swalt_inv_1"),
     "kdrc": ("tests/test_signoff.py::test_klayout_drc_zero", "kdrc", "array"),
@@ -117,6 +118,8 @@ STALE_CASES = {
     "hysteresis": ("tests/test_hysteresis.py::test_onset_order_on_schematics", "hysteresis", "schematic"),
     "block-sta": ("tests/test_spec.py::test_block_matches_spec", "block-sta", "tt_025C_1v80"),
     "block-lvs": ("tests/test_block.py::test_lvs", "block-lvs", "inv_chain"),
+    "datasheet": ("tests/test_datasheet.py::test_committed_datasheet_equals_the_fresh_one[swalt_inv_1]", "datasheet",
+                  "swalt_inv_1"),
 }
 
 

@@ -1,0 +1,133 @@
+"""What a datasheet takes from one Liberty file: per cell its area, functions, pins and their
+capacitance, whether it switches (dont_use with swalt_noswitch: the measured reason), leakage per state,
+and per arc the delay and internal energy at one table point, in SI units (s, F, J, W).
+
+The point is characterisation/verilog.py's (index_1[SLEW_I], index_2[LOAD_I] of each table's own
+indices, or its template's), so the datasheet and the Verilog specify delays read the same entry.
+"""
+import re
+
+import libparse
+from verilog import LOAD_I, SLEW_I
+
+# Liberty unit strings -> SI factor
+_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+TABLES = ("cell_rise", "cell_fall", "rise_power", "fall_power")
+
+
+class LibError(Exception):
+    pass
+
+
+def _unit(text, base, what):
+    m = re.fullmatch(r"\s*([0-9.]+)\s*([munpf]?)" + base + r"\s*", text, re.I)
+    if not m or m.group(2).lower() not in _PREFIX:
+        raise LibError(f"{what} {text!r}: not a number with a prefix of {base}")
+    return float(m.group(1)) * _PREFIX[m.group(2).lower()]
+
+
+def units(lib, path):
+    """SI factors of the file's time, capacitance, leakage power and energy (capacitance x voltage^2)."""
+    try:
+        t = _unit(lib.attr("time_unit"), "s", f"{path}: time_unit")
+        v = _unit(lib.attr("voltage_unit"), "V", f"{path}: voltage_unit")
+        w = _unit(lib.attr("leakage_power_unit"), "W", f"{path}: leakage_power_unit")
+        num, cu = lib.attr("capacitive_load_unit")
+    except KeyError as e:
+        raise LibError(f"{path}: {e}") from None
+    c = _unit(f"{num}{cu}", "f", f"{path}: capacitive_load_unit")
+    return {"time": t, "cap": c, "leak": w, "energy": c * v * v, "volt": v}
+
+
+def _indices(tbl, templates, what):
+    tmpl = templates.get(tbl.args[0] if tbl.args else None, {})
+    out = []
+    for k in ("index_1", "index_2"):
+        own = [v for n, v in tbl.attrs if n == k]
+        v = own[0] if len(own) == 1 else tmpl.get(k)
+        if len(own) > 1 or v is None:
+            raise LibError(f"{what}: {k} given {len(own)} times, and {'a' if v else 'no'} template index")
+        out.append(libparse.numbers(v)[0])
+    return out
+
+
+def _point(group, name, templates, what):
+    """(value, slew, load) of table `name` at [SLEW_I][LOAD_I], in the file's units."""
+    tbls = group.find(name)
+    if len(tbls) != 1:
+        raise LibError(f"{what}: {len(tbls)} {name} tables")
+    i1, i2 = _indices(tbls[0], templates, f"{what} {name}")
+    vals = libparse.numbers(tbls[0].attr("values"))
+    if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals) or len(i1) <= SLEW_I or len(i2) <= LOAD_I:
+        raise LibError(f"{what} {name}: {len(vals)} rows for index_1 of {len(i1)}, index_2 of {len(i2)}; "
+                       f"the point [{SLEW_I}][{LOAD_I}] must lie inside")
+    return vals[SLEW_I][LOAD_I], i1[SLEW_I], i2[LOAD_I]
+
+
+def _arcs(cell, u, templates, path):
+    """Per timing group of every output pin: related pin, output, when, and the four figures at the point,
+    with the internal_power group of the same related pin (and when)."""
+    out = []
+    for pin in cell.find("pin"):
+        powers = {}
+        for p in pin.find("internal_power"):
+            key = (p.attr("related_pin"), dict(p.attrs).get("when"))
+            if key in powers:
+                raise LibError(f"{path}: {cell.args[0]} pin {pin.args[0]}: two internal_power groups for {key}")
+            powers[key] = p
+        for t in pin.find("timing"):
+            rel, when = t.attr("related_pin"), dict(t.attrs).get("when")
+            what = f"{path}: {cell.args[0]} {rel} -> {pin.args[0]}" + (f" when {when}" if when else "")
+            if (rel, when) not in powers:
+                raise LibError(f"{what}: no internal_power group of this arc")
+            arc = {"from": rel, "to": pin.args[0], "when": when}
+            at = set()
+            for name in TABLES:
+                grp = t if name.startswith("cell_") else powers[(rel, when)]
+                v, s, c = _point(grp, name, templates, what)
+                arc[name] = v * (u["time"] if name.startswith("cell_") else u["energy"])
+                at.add((s, c))
+            if len(at) != 1:
+                raise LibError(f"{what}: the tables' points [{SLEW_I}][{LOAD_I}] differ: {sorted(at)}")
+            (s, c), = at
+            arc["slew"], arc["load"] = s * u["time"], c * u["cap"]
+            out.append(arc)
+    return out
+
+
+def read(path):
+    """{'name', 'vdd', 'units', 'cells': {cell: {...}}} of one Liberty file, in SI units."""
+    try:
+        (lib,) = libparse.load(path).groups
+    except OSError as e:
+        raise LibError(f"{path}: {e.strerror}") from None
+    except ValueError as e:
+        raise LibError(f"{path}: {e}") from None
+    u = units(lib, path)
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for tg in lib.find(kind):
+            templates[tg.args[0]] = {n: v for n, v in tg.attrs if n in ("index_1", "index_2")}
+    cells = {}
+    try:
+        vdd = float(lib.attr("nom_voltage")) * u["volt"]
+        for c in lib.find("cell"):
+            a = dict(c.attrs)
+            pins = {}
+            for p in c.find("pin"):
+                pa = dict(p.attrs)
+                if pa.get("direction") == "input" and "capacitance" not in pa:
+                    raise LibError(f"{path}: {c.args[0]} input {p.args[0]} has no capacitance")
+                pins[p.args[0]] = {"direction": pa["direction"], "function": pa.get("function"),
+                                   "cap": float(pa["capacitance"]) * u["cap"] if "capacitance" in pa else None}
+            leak = [(dict(g.attrs).get("when", ""), float(g.attr("value")) * u["leak"])
+                    for g in c.find("leakage_power")]
+            cells[c.args[0]] = {
+                "area": float(a["area"]), "dont_use": a.get("dont_use") == "true",
+                "dont_touch": a.get("dont_touch") == "true", "noswitch": a.get("swalt_noswitch"),
+                "leakage": leak, "pins": pins,
+                "pg": [g.args[0] for g in c.find("pg_pin")],
+                "arcs": _arcs(c, u, templates, path)}
+    except KeyError as e:
+        raise LibError(f"{path}: {e}") from None
+    return {"name": lib.args[0], "vdd": vdd, "units": u, "cells": cells}

@@ -46,6 +46,7 @@ test file, the total). `make release` refuses while `UNMET.md` has a row.
 | `views/` | committed views: CDL, LEF (Magic), Liberty and Verilog; `views/mag/swalt.mag.sha256`, the digests of the generated cells, against which CI's generator run is compared | `make views`, `make update-views` |
 | `characterisation/` | one characteriser for every cell (`char.py`: pins and functions from `cells/cells.toml`, devices from the RC-extracted netlist, no cell code; one make item a cell and corner): every arc with the side inputs that let it through; the operating range measured per arc (DC sweeps up and down, run past the rails, and a transient: a cell switches when its output follows the function both ways to within 10 % of VDD of the rails, else it ships `dont_use` with no arcs and the measured reason in `swalt_noswitch`); each output's `max_capacitance` (the spec's limit, or lower where its transition reaches max_transition first) and loads that end there; NLDM delay and transition tables, internal power split per edge as the kit does, pin capacitance rise and fall, leakage per state (per held output level where a Schmitt cell is bistable); each quantity one small procedure. `libwrite.py` assembles a corner's Liberty, `verilog.py` the Verilog models (specify delays from the tt Liberty), `func.py` checks each cell's extracted netlist against its Verilog model simulated by Icarus over every input combination (and the tap's DC current). An independent bench (`libbench/`, shares no code with the writer) re-simulates every Liberty entry type and each no-switch claim; the kit's model sections without their legacy discrete models (`models.py`: 0.1 s an ngspice start instead of 8 s, the same numbers, `tests/test_models.py`); each item a record (`recorded.py`) | `make models`, `make characterise`, `make -C characterisation cells`, `make -C characterisation libcheck LIB=<f.lib>` |
 | `science/` | use case 1, the science on the Schmitt cells: sizing sweeps (`sizing.py`), the equations (`theory.py`), n by gm/Id and by swing (`slope.py`), the hysteresis bench (`hysteresis.py`, DC up/down over stepped VDD: one ngspice process driven through a pipe (`ngspice -p`) loads one circuit a cell in turn, sweeps a 5 mV grid, then bisects every change of state to 0.25 mV in the same session; each cell's commands kept as a deck whose run alone writes the same sweeps) proved against a ramp transient (`hystramp.py`, its own bench and refinement), on the schematics and on the RC-extracted cells at tt (ss and ff by `CORNER=`; `hystreport.py` reports the extracted onsets of both methods), mismatch (`mismatch.py`: tt_mm, 200 samples, K5 and K1 at 50/55/60 mV, on the schematic and on the RC-extracted netlists beside it; every instance's drawn Vth offset read back and checked to vary, at the schematic's size; its samples in 4 sessions, byte-identical to one), faults drawn in layout (`faults.py`, `layout_faults.py`: inverter 3's output cut in K5 and K1, every contact of one diffusion node of K5 removed; each on copies of the cell through sign-off's LVS, contact count and extraction, then the bench on the extracted cell, its clean copy the control; records `faults/<fault>`); short reports in `science/reports/`. `make science` runs the CDL part, `make science-extracted` the extracted part. Decks load characterisation's model entries | `make sizing`, `make slope`, `make hysteresis [NETLIST=extracted] [CORNER=ss\|ff]`, `make ramp [NETLIST=extracted] [CORNER=...]`, `make mismatch [NETLIST=extracted]`, `make faults`, `make update-reports` |
+| `datasheet/` | a half page a cell, `views/datasheet/<cell>.md` with its PNG plots (matplotlib, Agg, pinned, no date or version in the file, matplotlib's own fonts: byte-reproducible): function, size, pins and input capacitance; for the Schmitt cells and the inverter the extracted bench at tt, ss and ff (window width against VDD, onsets by DC bench and ramp beside eq. (6)/(1)); the operating range at every Liberty corner of the spec with the measured reason where a cell does not switch, leakage per state, delay and internal energy at the tt corners at the Verilog model's table point. Reads only the committed Liberty files (a corner's file missing is an error naming it) and the records; record `datasheet/<cell>`; `tests/test_datasheet.py` reads every number of every page back from its source | `make datasheets`, `make update-datasheets` |
 | `block/` | our own ORFS platform and a small block; STA at the spec's three corners, each with its Liberty and its OpenRCX SPEF; DRC, LVS and simulation; needs only `make cells` (it reads the committed views); records `block-*` | `make block` |
 | `tests/` | pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` | `make test` |
 
@@ -54,7 +55,7 @@ Generated files go to `build/` and are never committed. The committed views chan
 
 ## Notes
 - `.ci/run` installs the Debian packages it needs (cmake, g++, make, python3-venv, git) with apt-get when
-  missing; the Python packages (z3-solver, pytest, pytest-xdist, klayout) go into `.venv` (`make venv`).
+  missing; the Python packages (z3-solver, pytest, pytest-xdist, klayout, matplotlib) go into `.venv` (`make venv`).
 - z3++.h and libz3 come from the `z3-solver` wheel (PyPI), installed in `.venv` by `make venv`.
 - `../shared/spec/swalt.toml` (or `SWALT_SPEC=<file>`) is the contract for the block's SDC, derates, limits,
   corners and the Liberty corners we ship; `tests/test_spec.py` compares what OpenSTA reads with it.

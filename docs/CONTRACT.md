@@ -12,7 +12,7 @@
   Cell height 4.08 um; width a multiple of the 0.46 um site. VGND met1 rail centred on y=0, VPWR on y=4.08, each
   0.48 wide, with li1 rails under them. nwell from y=1.87 up; logic cells: nsdm below y=2.04, psdm above.
   Pins A, Y: li1 labels; VPWR/VGND: met1 labels; VPB label on nwell, VNB on the substrate.
-- Everything generated goes under `build/` (ignored). Committed views go under `views/` (cdl, lef, lib, verilog).
+- Everything generated goes under `build/` (ignored). Committed views go under `views/` (cdl, lef, lib, verilog, datasheet).
 - Python venv: `.venv` (made by `make venv`); tests are pytest under `tests/`, one file per concern.
   A test needing the kit calls `need_kit()` from `tests/conftest.py` (ends `nokit` without the kit).
 - Each folder owns a Makefile runnable alone (`make -C signoff drc`), the top Makefile calls them.
