@@ -130,8 +130,8 @@ library (swalt_ss_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00289024;
-      rise_capacitance : 0.00289018;
+      capacitance : 0.00289019;
+      rise_capacitance : 0.00289007;
       fall_capacitance : 0.0028903;
       max_transition : 300000;
     }
@@ -150,44 +150,44 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "5638.59, 7561.99, 13879.2, 36478.4, 130531", \
-            "10892.3, 12824.4, 19177.3, 41826.9, 135910", \
-            "24217.5, 26216.5, 32559, 55231.6, 149357", \
-            "61560.5, 67714.8, 79172.4, 102328, 196482", \
-            "135770, 153482, 186569, 235094, 331246" \
+            "5635.46, 7561.37, 13879.3, 36478.5, 130531", \
+            "10894.7, 12827.3, 19177.3, 41827, 135910", \
+            "24217.6, 26216.7, 32559.2, 55231.8, 149357", \
+            "61561.1, 67715.2, 79172.7, 102329, 196483", \
+            "135773, 153485, 186571, 235095, 331247" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4350.82, 6773.47, 14930.7, 44298.5, 166650", \
-            "4344.64, 6773.84, 14931.7, 44297.5, 166650", \
-            "5840.59, 7433.44, 14932.4, 44298.6, 166650", \
-            "19067.1, 20023.6, 22007.3, 44448, 166650", \
-            "56340.1, 59106.4, 62957.4, 68325.9, 166650" \
+            "4343.07, 6773.65, 14931.9, 44297.9, 166650", \
+            "4332.52, 6774.2, 14931.5, 44298.5, 166650", \
+            "5840.41, 7433.33, 14932.3, 44298.6, 166650", \
+            "19066.2, 20022.9, 22006.9, 44448.2, 166650", \
+            "56335.2, 59102.2, 62954.3, 68324.4, 166650" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2951.81, 3651.11, 5956, 14224.5, 48653.1", \
-            "8431.67, 9139.78, 11454, 19733, 54166.6", \
-            "20372.1, 22079.8, 25221.5, 33509.6, 67952", \
-            "50171.4, 55992.7, 66601, 81673.2, 116221", \
-            "103739, 120882, 152524, 197694, 254156" \
+            "2950.46, 3652.01, 5955.95, 14224.5, 48653.1", \
+            "8431.67, 9139.78, 11454, 19733, 54166.7", \
+            "20372.3, 22080, 25221.6, 33509.7, 67952.1", \
+            "50172, 55993.1, 66601.2, 81673.4, 116221", \
+            "103742, 120884, 152525, 197694, 254156" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1636.16, 2558.55, 5640.25, 16739.7, 62973.9", \
-            "1907.45, 2638.9, 5641.43, 16741.1, 62973.2", \
-            "5332.47, 5613.53, 6808, 16740.6, 62973.3", \
-            "18716.2, 19388.8, 20312.9, 22550.5, 62973.5", \
-            "56341.6, 58678.5, 61434.8, 63489.9, 75459.2" \
+            "1636.53, 2558.35, 5640.79, 16739.4, 62973.7", \
+            "1907.46, 2638.9, 5641.43, 16741.1, 62973.1", \
+            "5332.08, 5613.22, 6807.35, 16740.5, 62973.4", \
+            "18715.3, 19388.1, 20312.4, 22550.2, 62973.4", \
+            "56336.8, 58674.5, 61431.9, 63488.4, 75458.8" \
           );
         }
       }
@@ -198,22 +198,22 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000480189, 0.000601825, 0.00100568, 0.00244644, 0.00844703", \
-            "0.000469642, 0.000592388, 0.000998945, 0.00244326, 0.00844593", \
-            "0.000462764, 0.000585327, 0.000991782, 0.00243782, 0.00844348", \
-            "0.000458752, 0.000580487, 0.000985025, 0.00243057, 0.0084386", \
-            "0.00046518, 0.000584443, 0.000984428, 0.00242649, 0.00843252" \
+            "0.00047948, 0.000601459, 0.00100535, 0.00244607, 0.00844669", \
+            "0.000469211, 0.000591991, 0.000998493, 0.00244285, 0.00844555", \
+            "0.000462379, 0.000584942, 0.000991396, 0.00243741, 0.00844314", \
+            "0.000458354, 0.000580091, 0.000984635, 0.00243018, 0.00843823", \
+            "0.000464736, 0.000584004, 0.000983996, 0.0024261, 0.00843215" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-6.98638e-05, -0.000188324, -0.000586742, -0.00202589, -0.00802566", \
-            "-7.8196e-05, -0.000195035, -0.000590577, -0.00202735, -0.00802607", \
-            "-8.47328e-05, -0.000201722, -0.000596292, -0.00203038, -0.00802709", \
-            "-8.85564e-05, -0.000206781, -0.000602675, -0.00203632, -0.00802991", \
-            "-8.12532e-05, -0.000202148, -0.000602469, -0.00204023, -0.00803442" \
+            "-7.02383e-05, -0.00018871, -0.000587122, -0.00202627, -0.00802604", \
+            "-7.85813e-05, -0.000195419, -0.00059096, -0.00202773, -0.00802645", \
+            "-8.51147e-05, -0.000202105, -0.000596675, -0.00203077, -0.00802747", \
+            "-8.89558e-05, -0.000207179, -0.000603068, -0.00203672, -0.0080303", \
+            "-8.16947e-05, -0.000202585, -0.000602896, -0.00204065, -0.00803482" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (swalt_ss_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00337554;
+      capacitance : 0.00337552;
       rise_capacitance : 0.00337578;
-      fall_capacitance : 0.0033753;
+      fall_capacitance : 0.00337527;
       max_transition : 300000;
     }
     pin (X) {
@@ -275,44 +275,44 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "13533.8, 14576, 17880.5, 29337.4, 76382.7", \
+            "13534.9, 14577.5, 17881.5, 29338.2, 76383.4", \
             "19012.9, 20050.2, 23337.9, 34776.4, 81887.6", \
-            "32704.2, 33729.7, 36999.8, 48431.4, 95571.9", \
-            "78599.4, 79646.4, 82901.4, 94248.4, 141365", \
-            "179415, 181106, 185318, 197143, 243776" \
+            "32704.2, 33729.7, 36999.9, 48431.4, 95572", \
+            "78599.6, 79646.6, 82901.6, 94248.6, 141365", \
+            "179416, 181108, 185319, 197144, 243777" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4084.61, 5288.33, 9347.1, 24023.4, 85193.7", \
-            "4082.98, 5288.24, 9347.07, 24022.1, 85193.5", \
-            "4083.19, 5289.49, 9347.45, 24022.9, 85193.4", \
-            "4610.54, 5685.1, 9502.72, 24030.5, 85193.6", \
-            "9904.7, 10617.9, 13404.4, 26116.5, 85618.6" \
+            "4082.13, 5288.13, 9347.07, 24021.6, 85193.5", \
+            "4082.95, 5288.24, 9347.06, 24022, 85193.5", \
+            "4083.19, 5289.48, 9347.44, 24022.9, 85193.4", \
+            "4610.49, 5685.07, 9502.69, 24030.4, 85193.5", \
+            "9903.45, 10618.5, 13405.1, 26116.4, 85618.7" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "23949.2, 24646.2, 26387.5, 31071.8, 48521.5", \
-            "29177.1, 29872.3, 31612.3, 36298.3, 53764.2", \
-            "42504.3, 43197.6, 44929.2, 49608.8, 67088.3", \
-            "89520.8, 90210.9, 91948.3, 96632.7, 114124", \
-            "208713, 210205, 213391, 219594, 237485" \
+            "23950.6, 24647.8, 26387.8, 31072, 48521.6", \
+            "29177.2, 29872.4, 31612.5, 36298.4, 53764.3", \
+            "42502.2, 43195.7, 44928.7, 49608.5, 67088", \
+            "89521.1, 90211.1, 91948.6, 96632.9, 114125", \
+            "208714, 210207, 213392, 219596, 237486" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4034.11, 4435.22, 5762.9, 10909.2, 33806.6", \
-            "4031.85, 4432.37, 5767.83, 10909.4, 33806.6", \
-            "4037.29, 4440.86, 5783.61, 10910.8, 33806.1", \
-            "4100.41, 4491.03, 5822.79, 10921.1, 33806.6", \
-            "10020.9, 10197.8, 10816.1, 14283.3, 34806.7" \
+            "4034.69, 4435.71, 5771.88, 10908.3, 33806.9", \
+            "4031.63, 4432.16, 5768.18, 10909.4, 33806.3", \
+            "4037.04, 4440.3, 5770.82, 10911.9, 33805.5", \
+            "4100.38, 4491.01, 5822.76, 10921, 33806.3", \
+            "10020.4, 10197.3, 10815.7, 14283, 34805.7" \
           );
         }
       }
@@ -323,22 +323,22 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000906006, 0.00103335, 0.00144781, 0.0029053, 0.00890469", \
-            "0.000898089, 0.00102482, 0.00143692, 0.00289184, 0.00890048", \
-            "0.0008789, 0.00100413, 0.00141414, 0.00286844, 0.00888126", \
-            "0.000848476, 0.000973514, 0.00138358, 0.00283891, 0.00885461", \
-            "0.000831563, 0.000955947, 0.00136495, 0.00281994, 0.008836" \
+            "0.000904716, 0.0010322, 0.00144665, 0.00290409, 0.00890359", \
+            "0.000896828, 0.00102355, 0.00143565, 0.0028906, 0.00889926", \
+            "0.000877632, 0.00100286, 0.00141286, 0.00286715, 0.00888004", \
+            "0.000847164, 0.0009722, 0.00138226, 0.00283762, 0.00885331", \
+            "0.000830165, 0.00095451, 0.00136354, 0.00281854, 0.00883467" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00136508, 0.00125275, 0.000867645, -0.000556821, -0.00655937", \
-            "0.00135315, 0.00124077, 0.000855124, -0.000568594, -0.00656503", \
-            "0.00134102, 0.00122765, 0.000839426, -0.00058678, -0.00657765", \
-            "0.00131777, 0.00120281, 0.000812741, -0.000613543, -0.00659953", \
-            "0.00130135, 0.00118543, 0.000794208, -0.000632049, -0.00661594" \
+            "0.00136384, 0.00125152, 0.000866417, -0.000558039, -0.00656059", \
+            "0.00135191, 0.00123954, 0.000853893, -0.000569806, -0.00656625", \
+            "0.00133979, 0.00122642, 0.000838173, -0.000588019, -0.00657889", \
+            "0.00131647, 0.00120152, 0.000811457, -0.000614813, -0.0066008", \
+            "0.00129991, 0.00118401, 0.000792786, -0.000633455, -0.00661734" \
           );
         }
       }
@@ -391,17 +391,17 @@ library (swalt_ss_025C_0v40) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       capacitance : 0.00300355;
-      rise_capacitance : 0.00300343;
-      fall_capacitance : 0.00300367;
+      rise_capacitance : 0.00300345;
+      fall_capacitance : 0.00300365;
       max_transition : 300000;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00286867;
-      rise_capacitance : 0.00287792;
-      fall_capacitance : 0.00285943;
+      capacitance : 0.00286971;
+      rise_capacitance : 0.00287985;
+      fall_capacitance : 0.00285958;
       max_transition : 300000;
     }
     pin (Y) {
@@ -419,44 +419,44 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "6587, 8504.86, 14816.2, 37414.9, 131467", \
-            "11819.4, 13752.4, 20111.6, 42767.8, 136852", \
-            "25196.1, 27119, 33471, 56164, 150299", \
-            "64693.2, 69892.7, 80281, 103231, 197412", \
-            "144638, 159664, 189700, 236270, 332151" \
+            "6584.38, 8501.88, 14816.2, 37414.9, 131468", \
+            "11819.4, 13752.4, 20111.6, 42767.9, 136852", \
+            "25196.2, 27119.2, 33471.2, 56164.3, 150300", \
+            "64694.3, 69893.6, 80281.6, 103232, 197413", \
+            "144645, 159670, 189704, 236272, 332153" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "5434.88, 7864.04, 16020.4, 45387.9, 167739", \
-            "5426.1, 7864.77, 16021.5, 45387.6, 167739", \
-            "6442.51, 8268.09, 16022, 45388.1, 167738", \
-            "19439.1, 20219.3, 22376, 45487.3, 167739", \
-            "57670.9, 59782.6, 63131.3, 68594.6, 167739" \
+            "5423.58, 7864.7, 16020.9, 45388.1, 167739", \
+            "5426.1, 7864.78, 16021.5, 45387.7, 167739", \
+            "6442.32, 8268.97, 16022.1, 45388.1, 167739", \
+            "19437.6, 20218, 22375.2, 45487.3, 167739", \
+            "57661.9, 59774.8, 63125.6, 68591.7, 167739" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "5659.06, 7250.46, 12515.6, 31416.1, 110120", \
-            "10519.6, 12124.7, 17422.1, 36350.6, 115068", \
-            "22569, 24485.1, 29773.9, 48709.9, 127444", \
-            "54490, 59833.8, 70969.1, 92181.5, 170823", \
-            "113892, 128784, 158918, 207792, 295119" \
+            "5659.07, 7250.47, 12515.6, 31416.2, 110121", \
+            "10519.7, 12125.1, 17422.1, 36350.6, 115068", \
+            "22569.2, 24485.6, 29774.2, 48710.2, 127444", \
+            "54490.5, 59834.2, 70969.4, 92181.7, 170823", \
+            "113894, 128786, 158920, 207792, 295120" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4445.97, 6432.84, 13090.2, 37064.6, 136944", \
-            "4441.21, 6432.61, 13090.8, 37065, 136944", \
-            "6625.88, 7763.41, 13262.2, 37064.7, 136944", \
-            "20081.8, 21183.6, 23879.1, 38976.8, 136944", \
-            "58368.9, 60715.6, 64964.6, 73582.5, 139942" \
+            "4445.95, 6432.83, 13090.2, 37064.7, 136944", \
+            "4441.19, 6432.63, 13090.6, 37065.3, 136944", \
+            "6626.1, 7763.47, 13262.5, 37064.2, 136944", \
+            "20081, 21183, 23878.6, 38976.5, 136944", \
+            "58364.3, 60711.6, 64961.8, 73580.9, 139941" \
           );
         }
       }
@@ -467,22 +467,22 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000530751, 0.000652372, 0.0010556, 0.00249659, 0.00849716", \
-            "0.000518903, 0.000641885, 0.00104857, 0.00249369, 0.00849645", \
-            "0.000510745, 0.000633231, 0.00103984, 0.00248768, 0.00849408", \
-            "0.000505349, 0.000626934, 0.00103156, 0.00247843, 0.00848839", \
-            "0.000510033, 0.000629602, 0.00103017, 0.00247301, 0.00848065" \
+            "0.000530331, 0.000651987, 0.0010553, 0.00249622, 0.00849684", \
+            "0.000518521, 0.000641499, 0.00104818, 0.00249331, 0.00849609", \
+            "0.00051035, 0.000632843, 0.00103948, 0.00248729, 0.00849374", \
+            "0.000504942, 0.00062653, 0.00103116, 0.00247805, 0.00848802", \
+            "0.00050956, 0.000629134, 0.00102972, 0.00247258, 0.00848023" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-3.81987e-06, -0.000122973, -0.000521678, -0.00196087, -0.00796063", \
-            "-1.20635e-05, -0.000129554, -0.000525555, -0.0019624, -0.00796107", \
-            "-1.9466e-05, -0.000136709, -0.000531518, -0.0019656, -0.00796215", \
-            "-2.43645e-05, -0.000142647, -0.000538549, -0.00197196, -0.00796518", \
-            "-1.88468e-05, -0.00013933, -0.000539154, -0.00197643, -0.00797012" \
+            "-4.58523e-06, -0.000123739, -0.000522437, -0.00196163, -0.00796136", \
+            "-1.28233e-05, -0.000130317, -0.000526305, -0.00196315, -0.0079618", \
+            "-2.02329e-05, -0.000137476, -0.000532278, -0.00196636, -0.00796288", \
+            "-2.51497e-05, -0.000143432, -0.000539323, -0.00197273, -0.00796592", \
+            "-1.96916e-05, -0.000140169, -0.000539975, -0.00197723, -0.00797088" \
           );
         }
       }
@@ -494,44 +494,44 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "7392.86, 9350.04, 15760.1, 38527.1, 132785", \
-            "12675.8, 14647.4, 21085.8, 43885.6, 138162", \
-            "26078.5, 28037.6, 34482.6, 57311.7, 151620", \
-            "67882.1, 72233.1, 81541.3, 104417, 198761", \
-            "155310, 167588, 193995, 237923, 333539" \
+            "7393.16, 9350.4, 15760.1, 38527.2, 132786", \
+            "12676, 14647.5, 21085.9, 43885.7, 138162", \
+            "26078.6, 28037.7, 34482.7, 57312, 151621", \
+            "67883, 72233.9, 81541.9, 104418, 198762", \
+            "155315, 167593, 193998, 237924, 333541" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "6001.52, 8471.42, 16711.1, 46225.4, 168799", \
-            "6003.29, 8471.32, 16711.1, 46225.4, 168799", \
-            "6462.91, 8603.46, 16710.2, 46225.6, 168799", \
-            "17497.6, 18728.6, 21911.8, 46262.9, 168799", \
-            "52006.2, 55307.5, 60545.3, 67912.4, 168800" \
+            "5998.97, 8471.07, 16711.6, 46224.6, 168799", \
+            "6003.27, 8471.35, 16711.5, 46225.2, 168799", \
+            "6462.85, 8603.42, 16710.2, 46225.6, 168799", \
+            "17496.3, 18727.5, 21911.1, 46262.8, 168799", \
+            "51999, 55300.9, 60540.1, 67909.7, 168800" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "6530.32, 8106.75, 13359.1, 32251.1, 110952", \
-            "12004.6, 13589.5, 18854.5, 37758.2, 116465", \
-            "25165.6, 26760.7, 32040.2, 50962.2, 129681", \
-            "62990.2, 67019.2, 76179.6, 96266.1, 175068", \
-            "136859, 148754, 174510, 218902, 304226" \
+            "6539.45, 8115.74, 13368.2, 32260.2, 110961", \
+            "12014.2, 13600.2, 18864.1, 37767.8, 116475", \
+            "25180.5, 26777.2, 32054.8, 50976.8, 129696", \
+            "63037.7, 67056, 76202.2, 96282.5, 175085", \
+            "137013, 148872, 174578, 218931, 304245" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4443.51, 6432.4, 13090.9, 37064.4, 136944", \
-            "4443.69, 6432.14, 13090.4, 37064.6, 136944", \
-            "4896.88, 6640.64, 13090.5, 37064.2, 136944", \
-            "13107.3, 15067, 19255.8, 37702.1, 136944", \
-            "39784.2, 44240.6, 52154.1, 64371.8, 138016" \
+            "4443.47, 6432.36, 13090.9, 37064.5, 136944", \
+            "4445.59, 6432.87, 13090.2, 37064.6, 136944", \
+            "4889.47, 6635.85, 13090.7, 37064.9, 136944", \
+            "13063.7, 15027.5, 19229.4, 37697.6, 136944", \
+            "39618.7, 44100.9, 52060.6, 64329.7, 138012" \
           );
         }
       }
@@ -542,22 +542,22 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00068691, 0.000806891, 0.0012088, 0.00264835, 0.008648", \
-            "0.000678952, 0.000799959, 0.00120396, 0.00264585, 0.00864682", \
-            "0.000672677, 0.000793287, 0.00119784, 0.00264191, 0.00864511", \
-            "0.000667061, 0.000787768, 0.00119121, 0.00263551, 0.00864143", \
-            "0.000670094, 0.000789856, 0.00119044, 0.00263187, 0.00863663" \
+            "0.000686244, 0.000806286, 0.00120804, 0.00264774, 0.00864744", \
+            "0.000678326, 0.00079934, 0.00120329, 0.00264523, 0.00864621", \
+            "0.000672063, 0.000792672, 0.00119723, 0.00264129, 0.00864454", \
+            "0.000666422, 0.000787131, 0.00119058, 0.00263489, 0.00864086", \
+            "0.000669376, 0.000789147, 0.00118974, 0.00263119, 0.00863601" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-9.13866e-06, -0.000128976, -0.000528497, -0.00196815, -0.00796809", \
-            "-1.23394e-05, -0.000131571, -0.000530055, -0.00196878, -0.00796827", \
-            "-1.56705e-05, -0.000134694, -0.000532612, -0.00197018, -0.00796878", \
-            "-1.89333e-05, -0.000138018, -0.000536091, -0.00197308, -0.00797019", \
-            "-2.04827e-05, -0.000139768, -0.000538333, -0.00197602, -0.00797276" \
+            "-9.90742e-06, -0.000129744, -0.000529257, -0.00196891, -0.00796882", \
+            "-1.30074e-05, -0.000132339, -0.000530816, -0.00196954, -0.007969", \
+            "-1.64198e-05, -0.000135452, -0.000533373, -0.00197094, -0.00796951", \
+            "-1.97201e-05, -0.00013881, -0.000536871, -0.00197385, -0.00797093", \
+            "-2.13723e-05, -0.000140648, -0.000539185, -0.00197685, -0.00797354" \
           );
         }
       }
@@ -609,9 +609,9 @@ library (swalt_ss_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00305026;
-      rise_capacitance : 0.00305017;
-      fall_capacitance : 0.00305035;
+      capacitance : 0.00305039;
+      rise_capacitance : 0.0030503;
+      fall_capacitance : 0.00305047;
       max_transition : 300000;
     }
     pin (B) {
@@ -638,44 +638,44 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "13520.7, 17022.8, 28600.1, 70091.4, 242799", \
-            "18661.8, 22185, 33822, 75402.6, 248168", \
-            "31523.1, 35043.1, 46680.6, 88305.4, 261151", \
-            "73509.1, 78257.1, 90471.9, 132144, 305070", \
-            "163178, 175689, 203596, 256876, 430107" \
+            "13523, 17025.9, 28602.8, 70094.1, 242802", \
+            "18665.6, 22188.2, 33825.5, 75406.2, 248172", \
+            "31529, 35048.1, 46685.9, 88310.8, 261157", \
+            "73519.4, 78265.5, 90478.9, 132151, 305078", \
+            "163212, 175716, 203613, 256885, 430118" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "10488.4, 14806.4, 29224.2, 81130.6, 297401", \
-            "10491.8, 14806.3, 29224.7, 81130.2, 297401", \
-            "10492, 14806, 29224.6, 81130.3, 297401", \
-            "16356.9, 19172.7, 30513.7, 81130.5, 297401", \
-            "45104.6, 49628.3, 59456.9, 90432.5, 297401" \
+            "10491.2, 14806.1, 29224.3, 81130.3, 297400", \
+            "10486, 14807.3, 29224.8, 81130, 297400", \
+            "10491, 14806.3, 29224.6, 81129.9, 297400", \
+            "16347.7, 19165.5, 30511, 81130.3, 297400", \
+            "45065.9, 49595, 59435.2, 90424.1, 297400" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "3386.14, 4024.03, 6107.79, 13521.8, 44231.1", \
-            "8885.04, 9520.03, 11609.2, 19030.9, 49744", \
-            "21663.8, 22856.1, 25395.3, 32809.5, 63529.8", \
-            "55024.2, 58965.2, 67330.3, 80891.8, 111799", \
-            "119032, 130508, 155160, 195530, 249743" \
+            "3386.05, 4024.01, 6107.82, 13521.9, 44231.3", \
+            "8885.09, 9520.11, 11609.2, 19031, 49744.1", \
+            "21663.9, 22856.2, 25395.4, 32809.6, 63530", \
+            "55025.1, 58966, 67330.8, 80892.1, 111800", \
+            "119037, 130513, 155163, 195531, 249744" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "2136.64, 2956.69, 5713.8, 15620.6, 56817.1", \
-            "2208.07, 2958.81, 5711.21, 15621.7, 56816.8", \
-            "5047.54, 5337.03, 6689.34, 15618.3, 56816.8", \
-            "17363, 18213.2, 19532.1, 21774.5, 56817.1", \
-            "52767.2, 55319.9, 59121.4, 62439.9, 71703.3" \
+            "2136.67, 2956.68, 5713.79, 15620.5, 56817.1", \
+            "2207.99, 2958.83, 5711.2, 15621.7, 56816.8", \
+            "5047.49, 5336.89, 6689.22, 15618.3, 56816.8", \
+            "17361.7, 18212, 19531.3, 21774.1, 56817.1", \
+            "52759.6, 55313.1, 59116.1, 62436.9, 71702.3" \
           );
         }
       }
@@ -686,22 +686,22 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "0.00058915, 0.000697135, 0.00105496, 0.00233794, 0.00767809", \
-            "0.000580889, 0.000689522, 0.00104933, 0.00233523, 0.00767722", \
-            "0.000574821, 0.000683402, 0.00104327, 0.00233062, 0.00767521", \
-            "0.000568633, 0.000677212, 0.00103676, 0.00232392, 0.00767047", \
-            "0.000566065, 0.000674132, 0.00103288, 0.00231875, 0.00766474" \
+            "0.000588449, 0.000696379, 0.0010542, 0.00233722, 0.00767742", \
+            "0.000580228, 0.000688778, 0.00104859, 0.0023345, 0.00767654", \
+            "0.000574113, 0.000682681, 0.00104254, 0.00232989, 0.00767456", \
+            "0.000567897, 0.000676466, 0.00103602, 0.00232319, 0.00766983", \
+            "0.000565248, 0.000673319, 0.00103208, 0.00231801, 0.00766405" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "4.24978e-05, -6.4055e-05, -0.000419368, -0.00170054, -0.00704055", \
-            "3.64428e-05, -6.89777e-05, -0.000422465, -0.00170197, -0.00704117", \
-            "2.95917e-05, -7.54307e-05, -0.000427533, -0.00170463, -0.00704211", \
-            "2.41025e-05, -8.14775e-05, -0.000434287, -0.00171018, -0.00704459", \
-            "2.8288e-05, -7.87979e-05, -0.000434658, -0.00171415, -0.0070487" \
+            "4.18542e-05, -6.47002e-05, -0.000420013, -0.00170118, -0.00704119", \
+            "3.57989e-05, -6.96211e-05, -0.000423108, -0.00170261, -0.00704181", \
+            "2.89402e-05, -7.60817e-05, -0.000428182, -0.00170528, -0.00704275", \
+            "2.34302e-05, -8.21483e-05, -0.000434953, -0.00171084, -0.00704524", \
+            "2.7537e-05, -7.95435e-05, -0.000435391, -0.00171486, -0.00704938" \
           );
         }
       }
@@ -713,44 +713,44 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "11659.4, 15174.2, 26767.5, 68269.8, 240984", \
-            "16246.9, 19784.6, 31447.9, 73056.2, 245839", \
-            "28288.5, 31806.3, 43453.5, 85104.6, 257979", \
-            "67129, 72913.5, 86162, 127672, 300564", \
-            "146544, 161384, 193188, 250248, 422637" \
+            "11659.3, 15174.7, 26767.7, 68270.2, 240984", \
+            "16247.2, 19784.4, 31448, 73056.4, 245839", \
+            "28288.7, 31806.5, 43453.8, 85104.9, 257980", \
+            "67129.6, 72914, 86162.5, 127673, 300565", \
+            "146547, 161386, 193190, 250249, 422639" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "10488.8, 14806.4, 29224.1, 81130.6, 297401", \
-            "10491.4, 14806.4, 29224.8, 81130, 297401", \
-            "10768.1, 14824.9, 29224.9, 81130.5, 297401", \
-            "22203.7, 24074.5, 32628, 81130.6, 297401", \
-            "60266.7, 63465.1, 70555.6, 95261.6, 297401" \
+            "10487.9, 14807.5, 29224.8, 81130, 297400", \
+            "10489.7, 14806.5, 29224.7, 81129.9, 297400", \
+            "10768.1, 14824.8, 29224.9, 81130.4, 297400", \
+            "22202.8, 24073.7, 32627.6, 81130.4, 297400", \
+            "60261.9, 63460.8, 70552.4, 95260.1, 297400" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "3217.91, 3838.45, 5889.18, 13248.1, 43889.4", \
-            "8701.44, 9327.42, 11389.5, 18758.3, 49404.3", \
-            "21102.9, 22439, 25156.7, 32535.8, 63190.3", \
-            "52640.1, 57197.1, 66373.4, 80530.6, 111459", \
-            "110951, 124421, 151814, 194251, 249387" \
+            "3217.87, 3838.47, 5889.15, 13248.1, 43889.4", \
+            "8701.46, 9327.44, 11389.6, 18758.4, 49404.4", \
+            "21103.5, 22439.5, 25157, 32536, 63190.9", \
+            "52641.1, 57197.9, 66373.9, 80530.9, 111460", \
+            "110957, 124426, 151817, 194253, 249388" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "1996.73, 2813.99, 5556.74, 15436.7, 56581.8", \
-            "2164.7, 2862.93, 5556.81, 15435.3, 56582", \
-            "5473.09, 5663.57, 6751.96, 15437.1, 56582.6", \
-            "19093, 19565.6, 20314.8, 21978.2, 56582.4", \
-            "57698.2, 59282.3, 61502.8, 63411.1, 71798.1" \
+            "1996.68, 2813.97, 5556.73, 15437, 56582.3", \
+            "2164.75, 2862.93, 5556.81, 15435.6, 56581.9", \
+            "5472.61, 5662.86, 6751.78, 15433.5, 56582.5", \
+            "19091.5, 19564.3, 20313.9, 21977.8, 56582.3", \
+            "57689.6, 59274.5, 61497, 63407.9, 71797" \
           );
         }
       }
@@ -761,22 +761,22 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "0.000573435, 0.000681753, 0.00103999, 0.00232325, 0.00766353", \
-            "0.00056361, 0.000672657, 0.00103323, 0.0023199, 0.00766238", \
-            "0.000556903, 0.000665724, 0.00102623, 0.00231458, 0.0076601", \
-            "0.000552054, 0.000660209, 0.00101956, 0.00230713, 0.00765473", \
-            "0.000557263, 0.000663616, 0.0010196, 0.00230318, 0.00764858" \
+            "0.000572772, 0.000680983, 0.00103922, 0.00232251, 0.00766283", \
+            "0.000562813, 0.000671895, 0.00103246, 0.00231917, 0.00766169", \
+            "0.000556152, 0.000664964, 0.00102547, 0.00231385, 0.00765941", \
+            "0.00055128, 0.000659431, 0.00101878, 0.00230637, 0.00765406", \
+            "0.000556436, 0.000662782, 0.00101877, 0.00230238, 0.00764786" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.000445, 0.00178, 0.00623, 0.02225, 0.089");
           values ( \
-            "-5.89442e-05, -0.00016485, -0.000519697, -0.00180048, -0.00714028", \
-            "-6.65414e-05, -0.000170821, -0.000523014, -0.00180159, -0.00714037", \
-            "-7.39244e-05, -0.00017809, -0.000528902, -0.00180457, -0.00714132", \
-            "-7.87003e-05, -0.000184012, -0.000536153, -0.00181098, -0.00714421", \
-            "-7.27238e-05, -0.000180116, -0.00053627, -0.00181558, -0.00714914" \
+            "-5.93282e-05, -0.000165231, -0.000520091, -0.00180085, -0.00714065", \
+            "-6.69365e-05, -0.000171201, -0.000523408, -0.00180197, -0.00714075", \
+            "-7.43119e-05, -0.000178465, -0.000529291, -0.00180496, -0.0071417", \
+            "-7.91175e-05, -0.000184412, -0.000536564, -0.00181137, -0.00714459", \
+            "-7.32048e-05, -0.000180577, -0.000536734, -0.00181601, -0.00714955" \
           );
         }
       }
@@ -831,8 +831,8 @@ library (swalt_ss_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00300754;
-      rise_capacitance : 0.0030074;
+      capacitance : 0.00300752;
+      rise_capacitance : 0.00300737;
       fall_capacitance : 0.00300768;
       max_transition : 300000;
     }
@@ -939,9 +939,9 @@ library (swalt_ss_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0145222;
+      capacitance : 0.0145223;
       rise_capacitance : 0.0145247;
-      fall_capacitance : 0.0145197;
+      fall_capacitance : 0.01452;
       max_transition : 300000;
     }
     pin (X) {
@@ -959,44 +959,44 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "19242.6, 20753.1, 26570.6, 48741.2, 143069", \
-            "23926.7, 25616.9, 31691.1, 54285.8, 148997", \
-            "37843.7, 39563.7, 45653, 68315.8, 163340", \
-            "85178.5, 86383, 91526, 113336, 208143", \
-            "207312, 207567, 210569, 230060, 324912" \
+            "19242.5, 20753, 26570.5, 48741.1, 143069", \
+            "23926.7, 25617, 31691.2, 54285.8, 148997", \
+            "37843.9, 39565, 45653.8, 68315.8, 163340", \
+            "85178.7, 86383.2, 91526.2, 113336, 208143", \
+            "207313, 207568, 210569, 230061, 324913" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "12471.8, 14923.1, 23084.5, 52484.6, 174982", \
+            "12472.1, 14923, 23084.3, 52484.4, 174982", \
             "12473.8, 14922.8, 23084.5, 52483.9, 174982", \
-            "12474.8, 14923.3, 23084.5, 52484, 174982", \
-            "12454.1, 14896.9, 23064.1, 52484, 174982", \
-            "12830.1, 15267.8, 23388.7, 52570.5, 174962" \
+            "12476.2, 14924.5, 23084.6, 52484.3, 174982", \
+            "12454.1, 14896.9, 23064.1, 52483.9, 174982", \
+            "12830, 15267.7, 23388.7, 52570.4, 174962" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "102364, 86629.6, 44251.9, 36263.5, 72931.5", \
-            "110692, 101462, 63041.4, 44656.8, 79199.4", \
-            "121212, 112452, 79995.5, 61793.3, 95093.9", \
-            "161733, 152655, 128335, 116442, 150001", \
-            "299288, 292876, 279616, 274553, 307746" \
+            "102378, 86639.7, 44254.3, 36267.1, 72932.3", \
+            "110707, 101475, 63044.9, 44657, 79199.4", \
+            "121226, 112465, 79999.6, 61793.6, 95093.9", \
+            "161745, 152666, 128339, 116442, 150001", \
+            "299298, 292885, 279620, 274554, 307746" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "5318.23, 6237.42, 9309.9, 20460.1, 67024.8", \
-            "5311.36, 6228.63, 9304.8, 20457.4, 67025.1", \
-            "5311.69, 6228.71, 9304.21, 20457.6, 67025.4", \
-            "5312.52, 6228.48, 9308.09, 20457.6, 67025.5", \
-            "5313.76, 6228.23, 9303, 20455.4, 67025.7" \
+            "5324.03, 6234.41, 9310.27, 20459.6, 67024.6", \
+            "5311.16, 6229.91, 9304.87, 20457.3, 67024.9", \
+            "5311.43, 6229.18, 9304.03, 20457.5, 67025.2", \
+            "5312.41, 6228.51, 9308.02, 20457.6, 67025.4", \
+            "5313.99, 6228.31, 9303.03, 20455.4, 67025.3" \
           );
         }
       }
@@ -1007,22 +1007,22 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00251933, 0.00231905, 0.00235789, 0.00375485, 0.0107651", \
-            "0.00213555, 0.00207437, 0.00227625, 0.00379561, 0.0108617", \
-            "0.00250512, 0.00247353, 0.00269144, 0.00420981, 0.0113025", \
-            "0.00445079, 0.00431438, 0.00433381, 0.00566553, 0.0126887", \
-            "0.00858916, 0.00836226, 0.00812388, 0.00912301, 0.0160357" \
+            "0.0025171, 0.00231667, 0.00235545, 0.00375241, 0.0107624", \
+            "0.00213313, 0.00207196, 0.00227383, 0.0037932, 0.0108589", \
+            "0.00250283, 0.00247116, 0.00268903, 0.00420727, 0.0112996", \
+            "0.00444825, 0.00431185, 0.00433127, 0.00566295, 0.0126857", \
+            "0.00858647, 0.00835954, 0.00812111, 0.00912017, 0.0160324" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0293031, 0.0241758, 0.0105634, 0.00450879, -0.000629329", \
-            "0.0302091, 0.0270293, 0.0144744, 0.00537903, -0.000368031", \
-            "0.0293555, 0.0263335, 0.0155624, 0.00650455, 0.000395198", \
-            "0.0275505, 0.0244725, 0.0161822, 0.00895038, 0.00289753", \
-            "0.0290366, 0.0267936, 0.0217961, 0.016477, 0.0102711" \
+            "0.0293052, 0.0241767, 0.0105617, 0.00450712, -0.000631245", \
+            "0.0302114, 0.0270309, 0.0144733, 0.00537694, -0.000370165", \
+            "0.0293575, 0.0263352, 0.0155614, 0.00650242, 0.000392984", \
+            "0.0275519, 0.0244732, 0.0161809, 0.00894819, 0.00289521", \
+            "0.0290369, 0.0267933, 0.0217945, 0.0164746, 0.0102684" \
           );
         }
       }
@@ -1064,9 +1064,9 @@ library (swalt_ss_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00659114;
-      rise_capacitance : 0.00662215;
-      fall_capacitance : 0.00656012;
+      capacitance : 0.00659535;
+      rise_capacitance : 0.00662987;
+      fall_capacitance : 0.00656083;
       max_transition : 300000;
     }
     pin (Y) {
@@ -1084,44 +1084,44 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "39053.4, 42513.7, 54764.7, 100846, 295501", \
-            "43413.6, 47139.8, 59830.3, 106318, 301185", \
-            "55463.2, 59370.9, 72447, 119472, 314746", \
-            "103918, 107909, 121158, 168536, 364426", \
-            "246675, 251303, 265598, 314200, 510959" \
+            "39052.1, 42513.4, 54765.6, 100848, 295505", \
+            "43413.2, 47140.1, 59831.7, 106320, 301189", \
+            "55463.9, 59372.1, 72449.2, 119475, 314750", \
+            "103916, 107907, 121157, 168536, 364428", \
+            "246672, 251301, 265596, 314201, 510961" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "23534.1, 27655.5, 41416.8, 91103.3, 298571", \
-            "23590.3, 27712.1, 41477.7, 91168.8, 298630", \
-            "23627, 27752.1, 41519, 91213.4, 298672", \
+            "23535, 27656.7, 41415.5, 91103.2, 298572", \
+            "23590.4, 27711.4, 41477.4, 91168.7, 298630", \
+            "23625.5, 27751.2, 41519.8, 91213.4, 298672", \
             "23665.8, 27790.4, 41565.8, 91261.7, 298718", \
-            "27164.4, 30198.6, 41994.7, 91303.8, 298759" \
+            "27165.8, 30199.6, 41994.9, 91303.9, 298759" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "15841.1, 17346.7, 22474.3, 41275.5, 120130", \
-            "21164.8, 22721.1, 27932.8, 46809.6, 125703", \
-            "34849.8, 36456.6, 41770.4, 60766.3, 139732", \
-            "85236.9, 86996.4, 92635.8, 112045, 191298", \
-            "218121, 222585, 234009, 258540, 339816" \
+            "15824.4, 17333.2, 22466.7, 41273.2, 120130", \
+            "21148.7, 22707.5, 27924.5, 46806.5, 125703", \
+            "34826.5, 36436, 41754.1, 60754.8, 139724", \
+            "85188.8, 86951.7, 92597.9, 112015, 191272", \
+            "217947, 222439, 233916, 258493, 339783" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "9791.69, 11480.5, 17138.1, 37542.8, 122700", \
-            "9791.73, 11485.4, 17141.5, 37550.9, 122710", \
-            "9792.76, 11486.9, 17145, 37555.2, 122718", \
-            "10215.4, 11687, 17140.9, 37558.8, 122724", \
-            "21842.4, 23006.4, 26170.9, 39105.6, 122730" \
+            "9793.48, 11478.6, 17139, 37543.3, 122700", \
+            "9793.92, 11486.9, 17140.5, 37551, 122710", \
+            "9793.91, 11483.5, 17145.6, 37555.3, 122718", \
+            "10233.2, 11696.2, 17140.6, 37559, 122725", \
+            "21938.4, 23094.4, 26234.9, 39121.7, 122731" \
           );
         }
       }
@@ -1132,22 +1132,22 @@ library (swalt_ss_025C_0v40) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "0.00198665, 0.00210006, 0.00251873, 0.00413978, 0.0110382", \
-            "0.00192439, 0.00205121, 0.00249134, 0.00413074, 0.0110381", \
-            "0.00184579, 0.00198217, 0.00244205, 0.00410739, 0.0110332", \
-            "0.00191233, 0.00205335, 0.00252261, 0.00420548, 0.0111597", \
-            "0.00234437, 0.00251286, 0.00304087, 0.0047911, 0.0117901" \
+            "0.00198392, 0.0020974, 0.00251612, 0.00413728, 0.0110359", \
+            "0.0019217, 0.00204858, 0.00248875, 0.00412822, 0.0110358", \
+            "0.00184312, 0.00197952, 0.00243946, 0.00410489, 0.0110308", \
+            "0.00190934, 0.00205038, 0.0025197, 0.00420265, 0.011157", \
+            "0.00234097, 0.0025095, 0.00303758, 0.00478789, 0.0117871" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("2000, 10000, 30000, 100000, 300000");
           index_2 ("0.00042, 0.00168, 0.00588, 0.021, 0.084");
           values ( \
-            "0.000800223, 0.000724414, 0.000488052, -0.000313851, -0.00358729", \
-            "0.000773315, 0.000703427, 0.000476524, -0.000317353, -0.00358708", \
-            "0.000759131, 0.000695463, 0.000480838, -0.000299481, -0.00356156", \
-            "0.00105263, 0.00100956, 0.000837344, 0.000108714, -0.00311929", \
-            "0.00166267, 0.00168352, 0.00168069, 0.00128168, -0.00167455" \
+            "0.000792978, 0.000717669, 0.00048214, -0.000319219, -0.00359222", \
+            "0.000766194, 0.0006967, 0.000470503, -0.000322804, -0.00359209", \
+            "0.000750848, 0.000687526, 0.000473485, -0.000306301, -0.0035679", \
+            "0.00104064, 0.000998062, 0.0008268, 9.90773e-05, -0.00312825", \
+            "0.00164536, 0.00166701, 0.00166589, 0.00126924, -0.00168514" \
           );
         }
       }

@@ -130,9 +130,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00291945;
-      rise_capacitance : 0.00292497;
-      fall_capacitance : 0.00291393;
+      capacitance : 0.00292014;
+      rise_capacitance : 0.00292565;
+      fall_capacitance : 0.00291463;
       max_transition : 7.5e+08;
     }
     pin (Y) {
@@ -150,44 +150,44 @@ library (swalt_tt_025C_0v06) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4.94277e+06, 6.53044e+06, 1.19831e+07, 3.18802e+07, 1.15012e+08", \
-            "7.68908e+06, 1.03667e+07, 1.73115e+07, 3.61431e+07, 1.18472e+08", \
-            "1.00273e+07, 1.35193e+07, 2.36298e+07, 4.98948e+07, 1.28952e+08", \
-            "1.58044e+07, 1.97549e+07, 3.22718e+07, 7.05324e+07, 1.77829e+08", \
-            "3.15664e+07, 3.56165e+07, 4.89647e+07, 9.44391e+07, 2.47903e+08" \
+            "4.95236e+06, 6.54379e+06, 1.20134e+07, 3.196e+07, 1.15296e+08", \
+            "7.71134e+06, 1.03946e+07, 1.73493e+07, 3.6228e+07, 1.18765e+08", \
+            "1.00595e+07, 1.35637e+07, 2.3701e+07, 5.00075e+07, 1.29264e+08", \
+            "1.58424e+07, 1.98122e+07, 3.23817e+07, 7.07541e+07, 1.78218e+08", \
+            "3.16052e+07, 3.56768e+07, 4.90943e+07, 9.47655e+07, 2.48653e+08" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "7.42387e+06, 1.06476e+07, 2.22014e+07, 6.59911e+07, 2.48378e+08", \
-            "2.33378e+07, 2.46811e+07, 3.14353e+07, 6.84107e+07, 2.48377e+08", \
-            "6.59623e+07, 6.70121e+07, 7.16556e+07, 9.47118e+07, 2.5267e+08", \
-            "2.17875e+08, 2.18164e+08, 2.203e+08, 2.36208e+08, 3.36852e+08", \
-            "6.53242e+08, 6.53325e+08, 6.53924e+08, 6.60983e+08, 7.29162e+08" \
+            "7.40487e+06, 1.06266e+07, 2.21744e+07, 6.59059e+07, 2.48052e+08", \
+            "2.32414e+07, 2.4591e+07, 3.13388e+07, 6.82762e+07, 2.48052e+08", \
+            "6.56349e+07, 6.66966e+07, 7.13759e+07, 9.442e+07, 2.52224e+08", \
+            "2.16744e+08, 2.17031e+08, 2.19211e+08, 2.35258e+08, 3.35847e+08", \
+            "6.49828e+08, 6.49913e+08, 6.50529e+08, 6.57703e+08, 7.264e+08" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4.56581e+06, 5.98014e+06, 1.08384e+07, 2.85002e+07, 1.02386e+08", \
-            "6.07853e+06, 8.73376e+06, 1.55899e+07, 3.27432e+07, 1.05901e+08", \
-            "5.27731e+06, 8.74646e+06, 1.87881e+07, 4.47534e+07, 1.16374e+08", \
-            "61506, 3.992e+06, 1.64359e+07, 5.4446e+07, 1.6051e+08", \
-            "-1.56202e+07, -1.15871e+07, 1.72869e+06, 4.69447e+07, 1.99369e+08" \
+            "4.57412e+06, 5.99282e+06, 1.08636e+07, 2.85705e+07, 1.02645e+08", \
+            "6.10049e+06, 8.76137e+06, 1.56273e+07, 3.28217e+07, 1.06168e+08", \
+            "5.30907e+06, 8.79047e+06, 1.88584e+07, 4.48653e+07, 1.16658e+08", \
+            "99044.2, 4.04841e+06, 1.65447e+07, 5.46655e+07, 1.60896e+08", \
+            "-1.55814e+07, -1.15272e+07, 1.85697e+06, 4.72675e+07, 2.00111e+08" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "7.13301e+06, 9.61205e+06, 1.9748e+07, 5.83298e+07, 2.19628e+08", \
-            "2.34045e+07, 2.48127e+07, 3.03725e+07, 6.19294e+07, 2.19628e+08", \
-            "6.60414e+07, 6.71362e+07, 7.18993e+07, 9.142e+07, 2.27004e+08", \
-            "2.17949e+08, 2.18279e+08, 2.20596e+08, 2.36949e+08, 3.22545e+08", \
-            "6.53301e+08, 6.53434e+08, 6.54193e+08, 6.6187e+08, 7.31878e+08" \
+            "7.11392e+06, 9.592e+06, 1.9723e+07, 5.82691e+07, 2.19397e+08", \
+            "2.33076e+07, 2.47215e+07, 3.0278e+07, 6.18077e+07, 2.19398e+08", \
+            "6.57115e+07, 6.68207e+07, 7.16175e+07, 9.11353e+07, 2.26609e+08", \
+            "2.1682e+08, 2.17156e+08, 2.19505e+08, 2.36002e+08, 3.21578e+08", \
+            "6.49901e+08, 6.50032e+08, 6.50798e+08, 6.58601e+08, 7.29101e+08" \
           );
         }
       }
@@ -198,22 +198,22 @@ library (swalt_tt_025C_0v06) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2.71215e-05, 2.85563e-05, 3.31617e-05, 4.97157e-05, 0.00011868", \
-            "3.05367e-05, 3.11454e-05, 3.41304e-05, 4.89988e-05, 0.000116998", \
-            "4.17917e-05, 4.18542e-05, 4.27747e-05, 5.26106e-05, 0.000115203", \
-            "8.27986e-05, 8.25433e-05, 8.18176e-05, 8.37764e-05, 0.000125519", \
-            "0.000200618, 0.000200264, 0.000198891, 0.000196033, 0.000208132" \
+            "8.73661e-06, 1.02135e-05, 1.4365e-05, 3.11471e-05, 0.000100818", \
+            "1.2058e-05, 1.27077e-05, 1.52472e-05, 3.03353e-05, 9.9046e-05", \
+            "2.30973e-05, 2.31985e-05, 2.36526e-05, 3.37181e-05, 9.70189e-05", \
+            "6.33586e-05, 6.31315e-05, 6.19407e-05, 6.40905e-05, 0.000106521", \
+            "0.000179043, 0.000178724, 0.00017687, 0.000174168, 0.000186859" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1.58821e-05, 1.28377e-05, 2.82133e-06, -3.33761e-05, -0.000184274", \
-            "1.92307e-05, 1.53775e-05, 3.84006e-06, -3.40433e-05, -0.000185912", \
-            "3.04448e-05, 2.60192e-05, 1.24154e-05, -3.04096e-05, -0.000187692", \
-            "7.14612e-05, 6.67116e-05, 5.14638e-05, 7.87225e-07, -0.000177274", \
-            "0.000189266, 0.00018442, 0.000168519, 0.000113048, -9.44825e-05" \
+            "-3.14567e-06, -6.18827e-06, -1.65137e-05, -5.24255e-05, -0.000203118", \
+            "1.14062e-07, -3.73554e-06, -1.55861e-05, -5.31815e-05, -0.000204844", \
+            "1.11128e-05, 6.67999e-06, -7.23821e-06, -4.97824e-05, -0.000206857", \
+            "5.13792e-05, 4.6629e-05, 3.10476e-05, -1.93728e-05, -0.000197241", \
+            "0.000167049, 0.000162198, 0.00014596, 9.07057e-05, -0.000116723" \
           );
         }
       }
@@ -258,9 +258,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00338055;
-      rise_capacitance : 0.00337983;
-      fall_capacitance : 0.00338127;
+      capacitance : 0.00338303;
+      rise_capacitance : 0.00338395;
+      fall_capacitance : 0.0033821;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -321,18 +321,18 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00256971;
-      rise_capacitance : 0.00257605;
-      fall_capacitance : 0.00256337;
+      capacitance : 0.00257067;
+      rise_capacitance : 0.00257882;
+      fall_capacitance : 0.00256252;
       max_transition : 7.5e+08;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00267981;
-      rise_capacitance : 0.00268498;
-      fall_capacitance : 0.00267463;
+      capacitance : 0.00267929;
+      rise_capacitance : 0.00268353;
+      fall_capacitance : 0.00267505;
       max_transition : 7.5e+08;
     }
     pin (Y) {
@@ -393,18 +393,18 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00298208;
-      rise_capacitance : 0.00299042;
-      fall_capacitance : 0.00297375;
+      capacitance : 0.00297774;
+      rise_capacitance : 0.00298018;
+      fall_capacitance : 0.0029753;
       max_transition : 7.5e+08;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00292653;
-      rise_capacitance : 0.00291945;
-      fall_capacitance : 0.0029336;
+      capacitance : 0.00292863;
+      rise_capacitance : 0.0029225;
+      fall_capacitance : 0.00293475;
       max_transition : 7.5e+08;
     }
     pin (Y) {
@@ -455,9 +455,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.003205;
-      rise_capacitance : 0.00319918;
-      fall_capacitance : 0.00321082;
+      capacitance : 0.00320851;
+      rise_capacitance : 0.00320702;
+      fall_capacitance : 0.00321;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -508,9 +508,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0029895;
-      rise_capacitance : 0.00298915;
-      fall_capacitance : 0.00298985;
+      capacitance : 0.00299522;
+      rise_capacitance : 0.00300032;
+      fall_capacitance : 0.00299013;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -561,9 +561,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0147721;
-      rise_capacitance : 0.014743;
-      fall_capacitance : 0.0148012;
+      capacitance : 0.01478;
+      rise_capacitance : 0.0147563;
+      fall_capacitance : 0.0148037;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -614,9 +614,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00642266;
-      rise_capacitance : 0.0064608;
-      fall_capacitance : 0.00638452;
+      capacitance : 0.00643292;
+      rise_capacitance : 0.00647332;
+      fall_capacitance : 0.00639252;
       max_transition : 7.5e+08;
     }
     pin (Y) {

@@ -150,44 +150,44 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2262.91, 3007.05, 5444.37, 14153.7, 50391.8", \
-            "4846.47, 5590.73, 8040.67, 16771.1, 53022.8", \
+            "2262.55, 3007.76, 5444.38, 14153.7, 50391.9", \
+            "4846.55, 5590.66, 8040.57, 16771, 53022.8", \
             "11078.4, 12121.9, 14595.9, 23332.2, 59601.2", \
-            "26919.3, 30232.5, 36367.2, 46383.8, 82657.4", \
-            "56084.2, 65274.3, 82517.2, 108062, 148594" \
+            "26919.4, 30232.7, 36367.3, 46383.9, 82657.5", \
+            "56085, 65274.9, 82517.6, 108062, 148595" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1594.46, 2530.46, 5667.2, 16962.8, 64017.9", \
-            "1602.3, 2530.5, 5667.14, 16962.4, 64017.9", \
-            "2995.46, 3361.99, 5758.12, 16962.8, 64017.9", \
-            "9884.94, 10450.9, 11391.2, 17799.7, 64017.8", \
-            "28196.6, 30018.6, 32546.2, 35485.9, 65034.5" \
+            "1596.17, 2530.64, 5667.62, 16962.8, 64017.9", \
+            "1602.52, 2530.51, 5667.15, 16962.4, 64017.9", \
+            "2995.52, 3362.03, 5758.12, 16962.8, 64017.9", \
+            "9884.72, 10450.7, 11391, 17799.7, 64017.8", \
+            "28195.6, 30017.7, 32545.5, 35485.6, 65034.4" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1347.53, 1650.57, 2646.45, 6213.28, 21061", \
-            "4081.24, 4393.61, 5394.96, 8968.23, 23819.3", \
-            "9790.35, 10674.6, 12269.8, 15860.5, 30716.8", \
-            "23861.9, 26849.6, 32218.2, 39774.1, 54865.6", \
-            "48932.7, 57498.9, 73295.2, 95816.3, 123851" \
+            "1347.53, 1650.58, 2646.45, 6213.28, 21061", \
+            "4081.22, 4393.63, 5394.97, 8968.24, 23819.3", \
+            "9790.34, 10674.6, 12269.8, 15860.5, 30716.8", \
+            "23862, 26849.7, 32218.2, 39774.1, 54865.6", \
+            "48933.3, 57499.4, 73295.5, 95816.5, 123851" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "673.34, 1069.6, 2395.78, 7174.9, 27071.5", \
-            "877.966, 1152.21, 2396.31, 7174.91, 27071.5", \
-            "2655.62, 2791.55, 3176.82, 7174.74, 27071.6", \
-            "9270.69, 9625.28, 10091.5, 10771.4, 27071.6", \
-            "27191.9, 28651.1, 30317.7, 31472.4, 35153" \
+            "673.341, 1069.6, 2395.78, 7174.9, 27071.5", \
+            "878.022, 1152.21, 2396.31, 7174.91, 27071.6", \
+            "2655.63, 2791.55, 3176.82, 7174.69, 27071.6", \
+            "9270.5, 9625.12, 10091.4, 10771.3, 27071.6", \
+            "27191, 28650.2, 30317.1, 31472.6, 35152.9" \
           );
         }
       }
@@ -198,22 +198,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000472358, 0.000595107, 0.000999312, 0.00244066, 0.00844145", \
-            "0.000462125, 0.000585339, 0.000992139, 0.00243732, 0.00844058", \
-            "0.000455398, 0.000578191, 0.000984543, 0.00243106, 0.00843755", \
-            "0.00045356, 0.00057487, 0.00097823, 0.00242392, 0.00843226", \
-            "0.000466987, 0.000584859, 0.000982515, 0.00242155, 0.0084266" \
+            "0.000472229, 0.000594917, 0.000999152, 0.00244049, 0.00844128", \
+            "0.000461912, 0.000585137, 0.000991916, 0.00243712, 0.00844037", \
+            "0.0004552, 0.000577988, 0.000984346, 0.00243085, 0.00843738", \
+            "0.00045336, 0.00057467, 0.000978029, 0.00242374, 0.00843208", \
+            "0.000466762, 0.000584637, 0.000982302, 0.00242135, 0.00842639" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-8.25856e-05, -0.000200246, -0.000597862, -0.00203651, -0.00803614", \
-            "-9.31545e-05, -0.000209411, -0.000603734, -0.00203909, -0.00803712", \
-            "-9.96205e-05, -0.000216462, -0.000610621, -0.00204333, -0.00803861", \
-            "-0.00010161, -0.000220268, -0.000616659, -0.00205035, -0.0080426", \
-            "-8.69847e-05, -0.000209236, -0.000611958, -0.00205221, -0.00804756" \
+            "-8.27799e-05, -0.00020044, -0.000598059, -0.0020367, -0.00803633", \
+            "-9.33457e-05, -0.000209604, -0.000603929, -0.00203928, -0.00803731", \
+            "-9.98149e-05, -0.000216656, -0.000610817, -0.00204352, -0.00803881", \
+            "-0.000101811, -0.000220468, -0.00061686, -0.00205055, -0.00804279", \
+            "-8.72076e-05, -0.000209458, -0.000612178, -0.00205242, -0.00804777" \
           );
         }
       }
@@ -275,44 +275,44 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "5651.87, 6058.44, 7337.94, 11758.2, 29889.4", \
-            "8389.12, 8793.07, 10064.6, 14475.7, 32631.5", \
-            "15241.2, 15640.4, 16905.6, 21314.4, 39481", \
+            "5651.9, 6058.46, 7337.96, 11758.2, 29889.5", \
+            "8389.12, 8793.08, 10064.6, 14475.7, 32631.6", \
+            "15241.2, 15640.4, 16905.6, 21314.5, 39481", \
             "37638.4, 38069.2, 39350.8, 43710.7, 61837.2", \
-            "85450.5, 86304.6, 88260.9, 93043.9, 111026" \
+            "85450.8, 86304.8, 88261.1, 93044.1, 111026" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1541.01, 2001.59, 3557.92, 9201.12, 32725.7", \
-            "1540.92, 2001.57, 3557.98, 9201.06, 32725.7", \
-            "1542.5, 2002.56, 3558.23, 9201.14, 32725.8", \
-            "1976.88, 2355.68, 3746.74, 9228.99, 32725.6", \
-            "5047.8, 5266.82, 6115.07, 10530.8, 33081.2" \
+            "1540.59, 2001.55, 3557.89, 9200.01, 32725.4", \
+            "1540.92, 2001.57, 3557.98, 9201.05, 32725.7", \
+            "1542.5, 2002.56, 3558.23, 9201.13, 32725.7", \
+            "1976.87, 2355.67, 3746.74, 9229.01, 32725.7", \
+            "5047.62, 5266.75, 6115.01, 10530.8, 33081.2" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "9444, 9726.64, 10443.5, 12427.5, 19935.8", \
-            "12013, 12295, 13010.3, 14993.7, 22510", \
-            "18545.6, 18826.4, 19538.7, 21519.3, 29041.3", \
-            "41439.5, 41744.3, 42479.1, 44465, 51988.6", \
-            "93666.8, 94464.7, 96134.6, 99171.2, 107108" \
+            "9443.16, 9726.46, 10443.5, 12427.4, 19935.7", \
+            "12012.8, 12295.1, 13010.6, 14993.8, 22510", \
+            "18545.6, 18826.5, 19538.7, 21519.3, 29041.3", \
+            "41439.5, 41744.3, 42479.1, 44465.1, 51988.6", \
+            "93667.1, 94465, 96134.9, 99171.5, 107108" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1570.66, 1742.65, 2329.2, 4571.56, 14454.1", \
-            "1571.65, 1745.05, 2329.27, 4571.63, 14454.1", \
-            "1574.26, 1749.41, 2332.88, 4572.72, 14454", \
-            "1800.9, 1931.77, 2435.81, 4594.41, 14453.9", \
-            "5329.57, 5391.66, 5609.82, 6919.53, 15445" \
+            "1570.47, 1743.99, 2328.55, 4571.03, 14453", \
+            "1571.53, 1742.8, 2330.46, 4571.68, 14454.1", \
+            "1574.26, 1749.4, 2332.88, 4572.71, 14453.9", \
+            "1800.9, 1931.78, 2435.75, 4594.41, 14453.9", \
+            "5329.44, 5391.55, 5609.72, 6919.47, 15445" \
           );
         }
       }
@@ -323,22 +323,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000891888, 0.00101981, 0.00143503, 0.00289562, 0.00889453", \
-            "0.000880345, 0.0010074, 0.00141969, 0.0028773, 0.00888491", \
-            "0.000857597, 0.000983192, 0.00139371, 0.00285074, 0.00886265", \
-            "0.000827706, 0.000953141, 0.00136353, 0.00282109, 0.00883576", \
-            "0.000818334, 0.000942195, 0.00135067, 0.00280369, 0.00882146" \
+            "0.0008911, 0.00101906, 0.00143431, 0.00289512, 0.00889384", \
+            "0.000879607, 0.00100667, 0.00141896, 0.00287653, 0.00888418", \
+            "0.000856856, 0.000982457, 0.00139297, 0.00285001, 0.00886196", \
+            "0.000826936, 0.000952381, 0.00136277, 0.00282034, 0.00883501", \
+            "0.000817495, 0.000941361, 0.00134984, 0.00280285, 0.00882066" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00135487, 0.00124332, 0.000859858, -0.000561726, -0.00656214", \
-            "0.00134237, 0.00123077, 0.000846411, -0.000575588, -0.00656904", \
-            "0.00132854, 0.0012154, 0.000827687, -0.000597098, -0.00658494", \
-            "0.00130281, 0.0011883, 0.000799322, -0.000625124, -0.00660838", \
-            "0.00129381, 0.00117763, 0.000786178, -0.000639594, -0.00662188" \
+            "0.00135427, 0.00124279, 0.000859346, -0.000562243, -0.00656267", \
+            "0.00134189, 0.00123024, 0.000845924, -0.000576082, -0.00656954", \
+            "0.00132803, 0.00121489, 0.000827178, -0.000597609, -0.00658545", \
+            "0.00130228, 0.00118777, 0.000798788, -0.000625657, -0.00660891", \
+            "0.00129321, 0.00117703, 0.000785583, -0.000640192, -0.00662247" \
           );
         }
       }
@@ -390,18 +390,18 @@ library (swalt_tt_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00306528;
+      capacitance : 0.00306529;
       rise_capacitance : 0.0030652;
-      fall_capacitance : 0.00306535;
+      fall_capacitance : 0.00306537;
       max_transition : 150000;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00293159;
-      rise_capacitance : 0.00294125;
-      fall_capacitance : 0.00292192;
+      capacitance : 0.00293219;
+      rise_capacitance : 0.00294232;
+      fall_capacitance : 0.00292205;
       max_transition : 150000;
     }
     pin (Y) {
@@ -419,44 +419,44 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2626.86, 3369.36, 5804.13, 14513.2, 50750.9", \
-            "5198.64, 5945.01, 8397.87, 17131.8, 53383.9", \
-            "11613, 12497.1, 14943.5, 23688.6, 59962.3", \
-            "28587.1, 31382.5, 36954.2, 46727.7, 83012.7", \
-            "60624.5, 68443.1, 84130.9, 108675, 148938" \
+            "2627.04, 3369.18, 5804.12, 14513.2, 50750.9", \
+            "5198.79, 5944.67, 8397.86, 17131.8, 53383.9", \
+            "11613.1, 12497.2, 14943.6, 23688.7, 59962.5", \
+            "28587.4, 31382.7, 36954.3, 46727.8, 83012.9", \
+            "60625.9, 68444.3, 84131.8, 108675, 148938" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2010.18, 2945.59, 6082.06, 17377.1, 64432", \
-            "2010.38, 2945.82, 6082.84, 17377.1, 64432", \
-            "3098.97, 3581.62, 6132.94, 17376.8, 64431.9", \
-            "10127.6, 10587.6, 11436.2, 18133.1, 64431.9", \
-            "29114.2, 30503.9, 32693.9, 35514.9, 65401.9" \
+            "2011.08, 2945.59, 6082.11, 17377.3, 64432.1", \
+            "2010.64, 2945.81, 6082.88, 17377, 64432.1", \
+            "3098.87, 3581.54, 6132.93, 17376.8, 64432", \
+            "10127.2, 10587.3, 11436, 18133, 64432", \
+            "29112.3, 30502.2, 32692.6, 35514.2, 65401.9" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2472.88, 3159.85, 5427.79, 13555.6, 47391.4", \
-            "4904.58, 5598.09, 7880.77, 16025.1, 49869.5", \
+            "2472.88, 3159.85, 5427.8, 13555.7, 47391.5", \
+            "4904.59, 5598.09, 7880.78, 16025.1, 49869.6", \
             "10793.6, 11736.4, 14071.4, 22214.8, 56068.8", \
-            "25941.9, 28637.6, 34150.8, 44008.2, 77802.6", \
-            "53861, 61281.4, 76231, 100221, 140112" \
+            "25942.1, 28637.7, 34150.9, 44008.2, 77802.7", \
+            "53861.4, 61281.9, 76231.3, 100222, 140112" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1836.61, 2691.44, 5551.76, 15852.3, 58762.3", \
-            "1849.22, 2691.32, 5551.43, 15851.6, 58762.2", \
-            "3197.4, 3595.23, 5745.51, 15851.7, 58762.1", \
-            "9870.16, 10392.2, 11602, 17312.1, 58762.2", \
-            "28288.1, 29625.8, 31843.2, 35793, 61423.3" \
+            "1836.61, 2691.43, 5551.75, 15852.3, 58762.2", \
+            "1849.21, 2691.32, 5551.43, 15851.6, 58762.1", \
+            "3197.34, 3595.22, 5745.49, 15851.6, 58762.1", \
+            "9869.83, 10391.9, 11601.9, 17312.2, 58762.2", \
+            "28287.2, 29625, 31842.6, 35792.7, 61423.3" \
           );
         }
       }
@@ -467,22 +467,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000524296, 0.000646359, 0.00104995, 0.0024915, 0.00849232", \
-            "0.000511923, 0.00063516, 0.00104236, 0.00248837, 0.00849175", \
-            "0.000503627, 0.000626426, 0.00103286, 0.00248137, 0.00848878", \
-            "0.000500246, 0.000621497, 0.00102471, 0.00247208, 0.00848249", \
-            "0.000511594, 0.000630035, 0.00102841, 0.00246814, 0.00847485" \
+            "0.000524117, 0.000646162, 0.00104974, 0.00249133, 0.0084921", \
+            "0.000511724, 0.000634962, 0.00104215, 0.00248817, 0.00849157", \
+            "0.000503424, 0.00062623, 0.00103266, 0.0024812, 0.00848859", \
+            "0.000500032, 0.000621294, 0.0010245, 0.00247185, 0.00848229", \
+            "0.000511348, 0.000629799, 0.00102817, 0.0024679, 0.00847464" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-1.79945e-05, -0.000136389, -0.000534394, -0.00197315, -0.00797275", \
-            "-2.87078e-05, -0.000145582, -0.000540376, -0.00197585, -0.00797378", \
-            "-3.62488e-05, -0.000153349, -0.000547678, -0.00198033, -0.00797538", \
-            "-3.95468e-05, -0.000158174, -0.000554455, -0.00198788, -0.00797969", \
-            "-2.71801e-05, -0.000148809, -0.000550782, -0.00199043, -0.00798524" \
+            "-1.8377e-05, -0.000136773, -0.000534776, -0.00197353, -0.00797312", \
+            "-2.90893e-05, -0.000145965, -0.000540756, -0.00197623, -0.00797415", \
+            "-3.66325e-05, -0.000153734, -0.00054806, -0.00198071, -0.00797575", \
+            "-3.99366e-05, -0.000158565, -0.000554843, -0.00198827, -0.00798006", \
+            "-2.76033e-05, -0.000149231, -0.000551196, -0.00199084, -0.00798563" \
           );
         }
       }
@@ -494,44 +494,44 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2920.26, 3675.19, 6144.19, 14913.5, 51225.4", \
-            "5511.02, 6271.63, 8752.42, 17536.1, 53856.5", \
-            "12053.3, 12836.9, 15312.6, 24106.5, 60440.3", \
-            "30299, 32635.3, 37629.8, 47160.2, 83502.8", \
-            "66066.7, 72497.6, 86346.2, 109539, 149443" \
+            "2920.27, 3675.2, 6144.2, 14913.5, 51225.5", \
+            "5511.11, 6271.73, 8752.52, 17536.2, 53856.6", \
+            "12053.3, 12836.9, 15312.7, 24106.5, 60440.4", \
+            "30299.2, 32635.5, 37629.9, 47160.3, 83503", \
+            "66067.8, 72498.6, 86347, 109540, 149444" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2217.37, 3164.17, 6331.06, 17679.3, 64814", \
+            "2217.38, 3164.17, 6331.07, 17679.3, 64814", \
             "2217.55, 3164.01, 6331.57, 17678.8, 64814", \
-            "2909.82, 3555.03, 6344.85, 17679.4, 64813.9", \
-            "9131.06, 9826.38, 11011.5, 18307.5, 64814", \
-            "26490.2, 28390.6, 31446.6, 35030.6, 65706.7" \
+            "2909.77, 3555, 6344.85, 17679.4, 64813.9", \
+            "9130.75, 9826.12, 11011.3, 18307.5, 64814", \
+            "26488.6, 28389.2, 31445.4, 35029.9, 65706.6" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2835.82, 3514.96, 5774.25, 13896.9, 47730.7", \
-            "5564.11, 6246.79, 8512.65, 16642.5, 50480.1", \
-            "12073.9, 12798.2, 15071.9, 23211.5, 57056.9", \
-            "30090.2, 32134.1, 36699, 45855.5, 79749", \
-            "64609.8, 70696.5, 83697.2, 105682, 144357" \
+            "2837.66, 3518.08, 5776.29, 13899, 47732.7", \
+            "5564.76, 6249.36, 8514.87, 16644.7, 50482.3", \
+            "12077, 12800.7, 15074.4, 23214, 57059.3", \
+            "30102.2, 32143.3, 36704.6, 45859, 79752.5", \
+            "64648.5, 70726.1, 83713.9, 105689, 144361" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1836.5, 2691.44, 5551.79, 15852.2, 58762.2", \
-            "1837.01, 2691.41, 5551.88, 15852.3, 58762.3", \
-            "2228.88, 2918.04, 5559.02, 15852, 58762", \
-            "6451.11, 7406.22, 9350.11, 16517.5, 58762.1", \
-            "19786.9, 22000.8, 25821.1, 31366, 60112.9" \
+            "1838.59, 2691.28, 5551.58, 15851.7, 58762", \
+            "1837.84, 2691.37, 5551.38, 15851.9, 58762", \
+            "2225.46, 2914.63, 5558.62, 15852.1, 58762", \
+            "6440.14, 7396.27, 9343.49, 16516.3, 58761.9", \
+            "19744.8, 21965, 25797.8, 31355.7, 60111.5" \
           );
         }
       }
@@ -542,22 +542,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000674712, 0.000794918, 0.00119727, 0.00263695, 0.00863681", \
-            "0.000666525, 0.000787618, 0.0011923, 0.00263455, 0.00863593", \
-            "0.000659577, 0.000780746, 0.00118564, 0.00263002, 0.00863391", \
-            "0.000655652, 0.000776262, 0.00117879, 0.00262353, 0.00862991", \
-            "0.000664393, 0.000783349, 0.00118228, 0.00262124, 0.00862527" \
+            "0.000674401, 0.000794609, 0.00119696, 0.00263662, 0.00863651", \
+            "0.000666229, 0.000787319, 0.00119201, 0.00263426, 0.00863567", \
+            "0.000659264, 0.000780433, 0.00118532, 0.00262969, 0.00863361", \
+            "0.000655324, 0.000775938, 0.00117847, 0.00262323, 0.00862959", \
+            "0.000664027, 0.000782987, 0.00118192, 0.00262092, 0.00862494" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-2.2014e-05, -0.000141571, -0.000540822, -0.0019803, -0.00798017", \
-            "-2.65994e-05, -0.00014554, -0.000543506, -0.00198164, -0.00798081", \
-            "-3.01435e-05, -0.000149036, -0.000546701, -0.00198361, -0.00798155", \
-            "-3.34284e-05, -0.000152461, -0.00055036, -0.0019872, -0.00798358", \
-            "-3.36236e-05, -0.000153117, -0.000551969, -0.0019899, -0.0079867" \
+            "-2.23385e-05, -0.000141935, -0.000541189, -0.00198066, -0.00798052", \
+            "-2.69622e-05, -0.000145923, -0.000543886, -0.00198202, -0.00798118", \
+            "-3.05291e-05, -0.000149446, -0.000547096, -0.001984, -0.00798192", \
+            "-3.38233e-05, -0.000152858, -0.000550755, -0.00198759, -0.00798396", \
+            "-3.40824e-05, -0.000153569, -0.000552406, -0.00199032, -0.0079871" \
           );
         }
       }
@@ -609,9 +609,9 @@ library (swalt_tt_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00311486;
-      rise_capacitance : 0.0031147;
-      fall_capacitance : 0.00311502;
+      capacitance : 0.00311496;
+      rise_capacitance : 0.00311477;
+      fall_capacitance : 0.00311515;
       max_transition : 150000;
     }
     pin (B) {
@@ -638,44 +638,44 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "5147.77, 6610.57, 11438, 28732.1, 100718", \
-            "7681.45, 9151.15, 14002, 31332.5, 103342", \
-            "13870.4, 15339.4, 20190.5, 37537.8, 109579", \
-            "32722.1, 35354.5, 41454.7, 58856.2, 130939", \
-            "69407.6, 76608.1, 91896.4, 119192, 191848" \
+            "5149.17, 6611.95, 11439.1, 28733.2, 100719", \
+            "7682.1, 9151.81, 14002.7, 31333.2, 103342", \
+            "13871.1, 15340.2, 20191.4, 37538.7, 109580", \
+            "32724.8, 35356.6, 41456.1, 58857.6, 130941", \
+            "69416.3, 76614.9, 91900.5, 119194, 191850" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "3795.77, 5594.64, 11604.4, 33239.8, 123383", \
-            "3797.04, 5594.71, 11604.2, 33239.6, 123383", \
-            "3856.47, 5595.66, 11604.4, 33239.8, 123383", \
-            "8054.68, 9393.36, 13338.4, 33239.8, 123383", \
-            "23171, 25551.9, 30281.6, 41641, 123383" \
+            "3797.36, 5594.74, 11604.2, 33239.6, 123383", \
+            "3796.98, 5594.7, 11604.2, 33239.6, 123383", \
+            "3855.3, 5595.69, 11604.4, 33239.8, 123383", \
+            "8052.21, 9391.26, 13337.4, 33239.8, 123383", \
+            "23160.7, 25543.5, 30276.1, 41638.9, 123383" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1551.11, 1860.31, 2870.59, 6460.7, 21336.1", \
-            "4301.05, 4608.57, 5621.65, 9216.52, 24094.3", \
+            "1550.91, 1860.44, 2870.56, 6460.67, 21336.1", \
+            "4301.05, 4608.56, 5621.64, 9216.52, 24094.4", \
             "10508.5, 11170.6, 12518.8, 16110.3, 30992.3", \
-            "26497.2, 28678.8, 33133.8, 40105.8, 55142.3", \
-            "56933.1, 63187.8, 76208.7, 96878.7, 124145" \
+            "26497.4, 28678.9, 33133.8, 40105.8, 55142.4", \
+            "56934.2, 63188.7, 76209.3, 96879, 124145" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "901.485, 1298.42, 2632.13, 7424.1, 27344.2", \
-            "975.79, 1316.94, 2631.14, 7424.77, 27344.1", \
-            "2503.33, 2659.33, 3219.53, 7423.97, 27343.6", \
-            "8617.8, 9088.73, 9763.97, 10731.6, 27343.8", \
-            "25856.6, 27348.9, 29418.7, 31085.5, 35197" \
+            "902.209, 1298.42, 2632.01, 7424.78, 27343.6", \
+            "975.812, 1316.94, 2631.14, 7424.77, 27344.1", \
+            "2503.38, 2659.36, 3219.54, 7423.96, 27343.6", \
+            "8617.51, 9088.49, 9763.78, 10731.6, 27343.8", \
+            "25855.1, 27347.5, 29417.6, 31084.9, 35196.8" \
           );
         }
       }
@@ -686,22 +686,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000586816, 0.000708311, 0.00111043, 0.00255217, 0.00855246", \
-            "0.000578385, 0.000700532, 0.00110473, 0.00254966, 0.00855199", \
-            "0.000572193, 0.000694097, 0.00109828, 0.00254463, 0.00854972", \
-            "0.000566135, 0.000688046, 0.00109165, 0.0025377, 0.00854472", \
-            "0.000565449, 0.000686447, 0.0010888, 0.00253283, 0.00853879" \
+            "0.000586472, 0.00070799, 0.0011101, 0.00255188, 0.0085522", \
+            "0.000578023, 0.000700167, 0.00110436, 0.00254932, 0.00855163", \
+            "0.000571722, 0.000693733, 0.0010979, 0.00254426, 0.00854937", \
+            "0.000565764, 0.000687677, 0.00109129, 0.00253734, 0.00854438", \
+            "0.000565029, 0.000686036, 0.0010884, 0.00253242, 0.00853845" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2.62467e-05, -9.31795e-05, -0.000492098, -0.0019315, -0.00793142", \
-            "1.76575e-05, -0.000100272, -0.000496691, -0.00193375, -0.0079325", \
-            "1.02848e-05, -0.00010765, -0.000502949, -0.00193718, -0.0079337", \
-            "5.96732e-06, -0.000112939, -0.000509724, -0.00194371, -0.00793693", \
-            "1.61775e-05, -0.000104938, -0.00050646, -0.00194615, -0.00794141" \
+            "2.59002e-05, -9.35432e-05, -0.000492462, -0.00193185, -0.00793177", \
+            "1.73188e-05, -0.000100609, -0.000497028, -0.00193408, -0.00793283", \
+            "9.94311e-06, -0.000107991, -0.000503289, -0.00193752, -0.00793403", \
+            "5.6166e-06, -0.000113288, -0.000510071, -0.00194405, -0.00793726", \
+            "1.57841e-05, -0.000105328, -0.000506843, -0.00194653, -0.00794177" \
           );
         }
       }
@@ -713,44 +713,44 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4408.07, 5876.81, 10711.2, 28009.8, 99997.9", \
-            "6673.01, 8148.62, 13009.9, 30351.1, 102367", \
+            "4407.68, 5876.75, 10711.2, 28009.9, 99997.9", \
+            "6673.07, 8148.66, 13009.9, 30351.2, 102367", \
             "12581.6, 14040.9, 18887, 36239.5, 108290", \
-            "29503, 32726.4, 39648.4, 57031.4, 129069", \
-            "61473.5, 69761.3, 86866.4, 116172, 188635" \
+            "29503.1, 32726.5, 39648.5, 57031.5, 129069", \
+            "61474.1, 69761.9, 86866.8, 116172, 188636" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "3796.16, 5594.68, 11604.4, 33239.8, 123383", \
-            "3797.85, 5594.56, 11604.4, 33239.8, 123383", \
-            "4354.65, 5808.94, 11604.6, 33239.8, 123383", \
-            "11116.1, 12038.5, 14820.7, 33263.4, 123383", \
-            "30029.4, 31946.9, 35716.2, 44724.2, 123383" \
+            "3796.94, 5594.56, 11604.4, 33239.8, 123383", \
+            "3798.01, 5594.55, 11604.4, 33239.8, 123383", \
+            "4354.18, 5808.94, 11604.6, 33239.8, 123383", \
+            "11116, 12038.3, 14820.6, 33263.4, 123383", \
+            "30028.4, 31946, 35715.5, 44723.8, 123383" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1471.81, 1773.6, 2768.44, 6334.68, 21182.1", \
-            "4213.18, 4517.45, 5518.51, 9090.73, 23941", \
+            "1471.79, 1773.56, 2768.43, 6334.66, 21182.1", \
+            "4213.19, 4517.46, 5518.53, 9090.75, 23941.1", \
             "10193.6, 10946.5, 12403.2, 15983.3, 30838.8", \
-            "25217.4, 27756.6, 32657, 39931, 54988.1", \
-            "52777.1, 60136.2, 74586.8, 96274.4, 123978" \
+            "25217.6, 27756.7, 32657.1, 39931, 54988.1", \
+            "52778.4, 60137.3, 74587.5, 96274.8, 123978" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "836.129, 1233.28, 2559.69, 7336.58, 27234.8", \
-            "977.24, 1284.97, 2559.78, 7335.97, 27234.6", \
-            "2726.21, 2832, 3260.76, 7337.22, 27234.2", \
-            "9479.54, 9741, 10128.2, 10827.8, 27234.6", \
-            "28030.2, 29097.1, 30458.6, 31503.1, 35236.6" \
+            "836.41, 1233.28, 2559.68, 7336.99, 27234.8", \
+            "977.222, 1284.97, 2559.78, 7335.86, 27234.6", \
+            "2726.19, 2831.98, 3260.74, 7337.26, 27234.3", \
+            "9479.19, 9740.7, 10128, 10827.7, 27234.5", \
+            "28028.5, 29095.5, 30457.4, 31502.4, 35236.5" \
           );
         }
       }
@@ -761,22 +761,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000568238, 0.000690163, 0.00109275, 0.00253484, 0.00853527", \
-            "0.000558219, 0.000680841, 0.00108591, 0.00253168, 0.0085345", \
-            "0.000551572, 0.000673737, 0.00107851, 0.00252588, 0.0085319", \
-            "0.00054833, 0.000669553, 0.00107233, 0.00251845, 0.00852632", \
-            "0.000560016, 0.000678364, 0.00107637, 0.00251629, 0.00852055" \
+            "0.000567826, 0.000689786, 0.0010924, 0.00253447, 0.00853493", \
+            "0.000557837, 0.000680462, 0.00108553, 0.00253131, 0.00853416", \
+            "0.00055118, 0.000673352, 0.00107811, 0.00252547, 0.00853156", \
+            "0.000547934, 0.000669165, 0.00107194, 0.00251804, 0.00852597", \
+            "0.000559595, 0.000677949, 0.00107595, 0.00251589, 0.00852018" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-7.52675e-05, -0.000193717, -0.000591938, -0.00203078, -0.00803047", \
-            "-8.56454e-05, -0.000202224, -0.000597022, -0.00203281, -0.00803109", \
-            "-9.3261e-05, -0.000210263, -0.000604257, -0.00203681, -0.0080324", \
-            "-9.63917e-05, -0.00021509, -0.000611392, -0.00204442, -0.00803622", \
-            "-8.35545e-05, -0.000205375, -0.000607573, -0.00204737, -0.00804172" \
+            "-7.54353e-05, -0.000193904, -0.000592126, -0.00203097, -0.00803066", \
+            "-8.58407e-05, -0.000202415, -0.000597215, -0.002033, -0.00803128", \
+            "-9.34585e-05, -0.000210457, -0.000604452, -0.00203701, -0.00803259", \
+            "-9.65996e-05, -0.000215294, -0.000611596, -0.00204461, -0.00803641", \
+            "-8.37951e-05, -0.00020561, -0.000607804, -0.00204759, -0.00804193" \
           );
         }
       }
@@ -831,9 +831,9 @@ library (swalt_tt_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00304964;
+      capacitance : 0.00304965;
       rise_capacitance : 0.00304948;
-      fall_capacitance : 0.0030498;
+      fall_capacitance : 0.00304983;
       max_transition : 150000;
     }
     pin (X) {
@@ -959,44 +959,44 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "7568.76, 8185.46, 10465.1, 19044.1, 55440.9", \
-            "10061.4, 10733.8, 13098.3, 21831.1, 58386.9", \
+            "7569.2, 8185.83, 10465.4, 19044.4, 55441.2", \
+            "10061.5, 10733.8, 13098.3, 21831.1, 58386.9", \
             "17106.9, 17768.3, 20106.7, 28835.8, 65496.5", \
-            "40499.9, 40935.8, 42855.9, 51206.2, 87765.1", \
-            "100889, 100989, 102124, 109594, 146312" \
+            "40499.9, 40935.8, 42856, 51206.2, 87765.1", \
+            "100889, 100990, 102124, 109594, 146312" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4758.89, 5698.07, 8837.77, 20148.3, 67274.6", \
+            "4758.86, 5698.12, 8837.76, 20148.3, 67274.6", \
             "4758.85, 5698.11, 8837.85, 20148.2, 67274.6", \
-            "4758.99, 5698.19, 8837.93, 20148.2, 67274.6", \
-            "4752.46, 5693.38, 8828.64, 20149, 67274.5", \
-            "4948.13, 5888.43, 9015.3, 20251.4, 67276.9" \
+            "4758.99, 5698.19, 8837.93, 20148.1, 67274.6", \
+            "4752.46, 5693.37, 8828.64, 20149, 67274.5", \
+            "4948.13, 5888.42, 9015.29, 20251.4, 67276.9" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "34780.2, 29614.2, 15619.9, 13997.9, 29682.8", \
-            "37289.4, 33662, 21399.3, 17636, 32743", \
-            "41755.5, 38096.4, 28334.5, 25517.4, 40476", \
-            "62123.8, 59150.6, 53373.7, 52501.1, 67508.1", \
-            "133910, 132647, 130495, 130637, 144751" \
+            "34781.6, 29615.1, 15620, 13997.9, 29682.8", \
+            "37290.9, 33663.2, 21399.7, 17636, 32742.9", \
+            "41757.4, 38097.3, 28334.3, 25517.5, 40476", \
+            "62124.9, 59151.4, 53374, 52501.2, 67508.1", \
+            "133911, 132647, 130495, 130638, 144751" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2227.17, 2625.93, 3950.78, 8749.33, 28774", \
-            "2227.64, 2623.2, 3951.5, 8750.91, 28773.3", \
-            "2227.82, 2622.88, 3950.78, 8751.55, 28773.8", \
-            "2228.03, 2623.37, 3950.76, 8747.98, 28773.4", \
-            "2229.04, 2623.08, 3948.14, 8747.01, 28773.3" \
+            "2227.12, 2625.91, 3950.78, 8749.32, 28774", \
+            "2227.6, 2623.2, 3951.52, 8750.89, 28773.3", \
+            "2227.78, 2622.71, 3951.93, 8751.44, 28773.8", \
+            "2228.02, 2623.37, 3950.76, 8747.98, 28773.4", \
+            "2228.99, 2623.1, 3948.09, 8746.99, 28773.2" \
           );
         }
       }
@@ -1007,22 +1007,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0022501, 0.00213882, 0.00227556, 0.00374459, 0.0108787", \
-            "0.0020013, 0.00199082, 0.00225441, 0.00382998, 0.0110227", \
-            "0.00257696, 0.00256906, 0.00281691, 0.00437038, 0.0115809", \
-            "0.00480991, 0.00470484, 0.00476343, 0.00613115, 0.0132715", \
-            "0.00953326, 0.00936369, 0.00921501, 0.0102875, 0.017345" \
+            "0.00224937, 0.00213799, 0.00227459, 0.00374349, 0.0108774", \
+            "0.00200013, 0.00198964, 0.00225323, 0.00382878, 0.0110213", \
+            "0.00257577, 0.00256787, 0.00281573, 0.00436918, 0.0115795", \
+            "0.00480869, 0.00470362, 0.00476218, 0.00612989, 0.0132701", \
+            "0.00953195, 0.00936234, 0.00921366, 0.010286, 0.0173434" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0254191, 0.021001, 0.00917235, 0.00392928, -0.00122956", \
-            "0.0253344, 0.0221146, 0.0115556, 0.00469461, -0.000896565", \
-            "0.023744, 0.0205283, 0.0119151, 0.00575571, 4.27074e-05", \
-            "0.0219552, 0.0193144, 0.0137774, 0.0090444, 0.00333808", \
-            "0.0273601, 0.0260362, 0.0232118, 0.0191883, 0.0129026" \
+            "0.0254188, 0.0210004, 0.00917115, 0.003928, -0.00123048", \
+            "0.0253343, 0.0221143, 0.0115546, 0.00469337, -0.000897487", \
+            "0.0237441, 0.0205278, 0.0119139, 0.00575445, 4.18074e-05", \
+            "0.0219547, 0.0193137, 0.0137762, 0.00904309, 0.00333709", \
+            "0.0273592, 0.0260352, 0.0232105, 0.0191869, 0.0129014" \
           );
         }
       }
@@ -1064,9 +1064,9 @@ library (swalt_tt_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0067397;
-      rise_capacitance : 0.00677333;
-      fall_capacitance : 0.00670607;
+      capacitance : 0.00674212;
+      rise_capacitance : 0.0067778;
+      fall_capacitance : 0.00670645;
       max_transition : 150000;
     }
     pin (Y) {
@@ -1084,44 +1084,44 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "14961.1, 16531.9, 22069.7, 42750.6, 129835", \
-            "17151.7, 18843.2, 24570.1, 45417.3, 132586", \
-            "23275.4, 25034.1, 30904.4, 51955.1, 139279", \
-            "47696.5, 49506.8, 55472.3, 76682.7, 164259", \
-            "116672, 119479, 126780, 148937, 237074" \
+            "14960.9, 16531.9, 22070, 42751.1, 129836", \
+            "17151.6, 18843.1, 24570.4, 45417.8, 132587", \
+            "23275.3, 25034, 30904.6, 51955.5, 139280", \
+            "47695.6, 49506.1, 55471.8, 76682.4, 164259", \
+            "116670, 119478, 126780, 148937, 237075" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "8807.24, 10630.8, 16726.9, 38745.2, 130680", \
-            "8830.69, 10654.9, 16753.5, 38773.6, 130704", \
-            "8846.35, 10671.7, 16770.6, 38792.5, 130722", \
-            "8860.44, 10688, 16789.8, 38812.5, 130741", \
-            "12738.7, 13790.2, 17966.4, 38829.8, 130758" \
+            "8808.04, 10630.2, 16726.7, 38745.2, 130680", \
+            "8830.12, 10655.5, 16753.6, 38773.7, 130704", \
+            "8846.34, 10671.9, 16770.5, 38792.5, 130722", \
+            "8860.6, 10688.3, 16789.8, 38812.5, 130741", \
+            "12739.5, 13790.9, 17966.6, 38829.8, 130758" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "6855.62, 7631.11, 10265.8, 19893.5, 60206.1", \
-            "9489.88, 10298.7, 12986.9, 22659.4, 62994.8", \
-            "16373.5, 17208.6, 19952.1, 29691.5, 70068.9", \
-            "41526.7, 42467.6, 45416.4, 55402.4, 95942.4", \
-            "106190, 108898, 115492, 128643, 170248" \
+            "6850.48, 7626.91, 10263.1, 19892.2, 60205.5", \
+            "9485.7, 10295.6, 12984.6, 22658.1, 62994.3", \
+            "16367, 17203.4, 19946.7, 29687, 70065.1", \
+            "41513.2, 42455.7, 45406.2, 55394.2, 95935.2", \
+            "106136, 108854, 115465, 128631, 170240" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4218.4, 5082.56, 7970.22, 18401.7, 61939", \
-            "4222.26, 5084.95, 7974.18, 18406.4, 61944.6", \
-            "4221.62, 5084.28, 7976.07, 18409.3, 61948.7", \
-            "4733.04, 5377.08, 7979.8, 18412.1, 61952.2", \
-            "10852.1, 11465.7, 13108.1, 19338.3, 61955.1" \
+            "4217.92, 5082.71, 7970.14, 18402, 61938.8", \
+            "4223.66, 5084.71, 7973.04, 18406.4, 61944.7", \
+            "4225.15, 5086.81, 7976.07, 18408.7, 61948.9", \
+            "4741.28, 5381.06, 7980.48, 18412.2, 61952.5", \
+            "10884, 11490.8, 13126.3, 19342.8, 61955.1" \
           );
         }
       }
@@ -1132,22 +1132,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00198921, 0.00213123, 0.00264978, 0.00462922, 0.0130042", \
-            "0.00191976, 0.00207785, 0.00262081, 0.00462006, 0.0130045", \
-            "0.00185001, 0.00201742, 0.00257962, 0.00460459, 0.0130076", \
-            "0.0020331, 0.00220786, 0.00278348, 0.00482944, 0.0132633", \
-            "0.00261201, 0.00283728, 0.003526, 0.00570943, 0.0142205" \
+            "0.00198783, 0.00212987, 0.00264847, 0.00462794, 0.013003", \
+            "0.0019184, 0.00207648, 0.00261946, 0.00461876, 0.0130033", \
+            "0.00184861, 0.00201604, 0.00257827, 0.00460329, 0.0130064", \
+            "0.00203154, 0.00220631, 0.00278197, 0.00482798, 0.0132619", \
+            "0.00261022, 0.00283551, 0.00352429, 0.0057078, 0.0142189" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000784023, 0.000695086, 0.000417394, -0.000534654, -0.00444098", \
-            "0.000743374, 0.000663552, 0.000400005, -0.000540732, -0.00444181", \
-            "0.000738799, 0.000666942, 0.000418932, -0.000503771, -0.00439442", \
-            "0.00106269, 0.00102291, 0.000839303, -1.05216e-05, -0.00385552", \
-            "0.0016948, 0.00173721, 0.00176896, 0.00133543, -0.00217417" \
+            "0.00078003, 0.000691447, 0.00041421, -0.000537552, -0.00444366", \
+            "0.000739439, 0.000659865, 0.000396538, -0.00054362, -0.00444451", \
+            "0.00073396, 0.000662154, 0.000414468, -0.000507704, -0.0043981", \
+            "0.00105584, 0.00101639, 0.000833388, -1.58336e-05, -0.00386047", \
+            "0.00168467, 0.00172758, 0.00176048, 0.00132853, -0.00217994" \
           );
         }
       }
