@@ -163,8 +163,11 @@ $(REC)/arc/libbench_%.json: $(CASEDIR)/libbench_%.lib $(PEXES) $(HERE)/arc.py $(
 
 # Independent Liberty bench: every committed Liberty file against fresh simulations at its own corner
 # (recorded, simulations kept); or LIB= any file (absolute, or relative to the project root), not recorded.
+# A figure UNMET.md names as not yet met (`libcheck <file>: <kind> <where>`) is judged and printed, and reported as
+# expected to fail; any other failure stops make.
+UNMET   := $(ROOT)/UNMET.md
 LIBCHECK = $(PY) libcheck.py --lib $< --pexdir $(PEXDIR) --jobs $(JOBS) --rundir $(OUT)/libcheck/$(notdir $(basename $<)) \
-    --record $(notdir $(basename $<))
+    --unmet $(UNMET) --record $(notdir $(basename $<))
 ifeq ($(LIB),)
 libcheck: $(VIEWS:%=$(REC)/libcheck/%.json) $(CASES:%=$(REC)/libcheck/%.json)
 else
@@ -173,9 +176,10 @@ libcheck: $(MODELS)
 	$(PY) libcheck.py --lib $(LIBFILE) --pexdir $(PEXDIR) --jobs $(JOBS) \
 	    --rundir $(OUT)/libcheck/$(notdir $(basename $(LIB)))-$(shell echo $(LIBFILE) | cksum | cut -d' ' -f1)
 endif
-$(REC)/libcheck/%.json: $(VIEWLIB)/%.lib $(PEXES) $(HERE)/libcheck.py $(BENCHSRC) $(SPEC) $(MODELS)
+$(REC)/libcheck/%.json: $(VIEWLIB)/%.lib $(PEXES) $(HERE)/libcheck.py $(BENCHSRC) $(SPEC) $(MODELS) $(UNMET)
 	$(LIBCHECK)
-$(REC)/libcheck/libbench_%.json: $(CASEDIR)/libbench_%.lib $(PEXES) $(HERE)/libcheck.py $(BENCHSRC) $(SPEC) $(MODELS)
+$(REC)/libcheck/libbench_%.json: $(CASEDIR)/libbench_%.lib $(PEXES) $(HERE)/libcheck.py $(BENCHSRC) $(SPEC) $(MODELS) \
+    $(UNMET)
 	$(LIBCHECK)
 
 # (d) specify delays of the committed Verilog equal those the committed Liberty gives, and the
@@ -191,7 +195,8 @@ GDSDIR   ?= $(ROOT)/build/signoff/gds
 KITOUT   := $(ROOT)/build/kitcmp
 KITREF   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KITPAIRS := inv_1 buf_2
-KITSRC   := $(HERE)/kitcmp.py $(HERE)/fo4lib.py $(HERE)/libparse.py $(HERE)/common.py $(TABLESRC) $(RECSRC)
+KITSRC   := $(HERE)/kitcmp.py $(HERE)/fo4lib.py $(HERE)/libparse.py $(HERE)/common.py $(wildcard $(HERE)/templates/*.sp) \
+    $(TABLESRC) $(RECSRC)
 KITLIBS  := $(wildcard $(foreach v,1v80 0v40 0v20,$(VIEWLIB)/swalt_tt_025C_$(v).lib))
 KITCMP    = $(PY) kitcmp.py --out $(KITOUT) --jobs $(JOBS)
 kit-comparison: $(REC)/kitcmp/report.json

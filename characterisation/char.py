@@ -22,8 +22,8 @@ import sys
 import time
 
 import celltable
-from common import OPTIONS, OPTIONS_HELD, OPTIONS_LEAK, CORNERS, CharError, cell_width, header, instance, tran_options, \
-    run_all, subckt_ports, template
+from common import OPTIONS, OPTIONS_HELD, OPTIONS_LEAK, BLOCK_CORNERS, CORNERS, CharError, cell_width, header, \
+    instance, run_all, subckt_ports, template, tran_options
 
 # Design limits the library states (default_max_*), the project's own values: a test compares them with
 # the spec's [limits]; they are not read from the spec here.
@@ -97,14 +97,15 @@ def edges(tm, slew, hold=None):
     return t0, t0 + r, t1, t1 + r, t1 + r + hold
 
 
-def tran_args(tm, slew, vdd, hold=None):
+def tran_args(tm, slew, vdd, hold=None, off=0.0):
     """The input source (a PWL rise then fall) and the .tran steps of an edge deck. Each ramp is drawn as
     RAMP_POINTS segments, so every ramp has at least that many time points (the source's corners are
-    breakpoints); the step elsewhere is at most tm.max_step, where ngspice's error control refines it."""
+    breakpoints); the step elsewhere is at most tm.max_step, where ngspice's error control refines it. off:
+    the deck's levels sit this much lower (Dut.off)."""
     t0, t0e, t1, t1e, tend = edges(tm, slew, hold)
-    pts = ["0 0"]
+    pts = [f"0 {0.0 - off:g}"]
     for a, b, v0, v1 in ((t0, t0e, 0.0, vdd), (t1, t1e, vdd, 0.0)):
-        pts += [f"{ns(a + (b - a) * k / RAMP_POINTS, 9)} {v0 + (v1 - v0) * k / RAMP_POINTS:.9g}"
+        pts += [f"{ns(a + (b - a) * k / RAMP_POINTS, 9)} {v0 + (v1 - v0) * k / RAMP_POINTS - off:.9g}"
                 for k in range(RAMP_POINTS + 1)]
     return dict(pwl=f"pwl({' '.join(pts)})", t0=ns(t0), t0e=ns(t0e), t1=ns(t1), t1e=ns(t1e), tend=ns(tend),
                 tstep=ns(tm.max_step), tmax=ns(tm.max_step))
@@ -131,11 +132,17 @@ class Dut:
         self.cell, self.corner, self.netlist = cell, corner, netlist
         self.vdd = CORNERS[corner][2]
         self.tm = tm or Times()
+        # At a low-supply corner the edge decks sit VDD lower (ground rail gn at -VDD, supplies at 0 V), as
+        # the leakage deck does, so the supply currents are read at nodes near 0 V. Unshifted at 0.2 V they
+        # carried the noise of ulp(0.2 V) x the rail's conductance at every time point, and an edge window's
+        # supply charge moved by 1 % with the time step: 10-20 % of the internal energy there.
+        self.off = 0.0 if corner in BLOCK_CORNERS else self.vdd
+        self.gnd = "gn" if self.off else "0"
         self.ports = subckt_ports(netlist, cell.name, cell.ports)
 
     def inst(self, k, pins, pg=None):
         """An X line; `pins` maps each input/output to a node, supplies vp<k>/vb<k> unless given."""
-        pg = pg or {"VPWR": f"vp{k}", "VPB": f"vb{k}", "VGND": "0", "VNB": "0"}
+        pg = pg or {"VPWR": f"vp{k}", "VPB": f"vb{k}", "VGND": self.gnd, "VNB": self.gnd}
         conn = dict(pg, **pins)
         # an output not measured is left on a node of its own
         for p in self.cell.outputs:
@@ -147,12 +154,12 @@ class Dut:
         return header(self.corner, self.netlist, f"{self.cell.name} {title} {self.corner}",
                       options or tran_options(self.corner))
 
-    def sides(self, k, side):
-        """DC sources of the side inputs of copy k, and their node map."""
+    def sides(self, k, side, off=0.0):
+        """DC sources of the side inputs of copy k (levels `off` lower), and their node map."""
         lines, nodes = [], {}
         for p, v in side.items():
             n = f"s{k}_{p.lower()}"
-            lines.append(f"Vs{k}_{p.lower()} {n} 0 {self.vdd if v else 0:g}")
+            lines.append(f"Vs{k}_{p.lower()} {n} 0 {(self.vdd if v else 0) - off:g}")
             nodes[p] = n
         return "\n".join(lines), nodes
 
@@ -297,21 +304,23 @@ def timing_jobs(dut, arc, loads, rundir, slews=None, tag="timing"):
     jobs = {}
     dir1 = "rise" if arc.positive else "fall"
     dir2 = "fall" if arc.positive else "rise"
-    lo, hi = vdd * SLEW_LO_PCT / 100, vdd * SLEW_HI_PCT / 100
+    off = dut.off
+    lo, hi = vdd * SLEW_LO_PCT / 100 - off, vdd * SLEW_HI_PCT / 100 - off
     for i, s in enumerate(slews):
-        ta = tran_args(dut.tm, s, vdd)
+        ta = tran_args(dut.tm, s, vdd, off=off)
         copies, want = [], []
         for j, c in enumerate(loads):
-            srcs, nodes = dut.sides(j, arc.side)
+            srcs, nodes = dut.sides(j, arc.side, off)
             copies.append(template(
-                "timing_copy.sp", k=j, load=f"{c:.6g}", vdd=f"{vdd:g}", sides=srcs,
+                "timing_copy.sp", k=j, load=f"{c:.6g}", vdd=f"{vdd - off:g}", gnd=dut.gnd, sides=srcs,
                 inst=dut.inst(j, dict(nodes, **{arc.rel: f"in{j}", arc.out: f"out{j}"})),
-                vmid=f"{vdd * DELAY_PCT / 100:g}", dir1=dir1, dir2=dir2,
+                vmid=f"{vdd * DELAY_PCT / 100 - off:g}", dir1=dir1, dir2=dir2,
                 from1=f"{lo if dir1 == 'rise' else hi:g}", to1=f"{hi if dir1 == 'rise' else lo:g}",
                 from2=f"{lo if dir2 == 'rise' else hi:g}", to2=f"{hi if dir2 == 'rise' else lo:g}", **ta))
             want += [f"{n}{e}_{j}" for e in (1, 2) for n in ("d", "s", "qp", "qb", "y")]
         deck = template("timing.sp", header=dut.head(f"{tag} {arc.name}"), slew=s, copies="\n".join(copies),
-                        tstep=ta["tstep"], tend=ta["tend"], tmax=ta["tmax"])
+                        ground=f"Vgn gn 0 {-off:g}" if off else "", tstep=ta["tstep"], tend=ta["tend"],
+                        tmax=ta["tmax"])
         jobs[(tag, arc.name, i)] = (pathlib.Path(rundir) / f"{tag}_{safe(arc)}_s{i}", deck, want)
     return jobs
 
@@ -342,9 +351,10 @@ def edge_names(arc):
     return ("rise", "fall") if arc.positive else ("fall", "rise")
 
 
-def delay_tables(res, arc, vdd, loads, tm, levels):
+def delay_tables(res, arc, vdd, loads, tm, levels, off=0.0):
     """Procedures cell_rise/cell_fall (50-50 %), rise/fall_transition (20-80 %), ns; the settle gate
-    against `levels` (dc_levels). Returns the tables and the worst settle residual (fraction of VDD)."""
+    against `levels` (dc_levels; the decks' output levels `off` lower). Returns the tables and the worst
+    settle residual (fraction of VDD)."""
     t = {n: [[0.0] * len(loads) for _ in tm.slews] for n in ("cell_rise", "cell_fall", "rise_transition",
                                                              "fall_transition")}
     worst = 0.0
@@ -354,10 +364,11 @@ def delay_tables(res, arc, vdd, loads, tm, levels):
         for j in range(len(loads)):
             for e, rel in ((1, 1), (2, 0)):
                 d = d1 if e == 1 else d2
-                err = settle_error(r[f"y{e}_{j}"], levels[rel], vdd)
+                y = r[f"y{e}_{j}"] + off
+                err = settle_error(y, levels[rel], vdd)
                 if err:
                     raise CharError(f"{arc.name} slew {tm.slews[i]} load {loads[j]:.4g}: {err}")
-                worst = max(worst, abs(r[f"y{e}_{j}"] - levels[rel]) / vdd)
+                worst = max(worst, abs(y - levels[rel]) / vdd)
                 t[f"cell_{d}"][i][j] = r[f"d{e}_{j}"] * 1e9
                 t[f"{d}_transition"][i][j] = r[f"s{e}_{j}"] * 1e9
     return t, worst
@@ -414,11 +425,14 @@ def load_limit(res, arcs_of_pin, vdd, tm):
 
 # ---------------------------------------------------------------- procedure: input capacitance
 def cap_job(dut, pin, arc, load, rundir):
-    """Charge from the input source over a full rise and a full fall. Along `arc` (timed cell), or, for
-    a cell that does not switch (arc None), with the other inputs at 0 and the outputs starting in the
-    level the function gives with every input at 0."""
+    """Charge from the input source over a full rise and a full fall. Along `arc` (timed cell), at slew
+    index CAP_AT[0]; or, for a cell that does not switch (arc None), with the other inputs at 0, the outputs
+    starting in the level the function gives with every input at 0, and the largest slew, the operating
+    range's edges: an output that moves without switching (a cell short of the swing at 60 mV) then
+    follows the input as at DC, and the charge its Miller capacitance draws does not hang on how far it
+    lagged (tist_k5 at 60 mV: 3.20 fF at the middle slew, 3.31 fF at the largest)."""
     vdd = dut.vdd
-    s = dut.tm.slews[CAP_AT[0]]
+    s = dut.tm.slews[CAP_AT[0]] if arc else dut.tm.slews[-1]
     nodeset = ""
     if arc:
         side, out = arc.side, arc.out
@@ -603,7 +617,7 @@ def characterise(cell, corner, netlist, rundir, workers, tm=None):
     timing, settle = [], 0.0
     if switches:
         for a in all_arcs:
-            t, w = delay_tables(res, a, vdd, loads[a.out], tm, dc_levels(res, cell, a))
+            t, w = delay_tables(res, a, vdd, loads[a.out], tm, dc_levels(res, cell, a), dut.off)
             settle = max(settle, w)
             static = {1: _leak_of(leak, cell, a, 1), 0: _leak_of(leak, cell, a, 0)}
             worst_tr = max(max(row[-1] for row in t["rise_transition"]), max(row[-1] for row in t["fall_transition"]))

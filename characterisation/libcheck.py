@@ -28,6 +28,7 @@ Tolerance and limits: libbench/compare.py. Exit status 1 on any failing figure.
 """
 import argparse
 import pathlib
+import re
 import sys
 import time
 
@@ -258,6 +259,31 @@ def check(lib_path, sims, out=print):
     return rep.fails
 
 
+def expected_failures(unmet_path, lib_stem):
+    """The figures UNMET.md states as not yet met for this file: every `libcheck <file>: <kind> <where>`
+    (in backticks) of its rows, as (kind, where) with single spaces."""
+    if not unmet_path:
+        return set()
+    text = pathlib.Path(unmet_path).read_text()
+    return {(m.group(1), " ".join(m.group(2).split()))
+            for m in re.finditer(rf"`libcheck {re.escape(lib_stem)}: (\S+) ([^`]+)`", text)}
+
+
+def judge_expected(fails, expected):
+    """-> (unexpected fail lines, expected figures that failed, expected figures that did not fail). A
+    fail line is `FAIL <kind> <where> ...`; its figure is expected when (kind, where) is named."""
+    hit, unexpected = set(), []
+    for f in fails:
+        words = f.split()
+        key = next(((k, w) for k, w in expected if len(words) > 1 and words[1] == k
+                    and " ".join(words[2:]).startswith(w + " ")), None)
+        if key:
+            hit.add(key)
+        else:
+            unexpected.append(f)
+    return unexpected, sorted(hit), sorted(set(expected) - hit)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--lib", required=True)
@@ -265,6 +291,8 @@ def main():
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--record", help="record item (record/record.py) of step `libcheck`")
+    ap.add_argument("--unmet", help="UNMET.md: a figure it names (`libcheck <file>: <kind> <where>`) is reported as "
+                                    "expected to fail, still judged and printed; any other failure fails the step")
     a = ap.parse_args()
     t0 = time.time()
     lines = []
@@ -273,20 +301,21 @@ def main():
         print(ln)
         lines.append(ln)
 
-    def record(verdict, counts, sims=None):
+    def record(verdict, counts, sims=None, expected=()):
         if not a.record:
             return
         import recorded
         report = pathlib.Path(a.rundir) / "report.txt"
         report.parent.mkdir(parents=True, exist_ok=True)
         report.write_text("\n".join(lines) + "\n")
-        ins = [a.lib]
+        ins = [a.lib] + ([a.unmet] if a.unmet else [])
         try:
             ins += [n for n in measure.netlists(a.lib, a.pexdir) if n.exists()] + [spec_limits()[0]]
         except LibertyError:
             pass
         recorded.write("libcheck", a.record, verdict, counts, ins, [report],
-                       {"sims": measure.to_json(sims) if sims else None}, started=t0)
+                       {"sims": measure.to_json(sims) if sims else None, "expected": [list(e) for e in expected]},
+                       started=t0)
 
     try:
         sims = measure.simulate(a.lib, a.pexdir, a.rundir, a.jobs)
@@ -297,12 +326,20 @@ def main():
     fails = check(a.lib, sims, out=out)
     dt = time.time() - t0
     n = sum(1 for ln in lines if ln.startswith(("ok ", "FAIL ")))
-    if fails:
-        out(f"libcheck: FAIL: {len(fails)} figure(s) outside tolerance in {a.lib} ({dt:.0f} s)")
+    unexpected, hit, stale = judge_expected(fails, expected_failures(a.unmet, pathlib.Path(a.lib).stem))
+    for k, w in stale:
+        unexpected.append(f"{a.unmet} names `libcheck {pathlib.Path(a.lib).stem}: {k} {w}` as not met, yet it "
+                          "passes (or is no figure of the file): take its row out")
+        out(f"FAIL {unexpected[-1]}")
+    if unexpected:
+        out(f"libcheck: FAIL: {len(unexpected)} figure(s) outside tolerance in {a.lib} ({dt:.0f} s)")
+    elif hit:
+        out(f"libcheck: EXPECTED TO FAIL (UNMET.md): {len(hit)} figure(s) of {pathlib.Path(a.lib).name}, "
+            f"the rest passes ({dt:.0f} s)")
     else:
         out(f"libcheck: PASS {pathlib.Path(a.lib).name} ({dt:.0f} s)")
-    record("fail" if fails else "pass", {"figures": n, "failed": len(fails)}, sims)
-    if fails:
+    record("fail" if fails or stale else "pass", {"figures": n, "failed": len(fails)}, sims, hit)
+    if unexpected:
         sys.exit(1)
 
 

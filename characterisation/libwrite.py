@@ -86,9 +86,10 @@ def header(corner, netlists, tm, scale):
  *   at the output pin's max_capacitance ({", ".join(f"{f:g}" for f in char.LOAD_FRACTIONS)} of it). An output
  *   pin's max_capacitance is the default, or lower where its slowest transition would reach max_transition
  *   first (the load where it does, from loads {" and ".join(f"{f * char.MAX_CAPACITANCE_PF:g}" for f in char.LIMIT_PROBE)} pF, cut to {char.LIMIT_DIGITS} digits).
- * Input capacitance: charge from the input source / VDD over a full input rise and fall at input slew
- *   {tm.slews[char.CAP_AT[0]]:g} ns and the pin's smallest load: along the pin's first arc; for a cell that does
- *   not switch, with the other inputs at 0 and the output starting in the level the function gives there.
+ * Input capacitance: charge from the input source / VDD over a full input rise and fall at the pin's
+ *   smallest load: along the pin's first arc at input slew {tm.slews[char.CAP_AT[0]]:g} ns; for a cell that does not
+ *   switch, at input slew {tm.slews[-1]:g} ns (the operating range's edges), with the other inputs at 0 and the
+ *   output starting in the level the function gives there.
  * Leakage per state, supply side. Where a cell holds both output levels at an input state (a Schmitt
  *   trigger whose window is wider than the supply), one state per output level, the output named in when.
  * Area = width (FIXED_BBOX) x {height:g} um.

@@ -40,7 +40,7 @@ def drive(corner, netlist, rundir):
     deck = template("timescale.sp", header=header(corner, netlist, f"{CELL} drive currents {corner}"), cell=CELL,
                     vdd=f"{vdd:g}", inst_n=instance("n", ports, dict(pg, A="ahi", Y="yn"), CELL),
                     inst_p=instance("p", ports, dict(pg, A="0", Y="yp"), CELL))
-    r = run_deck(pathlib.Path(rundir) / corner, deck, ["i_down", "i_up"])
+    r = run_deck(pathlib.Path(rundir), deck, ["i_down", "i_up"])
     if r["i_down"] <= 0 or r["i_up"] <= 0:
         raise CharError(f"{corner}: drive currents {r['i_down']:.4g} A down, {r['i_up']:.4g} A up: not both "
                         "positive (is the netlist an inverter?)")
@@ -65,7 +65,8 @@ def scale_of(corner, netlist, rundir):
     out = {"corner": corner, "reference": REFERENCE}
     t = {}
     for c in (corner, REFERENCE):
-        dn, up = drive(c, netlist, rundir)
+        # each item its own folder, the reference's too (the corners' items run side by side)
+        dn, up = drive(c, netlist, pathlib.Path(rundir) / corner / c)
         vdd = CORNERS[c][2]
         mean = (dn + up) / 2
         t[c] = vdd / mean

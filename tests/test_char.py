@@ -355,18 +355,28 @@ def test_limits_and_table_indices_fit_each_cell(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_power_split_per_edge(corner):
-    """C*V^2/2 comes off each edge (the kit's split): rise_power - fall_power = C*V^2 plus the difference
-    of the two edges' internal energies. For the plain logic cells that difference is a few % of C*V^2
-    at the largest load (within 12 % here); the Schmitt cells' feedback fights the input for as long as
-    the output moves, so their internal energy grows with the load and is not a small term there."""
+    """C*V^2/2 comes off each edge (the kit's split): rise_power - fall_power = C*VDD*dV plus the
+    difference of the two edges' internal energies, dV the output's swing between its two DC levels (VDD
+    at 1.8 V; 83 % of it for the inverter at 60 mV, from the operating-range sweeps). For the plain logic
+    cells that difference is a few % of C*VDD*dV at the largest load (within 12 % here); the Schmitt cells'
+    feedback fights the input for as long as the output moves, so their internal energy grows with the
+    load and is not a small term there."""
     g, cells = _cells(corner)
     vdd = float(g.attr("nom_voltage"))
+    checked = 0
     for name in ("swalt_inv_1", "swalt_buf_2", "swalt_nand2_1", "swalt_nor2_1"):
+        frag = json.loads((ROOT / "build" / "char" / "cells" / corner / f"{name}.json").read_text())
         for pin in cells[name].find("pin"):
             for ip in pin.find("internal_power"):
-                cv2 = float(pin.attr("max_capacitance")) * vdd ** 2
+                rel = ip.attr("related_pin").strip('"')
+                (rng,) = [v for k, v in frag["ranges"].items() if k.startswith(f"{rel}->{pin.args[0]}")]
+                dv = abs(rng["dc_down_end"] - rng["dc_up_end"])
+                cv2 = float(pin.attr("max_capacitance")) * vdd * dv
                 for r, f in zip(libparse.table(ip, "rise_power"), libparse.table(ip, "fall_power")):
                     assert f[-1] < 0 < r[-1] and abs((r[-1] - f[-1]) / cv2 - 1) < 0.12, (name, r[-1], f[-1], cv2)
+                checked += 1
+    assert checked == sum(rec("lib", corner).data["switches"][n] * len(char.arcs(TABLE[n]))
+                          for n in ("swalt_inv_1", "swalt_buf_2", "swalt_nand2_1", "swalt_nor2_1"))
 
 
 def test_bad_inputs_name_the_cause(tmp_path):
@@ -423,3 +433,22 @@ def test_spice_times_carry_no_exponent_with_a_suffix():
     assert char.ns(4.52e6) == "0.00452" and char.ns(6e9) == "6" and char.ns(1e-5) == "1e-14"
     ta = char.tran_args(char.Times(5e8), 7.5e8, 0.06)
     assert not any(re.search(r"e[-+]?\d+n", v) for v in ta.values())
+
+
+def test_low_supply_edge_decks_sit_vdd_lower(tmp_path):
+    """At a low-supply corner the edge decks sit VDD lower (gn at -VDD, supplies at 0 V, loads on gn),
+    at gmin 1e-22, so the supply current is read at nodes near 0 V; at 1.8 V the deck is as it was."""
+    cell = TABLE["swalt_inv_1"]
+    net = ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice"
+    (arc,) = char.arcs(cell)
+    for corner, scale in (("tt_025C_1v80", 1.0), ("tt_025C_0v20", 2e7)):
+        dut = char.Dut(cell, corner, net, char.Times(scale))
+        (_, deck, _), = [v for k, v in char.timing_jobs(dut, arc, [0.007], tmp_path).items() if k[2] == 0]
+        if corner == "tt_025C_0v20":
+            assert "Vgn gn 0 -0.2\n" in deck and "Vp0 vp0 0 0\n" in deck and "Cl0 out0 gn 0.007p" in deck
+            assert "pwl(0 -0.2 " in deck and "val=-0.1 " in deck and "gmin=1e-22" in deck
+            assert dut.off == 0.2
+        else:
+            assert "Vgn" not in deck and "Vp0 vp0 0 1.8\n" in deck and "Cl0 out0 0 0.007p" in deck
+            assert "pwl(0 0 " in deck and "val=0.9 " in deck and "gmin=1e-15 abstol=1e-15" in deck
+            assert dut.off == 0.0

@@ -100,30 +100,33 @@ VDD = 1.8
 # (kind, label, ideal level, logic value): a DC point and a transient sample at each rail
 IDEAL = [("DC", "Y(A=0)", VDD, 1), ("DC", "Y(A=1)", 0.0, 0), ("transient", "Y(A=0, step 0)", VDD, 1),
          ("transient", "Y(A=1, step 1)", 0.0, 0)]
-LIMIT = {"DC": 0.01, "transient": 0.10}     # of VDD
-LOGIC_CASES = [(k, sign, frac) for k in range(len(IDEAL)) for sign in (+1, -1) for frac in (IN, OUT)]
+# of VDD: at a block corner; at a low-supply corner the library's swing, 10 %, for both
+LIMIT = {"tt_025C_1v80": {"DC": 0.01, "transient": 0.10}, "tt_025C_0v06": {"DC": 0.10, "transient": 0.10}}
+LOGIC_CASES = [(c, k, sign, frac) for c in LIMIT for k in range(len(IDEAL)) for sign in (+1, -1) for frac in (IN, OUT)]
 
 
-@pytest.mark.parametrize("k,sign,frac", LOGIC_CASES)
-def test_logic_gate(k, sign, frac):
-    """LOGIC_DC 1 % / LOGIC_TRAN 10 % of VDD, above and below the rail."""
+@pytest.mark.parametrize("corner,k,sign,frac", LOGIC_CASES)
+def test_logic_gate(corner, k, sign, frac):
+    """LOGIC_DC 1 % / LOGIC_TRAN 10 % of VDD at a block corner, LOGIC_LOW 10 % for both at a low-supply one,
+    above and below the rail."""
     pts = [(kind, lab, v, w) for kind, lab, v, w in IDEAL]
     kind, lab, v, w = pts[k]
-    pts[k] = (kind, lab, v + sign * frac * LIMIT[kind] * VDD, w)
-    errs = func.gate_logic("c", VDD, pts)
+    pts[k] = (kind, lab, v + sign * frac * LIMIT[corner][kind] * VDD, w)
+    errs = func.gate_logic(corner, VDD, pts)
     assert (errs == []) == (frac < 1), errs
     if errs:
         assert len(errs) == 1 and f"logic: {kind} {lab} =" in errs[0]
 
 
 def test_logic_gate_ideal_passes():
-    assert func.gate_logic("c", VDD, IDEAL) == []
+    assert func.gate_logic("tt_025C_1v80", VDD, IDEAL) == []
 
 
 @pytest.mark.parametrize("kind", ("DC", "transient"))
 def test_logic_gate_wrong_rail(kind):
     """An output at the other rail fails whatever the tolerance."""
-    assert func.gate_logic("c", VDD, [(kind, "Y", 0.0, 1)]) and func.gate_logic("c", VDD, [(kind, "Y", VDD, 0)])
+    for c in LIMIT:
+        assert func.gate_logic(c, VDD, [(kind, "Y", 0.0, 1)]) and func.gate_logic(c, VDD, [(kind, "Y", VDD, 0)])
 
 
 # ---------------------------------------------------------------- func.py: the tap

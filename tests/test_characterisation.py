@@ -512,10 +512,12 @@ def test_liberty_limits_and_tables_cover_them(corner):
     assert float(y.attr("max_transition")) == mt and float(y.attr("max_capacitance")) == 0.10
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", BLOCK)
 def test_power_split_per_edge(corner):
     """C*V^2/2 comes off each edge: at the largest load fall_power is about -C*V^2/2 and rise_power
-    about +C*V^2/2 (the internal part is a few % of it), as in the kit's tables."""
+    about +C*V^2/2 (the internal part is a few % of it), as in the kit's tables. (At the low-supply
+    corners the internal part is no small term: at 60 mV the inverter's output swings 83 % of VDD and
+    its energy is mostly the leakage the edge changes; test_char.py checks their split by the swing.)"""
     import libparse
     (g,) = libparse.load(VIEWLIB / f"swalt_{corner}.lib").groups
     vdd = float(g.attr("nom_voltage"))

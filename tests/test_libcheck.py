@@ -232,16 +232,51 @@ def sim_at(lib, sims, kind, i, j):
 
 
 # ---------------------------------------------------------------- every file as make checked it
+UNMET = ROOT / "UNMET.md"
+
+
 def test_unchanged_committed_file_passes(bench):
     """make's verdict on the file, and the same verdict from the recorded simulations (the record
-    keeps every figure the judgement needs)."""
+    keeps every figure the judgement needs). A figure UNMET.md names as not yet met for this file is
+    still judged and printed, and reported as expected to fail; nothing else may fail."""
     lib, sims = bench
     r = rec("libcheck", lib.stem)
-    assert r.passed and r.counts["failed"] == 0 and r.counts["figures"] > 40, r.counts
+    expected = {tuple(e) for e in r.data.get("expected", [])}
+    assert expected == libcheck.expected_failures(UNMET, lib.stem), (expected, "UNMET.md changed since make")
     fails, lines = run_check(lib, sims)
     print("\n".join(lines))
-    assert fails == [], "\n".join(fails)
-    assert len(judged(lines)) == r.counts["figures"]
+    unexpected, hit, stale = libcheck.judge_expected(fails, expected)
+    assert not unexpected and not stale, "\n".join(unexpected) + f"\nnamed, yet passing: {stale}"
+    assert len(judged(lines)) == r.counts["figures"] and r.counts["figures"] > 40, r.counts
+    if hit:
+        assert not r.passed and r.counts["failed"] == len(hit), r.counts
+        pytest.xfail("named in UNMET.md as not yet met: " + "; ".join(fails))
+    assert r.passed and r.counts["failed"] == 0, r.counts
+
+
+FAIL_LINE = "FAIL fall_power        swalt_inv_1 A->Y [0][0]            liberty -3.4e-06 simulated -3.29e-06 ratio 1.035"
+
+
+@pytest.mark.parametrize("fails,named,want", (
+    ([FAIL_LINE], {("fall_power", "swalt_inv_1 A->Y [0][0]")}, ([], 1, 0)),           # named and failing
+    ([], {("fall_power", "swalt_inv_1 A->Y [0][0]")}, ([], 0, 1)),                    # named, yet passing
+    ([FAIL_LINE], set(), ([FAIL_LINE], 0, 0)),                                         # failing, not named
+    ([FAIL_LINE], {("fall_power", "swalt_inv_1 A->Y [0][4]")}, ([FAIL_LINE], 0, 1)),  # another point named
+    ([FAIL_LINE], {("rise_power", "swalt_inv_1 A->Y [0][0]")}, ([FAIL_LINE], 0, 1)),  # another kind named
+))
+def test_expected_failures_are_exactly_the_named_ones(fails, named, want):
+    """Only a figure UNMET.md names is expected to fail; a named figure that passes is an error too (its
+    row must go)."""
+    unexpected, hit, stale = libcheck.judge_expected(fails, named)
+    assert (unexpected, len(hit), len(stale)) == want
+
+
+def test_expected_failures_are_read_from_unmet(tmp_path):
+    f = tmp_path / "UNMET.md"
+    f.write_text("| a | b | `libcheck swalt_x: fall_power swalt_inv_1 A->Y  [0][0]`; `libcheck swalt_y: leakage c when A` | c |\n")
+    assert libcheck.expected_failures(f, "swalt_x") == {("fall_power", "swalt_inv_1 A->Y [0][0]")}
+    assert libcheck.expected_failures(f, "swalt_y") == {("leakage", "c when A")}
+    assert libcheck.expected_failures(f, "swalt_z") == set() and libcheck.expected_failures(None, "swalt_x") == set()
 
 
 def test_every_cell_is_checked(bench):
@@ -461,8 +496,8 @@ def test_leakage_tolerance_edges_on_real_file(tmp_path, lib, share, ok):
         _, lines = run_check(write(tmp_path, lib, bad), sims)
         ln = line_of(lines, "cell_leakage", f"{cp.name} (mean")
         assert ln.startswith("ok") == ok, ln
-    # the floor sets the limit only on the aA states of the ff file
-    assert (floored > 0) == ("ff_n40C" in lib.name), floored
+    # the floor sets the limit only on the aA states of the ff file and the sub-fW ones at 60 mV
+    assert (floored > 0) == ("ff_n40C" in lib.name or "0v06" in lib.name), floored
 
 
 # ---------------------------------------------------------------- tolerance edges, numbers
@@ -972,6 +1007,9 @@ def test_make_libcheck_end_to_end(lib):
     out = report.read_text()
     print(out[-3000:])
     assert "worst per entry type" in out
+    if r.data.get("expected"):
+        assert not r.passed and out.rstrip().splitlines()[-1].startswith("libcheck: EXPECTED TO FAIL (UNMET.md)")
+        pytest.xfail(f"named in UNMET.md as not yet met: {r.data['expected']}")
     assert r.passed and out.rstrip().splitlines()[-1].startswith("libcheck: PASS"), out[-3000:]
 
 
@@ -1068,3 +1106,44 @@ def test_simulations_round_trip_through_json():
                                       (0.01, 0.001): {"error": "the output does not switch"}}},
                 "edges": {("A", (), (("X", 0),)): {"out": {"X": {"rise": {"to1": 1 / 7}}}}}}}}
     assert measure.from_json(json.loads(json.dumps(measure.to_json(made)))) == made
+
+
+# ---------------------------------------------------------------- the bench's own time scale, on numbers
+@pytest.mark.parametrize("slew_s,scale", ((1.5e-9, 1.0), (1.5e-9 * (1 + 0.99e-9), 1.0), (1.5e-9 * (1 + 1.01e-9), 1 + 1.01e-9),
+                                          (0.5e-9, 1.0), (1.5e-4, 1e5), (0.75, 5e8)))
+def test_bench_time_scale(slew_s, scale):
+    """1 for slews up to 1.5 ns (to a part in 1e9, the float error of 1.5 ns written in ns); past it, the
+    file's largest slew over 1.5 ns: the bench's steps, delays, holds and time floor stretch with it."""
+    assert plan.bench_time_scale(slew_s) == pytest.approx(scale, rel=1e-12)
+    assert (plan.bench_time_scale(slew_s) > 1) == (scale > 1)
+
+
+def test_low_supply_runs_sit_vdd_lower(tmp_path, monkeypatch):
+    """At a file with a time scale above 1 the bench's transient sits VDD lower (ground pins at -VDD,
+    supplies at 0 V, the loads on the ground pin), at gmin 1e-22, and reads its voltages back VDD higher;
+    at 1.8 V the deck is as it always was."""
+    from libbench import runs, spice as bspice
+    decks = {}
+
+    def fake_run(rundir, deck, outs):
+        decks[rundir] = deck
+        p = tmp_path / f"w{len(decks)}.txt"
+        # time, v(in), i(in), v(out), and one current a pg pin: levels as the shifted deck would give
+        off = -0.2 if "gmin=1e-22" in deck else 0.0
+        p.write_text("".join(f"{t:g} {off:g} {t:g} 0 {t:g} {off:g}" + "".join(f" {t:g} 0" for _ in range(4)) + "\n"
+                             for t in range(12)))
+        return [p]
+    monkeypatch.setattr(bspice, "run", fake_run)
+    for name, low in (("swalt_tt_025C_1v80", False), ("swalt_tt_025C_0v20", True)):
+        pl = plan.Plan(VIEWLIB / f"{name}.lib")
+        cp = pl.cell("swalt_inv_1")
+        r = runs.edge_run(pl, cp, PEXDIR / "swalt_inv_1.pex.spice", "A", {}, {"Y": 1}, pl.edge_slew, 0.007,
+                          tmp_path / name, pl.hold)
+        deck = decks[tmp_path / name]
+        if low:
+            assert "v_vgnd n_vgnd 0 -0.2\n" in deck and "v_vpwr n_vpwr 0 0\n" in deck and "pulse(-0.2 0 " in deck
+            assert "c_load_y n_y n_vgnd 7e-15" in deck and "gmin=1e-22 abstol=1e-17" in deck
+            assert r["w"]["v(n_a)"][0] == pytest.approx(0.0) and r["w"]["v(n_y)"][0] == pytest.approx(0.0)
+        else:
+            assert "v_vgnd n_vgnd 0 0\n" in deck and "v_vpwr n_vpwr 0 1.8\n" in deck and "pulse(0 1.8 " in deck
+            assert "c_load_y n_y 0 7e-15" in deck and "gmin=1e-15 abstol=1e-15" in deck

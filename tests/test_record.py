@@ -106,8 +106,8 @@ def test_records_of_this_build_are_fresh():
 
 # A library test run on a copy of the real records in which one input's recorded hash differs, as if the
 # input changed after the step ran: the test must fail, naming the stale record.
-# One case a stage: generation, sign-off, characterisation, the independent bench, the science, the block, the
-# datasheets.
+# One case a stage: generation, sign-off, characterisation (and its time scales), the independent bench, the
+# science, the block, the datasheets, the kit comparison.
 STALE_CASES = {
     "cells": ("tests/test_generator.py::test_cell_generates_with_report[inv_1]", "cells", "swalt_inv_1"),
     "kdrc": ("tests/test_signoff.py::test_klayout_drc_zero", "kdrc", "array"),
@@ -120,6 +120,8 @@ STALE_CASES = {
     "block-lvs": ("tests/test_block.py::test_lvs", "block-lvs", "inv_chain"),
     "datasheet": ("tests/test_datasheet.py::test_committed_datasheet_equals_the_fresh_one[swalt_inv_1]", "datasheet",
                   "swalt_inv_1"),
+    "timescale": ("tests/test_char.py::test_time_scales_of_the_corners", "timescale", "tt_025C_0v20"),
+    "kitcmp": ("tests/test_kitcmp.py::test_committed_report_is_the_one_the_step_wrote", "kitcmp", "report"),
 }
 
 

@@ -160,7 +160,9 @@ def compare(spec, readouts, libviews):
         if not name_says(name, c["process"], c["temp"], c["vdd"]):
             bad.append(f"lib corner {name}: name does not say {c['process']}, {c['temp']} C, {c['vdd']} V")
         view = libviews.get(real(LIB_DIR / f"swalt_{name}.lib"))
-        if view:
+        if not view:
+            bad.append(f"lib corner {name}: no Liberty file swalt_{name}.lib shipped")
+        else:
             if view["name"] != f"swalt_{name}":
                 bad.append(f"lib corner {name}: library {view['name']}")
             check(f"lib corner {name}: Liberty temperature", view["temperature"], c["temp"])
@@ -284,20 +286,31 @@ def test_spec_mutation_is_caught(path, value, spec, readouts, libviews, tmp_path
 
 
 def test_liberty_default_limits(spec):
-    """Every committed Liberty file carries the spec's limits as default_max_*."""
+    """Every committed Liberty file is one of the spec's lib corners. A block corner's carries the spec's
+    limits as default_max_*; a low-supply corner's (the spec's [limits] hold at the block corners only)
+    states its own, each a positive number, and says why in its header."""
     keys = {"transition": "max_transition_ns", "capacitance": "max_capacitance_pf",
             "fanout": "max_fanout"}
+    block = {c["name"] for c in spec["block_corner"]}
+    shipped = {c["name"] for c in spec["lib_corner"]}
     bad = []
     files = sorted(LIB_DIR.glob("*.lib"))
     assert files
+    assert sorted(f.stem for f in files) == sorted(f"swalt_{n}" for n in shipped)
     for f in files:
-        got = dict(re.findall(r"^\s*default_max_(\w+)\s*:\s*([-\d.eE+]+)\s*;", f.read_text(), re.M))
+        text = f.read_text()
+        got = dict(re.findall(r"^\s*default_max_(\w+)\s*:\s*([-\d.eE+]+)\s*;", text, re.M))
         print(f.name, got)
         for kind, key in keys.items():
             if kind not in got:
                 bad.append(f"{f.name}: no default_max_{kind}")
+            elif f.stem[len("swalt_"):] not in block:
+                if not float(got[kind]) > 0:
+                    bad.append(f"{f.name}: default_max_{kind} {got[kind]} is no limit")
             elif not same(float(got[kind]), spec["limits"][key]):
                 bad.append(f"{f.name}: default_max_{kind} {got[kind]}, spec {spec['limits'][key]}")
+        if f.stem[len("swalt_"):] not in block and "Limits of this low-supply corner" not in text:
+            bad.append(f"{f.name}: a low-supply file that does not say why its limits are what they are")
     assert not bad, "\n".join(bad)
 
 

@@ -24,20 +24,24 @@ def _nodes(cp):
     return {p: f"n_{p.lower()}" for p in list(cp.pg) + cp.inputs + cp.outputs}
 
 
-def _pg_sources(cp):
-    return "".join(f"v_{p.lower()} n_{p.lower()} 0 {v:g}\n" for p, (_, v) in sorted(cp.pg.items()))
+def _pg_sources(cp, off=0.0):
+    return "".join(f"v_{p.lower()} n_{p.lower()} 0 {v - off:g}\n" for p, (_, v) in sorted(cp.pg.items()))
 
 
-def _nodeset(cp, levels):
+def _nodeset(cp, levels, off=0.0):
     if not levels:
         return ""
-    return ".nodeset " + " ".join(f"v(n_{o.lower()})={cp.vdd * v:g}" for o, v in sorted(levels.items())) + "\n"
+    return ".nodeset " + " ".join(f"v(n_{o.lower()})={cp.vdd * v - off:g}" for o, v in sorted(levels.items())) + "\n"
 
 
 def edge_run(plan, cp, netlist, rel, side, init, slew, load, rundir, hold, max_step=1e-12):
     """One transient: `rel` rises at DELAY_S, falls after `hold`, is held again; slew in the file's
     time unit, load in its capacitance unit (0: none). DELAY_S, max_step and the tail after the last hold
-    x the file's time scale (plan.bench_time_scale); hold as given."""
+    x the file's time scale (plan.bench_time_scale); hold as given. A file with a time scale above 1 (a
+    low-supply corner, fA to nA currents) has the deck VDD lower, as leak_run does, loads on the ground
+    pin's node: unshifted at 0.2 V, the supply currents carried the noise of ulp(0.2 V) x the rail's
+    conductance at every time point, and an edge's supply charge moved with the time step by 10-20 % of
+    the internal energy. The voltages are read back VDD higher, as the cell sees them."""
     u, tr = plan.units, plan.trips
     vdd = cp.vdd
     ts = plan.time_scale
@@ -47,23 +51,29 @@ def edge_run(plan, cp, netlist, rel, side, init, slew, load, rundir, hold, max_s
     t_dn = delay + r_up + hold              # falling edge starts
     t_end = t_dn + r_dn + hold
     step = min(max_step, min(r_up, r_dn) / 60)
-    srcs = _pg_sources(cp)
+    off = vdd if ts > 1 else 0.0
+    gnd = next(f"n_{p.lower()}" for p, (_, v) in sorted(cp.pg.items()) if v == 0) if off else "0"
+    srcs = _pg_sources(cp, off)
     for i in cp.inputs:
         if i != rel:
-            srcs += f"v_{i.lower()} n_{i.lower()} 0 {vdd * side[i]:g}\n"
-    srcs += (f"v_{rel.lower()} n_{rel.lower()} 0 pulse(0 {vdd:g} {delay:.6g} {r_up:.6g} {r_dn:.6g} "
-             f"{hold:.6g} {2 * t_end:.6g})\n")
+            srcs += f"v_{i.lower()} n_{i.lower()} 0 {vdd * side[i] - off:g}\n"
+    srcs += (f"v_{rel.lower()} n_{rel.lower()} 0 pulse({0.0 - off:g} {vdd - off:g} {delay:.6g} {r_up:.6g} "
+             f"{r_dn:.6g} {hold:.6g} {2 * t_end:.6g})\n")
     vecs = [f"v(n_{rel.lower()})", f"i(v_{rel.lower()})"] + [f"v(n_{o.lower()})" for o in cp.outputs] + \
         [f"i(v_{p.lower()})" for p in sorted(cp.pg)]
-    cload = "".join(f"c_load_{o.lower()} n_{o.lower()} 0 {load * u.cap:.6g}\n" for o in cp.outputs) if load else ""
+    cload = "".join(f"c_load_{o.lower()} n_{o.lower()} {gnd} {load * u.cap:.6g}\n" for o in cp.outputs) if load else ""
     deck = (spice.head(f"libcheck {cp.name} {rel} edges slew {slew:g} load {load:g}", plan.corner,
                        netlist, spice.TRAN_OPTIONS if ts == 1 else spice.LOW_TRAN_OPTIONS)
             + srcs + spice.dut(cp.name, spice.subckt_ports(netlist, cp.name), _nodes(cp)) + cload
-            + _nodeset(cp, init)
+            + _nodeset(cp, init, off)
             + f".control\ntran {step:.6g} {t_end + 0.1e-9 * ts:.6g} 0 {step:.6g}\nwrdata wave.txt {' '.join(vecs)}\n"
             + ".endc\n.end\n")
     (path,) = spice.run(rundir, deck, ["wave.txt"])
     w = spice.read_wrdata(path, vecs)
+    if off:
+        for n in vecs:
+            if n.startswith("v("):
+                w[n] = [x + off for x in w[n]]
     return dict(w=w, vin=vecs[0], iin=vecs[1], vout={o: f"v(n_{o.lower()})" for o in cp.outputs},
                 t_up=delay, t_dn=t_dn, t_end=t_end, r_up=r_up, r_dn=r_dn)
 

@@ -29,11 +29,11 @@ TRAN_OPTIONS = "gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7 chgtol=1e-20 itl1
 # leakage floor).
 OP_OPTIONS = "gmin=1e-22 abstol=1e-19 reltol=1e-4 vntol=1e-7 itl1=1000 itl2=1000"
 # Transients of a file whose slews run past 1.5 ns (plan.bench_time_scale > 1: a low-supply corner, whose
-# cells drive fA to nA): the operating points' gmin. At 60 mV gmin=1e-15 S held the inverter's high output
-# 0.05 mV below its operating point (gmin x 54 mV is twice the unit inverter's 30 fA drive); at 1e-22 S it
-# starts there. abstol stays: at 1e-19 A tist_k1o5's 0.4 V ss run stopped at its first step ("timestep too
-# small" on the input source's branch), and 1e-17 A gave the same waveform as 1e-15 A to 5 digits.
-LOW_TRAN_OPTIONS = TRAN_OPTIONS.replace("gmin=1e-15", "gmin=1e-22")
+# cells drive fA to nA): the operating points' gmin, and abstol=1e-17 A. At 60 mV gmin=1e-15 S held the
+# inverter's high output 0.05 mV below its operating point (gmin x 54 mV is twice the unit inverter's 30 fA
+# drive); at 1e-22 S it starts there. abstol=1e-15 A would be 3 % of that drive; at 1e-19 A tist_k1o5's
+# 0.4 V ss run stopped at its first step ("timestep too small" on the input source's branch).
+LOW_TRAN_OPTIONS = TRAN_OPTIONS.replace("gmin=1e-15", "gmin=1e-22").replace("abstol=1e-15", "abstol=1e-17")
 
 
 class SimError(Exception):

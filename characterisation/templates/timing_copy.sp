@@ -4,7 +4,7 @@ Vb${k} vb${k} 0 ${vdd}
 Vi${k} in${k} 0 ${pwl}
 ${sides}
 ${inst}
-Cl${k} out${k} 0 ${load}p
+Cl${k} out${k} ${gnd} ${load}p
 * edge 1: the input rises at t0, the output ${dir1}s; delay, transition, supply charge over [t0, t1)
 .meas tran d1_${k} trig v(in${k}) val=${vmid} rise=1 targ v(out${k}) val=${vmid} ${dir1}=1
 .meas tran s1_${k} trig v(out${k}) val=${from1} ${dir1}=1 targ v(out${k}) val=${to1} ${dir1}=1

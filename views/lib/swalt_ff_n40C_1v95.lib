@@ -13,9 +13,10 @@
  *   at the output pin's max_capacitance (0.005, 0.02, 0.07, 0.25, 1 of it). An output
  *   pin's max_capacitance is the default, or lower where its slowest transition would reach max_transition
  *   first (the load where it does, from loads 0.05 and 0.1 pF, cut to 2 digits).
- * Input capacitance: charge from the input source / VDD over a full input rise and fall at input slew
- *   0.15 ns and the pin's smallest load: along the pin's first arc; for a cell that does
- *   not switch, with the other inputs at 0 and the output starting in the level the function gives there.
+ * Input capacitance: charge from the input source / VDD over a full input rise and fall at the pin's
+ *   smallest load: along the pin's first arc at input slew 0.15 ns; for a cell that does not
+ *   switch, at input slew 1.5 ns (the operating range's edges), with the other inputs at 0 and the
+ *   output starting in the level the function gives there.
  * Leakage per state, supply side. Where a cell holds both output levels at an input state (a Schmitt
  *   trigger whose window is wider than the supply), one state per output level, the output named in when.
  * Area = width (FIXED_BBOX) x 4.08 um.
@@ -823,9 +824,9 @@ library (swalt_ff_n40C_1v95) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00433259;
-      rise_capacitance : 0.00433258;
-      fall_capacitance : 0.0043326;
+      capacitance : 0.00433272;
+      rise_capacitance : 0.0043327;
+      fall_capacitance : 0.00433274;
       max_transition : 1.5;
     }
     pin (X) {
@@ -881,9 +882,9 @@ library (swalt_ff_n40C_1v95) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00419272;
-      rise_capacitance : 0.00440648;
-      fall_capacitance : 0.00397897;
+      capacitance : 0.00419292;
+      rise_capacitance : 0.00440683;
+      fall_capacitance : 0.003979;
       max_transition : 1.5;
     }
     pin (X) {

@@ -21,9 +21,10 @@
  *   at the output pin's max_capacitance (0.005, 0.02, 0.07, 0.25, 1 of it). An output
  *   pin's max_capacitance is the default, or lower where its slowest transition would reach max_transition
  *   first (the load where it does, from loads 0.05 and 0.1 pF, cut to 2 digits).
- * Input capacitance: charge from the input source / VDD over a full input rise and fall at input slew
- *   7.5e+07 ns and the pin's smallest load: along the pin's first arc; for a cell that does
- *   not switch, with the other inputs at 0 and the output starting in the level the function gives there.
+ * Input capacitance: charge from the input source / VDD over a full input rise and fall at the pin's
+ *   smallest load: along the pin's first arc at input slew 7.5e+07 ns; for a cell that does not
+ *   switch, at input slew 7.5e+08 ns (the operating range's edges), with the other inputs at 0 and the
+ *   output starting in the level the function gives there.
  * Leakage per state, supply side. Where a cell holds both output levels at an input state (a Schmitt
  *   trigger whose window is wider than the supply), one state per output level, the output named in when.
  * Area = width (FIXED_BBOX) x 4.08 um.
@@ -150,44 +151,44 @@ library (swalt_tt_025C_0v06) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4.95236e+06, 6.54379e+06, 1.20134e+07, 3.196e+07, 1.15296e+08", \
-            "7.71134e+06, 1.03946e+07, 1.73493e+07, 3.6228e+07, 1.18765e+08", \
-            "1.00595e+07, 1.35637e+07, 2.3701e+07, 5.00075e+07, 1.29264e+08", \
-            "1.58424e+07, 1.98122e+07, 3.23817e+07, 7.07541e+07, 1.78218e+08", \
-            "3.16052e+07, 3.56768e+07, 4.90943e+07, 9.47655e+07, 2.48653e+08" \
+            "4.95236e+06, 6.54379e+06, 1.20134e+07, 3.19603e+07, 1.15295e+08", \
+            "7.7114e+06, 1.03946e+07, 1.73493e+07, 3.62282e+07, 1.18765e+08", \
+            "1.00595e+07, 1.35638e+07, 2.37011e+07, 5.00078e+07, 1.29263e+08", \
+            "1.58419e+07, 1.98104e+07, 3.23811e+07, 7.07552e+07, 1.78218e+08", \
+            "3.16066e+07, 3.56694e+07, 4.9101e+07, 9.47722e+07, 2.48651e+08" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "7.40487e+06, 1.06266e+07, 2.21744e+07, 6.59059e+07, 2.48052e+08", \
-            "2.32414e+07, 2.4591e+07, 3.13388e+07, 6.82762e+07, 2.48052e+08", \
-            "6.56349e+07, 6.66966e+07, 7.13759e+07, 9.442e+07, 2.52224e+08", \
-            "2.16744e+08, 2.17031e+08, 2.19211e+08, 2.35258e+08, 3.35847e+08", \
-            "6.49828e+08, 6.49913e+08, 6.50529e+08, 6.57703e+08, 7.264e+08" \
+            "7.40485e+06, 1.06266e+07, 2.21747e+07, 6.5907e+07, 2.48051e+08", \
+            "2.32414e+07, 2.4591e+07, 3.13388e+07, 6.82771e+07, 2.4805e+08", \
+            "6.56336e+07, 6.66966e+07, 7.13772e+07, 9.44209e+07, 2.52222e+08", \
+            "2.16745e+08, 2.17032e+08, 2.19211e+08, 2.35258e+08, 3.35846e+08", \
+            "6.4983e+08, 6.49914e+08, 6.5053e+08, 6.57702e+08, 7.26402e+08" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4.57412e+06, 5.99282e+06, 1.08636e+07, 2.85705e+07, 1.02645e+08", \
-            "6.10049e+06, 8.76137e+06, 1.56273e+07, 3.28217e+07, 1.06168e+08", \
-            "5.30907e+06, 8.79047e+06, 1.88584e+07, 4.48653e+07, 1.16658e+08", \
-            "99044.2, 4.04841e+06, 1.65447e+07, 5.46655e+07, 1.60896e+08", \
-            "-1.55814e+07, -1.15272e+07, 1.85697e+06, 4.72675e+07, 2.00111e+08" \
+            "4.57418e+06, 5.99286e+06, 1.08636e+07, 2.85702e+07, 1.02645e+08", \
+            "6.10049e+06, 8.76136e+06, 1.56273e+07, 3.28214e+07, 1.06168e+08", \
+            "5.30904e+06, 8.79048e+06, 1.88582e+07, 4.4865e+07, 1.16658e+08", \
+            "99914.7, 4.05034e+06, 1.65454e+07, 5.46644e+07, 1.60896e+08", \
+            "-1.55846e+07, -1.15208e+07, 1.85154e+06, 4.72609e+07, 2.00113e+08" \
           );
         }
         fall_transition (del_5x5) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "7.11392e+06, 9.592e+06, 1.9723e+07, 5.82691e+07, 2.19397e+08", \
-            "2.33076e+07, 2.47215e+07, 3.0278e+07, 6.18077e+07, 2.19398e+08", \
-            "6.57115e+07, 6.68207e+07, 7.16175e+07, 9.11353e+07, 2.26609e+08", \
-            "2.1682e+08, 2.17156e+08, 2.19505e+08, 2.36002e+08, 3.21578e+08", \
-            "6.49901e+08, 6.50032e+08, 6.50798e+08, 6.58601e+08, 7.29101e+08" \
+            "7.11409e+06, 9.59204e+06, 1.97227e+07, 5.82619e+07, 2.19399e+08", \
+            "2.33077e+07, 2.47216e+07, 3.0278e+07, 6.17969e+07, 2.19398e+08", \
+            "6.57094e+07, 6.682e+07, 7.16154e+07, 9.11341e+07, 2.26611e+08", \
+            "2.1682e+08, 2.17156e+08, 2.19504e+08, 2.36002e+08, 3.21579e+08", \
+            "6.49902e+08, 6.5003e+08, 6.50798e+08, 6.58602e+08, 7.29101e+08" \
           );
         }
       }
@@ -198,22 +199,22 @@ library (swalt_tt_025C_0v06) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "8.73661e-06, 1.02135e-05, 1.4365e-05, 3.11471e-05, 0.000100818", \
-            "1.2058e-05, 1.27077e-05, 1.52472e-05, 3.03353e-05, 9.9046e-05", \
-            "2.30973e-05, 2.31985e-05, 2.36526e-05, 3.37181e-05, 9.70189e-05", \
-            "6.33586e-05, 6.31315e-05, 6.19407e-05, 6.40905e-05, 0.000106521", \
-            "0.000179043, 0.000178724, 0.00017687, 0.000174168, 0.000186859" \
+            "8.44897e-06, 9.79369e-06, 1.446e-05, 3.11694e-05, 0.000100706", \
+            "1.17752e-05, 1.22931e-05, 1.53363e-05, 3.0356e-05, 9.89353e-05", \
+            "2.28124e-05, 2.27768e-05, 2.37514e-05, 3.37322e-05, 9.69053e-05", \
+            "6.30636e-05, 6.27106e-05, 6.20386e-05, 6.41112e-05, 0.000106413", \
+            "0.000178759, 0.000178296, 0.000176985, 0.000174185, 0.000186731" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-3.14567e-06, -6.18827e-06, -1.65137e-05, -5.24255e-05, -0.000203118", \
-            "1.14062e-07, -3.73554e-06, -1.55861e-05, -5.31815e-05, -0.000204844", \
-            "1.11128e-05, 6.67999e-06, -7.23821e-06, -4.97824e-05, -0.000206857", \
-            "5.13792e-05, 4.6629e-05, 3.10476e-05, -1.93728e-05, -0.000197241", \
-            "0.000167049, 0.000162198, 0.00014596, 9.07057e-05, -0.000116723" \
+            "-3.40247e-06, -6.43187e-06, -1.65215e-05, -5.27279e-05, -0.000203434", \
+            "-1.43938e-07, -3.98034e-06, -1.56011e-05, -5.34851e-05, -0.000205161", \
+            "1.08542e-05, 6.43519e-06, -7.25561e-06, -5.0095e-05, -0.000207177", \
+            "5.11164e-05, 4.63722e-05, 3.10356e-05, -1.96866e-05, -0.000197565", \
+            "0.000166797, 0.000161943, 0.000145966, 9.03883e-05, -0.000117068" \
           );
         }
       }
@@ -258,9 +259,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00338303;
-      rise_capacitance : 0.00338395;
-      fall_capacitance : 0.0033821;
+      capacitance : 0.00338339;
+      rise_capacitance : 0.00338557;
+      fall_capacitance : 0.00338122;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -321,18 +322,18 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00257067;
-      rise_capacitance : 0.00257882;
-      fall_capacitance : 0.00256252;
+      capacitance : 0.00257131;
+      rise_capacitance : 0.00257968;
+      fall_capacitance : 0.00256293;
       max_transition : 7.5e+08;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00267929;
-      rise_capacitance : 0.00268353;
-      fall_capacitance : 0.00267505;
+      capacitance : 0.00268014;
+      rise_capacitance : 0.002685;
+      fall_capacitance : 0.00267528;
       max_transition : 7.5e+08;
     }
     pin (Y) {
@@ -393,18 +394,18 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00297774;
-      rise_capacitance : 0.00298018;
-      fall_capacitance : 0.0029753;
+      capacitance : 0.00297883;
+      rise_capacitance : 0.00298163;
+      fall_capacitance : 0.00297602;
       max_transition : 7.5e+08;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00292863;
-      rise_capacitance : 0.0029225;
-      fall_capacitance : 0.00293475;
+      capacitance : 0.00292977;
+      rise_capacitance : 0.0029226;
+      fall_capacitance : 0.00293693;
       max_transition : 7.5e+08;
     }
     pin (Y) {
@@ -455,9 +456,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00320851;
-      rise_capacitance : 0.00320702;
-      fall_capacitance : 0.00321;
+      capacitance : 0.00320993;
+      rise_capacitance : 0.00320775;
+      fall_capacitance : 0.00321212;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -508,9 +509,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00299522;
-      rise_capacitance : 0.00300032;
-      fall_capacitance : 0.00299013;
+      capacitance : 0.00299648;
+      rise_capacitance : 0.00300143;
+      fall_capacitance : 0.00299153;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -561,9 +562,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.01478;
-      rise_capacitance : 0.0147563;
-      fall_capacitance : 0.0148037;
+      capacitance : 0.01479;
+      rise_capacitance : 0.0147647;
+      fall_capacitance : 0.0148153;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -614,9 +615,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00643292;
-      rise_capacitance : 0.00647332;
-      fall_capacitance : 0.00639252;
+      capacitance : 0.00643556;
+      rise_capacitance : 0.0064783;
+      fall_capacitance : 0.00639282;
       max_transition : 7.5e+08;
     }
     pin (Y) {

@@ -21,9 +21,10 @@
  *   at the output pin's max_capacitance (0.005, 0.02, 0.07, 0.25, 1 of it). An output
  *   pin's max_capacitance is the default, or lower where its slowest transition would reach max_transition
  *   first (the load where it does, from loads 0.05 and 0.1 pF, cut to 2 digits).
- * Input capacitance: charge from the input source / VDD over a full input rise and fall at input slew
- *   15000 ns and the pin's smallest load: along the pin's first arc; for a cell that does
- *   not switch, with the other inputs at 0 and the output starting in the level the function gives there.
+ * Input capacitance: charge from the input source / VDD over a full input rise and fall at the pin's
+ *   smallest load: along the pin's first arc at input slew 15000 ns; for a cell that does not
+ *   switch, at input slew 150000 ns (the operating range's edges), with the other inputs at 0 and the
+ *   output starting in the level the function gives there.
  * Leakage per state, supply side. Where a cell holds both output levels at an input state (a Schmitt
  *   trigger whose window is wider than the supply), one state per output level, the output named in when.
  * Area = width (FIXED_BBOX) x 4.08 um.
@@ -151,8 +152,8 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "2262.55, 3007.76, 5444.38, 14153.7, 50391.9", \
-            "4846.55, 5590.66, 8040.57, 16771, 53022.8", \
-            "11078.4, 12121.9, 14595.9, 23332.2, 59601.2", \
+            "4846.39, 5590.93, 8040.68, 16771.1, 53022.9", \
+            "11078.4, 12121.9, 14595.9, 23332.2, 59601.3", \
             "26919.4, 30232.7, 36367.3, 46383.9, 82657.5", \
             "56085, 65274.9, 82517.6, 108062, 148595" \
           );
@@ -162,8 +163,8 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "1596.17, 2530.64, 5667.62, 16962.8, 64017.9", \
-            "1602.52, 2530.51, 5667.15, 16962.4, 64017.9", \
-            "2995.52, 3362.03, 5758.12, 16962.8, 64017.9", \
+            "1602.2, 2530.49, 5667.15, 16962.3, 64017.8", \
+            "2995.49, 3362.01, 5758.12, 16962.8, 64017.9", \
             "9884.72, 10450.7, 11391, 17799.7, 64017.8", \
             "28195.6, 30017.7, 32545.5, 35485.6, 65034.4" \
           );
@@ -184,8 +185,8 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "673.341, 1069.6, 2395.78, 7174.9, 27071.5", \
-            "878.022, 1152.21, 2396.31, 7174.91, 27071.6", \
-            "2655.63, 2791.55, 3176.82, 7174.69, 27071.6", \
+            "878.021, 1152.21, 2396.31, 7174.91, 27071.5", \
+            "2655.63, 2791.55, 3176.82, 7174.7, 27071.6", \
             "9270.5, 9625.12, 10091.4, 10771.3, 27071.6", \
             "27191, 28650.2, 30317.1, 31472.6, 35152.9" \
           );
@@ -198,22 +199,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000472229, 0.000594917, 0.000999152, 0.00244049, 0.00844128", \
-            "0.000461912, 0.000585137, 0.000991916, 0.00243712, 0.00844037", \
-            "0.0004552, 0.000577988, 0.000984346, 0.00243085, 0.00843738", \
-            "0.00045336, 0.00057467, 0.000978029, 0.00242374, 0.00843208", \
-            "0.000466762, 0.000584637, 0.000982302, 0.00242135, 0.00842639" \
+            "0.000472231, 0.000594916, 0.000999151, 0.00244049, 0.00844128", \
+            "0.000461941, 0.000585153, 0.000991963, 0.00243711, 0.00844037", \
+            "0.000455201, 0.000577993, 0.000984348, 0.00243085, 0.00843738", \
+            "0.000453359, 0.000574668, 0.000978028, 0.00242374, 0.00843207", \
+            "0.000466761, 0.000584635, 0.0009823, 0.00242135, 0.00842639" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-8.27799e-05, -0.00020044, -0.000598059, -0.0020367, -0.00803633", \
-            "-9.33457e-05, -0.000209604, -0.000603929, -0.00203928, -0.00803731", \
-            "-9.98149e-05, -0.000216656, -0.000610817, -0.00204352, -0.00803881", \
-            "-0.000101811, -0.000220468, -0.00061686, -0.00205055, -0.00804279", \
-            "-8.72076e-05, -0.000209458, -0.000612178, -0.00205242, -0.00804777" \
+            "-8.27814e-05, -0.000200442, -0.00059806, -0.00203671, -0.00803634", \
+            "-9.33472e-05, -0.000209606, -0.00060393, -0.00203928, -0.00803731", \
+            "-9.98163e-05, -0.000216658, -0.000610818, -0.00204352, -0.00803881", \
+            "-0.000101813, -0.00022047, -0.000616861, -0.00205055, -0.00804279", \
+            "-8.72093e-05, -0.00020946, -0.000612179, -0.00205242, -0.00804777" \
           );
         }
       }
@@ -277,7 +278,7 @@ library (swalt_tt_025C_0v40) {
           values ( \
             "5651.9, 6058.46, 7337.96, 11758.2, 29889.5", \
             "8389.12, 8793.08, 10064.6, 14475.7, 32631.6", \
-            "15241.2, 15640.4, 16905.6, 21314.5, 39481", \
+            "15241.2, 15640.3, 16905.5, 21314.4, 39481", \
             "37638.4, 38069.2, 39350.8, 43710.7, 61837.2", \
             "85450.8, 86304.8, 88261.1, 93044.1, 111026" \
           );
@@ -286,7 +287,7 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1540.59, 2001.55, 3557.89, 9200.01, 32725.4", \
+            "1540.57, 2001.55, 3557.89, 9200.05, 32725.5", \
             "1540.92, 2001.57, 3557.98, 9201.05, 32725.7", \
             "1542.5, 2002.56, 3558.23, 9201.13, 32725.7", \
             "1976.87, 2355.67, 3746.74, 9229.01, 32725.7", \
@@ -297,8 +298,8 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "9443.16, 9726.46, 10443.5, 12427.4, 19935.7", \
-            "12012.8, 12295.1, 13010.6, 14993.8, 22510", \
+            "9444.68, 9726.79, 10443.3, 12427.4, 19935.7", \
+            "12012.7, 12295.1, 13010.7, 14993.8, 22510", \
             "18545.6, 18826.5, 19538.7, 21519.3, 29041.3", \
             "41439.5, 41744.3, 42479.1, 44465.1, 51988.6", \
             "93667.1, 94465, 96134.9, 99171.5, 107108" \
@@ -308,9 +309,9 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1570.47, 1743.99, 2328.55, 4571.03, 14453", \
-            "1571.53, 1742.8, 2330.46, 4571.68, 14454.1", \
-            "1574.26, 1749.4, 2332.88, 4572.71, 14453.9", \
+            "1572.36, 1743.63, 2329.97, 4571.29, 14453.2", \
+            "1571.29, 1742.46, 2330.34, 4571.66, 14454.1", \
+            "1574.26, 1749.4, 2332.88, 4572.71, 14454", \
             "1800.9, 1931.78, 2435.75, 4594.41, 14453.9", \
             "5329.44, 5391.55, 5609.72, 6919.47, 15445" \
           );
@@ -323,22 +324,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0008911, 0.00101906, 0.00143431, 0.00289512, 0.00889384", \
-            "0.000879607, 0.00100667, 0.00141896, 0.00287653, 0.00888418", \
-            "0.000856856, 0.000982457, 0.00139297, 0.00285001, 0.00886196", \
-            "0.000826936, 0.000952381, 0.00136277, 0.00282034, 0.00883501", \
-            "0.000817495, 0.000941361, 0.00134984, 0.00280285, 0.00882066" \
+            "0.000891405, 0.00101937, 0.00143461, 0.00289543, 0.00889411", \
+            "0.000879915, 0.00100697, 0.00141927, 0.00287685, 0.00888449", \
+            "0.000857151, 0.000982748, 0.00139326, 0.00285032, 0.00886222", \
+            "0.000827243, 0.000952681, 0.00136307, 0.00282066, 0.00883532", \
+            "0.000817825, 0.000941689, 0.00135017, 0.0028032, 0.00882097" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00135427, 0.00124279, 0.000859346, -0.000562243, -0.00656267", \
-            "0.00134189, 0.00123024, 0.000845924, -0.000576082, -0.00656954", \
-            "0.00132803, 0.00121489, 0.000827178, -0.000597609, -0.00658545", \
-            "0.00130228, 0.00118777, 0.000798788, -0.000625657, -0.00660891", \
-            "0.00129321, 0.00117703, 0.000785583, -0.000640192, -0.00662247" \
+            "0.00135433, 0.00124281, 0.000859369, -0.000562204, -0.00656261", \
+            "0.00134195, 0.0012303, 0.000845971, -0.000576035, -0.00656949", \
+            "0.00132808, 0.00121494, 0.000827223, -0.00059756, -0.0065854", \
+            "0.00130233, 0.00118782, 0.000798832, -0.000625608, -0.00660886", \
+            "0.00129327, 0.0011771, 0.000785647, -0.000640124, -0.00662241" \
           );
         }
       }
@@ -419,8 +420,8 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2627.04, 3369.18, 5804.12, 14513.2, 50750.9", \
-            "5198.79, 5944.67, 8397.86, 17131.8, 53383.9", \
+            "2627.42, 3368.57, 5804.07, 14513.2, 50750.9", \
+            "5198.86, 5944.13, 8397.88, 17131.8, 53383.9", \
             "11613.1, 12497.2, 14943.6, 23688.7, 59962.5", \
             "28587.4, 31382.7, 36954.3, 46727.8, 83012.9", \
             "60625.9, 68444.3, 84131.8, 108675, 148938" \
@@ -430,9 +431,9 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2011.08, 2945.59, 6082.11, 17377.3, 64432.1", \
-            "2010.64, 2945.81, 6082.88, 17377, 64432.1", \
-            "3098.87, 3581.54, 6132.93, 17376.8, 64432", \
+            "2013.32, 2945.68, 6082.22, 17377.3, 64432.1", \
+            "2011.03, 2945.8, 6082.62, 17377.2, 64432.1", \
+            "3098.88, 3581.55, 6132.93, 17376.8, 64432", \
             "10127.2, 10587.3, 11436, 18133, 64432", \
             "29112.3, 30502.2, 32692.6, 35514.2, 65401.9" \
           );
@@ -442,7 +443,7 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "2472.88, 3159.85, 5427.8, 13555.7, 47391.5", \
-            "4904.59, 5598.09, 7880.78, 16025.1, 49869.6", \
+            "4904.59, 5598.09, 7880.77, 16025.1, 49869.6", \
             "10793.6, 11736.4, 14071.4, 22214.8, 56068.8", \
             "25942.1, 28637.7, 34150.9, 44008.2, 77802.7", \
             "53861.4, 61281.9, 76231.3, 100222, 140112" \
@@ -453,10 +454,10 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "1836.61, 2691.43, 5551.75, 15852.3, 58762.2", \
-            "1849.21, 2691.32, 5551.43, 15851.6, 58762.1", \
-            "3197.34, 3595.22, 5745.49, 15851.6, 58762.1", \
+            "1849.22, 2691.32, 5551.43, 15851.5, 58762.1", \
+            "3197.43, 3595.17, 5745.5, 15851.6, 58762.1", \
             "9869.83, 10391.9, 11601.9, 17312.2, 58762.2", \
-            "28287.2, 29625, 31842.6, 35792.7, 61423.3" \
+            "28287.1, 29625, 31842.6, 35792.7, 61423.3" \
           );
         }
       }
@@ -467,22 +468,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000524117, 0.000646162, 0.00104974, 0.00249133, 0.0084921", \
-            "0.000511724, 0.000634962, 0.00104215, 0.00248817, 0.00849157", \
-            "0.000503424, 0.00062623, 0.00103266, 0.0024812, 0.00848859", \
-            "0.000500032, 0.000621294, 0.0010245, 0.00247185, 0.00848229", \
-            "0.000511348, 0.000629799, 0.00102817, 0.0024679, 0.00847464" \
+            "0.000524224, 0.00064616, 0.00104987, 0.00249129, 0.0084921", \
+            "0.000511737, 0.000634962, 0.00104202, 0.00248817, 0.00849157", \
+            "0.000503423, 0.000626228, 0.00103266, 0.0024812, 0.00848859", \
+            "0.000500031, 0.000621291, 0.0010245, 0.00247185, 0.00848228", \
+            "0.000511348, 0.000629795, 0.00102817, 0.0024679, 0.00847464" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-1.8377e-05, -0.000136773, -0.000534776, -0.00197353, -0.00797312", \
-            "-2.90893e-05, -0.000145965, -0.000540756, -0.00197623, -0.00797415", \
-            "-3.66325e-05, -0.000153734, -0.00054806, -0.00198071, -0.00797575", \
-            "-3.99366e-05, -0.000158565, -0.000554843, -0.00198827, -0.00798006", \
-            "-2.76033e-05, -0.000149231, -0.000551196, -0.00199084, -0.00798563" \
+            "-1.83846e-05, -0.00013678, -0.000534783, -0.00197354, -0.00797313", \
+            "-2.90968e-05, -0.000145972, -0.000540763, -0.00197623, -0.00797415", \
+            "-3.66387e-05, -0.00015374, -0.000548067, -0.00198072, -0.00797576", \
+            "-3.99446e-05, -0.000158573, -0.00055485, -0.00198827, -0.00798006", \
+            "-2.76116e-05, -0.000149239, -0.000551203, -0.00199085, -0.00798564" \
           );
         }
       }
@@ -495,7 +496,7 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "2920.27, 3675.2, 6144.2, 14913.5, 51225.5", \
-            "5511.11, 6271.73, 8752.52, 17536.2, 53856.6", \
+            "5511.08, 6271.69, 8752.48, 17536.2, 53856.6", \
             "12053.3, 12836.9, 15312.7, 24106.5, 60440.4", \
             "30299.2, 32635.5, 37629.9, 47160.3, 83503", \
             "66067.8, 72498.6, 86347, 109540, 149444" \
@@ -507,7 +508,7 @@ library (swalt_tt_025C_0v40) {
           values ( \
             "2217.38, 3164.17, 6331.07, 17679.3, 64814", \
             "2217.55, 3164.01, 6331.57, 17678.8, 64814", \
-            "2909.77, 3555, 6344.85, 17679.4, 64813.9", \
+            "2909.78, 3555.01, 6344.85, 17679.4, 64813.9", \
             "9130.75, 9826.12, 11011.3, 18307.5, 64814", \
             "26488.6, 28389.2, 31445.4, 35029.9, 65706.6" \
           );
@@ -519,8 +520,8 @@ library (swalt_tt_025C_0v40) {
             "2837.66, 3518.08, 5776.29, 13899, 47732.7", \
             "5564.76, 6249.36, 8514.87, 16644.7, 50482.3", \
             "12077, 12800.7, 15074.4, 23214, 57059.3", \
-            "30102.2, 32143.3, 36704.6, 45859, 79752.5", \
-            "64648.5, 70726.1, 83713.9, 105689, 144361" \
+            "30102.2, 32143.4, 36704.6, 45859, 79752.5", \
+            "64648.6, 70726.1, 83713.9, 105689, 144361" \
           );
         }
         fall_transition (del_5x5) {
@@ -528,10 +529,10 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "1838.59, 2691.28, 5551.58, 15851.7, 58762", \
-            "1837.84, 2691.37, 5551.38, 15851.9, 58762", \
+            "1837.83, 2691.37, 5551.38, 15851.9, 58762", \
             "2225.46, 2914.63, 5558.62, 15852.1, 58762", \
-            "6440.14, 7396.27, 9343.49, 16516.3, 58761.9", \
-            "19744.8, 21965, 25797.8, 31355.7, 60111.5" \
+            "6440.12, 7396.26, 9343.47, 16516.3, 58761.9", \
+            "19744.8, 21964.9, 25797.7, 31355.7, 60111.5" \
           );
         }
       }
@@ -542,22 +543,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000674401, 0.000794609, 0.00119696, 0.00263662, 0.00863651", \
-            "0.000666229, 0.000787319, 0.00119201, 0.00263426, 0.00863567", \
-            "0.000659264, 0.000780433, 0.00118532, 0.00262969, 0.00863361", \
-            "0.000655324, 0.000775938, 0.00117847, 0.00262323, 0.00862959", \
-            "0.000664027, 0.000782987, 0.00118192, 0.00262092, 0.00862494" \
+            "0.000674395, 0.000794607, 0.00119696, 0.00263662, 0.00863651", \
+            "0.000666219, 0.000787314, 0.001192, 0.00263426, 0.00863567", \
+            "0.000659258, 0.000780432, 0.00118532, 0.00262969, 0.00863361", \
+            "0.000655321, 0.000775936, 0.00117846, 0.00262322, 0.00862958", \
+            "0.000664024, 0.000782985, 0.00118192, 0.00262092, 0.00862494" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-2.23385e-05, -0.000141935, -0.000541189, -0.00198066, -0.00798052", \
-            "-2.69622e-05, -0.000145923, -0.000543886, -0.00198202, -0.00798118", \
-            "-3.05291e-05, -0.000149446, -0.000547096, -0.001984, -0.00798192", \
-            "-3.38233e-05, -0.000152858, -0.000550755, -0.00198759, -0.00798396", \
-            "-3.40824e-05, -0.000153569, -0.000552406, -0.00199032, -0.0079871" \
+            "-2.23463e-05, -0.000141942, -0.000541196, -0.00198067, -0.00798053", \
+            "-2.69706e-05, -0.00014593, -0.000543893, -0.00198203, -0.00798119", \
+            "-3.0537e-05, -0.000149453, -0.000547103, -0.001984, -0.00798192", \
+            "-3.38312e-05, -0.000152865, -0.000550763, -0.0019876, -0.00798397", \
+            "-3.40908e-05, -0.000153577, -0.000552414, -0.00199032, -0.0079871" \
           );
         }
       }
@@ -639,8 +640,8 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "5149.17, 6611.95, 11439.1, 28733.2, 100719", \
-            "7682.1, 9151.81, 14002.7, 31333.2, 103342", \
-            "13871.1, 15340.2, 20191.4, 37538.7, 109580", \
+            "7682.11, 9151.81, 14002.7, 31333.2, 103342", \
+            "13871.6, 15340.6, 20191.8, 37539.1, 109580", \
             "32724.8, 35356.6, 41456.1, 58857.6, 130941", \
             "69416.3, 76614.9, 91900.5, 119194, 191850" \
           );
@@ -649,9 +650,9 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "3797.36, 5594.74, 11604.2, 33239.6, 123383", \
+            "3797.37, 5594.74, 11604.2, 33239.6, 123383", \
             "3796.98, 5594.7, 11604.2, 33239.6, 123383", \
-            "3855.3, 5595.69, 11604.4, 33239.8, 123383", \
+            "3856.19, 5595.68, 11604.4, 33239.8, 123383", \
             "8052.21, 9391.26, 13337.4, 33239.8, 123383", \
             "23160.7, 25543.5, 30276.1, 41638.9, 123383" \
           );
@@ -660,7 +661,7 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "1550.91, 1860.44, 2870.56, 6460.67, 21336.1", \
+            "1550.91, 1860.43, 2870.56, 6460.67, 21336.1", \
             "4301.05, 4608.56, 5621.64, 9216.52, 24094.4", \
             "10508.5, 11170.6, 12518.8, 16110.3, 30992.3", \
             "26497.4, 28678.9, 33133.8, 40105.8, 55142.4", \
@@ -671,11 +672,11 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "902.209, 1298.42, 2632.01, 7424.78, 27343.6", \
+            "902.202, 1298.42, 2632.01, 7424.8, 27343.6", \
             "975.812, 1316.94, 2631.14, 7424.77, 27344.1", \
             "2503.38, 2659.36, 3219.54, 7423.96, 27343.6", \
-            "8617.51, 9088.49, 9763.78, 10731.6, 27343.8", \
-            "25855.1, 27347.5, 29417.6, 31084.9, 35196.8" \
+            "8617.5, 9088.49, 9763.78, 10731.6, 27343.8", \
+            "25855.1, 27347.5, 29417.6, 31084.8, 35196.8" \
           );
         }
       }
@@ -686,22 +687,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000586472, 0.00070799, 0.0011101, 0.00255188, 0.0085522", \
-            "0.000578023, 0.000700167, 0.00110436, 0.00254932, 0.00855163", \
-            "0.000571722, 0.000693733, 0.0010979, 0.00254426, 0.00854937", \
-            "0.000565764, 0.000687677, 0.00109129, 0.00253734, 0.00854438", \
-            "0.000565029, 0.000686036, 0.0010884, 0.00253242, 0.00853845" \
+            "0.000586467, 0.000707984, 0.00111009, 0.00255188, 0.0085522", \
+            "0.000578018, 0.000700161, 0.00110436, 0.00254932, 0.00855163", \
+            "0.000571825, 0.000693757, 0.00109793, 0.0025443, 0.00854941", \
+            "0.000565758, 0.000687671, 0.00109128, 0.00253734, 0.00854438", \
+            "0.000565023, 0.00068603, 0.0010884, 0.00253242, 0.00853844" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "2.59002e-05, -9.35432e-05, -0.000492462, -0.00193185, -0.00793177", \
-            "1.73188e-05, -0.000100609, -0.000497028, -0.00193408, -0.00793283", \
-            "9.94311e-06, -0.000107991, -0.000503289, -0.00193752, -0.00793403", \
-            "5.6166e-06, -0.000113288, -0.000510071, -0.00194405, -0.00793726", \
-            "1.57841e-05, -0.000105328, -0.000506843, -0.00194653, -0.00794177" \
+            "2.58976e-05, -9.35434e-05, -0.000492465, -0.00193185, -0.00793177", \
+            "1.73165e-05, -0.000100611, -0.000497031, -0.00193408, -0.00793284", \
+            "9.94047e-06, -0.000107992, -0.000503292, -0.00193752, -0.00793403", \
+            "5.61396e-06, -0.000113289, -0.000510074, -0.00194405, -0.00793727", \
+            "1.57812e-05, -0.00010533, -0.000506847, -0.00194653, -0.00794177" \
           );
         }
       }
@@ -713,20 +714,20 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4407.68, 5876.75, 10711.2, 28009.9, 99997.9", \
-            "6673.07, 8148.66, 13009.9, 30351.2, 102367", \
+            "4408.25, 5877.05, 10711.2, 28009.9, 99997.9", \
+            "6672.8, 8148.46, 13009.8, 30351.1, 102367", \
             "12581.6, 14040.9, 18887, 36239.5, 108290", \
             "29503.1, 32726.5, 39648.5, 57031.5, 129069", \
-            "61474.1, 69761.9, 86866.8, 116172, 188636" \
+            "61474, 69761.8, 86866.8, 116172, 188636" \
           );
         }
         rise_transition (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "3796.94, 5594.56, 11604.4, 33239.8, 123383", \
-            "3798.01, 5594.55, 11604.4, 33239.8, 123383", \
-            "4354.18, 5808.94, 11604.6, 33239.8, 123383", \
+            "3798.02, 5594.57, 11604.4, 33239.5, 123383", \
+            "3797.12, 5594.57, 11604.4, 33239.8, 123383", \
+            "4354.66, 5808.93, 11604.6, 33239.8, 123383", \
             "11116, 12038.3, 14820.6, 33263.4, 123383", \
             "30028.4, 31946, 35715.5, 44723.8, 123383" \
           );
@@ -746,9 +747,9 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "836.41, 1233.28, 2559.68, 7336.99, 27234.8", \
+            "836.41, 1233.28, 2559.68, 7337, 27234.8", \
             "977.222, 1284.97, 2559.78, 7335.86, 27234.6", \
-            "2726.19, 2831.98, 3260.74, 7337.26, 27234.3", \
+            "2726.2, 2831.99, 3260.75, 7337.27, 27234.3", \
             "9479.19, 9740.7, 10128, 10827.7, 27234.5", \
             "28028.5, 29095.5, 30457.4, 31502.4, 35236.5" \
           );
@@ -761,22 +762,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.000567826, 0.000689786, 0.0010924, 0.00253447, 0.00853493", \
-            "0.000557837, 0.000680462, 0.00108553, 0.00253131, 0.00853416", \
-            "0.00055118, 0.000673352, 0.00107811, 0.00252547, 0.00853156", \
-            "0.000547934, 0.000669165, 0.00107194, 0.00251804, 0.00852597", \
-            "0.000559595, 0.000677949, 0.00107595, 0.00251589, 0.00852018" \
+            "0.000567839, 0.000689777, 0.0010924, 0.00253447, 0.00853493", \
+            "0.000557814, 0.000680448, 0.00108551, 0.00253131, 0.00853416", \
+            "0.000551179, 0.000673346, 0.00107811, 0.00252547, 0.00853156", \
+            "0.000547929, 0.000669159, 0.00107194, 0.00251804, 0.00852596", \
+            "0.000559589, 0.000677939, 0.00107596, 0.00251589, 0.00852018" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "-7.54353e-05, -0.000193904, -0.000592126, -0.00203097, -0.00803066", \
-            "-8.58407e-05, -0.000202415, -0.000597215, -0.002033, -0.00803128", \
-            "-9.34585e-05, -0.000210457, -0.000604452, -0.00203701, -0.00803259", \
-            "-9.65996e-05, -0.000215294, -0.000611596, -0.00204461, -0.00803641", \
-            "-8.37951e-05, -0.00020561, -0.000607804, -0.00204759, -0.00804193" \
+            "-7.54371e-05, -0.000193909, -0.00059213, -0.00203097, -0.00803066", \
+            "-8.58429e-05, -0.000202419, -0.00059722, -0.00203301, -0.00803129", \
+            "-9.34604e-05, -0.000210461, -0.000604457, -0.00203701, -0.0080326", \
+            "-9.66019e-05, -0.000215299, -0.000611601, -0.00204462, -0.00803642", \
+            "-8.3798e-05, -0.000205615, -0.00060781, -0.0020476, -0.00804193" \
           );
         }
       }
@@ -831,9 +832,9 @@ library (swalt_tt_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00304965;
-      rise_capacitance : 0.00304948;
-      fall_capacitance : 0.00304983;
+      capacitance : 0.00304974;
+      rise_capacitance : 0.0030497;
+      fall_capacitance : 0.00304977;
       max_transition : 150000;
     }
     pin (X) {
@@ -889,9 +890,9 @@ library (swalt_tt_025C_0v40) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00288835;
-      rise_capacitance : 0.00297155;
-      fall_capacitance : 0.00280515;
+      capacitance : 0.00289052;
+      rise_capacitance : 0.0029758;
+      fall_capacitance : 0.00280525;
       max_transition : 150000;
     }
     pin (X) {
@@ -959,7 +960,7 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "7569.2, 8185.83, 10465.4, 19044.4, 55441.2", \
+            "7567.85, 8184.52, 10464.3, 19043.3, 55440", \
             "10061.5, 10733.8, 13098.3, 21831.1, 58386.9", \
             "17106.9, 17768.3, 20106.7, 28835.8, 65496.5", \
             "40499.9, 40935.8, 42856, 51206.2, 87765.1", \
@@ -970,9 +971,9 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "4758.86, 5698.12, 8837.76, 20148.3, 67274.6", \
+            "4758.79, 5698.23, 8837.76, 20148.4, 67274.6", \
             "4758.85, 5698.11, 8837.85, 20148.2, 67274.6", \
-            "4758.99, 5698.19, 8837.93, 20148.1, 67274.6", \
+            "4758.98, 5698.17, 8837.92, 20148.2, 67274.6", \
             "4752.46, 5693.37, 8828.64, 20149, 67274.5", \
             "4948.13, 5888.42, 9015.29, 20251.4, 67276.9" \
           );
@@ -983,7 +984,7 @@ library (swalt_tt_025C_0v40) {
           values ( \
             "34781.6, 29615.1, 15620, 13997.9, 29682.8", \
             "37290.9, 33663.2, 21399.7, 17636, 32742.9", \
-            "41757.4, 38097.3, 28334.3, 25517.5, 40476", \
+            "41757, 38096.9, 28334.1, 25517.5, 40476", \
             "62124.9, 59151.4, 53374, 52501.2, 67508.1", \
             "133911, 132647, 130495, 130638, 144751" \
           );
@@ -993,8 +994,8 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "2227.12, 2625.91, 3950.78, 8749.32, 28774", \
-            "2227.6, 2623.2, 3951.52, 8750.89, 28773.3", \
-            "2227.78, 2622.71, 3951.93, 8751.44, 28773.8", \
+            "2227.58, 2623.2, 3951.52, 8750.89, 28773.3", \
+            "2227.78, 2622.71, 3951.92, 8751.44, 28773.8", \
             "2228.02, 2623.37, 3950.76, 8747.98, 28773.4", \
             "2228.99, 2623.1, 3948.09, 8746.99, 28773.2" \
           );
@@ -1007,22 +1008,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00224937, 0.00213799, 0.00227459, 0.00374349, 0.0108774", \
-            "0.00200013, 0.00198964, 0.00225323, 0.00382878, 0.0110213", \
-            "0.00257577, 0.00256787, 0.00281573, 0.00436918, 0.0115795", \
-            "0.00480869, 0.00470362, 0.00476218, 0.00612989, 0.0132701", \
-            "0.00953195, 0.00936234, 0.00921366, 0.010286, 0.0173434" \
+            "0.00224834, 0.00213727, 0.00227431, 0.00374354, 0.0108776", \
+            "0.00200058, 0.0019901, 0.00225369, 0.00382927, 0.0110218", \
+            "0.00257623, 0.00256833, 0.00281617, 0.00436963, 0.01158", \
+            "0.0048091, 0.00470407, 0.00476262, 0.00613033, 0.0132705", \
+            "0.00953248, 0.00936283, 0.00921414, 0.0102866, 0.0173439" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.0254188, 0.0210004, 0.00917115, 0.003928, -0.00123048", \
-            "0.0253343, 0.0221143, 0.0115546, 0.00469337, -0.000897487", \
-            "0.0237441, 0.0205278, 0.0119139, 0.00575445, 4.18074e-05", \
-            "0.0219547, 0.0193137, 0.0137762, 0.00904309, 0.00333709", \
-            "0.0273592, 0.0260352, 0.0232105, 0.0191869, 0.0129014" \
+            "0.0254195, 0.0210011, 0.0091718, 0.00392869, -0.00123019", \
+            "0.0253349, 0.022115, 0.0115553, 0.00469402, -0.000897192", \
+            "0.0237445, 0.0205282, 0.0119144, 0.00575511, 4.20646e-05", \
+            "0.0219553, 0.0193143, 0.0137769, 0.00904375, 0.00333738", \
+            "0.0273599, 0.0260359, 0.0232112, 0.0191876, 0.0129018" \
           );
         }
       }
@@ -1084,9 +1085,9 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "14960.9, 16531.9, 22070, 42751.1, 129836", \
-            "17151.6, 18843.1, 24570.4, 45417.8, 132587", \
-            "23275.3, 25034, 30904.6, 51955.5, 139280", \
+            "14960.9, 16531.8, 22069.9, 42751, 129836", \
+            "17151.5, 18843, 24570.3, 45417.6, 132587", \
+            "23275.2, 25034.1, 30904.7, 51955.4, 139280", \
             "47695.6, 49506.1, 55471.8, 76682.4, 164259", \
             "116670, 119478, 126780, 148937, 237075" \
           );
@@ -1095,22 +1096,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "8808.04, 10630.2, 16726.7, 38745.2, 130680", \
-            "8830.12, 10655.5, 16753.6, 38773.7, 130704", \
-            "8846.34, 10671.9, 16770.5, 38792.5, 130722", \
+            "8807.27, 10630.8, 16726.9, 38745.2, 130680", \
+            "8831.42, 10653.8, 16754, 38773.6, 130704", \
+            "8845.42, 10672.2, 16771.1, 38792.5, 130722", \
             "8860.6, 10688.3, 16789.8, 38812.5, 130741", \
-            "12739.5, 13790.9, 17966.6, 38829.8, 130758" \
+            "12739.6, 13790.9, 17966.6, 38829.8, 130758" \
           );
         }
         cell_fall (del_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "6850.48, 7626.91, 10263.1, 19892.2, 60205.5", \
-            "9485.7, 10295.6, 12984.6, 22658.1, 62994.3", \
-            "16367, 17203.4, 19946.7, 29687, 70065.1", \
-            "41513.2, 42455.7, 45406.2, 55394.2, 95935.2", \
-            "106136, 108854, 115465, 128631, 170240" \
+            "6850.49, 7626.93, 10263.1, 19892.2, 60205.5", \
+            "9485.76, 10295.7, 12984.6, 22658.1, 62994.2", \
+            "16367, 17203.4, 19946.7, 29687, 70065.2", \
+            "41513.2, 42455.8, 45406.3, 55394.2, 95935.3", \
+            "106137, 108854, 115465, 128631, 170240" \
           );
         }
         fall_transition (del_5x5) {
@@ -1118,10 +1119,10 @@ library (swalt_tt_025C_0v40) {
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
             "4217.92, 5082.71, 7970.14, 18402, 61938.8", \
-            "4223.66, 5084.71, 7973.04, 18406.4, 61944.7", \
+            "4223.65, 5084.66, 7973.09, 18406.4, 61944.7", \
             "4225.15, 5086.81, 7976.07, 18408.7, 61948.9", \
-            "4741.28, 5381.06, 7980.48, 18412.2, 61952.5", \
-            "10884, 11490.8, 13126.3, 19342.8, 61955.1" \
+            "4741.25, 5381.04, 7980.47, 18412.2, 61952.5", \
+            "10883.9, 11490.7, 13126.2, 19342.8, 61955.1" \
           );
         }
       }
@@ -1132,22 +1133,22 @@ library (swalt_tt_025C_0v40) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00198783, 0.00212987, 0.00264847, 0.00462794, 0.013003", \
-            "0.0019184, 0.00207648, 0.00261946, 0.00461876, 0.0130033", \
-            "0.00184861, 0.00201604, 0.00257827, 0.00460329, 0.0130064", \
-            "0.00203154, 0.00220631, 0.00278197, 0.00482798, 0.0132619", \
-            "0.00261022, 0.00283551, 0.00352429, 0.0057078, 0.0142189" \
+            "0.00198784, 0.0021299, 0.0026485, 0.00462798, 0.013003", \
+            "0.00191833, 0.00207646, 0.00261947, 0.00461876, 0.0130033", \
+            "0.00184862, 0.00201608, 0.00257832, 0.00460333, 0.0130064", \
+            "0.00203156, 0.00220634, 0.00278199, 0.00482801, 0.013262", \
+            "0.00261023, 0.00283554, 0.00352432, 0.00570784, 0.014219" \
           );
         }
         fall_power (pwr_5x5) {
           index_1 ("1000, 5000, 15000, 50000, 150000");
           index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
           values ( \
-            "0.00078003, 0.000691447, 0.00041421, -0.000537552, -0.00444366", \
-            "0.000739439, 0.000659865, 0.000396538, -0.00054362, -0.00444451", \
-            "0.00073396, 0.000662154, 0.000414468, -0.000507704, -0.0043981", \
-            "0.00105584, 0.00101639, 0.000833388, -1.58336e-05, -0.00386047", \
-            "0.00168467, 0.00172758, 0.00176048, 0.00132853, -0.00217994" \
+            "0.000780073, 0.00069149, 0.00041425, -0.000537513, -0.00444361", \
+            "0.000739478, 0.000659903, 0.000396566, -0.000543589, -0.00444446", \
+            "0.000734003, 0.000662204, 0.000414512, -0.000507658, -0.00439805", \
+            "0.00105588, 0.00101645, 0.000833435, -1.57832e-05, -0.00386041", \
+            "0.00168474, 0.00172766, 0.00176054, 0.00132859, -0.00217986" \
           );
         }
       }

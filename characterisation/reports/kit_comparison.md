@@ -24,7 +24,7 @@ Made by `make kit-comparison` (characterisation/kitcmp.py, kitreport.py; records
 | FO4 delay, mean | 0.2 V | 1.40 ms | 3.25 ms | 0.431 |
 | energy per transition (cycle / 2) | 0.2 V | 516 aJ | 418 aJ | 1.24 |
 |   of it without the static power | 0.2 V | 285 aJ | 170 aJ | 1.68 |
-| leakage (mean over A = 0, 1) | 0.2 V | 1.44 fW | 1.50 fW | 0.955 |
+| leakage (mean over A = 0, 1) | 0.2 V | 1.44 fW | 1.50 fW | 0.956 |
 
 At 0.4 and 0.2 V the kit's pull-up is its hvt PMOS, which draws 2.6 to 4.1 times as much current in the older ngspice models as in `combined` (the models section below): its figures and the ratios there are those of `combined`.
 
@@ -116,10 +116,10 @@ At 0.2 and 0.4 V the kit's hvt PMOS (at its W/L) draws 2.6 to 4.1 times as much 
 The mean of the rise and fall FO4 delays must lie within 20 % of the mean the file gives at the same input transitions and load (each table read bilinearly at the transition measured at the cell's input and the load 4 x the file's capacitance of the cell's input for that edge, rise_capacitance for the output rising, fall_capacitance for falling; no wiring, the bench has none). The kit's cells against its tt_025C_1v80 file; ours against views/lib at every supply a file is there for. Each edge's ratio is given beside the mean's.
 
 - swalt_inv_1 at 1.8 V against swalt_tt_025C_1v80.lib: rise 199 ps against 199 ps (1.00), fall 132 ps against 130 ps (1.02), at input transitions 64.1 ps / 207 ps and loads 17.2 fF / 17.2 fF; mean 1.01: pass (gate 0.8 to 1.2)
+- swalt_inv_1 at 0.4 V against swalt_tt_025C_0v40.lib: rise 8.97 µs against 9.86 µs (0.910), fall 9.34 µs against 8.20 µs (1.14), at input transitions 4.22 µs / 7.68 µs and loads 11.8 fF / 11.8 fF; mean 1.01: pass (gate 0.8 to 1.2)
+- swalt_inv_1 at 0.2 V against swalt_tt_025C_0v20.lib: rise 1.45 ms against 1.69 ms (0.861), fall 1.34 ms against 1.54 ms (0.871), at input transitions 1.72 ms / 1.74 ms and loads 11.8 fF / 11.8 fF; mean 0.866: pass (gate 0.8 to 1.2)
 - sky130_fd_sc_hd__inv_1 at 1.8 V against sky130_fd_sc_hd__tt_025C_1v80.lib: rise 118 ps against 89.6 ps (1.32), fall 82.9 ps against 83.3 ps (0.996), at input transitions 50.7 ps / 121 ps and loads 9.56 fF / 8.86 fF; mean 1.17: pass (gate 0.8 to 1.2)
-- swalt_inv_1 at 0.4 V: views/lib/swalt_tt_025C_0v40.lib is not there yet; checked once it is.
-- swalt_inv_1 at 0.2 V: views/lib/swalt_tt_025C_0v20.lib is not there yet; checked once it is.
 - swalt_buf_2 at 1.8 V against swalt_tt_025C_1v80.lib: rise 216 ps against 217 ps (0.995), fall 215 ps against 212 ps (1.02), at input transitions 136 ps / 59.7 ps and loads 19.2 fF / 19.2 fF; mean 1.00: pass (gate 0.8 to 1.2)
+- swalt_buf_2 at 0.4 V against swalt_tt_025C_0v40.lib: rise 12.8 µs against 11.6 µs (1.10), fall 12.8 µs against 12.4 µs (1.04), at input transitions 4.86 µs / 2.82 µs and loads 13.8 fF / 13.7 fF; mean 1.07: pass (gate 0.8 to 1.2)
+- swalt_buf_2 at 0.2 V against swalt_tt_025C_0v20.lib: rise 1.66 ms against 1.60 ms (1.04), fall 1.67 ms against 1.62 ms (1.03), at input transitions 691 µs / 634 µs and loads 13.8 fF / 13.8 fF; mean 1.04: pass (gate 0.8 to 1.2)
 - sky130_fd_sc_hd__buf_2 at 1.8 V against sky130_fd_sc_hd__tt_025C_1v80.lib: rise 125 ps against 112 ps (1.12), fall 145 ps against 122 ps (1.19), at input transitions 56.2 ps / 38.9 ps and loads 7.23 fF / 6.59 fF; mean 1.15: pass (gate 0.8 to 1.2)
-- swalt_buf_2 at 0.4 V: views/lib/swalt_tt_025C_0v40.lib is not there yet; checked once it is.
-- swalt_buf_2 at 0.2 V: views/lib/swalt_tt_025C_0v20.lib is not there yet; checked once it is.
