@@ -98,6 +98,40 @@ def table(timing_group, name):
     return numbers(t.attr("values"))
 
 
+class TableError(ValueError):
+    pass
+
+
+def indices(tbl, templates, what):
+    """index_1, index_2 of a table group: its own, else its template's (Liberty's rule); templates:
+    {template name: {attribute: value}}."""
+    tmpl = templates.get(tbl.args[0] if tbl.args else None, {})
+    out = []
+    for k in ("index_1", "index_2"):
+        own = [v for n, v in tbl.attrs if n == k]
+        if len(own) > 1:
+            raise TableError(f"{what}: {k} given {len(own)} times")
+        v = own[0] if own else tmpl.get(k)
+        if v is None:
+            raise TableError(f"{what}: no {k}, in the table or its template {tbl.args}")
+        out.append(numbers(v)[0])
+    return out
+
+
+def point(group, name, templates, i, j, what):
+    """(value, index_1[i], index_2[j]) of the one table `name` inside `group`, in the file's units."""
+    tbls = group.find(name)
+    if len(tbls) != 1:
+        raise TableError(f"{what}: {len(tbls)} {name} tables")
+    i1, i2 = indices(tbls[0], templates, f"{what} {name}")
+    vals = numbers(tbls[0].attr("values"))
+    if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
+        raise TableError(f"{what} {name}: values are not {len(i1)} x {len(i2)} (index_1 x index_2)")
+    if len(i1) <= i or len(i2) <= j:
+        raise TableError(f"{what} {name}: table smaller than the point [{i}][{j}]")
+    return vals[i][j], i1[i], i2[j]
+
+
 def flatten(g, path=""):
     """Every attribute as (path, value) with the group path; equal groups are told apart by position."""
     here = f"{path}/{g.kind}({','.join(g.args)})" if g.kind else ""

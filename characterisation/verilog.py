@@ -77,33 +77,12 @@ class LibCell:
         self.name, self.arcs, self.noswitch, self.dont_use, self.functions = name, arcs, noswitch, dont_use, functions
 
 
-def _indices(tbl, templates, what):
-    """index_1, index_2 of a table: its own, else its template's (Liberty's rule)."""
-    tmpl = templates.get(tbl.args[0] if tbl.args else None, {})
-    out = []
-    for k in ("index_1", "index_2"):
-        own = [v for n, v in tbl.attrs if n == k]
-        if len(own) > 1:
-            raise VerilogError(f"{what}: {k} given {len(own)} times")
-        v = own[0] if own else tmpl.get(k)
-        if v is None:
-            raise VerilogError(f"{what}: no {k}, in the table or its template {tbl.args}")
-        out.append(libparse.numbers(v)[0])
-    return out
-
-
 def _point(t, name, templates, what):
     """(value ns, slew ns, load pF) of table `name` of timing group t at [SLEW_I][LOAD_I]."""
-    tbls = t.find(name)
-    if len(tbls) != 1:
-        raise VerilogError(f"{what}: {len(tbls)} {name} tables")
-    i1, i2 = _indices(tbls[0], templates, f"{what} {name}")
-    vals = libparse.numbers(tbls[0].attr("values"))
-    if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
-        raise VerilogError(f"{what} {name}: values are not {len(i1)} x {len(i2)} (index_1 x index_2)")
-    if len(i1) <= SLEW_I or len(i2) <= LOAD_I:
-        raise VerilogError(f"{what} {name}: table smaller than the point [{SLEW_I}][{LOAD_I}]")
-    return vals[SLEW_I][LOAD_I], i1[SLEW_I], i2[LOAD_I]
+    try:
+        return libparse.point(t, name, templates, SLEW_I, LOAD_I, what)
+    except libparse.TableError as e:
+        raise VerilogError(str(e)) from None
 
 
 def liberty(lib_path):

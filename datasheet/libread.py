@@ -39,29 +39,12 @@ def units(lib, path):
     return {"time": t, "cap": c, "leak": w, "energy": c * v * v, "volt": v}
 
 
-def _indices(tbl, templates, what):
-    tmpl = templates.get(tbl.args[0] if tbl.args else None, {})
-    out = []
-    for k in ("index_1", "index_2"):
-        own = [v for n, v in tbl.attrs if n == k]
-        v = own[0] if len(own) == 1 else tmpl.get(k)
-        if len(own) > 1 or v is None:
-            raise LibError(f"{what}: {k} given {len(own)} times, and {'a' if v else 'no'} template index")
-        out.append(libparse.numbers(v)[0])
-    return out
-
-
 def _point(group, name, templates, what):
     """(value, slew, load) of table `name` at [SLEW_I][LOAD_I], in the file's units."""
-    tbls = group.find(name)
-    if len(tbls) != 1:
-        raise LibError(f"{what}: {len(tbls)} {name} tables")
-    i1, i2 = _indices(tbls[0], templates, f"{what} {name}")
-    vals = libparse.numbers(tbls[0].attr("values"))
-    if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals) or len(i1) <= SLEW_I or len(i2) <= LOAD_I:
-        raise LibError(f"{what} {name}: {len(vals)} rows for index_1 of {len(i1)}, index_2 of {len(i2)}; "
-                       f"the point [{SLEW_I}][{LOAD_I}] must lie inside")
-    return vals[SLEW_I][LOAD_I], i1[SLEW_I], i2[LOAD_I]
+    try:
+        return libparse.point(group, name, templates, SLEW_I, LOAD_I, what)
+    except libparse.TableError as e:
+        raise LibError(str(e)) from None
 
 
 def _arcs(cell, u, templates, path):
