@@ -23,7 +23,7 @@ import time
 
 import celltable
 from common import OPTIONS, OPTIONS_HELD, OPTIONS_LEAK, BLOCK_CORNERS, CORNERS, CharError, cell_width, header, \
-    instance, run_all, subckt_ports, template, tran_options
+    instance, ns, read_scale, run_all, subckt_ports, template, tran_options
 
 # Design limits the library states (default_max_*), the project's own values: a test compares them with
 # the spec's [limits]; they are not read from the spec here.
@@ -74,13 +74,6 @@ class Times:
         self.range_hold = x(RANGE_HOLD_NS)
         self.max_step = x(MAX_STEP_NS)
         self.t0 = x(T0_NS)
-
-
-def ns(t, digits=6):
-    """A time in ns as a SPICE number: `<t>n`, or in seconds where that would need an exponent (ngspice
-    misreads an exponent followed by a scale suffix: 4.52e+06n ended a transient at 1.5 ms)."""
-    s = f"{t:.{digits}g}"
-    return f"{s}n" if "e" not in s else f"{t * 1e-9:.{digits}g}"
 
 
 def ramp(slew):
@@ -638,17 +631,6 @@ def _leak_of(leak, cell, arc, rel_level):
     """Leakage (nW) of the input state the arc leaves after its related input reaches rel_level."""
     st = {p: (rel_level if p == arc.rel else arc.side[p]) for p in cell.inputs}
     return leak[state_text(st)]
-
-
-def read_scale(path, corner):
-    """The time scale timescale.py wrote for `corner`."""
-    try:
-        d = json.loads(pathlib.Path(path).read_text())
-    except (OSError, ValueError) as e:
-        raise CharError(f"time scale {path}: {e}") from None
-    if d.get("corner") != corner or not isinstance(d.get("scale"), (int, float)):
-        raise CharError(f"time scale {path}: not a scale for {corner} ({d.get('corner')!r}, {d.get('scale')!r})")
-    return float(d["scale"])
 
 
 def main():

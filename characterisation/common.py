@@ -100,6 +100,25 @@ def header(corner, netlist, title, options=OPTIONS):
             f".temp {temp:g}\n.option {options}\n")
 
 
+def ns(t, digits=6):
+    """A time in ns as a SPICE number: `<t>n`, or in seconds where that would need an exponent (ngspice
+    misreads an exponent followed by a scale suffix: 4.52e+06n ended a transient at 1.5 ms)."""
+    s = f"{t:.{digits}g}"
+    return f"{s}n" if "e" not in s else f"{t * 1e-9:.{digits}g}"
+
+
+def read_scale(path, corner):
+    """The time scale timescale.py wrote for `corner` (its JSON file)."""
+    import json
+    try:
+        d = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise CharError(f"time scale {path}: {e}") from None
+    if d.get("corner") != corner or not isinstance(d.get("scale"), (int, float)) or not d["scale"] > 0:
+        raise CharError(f"time scale {path}: not a scale for {corner} ({d.get('corner')!r}, {d.get('scale')!r})")
+    return float(d["scale"])
+
+
 def template(name, **kw):
     return string.Template((TEMPLATES / name).read_text()).substitute(**kw)
 

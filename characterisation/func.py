@@ -35,7 +35,8 @@ import time
 import celltable
 import libparse
 import common
-from common import OPTIONS, BLOCK_CORNERS, CORNERS, CharError, header, run_all, template, tran_options
+from common import OPTIONS, BLOCK_CORNERS, CORNERS, CharError, header, ns, read_scale, run_all, template, \
+    tran_options
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VLOW = 0.350          # V: default low supply of the sweep (--vlow / make VLOW=); below both Vth.
@@ -284,13 +285,6 @@ def instance(name, cell, ports, conn):
     return common.instance(name, ports, dict(RAILS, **conn), cell.name)
 
 
-def ns(t):
-    """A time in ns as a SPICE number, in seconds where `<t>n` would need an exponent (ngspice misreads
-    an exponent followed by a scale suffix)."""
-    s = f"{t:g}"
-    return f"{s}n" if "e" not in s else f"{t * 1e-9:g}"
-
-
 def logic_job(corner, cell, netlist, ports, rundir, seq, scale=1.0):
     """One deck: a copy of the cell per combination for the DC operating point, one copy for the transient
     (its times x `scale`, the corner's time scale). Returns (job, points): points (kind, label, measurement
@@ -376,15 +370,7 @@ def time_scale(a, corner):
         return 1.0
     if not a.timescale_dir:
         raise CharError(f"{corner} is a low-supply corner: its time scale is needed (--timescale-dir)")
-    import json
-    path = pathlib.Path(a.timescale_dir) / f"{corner}.json"
-    try:
-        d = json.loads(path.read_text())
-    except (OSError, ValueError) as e:
-        raise CharError(f"time scale {path}: {e}") from None
-    if d.get("corner") != corner or not isinstance(d.get("scale"), (int, float)) or not d["scale"] > 0:
-        raise CharError(f"time scale {path}: no scale for {corner}")
-    return float(d["scale"])
+    return read_scale(pathlib.Path(a.timescale_dir) / f"{corner}.json", corner)
 
 
 def check_cell(a, cell, corners, libs, lines, data):

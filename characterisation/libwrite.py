@@ -13,7 +13,7 @@ import time
 
 import celltable
 import char
-from common import BLOCK_CORNERS, CORNERS, CharError, cell_width
+from common import BLOCK_CORNERS, CORNERS, CharError, cell_width, read_scale
 
 
 def _fmt(x):
@@ -225,7 +225,7 @@ def liberty(corner, fragdir, magdir, scale_path):
     from rules import Rules
     height = Rules()["cell.height"]
     table = celltable.load()
-    tm = char.Times(char.read_scale(scale_path, corner))
+    tm = char.Times(read_scale(scale_path, corner))
     scale = json.loads(pathlib.Path(scale_path).read_text())
     frags, body, netlists, inputs = {}, [], [], [pathlib.Path(scale_path)]
     for name, cell in table.items():
