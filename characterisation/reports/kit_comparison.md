@@ -68,7 +68,7 @@ Bench figures (the report's bench section defines them):
 |---|---|---|---|---|
 | 1.8 V | 5.76 ns | 136 ps / 59.7 ps; 56.2 ps / 38.9 ps | 19.2 fF; 7.69 fF | < 0.01 %; < 0.01 % |
 | 0.4 V | 1.39 ms | 4.86 µs / 2.82 µs; 10.4 µs / 3.35 µs | 13.7 fF; 5.93 fF | 0.30 %; 0.65 % |
-| 0.2 V | 321 ms | 691 µs / 634 µs; 2.45 ms / 842 µs | 13.8 fF; 5.89 fF | 54 %; 68 % |
+| 0.2 V | 321 ms | 691 µs / 634 µs; 2.45 ms / 843 µs | 13.8 fF; 5.89 fF | 54 %; 68 % |
 
 ## The models: the kit's hvt PMOS in the combined and the older model sets
 
