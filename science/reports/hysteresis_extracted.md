@@ -23,7 +23,7 @@ RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, 
 | swalt_tist_k5 | 57.5 | 57.25 | +0.25 | 58.75 | 46.6 | stuck | stuck | 65.5..250 |
 | swalt_tist_k1 | 66.75 | 66.5 | +0.25 | 68 | 54.9 | 51.0 | stuck | 119.75..250 |
 | swalt_tist_k1o5 | 89.25 | 88.75 | +0.50 | 90.25 | 75.1 | 4.1 | 78.0 | - |
-| swalt_st6 | 120 | 119.5 | +0.50 | 118 | 74.7 | amplifier | 30.4 | - |
+| swalt_st6 | 120 | 119.25 | +0.75 | 118 | 74.7 | amplifier | 30.4 | - |
 | swalt_inv_1 | none | none | - | none | - | amplifier | amplifier | - |
 
 Acceptance on the extracted sweep (K5 < K1 < K1/5, st6 above K5, no hysteresis on swalt_inv_1): PASS
@@ -38,8 +38,8 @@ RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, 
 |---|---|---|---|---|---|---|---|---|
 | swalt_tist_k5 | 55.25 | 55.25 | +0.00 | 55.5 | 46.2 | stuck | stuck | 63.75..250 |
 | swalt_tist_k1 | 64.75 | 64.75 | +0.00 | 65 | 54.4 | 52.6 | stuck | 124..250 |
-| swalt_tist_k1o5 | 87.25 | 87.25 | +0.00 | 87.75 | 74.5 | 5.7 | 76.4 | - |
-| swalt_st6 | 114 | 114 | +0.00 | 113.75 | 74.7 | amplifier | 31.8 | - |
+| swalt_tist_k1o5 | 87.25 | 87.5 | -0.25 | 87.75 | 74.5 | 5.7 | 76.4 | - |
+| swalt_st6 | 114 | 113.75 | +0.25 | 113.75 | 74.7 | amplifier | 31.8 | - |
 | swalt_inv_1 | none | none | - | none | - | amplifier | amplifier | - |
 
 Acceptance on the extracted sweep (K5 < K1 < K1/5, st6 above K5, no hysteresis on swalt_inv_1): PASS
