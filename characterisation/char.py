@@ -512,12 +512,8 @@ def leak_jobs(dut, rundir):
 
 def _level(y, vdd):
     """The logic level of an operating point: 1 or 0 within SWING of VDD of that rail (the library's one
-    definition of a level, the operating range's), else None."""
-    if abs(y - vdd) <= SWING * vdd:
-        return 1
-    if abs(y) <= SWING * vdd:
-        return 0
-    return None
+    definition of a level, the operating range's `near`), else None."""
+    return next((lvl for lvl in (1, 0) if near(y, lvl, vdd)), None)
 
 
 def _rail(y, vdd, what):

@@ -51,7 +51,8 @@ def edge_run(plan, cp, netlist, rel, side, init, slew, load, rundir, hold, max_s
     t_dn = delay + r_up + hold              # falling edge starts
     t_end = t_dn + r_dn + hold
     step = min(max_step, min(r_up, r_dn) / 60)
-    off = vdd if ts > 1 else 0.0
+    low = ts > 1
+    off = vdd if low else 0.0
     gnd = next(f"n_{p.lower()}" for p, (_, v) in sorted(cp.pg.items()) if v == 0) if off else "0"
     srcs = _pg_sources(cp, off)
     for i in cp.inputs:
@@ -63,7 +64,7 @@ def edge_run(plan, cp, netlist, rel, side, init, slew, load, rundir, hold, max_s
         [f"i(v_{p.lower()})" for p in sorted(cp.pg)]
     cload = "".join(f"c_load_{o.lower()} n_{o.lower()} {gnd} {load * u.cap:.6g}\n" for o in cp.outputs) if load else ""
     deck = (spice.head(f"libcheck {cp.name} {rel} edges slew {slew:g} load {load:g}", plan.corner,
-                       netlist, spice.TRAN_OPTIONS if ts == 1 else spice.LOW_TRAN_OPTIONS)
+                       netlist, spice.LOW_TRAN_OPTIONS if low else spice.TRAN_OPTIONS)
             + srcs + spice.dut(cp.name, spice.subckt_ports(netlist, cp.name), _nodes(cp)) + cload
             + _nodeset(cp, init, off)
             + f".control\ntran {step:.6g} {t_end + 0.1e-9 * ts:.6g} 0 {step:.6g}\nwrdata wave.txt {' '.join(vecs)}\n"
