@@ -9,7 +9,12 @@ One make item each (characterisation/Makefile, `make kit-comparison`), records k
   extract  both cells of every pair extracted by our Magic run from their GDS, sign-off's recipe (signoff/pex.py
            `extract`: R+C, extresist's double-counted coupling taken off, capacitors in canonical order): ours
            from the GDS sign-off's drc step wrote (build/signoff/gds), the kit's from its library GDS. The
-           kit's netlists stay under build/ and never enter our cells.
+           kit's netlists stay under build/ and never enter our cells. The recipe sorts the .ext's capacitors
+           before extresist: in Magic's own order the kit buf_2's `C A VNB` came out 0.08026 or 0.08027 fF
+           from run to run, and that moved its input transition at 0.2 V (output fall) from 841.75 to
+           842.68 us (the bench's time steps, not the 0.01 aF): printed 842 or 843 us. Sorted, the netlists
+           are the same in every run and folder (tests/test_kitcmp.py runs this step in two), and so is the
+           report.
   devices  drain current of nfet_01v8, pfet_01v8 and pfet_01v8_hvt at |Vgs| = |Vds| = each supply, at our unit
            W/L and the kit's (the devices of each side's inv_1, with their extracted diffusion areas), in the
            kit's combined models (models.py, as every deck of the project) and in its older libs.tech/ngspice

@@ -3,8 +3,10 @@
 Deterministic text (figures to three significant digits, no times or paths of this machine), so the
 committed characterisation/reports/kit_comparison.md can be compared with a fresh one byte for byte.
 """
+import difflib
 import math
 import pathlib
+import re
 
 import fo4lib
 import kitcmp
@@ -125,8 +127,9 @@ def bench_text(pairs):
     lines = ["## The bench", "",
              "- Extraction: each of the four cells extracted by our own Magic run from its GDS (ours: the GDS "
              "sign-off's drc step wrote; the kit's: `libs.ref/sky130_fd_sc_hd/gds`), sign-off's recipe "
-             "(signoff/pex.py `extract`: R+C by extresist, the coupling it counts twice taken off, capacitors in "
-             "one order). The kit's netlists stay under build/.",
+             "(signoff/pex.py `extract`: R+C by extresist, run on the .ext with its capacitors sorted so that every "
+             "run and folder gives the same netlists; the coupling it counts twice taken off, capacitors in one "
+             "order). The kit's netlists stay under build/.",
              "- Area: the LEF SIZE (ours views/lef/swalt.lef, the kit's `libs.ref/sky130_fd_sc_hd/lef`).",
              "- FO4: a ramp drives a copy of the cell (the shaping copy), which drives the cell under test and three "
              "more copies; the cell under test drives four copies of itself through a 0 V source (the charge into "
@@ -242,3 +245,68 @@ def write(out, copy=None):
                               p["sides"]["kit"]["fo4"][f"{v:g}"]["mean"] for v in p["vdds"]}}
                        for n, p in pairs.items()}}
     return ins, outs, data, {"pairs": len(pairs), "checks": len(checks)}
+
+
+# ---------------------------------------------------------------- the committed report against a fresh one
+QUANTITIES = ("FO4 delay, output rise", "FO4 delay, output fall", "FO4 delay, mean",
+              "energy per transition (cycle / 2)", "  of it without the static power", "leakage (mean over")
+SECTIONS = ("## The models: the kit's hvt PMOS in the combined and the older model sets", "## The bench",
+            "## Sanity check of the bench against the Liberty files")
+FIGURE = re.compile(r"-?[0-9]+(\.[0-9]+)? [afpnµm]?[sJW]")   # eng(): '842 µs', '1.46 pW', '0 J'
+RATIO = re.compile(r"-?[0-9]+(\.[0-9]+)?")                   # sig() of a ratio of two figures
+
+
+def missing(text):
+    """What a whole report holds and `text` lacks: the title, each pair's section with its area row, one row of
+    every quantity at every supply (ours, the kit's and their ratio each a figure) and one bench row at every
+    supply, and the sections after the pairs."""
+    lines = text.splitlines()
+    out = [] if lines[:1] == ["# The SWALT cells beside the kit's (sky130_fd_sc_hd)"] else ["the title line"]
+    heads = [k for k, l in enumerate(lines) if l.startswith("## ")] + [len(lines)]
+    sections = {lines[a]: lines[a + 1:b] for a, b in zip(heads, heads[1:])}
+    for ours, kit in kitcmp.PAIRS.values():
+        head = f"## {ours} beside {kit}"
+        rows = [l for l in sections.get(head, []) if l.startswith("|")]
+        if not rows:
+            out.append(f"section {head!r}")
+            continue
+        want = [("area", re.compile(r"\| area \(LEF SIZE\) \| \| "), None)]
+        for v in kitcmp.VDDS:
+            want += [(f"{q.strip().removesuffix(' (mean over')} at {v:g} V",
+                      re.compile(rf"\| {re.escape(q)}[^|]* \| {v:g} V \| "), q) for q in QUANTITIES]
+            want.append((f"bench row at {v:g} V", re.compile(rf"\| {v:g} V \| "), None))
+        for what, pat, q in want:
+            found = [r for r in rows if pat.match(r)]
+            if len(found) != 1:
+                out.append(f"{head}: {len(found)} rows of {what}, not one")
+            elif q is not None:
+                cells = [c.strip() for c in found[0].strip().strip("|").split("|")]
+                if len(cells) != 5 or not (FIGURE.fullmatch(cells[2]) and FIGURE.fullmatch(cells[3])
+                                           and RATIO.fullmatch(cells[4])):
+                    out.append(f"{head}: the row of {what} is not two figures and a ratio: {found[0]}")
+    out += [f"section {s!r}" for s in SECTIONS if s not in sections]
+    return out
+
+
+def differences(committed, fresh):
+    """Every difference of the committed report (path) from the fresh one the step wrote (path): what either
+    lacks of a whole report (`missing`), then each line that differs. Compared as text: the extraction is the
+    same in every run and folder (kitcmp.py's docstring), so the step prints the same figures on every clone,
+    and a figure one unit off in its last printed digit is a difference."""
+    texts, out = {}, []
+    for what, path in (("committed", committed), ("fresh", fresh)):
+        try:
+            texts[what] = pathlib.Path(path).read_bytes().decode()  # as written: line ends too
+        except (OSError, UnicodeDecodeError) as e:
+            out.append(f"{what} report {path}: {e}")
+    if out:
+        return out
+    for what, t in texts.items():
+        out += [f"{what} report lacks {m}" for m in missing(t)]
+    c, f = texts["committed"].splitlines(), texts["fresh"].splitlines()
+    for tag, i1, i2, j1, j2 in difflib.SequenceMatcher(None, c, f, autojunk=False).get_opcodes():
+        if tag != "equal":
+            out.append(f"committed line {i1 + 1}: {c[i1:i2]} / fresh line {j1 + 1}: {f[j1:j2]}")
+    if not out and texts["committed"] != texts["fresh"]:
+        out.append("the reports differ in their line ends")
+    return out

@@ -21,7 +21,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-VERDICTS = ("pass", "fail")
+VERDICTS = ("pass", "fail", "not run")  # "not run": the check could not be made; never a pass
 
 
 class RecordError(Exception):
@@ -98,7 +98,8 @@ def loaded_code(within=(ROOT,), leave_out=(ROOT / "record", ROOT / ".venv")):
 
 
 def write(step, item, verdict, counts, inputs, outputs=(), data=None, started=None):
-    """Record one item of one step. `verdict` is 'pass' or 'fail' as the step judged it; `counts`
+    """Record one item of one step. `verdict` is 'pass' or 'fail' as the step judged it, or 'not run'
+    when the check could not be made (a test reading it fails unless UNMET.md names it); `counts`
     the tool's own numbers; `inputs`/`outputs` every file read/written (hashed now); `data` any
     further figures the tests assert on; `started` the time.time() at which the step began (the
     stage-time table of .ci/run is built from it). Written whole or not at all (temporary file,

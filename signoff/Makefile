@@ -11,7 +11,9 @@
 #                                                  (difftap.8, licon.5a) on drc's GDS, zero items; both decks
 #                                                  in one KLayout start (kdrc.drc)
 #   lvs      <cell>, row_<cell>    lvs.py          Magic ext2spice lvs + netgen (netgen_setup.tcl: FET W/L
-#                                                  tolerance 1e-4) against cells/<short>.cdl
+#                                                  tolerance 1e-4) against cells/<short>.cdl, and the
+#                                                  extracted .subckt port order equal to the CDL's (netgen
+#                                                  pairs a top's pins by name; users instantiate by position)
 #   contacts <cell>                contacts.py     licon cuts per (net, kind) by KLayout connectivity on drc's
 #                                                  GDS, equal to $(CELLS)/<cell>.report
 #   islands  <cell>                islands.py      no conductor island (metal, poly, diffusion reaching no device

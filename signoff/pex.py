@@ -2,7 +2,9 @@
 
     python3 signoff/signoff.py pex CELL   -> <out>/<cell>.pex.spice (R+C), <out>/<cell>.c.spice (C only)
 
-Each netlist must carry the CDL's pins in the CDL's order, the devices, and R and/or C elements.
+Each netlist must carry the layout's ports in the layout's order (the .mag's `port N` indices) under the
+CDL's pin names (each once, no other), the devices, and R and/or C elements. Whether that order is the
+CDL's `.subckt` order is LVS's check (lvs.py), not extraction's: a CDL with two ports swapped fails LVS alone.
 Both are written from one `.ext`; the R+C netlist has the coupling that extresist counts twice taken
 out (`fix_coupling`); pexcap.py checks, per net, that both carry the same capacitance. `extract` is the
 recipe alone, on a cell from its .mag (LOAD_MAG) or from a GDS file (LOAD_GDS: characterisation/kitcmp.py
@@ -11,8 +13,16 @@ extracts the GDS sign-off wrote and the kit's cells with it, so both sides of it
 Tool facts (Magic 8.3.629, sky130A), seen here:
 - `extract do resistance` is full R-C extraction in this Magic (`extract do` lists it as "resistance
   (extresist)", lumped R is a separate "lumped R"): `extract all` then writes the .res.ext itself. A
-  separate `extresist all` in batch mode prints "Couldn't find def corresponding to box" and does nothing
-  (nor does the `ext2sim` before it matter): the R network comes from `extract all` alone.
+  separate `extresist` in batch mode prints "Couldn't find def corresponding to box" and does nothing
+  until a box is set (`box values 0 0 0 0`). Then, in a new Magic run on the .ext `extract all` wrote, it
+  writes the .res.ext `extract all` wrote (inv_1: byte for byte); in the run that extracted, it numbers
+  the N.t<k> nodes otherwise (same values).
+- Magic writes the .ext's `cap` lines in the order of a table hashed on memory addresses, which moves
+  from run to run (with address randomisation off, with the length of the working path), and extresist
+  adds them into its nodes in file order: the kit's buf_2 gave a node 51.705 or 51.7049 aF, and its
+  netlist `C A VNB` 0.08027 or 0.08026 fF, from run to run in one folder. So the recipe sorts them
+  (sort_ext_caps) and runs extresist again in a new Magic run: every netlist then the same in every run
+  and folder, and our eight logic cells' byte for byte those the one-run recipe wrote before it (7e3b392).
 - extresist adds each coupling capacitance to both of its nodes (ResOpt_Signal, set on every run; no
   extresist, extract or ext2spice option turns it off) and spreads that sum over the net's resistor
   nodes as capacitors to the substrate node, while ext2spice keeps the net's own substrate capacitance
@@ -46,10 +56,18 @@ gds read {gds}
 load {cell}
 """
 EXTRACT_TCL = """
-# full R-C extraction inside `extract all` (see the tool facts above); the .ext/.res.ext stay in this job folder
+# the .ext, its substrate prepared as extresist's (tool facts above); it stays in this job folder
 extract path .
 extract do resistance
 extract all
+"""
+# extresist in a new Magic run (in the run that extracted, it numbers the nodes otherwise) on the .ext with its
+# capacitors sorted (sort_ext_caps), then both netlists
+RESIST_TCL = """
+extract path .
+# extresist takes the cell under the box; in batch there is none until one is set
+box values 0 0 0 0
+extresist
 ext2spice lvs
 # `ext2spice lvs` resets the thresholds: keep every C and R
 ext2spice cthresh 0
@@ -60,7 +78,6 @@ ext2spice -p . -o {rc}
 ext2spice extresist off
 ext2spice -p . -o {c}
 """
-PEX_TCL = LOAD_MAG + EXTRACT_TCL
 # A node extresist made inside net N is named N.t<k> (a device terminal) or N.n<k> (a junction).
 SUBNODE = re.compile(r"\.[tn][0-9]+$")
 # SPICE value suffixes Magic writes, in fF
@@ -73,6 +90,25 @@ def spice_pins(path, cell):
     if not m:
         raise SignoffError(f"{path}: no subckt {cell}")
     return m.group(1).replace("\n+", " ").split()
+
+
+def mag_ports(path):
+    """The ports of a .mag in port-index order: each `port N` line names the label above it. A port without a
+    label, an index given twice, or no port at all is an error (the extraction could not be judged)."""
+    lines = Path(path).read_text().splitlines()
+    idx = {}
+    for k, line in enumerate(lines):
+        m = re.match(r"^port\s+(\d+)\s", line)
+        if not m:
+            continue
+        lab = re.match(r"^[fr]label\s.*\s(\S+)$", lines[k - 1]) if k else None
+        n = int(m.group(1))
+        if not lab or n in idx:
+            raise SignoffError(f"{path}: port {n} {'has no label' if not lab else 'given twice'} (line {k + 1})")
+        idx[n] = lab.group(1)
+    if not idx:
+        raise SignoffError(f"{path}: no port")
+    return [idx[n] for n in sorted(idx)]
 
 
 def count_elements(path):
@@ -91,6 +127,16 @@ def canonical_caps(text):
     caps = sorted(sorted(f[1:3]) + f[3:] for f in (lines[k].split() for k in at))
     for i, (k, c) in enumerate(zip(at, caps)):
         lines[k] = f"C{i} {' '.join(c)}"
+    return "\n".join(lines)
+
+
+def sort_ext_caps(text):
+    """A .ext with its `cap` lines sorted, in the lines they held: extresist then sums them in one order, not
+    in the order of Magic's address hash (tool facts above)."""
+    lines = text.split("\n")
+    at = [k for k, l in enumerate(lines) if l.startswith("cap ")]
+    for k, l in zip(at, sorted(lines[k] for k in at)):
+        lines[k] = l
     return "\n".join(lines)
 
 
@@ -167,10 +213,10 @@ def fix_coupling(text):
 
 def extract(load_tcl, job, cell, rc_sp, c_sp, fix=True):
     """The recipe on the cell `load_tcl` (LOAD_MAG or LOAD_GDS, formatted) loads, in job folder `job` (emptied
-    first): both netlists written with their capacitors in canonical order, the R+C one without extresist's
-    double count (fix=False keeps it as Magic wrote it). Returns {netlist path: {net: (substrate before,
-    coupling, after) fF}} (fix_coupling; empty for the C-only netlist). A netlist Magic did not write is a miss
-    (SignoffError)."""
+    first; two Magic runs, the .ext's capacitors sorted between them): both netlists written with their
+    capacitors in canonical order, the R+C one without extresist's double count (fix=False keeps it as Magic
+    wrote it). Returns {netlist path: {net: (substrate before, coupling, after) fF}} (fix_coupling; empty for
+    the C-only netlist). A .ext, .res.ext or netlist Magic did not write is a miss (SignoffError)."""
     job = Path(job)
     if job.exists():
         shutil.rmtree(job)
@@ -178,7 +224,16 @@ def extract(load_tcl, job, cell, rc_sp, c_sp, fix=True):
     for f in (rc_sp, c_sp):
         if f.exists():
             f.unlink()
-    magic(load_tcl + EXTRACT_TCL.format(rc=rc_sp, c=c_sp), job, "pex")
+    magic(load_tcl + EXTRACT_TCL, job, "ext")
+    ext, res_ext = job / f"{cell}.ext", job / f"{cell}.res.ext"
+    if not ext.exists():
+        raise SignoffError(f"pex {cell}: Magic wrote no {ext.name}; see {job / 'ext.log'}")
+    ext.write_text(sort_ext_caps(ext.read_text()))
+    if res_ext.exists():
+        res_ext.unlink()  # the R network ext2spice reads must be the second run's
+    magic(load_tcl + RESIST_TCL.format(rc=rc_sp, c=c_sp), job, "pex")
+    if not res_ext.exists():
+        raise SignoffError(f"pex {cell}: extresist wrote no {res_ext.name}; see {job / 'pex.log'}")
     res = {}
     for f in (rc_sp, c_sp):
         if not f.exists():
@@ -204,12 +259,14 @@ def pex_cell(cells_dir, out, cell, fix=True):
     out = Path(out)
     written = extract(LOAD_MAG.format(cells=Path(cells_dir).resolve(), cell=cell), out / "pex" / cell, cell,
                       out / f"{cell}.pex.spice", out / f"{cell}.c.spice", fix)
-    want, _ = cdl_subckt(schematic(cell), cell)
+    # the layout's ports in its order, under the CDL's names (their order against the CDL is LVS's)
+    names, _ = cdl_subckt(schematic(cell), cell)
+    want = mag_ports(Path(cells_dir) / f"{cell}.mag")
     res = {}
     for f, need in zip(written, ("RC", "C")):
         pins, n = spice_pins(f, cell), count_elements(f)
-        ok = pins == want and n["X"] > 0 and all(n[k] > 0 for k in need)
+        ok = pins == want and sorted(want) == sorted(names) and n["X"] > 0 and all(n[k] > 0 for k in need)
         print(f"pex {cell}: {f.name} pins {' '.join(pins)} devices {n['X']} R {n['R']} C {n['C']} "
-              f"{'ok' if ok else 'MISS (pins must be ' + ' '.join(want) + ', R/C present)'}")
+              f"{'ok' if ok else 'MISS (pins must be the layout ports ' + ' '.join(want) + ', named as the CDL ' + ' '.join(sorted(names)) + ', R/C present)'}")
         res[f] = {"pins": pins, **n, "ok": ok, "fixed": written[f]}
     return all(r["ok"] for r in res.values()), res

@@ -9,7 +9,8 @@
     drc       <cell> | <arrangement>  magic_drc.py: Magic drc(full), flattened; zero    gds/<item>.gds
                                    errors for an arrangement, a lone cell's count kept
     kdrc      <arrangement>        klayout_drc.py: kit deck + extra.drc on drc's GDS    klayout/<item>*.lyrdb
-    lvs       <cell> | row_<cell>  lvs.py: Magic ext2spice lvs + netgen                 lvs/<item>/
+    lvs       <cell> | row_<cell>  lvs.py: Magic ext2spice lvs + netgen, and the        lvs/<item>/
+                                   extracted .subckt port order = the schematic's
     contacts  <cell>               contacts.py: licon per node on drc's GDS = report
     islands   <cell>               islands.py: no conductor island (dead metal) on drc's GDS
     pex       <logic cell>         pex.py: R+C and C-only extraction (the R+C netlist     <item>.pex.spice, .c.spice
@@ -38,7 +39,7 @@ from arrange import arrange_one  # noqa: E402
 from contacts import cell_counts, compare  # noqa: E402
 from islands import layout_islands, lines as island_lines  # noqa: E402
 from klayout_drc import EXTRA_DECK, ONE_RUN, klayout_drc  # noqa: E402
-from lvs import NETGEN_SETUP, lvs_cell, lvs_row, verdict  # noqa: E402
+from lvs import NETGEN_SETUP, check_cell, check_row  # noqa: E402
 from magic_drc import FULL, magic_drc  # noqa: E402
 from nocopy_check import NocopyError, kit_gds, nocopy_check, summary  # noqa: E402
 from pex import pex_cell  # noqa: E402
@@ -98,17 +99,21 @@ def do_lvs(cells, out, item):
     row = item.startswith("row_")
     cell = item[len("row_"):] if row else item
     if row:
-        ok, match, props, rpt = lvs_row(cells, out, cell, arranged=True)
+        r = check_row(cells, out, cell, arranged=True)
         schs = [schematic(TAP), schematic(cell)]
     else:
-        ok, match, props, rpt = lvs_cell(cells, out, cell)
+        r = check_cell(cells, out, cell)
         schs = [schematic(cell)]
-    _, final, _, boxes = verdict(rpt.read_text())
-    print(f"lvs {item}: {final} {'property errors' if props else 'no property errors'}, "
-          f"{len(boxes)} black box(es): {rpt}")
-    return ("pass" if ok else "fail", {"match": int(match), "property_errors": int(props), "black_boxes": len(boxes)},
+    print(f"lvs {item}: {r.final} {'property errors' if r.props else 'no property errors'}, "
+          f"{len(r.boxes)} black box(es): {r.rpt}")
+    print(f"lvs {item}: {r.ports_msg}" + ("" if r.ports_same else " (FAIL: a user instantiates the cell by position)"))
+    return ("pass" if r.ok else "fail",
+            {"match": int(r.match), "property_errors": int(r.props), "black_boxes": len(r.boxes),
+             "port_order_equal": int(r.ports_same)},
             mags(cells, out, item) + schs + MAGIC_KIT + [NETGEN_SETUP, NETGEN_KIT_SETUP, HERE / "lvs.py"],
-            [rpt, rpt.parent / f"{item}.spice"], {"final": final, "black_boxes": boxes})
+            [r.rpt, r.rpt.parent / f"{item}.spice"],
+            {"final": r.final, "black_boxes": r.boxes, "ports_layout": r.lay_ports, "ports_schematic": r.sch_ports,
+             "port_order": r.ports_msg})
 
 
 def do_contacts(cells, out, item):

@@ -33,15 +33,40 @@ def need_kit():
         pytest.skip(f"{NOKIT} no SKY130 kit at {KIT}")
 
 
+UNMET = ROOT / "UNMET.md"
+
+
+def unmet_not_run(text):
+    """The records UNMET.md names as checks that do not run yet: every `not run: STEP/ITEM` in a row's text."""
+    import re
+    rows = [l for l in text.splitlines() if l.startswith("|")]
+    return {m for l in rows for m in re.findall(r"not run: (\S+/[^\s|;,]+)", l)}
+
+
+def judge_not_run(r, unmet_text):
+    """A record whose check did not run is never a pass: the test fails, or, where UNMET.md names it
+    (`not run: STEP/ITEM`), it is reported as expected to fail with the record's reason."""
+    if r["verdict"] != "not run":
+        return
+    why = (r.get("data") or {}).get("not_run_reason", "no reason recorded")
+    key = f"{r['step']}/{r['item']}"
+    if key in unmet_not_run(unmet_text):
+        pytest.xfail(f"{key} did not run (named in UNMET.md): {why}")
+    pytest.fail(f"{key} did not run, and UNMET.md does not name it (`not run: {key}`): {why}", pytrace=False)
+
+
 def rec(step, item, kit=True):
-    """The fresh record of `item` of make step `step`; a missing or stale one fails the test.
+    """The fresh record of `item` of make step `step`; a missing or stale one fails the test, and so does
+    one whose check did not run (verdict 'not run') unless UNMET.md names it, which makes it an xfail.
     kit=False for steps that need no kit (their tests then run without it)."""
     if kit:
         need_kit()
     try:
-        return record.load(step, item)
+        r = record.load(step, item)
     except record.RecordError as e:
         pytest.fail(str(e), pytrace=False)
+    judge_not_run(r, UNMET.read_text())
+    return r
 
 
 def inner_pytest(target, env=None, drop=()):

@@ -316,10 +316,15 @@ def test_drc_injected_width_both_sides():
 
 
 def test_lvs():
+    """The check passed and its control (the mutant schematic) was rejected: both comparisons ran to
+    netgen's final result, the mutant's saying the circuits differ (tests/test_block_lvs.py shows a
+    run without its final result is never a rejection)."""
     r = show(rec("block-lvs", "inv_chain"))
     assert r.passed
-    assert r.data["lvs"].startswith("PASS")
-    assert r.data["mutant_rejected"].startswith("yes")
+    assert r.data["check"] == "pass" and r.data["lvs"] == "PASS (Circuits match uniquely.)"
+    assert r.data["control"] == "rejected"
+    assert r.data["mutant_rejected"] == f"yes ({r.data['mutant_final']})"
+    assert r.data["mutant_final"] in ("Netlists do not match.", "Top level cell failed pin matching.")
     assert r.counts["layout_inv_instances"] == 8
 
 

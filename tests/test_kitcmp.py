@@ -2,10 +2,14 @@
 report against the one the step wrote, the bench's sanity gate (20 % on the mean of rise and fall) each side of
 its limits, a copy of the kit's Liberty with the inverter's cell_rise doubled caught, our Liberty files at 0.4 and
 0.2 V checked once they are there (a cell they mark not switching reported, not compared), the bench's settle
-and rail gates each side, and the table lookup. No test runs a simulation: the figures are the records'."""
+and rail gates each side, and the table lookup; the committed report's comparison with the fresh one, each side
+of its gate and on damaged reports, and the extraction byte for byte the same in two copies of the tree. No test
+runs a simulation: the figures are the records'."""
 import re
+import shutil
 import subprocess
 import sys
+from decimal import Decimal
 
 import pytest
 
@@ -66,11 +70,170 @@ def test_models_keep_the_hvt_pmos_and_the_note_states_the_currents():
 
 
 def test_committed_report_is_the_one_the_step_wrote():
+    """Compared as text (kitreport.differences), tolerance none. The one step whose output moved between runs was
+    the extraction: in Magic's own capacitor order the kit buf_2's netlist came in two versions over 16 runs
+    (`C A VNB` 0.08026 or 0.08027 fF), and with them the report's kit buf_2 input transition at 0.2 V (842 or
+    843 us). With the .ext's capacitors sorted (signoff/pex.py), `cd characterisation; for n in 1 8 20 45 90 180;
+    do python3 kitcmp.py extract --out /tmp/kx/spread/$(printf 'p%.0s' $(seq $n)); done` gave the four cells'
+    netlists byte for byte the same in all 6 folders, and 24 runs of the kit buf_2 alone (pex.extract, folders
+    of 7 to 168 characters, half of them with an empty environment) gave one netlist: a spread of none. So a
+    figure one unit off in its last printed digit fails (test_report_comparison_gate), and every copy of the tree
+    extracts the same netlists (test_kit_extraction_same_in_two_clones)."""
     r = rec("kitcmp", "report")
     assert "build/kitcmp/kit_comparison.md" in r.outputs
-    assert COMMITTED.exists(), "no committed report: make -C characterisation update-kit-report"
-    assert COMMITTED.read_text() == FRESH.read_text(), \
-        "the committed report differs from the fresh one: make -C characterisation update-kit-report"
+    d = kitreport.differences(COMMITTED, FRESH)
+    assert not d, "the committed report differs from the fresh one (make -C characterisation update-kit-report):\n" \
+        + "\n".join(d[:20])
+
+
+# ---------------------------------------------------------------- that comparison's own gate, on copies
+def committed_text():
+    text = COMMITTED.read_text()
+    assert not kitreport.missing(text), kitreport.missing(text)
+    return text
+
+
+def nudge(text, section, row, column, nth, units):
+    """`text` with the nth number in `column` of the line starting `row` in the section headed `section` moved
+    by `units` of its last printed digit ('842 µs' +1 -> '843 µs', '0.0893' -1 -> '0.0892')."""
+    lines = text.split("\n")
+    head = lines.index(section)
+    at = next(k for k in range(head + 1, len(lines)) if lines[k].startswith(row) or lines[k].startswith("## "))
+    assert lines[at].startswith(row), (section, row)
+    cells = lines[at].split("|")
+    m = list(re.finditer(r"-?[0-9]+(\.[0-9]+)?", cells[column]))[nth]
+    old = Decimal(m.group())
+    new = old + units * Decimal(1).scaleb(old.as_tuple().exponent)
+    assert len(str(new).lstrip("-")) == len(m.group().lstrip("-")), "pick a figure that keeps its digits"
+    cells[column] = cells[column][:m.start()] + str(new) + cells[column][m.end():]
+    lines[at] = "|".join(cells)
+    return "\n".join(lines), lines[at]
+
+
+INV, BUF = (f"## {o} beside {k}" for o, k in kitcmp.PAIRS.values())
+# one figure of each kind the report prints: (section, line start, column of the |-separated line, nth number)
+FIGURES = {
+    "delay, kit": (INV, "| FO4 delay, output rise | 0.2 V |", 4, 0),
+    "delay, ours": (BUF, "| FO4 delay, mean | 1.8 V |", 3, 0),
+    "energy": (INV, "| energy per transition (cycle / 2) | 0.4 V |", 4, 0),
+    "energy, switching": (BUF, "|   of it without the static power | 0.2 V |", 3, 0),
+    "leakage": (INV, "| leakage (mean over A = 0, 1) | 1.8 V |", 4, 0),
+    "ratio": (BUF, "| FO4 delay, output fall | 0.4 V |", 5, 0),
+    "area": (BUF, "| area (LEF SIZE) |", 3, 0),
+    "bench: cycle": (INV, "| 0.4 V |", 2, 0),
+    # the figure that printed 842 or 843 us with Magic's own capacitor order: the kit buf_2's input transition
+    "bench: input transition": (BUF, "| 0.2 V |", 3, 3),
+    "bench: load": (BUF, "| 1.8 V |", 4, 1),
+    "bench: static share": (INV, "| 0.2 V |", 5, 0),
+}
+
+
+@pytest.mark.parametrize("kind", FIGURES)
+@pytest.mark.parametrize("units, ok", [(0, True), (1, False), (-1, False)])
+def test_report_comparison_gate(tmp_path, kind, units, ok):
+    """Tolerance none: the same figure passes, one unit of its last digit up or down fails, each kind of figure."""
+    text = committed_text()
+    fresh, line = nudge(text, *FIGURES[kind], units)
+    a, b = tmp_path / "committed.md", tmp_path / "fresh.md"
+    a.write_text(text)
+    b.write_text(fresh)
+    d = kitreport.differences(a, b)
+    assert (not d) is ok, d
+    if not ok:
+        assert len(d) == 1 and line in d[0], d
+
+
+@pytest.mark.parametrize("damage", ["no committed file", "empty", "truncated", "row removed", "row removed from both",
+                                    "figure garbled in both", "section removed from both", "line ends"])
+def test_report_comparison_fails_a_missing_or_garbled_report(tmp_path, damage):
+    text = committed_text()
+    row = "| FO4 delay, mean | 0.2 V |"
+    line = next(l for l in text.split("\n") if l.startswith(row))
+    bench = text.index("## The bench")
+    committed = {"no committed file": None, "empty": "", "truncated": text[:len(text) // 2],
+                 "row removed": text.replace(line + "\n", "", 1),
+                 "row removed from both": text.replace(line + "\n", "", 1),
+                 "figure garbled in both": text.replace(line, line.replace(" ms |", " ms? |", 1), 1),
+                 "section removed from both": text[:bench] + text[text.index("## Sanity check"):],
+                 "line ends": text.replace("\n", "\r\n")}[damage]
+    fresh = committed if "both" in damage else text
+    a, b = tmp_path / "committed.md", tmp_path / "fresh.md"
+    if committed is not None:
+        a.write_bytes(committed.encode())
+    b.write_bytes(fresh.encode())
+    d = kitreport.differences(a, b)
+    assert d, damage
+    if damage == "no committed file":
+        assert "committed report" in d[0]
+    if "both" in damage:
+        assert any(x.startswith("committed report lacks") for x in d) and any(x.startswith("fresh report lacks")
+                                                                           for x in d), d
+
+
+# ---------------------------------------------------------------- the extraction: the same in every folder
+def test_ext_capacitors_sorted_in_their_lines():
+    ext = ("tech sky130A\nnode \"A\" 1 2 3\ncap \"X\" \"VPWR\" 169.096\ncap \"VGND\" \"VPWR\" 51.7529\n"
+           "cap \"VPB\" \"A\" 69.7269\ndevice msubckt x\n")
+    out = pex.sort_ext_caps(ext)
+    assert out.split("\n")[:2] == ext.split("\n")[:2] and out.split("\n")[5:] == ext.split("\n")[5:]
+    assert out.split("\n")[2:5] == sorted(ext.split("\n")[2:5])
+    assert pex.sort_ext_caps(out) == out
+    shuffled = ext.split("\n")
+    shuffled[2], shuffled[4] = shuffled[4], shuffled[2]
+    assert pex.sort_ext_caps("\n".join(shuffled)) == out
+
+
+def clone(at):
+    """A copy of the working tree (the files git tracks or would: a clean clone of this state) at `at`, with our
+    two cells' GDS where sign-off's drc step writes it in that copy."""
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT, capture_output=True,
+                           check=True).stdout.decode().split("\0")
+    for f in filter(None, files):
+        if (ROOT / f).is_file():
+            (at / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / f, at / f)
+    (at / "build" / "signoff" / "gds").mkdir(parents=True)
+    for ours, _ in kitcmp.PAIRS.values():
+        shutil.copy2(ROOT / "build" / "signoff" / "gds" / f"{ours}.gds", at / "build" / "signoff" / "gds")
+    return at
+
+
+def test_kit_extraction_same_in_two_clones(tmp_path):
+    """The step `kitcmp.py extract`, as make runs it, in two copies of the working tree whose paths differ by 120
+    characters: every netlist byte for byte the same in both and as the make step's here. With Magic's own
+    order of the .ext's capacitors the kit buf_2's netlist differed from run to run, so two runs could differ
+    in any folder; a test cannot force that order, so it also checks the sort happened: each .ext extresist
+    read has its capacitors sorted."""
+    need_kit()
+    rec("kitcmp", "extract")
+    clones = [clone(tmp_path / "a"), clone(tmp_path / ("b" * 120) / "c")]
+    for c in clones:
+        p = subprocess.run([sys.executable, "kitcmp.py", "extract", "--out", str(c / "build" / "kitcmp"), "--jobs",
+                            "2"], cwd=c / "characterisation", capture_output=True, text=True)
+        assert p.returncode == 0, p.stdout + p.stderr
+    cells = [c for pair in kitcmp.PAIRS.values() for c in pair]
+    names = sorted(f"{c}.{k}.spice" for c in cells for k in ("pex", "c"))
+    made = FRESH.parent / "netlists"
+    for c in clones:
+        out = c / "build" / "kitcmp"
+        assert sorted(p.name for p in (out / "netlists").iterdir()) == names
+        for n in names:
+            assert (out / "netlists" / n).read_bytes() == (made / n).read_bytes(), (c, n)
+        for cell in cells:
+            ext = (out / "extract" / cell / f"{cell}.ext").read_text()
+            caps = [l for l in ext.splitlines() if l.startswith("cap ")]
+            assert caps and caps == sorted(caps), cell
+
+
+def test_extraction_fails_when_extresist_does_not_run(tmp_path, monkeypatch):
+    """A copy of the recipe without its box: extresist then writes nothing, and the extraction is a miss (never the
+    .res.ext of the first Magic run)."""
+    need_kit()
+    assert "box values 0 0 0 0\n" in pex.RESIST_TCL
+    monkeypatch.setattr(pex, "RESIST_TCL", pex.RESIST_TCL.replace("box values 0 0 0 0\n", ""))
+    cell = kitcmp.PAIRS["inv_1"][1]
+    with pytest.raises(kitcmp.CharError, match="extresist wrote no"):
+        kitcmp.extract_one(cell, kitcmp.KIT_GDS, tmp_path)
 
 
 def test_report_has_a_table_per_pair_at_every_supply():

@@ -153,7 +153,7 @@ def test_klayout_drc_zero():
 def test_lvs_cell_and_row_match(cell):
     for item in (cell, f"row_{cell}"):
         r = rec("lvs", item)
-        assert r.passed and r.counts == {"match": 1, "property_errors": 0, "black_boxes": 0}, \
+        assert r.passed and r.counts == {"match": 1, "property_errors": 0, "black_boxes": 0, "port_order_equal": 1}, \
             f"lvs {item}: {r.counts} {r.data}; see {output(r, '.lvs.out')}"
         assert r.data["final"] == "Circuits match uniquely."
 

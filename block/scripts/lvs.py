@@ -11,8 +11,14 @@ and still says "match uniquely" for a wrong W), and no cell other than the kit's
 as a black box (a cell missing from the schematic is a black box on one side and can still "match").
 Negative control: the same schematic with the inputs of the first and last inverters swapped
 (same cells, same net count, other wiring) must not match.
-Prints KEY=VALUE; exit 1 unless the real comparison passes and the control fails. --record STEP ITEM
-writes both verdicts and the layout's counts as a record (blockrec.py). --layout SPICE compares an
+Each CDL (any number of them) is read by its own netgen command. A comparison counts only when netgen
+ran it to its final result: a Tcl error, a non-zero exit, a missing report or final result, an
+`Error` while reading a netlist, or a cell that no netlist defines (or compared as a black box)
+makes the check "could not run" (a failure), and the control then "could not run" too: the control
+is "rejected" only when both comparisons ran and the mutant's final result says the circuits differ.
+Prints KEY=VALUE (LVS=PASS|FAIL (...), LVS_MUTANT_REJECTED=yes|no|could not run (...)); exit 1 unless
+the real comparison passes and the control is rejected. --record STEP ITEM writes both verdicts
+(data: check, control) and the layout's counts as a record (blockrec.py). --layout SPICE compares an
 earlier extraction of the same GDS (the make step's, for cases that change only the schematic).
 """
 import argparse
@@ -82,24 +88,82 @@ def mutate(vtext):
     return "".join(out)
 
 
+def tcl_word(path):
+    """A path as one Tcl word (braced, so a folder with spaces stays one argument)."""
+    s = str(pathlib.Path(path).resolve())
+    if any(c in s for c in "{}\\"):
+        raise SystemExit(f"path not usable in netgen's Tcl: {s}")
+    return "{" + s + "}"
+
+
+# netgen's final results that say the two circuits differ (netgen.tcl's lvs proc and its `verify only`).
+NO_MATCH = ("Netlists do not match.", "Top level cell failed pin matching.", "Subcell(s) failed matching.")
+DONE = "SWALT_NETGEN_DONE"   # printed by our Tcl after lvs returns: its absence means the script stopped
+
+
+def defined_cells(paths):
+    """Subcircuit names the CDLs define (SPICE is case-insensitive: netgen folds them)."""
+    return {m.lower() for f in paths for m in re.findall(r"^\s*\.subckt\s+(\S+)", pathlib.Path(f).read_text(),
+                                                         re.M | re.I)}
+
+
+def incomplete(rc, log, rep_text, cdl_cells):
+    """Why a netgen run cannot be judged (None when it ran to its final result on inputs it read
+    whole). A Tcl error stops the script before or inside lvs (netgen still exits 0); an `Error` line
+    while reading means a netlist was not read as written (netgen goes on and still prints a final
+    result); a call to a cell that no netlist defines makes netgen invent an empty placeholder."""
+    tcl_err = re.search(r"^(.*)\n\s+while executing\n", log, re.M)
+    if tcl_err:
+        return f"Tcl error: {tcl_err.group(1).strip()}"
+    if rc != 0:
+        return f"netgen exit status {rc}"
+    if DONE not in log:
+        return "netgen stopped before the end of its script"
+    if "SWALT tolerance" not in log:  # --setup must be signoff/netgen_setup.tcl (one-grid-step W/L)
+        return "our netgen tolerance was not applied"
+    errors = re.findall(r"^Error\b.*$", log, re.M)
+    if errors:
+        return f"{len(errors)} error(s) reading the netlists, first: {errors[0].strip()}"
+    undefined = sorted({c for c in re.findall(r"^Call to undefined subcircuit (\S+)", log, re.M)
+                        if not c.startswith("sky130_fd_pr__") and c.lower() not in cdl_cells})
+    modules = sorted({c for c in re.findall(r"^Creating placeholder cell definition for module (\S+?)\.?$", log, re.M)
+                      if not c.startswith("sky130_fd_pr__")})
+    if undefined or modules:
+        return f"cells no netlist defines: {','.join(undefined + modules)}"
+    if rep_text is None:
+        return "no report"
+    if not re.search(r"^Final result:", rep_text, re.M) or verdict(rep_text)[1] == "no result":
+        return "no final result in the report"
+    return None
+
+
 def netgen(a, work, lay, sch_v, tag):
-    cdl = " ".join(f"readnet spice {pathlib.Path(c).resolve()} $c2" for c in a.cdl[1:])
+    """One netgen comparison. Returns (problem, pass, final result, property errors, black boxes):
+    problem is None when netgen compared every cell and ran to its final result, else why not (the
+    comparison then neither passes nor rejects anything)."""
     tcl = work / f"lvs_{tag}.tcl"
     rep = work / f"lvs_{tag}.out"
+    rep.unlink(missing_ok=True)   # a report left by an earlier run must not be judged as this one
+    # every CDL on its own readnet line into the schematic's netlist ($c2): any number of them
+    reads = "\n".join(f"readnet spice {tcl_word(c)} $c2" for c in a.cdl[1:])
     tcl.write_text(f"""
-set c1 [readnet spice {lay}]
-set c2 [readnet spice {pathlib.Path(a.cdl[0]).resolve()}]
-{cdl}
-readnet verilog {sch_v} $c2
-lvs "$c1 {a.top}" "$c2 {a.top}" {a.setup} {rep}
+set c1 [readnet spice {tcl_word(lay)}]
+set c2 [readnet spice {tcl_word(a.cdl[0])}]
+{reads}
+readnet verilog {tcl_word(sch_v)} $c2
+lvs "$c1 {a.top}" "$c2 {a.top}" {tcl_word(a.setup)} {tcl_word(rep)}
+puts stdout "{DONE}"
 quit
 """)
     p = sh(["netgen", "-batch", "source", str(tcl)], work, work / f"netgen_{tag}.log")
-    if p.returncode != 0 or not rep.exists():
-        return False, f"netgen failed (rc {p.returncode})", False, []
-    if "SWALT tolerance" not in p.stdout:  # --setup must be signoff/netgen_setup.tcl (one-grid-step W/L)
-        return False, "our netgen tolerance was not applied", False, []
-    return verdict(rep.read_text())
+    rep_text = rep.read_text() if rep.exists() else None
+    problem = incomplete(p.returncode, p.stdout + p.stderr, rep_text, defined_cells(a.cdl))
+    ok, final, prop, boxes = verdict(rep_text) if problem is None else (False, "no result", False, [])
+    if boxes:  # a cell one side lacks is not compared at all: neither a match nor a mismatch
+        problem = f"compared as black boxes: {','.join(boxes)}"
+    if problem:
+        problem += f"; see {work / f'netgen_{tag}.log'}"
+    return problem, ok, final, prop, boxes
 
 
 def main():
@@ -120,26 +184,36 @@ def main():
     sch = schematic(a, work)
     mut = work / f"{a.top}.mutant.pwr.v"
     mut.write_text(mutate(sch.read_text()))
-    ok, res, prop, boxes = netgen(a, work, lay, sch, "block")
-    mok, mres, _, _ = netgen(a, work, lay, mut, "mutant")
+    problem, ok, res, prop, boxes = netgen(a, work, lay, sch, "block")
+    mproblem, _, mres, _, _ = netgen(a, work, lay, mut, "mutant")
     lay_text = lay.read_text()
     top_body = lay_text.split(f".subckt {a.top} ", 1)[1].split(".ends", 1)[0]
     n_inv = len(re.findall(r"^X\S*\s.*\bswalt_inv_1\s*$", top_body, re.M))
     devices = len(re.findall(r"^X\S*\s.*sky130_fd_pr__[np]fet", lay_text, re.M))
-    lvs = (f"{'PASS' if ok else 'FAIL'} ({res}{'; property errors' if prop else ''}"
-           f"{'; black boxes: ' + ','.join(boxes) if boxes else ''})")
-    mutant = f"{'yes' if not mok else 'no'} ({mres})"
+    if problem:
+        check, lvs = "could not run", f"FAIL (could not run: {problem})"
+    else:
+        check = "pass" if ok else "fail"
+        lvs = f"{check.upper()} ({res}{'; property errors' if prop else ''})"
+    # The control tells something only when both comparisons ran to their final result: a mutant
+    # that netgen never compared (or compared next to a real schematic it could not) is not rejected.
+    if mproblem or problem:
+        control, why = "could not run", mproblem or f"the check itself could not run: {problem}"
+    else:
+        control, why = ("rejected" if mres in NO_MATCH else "not rejected"), mres
+    mutant = f"{ {'rejected': 'yes', 'not rejected': 'no', 'could not run': 'could not run'}[control]} ({why})"
     lines = [f"LVS={lvs}", f"LVS_MUTANT_REJECTED={mutant}", f"LAYOUT_INV_INSTANCES={n_inv}",
              f"LAYOUT_FETS_PER_INV_SUBCKT={devices}"]
     print("\n".join(lines))
-    passed = ok and not mok
+    passed = check == "pass" and control == "rejected"
+    written = [work / f for f in ("lvs_block.out", "lvs_mutant.out", "netgen_block.log", "netgen_mutant.log")]
     blockrec.write(a, passed, {"layout_inv_instances": n_inv, "layout_fets_per_inv_subckt": devices,
                                "black_boxes": len(boxes)},
                    [a.gds, a.odb, *a.cdl, a.magicrc, a.setup, os.environ["SWALT_NETGEN_KIT_SETUP"],
                     *([lay] if a.layout else [])],
-                   [lay, sch, work / "lvs_block.out", work / "lvs_mutant.out"],
-                   {"lvs": lvs, "match": ok, "property_errors": bool(prop), "black_boxes": boxes,
-                    "mutant_rejected": mutant, "mutant_match": mok})
+                   [lay, sch, *(f for f in written if f.exists())],
+                   {"lvs": lvs, "check": check, "match": ok, "property_errors": bool(prop), "black_boxes": boxes,
+                    "control": control, "mutant_rejected": mutant, "mutant_final": mres})
     sys.exit(0 if passed else 1)
 
 

@@ -3,7 +3,6 @@
 | Mismatch fraction (`make mismatch`) | >= 95 % of swalt_tist_k5 samples with hysteresis at <= 60 mV (tt_mm, 200 samples) | schematic: 37 % at 55 mV (95 % interval 30..44 %), 32 % at 60 mV (26..39 %); RC-extracted (`make mismatch NETLIST=extracted`): 36.5 % at 55 mV (29.8..43.6 %), 21.5 % at 60 mV (16.0..27.8 %); the unit devices' sigma(VM) is 9 mV at 60 mV. Same cell with every device x16 (`make mismatch MM_SCALE=16`): 92 % at 56 mV (87..95 %); x64: 100 % at 52 and 56 mV (98..100 %). The aim needs 16-64x the unit's gate area, beyond the template's diffusion rows (the kit's PMOS balances the NMOS only near L = 0.22 um, so longer L is no way out) | not filed |
 | Hysteresis DC bench, every VDD | DC bench and ramp give the same window at every swept VDD of every cell and corner (today only the onsets are compared, within 2 mV) | RC-extracted swalt_tist_k1o5 at ff, 155 mV: DC up threshold 85.5 mV, window 11.0 mV; the ramp 113.4 mV, 38.8 mV; the DC neighbours 35.2 mV (150 mV) and 42.7 mV (160 mV): a solver jump of the up sweep the bench's re-sweep rule did not catch (the datasheet's plot shows it as measured) | not filed |
 | Internal energy at 60 mV, bench agreement | every Liberty figure within 3 % of the independent bench (`make -C characterisation libcheck`) | `libcheck swalt_tt_025C_0v06: fall_power swalt_inv_1 A->Y [0][0]`: -3.40 aJ in the file, -3.29 aJ by the bench (3.5 %); every other figure of the seven files within 3 %. At 60 mV the inverter's static supply energy over the 6 s edge window (2.1 pJ) is 6e5 times this edge's internal energy, and either bench moves it by about 0.1 aJ with its time step (the characteriser's at a 5 times finer step: -3.16 aJ). Needs a measurement of the edge energy that does not subtract the window's static energy | not filed |
-| Kit comparison, reproducible | characterisation/reports/kit_comparison.md equals the step's fresh report on every clean clone (tests/test_kitcmp.py::test_committed_report_is_the_one_the_step_wrote) | Magic's extraction of sky130_fd_sc_hd__buf_2 differs with the working path (C1 A VNB 0.08027 fF in /tmp/a, 0.08026 fF in a longer path), and the kit buf_2's input transition at 0.2 V (842.5 us, on a rounding boundary) prints 842 or 843: the test failed on one of the last two clean-clone CI runs. Needs a comparison of the report's numbers that allows the extraction's own spread, or extraction values that do not depend on where Magic runs | not filed |
 | First-five block | TI-ST K5, TI-ST K1, st6, inv_1, tap placed and routed (DUTs on their own supply on met4 straps), timed at 3 corners, DRC/LVS clean, supplies separate in ngspice | block holds swalt_inv_1 and swalt_tap only | #18 |
 | Core cell swalt_ring | ring oscillator of unit inverters with enable, signed off, oscillates on its extracted netlist at 1.8 V and the stated lowest VDD at tt, ss, ff | not drawn | #19 |
 | Core cell swalt_relosc | the paper's relaxation oscillator (TI-ST, two-inverter current source, on-cell MOS capacitor), signed off, oscillates from 1.8 V to <= 70 mV at tt, ss, ff with no stuck band | not drawn | #19 |
@@ -27,3 +26,4 @@
 | Next release: hvt variants | pfet_01v8_hvt variants of the Schmitt cells and the inverter | none | not filed |
 | Next release: flip-flop and select shift register | our own flip-flop (sequential Liberty arcs) and a select shift register built from it | none | not filed |
 | Next release: -40 to 125 C sweep | a make target sweeping every cell's figures from -40 to 125 C | none | not filed |
+| ../shared/TOOL-FACTS.md, two lines not as measured | the shared tool facts state what this Magic does | "Extracted capacitances can change in the 5th digit with the folder Magic runs in": measured, they change from run to run in one folder (the `.ext`'s `cap` lines come in an order hashed on memory addresses: 8 runs in one folder gave both values of the kit buf_2's C1; with address randomisation off, one folder repeats and path lengths differ); sorting the `cap` lines makes every run and folder byte-identical (signoff/pex.py). "`extresist all` ... then `ext2spice extresist on`": `extract do resistance` already runs extresist, and a separate `extresist` does nothing in batch until a box is set (`box values 0 0 0 0`). The file is shared and not ours to change | not filed |

@@ -99,7 +99,7 @@ At 0.2 and 0.4 V the kit's hvt PMOS (at its W/L) draws 2.6 to 4.1 times as much 
 
 ## The bench
 
-- Extraction: each of the four cells extracted by our own Magic run from its GDS (ours: the GDS sign-off's drc step wrote; the kit's: `libs.ref/sky130_fd_sc_hd/gds`), sign-off's recipe (signoff/pex.py `extract`: R+C by extresist, the coupling it counts twice taken off, capacitors in one order). The kit's netlists stay under build/.
+- Extraction: each of the four cells extracted by our own Magic run from its GDS (ours: the GDS sign-off's drc step wrote; the kit's: `libs.ref/sky130_fd_sc_hd/gds`), sign-off's recipe (signoff/pex.py `extract`: R+C by extresist, run on the .ext with its capacitors sorted so that every run and folder gives the same netlists; the coupling it counts twice taken off, capacitors in one order). The kit's netlists stay under build/.
 - Area: the LEF SIZE (ours views/lef/swalt.lef, the kit's `libs.ref/sky130_fd_sc_hd/lef`).
 - FO4: a ramp drives a copy of the cell (the shaping copy), which drives the cell under test and three more copies; the cell under test drives four copies of itself through a 0 V source (the charge into them gives the measured FO4 load); each of those seven copies drives four copies (the C-only netlist extracted with the cell) with open outputs, so each load's input sees an FO4 stage's Miller charge. Delays 50 % to 50 % from the cell's input to its output, input transitions 20-80 % at the cell's input. tt models, 25 C.
 - Energy per transition: the energy drawn from the DUT's supplies (VPWR and VPB, its own sources) over one full input cycle (rise, hold, fall, hold), halved. Beside it, the same less the static power of each input level (the DUT's supply power late in that level's hold, settled) over the time it is held (from the input's 50 % crossings); the bench rows give the static share. The decks sit VDD lower (ground rail at -VDD, supplies at 0 V), where the supply currents resolve fA.
