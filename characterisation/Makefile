@@ -22,7 +22,9 @@
 #   arc/libbench_<c>        the same on the bench's test case
 #   verilog/swalt_cells     specify delays of the committed Verilog from the Liberty, and regenerated equal
 #   func/<corner>.<cell>    every logic cell's extracted netlist against its Verilog model at the corner (func.py),
-#                           or not run where the corner's committed Liberty says the cell does not switch
+#                           or, where the corner's committed Liberty says the cell does not switch, the stated
+#                           DC test of its reason; also at func.py's datasheet corners (DATASHEET_CORNERS)
+#   timescale/<corner>      of a datasheet corner too (func.py --timescale, timescale.py's procedure)
 #   func/swalt_tap          the tap, extracted by Magic here: its pins, no DC current between them (tt, ss)
 #   kitcmp/extract          our cells' sign-off GDS and the kit's inv_1/buf_2 extracted by our Magic run (kitcmp.py)
 #   kitcmp/devices          drain currents of the devices at both kits' unit W/L, combined and older models
@@ -128,11 +130,17 @@ $(OUT)/verilog/swalt_cells.v: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VERSRC)
 	$(PY) verilog.py $< $@
 
 # (3) Every logic cell's extracted netlist against its committed Verilog model (simulated by Icarus) at
-# every corner, one item a cell and corner, each reading its own pex netlist; a cell the corner's
-# committed Liberty marks as not switching is not run (the record says why). swalt_inv_1 adds the
-# low-VDD up/down sweep proved against a slow ramp. The tap: extracted here, its DC check.
+# every corner, one item a cell and corner, each reading its own pex netlist; where the corner's committed
+# Liberty says the cell does not switch, the reason's stated DC test on the netlist is the check recorded
+# there. swalt_inv_1 adds the low-VDD up/down sweep proved against a slow ramp. The tap: extracted here,
+# its DC check. The datasheet corners (func.py's DATASHEET_CORNERS, cell:corner): the cells that switch at
+# no block corner, against their models where their datasheet says they work; each corner's time scale
+# measured by func.py --timescale the way timescale.py measures a Liberty corner's (item timescale/<corner>).
 FUNCCORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v20 tt_025C_0v06
-FUNCS := $(foreach k,$(FUNCCORNERS),$(LOGIC:%=$(REC)/func/$(k).%.json)) $(REC)/func/swalt_tap.json
+FUNCEXTRA   := $(shell $(PY) $(CURDIR)/func.py --datasheet-corners)
+EXTRACORNERS := $(sort $(foreach x,$(FUNCEXTRA),$(word 2,$(subst :, ,$(x)))))
+FUNCS := $(foreach k,$(FUNCCORNERS),$(LOGIC:%=$(REC)/func/$(k).%.json)) $(REC)/func/swalt_tap.json \
+    $(foreach x,$(FUNCEXTRA),$(REC)/func/$(word 2,$(subst :, ,$(x))).$(word 1,$(subst :, ,$(x))).json)
 func: $(FUNCS)
 define FUNC_RULE
 $(REC)/func/$(2).$(1).json: $(PEXDIR)/$(1).pex.spice $(VIEWLIB)/swalt_$(2).lib $(VIEWV) $(FUNCSRC) $(MODELS) \
@@ -142,6 +150,20 @@ $(REC)/func/$(2).$(1).json: $(PEXDIR)/$(1).pex.spice $(VIEWLIB)/swalt_$(2).lib $
 	    --jobs $(JOBS) --vlow $(VLOW) --timescale-dir $(OUT)/timescale --record $(2).$(1)
 endef
 $(foreach c,$(LOGIC),$(foreach k,$(FUNCCORNERS),$(eval $(call FUNC_RULE,$(c),$(k)))))
+# a datasheet corner: no Liberty file; the swing and time scale func.py's table states
+define FUNC_EXTRA_RULE
+$(REC)/func/$(2).$(1).json: $(PEXDIR)/$(1).pex.spice $(VIEWV) $(FUNCSRC) $(MODELS) $(REC)/timescale/$(2).json
+	$(PY) func.py --cell $(1) --netlist $(PEXDIR)/$(1).pex.spice --corners $(2) \
+	    --verilog $(VIEWV) --rundir $(OUT)/func/runs/$(2).$(1) --report $(OUT)/func/$(2).$(1).txt \
+	    --jobs $(JOBS) --timescale-dir $(OUT)/timescale --record $(2).$(1)
+endef
+$(foreach x,$(FUNCEXTRA),$(eval $(call FUNC_EXTRA_RULE,$(word 1,$(subst :, ,$(x))),$(word 2,$(subst :, ,$(x))))))
+define FUNC_TIMESCALE_RULE
+$(REC)/timescale/$(1).json: $(PEXDIR)/swalt_inv_1.pex.spice $(HERE)/timescale.py $(FUNCSRC) $(CHARSRC) $(MODELS)
+	$$(PY) func.py --timescale $(1) --netlist $$< --out $(OUT)/timescale/$(1).json --rundir $(OUT)/timescale/runs \
+	    --record $(1)
+endef
+$(foreach k,$(EXTRACORNERS),$(eval $(call FUNC_TIMESCALE_RULE,$(k))))
 $(REC)/func/swalt_tap.json: $(MAGDIR)/swalt_tap.mag $(FUNCSRC) $(ROOT)/signoff/tools.py $(MODELS)
 	$(PY) func.py --tap --magdir $(MAGDIR) --rundir $(OUT)/func/runs/swalt_tap --report $(OUT)/func/swalt_tap.txt \
 	    --jobs $(JOBS) --record swalt_tap

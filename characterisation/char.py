@@ -6,7 +6,8 @@
 The cell's pins and functions come from cells/cells.toml (celltable.py), its devices from the netlist.
 Each Liberty quantity has its own small procedure:
   arcs            every input -> output arc, with the side-input states that let it through
-  operating_range does the cell switch at this corner? DC sweeps up and down and a transient, per arc
+  operating_range does the cell switch at this corner, at full or reduced swing? DC sweeps up and down and
+                  a transient, per arc; the swing a reduced-swing output states
   load_limit      an output pin's max_capacitance: the spec's limit, or lower where the transition
                   would pass max_transition first
   timing          cell_rise/fall, rise/fall_transition (one deck a slew, one cell copy a load)
@@ -17,6 +18,7 @@ The figures go to a JSON fragment; libwrite.py assembles a corner's Liberty from
 """
 import argparse
 import json
+import math
 import pathlib
 import sys
 import time
@@ -40,9 +42,16 @@ SLEW_LO_PCT, SLEW_HI_PCT = 20.0, 80.0
 CAP_AT = (2, 0)          # input capacitance at this (slew, load) index pair
 HOLD_NS = 12.0           # each edge is held this long; the settle gate checks it was enough
 SETTLE_FRAC = 0.001      # output within 0.1 % of VDD of its rail before the next edge
-# Operating range: the cell switches when the output follows the function both ways, to within SWING
-# of VDD of each rail, in the DC sweeps and in the transient alike.
+# Operating range, two bands. Full swing: the output follows the function both ways, to within SWING of
+# VDD of each rail, in the DC sweeps and in the transient alike. Reduced swing: the same to within REDUCED,
+# the slew thresholds (the output then crosses both, so every timing figure is measurable): such a cell is
+# timed at that corner and each output pin states the swing it reaches (stated_swing, libwrite.py's
+# swalt_swing_low/high). A cell short of the reduced band does not switch there.
 SWING = 0.10
+REDUCED = min(SLEW_LO_PCT, 100.0 - SLEW_HI_PCT) / 100.0
+# A band: (distance from 0 V of a low level, distance from VDD of a high level), fractions of VDD
+FULL_BAND = (SWING, SWING)
+REDUCED_BAND = (REDUCED, REDUCED)
 DC_STEPS = 200           # DC sweep step = VDD / DC_STEPS
 BEYOND = 1.0             # the sweeps run this many VDD past the rails (thresholds of a stuck cell)
 RANGE_HOLD_NS = 20.0
@@ -53,6 +62,12 @@ MAX_STEP_NS = 0.005
 # A pin's limit below the spec's: the load at which the slowest transition reaches max_transition,
 # from two loads (transition is linear in the load there), cut to LIMIT_DIGITS significant digits.
 LIMIT_PROBE = (0.5, 1.0)  # fractions of MAX_CAPACITANCE_PF
+# Where the transition passes max_transition at the first probe already, a second round of loads below it (the
+# first is the smallest load index): the limit is interpolated inside the bracket that holds it, never
+# extrapolated. Transition is convex in the load there (tist_k5 at 60 mV, slowest edge: 0.49 s at no load,
+# 1.13 s at 0.05 pF, 1.82 s at 0.1 pF): a line through the probes put the limit at 0.023 pF, where it is
+# 0.770 s, past 0.75 s; a chord inside the bracket stays on the safe side of a convex curve.
+LIMIT_LADDER = (0.005, 0.05, 0.1, 0.2, 0.3, 0.4)
 LIMIT_DIGITS = 2
 T0_NS = 0.1              # the first edge starts here
 
@@ -235,43 +250,98 @@ def at(rows, x):
     return min(rows, key=lambda r: abs(r[0] - x))[1]
 
 
-def near(y, level, vdd):
-    return abs(y - vdd * level) <= SWING * vdd
+def near(y, level, vdd, band=FULL_BAND):
+    """y within band[level] x VDD of the rail of logic `level`."""
+    return abs(y - vdd * level) <= band[level] * vdd
 
 
-def first_flip(rows, level, vdd):
-    """Input at which the output first leaves the SWING band of `level` (None if it never does)."""
+def first_flip(rows, level, vdd, band=FULL_BAND):
+    """Input at which the output first leaves the band of `level` (None if it never does)."""
     for x, y in rows:
-        if not near(y, level, vdd):
+        if not near(y, level, vdd, band):
             return x
     return None
 
 
+def range_levels(arc, vdd, up, down, tran):
+    """The levels the operating range reads along an arc, as (where, logic level the function gives, V): the
+    DC sweeps at the input rails, then the transient's three samples."""
+    lo, hi = arc.level(0), arc.level(1)
+    dc = [("DC up, input 0", lo, at(up, 0)), ("DC up, input VDD", hi, at(up, vdd)),
+          ("DC down, input VDD", hi, at(down, vdd)), ("DC down, input 0", lo, at(down, 0))]
+    tr = [("transient before the rise", lo, tran["y0"]), ("transient after the rise", hi, tran["y1"]),
+          ("transient after the fall", lo, tran["y2"])]
+    return dc, tr
+
+
+def band_of(levels, vdd):
+    """'full' when every level is within SWING of VDD of the rail the function gives, else 'reduced' when
+    within REDUCED, else None."""
+    for name, band in (("full", FULL_BAND), ("reduced", REDUCED_BAND)):
+        if all(near(y, lvl, vdd, band) for _, lvl, y in levels):
+            return name
+    return None
+
+
+def worst_levels(levels):
+    """(the highest low level, the lowest high level), V, of readings (where, level, V)."""
+    return max(y for _, lvl, y in levels if lvl == 0), min(y for _, lvl, y in levels if lvl == 1)
+
+
+def stated_swing(low, high, vdd):
+    """The swing an output pin states, (low, high) fractions of VDD: its worst levels rounded outward to whole
+    percent (low up, high down), so the statement is one the cell meets; never past the reduced band, which
+    the levels are within (a level at the band's edge reads 20.000000000000004 % in floating point)."""
+    edge = round(REDUCED * 100)
+    lo = min(math.ceil(low / vdd * 100), edge)
+    hi = max(math.floor(high / vdd * 100), 100 - edge)
+    return lo / 100, hi / 100
+
+
+def pin_swings(outputs, all_arcs, ranges, vdd):
+    """{output: stated swing} of the outputs with an arc in the reduced band: the highest low level and the
+    lowest high level over all their arcs (judge_range's figures), rounded outward (stated_swing)."""
+    out = {}
+    for o in outputs:
+        rs = [ranges[a.name] for a in all_arcs if a.out == o]
+        if any(x["band"] == "reduced" for x in rs):
+            out[o] = stated_swing(max(x["low"] for x in rs), min(x["high"] for x in rs), vdd)
+    return out
+
+
 def judge_range(arc, vdd, up, down, tran):
     """-> (switches, reason, figures). up/down: (A, Y) rows of the two DC sweeps (each running BEYOND x VDD
-    past the far rail); tran: the transient's output y0/y1/y2 before the rise, after it, after the fall."""
+    past the far rail); tran: the transient's output y0/y1/y2 before the rise, after it, after the fall.
+    figures['band']: 'full' or 'reduced' where the arc switches (the worse of the DC sweeps' band and the
+    transient's), None where it does not; 'low'/'high': the worst levels read (range_levels); the
+    thresholds: where the sweeps first leave the band the arc switches in (the reduced band where it does
+    not switch)."""
     o, r = arc.out, arc.rel
     lo_lvl, hi_lvl = arc.level(0), arc.level(1)
-    up_ok = near(at(up, 0), lo_lvl, vdd) and near(at(up, vdd), hi_lvl, vdd)
-    dn_ok = near(at(down, vdd), hi_lvl, vdd) and near(at(down, 0), lo_lvl, vdd)
-    tr_ok = near(tran["y0"], lo_lvl, vdd) and near(tran["y1"], hi_lvl, vdd) and near(tran["y2"], lo_lvl, vdd)
-    fu, fd = first_flip(up, lo_lvl, vdd), first_flip(down, hi_lvl, vdd)
-    figs = {"dc_up_end": at(up, vdd), "dc_down_end": at(down, 0), "threshold_up": fu, "threshold_down": fd,
-            "tran": [tran["y0"], tran["y1"], tran["y2"]]}
-    if up_ok and dn_ok and tr_ok:
-        return True, None, figs
-    if (up_ok and dn_ok) != tr_ok:
-        raise CharError(f"{arc.name}: the DC sweeps say the cell {'switches' if up_ok and dn_ok else 'does not'}, "
-                        f"the transient says it {'switches' if tr_ok else 'does not'} "
+    dc, tr = range_levels(arc, vdd, up, down, tran)
+    dc_band, tr_band = band_of(dc, vdd), band_of(tr, vdd)
+    if (dc_band is None) != (tr_band is None):
+        raise CharError(f"{arc.name}: the DC sweeps say the cell {'does not switch' if dc_band is None else 'switches'}"
+                        f", the transient says it {'switches' if tr_band else 'does not'} "
                         f"(transient {o} = {tran['y0']:.4g}/{tran['y1']:.4g}/{tran['y2']:.4g} V)")
+    verdict = None if dc_band is None else "full" if dc_band == tr_band == "full" else "reduced"
+    band = FULL_BAND if verdict == "full" else REDUCED_BAND
+    fu, fd = first_flip(up, lo_lvl, vdd, band), first_flip(down, hi_lvl, vdd, band)
+    low, high = worst_levels(dc + tr)
+    figs = {"dc_up_end": at(up, vdd), "dc_down_end": at(down, 0), "threshold_up": fu, "threshold_down": fd,
+            "tran": [tran["y0"], tran["y1"], tran["y2"]], "band": verdict, "low": low, "high": high}
+    if verdict:
+        return True, None, figs
+    up_ok = near(at(up, 0), lo_lvl, vdd, band) and near(at(up, vdd), hi_lvl, vdd, band)
+    dn_ok = near(at(down, vdd), hi_lvl, vdd, band) and near(at(down, 0), lo_lvl, vdd, band)
     lvl = lambda x: "VDD" if x else "0"
     th_u = f"{fu:.3g} V" if fu is not None else f"none up to {up[-1][0]:.3g} V"
     th_d = f"{fd:.3g} V" if fd is not None else f"none down to {down[-1][0]:.3g} V"
     both = f"{r} thresholds: up {th_u}, down {th_d}"
     width = f"{fu - fd:.3g} V" if fu is not None and fd is not None else "unbounded in the sweeps"
     # held: the output stayed in its starting band over the whole supply range of the sweep
-    held_up = all(near(y, lo_lvl, vdd) for x, y in up if x <= vdd * (1 + 1e-9))
-    held_dn = all(near(y, hi_lvl, vdd) for x, y in down if x >= -1e-9 * vdd)
+    held_up = all(near(y, lo_lvl, vdd, band) for x, y in up if x <= vdd * (1 + 1e-9))
+    held_dn = all(near(y, hi_lvl, vdd, band) for x, y in down if x >= -1e-9 * vdd)
     if held_up and held_dn:
         why = (f"stuck: window wider than the supply, {width} at {vdd:g} V: both levels of {o} hold for every "
                f"{r} from 0 to {vdd:g} V ({both})")
@@ -283,8 +353,16 @@ def judge_range(arc, vdd, up, down, tran):
                f"{width} at {vdd:g} V; {both})")
     else:
         ys = [y for x, y in up if 0 <= x <= vdd] + [y for x, y in down if 0 <= x <= vdd]
-        why = (f"swing: {o} spans {min(ys):.3g} to {max(ys):.3g} V in the sweeps, short of {SWING:.0%} of "
-               f"{vdd:g} V from a rail ({both})")
+        # the level farthest from its rail, each side, at the input rails
+        w0 = max((y for _, lv, y in dc if lv == 0), key=abs)
+        w1 = max((y for _, lv, y in dc if lv == 1), key=lambda y: abs(y - vdd))
+        short = [f"its {name} level, {w:.3g} V, stays {side} {pct:g} % of {vdd:g} V"
+                 for name, w, lv, side, pct in (("low", w0, 0, "above", SLEW_LO_PCT), ("high", w1, 1, "below", SLEW_HI_PCT))
+                 if not near(w, lv, vdd, REDUCED_BAND)]
+        at_rails = " and ".join(short) or f"it reaches {w0:.3g} V low and {w1:.3g} V high"
+        why = (f"swing: {o} spans {min(ys):.3g} to {max(ys):.3g} V in the sweeps; at the input rails {at_rails}, "
+               f"so {o} does not cross the slew thresholds ({SLEW_LO_PCT:g}/{SLEW_HI_PCT:g} %, the reduced-swing "
+               f"band) ({both})")
     return False, why, figs
 
 
@@ -389,31 +467,64 @@ def energy_tables(res, arc, vdd, loads, static, tm):
 
 
 # ---------------------------------------------------------------- procedure: load limit
-def limit_jobs(dut, arc, rundir):
-    loads = [f * MAX_CAPACITANCE_PF for f in LIMIT_PROBE]
-    return timing_jobs(dut, arc, loads, rundir, slews=dut.tm.slews[-1:], tag="limit")
+def limit_jobs(dut, arc, rundir, fractions=LIMIT_PROBE, tag="limit"):
+    loads = [f * MAX_CAPACITANCE_PF for f in fractions]
+    return timing_jobs(dut, arc, loads, rundir, slews=dut.tm.slews[-1:], tag=tag)
+
+
+def _worst(res, arcs_of_pin, tag, fractions):
+    """[(load pF, the slowest transition of any arc there, ns)] of one probe round."""
+    out = []
+    for j, f in enumerate(fractions):
+        w = 0.0
+        for arc in arcs_of_pin:
+            r = res[(tag, arc.name, 0)]
+            w = max(w, r[f"s1_{j}"] * 1e9, r[f"s2_{j}"] * 1e9)
+        out.append((f * MAX_CAPACITANCE_PF, w))
+    return out
+
+
+def needs_ladder(res, arcs_of_pin, tm):
+    """The slowest transition passes max_transition at the first probe load already."""
+    return _worst(res, arcs_of_pin, "limit", LIMIT_PROBE)[0][1] > tm.max_transition
 
 
 def load_limit(res, arcs_of_pin, vdd, tm):
     """max_capacitance of an output pin: the spec's limit, or the load at which the slowest transition of
-    any of its arcs reaches tm.max_transition (linear between the two probe loads), cut to LIMIT_DIGITS
-    significant digits. -> (limit pF, {probe load: worst transition ns})."""
-    loads = [f * MAX_CAPACITANCE_PF for f in LIMIT_PROBE]
-    worst = [0.0, 0.0]
-    for arc in arcs_of_pin:
-        r = res[("limit", arc.name, 0)]
-        for j in range(2):
-            worst[j] = max(worst[j], r[f"s1_{j}"] * 1e9, r[f"s2_{j}"] * 1e9)
-    probe = {f"{loads[j]:g}": worst[j] for j in range(2)}
-    if worst[1] <= tm.max_transition:
+    any of its arcs reaches tm.max_transition, linear inside the two probe loads that bracket it (the
+    LIMIT_PROBE loads, and the LIMIT_LADDER below them where needs_ladder: their runs in `res` too), cut
+    to LIMIT_DIGITS significant digits. -> (limit pF, or None where the transition passes max_transition
+    at the smallest load index already, {probe load: worst transition ns})."""
+    pts = _worst(res, arcs_of_pin, "limit", LIMIT_PROBE)
+    if pts[0][1] > tm.max_transition:
+        if ("ladder", arcs_of_pin[0].name, 0) not in res:
+            raise CharError(f"transition {pts[0][1]:.4g} ns at {pts[0][0]:g} pF passes {tm.max_transition:g} ns: "
+                            "the loads below it (LIMIT_LADDER) were not run")
+        pts = _worst(res, arcs_of_pin, "ladder", LIMIT_LADDER) + pts
+    probe = {f"{c:g}": w for c, w in pts}
+    if pts[-1][1] <= tm.max_transition:
         return MAX_CAPACITANCE_PF, probe
-    slope = (worst[1] - worst[0]) / (loads[1] - loads[0])
-    c = loads[0] + (tm.max_transition - worst[0]) / slope
+    if pts[0][1] > tm.max_transition:
+        return None, probe
+    (c0, w0), (c1, w1) = next((a, b) for a, b in zip(pts, pts[1:]) if b[1] > tm.max_transition)
+    slope = (w1 - w0) / (c1 - c0)
+    c = c0 + (tm.max_transition - w0) / slope
     if not 0 < c < MAX_CAPACITANCE_PF:
-        raise CharError(f"transition {worst} ns at {loads} pF: no load keeps it within {tm.max_transition:g} ns")
+        raise CharError(f"transition {[w for _, w in pts]} ns at {[x for x, _ in pts]} pF: no load keeps it within "
+                        f"{tm.max_transition:g} ns")
     from math import floor, log10
     q = 10 ** (floor(log10(c)) - LIMIT_DIGITS + 1)
     return round(floor(c / q) * q, 12), probe
+
+
+def too_slow(o, probe, tm, swing):
+    """The reason an output that switches cannot be timed: with the input at max_transition its slowest
+    transition passes it at the smallest load index already. swing: its stated swing where reduced."""
+    c, w = min(((float(k), v) for k, v in probe.items()))
+    how = f" at reduced swing ({swing[0]:.0%}..{swing[1]:.0%} of VDD)" if swing else ""
+    return (f"transition: {o} follows the function{how}, but with the input at max_transition {tm.max_transition:g} "
+            f"ns its slowest transition at the smallest load index, {c:g} pF, is {w:.4g} ns, past max_transition: no "
+            f"load keeps it within")
 
 
 # ---------------------------------------------------------------- procedure: input capacitance
@@ -510,39 +621,47 @@ def leak_jobs(dut, rundir):
     return jobs
 
 
-def _level(y, vdd):
-    """The logic level of an operating point: 1 or 0 within SWING of VDD of that rail (the library's one
-    definition of a level, the operating range's `near`), else None."""
-    return next((lvl for lvl in (1, 0) if near(y, lvl, vdd)), None)
+def _level(y, vdd, band=FULL_BAND):
+    """The logic level of an operating point: 1 or 0 within the band of that rail (the library's one
+    definition of a level, the operating range's `near`: SWING, or the stated swing of a reduced-swing
+    output), else None."""
+    return next((lvl for lvl in (1, 0) if near(y, lvl, vdd, band)), None)
 
 
-def _rail(y, vdd, what):
-    lvl = _level(y, vdd)
+def _band_text(band):
+    return f"{band[0]:.0%} of VDD" if band[0] == band[1] else f"{band[0]:.0%} of VDD of 0 V, {band[1]:.0%} of VDD"
+
+
+def _rail(y, vdd, what, band=FULL_BAND):
+    lvl = _level(y, vdd, band)
     if lvl is None:
-        raise CharError(f"leakage: {what} = {y:.4g} V is at no rail (within {SWING:.0%} of VDD)")
+        raise CharError(f"leakage: {what} = {y:.4g} V is at no rail (within {_band_text(band)})")
     return lvl
 
 
-def leakage(res, dut, switches):
+def leakage(res, dut, switches, bands=None):
     """Procedure: leakage power, nW, per state: {when text: nW}. A state whose held reading keeps the other
     output level is bistable: one state per output level, the outputs named in `when`. The operating point
     must sit at the level the function gives, and a cell that switches must never hold the other one. A
     cell that does not switch because its output falls short of the swing (an output at no logic level at
-    a state) has one leakage figure per input state, its outputs where they are."""
+    a state) has one leakage figure per input state, its outputs where they are. bands: {output: band} of
+    the reduced-swing outputs (their stated swing); the others' levels are read within SWING."""
     vdd, cell = dut.vdd, dut.cell
+    band = lambda o: (bands or {}).get(o, FULL_BAND)  # noqa: E731
     r = res[("leak",)]
     out = {}
     for m, st in enumerate(states(cell.inputs)):
         want = {o: celltable.evaluate(cell.functions[o], st) for o in cell.outputs}
         ys = {o: r[f"y{m}_{o.lower()}"] for o in cell.outputs}
-        if not switches and any(_level(y, vdd) is None for y in ys.values()):
+        if not switches and any(_level(y, vdd, band(o)) is None for o, y in ys.items()):
             out[state_text(st)] = r[f"p{m}"] * 1e9
             continue
-        got = {o: _rail(y, vdd, f"{state_text(st)}: {o}") for o, y in ys.items()}
+        got = {o: _rail(y, vdd, f"{state_text(st)}: {o}", band(o)) for o, y in ys.items()}
         if got != want:
             raise CharError(f"leakage: at {state_text(st)} the outputs settle at {got}, the function gives {want}")
         h = res.get(("held", m))
-        held = h and {o: _rail(h[f"y_{o.lower()}"], vdd, f"{state_text(st)} (held): {o}") for o in cell.outputs}
+        held = h and {o: _rail(h[f"y_{o.lower()}"], vdd, f"{state_text(st)} (held): {o}", band(o))
+                      for o in cell.outputs}
         if not held or held == want:
             out[state_text(st)] = r[f"p{m}"] * 1e9
             continue
@@ -576,19 +695,35 @@ def characterise(cell, corner, netlist, rundir, workers, tm=None):
         if not ok:
             reasons.append(f"{a.name}: {why}" if len(all_arcs) > 1 else why)
     switches = not reasons
+    swing = pin_swings(cell.outputs, all_arcs, ranges, vdd) if switches else {}
+    # a level downstream (leakage, held states) of a reduced-swing output is read within its stated band
+    bands = {o: (lo, 1 - hi) for o, (lo, hi) in swing.items()}
     frag = dict(cell=cell.name, corner=corner, vdd=vdd, switches=switches, ranges=ranges,
-                reason="; ".join(reasons) or None, swing=SWING)
-    # 2. limits, then the tables at loads that end at each pin's limit
+                reason="; ".join(reasons) or None, swing=SWING, reduced=REDUCED, stated_swing=swing, too_slow=False)
+    # 2. limits, then the tables at loads that end at each pin's limit; an output whose transition passes
+    # max_transition at every load cannot be timed: the cell does not switch within the library's limits
     jobs = {}
     if switches:
         for a in all_arcs:
             jobs.update(limit_jobs(dut, a, rundir))
     res = run_all(jobs, workers)
+    of_pin = {o: [a for a in all_arcs if a.out == o] for o in cell.outputs}
+    jobs = {}
+    for o in cell.outputs if switches else ():
+        if needs_ladder(res, of_pin[o], tm):
+            for a in of_pin[o]:
+                jobs.update(limit_jobs(dut, a, rundir, LIMIT_LADDER, "ladder"))
+    res.update(run_all(jobs, workers))
     limits, probes = {}, {}
     for o in cell.outputs:
         if switches:
-            limits[o], probes[o] = load_limit(res, [a for a in all_arcs if a.out == o], vdd, tm)
-        else:
+            limits[o], probes[o] = load_limit(res, of_pin[o], vdd, tm)
+    slow = [too_slow(o, probes[o], tm, swing.get(o)) for o in cell.outputs if switches and limits[o] is None]
+    if slow:
+        switches, swing, bands = False, {}, {}
+        frag.update(switches=False, reason="; ".join(slow), stated_swing={}, too_slow=True)
+    for o in cell.outputs:
+        if not switches:
             limits[o] = MAX_CAPACITANCE_PF
     loads = {o: [round(f * limits[o], 9) for f in LOAD_FRACTIONS] for o in cell.outputs}
     jobs = {}
@@ -601,7 +736,7 @@ def characterise(cell, corner, netlist, rundir, workers, tm=None):
         for a in all_arcs:
             jobs.update(timing_jobs(dut, a, loads[a.out], rundir))
     res = run_all(jobs, workers)
-    leak = leakage(res, dut, switches)
+    leak = leakage(res, dut, switches, bands)
     caps = {p: input_cap(res, p, vdd) for p in cell.inputs}
     timing, settle = [], 0.0
     if switches:
@@ -672,8 +807,10 @@ def main():
     tmp.write_text(json.dumps(frag, indent=1) + "\n")
     tmp.replace(out)
     record("pass", {"errors": 0, "arcs": len(frag["timing"]), "switches": int(frag["switches"])}, [out],
-           {"switches": frag["switches"], "reason": frag["reason"], "limits": frag["limits"], "settle": frag["settle"]})
-    print(f"char: {a.cell} {a.corner}: {'switches' if frag['switches'] else 'does not switch: ' + frag['reason']}"
+           {"switches": frag["switches"], "reason": frag["reason"], "swing": frag["stated_swing"], "limits": frag["limits"],
+            "settle": frag["settle"]})
+    sw = "".join(f", {o} reduced swing {lo:.0%}..{hi:.0%} of VDD" for o, (lo, hi) in frag["stated_swing"].items())
+    print(f"char: {a.cell} {a.corner}: {'switches' + sw if frag['switches'] else 'does not switch: ' + frag['reason']}"
           f" ({frag['seconds']} s)")
 
 

@@ -133,10 +133,24 @@ def run_deck(rundir, deck, want):
     Fails on a non-zero exit, on any ngspice error line and on a missing measurement: a failed .meas
     is not allowed to become a silently absent table entry.
     """
+    out = run_ngspice(rundir, deck, SPICEINIT)
+    got = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
+    missing = [w for w in want if w.lower() not in got]
+    if missing:
+        raise CharError(f"{rundir}: measurement(s) missing: {missing[:5]}")
+    return {w: got[w.lower()] for w in want}
+
+
+def run_ngspice(rundir, deck, spiceinit, writes=()):
+    """ngspice on `deck` in its own folder with `spiceinit`; returns what it printed. Fails on a non-zero
+    exit, on any ngspice error line (but a recovered operating point) and on a file of `writes` (names in
+    the folder, removed first so an old one is never read) that the run did not write."""
     rundir = pathlib.Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(SPICEINIT)
+    (rundir / ".spiceinit").write_text(spiceinit)
     (rundir / "deck.sp").write_text(deck)
+    for w in writes:
+        (rundir / w).unlink(missing_ok=True)
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True, text=True)
     out = p.stdout + "\n" + p.stderr
     (rundir / "ngspice.out").write_text(out)
@@ -147,11 +161,10 @@ def run_deck(rundir, deck, want):
            and "no error" not in l.lower() and not recovered(lines, k)]
     if bad:
         raise CharError(f"{rundir}: {bad[0].strip()}")
-    got = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
-    missing = [w for w in want if w.lower() not in got]
-    if missing:
-        raise CharError(f"{rundir}: measurement(s) missing: {missing[:5]}")
-    return {w: got[w.lower()] for w in want}
+    for w in writes:
+        if not (rundir / w).exists():
+            raise CharError(f"{rundir}: ngspice wrote no {w}")
+    return out
 
 
 def recovered(lines, k):

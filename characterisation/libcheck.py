@@ -17,10 +17,19 @@ pins, functions and `when` states. It checks:
   timing_sense; every simulated transition against the output's max_transition, and where its
   max_capacitance is below the default, the largest transition at it near max_transition; input pin
   capacitances (rise, fall, mean) along the pin's first arc;
+- every timed output's swing: with swalt_swing_low and swalt_swing_high (both, numbers declared by
+  define(<attr>, pin, float), low within the reduced-swing band (the file's lower slew thresholds),
+  high within its upper ones, low < high) the output must reach at most low x VDD and at least
+  high x VDD at every level the bench simulates (the operating point of every input state, every
+  timed run before and after each edge); without them, to within 10 % of VDD of each rail;
 - every cell with pins but no timing: dont_use and a swalt_noswitch string (declared by
-  define(swalt_noswitch, cell, string)), then the claim by its own transients (after at least one
-  input edge the output does not reach the rail the function asks); input capacitances with the
-  output started where the function puts it at all inputs 0;
+  define(swalt_noswitch, cell, string)), no stated swing, then the claim by its own transients at
+  the file's largest slew and no load: it stands where, by the same two-band rule, after at least
+  one input edge the output does not reach the rail the function asks to within the reduced band
+  (the slew thresholds), or where it does on every edge but an output transition passes
+  max_transition (by more than the share a timed cell is allowed): a cell that cannot be timed
+  within the library's limits; input capacitances with the output started where the function puts
+  it at all inputs 0;
 - every cell: each leakage `when` fixes one state (inputs, and any output it names, which the
   operating point must hold), the states cover every input state, each value and
   cell_leakage_power (their mean) against the simulation.
@@ -65,7 +74,106 @@ def _cap_figures(rep, cp, pin, runs):
             rep.figure(attr, where, pin.num(attr), sim)
 
 
-def check_timed(plan, cp, cell, res, rep):
+SWING_ATTRS = ("swalt_swing_low", "swalt_swing_high")
+
+
+def stated_swings(plan, cp, cell, rep):
+    """{output: (low, high)} of the outputs that state a swing (swalt_swing_low/high), each statement judged
+    (kind swing_attr): both given, unquoted numbers, declared, low in [0, the band's low], high in [the
+    band's high, 1], low < high; on an output pin only, and only of a timed cell. An output whose statement
+    fails is judged at the full band (absent: full swing)."""
+    band_lo, band_hi = plan.trips.band()
+    defines = [a for a in plan.lib.complex.get("define", []) if a and a[0] in SWING_ATTRS]
+    out = {}
+    for pin in cell.groups("pin"):
+        given = [a for a in SWING_ATTRS if a in pin.simple]
+        if not given:
+            continue
+        where = f"{cp.name} {pin.name}"
+        if pin.get("direction") != "output":
+            rep.check("swing_attr", where, False, f"{', '.join(given)} on a pin of direction {pin.get('direction')}")
+            continue
+        if not cp.timed:
+            rep.check("swing_attr", where, False, f"{', '.join(given)} on a cell without timing (it claims not to "
+                      "switch)")
+            continue
+        errs, v = [], {}
+        for a in SWING_ATTRS:
+            if a not in pin.simple:
+                errs.append(f"{a} missing")
+                continue
+            if a in pin.quoted:
+                errs.append(f"{a} {pin.simple[a]!r} is a string, not a number")
+                continue
+            try:
+                v[a] = float(pin.simple[a])
+            except ValueError:
+                errs.append(f"{a} {pin.simple[a]!r} is not a number")
+                continue
+            if v[a] != v[a]:
+                errs.append(f"{a} is not a number")
+            if [a, "pin", "float"] not in defines:
+                errs.append(f"{a} not declared by define ({a}, pin, float)")
+        if len(v) == 2:
+            low, high = v["swalt_swing_low"], v["swalt_swing_high"]
+            if not 0 <= low <= band_lo:
+                errs.append(f"swalt_swing_low {low:g} outside [0, {band_lo:g}] (the reduced-swing band)")
+            if not band_hi <= high <= 1:
+                errs.append(f"swalt_swing_high {high:g} outside [{band_hi:g}, 1] (the reduced-swing band)")
+            if not low < high:
+                errs.append(f"swalt_swing_low {low:g} not below swalt_swing_high {high:g}")
+        ok = rep.check("swing_attr", where, not errs, "; ".join(errs) if errs else
+                       f"states swing {v['swalt_swing_low']:g}..{v['swalt_swing_high']:g} of VDD")
+        if ok:
+            out[pin.name] = (v["swalt_swing_low"], v["swalt_swing_high"])
+    return out
+
+
+def check_swing(plan, cp, res, rep, swings):
+    """Every output of a timed cell reaches the swing it states (swings), or the full band: its worst levels
+    over the operating points of every input state and the timed runs' levels before and after each
+    edge."""
+    vdd = cp.vdd
+    for out in cp.outputs:
+        low, high = swings.get(out, (compare.LEVEL, 1 - compare.LEVEL))
+        said = (f"swalt_swing_low {low:g}", f"swalt_swing_high {high:g}") if out in swings else \
+            (f"{compare.LEVEL:.0%} of VDD, full swing: no swalt_swing_low", f"{1 - compare.LEVEL:.0%} of VDD, "
+             "full swing: no swalt_swing_high")
+        lows, highs, missing, n = [], [], [], 0
+        func = cp.funcs.get(out)
+        for key, r in sorted(res["leak"].items()):
+            ins, held = key
+            if held or func is None:
+                continue
+            n += 1
+            if "error" in r:
+                missing.append(f"operating point {ins}: {r['error']}")
+                continue
+            (lows if func(dict(ins)) == 0 else highs).append(r["out"][out])
+        for (rel, o), pts in sorted(res["arcs"].items()):
+            if o != out:
+                continue
+            for pt, f in sorted(pts.items()):
+                n += 1
+                if "error" in f:
+                    missing.append(f"{rel}->{o} at {pt}: {f['error']}")
+                    continue
+                lows.append(f["levels"]["low"])
+                highs.append(f["levels"]["high"])
+        tag = f"{cp.name} {out}"
+        if missing or not lows or not highs:
+            for side in ("low", "high"):
+                rep.check("swing", f"{tag} {side}", False, f"not measured: {len(missing)} of {n} runs failed "
+                          f"({missing[:1]}), {len(lows)} low and {len(highs)} high levels read")
+            continue
+        lo_ok, hi_ok = compare.swing_met(max(lows), min(highs), vdd, low, high)
+        rep.check("swing", f"{tag} low", lo_ok, f"highest low level {max(lows):.6g} V = {max(lows) / vdd:.4%} of "
+                  f"VDD, at most {said[0]} ({len(lows)} levels)")
+        rep.check("swing", f"{tag} high", hi_ok, f"lowest high level {min(highs):.6g} V = {min(highs) / vdd:.4%} of "
+                  f"VDD, at least {said[1]} ({len(highs)} levels)")
+
+
+def check_timed(plan, cp, cell, res, rep, swings):
     lib = plan.lib
     vdd = cp.vdd
     if "swalt_noswitch" in cell.simple:
@@ -115,6 +223,7 @@ def check_timed(plan, cp, cell, res, rep):
                     _table_figure(rep, kind, f"{tag} {lab}", value_at(lib, tabs[0], s, c), sims.get((s, c), missing),
                                   floor)
     fit.check_transitions(plan, cell, res, rep)
+    check_swing(plan, cp, res, rep, swings)
     # input capacitance along the pin's first arc (file order), at every point simulated on it
     first = {}
     for pin in cell.groups("pin"):
@@ -130,9 +239,13 @@ def check_timed(plan, cp, cell, res, rep):
         _cap_figures(rep, cp, pin, [(f"->{arc[1]} s={s:g} c={c:g}", f) for (s, c), f in res["arcs"][arc].items()])
 
 
-def check_untimed(plan, cp, cell, res, rep):
-    """A cell with pins and no timing: it must say it does not switch, and not switch."""
+def check_untimed(plan, cp, cell, res, rep, swings):
+    """A cell with pins and no timing: it must say it does not switch, and not switch by the two-band rule:
+    after some input edge its output does not reach the rail the function asks to within the reduced band
+    (stated_swings has failed any swing it states)."""
     lib, vdd = plan.lib, cp.vdd
+    band_lo, band_hi = plan.trips.band()
+    reach = {0: band_lo, 1: 1 - band_hi}
     defined = [a for a in lib.complex.get("define", []) if a and a[0] == "swalt_noswitch"]
     rep.check("noswitch_attr", f"{cp.name} dont_use", cell.get("dont_use") == "true",
               f"dont_use : {cell.get('dont_use', '(missing)')}")
@@ -145,7 +258,7 @@ def check_untimed(plan, cp, cell, res, rep):
             rep.error(f"{cp.name} {pin.name}: internal_power without timing (not checked)")
     if not cp.noswitch:
         rep.error(f"{cp.name}: no input -> output pair to check the claim on")
-    follows = []
+    follows, slowest = [], []
     for (rel, out), key in sorted(cp.noswitch.items()):
         f = res["edges"][key]
         tag = f"{cp.name} {rel}->{out}"
@@ -162,17 +275,37 @@ def check_untimed(plan, cp, cell, res, rep):
             rep.check("noswitch_settle", f"{tag} {edge}", compare.settled(o["drift"], vdd),
                       f"{out} {o['end']:.4g} V at the end, drift {o['drift']:.3g} V over the last "
                       f"{measure.DRIFT_S * plan.time_scale * 1e9:g} ns <= {compare.DRIFT * vdd:.3g} V")
-            got = compare.reaches(o[f"to{want}"], vdd)
+            got = compare.reaches(o[f"to{want}"], vdd, reach[want])
             ok_both &= got
+            tr = o["transition"]
+            mt = fit.limit(lib, cell.one("pin", out), "max_transition")
+            slowest.append((tr, mt, f"{tag} {edge}"))
             rep.out(f"     {tag}: after the {edge} of {rel}, {out} comes within {o[f'to{want}']:.4g} V of "
-                    f"{'VDD' if want else '0'} (the function's level; reached = within {compare.LEVEL * vdd:.3g} V):"
-                    f" {'reached' if got else 'not reached'}")
+                    f"{'VDD' if want else '0'} (the function's level; reached = within {reach[want] * vdd:.3g} V, "
+                    f"the reduced-swing band): {'reached' if got else 'not reached'}; transition "
+                    f"{'none' if tr is None else f'{tr:.4g}'} (max_transition {mt:g})")
         follows.append(ok_both)
     if follows and None not in follows:
-        stands = False in follows
-        rep.check("noswitch", cp.name, stands,
-                  "claim stands: the output does not follow the function after an input edge" if stands else
-                  "claims not to switch but switches: the output follows the function both ways on every pair")
+        # switching within the library's limits: the levels of the two-band rule, and a transition no slower
+        # than the output's max_transition allows (within the share compare.within_limit gives a timed cell)
+        # with the input at the file's largest slew and no load
+        short = False in follows
+        unread = [w for tr, _, w in slowest if tr is None]
+        slow = [(tr, mt, w) for tr, mt, w in slowest if tr is not None and not compare.within_limit(tr, mt)]
+        if short:
+            stands, why = True, ("claim stands: the output does not follow the function to within the reduced band "
+                                 "after an input edge")
+        elif unread:
+            stands, why = False, (f"not decided: the output reaches the reduced band after every edge, yet no "
+                                  f"transition was read ({unread[0]})")
+        elif slow:
+            stands, why = True, (f"claim stands: the output follows the function, but its transition passes "
+                                 f"max_transition at the file's largest slew and no load ({slow[0][2]}: "
+                                 f"{slow[0][0]:.4g} > {slow[0][1]:g} x {1 + compare.REL:g})")
+        else:
+            stands, why = False, ("claims not to switch but switches: the output follows the function both ways "
+                                  "on every pair, to within the reduced band at least, and within max_transition")
+        rep.check("noswitch", cp.name, stands, why)
     for pin in cell.groups("pin"):
         if pin.get("direction") != "input":
             continue
@@ -181,7 +314,7 @@ def check_untimed(plan, cp, cell, res, rep):
         _cap_figures(rep, cp, pin, [(f"others 0, from {init}", res["edges"][key])])
 
 
-def check_leakage(plan, cp, cell, res, rep):
+def check_leakage(plan, cp, cell, res, rep, swings):
     u, vdd = plan.units, cp.vdd
     if not cp.leak:
         rep.error(f"{cp.name}: no leakage_power with a usable when state")
@@ -206,9 +339,11 @@ def check_leakage(plan, cp, cell, res, rep):
         want = dict(held) if held else ({o: f(ins) for o, f in cp.funcs.items()} if cp.timed else {})
         for o, lvl in sorted(want.items()):
             v = r["out"][o]
-            rep.check("op_level", f"{where} {o}", compare.reaches(abs(v - lvl * vdd), vdd),
+            # within the swing the output states (reduced swing), else the full band
+            frac = compare.LEVEL if o not in swings else swings[o][0] if lvl == 0 else 1 - swings[o][1]
+            rep.check("op_level", f"{where} {o}", compare.reaches(abs(v - lvl * vdd), vdd, frac),
                       f"{o} = {v:.4g} V, asked {lvl * vdd:g} V ({'held by nodeset' if held else 'the function'};"
-                      f" within {compare.LEVEL * vdd:.3g} V)")
+                      f" within {frac * vdd:.3g} V)")
     covered = {k[0] for k in seen}
     missing = [s for s in boolexpr.states(cp.inputs) if items(s) not in covered]
     rep.check("when_coverage", cp.name, not missing,
@@ -251,8 +386,9 @@ def check(lib_path, sims, out=print):
                           "arcs, functions or when states differ)")
                 continue
             res = sims["cells"][cp.name]
-            (check_timed if cp.timed else check_untimed)(plan, cp, cell, res, rep)
-            check_leakage(plan, cp, cell, res, rep)
+            swings = stated_swings(plan, cp, cell, rep)
+            (check_timed if cp.timed else check_untimed)(plan, cp, cell, res, rep, swings)
+            check_leakage(plan, cp, cell, res, rep, swings)
     except (LibertyError, KeyError, ValueError) as e:
         rep.error(f"{lib_path}: {type(e).__name__}: {e}")
     rep.summary()

@@ -9,6 +9,7 @@ import argparse
 import json
 import pathlib
 import sys
+import textwrap
 import time
 
 import celltable
@@ -64,7 +65,30 @@ def limits_text(corner, scale):
  *   would pass max_transition first has its own, lower, max_capacitance.""")
 
 
-def header(corner, netlists, tm, scale):
+def swing_text(reduced, slow=()):
+    """The header's lines on the reduced-swing band and on cells too slow to be timed, in a file where some
+    output states its swing (`reduced`: [(cell, pin, low, high)]) or some cell is too slow (`slow`: names);
+    none elsewhere, where every timed output is full swing and every untimed cell short of the bands."""
+    if not reduced and not slow:
+        return ""
+    lo, hi = char.SLEW_LO_PCT, char.SLEW_HI_PCT
+    cells = ", ".join(f"{c} {p} {l * 100:g}..{h * 100:g} %" for c, p, l, h in reduced)
+    text = (f"Reduced swing: a cell whose output follows the function both ways, in the DC sweeps and the "
+            f"transient alike, to within {char.REDUCED * 100:g} % of VDD of each rail but not {char.SWING * 100:g} % (it then "
+            f"crosses the {lo:g} % and {hi:g} % slew thresholds, so every figure below is measurable) is timed as "
+            f"well; each such output pin states the swing it reaches, swalt_swing_low and swalt_swing_high "
+            f"(fractions of VDD): its highest low level and its lowest high level over every arc, in the DC sweeps "
+            f"at the input rails and in the transient, rounded outward to whole percent. An output pin without them "
+            f"reaches {char.SWING * 100:g} % of each rail; a cell short of {char.REDUCED * 100:g} % does not switch. A cell that "
+            f"switches, but whose slowest transition passes max_transition at the smallest load index with its "
+            f"input at max_transition, cannot be timed within the limits either: dont_use, its reason starting "
+            f"'transition:'. Reduced swing here: {cells or 'none'}."
+            + (f" Too slow here: {', '.join(slow)}." if slow else ""))
+    lines = textwrap.wrap(text, 104, initial_indent=" * ", subsequent_indent=" *   ", break_on_hyphens=False)
+    return "\n" + "\n".join(lines)
+
+
+def header(corner, netlists, tm, scale, reduced=(), slow=()):
     model, temp, vdd = CORNERS[corner]
     from rules import Rules
     height = Rules()["cell.height"]
@@ -79,7 +103,7 @@ def header(corner, netlists, tm, scale):
  * Operating range: a cell switches at this corner when, along each arc, a DC sweep of the input up and
  *   down and a transient (input edges of the largest slew index) both flip the output the way the function
  *   says, to within {char.SWING * 100:g} % of VDD of each rail. A cell that does not switch carries
- *   dont_use, no timing, and swalt_noswitch: the measured reason.
+ *   dont_use, no timing, and swalt_noswitch: the measured reason.{swing_text(reduced, slow)}
 {limits_text(corner, scale)}
  * Delays {char.DELAY_PCT:g}-{char.DELAY_PCT:g} %; transitions are the {lo:g}-{hi:g} % times, used as they are
  *   (slew_derate_from_library 1). Every table carries its own indices: slews end at max_transition, loads
@@ -107,7 +131,7 @@ library (swalt_{corner}) {{
   delay_model : table_lookup;
   technology (cmos);
   revision : 1.0;
-  define (swalt_noswitch, cell, string);
+  define (swalt_noswitch, cell, string);{SWING_DEFINES if reduced else ""}
   define (swalt_edge_hold_ns, library, float);
   swalt_edge_hold_ns : {tm.hold:g};
   time_unit : "1ns";
@@ -163,6 +187,16 @@ library (swalt_{corner}) {{
 """
 
 
+# The stated swing of a reduced-swing output pin (char.stated_swing), declared where a file uses it
+SWING_ATTRS = ("swalt_swing_low", "swalt_swing_high")
+SWING_DEFINES = "".join(f"\n  define ({a}, pin, float);" for a in SWING_ATTRS)
+
+
+def reduced_pins(f):
+    """[(cell, pin, low, high)] of a fragment's outputs that state a reduced swing."""
+    return [(f["cell"], o, *f["stated_swing"][o]) for o in f["outputs"] if o in f["stated_swing"]]
+
+
 def logic_cell(f, height, tm):
     n = len(f["slews"])
     L = []
@@ -193,6 +227,8 @@ def logic_cell(f, height, tm):
         L += [f"    pin ({o}) {{", "      direction : output;", f"      function : \"{f['functions'][o]}\";",
               "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
               f"      max_capacitance : {_fmt(f['limits'][o])};", f"      max_transition : {tm.max_transition:g};"]
+        if o in f["stated_swing"]:
+            L += [f"      {a} : {v:g};" for a, v in zip(SWING_ATTRS, f["stated_swing"][o])]
         loads = f["loads"][o]
         for t in [t for t in f["timing"] if t["out"] == o]:
             L += ["      timing () {", f"        related_pin : \"{t['rel']}\";",
@@ -227,7 +263,7 @@ def liberty(corner, fragdir, magdir, scale_path):
     table = celltable.load()
     tm = char.Times(read_scale(scale_path, corner))
     scale = json.loads(pathlib.Path(scale_path).read_text())
-    frags, body, netlists, inputs = {}, [], [], [pathlib.Path(scale_path)]
+    frags, body, netlists, inputs, reduced, slow = {}, [], [], [pathlib.Path(scale_path)], [], []
     for name, cell in table.items():
         if cell.logic:
             path = pathlib.Path(fragdir) / f"{name}.json"
@@ -239,14 +275,20 @@ def liberty(corner, fragdir, magdir, scale_path):
             if f.get("time_scale") != tm.scale:
                 raise CharError(f"{path} was characterised at time scale {f.get('time_scale')}, the corner's is "
                                 f"{tm.scale:g} ({scale_path}): characterise it again")
+            if "stated_swing" not in f or "too_slow" not in f:
+                raise CharError(f"{path} was characterised before outputs stated their swing: characterise it again")
+            if not f["switches"] and f["stated_swing"]:
+                raise CharError(f"{path}: {name} does not switch, yet states a swing")
             frags[name] = f
             inputs.append(path)
             netlists.append(f["netlist"])
+            reduced += reduced_pins(f)
+            slow += [name] if f["too_slow"] else []
             body.append(logic_cell(f, height, tm))
         else:
             body.append(plain_cell(cell, cell_width(magdir, name), height))
             inputs.append(pathlib.Path(magdir) / f"{name}.mag")
-    return header(corner, netlists, tm, scale) + "\n".join(body) + "\n}\n", frags, inputs
+    return header(corner, netlists, tm, scale, reduced, slow) + "\n".join(body) + "\n}\n", frags, inputs
 
 
 def main():
@@ -277,6 +319,7 @@ def main():
                        inputs + [celltable.TABLE], [out],
                        {"corner": a.corner, "switches": sw,
                         "reasons": {n: f["reason"] for n, f in frags.items() if not f["switches"]},
+                        "swing": {n: f["stated_swing"] for n, f in frags.items() if f["stated_swing"]},
                         "limits": {n: f["limits"] for n, f in frags.items()},
                         "seconds": {n: f["seconds"] for n, f in frags.items()}}, started=t0)
     print(f"libwrite: wrote {out}")

@@ -78,6 +78,31 @@ def scale_of(corner, netlist, rundir):
     return out
 
 
+def write_scale(corner, netlist, rundir, out, record_item, who):
+    """scale_of(corner) written to `out` whole or not at all, and recorded (step `timescale`, item
+    `record_item`, if given) as pass, or as fail with the error, which then ends the run naming `who`."""
+    t0 = time.time()
+    out = pathlib.Path(out)
+    out.unlink(missing_ok=True)
+    try:
+        res = scale_of(corner, netlist, rundir)
+    except CharError as e:
+        if record_item:
+            import recorded
+            recorded.write("timescale", record_item, "fail", {"errors": 1}, [netlist], data={"error": str(e)},
+                           started=t0)
+        sys.exit(f"{who}: {corner}: {e}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(json.dumps(res, indent=1) + "\n")
+    tmp.replace(out)
+    if record_item:
+        import recorded
+        recorded.write("timescale", record_item, "pass", {"errors": 0}, [netlist], [out],
+                       {"scale": res["scale"], "raw": res["raw"]}, started=t0)
+    return res
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
@@ -86,25 +111,7 @@ def main():
     ap.add_argument("--rundir", required=True)
     ap.add_argument("--record", help="record item of step `timescale`")
     a = ap.parse_args()
-    t0 = time.time()
-    out = pathlib.Path(a.out)
-    out.unlink(missing_ok=True)
-    try:
-        res = scale_of(a.corner, a.netlist, a.rundir)
-    except CharError as e:
-        if a.record:
-            import recorded
-            recorded.write("timescale", a.record, "fail", {"errors": 1}, [a.netlist], data={"error": str(e)},
-                           started=t0)
-        sys.exit(f"timescale: {a.corner}: {e}")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(json.dumps(res, indent=1) + "\n")
-    tmp.replace(out)
-    if a.record:
-        import recorded
-        recorded.write("timescale", a.record, "pass", {"errors": 0}, [a.netlist], [out],
-                       {"scale": res["scale"], "raw": res["raw"]}, started=t0)
+    res = write_scale(a.corner, a.netlist, a.rundir, a.out, a.record, "timescale")
     print(f"timescale: {a.corner}: scale {res['scale']:g}" + (f" (raw {res['raw']:.4g})" if res["raw"] else ""))
 
 

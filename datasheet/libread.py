@@ -1,5 +1,6 @@
 """What a datasheet takes from one Liberty file: per cell its area, functions, pins and their
-capacitance, whether it switches (dont_use with swalt_noswitch: the measured reason), leakage per state,
+capacitance, whether it switches (dont_use with swalt_noswitch: the measured reason) and the swing each
+output of a reduced-swing cell states (swalt_swing_low/high, fractions of VDD), leakage per state,
 and per arc the delay and internal energy at one table point, in SI units (s, F, J, W).
 
 The point is characterisation/verilog.py's (index_1[SLEW_I], index_2[LOAD_I] of each table's own
@@ -78,6 +79,26 @@ def _arcs(cell, u, templates, path):
     return out
 
 
+SWING_ATTRS = ("swalt_swing_low", "swalt_swing_high")
+
+
+def _swing(attrs, what):
+    """(low, high) fractions of VDD an output states (both attributes), or None (full swing)."""
+    given = [a for a in SWING_ATTRS if a in attrs]
+    if not given:
+        return None
+    if len(given) != 2:
+        raise LibError(f"{what}: {given[0]} without {({*SWING_ATTRS} - {given[0]}).pop()}")
+    try:
+        low, high = (float(attrs[a]) for a in SWING_ATTRS)
+    except ValueError:
+        raise LibError(f"{what}: swalt_swing_low/high {attrs[SWING_ATTRS[0]]!r}/{attrs[SWING_ATTRS[1]]!r}: not numbers") \
+            from None
+    if not 0 <= low < high <= 1:
+        raise LibError(f"{what}: swing {low:g}..{high:g} of VDD is no band")
+    return low, high
+
+
 def read(path):
     """{'name', 'vdd', 'units', 'cells': {cell: {...}}} of one Liberty file, in SI units."""
     try:
@@ -102,7 +123,8 @@ def read(path):
                 if pa.get("direction") == "input" and "capacitance" not in pa:
                     raise LibError(f"{path}: {c.args[0]} input {p.args[0]} has no capacitance")
                 pins[p.args[0]] = {"direction": pa["direction"], "function": pa.get("function"),
-                                   "cap": float(pa["capacitance"]) * u["cap"] if "capacitance" in pa else None}
+                                   "cap": float(pa["capacitance"]) * u["cap"] if "capacitance" in pa else None,
+                                   "swing": _swing(pa, f"{path}: {c.args[0]} pin {p.args[0]}")}
             leak = [(dict(g.attrs).get("when", ""), float(g.attr("value")) * u["leak"])
                     for g in c.find("leakage_power")]
             cells[c.args[0]] = {

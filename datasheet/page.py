@@ -5,7 +5,7 @@ Printed precision (tests/test_datasheet.py reads every number back at it):
     prefix (mantissa 1 <= |m| < 1000), units F, s, J, W;
   area 4 decimals (um^2), width and height 2 decimals (um), sites a whole number;
   onsets and stuck ranges 2 decimals (mV, the bench refines to 0.25 mV), widths and predictions
-    1 decimal (mV), n 3 decimals.
+    1 decimal (mV), n 3 decimals; a stated swing in whole percent of VDD (the Liberty states whole percent).
 """
 import math
 
@@ -60,13 +60,29 @@ def header(name, notes, functions, lib, lib_corner, height, site):
             f"{pins} | {caps} |"]
 
 
+def switches_text(c):
+    """'yes', or for a cell whose outputs state a reduced swing 'yes, reduced swing: X 11..88 % of VDD'."""
+    sw = [(p, v["swing"]) for p, v in c["pins"].items() if v["swing"]]
+    if not sw:
+        return "yes"
+    return "yes, reduced swing: " + ", ".join(f"{p} {pct(lo)}..{pct(hi)} % of VDD" for p, (lo, hi) in sw)
+
+
+def pct(fraction):
+    """A stated swing in whole percent; one that is not whole percent would print as another claim."""
+    v = fraction * 100
+    if abs(v - round(v)) > 1e-9:
+        raise ValueError(f"stated swing {fraction!r} of VDD is not whole percent")
+    return f"{round(v):d}"
+
+
 def corners_table(name, libs):
     """At every Liberty corner: does the cell switch (else why not), and its leakage per state."""
     rows = ["| corner | switches | leakage min (state) | leakage max (state) | leakage mean |", "|---|---|---|---|---|"]
     why = []
     for corner, lib in libs.items():
         c = lib["cells"][name]
-        sw = "no, below" if c["noswitch"] is not None else ("yes" if c["arcs"] else "no logic")
+        sw = "no, below" if c["noswitch"] is not None else (switches_text(c) if c["arcs"] else "no logic")
         if c["noswitch"] is not None:
             why.append(f"- {corner}: {c['noswitch']}")
         lk = c["leakage"]
@@ -77,9 +93,12 @@ def corners_table(name, libs):
                         f"({_state(hi[0])}) | {eng(mean, 'W')} |")
         else:
             rows.append(f"| {corner} | {sw} | - | - | - |")
+    reduced = any(p["swing"] for lib in libs.values() for p in lib["cells"][name]["pins"].values())
     head = ["## Operating range and leakage", "",
             "Per Liberty corner (views/lib): switches, or dont_use with the measured reason (swalt_noswitch) "
-            "listed below; leakage per state, supply side.", ""]
+            "listed below; leakage per state, supply side."
+            + (" Reduced swing: the band the output states it reaches at that corner (swalt_swing_low.."
+               "swalt_swing_high, % of VDD); without it, full swing." if reduced else ""), ""]
     return head + rows + ([""] + why if why else [])
 
 

@@ -2,8 +2,10 @@
 its records, and what the committed Liberty files claim per cell and corner.
 
 The procedures' gates are tested on numbers (no simulation): the operating-range judgement (each end of
-each sweep and each transient sample just inside and just outside the swing band), the load limit, the
-leakage states. The clean library is judged on the records `make characterise` wrote (charcell/, lib/).
+each sweep and each transient sample just inside and just outside each of the two bands, full swing 10 %
+and reduced swing 20 % of VDD, both sides, both senses), the stated swing (rounded outward, the worst
+over every arc), the load limit (bracketed, never extrapolated), the leakage states (in the stated band),
+the Liberty writer's swing attributes. The clean library is judged on the records `make characterise` wrote (charcell/, lib/).
 """
 import json
 import re
@@ -106,32 +108,154 @@ def test_range_switching_cell():
     assert ok and why is None and figs["threshold_up"] == pytest.approx(0.9) and figs["threshold_down"] == pytest.approx(0.7, abs=0.01)
 
 
-@pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+# The two bands of the operating range, written out here: full swing within 10 % of VDD of each rail, reduced
+# swing within the slew thresholds, 20 % of VDD (20/80 %)
+BAND = {"full": 0.10, "reduced": 0.20}
+
+
+def test_band_limits():
+    assert char.SWING == BAND["full"] and char.REDUCED == BAND["reduced"]
+    assert (char.SLEW_LO_PCT, char.SLEW_HI_PCT) == (20.0, 80.0)
+
+
+def _band_after(edge, frac):
+    """The band a level just inside (frac < 1) / just past (frac > 1) the `edge` band lands in."""
+    if frac < 1:
+        return edge
+    return "reduced" if edge == "full" else None
+
+
+@pytest.mark.parametrize("frac", (IN, OUT))
 @pytest.mark.parametrize("sign", (+1, -1))        # short of the rail / beyond it
 @pytest.mark.parametrize("which", ("up_end", "down_end"))
-def test_range_swing_band_dc(which, sign, frac, ok):
-    """The DC sweeps must bring the output within 10 % of VDD of each rail: just inside passes,
-    just outside is a swing failure (and the transient, kept good, then disagrees: an error)."""
-    off = sign * frac * char.SWING * VDD
+@pytest.mark.parametrize("edge", ("full", "reduced"))
+def test_range_swing_band_dc(edge, which, sign, frac):
+    """The DC sweeps must bring the output within 10 % of VDD of each rail (full swing) or within 20 %
+    (reduced swing): just inside each edge lands in that band, just past the 10 % edge in the reduced band
+    (the cell switches, at reduced swing), just past the 20 % edge in none (and the transient, kept good,
+    then disagrees: an error)."""
+    off = sign * frac * BAND[edge] * VDD
     up, down = sweeps(hi_end=VDD - off) if which == "up_end" else sweeps(lo_end=off)
-    if ok:
-        assert char.judge_range(ARC_POS, VDD, up, down, GOOD_TRAN)[0]
-    else:
-        with pytest.raises(CharError, match="the DC sweeps say the cell does not"):
+    want = _band_after(edge, frac)
+    if want is None:
+        with pytest.raises(CharError, match="the DC sweeps say the cell does not switch, the transient says it switches"):
             char.judge_range(ARC_POS, VDD, up, down, GOOD_TRAN)
+        return
+    ok, why, figs = char.judge_range(ARC_POS, VDD, up, down, GOOD_TRAN)
+    assert ok and why is None and figs["band"] == want, figs
 
 
-@pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+@pytest.mark.parametrize("frac", (IN, OUT))
 @pytest.mark.parametrize("sign", (+1, -1))        # short of the rail / beyond it
 @pytest.mark.parametrize("sample", ("y0", "y1", "y2"))
-def test_range_swing_band_transient(sample, sign, frac, ok):
-    off = sign * frac * char.SWING * VDD
+@pytest.mark.parametrize("edge", ("full", "reduced"))
+def test_range_swing_band_transient(edge, sample, sign, frac):
+    off = sign * frac * BAND[edge] * VDD
     tran = dict(GOOD_TRAN, **{sample: GOOD_TRAN[sample] + (off if GOOD_TRAN[sample] == 0 else -off)})
-    if ok:
-        assert char.judge_range(ARC_POS, VDD, *sweeps(), tran)[0]
-    else:
-        with pytest.raises(CharError, match="the transient says it does not"):
+    want = _band_after(edge, frac)
+    if want is None:
+        with pytest.raises(CharError, match="the DC sweeps say the cell switches, the transient says it does not"):
             char.judge_range(ARC_POS, VDD, *sweeps(), tran)
+        return
+    ok, why, figs = char.judge_range(ARC_POS, VDD, *sweeps(), tran)
+    assert ok and figs["band"] == want, figs
+
+
+def level_sweeps(arc, lo, hi, flip=0.9):
+    """DC sweeps whose output sits at `lo` (V) where the function gives 0 and `hi` where it gives 1, flipping
+    at `flip` V both ways; and the transient at the same levels."""
+    n = char.DC_STEPS
+    step = VDD / n
+    y = lambda a_high: hi if arc.level(a_high) else lo  # noqa: E731
+    up = [(k * step, y(k * step >= flip)) for k in range(2 * n + 1)]
+    down = [(VDD - k * step, y(VDD - k * step >= flip)) for k in range(2 * n + 1)]
+    return up, down, {"y0": y(0), "y1": y(1), "y2": y(0)}
+
+
+ARC_NEG = char.Arc("A", "Y", {}, False, None)
+
+
+@pytest.mark.parametrize("arc", (ARC_POS, ARC_NEG), ids=("non-inverting", "inverting"))
+@pytest.mark.parametrize("side", ("low", "high"))
+@pytest.mark.parametrize("sign", (+1, -1))        # short of the rail / beyond it
+@pytest.mark.parametrize("frac", (IN, OUT))
+@pytest.mark.parametrize("edge", ("full", "reduced"))
+def test_range_two_bands_dc_and_transient_alike(arc, side, sign, frac, edge):
+    """A level the sweeps and the transient both read at the same distance from its rail: just inside 10 %
+    is full swing, just past it reduced swing (timed: the worst levels are the figures the stated swing comes
+    from), just past 20 % no switch, the reason saying which level stays short of the slew thresholds."""
+    d = sign * frac * BAND[edge] * VDD
+    lo, hi = (d, VDD) if side == "low" else (0.0, VDD - d)
+    ok, why, figs = char.judge_range(arc, VDD, *level_sweeps(arc, lo, hi))
+    want = _band_after(edge, frac)
+    assert ok == (want is not None) and figs["band"] == want, (why, figs)
+    assert figs["low"] == pytest.approx(lo) and figs["high"] == pytest.approx(hi)
+    if want is None:
+        out = arc.out
+        pct = "above 20 %" if side == "low" else "below 80 %"
+        level = lo if side == "low" else hi
+        assert why.startswith(f"swing: {out} spans"), why
+        if sign > 0:
+            assert f"its {side} level, {level:.3g} V, stays {pct} of 1.8 V" in why, why
+        assert f"so {out} does not cross the slew thresholds (20/80 %, the reduced-swing band)" in why, why
+
+
+def test_range_reason_names_both_short_levels():
+    ok, why, _ = char.judge_range(ARC_POS, VDD, *level_sweeps(ARC_POS, 0.21 * VDD, 0.79 * VDD))
+    assert not ok and "its low level, 0.378 V, stays above 20 % of 1.8 V and its high level, 1.42 V, stays below " \
+        "80 % of 1.8 V" in why, why
+
+
+def test_range_worst_levels_over_dc_and_transient():
+    """The figures the stated swing comes from are the highest low level and the lowest high level over the
+    DC sweeps at the input rails and the transient's samples, whichever holds them."""
+    up, down, tran = level_sweeps(ARC_POS, 0.05 * VDD, 0.95 * VDD)
+    ok, _, figs = char.judge_range(ARC_POS, VDD, up, down, dict(tran, y2=0.13 * VDD, y1=0.86 * VDD))
+    assert ok and figs["band"] == "reduced"
+    assert figs["low"] == pytest.approx(0.13 * VDD) and figs["high"] == pytest.approx(0.86 * VDD)
+    # the same levels in the DC sweeps (down sweep's end at input 0; up sweep's end at input VDD)
+    up = [(x, 0.05 * VDD if x < 0.9 else 0.86 * VDD) for x, _ in up]
+    down = [(x, 0.95 * VDD if x >= 0.9 else 0.13 * VDD) for x, _ in down]
+    ok, _, figs = char.judge_range(ARC_POS, VDD, up, down, tran)
+    assert ok and figs["low"] == pytest.approx(0.13 * VDD) and figs["high"] == pytest.approx(0.86 * VDD)
+
+
+# ---------------------------------------------------------------- the stated swing, on numbers
+@pytest.mark.parametrize("low,high,want", (
+    (0.1035, 0.885, (0.11, 0.88)),        # rounded outward: low up, high down
+    (0.1001, 0.8899, (0.11, 0.88)), (0.1099, 0.8801, (0.11, 0.88)),
+    (0.1101, 0.8799, (0.12, 0.87)),       # just past a whole percent: the next one out
+    (0.06, 0.95, (0.06, 0.95)),           # a whole percent stays (as far as floating point lets it)
+    (0.2, 0.8, (0.2, 0.8)), (0.19999, 0.80001, (0.2, 0.8)),   # never past the reduced band
+))
+@pytest.mark.parametrize("vdd", (0.06, 1.8))
+def test_stated_swing_rounds_outward(low, high, want, vdd):
+    got = char.stated_swing(low * vdd, high * vdd, vdd)
+    assert got[0] == pytest.approx(want[0], abs=1e-12) and got[1] == pytest.approx(want[1], abs=1e-12), got
+    # a claim the levels meet
+    assert got[0] * vdd >= low * vdd * (1 - 1e-12) and got[1] * vdd <= high * vdd * (1 + 1e-12)
+
+
+def _ranges(arcs, levels):
+    return {a.name: {"band": b, "low": lo * VDD, "high": hi * VDD} for a, (b, lo, hi) in zip(arcs, levels)}
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_pin_swing_is_the_worst_over_every_arc(order):
+    """Two arcs of one output with unequal levels, in both orders: the pin states the highest low level and
+    the lowest high level (low and high exchanged, or min and max, would give another pair)."""
+    cell = fake_cell({"Y": "!(A&B)"}, ["A", "B"])
+    arcs = char.arcs(cell)
+    levels = [("reduced", 0.113, 0.861), ("full", 0.052, 0.947)][::order]
+    got = char.pin_swings(["Y"], arcs, _ranges(arcs, levels), VDD)
+    assert got == {"Y": (0.12, 0.86)}, got
+    assert got["Y"] != char.stated_swing(0.052 * VDD, 0.947 * VDD, VDD)
+
+
+def test_pin_swing_absent_at_full_swing():
+    cell = fake_cell({"Y": "!(A&B)"}, ["A", "B"])
+    arcs = char.arcs(cell)
+    assert char.pin_swings(["Y"], arcs, _ranges(arcs, [("full", 0.09, 0.91), ("full", 0.01, 0.99)]), VDD) == {}
 
 
 STUCK_TRAN = {"y0": 0.0, "y1": 0.0, "y2": 0.0}
@@ -168,6 +292,7 @@ def test_range_reduced_swing():
     down = [(VDD - k * step, 0.5 * VDD if VDD - k * step > 0.7 else 0.0) for k in range(2 * char.DC_STEPS + 1)]
     ok, why, _ = char.judge_range(ARC_POS, VDD, up, down, {"y0": 0.0, "y1": 0.5 * VDD, "y2": 0.0})
     assert not ok and why.startswith("swing: X spans 0 to 0.9 V"), why
+    assert "its high level, 0.9 V, stays below 80 % of 1.8 V" in why and "the reduced-swing band" in why, why
 
 
 # ---------------------------------------------------------------- load limit, on numbers
@@ -189,9 +314,50 @@ def test_limit_where_the_transition_passes():
     assert _limit(1.0, 2.1) == 0.072        # 0.0727... cut to 0.072
 
 
-def test_limit_with_no_fitting_load():
-    with pytest.raises(CharError, match="no load keeps it"):
-        _limit(1.6, 1.65)                      # the line reaches 1.5 ns only below zero load
+def _laddered(ladder, half=1.6, full=1.65):
+    """The limit with the first probe past 1.5 ns, and the ladder's worst transitions below it (ns at
+    0.0005, 0.005, 0.01, 0.02, 0.03, 0.04 pF)."""
+    arc = char.Arc("A", "Y", {}, False, None)
+    res = {("limit", arc.name, 0): {"s1_0": half * 1e-9, "s2_0": 0.0, "s1_1": full * 1e-9, "s2_1": 0.0}}
+    assert char.needs_ladder(res, [arc], char.Times())
+    res[("ladder", arc.name, 0)] = {f"s{e}_{j}": (w if e == 2 else 0.0) * 1e-9 for j, w in enumerate(ladder)
+                                    for e in (1, 2)}
+    return char.load_limit(res, [arc], VDD, char.Times())[0]
+
+
+def test_limit_below_the_probes_from_the_ladder():
+    """The first probe (0.05 pF) past 1.5 ns: the limit is interpolated inside the ladder's bracket that
+    holds 1.5 ns, not extrapolated from the probes (which would give a load below zero here)."""
+    assert _laddered((1.0, 1.1, 1.2, 1.4, 1.7, 1.72)) == 0.023       # 0.02 + 0.01 * 0.1 / 0.3 = 0.0233
+    assert _laddered((1.0, 1.1, 1.2, 1.5 * IN, 1.6, 1.62)) == 0.021  # 0.02 + 0.01 * 0.015 / 0.115 = 0.0213
+    assert _laddered((1.0, 1.1, 1.2, 1.3, 1.4, 1.5 * IN)) == 0.041   # bracket [0.04, 0.05] (1.6 ns at 0.05 pF)
+    assert _laddered((1.5 * IN, 1.6, 1.6, 1.6, 1.6, 1.6)) == 0.001    # [0.0005, 0.005]: 0.00109, cut to 0.0010
+    # a line through the probes alone: 0.05 + (1.5 - 1.6) / 1 = -0.05 pF; never used
+    assert not char.needs_ladder({("limit", "A->Y", 0): {"s1_0": 1.5e-9, "s2_0": 0.0, "s1_1": 2e-9, "s2_1": 0.0}},
+                                 [char.Arc("A", "Y", {}, False, None)], char.Times())
+
+
+@pytest.mark.parametrize("first,ok", ((1.5 * IN, True), (1.5 * OUT, False)))
+def test_limit_with_no_fitting_load(first, ok):
+    """The transition past 1.5 ns at the smallest load index (0.0005 pF) already: no load keeps it within,
+    the output cannot be timed (None); just inside, the limit is in the first bracket."""
+    got = _laddered((first, 1.6, 1.6, 1.6, 1.6, 1.6))
+    assert (got is not None) == ok, got
+
+
+def test_limit_without_the_ladder_run_is_an_error():
+    arc = char.Arc("A", "Y", {}, False, None)
+    res = {("limit", arc.name, 0): {"s1_0": 1.6e-9, "s2_0": 0.0, "s1_1": 1.65e-9, "s2_1": 0.0}}
+    with pytest.raises(CharError, match="were not run"):
+        char.load_limit(res, [arc], VDD, char.Times())
+
+
+def test_too_slow_reason():
+    probe = {"0.0005": 1.066e9, "0.005": 1.07e9, "0.05": 1.27e9, "0.1": 1.7e9}
+    why = char.too_slow("Y", probe, char.Times(5e8), (0.17, 0.81))
+    assert why == ("transition: Y follows the function at reduced swing (17%..81% of VDD), but with the input at "
+                   "max_transition 7.5e+08 ns its slowest transition at the smallest load index, 0.0005 pF, is "
+                   "1.066e+09 ns, past max_transition: no load keeps it within"), why
 
 
 # ---------------------------------------------------------------- leakage states, on numbers
@@ -210,21 +376,42 @@ def test_leakage_of_a_bistable_cell():
         char.leakage(res, _dut(cell), switches=True)
 
 
+# A reduced-swing output's stated band, (low, 1 - high): swalt_swing_low 0.13, swalt_swing_high 0.88
+STATED = (0.13, 0.12)
+
+
 @pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
 @pytest.mark.parametrize("sign", (+1, -1))        # short of the rail / beyond it
 @pytest.mark.parametrize("rail", (0, 1))
-def test_leakage_rail_gate(rail, sign, frac, ok):
-    """The operating point must sit within 10 % of VDD of a rail (the library's swing, char.SWING)."""
+@pytest.mark.parametrize("bands", (None, {"Y": STATED}), ids=("full swing", "stated swing"))
+def test_leakage_rail_gate(bands, rail, sign, frac, ok):
+    """The operating point must sit within 10 % of VDD of a rail (the library's swing, char.SWING), or for a
+    reduced-swing output within the band it states (13 % of VDD of 0 V, 12 % of VDD here)."""
     cell = fake_cell({"Y": "!A"}, ["A"])
-    off = sign * frac * 0.10 * VDD
+    off = sign * frac * (bands["Y"][rail] if bands else 0.10) * VDD
     y_a0 = VDD - off if rail else VDD
     y_a1 = off if not rail else 0.0
     res = {("leak",): {"p0": 1e-14, "y0_y": y_a0, "p1": 2e-14, "y1_y": y_a1}}
     if ok:
-        assert set(char.leakage(res, _dut(cell), switches=True)) == {"!A", "A"}
+        assert set(char.leakage(res, _dut(cell), switches=True, bands=bands)) == {"!A", "A"}
     else:
         with pytest.raises(CharError, match="is at no rail"):
-            char.leakage(res, _dut(cell), switches=True)
+            char.leakage(res, _dut(cell), switches=True, bands=bands)
+
+
+@pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+@pytest.mark.parametrize("rail", (0, 1))
+def test_held_state_gate_in_the_stated_band(rail, frac, ok):
+    """The held reading of a reduced-swing output is read within its stated band too: a held level just
+    inside the band at the other rail is a level (a switching cell holding it is an error), just past it is
+    no level at all (also an error: the held reading must sit at a rail)."""
+    cell = fake_cell({"Y": "!A"}, ["A"])
+    res = {("leak",): {"p0": 1e-14, "y0_y": VDD, "p1": 2e-14, "y1_y": 0.0},
+           ("held", 0 if rail == 0 else 1): {"p": 3e-4, "y_y": (frac * STATED[0] * VDD) if rail == 0 else
+                                            VDD - frac * STATED[1] * VDD}}
+    match = "yet holds" if ok else "is at no rail"
+    with pytest.raises(CharError, match=match):
+        char.leakage(res, _dut(cell), switches=True, bands={"Y": STATED})
 
 
 @pytest.mark.parametrize("switches", (True, False))
@@ -275,7 +462,7 @@ def _cells(corner):
 def test_every_cell_is_shipped_timed_or_stated(corner):
     """Each cell of the table is in the file: timed, or dont_use with the measured reason and no arcs;
     the committed claim is the one make measured now."""
-    _, cells = _cells(corner)
+    g, cells = _cells(corner)
     assert sorted(cells) == sorted(TABLE)
     fresh = rec("lib", corner).data
     for name in LOGIC:
@@ -287,7 +474,15 @@ def test_every_cell_is_shipped_timed_or_stated(corner):
             assert not timed and not [p for p in c.find("pin") for g in p.find("internal_power")], name
             assert c.attr("dont_use") == "true", name
             assert c.attr("swalt_noswitch") == fresh["reasons"][name], name
+        # the swing each output states: the one make measured, on a reduced-swing output only
+        for pin in c.find("pin"):
+            stated = [attr(pin, a) for a in ("swalt_swing_low", "swalt_swing_high")]
+            want = fresh["swing"].get(name, {}).get(pin.args[0])
+            assert stated == ([f"{v:g}" for v in want] if want else [None, None]), (name, pin.args[0], stated)
     assert attr(cells["swalt_tap"], "dont_use") == "true" and not cells["swalt_tap"].find("pin")
+    defines = [a for n, a in g.attrs if n == "define" and a[0].startswith("swalt_swing")]
+    assert defines == ([["swalt_swing_low", "pin", "float"], ["swalt_swing_high", "pin", "float"]]
+                       if fresh["swing"] else []), defines
 
 
 def test_the_schmitt_cells_that_cannot_switch_at_the_block_supplies():
@@ -299,6 +494,100 @@ def test_the_schmitt_cells_that_cannot_switch_at_the_block_supplies():
         assert sw["swalt_tist_k1o5"] and sw["swalt_st6"], corner
         assert all(sw[n] for n in ("swalt_inv_1", "swalt_buf_2", "swalt_nand2_1", "swalt_nor2_1")), corner
         assert rec("lib", corner).data["reasons"]["swalt_tist_k5"].startswith("stuck: window wider than the supply")
+
+
+def test_reduced_swing_cells_at_60_mV():
+    """At 60 mV the cells whose output reaches 20 % but not 10 % of VDD of a rail are timed with their swing
+    stated (buf_2 and the three TI-ST cells and st6, levels 6-10 mV and 48-53 mV of 60 mV); nand2 and nor2
+    stay dont_use, their output short of the slew thresholds, and the reason says which level; the inverter
+    swings full. Nowhere else does a cell state a swing."""
+    data = rec("lib", "tt_025C_0v06").data
+    reduced = {"swalt_buf_2", "swalt_tist_k5", "swalt_tist_k1", "swalt_tist_k1o5"}
+    assert sorted(data["swing"]) == sorted(reduced), data["swing"]
+    for name in reduced:
+        assert data["switches"][name], name
+        ((pin, (lo, hi)),) = data["swing"][name].items()
+        assert 0.10 < lo <= 0.20 and 0.80 <= hi < 0.90, (name, lo, hi)
+    assert data["switches"]["swalt_inv_1"] and "swalt_inv_1" not in data["swing"]
+    assert "stays above 20 % of 0.06 V" in data["reasons"]["swalt_nand2_1"], data["reasons"]
+    assert "stays below 80 % of 0.06 V" in data["reasons"]["swalt_nor2_1"], data["reasons"]
+    for name in ("swalt_nand2_1", "swalt_nor2_1"):
+        assert not data["switches"][name] and "does not cross the slew thresholds" in data["reasons"][name]
+    for corner in CORNERS:
+        if corner != "tt_025C_0v06":
+            assert rec("lib", corner).data["swing"] == {}, corner
+            assert "swalt_swing" not in (VIEWLIB / f"swalt_{corner}.lib").read_text(), corner
+
+
+def _fragment(swing):
+    """A fragment of a one-arc buffer as char.py writes it (figures made up: the writer's format is tested)."""
+    tables = {k: [[0.1] * 5 for _ in range(5)] for k in ("cell_rise", "cell_fall", "rise_transition",
+                                                          "fall_transition")}
+    power = {k: [[0.01] * 5 for _ in range(5)] for k in ("rise_power", "fall_power")}
+    return dict(cell="swalt_buf_2", corner="tt_025C_0v06", switches=True, reason=None, width_um=2.3,
+                footprint="swalt_buf_2", leakage={"!A": 1e-6, "A": 1.1e-6}, pg=["VGND", "VNB", "VPB", "VPWR"],
+                inputs=["A"], outputs=["X"], functions={"X": "A"}, caps={"A": [0.003, 0.003]},
+                limits={"X": 0.1}, loads={"X": [0.0005, 0.002, 0.007, 0.025, 0.1]},
+                slews=list(char.Times(5e8).slews), stated_swing=swing, too_slow=False,
+                timing=[dict(rel="A", out="X", side={}, when=None, sense="positive_unate", tables=tables,
+                             power=power)])
+
+
+@pytest.mark.parametrize("swing", ({"X": [0.11, 0.88]}, {}), ids=("reduced swing", "full swing"))
+def test_writer_states_the_swing(swing):
+    """libwrite puts swalt_swing_low/high on a reduced-swing output pin, declared once in the library; a file
+    without a reduced-swing output has neither, nor the header's lines on it."""
+    import libwrite
+    tm = char.Times(5e8)
+    reduced = libwrite.reduced_pins(_fragment(swing))
+    scale = {"reference": "tt_025C_1v80", "tt_025C_1v80": {"i_drive_a": 1e-4}, "tt_025C_0v06": {"i_drive_a": 1e-12},
+             "raw": 2.5e8, "scale": 5e8}
+    text = libwrite.header("tt_025C_0v06", ["x.pex.spice"], tm, scale, reduced) + \
+        libwrite.logic_cell(_fragment(swing), 2.72, tm) + "\n}\n"
+    (g,) = libparse.parse(text).groups
+    (cell,) = g.find("cell")
+    (pin,) = cell.find("pin", "X")
+    defines = [a for n, a in g.attrs if n == "define" and a[0].startswith("swalt_swing")]
+    if swing:
+        assert (pin.attr("swalt_swing_low"), pin.attr("swalt_swing_high")) == ("0.11", "0.88")
+        assert defines == [["swalt_swing_low", "pin", "float"], ["swalt_swing_high", "pin", "float"]]
+        flat = re.sub(r"\n \*\s+", " ", text)     # the header's comment lines joined
+        assert "Reduced swing here: swalt_buf_2 X 11..88 %." in flat
+        assert "within 20 % of VDD of each rail but not 10 %" in flat
+    else:
+        assert attr(pin, "swalt_swing_low") is None and attr(pin, "swalt_swing_high") is None
+        assert defines == [] and "swalt_swing" not in text and "Reduced swing" not in text
+    (a,) = cell.find("pin", "A")
+    assert attr(a, "swalt_swing_low") is None
+
+
+def test_writer_refuses_a_swing_on_a_cell_that_does_not_switch(tmp_path):
+    import libwrite
+    frag = dict(_fragment({"X": [0.11, 0.88]}), switches=False, reason="swing: made up", timing=[])
+    for name, cell in TABLE.items():
+        if cell.logic:
+            f = dict(frag, cell=name, time_scale=5e8, netlist="x", outputs=cell.outputs, inputs=cell.inputs,
+                     functions=cell.functions, caps={p: [0.003, 0.003] for p in cell.inputs},
+                     limits={o: 0.1 for o in cell.outputs}, loads={o: frag["loads"]["X"] for o in cell.outputs},
+                     stated_swing={} if name != "swalt_buf_2" else frag["stated_swing"])
+            (tmp_path / f"{name}.json").write_text(json.dumps(f))
+    scale = tmp_path / "scale.json"
+    scale.write_text(json.dumps({"corner": "tt_025C_0v06", "scale": 5e8}))
+    with pytest.raises(CharError, match="swalt_buf_2 does not switch, yet states a swing"):
+        libwrite.liberty("tt_025C_0v06", tmp_path, ROOT / "build" / "cells", scale)
+    for key in ("stated_swing", "too_slow"):
+        (tmp_path / "swalt_buf_2.json").write_text(json.dumps({k: v for k, v in frag.items() if k != key}
+                                                              | dict(time_scale=5e8, netlist="x")))
+        with pytest.raises(CharError, match="before outputs stated their swing"):
+            libwrite.liberty("tt_025C_0v06", tmp_path, ROOT / "build" / "cells", scale)
+
+
+def test_header_names_the_cells_too_slow_to_be_timed():
+    import libwrite
+    assert libwrite.swing_text([], []) == ""
+    flat = re.sub(r"\n \*\s+", " ", libwrite.swing_text([], ["swalt_st6"]))
+    assert "Reduced swing here: none. Too slow here: swalt_st6." in flat
+    assert "its reason starting 'transition:'" in flat
 
 
 def scale_of(corner):
@@ -360,7 +649,11 @@ def test_power_split_per_edge(corner):
     at 1.8 V; 83 % of it for the inverter at 60 mV, from the operating-range sweeps). For the plain logic
     cells that difference is a few % of C*VDD*dV at the largest load (within 12 % here); the Schmitt cells'
     feedback fights the input for as long as the output moves, so their internal energy grows with the
-    load and is not a small term there."""
+    load and is not a small term there. At full swing the internal part of each edge is below C*VDD^2/2, so
+    fall_power < 0 < rise_power; a reduced-swing output (buf_2 at 60 mV: 11..88 % of VDD) conducts through
+    both stacks for as long as its input ramps, and at the largest slew (a 1.25 s ramp) its two edges'
+    internal energies sum to 1.8 x C*VDD*dV at the largest load, so there fall_power is positive: the split
+    is checked, and rise_power > 0."""
     g, cells = _cells(corner)
     vdd = float(g.attr("nom_voltage"))
     checked = 0
@@ -372,8 +665,10 @@ def test_power_split_per_edge(corner):
                 (rng,) = [v for k, v in frag["ranges"].items() if k.startswith(f"{rel}->{pin.args[0]}")]
                 dv = abs(rng["dc_down_end"] - rng["dc_up_end"])
                 cv2 = float(pin.attr("max_capacitance")) * vdd * dv
+                reduced = attr(pin, "swalt_swing_low") is not None
                 for r, f in zip(libparse.table(ip, "rise_power"), libparse.table(ip, "fall_power")):
-                    assert f[-1] < 0 < r[-1] and abs((r[-1] - f[-1]) / cv2 - 1) < 0.12, (name, r[-1], f[-1], cv2)
+                    assert (reduced or f[-1] < 0) and 0 < r[-1], (name, r[-1], f[-1], cv2)
+                    assert abs((r[-1] - f[-1]) / cv2 - 1) < 0.12, (name, r[-1], f[-1], cv2)
                 checked += 1
     assert checked == sum(rec("lib", corner).data["switches"][n] * len(char.arcs(TABLE[n]))
                           for n in ("swalt_inv_1", "swalt_buf_2", "swalt_nand2_1", "swalt_nor2_1"))

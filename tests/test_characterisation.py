@@ -290,29 +290,63 @@ def test_committed_models_compile_and_follow_the_table(tmp_path, defines):
 # ---------------------------------------------------------------- (3) functional check, extracted netlist
 def test_functional_corners():
     """The functional check runs where the mission asks (a typical and a slow corner, and ff) and at the
-    two lowest supplies of the library, 0.2 V and 60 mV."""
+    two lowest supplies of the library, 0.2 V and 60 mV; and at the datasheet corners of the cells that
+    switch at no block corner (tist_k5 at ss 60 mV, tist_k1 at ss 100 mV; func.py says why)."""
     assert func.FUNC_CORNERS == FUNC_CORNERS
+    assert sorted(func.DATASHEET_CORNERS) == [("swalt_tist_k1", "ss_025C_0v10"), ("swalt_tist_k5", "ss_025C_0v06")]
 
 
-@pytest.mark.parametrize("corner", FUNC_CORNERS)
-@pytest.mark.parametrize("cell", LOGIC)
+# every func item make runs: each logic cell at each Liberty corner of func, and the datasheet corners
+FUNC_ITEMS = [(cell, corner) for corner in FUNC_CORNERS for cell in LOGIC] + sorted(func.DATASHEET_CORNERS)
+
+
+@pytest.mark.parametrize("cell,corner", FUNC_ITEMS)
 def test_functional_on_extracted_netlist(cell, corner):
     """make's func step: the cell's extracted netlist against its committed Verilog model (Icarus), DC at
-    every input combination and a transient through all of them; not run, with the Liberty's reason,
-    where the committed Liberty says the cell does not switch. inv_1 adds the low-VDD sweeps at the block
-    corners. At the low-supply corners the transient's times are x the corner's time scale and the levels
-    are judged at the stated swing, 10 % of VDD."""
+    every input combination and a transient through all of them. Where the committed Liberty says the
+    cell does not switch, the check recorded there is its reason's DC test on the netlist, one per arc the
+    reason names, and the claim stands. inv_1 adds the low-VDD sweeps at the block corners. At a low-supply
+    corner the transient's times are x the corner's time scale and the levels are judged at the stated
+    swing: the pin's swalt_swing_low/high where the Liberty states one, else 10 % of VDD; at a datasheet
+    corner the swing and time scale func.py's table states, the time scale the one make measured."""
     r = rec("func", f"{corner}.{cell}")
+    assert key(ROOT / "build" / "signoff" / f"{cell}.pex.spice") in r.inputs and key(VIEWV) in r.inputs
+    assert r.verdict == "pass" and r.counts["failures"] == 0, "\n".join(r.data["report"])
+    assert r.data["cell"] == cell and r.data["corners"] == [corner] and r.data["report"][-1] == "PASS"
+    assert "not_run_reason" not in r.data
+    report = "\n".join(r.data["report"])
+    vdd = func.corner_spec(corner)[2]
     lib = VIEWLIB / f"swalt_{corner}.lib"
-    assert {key(ROOT / "build" / "signoff" / f"{cell}.pex.spice"), key(VIEWV), key(lib)} <= set(r.inputs)
-    assert r.passed and r.counts["failures"] == 0, "\n".join(r.data["report"])
-    assert r.data["cell"] == cell and r.data["corners"] == [corner]
-    reason = func.noswitch(lib, cell)
+    reason = func.noswitch(lib, cell) if corner in CORNERS else None
+    if corner in CORNERS:
+        assert key(lib) in r.inputs
     if reason is not None:
-        assert r.data["run"] == [] and r.data["not_run"] == {corner: reason}, r.data["report"]
-        assert r.data["report"][-1] == "NOT RUN" and reason in "\n".join(r.data["report"])
+        claims = func.parse_reason(reason, TABLE[cell], vdd, func.stated_bands(lib)[1])
+        assert r.data["run"] == [] and r.counts["corners_dc_test"] == 1 and r.counts["corners_logic"] == 0
+        got = r.data["dc_test"][corner]
+        assert sorted(got) == sorted(c["arc"] for c in claims) and reason in report
+        for c in claims:
+            f = got[c["arc"]]
+            assert f["kind"] == c["kind"] and f"{corner} DC test {c['arc']} ({c['kind']}): the claim stands" in report
+            held = {lvl: f[f"from_{lvl}"]["leaves_at"] is None for lvl in ("0", "VDD")}
+            if c["kind"] == "stuck":
+                assert held == {"0": True, "VDD": True}, f
+            elif c["kind"] == "stuck at":
+                lvl = "VDD" if c["level"] else "0"
+                assert held[lvl] and not held["0" if c["level"] else "VDD"], f
+            elif c["kind"] == "transition":     # switches, too slow to time: its levels at the input rails
+                lo, hi = f["swing"]
+                assert f["rails"]["0"] <= lo * vdd and f["rails"]["VDD"] >= hi * vdd, f
+            elif "rails" in c:          # the worst level of each side named, at the input rails
+                for x in c["rails"]:
+                    w = f["rails"]["VDD" if x["level"] else "0"]
+                    assert abs(w - x["level"] * vdd) > x["band"] * vdd, (f, x)
+            else:
+                lo = min(f["from_0"]["min"], f["from_VDD"]["min"])
+                hi = max(f["from_0"]["max"], f["from_VDD"]["max"])
+                assert lo > c["band"] * vdd or hi < (1 - c["band"]) * vdd, f
         return
-    assert r.data["run"] == [corner] and r.data["not_run"] == {} and r.data["report"][-1] == "PASS"
+    assert r.data["run"] == [corner] and r.data["dc_test"] == {} and r.counts["corners_logic"] == 1
     n, m = len(TABLE[cell].inputs), len(TABLE[cell].outputs)
     got = r.data["measured"][corner]
     assert sum(k.startswith("dc_") for k in got) == (1 << n) * m
@@ -320,11 +354,37 @@ def test_functional_on_extracted_netlist(cell, corner):
     assert len(r.data["model"]) == 1 << n
     if cell in func.LOWVDD_CELLS and corner in BLOCK:
         assert any(l.startswith(f"{corner} models at {func.VLOW * 1e3:g} mV") for l in r.data["report"])
-    if corner not in BLOCK:
-        scale = rec("timescale", corner).data["scale"]
-        assert key(ROOT / "build" / "char" / "timescale" / f"{corner}.json") in r.inputs
-        assert any(f"(swing {func.LOGIC_LOW:.0%} of VDD" in l for l in r.data["report"]), r.data["report"]
-        assert any(f"x {scale:g}" in l for l in r.data["report"]), r.data["report"]
+    if corner in BLOCK:
+        assert corner not in r.data["swing"]
+        return
+    scale = rec("timescale", corner).data["scale"]
+    assert key(ROOT / "build" / "char" / "timescale" / f"{corner}.json") in r.inputs
+    assert any(f"x {scale:g}" in l for l in r.data["report"]), r.data["report"]
+    if corner not in CORNERS:
+        stated, lo, hi = func.DATASHEET_CORNERS[(cell, corner)]
+        assert scale == stated
+        swing = {o: list(func.swing_of(vdd, lo, hi)) for o in TABLE[cell].outputs}
+        assert r.data["swing"][corner] == swing
+    else:
+        swing = {o: list(v) for o, v in func.pin_swing(lib, TABLE[cell], vdd).items()}
+        assert r.data["swing"].get(corner, {}) == swing
+        if not swing:
+            assert any(f"(swing {func.LOGIC_LOW:.0%} of VDD" in l for l in r.data["report"]), r.data["report"]
+    for o, (lo_v, hi_v) in swing.items():
+        got_lo, got_hi = r.data["swing_measured"][corner][o]
+        assert got_lo <= lo_v and got_hi >= hi_v, (o, got_lo, got_hi, lo_v, hi_v)
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_every_logic_cell_matches_its_model_at_a_typical_and_a_slow_corner(cell):
+    """The request: every logic cell matches its Verilog model at a typical (tt) and a slow (ss) corner
+    where it works, with the swing stated and checked: func's model check ran and passed at one of each."""
+    ran = {}
+    for corner in FUNC_CORNERS + tuple(c for n, c in func.DATASHEET_CORNERS if n == cell):
+        r = rec("func", f"{corner}.{cell}")
+        if r.passed and corner in r.data["run"]:
+            ran.setdefault(func.corner_spec(corner)[0], []).append(corner)
+    assert ran.get("tt") and ran.get("ss"), f"{cell}: the model check ran and passed at {ran}"
 
 
 def test_tap_dc_check():
@@ -423,13 +483,30 @@ def test_functional_catches_a_wrong_model(tmp_path, case_model):
         "DC Y(A=1 B=0)", "DC Y(A=0 B=1)", "transient Y(A=1 B=0", "transient Y(A=0 B=1"}, fails
 
 
-def test_functional_not_run_where_the_liberty_says_stuck(tmp_path, case_model):
-    """tist_k5 is stuck in the hand-made tt Liberty: not run (no deck), the reason in the report."""
-    rc, text, fails = _func(tmp_path, "--cell", "swalt_tist_k5", "--netlist",
-                            str(ROOT / "build" / "signoff" / "swalt_tist_k5.pex.spice"), "--verilog", str(case_model))
-    assert rc == 0 and not fails and text.splitlines()[-1] == "NOT RUN", text
+def test_functional_dc_test_where_the_liberty_says_stuck(tmp_path, case_model, monkeypatch):
+    """tist_k5 is stuck in the committed tt 1.8 V Liberty: the check there is that reason's DC test on its
+    extracted netlist (no logic deck), both levels held over 0 -> 1.8 V -> 0, recorded as a pass with its
+    figures; the hand-made Liberty's header states no band, so there the DC test cannot run and fails."""
+    need_kit()
+    monkeypatch.setenv("SWALT_RECORD", str(tmp_path / "record"))
+    net = str(ROOT / "build" / "signoff" / "swalt_tist_k5.pex.spice")
+    rc, text, fails = _func(tmp_path, "--cell", "swalt_tist_k5", "--netlist", net, "--verilog", str(case_model),
+                            "--record", "k5", lib=VIEWLIB / "swalt_tt_025C_1v80.lib")
+    assert rc == 0 and not fails and text.splitlines()[-1] == "PASS", text
     assert "does not switch there: stuck: window wider than the supply" in text
-    assert not (tmp_path / "runs" / "tt_025C_1v80").exists()
+    assert "tt_025C_1v80 DC test A->X (stuck): the claim stands" in text
+    runs = tmp_path / "runs" / "tt_025C_1v80"
+    assert (runs / "dc_A_X_from_0" / "deck.sp").exists() and (runs / "dc_A_X_from_vdd" / "deck.sp").exists()
+    assert not (runs / "logic").exists()
+    import json
+    r = json.loads((tmp_path / "record" / "func" / "k5.json").read_text())
+    assert r["verdict"] == "pass" and r["counts"] == {"corners_logic": 0, "corners_dc_test": 1, "failures": 0}
+    f = r["data"]["dc_test"]["tt_025C_1v80"]["A->X"]
+    assert f["kind"] == "stuck" and f["from_0"]["leaves_at"] is None and f["from_VDD"]["leaves_at"] is None
+    assert f["from_0"]["max"] < 0.1 * 1.8 and f["from_VDD"]["min"] > 0.9 * 1.8
+    rc, text, fails = _func(tmp_path / "hand", "--cell", "swalt_tist_k5", "--netlist", net, "--verilog",
+                            str(case_model))
+    assert rc == 1 and any("states no band" in l for l in fails), text
 
 
 @pytest.mark.parametrize("damage", ["cell missing", "reason without dont_use"])

@@ -234,6 +234,7 @@ class Page:
         self.point = None          # (i, j) the timing prose states
         self.plots = set()
         self.reasons_due = set()   # corners whose page must list why the cell does not switch
+        self.reduced_rows = set()  # corners whose row states a reduced swing
 
     def err(self, e):
         if e:
@@ -263,6 +264,8 @@ class Page:
             return self.images(s)
         if s.startswith("No logic:"):
             return self.nologic(s)
+        if "Reduced swing: the band the output states it reaches" in s:
+            self.seen.add("reduced prose")
         rest = s
         for m in re.finditer(r"index_1\[(\d+)\] \(input slew\) and index_2\[(\d+)\] \(load\)", s):
             self.point = (int(m.group(1)), int(m.group(2)))
@@ -408,10 +411,16 @@ class Page:
             c = self.src.cell(corner, self.cell)
             timed = any(p.sub("timing") for p in c.sub("pin"))
             why = c.one("swalt_noswitch")
-            want = "no, below" if why is not None else ("yes" if timed else "no logic")
+            stated = {p.args[0]: (p.one("swalt_swing_low"), p.one("swalt_swing_high")) for p in c.sub("pin")
+                      if p.one("swalt_swing_low") is not None or p.one("swalt_swing_high") is not None}
+            if stated and sw.startswith("yes, reduced swing: "):
+                sw = self.swing(corner, sw, stated)
+                self.reduced_rows.add(corner)
+            want = "no, below" if why is not None else ("yes" if timed and not stated else
+                                                        "reduced" if timed else "no logic")
             if sw != want or (why is not None and (c.one("dont_use") != "true" or timed)):
                 self.err(f"{corner}: switches {sw!r}; the Liberty: noswitch {why!r}, timing {timed}, "
-                         f"dont_use {c.one('dont_use')}")
+                         f"stated swing {stated or None}, dont_use {c.one('dont_use')}")
             if why is not None:
                 self.reasons_due.add(corner)
             u = lib_units(self.src.lib(corner))["W"]
@@ -430,6 +439,23 @@ class Page:
                     self.err(f"{corner}: state {st} is not the {what} leakage")
                 self.err(eng_err(m.group(1), "W", states[st], f"{corner} leakage {what}"))
             self.err(eng_err(mean, "W", sum(states.values()) / len(states), f"{corner} leakage mean"))
+
+    def swing(self, corner, text, stated):
+        """'yes, reduced swing: X 11..88 % of VDD[, ...]': every output the Liberty states a swing for, each
+        figure at its printed precision (whole percent) -> 'reduced', else the text as it was."""
+        got = re.findall(r"(\w+) (\S+)\.\.(\S+) % of VDD", text)
+        rest = re.sub(r"(\w+) (\S+)\.\.(\S+) % of VDD", "", text.removeprefix("yes, reduced swing: "))
+        if rest.replace(",", "").strip() or sorted(p for p, _, _ in got) != sorted(stated):
+            self.err(f"{corner}: {text!r}, the Liberty states the swing of {sorted(stated)}")
+            return text
+        for pin, lo, hi in got:
+            lo_l, hi_l = stated[pin]
+            for printed, value, what in ((lo, lo_l, "low"), (hi, hi_l, "high")):
+                if value is None:
+                    self.err(f"{corner} {pin}: swalt_swing_{what} missing from the Liberty")
+                    continue
+                self.err(dec_err(printed, 0, float(value) * 100, f"{corner} {pin} stated swing {what}"))
+        return "reduced"
 
     def t_timing(self, head, body):
         self.seen.add("timing")
@@ -552,6 +578,9 @@ class Page:
         listed = {s.removeprefix("reason ") for s in self.seen if s.startswith("reason ")}
         if listed != self.reasons_due:
             self.err(f"reasons listed for {sorted(listed)}, the Liberty's no-switch corners {sorted(self.reasons_due)}")
+        if bool(self.reduced_rows) != ("reduced prose" in self.seen):
+            self.err(f"reduced-swing rows {sorted(self.reduced_rows)}, yet the prose on the stated swing is "
+                     f"{'there' if 'reduced prose' in self.seen else 'missing'}")
         allowed = self.allowed_names()
         for text in self.left:
             for ident in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", text):
@@ -689,13 +718,15 @@ def test_damage_a_number_added_fails(src, cell):
         assert check_page(bad, cell, src), f"{cell}: a page with a number added passed"
 
 
-@pytest.mark.parametrize("what", ["delay", "leakage", "width", "area"])
+@pytest.mark.parametrize("what", ["delay", "leakage", "width", "area", "swing low", "swing high"])
 def test_damage_named_figures_fail(src, what, tmp_path):
     """One figure of each kind named in the brief, changed in its last digit in a copy of the page, caught."""
     cell, pat = {"delay": ("swalt_inv_1", r"\| tt_025C_1v80 \| A → Y \|[^|]*\|[^|]*\| (\d+(?:\.\d+)?) "),
                  "leakage": ("swalt_nand2_1", r"\| tt_025C_1v80 \| yes \| (\d+(?:\.\d+)?) "),
                  "width": ("swalt_tist_k1", r"\| tt_027C \|(?:[^|]*\|){4} (\d+\.\d) mV"),
-                 "area": ("swalt_st6", r"= (\d+\.\d+) µm²")}[what]
+                 "area": ("swalt_st6", r"= (\d+\.\d+) µm²"),
+                 "swing low": ("swalt_buf_2", r"\| tt_025C_0v06 \| yes, reduced swing: X (\d+)\.\."),
+                 "swing high": ("swalt_tist_k5", r"\| tt_025C_0v06 \| yes, reduced swing: X \d+\.\.(\d+) %")}[what]
     text = page_text(cell)
     m = re.search(pat, text)
     assert m, f"{cell}: no {what} on the page ({pat})"

@@ -857,18 +857,52 @@ def _edge_sims(edit):
     return sims
 
 
-@pytest.mark.parametrize("share,ok", ((0.1001, True), (0.0999, False)))
-def test_noswitch_claim_edges(share, ok):
-    """The recorded stuck K5 moved to following the function on both edges, its closest approach to
-    the rail the function asks just outside (claim stands) / just inside (it switches) 10 % of VDD."""
+def _follows(f, to1=0.0, to0=0.0, tr=0.1):
+    """K5's recorded run edited to follow the function: the closest approach to VDD after the rise and to
+    0 after the fall, and each edge's transition (ns; the case's max_transition is 1.5 ns)."""
+    f["out"]["X"]["rise"].update(to1=to1, transition=tr)
+    f["out"]["X"]["fall"].update(to0=to0, transition=tr)
+
+
+@pytest.mark.parametrize("edge", ("rise", "fall"))
+@pytest.mark.parametrize("share,ok", ((0.2001, True), (0.1999, False), (0.1001, False), (0.0999, False)))
+def test_noswitch_claim_edges(edge, share, ok):
+    """The two-band rule: the recorded stuck K5 moved to following the function on both edges, its closest
+    approach to the rail the function asks after one edge just outside the reduced band, 20 % of VDD (the
+    claim stands), just inside it (it switches, at reduced swing), and about the full band's 10 % (it
+    switches: a claim not to switch must fall short of the reduced band, not of the full one)."""
     def edit(f):
-        f["out"]["X"]["rise"]["to1"] = share * 1.8
-        f["out"]["X"]["fall"]["to0"] = 0.0
+        _follows(f, **{"to1" if edge == "rise" else "to0": share * 1.8})
     _, lines = run_check(CASE, _edge_sims(edit))
     ln = line_of(lines, "noswitch", "swalt_tist_k5 ")
     assert ln.startswith("ok") == ok, ln
     if not ok:
         assert "claims not to switch but switches" in ln
+
+
+@pytest.mark.parametrize("edge", ("rise", "fall"))
+@pytest.mark.parametrize("factor,ok", ((1.0301, True), (1.0299, False)))
+def test_noswitch_claim_by_transition_edges(edge, factor, ok):
+    """A cell that follows the function within the band yet claims not to switch: the claim stands where an
+    output transition at the file's largest slew and no load passes max_transition (1.5 ns) by more than the
+    3 % a timed cell is allowed; just inside, it switches."""
+    def edit(f):
+        _follows(f)
+        f["out"]["X"][edge]["transition"] = 1.5 * factor
+    _, lines = run_check(CASE, _edge_sims(edit))
+    ln = line_of(lines, "noswitch", "swalt_tist_k5 ")
+    assert ln.startswith("ok") == ok, ln
+    assert ("its transition passes max_transition" in ln) if ok else ("claims not to switch but switches" in ln)
+
+
+def test_noswitch_claim_with_no_transition_read_fails():
+    """Levels reached after every edge, yet no transition read: undecided, a failure."""
+    def edit(f):
+        _follows(f)
+        f["out"]["X"]["fall"]["transition"] = None
+    _, lines = run_check(CASE, _edge_sims(edit))
+    ln = line_of(lines, "noswitch", "swalt_tist_k5 ")
+    assert ln.startswith("FAIL") and "not decided" in ln, ln
 
 
 @pytest.mark.parametrize("share,ok", ((0.0099, True), (0.0101, False)))
@@ -1147,3 +1181,217 @@ def test_low_supply_runs_sit_vdd_lower(tmp_path, monkeypatch):
         else:
             assert "v_vgnd n_vgnd 0 0\n" in deck and "v_vpwr n_vpwr 0 1.8\n" in deck and "pulse(0 1.8 " in deck
             assert "c_load_y n_y 0 7e-15" in deck and "gmin=1e-15 abstol=1e-15" in deck
+
+
+# ---------------------------------------------------------------- the stated swing (swalt_swing_low/high)
+SWING_DEFINES = "  define (swalt_swing_low, pin, float);\n  define (swalt_swing_high, pin, float);\n"
+
+
+def with_defines(text):
+    """The file with the two defines of the stated swing (once)."""
+    if "define (swalt_swing_low" in text:
+        return text
+    return text.replace("  input_threshold_pct_rise", SWING_DEFINES + "  input_threshold_pct_rise", 1)
+
+
+def set_swing(text, cell, pin, low=None, high=None, raw=None):
+    """The pin's stated swing replaced: low/high as numbers (None: left out), or `raw` lines as they are."""
+    def edit(x):
+        s, e = groups(x, "pin", pin)[0]
+        body = re.sub(r"\n[ \t]*swalt_swing_(low|high)[^\n]*", "", x[s:e])
+        lines = raw if raw is not None else "".join(
+            f"\n      swalt_swing_{k} : {v!r};" for k, v in (("low", low), ("high", high)) if v is not None)
+        k = body.index("{") + 1
+        return x[:s] + body[:k] + lines + body[k:] + x[e:]
+    return edit_cell(text, cell, edit)
+
+
+def measured_levels(sims, cp, out):
+    """(highest low level, lowest high level), V, of an output over what the bench simulated: the
+    operating points of every input state and the timed runs' levels, computed here on their own."""
+    res = sims["cells"][cp.name]
+    func = cp.funcs[out]
+    lows, highs = [], []
+    for (ins, held), r in res["leak"].items():
+        if not held:
+            (highs if func(dict(ins)) else lows).append(r["out"][out])
+    for (rel, o), pts in res["arcs"].items():
+        if o == out:
+            for f in pts.values():
+                lows.append(f["levels"]["low"])
+                highs.append(f["levels"]["high"])
+    return max(lows), min(highs)
+
+
+def stated_outputs(lib):
+    """[(cell plan, output, low, high)] of the outputs a file states a swing for."""
+    lb = liberty.read(lib)
+    out = []
+    for cp in cells_of(lib, timed=True):
+        for o in cp.outputs:
+            pin = lb.one("cell", cp.name).one("pin", o)
+            if "swalt_swing_low" in pin.simple:
+                out.append((cp, o, pin.num("swalt_swing_low"), pin.num("swalt_swing_high")))
+    return out
+
+
+REDUCED_FILES = [f for f in FILES if stated_outputs(f)]
+
+
+def test_some_file_states_a_reduced_swing():
+    assert [f.stem for f in REDUCED_FILES] == ["swalt_tt_025C_0v06"], REDUCED_FILES
+
+
+@pytest.mark.parametrize("lib", FILES, ids=ids(FILES))
+def test_every_timed_output_swing_is_checked(lib):
+    """Every output of every timed cell gets its swing judged, low and high: against what it states, or the
+    full band; the stated values are whole percent and the measured levels meet them."""
+    sims = sims_of(lib)
+    _, lines = run_check(lib, sims)
+    stated = {(cp.name, o): (lo, hi) for cp, o, lo, hi in stated_outputs(lib)}
+    for cp in cells_of(lib, timed=True):
+        for o in cp.outputs:
+            for side in ("low", "high"):
+                ln = line_of(lines, "swing", f"{cp.name} {o} {side} ")
+                assert ln.startswith("ok"), ln
+                assert (f"swalt_swing_{side}" in ln) if (cp.name, o) in stated else "full swing" in ln, ln
+            lo, hi = measured_levels(sims, cp, o)
+            want = stated.get((cp.name, o), (0.10, 0.90))
+            assert lo <= want[0] * cp.vdd and hi >= want[1] * cp.vdd, (cp.name, o, lo, hi, want)
+    for (c, o), (lo, hi) in stated.items():
+        assert round(lo * 100) == pytest.approx(lo * 100) and round(hi * 100) == pytest.approx(hi * 100)
+        assert line_of(lines, "swing_attr", f"{c} {o} ").startswith("ok")
+
+
+@pytest.mark.parametrize("side", ("low", "high"))
+@pytest.mark.parametrize("delta,ok", ((0.01, False), (1e-4, False), (-1e-4, True)))
+def test_stated_swing_edges_on_real_file(tmp_path, side, delta, ok):
+    """Each stated swing of the reduced-swing file set to what the bench measured, claiming `delta` of VDD
+    more (positive: a low level lower, a high level higher than simulated): 1 % and 0.01 % more fail, 0.01 %
+    less passes; each side alone."""
+    (lib,) = REDUCED_FILES
+    sims = sims_of(lib)
+    n = 0
+    for cp, o, lo, hi in stated_outputs(lib):
+        m_lo, m_hi = (x / cp.vdd for x in measured_levels(sims, cp, o))
+        low, high = (m_lo - delta, hi) if side == "low" else (lo, m_hi + delta)
+        _, lines = run_check(write(tmp_path, lib, set_swing(lib.read_text(), cp.name, o, low, high)), sims)
+        assert line_of(lines, "swing_attr", f"{cp.name} {o} ").startswith("ok")
+        ln = line_of(lines, "swing", f"{cp.name} {o} {side} ")
+        assert ln.startswith("ok") == ok, ln
+        other = line_of(lines, "swing", f"{cp.name} {o} {'high' if side == 'low' else 'low'} ")
+        assert other.startswith("ok"), other
+        n += 1
+    assert n >= 3, n
+
+
+def test_reduced_swing_cell_without_its_statement_fails_the_full_band(tmp_path):
+    """A reduced-swing output with its swalt_swing_low/high taken out is judged at the full band: it fails
+    (its levels are 10-20 % of VDD from a rail); so does its operating point's level."""
+    (lib,) = REDUCED_FILES
+    sims = sims_of(lib)
+    for cp, o, _, _ in stated_outputs(lib):
+        bad = set_swing(lib.read_text(), cp.name, o, raw="")
+        fails, lines = run_check(write(tmp_path, lib, bad), sims)
+        got = [ln for ln in of_kind(lines, "swing") if f" {cp.name} {o} " in ln]
+        assert any(ln.startswith("FAIL") and "full swing" in ln for ln in got), got
+        levels = [f for f in fails if f.split()[1] in ("swing", "swing_attr", "op_level")]
+        assert levels and all(cp.name in f for f in levels), levels
+
+
+NAND = "swalt_nand2_1"
+
+
+@pytest.mark.parametrize("where", ("operating point", "timed run"))
+@pytest.mark.parametrize("side", ("low", "high"))
+@pytest.mark.parametrize("share,ok", ((0.0999, True), (0.1001, False)))
+def test_full_swing_edges_without_a_statement(where, side, share, ok):
+    """A timed output that states no swing must reach 10 % of VDD of each rail: the case's nand2 (1.8 V) with
+    one recorded level moved just inside / just past, at an operating point or at a timed run's level."""
+    sims = measure.from_json(json.loads(json.dumps(measure.to_json(sims_of(CASE)))))
+    res = sims["cells"][NAND]
+    v = share * 1.8 if side == "low" else 1.8 - share * 1.8
+    if where == "operating point":
+        key = ((("A", 1), ("B", 1)), ()) if side == "low" else ((("A", 0), ("B", 0)), ())
+        res["leak"][key]["out"]["Y"] = v
+    else:
+        pt = next(iter(res["arcs"][("A", "Y")]))
+        res["arcs"][("A", "Y")][pt]["levels"][side] = v
+    _, lines = run_check(CASE, sims)
+    ln = line_of(lines, "swing", f"{NAND} Y {side} ")
+    assert ln.startswith("ok") == ok, ln
+
+
+GARBLED = {
+    "low only": ("\n      swalt_swing_low : 0.1;", "swalt_swing_high missing"),
+    "high only": ("\n      swalt_swing_high : 0.9;", "swalt_swing_low missing"),
+    "not a number": ("\n      swalt_swing_low : 0.1x;\n      swalt_swing_high : 0.9;", "is not a number"),
+    "a string": ('\n      swalt_swing_low : "0.1";\n      swalt_swing_high : 0.9;', "is a string"),
+    "low past the band": ("\n      swalt_swing_low : 0.2001;\n      swalt_swing_high : 0.9;", "outside [0, 0.2]"),
+    "low below zero": ("\n      swalt_swing_low : -0.0001;\n      swalt_swing_high : 0.9;", "outside [0, 0.2]"),
+    "high past the band": ("\n      swalt_swing_low : 0.1;\n      swalt_swing_high : 0.7999;", "outside [0.8, 1]"),
+    "high above one": ("\n      swalt_swing_low : 0.1;\n      swalt_swing_high : 1.0001;", "outside [0.8, 1]"),
+    "low not below high": ("\n      swalt_swing_low : 0.5;\n      swalt_swing_high : 0.5;", "not below"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_statement_fails(tmp_path, case):
+    """A statement with one attribute, not a number, past the reduced band (the file's slew thresholds,
+    20/80 %) either way, or low not below high: the statement fails, and the output is judged at the full
+    band."""
+    raw, why = GARBLED[case]
+    bad = set_swing(with_defines(CASE.read_text()), NAND, "Y", raw=raw)
+    _, lines = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    ln = line_of(lines, "swing_attr", f"{NAND} Y ")
+    assert ln.startswith("FAIL") and why in ln, ln
+    assert "full swing" in line_of(lines, "swing", f"{NAND} Y low ")
+
+
+@pytest.mark.parametrize("low,high,reached", ((0.2, 0.8, True), (0.01, 0.99, True), (0.0, 1.0, None)))
+def test_statement_inside_the_band_is_read(tmp_path, low, high, reached):
+    """The band's edges are inside: a statement at 20/80 % (or 0/100 %) is well formed; the case's nand2 at
+    1.8 V reaches the first two (the rails themselves only to within the simulation's µV)."""
+    bad = set_swing(with_defines(CASE.read_text()), NAND, "Y", low, high)
+    fails, lines = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    assert line_of(lines, "swing_attr", f"{NAND} Y ").startswith("ok")
+    assert f"swalt_swing_low {low:g}" in line_of(lines, "swing", f"{NAND} Y low ")
+    if reached:
+        assert not fails, fails
+
+
+def test_statement_needs_its_define(tmp_path):
+    bad = set_swing(CASE.read_text(), NAND, "Y", 0.1, 0.9)
+    _, lines = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    ln = line_of(lines, "swing_attr", f"{NAND} Y ")
+    assert ln.startswith("FAIL") and "not declared by define (swalt_swing_low, pin, float)" in ln, ln
+
+
+@pytest.mark.parametrize("cell,pin", ((NAND, "A"), ("swalt_tist_k5", "X")))
+def test_statement_on_an_input_or_an_untimed_cell_fails(tmp_path, cell, pin):
+    """A stated swing belongs to an output of a timed cell: on an input pin, or on a cell that claims not to
+    switch, it fails."""
+    bad = set_swing(with_defines(CASE.read_text()), cell, pin, 0.1, 0.9)
+    _, lines = run_check(write(tmp_path, CASE, bad), sims_of(CASE))
+    ln = line_of(lines, "swing_attr", f"{cell} {pin} ")
+    assert ln.startswith("FAIL") and ("direction input" in ln or "without timing" in ln), ln
+
+
+@pytest.mark.parametrize("frac,ok", ((0.999, True), (1.001, False)))
+@pytest.mark.parametrize("side", ("low", "high"))
+def test_swing_met_numbers(side, frac, ok):
+    """The highest low level at most low x VDD, the lowest high level at least high x VDD."""
+    vdd, low, high = 0.06, 0.13, 0.86
+    lo_lvl = low * vdd * (frac if side == "low" else 1)
+    hi_lvl = high * vdd * ((2 - frac) if side == "high" else 1)
+    got = compare.swing_met(lo_lvl, hi_lvl, vdd, low, high)
+    assert got == ((ok, True) if side == "low" else (True, ok))
+
+
+def test_reduced_band_from_the_slew_thresholds():
+    tr = measure.Plan(CASE).trips
+    assert tr.band() == (0.2, 0.8)
+    tr.lo_fall, tr.hi_rise = 0.25, 0.75
+    assert tr.band() == (0.2, 0.8)          # below both lower thresholds, above both upper ones
+    tr.lo_rise, tr.hi_fall = 0.15, 0.85
+    assert tr.band() == (0.15, 0.85)

@@ -201,3 +201,84 @@ def test_lef_size_one_grid_step_off_is_caught(tmp_path, cell, axis, step):
     lef.write_text(text[:m.start()] + f"SIZE {size[0]:.3f} BY {size[1]:.3f} ;" + text[m.end():])
     r = check_lef(lef)
     assert r.returncode == 1 and f"MISS {cell}: SIZE" in r.stdout, r.stdout
+
+
+# ---------------------------------------------------------------- the LEF header (Magic's lock)
+MERGE = [sys.executable, str(ROOT / "views" / "merge_lef.py")]
+
+
+def _magic(args, cwd, env=None):
+    import os
+    from conftest import KIT
+    rc = KIT / "libs.tech" / "magic" / "sky130A.magicrc"
+    return subprocess.Popen(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), *args], cwd=cwd,
+                            env={**os.environ, **(env or {})}, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+
+
+def _cell_lefs(tmp_path, cells=("swalt_inv_1", "swalt_tap")):
+    """Per-cell LEFs as make's views step writes them (views/lef.tcl), into tmp_path/lef."""
+    d = tmp_path / "lef"
+    d.mkdir(exist_ok=True)
+    p = _magic([str(ROOT / "views" / "lef.tcl")], d, {"SWALT_CELLDIR": str(tmp_path / "cells"),
+                                                       "SWALT_CELLS": " ".join(cells)})
+    out, _ = p.communicate(timeout=600)
+    assert p.returncode == 0, out[-2000:]
+    return d, out
+
+
+def test_lef_header_written_while_another_magic_holds_the_cell(tmp_path):
+    """Sign-off's Magic runs read the .mag files while the views step writes LEF: a cell another Magic holds
+    was opened read-only, and Magic then wrote its LEF with no header (the first cell's, so the library's).
+    lef.tcl turns locking off; here a Magic holds swalt_inv_1 while it runs."""
+    need_kit()
+    import shutil
+    import time
+    cells = tmp_path / "cells"
+    shutil.copytree(BUILD / "cells", cells, ignore=shutil.ignore_patterns("*.report", "*.ext"))
+    (tmp_path / "hold.tcl").write_text(f"addpath {cells}\nload swalt_inv_1\nputs SWALT_HELD\nflush stdout\n"
+                                       "after 20000\nquit -noprompt\n")
+    holder = _magic([str(tmp_path / "hold.tcl")], tmp_path)
+    try:
+        for line in holder.stdout:               # the lock is taken once the cell is loaded
+            if "SWALT_HELD" in line:
+                break
+        else:
+            pytest.fail("the holding Magic never loaded the cell")
+        t0 = time.time()
+        d, out = _cell_lefs(tmp_path)
+        assert time.time() - t0 < 20, "the LEF was written after the lock was let go: the case proves nothing"
+    finally:
+        holder.kill()
+        holder.wait()
+    assert "locked" not in out, out[-2000:]
+    for c in ("swalt_inv_1", "swalt_tap"):
+        assert (d / f"{c}.lef").read_text().startswith("VERSION "), f"{c}.lef has no header"
+    r = subprocess.run(MERGE + [str(d), "swalt_inv_1", "swalt_tap"], capture_output=True, text=True)
+    assert r.returncode == 0 and r.stdout.startswith("VERSION "), r.stderr
+
+
+@pytest.mark.parametrize("which, why", [(0, "has no LEF header"), (1, "has no LEF header"),
+                                        (2, "header differs")])
+def test_merge_refuses_a_cell_lef_without_the_header(tmp_path, which, why):
+    """A per-cell LEF with its header cut (what Magic wrote for a read-only cell), first or later, or with
+    another header, fails the merge naming the file; nothing is printed as a library."""
+    d = tmp_path / "lef"
+    d.mkdir()
+    text = COMMITTED.read_text()
+    head, rest = text.split("MACRO swalt_inv_1", 1)
+    inv = head + "MACRO swalt_inv_1" + rest.split("END swalt_inv_1", 1)[0] + "END swalt_inv_1\nEND LIBRARY\n"
+    tap = head + "MACRO swalt_tap" + text.split("MACRO swalt_tap", 1)[1].split("END swalt_tap", 1)[0] + \
+        "END swalt_tap\nEND LIBRARY\n"
+    (d / "swalt_inv_1.lef").write_text(inv)
+    (d / "swalt_tap.lef").write_text(tap)
+    ok = subprocess.run(MERGE + [str(d), "swalt_inv_1", "swalt_tap"], capture_output=True, text=True)
+    assert ok.returncode == 0 and ok.stdout.startswith("VERSION "), ok.stderr
+    if which == 0:
+        (d / "swalt_inv_1.lef").write_text(inv[len(head):])
+    elif which == 1:
+        (d / "swalt_tap.lef").write_text(tap[len(head):])
+    else:
+        (d / "swalt_tap.lef").write_text(tap.replace("VERSION 5.7", "VERSION 5.8", 1))
+    r = subprocess.run(MERGE + [str(d), "swalt_inv_1", "swalt_tap"], capture_output=True, text=True)
+    assert r.returncode != 0 and why in r.stderr and not r.stdout, (r.stderr, r.stdout[:200])

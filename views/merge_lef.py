@@ -66,8 +66,16 @@ def main(folder, cells):
             end = max(n for n, l in enumerate(lines) if l.startswith("END " + cell))
         except (StopIteration, ValueError):
             sys.exit(f"merge_lef: {path} holds no MACRO {cell}")
+        # every cell's file carries the same header (VERSION first): Magic leaves it out of a cell it opened
+        # read-only, and a library LEF without it is no LEF
+        head = lines[:start]
+        if not head or not head[0].startswith("VERSION "):
+            sys.exit(f"merge_lef: {path} has no LEF header (VERSION ...) before MACRO {cell}")
         if i == 0:
-            out += lines[:start]
+            header = head
+            out += head
+        elif head != header:
+            sys.exit(f"merge_lef: {path}'s header differs from {cells[0]}'s")
         out += pins_on_li1(lines[start:end + 1]) + [""]
     out.append("END LIBRARY")
     print("\n".join(out))

@@ -28,8 +28,16 @@ Limits (libbench/fit.py, libcheck.py):
   figures allow), and no more: sim <= max_transition * (1 + REL);
 - where an output pin's max_capacitance is below default_max_capacitance the limit was set by the
   transition, so the largest simulated transition at that load is at least NEAR of max_transition;
-- a level "reaches" a rail when it comes within LEVEL * VDD of it (the claim of a cell not to switch,
-  the output level an operating point holds);
+- a level "reaches" a rail when it comes within LEVEL * VDD of it (full swing: the output level an
+  operating point holds, every level of a timed output that states no swing); the two-band rule of the
+  file's operating range: a cell switches when its output reaches each rail to within LEVEL (full swing)
+  or to within the file's slew thresholds (reduced swing, Trips.band: 20 % of VDD at 20/80 %, so every
+  transition is measurable). A cell that claims not to switch must fall short of the reduced band after
+  some input edge, or, reaching it after every edge, have an output transition past max_transition by
+  more than REL at the file's largest slew and no load (a cell that cannot be timed within the library's
+  limits: within_limit fails); a timed output that states swalt_swing_low/high must reach low x VDD and high x VDD at
+  every level the bench simulates (operating points of every input state, every timed run before and
+  after each edge), a statement itself within the reduced band and low < high;
 - an output held after an input edge is settled when it drifts by at most DRIFT * VDD over the last
   10 ns of the hold (measure.DRIFT_S);
 - pin limits and the last index of each table are compared exactly (the same number written twice).
@@ -64,9 +72,16 @@ def settled(drift, vdd):
     return drift <= DRIFT * vdd
 
 
-def reaches(distance, vdd):
-    """A level `distance` volts from a rail is at that rail."""
-    return distance <= LEVEL * vdd
+def reaches(distance, vdd, frac=LEVEL):
+    """A level `distance` volts from a rail is at that rail: within frac x VDD of it (LEVEL, full swing,
+    unless a band is given)."""
+    return distance <= frac * vdd
+
+
+def swing_met(low_level, high_level, vdd, low, high):
+    """The swing an output states, (low, high) fractions of VDD, against the worst levels simulated (V): the
+    highest low level at most low x VDD, the lowest high level at least high x VDD. -> (low met, high met)."""
+    return low_level <= low * vdd, high_level >= high * vdd
 
 
 def time_floor(time_unit, time_scale=1.0):

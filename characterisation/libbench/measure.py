@@ -18,7 +18,7 @@ and judged as a failure of that point.
 import pathlib
 from functools import partial
 
-from . import compare, runs, spice, wave
+from . import runs, spice, wave
 from .plan import (DELAY_TABLES, POWER_TABLES, Plan, Trips, Units, five_points,  # noqa: F401 (re-exported)
                    items)
 
@@ -37,16 +37,18 @@ def figures(plan, cp, arc, a, slew, load, run, leak):
     w = run["w"]
     t = w["time"]
     vin, vout, iin = w[run["vin"]], w[run["vout"][out]], w[run["iin"]]
-    # the output must be at a rail (within compare.LEVEL of VDD) before each edge and at the end, and move
-    # to the other rail on each edge; then settled there (within SETTLE of VDD of the bench's own operating
-    # point of that state: the rail itself at 1.8 V, 91 % of VDD for the inverter's high output at 60 mV),
-    # so the edge energy is complete
+    # the output must be at a level before each edge and at the end, past the file's slew thresholds (the
+    # reduced-swing band, so every transition is measurable; whether it reaches the swing the file states,
+    # or the full band, is judged apart on the levels kept here), and move to the other level on each edge;
+    # then settled there (within SETTLE of VDD of the bench's own operating point of that state: the rail
+    # itself at 1.8 V, 91 % of VDD for the inverter's high output at 60 mV), so the edge energy is complete
     marks = {"start": run["t_up"], "before fall": run["t_dn"], "end": run["t_end"]}
     rel_at = {"start": 0, "before fall": 1, "end": 0}
-    lvl = {}
+    band_lo, band_hi = tr.band()
+    lvl, ys = {}, {}
     for m, x in marks.items():
-        y = wave.at(t, vout, x)
-        lvl[m] = 0 if y < compare.LEVEL * vdd else 1 if y > (1 - compare.LEVEL) * vdd else None
+        y = ys[m] = wave.at(t, vout, x)
+        lvl[m] = 0 if y < band_lo * vdd else 1 if y > band_hi * vdd else None
     if None in lvl.values() or lvl["start"] == lvl["before fall"] or lvl["before fall"] == lvl["end"]:
         got = ", ".join(f"{wave.at(t, vout, x):.4g} V" for x in marks.values())
         raise wave.WaveError(f"the output does not switch: {out} at {got} (start, after the rise of {rel}, "
@@ -63,7 +65,9 @@ def figures(plan, cp, arc, a, slew, load, run, leak):
     sense = "negative_unate" if lvl["before fall"] == 0 else "positive_unate"
     edges = {"up": (run["t_up"], True, run["t_dn"]), "dn": (run["t_dn"], False, run["t_end"])}
     cause = {"rise": "dn", "fall": "up"} if sense == "negative_unate" else {"rise": "up", "fall": "dn"}
-    f = dict(sense=sense)
+    # the worst levels of this run: the highest low level and the lowest high level (V)
+    f = dict(sense=sense, levels=dict(low=max(ys[m] for m in marks if lvl[m] == 0),
+                                      high=min(ys[m] for m in marks if lvl[m] == 1)))
     static = {}
     for e, (t0, in_rising, t1) in edges.items():
         # input state before and after this edge, for the static supply power
@@ -108,11 +112,26 @@ def charges(plan, cp, run):
     return dict(rise_capacitance=q_up / cp.vdd / plan.units.cap, fall_capacitance=q_dn / cp.vdd / plan.units.cap)
 
 
+def transition(plan, cp, t, v, t0, t1):
+    """The output's transition over [t0, t1] (the file's slew thresholds and derate, its time unit) in the
+    direction it moves there, or None where it does not cross both thresholds."""
+    tr = plan.trips
+    rising = wave.at(t, v, t1) > wave.at(t, v, t0)
+    lo, hi = (tr.lo_rise, tr.hi_rise) if rising else (tr.lo_fall, tr.hi_fall)
+    first, second = (lo, hi) if rising else (hi, lo)
+    try:
+        ta = wave.crossing(t, v, first * cp.vdd, rising, t0)
+        tb = wave.crossing(t, v, second * cp.vdd, rising, ta)
+    except wave.WaveError:
+        return None
+    return (tb - ta) / tr.derate / plan.units.time if tb <= t1 else None
+
+
 def edge_figures(plan, cp, run):
     """A run of a cell that claims not to switch: per output and input edge ('rise': the window from
     the start of the input rise to the start of its fall; 'fall': from there to the end), the closest
-    approach to each rail (V), the level at the end and its drift over the window's last DRIFT_S;
-    and the input charges."""
+    approach to each rail (V), the level at the end and its drift over the window's last DRIFT_S, the
+    transition where the output crosses both slew thresholds (else None); and the input charges."""
     w = run["w"]
     t = w["time"]
     f = dict(charges(plan, cp, run), out={})
@@ -122,7 +141,8 @@ def edge_figures(plan, cp, run):
         for edge, (t0, t1) in (("rise", (run["t_up"], run["t_dn"])), ("fall", (run["t_dn"], run["t_end"]))):
             f["out"][o][edge] = dict(to0=wave.closest(t, v, 0.0, t0, t1), to1=wave.closest(t, v, cp.vdd, t0, t1),
                                      end=wave.at(t, v, t1),
-                                     drift=abs(wave.at(t, v, t1) - wave.at(t, v, t1 - DRIFT_S * plan.time_scale)))
+                                     drift=abs(wave.at(t, v, t1) - wave.at(t, v, t1 - DRIFT_S * plan.time_scale)),
+                                     transition=transition(plan, cp, t, v, t0, t1))
     f["start"] = {o: wave.at(t, w[name], run["t_up"]) for o, name in run["vout"].items()}
     return f
 

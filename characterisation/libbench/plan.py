@@ -61,6 +61,11 @@ class Trips:
             if not 0 <= lo < hi <= 1:
                 raise LibertyError(f"slew thresholds {lo * 100:g}/{hi * 100:g} %")
 
+    def band(self):
+        """(low, high) fractions of VDD an output must reach for every transition of the file to be
+        measurable, the reduced-swing band: below both lower slew thresholds, above both upper ones."""
+        return min(self.lo_rise, self.lo_fall), max(self.hi_rise, self.hi_fall)
+
     def ramp(self, index, rising):
         """Full-swing time of a linear edge whose lo-hi time is index * derate (seconds given)."""
         lo, hi = (self.lo_rise, self.hi_rise) if rising else (self.lo_fall, self.hi_fall)

@@ -6,6 +6,17 @@
  *   down and a transient (input edges of the largest slew index) both flip the output the way the function
  *   says, to within 10 % of VDD of each rail. A cell that does not switch carries
  *   dont_use, no timing, and swalt_noswitch: the measured reason.
+ * Reduced swing: a cell whose output follows the function both ways, in the DC sweeps and the transient
+ *   alike, to within 20 % of VDD of each rail but not 10 % (it then crosses the 20 % and 80 % slew
+ *   thresholds, so every figure below is measurable) is timed as well; each such output pin states the
+ *   swing it reaches, swalt_swing_low and swalt_swing_high (fractions of VDD): its highest low level
+ *   and its lowest high level over every arc, in the DC sweeps at the input rails and in the transient,
+ *   rounded outward to whole percent. An output pin without them reaches 10 % of each rail; a cell
+ *   short of 20 % does not switch. A cell that switches, but whose slowest transition passes
+ *   max_transition at the smallest load index with its input at max_transition, cannot be timed within
+ *   the limits either: dont_use, its reason starting 'transition:'. Reduced swing here: swalt_buf_2 X
+ *   11..88 %, swalt_tist_k5 X 13..86 %, swalt_tist_k1 X 12..87 %, swalt_tist_k1o5 X 12..87 %. Too slow
+ *   here: swalt_st6.
  * Limits of this low-supply corner (the spec's [limits] hold at the block corners only), from what the
  *   cells can drive here. The unit inverter swalt_inv_1 drives 3.05e-14 A here (mean of pull-down and
  *   pull-up, output held at the far rail) against 0.000227 A at tt_025C_1v80: the time it takes to
@@ -43,6 +54,8 @@ library (swalt_tt_025C_0v06) {
   technology (cmos);
   revision : 1.0;
   define (swalt_noswitch, cell, string);
+  define (swalt_swing_low, pin, float);
+  define (swalt_swing_high, pin, float);
   define (swalt_edge_hold_ns, library, float);
   swalt_edge_hold_ns : 6e+09;
   time_unit : "1ns";
@@ -221,11 +234,8 @@ library (swalt_tt_025C_0v06) {
     }
   }
   cell (swalt_buf_2) {
-    /* does not switch at tt_025C_0v06: swing: X spans 0.00621 to 0.0531 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V) */
     area : 9.384;
     cell_footprint : "swalt_buf";
-    dont_use : true;
-    swalt_noswitch : "swing: X spans 0.00621 to 0.0531 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)";
     cell_leakage_power : 1.04386e-06;
     leakage_power () {
       when : "!A";
@@ -259,9 +269,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00338339;
-      rise_capacitance : 0.00338557;
-      fall_capacitance : 0.00338122;
+      capacitance : 0.00338303;
+      rise_capacitance : 0.00338395;
+      fall_capacitance : 0.0033821;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -271,14 +281,91 @@ library (swalt_tt_025C_0v06) {
       related_ground_pin : VGND;
       max_capacitance : 0.1;
       max_transition : 7.5e+08;
+      swalt_swing_low : 0.11;
+      swalt_swing_high : 0.88;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "1.75582e+07, 1.89867e+07, 2.3158e+07, 3.5633e+07, 8.35923e+07", \
+            "2.2315e+07, 2.36352e+07, 2.75776e+07, 3.96038e+07, 8.69447e+07", \
+            "2.76264e+07, 2.92648e+07, 3.42415e+07, 4.86723e+07, 9.50748e+07", \
+            "3.01966e+07, 3.21248e+07, 3.82892e+07, 5.783e+07, 1.19536e+08", \
+            "2.66245e+07, 2.87028e+07, 3.55499e+07, 5.89904e+07, 1.40913e+08" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "1.90015e+07, 2.06392e+07, 2.66993e+07, 5.13256e+07, 1.65032e+08", \
+            "2.56488e+07, 2.68829e+07, 3.18334e+07, 5.38935e+07, 1.65403e+08", \
+            "5.69236e+07, 5.76624e+07, 6.07631e+07, 7.59585e+07, 1.73663e+08", \
+            "1.68168e+08, 1.68534e+08, 1.70344e+08, 1.82211e+08, 2.50503e+08", \
+            "4.95418e+08, 4.95521e+08, 4.96032e+08, 5.00388e+08, 5.52759e+08" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "1.76266e+07, 1.90208e+07, 2.31155e+07, 3.49957e+07, 7.9019e+07", \
+            "2.25046e+07, 2.37994e+07, 2.76628e+07, 3.91909e+07, 8.26728e+07", \
+            "2.87055e+07, 3.0325e+07, 3.52234e+07, 4.92483e+07, 9.24273e+07", \
+            "3.50099e+07, 3.69163e+07, 4.29997e+07, 6.21544e+07, 1.2148e+08", \
+            "4.22044e+07, 4.42669e+07, 5.10466e+07, 7.41281e+07, 1.53957e+08" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "1.91922e+07, 2.0801e+07, 2.63154e+07, 4.83484e+07, 1.50391e+08", \
+            "2.64828e+07, 2.76636e+07, 3.20518e+07, 5.1486e+07, 1.50969e+08", \
+            "5.88657e+07, 5.95473e+07, 6.23691e+07, 7.5511e+07, 1.61145e+08", \
+            "1.71584e+08, 1.71984e+08, 1.73806e+08, 1.84949e+08, 2.44931e+08", \
+            "4.98964e+08, 4.99099e+08, 4.99715e+08, 5.04585e+08, 5.54833e+08" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "1.46262e-05, 1.51308e-05, 1.75386e-05, 2.88918e-05, 8.21862e-05", \
+            "1.8445e-05, 1.876e-05, 2.03746e-05, 3.0274e-05, 8.21806e-05", \
+            "3.98957e-05, 3.97919e-05, 4.00259e-05, 4.55453e-05, 9.06059e-05", \
+            "0.000128385, 0.000127981, 0.000127013, 0.00012642, 0.000150262", \
+            "0.000390909, 0.000390384, 0.000388755, 0.000384199, 0.000383228" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "2.64042e-05, 2.27238e-05, 1.1034e-05, -2.79642e-05, -0.000183398", \
+            "3.02788e-05, 2.63716e-05, 1.40416e-05, -2.63252e-05, -0.000183138", \
+            "5.19215e-05, 4.76483e-05, 3.39863e-05, -1.05979e-05, -0.000174274", \
+            "0.000140599, 0.000136026, 0.000121101, 7.04899e-05, -0.000114288", \
+            "0.000403187, 0.000398493, 0.000382965, 0.000328439, 0.000119071" \
+          );
+        }
+      }
     }
   }
   cell (swalt_nand2_1) {
-    /* does not switch at tt_025C_0v06: A->Y (B): swing: Y spans 0.0193 to 0.0558 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0.0078 V, down 0.06 V); B->Y (A): swing: Y spans 0.0193 to 0.0555 V in the sweeps, short of 10% of 0.06 V from a rail (B thresholds: up 0.0066 V, down 0.06 V) */
+    /* does not switch at tt_025C_0v06: A->Y (B): swing: Y spans 0.0193 to 0.0558 V in the sweeps; at the input rails its low level, 0.0193 V, stays above 20 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (A thresholds: up 0.0231 V, down 0.06 V); B->Y (A): swing: Y spans 0.0193 to 0.0555 V in the sweeps; at the input rails its low level, 0.0193 V, stays above 20 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (B thresholds: up 0.0222 V, down 0.06 V) */
     area : 7.5072;
     cell_footprint : "swalt_nand2";
     dont_use : true;
-    swalt_noswitch : "A->Y (B): swing: Y spans 0.0193 to 0.0558 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0.0078 V, down 0.06 V); B->Y (A): swing: Y spans 0.0193 to 0.0555 V in the sweeps, short of 10% of 0.06 V from a rail (B thresholds: up 0.0066 V, down 0.06 V)";
+    swalt_noswitch : "A->Y (B): swing: Y spans 0.0193 to 0.0558 V in the sweeps; at the input rails its low level, 0.0193 V, stays above 20 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (A thresholds: up 0.0231 V, down 0.06 V); B->Y (A): swing: Y spans 0.0193 to 0.0555 V in the sweeps; at the input rails its low level, 0.0193 V, stays above 20 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (B thresholds: up 0.0222 V, down 0.06 V)";
     cell_leakage_power : 3.41399e-07;
     leakage_power () {
       when : "!A&!B";
@@ -346,11 +433,11 @@ library (swalt_tt_025C_0v06) {
     }
   }
   cell (swalt_nor2_1) {
-    /* does not switch at tt_025C_0v06: A->Y (!B): swing: Y spans 0.00374 to 0.0373 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.0495 V); B->Y (!A): swing: Y spans 0.00355 to 0.0373 V in the sweeps, short of 10% of 0.06 V from a rail (B thresholds: up 0 V, down 0.0489 V) */
+    /* does not switch at tt_025C_0v06: A->Y (!B): swing: Y spans 0.00374 to 0.0373 V in the sweeps; at the input rails its high level, 0.0373 V, stays below 80 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (A thresholds: up 0 V, down 0.0342 V); B->Y (!A): swing: Y spans 0.00355 to 0.0373 V in the sweeps; at the input rails its high level, 0.0373 V, stays below 80 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (B thresholds: up 0 V, down 0.0336 V) */
     area : 7.5072;
     cell_footprint : "swalt_nor2";
     dont_use : true;
-    swalt_noswitch : "A->Y (!B): swing: Y spans 0.00374 to 0.0373 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.0495 V); B->Y (!A): swing: Y spans 0.00355 to 0.0373 V in the sweeps, short of 10% of 0.06 V from a rail (B thresholds: up 0 V, down 0.0489 V)";
+    swalt_noswitch : "A->Y (!B): swing: Y spans 0.00374 to 0.0373 V in the sweeps; at the input rails its high level, 0.0373 V, stays below 80 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (A thresholds: up 0 V, down 0.0342 V); B->Y (!A): swing: Y spans 0.00355 to 0.0373 V in the sweeps; at the input rails its high level, 0.0373 V, stays below 80 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (B thresholds: up 0 V, down 0.0336 V)";
     cell_leakage_power : 3.28612e-07;
     leakage_power () {
       when : "!A&!B";
@@ -418,11 +505,8 @@ library (swalt_tt_025C_0v06) {
     }
   }
   cell (swalt_tist_k5) {
-    /* does not switch at tt_025C_0v06: swing: X spans 0.00743 to 0.0518 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V) */
     area : 16.8912;
     cell_footprint : "swalt_tist_k5";
-    dont_use : true;
-    swalt_noswitch : "swing: X spans 0.00743 to 0.0518 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)";
     cell_leakage_power : 2.59992e-06;
     leakage_power () {
       when : "!A";
@@ -456,9 +540,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00320993;
-      rise_capacitance : 0.00320775;
-      fall_capacitance : 0.00321212;
+      capacitance : 0.00320992;
+      rise_capacitance : 0.00320943;
+      fall_capacitance : 0.0032104;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -466,16 +550,90 @@ library (swalt_tt_025C_0v06) {
       function : "A";
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      max_capacitance : 0.1;
+      max_capacitance : 0.021;
       max_transition : 7.5e+08;
+      swalt_swing_low : 0.13;
+      swalt_swing_high : 0.86;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.000105, 0.00042, 0.00147, 0.00525, 0.021");
+          values ( \
+            "2.39976e+08, 2.43256e+08, 2.54274e+08, 2.93906e+08, 4.58668e+08", \
+            "2.45747e+08, 2.49008e+08, 2.59954e+08, 2.9931e+08, 4.63429e+08", \
+            "2.67345e+08, 2.70481e+08, 2.81062e+08, 3.1928e+08, 4.80234e+08", \
+            "3.69598e+08, 3.72462e+08, 3.82118e+08, 4.17122e+08, 5.66809e+08", \
+            "7.02639e+08, 7.05233e+08, 7.13965e+08, 7.45453e+08, 8.79466e+08" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.000105, 0.00042, 0.00147, 0.00525, 0.021");
+          values ( \
+            "2.71883e+08, 2.75771e+08, 2.8882e+08, 3.35754e+08, 5.31183e+08", \
+            "2.71849e+08, 2.7575e+08, 2.88796e+08, 3.35739e+08, 5.31192e+08", \
+            "2.71863e+08, 2.75755e+08, 2.88809e+08, 3.35739e+08, 5.31187e+08", \
+            "2.87254e+08, 2.90749e+08, 3.02545e+08, 3.45536e+08, 5.32248e+08", \
+            "3.9646e+08, 3.99527e+08, 4.09748e+08, 4.46838e+08, 6.07641e+08" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.000105, 0.00042, 0.00147, 0.00525, 0.021");
+          values ( \
+            "2.88994e+08, 2.93056e+08, 3.06574e+08, 3.55179e+08, 5.574e+08", \
+            "2.94747e+08, 2.98778e+08, 3.12205e+08, 3.60536e+08, 5.62073e+08", \
+            "3.16277e+08, 3.20195e+08, 3.33248e+08, 3.80372e+08, 5.78608e+08", \
+            "4.19534e+08, 4.23135e+08, 4.35155e+08, 4.78739e+08, 6.64876e+08", \
+            "7.614e+08, 7.64613e+08, 7.75316e+08, 8.14178e+08, 9.81511e+08" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.000105, 0.00042, 0.00147, 0.00525, 0.021");
+          values ( \
+            "3.2753e+08, 3.32238e+08, 3.4786e+08, 4.04021e+08, 6.38042e+08", \
+            "3.27524e+08, 3.32235e+08, 3.47859e+08, 4.04031e+08, 6.3804e+08", \
+            "3.27525e+08, 3.32228e+08, 3.47843e+08, 4.04032e+08, 6.38036e+08", \
+            "3.5202e+08, 3.56248e+08, 3.703e+08, 4.21471e+08, 6.42491e+08", \
+            "4.90964e+08, 4.94634e+08, 5.06851e+08, 5.51354e+08, 7.45021e+08" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.000105, 0.00042, 0.00147, 0.00525, 0.021");
+          values ( \
+            "0.000464067, 0.000470507, 0.000491932, 0.000569327, 0.000891526", \
+            "0.000466837, 0.000473276, 0.000494579, 0.000571545, 0.000892587", \
+            "0.000486635, 0.000492832, 0.000513532, 0.000588447, 0.000904", \
+            "0.000604074, 0.000609789, 0.000628798, 0.000697803, 0.000993091", \
+            "0.00101849, 0.0010236, 0.00104062, 0.00110244, 0.00136708" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.000105, 0.00042, 0.00147, 0.00525, 0.021");
+          values ( \
+            "0.000519728, 0.000526196, 0.000547152, 0.000622718, 0.000937512", \
+            "0.000521201, 0.000527608, 0.000548507, 0.000623659, 0.000937445", \
+            "0.000536451, 0.000542678, 0.000562976, 0.000636325, 0.000945183", \
+            "0.000632206, 0.000637953, 0.000656687, 0.000724444, 0.00101472", \
+            "0.000982543, 0.000987627, 0.00100401, 0.00106383, 0.00132324" \
+          );
+        }
+      }
     }
   }
   cell (swalt_tist_k1) {
-    /* does not switch at tt_025C_0v06: swing: X spans 0.00696 to 0.0523 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V) */
     area : 9.384;
     cell_footprint : "swalt_tist_k1";
-    dont_use : true;
-    swalt_noswitch : "swing: X spans 0.00696 to 0.0523 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)";
     cell_leakage_power : 1.07141e-06;
     leakage_power () {
       when : "!A";
@@ -509,9 +667,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00299648;
-      rise_capacitance : 0.00300143;
-      fall_capacitance : 0.00299153;
+      capacitance : 0.00299522;
+      rise_capacitance : 0.00300032;
+      fall_capacitance : 0.00299013;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -521,14 +679,88 @@ library (swalt_tt_025C_0v06) {
       related_ground_pin : VGND;
       max_capacitance : 0.1;
       max_transition : 7.5e+08;
+      swalt_swing_low : 0.12;
+      swalt_swing_high : 0.87;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "2.67317e+07, 2.99305e+07, 4.03139e+07, 7.69198e+07, 2.289e+08", \
+            "3.29597e+07, 3.6023e+07, 4.60418e+07, 8.20522e+07, 2.33531e+08", \
+            "4.87405e+07, 5.24591e+07, 6.33516e+07, 9.79645e+07, 2.46938e+08", \
+            "7.83829e+07, 8.44498e+07, 1.0231e+08, 1.52152e+08, 3.01936e+08", \
+            "1.22063e+08, 1.31593e+08, 1.59731e+08, 2.38493e+08, 4.55276e+08" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "3.5718e+07, 4.1755e+07, 6.23848e+07, 1.39103e+08, 4.63885e+08", \
+            "4.04138e+07, 4.57615e+07, 6.48325e+07, 1.39525e+08, 4.63884e+08", \
+            "6.32187e+07, 6.7666e+07, 8.36815e+07, 1.49506e+08, 4.63981e+08", \
+            "1.38238e+08, 1.44808e+08, 1.64491e+08, 2.23047e+08, 4.97102e+08", \
+            "3.01429e+08, 3.12369e+08, 3.45576e+08, 4.3808e+08, 6.99798e+08" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "2.70125e+07, 3.02187e+07, 4.05466e+07, 7.66685e+07, 2.26051e+08", \
+            "3.34764e+07, 3.65359e+07, 4.65024e+07, 8.20275e+07, 2.3091e+08", \
+            "5.06014e+07, 5.42569e+07, 6.49391e+07, 9.88989e+07, 2.45157e+08", \
+            "8.62129e+07, 9.21987e+07, 1.0978e+08, 1.58494e+08, 3.0403e+08", \
+            "1.48242e+08, 1.5757e+08, 1.85249e+08, 2.62477e+08, 4.73505e+08" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "3.58494e+07, 4.15794e+07, 6.11092e+07, 1.33375e+08, 4.39966e+08", \
+            "4.14746e+07, 4.64524e+07, 6.41908e+07, 1.33999e+08, 4.39973e+08", \
+            "6.66987e+07, 7.07951e+07, 8.5466e+07, 1.46154e+08, 4.4024e+08", \
+            "1.49916e+08, 1.56176e+08, 1.74674e+08, 2.28515e+08, 4.80592e+08", \
+            "3.34046e+08, 3.45097e+08, 3.77697e+08, 4.66123e+08, 7.08501e+08" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "2.49902e-05, 2.8235e-05, 3.9011e-05, 7.826e-05, 0.000242641", \
+            "2.91071e-05, 3.21635e-05, 4.23845e-05, 8.07737e-05, 0.000244481", \
+            "4.73066e-05, 5.00036e-05, 5.9081e-05, 9.44486e-05, 0.000253969", \
+            "0.000115818, 0.000118496, 0.000127321, 0.000159323, 0.000304381", \
+            "0.000310175, 0.000313087, 0.000322439, 0.000355108, 0.000489799" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "3.56966e-05, 3.48476e-05, 3.24158e-05, 2.3804e-05, -1.10854e-05", \
+            "3.95741e-05, 3.85505e-05, 3.55859e-05, 2.61389e-05, -9.52932e-06", \
+            "5.74053e-05, 5.59539e-05, 5.17659e-05, 3.90375e-05, -8.5715e-07", \
+            "0.000125308, 0.000123824, 0.000119124, 0.000102391, 4.6671e-05", \
+            "0.000318944, 0.0003176, 0.000313255, 0.000296569, 0.000227833" \
+          );
+        }
+      }
     }
   }
   cell (swalt_tist_k1o5) {
-    /* does not switch at tt_025C_0v06: swing: X spans 0.00662 to 0.0526 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V) */
     area : 16.8912;
     cell_footprint : "swalt_tist_k1o5";
-    dont_use : true;
-    swalt_noswitch : "swing: X spans 0.00662 to 0.0526 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)";
     cell_leakage_power : 2.29157e-06;
     leakage_power () {
       when : "!A";
@@ -562,9 +794,9 @@ library (swalt_tt_025C_0v06) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.01479;
-      rise_capacitance : 0.0147647;
-      fall_capacitance : 0.0148153;
+      capacitance : 0.0147801;
+      rise_capacitance : 0.0147564;
+      fall_capacitance : 0.0148037;
       max_transition : 7.5e+08;
     }
     pin (X) {
@@ -574,14 +806,91 @@ library (swalt_tt_025C_0v06) {
       related_ground_pin : VGND;
       max_capacitance : 0.1;
       max_transition : 7.5e+08;
+      swalt_swing_low : 0.12;
+      swalt_swing_high : 0.87;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "1.87322e+07, 2.06855e+07, 2.73507e+07, 5.18169e+07, 1.54637e+08", \
+            "2.31067e+07, 2.50766e+07, 3.15096e+07, 5.5448e+07, 1.57881e+08", \
+            "2.99515e+07, 3.26478e+07, 4.08443e+07, 6.57215e+07, 1.66028e+08", \
+            "3.63852e+07, 4.03847e+07, 5.26268e+07, 8.90867e+07, 2.01017e+08", \
+            "3.61329e+07, 4.14453e+07, 5.8067e+07, 1.09287e+08, 2.66416e+08" \
+          );
+        }
+        rise_transition (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "2.79506e+07, 3.27689e+07, 4.90812e+07, 1.08988e+08, 3.60184e+08", \
+            "3.42945e+07, 3.83688e+07, 5.2852e+07, 1.09944e+08, 3.60179e+08", \
+            "6.09055e+07, 6.38266e+07, 7.49065e+07, 1.23702e+08, 3.61894e+08", \
+            "1.59668e+08, 1.62704e+08, 1.73616e+08, 2.12835e+08, 4.09827e+08", \
+            "4.55649e+08, 4.56399e+08, 4.60667e+08, 4.93267e+08, 6.60015e+08" \
+          );
+        }
+        cell_fall (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "1.83349e+07, 2.01625e+07, 2.63246e+07, 4.89752e+07, 1.44239e+08", \
+            "2.323e+07, 2.50857e+07, 3.10799e+07, 5.32287e+07, 1.4811e+08", \
+            "3.13128e+07, 3.39242e+07, 4.17995e+07, 6.52517e+07, 1.58126e+08", \
+            "4.22881e+07, 4.61816e+07, 5.81083e+07, 9.33276e+07, 1.99212e+08", \
+            "5.53768e+07, 6.05525e+07, 7.68016e+07, 1.26651e+08, 2.78259e+08" \
+          );
+        }
+        fall_transition (del_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "2.62883e+07, 3.0684e+07, 4.52999e+07, 9.95914e+07, 3.28368e+08", \
+            "3.37949e+07, 3.7374e+07, 5.00923e+07, 1.01104e+08, 3.28365e+08", \
+            "6.23452e+07, 6.49475e+07, 7.45051e+07, 1.17269e+08, 3.3119e+08", \
+            "1.63583e+08, 1.6664e+08, 1.77064e+08, 2.12875e+08, 3.86347e+08", \
+            "4.59053e+08, 4.60171e+08, 4.65979e+08, 5.00837e+08, 6.54815e+08" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VPWR;
+        rise_power (pwr_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "1.49776e-05, 1.77142e-05, 2.6905e-05, 6.06298e-05, 0.000201586", \
+            "3.32432e-05, 3.59084e-05, 4.47176e-05, 7.78766e-05, 0.000218277", \
+            "9.63516e-05, 9.8541e-05, 0.000106092, 0.000136537, 0.000273664", \
+            "0.000335862, 0.00033716, 0.000342037, 0.000364918, 0.000486603", \
+            "0.00103732, 0.00103772, 0.00103966, 0.00105217, 0.00114246" \
+          );
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("5e+06, 2.5e+07, 7.5e+07, 2.5e+08, 7.5e+08");
+          index_2 ("0.0005, 0.002, 0.007, 0.025, 0.1");
+          values ( \
+            "6.54298e-05, 6.3931e-05, 5.94394e-05, 4.35004e-05, -2.10494e-05", \
+            "8.38268e-05, 8.22242e-05, 7.73996e-05, 6.09434e-05, -4.1968e-06", \
+            "0.000146707, 0.000144673, 0.00013856, 0.000119236, 5.06868e-05", \
+            "0.000385786, 0.000382718, 0.000373738, 0.000346345, 0.000261432", \
+            "0.00108714, 0.00108316, 0.00107102, 0.00103248, 0.000913922" \
+          );
+        }
+      }
     }
   }
   cell (swalt_st6) {
-    /* does not switch at tt_025C_0v06: swing: Y spans 0.00991 to 0.0489 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V) */
+    /* does not switch at tt_025C_0v06: transition: Y follows the function at reduced swing (17%..81% of VDD), but with the input at max_transition 7.5e+08 ns its slowest transition at the smallest load index, 0.0005 pF, is 1.066e+09 ns, past max_transition: no load keeps it within */
     area : 11.2608;
     cell_footprint : "swalt_st6";
     dont_use : true;
-    swalt_noswitch : "swing: Y spans 0.00991 to 0.0489 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)";
+    swalt_noswitch : "transition: Y follows the function at reduced swing (17%..81% of VDD), but with the input at max_transition 7.5e+08 ns its slowest transition at the smallest load index, 0.0005 pF, is 1.066e+09 ns, past max_transition: no load keeps it within";
     cell_leakage_power : 9.30687e-07;
     leakage_power () {
       when : "!A";

@@ -8,7 +8,7 @@ Non-inverting buffer, output stage twice the unit. Function: X = A.
 
 ## Operating range and leakage
 
-Per Liberty corner (views/lib): switches, or dont_use with the measured reason (swalt_noswitch) listed below; leakage per state, supply side.
+Per Liberty corner (views/lib): switches, or dont_use with the measured reason (swalt_noswitch) listed below; leakage per state, supply side. Reduced swing: the band the output states it reaches at that corner (swalt_swing_low..swalt_swing_high, % of VDD); without it, full swing.
 
 | corner | switches | leakage min (state) | leakage max (state) | leakage mean |
 |---|---|---|---|---|
@@ -18,9 +18,7 @@ Per Liberty corner (views/lib): switches, or dont_use with the measured reason (
 | tt_025C_0v40 | yes | 9.36 fW (!A) | 9.97 fW (A) | 9.66 fW |
 | ss_025C_0v40 | yes | 3.52 fW (!A) | 4.43 fW (A) | 3.98 fW |
 | tt_025C_0v20 | yes | 3.97 fW (!A) | 4.16 fW (A) | 4.06 fW |
-| tt_025C_0v06 | no, below | 1.04 fW (!A) | 1.05 fW (A) | 1.04 fW |
-
-- tt_025C_0v06: swing: X spans 0.00621 to 0.0531 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)
+| tt_025C_0v06 | yes, reduced swing: X 11..88 % of VDD | 1.04 fW (!A) | 1.05 fW (A) | 1.04 fW |
 
 ## Delay and internal energy
 
@@ -31,6 +29,6 @@ Every table read at index_1[2] (input slew) and index_2[1] (load), the point of 
 | tt_025C_1v80 | A → X | 150 ps | 2.00 fF | 148 ps | 211 ps | 21.9 fJ | 31.1 fJ |
 | tt_025C_0v40 | A → X | 15.0 µs | 2.00 fF | 15.6 µs | 18.8 µs | 983 aJ | 1.21 fJ |
 | tt_025C_0v20 | A → X | 3.00 ms | 2.00 fF | 2.51 ms | 2.61 ms | 253 aJ | 313 aJ |
-| tt_025C_0v06 | does not switch | - | - | - | - | - | - |
+| tt_025C_0v06 | A → X | 75.0 ms | 2.00 fF | 29.3 ms | 30.3 ms | 39.8 aJ | 47.6 aJ |
 
 ![delay against VDD](swalt_buf_2_delay.png)

@@ -20,7 +20,7 @@ Per Liberty corner (views/lib): switches, or dont_use with the measured reason (
 | tt_025C_0v20 | yes | 814 aW (!A&!B) | 2.43 fW (A&B) | 1.58 fW |
 | tt_025C_0v06 | no, below | 203 aW (!A&!B) | 535 aW (A&B) | 341 aW |
 
-- tt_025C_0v06: A->Y (B): swing: Y spans 0.0193 to 0.0558 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0.0078 V, down 0.06 V); B->Y (A): swing: Y spans 0.0193 to 0.0555 V in the sweeps, short of 10% of 0.06 V from a rail (B thresholds: up 0.0066 V, down 0.06 V)
+- tt_025C_0v06: A->Y (B): swing: Y spans 0.0193 to 0.0558 V in the sweeps; at the input rails its low level, 0.0193 V, stays above 20 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (A thresholds: up 0.0231 V, down 0.06 V); B->Y (A): swing: Y spans 0.0193 to 0.0555 V in the sweeps; at the input rails its low level, 0.0193 V, stays above 20 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (B thresholds: up 0.0222 V, down 0.06 V)
 
 ## Delay and internal energy
 

@@ -20,7 +20,7 @@ Per Liberty corner (views/lib): switches, or dont_use with the measured reason (
 | tt_025C_0v20 | yes | 723 aW (A&B) | 2.81 fW (!A&!B) | 1.55 fW |
 | tt_025C_0v06 | no, below | 185 aW (A&B) | 552 aW (!A&!B) | 329 aW |
 
-- tt_025C_0v06: A->Y (!B): swing: Y spans 0.00374 to 0.0373 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.0495 V); B->Y (!A): swing: Y spans 0.00355 to 0.0373 V in the sweeps, short of 10% of 0.06 V from a rail (B thresholds: up 0 V, down 0.0489 V)
+- tt_025C_0v06: A->Y (!B): swing: Y spans 0.00374 to 0.0373 V in the sweeps; at the input rails its high level, 0.0373 V, stays below 80 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (A thresholds: up 0 V, down 0.0342 V); B->Y (!A): swing: Y spans 0.00355 to 0.0373 V in the sweeps; at the input rails its high level, 0.0373 V, stays below 80 % of 0.06 V, so Y does not cross the slew thresholds (20/80 %, the reduced-swing band) (B thresholds: up 0 V, down 0.0336 V)
 
 ## Delay and internal energy
 

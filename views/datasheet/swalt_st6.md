@@ -32,7 +32,7 @@ Per Liberty corner (views/lib): switches, or dont_use with the measured reason (
 | tt_025C_0v20 | yes | 4.25 fW (!A) | 4.26 fW (A) | 4.25 fW |
 | tt_025C_0v06 | no, below | 920 aW (A) | 942 aW (!A) | 931 aW |
 
-- tt_025C_0v06: swing: Y spans 0.00991 to 0.0489 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)
+- tt_025C_0v06: transition: Y follows the function at reduced swing (17%..81% of VDD), but with the input at max_transition 7.5e+08 ns its slowest transition at the smallest load index, 0.0005 pF, is 1.066e+09 ns, past max_transition: no load keeps it within
 
 ## Delay and internal energy
 

@@ -20,7 +20,7 @@ RC-extracted cell, science/'s DC bench (VDD 30..250 mV) and ramp. Onset: the low
 
 ## Operating range and leakage
 
-Per Liberty corner (views/lib): switches, or dont_use with the measured reason (swalt_noswitch) listed below; leakage per state, supply side.
+Per Liberty corner (views/lib): switches, or dont_use with the measured reason (swalt_noswitch) listed below; leakage per state, supply side. Reduced swing: the band the output states it reaches at that corner (swalt_swing_low..swalt_swing_high, % of VDD); without it, full swing.
 
 | corner | switches | leakage min (state) | leakage max (state) | leakage mean |
 |---|---|---|---|---|
@@ -30,14 +30,13 @@ Per Liberty corner (views/lib): switches, or dont_use with the measured reason (
 | tt_025C_0v40 | no, below | 9.36 fW (A) | 175 pW (!A&X) | 58.4 pW |
 | ss_025C_0v40 | no, below | 3.52 fW (A) | 67.7 pW (!A&X) | 22.6 pW |
 | tt_025C_0v20 | yes | 3.97 fW (A) | 4.16 fW (!A) | 4.06 fW |
-| tt_025C_0v06 | no, below | 1.06 fW (A) | 1.08 fW (!A) | 1.07 fW |
+| tt_025C_0v06 | yes, reduced swing: X 12..87 % of VDD | 1.06 fW (A) | 1.08 fW (!A) | 1.07 fW |
 
 - tt_025C_1v80: stuck at X = VDD once there: the down threshold lies past the 0 V rail (window unbounded in the sweeps at 1.8 V; A thresholds: up 1.22 V, down none down to -1.8 V)
 - ss_100C_1v60: stuck at X = VDD once there: the down threshold lies past the 0 V rail (window 2.03 V at 1.6 V; A thresholds: up 1.16 V, down -0.872 V)
 - ff_n40C_1v95: stuck at X = VDD once there: the down threshold lies past the 0 V rail (window unbounded in the sweeps at 1.95 V; A thresholds: up 1.25 V, down none down to -1.95 V)
 - tt_025C_0v40: stuck at X = VDD once there: the down threshold lies past the 0 V rail (window 0.4 V at 0.4 V; A thresholds: up 0.366 V, down -0.034 V)
 - ss_025C_0v40: stuck at X = VDD once there: the down threshold lies past the 0 V rail (window 0.398 V at 0.4 V; A thresholds: up 0.364 V, down -0.034 V)
-- tt_025C_0v06: swing: X spans 0.00696 to 0.0523 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)
 
 ## Delay and internal energy
 
@@ -48,6 +47,6 @@ Every table read at index_1[2] (input slew) and index_2[1] (load), the point of 
 | tt_025C_1v80 | does not switch | - | - | - | - | - | - |
 | tt_025C_0v40 | does not switch | - | - | - | - | - | - |
 | tt_025C_0v20 | A → X | 3.00 ms | 2.00 fF | 4.52 ms | 8.65 ms | 1.14 fJ | 2.62 fJ |
-| tt_025C_0v06 | does not switch | - | - | - | - | - | - |
+| tt_025C_0v06 | A → X | 75.0 ms | 2.00 fF | 52.5 ms | 54.3 ms | 50.0 aJ | 56.0 aJ |
 
 ![delay against VDD](swalt_tist_k1_delay.png)

@@ -20,7 +20,7 @@ RC-extracted cell, science/'s DC bench (VDD 30..250 mV) and ramp. Onset: the low
 
 ## Operating range and leakage
 
-Per Liberty corner (views/lib): switches, or dont_use with the measured reason (swalt_noswitch) listed below; leakage per state, supply side.
+Per Liberty corner (views/lib): switches, or dont_use with the measured reason (swalt_noswitch) listed below; leakage per state, supply side. Reduced swing: the band the output states it reaches at that corner (swalt_swing_low..swalt_swing_high, % of VDD); without it, full swing.
 
 | corner | switches | leakage min (state) | leakage max (state) | leakage mean |
 |---|---|---|---|---|
@@ -30,9 +30,7 @@ Per Liberty corner (views/lib): switches, or dont_use with the measured reason (
 | tt_025C_0v40 | yes | 20.7 fW (A) | 23.7 fW (!A) | 22.2 fW |
 | ss_025C_0v40 | yes | 6.68 fW (A) | 11.2 fW (!A) | 8.94 fW |
 | tt_025C_0v20 | yes | 8.83 fW (A) | 9.78 fW (!A) | 9.30 fW |
-| tt_025C_0v06 | no, below | 2.24 fW (A) | 2.35 fW (!A) | 2.29 fW |
-
-- tt_025C_0v06: swing: X spans 0.00662 to 0.0526 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)
+| tt_025C_0v06 | yes, reduced swing: X 12..87 % of VDD | 2.24 fW (A) | 2.35 fW (!A) | 2.29 fW |
 
 ## Delay and internal energy
 
@@ -43,6 +41,6 @@ Every table read at index_1[2] (input slew) and index_2[1] (load), the point of 
 | tt_025C_1v80 | A → X | 150 ps | 2.00 fF | 186 ps | 243 ps | 35.9 fJ | 156 fJ |
 | tt_025C_0v40 | A → X | 15.0 µs | 2.00 fF | 17.8 µs | 38.1 µs | 2.57 fJ | 20.5 fJ |
 | tt_025C_0v20 | A → X | 3.00 ms | 2.00 fF | 2.68 ms | 2.79 ms | 947 aJ | 1.55 fJ |
-| tt_025C_0v06 | does not switch | - | - | - | - | - | - |
+| tt_025C_0v06 | A → X | 75.0 ms | 2.00 fF | 32.6 ms | 33.9 ms | 98.5 aJ | 145 aJ |
 
 ![delay against VDD](swalt_tist_k1o5_delay.png)

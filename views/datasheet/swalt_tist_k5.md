@@ -20,7 +20,7 @@ RC-extracted cell, science/'s DC bench (VDD 30..250 mV) and ramp. Onset: the low
 
 ## Operating range and leakage
 
-Per Liberty corner (views/lib): switches, or dont_use with the measured reason (swalt_noswitch) listed below; leakage per state, supply side.
+Per Liberty corner (views/lib): switches, or dont_use with the measured reason (swalt_noswitch) listed below; leakage per state, supply side. Reduced swing: the band the output states it reaches at that corner (swalt_swing_low..swalt_swing_high, % of VDD); without it, full swing.
 
 | corner | switches | leakage min (state) | leakage max (state) | leakage mean |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Per Liberty corner (views/lib): switches, or dont_use with the measured reason (
 | tt_025C_0v40 | no, below | 20.7 fW (A&X) | 435 pW (A&!X) | 153 pW |
 | ss_025C_0v40 | no, below | 6.68 fW (A&X) | 187 pW (A&!X) | 63.8 pW |
 | tt_025C_0v20 | no, below | 8.85 fW (A&X) | 512 fW (A&!X) | 235 fW |
-| tt_025C_0v06 | no, below | 2.56 fW (A) | 2.64 fW (!A) | 2.60 fW |
+| tt_025C_0v06 | yes, reduced swing: X 13..86 % of VDD | 2.56 fW (A) | 2.64 fW (!A) | 2.60 fW |
 
 - tt_025C_1v80: stuck: window wider than the supply, unbounded in the sweeps at 1.8 V: both levels of X hold for every A from 0 to 1.8 V (A thresholds: up 2.32 V, down none down to -1.8 V)
 - ss_100C_1v60: stuck: window wider than the supply, unbounded in the sweeps at 1.6 V: both levels of X hold for every A from 0 to 1.6 V (A thresholds: up 2.14 V, down none down to -1.6 V)
@@ -38,7 +38,6 @@ Per Liberty corner (views/lib): switches, or dont_use with the measured reason (
 - tt_025C_0v40: stuck: window wider than the supply, 0.544 V at 0.4 V: both levels of X hold for every A from 0 to 0.4 V (A thresholds: up 0.422 V, down -0.122 V)
 - ss_025C_0v40: stuck: window wider than the supply, 0.528 V at 0.4 V: both levels of X hold for every A from 0 to 0.4 V (A thresholds: up 0.418 V, down -0.11 V)
 - tt_025C_0v20: stuck: window wider than the supply, 0.294 V at 0.2 V: both levels of X hold for every A from 0 to 0.2 V (A thresholds: up 0.24 V, down -0.054 V)
-- tt_025C_0v06: swing: X spans 0.00743 to 0.0518 V in the sweeps, short of 10% of 0.06 V from a rail (A thresholds: up 0 V, down 0.06 V)
 
 ## Delay and internal energy
 
@@ -49,4 +48,6 @@ Every table read at index_1[2] (input slew) and index_2[1] (load), the point of 
 | tt_025C_1v80 | does not switch | - | - | - | - | - | - |
 | tt_025C_0v40 | does not switch | - | - | - | - | - | - |
 | tt_025C_0v20 | does not switch | - | - | - | - | - | - |
-| tt_025C_0v06 | does not switch | - | - | - | - | - | - |
+| tt_025C_0v06 | A → X | 75.0 ms | 420 aF | 270 ms | 320 ms | 493 aJ | 543 aJ |
+
+![delay against VDD](swalt_tist_k5_delay.png)
