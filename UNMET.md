@@ -27,3 +27,4 @@
 | Next release: flip-flop and select shift register | our own flip-flop (sequential Liberty arcs) and a select shift register built from it | none | not filed |
 | Next release: -40 to 125 C sweep | a make target sweeping every cell's figures from -40 to 125 C | none | not filed |
 | ../shared/TOOL-FACTS.md, two lines not as measured | the shared tool facts state what this Magic does | "Extracted capacitances can change in the 5th digit with the folder Magic runs in": measured, they change from run to run in one folder (the `.ext`'s `cap` lines come in an order hashed on memory addresses: 8 runs in one folder gave both values of the kit buf_2's C1; with address randomisation off, one folder repeats and path lengths differ); sorting the `cap` lines makes every run and folder byte-identical (signoff/pex.py). "`extresist all` ... then `ext2spice extresist on`": `extract do resistance` already runs extresist, and a separate `extresist` does nothing in batch until a box is set (`box values 0 0 0 0`). The file is shared and not ours to change | not filed |
+| CI time on 2 cores | `.ci/run` on a clean clone ends within 60 min on 2 cores | 3626 s (60.4 min) on commit 7d8e808, a clean clone with an empty HOME pinned to 2 cores (`taskset -c 0,1`; its last 12 min beside a second clone's tests on two other cores), 99 % busy, 7182 CPU-s: the independent bench (libcheck) 1883 CPU-s, charcell 1078, mismatch 637, arc 485, ramp 400, func 286, hysteresis 256; pytest 1136 CPU-s. Needs the cheaper characterisation and bench of issue 27 | #27 |
