@@ -1,4 +1,5 @@
-"""The Schmitt-trigger equations of Fernandes, Galup-Montoro and Schneider (seeds/000, TI-ST paper).
+"""The Schmitt-trigger equations of "Analysis and Design of the Three-Inverter Schmitt Trigger for Supply
+Voltages Down to 50 mV" (Fernandes, Galup-Montoro and Schneider).
 
 Used to put a predicted onset beside every simulated one; never as a pass mark.
 
