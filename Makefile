@@ -15,7 +15,7 @@
 #                               +-> views (LEF, CDL)
 #                               +-> block (committed views + the cells' .mag)
 #   venv -> models -+-> characterise
-#                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the hand-written CDLs)
+#                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the CDLs of cells/)
 #   pex + science -> science-extracted (science/: the bench on the extracted cells, mismatch, layout faults)
 #   science-extracted (+ its ss and ff) + committed views -> datasheets (datasheet/)
 SHELL    := /bin/bash
@@ -26,7 +26,7 @@ PY       := $(VENV)/bin/python
 RULES    := $(ROOT)/rules/sky130_swalt.rules
 GEN      := $(BUILD)/generator/swaltgen
 # Every cell the generator draws and sign-off checks (layout, LEF, CDL); Liberty and Verilog hold every one
-# (characterisation/, its pins and functions from cells/cells.toml); the block holds inv_1 and tap so far.
+# (characterisation/, its pins and functions from cells/cells.toml); the blocks hold inv_1, tap, tist_k5, tist_k1 and st6 so far.
 CELLS    := inv_1 tap tist_k5 tist_k1 tist_k1o5 st6 nand2_1 nor2_1 buf_2
 MAGS     := $(CELLS:%=$(BUILD)/cells/swalt_%.mag)
 PDK_ROOT ?= /opt/pdk
@@ -116,7 +116,7 @@ block: cells kit
 	$(MAKE) -C block all NUM_CORES=$(JOBS) PYTHON=$(PY)
 
 # ---- use case 1 (science/): sizing, n, hysteresis onsets by two methods, mismatch, faults. Outputs under
-# build/hysteresis and build/reports. On the hand-written CDLs (`science`) it needs only the model entries
+# build/hysteresis and build/reports. On the CDLs of cells/ (`science`) it needs only the model entries
 # and starts early; on the extracted cells (`science-extracted`) it needs pex, and runs after `science`
 # (what both read, such as n from slope, is made once, by one make of science/).
 # `make hysteresis|ramp|mismatch NETLIST=schematic|extracted` runs one step alone; `CORNER=ss|ff` runs the

@@ -30,7 +30,8 @@ SWALT_LIB   ?= $(ROOT)/views/lib/swalt_tt_025C_1v80.lib
 SWALT_MAG_DIR ?= $(ROOT)/build/cells
 SWALT_VMODEL ?= $(ROOT)/views/verilog/swalt_cells.v
 SWALT_CDL   ?= $(ROOT)/cells/inv_1.cdl $(ROOT)/cells/tap.cdl
-CELLS       := swalt_inv_1 swalt_tap
+# Every cell of the LEF has its GDS in the platform (ORFS's merge needs one for each cell it places).
+CELLS       := $(sort $(shell sed -n 's/^MACRO \(swalt_[a-z0-9_]*\).*/\1/p' $(SWALT_LEF)))
 # GDS of the cells: written by Magic from the generator's .mag files (SWALT_CELL_GDS overrides).
 SWALT_CELL_GDS ?= $(foreach c,$(CELLS),$(BUILD)/cells/$(c).gds)
 
@@ -97,8 +98,8 @@ NOW          := $$(date +%s.%N)
 .DELETE_ON_ERROR:
 .PHONY: all platform flow kitcheck sta drc drc-magic drc-klayout drc-inject lvs sim clean
 # The longest checks first (KLayout about 8 s each, LVS 4 s, the rest 0.1 to 3 s), so the job slots
-# finish together.
-all: flow drc-klayout drc-inject lvs drc-magic sta kitcheck sim
+# finish together; the first5 block (block/first5/first5.mk) beside them.
+all: flow first5-flow drc-klayout drc-inject lvs drc-magic sta kitcheck sim first5
 
 $(BUILD)/cells/%.gds: $(SWALT_MAG_DIR)/%.mag $(S)/mag2gds.tcl
 	@mkdir -p $(BUILD)/cells
@@ -156,7 +157,7 @@ $(RECORD)/block-sta/%.json: $(FLOW_REC) $(SWALT_LIB_DIR)/swalt_%.lib $(BLOCK_DIR
 	  SWALT_ODB=$(RES)/6_final.odb SWALT_SPEF=$(STA_DIR)/$*/inv_chain.spef \
 	  SWALT_RCX_RULES=$(RCX_RULES_DIR)/rules.openrcx.sky130A.$(RC_$*).calibre \
 	  openroad -threads 1 -no_init -no_splash -exit $(S)/rcx.tcl > rcx.log 2>&1 || { cat rcx.log; exit 1; }; \
-	  SWALT_LIB=$(SWALT_LIB_DIR)/swalt_$*.lib SWALT_NETLIST=$(RES)/6_final.v \
+	  SWALT_TOP=inv_chain SWALT_LIB=$(SWALT_LIB_DIR)/swalt_$*.lib SWALT_NETLIST=$(RES)/6_final.v \
 	  SWALT_SDC=$(BLOCK_DIR)/constraint.sdc SWALT_SPEF=$(STA_DIR)/$*/inv_chain.spef \
 	  sta -no_init -exit $(S)/sta.tcl > sta.log 2>&1; echo "SWALT_STA_EXIT=$$?" >> sta.log; \
 	  $(PYTHON) $(S)/sta_check.py --corner $* --log sta.log --rcx-log rcx.log --json readout.json \
@@ -198,9 +199,12 @@ $(LVS_REC): $(FLOW_REC) $(SWALT_CDL) $(NETGEN_SETUP) $(SWALT_NETGEN_KIT_SETUP) $
 sim: $(SIM_REC)
 $(SIM_REC): $(FLOW_REC) $(SWALT_VMODEL) $(BLOCK_DIR)/tb/tb_inv_chain.v $(BLOCK_DIR)/src/inv_chain.v \
 		$(S)/sim.py $(S)/blockrec.py
-	$(PYTHON) $(S)/sim.py --model $(SWALT_VMODEL) --tb $(BLOCK_DIR)/tb/tb_inv_chain.v \
+	$(PYTHON) $(S)/sim.py --model $(SWALT_VMODEL) --tb $(BLOCK_DIR)/tb/tb_inv_chain.v --tb-top tb_inv_chain \
 	  --rtl $(BLOCK_DIR)/src/inv_chain.v --routed $(RES)/6_final.v --work $(BUILD)/sim \
 	  --record block-sim inv_chain --started $(NOW)
 
 clean:
 	rm -rf $(BUILD) $(RECORD)/block-*
+
+# The first5 block: the first five cells as devices under test on VDD_DUT beside a 1.8 V logic row.
+include $(BLOCK_DIR)/first5/first5.mk

@@ -55,7 +55,8 @@ def run_sta(corner, base, work, sdc_text=None, spef=None):
     work.mkdir(parents=True, exist_ok=True)
     sdc = work / "constraint.sdc"
     sdc.write_text(SDC.read_text() if sdc_text is None else sdc_text)
-    env = dict(os.environ, SWALT_LIB=base["libraries"][0]["file"], SWALT_NETLIST=str(RES / "6_final.v"),
+    env = dict(os.environ, SWALT_TOP="inv_chain", SWALT_LIB=base["libraries"][0]["file"],
+               SWALT_NETLIST=str(RES / "6_final.v"),
                SWALT_SDC=str(sdc), SWALT_SPEF=str(spef or BUILD / "sta" / corner / "inv_chain.spef"))
     p = subprocess.run(["sta", "-no_init", "-exit", str(SCRIPTS / "sta.tcl")], cwd=work, env=env,
                        capture_output=True, text=True)
@@ -315,17 +316,28 @@ def test_drc_injected_width_both_sides():
         assert ins.data["injected_met1_um"] == "0.14x0.615"
 
 
-def test_lvs():
-    """The check passed and its control (the mutant schematic) was rejected: both comparisons ran to
-    netgen's final result, the mutant's saying the circuits differ (tests/test_block_lvs.py shows a
-    run without its final result is never a rejection)."""
+def test_lvs(tmp_path):
+    """The check passed (record block-lvs/inv_chain): netgen ran to its final result, "Circuits match
+    uniquely.", no property error, no black box; the extracted top cell holds the eight inverters.
+    Its control, a deliberate test bug on a copy of the same schematic (tests/cases/
+    inv_chain_lvs_swap.patch: the first and last inverters' inputs exchanged), compared with make's
+    extraction of the same layout, fails on netgen's own final result, not on a run that could not be
+    judged (tests/test_block_lvs.py shows such a run is never a pass)."""
+    import blockrun
+    from testbug import apply
     r = show(rec("block-lvs", "inv_chain"))
     assert r.passed
     assert r.data["check"] == "pass" and r.data["lvs"] == "PASS (Circuits match uniquely.)"
-    assert r.data["control"] == "rejected"
-    assert r.data["mutant_rejected"] == f"yes ({r.data['mutant_final']})"
-    assert r.data["mutant_final"] in ("Netlists do not match.", "Top level cell failed pin matching.")
-    assert r.counts["layout_inv_instances"] == 8
+    assert r.data["match"] is True and r.data["property_errors"] is False and r.data["black_boxes"] == []
+    assert r.data["layout_instances"] == {"swalt_inv_1": 8} and r.counts["layout_instances_swalt_inv_1"] == 8
+    assert r.data["layout_fets_per_cell"]["swalt_inv_1"] == 2 and r.counts["layout_fets"] == 16
+    lay, sch = BUILD / "lvs" / "inv_chain.lay.spice", BUILD / "lvs" / "inv_chain.pwr.v"
+    assert record.key(lay) in r.outputs and record.key(sch) in r.outputs
+    bad = apply(ROOT / "tests" / "cases" / "inv_chain_lvs_swap.patch", sch, tmp_path / "inv_chain.pwr.v")
+    rc, out = blockrun.lvs("inv_chain", tmp_path / "lvs", [ROOT / "cells" / "inv_1.cdl", ROOT / "cells" / "tap.cdl"],
+                           layout=lay, schematic=bad)
+    assert rc == 1
+    assert out["LVS"] in ("FAIL (Netlists do not match.)", "FAIL (Top level cell failed pin matching.)")
 
 
 def _nmos_w(delta_steps):
@@ -348,32 +360,38 @@ def _nmos_w(delta_steps):
     ("renamed", ("swalt_inv_1", "other_inv"), False)])  # no schematic for swalt_inv_1: a black box
 def test_lvs_judgement(flow, tmp_path, case, edit, passes):
     """lvs.py passes only on "Circuits match uniquely." with no property error and no black box.
-    The layout side is make's extraction of the same GDS (an output of the fresh record block-lvs):
-    only the schematic differs between the cases."""
-    lay = BUILD / "lvs" / "inv_chain.lay.spice"
-    assert record.key(lay) in rec("block-lvs", "inv_chain").outputs
+    Both sides are make's (the extraction of the GDS and the Verilog written from the .odb, outputs of
+    the fresh record block-lvs): only the CDL differs between the cases."""
+    import blockrun
+    why = {"as drawn": "PASS (Circuits match uniquely.)",
+           "renamed": "FAIL (could not run: "}.get(case, "FAIL (Circuits match uniquely.; property errors)")
+    lay, sch = BUILD / "lvs" / "inv_chain.lay.spice", BUILD / "lvs" / "inv_chain.pwr.v"
+    outputs = rec("block-lvs", "inv_chain").outputs
+    assert record.key(lay) in outputs and record.key(sch) in outputs
     src = (ROOT / "cells" / "inv_1.cdl").read_text()
     assert src.count(edit[0]) == 1
     cdl = tmp_path / "inv_1.cdl"
     cdl.write_text(src.replace(edit[0], edit[1]))
     print(f"{case}: {edit[0]!r} -> {edit[1]!r}")
-    p = subprocess.run([sys.executable, str(SCRIPTS / "lvs.py"), "--gds", str(RES / "6_final.gds"),
-                        "--odb", str(RES / "6_final.odb"), "--top", "inv_chain",
-                        "--cdl", str(cdl), str(ROOT / "cells" / "tap.cdl"), "--work", str(tmp_path / "lvs"),
-                        "--layout", str(lay),
-                        "--magicrc", str(PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"),
-                        "--setup", str(ROOT / "signoff" / "netgen_setup.tcl")],
-                       capture_output=True, text=True,
-                       env=dict(os.environ, SWALT_NETGEN_KIT_SETUP=str(PDK_ROOT / "sky130A" / "libs.tech" / "netgen"
-                                                                       / "sky130A_setup.tcl")))
-    print(p.stdout, p.stderr)
-    assert (p.returncode == 0) == passes
-    assert p.stdout.startswith("LVS=PASS" if passes else "LVS=FAIL")
+    rc, out = blockrun.lvs("inv_chain", tmp_path / "lvs", [cdl, ROOT / "cells" / "tap.cdl"], layout=lay, schematic=sch)
+    assert (rc == 0) == passes
+    assert out["LVS"].startswith(why)
 
 
-def test_simulation():
+def test_simulation(tmp_path):
+    """The testbench passes on the RTL and on the routed netlist (record block-sim/inv_chain). Its
+    control, a deliberate test bug on a copy of the routed netlist (tests/cases/
+    inv_chain_sim_drop_last.patch: the last inverter dropped, out = !in), fails every vector."""
+    import blockrun
+    from testbug import apply
     r = show(rec("block-sim", "inv_chain"))
-    assert r.passed
-    assert r.data["rtl"].startswith("PASS")
-    assert r.data["routed"].startswith("PASS")
-    assert r.data["mutant_rejected"] == "yes"
+    assert r.passed and r.data["tb_top"] == "tb_inv_chain"
+    assert r.data["rtl"] == "PASS(32 vectors, 0 mismatches)"
+    assert r.data["routed"] == "PASS(32 vectors, 0 mismatches)"
+    tb = ROOT / "block" / "tb" / "tb_inv_chain.v"
+    assert record.key(RES / "6_final.v") in r.inputs and record.key(tb) in r.inputs
+    bad = apply(ROOT / "tests" / "cases" / "inv_chain_sim_drop_last.patch", RES / "6_final.v", tmp_path / "6_final.v")
+    rc, out = blockrun.sim(tb, "tb_inv_chain", ROOT / "block" / "src" / "inv_chain.v", bad, tmp_path / "sim")
+    assert rc == 1
+    assert out["SIM_RTL"] == "PASS(32 vectors, 0 mismatches)"
+    assert out["SIM_ROUTED"] == "FAIL(32 vectors, 32 mismatches)"

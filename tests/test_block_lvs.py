@@ -1,36 +1,35 @@
 """The block's LVS (block/scripts/lvs.py, `make -C block lvs`, record block-lvs/inv_chain) with any number
-of CDLs, and its negative control, which cannot pass by accident.
+of CDLs, and a run that cannot be judged, which never passes.
 
-lvs.py reads each CDL with its own netgen command. A comparison counts only when netgen ran it to its
-final result on netlists it read whole; otherwise the check "could not run" (a failure) and so does the
-control: the control is "rejected" only when both comparisons ran and the mutant's final result says
-the circuits differ. Every case runs lvs.py on make's extraction of the block (an output of the fresh
-record block-lvs, so Magic does not run again) with CDL copies and a work folder in tmp_path; nothing
-is written under build/.
+lvs.py reads each CDL with its own netgen command. The comparison counts only when netgen ran it to its
+final result on netlists it read whole; otherwise the check "could not run" (a failure). So the tests'
+controls (deliberate test bugs on copies, tests/cases/*.patch), which must fail on netgen's own final
+result, cannot be met by a run that stopped. Every case runs lvs.py on make's extraction of the block
+and make's Verilog of its .odb (outputs of the fresh record block-lvs, so neither Magic nor OpenROAD
+runs again) with CDL copies and a work folder in tmp_path; nothing is written under build/.
 """
-import os
 import re
 import shutil
-import subprocess
 import sys
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, rec, record
+import blockrun
+from conftest import ROOT, rec, record
+from testbug import apply
 
 BUILD = ROOT / "build" / "block"
-RES = BUILD / "flow" / "results" / "swalt" / "inv_chain" / "base"
-SCRIPTS = ROOT / "block" / "scripts"
 LIB_CDL = ROOT / "views" / "cdl" / "swalt.cdl"
 
 
 @pytest.fixture(scope="module")
 def lay():
-    """make's extraction of the block's GDS, as the fresh record block-lvs wrote it."""
-    lay = BUILD / "lvs" / "inv_chain.lay.spice"
+    """(make's extraction of the block's GDS, make's Verilog of its .odb), as the fresh record
+    block-lvs wrote them."""
+    lay, sch = BUILD / "lvs" / "inv_chain.lay.spice", BUILD / "lvs" / "inv_chain.pwr.v"
     r = rec("block-lvs", "inv_chain")
-    assert record.key(lay) in r.outputs
-    return lay
+    assert record.key(lay) in r.outputs and record.key(sch) in r.outputs
+    return lay, sch
 
 
 def split_cdl(text):
@@ -61,20 +60,11 @@ def one_file_a_cell(folder, edit=None):
     return paths
 
 
-def run_lvs(lay, work, cdls, path_prefix=None):
-    """lvs.py as `make -C block lvs` runs it, on make's extraction; returns (exit status, {KEY: VALUE})."""
-    env = dict(os.environ, SWALT_NETGEN_KIT_SETUP=str(PDK_ROOT / "sky130A" / "libs.tech" / "netgen"
-                                                      / "sky130A_setup.tcl"))
-    if path_prefix:
-        env["PATH"] = f"{path_prefix}{os.pathsep}{env['PATH']}"
-    p = subprocess.run([sys.executable, str(SCRIPTS / "lvs.py"), "--gds", str(RES / "6_final.gds"),
-                        "--odb", str(RES / "6_final.odb"), "--top", "inv_chain", "--cdl", *map(str, cdls),
-                        "--work", str(work), "--layout", str(lay),
-                        "--magicrc", str(PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"),
-                        "--setup", str(ROOT / "signoff" / "netgen_setup.tcl")],
-                       capture_output=True, text=True, env=env)
-    print(p.stdout, p.stderr)
-    return p.returncode, dict(l.split("=", 1) for l in p.stdout.splitlines() if "=" in l)
+def run_lvs(lay, work, cdls, path_prefix=None, schematic=None):
+    """lvs.py as `make -C block lvs` runs it, on make's extraction and make's Verilog (or `schematic`);
+    returns (exit status, {KEY: VALUE})."""
+    return blockrun.lvs("inv_chain", work, cdls, layout=lay[0], schematic=schematic or lay[1],
+                        path_prefix=path_prefix)
 
 
 def readnet_lines(tcl):
@@ -83,8 +73,8 @@ def readnet_lines(tcl):
 
 @pytest.mark.parametrize("source", ["views_cdl_split", "cells_cdl"])
 def test_many_cdls_pass(lay, tmp_path, source):
-    """Nine CDLs (every cell of the library, one file each) pass, and the control is rejected; the old
-    script stopped on "wrong # args" from the third CDL on."""
+    """Nine CDLs (every cell of the library, one file each) pass; the old script stopped on "wrong # args"
+    from the third CDL on."""
     if source == "views_cdl_split":
         cdls = one_file_a_cell(tmp_path / "cdl")
     else:
@@ -96,10 +86,8 @@ def test_many_cdls_pass(lay, tmp_path, source):
     assert len(cdls) >= 3
     rc, out = run_lvs(lay, tmp_path / "lvs", cdls)
     assert out["LVS"] == "PASS (Circuits match uniquely.)"
-    assert out["LVS_MUTANT_REJECTED"].startswith("yes (")
     assert rc == 0
-    for tag in ("block", "mutant"):  # one readnet command a CDL, each on its own line
-        assert len(readnet_lines(tmp_path / "lvs" / f"lvs_{tag}.tcl")) == len(cdls)
+    assert len(readnet_lines(tmp_path / "lvs" / "lvs_block.tcl")) == len(cdls)  # one readnet command a CDL
 
 
 def _cut_subckt(t):   # the .SUBCKT line cut after its second pin
@@ -123,24 +111,29 @@ def _comments_only(t):  # the file cut before its .SUBCKT line: swalt_inv_1 is d
     (_no_subckt, "netgen exit status"),               # netgen crashes
     (_cut_device, "cells no netlist defines: A"),     # netgen makes an empty cell "A" and compares on
     (_comments_only, "cells no netlist defines: swalt_inv_1")])  # netgen: a placeholder, then "match"
-def test_garbled_cdl_fails_check_and_control(lay, tmp_path, edit, why):
-    """A garbled CDL among nine: the check fails and the control is reported as not run, never
-    rejected (without this, netgen's own "does not match" on such a schematic read as a rejection)."""
+@pytest.mark.parametrize("schematic", ["as written", "control"])
+def test_garbled_cdl_could_not_run(lay, tmp_path, edit, why, schematic):
+    """A garbled CDL among nine: the check could not run, a failure, on make's schematic and on the
+    control's (tests/cases/inv_chain_lvs_swap.patch) alike. So the control, which must fail on
+    netgen's own final result (tests/test_block.py::test_lvs), is never met by a broken run (netgen
+    still prints "does not match" on such a schematic)."""
     cdls = one_file_a_cell(tmp_path / "cdl", edit)
     text = cdls[0].read_text()
     assert text != LIB_CDL.read_text() and text != split_cdl(LIB_CDL.read_text())["swalt_inv_1"]
     print(text)
-    rc, out = run_lvs(lay, tmp_path / "lvs", cdls)
+    sch = None
+    if schematic == "control":
+        sch = apply(ROOT / "tests" / "cases" / "inv_chain_lvs_swap.patch", lay[1], tmp_path / "inv_chain.pwr.v")
+    rc, out = run_lvs(lay, tmp_path / "lvs", cdls, schematic=sch)
     assert rc == 1
     assert out["LVS"].startswith("FAIL (could not run: ") and why in out["LVS"]
-    assert out["LVS_MUTANT_REJECTED"].startswith("could not run (")
 
 
 FAKE_NETGEN = """#!{python}
-# netgen, damaged for one run of lvs.py (the lvs_{run}.tcl script): {damage}
+# netgen, damaged for lvs.py's run (the lvs_block.tcl script): {damage}
 import pathlib, re, subprocess, sys
 tcl = pathlib.Path(sys.argv[-1])
-hit = tcl.name == "lvs_{run}.tcl"
+hit = tcl.name == "lvs_block.tcl"
 text = tcl.read_text()
 if hit and "{damage}" == "tcl_error":  # the old script: the extra CDL reads joined by a space
     reads = [l for l in text.splitlines() if l.startswith("readnet spice ")]
@@ -158,28 +151,43 @@ sys.exit(1 if hit and "{damage}" == "exit_1" else p.returncode)
 """
 
 
-@pytest.mark.parametrize("run", ["block", "mutant"])
 @pytest.mark.parametrize("damage,why", [
     ("tcl_error", "Tcl error: wrong # args"),
     ("no_final_result", "no final result in the report"),
     ("final_result_empty", "no final result in the report"),
     ("no_report", "no report"),
     ("exit_1", "netgen exit status 1")])
-def test_netgen_without_final_result(lay, tmp_path, damage, why, run):
-    """netgen (a wrapper first on PATH, damaging one of the two runs) ends without its final result:
-    the check fails, and the control is "could not run", whichever of the two runs was damaged."""
+def test_netgen_without_final_result(lay, tmp_path, damage, why):
+    """netgen (a wrapper first on PATH, damaging its run) ends without its final result: the check
+    could not run, a failure."""
     real = shutil.which("netgen")
     assert real, "netgen not found"
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "netgen"
-    fake.write_text(FAKE_NETGEN.format(python=sys.executable, real=real, run=run, damage=damage))
+    fake.write_text(FAKE_NETGEN.format(python=sys.executable, real=real, damage=damage))
     fake.chmod(0o755)
     rc, out = run_lvs(lay, tmp_path / "lvs", one_file_a_cell(tmp_path / "cdl"), path_prefix=bin_dir)
     assert rc == 1
-    if run == "block":
-        assert out["LVS"].startswith("FAIL (could not run: ") and why in out["LVS"]
-        assert out["LVS_MUTANT_REJECTED"].startswith("could not run (the check itself could not run: ")
-    else:  # the real comparison ran and matched; the control alone did not run
-        assert out["LVS"] == "PASS (Circuits match uniquely.)"
-        assert out["LVS_MUTANT_REJECTED"].startswith("could not run (") and why in out["LVS_MUTANT_REJECTED"]
+    assert out["LVS"].startswith("FAIL (could not run: ") and why in out["LVS"]
+
+
+def test_netgen_missing(lay, tmp_path):
+    """No netgen on PATH (only an empty folder): the check could not run, a failure."""
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    rc, out = blockrun.lvs("inv_chain", tmp_path / "lvs", [ROOT / "cells" / "inv_1.cdl", ROOT / "cells" / "tap.cdl"],
+                           layout=lay[0], schematic=lay[1], path=empty)
+    assert rc == 1
+    assert out["LVS"].startswith("FAIL (could not run: netgen cannot be started")
+
+
+def test_layout_without_top_cell(lay, tmp_path):
+    """An extraction that holds no .subckt of the top cell (cut before it): could not run, a failure."""
+    text = lay[0].read_text()
+    cut = tmp_path / "inv_chain.lay.spice"
+    cut.write_text(text[:text.index(".subckt inv_chain")])
+    rc, out = blockrun.lvs("inv_chain", tmp_path / "lvs", [ROOT / "cells" / "inv_1.cdl", ROOT / "cells" / "tap.cdl"],
+                           layout=cut, schematic=lay[1])
+    assert rc == 1
+    assert out["LVS"].startswith("FAIL (could not run: no .subckt inv_chain in the layout netlist")

@@ -6,6 +6,10 @@ block/scripts/sta_check.py records what OpenSTA holds after read_sdc (its Tcl AP
 the SDC text) as the readout in the record block-sta/<corner>. compare() holds those readouts to the
 spec. A copy of the spec with any one value changed must disagree with the same readouts
 (test_spec_mutation_is_caught).
+
+The first5 block (block/first5/, records block-sta/swalt_first5.<corner>) is held to the same spec on its
+timed ports, the logic region's `in` and `out`; its DUT ports, on VDD_DUT which no block corner
+describes, are the ones OpenSTA finds untimed, exactly (test_first5_matches_spec).
 """
 import copy
 import json
@@ -23,6 +27,7 @@ from conftest import PDK_ROOT, ROOT, inner_pytest, need_kit, rec
 SPEC = pathlib.Path(os.environ.get("SWALT_SPEC", ROOT.parent / "shared" / "spec" / "swalt.toml"))
 LIB_DIR = ROOT / "views" / "lib"
 RCX_DIR = PDK_ROOT / "sky130A" / "libs.tech" / "openlane"
+F5_RTL = ROOT / "block" / "first5" / "swalt_first5.v"
 PROCESSES = ("tt", "ss", "ff")
 RCS = ("nom", "max", "min")
 
@@ -219,16 +224,39 @@ def spec():
     return load_spec()
 
 
+def sta_readouts(prefix=""):
+    """{corner: readout} at every corner make timed (the records block-sta/<prefix><corner> of
+    block/Makefile's STA_CORNERS)."""
+    corners = re.search(r"^STA_CORNERS\s*:=\s*(.*)$", (ROOT / "block" / "Makefile").read_text(), re.M).group(1)
+    recs = {c: rec("block-sta", prefix + c) for c in corners.split()}
+    for c, r in recs.items():
+        print(f"block-sta/{prefix}{c}: {r.verdict} {json.dumps(r.counts)}")
+    assert all(r.passed for r in recs.values()), "a block STA run failed: " + \
+        "; ".join(f"{prefix}{c}: {r.data['failed']}" for c, r in recs.items() if not r.passed)
+    return {c: r.data["readout"] for c, r in recs.items()}
+
+
 @pytest.fixture(scope="module")
 def readouts():
-    """{corner: readout} at every corner make timed (the records of block/Makefile's STA_CORNERS)."""
-    corners = re.search(r"^STA_CORNERS\s*:=\s*(.*)$", (ROOT / "block" / "Makefile").read_text(), re.M).group(1)
-    recs = {c: rec("block-sta", c) for c in corners.split()}
-    for c, r in recs.items():
-        print(f"block-sta/{c}: {r.verdict} {json.dumps(r.counts)}")
-    assert all(r.passed for r in recs.values()), "a block STA run failed: " + \
-        "; ".join(f"{c}: {r.data['failed']}" for c, r in recs.items() if not r.passed)
-    return {c: r.data["readout"] for c, r in recs.items()}
+    return sta_readouts()
+
+
+@pytest.fixture(scope="module")
+def first5_readouts():
+    return sta_readouts("swalt_first5.")
+
+
+def first5_dut_ports(text=None):
+    """The first5 block's ports wired to a DUT instance (dut_*), read from its Verilog, not from make."""
+    text = F5_RTL.read_text() if text is None else text
+    text = re.sub(r"//[^\n]*", "", text)
+    head = re.search(r"\bmodule\s+swalt_first5\s*\(([^)]*)\)\s*;", text)
+    assert head, f"no module swalt_first5 in {F5_RTL}"
+    ports = {p.strip() for p in head.group(1).split(",")}
+    duts = re.findall(r"^\s*(?:\(\*[^*]*\*\)\s*)?\w+\s+(dut_\w+)\s*\((.*?)\)\s*;", text, re.M | re.S)
+    assert duts, f"no dut_* instance in {F5_RTL}"
+    nets = {n for _, conn in duts for n in re.findall(r"\.\w+\s*\(\s*(\w+)\s*\)", conn)}
+    return sorted(nets & ports)
 
 
 @pytest.fixture(scope="session")   # one OpenSTA run a worker, however the tests are interleaved
@@ -283,6 +311,54 @@ def test_spec_mutation_is_caught(path, value, spec, readouts, libviews, tmp_path
     new = set(compare(load_spec(mutant), readouts, libviews)) - base
     print("\n".join(sorted(new)))
     assert new, f"spec with {'.'.join(map(str, path))} = {value} still agrees with OpenSTA"
+
+
+def test_first5_matches_spec(spec, first5_readouts, libviews):
+    """The first5 block at every block corner: its timed ports (in, out) carry the spec's constraints as
+    inv_chain's do; the ports OpenSTA finds untimed are exactly the DUT ports of its Verilog, and every
+    other port is timed."""
+    duts = first5_dut_ports()
+    print(f"DUT ports (swalt_first5.v): {duts}")
+    assert len(duts) == 8, duts   # an input and an output of each of the four DUTs
+    bad = []
+    for name, r in first5_readouts.items():
+        print(f"{name}: timed inputs {r['inputs']} outputs {r['outputs']}, untimed {r['untimed']}")
+        print(f"  input delay {r['input_delay']}  output delay {r['output_delay']}")
+        print(f"  input transition {r['input_transition']}  output load {r['output_load_pf']}")
+        print(f"  untimed paths {r['untimed_paths']}")
+        print(f"  worst {r['worst']}")
+        if r["untimed"] != duts:
+            bad.append(f"{name}: OpenSTA finds untimed {r['untimed']}, the DUT ports are {duts}")
+        if sorted(r["inputs"] + r["outputs"]) != sorted(set(r["ports"] or []) - set(duts)):
+            bad.append(f"{name}: timed {r['inputs'] + r['outputs']}, ports {r['ports']} less the DUT ports")
+    bad += compare(spec, first5_readouts, libviews)
+    assert not bad, "first5 block differs from the spec:\n" + "\n".join(bad)
+
+
+def test_first5_dut_ports_read_from_verilog():
+    """first5_dut_ports reads the Verilog: a copy with one DUT's output wired to a net that is no port
+    loses that port; one with a fifth DUT on new ports gains them."""
+    text = F5_RTL.read_text()
+    duts = first5_dut_ports(text)
+    cut, n = re.subn(r"(dut_k5\s*\([^;]*\.X\()k5_x\)", r"\1n1)", text)
+    assert n == 1
+    assert first5_dut_ports(cut) == sorted(set(duts) - {"k5_x"})
+    more = text.replace("module swalt_first5 (in,", "module swalt_first5 (in, b_a, b_y,").replace(
+        "endmodule", "  swalt_inv_1 dut_b (.A(b_a), .Y(b_y));\nendmodule")
+    assert first5_dut_ports(more) == sorted(duts + ["b_a", "b_y"])
+
+
+@pytest.mark.parametrize("path,value", MUTATIONS,
+                         ids=[".".join(map(str, p)) + f"={v:.6g}" if isinstance(v, float)
+                              else ".".join(map(str, p)) + f"={v}" for p, v in MUTATIONS])
+def test_first5_spec_mutation_is_caught(path, value, spec, first5_readouts, libviews, tmp_path):
+    """A copy of the spec with this one value changed must disagree with the first5 block's readouts."""
+    mutant = tmp_path / "swalt.toml"
+    mutant.write_text(dump_spec(with_value(spec, path, value)))
+    base = set(compare(spec, first5_readouts, libviews))
+    new = set(compare(load_spec(mutant), first5_readouts, libviews)) - base
+    print("\n".join(sorted(new)))
+    assert new, f"spec with {'.'.join(map(str, path))} = {value} still agrees with OpenSTA on first5"
 
 
 def test_liberty_default_limits(spec):

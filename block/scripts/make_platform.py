@@ -80,6 +80,10 @@ def main():
     (dst / "sky130hd.lyt").rename(dst / "swalt.lyt")
     (dst / "sky130hd.lyp").rename(dst / "swalt.lyp")
     lyt = (dst / "swalt.lyt").read_text().replace("sky130hd.lyp", "swalt.lyp")
+    # The GDS merge reads the DEF with these options: a region (a second supply's rows) would be written
+    # on a layer the kit does not have (KLayout gave it 14/0), so regions stay out of the GDS.
+    lyt, n = re.subn(r"<produce-regions>true</produce-regions>", "<produce-regions>false</produce-regions>", lyt)
+    assert n == 1, "produce-regions not found in the KLayout tech file"
     (dst / "swalt.lyt").write_text(lyt)
 
     site, height = r["site.width"], r["cell.height"]
@@ -163,7 +167,8 @@ export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export PLACE_SITE = swalt_site
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
-export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
+# a design with supplies of its own (block/first5) gives its own PDN script
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 export SWALT_PDN_M4_PITCH ?= 20.24
 export SWALT_PDN_M4_OFFSET ?= 5.06
 export PLACE_DENSITY ?= 0.60

@@ -1,13 +1,18 @@
 # OpenSTA on the routed block at one corner: that corner's Liberty, the flow's netlist, the block's SDC
 # and the SPEF extracted with that corner's OpenRCX rules (rcx.tcl).
-# env: SWALT_LIB SWALT_NETLIST SWALT_SDC SWALT_SPEF
+# env: SWALT_TOP SWALT_LIB SWALT_NETLIST SWALT_SDC SWALT_SPEF
 #
 # Prints the checks that sta_check.py judges, then the readout: what OpenSTA holds after read_sdc,
 # taken from its Tcl API and its reports (never from the SDC text). `SWALT_READ key=value` lines are
 # API values; `SWALT_REPORT_BEGIN/END name` wrap reports that sta_check.py reads.
+#
+# A block may leave ports untimed (the first5 block's DUT ports, on a supply no block corner describes):
+# OpenSTA's check_setup names every port without an external delay and every unconstrained endpoint;
+# sta_check.py holds that list to the ports the block's rule says are untimed. The readout of delays,
+# transitions and loads covers the other ports, the timed ones.
 read_liberty $::env(SWALT_LIB)
 read_verilog $::env(SWALT_NETLIST)
-link_design inv_chain
+link_design $::env(SWALT_TOP)
 read_sdc $::env(SWALT_SDC)
 read_spef $::env(SWALT_SPEF)
 
@@ -25,11 +30,41 @@ report_checks -path_delay min -fields {slew cap input_pins} -digits 4
 begin violators
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 end violators
+# No constrained path (an SDC that times nothing): no arrival, which sta_check.py fails.
 set p [lindex [find_timing_paths -path_delay max] 0]
-out ARRIVAL_NS [format %.6f [sta::time_sta_ui [$p data_arrival_time]]]
+if { $p ne "" } { out ARRIVAL_NS [format %.6f [sta::time_sta_ui [$p data_arrival_time]]] }
 out WORST_SLACK_MAX_NS [format %.6f [sta::worst_slack -max]]
 out WORST_SLACK_MIN_NS [format %.6f [sta::worst_slack -min]]
 out TNS_MAX_NS [format %.6f [sta::total_negative_slack -max]]
+# What OpenSTA finds untimed, in its own words (all of check_setup's checks: a loop, a register without
+# clock, a port without external delay, an unconstrained endpoint). Captured, so that the ports it names
+# are left out of the readout below; sta_check.py parses the same text.
+sta::redirect_string_begin
+check_setup -verbose
+set untimed_text [sta::redirect_string_end]
+if { $untimed_text ne "" && [string index $untimed_text end] ne "\n" } { append untimed_text "\n" }
+begin untimed
+puts -nonewline $untimed_text
+end untimed
+set untimed {}
+foreach line [split $untimed_text "\n"] {
+  if { [regexp {^\s+(\S+)\s*$} $line -> name] } { lappend untimed $name }
+}
+proc timed {ports} {
+  global untimed
+  set l {}
+  foreach p $ports { if { [lsearch -exact $untimed [get_full_name $p]] < 0 } { lappend l $p } }
+  return $l
+}
+# How OpenSTA treats each untimed input: the longest path from it (none, or ending at a cell without
+# an arc, or an unconstrained path to an output).
+foreach port [all_inputs] {
+  set n [get_full_name $port]
+  if { [lsearch -exact $untimed $n] < 0 } { continue }
+  begin untimed_path.$n
+  report_checks -unconstrained -path_delay max -from $port -digits 6
+  end untimed_path.$n
+}
 # Every pin's limit and value (not only the worst): the readout and the gates' figures.
 begin limits
 report_check_types -max_slew -max_capacitance -max_fanout -verbose -max_count 1000000 -digits 6
@@ -45,16 +80,17 @@ foreach lib [get_libs *] {
   out LIBRARY_VOLTAGE [$oc voltage]
 }
 out SPEF_FILE $::env(SWALT_SPEF)
+out PORTS [names [concat [all_inputs] [all_outputs]]]
+set ins [timed [all_inputs]]
+set outs [timed [all_outputs]]
 begin wire_out
-foreach port [all_outputs] { report_net -digits 6 [get_full_name $port] }
+foreach port $outs { report_net -digits 6 [get_full_name $port] }
 end wire_out
 foreach clk [all_clocks] {
   out CLOCK [get_name $clk]
   out CLOCK_PERIOD.[get_name $clk] [get_property $clk period]
   out CLOCK_VIRTUAL.[get_name $clk] [get_property $clk is_virtual]
 }
-set ins [all_inputs]
-set outs [all_outputs]
 out INPUTS [names $ins]
 out OUTPUTS [names $outs]
 foreach port $ins {

@@ -1,0 +1,42 @@
+"""The block's LVS and simulation scripts (block/scripts/lvs.py, sim.py) run as make runs them, on
+other inputs (copies, damaged copies) in a test's tmp_path; nothing is written under build/.
+Each returns (exit status, {KEY: VALUE} of the script's output).
+"""
+import os
+import subprocess
+import sys
+
+from conftest import PDK_ROOT, ROOT
+
+SCRIPTS = ROOT / "block" / "scripts"
+MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+NETGEN_KIT_SETUP = PDK_ROOT / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+VMODEL = ROOT / "views" / "verilog" / "swalt_cells.v"
+
+
+def _run(cmd, env=None):
+    p = subprocess.run([sys.executable, *map(str, cmd)], capture_output=True, text=True, env=env)
+    print(p.stdout, p.stderr)
+    return p.returncode, dict(l.split("=", 1) for l in p.stdout.splitlines() if "=" in l)
+
+
+def lvs(top, work, cdls, layout=None, gds=None, schematic=None, odb=None, path_prefix=None, path=None):
+    """lvs.py: the layout from an extraction (layout) or a GDS Magic extracts (gds); the schematic a
+    Verilog with power pins (schematic) or the one OpenROAD writes from an .odb (odb). path_prefix goes
+    before $PATH (a wrapped tool), path replaces it (no tool)."""
+    env = dict(os.environ, SWALT_NETGEN_KIT_SETUP=str(NETGEN_KIT_SETUP))
+    if path is not None:
+        env["PATH"] = str(path)
+    if path_prefix:
+        env["PATH"] = f"{path_prefix}{os.pathsep}{env['PATH']}"
+    cmd = [SCRIPTS / "lvs.py", "--top", top, "--cdl", *cdls, "--work", work, "--magicrc", MAGICRC,
+           "--setup", ROOT / "signoff" / "netgen_setup.tcl"]
+    cmd += ["--layout", layout] if layout else ["--gds", gds]
+    cmd += ["--schematic", schematic] if schematic else ["--odb", odb]
+    return _run(cmd, env)
+
+
+def sim(tb, tb_top, rtl, routed, work, model=VMODEL):
+    """sim.py: the testbench (top module tb_top) on the RTL and on the routed netlist."""
+    return _run([SCRIPTS / "sim.py", "--model", model, "--tb", tb, "--tb-top", tb_top, "--rtl", rtl,
+                 "--routed", routed, "--work", work])

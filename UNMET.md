@@ -3,7 +3,6 @@
 | Mismatch fraction (`make mismatch`) | >= 95 % of swalt_tist_k5 samples with hysteresis at <= 60 mV (tt_mm, 200 samples) | schematic: 37 % at 55 mV (95 % interval 30..44 %), 32 % at 60 mV (26..39 %); RC-extracted (`make mismatch NETLIST=extracted`): 36.5 % at 55 mV (29.8..43.6 %), 21.5 % at 60 mV (16.0..27.8 %); the unit devices' sigma(VM) is 9 mV at 60 mV. Same cell with every device x16 (`make mismatch MM_SCALE=16`): 92 % at 56 mV (87..95 %); x64: 100 % at 52 and 56 mV (98..100 %). The aim needs 16-64x the unit's gate area, beyond the template's diffusion rows (the kit's PMOS balances the NMOS only near L = 0.22 um, so longer L is no way out) | not filed |
 | Hysteresis DC bench, every VDD | DC bench and ramp give the same window at every swept VDD of every cell and corner (today only the onsets are compared, within 2 mV) | RC-extracted swalt_tist_k1o5 at ff, 155 mV: DC up threshold 85.5 mV, window 11.0 mV; the ramp 113.4 mV, 38.8 mV; the DC neighbours 35.2 mV (150 mV) and 42.7 mV (160 mV): a solver jump of the up sweep the bench's re-sweep rule did not catch (the datasheet's plot shows it as measured) | not filed |
 | Internal energy at 60 mV, bench agreement | every Liberty figure within 3 % of the independent bench (`make -C characterisation libcheck`) | `libcheck swalt_tt_025C_0v06: fall_power swalt_inv_1 A->Y [0][0]`: -3.40 aJ in the file, -3.29 aJ by the bench (3.5 %); `libcheck swalt_tt_025C_0v06: fall_power swalt_tist_k1o5 A->X [0][4]`: -21.0 aJ in the file, -19.8 aJ by the bench (6.1 %), -19.9 aJ by the characteriser's own deck at a 5 times finer step (tist_k1o5 is timed at 60 mV since its reduced swing is stated, 12..87 % of VDD: record charcell/tt_025C_0v06.swalt_tist_k1o5); every other figure of the seven files within 3 %. At 60 mV the inverter's static supply energy over the 6 s edge window (2.1 pJ) is 6e5 times this edge's internal energy, and either bench moves it by about 0.1 aJ with its time step (the characteriser's at a 5 times finer step: -3.16 aJ). Needs a measurement of the edge energy that does not subtract the window's static energy | not filed |
-| First-five block | TI-ST K5, TI-ST K1, st6, inv_1, tap placed and routed (DUTs on their own supply on met4 straps), timed at 3 corners, DRC/LVS clean, supplies separate in ngspice | block holds swalt_inv_1 and swalt_tap only | #18 |
 | Core cell swalt_ring | ring oscillator of unit inverters with enable, signed off, oscillates on its extracted netlist at 1.8 V and the stated lowest VDD at tt, ss, ff | not drawn | #19 |
 | Core cell swalt_relosc | the paper's relaxation oscillator (TI-ST, two-inverter current source, on-cell MOS capacitor), signed off, oscillates from 1.8 V to <= 70 mV at tt, ss, ff with no stuck band | not drawn | #19 |
 | Oscillator frequency per corner | `make oscillators`: frequency and swing against VDD at tt, ss, ff | none | #19 |
@@ -28,3 +27,5 @@
 | Next release: -40 to 125 C sweep | a make target sweeping every cell's figures from -40 to 125 C | none | not filed |
 | ../shared/TOOL-FACTS.md, two lines not as measured | the shared tool facts state what this Magic does | "Extracted capacitances can change in the 5th digit with the folder Magic runs in": measured, they change from run to run in one folder (the `.ext`'s `cap` lines come in an order hashed on memory addresses: 8 runs in one folder gave both values of the kit buf_2's C1; with address randomisation off, one folder repeats and path lengths differ); sorting the `cap` lines makes every run and folder byte-identical (signoff/pex.py). "`extresist all` ... then `ext2spice extresist on`": `extract do resistance` already runs extresist, and a separate `extresist` does nothing in batch until a box is set (`box values 0 0 0 0`). The file is shared and not ours to change | not filed |
 | CI time on 2 cores | `.ci/run` on a clean clone ends within 60 min on 2 cores | 3626 s (60.4 min) on commit 7d8e808, a clean clone with an empty HOME pinned to 2 cores (`taskset -c 0,1`; its last 12 min beside a second clone's tests on two other cores), 99 % busy, 7182 CPU-s: the independent bench (libcheck) 1883 CPU-s, charcell 1078, mismatch 637, arc 485, ramp 400, func 286, hysteresis 256; pytest 1136 CPU-s. Needs the cheaper characterisation and bench of issue 27 | #27 |
+| The shared tool facts, the second-supply lines incomplete as measured | the shared tool facts state what this ORFS and OpenROAD do | Seen building block/first5 (`make -C block first5-flow`): `FOOTPRINT_TCL` turns off ORFS's pin placement (io_placement.tcl skips it), so the domain is made in PRE/POST_FLOORPLAN hooks instead; global placement reads the domain's group, not the region (`dbRegion addInst` alone left `Region DUT: 0 instances`); the rows must be made again with `make_rows -gap` once the domain exists, else pdngen stops (PDN-0179) or gives every row to one grid; region-scoped `add_global_connection` reaches only the region's members, not the taps and fillers placed there, and a catch-all rule never moves a pin once connected; met4 straps of the same pitch and offset in both grids end 0.255 um apart VPWR to VDD_DUT (under met4's 0.3 um spacing), and each grid's VGND straps stop at its domain's edge, so VGND is two islands unless joined (PSM-0069); ORFS's GDS merge writes a DEF region on layer 14/0, which the kit does not have, unless the KLayout tech file turns `produce-regions` off. The file is shared and not ours to change | not filed |
+| Block DRC control as a test patch | a planted DRC fault is a patch a test applies to a copy, no switch in the product | `block/scripts/drc.py --inject outside` (or `inside`) adds a met1 rectangle and `make block` runs it (records block-drc-inject/*) | #25 |
