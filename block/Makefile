@@ -10,9 +10,6 @@
 #                    Liberty (make sta-<corner> for one); readout in the record        block-sta/<corner>
 #   make drc         Magic drc(full) + KLayout sky130A_mr.drc on the merged GDS        block-drc-magic,
 #                    (drc-magic, drc-klayout)                                          block-drc-klayout
-#   make drc-inject  both DRCs on copies with a met1 rectangle one grid step below met1.width (must be
-#                    reported as m1.1) and one at met1.width (must add no error)      block-drc-inject/
-#                                                                                     <tool>-<side>
 #   make lvs         Magic extraction of the merged GDS vs the flow's netlist (netgen) block-lvs
 #   make sim         Icarus: RTL and routed netlist with our Verilog models          block-sim
 #   make all         all of the above
@@ -89,17 +86,16 @@ S            := $(BLOCK_DIR)/scripts
 FLOW_REC     := $(RECORD)/block-flow/inv_chain.json
 KITCHECK_REC := $(RECORD)/block-kitcheck/inv_chain.json
 STA_RECS     := $(STA_CORNERS:%=$(RECORD)/block-sta/%.json)
-INJECT_RECS  := $(foreach t,klayout magic,$(foreach s,outside inside,$(RECORD)/block-drc-inject/$(t)-$(s).json))
 LVS_REC      := $(RECORD)/block-lvs/inv_chain.json
 SIM_REC      := $(RECORD)/block-sim/inv_chain.json
 # When make began a step, for its record (the stage table of .ci/run reads it).
 NOW          := $$(date +%s.%N)
 
 .DELETE_ON_ERROR:
-.PHONY: all platform flow kitcheck sta drc drc-magic drc-klayout drc-inject lvs sim clean
+.PHONY: all platform flow kitcheck sta drc drc-magic drc-klayout lvs sim clean
 # The longest checks first (KLayout about 8 s each, LVS 4 s, the rest 0.1 to 3 s), so the job slots
 # finish together; the first5 block (block/first5/first5.mk) beside them.
-all: flow first5-flow drc-klayout drc-inject lvs drc-magic sta kitcheck sim first5
+all: flow first5-flow drc-klayout lvs drc-magic sta kitcheck sim first5
 
 $(BUILD)/cells/%.gds: $(SWALT_MAG_DIR)/%.mag $(S)/mag2gds.tcl
 	@mkdir -p $(BUILD)/cells
@@ -176,18 +172,6 @@ $(RECORD)/block-drc-magic/inv_chain.json: $(DRC_DEPS) $(MAGIC_KIT)
 $(RECORD)/block-drc-klayout/inv_chain.json: $(DRC_DEPS) $(KLAYOUT_DRC)
 	$(PYTHON) $(S)/drc.py klayout --gds $(FINAL_GDS) --top inv_chain --work $(BUILD)/drc_klayout \
 	  --deck $(KLAYOUT_DRC) --threads 1 --record block-drc-klayout inv_chain --started $(NOW)
-
-# Both sides of the met1 width rule on a copy of the block: a rectangle one grid step narrower than
-# met1.width (and long enough for met1.area) must be reported as the width rule by both tools; the
-# same rectangle at met1.width must add no error. Items <tool>-<side>: four independent runs.
-drc-inject: $(INJECT_RECS)
-INJECT_TOOL = $(word 1,$(subst -, ,$*))
-INJECT_SIDE = $(word 2,$(subst -, ,$*))
-$(RECORD)/block-drc-inject/%.json: $(DRC_DEPS) $(ROOT)/rules/sky130_swalt.rules $(MAGIC_KIT) $(KLAYOUT_DRC)
-	$(PYTHON) $(S)/drc.py $(INJECT_TOOL) --inject $(INJECT_SIDE) --gds $(FINAL_GDS) --top inv_chain \
-	  --work $(BUILD)/drc_$(INJECT_TOOL)_inject_$(INJECT_SIDE) \
-	  $(if $(filter magic,$(INJECT_TOOL)),--magicrc $(MAGICRC) --also-read $(MAGIC_KIT),--deck $(KLAYOUT_DRC) --threads 1) \
-	  --record block-drc-inject $* --started $(NOW)
 
 lvs: $(LVS_REC)
 $(LVS_REC): $(FLOW_REC) $(SWALT_CDL) $(NETGEN_SETUP) $(SWALT_NETGEN_KIT_SETUP) $(MAGIC_KIT) \

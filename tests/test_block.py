@@ -24,6 +24,7 @@ SCRIPTS = ROOT / "block" / "scripts"
 SDC = ROOT / "block" / "constraint.sdc"
 LEF = ROOT / "views" / "lef" / "swalt.lef"
 sys.path.insert(0, str(SCRIPTS))
+sys.path.insert(0, str(ROOT / "rules"))
 CORNERS = re.search(r"^STA_CORNERS\s*:=\s*(.*)$", (ROOT / "block" / "Makefile").read_text(), re.M).group(1).split()
 
 
@@ -299,21 +300,49 @@ def test_drc_klayout():
     assert r.counts["errors"] == 0 and not r.data["rules"]
 
 
-def test_drc_injected_width_both_sides():
-    """A met1 rectangle one grid step below met1.width is reported by both tools as the width rule
-    (and nothing else); the same rectangle at met1.width adds no error."""
-    for tool in ("magic", "klayout"):
-        out = show(rec("block-drc-inject", f"{tool}-outside"))
-        assert out.passed and out.data["inject"] == "outside"
-        assert out.counts["errors"] > 0
-        rules = out.data["rules"]
-        assert rules and all(re.search(r"\bm(et)?1\.1\b", x) for x in rules), rules
-        assert sum(rules.values()) == out.counts["errors"]
-        ins = show(rec("block-drc-inject", f"{tool}-inside"))
-        assert ins.passed and ins.data["inject"] == "inside"
-        assert ins.counts["errors"] == 0
-        assert out.data["injected_met1_um"] == "0.135x0.615"
-        assert ins.data["injected_met1_um"] == "0.14x0.615"
+def met1_rect(side):
+    """(width, length) in um of the planted met1 rectangle: width one grid step below met1.width
+    (outside) or at it (inside); length the shortest on the grid that meets met1.area at the narrower
+    width, the same for both, so only the width differs."""
+    from rules import Rules
+    r = Rules()
+    g = r["grid"]
+    length = math.ceil(round(r["met1.area"] / (r["met1.width"] - g) / g, 6)) * g
+    width = r["met1.width"] - g if side == "outside" else r["met1.width"]
+    return round(width, 4), round(length, 4)
+
+
+@pytest.mark.parametrize("tool", ["magic", "klayout"])
+def test_drc_planted_width_both_sides(tool, flow, tmp_path):
+    """Deliberate test bug on a copy of the merged GDS: a met1 rectangle out in the die margin. One grid
+    step below met1.width it is reported by the tool as the width rule (m1.1) and nothing else (not the
+    area rule); at met1.width it adds no error. block/scripts/drc.py runs on each copy as make runs it."""
+    import klayout.db as kdb
+    rules = {}
+    for side in ("outside", "inside"):
+        w, length = met1_rect(side)
+        ly = kdb.Layout()
+        ly.read(str(RES / "6_final.gds"))
+        ly.cell("inv_chain").shapes(ly.layer(68, 20)).insert(kdb.DBox(1.0, 1.0, 1.0 + w, 1.0 + length))
+        gds = tmp_path / f"inv_chain_met1_{side}.gds"
+        ly.write(str(gds))
+        tool_args = (["--magicrc", str(PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc")]
+                     if tool == "magic" else
+                     ["--deck", str(PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"),
+                      "--threads", "1"])
+        p = subprocess.run([sys.executable, str(SCRIPTS / "drc.py"), tool, "--gds", str(gds), "--top", "inv_chain",
+                            "--work", str(tmp_path / f"work_{side}"), *tool_args], capture_output=True, text=True)
+        print(side, f"{w}x{length}", p.stdout, p.stderr)
+        count = int(re.search(rf"^{tool.upper()}_DRC_ERRORS=(\d+)$", p.stdout, re.M).group(1))
+        rules[side] = {why: int(n) for n, why in re.findall(r"^  (\d+) (.*)$", p.stdout, re.M)}
+        assert sum(rules[side].values()) == count
+        if side == "outside":
+            assert p.returncode == 1 and count > 0
+            assert rules[side] and all(re.search(r"\bm(et)?1\.1\b", x) for x in rules[side]), rules[side]
+            assert f"{w}x{length}" == "0.135x0.615"
+        else:
+            assert p.returncode == 0 and count == 0
+            assert f"{w}x{length}" == "0.14x0.615"
 
 
 def test_lvs(tmp_path):

@@ -6,16 +6,13 @@ magic:   reads the GDS, full DRC of the top cell and everything under it, counts
 klayout: the flow writes pin shapes on datatype 16 only (no drawing under an I/O pin); a copy of
          the GDS gets each x/16 pin shape also on x/20 (drawing) first. Counts lyrdb items.
 
---inject outside adds a met1 rectangle one grid step narrower than met1.width (m1.1) and just long
-enough to meet met1.area (m1.6), out in the die margin: the check must report it, as the width rule
-only. --inject inside adds the same rectangle at met1.width: it must add no error. Sizes come from
-rules/sky130_swalt.rules. Prints KEY=VALUE; exit 1 when the count is not 0 (with --inject outside:
-unless the width rule and nothing else is reported). --record STEP ITEM writes the verdict, the count
-and the count per rule as a record (blockrec.py).
+Prints KEY=VALUE, then one line `  N rule` per rule reported; exit 1 when the count is not 0.
+--record STEP ITEM writes the verdict, the count and the count per rule as a record (blockrec.py).
+The tests run it on damaged copies of the GDS (tests/test_block.py: a met1 rectangle either side of
+met1.width); it plants nothing itself.
 """
 import argparse
 import collections
-import math
 import pathlib
 import re
 import subprocess
@@ -24,28 +21,14 @@ import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "rules"))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blockrec  # noqa: E402
-from rules import Rules  # noqa: E402
 
 # sky130 drawing layers that have a pin purpose (16) in the flow's layer map
 PIN_LAYERS = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
-# how each tool names the met1 width rule (m1.1)
-WIDTH_RULE = re.compile(r"\bm(et)?1\.1\b")
 
 
-def injected_rect(r, side):
-    """(width, length) in um of the injected met1 rectangle: width one grid step below met1.width
-    (outside) or at it (inside); length the shortest on the grid that meets met1.area at the narrower
-    width, the same for both, so only the width differs."""
-    g = r["grid"]
-    length = math.ceil(round(r["met1.area"] / (r["met1.width"] - g) / g, 6)) * g
-    width = r["met1.width"] - g if side == "outside" else r["met1.width"]
-    return round(width, 4), round(length, 4)
-
-
-def prepare(gds, top, out, inject, pin_copy):
+def prepare(gds, top, out, pin_copy):
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
@@ -63,9 +46,6 @@ def prepare(gds, top, out, inject, pin_copy):
                     if s.is_box() or s.is_polygon() or s.is_path():
                         c.shapes(draw).insert(s)
                         copied += 1
-    if inject:
-        w, length = injected_rect(Rules(), inject)
-        cell.shapes(ly.layer(68, 20)).insert(db.DBox(1.0, 1.0, 1.0 + w, 1.0 + length))
     ly.write(str(out))
     return copied
 
@@ -131,29 +111,19 @@ def main():
     ap.add_argument("--deck")
     # one thread: make runs the independent DRCs side by side instead
     ap.add_argument("--threads", default="1")
-    ap.add_argument("--inject", choices=("outside", "inside"))
     blockrec.add_args(ap)
     a = ap.parse_args()
     work = pathlib.Path(a.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    gds = work / f"{a.top}{'_inject_' + a.inject if a.inject else ''}.gds"
-    copied = prepare(pathlib.Path(a.gds).resolve(), a.top, gds, a.inject, a.tool == "klayout")
+    gds = work / f"{a.top}.gds"
+    copied = prepare(pathlib.Path(a.gds).resolve(), a.top, gds, a.tool == "klayout")
     count, rules = (magic if a.tool == "magic" else klayout)(a, gds, work)
     key = "MAGIC" if a.tool == "magic" else "KLAYOUT"
     lines = [f"{key}_DRC_ERRORS={count}"]
-    injected = None
-    if a.inject:
-        w, length = injected_rect(Rules(), a.inject)
-        injected = f"{w}x{length}"
-        lines.append(f"INJECTED_MET1_UM={injected} ({a.inject})")
     if a.tool == "klayout":
         lines.append(f"PIN_SHAPES_COPIED_TO_DRAWING={copied}")
     lines += [f"  {n} {why}" for why, n in rules.most_common()]
-    if a.inject == "outside":
-        # caught, and caught as what it is: the width rule and nothing else (not the area rule)
-        ok = count > 0 and all(WIDTH_RULE.search(why) for why in rules)
-    else:
-        ok = count == 0
+    ok = count == 0
     lines.append(f"DRC_CHECK={'PASS' if ok else 'FAIL'}")
     print("\n".join(lines))
     counts = {"errors": count}
@@ -161,8 +131,7 @@ def main():
         counts["pin_shapes_copied"] = copied
     tool_in = [a.magicrc] if a.tool == "magic" else [a.deck]
     report = work / ("drc_magic.txt" if a.tool == "magic" else "drc_klayout.lyrdb")
-    blockrec.write(a, ok, counts, [a.gds, *tool_in, *([Rules().path] if a.inject else [])], [report],
-                   {"rules": dict(rules.most_common()), "inject": a.inject, "injected_met1_um": injected})
+    blockrec.write(a, ok, counts, [a.gds, *tool_in], [report], {"rules": dict(rules.most_common())})
     sys.exit(0 if ok else 1)
 
 

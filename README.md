@@ -48,7 +48,7 @@ test file, the total). `make release` refuses while `UNMET.md` has a row.
 | `characterisation/reports/` | the kit comparison (`kitcmp.py`, `fo4lib.py`, `kitreport.py`): `swalt_inv_1` and `swalt_buf_2` beside the kit's `inv_1` and `buf_2`, all four extracted by our Magic run from their GDS with sign-off's recipe; area, FO4 delay, energy per transition and leakage at 1.8, 0.4 and 0.2 V (tt, 25 C), the devices' currents in the `combined` and the older models, and the bench's 20 % check against the kit's Liberty and ours (records `kitcmp/<item>`; `kit_comparison.md`, compared with the fresh one by the tests) | `make kit-comparison`, `make -C characterisation update-kit-report` |
 | `science/` | use case 1, the science on the Schmitt cells: sizing sweeps (`sizing.py`), the equations (`theory.py`), n by gm/Id and by swing (`slope.py`), the hysteresis bench (`hysteresis.py`, DC up/down over stepped VDD: one ngspice process driven through a pipe (`ngspice -p`) loads one circuit a cell in turn, sweeps a 5 mV grid, then bisects every change of state to 0.25 mV in the same session; each cell's commands kept as a deck whose run alone writes the same sweeps) proved against a ramp transient (`hystramp.py`, its own bench and refinement), on the schematics and on the RC-extracted cells at tt (ss and ff by `CORNER=`; `hystreport.py` reports the extracted onsets of both methods), mismatch (`mismatch.py`: tt_mm, 200 samples, K5 and K1 at 50/55/60 mV, on the schematic and on the RC-extracted netlists beside it; every instance's drawn Vth offset read back and checked to vary, at the schematic's size; its samples in 4 sessions, byte-identical to one), faults drawn in layout (`faults.py`, `layout_faults.py`: inverter 3's output cut in K5 and K1, every contact of one diffusion node of K5 removed; each on copies of the cell through sign-off's LVS, contact count and extraction, then the bench on the extracted cell, its clean copy the control; records `faults/<fault>`); short reports in `science/reports/`. `make science` runs the CDL part, `make science-extracted` the extracted part. Decks load characterisation's model entries | `make sizing`, `make slope`, `make hysteresis [NETLIST=extracted] [CORNER=ss\|ff]`, `make ramp [NETLIST=extracted] [CORNER=...]`, `make mismatch [NETLIST=extracted]`, `make faults`, `make update-reports` |
 | `datasheet/` | a half page a cell, `views/datasheet/<cell>.md` with its PNG plots (matplotlib, Agg, pinned, no date or version in the file, matplotlib's own fonts: byte-reproducible): function, size, pins and input capacitance; for the Schmitt cells and the inverter the extracted bench at tt, ss and ff (window width against VDD, onsets by DC bench and ramp beside eq. (6)/(1)); the operating range at every Liberty corner of the spec with the measured reason where a cell does not switch, leakage per state, delay and internal energy at the tt corners at the Verilog model's table point. Reads only the committed Liberty files (a corner's file missing is an error naming it) and the records; record `datasheet/<cell>`; `tests/test_datasheet.py` reads every number of every page back from its source | `make datasheets`, `make update-datasheets` |
-| `block/` | our own ORFS platform (every cell's LEF, GDS and the tt Liberty; regions kept out of the merged GDS) and two blocks: `inv_chain`, eight inv_1 in a chain, and `first5/` (its README): the first five cells as devices under test on their own supply VDD_DUT in a voltage domain of their own rows, beside an inv_1 chain on VPWR, an empty row between, one VGND; each block's STA at the spec's three corners, each with its Liberty and its OpenRCX SPEF (first5: the logic ports timed, exactly the DUT ports untimed); DRC; LVS (Magic's extraction of the merged GDS against OpenROAD's Verilog with power pins; netgen reads each CDL with its own command, any number of them; a run that does not reach netgen's final result, a missing or cut input, or a black box is "could not run", a failure); Icarus simulation (the testbench, named by `--tb-top`, on the RTL and the routed netlist); the no-kit check, which also refuses a GDS layer the kit's layer map lacks; for first5 also every instance kept, in its region, on its supply (`domains.py`), ngspice on the extracted block (`supply.py`: the supplies apart, the DUTs switching at 60 mV) and a report of its figures from the records (`block/first5/report.md`, kept equal to the one `make` writes). The controls of LVS, simulation, `domains.py` and `supply.py` are deliberate test bugs the tests apply to copies (patches and edit scripts in `tests/cases/` and `tests/cases/first5/`, `tests/testbug.py`), never a switch in those scripts; the DRC's injected rectangle is still `drc.py --inject`, run by `make` (UNMET.md, #25); needs only `make cells` (it reads the committed views); records `block-*` | `make block`, `make -C block first5` |
+| `block/` | our own ORFS platform (every cell's LEF, GDS and the tt Liberty; regions kept out of the merged GDS) and two blocks: `inv_chain`, eight inv_1 in a chain, and `first5/` (its README): the first five cells as devices under test on their own supply VDD_DUT in a voltage domain of their own rows, beside an inv_1 chain on VPWR, an empty row between, one VGND; each block's STA at the spec's three corners, each with its Liberty and its OpenRCX SPEF (first5: the logic ports timed, exactly the DUT ports untimed); DRC; LVS (Magic's extraction of the merged GDS against OpenROAD's Verilog with power pins; netgen reads each CDL with its own command, any number of them; a run that does not reach netgen's final result, a missing or cut input, or a black box is "could not run", a failure); Icarus simulation (the testbench, named by `--tb-top`, on the RTL and the routed netlist); the no-kit check, which also refuses a GDS layer the kit's layer map lacks; for first5 also every instance kept, in its region, on its supply (`domains.py`), ngspice on the extracted block (`supply.py`: the supplies apart, the DUTs switching at 60 mV) and a report of its figures from the records (`block/first5/report.md`, kept equal to the one `make` writes). The controls of DRC, LVS, simulation, `domains.py` and `supply.py` are deliberate test bugs the tests apply to copies (a met1 rectangle either side of met1.width on a GDS copy, patches and edit scripts in `tests/cases/` and `tests/cases/first5/`, `tests/testbug.py`), never a switch in the scripts; needs only `make cells` (it reads the committed views); records `block-*` | `make block`, `make -C block first5` |
 | `tests/` | pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` | `make test` |
 
 Generated files go to `build/` and are never committed. The committed views change only through
