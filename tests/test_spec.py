@@ -300,17 +300,20 @@ def test_block_matches_spec(spec, readouts, libviews):
     assert not bad, "block differs from the spec:\n" + "\n".join(bad)
 
 
+@pytest.mark.parametrize("block", ["readouts", "first5_readouts"])
 @pytest.mark.parametrize("path,value", MUTATIONS,
                          ids=[".".join(map(str, p)) + f"={v:.6g}" if isinstance(v, float)
                               else ".".join(map(str, p)) + f"={v}" for p, v in MUTATIONS])
-def test_spec_mutation_is_caught(path, value, spec, readouts, libviews, tmp_path):
-    """A copy of the spec with this one value changed must disagree with the same readouts."""
+def test_spec_mutation_is_caught(path, value, block, spec, libviews, tmp_path, request):
+    """A copy of the spec with this one value changed must disagree with the same readouts, of the
+    inv_chain block (readouts) and of the first5 block (first5_readouts)."""
+    readouts = request.getfixturevalue(block)
     mutant = tmp_path / "swalt.toml"
     mutant.write_text(dump_spec(with_value(spec, path, value)))
     base = set(compare(spec, readouts, libviews))
     new = set(compare(load_spec(mutant), readouts, libviews)) - base
     print("\n".join(sorted(new)))
-    assert new, f"spec with {'.'.join(map(str, path))} = {value} still agrees with OpenSTA"
+    assert new, f"spec with {'.'.join(map(str, path))} = {value} still agrees with OpenSTA ({block})"
 
 
 def test_first5_matches_spec(spec, first5_readouts, libviews):
@@ -346,19 +349,6 @@ def test_first5_dut_ports_read_from_verilog():
     more = text.replace("module swalt_first5 (in,", "module swalt_first5 (in, b_a, b_y,").replace(
         "endmodule", "  swalt_inv_1 dut_b (.A(b_a), .Y(b_y));\nendmodule")
     assert first5_dut_ports(more) == sorted(duts + ["b_a", "b_y"])
-
-
-@pytest.mark.parametrize("path,value", MUTATIONS,
-                         ids=[".".join(map(str, p)) + f"={v:.6g}" if isinstance(v, float)
-                              else ".".join(map(str, p)) + f"={v}" for p, v in MUTATIONS])
-def test_first5_spec_mutation_is_caught(path, value, spec, first5_readouts, libviews, tmp_path):
-    """A copy of the spec with this one value changed must disagree with the first5 block's readouts."""
-    mutant = tmp_path / "swalt.toml"
-    mutant.write_text(dump_spec(with_value(spec, path, value)))
-    base = set(compare(spec, first5_readouts, libviews))
-    new = set(compare(load_spec(mutant), first5_readouts, libviews)) - base
-    print("\n".join(sorted(new)))
-    assert new, f"spec with {'.'.join(map(str, path))} = {value} still agrees with OpenSTA on first5"
 
 
 def test_liberty_default_limits(spec):
