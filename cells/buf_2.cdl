@@ -1,4 +1,4 @@
-* SWALT buf_2: non-inverting buffer, hand-written schematic (the LVS reference; never derived from layout).
+* SWALT buf_2: non-inverting buffer, schematic written as source (the LVS reference; never derived from layout).
 * A unit inverter (inner node AN) drives an output inverter of twice the unit (m=2, drawn as two
 * fingers), the same generator and spine as every other cell. Unit devices as swalt_inv_1.
 .SUBCKT swalt_buf_2 A VGND VNB VPB VPWR X

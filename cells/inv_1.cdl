@@ -1,4 +1,4 @@
-* SWALT inv_1: hand-written schematic (the LVS reference; never derived from layout)
+* SWALT inv_1: schematic written as source (the LVS reference; never derived from layout)
 * The unit inverter of the Schmitt experiment: one unit NMOS and one unit PMOS, L = 0.22 um, sized by
 * `make sizing` (science/reports/sizing.md) to put VM at VDD/2 at 60 mV. Each device fits the
 * template's diffusion rows with 2 contacts on every diffusion node.

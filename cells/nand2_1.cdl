@@ -1,4 +1,4 @@
-* SWALT nand2_1: two-input NAND, hand-written schematic (the LVS reference; never derived from layout).
+* SWALT nand2_1: two-input NAND, schematic written as source (the LVS reference; never derived from layout).
 * The next logic cell of the library, drawn by the same generator as the Schmitt cells with no cell
 * code of its own: a series NMOS stack (inner node N1, no contact) and two parallel PMOS. Unit devices
 * as swalt_inv_1 (L = 0.22 um, N 1.0 um, P 1.2 um).

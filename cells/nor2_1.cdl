@@ -1,4 +1,4 @@
-* SWALT nor2_1: two-input NOR, hand-written schematic (the LVS reference; never derived from layout).
+* SWALT nor2_1: two-input NOR, schematic written as source (the LVS reference; never derived from layout).
 * The dual of swalt_nand2_1: two parallel NMOS and a series PMOS stack (inner node P1, no contact).
 * Unit devices as swalt_inv_1 (L = 0.22 um, N 1.0 um, P 1.2 um).
 .SUBCKT swalt_nor2_1 A B VGND VNB VPB VPWR Y

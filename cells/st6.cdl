@@ -1,5 +1,5 @@
 * SWALT st6: the classical six-transistor inverting Schmitt trigger (Fernandes et al., Fig. 1). A -> Y.
-* Hand-written schematic (the LVS reference; never derived from layout).
+* Schematic written as source (the LVS reference; never derived from layout).
 * Stacks: MN1/MN2 (VGND - ZN - Y) and MP1/MP2 (VPWR - ZP - Y), gates on A, one unit device each.
 * Feedback: MN3 pulls ZN towards VPWR and MP3 pulls ZP towards VGND, gates on Y, each twice the
 * strength of a stack device (m=2 of the unit): of the ratios 1/2, 1, 2 and 3 swept by `make sizing`,

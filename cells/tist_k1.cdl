@@ -1,5 +1,5 @@
 * SWALT tist_k1: three-inverter Schmitt trigger (TI-ST, Fernandes et al., Fig. 2), K = 1, J = 1.
-* Hand-written schematic (the LVS reference; never derived from layout). Non-inverting: A -> X.
+* Schematic written as source (the LVS reference; never derived from layout). Non-inverting: A -> X.
 * Inverter 1: A -> Z. Inverter 2: Z -> X. Inverter 3 (feedback): X -> Z. K = S3/S1, J = S2/S1;
 * all three inverters are unit inverters.
 * Every device is the unit NMOS (1/0.22) or unit PMOS (1.2/0.22) of swalt_inv_1;

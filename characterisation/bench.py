@@ -1,4 +1,4 @@
-"""Bench netlist from hand-written CDLs: adds ad/as/pd/ps to every FET, and mult= where m= is set.
+"""Bench netlist from CDLs written as source: adds ad/as/pd/ps to every FET, and mult= where m= is set.
 
     python3 bench.py OUT.spice CELL.cdl [CELL.cdl ...]
 

@@ -1,4 +1,4 @@
-"""The table of cells (cells/cells.toml) joined with each cell's hand-written CDL: pins, direction, function.
+"""The table of cells (cells/cells.toml) joined with each cell's CDL written as source: pins, direction, function.
 
     celltable.load() -> {name: Cell}
 

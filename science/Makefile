@@ -67,7 +67,7 @@ $(REC)/slope/unit.json $(SLOPE) &: $(ROOT)/cells/inv_1.cdl $(HERE)/slope.py $(RU
 	$(PY) slope.py --cdl $< --corners tt,ss,ff --temp 27 --rundir $(HYST)/slope-runs \
 	    --csv $(HYST)/slope.csv --report $(HYST)/slope.md --jobs $(if $(filter 1,$(JOBS)),1,2) --record unit
 
-# The Schmitt cells' hand-written schematics as one bench netlist (diffusion areas, mult for mismatch).
+# The Schmitt cells' schematics written as source as one bench netlist (diffusion areas, mult for mismatch).
 $(SCHEMNET): $(SCHMITT:%=$(ROOT)/cells/%.cdl) $(CHARDIR)/bench.py
 	$(PY) $(CHARDIR)/bench.py $@ $(SCHMITT:%=$(ROOT)/cells/%.cdl)
 

@@ -52,7 +52,7 @@ def section(corner):
              f"{rp['data']['vdd']}, each onset's bracket refined to {rp['data']['refine_mV']:g} mV). Onset: the lowest "
              f"VDD with hysteresis (window > {hb.HYST_MIN_MV:g} mV inside the supply) from which every higher VDD "
              f"is hysteresis or stuck. Predicted: eq. (6) with n = {dc['data']['n']:.3f} (gm/Id at {corner}), eq. (1) "
-             f"for swalt_st6; never a pass mark. Schematic: the DC bench on the hand-written CDLs at {corner}.", "",
+             f"for swalt_st6; never a pass mark. Schematic: the DC bench on the CDLs written as source at {corner}.", "",
              "| cell | onset DC (mV) | onset ramp (mV) | DC - ramp (mV) | schematic onset (mV) | predicted (mV) "
              "| width at 100 mV | width at 200 mV | stuck (mV) |",
              "|---|---|---|---|---|---|---|---|---|"]

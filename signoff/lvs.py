@@ -1,4 +1,4 @@
-"""LVS: Magic ext2spice lvs against the hand-written CDL with netgen, per cell and per row.
+"""LVS: Magic ext2spice lvs against the CDL written as source with netgen, per cell and per row.
 
     python3 signoff/signoff.py lvs CELL|row_CELL     (make -C signoff lvs: every one, $(JOBS) at a time)
 
@@ -16,7 +16,7 @@ Port order: netgen pairs a top cell's pins by name, so a CDL whose `.subckt` lin
 other way round still "matches uniquely", while every bench, parent netlist and CDL user instantiates
 the cell by position. So the port lists of the two `.subckt` lines are compared here, outside netgen.
 The generator numbers each pin label `port N` by the pin's place on the CDL's `.subckt` line, and
-`ext2spice` writes the ports by that number: the comparison holds the layout to the hand-written CDL.
+`ext2spice` writes the ports by that number: the comparison holds the layout to the CDL written as source.
 A netlist or CDL whose header cannot be read (no `.subckt` of the cell, two of them, no port, a port
 listed twice) raises SignoffError: a miss, never a pass.
 Rows: row_<cell> is sign-off's own arrangement, instantiated by no one by position; its schematic is

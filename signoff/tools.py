@@ -123,7 +123,7 @@ def write_gds(cells_dir, job, cells):
 
 
 def schematic(cell):
-    """The hand-written CDL of a cell (the LVS reference; never derived from layout)."""
+    """The CDL written as source of a cell (the LVS reference; never derived from layout)."""
     return ROOT / "cells" / f"{cell.replace('swalt_', '', 1)}.cdl"
 
 
@@ -141,7 +141,7 @@ def flat_netlister(gds, cell):
 
 
 def cdl_subckt(path, cell):
-    """(pins, text) of subckt `cell` in a hand-written CDL."""
+    """(pins, text) of subckt `cell` in a CDL written as source."""
     txt = Path(path).read_text()
     m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+([^\n]*)$(.*?)^\.ENDS", txt, re.M | re.S | re.I)
     if not m:

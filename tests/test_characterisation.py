@@ -98,7 +98,7 @@ def test_arc_resimulated_on_extracted_netlist(corner):
 TABLE = celltable.load()
 LOGIC = [n for n, c in TABLE.items() if c.logic]
 CASES = ROOT / "tests" / "cases"
-CASE_LIB = CASES / "lib16_tt_025C_1v80.lib"     # hand-made, LIBFORMAT.md: tist_k5 and tist_k1 stuck
+CASE_LIB = CASES / "lib16_tt_025C_1v80.lib"     # written for the tests: tist_k5 and tist_k1 stuck
 
 
 def test_verilog_specify_from_liberty():
@@ -124,7 +124,7 @@ def test_verilog_specify_from_liberty():
 
 @pytest.fixture(scope="module")
 def case_model(tmp_path_factory):
-    """The models made from the hand-made Liberty of tests/cases (every cell; two of them stuck)."""
+    """The models made from the Liberty written for the tests of tests/cases (every cell; two of them stuck)."""
     v = tmp_path_factory.mktemp("model") / "swalt_cells.v"
     v.write_text(verilog.model(CASE_LIB))
     return v
@@ -486,7 +486,7 @@ def test_functional_catches_a_wrong_model(tmp_path, case_model):
 def test_functional_dc_test_where_the_liberty_says_stuck(tmp_path, case_model, monkeypatch):
     """tist_k5 is stuck in the committed tt 1.8 V Liberty: the check there is that reason's DC test on its
     extracted netlist (no logic deck), both levels held over 0 -> 1.8 V -> 0, recorded as a pass with its
-    figures; the hand-made Liberty's header states no band, so there the DC test cannot run and fails."""
+    figures; the Liberty written for the tests's header states no band, so there the DC test cannot run and fails."""
     need_kit()
     monkeypatch.setenv("SWALT_RECORD", str(tmp_path / "record"))
     net = str(ROOT / "build" / "signoff" / "swalt_tist_k5.pex.spice")

@@ -40,7 +40,7 @@ def clean_extracted():
 
 
 def feedback_fingers(cell):
-    """Transistors of inverter 3 (gate X, a terminal on Z) in the hand-written CDL, m counted."""
+    """Transistors of inverter 3 (gate X, a terminal on Z) in the CDL written as source, m counted."""
     n = 0
     for line in (ROOT / "cells" / f"{cell[len('swalt_'):]}.cdl").read_text().splitlines():
         t = line.split()

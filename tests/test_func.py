@@ -316,7 +316,7 @@ def test_garbled_rails_reason_fails(reason, want):
     (STUCK + " and more", K5, 0.2, "garbled"),
     (STUCK_AT + "; stuck", K5, 0.2, "garbled"),
     (SWING_R + " (", K5, 0.06, "garbled"),
-    ("stuck: window wider than the supply: X holds 0 and 1.8 V at every input (hand-made)", K5, 1.8,
+    ("stuck: window wider than the supply: X holds 0 and 1.8 V at every input (made up for this test)", K5, 1.8,
      "not a reason of a kind"),
 ])
 def test_garbled_or_unknown_reason_fails(reason, cell, vdd, want):

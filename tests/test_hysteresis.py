@@ -190,7 +190,7 @@ ISLAND = ROOT / "tests" / "cases" / "hyst_island.spice"
 
 
 def test_no_dc_path_names_the_islands():
-    """The hand-written cell of tests/cases holds a li1 piece joined by a capacitor only, a node joined to
+    """The cell written as a test case in tests/cases holds a li1 piece joined by a capacitor only, a node joined to
     the cell by a MOS gate only, and a node behind a resistor (which has a path)."""
     assert hb.no_dc_path([ISLAND], "swalt_inv_1") == ["gate_only", "li_10_20#"]
 

@@ -119,7 +119,7 @@ def pex(cell):
 
 
 def schematic_devices(cell):
-    """Device instances of a hand-written schematic, each finger (m=k) counted: what layout draws."""
+    """Device instances of a schematic written as source, each finger (m=k) counted: what layout draws."""
     n = 0
     for line in (ROOT / "cells" / f"{cell[len('swalt_'):]}.cdl").read_text().splitlines():
         if line[:1].upper() == "X" and "sky130_fd_pr__" in line:

@@ -1,7 +1,7 @@
 """The bench's own Liberty reader: written apart from characterisation/libparse.py on purpose, so that
 a reader bug cannot hide the same error on the writing and the checking side.
 
-A hand-written scanner over the characters (no regular expressions), then a recursive reader:
+A scanner written out over the characters (no regular expressions), then a recursive reader:
     group     := NAME '(' args ')' '{' statement* '}'
     statement := NAME ':' value ';'? | NAME '(' args ')' ';' | group
 A group becomes a Node with .kind, .name (first argument or ''), .simple {name: text},

@@ -1,4 +1,4 @@
-// swaltgen: hand-written CDL schematic in, Magic .mag layout and yield report out.
+// swaltgen: CDL written as source schematic in, Magic .mag layout and yield report out.
 //   swaltgen --rules FILE --cdl FILE --out DIR [--rlimit N] [--seed N]
 // A cell with no devices is drawn as a tap cell. Nothing is written unless the cell is solved.
 #include <cstdio>

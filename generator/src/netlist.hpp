@@ -1,4 +1,4 @@
-// A cell's hand-written schematic, read from CDL (one .SUBCKT with X/M transistor lines).
+// A cell's schematic written as source, read from CDL (one .SUBCKT with X/M transistor lines).
 #pragma once
 #include <stdexcept>
 #include <string>

@@ -1,4 +1,4 @@
-* SWALT test case (hand-written): an inverter with nodes that have no DC path, as a layout with dead
+* SWALT test case (written for the tests): an inverter with nodes that have no DC path, as a layout with dead
 * li1 would extract (li_10_20#: capacitors only), plus a node that reaches the cell through a MOS gate
 * only (gate_only) and one behind a resistor (a.t1, which has a path).
 .subckt swalt_inv_1 A VGND VNB VPB VPWR Y

@@ -1,5 +1,5 @@
-/* Hand-made for the tests of verilog.py and func.py (tests/cases/, written by us): the format of the
- * issue-16 Liberty (LIBFORMAT.md), every cell, corner tt_025C_1v80. The figures are made up, plausible in size,
+/* Written for the tests of verilog.py and func.py (tests/cases/) in the Liberty format this library
+ * writes, every cell, corner tt_025C_1v80. The figures are made up, plausible in size,
  * not measured: only the structure (own indices per table, loads per pin, dont_use with swalt_noswitch
  * and no timing for a cell that does not switch) is what the tests rely on.
  */
@@ -721,11 +721,11 @@ library (swalt_tt_025C_1v80) {
     }
   }
   cell (swalt_tist_k5) {
-    /* does not switch at tt_025C_1v80: stuck: window wider than the supply (hand-made) */
+    /* does not switch at tt_025C_1v80: stuck: window wider than the supply (made up for this test) */
     area : 22.032;
     cell_footprint : "swalt_tist_k5";
     dont_use : true;
-    swalt_noswitch : "stuck: window wider than the supply: X holds 0 and 1.8 V at every input (hand-made)";
+    swalt_noswitch : "stuck: window wider than the supply: X holds 0 and 1.8 V at every input (made up for this test)";
     cell_leakage_power : 0.0001;
     leakage_power () {
       when : "!A";
@@ -774,11 +774,11 @@ library (swalt_tt_025C_1v80) {
     }
   }
   cell (swalt_tist_k1) {
-    /* does not switch at tt_025C_1v80: stuck: window wider than the supply (hand-made) */
+    /* does not switch at tt_025C_1v80: stuck: window wider than the supply (made up for this test) */
     area : 16.5648;
     cell_footprint : "swalt_tist_k1";
     dont_use : true;
-    swalt_noswitch : "stuck: window wider than the supply: X holds 0 and 1.8 V at every input (hand-made)";
+    swalt_noswitch : "stuck: window wider than the supply: X holds 0 and 1.8 V at every input (made up for this test)";
     cell_leakage_power : 0.0001;
     leakage_power () {
       when : "!A";

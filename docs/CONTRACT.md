@@ -2,7 +2,7 @@
 
 - Rule table: `rules/sky130_swalt.rules` (name value rule-id). Python: `sys.path.insert(0, "rules"); from rules import Rules; r = Rules(); r["cell.height"]`.
   Shell/Tcl: `python3 rules/rules.py cell.height site.width` prints the values. Never repeat a number from it.
-- Cells: names `swalt_inv_1`, `swalt_tap`. Hand-written schematics: `cells/<short>.cdl` (inv_1.cdl, tap.cdl),
+- Cells: names `swalt_inv_1`, `swalt_tap`. Schematics written as source: `cells/<short>.cdl` (inv_1.cdl, tap.cdl),
   subckt `swalt_inv_1 A VGND VNB VPB VPWR Y`, `swalt_tap VGND VPWR`.
 - Schmitt cells (schematics only until the generator draws them): `swalt_tist_k5`, `swalt_tist_k1`, `swalt_tist_k1o5`
   (`A VGND VNB VPB VPWR X`, non-inverting, inner node `Z`) and `swalt_st6` (`A VGND VNB VPB VPWR Y`, inner nodes

@@ -1,6 +1,6 @@
 # Hysteresis onsets on the extracted cells, tt_027C
 
-RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, one ngspice session, coarse grid 30..250 mV in 5 mV steps, every change of state bisected to 0.25 mV) and ramp transient (hystramp.py, its own bench, grid 30:250:5, each onset's bracket refined to 0.25 mV). Onset: the lowest VDD with hysteresis (window > 1 mV inside the supply) from which every higher VDD is hysteresis or stuck. Predicted: eq. (6) with n = 1.327 (gm/Id at tt), eq. (1) for swalt_st6; never a pass mark. Schematic: the DC bench on the hand-written CDLs at tt.
+RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, one ngspice session, coarse grid 30..250 mV in 5 mV steps, every change of state bisected to 0.25 mV) and ramp transient (hystramp.py, its own bench, grid 30:250:5, each onset's bracket refined to 0.25 mV). Onset: the lowest VDD with hysteresis (window > 1 mV inside the supply) from which every higher VDD is hysteresis or stuck. Predicted: eq. (6) with n = 1.327 (gm/Id at tt), eq. (1) for swalt_st6; never a pass mark. Schematic: the DC bench on the CDLs written as source at tt.
 
 | cell | onset DC (mV) | onset ramp (mV) | DC - ramp (mV) | schematic onset (mV) | predicted (mV) | width at 100 mV | width at 200 mV | stuck (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -16,7 +16,7 @@ VDDs swept: DC 251, ramp 253 (cell-VDDs; each run's CPU seconds are in its recor
 
 # Hysteresis onsets on the extracted cells, ss_027C
 
-RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, one ngspice session, coarse grid 30..250 mV in 5 mV steps, every change of state bisected to 0.25 mV) and ramp transient (hystramp.py, its own bench, grid 30:250:5, each onset's bracket refined to 0.25 mV). Onset: the lowest VDD with hysteresis (window > 1 mV inside the supply) from which every higher VDD is hysteresis or stuck. Predicted: eq. (6) with n = 1.336 (gm/Id at ss), eq. (1) for swalt_st6; never a pass mark. Schematic: the DC bench on the hand-written CDLs at ss.
+RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, one ngspice session, coarse grid 30..250 mV in 5 mV steps, every change of state bisected to 0.25 mV) and ramp transient (hystramp.py, its own bench, grid 30:250:5, each onset's bracket refined to 0.25 mV). Onset: the lowest VDD with hysteresis (window > 1 mV inside the supply) from which every higher VDD is hysteresis or stuck. Predicted: eq. (6) with n = 1.336 (gm/Id at ss), eq. (1) for swalt_st6; never a pass mark. Schematic: the DC bench on the CDLs written as source at ss.
 
 | cell | onset DC (mV) | onset ramp (mV) | DC - ramp (mV) | schematic onset (mV) | predicted (mV) | width at 100 mV | width at 200 mV | stuck (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ VDDs swept: DC 251, ramp 253 (cell-VDDs; each run's CPU seconds are in its recor
 
 # Hysteresis onsets on the extracted cells, ff_027C
 
-RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, one ngspice session, coarse grid 30..250 mV in 5 mV steps, every change of state bisected to 0.25 mV) and ramp transient (hystramp.py, its own bench, grid 30:250:5, each onset's bracket refined to 0.25 mV). Onset: the lowest VDD with hysteresis (window > 1 mV inside the supply) from which every higher VDD is hysteresis or stuck. Predicted: eq. (6) with n = 1.316 (gm/Id at ff), eq. (1) for swalt_st6; never a pass mark. Schematic: the DC bench on the hand-written CDLs at ff.
+RC-extracted netlists (sign-off's pex, the Liberty's): DC bench (hysteresis.py, one ngspice session, coarse grid 30..250 mV in 5 mV steps, every change of state bisected to 0.25 mV) and ramp transient (hystramp.py, its own bench, grid 30:250:5, each onset's bracket refined to 0.25 mV). Onset: the lowest VDD with hysteresis (window > 1 mV inside the supply) from which every higher VDD is hysteresis or stuck. Predicted: eq. (6) with n = 1.316 (gm/Id at ff), eq. (1) for swalt_st6; never a pass mark. Schematic: the DC bench on the CDLs written as source at ff.
 
 | cell | onset DC (mV) | onset ramp (mV) | DC - ramp (mV) | schematic onset (mV) | predicted (mV) | width at 100 mV | width at 200 mV | stuck (mV) |
 |---|---|---|---|---|---|---|---|---|
