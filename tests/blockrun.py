@@ -1,6 +1,7 @@
 """The block's LVS and simulation scripts (block/scripts/lvs.py, sim.py) run as make runs them, on
 other inputs (copies, damaged copies) in a test's tmp_path; nothing is written under build/.
-Each returns (exit status, {KEY: VALUE} of the script's output).
+Each returns (exit status, {KEY: VALUE} of the script's output). And the one layout damage the
+first5 tests share: a met4 box joining a VDD_DUT strap to a VPWR strap.
 """
 import os
 import subprocess
@@ -40,3 +41,30 @@ def sim(tb, tb_top, rtl, routed, work, model=VMODEL):
     """sim.py: the testbench (top module tb_top) on the RTL and on the routed netlist."""
     return _run([SCRIPTS / "sim.py", "--model", model, "--tb", tb, "--tb-top", tb_top, "--rtl", rtl,
                  "--routed", routed, "--work", work])
+
+
+MET4 = 71   # sky130 met4, GDS layer (drawing 20 and pin 16 are both met4 to Magic)
+
+
+def met4_bridge(gds, top):
+    """A deliberate test bug to draw on a copy of a block GDS: a met4 box (dbu) joining the strap under
+    the VDD_DUT label to the one under the VPWR label (below it, across the empty row); it touches those
+    two straps and no other met4 shape."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    met4 = db.Region()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.layer == MET4 and info.datatype in (20, 16):
+            met4 += db.Region(cell.begin_shapes_rec(li))
+    met4.merge()
+    labels = {s.text_string: s.text_pos for li in ly.layer_indexes() if ly.get_info(li).datatype == 5
+              for s in cell.shapes(li).each() if s.is_text()}
+    dut, vp = (next(p.bbox() for p in met4.each() if p.bbox().contains(labels[n])) for n in ("VDD_DUT", "VPWR"))
+    assert vp.top <= dut.bottom, (dut, vp)
+    box = db.Box(min(dut.left, vp.left), vp.top - 500, max(dut.right, vp.right), dut.bottom + 500)
+    hit = [p.bbox() for p in met4.interacting(db.Region(box)).each()]
+    assert sorted(map(str, hit)) == sorted(map(str, (dut, vp))), (box, hit)
+    return box

@@ -148,43 +148,13 @@ def test_lvs_schematic_damage(lvs_rec, tmp_path, patch):
 
 
 # ---------------------------------------------------------------- LVS controls, layout side
-def met4_bridge(gds, top=F5):
-    """A met4 box (dbu) joining a VDD_DUT strap to a VPWR strap, from the flow's DEF; it touches those
-    two straps and no other met4 shape of the GDS."""
-    import klayout.db as db
-    text = (RES / "6_final.def").read_text()
-    special = text[text.index("\nSPECIALNETS"):text.index("\nEND SPECIALNETS")]
-    straps = {}
-    for net, body in re.findall(r"^\s*- (\S+) (.*?);", special, re.S | re.M):
-        for w, x0, y0, x1, y1 in re.findall(r"met4 (\d+) \+ SHAPE STRIPE \( (\d+) (\d+) \) \( (\S+) (\S+) \)", body):
-            w, x0, y0 = int(w), int(x0), int(y0)
-            x1, y1 = (x0 if x1 == "*" else int(x1)), (y0 if y1 == "*" else int(y1))
-            if x0 == x1:   # vertical straps only
-                straps.setdefault(net, []).append((x0 - w // 2, min(y0, y1), x0 + w // 2, max(y0, y1)))
-    assert straps.get("VDD_DUT") and straps.get("VPWR"), straps
-    # the VPWR strap nearest a VDD_DUT strap, its top below the VDD_DUT strap's bottom (across the empty row)
-    d, p = min(((d, p) for d in straps["VDD_DUT"] for p in straps["VPWR"] if p[3] <= d[1]),
-               key=lambda t: abs(t[0][0] - t[1][0]) + (t[0][1] - t[1][3]))
-    box = db.Box(min(d[0], p[0]), p[3] - 500, max(d[2], p[2]), d[1] + 500)
-    ly = db.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    hit = []
-    for layer in ly.layer_indexes():
-        info = ly.get_info(layer)
-        if info.layer == MET4[0] and info.datatype in (20, 16):   # drawing and pin: both met4 to Magic
-            hit += [s.bbox() for s in db.Region(cell.begin_shapes_rec(layer)).interacting(db.Region(box)).each()]
-    assert {str(b) for b in hit} == {str(db.Box(*d)), str(db.Box(*p))}, (box, hit)   # pins lie on their straps
-    return box
-
-
 def gds_copy(dst, bridge):
     """The merged GDS read and written by KLayout, with the met4 bridge drawn in the top cell or not."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(RES / "6_final.gds"))
     if bridge:
-        ly.cell(F5).shapes(ly.layer(*MET4)).insert(met4_bridge(RES / "6_final.gds"))
+        ly.cell(F5).shapes(ly.layer(*MET4)).insert(blockrun.met4_bridge(RES / "6_final.gds", F5))
     ly.write(str(dst))
     return dst
 

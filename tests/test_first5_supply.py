@@ -16,6 +16,7 @@ import sys
 
 import pytest
 
+import blockrun
 from conftest import PDK_ROOT, ROOT, rec, record
 from testbug import apply
 
@@ -144,35 +145,12 @@ def test_output_renamed(made, tmp_path):
     assert not any(k.startswith("SWITCH_") for k in out)
 
 
-def met4_bridge(gds):
-    """A met4 box (dbu) joining the strap under the VDD_DUT label to the one under the VPWR label (below
-    it, across the empty row); it touches those two straps and no other met4 shape."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(F5)
-    met4 = db.Region()
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        if info.layer == MET4[0] and info.datatype in (20, 16):   # drawing and pin: both met4
-            met4 += db.Region(cell.begin_shapes_rec(li))
-    met4.merge()
-    labels = {s.text_string: s.text_pos for li in ly.layer_indexes() if ly.get_info(li).datatype == 5
-              for s in cell.shapes(li).each() if s.is_text()}
-    dut, vp = (next(p.bbox() for p in met4.each() if p.bbox().contains(labels[n])) for n in ("VDD_DUT", "VPWR"))
-    assert vp.top <= dut.bottom, (dut, vp)
-    box = db.Box(min(dut.left, vp.left), vp.top - 500, max(dut.right, vp.right), dut.bottom + 500)
-    hit = [p.bbox() for p in met4.interacting(db.Region(box)).each()]
-    assert sorted(map(str, hit)) == sorted(map(str, (dut, vp))), (box, hit)
-    return box
-
-
 def test_met4_short(made, tmp_path):
     """A copy of the GDS with a met4 box joining a VDD_DUT strap to a VPWR strap (a deliberate test bug:
     the DUT supply shorted to the logic supply): Magic reports the two ports shorted and KLayout puts
     both labels on one net; the step fails."""
     import klayout.db as db
-    box = met4_bridge(GDS)
+    box = blockrun.met4_bridge(GDS, F5)
     ly = db.Layout()
     ly.read(str(GDS))
     ly.cell(F5).shapes(ly.layer(*MET4)).insert(box)
