@@ -1,7 +1,7 @@
 # SWALT: one command builds everything (`make`), one tests everything (`make test`).
 # Each step also runs alone: make venv | generator | cells | signoff | pex | views | models | characterise |
 # kit-comparison | block | science | science-extracted | faults | sizing | slope | hysteresis [NETLIST=schematic|extracted] | ramp | mismatch [NETLIST=...]
-# | datasheets.
+# | oscillators | datasheets.
 # Steps write under build/; the committed views (views/) change only through `make update-views`.
 #
 # One make runs the whole build as one graph, JOBS jobs at a time: the sub-makes of signoff/,
@@ -17,7 +17,8 @@
 #   venv -> models -+-> characterise
 #                   +-> science (science/: sizing, slope, hysteresis, ramp, mismatch on the CDLs of cells/)
 #   pex + science -> science-extracted (science/: the bench on the extracted cells, mismatch, layout faults)
-#   science-extracted (+ its ss and ff) + committed views -> datasheets (datasheet/)
+#   pex + models -> oscillators (oscillators/: the ring and the relaxation oscillator on their extracted netlists)
+#   science-extracted (+ its ss and ff) + oscillators + committed views -> datasheets (datasheet/)
 SHELL    := /bin/bash
 ROOT     := $(abspath .)
 BUILD    := $(ROOT)/build
@@ -27,7 +28,8 @@ RULES    := $(ROOT)/rules/sky130_swalt.rules
 GEN      := $(BUILD)/generator/swaltgen
 # Every cell the generator draws and sign-off checks (layout, LEF, CDL); Liberty and Verilog hold every one
 # (characterisation/, its pins and functions from cells/cells.toml); the blocks hold inv_1, tap, tist_k5, tist_k1 and st6 so far.
-CELLS    := inv_1 tap tist_k5 tist_k1 tist_k1o5 st6 nand2_1 nor2_1 buf_2
+# ring and relosc are the oscillators of use case 2 (oscillators/: `make oscillators`).
+CELLS    := inv_1 tap tist_k5 tist_k1 tist_k1o5 st6 nand2_1 nor2_1 buf_2 ring relosc
 MAGS     := $(CELLS:%=$(BUILD)/cells/swalt_%.mag)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -41,8 +43,8 @@ REC      := $(or $(SWALT_RECORD),$(BUILD)/record)
 NOW      := $$(date +%s.%N)
 
 .PHONY: all venv generator cells signoff pex views models characterise block science science-extracted faults sizing slope \
-        hysteresis ramp mismatch kit-comparison science-extracted-ss science-extracted-ff datasheets update-datasheets test test-durations release update-views update-reports kit clean
-all: cells signoff views characterise block science science-extracted kit-comparison datasheets
+        hysteresis ramp mismatch kit-comparison oscillators science-extracted-ss science-extracted-ff datasheets update-datasheets test test-durations release update-views update-reports kit clean
+all: cells signoff views characterise block science science-extracted kit-comparison oscillators datasheets
 
 kit:
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || \
@@ -64,8 +66,9 @@ $(GEN): $(VENV)/.done generator/CMakeLists.txt $(wildcard generator/src/*)
 # One generator run a cell, $(JOBS) at a time; each writes its record $(REC)/cells/swalt_<cell>.json
 # (the report's figures; hashes of the CDL, rule table and generator read, the .mag and .report written).
 # (in this make, not a sub-make: `views` reads the same files, and two makes would draw a cell twice at
-# once). The longest solves first (st6 and the wide TI-STs), so the cells end together.
-cells: $(filter %/swalt_st6.mag %/swalt_tist_k5.mag %/swalt_tist_k1.mag,$(MAGS)) $(MAGS)
+# once). The longest solves first (the oscillators, drawn in parts; st6 and the wide TI-STs), so the cells
+# end together.
+cells: $(filter %/swalt_relosc.mag %/swalt_ring.mag %/swalt_st6.mag %/swalt_tist_k5.mag %/swalt_tist_k1.mag,$(MAGS)) $(MAGS)
 $(BUILD)/cells/swalt_%.mag $(BUILD)/cells/swalt_%.report $(REC)/cells/swalt_%.json: cells/%.cdl $(RULES) $(GEN) generator/record_cell.py
 	$(PY) generator/record_cell.py $(GEN) $(RULES) $< $(BUILD)/cells
 
@@ -137,17 +140,25 @@ hysteresis ramp mismatch: models $(if $(filter extracted,$(NETLIST)),pex)
 	$(SCI) JOBS=$(JOBS) CORNER=$(CORNER) $@-$(NETLIST)
 faults: science-extracted
 
-# Datasheets (datasheet/): a half page a cell from the committed Liberty files and the bench's records on
-# the extracted cells at tt, ss and ff (the ss and ff runs, one sub-make a corner, side by side).
+# ---- use case 2 (oscillators/): swalt_ring and swalt_relosc oscillate on their extracted netlists from
+# 1.8 V down to their stated lowest VDD at tt, ss and ff (frequency, swing, current), node A's capacitance,
+# and the report (oscillators/report.md is its committed copy).
+oscillators: pex models
+	$(MAKE) -C oscillators all PY=$(PY)
+
+# Datasheets (datasheet/): a half page a cell from the committed Liberty files and LEF, the bench's records on
+# the extracted cells at tt, ss and ff (the ss and ff runs, one sub-make a corner, side by side) and the
+# oscillator stage's records (osc/<cell>_<corner>, osc/<cell>_enstart, osc/swalt_relosc_cap).
 science-extracted-ss science-extracted-ff: science-extracted-%: science-extracted
 	$(SCI) JOBS=1 CORNER=$* hysteresis-extracted ramp-extracted
-datasheets: science-extracted-ss science-extracted-ff
+datasheets: science-extracted-ss science-extracted-ff oscillators
 	$(MAKE) -C datasheet all PY=$(PY)
 update-datasheets: datasheets
 	$(MAKE) -C datasheet views PY=$(PY)
 
-# Copy the fresh reports of the science over the committed ones in science/reports/.
-update-reports: science science-extracted
+# Copy the fresh reports of the science over the committed ones in science/reports/, and the oscillators' report
+# over oscillators/report.md.
+update-reports: science science-extracted oscillators
 	$(SCI) JOBS=$(JOBS) extracted-corners
 	mkdir -p science/reports
 	cp $(BUILD)/reports/sizing.md science/reports/sizing.md
@@ -157,6 +168,7 @@ update-reports: science science-extracted
 	cp $(BUILD)/hysteresis/mismatch_extracted.md science/reports/mismatch_extracted.md
 	cp $(BUILD)/reports/faults.md science/reports/faults.md
 	cp $(BUILD)/reports/hysteresis_extracted_corners.md science/reports/hysteresis_extracted.md
+	$(MAKE) -C oscillators update-report PY=$(PY)
 
 # Copy the regenerated views over the committed ones (a developer's step, never CI's).
 update-views: views characterise

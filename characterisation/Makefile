@@ -11,8 +11,8 @@
 #   models/sky130           the kit's model sections without their legacy models (models.py), build/models
 #   timescale/<corner>      the corner's time scale (timescale.py): 1 at a block corner, else how much slower
 #                           the unit inverter drives there, on a 1-2-5 step -> build/char/timescale/<corner>.json
-#   charcell/<corner>.<cell> one cell at one corner (char.py): does it switch, and its figures
-#                           -> build/char/cells/<corner>/<cell>.json
+#   charcell/<corner>.<cell> one cell at one corner (char.py): does it switch, and its figures; an oscillator's
+#                           static state (leakage, output level) and input capacitance -> build/char/cells/<corner>/<cell>.json
 #   lib/<corner>            the corner's Liberty from those (libwrite.py) -> build/char/lib/swalt_<corner>.lib
 #   libcmp/<corner>         committed views/lib vs the fresh Liberty, every figure (libcmp.py)
 #   libcheck/swalt_<corner> the independent bench on a committed Liberty file (libcheck.py), with its simulations
@@ -23,7 +23,8 @@
 #   verilog/swalt_cells     specify delays of the committed Verilog from the Liberty, and regenerated equal
 #   func/<corner>.<cell>    every logic cell's extracted netlist against its Verilog model at the corner (func.py),
 #                           or, where the corner's committed Liberty says the cell does not switch, the stated
-#                           DC test of its reason; also at func.py's datasheet corners (DATASHEET_CORNERS)
+#                           DC test of its reason; also at func.py's datasheet corners (DATASHEET_CORNERS); an
+#                           oscillator: the DC test of its static state, and its model in Icarus
 #   timescale/<corner>      of a datasheet corner too (func.py --timescale, timescale.py's procedure)
 #   func/swalt_tap          the tap, extracted by Magic here: its pins, no DC current between them (tt, ss)
 #   kitcmp/extract          our cells' sign-off GDS and the kit's inv_1/buf_2 extracted by our Magic run (kitcmp.py)
@@ -54,8 +55,11 @@ VLOW    ?= 0.35
 # The spec's [[lib_corner]] list: the three block corners, then the low-supply ones (a time scale each,
 # timescale.py)
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v40 ss_025C_0v40 tt_025C_0v20 tt_025C_0v06
-# the cells with logic, from cells/cells.toml (the tap has no figures to measure)
+# the cells with logic, and the oscillators, from cells/cells.toml (the tap has no figures to measure): each is
+# characterised and checked at every corner, an oscillator by procedures of its own (char.py, func.py)
 LOGIC   := $(shell $(PY) $(CURDIR)/celltable.py logic)
+OSC     := $(shell $(PY) $(CURDIR)/celltable.py oscillator)
+MEASURED := $(LOGIC) $(OSC)
 LIBS    := $(foreach c,$(CORNERS),$(OUT)/lib/swalt_$(c).lib)
 VIEWLIB := $(ROOT)/views/lib
 VIEWV   := $(ROOT)/views/verilog/swalt_cells.v
@@ -101,7 +105,7 @@ $(MODELS) $(SECTIONS:%=$(MODELDIR)/sky130_%.spice) &: $(KITLIB) $(RECSRC)
 	$(PY) models.py --out $(MODELDIR) --record sky130 $(SECTIONS)
 
 # One item a (corner, cell), JOBS decks at a time inside it; the longest first, so the corners end together.
-cells: $(foreach c,$(CORNERS),$(foreach n,$(LOGIC),$(REC)/charcell/$(c).$(n).json))
+cells: $(foreach c,$(CORNERS),$(foreach n,$(MEASURED),$(REC)/charcell/$(c).$(n).json))
 define CORNER_RULES
 $(REC)/timescale/$(1).json: $(PEXDIR)/swalt_inv_1.pex.spice $(HERE)/timescale.py $(CHARSRC) $(MODELS)
 	$$(PY) timescale.py --corner $(1) --netlist $$< --out $(OUT)/timescale/$(1).json --rundir $(OUT)/timescale/runs \
@@ -109,7 +113,7 @@ $(REC)/timescale/$(1).json: $(PEXDIR)/swalt_inv_1.pex.spice $(HERE)/timescale.py
 $(REC)/charcell/$(1).%.json: $(PEXDIR)/%.pex.spice $(CHARSRC) $(MAGDIR)/%.mag $(MODELS) $(REC)/timescale/$(1).json
 	$$(PY) char.py --cell $$* --corner $(1) --netlist $$< --magdir $(MAGDIR) --out $(OUT)/cells/$(1)/$$*.json \
 	    --timescale $(OUT)/timescale/$(1).json --rundir $(OUT)/runs --jobs $(JOBS) --record $(1).$$*
-$(REC)/lib/$(1).json: $(foreach n,$(LOGIC),$(REC)/charcell/$(1).$(n).json) $(HERE)/libwrite.py $(CHARSRC) \
+$(REC)/lib/$(1).json: $(foreach n,$(MEASURED),$(REC)/charcell/$(1).$(n).json) $(HERE)/libwrite.py $(CHARSRC) \
     $(MAGDIR)/swalt_tap.mag $(REC)/timescale/$(1).json
 	$$(PY) libwrite.py --corner $(1) --fragments $(OUT)/cells/$(1) --magdir $(MAGDIR) --out $(OUT)/lib/swalt_$(1).lib \
 	    --timescale $(OUT)/timescale/$(1).json --record $(1)
@@ -139,7 +143,7 @@ $(OUT)/verilog/swalt_cells.v: $(VIEWLIB)/swalt_tt_025C_1v80.lib $(VERSRC)
 FUNCCORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v20 tt_025C_0v06
 FUNCEXTRA   := $(shell $(PY) $(CURDIR)/func.py --datasheet-corners)
 EXTRACORNERS := $(sort $(foreach x,$(FUNCEXTRA),$(word 2,$(subst :, ,$(x)))))
-FUNCS := $(foreach k,$(FUNCCORNERS),$(LOGIC:%=$(REC)/func/$(k).%.json)) $(REC)/func/swalt_tap.json \
+FUNCS := $(foreach k,$(FUNCCORNERS),$(MEASURED:%=$(REC)/func/$(k).%.json)) $(REC)/func/swalt_tap.json \
     $(foreach x,$(FUNCEXTRA),$(REC)/func/$(word 2,$(subst :, ,$(x))).$(word 1,$(subst :, ,$(x))).json)
 func: $(FUNCS)
 define FUNC_RULE
@@ -149,7 +153,7 @@ $(REC)/func/$(2).$(1).json: $(PEXDIR)/$(1).pex.spice $(VIEWLIB)/swalt_$(2).lib $
 	    --verilog $(VIEWV) --rundir $(OUT)/func/runs/$(2).$(1) --report $(OUT)/func/$(2).$(1).txt \
 	    --jobs $(JOBS) --vlow $(VLOW) --timescale-dir $(OUT)/timescale --record $(2).$(1)
 endef
-$(foreach c,$(LOGIC),$(foreach k,$(FUNCCORNERS),$(eval $(call FUNC_RULE,$(c),$(k)))))
+$(foreach c,$(MEASURED),$(foreach k,$(FUNCCORNERS),$(eval $(call FUNC_RULE,$(c),$(k)))))
 # a datasheet corner: no Liberty file; the swing and time scale func.py's table states
 define FUNC_EXTRA_RULE
 $(REC)/func/$(2).$(1).json: $(PEXDIR)/$(1).pex.spice $(VIEWV) $(FUNCSRC) $(MODELS) $(REC)/timescale/$(2).json

@@ -5,6 +5,11 @@
 A pin is an output when the table gives it a function, a power pin when its name is one of the kit's
 four (VPWR, VGND, VPB, VNB), and an input otherwise; every pin the table names must be on the CDL's
 .SUBCKT line, and every function may read inputs only.
+
+An oscillator (kind = "oscillator") has an output with no function: `output` names it, `enable` the input
+that starts it, `static` the input state in which it holds still (every input named) and `static_output`
+the level its output then holds. It has no logic: no arcs, no function, a cell of its own kind
+(Cell.oscillator) that the characteriser, the models and the functional check treat as such.
 """
 import pathlib
 import re
@@ -21,16 +26,32 @@ class TableError(Exception):
     pass
 
 
+KINDS = ("logic", "oscillator")
+# The keys an oscillator's entry carries beside footprint and notes (and only an oscillator's)
+OSC_KEYS = ("enable", "output", "static", "static_output")
+
+
 class Cell:
     def __init__(self, name, entry, cdl):
         self.name = name
+        self.kind = entry.get("kind", "logic")
+        if self.kind not in KINDS:
+            raise TableError(f"{TABLE}: {name}: kind {self.kind!r}, not one of {KINDS}")
         self.footprint = entry.get("footprint", name)
         self.notes = entry.get("notes", "")
         self.functions = dict(entry.get("outputs", {}))
         self.ports = cdl_ports(cdl, name)
         self.pg = [p for p in self.ports if p in POWER]
-        self.outputs = sorted(self.functions)
-        self.inputs = sorted(p for p in self.ports if p not in POWER and p not in self.functions)
+        self.enable, self.static, self.static_output = None, {}, {}
+        if self.oscillator:
+            self._oscillator(entry, cdl)
+            self.outputs = [entry["output"]]
+        else:
+            extra = [k for k in OSC_KEYS if k in entry]
+            if extra:
+                raise TableError(f"{TABLE}: {name}: {extra} belong to an oscillator (kind = \"oscillator\")")
+            self.outputs = sorted(self.functions)
+        self.inputs = sorted(p for p in self.ports if p not in POWER and p not in self.outputs)
         missing = [p for p in self.outputs if p not in self.ports]
         if missing:
             raise TableError(f"{TABLE}: {name}: output(s) {missing} are not pins of {cdl}")
@@ -43,10 +64,47 @@ class Cell:
                 raise TableError(f"{TABLE}: {name}: function of {out} {f!r} reads no input")
         if self.outputs and not self.inputs:
             raise TableError(f"{TABLE}: {name}: outputs but no inputs")
+        if self.oscillator:
+            got = sorted(self.static)
+            if got != self.inputs:
+                raise TableError(f"{TABLE}: {name}: static {self.static} must set every input {self.inputs}")
+
+    def _oscillator(self, entry, cdl):
+        miss = [k for k in OSC_KEYS if k not in entry]
+        if miss:
+            raise TableError(f"{TABLE}: {self.name}: an oscillator needs {miss}")
+        if self.functions:
+            raise TableError(f"{TABLE}: {self.name}: an oscillator's output has no function (outputs = "
+                             f"{self.functions})")
+        out, en = entry["output"], entry["enable"]
+        for what, pin in (("output", out), ("enable", en)):
+            if not isinstance(pin, str) or pin not in self.ports or pin in POWER:
+                raise TableError(f"{TABLE}: {self.name}: {what} {pin!r} is no signal pin of {cdl}")
+        if out == en:
+            raise TableError(f"{TABLE}: {self.name}: the enable {en} cannot be the output")
+        self.enable = en
+        for key, want in (("static", None), ("static_output", [out])):
+            d = entry[key]
+            if not isinstance(d, dict) or any(v not in (0, 1) or isinstance(v, bool) for v in d.values()):
+                raise TableError(f"{TABLE}: {self.name}: {key} {d!r} is not a table of pins at 0 or 1")
+            if want is not None and sorted(d) != want:
+                raise TableError(f"{TABLE}: {self.name}: static_output {d} must set the output {out} alone")
+        self.static, self.static_output = dict(entry["static"]), dict(entry["static_output"])
+        if en not in self.static:
+            raise TableError(f"{TABLE}: {self.name}: static {self.static} does not set the enable {en}")
 
     @property
     def logic(self):
-        return bool(self.outputs)
+        """A cell with logic: outputs that are functions of the inputs (an oscillator's output is none)."""
+        return bool(self.functions)
+
+    @property
+    def oscillator(self):
+        return self.kind == "oscillator"
+
+    def static_when(self):
+        """The static state's inputs as a Liberty when ("!EN"), in the inputs' order."""
+        return "&".join(p if self.static[p] else f"!{p}" for p in self.inputs)
 
 
 def cdl_ports(cdl, name):
@@ -143,8 +201,11 @@ def evaluate(expr, values):
 
 
 if __name__ == "__main__":
-    # `python3 celltable.py logic|all`: the cell names, for make
+    # `python3 celltable.py logic|oscillator|all`: the cell names, for make
     import sys
     cells = load()
     which = sys.argv[1] if len(sys.argv) > 1 else "all"
-    print(" ".join(n for n, c in cells.items() if which == "all" or c.logic))
+    pick = {"all": lambda c: True, "logic": lambda c: c.logic, "oscillator": lambda c: c.oscillator}
+    if which not in pick:
+        sys.exit(f"celltable: {which!r}: logic, oscillator or all")
+    print(" ".join(n for n, c in cells.items() if pick[which](c)))

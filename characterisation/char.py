@@ -14,6 +14,10 @@ Each Liberty quantity has its own small procedure:
   energy          internal power per output edge, split as the kit does
   input_cap       pin capacitance, rise and fall
   leakage         per input state, and per held output level where the cell is bistable
+An oscillator (cells.toml kind = "oscillator": an output that is no function of the inputs, an unclocked
+source) has no arcs, no operating range and no tables; it gets two procedures of its own:
+  osc_static      the leakage of its static state (the enable off) and the level its output holds there
+  osc_cap         the enable's capacitance, from the static state to the oscillating one and back
 The figures go to a JSON fragment; libwrite.py assembles a corner's Liberty from the fragments.
 """
 import argparse
@@ -191,8 +195,11 @@ class Arc:
 
 def arcs(cell):
     """Every arc of the cell: for each output and input, each side state under which the output follows
-    the input (one state: no `when`; several: each its own `when`)."""
+    the input (one state: no `when`; several: each its own `when`). An oscillator has none: its output is no
+    function of its inputs."""
     out = []
+    if getattr(cell, "oscillator", False):
+        return out
     for o in cell.outputs:
         f = cell.functions[o]
         for rel in cell.inputs:
@@ -234,6 +241,8 @@ def range_jobs(dut, arc, rundir):
 
 def read_sweep(path):
     rows = []
+    if not pathlib.Path(path).exists():
+        raise CharError(f"{path}: ngspice wrote no charge")
     for line in pathlib.Path(path).read_text().splitlines():
         f = line.split()
         try:
@@ -758,6 +767,166 @@ def characterise(cell, corner, netlist, rundir, workers, tm=None):
     return frag
 
 
+# ---------------------------------------------------------------- an oscillator
+# Its reason for dont_use (swalt_noswitch), the same at every corner: whether and how fast it oscillates at a
+# supply is the oscillator stage's measurement (oscillators/, `make oscillators`), on a VDD grid of its own.
+OSC_REASON = "oscillator: an unclocked source, no timing arcs (make oscillators gives its frequency)"
+# The enable is held high this long (x the corner's time scale), then low as long. Each state's charge is the
+# line through the charge's means over the two halves of the second half of its hold (state_charge), taken at
+# the end of the edge into that state. A line, not a mean: the source also carries a constant current, which is
+# no charge between the states (at 60 mV some 4e-19 A in the hold where the input sits at VDD, the solver's
+# current error at a node away from 0 V: over holds of 20 s there it moved a mean by 3 %, and put rise and fall
+# 3 % apart; with the line the independent bench's figures were within 0.4 % at all seven corners). Where the
+# output oscillates each half is taken over its whole periods (the extracted cells' periods, in ns x the time
+# scale, where they oscillate: ring 0.45-1.8, relosc 0.67-2.5, as the bench counts them; 10 ns holds 4 of the
+# slowest), so the phase at which a window ends does not count.
+OSC_HOLD_NS = 40.0
+OSC_AVG_FRACTION = 0.5
+
+
+def osc_static_level(y, level, vdd):
+    """The static output level `y` (V) where the table puts the output at logic `level`: None within the full
+    band (the operating range's SWING of VDD of that rail, either side), else the fraction of VDD the output
+    states: its distance from the rail rounded up to whole percent, as swalt_swing_low for a 0, 1 minus it as
+    swalt_swing_high for a 1 (so the statement is one the cell meets), within the reduced band. Past that the
+    cell does not hold its static state here: an error."""
+    if near(y, level, vdd, FULL_BAND):
+        return None
+    if not near(y, level, vdd, REDUCED_BAND):
+        raise CharError(f"static state: the output sits at {y:.4g} V = {y / vdd:.2%} of VDD, past {REDUCED:.0%} of VDD "
+                        f"of {'VDD' if level else '0 V'}, where the table puts it: the cell does not hold still there")
+    pct = min(math.ceil(abs(y - level * vdd) / vdd * 100), round(REDUCED * 100))
+    return (100 - pct) / 100 if level else pct / 100
+
+
+def osc_jobs(dut, rundir):
+    """The static state's operating point (leakage, output level; the deck VDD lower, as leak_jobs'), and one
+    transient per input for its capacitance (the other inputs at their static levels)."""
+    cell, vdd, tm = dut.cell, dut.vdd, dut.tm
+    out = cell.outputs[0]
+    lvl = cell.static_output[out]
+    pg = {"VPWR": "vp0", "VPB": "vb0", "VGND": "gn", "VNB": "gn"}
+    lines = ["Vp0 vp0 0 0", "Vb0 vb0 0 0"]
+    nodes = {}
+    for p, v in cell.static.items():
+        lines.append(f"Va0_{p.lower()} a0_{p.lower()} 0 {0 if v else -vdd:g}")
+        nodes[p] = f"a0_{p.lower()}"
+    nodes[out] = f"y0_{out.lower()}"
+    lines += [dut.inst(0, nodes, pg), f".nodeset v(y0_{out.lower()})={vdd * lvl - vdd:g}"]
+    names = ["p0", f"y0_{out.lower()}"]
+    lets = [f"let p0 = -{vdd:g} * (i(vp0) + i(vb0))", f"let y0_{out.lower()} = v(y0_{out.lower()}) + {vdd:g}"]
+    jobs = {("leak",): (pathlib.Path(rundir) / "leak",
+                        template("leak.sp", header=dut.head("leakage of the static state", OPTIONS_LEAK),
+                                 vdd=f"{vdd:g}", copies="\n".join(lines), lets="\n".join(lets), names=" ".join(names)),
+                        names)}
+    s = tm.slews[CAP_AT[0]]
+    hold = float(f"{OSC_HOLD_NS * tm.scale:.12g}")
+    load = LOAD_FRACTIONS[CAP_AT[1]] * MAX_CAPACITANCE_PF
+    for pin in cell.inputs:
+        side = {p: v for p, v in cell.static.items() if p != pin}
+        srcs, sn = dut.sides("c", side)
+        ta = tran_args(tm, s, vdd, hold)
+        deck = template("osc_cap.sp", header=dut.head(f"input capacitance {pin}"), pin=pin, cell=cell.name,
+                        static=state_text(cell.static), slew=s, load=f"{load:.6g}",
+                        vdd=f"{vdd:g}", sides=srcs, inst=dut.inst("c", dict(sn, **{pin: "in", out: "out"}), SHARED_PG),
+                        start=f"{vdd * lvl:g}", **ta)
+        jobs[("cap", pin)] = (pathlib.Path(rundir) / f"cap_{pin}", deck, [])
+    return jobs
+
+
+def read_charge(path):
+    """(time, q, output) of the capacitance deck's q.txt (its header line skipped); a run cut short is an
+    error."""
+    rows = []
+    if not pathlib.Path(path).exists():
+        raise CharError(f"{path}: ngspice wrote no charge")
+    for line in pathlib.Path(path).read_text().splitlines():
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            continue
+    if len(rows) < 100 or any(len(r) < 3 for r in rows):
+        raise CharError(f"{path}: {len(rows)} time points, the run did not write its charge whole")
+    return [r[0] for r in rows], [r[1] for r in rows], [r[2] for r in rows]
+
+
+def _interp(t, y, x):
+    k = next((k for k in range(1, len(t)) if t[k] >= x), len(t) - 1)
+    return y[k - 1] + (y[k] - y[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
+
+
+def _mean(t, q, a, b):
+    """The time mean of q over [a, b], the samples joined straight, the ends interpolated."""
+    pts = [(a, _interp(t, q, a))] + [(x, y) for x, y in zip(t, q) if a < x < b] + [(b, _interp(t, q, b))]
+    return sum((x1 - x0) * (y0 + y1) / 2 for (x0, y0), (x1, y1) in zip(pts, pts[1:])) / (b - a)
+
+
+def state_charge(t, q, y, vmid, a, b):
+    """The charge of a held state over [a, b], as a function of time: the line through the means of its two
+    halves, each taken over whole periods of the output where it crosses vmid rising twice or more there
+    (the first to the last crossing: a part period would weigh one phase), else over the half. A line, as a
+    constant current through the source (no charge between states) moves the charge steadily."""
+    # the run's last time point is the deck's stop time written in 6 digits and read back: a part in 1e9 apart
+    if abs(b - t[-1]) <= 1e-9 * t[-1]:
+        b = t[-1]
+    if not t[0] <= a < b <= t[-1]:
+        raise CharError(f"state charge over [{a:.6g}, {b:.6g}] s: outside the run [{t[0]:.6g}, {t[-1]:.6g}] s")
+    m = (a + b) / 2
+    got = []
+    for lo, hi in ((a, m), (m, b)):
+        ups = [t[k - 1] + (vmid - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
+               for k in range(1, len(t)) if lo <= t[k - 1] and t[k] <= hi and y[k - 1] < vmid <= y[k]]
+        if len(ups) >= 2:
+            lo, hi = ups[0], ups[-1]
+        got.append(((lo + hi) / 2, _mean(t, q, lo, hi)))
+    (c0, q0), (c1, q1) = got
+    slope = (q1 - q0) / (c1 - c0)
+    return lambda x: q1 + slope * (x - c1)
+
+
+def osc_caps(t, q, y, t0, t0e, t1, t1e, tend, hold, vdd):
+    """(rise, fall) pF from the charge q = the integral of the source's current (negative while it delivers):
+    rise from the static state (q at t0, the start, an operating point) to the oscillating state's charge at
+    the end of the rising edge; fall from that at the start of the falling edge to the static state's at its
+    end (state_charge over the second half of each hold)."""
+    on = state_charge(t, q, y, vdd / 2, t1 - hold * OSC_AVG_FRACTION, t1)
+    off = state_charge(t, q, y, vdd / 2, tend - hold * OSC_AVG_FRACTION, tend)
+    return -(on(t0e) - _interp(t, q, t0)) / vdd * 1e12, (off(t1e) - on(t1)) / vdd * 1e12
+
+
+def characterise_oscillator(cell, corner, netlist, rundir, workers, tm=None):
+    """Procedures osc_static and osc_cap. The static state must hold the output at the table's level, within
+    the reduced band at least (osc_static_level); leakage: that state alone. With the enable on the cell
+    oscillates and draws its switching current: no leakage, nothing stated. Input capacitance, rise: the
+    charge from the static state to the oscillating state's average / VDD; fall: from that average back to
+    the static state at the end of the low hold / VDD."""
+    dut = Dut(cell, corner, netlist, tm)
+    vdd, tm = dut.vdd, dut.tm
+    out = cell.outputs[0]
+    jobs = osc_jobs(dut, rundir)
+    for pin in cell.inputs:     # a file of an earlier run is never read
+        (jobs[("cap", pin)][0] / "q.txt").unlink(missing_ok=True)
+    res = run_all(jobs, workers)
+    r = res[("leak",)]
+    y = r[f"y0_{out.lower()}"]
+    level = cell.static_output[out]
+    swing = osc_static_level(y, level, vdd)
+    caps = {}
+    hold = float(f"{OSC_HOLD_NS * tm.scale:.12g}")
+    s = tm.slews[CAP_AT[0]]
+    for pin in cell.inputs:
+        t, q, vout = read_charge(pathlib.Path(rundir) / f"cap_{pin}" / "q.txt")
+        caps[pin] = list(osc_caps(t, q, vout, *[x * 1e-9 for x in edges(tm, s, hold)], hold * 1e-9, vdd))
+    static = state_text(cell.static)
+    return dict(cell=cell.name, corner=corner, vdd=vdd, kind="oscillator", switches=False, reason=OSC_REASON,
+                enable=cell.enable, static=cell.static, static_output=cell.static_output, static_when=static,
+                static_level=y, static_swing=swing, inputs=cell.inputs, outputs=cell.outputs, functions={},
+                stated_swing={}, too_slow=False, time_scale=tm.scale, slews=list(tm.slews),
+                max_transition=tm.max_transition, hold=tm.hold, osc_hold=float(f"{OSC_HOLD_NS * tm.scale:.12g}"),
+                leakage={static: r["p0"] * 1e9}, caps=caps, timing=[], ranges={}, limits={},
+                loads={}, settle=0.0)
+
+
 def _leak_of(leak, cell, arc, rel_level):
     """Leakage (nW) of the input state the arc leaves after its related input reaches rel_level."""
     st = {p: (rel_level if p == arc.rel else arc.side[p]) for p in cell.inputs}
@@ -792,11 +961,12 @@ def main():
         if a.cell not in table:
             raise CharError(f"{a.cell} is not in {celltable.TABLE}")
         cell = table[a.cell]
-        if not cell.logic:
+        if not cell.logic and not cell.oscillator:
             raise CharError(f"{a.cell} has no logic to characterise")
         width = cell_width(a.magdir, a.cell)
-        frag = characterise(cell, a.corner, a.netlist, pathlib.Path(a.rundir) / a.corner / a.cell, a.jobs,
-                            Times(read_scale(a.timescale, a.corner)))
+        how = characterise_oscillator if cell.oscillator else characterise
+        frag = how(cell, a.corner, a.netlist, pathlib.Path(a.rundir) / a.corner / a.cell, a.jobs,
+                   Times(read_scale(a.timescale, a.corner)))
         frag.update(width_um=width, footprint=cell.footprint, netlist=pathlib.Path(a.netlist).name,
                     pg=cell.pg, seconds=round(time.time() - t0, 1))
     except (CharError, celltable.TableError) as e:
@@ -806,10 +976,19 @@ def main():
     tmp = out.with_suffix(".tmp")
     tmp.write_text(json.dumps(frag, indent=1) + "\n")
     tmp.replace(out)
-    record("pass", {"errors": 0, "arcs": len(frag["timing"]), "switches": int(frag["switches"])}, [out],
-           {"switches": frag["switches"], "reason": frag["reason"], "swing": frag["stated_swing"], "limits": frag["limits"],
-            "settle": frag["settle"]})
+    data = {"switches": frag["switches"], "reason": frag["reason"], "swing": frag["stated_swing"], "limits": frag["limits"],
+            "settle": frag["settle"]}
+    if frag.get("kind") == "oscillator":
+        data.update({k: frag[k] for k in ("kind", "static_when", "static_level", "static_swing", "leakage", "caps")})
+    record("pass", {"errors": 0, "arcs": len(frag["timing"]), "switches": int(frag["switches"])}, [out], data)
     sw = "".join(f", {o} reduced swing {lo:.0%}..{hi:.0%} of VDD" for o, (lo, hi) in frag["stated_swing"].items())
+    if frag.get("kind") == "oscillator":
+        o = frag["outputs"][0]
+        print(f"char: {a.cell} {a.corner}: oscillator, static at {frag['static_when']} with {o} = "
+              f"{frag['static_level']:.4g} V, leakage {frag['leakage'][frag['static_when']]:.4g} nW, capacitance "
+              + ", ".join(f"{p} {r * 1e3:.4g}/{f * 1e3:.4g} fF" for p, (r, f) in frag["caps"].items())
+              + f" ({frag['seconds']} s)")
+        return
     print(f"char: {a.cell} {a.corner}: {'switches' + sw if frag['switches'] else 'does not switch: ' + frag['reason']}"
           f" ({frag['seconds']} s)")
 

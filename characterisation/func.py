@@ -74,6 +74,15 @@ A reason of another kind, or one that names no arc of the cell, another output, 
 claim the DC test contradicts fails. A check that cannot run fails; a func item in which no check ran at
 all records the verdict 'not run' (data not_run_reason), never 'pass'.
 
+An oscillator (cells.toml kind = "oscillator") has no function to check: at every corner of FUNC_CORNERS the
+check recorded is the stated DC test of its static state. The corner's Liberty must give it no timing,
+dont_use with a swalt_noswitch reason starting "oscillator:", and swalt_static, the state in which it holds
+still, the table's (cells.toml static and static_output); an operating point of the extracted netlist at
+that state's inputs, with no nodeset, must put the output within the rule's band (the header's first
+"within N % of VDD") of the static level, or within the swing the output pin states (swalt_swing_low for
+a static 0, swalt_swing_high for a static 1). Its Verilog model, simulated by Icarus, must give the static
+level at the static state and toggle with the enable on (OSC_TB_TOGGLES changes at least).
+
 swalt_inv_1 also gets the low-VDD check at VLOW (each block corner's models and temperature): DC sweep up
 and down, proved against a slow triangle ramp transient; it must switch (peak gain > 1, swing stated
 below) with no hysteresis.
@@ -96,7 +105,7 @@ import time
 import celltable
 import libparse
 import common
-from common import OPTIONS, BLOCK_CORNERS, CORNERS, CharError, header, ns, read_scale, run_all, template, \
+from common import OPTIONS, OPTIONS_LEAK, BLOCK_CORNERS, CORNERS, CharError, header, ns, read_scale, run_all, template, \
     tran_options
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -158,6 +167,11 @@ DATASHEET_CORNERS = {
 }
 # The stated DC test of a no-switch reason (func_dc.sp): DC_STEPS points a leg, as char.py's operating range
 DC_STEPS = 200
+# An oscillator's model in Icarus: the enable on for OSC_TB_HALVES of its HALF_PERIOD_NS (the model's own
+# parameter, as the committed file sets it), in which the output must change OSC_TB_TOGGLES times at least (a
+# half of slack for where the count starts), then back at the static state, where it must be the static level.
+OSC_TB_HALVES = 10
+OSC_TB_TOGGLES = 8
 
 
 def read_wrdata(path):
@@ -841,6 +855,20 @@ def judge_dc(corner, cell, claim, rundir, lines):
     return errs, figs
 
 
+def icarus(workdir, tb, verilog, name):
+    """Compile and run the testbench `tb` (module swalt_func_tb) with the models in `verilog`, in
+    `workdir` (each tool's output kept beside it); the finished vvp run, or CharError naming the tool."""
+    (workdir / "tb.v").write_text(tb)
+    for cmd in (["iverilog", "-gspecify", "-o", "tb.vvp", "-s", "swalt_func_tb", "tb.v",
+                 str(pathlib.Path(verilog).resolve())], ["vvp", "-n", "tb.vvp"]):
+        p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True)
+        (workdir / f"{cmd[0]}.out").write_text(p.stdout + p.stderr)
+        if p.returncode != 0:
+            raise CharError(f"{cmd[0]} on the model of {name}: exit {p.returncode}: "
+                            f"{(p.stdout + p.stderr).strip()[-300:]}")
+    return p
+
+
 def model_outputs(verilog, cell, workdir, seq):
     """{combination: {output: 0/1}} of the Verilog model of `cell`, simulated by Icarus Verilog: a
     generated testbench applies the combinations in the order of `seq` and prints the outputs."""
@@ -857,14 +885,7 @@ def model_outputs(verilog, cell, workdir, seq):
           + "".join(f"    reg i_{p};\n" for p in ins) + "".join(f"    wire o_{o};\n" for o in outs)
           + f"    {cell.name} dut ({conn});\n    initial begin\n" + "\n".join(body)
           + "\n        $finish;\n    end\nendmodule\n")
-    (workdir / "tb.v").write_text(tb)
-    for cmd in (["iverilog", "-gspecify", "-o", "tb.vvp", "-s", "swalt_func_tb", "tb.v",
-                 str(pathlib.Path(verilog).resolve())], ["vvp", "-n", "tb.vvp"]):
-        p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True)
-        (workdir / f"{cmd[0]}.out").write_text(p.stdout + p.stderr)
-        if p.returncode != 0:
-            raise CharError(f"{cmd[0]} on the model of {cell.name}: exit {p.returncode}: "
-                            f"{(p.stdout + p.stderr).strip()[-300:]}")
+    p = icarus(workdir, tb, verilog, cell.name)
     got = {}
     for m in re.finditer(r"^SWALT (\d+) (\S+)$", p.stdout, re.M):
         bits = m.group(2)
@@ -1063,6 +1084,175 @@ def check_cell(a, cell, corners, libs, lines, data):
     return errs
 
 
+# ---------------------------------------------------------------- an oscillator
+def osc_static(lib_path, cell):
+    """What a Liberty file states of an oscillator: -> (swalt_static as {pin: level}, the swing its output
+    states for the static level {attribute: fraction} ({} at full swing)). The cell must be dont_use with a
+    reason starting 'oscillator:', have no timing and no internal power, no function on its output, and a
+    swalt_static that fixes every input and the output to the table's static state; anything else fails."""
+    _, c = lib_cell(lib_path, cell.name)
+    attrs = dict(c.attrs)
+    errs = []
+    if attrs.get("dont_use") != "true" or not str(attrs.get("swalt_noswitch", "")).startswith("oscillator:"):
+        errs.append(f"dont_use {attrs.get('dont_use')!r} and swalt_noswitch {attrs.get('swalt_noswitch')!r}: an "
+                    "oscillator is dont_use with a reason starting 'oscillator:'")
+    for pin in c.find("pin"):
+        if pin.find("timing") or pin.find("internal_power"):
+            errs.append(f"pin {pin.args[0]} has timing or internal power: an oscillator has no arcs")
+        if any(n == "function" for n, _ in pin.attrs):
+            errs.append(f"pin {pin.args[0]} has a function: an oscillator's output is an unclocked source")
+    text = attrs.get("swalt_static")
+    pins = cell.inputs + cell.outputs
+    state = None
+    if not isinstance(text, str):
+        errs.append(f"swalt_static {text!r}: the static state is not stated")
+    else:
+        try:
+            got = [st for st in (dict(zip(pins, (k >> (len(pins) - 1 - b) & 1 for b in range(len(pins)))))
+                                 for k in range(1 << len(pins))) if celltable.evaluate(text, st)]
+        except celltable.TableError as e:
+            got = []
+            errs.append(f"swalt_static {text!r}: {e}")
+        if len(got) != 1:
+            errs.append(f"swalt_static {text!r} fixes {len(got)} states of {'/'.join(pins)}, not one")
+        else:
+            state = got[0]
+            want = dict(cell.static, **cell.static_output)
+            if state != want:
+                errs.append(f"swalt_static {text!r} is {state}, the table's static state is {want}")
+    out = cell.outputs[0]
+    swing = {}
+    found = c.find("pin", out)
+    if len(found) != 1:
+        errs.append(f"{len(found)} pins {out}")
+    else:
+        pin = found[0]
+        pa = dict(pin.attrs)
+        for a in ("swalt_swing_low", "swalt_swing_high"):
+            if a in pa:
+                try:
+                    swing[a] = float(pa[a])
+                except ValueError:
+                    errs.append(f"pin {out}: {a} {pa[a]!r} is no number")
+        side = "swalt_swing_high" if cell.static_output[out] else "swalt_swing_low"
+        if set(swing) - {side}:
+            errs.append(f"pin {out}: {sorted(swing)}: the static level {cell.static_output[out]} states {side} alone")
+        if swing and not re.search(r"swalt_swing_low and swalt_swing_high \(fractions of VDD\)|swalt_swing_low \(a "
+                                   r"static 0\) or swalt_swing_high \(a static 1\) \(fractions of VDD",
+                                   header_text(lib_path)):
+            errs.append("the header does not state swalt_swing_low/high's unit (fractions of VDD)")
+        if side in swing and not (0 <= swing[side] < 0.5 if side == "swalt_swing_low" else 0.5 < swing[side] <= 1):
+            errs.append(f"pin {out}: {side} {swing[side]:g}: a fraction of VDD on its side of one half")
+    if errs:
+        raise CharError(f"{lib_path}: {cell.name}: " + "; ".join(errs))
+    return state, swing
+
+
+def gate_static(corner, vdd, level, y, band, stated=None):
+    """The oscillator's output at its static state: a static 0 at most `stated` x VDD (the pin's
+    swalt_swing_low), a static 1 at least `stated` x VDD (swalt_swing_high); without one, within band x VDD
+    of its rail (the rule's band). Either side of the rail."""
+    if stated is not None:
+        ok = abs(y - level * vdd) <= (stated if level == 0 else 1 - stated) * vdd
+        lim = f"as far from {_lvl(level)} as the stated {'swalt_swing_low' if level == 0 else 'swalt_swing_high'} " \
+              f"{stated:g} of VDD"
+    else:
+        ok = abs(y - level * vdd) <= band * vdd
+        lim = f"within {band:.0%} of VDD of {_lvl(level)}"
+    if ok:
+        return []
+    return [f"{corner}: static state: the output sits at {y:.4g} V ({y / vdd:.2%} of VDD), not {lim}"]
+
+
+def osc_model(verilog, cell, workdir):
+    """The oscillator's Verilog model in Icarus: the static state, then the enable on for OSC_TB_HALVES of its
+    HALF_PERIOD_NS, then the static state again. -> {"static": level, "toggles": n, "after": level,
+    "half_period_ns": as the model states it}."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    out, en = cell.outputs[0], cell.enable
+    conn = ", ".join([f".{p}(i_{p})" for p in cell.inputs] + [f".{out}(o)"])
+    st = "\n".join(f"        i_{p} = 1'b{v};" for p, v in cell.static.items())
+    tb = (f"// Made by characterisation/func.py: the model of the oscillator {cell.name}, static, enabled, static.\n"
+          "`timescale 1ns / 1ps\nmodule swalt_func_tb;\n" + "".join(f"    reg i_{p};\n" for p in cell.inputs)
+          + f"    wire o;\n    integer n;\n    real h;\n    {cell.name} dut ({conn});\n"
+          + "    always @(o) n = n + 1;\n    initial begin\n        h = dut.HALF_PERIOD_NS;\n" + st + "\n"
+          + f"        #(10 * h) $display(\"SWALT static %b half %0f\", o, h);\n        n = 0;\n"
+          + f"        i_{en} = 1'b{1 - cell.static[en]};\n        #({OSC_TB_HALVES} * h + h / 2) "
+          + "$display(\"SWALT toggles %0d\", n);\n" + st + "\n        #(h / 2) $display(\"SWALT after %b\", o);\n"
+          + "        $finish;\n    end\nendmodule\n")
+    p = icarus(workdir, tb, verilog, cell.name)
+    m = {k: re.search(rf"^SWALT {k} (\S+)", p.stdout, re.M) for k in ("static", "toggles", "after")}
+    h = re.search(r"^SWALT static \S+ half (\S+)", p.stdout, re.M)
+    if not all(m.values()) or not h:
+        raise CharError(f"model of {cell.name}: the testbench printed {p.stdout.strip()[-200:]!r}")
+    got = {"static": m["static"].group(1), "toggles": int(m["toggles"].group(1)), "after": m["after"].group(1),
+           "half_period_ns": float(h.group(1))}
+    return got
+
+
+def gate_osc_model(cell, got):
+    """The model gives the static level at the static state (before and after) and toggles with the enable on."""
+    out = cell.outputs[0]
+    want = str(cell.static_output[out])
+    errs = [f"model of {cell.name}: {out} = {got[k]} at the static state ({when}), the table gives {want}"
+            for k, when in (("static", "before the enable"), ("after", "after the enable")) if got[k] != want]
+    if got["toggles"] < OSC_TB_TOGGLES:
+        errs.append(f"model of {cell.name}: {out} changed {got['toggles']} times in {OSC_TB_HALVES} half periods with "
+                    f"the enable on, fewer than {OSC_TB_TOGGLES}")
+    return errs
+
+
+def check_oscillator(a, cell, corners, libs, lines, data):
+    """An oscillator's check at `corners` (each a Liberty corner): its model in Icarus once, then per corner
+    what the Liberty states of it (osc_static) and the DC test of its static state on the netlist. The
+    operating point takes the leakage decks' solver settings (OPTIONS_LEAK): at 60 mV the output is held by
+    fA currents, and gmin x VDD at 1e-15 S moved the ring's static output (schematic with diffusion areas)
+    from 7.87 to 7.97 mV, against a stated level rounded outward by under 1 % of VDD."""
+    errs = []
+    out = cell.outputs[0]
+    level = cell.static_output[out]
+    got = osc_model(a.verilog, cell, pathlib.Path(a.rundir) / "verilog")
+    data["model"] = got
+    lines.append(f"model {cell.name} ({a.verilog}, Icarus): at {cell.static_when()} {out} = {got['static']}, then "
+                 f"{cell.enable} on: {got['toggles']} changes in {OSC_TB_HALVES} half periods of {got['half_period_ns']:g} "
+                 f"ns, then {out} = {got['after']} at the static state again")
+    errs += gate_osc_model(cell, got)
+    ports = common.subckt_ports(a.netlist, cell.name, cell.ports)
+    jobs, plan = {}, {}
+    for c in corners:
+        if c not in libs:
+            raise CharError(f"{c}: an oscillator is checked at the Liberty corners only")
+        _, _, vdd = CORNERS[c]
+        state, swing = osc_static(libs[c], cell)
+        rule, _ = stated_bands(libs[c])
+        stated = next(iter(swing.values()), None)
+        plan[c] = (rule, stated)
+        lines.append(f"{c}: {libs[c].name} states {cell.name} an oscillator (dont_use, no arcs), static at "
+                     f"{cell.static_when()} with {out} = {level}"
+                     + (f", {out} stating {next(iter(swing))} {stated:g}" if swing else "")
+                     + f"; the check recorded here is the DC test of that state on the netlist")
+        srcs = "\n".join(f"Vs_{p.lower()} s_{p.lower()} 0 {vdd if v else 0:g}" for p, v in cell.static.items())
+        conn = dict({p: f"s_{p.lower()}" for p in cell.inputs}, **{out: "out"})
+        deck = template("func_static.sp", header=header(c, a.netlist, f"static state {cell.name} {c}", OPTIONS_LEAK),
+                        cell=cell.name, vdd=f"{vdd:g}", static=cell.static_when(), out=out, level=_lvl(level),
+                        srcs=srcs, inst=instance("x", cell, ports, conn))
+        jobs[c] = (pathlib.Path(a.rundir) / c / "static", deck, ["y_static"])
+    res = run_all(jobs, a.jobs)
+    for c in corners:
+        _, _, vdd = CORNERS[c]
+        rule, stated = plan[c]
+        y = res[c]["y_static"]
+        e = gate_static(c, vdd, level, y, rule, stated)
+        lines.append(f"{c} DC test static: at {cell.static_when()} {out} = {y:.4g} V ({y / vdd:.3%} of VDD), against "
+                     + (f"the stated {stated:g} of VDD" if stated is not None else f"{rule:.0%} of VDD of {_lvl(level)}")
+                     + (": the claim stands" if not e else ": CONTRADICTED"))
+        errs += e
+        data["dc_test"][c] = {"static": {"kind": "static", "state": cell.static_when(), "level": level, "y": y,
+                                         "band": rule, "stated": stated}}
+    return errs
+
+
 # ---------------------------------------------------------------- the tap
 TAP_PEX_TCL = """
 addpath {cells}
@@ -1209,8 +1399,8 @@ def main():
             errs, inputs, outputs = check_tap(a, corners, lines, data)
         else:
             cell = celltable.load().get(a.cell)
-            if cell is None or not cell.logic:
-                raise CharError(f"{a.cell} is no logic cell of {celltable.TABLE}")
+            if cell is None or not (cell.logic or cell.oscillator):
+                raise CharError(f"{a.cell} is no logic cell or oscillator of {celltable.TABLE}")
             libs = {c: pathlib.Path(a.lib) if a.lib else pathlib.Path(a.libdir) / f"swalt_{c}.lib"
                     for c in corners if c in CORNERS}
             data["liberty"] = {c: str(p) for c, p in libs.items()}
@@ -1219,7 +1409,7 @@ def main():
                         if c not in BLOCK_CORNERS and a.timescale_dir],
                       celltable.ROOT / "cells" / f"{a.cell[len('swalt_'):]}.cdl"]
             with known_corners(corners):
-                errs = check_cell(a, cell, corners, libs, lines, data)
+                errs = (check_oscillator if cell.oscillator else check_cell)(a, cell, corners, libs, lines, data)
     except (CharError, celltable.TableError) as e:
         errs.append(str(e))
     verdict = verdict_of(errs, data)

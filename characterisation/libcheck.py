@@ -30,9 +30,17 @@ pins, functions and `when` states. It checks:
   max_transition (by more than the share a timed cell is allowed): a cell that cannot be timed
   within the library's limits; input capacitances with the output started where the function puts
   it at all inputs 0;
+- every oscillator (swalt_noswitch starting "oscillator:"): dont_use and the reason (declared), no
+  timing and no internal power on any pin, no function on an output, a declared swalt_static fixing
+  every pin to one state; an output may state its static level's swing (swalt_swing_low for a static 0,
+  swalt_swing_high for a 1; that one alone, a declared number within the reduced-swing band); each
+  input's capacitance (rise, fall, mean) against the bench's own run from the static state to the
+  oscillating one and back (measure.osc_figures); its leakage states are exactly the static state's
+  inputs, and the operating point there, found with no nodeset, puts each output at its static level
+  (within 10 % of VDD, or the stated swing);
 - every cell: each leakage `when` fixes one state (inputs, and any output it names, which the
-  operating point must hold), the states cover every input state, each value and
-  cell_leakage_power (their mean) against the simulation.
+  operating point must hold), the states cover every input state (an oscillator's: its static state
+  alone), each value and cell_leakage_power (their mean) against the simulation.
 Tolerance and limits: libbench/compare.py. Exit status 1 on any failing figure.
 """
 import argparse
@@ -44,7 +52,7 @@ import time
 from libbench import boolexpr, compare, fit, measure, spice, wave
 from libbench.corner import spec_limits
 from libbench.liberty import LibertyError, axes, value_at
-from libbench.plan import DELAY_TABLES, POWER_TABLES, items
+from libbench.plan import DELAY_TABLES, OSC_PREFIX, POWER_TABLES, items
 
 
 def _points(lib, tab):
@@ -314,6 +322,78 @@ def check_untimed(plan, cp, cell, res, rep, swings):
         _cap_figures(rep, cp, pin, [(f"others 0, from {init}", res["edges"][key])])
 
 
+def osc_swings(plan, cp, cell, rep):
+    """{output: (low, high)} of an oscillator's outputs that state their static level's swing, judged (kind
+    swing_attr): the attribute of the static level's side alone (swalt_swing_low for a 0, swalt_swing_high
+    for a 1), an unquoted number declared by define(<attr>, pin, float), within the reduced-swing band.
+    The other side reads as the rail itself (it is no level the cell holds still at)."""
+    band_lo, band_hi = plan.trips.band()
+    defines = [a for a in plan.lib.complex.get("define", []) if a and a[0] in SWING_ATTRS]
+    out = {}
+    for pin in cell.groups("pin"):
+        given = [a for a in SWING_ATTRS if a in pin.simple]
+        if not given:
+            continue
+        where = f"{cp.name} {pin.name}"
+        if pin.name not in cp.outputs or pin.name not in cp.static:
+            rep.check("swing_attr", where, False, f"{', '.join(given)} on a pin with no static output level")
+            continue
+        side = SWING_ATTRS[cp.static[pin.name]]
+        errs = [f"{a} on a static {cp.static[pin.name]}: its side is {side} alone" for a in given if a != side]
+        v = None
+        if side in pin.simple:
+            try:
+                v = float(pin.simple[side])
+            except ValueError:
+                errs.append(f"{side} {pin.simple[side]!r} is not a number")
+            if side in pin.quoted:
+                errs.append(f"{side} {pin.simple[side]!r} is a string, not a number")
+            if [side, "pin", "float"] not in defines:
+                errs.append(f"{side} not declared by define ({side}, pin, float)")
+            lo, hi = (0.0, band_lo) if side == SWING_ATTRS[0] else (band_hi, 1.0)
+            if v is not None and not lo <= v <= hi:
+                errs.append(f"{side} {v:g} outside [{lo:g}, {hi:g}] (the reduced-swing band)")
+        ok = rep.check("swing_attr", where, not errs, "; ".join(errs) if errs else f"states its static level's swing "
+                       f"{side} {v:g} of VDD")
+        if ok:
+            out[pin.name] = (v, 1.0) if side == SWING_ATTRS[0] else (0.0, v)
+    return out
+
+
+def check_oscillator(plan, cp, cell, res, rep, swings):
+    """An oscillator: an unclocked source with no arcs, dont_use with its reason, its static state stated;
+    the input capacitance against the bench's own runs (what its output did with the input on is printed)."""
+    lib = plan.lib
+    rep.check("noswitch_attr", f"{cp.name} dont_use", cell.get("dont_use") == "true",
+              f"dont_use : {cell.get('dont_use', '(missing)')}")
+    note = cell.get("swalt_noswitch")
+    defined = [a for a in lib.complex.get("define", []) if a and a[0] == "swalt_noswitch"]
+    rep.check("noswitch_attr", f"{cp.name} swalt_noswitch", "swalt_noswitch" in cell.quoted and
+              defined == [["swalt_noswitch", "cell", "string"]] and len(note.strip()) > len(OSC_PREFIX),
+              f"swalt_noswitch : {note!r} (an oscillator's reason); library define {defined or '(missing)'}")
+    arcs = [f"{p.name} {g.kind}({g.get('related_pin', '')})" for p in cell.groups("pin")
+            for g in p.groups("timing") + p.groups("internal_power")]
+    rep.check("oscillator", f"{cp.name} arcs", not arcs, "no timing and no internal power: an unclocked source"
+              if not arcs else f"an unclocked source has no arcs, yet {', '.join(arcs)}")
+    funcs = [p.name for p in cell.groups("pin") if p.get("direction") == "output" and "function" in p.simple]
+    rep.check("oscillator", f"{cp.name} function", not funcs, "no function on an output" if not funcs else
+              f"an unclocked source has no function, yet {', '.join(funcs)} states one")
+    sdef = [a for a in lib.complex.get("define", []) if a and a[0] == "swalt_static"]
+    rep.check("oscillator", f"{cp.name} swalt_static", bool(cp.static) and "swalt_static" in cell.quoted and
+              sdef == [["swalt_static", "cell", "string"]],
+              f"swalt_static : {cell.get('swalt_static')!r} -> {cp.static or 'no one state'}; library define "
+              f"{sdef or '(missing)'}")
+    for pin in cell.groups("pin"):
+        if pin.get("direction") != "input":
+            continue
+        f = res["osc"].get(pin.name, {"error": "not simulated"})
+        if "error" not in f:
+            rep.out(f"     {cp.name}: with {pin.name} on, {', '.join(cp.outputs)} crossed VDD/2 rising {f['crossings']} "
+                    f"times in the second half of the hold, spanning {f['span'][0]:.4g}..{f['span'][1]:.4g} V; the "
+                    f"charge averaged over {f['window'][1] - f['window'][0]:.4g} s")
+        _cap_figures(rep, cp, pin, [(f"static {','.join(f'{k}={v}' for k, v in sorted(cp.static.items()))}", f)])
+
+
 def check_leakage(plan, cp, cell, res, rep, swings):
     u, vdd = plan.units, cp.vdd
     if not cp.leak:
@@ -335,19 +415,32 @@ def check_leakage(plan, cp, cell, res, rep, swings):
         sim = r["sup_w"] / u.power
         sims.append(sim)
         rep.figure("leakage", where, g.num("value"), sim, compare.leak_floor(u.power))
-        # the output an operating point holds: the named level, or for a timed cell the function's
-        want = dict(held) if held else ({o: f(ins) for o, f in cp.funcs.items()} if cp.timed else {})
+        # the output an operating point holds: the named level, for a timed cell the function's, for an
+        # oscillator its static level
+        if held:
+            want, why = dict(held), "held by nodeset"
+        elif cp.oscillator:
+            want, why = {o: cp.static[o] for o in cp.outputs if o in cp.static}, "the static level, no nodeset"
+        else:
+            want, why = ({o: f(ins) for o, f in cp.funcs.items()} if cp.timed else {}), "the function"
         for o, lvl in sorted(want.items()):
             v = r["out"][o]
             # within the swing the output states (reduced swing), else the full band
             frac = compare.LEVEL if o not in swings else swings[o][0] if lvl == 0 else 1 - swings[o][1]
             rep.check("op_level", f"{where} {o}", compare.reaches(abs(v - lvl * vdd), vdd, frac),
-                      f"{o} = {v:.4g} V, asked {lvl * vdd:g} V ({'held by nodeset' if held else 'the function'};"
-                      f" within {frac * vdd:.3g} V)")
+                      f"{o} = {v:.4g} V, asked {lvl * vdd:g} V ({why}; within {frac * vdd:.3g} V)")
     covered = {k[0] for k in seen}
-    missing = [s for s in boolexpr.states(cp.inputs) if items(s) not in covered]
-    rep.check("when_coverage", cp.name, not missing,
-              "every input state has a leakage when" if not missing else f"no leakage when for {missing}")
+    if cp.oscillator:
+        # its static state alone: oscillating, it draws its switching current, which is no leakage
+        static = items({i: cp.static[i] for i in cp.inputs}) if cp.static else None
+        rep.check("when_coverage", cp.name, covered == {static} and not any(k[1] for k in seen),
+                  f"leakage when of the static state alone ({dict(static or ())})" if covered == {static} and
+                  not any(k[1] for k in seen) else f"leakage when states {sorted(covered)}: an oscillator states its "
+                  f"static state's {static} alone, its outputs not named")
+    else:
+        missing = [s for s in boolexpr.states(cp.inputs) if items(s) not in covered]
+        rep.check("when_coverage", cp.name, not missing,
+                  "every input state has a leakage when" if not missing else f"no leakage when for {missing}")
     if "cell_leakage_power" not in cell.simple:
         rep.error(f"{cp.name}: no cell_leakage_power")
     elif sims and len(sims) == len(cp.leak):
@@ -386,8 +479,12 @@ def check(lib_path, sims, out=print):
                           "arcs, functions or when states differ)")
                 continue
             res = sims["cells"][cp.name]
-            swings = stated_swings(plan, cp, cell, rep)
-            (check_timed if cp.timed else check_untimed)(plan, cp, cell, res, rep, swings)
+            if cp.oscillator:
+                swings = osc_swings(plan, cp, cell, rep)
+                check_oscillator(plan, cp, cell, res, rep, swings)
+            else:
+                swings = stated_swings(plan, cp, cell, rep)
+                (check_timed if cp.timed else check_untimed)(plan, cp, cell, res, rep, swings)
             check_leakage(plan, cp, cell, res, rep, swings)
     except (LibertyError, KeyError, ValueError) as e:
         rep.error(f"{lib_path}: {type(e).__name__}: {e}")

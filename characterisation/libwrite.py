@@ -3,7 +3,9 @@
     python3 libwrite.py --corner tt_025C_1v80 --fragments DIR --magdir D --out F.lib [--record ITEM]
 
 Every cell of cells/cells.toml is written: a cell with logic from DIR/<cell>.json (timed, or dont_use
-with the measured reason where it does not switch), a cell without (the tap) from the table alone.
+with the measured reason where it does not switch), an oscillator from DIR/<cell>.json too (dont_use, its
+output an unclocked source with no function and no arcs, the static state's leakage, the inputs'
+capacitance), a cell without logic (the tap) from the table alone.
 """
 import argparse
 import json
@@ -88,12 +90,39 @@ def swing_text(reduced, slow=()):
     return "\n" + "\n".join(lines)
 
 
-def header(corner, netlists, tm, scale, reduced=(), slow=()):
+def osc_text(oscs):
+    """The header's paragraph on the oscillators (`oscs`: their fragments), in a file that has any."""
+    if not oscs:
+        return ""
+    text = (f"Oscillators ({', '.join(f['cell'] for f in oscs)}): the output is an unclocked source: no function and "
+            f"no timing arcs, so the cell is dont_use with swalt_noswitch \"{char.OSC_REASON}\"; the oscillator stage "
+            f"(oscillators/, make oscillators) measures its frequency, swing and current against VDD. swalt_static "
+            f"names the state in which the cell holds still, its enable off, with its output's level there: at that "
+            f"state's operating point the output sits within the operating range's full-swing band of that rail"
+            + (", or, where the pin states swalt_swing_low (a static 0) or swalt_swing_high (a static 1) (fractions "
+               "of VDD, its distance from the rail rounded up to whole percent), as far as that, within the "
+               "reduced-swing band" if any(osc_swing(f) for f in oscs) else "")
+            + f". Leakage: that state "
+            f"alone (its when, and cell_leakage_power); with the enable on the cell oscillates and draws its "
+            f"switching current, which is no leakage, and no figure is stated for it here. Input capacitance: the "
+            f"charge the input source delivers between the static state and the oscillating state / VDD, rise and "
+            f"fall, each state's charge the line through its means over the two halves of the last "
+            f"{char.OSC_HOLD_NS * char.OSC_AVG_FRACTION:g} ns x the time scale of a {char.OSC_HOLD_NS:g} ns hold (whole "
+            f"periods of the output where it oscillates, so the phase at which an edge ends does not count; a "
+            f"constant current through the source is no charge), taken at the edge's end, at input slew "
+            f"{char.SLEWS[char.CAP_AT[0]]:g} ns x the time scale and {char.LOAD_FRACTIONS[char.CAP_AT[1]] * char.MAX_CAPACITANCE_PF:g} "
+            f"pF on the output.")
+    lines = textwrap.wrap(text, 104, initial_indent=" * ", subsequent_indent=" *   ", break_on_hyphens=False)
+    return "\n" + "\n".join(lines)
+
+
+def header(corner, netlists, tm, scale, reduced=(), slow=(), oscs=()):
     model, temp, vdd = CORNERS[corner]
     from rules import Rules
     height = Rules()["cell.height"]
     lo, hi = char.SLEW_LO_PCT, char.SLEW_HI_PCT
     n = len(tm.slews)
+    defines = (SWING_DEFINES if reduced or any(osc_swing(f) for f in oscs) else "") + (OSC_DEFINE if oscs else "")
     i1 = _row(tm.slews)
     i2 = _row([f * char.MAX_CAPACITANCE_PF for f in char.LOAD_FRACTIONS])
     return f"""/* SWALT standard cells, corner {corner}: SKY130 {model} models, {temp:g} C, {vdd:g} V.
@@ -103,7 +132,7 @@ def header(corner, netlists, tm, scale, reduced=(), slow=()):
  * Operating range: a cell switches at this corner when, along each arc, a DC sweep of the input up and
  *   down and a transient (input edges of the largest slew index) both flip the output the way the function
  *   says, to within {char.SWING * 100:g} % of VDD of each rail. A cell that does not switch carries
- *   dont_use, no timing, and swalt_noswitch: the measured reason.{swing_text(reduced, slow)}
+ *   dont_use, no timing, and swalt_noswitch: the measured reason.{swing_text(reduced, slow)}{osc_text(oscs)}
 {limits_text(corner, scale)}
  * Delays {char.DELAY_PCT:g}-{char.DELAY_PCT:g} %; transitions are the {lo:g}-{hi:g} % times, used as they are
  *   (slew_derate_from_library 1). Every table carries its own indices: slews end at max_transition, loads
@@ -131,7 +160,7 @@ library (swalt_{corner}) {{
   delay_model : table_lookup;
   technology (cmos);
   revision : 1.0;
-  define (swalt_noswitch, cell, string);{SWING_DEFINES if reduced else ""}
+  define (swalt_noswitch, cell, string);{defines}
   define (swalt_edge_hold_ns, library, float);
   swalt_edge_hold_ns : {tm.hold:g};
   time_unit : "1ns";
@@ -190,6 +219,50 @@ library (swalt_{corner}) {{
 # The stated swing of a reduced-swing output pin (char.stated_swing), declared where a file uses it
 SWING_ATTRS = ("swalt_swing_low", "swalt_swing_high")
 SWING_DEFINES = "".join(f"\n  define ({a}, pin, float);" for a in SWING_ATTRS)
+
+
+OSC_DEFINE = "\n  define (swalt_static, cell, string);"
+
+
+def osc_swing(f):
+    """(attribute, fraction) an oscillator's output states for its static level, or None at full swing."""
+    if f["static_swing"] is None:
+        return None
+    o = f["outputs"][0]
+    return SWING_ATTRS[f["static_output"][o]], f["static_swing"]
+
+
+def osc_cell(f, height, tm):
+    """An oscillator: area, dont_use with its reason, the static state (swalt_static) and its leakage, the
+    inputs' capacitance, the output with no function and no timing."""
+    o = f["outputs"][0]
+    lvl = f["static_output"][o]
+    static = f["static_when"] + ("&" if f["static_when"] else "") + (o if lvl else f"!{o}")
+    leak = f["leakage"]
+    if list(leak) != [f["static_when"]]:
+        raise CharError(f"{f['cell']}: leakage of {list(leak)}, an oscillator states its static state's alone")
+    L = [f"  cell ({f['cell']}) {{",
+         f"    /* an oscillator: {f['enable']} = {1 - f['static'][f['enable']]} starts it and {o} is an unclocked source, "
+         f"no function and no timing arcs (make oscillators gives its frequency); at {f['static_when']} it holds "
+         f"still, {o} = {lvl}. Leakage: that state alone; oscillating it draws its switching current, no leakage. */",
+         f"    area : {_fmt(f['width_um'] * height)};", f"    cell_footprint : \"{f['footprint']}\";",
+         "    dont_use : true;", f"    swalt_noswitch : \"{f['reason']}\";", f"    swalt_static : \"{static}\";",
+         f"    cell_leakage_power : {_fmt(leak[f['static_when']])};", "    leakage_power () {",
+         f"      when : \"{f['static_when']}\";", f"      value : {_fmt(leak[f['static_when']])};",
+         "      related_pg_pin : VPWR;", "    }", _pg_pins(f["pg"])]
+    for p in f["inputs"]:
+        rise, fall = f["caps"][p]
+        L += [f"    pin ({p}) {{", "      direction : input;", "      related_power_pin : VPWR;",
+              "      related_ground_pin : VGND;", f"      capacitance : {_fmt((rise + fall) / 2)};",
+              f"      rise_capacitance : {_fmt(rise)};", f"      fall_capacitance : {_fmt(fall)};",
+              f"      max_transition : {tm.max_transition:g};", "    }"]
+    L += [f"    pin ({o}) {{", f"      /* an unclocked source: no function, no timing arcs */", "      direction : output;",
+          "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+    sw = osc_swing(f)
+    if sw:
+        L.append(f"      {sw[0]} : {sw[1]:g};")
+    L += ["    }", "  }"]
+    return "\n".join(L)
 
 
 def reduced_pins(f):
@@ -263,9 +336,28 @@ def liberty(corner, fragdir, magdir, scale_path):
     table = celltable.load()
     tm = char.Times(read_scale(scale_path, corner))
     scale = json.loads(pathlib.Path(scale_path).read_text())
-    frags, body, netlists, inputs, reduced, slow = {}, [], [], [pathlib.Path(scale_path)], [], []
+    frags, body, netlists, inputs, reduced, slow, oscs = {}, [], [], [pathlib.Path(scale_path)], [], [], []
     for name, cell in table.items():
-        if cell.logic:
+        if cell.oscillator:
+            path = pathlib.Path(fragdir) / f"{name}.json"
+            if not path.exists():
+                raise CharError(f"{path} missing: characterise {name} at {corner} first (char.py)")
+            f = json.loads(path.read_text())
+            if f["corner"] != corner or f["cell"] != name or f.get("kind") != "oscillator":
+                raise CharError(f"{path} holds {f['cell']} at {f['corner']}, not the oscillator {name} at {corner}")
+            if f.get("time_scale") != tm.scale:
+                raise CharError(f"{path} was characterised at time scale {f.get('time_scale')}, the corner's is "
+                                f"{tm.scale:g} ({scale_path}): characterise it again")
+            want = dict(static=cell.static, static_output=cell.static_output, inputs=cell.inputs,
+                        outputs=cell.outputs, enable=cell.enable)
+            if {k: f.get(k) for k in want} != want:
+                raise CharError(f"{path}: {name} was characterised with another static state or pins than "
+                                f"{celltable.TABLE} gives: characterise it again")
+            oscs.append(f)
+            inputs.append(path)
+            netlists.append(f["netlist"])
+            body.append(osc_cell(f, height, tm))
+        elif cell.logic:
             path = pathlib.Path(fragdir) / f"{name}.json"
             if not path.exists():
                 raise CharError(f"{path} missing: characterise {name} at {corner} first (char.py)")
@@ -288,7 +380,7 @@ def liberty(corner, fragdir, magdir, scale_path):
         else:
             body.append(plain_cell(cell, cell_width(magdir, name), height))
             inputs.append(pathlib.Path(magdir) / f"{name}.mag")
-    return header(corner, netlists, tm, scale, reduced, slow) + "\n".join(body) + "\n}\n", frags, inputs
+    return header(corner, netlists, tm, scale, reduced, slow, oscs) + "\n".join(body) + "\n}\n", frags, inputs, oscs
 
 
 def main():
@@ -303,7 +395,7 @@ def main():
     t0 = time.time()
     out = pathlib.Path(a.out)
     try:
-        text, frags, inputs = liberty(a.corner, a.fragments, a.magdir, a.timescale)
+        text, frags, inputs, oscs = liberty(a.corner, a.fragments, a.magdir, a.timescale)
     except (CharError, celltable.TableError) as e:
         out.unlink(missing_ok=True)
         sys.exit(f"libwrite: {a.corner}: {e}")
@@ -314,14 +406,18 @@ def main():
     if a.record:
         import recorded
         sw = {n: f["switches"] for n, f in frags.items()}
-        recorded.write("lib", a.record, "pass", {"cells": len(frags) + 1, "timed": sum(sw.values()),
-                                                "not_switching": len(sw) - sum(sw.values())},
+        recorded.write("lib", a.record, "pass", {"cells": len(frags) + len(oscs) + 1, "timed": sum(sw.values()),
+                                                "not_switching": len(sw) - sum(sw.values()), "oscillators": len(oscs)},
                        inputs + [celltable.TABLE], [out],
                        {"corner": a.corner, "switches": sw,
                         "reasons": {n: f["reason"] for n, f in frags.items() if not f["switches"]},
                         "swing": {n: f["stated_swing"] for n, f in frags.items() if f["stated_swing"]},
                         "limits": {n: f["limits"] for n, f in frags.items()},
-                        "seconds": {n: f["seconds"] for n, f in frags.items()}}, started=t0)
+                        "seconds": {n: f["seconds"] for n, f in frags.items()},
+                        "oscillators": {f["cell"]: {"static_when": f["static_when"], "static_level": f["static_level"],
+                                                    "static_swing": f["static_swing"], "leakage": f["leakage"],
+                                                    "caps": f["caps"], "seconds": f["seconds"]} for f in oscs}},
+                       started=t0)
     print(f"libwrite: wrote {out}")
 
 

@@ -16,6 +16,11 @@ index_1[SLEW_I] and index_2[LOAD_I] (a table without indices of its own takes it
 reads it); a point of the table, so no interpolation is involved, rounded to the 1 ps timescale
 precision. A cell the Liberty gives no timing (dont_use with swalt_noswitch: it does not switch at that
 corner) gets its logic and no specify block, with the reason in a comment.
+
+An oscillator (cells.toml kind = "oscillator") is behavioural: in its static state (the enable off) its
+output holds the table's static level; with the enable on it toggles every HALF_PERIOD_NS, a parameter; with
+the enable X or Z the output is X. No specify block: its output is an unclocked source with no timing arcs,
+and the Liberty must give it none (dont_use, its reason starting "oscillator:").
 """
 import pathlib
 import re
@@ -26,6 +31,10 @@ import libparse
 
 SLEW_I, LOAD_I = 2, 1   # 0.15 ns slew; the second load of the pin's own index (a few fF)
 PS = 1000               # ps per ns: the timescale precision is 1 ps
+# An oscillator model's half period when the user sets none (#(.HALF_PERIOD_NS(..)) or defparam): a round
+# figure that keeps a simulation's events apart, not a measurement. The measured frequency of each cell
+# against VDD at tt, ss and ff is the oscillator stage's (make oscillators, oscillators/report.md).
+OSC_HALF_PERIOD_NS = 1.0
 
 
 class VerilogError(Exception):
@@ -128,6 +137,16 @@ def consistent(table, lib_path, libcells):
         if lc is None:
             errs.append(f"{lib_path}: no cell {name}")
             continue
+        if cell.oscillator:
+            if lc.arcs:
+                errs.append(f"{lib_path}: {name} is an oscillator, yet timing groups (its output is an unclocked "
+                            "source with no arcs)")
+            if not lc.dont_use or not (lc.noswitch or "").startswith("oscillator:"):
+                errs.append(f"{lib_path}: {name} is an oscillator: dont_use : true and a swalt_noswitch reason "
+                            f"starting 'oscillator:' (dont_use {lc.dont_use}, swalt_noswitch {lc.noswitch!r})")
+            if lc.functions:
+                errs.append(f"{lib_path}: {name} is an oscillator, yet its output has a function {lc.functions}")
+            continue
         if not cell.logic:
             if lc.arcs:
                 errs.append(f"{lib_path}: {name} has no logic, yet timing groups")
@@ -155,9 +174,45 @@ def consistent(table, lib_path, libcells):
 
 
 # ---------------------------------------------------------------- the models
+def _osc_body(cell):
+    """The behaviour of an oscillator: the static level while the enable is at its static value, toggling
+    every HALF_PERIOD_NS from the static level while it is at the other, X while it is X or Z (or another
+    input leaves its static value: the table states no other behaviour). One thread: it reads the inputs'
+    levels, does what they give until one of them changes, and reads them again, so no change is missed
+    (at time 0 either) and no toggle lands after the enable fell."""
+    out, en = cell.outputs[0], cell.enable
+    lvl = cell.static_output[out]
+    others = [p for p in cell.inputs if p != en]
+    held = "".join(f" && {p} === 1'b{cell.static[p]}" for p in others)
+    sens = " or ".join(cell.inputs)
+    return [f"    parameter real HALF_PERIOD_NS = {OSC_HALF_PERIOD_NS:.3f};",
+            "    reg osc;",
+            f"    assign {out} = osc;",
+            "    always begin : run",
+            f"        if ({en} === 1'b{1 - cell.static[en]}{held}) begin",
+            f"            osc = 1'b{lvl};",
+            "            fork : toggle",
+            "                forever #(HALF_PERIOD_NS) osc = ~osc;",
+            f"                @({sens}) disable toggle;",
+            "            join",
+            "        end else begin",
+            f"            osc = ({en} === 1'b{cell.static[en]}{held}) ? 1'b{lvl} : 1'bx;",
+            f"            @({sens});",
+            "        end",
+            "    end"]
+
+
 def _module(cell, lc, libname):
     sig = [p for p in cell.ports if p not in cell.pg]
     lines = [f"// {cell.notes}." if cell.notes else f"// {cell.name}."]
+    if cell.oscillator:
+        out, en = cell.outputs[0], cell.enable
+        lines += [f"// An oscillator: {en} = {1 - cell.static[en]} toggles {out} every HALF_PERIOD_NS; at "
+                  f"{cell.static_when()} {out} = {cell.static_output[out]}; {en} X or Z gives {out} = X.",
+                  f"// No specify block: {out} is an unclocked source with no timing arcs ({libname}: {lc.noswitch}).",
+                  f"// HALF_PERIOD_NS = {OSC_HALF_PERIOD_NS:g} unless set: a figure for simulation, not a measurement; the "
+                  "measured frequency against",
+                  "// VDD at tt, ss and ff (1 / (2 HALF_PERIOD_NS)) is in oscillators/report.md (make oscillators)."]
     if cell.logic and lc.arcs:
         pts = sorted({p for a in lc.arcs for p in (a.rise_at, a.fall_at)})
         at = "; ".join(f"input slew {s:g} ns, load {c:g} pF" for s, c in pts)
@@ -174,7 +229,9 @@ def _module(cell, lc, libname):
         d = "output" if p in cell.outputs else "input "
         lines.append(f"    {d} {p}{',' if k < len(sig) - 1 else ''}")
     lines.append(");")
-    for out in cell.outputs:
+    if cell.oscillator:
+        lines += _osc_body(cell)
+    for out in cell.functions:
         lines.append(f"    assign {out} = {to_verilog(cell.functions[out])};")
     if cell.logic and lc.arcs:
         lines.append("    specify")

@@ -1,6 +1,7 @@
 """What a datasheet takes from one Liberty file: per cell its area, functions, pins and their
 capacitance, whether it switches (dont_use with swalt_noswitch: the measured reason) and the swing each
-output of a reduced-swing cell states (swalt_swing_low/high, fractions of VDD), leakage per state,
+output of a reduced-swing cell states (swalt_swing_low/high, fractions of VDD), an oscillator's static
+state (swalt_static), leakage per state,
 and per arc the delay and internal energy at one table point, in SI units (s, F, J, W).
 
 The point is characterisation/verilog.py's (index_1[SLEW_I], index_2[LOAD_I] of each table's own
@@ -82,20 +83,22 @@ def _arcs(cell, u, templates, path):
 SWING_ATTRS = ("swalt_swing_low", "swalt_swing_high")
 
 
-def _swing(attrs, what):
-    """(low, high) fractions of VDD an output states (both attributes), or None (full swing)."""
+def _swing(attrs, what, static=False):
+    """(low, high) fractions of VDD an output states (both attributes), or None (full swing). An oscillator's
+    output (static) states only the level it holds still at, one of them: the other is None."""
     given = [a for a in SWING_ATTRS if a in attrs]
     if not given:
         return None
-    if len(given) != 2:
+    if len(given) != 2 and not static:
         raise LibError(f"{what}: {given[0]} without {({*SWING_ATTRS} - {given[0]}).pop()}")
+    if len(given) != 1 and static:
+        raise LibError(f"{what}: an oscillator's output states one level, not {given}")
     try:
-        low, high = (float(attrs[a]) for a in SWING_ATTRS)
+        low, high = (None if a not in attrs else float(attrs[a]) for a in SWING_ATTRS)
     except ValueError:
-        raise LibError(f"{what}: swalt_swing_low/high {attrs[SWING_ATTRS[0]]!r}/{attrs[SWING_ATTRS[1]]!r}: not numbers") \
-            from None
-    if not 0 <= low < high <= 1:
-        raise LibError(f"{what}: swing {low:g}..{high:g} of VDD is no band")
+        raise LibError(f"{what}: {given}: {[attrs[a] for a in given]!r}: not numbers") from None
+    if not 0 <= (low if low is not None else 0) < (high if high is not None else 1) <= 1:
+        raise LibError(f"{what}: swing {low}..{high} of VDD is no band")
     return low, high
 
 
@@ -124,12 +127,14 @@ def read(path):
                     raise LibError(f"{path}: {c.args[0]} input {p.args[0]} has no capacitance")
                 pins[p.args[0]] = {"direction": pa["direction"], "function": pa.get("function"),
                                    "cap": float(pa["capacitance"]) * u["cap"] if "capacitance" in pa else None,
-                                   "swing": _swing(pa, f"{path}: {c.args[0]} pin {p.args[0]}")}
+                                   "swing": _swing(pa, f"{path}: {c.args[0]} pin {p.args[0]}",
+                                                   static="swalt_static" in a and pa.get("direction") == "output")}
             leak = [(dict(g.attrs).get("when", ""), float(g.attr("value")) * u["leak"])
                     for g in c.find("leakage_power")]
             cells[c.args[0]] = {
                 "area": float(a["area"]), "dont_use": a.get("dont_use") == "true",
                 "dont_touch": a.get("dont_touch") == "true", "noswitch": a.get("swalt_noswitch"),
+                "static": a.get("swalt_static"),
                 "leakage": leak, "pins": pins,
                 "pg": [g.args[0] for g in c.find("pg_pin")],
                 "arcs": _arcs(c, u, templates, path)}

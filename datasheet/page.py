@@ -6,14 +6,18 @@ Printed precision (tests/test_datasheet.py reads every number back at it):
   area 4 decimals (um^2), width and height 2 decimals (um), sites a whole number;
   onsets and stuck ranges 2 decimals (mV, the bench refines to 0.25 mV), widths and predictions
     1 decimal (mV), n 3 decimals; a stated swing in whole percent of VDD (the Liberty states whole percent).
+  Oscillators (the osc records): frequency (Hz) and supply current (A) 3 significant digits with the
+    prefix as above; VDD 3 decimals (V); swing and its bound 1 decimal (% of VDD); periods a whole number
+    (the least, rounded down); stages a whole number; the capacitor's area 2 decimals (um^2) and its
+    capacitance 3 significant digits (F).
 """
 import math
 
 import paths  # noqa: F401  (characterisation/ on the path)
 from verilog import LOAD_I, SLEW_I
 
-PREFIXES = ((1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "µ"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"),
-            (1e-18, "a"), (1e-21, "z"), (1e-24, "y"))
+PREFIXES = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "µ"), (1e-9, "n"), (1e-12, "p"),
+            (1e-15, "f"), (1e-18, "a"), (1e-21, "z"), (1e-24, "y"))
 SIG = 3
 WIDTH_AT_MV = (100, 200)
 
@@ -162,4 +166,161 @@ def page(name, notes, functions, libs, lib_corner, tt_corners, height, site, hys
     lines += timing_table(name, libs, tt_corners)
     if timing_plots:
         lines += ["", " ".join(f"![{t}]({f})" for t, f in timing_plots)]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- oscillators (use case 2)
+def volts(v):
+    return f"{v:.3f} V"
+
+
+def percent(fraction):
+    return f"{fraction * 100:.1f} %"
+
+
+def osc_header(name, notes, en, y, cdl, sch, lib, lef, width, height, site):
+    """Title, function (the enable, the output's level when stopped, from the schematic and the Liberty), the
+    loops of the schematic, and the size from the LEF."""
+    c = lib["cells"][name]
+    sites = round(width / site)
+    if abs(sites * site - width) > 1e-6:
+        raise ValueError(f"{name}: LEF width {width} um is not a whole number of {site} um sites")
+    loops = sch["loops"]
+
+    def loop(lp):
+        s = f"{lp['stages']} stage{'' if lp['stages'] == 1 else 's'}"
+        extra = [x for x, on in (("through the MOS capacitor's node", lp["capacitor"]),
+                                 (f"{en} into one of them", lp["enable"])) if on]
+        return s + (" (" + ", ".join(extra) + ")" if extra else "")
+    shape = f"a loop of {loop(loops[0])}" + "".join(f" and one of {loop(lp)}" for lp in loops[1:])
+    if not sch["output_outside"]:
+        raise ValueError(f"{name}: the output {y} is on a loop of the schematic; the page states a buffer")
+    pins = f"in {en}; out {y}; power " + ", ".join(c["pg"])
+    return [f"# {name}", "",
+            f"{notes[0].upper()}{notes[1:]}. Function: an oscillator, output {y}: {en} = 1 runs it; {en} = 0 "
+            f"stops it with {y} = {sch['output_off']} and every stage output at a rail.", "",
+            f"Schematic ({cdl}): {shape}; {y} through a stage outside the loop{'' if len(loops) == 1 else 's'}.", "",
+            f"| size ({lef}) | pins |", "|---|---|",
+            f"| {sites} site{'' if sites == 1 else 's'}: {width:.2f} µm x {height:.2f} µm = "
+            f"{width * height:.4f} µm² | {pins} |"]
+
+
+def least_swing(points, lowest):
+    """The point of least swing (fraction of VDD) from the stated lowest VDD up, where the stated bound
+    holds; the lowest VDD of them on a tie."""
+    judged = [p for p in points if p["vdd_v"] >= lowest]
+    if not all(p["oscillates"] for p in judged):
+        raise ValueError(f"a point at or above the stated lowest VDD {lowest} V does not oscillate")
+    return min(judged, key=lambda p: (p["swing_frac"], p["vdd_v"]))
+
+
+def one(values, what):
+    """The one value every corner's record gives (the page states it once)."""
+    vs = set(values)
+    if len(vs) != 1:
+        raise ValueError(f"the records give different {what}: {sorted(vs)}")
+    return vs.pop()
+
+
+def osc_table(name, osc, netlists, plots, y):
+    """One row a corner: lowest VDD, frequency there and at the grid's top, least swing, bound, the VDDs
+    that do not oscillate, and the supply current at the stated supplies."""
+    top = one((max(p["vdd_v"] for p in d["points"]) for d in osc.values()), "tops of the VDD grid")
+    supplies = list(one((tuple(d["current"]) for d in osc.values()), "supplies of the current"))
+    temp = one((d["temp_c"] for d in osc.values()), "temperatures")
+    periods = min(p["periods"] for d in osc.values() for p in d["points"] if p["oscillates"])
+    rows = ["| corner | lowest VDD | frequency at lowest VDD | frequency at " + volts(top)
+            + " | least swing (at VDD) | swing bound | no oscillation at | "
+            + " | ".join(f"IDD at {volts(v)}" for v in supplies) + " |",
+            "|---|---|---|---|---|---|---|" + "---|" * len(supplies)]
+    for corner, d in osc.items():
+        pts = {p["vdd_v"]: p for p in d["points"]}
+        ls = least_swing(d["points"], d["lowest"])
+        stop = ", ".join(volts(p["vdd_v"]) for p in d["points"] if not p["oscillates"]) or "-"
+        top_f = eng(pts[top]["freq_hz"], "Hz") if pts[top]["oscillates"] else "none"
+        cur = " | ".join("-" if d["current"][v] is None else eng(d["current"][v], "A") for v in supplies)
+        rows.append(f"| {corner} | {volts(d['lowest'])} | {eng(pts[d['lowest']]['freq_hz'], 'Hz')} | {top_f} | "
+                    f"{percent(ls['swing_frac'])} ({volts(ls['vdd_v'])}) | {percent(d['bound'])} | {stop} | {cur} |")
+    kind = "RC-extracted netlist" if all(n.endswith(".pex.spice") for n in netlists) else "netlist"
+    return ["## Oscillation", "",
+            f"{kind} {', '.join(netlists)} at {temp:g} °C, records osc/{name}_<corner> of `make oscillators`: "
+            f"each frequency over at least {math.floor(periods)} periods; swing of {y}, peak to peak, as a "
+            f"fraction of VDD, the least from the lowest VDD up; lowest VDD and swing bound as the stage states "
+            f"them (below it each VDD is measured, not judged); IDD the mean supply current, oscillating.", ""] + rows + ["", " ".join(f"![{t}]({f})" for t, f in plots)]
+
+
+def cap_table(name, cap, netlists, en):
+    """The MOS capacitor: gate area (total and per device kind) and the capacitance of the capacitor and of
+    its whole node against VDD at each corner (charge-averages over the node from 0 to VDD)."""
+    vdds = list(next(iter(cap["corners"].values())))
+    kinds = ", ".join(f"{k} {v:.2f} µm²" for k, v in cap["by_kind"].items())
+    rows = ["| | " + " | ".join(volts(v) for v in vdds) + " |", "|---|" + "---|" * len(vdds)]
+    for what, key in (("capacitor", "cap_mean_f"), (f"node {cap['node']}", "node_mean_f")):
+        for k, c in cap["corners"].items():
+            rows.append(f"| {what}, {k} | " + " | ".join(eng(c[v][key], "F") for v in vdds) + " |")
+    return ["## Capacitor", "",
+            f"MOS capacitor on node {cap['node']}: gate area {cap['area']:.2f} µm² ({kinds}). Capacitance by AC with "
+            f"{en} low (the loop open), {', '.join(netlists)} at {cap['temp_c']:g} °C, record osc/{name}_cap: the "
+            f"capacitor's devices alone and the whole node {cap['node']}, each the charge-average over "
+            f"V({cap['node']}) from 0 to VDD, against VDD.", ""] + rows
+
+
+def static_state(name, corner, c, en, y):
+    """(the enable's level, the output's level) of the Liberty's swalt_static ("!EN&!Y"): the state in which
+    the cell holds still, its operating point measured by the characterisation."""
+    st = c.get("static")
+    terms = dict((t.lstrip("!"), 0 if t.startswith("!") else 1) for t in (st or "").split("&") if t)
+    if st is None or sorted(terms) != sorted([en, y]) or len(terms) != len(st.split("&")):
+        raise ValueError(f"{corner}: {name}: swalt_static {st!r} is not the state of {en} and {y}")
+    return terms[en], terms[y]
+
+
+def static_table(name, libs, en, y, off):
+    """At every Liberty corner: the enable's capacitance, the output's level stopped (its stated swing where
+    it is reduced there) and the leakage of that state; the reason each file gives for dont_use, once."""
+    rows = [f"| corner | {en} capacitance | {y} at {en} = 0 | leakage ({en} = 0) |", "|---|---|---|---|"]
+    reasons = set()
+    for corner, lib in libs.items():
+        c = lib["cells"][name]
+        if c["arcs"] or not c["dont_use"] or c["noswitch"] is None:
+            raise ValueError(f"{corner}: {name} is not dont_use with a reason and no arcs: an oscillator's output "
+                             f"is an unclocked source")
+        reasons.add(c["noswitch"])
+        ven, vy = static_state(name, corner, c, en, y)
+        if (ven, vy) != (0, off):
+            raise ValueError(f"{corner}: {name}: swalt_static {c['static']!r}; the schematic holds {y} = {off} "
+                             f"with {en} = 0")
+        lk = [v for w, v in c["leakage"] if w == f"!{en}"]
+        if len(lk) != 1:
+            raise ValueError(f"{corner}: {name} has {len(lk)} leakage_power groups when '!{en}'")
+        sw = c["pins"][y]["swing"]
+        if sw is None:
+            level = f"{vy}"
+        elif sw[vy] is None or sw[1 - vy] is not None:     # low for a static 0, high for a static 1
+            raise ValueError(f"{corner}: {name}: {y} = {vy} stopped, yet its pin states the swing {sw}")
+        else:
+            level = f"0 (at most {pct(sw[0])} % of VDD)" if vy == 0 else f"1 (at least {pct(sw[1])} % of VDD)"
+        rows.append(f"| {corner} | {eng(c['pins'][en]['cap'], 'F')} | {level} | {eng(lk[0], 'W')} |")
+    if len(reasons) != 1:
+        raise ValueError(f"{name}: the Liberty corners give different reasons for dont_use: {sorted(reasons)}")
+    return [f"## Input capacitance and leakage, {en} = 0", "",
+            f"Per Liberty corner (views/lib); dont_use at each, swalt_noswitch \"{reasons.pop()}\".", ""] + rows
+
+
+def osc_page(name, notes, en, y, cdl, sch, libs, lib_corner, lef, width, height, site, osc, cap, netlists, plots):
+    for corner, lib in libs.items():
+        pins = lib["cells"][name]["pins"]
+        got = ({p for p, v in pins.items() if v["direction"] == "input"},
+               {p for p, v in pins.items() if v["direction"] == "output"})
+        if got != ({en}, {y}):
+            raise ValueError(f"{corner}: {name} has inputs {sorted(got[0])}, outputs {sorted(got[1])}; the table: "
+                             f"enable {en}, output {y}")
+    lines = osc_header(name, notes, en, y, cdl, sch, libs[lib_corner], lef, width, height, site) + [""]
+    lines += osc_table(name, osc, netlists, plots, y) + [""]
+    if cap is not None:
+        cap_nets = [n for n in netlists if n == cap["netlist"]]
+        if not cap_nets:
+            raise ValueError(f"{name}: the capacitor's record read {cap['netlist']}, the oscillator's {netlists}")
+        lines += cap_table(name, cap, cap_nets, en) + [""]
+    lines += static_table(name, libs, en, y, sch["output_off"])
     return "\n".join(lines) + "\n"

@@ -111,3 +111,62 @@ def delay(name, libs, corners, path):
     ax.set_title(f"{name}: delay at each table's point")
     ax.legend(loc="best", frameon=False)
     _save(fig, path)
+
+
+def _vdd_axis(ax, vdds):
+    """VDD on a log axis (the oscillators run from tens of mV to 1.8 V), ticks at a few grid points."""
+    ax.set_xscale("log")
+    lo, hi = min(vdds), max(vdds)
+    ax.set_xlim(lo / 1.25, hi * 1.25)
+    ticks = [v for v in (0.05, 0.1, 0.2, 0.5, 1.0, 2.0) if lo / 1.25 <= v <= hi * 1.25]
+    ax.set_xticks(ticks, [f"{v:g}" for v in ticks])
+    ax.minorticks_off()
+    ax.set_xlabel("VDD (V)")
+
+
+def frequency(name, osc, path):
+    """Frequency against VDD, one line a corner (log-log); the stated lowest VDD circled; a VDD that does
+    not oscillate an x on the bottom edge."""
+    fig, ax = _figure()
+    fs = [p["freq_hz"] for d in osc.values() for p in d["points"] if p["oscillates"]]
+    # whole decades, the least frequency clear of the bottom edge, where the x marks sit
+    lo, hi = math.floor(math.log10(min(fs) / 2)), math.ceil(math.log10(max(fs)))
+    bottom = 10.0 ** lo
+    for corner, d in osc.items():
+        color, mark = STYLE.get(corner, ("black", "."))
+        pts = [p for p in d["points"] if p["oscillates"]]
+        ax.plot([p["vdd_v"] for p in pts], [p["freq_hz"] for p in pts], color=color, marker=mark, ms=2,
+                label=corner)
+        low = next(p for p in pts if p["vdd_v"] == d["lowest"])
+        ax.plot([low["vdd_v"]], [low["freq_hz"]], ls="none", marker="o", ms=6, mfc="none", color=color)
+        dead = [p["vdd_v"] for p in d["points"] if not p["oscillates"]]
+        if dead:
+            ax.plot(dead, [bottom] * len(dead), ls="none", marker="x", ms=3, color=color, clip_on=False)
+    _vdd_axis(ax, [p["vdd_v"] for d in osc.values() for p in d["points"]])
+    ax.set_yscale("log")
+    ax.set_ylim(bottom, 10.0 ** max(hi, lo + 1))
+    ax.yaxis.set_major_formatter(ticker.EngFormatter(unit="Hz"))
+    ax.set_ylabel("frequency")
+    ax.set_title(f"{name}: frequency (o lowest VDD, x none)")
+    ax.legend(loc="upper left", frameon=False)
+    _save(fig, path)
+
+
+def swing(name, osc, path):
+    """Swing (peak to peak, % of VDD) against VDD, one line a corner; the stated lowest VDD circled, each
+    corner's stated bound dashed."""
+    fig, ax = _figure()
+    for corner, d in osc.items():
+        color, mark = STYLE.get(corner, ("black", "."))
+        pts = [p for p in d["points"] if p["oscillates"]]
+        ax.plot([p["vdd_v"] for p in pts], [100 * p["swing_frac"] for p in pts], color=color, marker=mark, ms=2,
+                label=corner)
+        low = next(p for p in pts if p["vdd_v"] == d["lowest"])
+        ax.plot([low["vdd_v"]], [100 * low["swing_frac"]], ls="none", marker="o", ms=6, mfc="none", color=color)
+        ax.axhline(100 * d["bound"], color=color, lw=0.6, ls="--")
+    _vdd_axis(ax, [p["vdd_v"] for d in osc.values() for p in d["points"]])
+    ax.set_ylim(0, 105)
+    ax.set_ylabel("swing (% of VDD)")
+    ax.set_title(f"{name}: swing (o lowest VDD, -- bound)")
+    ax.legend(loc="lower right", frameon=False)
+    _save(fig, path)

@@ -24,7 +24,7 @@ from tools import write_gds as tools_write_gds
 # GDS layer/datatype, as in $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp and Magic's
 # cifoutput style gdsii (sky130A.tech: LITXT 67/5 takes the locali labels, LIPIN 67/16 the port boxes).
 GDS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
-       "mcon": (67, 44), "met1": (68, 20), "nsdm": (93, 44), "psdm": (94, 20)}
+       "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20)}
 # Texts that name a net, by the conductor they sit on (pin datatypes too, in case a writer puts texts there).
 LABELS = {"li1": [(67, 5), (67, 16)], "met1": [(68, 5), (68, 16)]}
 KINDS = ("gate", "n diffusion", "p diffusion", "tap")
@@ -42,10 +42,12 @@ def layout_contacts(gds, cell):
     # poly splits diff into source and drain: only diff outside the gate conducts from a cut
     sd = L["diff"] - L["poly"]
     l2n.register(sd, "sd")
-    conductors = [sd, L["tap"], L["poly"], L["licon"], L["li1"], L["mcon"], L["met1"]]
+    # (met2 joins the parts of a cell drawn in parts: generator/src/parts.cpp)
+    conductors = [sd, L["tap"], L["poly"], L["licon"], L["li1"], L["mcon"], L["met1"], L["via1"], L["met2"]]
     for r in conductors:
         l2n.connect(r)  # touching shapes of one layer are one conductor (Magic writes li1 as abutting boxes)
-    for a, b in (("li1", "licon"), ("licon", "tap"), ("licon", "poly"), ("li1", "mcon"), ("mcon", "met1")):
+    for a, b in (("li1", "licon"), ("licon", "tap"), ("licon", "poly"), ("li1", "mcon"), ("mcon", "met1"),
+                 ("met1", "via1"), ("via1", "met2")):
         l2n.connect(L[a], L[b])
     l2n.connect(L["licon"], sd)
     texts = []

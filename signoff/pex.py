@@ -23,6 +23,10 @@ Tool facts (Magic 8.3.629, sky130A), seen here:
   netlist `C A VNB` 0.08027 or 0.08026 fF, from run to run in one folder. So the recipe sorts them
   (sort_ext_caps) and runs extresist again in a new Magic run: every netlist then the same in every run
   and folder, and our eight logic cells' byte for byte those the one-run recipe wrote before it (7e3b392).
+  The numbers of the resistor networks' sub-nodes (N.t<k>) still follow the folder's path length on the
+  oscillators: swalt_relosc extracted under a folder of 62 characters or fewer gave sign-off's names, under
+  64 or more `VPWR.t10` for `VPWR.t9`, the same lines otherwise (a session's scratch runs; the control of
+  tests/test_oscillators.py's layout fault compares up to these numbers).
 - extresist adds each coupling capacitance to both of its nodes (ResOpt_Signal, set on every run; no
   extresist, extract or ext2spice option turns it off) and spreads that sum over the net's resistor
   nodes as capacitors to the substrate node, while ext2spice keeps the net's own substrate capacitance

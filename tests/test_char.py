@@ -30,6 +30,7 @@ VIEWLIB = ROOT / "views" / "lib"
 IN, OUT = 0.99, 1.01
 TABLE = celltable.load()
 LOGIC = [n for n, c in TABLE.items() if c.logic]
+OSC = [n for n, c in TABLE.items() if c.oscillator]
 
 
 def fake_cell(functions, inputs):
@@ -44,8 +45,32 @@ def test_table_holds_every_drawn_cell():
     assert sorted(TABLE) == sorted(f"swalt_{c}" for c in drawn)
     want = {"swalt_inv_1": {"Y": "!A"}, "swalt_buf_2": {"X": "A"}, "swalt_nand2_1": {"Y": "!(A&B)"},
             "swalt_nor2_1": {"Y": "!(A|B)"}, "swalt_tist_k5": {"X": "A"}, "swalt_tist_k1": {"X": "A"},
-            "swalt_tist_k1o5": {"X": "A"}, "swalt_st6": {"Y": "!A"}, "swalt_tap": {}}
+            "swalt_tist_k1o5": {"X": "A"}, "swalt_st6": {"Y": "!A"}, "swalt_tap": {}, "swalt_ring": {},
+            "swalt_relosc": {}}
     assert {n: c.functions for n, c in TABLE.items()} == want
+    assert sorted(n for n, c in TABLE.items() if c.oscillator) == ["swalt_relosc", "swalt_ring"]
+
+
+def test_the_oscillators_in_the_table():
+    """The two oscillators of use case 2: an enable EN, an output Y with no function, static at EN = 0 with
+    Y = 0 (the CDLs' own comments: EN low holds every node at a rail); the relaxation oscillator cites the
+    paper by its title and section. No logic (no arcs, no function); make lists them apart."""
+    import subprocess
+    for name in ("swalt_ring", "swalt_relosc"):
+        c = TABLE[name]
+        assert c.oscillator and not c.logic and c.kind == "oscillator", name
+        assert (c.enable, c.inputs, c.outputs, c.functions) == ("EN", ["EN"], ["Y"], {}), name
+        assert (c.static, c.static_output, c.static_when()) == ({"EN": 0}, {"Y": 0}, "!EN"), name
+        assert char.arcs(c) == [], name
+    assert "three-inverter Schmitt trigger paper (Section IV, Fig. 14)" in TABLE["swalt_relosc"].notes
+    assert not any(c.oscillator for n, c in TABLE.items() if n not in ("swalt_ring", "swalt_relosc"))
+    run = lambda w: subprocess.run([sys.executable, str(CHAR / "celltable.py"), w], capture_output=True,  # noqa: E731
+                                   text=True)
+    assert run("oscillator").stdout.split() == ["swalt_ring", "swalt_relosc"]
+    assert run("logic").stdout.split() == LOGIC and "swalt_ring" not in LOGIC
+    assert run("all").stdout.split() == list(TABLE)
+    p = run("oscilator")
+    assert p.returncode and "logic, oscillator or all" in p.stderr
 
 
 @pytest.mark.parametrize("text,err", (
@@ -57,6 +82,42 @@ def test_table_holds_every_drawn_cell():
 ))
 def test_broken_table_is_refused(tmp_path, text, err):
     (tmp_path / "cells.toml").write_text(text)
+    with pytest.raises(celltable.TableError, match=re.escape(err)):
+        celltable.load(tmp_path / "cells.toml", ROOT / "cells")
+
+
+OSC_ENTRY = ('[swalt_ring]\nkind = "oscillator"\nenable = "EN"\noutput = "Y"\nstatic = { EN = 0 }\n'
+             'static_output = { Y = 0 }\n')
+
+
+@pytest.mark.parametrize("edit,err", (
+    (lambda t: t, None),                                                         # the control: it loads
+    (lambda t: t.replace('"oscillator"', '"oscilator"'), "kind 'oscilator', not one of"),
+    (lambda t: t.replace('enable = "EN"\n', ""), "an oscillator needs ['enable']"),
+    (lambda t: t.replace('static_output = { Y = 0 }\n', ""), "an oscillator needs ['static_output']"),
+    (lambda t: t + 'outputs = { Y = "!EN" }\n', "an oscillator's output has no function"),
+    (lambda t: t.replace('output = "Y"', 'output = "Z"'), "output 'Z' is no signal pin"),
+    (lambda t: t.replace('enable = "EN"', 'enable = "VPWR"'), "enable 'VPWR' is no signal pin"),
+    (lambda t: t.replace('enable = "EN"', 'enable = "Y"'), "the enable Y cannot be the output"),
+    (lambda t: t.replace("static = { EN = 0 }", "static = {}"), "does not set the enable EN"),
+    (lambda t: t.replace("static = { EN = 0 }", "static = { EN = 2 }"), "is not a table of pins at 0 or 1"),
+    (lambda t: t.replace("static = { EN = 0 }", "static = { EN = true }"), "is not a table of pins at 0 or 1"),
+    (lambda t: t.replace("static = { EN = 0 }", "static = { EN = 0, Y = 0 }"), "must set every input ['EN']"),
+    (lambda t: t.replace("static_output = { Y = 0 }", "static_output = { EN = 0 }"), "must set the output Y alone"),
+    (lambda t: t.replace("static_output = { Y = 0 }", "static_output = { Y = 0, EN = 0 }"), "must set the output Y"),
+    (lambda t: t.replace("static_output = { Y = 0 }", 'static_output = "Y=0"'), "is not a table of pins"),
+    (lambda t: '[swalt_inv_1]\noutputs = { Y = "!A" }\nenable = "A"\n', "belong to an oscillator"),
+), ids=("control", "kind", "no enable", "no static_output", "a function", "output no pin", "enable a supply",
+        "enable the output", "static empty", "static 2", "static true", "static names the output",
+        "static_output the enable", "static_output two pins", "static_output text", "logic cell with enable"))
+def test_broken_oscillator_entry_is_refused(tmp_path, edit, err):
+    """An oscillator's entry: every key, pins of the CDL, the static state on every input and the output alone,
+    levels 0 or 1; a logic cell carries none of them. The unedited entry loads (the control)."""
+    (tmp_path / "cells.toml").write_text(edit(OSC_ENTRY))
+    if err is None:
+        c = celltable.load(tmp_path / "cells.toml", ROOT / "cells")["swalt_ring"]
+        assert c.oscillator and c.static == {"EN": 0} and c.static_output == {"Y": 0}
+        return
     with pytest.raises(celltable.TableError, match=re.escape(err)):
         celltable.load(tmp_path / "cells.toml", ROOT / "cells")
 
@@ -435,6 +496,167 @@ def test_leakage_at_the_wrong_level():
         char.leakage(res, _dut(cell), switches=True)
 
 
+# ---------------------------------------------------------------- an oscillator's static state, on numbers
+@pytest.mark.parametrize("frac,want", ((0.099, None), (0.101, 11), (0.1999, 20), (0.2001, "error")))
+@pytest.mark.parametrize("sign", (+1, -1))        # inside the supply / beyond the rail
+@pytest.mark.parametrize("level", (0, 1))
+def test_oscillator_static_level_bands(level, sign, frac, want):
+    """The static output within 10 % of VDD of its rail states nothing; within 20 % the distance rounded up to
+    whole percent (swalt_swing_low 0.11 for a static 0, swalt_swing_high 0.89 for a 1); past 20 % the cell does
+    not hold still there: an error. Either side of the rail."""
+    y = level * VDD + (-1 if level else 1) * sign * frac * VDD
+    if want == "error":
+        with pytest.raises(CharError, match="does not hold still"):
+            char.osc_static_level(y, level, VDD)
+        return
+    got = char.osc_static_level(y, level, VDD)
+    assert got == (None if want is None else (100 - want) / 100 if level else want / 100), (y, got)
+
+
+@pytest.mark.parametrize("level,y,want", ((0, 0.007868, 0.14), (0, 0.006069, 0.11), (1, 0.06 - 0.007868, 0.86),
+                                          (1, 0.06 - 0.006069, 0.89)))
+def test_oscillator_static_level_rounds_away_from_the_rail(level, y, want):
+    """Static outputs at 60 mV like the extracted cells' (10-14 % of VDD from 0 V): the statement is one the
+    cell meets, never closer to the rail than the level."""
+    got = char.osc_static_level(y, level, 0.06)
+    assert got == want and (y <= got * 0.06 if level == 0 else y >= got * 0.06)
+
+
+def _osc_charge(phase, drift=(0.0, 0.0), period=0.7e-9, mean=-5.4e-15, amp=0.12e-15, q_end=0.04e-15, step=2e-12):
+    """A capacitance run as the deck writes it (ngspice's integ of the source current: negative while it
+    delivers): the enable rises at 0.1 ns over 0.25 ns, held 40 ns, falls, held 40 ns; the charge swings about
+    `mean` with the output's period, plus a constant current's (drift[0] high, drift[1] low)."""
+    import math as m
+    t0, r, hold = 0.1e-9, 0.25e-9, 40e-9
+    t1 = t0 + r + hold
+    tend = t1 + r + hold
+    ts = [k * step for k in range(round(tend / step) + 1)]
+
+    def q(t):
+        if t < t0:
+            base = 0.0
+        elif t < t0 + r:
+            base = mean * (t - t0) / r
+        elif t < t1:
+            base = mean + amp * m.sin(2 * m.pi * (t - t0 - r) / period + phase)
+        elif t < t1 + r:
+            base = mean + (q_end - mean) * (t - t1) / r
+        else:
+            base = q_end
+        return base + drift[0] * min(max(t - t0, 0.0), t1 - t0) + drift[1] * max(t - t1, 0.0)
+    y = [1.8 if t0 + r <= t < t1 and m.sin(2 * m.pi * (t - t0 - r) / period + phase) > 0 else 0.0 for t in ts]
+    return ts, [q(t) for t in ts], y, (t0, t0 + r, t1, t1 + r, tend, hold)
+
+
+@pytest.mark.parametrize("drift", ((0.0, 0.0), (1.5e-10, 0.0), (0.0, -1.5e-10), (-2e-11, 3e-11)),
+                         ids=("none", "input high", "input low", "both"))
+@pytest.mark.parametrize("phase", (0.0, 1.1, 2.9, 4.4))
+def test_oscillator_capacitance_from_the_charge(phase, drift):
+    """osc_caps on a charge written out as the deck writes it: the oscillating state over whole periods
+    (whatever the phase at the window's ends) and a constant current taken out (it is no charge between the
+    states), so rise = the mean's and fall = the mean's less the static end's, to 1e-3."""
+    t, q, y, times = _osc_charge(phase, drift)
+    rise, fall = char.osc_caps(t, q, y, *times, 1.8)
+    assert rise == pytest.approx(5.4e-15 / 1.8 / 1e-12, rel=1e-3)
+    assert fall == pytest.approx((5.4e-15 + 0.04e-15) / 1.8 / 1e-12, rel=1e-3)
+
+
+def test_oscillator_charge_read(tmp_path):
+    """The deck's charge file: missing, or cut short, is an error (never a figure)."""
+    with pytest.raises(CharError, match="wrote no charge"):
+        char.read_charge(tmp_path / "q.txt")
+    (tmp_path / "q.txt").write_text("time q v(out)\n" + "".join(f"{k}e-12 0 0\n" for k in range(50)))
+    with pytest.raises(CharError, match="did not write its charge whole"):
+        char.read_charge(tmp_path / "q.txt")
+    (tmp_path / "q.txt").write_text("time q v(out)\n" + "".join(f"{k}e-12 0 0\n" for k in range(200)))
+    assert len(char.read_charge(tmp_path / "q.txt")[0]) == 200
+
+
+def _osc_fragment(swing=None, leakage=None):
+    """A fragment of an oscillator as char.py writes it (figures made up: the writer's format is tested)."""
+    return dict(cell="swalt_ring", corner="tt_025C_0v06", kind="oscillator", switches=False, reason=char.OSC_REASON,
+                enable="EN", static={"EN": 0}, static_output={"Y": 0}, static_when="!EN", static_level=0.0079,
+                static_swing=swing, inputs=["EN"], outputs=["Y"], functions={}, stated_swing={}, too_slow=False,
+                leakage=leakage or {"!EN": 2.3e-6}, caps={"EN": [0.0038, 0.0037]}, width_um=5.98,
+                footprint="swalt_ring", pg=["VGND", "VNB", "VPB", "VPWR"], netlist="swalt_ring.pex.spice",
+                timing=[], limits={}, loads={})
+
+
+SCALE = {"reference": "tt_025C_1v80", "tt_025C_1v80": {"i_drive_a": 1e-4}, "tt_025C_0v06": {"i_drive_a": 1e-12},
+         "raw": 2.5e8, "scale": 5e8}
+
+
+@pytest.mark.parametrize("swing", (None, 0.14), ids=("full swing", "stated level"))
+def test_writer_of_an_oscillator(tmp_path, swing):
+    """An oscillator: dont_use with its reason, swalt_static (declared) naming the static inputs and output
+    level, one leakage when (the static state), cell_leakage_power that figure, the enable's capacitance, an
+    output with no function and no timing; swalt_swing_low on it only where its static level needs one (then
+    declared, and the header says what it means). The header's paragraph adds no band ("N % of VDD") to
+    those the operating range states, which func.py reads."""
+    import func
+    import libwrite
+    tm = char.Times(5e8)
+    f = _osc_fragment(swing)
+    text = libwrite.header("tt_025C_0v06", ["x.pex.spice"], tm, SCALE, (), (), [f]) + \
+        libwrite.osc_cell(f, 4.08, tm) + "\n}\n"
+    (g,) = libparse.parse(text).groups
+    (cell,) = g.find("cell")
+    assert (cell.attr("dont_use"), cell.attr("swalt_noswitch"), cell.attr("swalt_static")) == \
+        ("true", char.OSC_REASON, "!EN&!Y")
+    (lk,) = cell.find("leakage_power")
+    assert lk.attr("when") == "!EN" and float(lk.attr("value")) == float(cell.attr("cell_leakage_power")) == 2.3e-6
+    (en,) = cell.find("pin", "EN")
+    assert (en.attr("rise_capacitance"), en.attr("fall_capacitance"), en.attr("capacitance")) == \
+        ("0.0038", "0.0037", "0.00375")
+    (y,) = cell.find("pin", "Y")
+    assert y.attr("direction") == "output" and attr(y, "function") is None
+    assert not y.find("timing") and not y.find("internal_power") and attr(y, "max_capacitance") is None
+    defines = [a for n, a in g.attrs if n == "define"]
+    assert ["swalt_static", "cell", "string"] in defines
+    assert attr(y, "swalt_swing_low") == (None if swing is None else "0.14") and attr(y, "swalt_swing_high") is None
+    assert (["swalt_swing_low", "pin", "float"] in defines) == (swing is not None)
+    flat = re.sub(r"\n \*\s+", " ", text)
+    assert "the output is an unclocked source: no function and no timing arcs" in flat
+    assert "no leakage" in flat and ("swalt_swing_low (a static 0)" in flat) == (swing is not None)
+    plain = libwrite.header("tt_025C_0v06", ["x.pex.spice"], tm, SCALE, (), ()) + "library (x) { }\n"
+    (tmp_path / "a.lib").write_text(text)
+    (tmp_path / "b.lib").write_text(plain)
+    assert func.stated_bands(tmp_path / "a.lib") == func.stated_bands(tmp_path / "b.lib")
+    assert libwrite.osc_text([]) == "" and "Oscillators" not in plain
+
+
+def test_writer_refuses_an_oscillator_leakage_beyond_its_static_state():
+    import libwrite
+    with pytest.raises(CharError, match="an oscillator states its static state's alone"):
+        libwrite.osc_cell(_osc_fragment(leakage={"!EN": 2.3e-6, "EN": 1e-3}), 4.08, char.Times(5e8))
+
+
+def test_writer_refuses_a_stale_oscillator_fragment(tmp_path):
+    """A fragment made with another static state than the table's, or of a logic cell's kind, or at another
+    time scale, is refused: characterise it again."""
+    import libwrite
+    frags = tmp_path / "frags"
+    frags.mkdir()
+    for name in LOGIC:
+        (frags / f"{name}.json").write_text((ROOT / "build" / "char" / "cells" / "tt_025C_0v06" /
+                                             f"{name}.json").read_text())
+    scale = tmp_path / "scale.json"
+    scale.write_text(json.dumps(dict(SCALE, corner="tt_025C_0v06")))
+    good = dict(_osc_fragment(), time_scale=5e8)
+    for name in ("swalt_ring", "swalt_relosc"):
+        (frags / f"{name}.json").write_text(json.dumps(dict(good, cell=name, footprint=name)))
+    text = libwrite.liberty("tt_025C_0v06", frags, ROOT / "build" / "cells", scale)[0]
+    assert text.count("swalt_static : ") == 2
+    for bad, err in ((dict(good, static={"EN": 1}), "another static state"), (dict(good, kind=None), "not the oscillator"),
+                     (dict(good, time_scale=2e7), "time scale")):
+        (frags / "swalt_ring.json").write_text(json.dumps(bad))
+        with pytest.raises(CharError, match=err):
+            libwrite.liberty("tt_025C_0v06", frags, ROOT / "build" / "cells", scale)
+    (frags / "swalt_ring.json").unlink()
+    with pytest.raises(CharError, match="swalt_ring.json missing"):
+        libwrite.liberty("tt_025C_0v06", frags, ROOT / "build" / "cells", scale)
+
+
 # ---------------------------------------------------------------- what make measured
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", LOGIC)
@@ -481,8 +703,45 @@ def test_every_cell_is_shipped_timed_or_stated(corner):
             assert stated == ([f"{v:g}" for v in want] if want else [None, None]), (name, pin.args[0], stated)
     assert attr(cells["swalt_tap"], "dont_use") == "true" and not cells["swalt_tap"].find("pin")
     defines = [a for n, a in g.attrs if n == "define" and a[0].startswith("swalt_swing")]
+    osc_swing = any(o["static_swing"] is not None for o in fresh["oscillators"].values())
     assert defines == ([["swalt_swing_low", "pin", "float"], ["swalt_swing_high", "pin", "float"]]
-                       if fresh["swing"] else []), defines
+                       if fresh["swing"] or osc_swing else []), defines
+    assert sorted(fresh["oscillators"]) == sorted(OSC)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", ("swalt_ring", "swalt_relosc"))
+def test_oscillator_record_and_view(corner, cell):
+    """make's charcell item of an oscillator, and what the committed file ships of it: dont_use with the
+    oscillator's reason, swalt_static at EN = 0 with Y = 0, no timing, no internal power, no function, one
+    leakage state (the static one, also the cell's leakage), the enable's capacitance (a few fF: rise and fall
+    differ by the slow settling of the node between the NAND's series devices, which EN gates), the static
+    level within 10 % of VDD of 0 V at the block corners (stated where it is not), each figure the record's
+    (to libcmp's 1 %)."""
+    r = rec("charcell", f"{corner}.{cell}")
+    assert r.passed and r.data["kind"] == "oscillator" and r.data["reason"] == char.OSC_REASON
+    frag = json.loads((ROOT / "build" / "char" / "cells" / corner / f"{cell}.json").read_text())
+    vdd = frag["vdd"]
+    assert frag["static_when"] == "!EN" and list(frag["leakage"]) == ["!EN"] and frag["leakage"]["!EN"] > 0
+    assert frag["static_swing"] == char.osc_static_level(frag["static_level"], 0, vdd)
+    if corner in BLOCK:
+        assert frag["static_swing"] is None and abs(frag["static_level"]) <= 0.10 * vdd, frag["static_level"]
+    rise, fall = frag["caps"]["EN"]
+    assert 0.001 < rise < 0.02 and 0.001 < fall < 0.02, (rise, fall)
+    g, cells = _cells(corner)
+    c = cells[cell]
+    assert (c.attr("dont_use"), c.attr("swalt_noswitch"), c.attr("swalt_static")) == ("true", char.OSC_REASON, "!EN&!Y")
+    assert not [g for p in c.find("pin") for g in p.find("timing") + p.find("internal_power")], cell
+    (lk,) = c.find("leakage_power")
+    assert lk.attr("when") == "!EN" and lk.attr("value") == c.attr("cell_leakage_power")
+    assert float(lk.attr("value")) == pytest.approx(frag["leakage"]["!EN"], rel=0.01)
+    (en,) = c.find("pin", "EN")
+    assert [float(en.attr(a)) for a in ("rise_capacitance", "fall_capacitance")] == pytest.approx([rise, fall], rel=0.01)
+    (y,) = c.find("pin", "Y")
+    assert y.attr("direction") == "output" and attr(y, "function") is None and attr(y, "swalt_swing_high") is None
+    stated = attr(y, "swalt_swing_low")
+    assert (None if stated is None else float(stated)) == frag["static_swing"], (stated, frag["static_swing"])
+    assert rec("lib", corner).data["oscillators"][cell]["static_swing"] == frag["static_swing"]
 
 
 def test_the_schmitt_cells_that_cannot_switch_at_the_block_supplies():
@@ -692,6 +951,9 @@ def test_bad_inputs_name_the_cause(tmp_path):
     assert p.returncode and "no .subckt swalt_nand2_1" in p.stderr and not out.exists()
     p = run("swalt_tap", ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice")
     assert p.returncode and "no logic to characterise" in p.stderr and not out.exists()
+    # an oscillator on a netlist that does not hold it
+    p = run("swalt_ring", ROOT / "build" / "signoff" / "swalt_inv_1.pex.spice")
+    assert p.returncode and "no .subckt swalt_ring" in p.stderr and not out.exists()
     # a time scale of another corner, and none at all
     other = tmp_path / "other.json"
     other.write_text(json.dumps({"corner": "tt_025C_0v20", "scale": 2e7}))

@@ -97,6 +97,7 @@ def test_arc_resimulated_on_extracted_netlist(corner):
 # ---------------------------------------------------------------- (d) Verilog delays from the Liberty
 TABLE = celltable.load()
 LOGIC = [n for n, c in TABLE.items() if c.logic]
+OSC = [n for n, c in TABLE.items() if c.oscillator]
 CASES = ROOT / "tests" / "cases"
 CASE_LIB = CASES / "lib16_tt_025C_1v80.lib"     # written for the tests: tist_k5 and tist_k1 stuck
 
@@ -112,7 +113,9 @@ def test_verilog_specify_from_liberty():
     assert sorted(r.data["cells"]) == sorted(TABLE) and r.counts["modules"] == len(TABLE)
     for name, c in r.data["cells"].items():
         cell = TABLE[name]
-        if not cell.logic:
+        if cell.oscillator:
+            assert c["arcs"] == [] and c["noswitch"].startswith("oscillator:"), (name, c)
+        elif not cell.logic:
             assert c["arcs"] == [] and c["noswitch"] is None, (name, c)
         elif c["noswitch"] is None:
             got = sorted(set(re.search(r"\((\w+) => (\w+)\)", x["path"]).groups() for x in c["arcs"]))
@@ -209,6 +212,88 @@ def test_noswitch_needs_dont_use(tmp_path):
         verilog.model(bad)
 
 
+def _osc_case(tmp_path, cell, edit):
+    """The Liberty written for the tests with the oscillator `cell`'s text edited by `edit`."""
+    text = CASE_LIB.read_text()
+    a = text.index(f"  cell ({cell}) {{")
+    b = text.index("\n  cell (", a + 1) if "\n  cell (" in text[a + 1:] else text.rindex("\n}")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:a] + edit(text[a:b]) + text[b:])
+    assert bad.read_text() != text, "the damage did not apply"
+    return bad
+
+
+@pytest.mark.parametrize("edit,want", [
+    (lambda t: t.replace("      direction : output;\n", '      direction : output;\n      timing () {\n'
+                         '        related_pin : "EN";\n        cell_rise (del_5x5) { values ("0.1, 0.1, 0.1, 0.1, 0.1", '
+                         '"0.1, 0.1, 0.1, 0.1, 0.1", "0.1, 0.1, 0.1, 0.1, 0.1", "0.1, 0.1, 0.1, 0.1, 0.1", '
+                         '"0.1, 0.1, 0.1, 0.1, 0.1"); }\n        cell_fall (del_5x5) { values ("0.1, 0.1, 0.1, 0.1, 0.1", '
+                         '"0.1, 0.1, 0.1, 0.1, 0.1", "0.1, 0.1, 0.1, 0.1, 0.1", "0.1, 0.1, 0.1, 0.1, 0.1", '
+                         '"0.1, 0.1, 0.1, 0.1, 0.1"); }\n      }\n'), "swalt_ring is an oscillator, yet timing groups"),
+    (lambda t: t.replace("    dont_use : true;\n", ""), "dont_use : true and a swalt_noswitch reason"),
+    (lambda t: t.replace('"oscillator: an', '"stuck: an'), "a swalt_noswitch reason starting 'oscillator:'"),
+    (lambda t: t.replace("      direction : output;\n", '      direction : output;\n      function : "EN";\n'),
+     "swalt_ring is an oscillator, yet its output has a function"),
+], ids=["an arc", "no dont_use", "another reason", "a function"])
+def test_models_refuse_a_misstated_oscillator(tmp_path, edit, want):
+    """An oscillator in the Liberty has no arcs, is dont_use with a reason starting 'oscillator:' and its output
+    no function: each misstatement stops the models (and the check) naming the ring alone; the unedited case
+    file makes them."""
+    assert "module swalt_ring " in verilog.model(CASE_LIB)
+    bad = _osc_case(tmp_path, "swalt_ring", edit)
+    with pytest.raises(verilog.VerilogError, match=re.escape(want)) as e:
+        verilog.model(bad)
+    assert "swalt_relosc" not in str(e.value)
+
+
+def test_specify_added_to_an_oscillator_is_caught(tmp_path, case_model):
+    """An oscillator's model has no specify block: one path added is an arc the Liberty does not have."""
+    text = case_model.read_text()
+    a = text.index("module swalt_ring ")
+    assert "specify" not in re.sub(r"//[^\n]*", "", text[a:text.index("endmodule", a)])
+    at = text.index("    reg osc;\n", a)
+    bad = tmp_path / "bad.v"
+    bad.write_text(text[:at] + "    specify\n        (EN => Y) = (0.300, 0.300);\n    endspecify\n" + text[at:])
+    errs = verilog.check(CASE_LIB, bad)
+    assert len(errs) == 1 and "swalt_ring: specify path EN => Y" in errs[0] and "no such arc" in errs[0], errs
+
+
+def _osc_tb(tmp_path, v, cell, half=None, steps=()):
+    """Icarus on `cell`'s model: EN through `steps` [(EN value, ns held)], Y printed at every change."""
+    par = f" #(.HALF_PERIOD_NS({half}))" if half is not None else ""
+    body = "".join(f"        en = 1'b{x}; #{t};\n" for x, t in steps)
+    (tmp_path / "tb.v").write_text(
+        "`timescale 1ns / 1ps\nmodule tb;\n    reg en;\n    wire y;\n"
+        f"    {cell}{par} dut (.EN(en), .Y(y));\n    always @(y) $display(\"%0t %b %b\", $realtime, en, y);\n"
+        f"    initial begin\n{body}        $finish;\n    end\nendmodule\n")
+    subprocess.run(["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", str(v)], cwd=tmp_path, check=True)
+    out = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    return [(int(t), e, y) for t, e, y in re.findall(r"^(\d+) (\S) (\S)$", out, re.M)]
+
+
+@pytest.mark.parametrize("cell", ("swalt_ring", "swalt_relosc"))
+@pytest.mark.parametrize("half", (None, 0.25), ids=("default", "set"))
+def test_oscillator_model_behaves(tmp_path, cell, half):
+    """The committed model: EN = 0 gives Y = 0 (the table's static level); EN = 1 toggles Y every
+    HALF_PERIOD_NS (1 ns unless set; set here to 0.25 ns), from 0; EN back to 0 gives Y = 0 at once, a toggle
+    never lands after it; EN = X gives Y = X. No specify path."""
+    h = 1.0 if half is None else half
+    ps = round(h * 1000)
+    steps = [("0", 5), ("1", 3.6 * h), ("0", 3), ("x", 2), ("1", 2.2 * h), ("0", 1)]
+    got = _osc_tb(tmp_path, VIEWV, cell, half, steps)
+    t_on = 5000
+    t_off = t_on + round(3.6 * h * 1000)
+    want = [(0, "0", "0")] + [(t_on + k * ps, "1", "01"[k % 2]) for k in range(1, 4)] + [(t_off, "0", "0")]
+    t_x = t_off + 3000
+    t_on2 = t_x + 2000
+    want += [(t_x, "x", "x"), (t_on2, "1", "0")] + [(t_on2 + k * ps, "1", "01"[k % 2]) for k in range(1, 3)]
+    assert got == want, got
+    text = VIEWV.read_text()
+    a = text.index(f"module {cell} ")
+    assert "specify" not in re.sub(r"//[^\n]*", "", text[a:text.index("endmodule", a)])
+    assert f"no timing arcs" in text[text.rindex("\n// ", 0, a) - 2000:a]
+
+
 def _xor_case(tmp_path):
     """A table, CDL and Liberty of an XOR cell (not in the library): each arc has two sensitising states,
     so its timing groups carry `when`, and its models state-dependent paths."""
@@ -279,6 +364,9 @@ def test_committed_models_compile_and_follow_the_table(tmp_path, defines):
     assert p.returncode == 0, p.stdout + p.stderr
     if defines:
         return
+    for name in OSC:
+        got = func.osc_model(VIEWV, TABLE[name], tmp_path / name)
+        assert func.gate_osc_model(TABLE[name], got) == [] and got["half_period_ns"] == verilog.OSC_HALF_PERIOD_NS
     for name in LOGIC:
         cell = TABLE[name]
         got = func.model_outputs(VIEWV, cell, tmp_path / name, func.gray_cycle(len(cell.inputs)))
@@ -373,6 +461,26 @@ def test_functional_on_extracted_netlist(cell, corner):
     for o, (lo_v, hi_v) in swing.items():
         got_lo, got_hi = r.data["swing_measured"][corner][o]
         assert got_lo <= lo_v and got_hi >= hi_v, (o, got_lo, got_hi, lo_v, hi_v)
+
+
+@pytest.mark.parametrize("cell,corner", [(c, k) for k in FUNC_CORNERS for c in OSC])
+def test_oscillator_static_state_on_extracted_netlist(cell, corner):
+    """make's func step for an oscillator: at every corner of func the committed Liberty states it (no arcs,
+    dont_use, the table's static state), the check recorded is the DC test of the static state on its
+    extracted netlist (Y within 10 % of VDD of 0 V with EN = 0, or as far as the pin states), and its model
+    in Icarus gives Y = 0 there and toggles with EN on."""
+    r = rec("func", f"{corner}.{cell}")
+    assert key(ROOT / "build" / "signoff" / f"{cell}.pex.spice") in r.inputs and key(VIEWV) in r.inputs
+    assert key(VIEWLIB / f"swalt_{corner}.lib") in r.inputs
+    assert r.verdict == "pass" and r.counts["failures"] == 0, "\n".join(r.data["report"])
+    assert r.data["run"] == [] and r.counts["corners_dc_test"] == 1 and r.data["report"][-1] == "PASS"
+    f = r.data["dc_test"][corner]["static"]
+    vdd = func.corner_spec(corner)[2]
+    _, swing = func.osc_static(VIEWLIB / f"swalt_{corner}.lib", TABLE[cell])
+    assert f["stated"] == swing.get("swalt_swing_low") and f["band"] == 0.10
+    assert abs(f["y"]) <= (f["stated"] if f["stated"] is not None else 0.10) * vdd, f
+    assert f"{corner} DC test static: at !EN Y = " in "\n".join(r.data["report"]) and "the claim stands" in r.data["report"][-2]
+    assert func.gate_osc_model(TABLE[cell], r.data["model"]) == []
 
 
 @pytest.mark.parametrize("cell", LOGIC)

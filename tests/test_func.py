@@ -683,3 +683,166 @@ def test_func_records_its_dc_test(tmp_path, monkeypatch):
     figs = r["data"]["dc_test"]["tt_025C_1v80"]["A->X"]
     assert figs["kind"] == "stuck at" and figs["from_VDD"]["leaves_at"] is None and figs["from_0"]["leaves_at"]
     assert "not_run_reason" not in r["data"]
+
+
+# ---------------------------------------------------------------- an oscillator: its static state
+OSC_CELLS = ("swalt_ring", "swalt_relosc")
+
+
+@pytest.mark.parametrize("frac,ok", ((IN, True), (OUT, False)))
+@pytest.mark.parametrize("sign", (+1, -1))        # inside the supply / beyond the rail
+@pytest.mark.parametrize("level", (0, 1))
+@pytest.mark.parametrize("stated", (None, 0.14), ids=("rule band", "stated level"))
+def test_gate_static(stated, level, sign, frac, ok):
+    """The static output within the rule's 10 % of VDD of its rail, or as far as the stated level (0.14 of VDD:
+    swalt_swing_low of a static 0, swalt_swing_high 0.86 of a static 1), either side of the rail."""
+    V = 0.06
+    dist = stated if stated is not None else 0.10
+    y = level * V + (-1 if level else 1) * sign * frac * dist * V
+    st = None if stated is None else (stated if level == 0 else 1 - stated)
+    errs = func.gate_static("c", V, level, y, 0.10, st)
+    assert (errs == []) == ok, (y, errs)
+    if not ok:
+        assert "static state: the output sits at" in errs[0]
+
+
+@pytest.mark.parametrize("got,ok", [
+    (dict(static="0", toggles=10, after="0"), True), (dict(static="0", toggles=8, after="0"), True),
+    (dict(static="0", toggles=7, after="0"), False), (dict(static="1", toggles=10, after="0"), False),
+    (dict(static="0", toggles=10, after="x"), False), (dict(static="z", toggles=10, after="0"), False)])
+def test_gate_osc_model(got, ok):
+    """The model gives the table's static level before and after the enable, and toggles at least
+    OSC_TB_TOGGLES times (8) in the 10 half periods with the enable on."""
+    assert func.OSC_TB_TOGGLES == 8 and func.OSC_TB_HALVES == 10
+    assert (func.gate_osc_model(TABLE["swalt_ring"], dict(got, half_period_ns=1.0)) == []) == ok
+
+
+def _osc_lib(tmp_path, edit, src="swalt_tt_025C_1v80.lib", cell="swalt_ring"):
+    """A copy of a committed Liberty file with the oscillator `cell`'s text edited by `edit`."""
+    text = (VIEWLIB / src).read_text()
+    a = text.index(f"  cell ({cell}) {{")
+    b = text.index("\n  cell (", a + 1) if "\n  cell (" in text[a + 1:] else text.rindex("\n}")
+    out = tmp_path / src
+    out.write_text(text[:a] + edit(text[a:b]) + text[b:])
+    return out
+
+
+def test_osc_static_read():
+    """What the committed files state of each oscillator: the table's static state, and at 60 mV the static
+    level each output states (the extracted cells' Y sits past 10 % of VDD from 0 V there)."""
+    for cell in OSC_CELLS:
+        for c in func.FUNC_CORNERS:
+            state, swing = func.osc_static(VIEWLIB / f"swalt_{c}.lib", TABLE[cell])
+            assert state == {"EN": 0, "Y": 0}
+            assert set(swing) <= {"swalt_swing_low"} and bool(swing) == (c == "tt_025C_0v06"), (c, swing)
+
+
+@pytest.mark.parametrize("edit,want", [
+    (lambda t: t.replace("    dont_use : true;\n", ""), "an oscillator is dont_use"),
+    (lambda t: t.replace('"oscillator: ', '"stuck: '), "a reason starting 'oscillator:'"),
+    (lambda t: re.sub(r'\n\s*swalt_static : "[^"]*";', "", t), "the static state is not stated"),
+    (lambda t: t.replace('swalt_static : "!EN&!Y"', 'swalt_static : "!EN"'), "fixes 2 states"),
+    (lambda t: t.replace('swalt_static : "!EN&!Y"', 'swalt_static : "EN&!Y"'), "the table's static state"),
+    (lambda t: t.replace('swalt_static : "!EN&!Y"', 'swalt_static : "!EN&Y"'), "the table's static state"),
+    (lambda t: t.replace('swalt_static : "!EN&!Y"', 'swalt_static : "!EN&!Q"'), "swalt_static '!EN&!Q'"),
+    (lambda t: t.replace("      direction : output;\n", '      direction : output;\n      function : "EN";\n'),
+     "has a function"),
+    (lambda t: t.replace("      direction : output;\n", '      direction : output;\n      timing () {\n'
+                         '        related_pin : "EN";\n      }\n'), "has timing"),
+    (lambda t: t.replace("      direction : output;\n", "      direction : output;\n      swalt_swing_high : 0.86;\n"),
+     "states swalt_swing_low alone"),
+    (lambda t: t.replace("      direction : output;\n", "      direction : output;\n      swalt_swing_low : 0.5;\n"),
+     "on its side of one half"),
+    (lambda t: t.replace("      direction : output;\n", "      direction : output;\n      swalt_swing_low : 0.1x;\n"),
+     "is no number"),
+], ids=["no dont_use", "another reason", "no swalt_static", "static of two states", "static enable on",
+        "static level 1", "static names no pin", "a function", "an arc", "the other side", "a half", "no number"])
+def test_osc_static_garbled(tmp_path, edit, want):
+    """Each way the Liberty can misstate an oscillator fails func's reading before any simulation; the
+    unedited copy (an edit that changes nothing) reads."""
+    lib = _osc_lib(tmp_path, edit)
+    assert lib.read_text() != (VIEWLIB / "swalt_tt_025C_1v80.lib").read_text(), "the damage did not apply"
+    with pytest.raises(common.CharError, match=re.escape(want)):
+        func.osc_static(lib, TABLE["swalt_ring"])
+    assert func.osc_static(_osc_lib(tmp_path, lambda t: t), TABLE["swalt_ring"])[0] == {"EN": 0, "Y": 0}
+
+
+def test_osc_static_swing_needs_the_headers_unit(tmp_path):
+    """A stated static level in a file whose header does not say the attributes are fractions of VDD fails."""
+    lib = _osc_lib(tmp_path, lambda t: t, src="swalt_tt_025C_0v06.lib")
+    assert func.osc_static(lib, TABLE["swalt_ring"])[1]
+    text = lib.read_text()
+    lib.write_text(text.replace("(fractions of VDD", "(parts"))
+    with pytest.raises(common.CharError, match="does not state swalt_swing_low/high's unit"):
+        func.osc_static(lib, TABLE["swalt_ring"])
+
+
+def test_oscillator_static_state_on_the_netlist(tmp_path):
+    """Through ngspice, the two oscillators at tt 1.8 V and 60 mV as the committed files state them: the DC
+    test of the static state stands (and the model check), the record's verdict pass with the test in
+    data['dc_test']. One cell failing leaves the other passing: the ring's Y stated at 60 mV below the
+    level it sits at (its distance from 0 V rounded down, not up) fails the ring alone."""
+    need_kit()
+    for cell in OSC_CELLS:
+        for c in ("tt_025C_1v80", "tt_025C_0v06"):
+            rc, text, fails = _func(tmp_path / cell / c, cell, c, VIEWLIB / f"swalt_{c}.lib")
+            assert rc == 0 and text.splitlines()[-1] == "PASS" and f"{c} DC test static" in text, text
+            assert "the claim stands" in text
+    (_, swing) = func.osc_static(VIEWLIB / "swalt_tt_025C_0v06.lib", TABLE["swalt_ring"])
+    low = swing["swalt_swing_low"]
+    bad = _osc_lib(tmp_path, lambda t: t.replace(f"swalt_swing_low : {low:g};", f"swalt_swing_low : {low - 0.01:g};"),
+                   src="swalt_tt_025C_0v06.lib")
+    rc, text, fails = _func(tmp_path / "bad_ring", "swalt_ring", "tt_025C_0v06", bad)
+    assert rc == 1 and fails and all("static state: the output sits at" in l for l in fails), text
+    rc, text, fails = _func(tmp_path / "bad_relosc", "swalt_relosc", "tt_025C_0v06", bad)
+    assert rc == 0 and text.splitlines()[-1] == "PASS", text
+
+
+@pytest.mark.parametrize("cell", OSC_CELLS)
+def test_oscillator_without_its_stated_level_fails_at_60_mV(tmp_path, cell):
+    """At 60 mV each oscillator's Y sits past 10 % of VDD from 0 V with EN = 0: a copy of the file without the
+    stated level claims the full swing, and the DC test contradicts it."""
+    need_kit()
+    lib = _osc_lib(tmp_path, lambda t: re.sub(r"\n\s*swalt_swing_low : [^;]*;", "", t), src="swalt_tt_025C_0v06.lib",
+                   cell=cell)
+    assert func.osc_static(lib, TABLE[cell])[1] == {}
+    rc, text, fails = _func(tmp_path, cell, "tt_025C_0v06", lib)
+    assert rc == 1 and any("not within 10% of VDD of 0" in l for l in fails), text
+
+
+def test_oscillator_func_records_its_dc_test(tmp_path, monkeypatch):
+    """Recorded (in this test's own record folder): the static DC test is the check at that corner, verdict
+    pass; an oscillator item is never 'not run' where its test ran."""
+    need_kit()
+    monkeypatch.setenv("SWALT_RECORD", str(tmp_path / "record"))
+    rc, text, fails = _func(tmp_path, "swalt_relosc", "tt_025C_1v80", VIEWLIB / "swalt_tt_025C_1v80.lib",
+                            "--record", "tt_025C_1v80.swalt_relosc")
+    assert rc == 0, text
+    r = json.loads((tmp_path / "record" / "func" / "tt_025C_1v80.swalt_relosc.json").read_text())
+    assert r["verdict"] == "pass" and r["counts"]["corners_dc_test"] == 1 and r["counts"]["corners_logic"] == 0
+    figs = r["data"]["dc_test"]["tt_025C_1v80"]["static"]
+    assert figs["kind"] == "static" and figs["state"] == "!EN" and abs(figs["y"]) <= 0.10 * 1.8
+    assert r["data"]["model"]["static"] == "0" and r["data"]["model"]["toggles"] >= 8
+    assert "not_run_reason" not in r["data"]
+
+
+@pytest.mark.parametrize("damage", ["no toggling", "no module"])
+def test_osc_model_broken(tmp_path, damage):
+    """A model that holds Y still with EN on fails the model gate; one without the module cannot run: an
+    error, never a pass."""
+    text = VIEWV.read_text()
+    a = text.index("module swalt_ring ")
+    b = text.index("endmodule", a) + len("endmodule")
+    if damage == "no toggling":
+        bad = text[:a] + text[a:b].replace("forever #(HALF_PERIOD_NS) osc = ~osc;", "forever #(HALF_PERIOD_NS) osc = osc;")
+    else:
+        bad = text[:a] + text[b:]
+    assert bad != text
+    v = tmp_path / "m.v"
+    v.write_text(bad)
+    if damage == "no toggling":
+        got = func.osc_model(v, TABLE["swalt_ring"], tmp_path / "run")
+        assert got["toggles"] == 0 and func.gate_osc_model(TABLE["swalt_ring"], got)
+    else:
+        with pytest.raises(common.CharError, match="iverilog on the model of swalt_ring"):
+            func.osc_model(v, TABLE["swalt_ring"], tmp_path / "run")

@@ -188,3 +188,31 @@ def test_rlimit_is_a_count(tmp_path):
     r = run(ROOT / "cells" / "inv_1.cdl", tmp_path / "out", RULES, "--rlimit", "1000")
     assert r.returncode == 1 and "rlimit 1000" in r.stderr
     assert not (tmp_path / "out").exists()
+
+
+# ---------------------------------------------------------------- cells drawn in parts (parts.cpp)
+PARTED = ("ring", "relosc")   # more than 6 signal nets: drawn in parts joined on met2
+
+
+def layers(path):
+    return set(re.findall(r"(?m)^<< (\w+) >>$", pathlib.Path(path).read_text()))
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_parts_only_where_the_nets_are_many(cell):
+    """A cell of more than 6 signal nets is drawn in parts and joined on met2 (via1 on each part's pin);
+    every other cell is drawn whole, with no met2, as before parts existed."""
+    r = rec("cells", f"swalt_{cell}", kit=False)
+    got = layers(output(r, f"swalt_{cell}.mag"))
+    if cell in PARTED:
+        assert {"metal2", "via1"} <= got, got
+        assert any(y[1].startswith(f"swalt_{cell}_part1: ") for y in r.data["yields"]), r.data["yields"]
+    else:
+        assert not {"metal2", "via1"} & got, got
+
+
+def test_one_group_too_large_for_a_part_is_refused(tmp_path):
+    r = run(CASES / "parts_one_group.cdl", tmp_path / "out")
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert "one channel-connected group of more than 4 fingers a row" in r.stderr, r.stderr
+    assert not (tmp_path / "out").exists()

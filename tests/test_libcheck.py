@@ -288,7 +288,8 @@ def test_every_cell_is_checked(bench):
     _, lines = run_check(lib, sims)
     for cp in p.cells:
         kinds = {"cell_rise", "rise_power", "timing_sense", "leakage"} if cp.timed else \
-            {"noswitch", "noswitch_attr", "rise_capacitance", "leakage"}
+            {"noswitch_attr", "oscillator", "rise_capacitance", "fall_capacitance", "leakage", "op_level",
+             "when_coverage"} if cp.oscillator else {"noswitch", "noswitch_attr", "rise_capacitance", "leakage"}
         seen = {ln.split()[1] for ln in judged(lines) if f" {cp.name} " in ln}
         assert kinds <= seen, (cp.name, kinds - seen)
     assert all(c in ("swalt_tap",) for c in p.bare), p.bare
@@ -451,6 +452,8 @@ def test_capacitance_tolerance_edges_on_real_file(tmp_path, lib, attr, factor, o
             if cp.timed:
                 (arc0,) = [a for a in cp.arcs if a[0] == pin][:1]
                 pts = list(res["arcs"][arc0].values())
+            elif cp.oscillator:
+                pts = [res["osc"][pin]]
             else:
                 pts = [res["edges"][cp.caps[pin]]]
             vals = [f[attr] if attr != "capacitance" else (f["rise_capacitance"] + f["fall_capacitance"]) / 2
@@ -1395,3 +1398,288 @@ def test_reduced_band_from_the_slew_thresholds():
     assert tr.band() == (0.2, 0.8)          # below both lower thresholds, above both upper ones
     tr.lo_rise, tr.hi_fall = 0.15, 0.85
     assert tr.band() == (0.15, 0.85)
+
+
+# ---------------------------------------------------------------- oscillators
+OSC = ("swalt_ring", "swalt_relosc")
+
+
+def test_every_view_ships_the_oscillators():
+    """Each committed file holds the two oscillators, planned as such from the file: no arcs, the static
+    state EN = 0, Y = 0 from swalt_static, one run for the enable's capacitance and the static leakage
+    state alone."""
+    for lib in VIEWS:
+        p = measure.Plan(lib)
+        for name in OSC:
+            cp = p.cell(name)
+            assert cp.oscillator and not cp.timed and not cp.arcs and not cp.edges and not cp.problems, (lib, name)
+            assert cp.static == {"EN": 0, "Y": 0} and cp.osc == {"EN": ({}, {"Y": 0})}, (lib, name, cp.osc)
+            assert [(w, i, h) for w, i, h in cp.leak] == [("!EN", {"EN": 0}, {})], cp.leak
+            assert list(cp.leak_runs) == [((("EN", 0),), ())], cp.leak_runs
+
+
+def _ring(text, fn):
+    return edit_cell(text, "swalt_ring", fn)
+
+
+def unexpected(fails, lib):
+    """The failures UNMET.md does not name as not yet met for `lib` (60 mV: two fall_power figures)."""
+    return libcheck.judge_expected(fails, libcheck.expected_failures(UNMET, lib.stem))[0]
+
+
+ARC = ('      timing () {\n        related_pin : "EN";\n        timing_sense : positive_unate;\n'
+       '        timing_type : combinational;\n      }\n')
+OSC_DAMAGES = {
+    "an arc": (lambda t: _ring(t, lambda x: x.replace("      direction : output;\n", "      direction : output;\n"
+                                                      + ARC, 1)), ("oscillator",)),
+    "internal power": (lambda t: _ring(t, lambda x: x.replace(
+        "      direction : output;\n", '      direction : output;\n      internal_power () {\n'
+        '        related_pin : "EN";\n      }\n', 1)), ("oscillator",)),
+    "a function": (lambda t: _ring(t, lambda x: x.replace("      direction : output;\n",
+                                                          '      direction : output;\n      function : "EN";\n', 1)),
+                   ("oscillator",)),
+    "dont_use removed": (lambda t: _ring(t, lambda x: drop_line(x, "dont_use : true;")), ("noswitch_attr",)),
+    "reason cut to its prefix": (lambda t: _ring(t, lambda x: re.sub(r'swalt_noswitch : "[^"]*"',
+                                                                     'swalt_noswitch : "oscillator:"', x)),
+                                 ("noswitch_attr",)),
+    "swalt_static removed": (lambda t: _ring(t, lambda x: drop_line(x, "swalt_static :")), ("oscillator",)),
+    "swalt_static of two states": (lambda t: _ring(t, lambda x: x.replace('swalt_static : "!EN&!Y"',
+                                                                          'swalt_static : "!EN"')), ("oscillator",)),
+    "static level 1": (lambda t: _ring(t, lambda x: x.replace('swalt_static : "!EN&!Y"', 'swalt_static : "!EN&Y"')),
+                       ("op_level",)),
+    "static enable on": (lambda t: _ring(t, lambda x: x.replace('swalt_static : "!EN&!Y"', 'swalt_static : "EN&!Y"')),
+                         ("when_coverage",)),
+    "leakage halved": (lambda t: _ring(t, lambda x: set_leak(x, "!EN", get_attr(x, "value") / 2)), ("leakage",)),
+    "cell_leakage_power halved": (lambda t: _ring(t, lambda x: set_attr(x, "cell_leakage_power",
+                                                                        get_attr(x, "cell_leakage_power") / 2)),
+                                  ("cell_leakage",)),
+    "a leakage state of the oscillating cell": (lambda t: _ring(t, lambda x: x.replace(
+        "    pg_pin (VGND)", '    leakage_power () {\n      when : "EN";\n      value : 1;\n'
+        '      related_pg_pin : VPWR;\n    }\n    pg_pin (VGND)', 1)), ("when_coverage",)),
+    "EN capacitance doubled": (lambda t: _ring(t, lambda x: set_attr(x, "capacitance", 2 * get_attr(x, "capacitance"))),
+                               ("capacitance",)),
+    "EN rise_capacitance doubled": (lambda t: _ring(t, lambda x: set_attr(x, "rise_capacitance",
+                                                                          2 * get_attr(x, "rise_capacitance"))),
+                                    ("rise_capacitance",)),
+    "EN fall_capacitance halved": (lambda t: _ring(t, lambda x: set_attr(x, "fall_capacitance",
+                                                                         get_attr(x, "fall_capacitance") / 2)),
+                                   ("fall_capacitance",)),
+    "a swing on the other side": (lambda t: _ring(t, lambda x: x.replace(
+        "      direction : output;\n", "      direction : output;\n      swalt_swing_high : 0.86;\n", 1)),
+                                  ("swing_attr",)),
+}
+
+
+@pytest.mark.parametrize("damage", sorted(OSC_DAMAGES))
+@pytest.mark.parametrize("lib", VIEWS, ids=ids(VIEWS))
+def test_oscillator_damage_is_caught(tmp_path, lib, damage):
+    """A copy of each committed file with swalt_ring misstated one way: the bench fails it, on the ring alone
+    (the relaxation oscillator and every other cell still pass, judged on the same recorded simulations). A
+    damage that changes what the bench would run (the static state, a leakage state) fails first as planned
+    from another file; judged on the recorded runs under the damaged file's plan (the runs it would make are
+    the recorded ones, or missing, which fails too) it fails by the kind named."""
+    sims = sims_of(lib)
+    edit, kinds = OSC_DAMAGES[damage]
+    text = lib.read_text()
+    bad = edit(text)
+    assert bad != text, "the damage did not apply"
+    path = write(tmp_path, lib, bad)
+    fails = unexpected(run_check(path, sims)[0], lib)
+    assert fails and all("swalt_ring" in f for f in fails), fails
+    sims = measure.from_json(json.loads(json.dumps(measure.to_json(sims))))
+    sims["plan"]["cells"]["swalt_ring"] = measure.Plan(path).cell("swalt_ring").key()
+    fails, lines = run_check(path, sims)
+    fails = unexpected(fails, lib)
+    for k in kinds:
+        assert any(f.startswith(f"FAIL {k} ") and "swalt_ring" in f for f in fails), (damage, k, fails)
+    assert all("swalt_ring" in f for f in fails), fails
+    assert of_kind(lines, "leakage") and all(ln.startswith("ok") for ln in of_kind(lines, "leakage")
+                                              if "swalt_relosc" in ln)
+
+
+@pytest.mark.parametrize("lib", VIEWS, ids=ids(VIEWS))
+def test_oscillator_reason_changed_is_no_oscillator(tmp_path, lib):
+    """The ring's reason replaced by a logic cell's: it is then planned as a cell that claims not to switch,
+    whose output has no function to check that claim on: a failure (never a pass)."""
+    bad = edit_cell(lib.read_text(), "swalt_ring", lambda x: re.sub(r'swalt_noswitch : "oscillator:[^"]*"',
+                                                                  'swalt_noswitch : "stuck: made up"', x))
+    fails, _ = run_check(write(tmp_path, lib, bad), sims_of(lib))
+    assert any("swalt_ring" in f and "no function" in f for f in fails), fails
+
+
+@pytest.mark.parametrize("share,ok", ((0.0999, True), (0.1001, False)))
+@pytest.mark.parametrize("sign", (+1, -1))
+def test_oscillator_static_level_edges(tmp_path, sign, share, ok):
+    """The static state's operating point: Y within 10 % of VDD of 0 V (no statement), either side; the
+    simulated level moved to just inside / just past."""
+    lib = VIEWLIB / "swalt_tt_025C_1v80.lib"
+    sims = measure.from_json(json.loads(json.dumps(measure.to_json(sims_of(lib)))))
+    sims["cells"]["swalt_ring"]["leak"][((("EN", 0),), ())]["out"]["Y"] = sign * share * 1.8
+    _, lines = run_check(lib, sims)
+    ln = line_of(lines, "op_level", "swalt_ring when !EN Y")
+    assert ln.startswith("ok") == ok, ln
+
+
+LOW = VIEWLIB / "swalt_tt_025C_0v06.lib"
+
+
+@pytest.mark.parametrize("cell", OSC)
+@pytest.mark.parametrize("delta,ok", ((0.0, True), (-0.01, False), (None, False)))
+def test_oscillator_stated_level_at_60_mV(tmp_path, cell, delta, ok):
+    """At 60 mV each oscillator's Y sits past 10 % of VDD from 0 V with EN = 0, and its pin states that level
+    (swalt_swing_low, rounded up): as committed it passes; a whole percent lower, or no statement at all (the
+    10 % band), fails the operating point; the other oscillator passes either way."""
+    sims = sims_of(LOW)
+    text = LOW.read_text()
+    stated = float(re.search(r"swalt_swing_low : ([\d.]+);", text[cell_span(text, cell)[0]:cell_span(text, cell)[1]])
+                   .group(1))
+    if delta is None:
+        bad = edit_cell(text, cell, lambda x: drop_line(x, "swalt_swing_low :"))
+    else:
+        bad = edit_cell(text, cell, lambda x: set_attr(x, "swalt_swing_low", f"{stated + delta:g}"))
+    assert (bad != text) == (delta != 0.0)
+    fails, lines = run_check(write(tmp_path, LOW, bad), sims)
+    ln = line_of(lines, "op_level", f"{cell} when !EN Y")
+    assert ln.startswith("ok") == ok, ln
+    other = [o for o in OSC if o != cell][0]
+    assert line_of(lines, "op_level", f"{other} when !EN Y").startswith("ok")
+    assert all(cell in f for f in unexpected(fails, LOW)), fails
+
+
+@pytest.mark.parametrize("value,ok", (("0.2", True), ("0.21", False), ("-0.01", False), ('"0.14"', False),
+                                      ("0.14x", False)))
+def test_oscillator_statement_read(tmp_path, value, ok):
+    """A static 0's statement: an unquoted number in [0, the reduced band's 0.2]; past it, below 0, quoted or
+    no number fails the statement (swing_attr)."""
+    text = LOW.read_text()
+    bad = edit_cell(text, "swalt_ring", lambda x: re.sub(r"swalt_swing_low : [^;]*;", f"swalt_swing_low : {value};", x))
+    _, lines = run_check(write(tmp_path, LOW, bad), sims_of(LOW))
+    ln = line_of(lines, "swing_attr", "swalt_ring Y")
+    assert ln.startswith("ok") == ok, ln
+
+
+def test_oscillator_statement_needs_its_define(tmp_path):
+    text = LOW.read_text().replace("  define (swalt_swing_low, pin, float);\n", "")
+    _, lines = run_check(write(tmp_path, LOW, text), sims_of(LOW))
+    assert line_of(lines, "swing_attr", "swalt_ring Y").startswith("FAIL")
+
+
+@pytest.mark.parametrize("lib", VIEWS, ids=ids(VIEWS))
+@pytest.mark.parametrize("factor,ok", ((1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False)))
+def test_oscillator_leakage_edges(tmp_path, lib, factor, ok):
+    """The static state's leakage, and cell_leakage_power (the same figure), 3 % of the simulation either way,
+    or the floor where that is larger."""
+    sims = sims_of(lib)
+    for cell in OSC:
+        sim = sims["cells"][cell]["leak"][((("EN", 0),), ())]["sup_w"] / 1e-9
+        v = sim + (factor - 1) / 0.03 * max(0.03 * sim, compare.leak_floor(1e-9))
+        for attr, kind, where in (("leak", "leakage", f"{cell} when !EN "), ("cell", "cell_leakage", f"{cell} (mean")):
+            bad = edit_cell(lib.read_text(), cell, (lambda x: set_leak(x, "!EN", v)) if attr == "leak" else
+                            (lambda x: set_attr(x, "cell_leakage_power", v)))
+            _, lines = run_check(write(tmp_path, lib, bad), sims)
+            assert line_of(lines, kind, where).startswith("ok") == ok, line_of(lines, kind, where)
+
+
+# the oscillator's figures, on numbers: a charge that swings about its mean with the cell's period
+def _osc_run(phase, period=0.7e-9, mean=5.4e-15, amp=0.12e-15, q_end=-0.04e-15, rising_first=True, step=2e-12,
+             drift=(0.0, 0.0)):
+    """A run as runs.edge_run returns it: the input rises at 0.2 ns over 0.25 ns, held 60 ns, falls, held 60 ns;
+    the source's charge ramps to `mean` and swings by `amp` with the output's period (phase in radians), then
+    settles at `q_end`; the output a square wave of the same period while the input is high."""
+    import math as m
+    t_up, r = 0.2e-9, 0.25e-9
+    hold = 60e-9
+    t_dn = t_up + r + hold
+    t_end = t_dn + r + hold
+    # a time point on every edge's corner, as ngspice's breakpoints put one there
+    ts = [k * step for k in range(round((t_end + 0.1e-9) / step) + 1)]
+
+    def q(t):
+        if t < t_up:
+            return 0.0
+        if t < t_up + r:
+            return mean * (t - t_up) / r
+        if t < t_dn:
+            return mean + amp * m.sin(2 * m.pi * (t - t_up - r) / period + phase) * (1 if rising_first else -1)
+        if t < t_dn + r:
+            return mean + (q_end - mean) * (t - t_dn) / r
+        return q_end
+
+    def y(t):
+        if t_up + r <= t < t_dn:
+            return 1.8 if m.sin(2 * m.pi * (t - t_up - r) / period + phase) * (1 if rising_first else -1) > 0 else 0.0
+        return 0.0
+    def dc(t):      # the charge a constant current (drift[0] with the input high, drift[1] low) has carried
+        on = min(max(t - t_up, 0.0), t_dn - t_up)
+        return drift[0] * on + drift[1] * max(t - t_dn, 0.0)
+    qs = [q(t) + dc(t) for t in ts]
+    i = [0.0]
+    for k in range(1, len(ts)):
+        i.append(-2 * (qs[k] - qs[k - 1]) / (ts[k] - ts[k - 1]) - i[-1])
+    w = {"time": ts, "v(n_en)": [0.0] * len(ts), "i(v_en)": i, "v(n_y)": [y(t) for t in ts]}
+    return dict(w=w, vin="v(n_en)", iin="i(v_en)", vout={"Y": "v(n_y)"}, t_up=t_up, t_dn=t_dn, t_end=t_end, r_up=r,
+                r_dn=r)
+
+
+def _osc_plan():
+    import types
+    return (types.SimpleNamespace(units=types.SimpleNamespace(cap=1e-12)),
+            types.SimpleNamespace(vdd=1.8, outputs=["Y"]))
+
+
+@pytest.mark.parametrize("phase", (0.0, 1.1, 2.9, 4.4))
+def test_osc_capacitance_does_not_hang_on_the_phase(phase):
+    """The oscillating state's charge is averaged over whole periods: whatever the phase at the window's ends,
+    the capacitance is the mean's to 1e-3 (the swing is 2 % of it), rise from the start, fall to the end."""
+    pl, cp = _osc_plan()
+    f = measure.osc_figures(pl, cp, _osc_run(phase))
+    assert f["rise_capacitance"] == pytest.approx(5.4e-15 / 1.8 / 1e-12, rel=1e-3)
+    assert f["fall_capacitance"] == pytest.approx((5.4e-15 + 0.04e-15) / 1.8 / 1e-12, rel=1e-3)
+    assert f["crossings"] >= 40 and f["window"][0] > 30e-9
+
+
+@pytest.mark.parametrize("drift", ((4.5e-19 / 3e-9, 0.0), (0.0, -4.5e-19 / 3e-9), (-2e-11, 3e-11)),
+                         ids=("input high", "input low", "both"))
+def test_osc_capacitance_without_a_constant_current(drift):
+    """A constant current through the source (the solver's at a node away from 0 V, and the gate's, at 60 mV:
+    here as large a share of the charge per ns as 4.5e-19 A was per 3 s there) is no charge between the
+    states: each state's line takes it out, rise and fall the same as without it."""
+    pl, cp = _osc_plan()
+    f = measure.osc_figures(pl, cp, _osc_run(1.1, drift=drift))
+    assert f["rise_capacitance"] == pytest.approx(5.4e-15 / 1.8 / 1e-12, rel=1e-3)
+    assert f["fall_capacitance"] == pytest.approx((5.4e-15 + 0.04e-15) / 1.8 / 1e-12, rel=1e-3)
+    assert f["slopes"] == pytest.approx(list(drift), rel=1e-2, abs=1e-14)
+
+
+@pytest.mark.parametrize("rising_first", (True, False))
+def test_osc_span_is_the_lowest_and_the_highest(rising_first):
+    """The output's span with the input on: (lowest, highest), whichever comes first in the window."""
+    pl, cp = _osc_plan()
+    run = _osc_run(0.3, rising_first=rising_first)
+    v = run["w"]["v(n_y)"]
+    k = run["w"]["time"].index(next(t for t in run["w"]["time"] if t > 40e-9))
+    v[k], v[k + 3] = (-0.2, 2.0) if rising_first else (2.0, -0.2)
+    f = measure.osc_figures(pl, cp, run)
+    assert f["span"] == [-0.2, 2.0]
+
+
+def test_osc_capacitance_of_a_cell_that_does_not_oscillate():
+    """No crossing: the charge averaged over the window as it is (settled, so the same)."""
+    pl, cp = _osc_plan()
+    run = _osc_run(0.0, amp=0.0)
+    run["w"]["v(n_y)"] = [0.2] * len(run["w"]["time"])
+    f = measure.osc_figures(pl, cp, run)
+    assert f["crossings"] == 0 and f["rise_capacitance"] == pytest.approx(5.4e-15 / 1.8e-12, rel=1e-9)
+
+
+def test_oscillator_capacitance_not_simulated_fails(tmp_path):
+    """A run of the enable that failed (or was never made) fails its three capacitance figures, never passes."""
+    lib = VIEWLIB / "swalt_tt_025C_1v80.lib"
+    sims = measure.from_json(json.loads(json.dumps(measure.to_json(sims_of(lib)))))
+    sims["cells"]["swalt_ring"]["osc"] = {"EN": {"error": "ngspice exit status 1"}}
+    fails, lines = run_check(lib, sims)
+    got = [f for f in fails if "swalt_ring EN" in f]
+    assert len(got) == 3 and all("not measured" in f for f in got), fails
+    sims["cells"]["swalt_ring"]["osc"] = {}
+    fails, _ = run_check(lib, sims)
+    assert len([f for f in fails if "swalt_ring EN" in f and "not simulated" in f]) == 3, fails

@@ -182,6 +182,13 @@ def damaged(tmp_path, cell, keep):
     return write(tmp_path, f"{cell}.pex.spice", "\n".join(out) + "\n")
 
 
+def first_input(cell):
+    """The cell's first port in its CDL that is not a supply: A, or EN of the oscillators."""
+    text = (ROOT / "cells" / f"{cell.replace('swalt_', '', 1)}.cdl").read_text()
+    ports = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*)$", text, re.M | re.I).group(1).split()
+    return next(p for p in ports if p not in ("VGND", "VNB", "VPB", "VPWR"))
+
+
 def doubling(name):
     """keep() for damaged(): every capacitor on net `name` at twice its value."""
     def keep(nets, line):
@@ -192,22 +199,24 @@ def doubling(name):
 
 @pytest.mark.parametrize("cell", logic_cells())
 def test_check_fails_on_a_net_doubled(tmp_path, cell):
-    _, c = netlists(cell)
-    r = pexcap.compare(damaged(tmp_path, cell, doubling("A")), c)
-    rc_a, c_a = r["nets"]["A"]
-    assert not r["ok"] and "A" in r["off"] and rc_a == pytest.approx(2 * c_a, rel=1e-4), r
-    assert f"pexcap {cell}: net A: R+C {rc_a:.5f} fF, C-only {c_a:.5f} fF (x{rc_a / c_a:.4f}), more than 1% apart" \
+    rc, c = netlists(cell)
+    a = first_input(cell)
+    before = pexcap.compare(rc, c)["nets"][a][0]  # within 1 % of the C-only total, not always equal to it
+    r = pexcap.compare(damaged(tmp_path, cell, doubling(a)), c)
+    rc_a, c_a = r["nets"][a]
+    assert not r["ok"] and a in r["off"] and rc_a == pytest.approx(2 * before, rel=1e-4), r
+    assert f"pexcap {cell}: net {a}: R+C {rc_a:.5f} fF, C-only {c_a:.5f} fF (x{rc_a / c_a:.4f}), more than 1% apart" \
         in pexcap.lines(cell, r)
 
 
 @pytest.mark.parametrize("cell", logic_cells())
 def test_check_fails_on_a_coupling_pair_missing(tmp_path, cell):
-    """The smallest coupling pair of A with another signal or supply net gone from the copy: named, even
-    where A's and that net's totals move by less than 1 %."""
+    """The smallest coupling pair of the first input (A; EN of the oscillators) with another signal or supply
+    net gone from the copy: named, even where their totals move by less than 1 %."""
     rc, c = netlists(cell)
     _, pairs = pexcap.net_caps(rc)
-    sub = "VNB"
-    (a, b), v = min(((k, v) for k, v in pairs.items() if "A" in k and sub not in k and v > 0), key=lambda kv: kv[1])
+    sub, pin = "VNB", first_input(cell)
+    (a, b), v = min(((k, v) for k, v in pairs.items() if pin in k and sub not in k and v > 0), key=lambda kv: kv[1])
     r = pexcap.compare(damaged(tmp_path, cell, lambda nets, l: None if nets == {a, b} else l), c)
     assert not r["ok"] and r["missing"] == [[a, b]] and not r["extra"], r
     assert f"pexcap {cell}: coupling {a}-{b} in the C-only netlist, missing in the R+C one" in pexcap.lines(cell, r)

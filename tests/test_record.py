@@ -122,6 +122,7 @@ STALE_CASES = {
                   "swalt_inv_1"),
     "timescale": ("tests/test_char.py::test_time_scales_of_the_corners", "timescale", "tt_025C_0v20"),
     "kitcmp": ("tests/test_kitcmp.py::test_committed_report_is_the_one_the_step_wrote", "kitcmp", "report"),
+    "osc": ("tests/test_oscillators.py::test_item_passes[swalt_relosc_tt]", "osc", "swalt_relosc_tt"),
 }
 
 

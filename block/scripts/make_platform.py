@@ -160,7 +160,8 @@ export TECH_LEF = $(PLATFORM_DIR)/lef/swalt.tlef
 export SC_LEF = $(PLATFORM_DIR)/lef/swalt_cells.lef
 export LIB_FILES = $(PLATFORM_DIR)/lib/swalt_cells.lib
 export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds)
-export DONT_USE_CELLS = swalt_tap
+# the oscillators (use case 2) are unclocked sources with no function: never a cell for synthesis or the resizer
+export DONT_USE_CELLS = swalt_tap swalt_ring swalt_relosc
 export FILL_CELLS = swalt_tap
 export TAP_CELL_NAME = swalt_tap
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl

@@ -12,6 +12,13 @@ Methods (chosen to differ from characterisation/char.py):
   level VDD lower so that the supply currents are read at nodes near 0 V (runs.leak_run says why);
 - a cell that claims not to switch: per run, each output's closest approach to each rail over the
   window after each input edge, its level and drift at the end of the window, and the input charges.
+- an oscillator's input capacitance: the charge the input source has delivered, summed here over the run;
+  each state's charge is the line through its means over the two halves of the second half of that state's
+  hold (the oscillating state's halves whole periods of the output, split at the middle one of its rising
+  VDD/2 crossings there, so the phase at which a window ends does not count): a constant current through the
+  source is no charge between the states. Rise: from the start to the oscillating line at the end of the
+  rising edge; fall: from that line at the start of the falling edge to the static line at its end; each per
+  volt of swing.
 A run that fails (ngspice, or a waveform the figures cannot be read from) is kept as {"error": why}
 and judged as a failure of that point.
 """
@@ -27,6 +34,10 @@ from .plan import (DELAY_TABLES, POWER_TABLES, Plan, Trips, Units, five_points, 
 NOSWITCH_STEP_S = 2e-12
 # The drift of a held output is read over the last DRIFT_S of each window (judged by compare.settled).
 DRIFT_S = 10e-9
+# An oscillator's run: the input held high, then low, OSC_HOLD_S each (x the file's time scale); the oscillating
+# state's charge is read over whole periods of the output in the second half of the high hold.
+OSC_HOLD_S = 60e-9
+OSC_WINDOW = 0.5
 
 
 def figures(plan, cp, arc, a, slew, load, run, leak):
@@ -147,6 +158,56 @@ def edge_figures(plan, cp, run):
     return f
 
 
+def running_charge(t, i):
+    """The charge an input source has delivered from the run's start, at every time point (trapezoids; the
+    source current is negative while it delivers)."""
+    q = [0.0]
+    for k in range(1, len(t)):
+        q.append(q[-1] - (t[k] - t[k - 1]) * (i[k] + i[k - 1]) / 2)
+    return q
+
+
+def state_line(t, q, spans):
+    """The line through the time means of q over the two spans [(lo, hi), (lo, hi)]: -> (value, slope) at the
+    second span's middle."""
+    (a0, b0), (a1, b1) = spans
+    m0, m1 = wave.integral(t, q, a0, b0) / (b0 - a0), wave.integral(t, q, a1, b1) / (b1 - a1)
+    c0, c1 = (a0 + b0) / 2, (a1 + b1) / 2
+    return m1, (m1 - m0) / (c1 - c0), c1
+
+
+def osc_figures(plan, cp, run):
+    """A run of an oscillator: the input capacitance rise and fall (the file's capacitance unit), the span of
+    whole periods the oscillating state's line was drawn over, the output's rising crossings of VDD/2 in it,
+    the output's span there, and each state's slope (a constant current, A)."""
+    w = run["w"]
+    t, i = w["time"], w[run["iin"]]
+    q = running_charge(t, i)
+    hold = run["t_dn"] - run["t_up"] - run["r_up"]
+    a, b = run["t_dn"] - OSC_WINDOW * hold, run["t_dn"]
+    out = cp.outputs[0]
+    v = w[run["vout"][out]]
+    ups = []
+    for k in range(1, len(t)):
+        if a <= t[k] <= b and v[k - 1] < cp.vdd / 2 <= v[k]:
+            ups.append(t[k - 1] + (cp.vdd / 2 - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
+    if len(ups) >= 3:
+        mid = ups[len(ups) // 2]
+        on_spans = [(ups[0], mid), (mid, ups[-1])]
+    else:
+        on_spans = [(a, (a + b) / 2), ((a + b) / 2, b)]
+    end = min(run["t_end"], t[-1])
+    off_a = end - OSC_WINDOW * (run["t_end"] - run["t_dn"] - run["r_dn"])
+    on_q, on_slope, on_c = state_line(t, q, on_spans)
+    off_q, off_slope, off_c = state_line(t, q, [(off_a, (off_a + end) / 2), ((off_a + end) / 2, end)])
+    unit = cp.vdd * plan.units.cap
+    span = [wave.at(t, v, a)] + [vk for tk, vk in zip(t, v) if a < tk < b] + [wave.at(t, v, b)]
+    rise = on_q + on_slope * (run["t_up"] + run["r_up"] - on_c) - wave.at(t, q, run["t_up"])
+    fall = on_q + on_slope * (run["t_dn"] - on_c) - (off_q + off_slope * (run["t_dn"] + run["r_dn"] - off_c))
+    return dict(rise_capacitance=rise / unit, fall_capacitance=fall / unit, window=[on_spans[0][0], on_spans[1][1]],
+                crossings=len(ups), span=[min(span), max(span)], slopes=[on_slope, off_slope])
+
+
 def _guard(fn, *args):
     """fn(*args), or {'error': why} when ngspice or the waveform reading fails."""
     try:
@@ -185,6 +246,10 @@ def simulate(lib_path, pexdir, rundir, jobs=2, cells=None, only=None):
                                                               a.init, s, c, d / f"{arc[0]}_{arc[1]}_s{s:g}_c{c:g}",
                                                               plan.hold)
         if only is None:
+            for rel, (side, init) in cp.osc.items():
+                r = d / f"osc_{rel}_side_{_bits(side)}_init_{_bits(init)}"
+                todo[(cp.name, "osc", rel)] = partial(_guard, runs.edge_run, plan, cp, netlist, rel, side, init,
+                                                      cp.edge_slew, 0, r, OSC_HOLD_S * plan.time_scale, NOSWITCH_STEP_S)
             for key, (rel, side, init) in cp.edges.items():
                 r = d / f"edges_{rel}_side_{_bits(side)}_init_{_bits(init)}"
                 todo[(cp.name, "edge", key)] = partial(_guard, runs.edge_run, plan, cp, netlist, rel, side, init,
@@ -193,7 +258,7 @@ def simulate(lib_path, pexdir, rundir, jobs=2, cells=None, only=None):
     raw = spice.run_many(todo, jobs)
     out = {}
     for cp in chosen:
-        res = dict(leak={}, arcs={}, edges={})
+        res = dict(leak={}, arcs={}, edges={}, osc={})
         for k, v in raw.items():
             if k[0] == cp.name and k[1] == "leak":
                 res["leak"][k[2]] = v
@@ -206,6 +271,8 @@ def simulate(lib_path, pexdir, rundir, jobs=2, cells=None, only=None):
                 res["arcs"].setdefault(arc, {})[(s, c)] = f
             elif k[1] == "edge":
                 res["edges"][k[2]] = v if "error" in v else _guard(edge_figures, plan, cp, v)
+            elif k[1] == "osc":
+                res["osc"][k[2]] = v if "error" in v else _guard(osc_figures, plan, cp, v)
         out[cp.name] = res
     key = plan.key()
     return dict(plan={"global": key["global"], "cells": {cp.name: key["cells"][cp.name] for cp in chosen}},

@@ -12,6 +12,11 @@ Per cell with input and output pins:
   by the function, as for an arc) at the file's largest slew index, and one per input with the side
   inputs at 0 for the input capacitance (the same run when they coincide), outputs started at the
   level the function gives; every leakage `when` state.
+- an oscillator (its swalt_noswitch starts with "oscillator:"): no arcs to plan (any timing group is judged
+  a failure); its static state from swalt_static (every input and output fixed to one level); one transient
+  per input from that state, the input rising to start the cell, held, and falling back (the other inputs
+  and the outputs' start at the static state), for the input capacitance; every leakage `when` state, its
+  operating point found with no nodeset, so the output's static level is the cell's own.
 A leakage `when` fixes every input, and any output it names, to one state; a named output is held at
 that level for the operating point.
 
@@ -139,13 +144,20 @@ class CellPlan:
                     self.funcs[p.name] = boolexpr.parse(p.get("function"))
                 except LibertyError as e:
                     self.problems.append(f"output {p.name}: {e}")
-        self.timed = any(p.groups("timing") for p in pins)
+        # an oscillator is planned as one whatever else the cell carries: a timing group on it is a failure
+        # the check reports, not a plan of arcs
+        self.oscillator = str(cell.get("swalt_noswitch", "")).startswith(OSC_PREFIX)
+        self.timed = any(p.groups("timing") for p in pins) and not self.oscillator
         self.edge_slew = None if self.timed else edge_slew
         self.arcs = {}              # (related, out) -> Arc
         self.edges = {}             # untimed: run key -> (related, side, init)
         self.noswitch = {}          # untimed: (related, out) -> run key
         self.caps = {}              # untimed: input -> run key
-        if self.timed:
+        self.static = {}            # oscillator: {pin: level} of swalt_static
+        self.osc = {}               # oscillator: input -> (side inputs, output start levels)
+        if self.oscillator:
+            self._plan_oscillator(cell)
+        elif self.timed:
             self._plan_arcs(lib, pins)
         else:
             self._plan_edges()
@@ -219,6 +231,27 @@ class CellPlan:
             self.edges[key] = (rel, side, init)
             self.caps[rel] = key
 
+    def _plan_oscillator(self, cell):
+        text = cell.get("swalt_static")
+        if text is None:
+            self.problems.append("an oscillator without swalt_static: its static state is not stated")
+            return
+        try:
+            w = boolexpr.parse(text)
+        except LibertyError as e:
+            self.problems.append(f"swalt_static {text!r}: {e}")
+            return
+        pins = self.inputs + self.outputs
+        got = [st for st in boolexpr.states(pins) if w(st)]
+        if len(got) != 1 or not w.pins <= set(pins):
+            self.problems.append(f"swalt_static {text!r} fixes {len(got)} states of {'/'.join(pins)}, expected one")
+            return
+        self.static = dict(got[0])
+        init = {o: self.static[o] for o in self.outputs}
+        for rel in self.inputs:
+            side = {i: self.static[i] for i in self.inputs if i != rel}
+            self.osc[rel] = (side, init)
+
     def _side(self, rel, out, when):
         """Levels of the other inputs that let `rel` switch `out`: the arc's `when`, else the first
         assignment under which the output function depends on `rel`."""
@@ -245,9 +278,12 @@ class CellPlan:
         return (self.name, items(self.pg), tuple(self.inputs), tuple(self.outputs), self.timed, self.edge_slew,
                 tuple(sorted((k, a.key()) for k, a in self.arcs.items())),
                 tuple(sorted(self.edges)), tuple(sorted(self.noswitch.items())), tuple(sorted(self.caps.items())),
-                tuple(sorted(self.leak_runs)), tuple(self.problems))
+                tuple(sorted(self.leak_runs)), tuple(self.problems), self.oscillator, items(self.static),
+                tuple(sorted((k, items(a), items(b)) for k, (a, b) in self.osc.items())))
 
 
+# A cell whose swalt_noswitch starts so is an oscillator (an unclocked source: no arcs, a static state)
+OSC_PREFIX = "oscillator:"
 # How long the timed runs hold each input level when the file does not say.
 DEFAULT_HOLD_S = 15e-9
 # The bench's own times (runs.py, measure.py, the time floor of compare.py) were set for slews up to

@@ -45,7 +45,7 @@ Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o) {
         std::cerr << "\n";
       }
     try {
-      R = route(t, c, p, b);
+      R = route(t, c, p, b, o.pin_pad);
       routed = true;
     } catch (SolveError& e) {
       why = e.what();
@@ -193,7 +193,7 @@ Result make_logic_cell(const Tech& t, const Cell& c, const GenOptions& o) {
   }
   for (auto& s : R.soft) res.soft.push_back(s);
   res.rlimit_used = b.used;
-  res.rlimit = o.rlimit;
+  res.rlimit = b.allowed;
   res.attempts = static_cast<int>(refused.size()) + 1;
   return res;
 }

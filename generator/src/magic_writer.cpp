@@ -23,7 +23,9 @@ const std::vector<std::pair<std::string, std::vector<std::string>>> kOrder = {
     {"polycont", {}},
     {"locali", {"ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali"}},
     {"viali", {}},
-    {"metal1", {"viali"}},
+    {"metal1", {"viali", "via1"}},
+    {"via1", {}},
+    {"metal2", {"via1"}},
 };
 }  // namespace
 

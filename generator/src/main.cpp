@@ -53,7 +53,9 @@ int main(int argc, char** argv) {
   try {
     Tech t = Tech::load(rules);
     Cell c = read_cdl(cdl);
-    Result r = c.fets.empty() ? make_tap_cell(t, c, opt) : make_logic_cell(t, c, opt);
+    Result r = c.fets.empty() ? make_tap_cell(t, c, opt)
+               : drawn_in_parts(c) ? make_parted_cell(t, c, opt)
+                                   : make_logic_cell(t, c, opt);
     // Ports numbered in schematic pin order, as LEF and LVS see them.
     for (auto& lb : r.layout.labels) {
       if (lb.internal) continue;

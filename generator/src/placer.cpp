@@ -43,7 +43,6 @@ std::vector<Finger> make_fingers(const Tech& t, const Cell& c) {
     long w = to_units(t, f.w_um, f.name + " w"), l = to_units(t, f.l_um, f.name + " l");
     if (w < t.gate_w_min) throw NetlistError(c.name + ": " + f.name + " w is below gate.w.min (difftap.2)");
     if (l < t.poly_w) throw NetlistError(c.name + ": " + f.name + " l is below poly.width (poly.1a)");
-    if (f.drain == f.source) throw NetlistError(c.name + ": " + f.name + " has drain and source on one net");
     for (int k = 0; k < f.m; ++k)
       out.push_back({f.m > 1 ? f.name + "." + std::to_string(k) : f.name, f.gate, f.drain, f.source, w, l, f.is_p()});
   }
@@ -54,6 +53,7 @@ namespace {
 Placement place_in(const Tech& t, const std::vector<Finger>& F, const std::vector<Placement>& refused, Budget& b,
                    int max_sites, int smax) {
   Model m(t, b.rlimit, b.seed);
+  b.allowed += b.rlimit;
   std::map<std::string, int> id;
   auto nid = [&](const std::string& n) {
     auto it = id.find(n);

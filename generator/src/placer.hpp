@@ -41,6 +41,7 @@ struct Budget {
   unsigned rlimit;
   unsigned seed;
   unsigned long used = 0;
+  unsigned long allowed = 0;  // rlimit times the solves begun
 };
 
 std::vector<Finger> make_fingers(const Tech& t, const Cell& c);

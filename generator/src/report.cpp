@@ -9,7 +9,8 @@ std::string report_text(const Tech& t, const Result& r) {
   o << "cell " << l.name << "\n";
   o << "width_um " << std::fixed << std::setprecision(3) << t.um(l.width) << "\n";
   o << "width_sites " << l.width / t.site << "\n";
-  // rlimit is a count per solve (placement, then routing of each placement tried); used is the total.
+  // rlimit is a count per solve (each placement, then the routing of each placement tried): used is their
+  // total, of the rlimit of every solve begun.
   o << "rlimit_used " << r.rlimit_used << " of " << r.rlimit << "\n";
   o << "placements_tried " << r.attempts << "\n";
   int single = 0;

@@ -51,8 +51,9 @@ z3::expr same(const OneHot& a, const OneHot& c) {
 const char* kConn = "connectivity: every wire reaches its net's root through its own net";
 }
 
-Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
+Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b, long pin_pad) {
   Model m(t, b.rlimit, b.seed);
+  b.allowed += b.rlimit;
   z3::context& ctx = m.ctx();
   Routing R;
   const int S = p.slots, K = S + 1;  // K contact columns; gate columns lie between them
@@ -318,7 +319,7 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
 
   // ---- pins: li1 under a site track crossing, met1 kept clear for the block router's via
   const long pad = t.mcon / 2 + std::max(t.m1_encl, t.m1_encl1);  // square access pad, either way round
-  const long keep = pad + t.m1_space + pad;                          // to a cell met1 pad
+  const long keep = std::max(pad, pin_pad) + t.m1_space + pad;       // to a cell met1 pad
   std::map<std::string, std::vector<std::pair<Access, z3::expr>>> cand;
   for (auto& pin : c.pins) {
     if (pin == "VPWR" || pin == "VGND" || pin == "VPB" || pin == "VNB") continue;
@@ -351,6 +352,9 @@ Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b) {
     }
     if (any.empty()) throw NetlistError(c.name + ": pin " + pin + " has no access point on the track grid");
     m.fact(at_least_1(any), "pin: an access point on the li1 track grid");
+    // A part's pin is joined to the other parts at its one access point, through the part's pin node: a
+    // second access would be li1 joined to the net only through that node, an island once drawn.
+    if (pin_pad > 0) m.fact(at_most_1(any), "pin of a part: one access point");
   }
   for (auto i = cand.begin(); i != cand.end(); ++i)
     for (auto j = std::next(i); j != cand.end(); ++j)

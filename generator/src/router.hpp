@@ -38,4 +38,6 @@ struct Routing {
   int gate_track = 0;
 };
 
-Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b);
+// pin_pad: half width (x) of the met1 pad the cell's met1 keeps m1.2 from at each pin's access point: the
+// block router's mcon pad, or (a part of a cell drawn in parts) the wider one of a via1 stack.
+Routing route(const Tech& t, const Cell& c, const Placement& p, Budget& b, long pin_pad);

@@ -116,6 +116,15 @@ Tech Tech::load(const std::string& path) {
   t.m1_encl1 = len("met1.encl.mcon1");
   t.m1_area_um2 = get("met1.area").value;
   t.m1_hole_area_um2 = get("met1.hole.area").value;
+  t.via1 = len("via1.size");
+  t.via1_space = len("via1.space");
+  t.m1_encl_via1 = len("met1.encl.via1");
+  t.m1_encl_via1_1 = len("met1.encl.via1.1");
+  t.m2_w = len("met2.width");
+  t.m2_space = len("met2.space");
+  t.m2_encl_via1 = len("met2.encl.via1");
+  t.m2_encl_via1_1 = len("met2.encl.via1.1");
+  t.m2_area_um2 = get("met2.area").value;
   t.implant_w = len("implant.width");
   t.implant_space = len("implant.space");
   t.implant_encl = len("implant.encl.diff");

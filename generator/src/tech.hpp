@@ -26,6 +26,9 @@ struct Tech {
   // li1 / mcon / met1
   long li_w, li_space, li_encl1, mcon, mcon_space, m1_w, m1_space, m1_encl, m1_encl1;
   double li_area_um2, m1_area_um2, m1_hole_area_um2;
+  // via1 / met2 (the nets between the parts of a cell drawn in parts)
+  long via1, via1_space, m1_encl_via1, m1_encl_via1_1, m2_w, m2_space, m2_encl_via1, m2_encl_via1_1;
+  double m2_area_um2;
   // implants
   long implant_w, implant_space, implant_encl;
 

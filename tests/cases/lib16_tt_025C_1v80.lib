@@ -1,7 +1,8 @@
 /* Written for the tests of verilog.py and func.py (tests/cases/) in the Liberty format this library
  * writes, every cell, corner tt_025C_1v80. The figures are made up, plausible in size,
  * not measured: only the structure (own indices per table, loads per pin, dont_use with swalt_noswitch
- * and no timing for a cell that does not switch) is what the tests rely on.
+ * and no timing for a cell that does not switch; an oscillator dont_use with its reason, swalt_static, no
+ * function and no timing on its output) is what the tests rely on.
  */
 library (swalt_tt_025C_1v80) {
   delay_model : table_lookup;
@@ -17,6 +18,7 @@ library (swalt_tt_025C_1v80) {
   nom_temperature : 25;
   nom_voltage : 1.8;
   define (swalt_noswitch, cell, string);
+  define (swalt_static, cell, string);
   default_max_transition : 1.5;
   default_max_capacitance : 0.1;
   default_max_fanout : 8;
@@ -1089,6 +1091,98 @@ library (swalt_tt_025C_1v80) {
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
+    }
+  }
+  cell (swalt_ring) {
+    /* an oscillator: EN = 1 starts it and Y is an unclocked source, no function and no timing arcs */
+    area : 24.3984;
+    cell_footprint : "swalt_ring";
+    dont_use : true;
+    swalt_noswitch : "oscillator: an unclocked source, no timing arcs (make oscillators gives its frequency)";
+    swalt_static : "!EN&!Y";
+    cell_leakage_power : 0.00078;
+    leakage_power () {
+      when : "!EN";
+      value : 0.00078;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0054;
+      rise_capacitance : 0.0054;
+      fall_capacitance : 0.0054;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+  }
+  cell (swalt_relosc) {
+    /* an oscillator: EN = 1 starts it and Y is an unclocked source, no function and no timing arcs */
+    area : 48.7968;
+    cell_footprint : "swalt_relosc";
+    dont_use : true;
+    swalt_noswitch : "oscillator: an unclocked source, no timing arcs (make oscillators gives its frequency)";
+    swalt_static : "!EN&!Y";
+    cell_leakage_power : 0.00074;
+    leakage_power () {
+      when : "!EN";
+      value : 0.00074;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.0049;
+      rise_capacitance : 0.0049;
+      fall_capacitance : 0.0049;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
     }
   }
 }

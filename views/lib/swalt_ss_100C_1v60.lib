@@ -1,11 +1,24 @@
 /* SWALT standard cells, corner ss_100C_1v60: SKY130 ss models, 100 C, 1.6 V.
  * Made by characterisation/char.py (one cell at a time, no cell has code of its own; pins and functions from
  * cells/cells.toml) and libwrite.py, from ngspice runs on the Magic-extracted R+C netlists
- * (swalt_inv_1.pex.spice, swalt_buf_2.pex.spice, swalt_nand2_1.pex.spice, swalt_nor2_1.pex.spice, swalt_tist_k5.pex.spice, swalt_tist_k1.pex.spice, swalt_tist_k1o5.pex.spice, swalt_st6.pex.spice). Do not edit: regenerate.
+ * (swalt_inv_1.pex.spice, swalt_buf_2.pex.spice, swalt_nand2_1.pex.spice, swalt_nor2_1.pex.spice, swalt_tist_k5.pex.spice, swalt_tist_k1.pex.spice, swalt_tist_k1o5.pex.spice, swalt_st6.pex.spice, swalt_ring.pex.spice, swalt_relosc.pex.spice). Do not edit: regenerate.
  * Operating range: a cell switches at this corner when, along each arc, a DC sweep of the input up and
  *   down and a transient (input edges of the largest slew index) both flip the output the way the function
  *   says, to within 10 % of VDD of each rail. A cell that does not switch carries
  *   dont_use, no timing, and swalt_noswitch: the measured reason.
+ * Oscillators (swalt_ring, swalt_relosc): the output is an unclocked source: no function and no timing
+ *   arcs, so the cell is dont_use with swalt_noswitch "oscillator: an unclocked source, no timing arcs
+ *   (make oscillators gives its frequency)"; the oscillator stage (oscillators/, make oscillators)
+ *   measures its frequency, swing and current against VDD. swalt_static names the state in which the
+ *   cell holds still, its enable off, with its output's level there: at that state's operating point
+ *   the output sits within the operating range's full-swing band of that rail. Leakage: that state
+ *   alone (its when, and cell_leakage_power); with the enable on the cell oscillates and draws its
+ *   switching current, which is no leakage, and no figure is stated for it here. Input capacitance: the
+ *   charge the input source delivers between the static state and the oscillating state / VDD, rise and
+ *   fall, each state's charge the line through its means over the two halves of the last 20 ns x the
+ *   time scale of a 40 ns hold (whole periods of the output where it oscillates, so the phase at which
+ *   an edge ends does not count; a constant current through the source is no charge), taken at the
+ *   edge's end, at input slew 0.15 ns x the time scale and 0.0005 pF on the output.
  * Limits: default_max_* are the spec's [limits] for the block corners (1.5 ns,
  *   0.1 pF, fanout 8); times as characterisation/char.py writes them (time scale 1).
  * Delays 50-50 %; transitions are the 20-80 % times, used as they are
@@ -35,6 +48,7 @@ library (swalt_ss_100C_1v60) {
   technology (cmos);
   revision : 1.0;
   define (swalt_noswitch, cell, string);
+  define (swalt_static, cell, string);
   define (swalt_edge_hold_ns, library, float);
   swalt_edge_hold_ns : 12;
   time_unit : "1ns";
@@ -1159,6 +1173,100 @@ library (swalt_ss_100C_1v60) {
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
+    }
+  }
+  cell (swalt_ring) {
+    /* an oscillator: EN = 1 starts it and Y is an unclocked source, no function and no timing arcs (make oscillators gives its frequency); at !EN it holds still, Y = 0. Leakage: that state alone; oscillating it draws its switching current, no leakage. */
+    area : 35.6592;
+    cell_footprint : "swalt_ring";
+    dont_use : true;
+    swalt_noswitch : "oscillator: an unclocked source, no timing arcs (make oscillators gives its frequency)";
+    swalt_static : "!EN&!Y";
+    cell_leakage_power : 0.0569154;
+    leakage_power () {
+      when : "!EN";
+      value : 0.0569154;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00671054;
+      rise_capacitance : 0.00676047;
+      fall_capacitance : 0.00666061;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      /* an unclocked source: no function, no timing arcs */
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+  }
+  cell (swalt_relosc) {
+    /* an oscillator: EN = 1 starts it and Y is an unclocked source, no function and no timing arcs (make oscillators gives its frequency); at !EN it holds still, Y = 0. Leakage: that state alone; oscillating it draws its switching current, no leakage. */
+    area : 58.1808;
+    cell_footprint : "swalt_relosc";
+    dont_use : true;
+    swalt_noswitch : "oscillator: an unclocked source, no timing arcs (make oscillators gives its frequency)";
+    swalt_static : "!EN&!Y";
+    cell_leakage_power : 0.0362466;
+    leakage_power () {
+      when : "!EN";
+      value : 0.0362466;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00722268;
+      rise_capacitance : 0.00726734;
+      fall_capacitance : 0.00717803;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      /* an unclocked source: no function, no timing arcs */
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
     }
   }
 }

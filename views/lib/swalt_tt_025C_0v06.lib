@@ -1,7 +1,7 @@
 /* SWALT standard cells, corner tt_025C_0v06: SKY130 tt models, 25 C, 0.06 V.
  * Made by characterisation/char.py (one cell at a time, no cell has code of its own; pins and functions from
  * cells/cells.toml) and libwrite.py, from ngspice runs on the Magic-extracted R+C netlists
- * (swalt_inv_1.pex.spice, swalt_buf_2.pex.spice, swalt_nand2_1.pex.spice, swalt_nor2_1.pex.spice, swalt_tist_k5.pex.spice, swalt_tist_k1.pex.spice, swalt_tist_k1o5.pex.spice, swalt_st6.pex.spice). Do not edit: regenerate.
+ * (swalt_inv_1.pex.spice, swalt_buf_2.pex.spice, swalt_nand2_1.pex.spice, swalt_nor2_1.pex.spice, swalt_tist_k5.pex.spice, swalt_tist_k1.pex.spice, swalt_tist_k1o5.pex.spice, swalt_st6.pex.spice, swalt_ring.pex.spice, swalt_relosc.pex.spice). Do not edit: regenerate.
  * Operating range: a cell switches at this corner when, along each arc, a DC sweep of the input up and
  *   down and a transient (input edges of the largest slew index) both flip the output the way the function
  *   says, to within 10 % of VDD of each rail. A cell that does not switch carries
@@ -17,6 +17,21 @@
  *   the limits either: dont_use, its reason starting 'transition:'. Reduced swing here: swalt_buf_2 X
  *   11..88 %, swalt_tist_k5 X 13..86 %, swalt_tist_k1 X 12..87 %, swalt_tist_k1o5 X 12..87 %. Too slow
  *   here: swalt_st6.
+ * Oscillators (swalt_ring, swalt_relosc): the output is an unclocked source: no function and no timing
+ *   arcs, so the cell is dont_use with swalt_noswitch "oscillator: an unclocked source, no timing arcs
+ *   (make oscillators gives its frequency)"; the oscillator stage (oscillators/, make oscillators)
+ *   measures its frequency, swing and current against VDD. swalt_static names the state in which the
+ *   cell holds still, its enable off, with its output's level there: at that state's operating point
+ *   the output sits within the operating range's full-swing band of that rail, or, where the pin states
+ *   swalt_swing_low (a static 0) or swalt_swing_high (a static 1) (fractions of VDD, its distance from
+ *   the rail rounded up to whole percent), as far as that, within the reduced-swing band. Leakage: that
+ *   state alone (its when, and cell_leakage_power); with the enable on the cell oscillates and draws
+ *   its switching current, which is no leakage, and no figure is stated for it here. Input capacitance:
+ *   the charge the input source delivers between the static state and the oscillating state / VDD, rise
+ *   and fall, each state's charge the line through its means over the two halves of the last 20 ns x
+ *   the time scale of a 40 ns hold (whole periods of the output where it oscillates, so the phase at
+ *   which an edge ends does not count; a constant current through the source is no charge), taken at
+ *   the edge's end, at input slew 0.15 ns x the time scale and 0.0005 pF on the output.
  * Limits of this low-supply corner (the spec's [limits] hold at the block corners only), from what the
  *   cells can drive here. The unit inverter swalt_inv_1 drives 3.05e-14 A here (mean of pull-down and
  *   pull-up, output held at the far rail) against 0.000227 A at tt_025C_1v80: the time it takes to
@@ -56,6 +71,7 @@ library (swalt_tt_025C_0v06) {
   define (swalt_noswitch, cell, string);
   define (swalt_swing_low, pin, float);
   define (swalt_swing_high, pin, float);
+  define (swalt_static, cell, string);
   define (swalt_edge_hold_ns, library, float);
   swalt_edge_hold_ns : 6e+09;
   time_unit : "1ns";
@@ -951,6 +967,102 @@ library (swalt_tt_025C_0v06) {
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
+    }
+  }
+  cell (swalt_ring) {
+    /* an oscillator: EN = 1 starts it and Y is an unclocked source, no function and no timing arcs (make oscillators gives its frequency); at !EN it holds still, Y = 0. Leakage: that state alone; oscillating it draws its switching current, no leakage. */
+    area : 35.6592;
+    cell_footprint : "swalt_ring";
+    dont_use : true;
+    swalt_noswitch : "oscillator: an unclocked source, no timing arcs (make oscillators gives its frequency)";
+    swalt_static : "!EN&!Y";
+    cell_leakage_power : 3.45333e-06;
+    leakage_power () {
+      when : "!EN";
+      value : 3.45333e-06;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00464706;
+      rise_capacitance : 0.00464679;
+      fall_capacitance : 0.00464733;
+      max_transition : 7.5e+08;
+    }
+    pin (Y) {
+      /* an unclocked source: no function, no timing arcs */
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      swalt_swing_low : 0.14;
+    }
+  }
+  cell (swalt_relosc) {
+    /* an oscillator: EN = 1 starts it and Y is an unclocked source, no function and no timing arcs (make oscillators gives its frequency); at !EN it holds still, Y = 0. Leakage: that state alone; oscillating it draws its switching current, no leakage. */
+    area : 58.1808;
+    cell_footprint : "swalt_relosc";
+    dont_use : true;
+    swalt_noswitch : "oscillator: an unclocked source, no timing arcs (make oscillators gives its frequency)";
+    swalt_static : "!EN&!Y";
+    cell_leakage_power : 2.43576e-06;
+    leakage_power () {
+      when : "!EN";
+      value : 2.43576e-06;
+      related_pg_pin : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00512132;
+      rise_capacitance : 0.00512226;
+      fall_capacitance : 0.00512039;
+      max_transition : 7.5e+08;
+    }
+    pin (Y) {
+      /* an unclocked source: no function, no timing arcs */
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      swalt_swing_low : 0.13;
     }
   }
 }

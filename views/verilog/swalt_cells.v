@@ -158,4 +158,68 @@ module swalt_tap (
 );
 endmodule
 
+// ring oscillator of the unit inverters with an enable: a NAND2 stage (EN, the last node), then unit inverters, an odd number of inverting stages in all (cells/ring.cdl says how many and why), and an output inverter; EN = 0 holds every node at a rail.
+// An oscillator: EN = 1 toggles Y every HALF_PERIOD_NS; at !EN Y = 0; EN X or Z gives Y = X.
+// No specify block: Y is an unclocked source with no timing arcs (swalt_tt_025C_1v80: oscillator: an unclocked source, no timing arcs (make oscillators gives its frequency)).
+// HALF_PERIOD_NS = 1 unless set: a figure for simulation, not a measurement; the measured frequency against
+// VDD at tt, ss and ff (1 / (2 HALF_PERIOD_NS)) is in oscillators/report.md (make oscillators).
+module swalt_ring (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR,
+`endif
+    input  EN,
+    output Y
+);
+    parameter real HALF_PERIOD_NS = 1.000;
+    reg osc;
+    assign Y = osc;
+    always begin : run
+        if (EN === 1'b1) begin
+            osc = 1'b0;
+            fork : toggle
+                forever #(HALF_PERIOD_NS) osc = ~osc;
+                @(EN) disable toggle;
+            join
+        end else begin
+            osc = (EN === 1'b0) ? 1'b0 : 1'bx;
+            @(EN);
+        end
+    end
+endmodule
+
+// relaxation oscillator of the three-inverter Schmitt trigger paper (Section IV, Fig. 14): a TI-ST, a two-inverter current source and an on-cell MOS capacitor, the current source enabled through a NAND2; EN = 0 holds the capacitor at 0.
+// An oscillator: EN = 1 toggles Y every HALF_PERIOD_NS; at !EN Y = 0; EN X or Z gives Y = X.
+// No specify block: Y is an unclocked source with no timing arcs (swalt_tt_025C_1v80: oscillator: an unclocked source, no timing arcs (make oscillators gives its frequency)).
+// HALF_PERIOD_NS = 1 unless set: a figure for simulation, not a measurement; the measured frequency against
+// VDD at tt, ss and ff (1 / (2 HALF_PERIOD_NS)) is in oscillators/report.md (make oscillators).
+module swalt_relosc (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR,
+`endif
+    input  EN,
+    output Y
+);
+    parameter real HALF_PERIOD_NS = 1.000;
+    reg osc;
+    assign Y = osc;
+    always begin : run
+        if (EN === 1'b1) begin
+            osc = 1'b0;
+            fork : toggle
+                forever #(HALF_PERIOD_NS) osc = ~osc;
+                @(EN) disable toggle;
+            join
+        end else begin
+            osc = (EN === 1'b0) ? 1'b0 : 1'bx;
+            @(EN);
+        end
+    end
+endmodule
+
 `default_nettype wire
