@@ -24,5 +24,4 @@
 | Next release: flip-flop and select shift register | our own flip-flop (sequential Liberty arcs) and a select shift register built from it | none | not filed |
 | Next release: -40 to 125 C sweep | a make target sweeping every cell's figures from -40 to 125 C | none | not filed |
 | ../shared/TOOL-FACTS.md, two lines not as measured | the shared tool facts state what this Magic does | "Extracted capacitances can change in the 5th digit with the folder Magic runs in": measured, they change from run to run in one folder (the `.ext`'s `cap` lines come in an order hashed on memory addresses: 8 runs in one folder gave both values of the kit buf_2's C1; with address randomisation off, one folder repeats and path lengths differ); sorting the `cap` lines makes every run and folder byte-identical (signoff/pex.py). "`extresist all` ... then `ext2spice extresist on`": `extract do resistance` already runs extresist, and a separate `extresist` does nothing in batch until a box is set (`box values 0 0 0 0`). The file is shared and not ours to change | not filed |
-| CI time on 2 cores | `.ci/run` on a clean clone ends within 60 min on 2 cores | 3916 s (65.3 min) on commit 8a9fdc3, a clean clone with an empty HOME pinned to 2 cores (`taskset -c 0,1`, nothing else on those cores), 99 % busy, 7752 CPU-s (its stage table): the independent bench (libcheck) 1754 CPU-s, charcell 1234, mismatch 625, arc 543, ramp 421, func 387, hysteresis 269, the two blocks' flows 117; pytest 1496 CPU-s. Was 3626 s on 7d8e808; the first5 block added its flow, checks and tests. Needs the cheaper characterisation and bench of issue 27 | #27 |
 | The shared tool facts, the second-supply lines incomplete as measured | the shared tool facts state what this ORFS and OpenROAD do | Seen building block/first5 (`make -C block first5-flow`): `FOOTPRINT_TCL` turns off ORFS's pin placement (io_placement.tcl skips it), so the domain is made in PRE/POST_FLOORPLAN hooks instead; global placement reads the domain's group, not the region (`dbRegion addInst` alone left `Region DUT: 0 instances`); the rows must be made again with `make_rows -gap` once the domain exists, else pdngen stops (PDN-0179) or gives every row to one grid; region-scoped `add_global_connection` reaches only the region's members, not the taps and fillers placed there, and a catch-all rule never moves a pin once connected; met4 straps of the same pitch and offset in both grids end 0.255 um apart VPWR to VDD_DUT (under met4's 0.3 um spacing), and each grid's VGND straps stop at its domain's edge, so VGND is two islands unless joined (PSM-0069); ORFS's GDS merge writes a DEF region on layer 14/0, which the kit does not have, unless the KLayout tech file turns `produce-regions` off. The file is shared and not ours to change | not filed |
