@@ -38,7 +38,7 @@ def test_unmet_list_is_well_formed():
 
 # ---------------------------------------------------------------- every core cell built or listed
 # The request's words for its core cells, each with the cell name(s) we give it. A name the request
-# adds or changes that is not here fails the test: the list must be kept whole by hand.
+# adds or changes that is not here fails the test: the list is kept whole by editing it here.
 MISSION_CELLS = {
     "TI-ST K5": ["tist_k5"], "TI-ST K1": ["tist_k1"], "classical ST": ["st6"], "inv_1": ["inv_1"],
     "tap": ["tap"], "TI-ST K1/5": ["tist_k1o5"], "inv_2 and inv_4": ["inv_2", "inv_4"], "buf_2": ["buf_2"],

@@ -3,7 +3,7 @@
 * 350 mV the ramp shows ~94 mV of hysteresis (HYST_MAX). The plain DC up sweep hops onto the down branch
 * (TOOL-FACTS), so DC and ramp disagree on the up point too (METHOD_MAX). With feedback m=2 or m=6 the DC
 * sweeps hop back and forth (9 and 7 VDD/2 crossings at tt), which the crossing gate catches first, so
-* they do not reach the hysteresis gate this case is for. Written by us.
+* they do not reach the hysteresis gate this case is for. Written for the tests.
 .subckt swalt_inv_1 A VGND VNB VPB VPWR Y
 XP1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.22 ad=0.3 as=0.3 pd=2.9 ps=2.9
 XP2 Y A p1 VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.22 ad=0.3 as=0.3 pd=2.9 ps=2.9
