@@ -49,6 +49,18 @@ def _pg_pins(pg, ind="    "):
     return "\n".join(out)
 
 
+
+def _input_pins(f, tm):
+    """The input pins of a cell fragment: capacitance rise, fall and their mean, the corner's max_transition."""
+    L = []
+    for p in f["inputs"]:
+        rise, fall = f["caps"][p]
+        L += [f"    pin ({p}) {{", "      direction : input;", "      related_power_pin : VPWR;",
+              "      related_ground_pin : VGND;", f"      capacitance : {_fmt((rise + fall) / 2)};",
+              f"      rise_capacitance : {_fmt(rise)};", f"      fall_capacitance : {_fmt(fall)};",
+              f"      max_transition : {tm.max_transition:g};", "    }"]
+    return L
+
 def limits_text(corner, scale):
     """The header's paragraph on the default_max_* limits and the time scale, and why."""
     if corner in BLOCK_CORNERS:
@@ -250,12 +262,7 @@ def osc_cell(f, height, tm):
          f"    cell_leakage_power : {_fmt(leak[f['static_when']])};", "    leakage_power () {",
          f"      when : \"{f['static_when']}\";", f"      value : {_fmt(leak[f['static_when']])};",
          "      related_pg_pin : VPWR;", "    }", _pg_pins(f["pg"])]
-    for p in f["inputs"]:
-        rise, fall = f["caps"][p]
-        L += [f"    pin ({p}) {{", "      direction : input;", "      related_power_pin : VPWR;",
-              "      related_ground_pin : VGND;", f"      capacitance : {_fmt((rise + fall) / 2)};",
-              f"      rise_capacitance : {_fmt(rise)};", f"      fall_capacitance : {_fmt(fall)};",
-              f"      max_transition : {tm.max_transition:g};", "    }"]
+    L += _input_pins(f, tm)
     L += [f"    pin ({o}) {{", f"      /* an unclocked source: no function, no timing arcs */", "      direction : output;",
           "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
     sw = osc_swing(f)
@@ -290,12 +297,7 @@ def logic_cell(f, height, tm):
         L.append("      related_pg_pin : VPWR;")
         L.append("    }")
     L.append(_pg_pins(f["pg"]))
-    for p in f["inputs"]:
-        rise, fall = f["caps"][p]
-        L += [f"    pin ({p}) {{", "      direction : input;", "      related_power_pin : VPWR;",
-              "      related_ground_pin : VGND;", f"      capacitance : {_fmt((rise + fall) / 2)};",
-              f"      rise_capacitance : {_fmt(rise)};", f"      fall_capacitance : {_fmt(fall)};",
-              f"      max_transition : {tm.max_transition:g};", "    }"]
+    L += _input_pins(f, tm)
     for o in f["outputs"]:
         L += [f"    pin ({o}) {{", "      direction : output;", f"      function : \"{f['functions'][o]}\";",
               "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
